@@ -1,0 +1,53 @@
+# Tile clock generator: netlists, tests, benches and sign-off
+
+PYTHON ?= python3
+CELLS := pfd pump_filter ring_vco div2_tspc counter_div bias_beta clock_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists setup test check signoff lock-tt clean
+
+all: netlists build/cells.spice
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt and joins a bus port's bits with commas; undo both
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) xschem/xschemrc
+	@mkdir -p build/xschem/raw $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem/raw $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.subckt/s/,/ /g' build/xschem/raw/$*.spice > $@
+
+build/cells.spice: $(NETLISTS)
+	cat $^ > $@
+
+# Packages from Debian and PyPI, and the tools that come with the machine
+setup:
+	@if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
+	  apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make sed coreutils >/dev/null; fi
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+	@mkdir -p $(HOME)/.xschem
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Tests, then sign-off on every configuration; only a last line of SIGNOFF PASS is signed off
+check: test
+	@echo "== signoff/pending"; cat signoff/pending
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  $(PYTHON) -m tilepll.cputime build/signoff/$$name || status=1; \
+	done; exit $$status
+
+signoff: all
+	signoff run signoff/tile_pll.toml
+
+# The whole transistor lock at tt, with its plot (about an hour or more of CPU)
+lock-tt: all
+	$(PYTHON) benches/full_lock.py --corner tt --folder build/full_lock_tt --plot doc/plots/lock_transient_tt.png | tee build/full_lock_tt.log
+
+clean:
+	rm -rf build

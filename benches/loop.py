@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Loop bench at N = 20: the settling run on behavioural oscillator and dividers fitted at the corner,
+and ten reference cycles on transistors alone started in lock."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tilepll import decks, loop, measure  # noqa: E402
+from tilepll.report import figure, note  # noqa: E402
+
+# the transistor run starts with the feedback this much later than its settled offset
+START_ERROR = 300e-12
+
+TUNED = "the oscillator runs (transistors, schematic)"
+CYCLES = "the ten-cycle run (transistors alone, schematic)"
+SETTLED = "the settling run (behavioural oscillator and dividers, other blocks transistors, schematic)"
+
+
+def check_cycles(run, aligned, settled_offset):
+    """N output edges in every reference period, and a phase error that moves toward the settled
+    offset while vctrl moves the way that error asks for."""
+    ref_edges = loop.rising(run.data, "ref_clk")
+    ref_edges = ref_edges[ref_edges > aligned - loop.PERIOD / 2]
+    counts = loop.counts_per_period(loop.rising(run.data, "clk_out"), ref_edges)
+    errors = measure.phase_errors(ref_edges, loop.rising(run.data, "fb_clk")) - settled_offset
+    control = numpy.interp(ref_edges, run.data["time"], run.data["v(vctrl)"])
+    note(f"ten-cycle run: phase error less the settled offset, per cycle (ps) {numpy.round(errors * 1e12, 1).tolist()}")
+    note(f"ten-cycle run: vctrl at each reference edge (V) {numpy.round(control, 4).tolist()}")
+    reasons = []
+    if numpy.any(counts != loop.RATIO):
+        reasons.append(f"output edges per reference period {counts.tolist()}")
+    if not abs(errors[-1]) < abs(errors[0]):
+        reasons.append("the phase error grew")
+    if numpy.sign(control[-1] - control[0]) != numpy.sign(errors[0]):
+        reasons.append("vctrl moved against the phase error")
+    return reasons, ref_edges
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_loop_bench"))
+
+    # the calibration's band and the fitted oscillator
+    search = loop.search_band(folder)
+    curve = loop.tuning_curve(folder, search.band)
+    vctrls, frequencies = curve.curve(search.band)
+    vctrl, kvco, refined = loop.refine_lock_voltage(folder, search.band, loop.lock_voltage(vctrls, frequencies))
+    figure("band", search.band, TUNED)
+    figure("lock_vctrl", vctrl, TUNED)
+    figure("kvco_mhz_per_v", kvco / 1e6, TUNED)
+
+    # the dividers' delay, from the transistor loop with the detector held
+    probe, aligned = loop.edges_with_detector_held(folder, "cycles", search.band, vctrl)
+    delay = loop.divider_delay(probe)
+    figure("divider_delay_ps", delay * 1e12, "the transistor run with the detector held")
+
+    # settling run from preset
+    settling = loop.settling_run(folder, (vctrls, frequencies), delay)
+    for reason in settling.reasons:
+        note(f"settling run: {reason}")
+    offset = float(numpy.mean(settling.phase_errors[settling.ref_edges > settling.ref_edges[-1] - 1e-6]))
+    figure("settling_locked", int(settling.locked), SETTLED)
+    figure("settled_offset_ps", offset * 1e12, SETTLED)
+
+    # ten cycles on transistors alone
+    run = loop.start_in_lock(folder, "cycles", search.band, vctrl, offset + START_ERROR, 10, aligned)
+    reasons, ref_edges = check_cycles(run, aligned, offset)
+    for reason in reasons:
+        note(f"ten-cycle run: {reason}")
+    power = measure.average_power(run.data["time"], -run.data["i(vsupply)"], decks.vdd(), ref_edges[-6], ref_edges[-1])
+    figure("transistor_locked", int(not reasons), CYCLES)
+
+    figure("locked", int(settling.locked and not reasons), "both runs")
+    if settling.locked:
+        figure("lock_time_us", settling.lock_time * 1e6, SETTLED)
+    figure("power_mw", power * 1e3, CYCLES + ", last five reference cycles")
+    parts = (search, curve, refined, probe, settling, run)
+    seconds = sum(part.analysis_seconds for part in parts)
+    figure("cpu_s", seconds)
+    figure("cpu_s_per_ns", seconds / sum(part.simulated_ns for part in parts))
+
+
+if __name__ == "__main__":
+    main()

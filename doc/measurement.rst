@@ -1,0 +1,196 @@
+Measurement code
+================
+
+Every figure that a bench prints is computed from the simulator's own output by two modules.
+``tilepll.waveform`` reads the vectors that ngspice writes with ``wrdata``, and ``tilepll.measure``
+turns them into edges, periods, phase errors, pulse counts, band tables, the reference spur and
+power. Both use numpy only. Times are in seconds, frequencies in hertz and phases in radians.
+
+Anything that cannot be measured raises ``MeasurementError`` (a ``ValueError``). The reader raises
+``WaveformError``, a subclass of it. No function returns zero, NaN or an empty result in place of a
+figure, so a bench that catches nothing fails loudly rather than printing a wrong number. The one
+empty result that is allowed is a valid waveform with no crossing at all: a dead clock has no edges,
+and the counting functions then report every pulse as missing.
+
+Reading waveforms
+-----------------
+
+``read_wrdata(path)`` reads a file written after ``set wr_singlescale`` and ``set wr_vecnames``. The
+first line names the vectors, time first, and each line below holds one number per name. It returns
+``{name: array}`` with ``"time"`` included, names as ngspice wrote them (``v(out)``). The file is
+rejected when it is missing or empty, has no header, its first column is not time, a name repeats,
+a row has the wrong count of numbers, a value is not a number or is NaN or infinite, time does not
+strictly increase, fewer than two rows remain, or the last line has no line end. ngspice always
+ends a row with a line end, so the last check catches a file cut inside its last number, which would
+otherwise read as a plausible row.
+
+Functions
+---------
+
+Edge lists are sorted arrays of times. Inputs are checked for length, dimension, order and finite
+values before use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Function
+     - Definition
+   * - ``crossings(time, value, level, edge="rise")``
+     - Times where ``value`` crosses ``level`` (``"rise"``, ``"fall"`` or ``"both"``), interpolated
+       linearly between the two samples around each crossing. A sample exactly at the level counts
+       as above it, so a waveform resting on the level crosses once.
+   * - ``period(edges)``, ``frequency(edges)``
+     - (last edge - first edge) / (count - 1), and its inverse. At least three edges.
+   * - ``frequency_of(time, value, level, skip=0)``
+     - Frequency of the rising crossings after the first ``skip`` of them (start-up).
+   * - ``phase_errors(ref_edges, fb_edges)``
+     - For each reference edge, the nearest fb edge minus the reference edge. Positive means fb
+       lags. A tie goes to the earlier fb edge.
+   * - ``count_in_windows(edges, boundaries)``
+     - Edges in each window [b\ :sub:`k`, b\ :sub:`k+1`).
+   * - ``edges_per_period(out_edges, ref_edges, shift=0)``
+     - Output edges in each reference period [r\ :sub:`k` + shift, r\ :sub:`k+1` + shift).
+   * - ``boundary_shift(out_edges, ref_edges)``
+     - The shift that puts those boundaries half an output period away from the output edges, found
+       from the circular mean of the output phase against the reference.
+   * - ``error_pulses(out_edges, period, t_first, t_end)``
+     - Missing plus extra pulses against an ideal clock with edges at t_first + k·period. Each ideal
+       edge owns the window from half a period before it to half a period after it. Every window
+       that ends by ``t_end`` must hold exactly one edge, and the result is the sum of
+       \|count - 1\|.
+   * - ``fit_ideal_clock(edges, t_start, t_stop, period=None)``
+     - Least-squares (t0, period) through the edges inside [t_start, t_stop], the k-th edge of the
+       window matched to t0 + k·period. With ``period`` given, only t0 is fitted.
+   * - ``phase_displacement(edges, t0, period)``
+     - 2π (edge - (t0 + k·period)) / period for every edge, positive when late. Edges are numbered
+       in order from the first one at or after t0 - period/2.
+   * - ``peak_phase_displacement(edges, fit_start, fit_stop, after)``
+     - The ideal clock is fitted over [fit_start, fit_stop], which must end by ``after``. Returns the
+       signed displacement of largest size among the edges after ``after``.
+   * - ``slips(ref_edges, fb_edges, after)``
+     - Count of reference periods, from the reference edges at or after ``after``, whose fb edge
+       count differs from one.
+   * - ``band_overlap(bands, codes=None)``
+     - Overlap of each pair of bands adjacent in frequency, in percent, their minimum, and the
+       direction of the code (``code0_fastest``).
+   * - ``largest_step(bands, codes=None)``
+     - Largest ratio of f\ :sub:`mid` between adjacent codes, less one (0.20 for a 20 % step).
+   * - ``fine_ranges(bands, codes=None)``
+     - Per band f\ :sub:`high`/f\ :sub:`low`, f\ :sub:`high`/f\ :sub:`mid` and
+       f\ :sub:`mid`/f\ :sub:`low`, and the minimum of each.
+   * - ``spur_dbc(time, vctrl, f_ref, kvco_hz_per_v, t_start, t_stop)``
+     - Reference spur from the control voltage ripple, 20 log\ :sub:`10` (Kvco·A / (2 f\ :sub:`ref`)).
+   * - ``average_power(time, current, vdd, t_start, t_stop)``
+     - Mean of vdd·current over the window by the trapezoid rule, in watts.
+
+Counting windows
+~~~~~~~~~~~~~~~~
+
+A count is only as good as the place of its window boundaries. In a locked loop the fb edges sit
+within a few picoseconds of the reference edges, so a window that starts at a reference edge would
+catch two fb edges in one period and none in the next whenever the detector error changes sign.
+``slips`` therefore gives each reference edge the window between the midpoints with its neighbours.
+A detector error under half a reference period then never changes a count, and a missing or extra fb
+edge shows as exactly one slip. ``error_pulses`` places its boundaries half an output period from the
+ideal edges for the same reason, so a phase wobble under π never changes a count while a drift of a
+whole period shows as one pulse. Output edges counted per reference period sit near the reference
+edges plus the divider delay, so ``edges_per_period`` should be given the shift from
+``boundary_shift``.
+
+Phase displacement numbers the edges instead of comparing each with its nearest ideal edge. A lost
+pulse then shows as +2π and an extra one as -2π, where a nearest-edge rule would wrap both to zero.
+The first edge is taken half a period before t0, because a fitted t0 often lands a little after the
+edge it stands for.
+
+Band tables
+~~~~~~~~~~~
+
+A band table holds rows of (code, f\ :sub:`low`, f\ :sub:`mid`, f\ :sub:`high`) at VDD/3, VDD/2 and
+2VDD/3, in any order. The codes must be 0 to n-1 with none missing, or exactly ``codes`` where that
+is given. Every frequency must be positive and finite with f\ :sub:`low` < f\ :sub:`mid` <
+f\ :sub:`high`, and a code may appear once. ``band_overlap`` also requires f\ :sub:`mid` to be
+strictly monotonic in the code, in either direction, because the band search relies on it. The bands
+are then sorted by f\ :sub:`mid`. For each adjacent pair, with s the slower band and f the faster,
+
+   overlap = (f\ :sub:`high`\ (s) - f\ :sub:`low`\ (f)) / (f\ :sub:`high`\ (s) - f\ :sub:`low`\ (s))
+
+and a negative value is a gap. As an example, bands of 700 to 1000 MHz and 560 to 690 MHz give
+(690 - 700) / (690 - 560) = -7.7 %, whichever of them is code 0.
+
+Spur
+~~~~
+
+``spur_dbc`` trims the window to the whole reference periods that start at ``t_start`` (it does not
+raise on a partial period, and needs at least two whole ones inside the data). The waveform is
+resampled uniformly at four points per simulator step or 256 points a period, whichever is finer, so
+the pump's short kicks do not alias onto f\ :sub:`ref`. The mean and linear trend are removed, the
+trend being fitted to the mean of each reference period, so the ripple itself, which averages to
+zero over a period, does not leak into it. The amplitude A of the f\ :sub:`ref` component comes from
+direct correlation with cosine and sine over the window, and the narrowband FM sideband is
+20 log\ :sub:`10` (Kvco·A / (2 f\ :sub:`ref`)). A ripple below 1 pV raises, since it is below the
+resolution of the written data.
+
+Power
+~~~~~
+
+``average_power`` takes the current as given, positive into the circuit. ngspice reports the current
+of a voltage source into its + terminal, so for a supply source from vdd to ground the bench passes
+-i(vdd). The window's ends are interpolated, so they need not fall on samples, and ``vdd`` may be a
+number or a waveform on the same time points.
+
+Tests
+-----
+
+``python3 -m pytest -q tests`` runs the tests in about a second. Each function is checked on a
+signal with a known answer, tight enough to catch a factor of two, a swapped edge or a swapped
+sign. Wherever a function picks a worst case or a minimum, the unequal values are given in both
+orders. Missing, empty, truncated and garbled inputs must raise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Function
+     - Known answers
+   * - ``read_wrdata``
+     - ``tests/cases/rc_sine.txt``, written by ngspice from ``tests/cases/rc_sine.sp`` (a 1 MHz sine
+       into an RC with its corner at 1 MHz), reads as 408 rows at 1 MHz, with the output at
+       1/√2 of the input and 125 ns late. Garbled copies of it (each fault in the list above) must
+       raise.
+   * - ``crossings``
+     - A trapezoid clock of 30 % duty gives its rise and fall times exactly, and the level moves
+       the crossing by the known fraction of the edge.
+   * - ``frequency_of``
+     - A 1 GHz clock behind three slow start-up edges gives 1 GHz with ``skip=3`` and the
+       end-to-end mean without.
+   * - ``phase_errors``
+     - fb 100 ps late gives +100 ps, 100 ps early gives -100 ps.
+   * - ``edges_per_period``, ``boundary_shift``
+     - 20 edges per period, 19 with one removed. Output edges jittering across the reference
+       edges give wrong counts unshifted and 20 with the shift, also with the output phase near
+       half a period.
+   * - ``error_pulses``
+     - One edge removed gives 1, one extra edge 1, two extra in one window 2, a wobble of 0.4
+       period 0, a slow drift of a whole period either way 1.
+   * - ``peak_phase_displacement``
+     - A displacement bump of +0.5 rad or -0.5 rad is found within 1 % with its sign, bumps of
+       0.3 and 0.5 rad of opposite sign give the larger in both orders, and a lost pulse gives 2π.
+   * - ``slips``
+     - A missing or extra fb edge gives 1, one before ``after`` gives 0, and fb jittering on both
+       sides of the reference gives 0.
+   * - ``band_overlap``
+     - The 700 to 1000 MHz and 560 to 690 MHz table gives -7.7 % with code 0 fast and with code 0
+       slow, three bands give their pairwise overlaps and minimum in both code orders, and a
+       non-monotonic table or a missing band raises.
+   * - ``spur_dbc``
+     - A 1 mV sine at 50 MHz on a ramp, with harmonics, on uneven time steps, gives -43.10 dBc at
+       700 MHz/V within 0.02 dB. Doubling the amplitude or Kvco adds 6.02 dB, a window of 10.6
+       periods gives the same figure as one of 10, and a train of 200 ps kicks gives its computed
+       fundamental.
+   * - ``average_power``
+     - 2 mA at 1.8 V gives +3.6 mW, and the same current with the source's sign gives -3.6 mW.
+
+Each fault in a list of 30 deliberate edits to the two modules (a swapped sign, edge or order, a
+missing factor of two, the old overlap formula, a window without its half-period offset, a wrapped
+phase) was applied to a copy, and every one made the tests fail.
