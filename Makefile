@@ -5,7 +5,7 @@ CELLS := pfd pump_filter ring_vco div2_tspc counter_div bias_beta clock_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists setup test check signoff lock-tt clean
+.PHONY: all netlists setup test check signoff lock-tt bands-tt clean
 
 all: netlists build/cells.spice
 
@@ -48,6 +48,10 @@ signoff: all
 # The whole transistor lock at tt, with its plot (about an hour or more of CPU)
 lock-tt: all
 	$(PYTHON) benches/full_lock.py --corner tt --folder build/full_lock_tt --plot doc/plots/lock_transient_tt.png | tee build/full_lock_tt.log
+
+# Band curves at tt, as a plot
+bands-tt: all
+	$(PYTHON) benches/band_plot.py --corner tt --folder build/band_plot_tt --plot doc/plots/bands_tt.png
 
 clean:
 	rm -rf build

@@ -40,6 +40,7 @@ cload clk_out 0 0.5p
 
 .control
 set noaskquit
+let supply = vdd
 let half = vdd / 2
 foreach code 0 7 15
   let level = 0
@@ -67,7 +68,7 @@ foreach code 0 7 15
   if ta gt 0 & tb gt ta
     let f = 4 / (tb - ta)
     meas tran current avg i(vring) from=$&ta to=$&tb
-    let power = -current * vdd
+    let power = -current * supply
     echo "f_mid_b$code = $&f"
     echo "p_mid_b$code = $&power"
   else

@@ -51,6 +51,98 @@ Ladder power against source resistance
    against a 0.3 mW budget, and its source resistance is 3.36 kohm at ss against 3 kohm. No fix was taken
    in this release; a ladder switched by preset needs a port of the controller.
 
+ring_vco
+--------
+
+Bus pin broke the netlist
+   An ipin labelled ``band[3:0]`` netlisted as ``band[3],band[2],band[1],band[0]`` on the restored
+   ``.subckt`` line. ngspice then took the supplies as inner nodes and the ring had no supply, with no
+   error. The cell uses four single pins, and the Makefile now turns such commas into spaces.
+
+Too slow at twice minimum length
+   With L = 0.3 um inverters band 0 reached only 725 MHz at VDD/2 at tt, and the unstarved ring topped
+   out near 1 GHz. The inverters are at minimum length; the starving devices stay long.
+
+Plain nfet as the vctrl device
+   Its threshold near 0.7 V passed under 1 uA at VDD/3, so the fine range was only 1.35. An lvt device
+   drives a V-to-I with a wide PMOS diode instead.
+
+Frequency barely followed the current
+   The starving devices' inner nodes acted as charge reservoirs and band 0 ran near unstarved speed
+   (fine range 1.18). A fixed three-unit MIM load per node, wider inverters and six times the current
+   fixed it.
+
+Current with enable low
+   ``vi_d`` floated and 20 to 90 uA kept flowing with the ring stopped. A PMOS pull-up on ``vi_d`` holds
+   it off.
+
+pfd
+---
+
+Reset path too slow
+   A first reset path of a NAND, an RC stage, an inverter, a NOR and two latch gates gave 600 to 800 ps
+   pulses. The loop is now the set-flag inverter, the NAND and the latch.
+
+Reset race
+   Taking the reset from ``q``, one gate before the output node, let it catch the later flip-flop while
+   its ``qb`` was still falling. The UP pulse vanished at -50 ps of offset and the gain near zero was
+   4.7. The reset now starts from set flags tapped after ``qb``.
+
+Offset-dependent pulse width
+   Matching skew by weakening an output-chain NMOS left an inner node too slow to settle in 180 ps. The
+   output chains now have a fan-out near 3.
+
+Pulse width at ss
+   The gate-only reset loop gives 286 ps at ss against the plan's 150 to 250 ps, and narrowing it
+   would take ff below 150 ps. Not fixed in this release; a delay that tracks the corners less is
+   needed.
+
+pump_filter
+-----------
+
+Gain four times the plan with sixteen legs
+   The resistor body and the pump output charge almost at once on a short pulse, so sixteen legs gave
+   about 300 uA of small-signal gain at 0.9 V against the plan's 70 uA. The leg count was chosen from
+   the measured gain: four legs give 71 to 76 uA at 0.9 V.
+
+Overlap midpoint low
+   With a 1 um PMOS switch the overlap midpoint sat below VDD/2 and the offset was +150 ps at 0.9 V.
+   The PMOS switch is 1.4 um.
+
+Series resistors in the switches
+   Strips of about 10 kohm in series with each switch made the gain linear (24 uA) but pushed the
+   offset at the window edges past 300 ps, so they were dropped.
+
+Gain and offset away from mid-rail
+   During the detector's reset overlap both switches are on and every pump output sits at the switches'
+   midpoint, whatever vctrl is. Equal pulses therefore move charge toward mid-rail, and the loop settles
+   with one pulse longer than the other. At tt the small-signal gain falls to 15 to 18 uA at 0.6 and
+   1.2 V, and the static offset reaches hundreds of ps. This is a property of the V-CP with an
+   overlapping detector; it stays open for the loop model to weigh, since a shorter overlap trades
+   against the detector's dead zone.
+
+counter_div
+-----------
+
+High time just under one clock period
+   A one-cycle fb_clk measured 0.98 to 0.99 clock periods at VDD/2. An output flip-flop now holds it for
+   two periods.
+
+Bench values lost
+   Vectors made with ``let`` at the operating point vanished after ``tran``, and a failed measure kept its
+   old value. Values are carried in ``set`` variables and each time is cleared before its measure, so a
+   dead output fails.
+
+div2_tspc
+---------
+
+Bench artefacts
+   In the slow-edge bench the tap inverter inverts the clock, so the first measurements fell on the
+   falling edge and gave a negative capacitance, and with 20 fF of route the clock stopped reaching the
+   rails, which looked like a divider failure. The pulse now starts high, a swing check flags a clock
+   that does not reach the rails, and the route is 15 fF. The circuit itself met every requirement on
+   its first run.
+
 Measurement code
 ----------------
 
@@ -72,6 +164,17 @@ Oscillator runs too short for slow bands
 Model loading repeated for every point
    ``alterparam`` with ``reset`` parsed the models again for every point, about 7 s each. The band runs
    now change the band and vctrl sources with ``alter``, which needs no reset.
+
+Ring started by its enable in the band runs
+   The band runs first stepped ring_vco's enable to start the ring. Its V-to-I then settled during the
+   measurement window, so the ring read about 0.7 % slow, and the whole loop started "in lock" drifted
+   by 150 ps a cycle. The ring now starts from its settled operating point with one stage node pulled
+   low.
+
+Pump sign in the offset search
+   The offset search expected the net charge to fall as the feedback lags, which is backwards: a later
+   feedback edge lengthens UP. The check was turned round, and a second fit 30 ps either side of the
+   first zero keeps the answer inside the measured points.
 
 Whole loop too slow to simulate
    The whole transistor loop (about 550 devices) ran at 1.65 CPU s per simulated ns with ngspice's

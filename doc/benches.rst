@@ -1,0 +1,90 @@
+Sign-off benches
+================
+
+signoff runs four command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
+``loop`` and ``strike``. Each is a Python script under ``benches/`` that writes its own ngspice decks from
+signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
+another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
+``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
+schematics with junction areas and estimated wire loads; the levels above them are
+``spice/tile_pll.spice``. Clocks and controls come through drivers of kit transistors
+(``spice/bench_parts.spice``) powered from their own supply, so the IP's power excludes them.
+
+Every bench prints ``cpu_s`` (CPU seconds of its ngspice processes, model loading included) and
+``cpu_s_per_ns``. ``make check`` adds ``cpu_s`` over every bench point and prints the total.
+
+Oscillator runs
+---------------
+
+The oscillator's frequency is measured in one ngspice run for many points. bias_beta feeds ``nbias``,
+ring_vco drives div2_tspc and clock_buffer, and the buffer drives the 0.5 pF tile load. vctrl is a DC
+source. The band and vctrl sources are changed with ``alter`` between points, and each point starts from
+its operating point with one ring stage pulled low, so the ring starts at once with its bias settled.
+The frequency comes from the rising edges of ``ring_out`` after the first 2 ns. A point's run grows with
+its band code, and a point with fewer than four edges runs again three times as long.
+
+vco
+---
+
+The 16 bands at VDD/3, VDD/2 and 2VDD/3 give ``f_lowest_mhz`` (slowest band at VDD/3),
+``f_highest_mhz`` (fastest band at 2VDD/3), ``overlap_min_pct``, the largest band step, the smallest
+fine range, ``fine_half_min`` (the smaller of f(2VDD/3)/f(VDD/2) and f(VDD/2)/f(VDD/3) over all bands)
+and each band's frequency at VDD/2. A second run sets band 0 and vctrl = VDD, the ring's highest
+frequency, and counts ring edges between fb_clk edges for M = 5 and M = 10. ``divider_ok`` is 1 only
+when every count is exactly 2M. The bench also runs at the two crossings that the corners leave out:
+ff at 125 C and 1.71 V, and ss at -40 C.
+
+pump
+----
+
+The bench first finds the band that calibration would choose (below) and the lock point vctrl for
+1 GHz, with Kvco from two runs 50 mV either side of it. The detector, pump, filter and bias then run in
+open loop: ref_clk and fb_clk are 50 MHz clocks through pad-like drivers, fb_clk delayed by a set amount,
+and ring_vco hangs on vctrl as its load, stopped so that its 1 GHz kick-back does not set the time step.
+The net charge per reference cycle is C1 dV1 + C2 dV2 at equal phases of the cycle. A fit over -100, 0
+and +100 ps of delay, then a second over 30 ps either side of its zero, gives ``static_offset_ps``, the
+delay at which no net charge flows. At that delay the control ripple over six reference periods gives
+``spur_dbc`` with the measured Kvco (narrowband FM, after the mean and the drift are removed). The
+mismatch row runs the same bench for eight fixed samples.
+
+loop
+----
+
+Calibration's band choice is a binary search at VDD/2 for the slowest band still at or above 1 GHz,
+followed by one comparison with its slower neighbour, keeping the nearer of the two. The band's tuning
+curve (vctrl from 0.2 V to VDD - 0.2 V in 0.1 V steps) and a secant 40 mV wide around 1 GHz give the
+lock point. A short transistor run with the detector held gives the feedback edges and the dividers'
+delay.
+
+The settling run has the detector, pump, filter and bias on transistors and the oscillator and dividers
+as equations fitted at the corner: the oscillator's phase offset from an ideal 1 GHz clock integrates
+f(vctrl) - 1 GHz from the tuning curve, and fb_clk is a smooth square wave of that phase divided by 20,
+delayed by the fitted divider delay, behind 1 kohm and 10 fF. It starts in preset (vctrl at VDD/2 from
+the bias ladder, detector held) and releases preset at 200 ns with the feedback lagging the reference by
+5 ns, then runs to 8 us. It is locked when, over the last 1 us, every reference period holds exactly
+20 output edges, the feedback offset moves less than 50 ps peak to peak, and no slip happened after the
+phase error first fell below 1 ns. Output edges are counted between instants half an output period away
+from the aligned edges, so a phase wobble under pi never changes a count. ``lock_time_us`` is the time
+from release until the phase error stays within 50 ps of its settled value.
+
+The ten-cycle run is the whole loop on transistors, started in lock: the filter at the lock point, the
+detector released 8 ns before a feedback edge, and the reference's first edge 300 ps ahead of the
+settled offset of the settling run. Every reference period must hold exactly 20 output edges, the phase
+error less the settled offset must shrink, and vctrl must move the way that error asks for.
+``power_mw`` is the IP's supply power over the last five reference periods of this run. ``locked`` is 1
+when both runs pass.
+
+strike
+------
+
+The bench finds two lock points: the slowest band whose f(2VDD/3) still reaches 1 GHz (lock point near
+the upper window edge) and the fastest band whose f(VDD/3) is at most 1 GHz (near the lower edge). At
+each, the loop on transistors starts in lock and runs 20 reference periods (400 ns) twice: once clean and
+once with a 500 fC double-exponential current (10 ps rise, 200 ps fall) across a drain junction of leg 3's
+pump output pd, at mid reference period after 3.5 periods, while the switches are off. The NMOS-drain hit
+(charge drawn out of pd) runs at the upper lock point and the PMOS-drain hit (charge driven in from the
+n-well) at the lower one, the worse polarity for each. The clean run's output edges are the ideal
+clock: the peak output phase displacement is the largest 2 pi (t_struck - t_clean) / 1 ns over the edges
+after the strike, and the error pulses are the missing plus extra edges in windows between the clean
+run's edge midpoints. The charge through the struck leg's resistor into the filter is the integral of
+its last strip's current over 9 ns from the strike.
