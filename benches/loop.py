@@ -22,8 +22,9 @@ SETTLED = "the settling run (behavioural oscillator and dividers, other blocks t
 
 
 def check_cycles(run, aligned, settled_offset):
-    """N output edges in every reference period, and a phase error that moves toward the settled
-    offset while vctrl moves the way that error asks for."""
+    """N output edges in every reference period, vctrl moving the way the phase error asks, and the
+    error's step per cycle turning toward the settled offset (a small frequency error left at the start
+    only delays that)."""
     ref_edges = loop.rising(run.data, "ref_clk")
     ref_edges = ref_edges[ref_edges > aligned - loop.PERIOD / 2]
     counts = loop.counts_per_period(loop.rising(run.data, "clk_out"), ref_edges)
@@ -34,10 +35,12 @@ def check_cycles(run, aligned, settled_offset):
     reasons = []
     if numpy.any(counts != loop.RATIO):
         reasons.append(f"output edges per reference period {counts.tolist()}")
-    if not abs(errors[-1]) < abs(errors[0]):
-        reasons.append("the phase error grew")
-    if numpy.sign(control[-1] - control[0]) != numpy.sign(errors[0]):
+    sense = numpy.sign(errors[0])
+    if numpy.sign(control[-1] - control[0]) != sense:
         reasons.append("vctrl moved against the phase error")
+    steps = numpy.diff(errors)
+    if not sense * steps[-1] < sense * steps[0]:
+        reasons.append("the phase error's step per cycle did not turn toward the settled offset")
     return reasons, ref_edges
 
 

@@ -69,8 +69,11 @@ from release until the phase error stays within 50 ps of its settled value.
 
 The ten-cycle run is the whole loop on transistors, started in lock: the filter at the lock point, the
 detector released 8 ns before a feedback edge, and the reference's first edge 300 ps ahead of the
-settled offset of the settling run. Every reference period must hold exactly 20 output edges, the phase
-error less the settled offset must shrink, and vctrl must move the way that error asks for.
+settled offset of the settling run. Every reference period must hold exactly 20 output edges, vctrl
+must move the way the phase error (less the settled offset) asks for, and the error's step per cycle
+must turn toward the settled offset. The last condition, rather than a smaller error after ten cycles,
+allows for the small frequency error that the tuning fit leaves at the start (about 0.2 % at tt), which
+the loop needs more than ten cycles to remove.
 ``power_mw`` is the IP's supply power over the last five reference periods of this run. ``locked`` is 1
 when both runs pass.
 

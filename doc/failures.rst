@@ -165,6 +165,25 @@ Model loading repeated for every point
    ``alterparam`` with ``reset`` parsed the models again for every point, about 7 s each. The band runs
    now change the band and vctrl sources with ``alter``, which needs no reset.
 
+Strike phase near the limit with the planned filter
+   The ring's gain near 1 GHz came out at 1.5 GHz/V at tt and 1.9 GHz/V at ff, about twice the plan's
+   0.7 /V times f, because the fine-range row pulls the other way. With R2 = 4.5 kohm the PMOS-drain
+   strike moved the output by 0.84 rad at tt (strike bench, schematic), so ff would have passed 1 rad.
+   The strike phase goes as R2 times Kvco, so R2 was halved to 2.25 kohm, with C1 and C2 doubled to
+   160 pF and 8 pF to keep the zero and the C2 pole where they were. The loop gain Icp R2 Kvco / N is then
+   back near the plan's, and the filter takes about 83,000 um^2 of MIM. The preset gates grew to
+   10/20 um, since the bigger capacitors and the weak gate at ss and -40 C slowed preset.
+
+Operating point lost at ff and -40 C
+   The whole loop's operating point failed at ff: gmin and source stepping both failed, and ngspice's
+   transient start ran for over 20 minutes without finishing a 50 ns run. The dividers' dynamic nodes
+   have almost no DC path when cold. Every loop deck now sets ``rshunt=1e10`` (0.1 nA a volt to ground
+   on each node), after which source stepping converges in seconds.
+
+Oscillator runs missing their loads in the pump bench
+   The pump bench's tuning runs load ring_vco with div2_tspc and clock_buffer, which its cell list
+   left out, so ngspice found no div2_tspc. Both cells are now listed for that bench.
+
 Ring started by its enable in the band runs
    The band runs first stepped ring_vco's enable to start the ring. Its V-to-I then settled during the
    measurement window, so the ring read about 0.7 % slow, and the whole loop started "in lock" drifted

@@ -141,7 +141,7 @@ def test_net_charge_weights_the_two_capacitors():
     time = numpy.linspace(0, 100e-9, 1001)
     data = {"time": time, "v(vctrl)": 0.9 + 1e6 * time, f"v({loop.C1_NODE})": 0.9 + 2e5 * time}
     charge = pump.net_charge(data, 20e-9, 80e-9)
-    expected = (80e-12 * 2e5 * 60e-9 + 4e-12 * 1e6 * 60e-9) / 3
+    expected = (160e-12 * 2e5 * 60e-9 + 8e-12 * 1e6 * 60e-9) / 3
     assert charge == pytest.approx(expected, rel=1e-9)
 
 

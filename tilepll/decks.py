@@ -65,21 +65,28 @@ def run_length_ns(band):
     return 9.0 + 1.4 * band
 
 
-def oscillator_deck(points, stretch=1.0):
-    """bias_beta, ring_vco loaded by div2_tspc and clock_buffer (into the 0.5 pF tile load), one run a point."""
-    first_band, first_vctrl = points[0]
-    lines = [
+def ring_lines(band, vctrl, counter=None):
+    """bias_beta feeding ring_vco, which drives div2_tspc (into counter_div with divide setting counter,
+    or the counter's load) and clock_buffer into the 0.5 pF tile load; vctrl is a DC source."""
+    divider = [
+        "cw_div div_clk 0 2f",
+        "xcount div_clk m[3] m[2] m[1] m[0] fb_clk vdd 0 counter_div",
+        "cw_fb fb_clk 0 5f",
+        "cfb_load fb_clk 0 10f",
+    ] if counter is not None else ["cdiv_load div_clk 0 12f"]
+    return [
         supply(),
         static_line("enable_bias", "enable_bias", 1),
         static_line("enable", "enable", 1),
-        code_lines("band", first_band),
-        f"vvctrl vctrl 0 {first_vctrl:.5f}",
+        code_lines("band", band),
+        *([code_lines("m", counter)] if counter is not None else []),
+        f"vvctrl vctrl 0 {vctrl:.5f}",
         "xbias enable_bias nbias vpreset vdd 0 bias_beta",
         "cw_nbias nbias 0 5f",
         "xring vctrl band[3] band[2] band[1] band[0] nbias enable ring_out vdd 0 ring_vco",
         "cw_ring ring_out 0 4f",
         "xdiv2 ring_out div_clk div_clkb vdd 0 div2_tspc",
-        "cdiv_load div_clk 0 12f",
+        *divider,
         "xbuffer ring_out clk_out vdd 0 clock_buffer",
         "cload clk_out 0 0.5p",
         ".options method=trap",
@@ -91,13 +98,21 @@ def oscillator_deck(points, stretch=1.0):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    # alter changes the sources without parsing the models again, as reset would
+
+
+def alter_code(prefix, value):
+    """alter changes a source without parsing the models again, as alterparam and reset would."""
+    return [f"alter v{prefix}{bit} dc = {level * vdd():.4f}" for bit, level in zip(range(3, -1, -1), bits(value))]
+
+
+def oscillator_deck(points, stretch=1.0):
+    """The ring and its loads, one run a (band, vctrl) point."""
+    lines = ring_lines(*points[0])
     for index, (band, vctrl) in enumerate(points):
-        changes = [f"alter vband{bit} dc = {level * vdd():.4f}" for bit, level in zip(range(3, -1, -1), bits(band))]
         stop = run_length_ns(band) * stretch
         # about 60 steps a cycle at the fastest frequency a band of this run length can have
-        lines += changes + [f"alter vvctrl dc = {vctrl:.5f}", f"tran 2p {stop:.3f}n 0 {stop / 1.5:.2f}p",
-                            f"wrdata point{index}.txt v(ring_out)", "destroy all"]
+        lines += alter_code("band", band) + [f"alter vvctrl dc = {vctrl:.5f}", f"tran 2p {stop:.3f}n 0 {stop / 1.5:.2f}p",
+                                             f"wrdata point{index}.txt v(ring_out)", "destroy all"]
     lines += ["rusage", ".endc"]
     return "\n".join(lines)
 
@@ -135,34 +150,10 @@ def _column(data, node):
 
 
 def divider_deck(band, vctrl, settings, stop_ns):
-    """ring_vco at a fixed band and vctrl driving div2_tspc and counter_div, one run a divide setting."""
-    lines = [
-        supply(),
-        static_line("enable_bias", "enable_bias", 1),
-        static_line("enable", "enable", 1),
-        code_lines("band", band),
-        code_lines("m", settings[0]),
-        f"vvctrl vctrl 0 {vctrl:.5f}",
-        "xbias enable_bias nbias vpreset vdd 0 bias_beta",
-        "cw_nbias nbias 0 5f",
-        "xring vctrl band[3] band[2] band[1] band[0] nbias enable ring_out vdd 0 ring_vco",
-        "cw_ring ring_out 0 4f",
-        "xdiv2 ring_out div_clk div_clkb vdd 0 div2_tspc",
-        "cw_div div_clk 0 2f",
-        "xcount div_clk m[3] m[2] m[1] m[0] fb_clk vdd 0 counter_div",
-        "cw_fb fb_clk 0 5f",
-        "cfb_load fb_clk 0 10f",
-        "xbuffer ring_out clk_out vdd 0 clock_buffer",
-        "cload clk_out 0 0.5p",
-        ".options method=trap",
-        ".nodeset v(nbias)=0.6",
-        f".ic v(xring.{RING_KICK})=0",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
+    """The ring at a fixed band and vctrl driving div2_tspc and counter_div, one run a divide setting."""
+    lines = ring_lines(band, vctrl, counter=settings[0])
     for index, setting in enumerate(settings):
-        lines += [f"alter vm{bit} dc = {level * vdd():.4f}" for bit, level in zip(range(3, -1, -1), bits(setting))]
+        lines += alter_code("m", setting)
         lines += [f"tran 1p {stop_ns}n 0 5p", f"wrdata divide{index}.txt v(ring_out) v(fb_clk)", "destroy all"]
     lines += ["rusage", ".endc"]
     return "\n".join(lines)

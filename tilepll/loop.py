@@ -13,6 +13,11 @@ RATIO = 20
 COUNT = RATIO // 2  # counter_div setting after div2_tspc
 PERIOD = 1 / REFERENCE_HZ
 
+# A 1e10 ohm path from every node to ground lets the operating point converge at ff and -40 C,
+# where the dividers' dynamic nodes otherwise leave it to a transient start that never ends.
+# It leaks 0.1 nA a volt, far below the junctions' own leakage when hot.
+CONVERGENCE = "rshunt=1e10"
+
 # Inner nodes of the hierarchy that the benches set or probe
 C1_NODE = "xpump.xlf.c1"
 RING_KICK = f"xring.{decks.RING_KICK}"
@@ -125,7 +130,7 @@ def transistor_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=No
         f".ic v(vctrl)={vctrl:.5f} v(xpll.{C1_NODE})={vctrl:.5f} v(xpll.{RING_KICK})=0",
         f".nodeset v(xpll.{BIAS_NODE})=0.6",
         # KLU is faster than the default solver at this size; 20 ps keeps 50 steps in a 1 GHz cycle
-        ".options method=trap klu",
+        f".options method=trap klu {CONVERGENCE}",
         f".save {vectors} " + " ".join(saves),
         f".tran 2p {stop:.6g} 0 20p",
         ".control",
@@ -196,7 +201,7 @@ def settling_deck(band_curve, delay, release, stop, phase0):
         "cdivide fb_clk 0 10f",
         ".ic v(dphi)=0",
         f".nodeset v(xloop.{BIAS_NODE})=0.6",
-        ".options method=trap klu",
+        f".options method=trap klu {CONVERGENCE}",
         f".tran 5p {stop:.6g} 0 100p",
         ".control",
         "set wr_singlescale",

@@ -12,6 +12,9 @@ CYCLES = 6
 RIPPLE_START = 2e-9 + 2 * PERIOD
 RIPPLE_CYCLES = 6
 FIRST_EDGE = 2e-9
+# loop_filter's capacitors; only their ratio sets the zero of the net charge
+C1_FARADS = 160e-12
+C2_FARADS = 8e-12
 
 
 def lock_point(folder, band):
@@ -53,7 +56,7 @@ def deck(band, vctrl, delays, cycles, name):
         "cw_vctrl vctrl 0 5f",
         f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
         ".nodeset v(nbias)=0.6",
-        ".options method=trap",
+        f".options method=trap {loop.CONVERGENCE}",
         f".tran 1p {stop:.6g} 0 20p",
         ".control",
         "set wr_singlescale",
@@ -73,7 +76,7 @@ def net_charge(data, start, stop):
     control = data[next(key for key in data if key.lower() == "v(vctrl)")]
     plate = data[next(key for key in data if key.lower() == f"v({loop.C1_NODE})")]
     at = numpy.array([start, stop])
-    moved = 80e-12 * numpy.diff(numpy.interp(at, time, plate))[0] + 4e-12 * numpy.diff(numpy.interp(at, time, control))[0]
+    moved = C1_FARADS * numpy.diff(numpy.interp(at, time, plate))[0] + C2_FARADS * numpy.diff(numpy.interp(at, time, control))[0]
     return moved / ((stop - start) / PERIOD)
 
 
