@@ -21,8 +21,8 @@ BEHAVIOURAL = ROOT / "spice/behavioural.spice"
 RELEASE = 200e-9
 PHASE_ERROR = 5e-9
 
-# The loop bench's settling run at tt holds its final offset within 50 ps from about 2.7 us after
-# release. 6 us gives the judged last 1 us and about 2 us to spare, and keeps four runs short.
+# Lock takes 0.9 to 3.3 us after release at tt and ss. 6 us holds the judged last 1 us with at least
+# 1.7 us to spare, and keeps four runs short.
 LENGTH = 6e-6
 
 # res_high_po and cap_mim_m3_1 at the corner's passive setting, for the plain elements

@@ -24,7 +24,8 @@ First review
        phase margin.
      - high
      - Control window VDD/3 to 2VDD/3, coarse range defined at VDD/2, filter resized to 4.5 kohm,
-       80 pF and 4 pF.
+       80 pF and 4 pF. Since the ring's gain came out twice the plan's, the built filter is 2.25 kohm,
+       160 pF and 8 pF, which keeps the loop gain, the zero and the C2 pole of the plan.
      - Model bench (bandwidth and phase margin at every corner and both window edges), not built yet.
        The filter values are in ``pump_filter``.
    * - R2
@@ -32,7 +33,8 @@ First review
        refills from vctrl. About 25 fC reaches the filter whatever the leg count, which gave 1 to 1.5 rad
        with the first filter.
      - high
-     - R2 times Kvco halved at the same loop gain.
+     - R2 times Kvco halved at the same loop gain. The built ring's Kvco is about twice the plan's, so
+       R2 was halved again (2.25 kohm).
      - ``strike`` bench, both polarities at the worse window edge of each, every corner, printing the
        charge through the struck leg's resistor beside the peak phase.
    * - R3
@@ -126,7 +128,8 @@ Second review
        which a resistor with lumped end capacitance hides.
      - high
      - Each leg's resistor is simulated as ten series segments, the charge per pulse is measured, and
-       the leg count is chosen from the measured gain.
+       the leg count is chosen from the measured gain: four legs of 206 kohm give 71 to 76 uA at 0.9 V
+       (``benches/pump_filter_gain.sp``, tt, schematic), where sixteen gave about 300 uA.
      - ``benches/pump_filter_gain.sp`` (charge per cycle against phase error) and the ``pump`` bench;
        the model fit is not built yet.
    * - S4

@@ -166,8 +166,8 @@ Model loading repeated for every point
    now change the band and vctrl sources with ``alter``, which needs no reset.
 
 Strike phase near the limit with the planned filter
-   The ring's gain near 1 GHz came out at 1.5 GHz/V at tt and 1.9 GHz/V at ff, about twice the plan's
-   0.7 /V times f, because the fine-range row pulls the other way. With R2 = 4.5 kohm the PMOS-drain
+   The ring's gain near 1 GHz came out at 1.5 to 1.7 GHz/V at tt and 1.9 GHz/V at ff (oscillator runs of
+   the loop bench, schematic), about twice the plan's 0.7 /V times f, because the fine-range row pulls the other way. With R2 = 4.5 kohm the PMOS-drain
    strike moved the output by 0.84 rad at tt (strike bench, schematic), so ff would have passed 1 rad.
    The strike phase goes as R2 times Kvco, so R2 was halved to 2.25 kohm, with C1 and C2 doubled to
    160 pF and 8 pF to keep the zero and the C2 pole where they were. The loop gain Icp R2 Kvco / N is then

@@ -31,7 +31,7 @@ aoutputs [up_d up_bar dn_d dn_bar] [up upb dn dnb] pfd_output
 * Voltage-based pump as switched conductances to the rails through R_leg / legs, and the filter as
 * plain elements of the kit's values; rscale and cscale carry the corner's passive spread
 .subckt pump_filter_behavioural upb dn preset presetb vpreset vctrl vdd vss
-+ params: leg_resistance=206k legs=4 r2=4.5k c1=80p c2=4p rscale=1 cscale=1
++ params: leg_resistance=206k legs=4 r2=2.25k c1=160p c2=8p rscale=1 cscale=1
 * the transistor block's gate and wire loads
 cupb upb vss 25f
 cdn dn vss 22f

@@ -10,6 +10,11 @@ from . import measure, sim, waveform
 REFERENCE_HZ = 50e6
 # a ring_vco stage node, pulled low at the operating point to start the ring
 RING_KICK = "s1"
+
+# A 1e10 ohm path from every node to ground lets the operating point converge at ff and -40 C,
+# where the dividers' dynamic nodes otherwise leave it to a transient start that never ends.
+# It leaks 0.1 nA a volt, far below the junctions' own leakage when hot.
+CONVERGENCE = "rshunt=1e10"
 PERIOD = 1 / REFERENCE_HZ
 
 
@@ -89,7 +94,7 @@ def ring_lines(band, vctrl, counter=None):
         *divider,
         "xbuffer ring_out clk_out vdd 0 clock_buffer",
         "cload clk_out 0 0.5p",
-        ".options method=trap",
+        f".options method=trap {CONVERGENCE}",
         # the operating point must find the bias running, not its zero-current state; the ring
         # starts from its operating point with one stage node pulled low, so that its bias is settled
         ".nodeset v(nbias)=0.6",

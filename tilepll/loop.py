@@ -13,10 +13,7 @@ RATIO = 20
 COUNT = RATIO // 2  # counter_div setting after div2_tspc
 PERIOD = 1 / REFERENCE_HZ
 
-# A 1e10 ohm path from every node to ground lets the operating point converge at ff and -40 C,
-# where the dividers' dynamic nodes otherwise leave it to a transient start that never ends.
-# It leaks 0.1 nA a volt, far below the junctions' own leakage when hot.
-CONVERGENCE = "rshunt=1e10"
+CONVERGENCE = decks.CONVERGENCE
 
 # Inner nodes of the hierarchy that the benches set or probe
 C1_NODE = "xpump.xlf.c1"

@@ -13,11 +13,17 @@ along its body is simulated where it sits. A pulse on UP or DN switches the
 leg's end of the resistor to a rail, and the current into the filter follows
 the voltage across the resistor rather than a current source.
 
-The filter is C2 = 4 pF from vctrl to vss and R2 = 4.5 kΩ (res_high_po_1p41) in
-series with C1 = 80 pF (44 cap_mim_m3_1 units of 30 × 30 µm). C2 is two units of
-30 × 33 µm, so the MIM area is 41,600 µm². While preset is high, two
-transmission gates tie vctrl and the C1 node to vpreset. Each gate is about
-0.3 kΩ at VDD/2, small next to the ladder's 3 kΩ.
+The filter is C2 = 8 pF from vctrl to vss and R2 = 2.25 kΩ (res_high_po_1p41) in
+series with C1 = 160 pF (88 cap_mim_m3_1 units of 30 × 30 µm). C2 is four units of
+30 × 33 µm, so the MIM area is 83,000 µm². While preset is high, two
+transmission gates (N 10 µm, P 20 µm) tie vctrl and the C1 node to vpreset.
+
+The plan's filter was 4.5 kΩ, 80 pF and 4 pF. The ring's gain came out about twice
+the plan's, and the strike's phase goes as R2 times Kvco, so R2 was halved and C1
+and C2 doubled, which keeps the loop gain, the zero and the C2 pole. The figures
+below that depend on the filter (ripple, strike charge into the filter, preset
+settling) were measured with the plan's filter and have not been rerun with the
+new one; the sign-off benches measure the spur and the strike on the new filter.
 
 We use four legs instead of sixteen. The resistor body holds charge, so a short
 pulse moves several times more charge than V·t/R, and four legs already give
@@ -54,9 +60,9 @@ PMOS switch    W 1.4 µm, L 0.15 µm     2.8 times the NMOS, so that the reset o
                                        holds pd near VDD/2 at tt
 NMOS switch    W 0.5 µm, L 0.15 µm     small gate and drain load
 Leg resistor   10 × 19.7 µm, 0.35 µm   206 kΩ at tt, 20.6 kΩ a strip
-R2             18.33 µm, 1.41 µm wide  4.5 kΩ, wide strip for matching
-C1, C2         44 and 2 MIM units      80 pF and 4 pF
-Preset gates   N 4 µm, P 8 µm, L 0.15  about 0.3 kΩ at VDD/2
+R2             8.56 µm, 1.41 µm wide   2.25 kΩ, sets the strike phase with Kvco
+C1, C2         88 and 4 MIM units      160 pF and 8 pF, C1/C2 = 20
+Preset gates   N 10 µm, P 20 µm        both halves near threshold at VDD/2 at ss
 =============  ======================  =================================================
 
 Wire loads are estimates: 1 fF on each pd, 0.3 fF on each strip jumper, 20 fF on
