@@ -73,8 +73,8 @@ within the CPU budget. Stage 4 is the loop bench's settling run, shortened from 
 Stage 5 is the loop bench's ten-cycle run (``loop.start_in_lock``): the whole tile_pll on transistors,
 the filter at the lock point, the detector released 8 ns before the aligned feedback edge and the
 reference's first edge 300 ps ahead of stage 4's settled offset. It is judged by ``check_cycles`` of
-``benches/loop.py``: 20 output edges in every reference period, a phase error less the settled offset
-that ends smaller than it started, and vctrl moving the way that error asks for. Its offset column is
+``benches/loop.py``: 20 output edges in every reference period, vctrl moving the way the phase error
+(less the settled offset) asks for, and the error's step per cycle turning toward the settled offset. Its offset column is
 the phase error at the last reference edge. A whole lock from preset on transistors takes over an hour
 and is the separate target ``make lock-tt``.
 

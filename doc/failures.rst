@@ -180,6 +180,11 @@ Operating point lost at ff and -40 C
    have almost no DC path when cold. Every loop deck now sets ``rshunt=1e10`` (0.1 nA a volt to ground
    on each node), after which source stepping converges in seconds.
 
+Divider run too short at ss and -40 C
+   The divider check ran 40 ns. At ss and -40 C the ring's highest frequency is only 1.5 GHz, so M = 10
+   gave two feedback edges after the first 5 ns and the bench stopped without a count. The run is now
+   60 ns, which holds three edges down to a 1.2 GHz ring.
+
 Oscillator runs missing their loads in the pump bench
    The pump bench's tuning runs load ring_vco with div2_tspc and clock_buffer, which its cell list
    left out, so ngspice found no div2_tspc. Both cells are now listed for that bench.

@@ -164,8 +164,9 @@ def divider_deck(band, vctrl, settings, stop_ns):
     return "\n".join(lines)
 
 
-def run_divider_check(folder, band, vctrl, settings=(5, 10), stop_ns=40.0):
-    """Ring edges between feedback edges for each divide setting M; each must be exactly 2 M."""
+def run_divider_check(folder, band, vctrl, settings=(5, 10), stop_ns=60.0):
+    """Ring edges between feedback edges for each divide setting M; each must be exactly 2 M.
+    60 ns holds at least three feedback edges at M = 10 down to a 1.2 GHz ring."""
     folder = Path(folder)
     log, _ = sim.run(divider_deck(band, vctrl, list(settings), stop_ns), folder, "divider")
     found = {}

@@ -1,0 +1,42 @@
+Whole lock on transistors
+=========================
+
+``make lock-tt`` runs the whole loop on transistors at tt, N = 20, from preset until lock is held. It
+is the one run in which every block, the dividers and the oscillator included, is a transistor
+schematic from the start of acquisition to lock; the sign-off's loop bench uses the two shorter runs
+instead. The script is ``benches/full_lock.py``.
+
+The script first makes the same oscillator runs as the loop bench (band search at VDD/2, the band's
+tuning curve) and a settling run on the fitted behavioural oscillator, which sets how long the
+transistor run lasts: 200 ns of preset, the settling run's lock time (at least 2 us), and 2.5 us more.
+The transistor run then starts with preset high (vctrl and the C1 node at vpreset, the detector held),
+releases both at 200 ns, and is judged as the settling run is: over the last 1 us every reference
+period holds 20 output edges of ``clk_out``, the feedback offset moves less than 50 ps peak to peak,
+and no slip happens after the phase error first falls below 1 ns.
+
+Recorded run
+------------
+
+Run once with the committed design (filter 2.25 kohm, 160 pF, 8 pF; ring_vco of the second pass),
+schematic with estimated wire loads, on the machine that runs CI, alongside other simulations.
+
+======================================  ===================================
+Figure                                  Value
+======================================  ===================================
+band chosen by the search               2
+lock on the settling run                held, 2.59 us after release
+lock on the whole transistor run        held
+lock time, whole transistor run         2.11 us after release
+feedback offset at lock                 +311 ps (feedback lags)
+simulated time                          5.29 us
+CPU time of the transistor run          3616 s (0.68 s per simulated ns)
+======================================  ===================================
+
+The plot ``doc/plots/lock_transient_tt.png`` (made by the same script) shows vctrl and the phase error
+at each reference edge. The loop leaves preset with the feedback 0.6 ns late, since the ring's phase at
+release is whatever it is. The band's frequency at vpreset (0.907 V) is about 1 % above 1 GHz, so the
+error swings to -2.5 ns while vctrl falls, and the loop settles at 0.8966 V with the offset that the
+pump bench measures (310 ps at tt). A step of about 20 ps near 3.75 us is one of the slow wobbles of
+the lock point that ``doc/bringup.rst`` describes; it stays inside the 50 ps limit.
+
+Only tt was run. The other corners' whole locks were not run; the loop bench's two runs serve there.

@@ -26,10 +26,37 @@ drift tracking, registers), the comparator window, the loop model, the layout an
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the transistor schematics with estimated wire loads (nothing is extracted
+yet), from one `signoff run signoff/tile_pll.toml` of this design on 2026-12-20 unless the row says
+otherwise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives
+low).
 
-Each figure names the run that made it. "Schematic" means the xschem netlists with junction areas and
-estimated wire loads; nothing here is extracted from a layout yet.
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Slowest band at VDD/3 | at most 500 MHz | 250 | 210 | 319 (415 at 125 C, 1.71 V) | vco bench, band runs |
+| Fastest band at 2VDD/3 | at least 1000 MHz | 1787 | 1364 (1200 at -40 C) | 2521 | vco bench, band runs |
+| Least overlap of adjacent bands | at least 10 % | 90 | 86 | 94 | vco bench, band runs |
+| Each half of the window, f ratio (own row) | at least 1.22 | 1.44 | 1.33 | 1.55 (1.27 at 125 C, 1.71 V) | vco bench, band runs |
+| Dividers count at the ring's top (own row) | 1 | 1 | 1 | 1 (1 at 125 C, 1.71 V) | vco bench, divider runs |
+| Reference spur | at most -32 dBc | -56.2 | -68.1 | -52.2 | pump bench, ripple run |
+| Reference spur, 8 mismatch samples | at most -32 dBc | worst -51.0 | | | pump bench, ripple run |
+| Static offset (stretch, untrimmed) | none | +310 ps | +64 ps | +321 ps | pump bench, offset runs |
+| Lock at N = 20 | 1 | 1 | 1 | 1 | loop bench, settling and ten-cycle runs |
+| Lock time (stretch) | none | 2.3 us | 2.9 us | 2.4 us | loop bench, settling run (behavioural oscillator and dividers) |
+| Power at 1 GHz into 0.5 pF | at most 14 mW | 5.44 | (4.75) | (6.36) | loop bench, ten-cycle run on transistors |
+| Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench |
+| Strike on a pump drain, peak output phase | at most 1 rad | 0.48 | 0.30 | 0.52 | strike bench |
+
+The divider check at ss and -40 C and the fastest band there come from the same bench after its
+divider run was lengthened; the whole loop on transistors at tt, from preset, locked 2.11 us after
+release in 5.3 us of simulation (`make lock-tt`, `doc/full_lock.rst`). Rows of the loop model
+(bandwidth, phase margin, settling, temperature ramp, model agreement), jitter, the controller and the
+flow are not built yet and stand in `signoff/pending`, together with the plan's budgets that the
+blocks miss (temperature drift, Kvco, detector pulse at ss, bias power).
+
+![Band curves at tt](doc/plots/bands_tt.png)
+
+![Whole transistor lock at tt](doc/plots/lock_transient_tt.png)
 
 ## Commands
 
