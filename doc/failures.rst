@@ -76,6 +76,21 @@ Current with enable low
    ``vi_d`` floated and 20 to 90 uA kept flowing with the ring stopped. A PMOS pull-up on ``vi_d`` holds
    it off.
 
+Compressed frequency curve (second pass)
+   With the real bias, band 0's frequency rose only as about the square root of the stage current
+   (current times 2.0, frequency times 1.39 at tt), so the upper half of the window reached only 1.209
+   at ss and 1.18 at ff, 125 C and 1.71 V, against the project's row of 1.22. The narrow NMOS inverter
+   and series devices and the wide starving PMOS's drain charge caused it. Three recorded attempts
+   (``doc/blocks/ring_vco.rst``): a wider NMOS side, then a narrower starving PMOS (48 um), then
+   16 um inverters with 32 um series devices. The last meets the row everywhere (1.27 at the fast and hot
+   crossing), and a 2 x 2.5 um bank unit brought the slowest band back under 500 MHz there.
+
+Temperature drift
+   The ring runs 42 % faster at 125 C than at -40 C at tt (51 % at ss) at a fixed band and vctrl,
+   against the plan's 10 %. The reference current is flat to 2 %, so the stages themselves move less
+   charge before the next one switches as they warm. Not fixed in this release; it stands in
+   ``signoff/pending`` as a budget the ramp rows depend on.
+
 pfd
 ---
 
@@ -153,6 +168,15 @@ Slips counted where none happened
 Flat control voltage not refused
    Rounding left a spur amplitude of about 1e-17 V instead of 0 on a flat vctrl. The ripple must now be
    above 1 pV.
+
+Bring-up
+--------
+
+Behavioural detector from B-sources
+   The first behavioural detector used B-sources on small capacitors. Their charge was below ngspice's
+   charge tolerance, so the time step skipped the 5 ps internal events, the reset node rang to -0.24 V
+   and a latch missed its set at 100 ps of offset. XSPICE flip-flops with every delay set and DAC
+   bridges with 62.5 ps ramps replaced it.
 
 Bench plumbing
 --------------
