@@ -49,8 +49,8 @@ low).
 
 The dividers also count exactly at ss and -40 C (own row, same run). The whole loop on transistors at
 tt, from preset, locked 2.11 us after release in 5.3 us of simulation (`make lock-tt`,
-`doc/full_lock.rst`). The sign-off run's benches took 136 CPU minutes (vco 26, pump 34, loop 22,
-strike 54) and 27 minutes on 8 cores. Rows of the loop model
+`doc/full_lock.rst`). The sign-off's benches took 136 and 166 CPU minutes in two clean-clone
+runs of the same design (strike 54 and 71 of them), and 27 to 33 minutes on 8 cores. Rows of the loop model
 (bandwidth, phase margin, settling, temperature ramp, model agreement), jitter, the controller and the
 flow are not built yet and stand in `signoff/pending`, together with the plan's budgets that the
 blocks miss (temperature drift, Kvco, detector pulse at ss, bias power).
