@@ -27,7 +27,7 @@ def transistor_deck(band, stop):
         "cload clk_out 0 0.5p",
         f".ic v(xpll.{loop.RING_KICK})=0",
         f".nodeset v(xpll.{loop.BIAS_NODE})=0.6",
-        f".options method=trap klu {loop.CONVERGENCE}",
+        f".options method=trap klu {decks.CONVERGENCE}",
         ".save v(ref_clk) v(fb_clk) v(clk_out) v(vctrl) i(vsupply)",
         f".tran 2p {stop:.6g} 0 20p",
         ".control",

@@ -13,8 +13,6 @@ RATIO = 20
 COUNT = RATIO // 2  # counter_div setting after div2_tspc
 PERIOD = 1 / REFERENCE_HZ
 
-CONVERGENCE = decks.CONVERGENCE
-
 # Inner nodes of the hierarchy that the benches set or probe
 C1_NODE = "xpump.xlf.c1"
 RING_KICK = f"xring.{decks.RING_KICK}"
@@ -127,7 +125,7 @@ def transistor_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=No
         f".ic v(vctrl)={vctrl:.5f} v(xpll.{C1_NODE})={vctrl:.5f} v(xpll.{RING_KICK})=0",
         f".nodeset v(xpll.{BIAS_NODE})=0.6",
         # KLU is faster than the default solver at this size; 20 ps keeps 50 steps in a 1 GHz cycle
-        f".options method=trap klu {CONVERGENCE}",
+        f".options method=trap klu {decks.CONVERGENCE}",
         f".save {vectors} " + " ".join(saves),
         f".tran 2p {stop:.6g} 0 20p",
         ".control",
@@ -198,7 +196,7 @@ def settling_deck(band_curve, delay, release, stop, phase0):
         "cdivide fb_clk 0 10f",
         ".ic v(dphi)=0",
         f".nodeset v(xloop.{BIAS_NODE})=0.6",
-        f".options method=trap klu {CONVERGENCE}",
+        f".options method=trap klu {decks.CONVERGENCE}",
         f".tran 5p {stop:.6g} 0 100p",
         ".control",
         "set wr_singlescale",

@@ -56,7 +56,7 @@ def deck(band, vctrl, delays, cycles, name):
         "cw_vctrl vctrl 0 5f",
         f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
         ".nodeset v(nbias)=0.6",
-        f".options method=trap {loop.CONVERGENCE}",
+        f".options method=trap {decks.CONVERGENCE}",
         f".tran 1p {stop:.6g} 0 20p",
         ".control",
         "set wr_singlescale",
