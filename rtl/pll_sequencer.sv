@@ -1,0 +1,166 @@
+`timescale 1ns/1ps
+
+// Start-up and recovery sequencer. It turns the bias on, holds the loop in preset while vctrl settles
+// and the band search runs, then releases preset and waits for lock. A lost lock, an acquisition that
+// times out or a drift tracker stuck at the end of the band range sends it back to preset for another
+// try, and the third failed try in a row ends in the failed state with cal_fail set and the loop held
+// in preset. A register write that changes the setting restarts the sequence from preset.
+module pll_sequencer #(
+    parameter int BIAS_CYCLES = 8,
+    parameter int PRESET_CYCLES = 48,
+    parameter int SEARCH_TIMEOUT = 512,
+    parameter int ACQUIRE_TIMEOUT = 1024,
+    parameter int HELD_CYCLES = 2048,
+    parameter int TRIES = 3
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    // Settings
+    input  logic       enable_setting,
+    input  logic       restart,
+    input  logic       override_on,
+    input  logic [3:0] override_band,
+
+    // Band search
+    input  logic [3:0] search_code,
+    input  logic       search_done,
+    input  logic       search_found,
+    input  logic [3:0] search_result,
+
+    // Lock detector and drift tracking
+    input  logic       acquired,
+    input  logic       lost,
+    input  logic       step_faster,
+    input  logic       step_slower,
+    input  logic       saturated,
+
+    output logic [2:0] state,
+    output logic [1:0] failures,
+    output logic [3:0] band,
+    output logic       bias_enable,
+    output logic       preset,
+    output logic       searching,
+    output logic       detecting,
+    output logic       tracking,
+    output logic       locked,
+    output logic       cal_fail,
+    output logic       busy,
+    output logic       store
+);
+
+    localparam logic [2:0] DISABLED = 3'd0;
+    localparam logic [2:0] BIAS = 3'd1;
+    localparam logic [2:0] PRESET = 3'd2;
+    localparam logic [2:0] SEARCH = 3'd3;
+    localparam logic [2:0] ACQUIRE = 3'd4;
+    localparam logic [2:0] LOCKED = 3'd5;
+    localparam logic [2:0] FAILED = 3'd6;
+
+    logic [11:0] timer;
+    logic [2:0]  next_state;
+    logic [1:0]  next_failures;
+    logic [3:0]  next_band;
+    logic        retry;
+    logic [1:0]  retry_failures;
+
+    // A loss after a long lock starts a new count of tries.
+    assign retry_failures = (state == LOCKED && timer >= 12'(HELD_CYCLES)) ? 2'd1 : failures + 2'd1;
+
+    // Next state
+    always_comb begin
+        next_state = state;
+        next_failures = failures;
+        next_band = band;
+        retry = 1'b0;
+
+        if (!enable_setting) begin
+            next_state = DISABLED;
+            next_failures = 2'd0;
+        end else if (restart) begin
+            next_state = state == DISABLED ? BIAS : PRESET;
+            next_failures = 2'd0;
+        end else begin
+            case (state)
+                DISABLED: next_state = BIAS;
+
+                BIAS: if (timer >= 12'(BIAS_CYCLES - 1)) next_state = PRESET;
+
+                PRESET: begin
+                    if (override_on) next_band = override_band;
+                    if (timer >= 12'(PRESET_CYCLES - 1)) next_state = override_on ? ACQUIRE : SEARCH;
+                end
+
+                SEARCH: begin
+                    next_band = search_code;
+                    if (search_done) begin
+                        next_band = search_result;
+                        next_state = search_found ? ACQUIRE : FAILED;
+                    end else if (timer >= 12'(SEARCH_TIMEOUT - 1)) begin
+                        next_state = FAILED;
+                    end
+                end
+
+                ACQUIRE: begin
+                    if (acquired) next_state = LOCKED;
+                    else if (timer >= 12'(ACQUIRE_TIMEOUT - 1)) retry = 1'b1;
+                end
+
+                LOCKED: begin
+                    if (lost || saturated) retry = 1'b1;
+                    else if (step_faster) next_band = band - 4'd1;
+                    else if (step_slower) next_band = band + 4'd1;
+                    if (timer >= 12'(HELD_CYCLES)) next_failures = 2'd0;
+                end
+
+                FAILED: ;
+
+                default: next_state = DISABLED;
+            endcase
+
+            if (retry) begin
+                next_failures = retry_failures;
+                next_state = {30'd0, retry_failures} >= TRIES ? FAILED : PRESET;
+            end
+        end
+    end
+
+    // State and registered outputs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= DISABLED;
+            timer <= '0;
+            failures <= 2'd0;
+            band <= 4'd0;
+            bias_enable <= 1'b0;
+            preset <= 1'b1;
+            searching <= 1'b0;
+            detecting <= 1'b0;
+            tracking <= 1'b0;
+            locked <= 1'b0;
+            cal_fail <= 1'b0;
+            busy <= 1'b0;
+            store <= 1'b0;
+        end else begin
+            state <= next_state;
+            failures <= next_failures;
+            band <= next_band;
+
+            if (next_state != state) timer <= '0;
+            else if (timer != '1) timer <= timer + 12'd1;
+
+            bias_enable <= next_state != DISABLED;
+            preset <= next_state != ACQUIRE && next_state != LOCKED;
+            searching <= next_state == SEARCH;
+            detecting <= next_state == ACQUIRE || next_state == LOCKED;
+            tracking <= next_state == LOCKED && !override_on;
+            locked <= next_state == LOCKED;
+            cal_fail <= next_state == FAILED;
+            busy <= next_state == BIAS || next_state == PRESET || next_state == SEARCH || next_state == ACQUIRE;
+
+            // Keep the band that locked, and every drift step after it
+            store <= !override_on && next_state == LOCKED && (state != LOCKED || next_band != band);
+        end
+    end
+
+endmodule
