@@ -1,0 +1,476 @@
+"""Self-checking cocotb cases of pll_ctrl closed around the loop model."""
+
+import functools
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy
+
+from tilepll.harness import (BAND, CONTROL, DIVIDE, OVERRIDE, REF_PERIOD, SEQUENCER, STATUS,
+                             STATUS_BUSY, STATUS_CAL_FAIL, STATUS_LOCK_LOST, STATUS_LOCKED, Harness,
+                             band_steps, settle_index)
+from tilepll.model import Parameters
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMETERS = Parameters.load(ROOT / "tests/cases/model_tt.json")
+
+# Design figures of pll_ctrl that the checks lean on
+PRESET_CYCLES = 48
+WINDOW = 32
+WINDOW_STEP = 36
+PERSIST_CYCLES = 16
+HOLD_OFF_CYCLES = 128
+SATURATED_CYCLES = 256
+HELD_CYCLES = 2048
+
+# Bounds of the checks, in reference cycles
+LOCK_LIMIT = 1000
+FAIL_LIMIT = 400
+LOSS_LIMIT = 24
+
+
+def target(m):
+    return 2 * m / REF_PERIOD
+
+
+class Checks:
+    """Named pass or fail results of one case, saved as one JSON line for the bench."""
+
+    def __init__(self, case, log):
+        self.case = case
+        self.log = log
+        self.items = []
+        self.error = None
+
+    def expect(self, condition, text):
+        passed = bool(condition)
+        self.items.append((text, passed))
+        (self.log.info if passed else self.log.error)("%s: %s", "pass" if passed else "FAIL", text)
+        return passed
+
+    @property
+    def failed(self):
+        return sum(not passed for _, passed in self.items)
+
+    def save(self):
+        path = Path(os.environ.get("PLL_CTRL_CHECKS", "checks.jsonl"))
+        with path.open("a") as stream:
+            stream.write(json.dumps({"case": self.case, "checks": self.items, "error": self.error}) + "\n")
+
+
+def case(function):
+    """A cocotb test with its own checks. Every harness it makes is also held to R9: locked is 0 in
+    every cycle in which preset or cal_fail is 1."""
+
+    @cocotb.test()
+    @functools.wraps(function)
+    async def run(dut):
+        checks = Checks(function.__name__, dut._log)
+        harnesses = []
+
+        def make(parameters=PARAMETERS):
+            harness = Harness(dut, parameters)
+            harnesses.append(harness)
+            return harness
+
+        try:
+            await function(dut, make, checks)
+        except Exception as error:
+            checks.error = repr(error)
+            raise
+        finally:
+            for harness in harnesses:
+                records = harness.records
+                if len(records):
+                    held = (records.preset == 1) | (records.cal_fail == 1)
+                    checks.expect(not numpy.any(held & (records.locked == 1)),
+                                  "R9: locked is 0 whenever preset or cal_fail is 1")
+            checks.save()
+        assert checks.failed == 0, f"{checks.failed} failed checks"
+
+    return run
+
+
+# Helpers
+
+def is_locked(record):
+    return record["locked"] == 1
+
+
+def has_failed(record):
+    return record["cal_fail"] == 1
+
+
+async def start(harness, m=10):
+    await harness.start()
+    await harness.reset()
+    if m != 10:
+        await harness.write(DIVIDE, m)
+
+
+async def lock(harness, checks, m=10):
+    """Reset, set M and wait for lock; True when locked."""
+    await start(harness, m)
+    cycles = await harness.run_until(is_locked, LOCK_LIMIT)
+    return checks.expect(cycles is not None, f"locks at M = {m} within {LOCK_LIMIT} cycles")
+
+
+def trial_frequencies(records, begin):
+    """{band: output frequency} in the last cycle of each band while preset was held with the ring on."""
+    found = {}
+    for band, preset, enable, frequency in zip(records.band[begin:], records.preset[begin:],
+                                               records.enable[begin:], records.frequency[begin:]):
+        if preset and enable:
+            found[int(band)] = float(frequency)
+    return found
+
+
+def check_nearest(checks, records, begin, m):
+    """The band kept is the nearest of those the search measured, within one count of the window."""
+    found = trial_frequencies(records, begin)
+    chosen = int(records.band[-1])
+    errors = {band: abs(frequency / target(m) - 1) for band, frequency in found.items()}
+    if not checks.expect(chosen in errors, f"M = {m}: the band kept ({chosen}) was measured"):
+        return
+    checks.expect(errors[chosen] <= min(errors.values()) + 1.0 / WINDOW,
+                  f"M = {m}: band {chosen} is within one count of the nearest measured band "
+                  f"({errors[chosen]:.3f} against {min(errors.values()):.3f})")
+
+
+def check_frequency(checks, harness, m, cycles=50):
+    frequency = harness.records.frequency[-cycles:]
+    error = numpy.max(numpy.abs(frequency / target(m) - 1))
+    checks.expect(error <= 1e-3, f"M = {m}: output within 0.1 % of {target(m) / 1e6:.0f} MHz over the "
+                                 f"last {cycles} cycles (worst {100 * error:.3f} %)")
+
+
+async def slip(harness, checks):
+    """Slip the ring by two reference periods over eight cycles; True when lock is reported lost."""
+    begin = len(harness.records)
+    for _ in range(8):
+        harness.kick(REF_PERIOD / 4)
+        await harness.run(1)
+    cycles = await harness.run_until(lambda record: record["locked"] == 0, LOSS_LIMIT)
+    edges = harness.records.fb_edges[begin:]
+    checks.expect(numpy.any(edges != 1), "the kicks slipped the loop (a cycle without exactly one fb_clk edge)")
+    return checks.expect(cycles is not None and harness.last()["lock_lost"] == 1,
+                         f"lock_lost set and locked cleared within {LOSS_LIMIT + 8} cycles of a slip")
+
+
+# Cases
+
+@case
+async def startup(dut, make, checks):
+    harness = make()
+    await harness.start()
+    await harness.run(3)
+    during = harness.last()
+    checks.expect(during["enable"] == 0 and during["preset"] == 1 and during["locked"] == 0
+                  and during["cal_fail"] == 0 and during["lock_lost"] == 0,
+                  "in reset: enable 0, preset 1, locked, cal_fail and lock_lost 0")
+    await harness.reset(1)
+    begin = len(harness.records)
+
+    await harness.run(100)
+    status = await harness.read(STATUS)
+    checks.expect(status & STATUS_BUSY and not status & STATUS_LOCKED, "busy and not locked during the search")
+    cycles = await harness.run_until(is_locked, LOCK_LIMIT)
+    if not checks.expect(cycles is not None, f"locks within {LOCK_LIMIT} cycles of reset"):
+        return
+
+    records = harness.records
+    enable_rise = begin + int(numpy.argmax(records.enable[begin:] == 1))
+    release = begin + int(numpy.argmax(records.preset[begin:] == 0))
+    checks.expect(enable_rise < release - PRESET_CYCLES - 4 * WINDOW_STEP,
+                  "bias enabled, then preset held through the settling wait and the search")
+    checks.expect(numpy.all(records.band[enable_rise:enable_rise + PRESET_CYCLES] == records.band[enable_rise]),
+                  "band unchanged while vctrl settles in preset")
+    check_nearest(checks, records, begin, 10)
+
+    await harness.run(100)
+    check_frequency(checks, harness, 10)
+    status = await harness.read(STATUS)
+    checks.expect(status == STATUS_LOCKED, f"status reads locked only (0x{status:02x})")
+    checks.expect(await harness.read(BAND) == harness.last()["band"], "the band register reads the band output")
+    checks.expect(await harness.read(DIVIDE) == 10, "M reads 10 after reset")
+    checks.expect(await harness.read(CONTROL) == 1, "enable reads 1 after reset")
+
+
+@case
+async def search_each_n(dut, make, checks):
+    harness = make()
+    if not await lock(harness, checks):
+        return
+    await harness.run(100)
+    visited = {10}
+
+    # Every N, then two settings again, which start from their kept bands
+    for m in (5, 6, 7, 8, 9, 10, 5, 10):
+        begin = len(harness.records)
+        await harness.write(DIVIDE, m)
+        cycles = await harness.run_until(is_locked, LOCK_LIMIT)
+        if not checks.expect(cycles is not None, f"M = {m}: locks within {LOCK_LIMIT} cycles of the write"):
+            continue
+        await harness.run(100)
+        records = harness.records
+        checks.expect(numpy.all(records.div_m[begin + 2:] == m), f"M = {m}: div_m follows the write")
+        checks.expect(numpy.all(records.lock_lost[begin:] == 0), f"M = {m}: lock_lost stays 0 (R9)")
+        check_frequency(checks, harness, m)
+
+        held = int(numpy.sum(records.preset[begin:] == 1))
+        if m in visited:
+            checks.expect(held <= PRESET_CYCLES + 2 * WINDOW_STEP + 4,
+                          f"M = {m}: the search starts from the kept band ({held} cycles in preset)")
+        else:
+            check_nearest(checks, records, begin, m)
+        visited.add(m)
+
+        index = settle_index(records.frequency, target(m), 1e-3, start=begin)
+        settle = "never" if index is None else f"{(index - begin) * REF_PERIOD * 1e6:.2f} us"
+        dut._log.info("M = %d: %d cycles in preset, settled to 0.1 %% after %s", m, held, settle)
+
+
+@case
+async def write_m(dut, make, checks):
+    harness = make()
+    if not await lock(harness, checks):
+        return
+
+    # Values outside 5 to 10 are refused
+    for value in (4, 11, 0x15, 0xFF):
+        begin = len(harness.records)
+        await harness.write(DIVIDE, value)
+        await harness.run(20)
+        records = harness.records
+        checks.expect(await harness.read(DIVIDE) == 10 and numpy.all(records.div_m[begin:] == 10),
+                      f"a write of {value} to M is refused")
+        checks.expect(numpy.all(records.locked[begin:] == 1) and numpy.all(records.preset[begin:] == 0),
+                      f"a write of {value} to M leaves the loop locked")
+
+    # The same M again repeats the search and the acquisition
+    begin = len(harness.records)
+    await harness.write(DIVIDE, 10)
+    records = harness.records
+    checks.expect(await harness.run_until(lambda record: record["preset"] == 1, 4) is not None,
+                  "a write of the same M returns to preset")
+    cycles = await harness.run_until(is_locked, LOCK_LIMIT)
+    checks.expect(cycles is not None, "and locks again")
+    checks.expect(numpy.all(harness.records.lock_lost[begin:] == 0), "lock_lost stays 0 across it (R9)")
+
+
+async def cannot_succeed(checks, harness, m, scale):
+    await start(harness, m)
+    begin = len(harness.records)
+    cycles = await harness.run_until(has_failed, FAIL_LIMIT)
+    checks.expect(cycles is not None, f"ring scaled by {scale}, M = {m}: cal_fail within {FAIL_LIMIT} cycles")
+    found = trial_frequencies(harness.records, begin)
+    errors = [abs(frequency / target(m) - 1) for frequency in found.values()]
+    checks.expect(errors and min(errors) > 6.0 / WINDOW,
+                  f"ring scaled by {scale}, M = {m}: no measured band comes within 6 counts of the target")
+    await harness.run(200)
+    records = harness.records
+    checks.expect(numpy.all(records.locked[begin:] == 0), "locked stays 0")
+    checks.expect(numpy.all(records.preset[-200:] == 1) and numpy.all(records.cal_fail[-200:] == 1),
+                  "the loop stays in preset with cal_fail set")
+    status = await harness.read(STATUS)
+    checks.expect(status == STATUS_CAL_FAIL, f"status reads cal_fail only (0x{status:02x})")
+
+
+@case
+async def search_fails_slow(dut, make, checks):
+    await cannot_succeed(checks, make(PARAMETERS.scaled(0.5)), 10, 0.5)
+
+
+@case
+async def search_fails_fast(dut, make, checks):
+    await cannot_succeed(checks, make(PARAMETERS.scaled(2.0)), 5, 2.0)
+
+
+@case
+async def feedback_dead_from_reset(dut, make, checks):
+    for level in ("low", "high"):
+        harness = make()
+        harness.feedback = level
+        await start(harness)
+        cycles = await harness.run_until(has_failed, FAIL_LIMIT)
+        checks.expect(cycles is not None, f"fb_clk held {level} from reset: cal_fail within {FAIL_LIMIT} cycles")
+        checks.expect(numpy.all(harness.records.locked == 0), f"fb_clk held {level} from reset: locked stays 0")
+
+
+@case
+async def feedback_dead_after_lock(dut, make, checks):
+    for level in ("low", "high"):
+        harness = make()
+        if not await lock(harness, checks):
+            continue
+        await harness.run(50)
+        begin = len(harness.records)
+        harness.feedback = level
+        cycles = await harness.run_until(has_failed, FAIL_LIMIT)
+        checks.expect(cycles is not None, f"fb_clk held {level} after lock: cal_fail within {FAIL_LIMIT} cycles")
+        records = harness.records
+        dropped = numpy.flatnonzero(records.locked[begin:] == 0)
+        checks.expect(len(dropped) and dropped[0] <= 10 and numpy.all(records.locked[begin + dropped[0]:] == 0),
+                      f"fb_clk held {level} after lock: locked falls within 10 cycles and stays 0")
+        checks.expect(records.lock_lost[-1] == 1, f"fb_clk held {level} after lock: lock_lost set")
+
+
+@case
+async def slip_and_tries(dut, make, checks):
+    harness = make()
+    if not await lock(harness, checks):
+        return
+
+    # Three slips in a row, each soon after lock
+    for attempt in (1, 2, 3):
+        await harness.run(20)
+        if not await slip(harness, checks):
+            return
+        if attempt < 3:
+            cycles = await harness.run_until(is_locked, LOCK_LIMIT)
+            if not checks.expect(cycles is not None, f"slip {attempt}: searches again and locks"):
+                return
+            failures = (await harness.read(SEQUENCER) >> 4) & 3
+            checks.expect(failures == attempt, f"slip {attempt}: {failures} failed tries counted")
+        else:
+            cycles = await harness.run_until(has_failed, 4)
+            checks.expect(cycles is not None, "the third failed try sets cal_fail")
+            await harness.run(50)
+            checks.expect(numpy.all(harness.records.preset[-50:] == 1), "and holds the loop in preset")
+
+    # A write restarts, and a loss after a long lock starts a new count
+    await harness.write(DIVIDE, 10)
+    if not checks.expect(await harness.run_until(is_locked, LOCK_LIMIT) is not None, "a write of M after cal_fail locks again"):
+        return
+    await harness.run(HELD_CYCLES + 50)
+    if await slip(harness, checks):
+        cycles = await harness.run_until(is_locked, LOCK_LIMIT)
+        failures = (await harness.read(SEQUENCER) >> 4) & 3
+        checks.expect(cycles is not None and failures == 1,
+                      f"a slip after {HELD_CYCLES} locked cycles counts as the first failed try ({failures})")
+
+
+@case
+async def drift_tracking(dut, make, checks):
+    harness = make()
+    if not await lock(harness, checks):
+        return
+    await harness.run(50)
+
+    # The model keeps the locked band, so that the loop stays locked while the tracker acts on forced
+    # comparator decisions.
+    start_band = harness.last()["band"]
+    harness.model_band = start_band
+    for name, window, sign in (("vc_high", (0, 1), -1), ("vc_low", (1, 0), +1)):
+        begin = len(harness.records)
+        harness.window = window
+        await harness.run(300)
+        harness.window = None
+        await harness.run(50)
+        records = harness.records
+        steps = band_steps(records.band[begin - 1:])
+        times = [index for index, _ in steps]
+        checks.expect(len(steps) and all(change == sign for _, change in steps),
+                      f"{name} held 300 cycles: band steps by {sign:+d} each time ({steps})")
+        checks.expect(len(steps) and PERSIST_CYCLES <= times[0] <= PERSIST_CYCLES + 4,
+                      f"{name}: first step after {PERSIST_CYCLES} cycles ({times[:1]})")
+        checks.expect(all(later - earlier >= HOLD_OFF_CYCLES for earlier, later in zip(times, times[1:])),
+                      f"{name}: at most one step per {HOLD_OFF_CYCLES}-cycle hold-off (steps at {times})")
+        checks.expect(len(steps) <= 1 + (300 - PERSIST_CYCLES) // HOLD_OFF_CYCLES, f"{name}: {len(steps)} steps in 300 cycles")
+        checks.expect(numpy.all(records.locked[begin:] == 1), f"{name}: locked stays 1")
+
+    # At band 0 a long stay above the window asks for a new search
+    harness.window = (0, 1)
+    cycles = await harness.run_until(lambda record: record["band"] == 0, 20 * (HOLD_OFF_CYCLES + PERSIST_CYCLES))
+    if not checks.expect(cycles is not None, "vc_high held: the band walks to 0"):
+        return
+    begin = len(harness.records)
+    cycles = await harness.run_until(lambda record: record["preset"] == 1, SATURATED_CYCLES + 20)
+    checks.expect(cycles is not None and cycles >= SATURATED_CYCLES - 2,
+                  f"at band 0 with vc_high held, preset returns after {SATURATED_CYCLES} cycles ({cycles})")
+    harness.window = None
+    harness.model_band = None
+    checks.expect(await harness.run_until(is_locked, LOCK_LIMIT) is not None, "and the new search locks")
+    checks.expect(numpy.all(harness.records.lock_lost[begin:] == 0), "a saturated band does not set lock_lost")
+
+
+@case
+async def sampling_edge(dut, make, checks):
+    harness = make()
+    if not await lock(harness, checks):
+        return
+    await harness.run(200)
+    offset = float(numpy.median(harness.records.fb_offset[-20:]))
+
+    # fb_clk as the RTL sees it is moved so that its edge sweeps through the ref_clk rising edge, with
+    # 2 ps of uniform jitter on top.
+    begin = len(harness.records)
+    harness.feedback_jitter = 2e-12
+    for shift in range(-6, 7):
+        harness.feedback_delay = (shift * 1e-12 - offset) % REF_PERIOD
+        await harness.run(40)
+    records = harness.records
+    checks.expect(numpy.all(records.locked[begin:] == 1) and numpy.all(records.lock_lost[begin:] == 0),
+                  "S1: fb_clk edge swept from 6 ps before to 6 ps after the ref_clk edge keeps lock")
+
+
+@case
+async def sticky_loss(dut, make, checks):
+    harness = make()
+    if not await lock(harness, checks):
+        return
+    await harness.run(50)
+    if not await slip(harness, checks):
+        return
+    begin = len(harness.records)
+    if not checks.expect(await harness.run_until(is_locked, LOCK_LIMIT) is not None, "locks again after the slip"):
+        return
+    status = await harness.read(STATUS)
+    checks.expect(status == STATUS_LOCKED | STATUS_LOCK_LOST, f"S2: status after the new search shows lock_lost (0x{status:02x})")
+    await harness.run(500)
+    status = await harness.read(STATUS)
+    checks.expect(status == STATUS_LOCKED | STATUS_LOCK_LOST, f"S2: and 10 us later (0x{status:02x})")
+    checks.expect(numpy.all(harness.records.lock_lost[begin:] == 1), "S2: preset and the search leave lock_lost set")
+
+    # A write to a read-only register clears it and restarts nothing
+    begin = len(harness.records)
+    await harness.write(STATUS, 0)
+    status = await harness.read(STATUS)
+    checks.expect(status == STATUS_LOCKED, f"S2: a register write clears lock_lost (0x{status:02x})")
+    checks.expect(numpy.all(harness.records.preset[begin:] == 0), "that write leaves the loop locked")
+
+
+@case
+async def disable_and_override(dut, make, checks):
+    harness = make()
+    if not await lock(harness, checks):
+        return
+    locked_band = harness.last()["band"]
+
+    # Disable, then enable again
+    await harness.write(CONTROL, 0)
+    await harness.run(50)
+    last = harness.last()
+    checks.expect(last["enable"] == 0 and last["preset"] == 1 and last["locked"] == 0, "enable written 0 turns the loop off")
+    await harness.write(CONTROL, 1)
+    checks.expect(await harness.run_until(is_locked, LOCK_LIMIT) is not None, "enable written 1 locks again")
+
+    # Band override: no search, the band as written
+    begin = len(harness.records)
+    await harness.write(OVERRIDE, 0x80 | locked_band)
+    cycles = await harness.run_until(is_locked, LOCK_LIMIT)
+    checks.expect(cycles is not None, f"override to band {locked_band} locks")
+    records = harness.records
+    held = int(numpy.sum(records.preset[begin:] == 1))
+    checks.expect(held <= PRESET_CYCLES + 2, f"override skips the search ({held} cycles in preset)")
+    checks.expect(numpy.all(records.band[begin + 2:] == locked_band), "override holds the band as written")
+
+    harness.window = (0, 1)
+    await harness.run(100)
+    harness.window = None
+    checks.expect(numpy.all(harness.records.band[-100:] == locked_band), "no drift step under the override")
+
+    await harness.write(OVERRIDE, 0)
+    checks.expect(await harness.run_until(is_locked, LOCK_LIMIT) is not None, "clearing the override searches and locks")
