@@ -1,5 +1,6 @@
 """cocotb harness that closes pll_ctrl in Icarus around the loop model, one reference period at a time."""
 
+import math
 import random
 
 import numpy
@@ -218,7 +219,8 @@ class Harness:
         period = self.loop.period(start=start, controls=controls)
 
         # Feedback edges as the RTL sees them
-        for edge, width in zip(period.fb_edges, period.fb_width):
+        widths = numpy.broadcast_to(numpy.asarray(period.fb_width, dtype=float), (len(period.fb_edges),))
+        for edge, width in zip(period.fb_edges, widths):
             shift = self.feedback_delay
             if self.feedback_jitter:
                 shift += self.random.uniform(-self.feedback_jitter, self.feedback_jitter)
@@ -260,7 +262,8 @@ class Harness:
         await Timer(end - now, unit="ps")
         self.time_ps = end
 
-        self.records.append(dict(outputs, time=start, vctrl=period.vctrl, phase_error=period.phase_error,
+        phase_error = math.nan if period.phase_error is None else period.phase_error
+        self.records.append(dict(outputs, time=start, vctrl=period.vctrl, phase_error=phase_error,
                                  frequency=period.frequency, vc_low=vc_low, vc_high=vc_high,
                                  fb_edges=len(period.fb_edges), fb_offset=edge_offset(period.fb_edges, start)))
         self.cycle += 1
@@ -278,7 +281,7 @@ def edge_offset(edges, start):
     """Time of the last edge after the nearest reference edge, from -10 ns to 10 ns; NaN without an
     edge."""
     if not len(edges):
-        return float("nan")
+        return math.nan
     return (edges[-1] - start + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
 
 
