@@ -1,0 +1,165 @@
+pll_ctrl
+========
+
+Design
+------
+
+pll_ctrl is the loop's controller, written in synthesisable SystemVerilog under ``rtl/`` and clocked by
+the 50 MHz reference. After reset it turns on the bias, holds the loop in preset, searches for the
+oscillator band whose frequency at VDD/2 is nearest the target, and releases preset so that the loop
+acquires. It reports lock, steps the band when vctrl drifts toward a rail, and searches again when lock
+is lost. Each job has its own module.
+
+====================  ========================================================================
+Module                Job
+====================  ========================================================================
+pll_ctrl              top level: reset release, feedback count, the modules below
+pll_sequencer         states, time-outs, tries, the band and the analog controls
+pll_band_search       binary search with nearest-band choice, and the band kept for each M
+pll_lock_detector     ``locked`` after 64 clean cycles, ``lock_lost`` on 4 failures in 8
+pll_drift_tracker     one band step after 16 cycles outside the window, then a hold-off
+pll_registers         register port, settings and read-back
+pll_gray_counter      free-running Gray counter clocked by fb_clk
+pll_synchroniser      two-flop synchroniser into ref_clk, first flop on the falling edge
+====================  ========================================================================
+
+Clocks and crossings
+~~~~~~~~~~~~~~~~~~~~
+
+Everything runs on ref_clk except an 8-bit Gray counter clocked by fb_clk. The counter has no reset and no
+enable, so a dead fb_clk freezes it and the ref_clk side reads a count of 0 rather than an old value.
+Its code crosses into ref_clk through a two-flop synchroniser and is turned back into binary. A window's
+count is the difference of two such samples, so nothing ever has to clear the counter. UP, DN,
+``vc_low`` and ``vc_high`` pass through the same kind of synchroniser.
+
+Every synchroniser takes its first sample on the falling edge of ref_clk. In lock the fb_clk edge and
+the UP and DN pulses sit within a few hundred picoseconds of the rising edge, so a sample there would be
+decided by jitter. At the falling edge they are 10 ns away. The second flop samples on the next rising
+edge, which leaves half a period for a metastable first flop to settle.
+
+``rst_n`` is asserted asynchronously and released through two flops on ref_clk. The registers therefore
+take writes from the third rising edge after ``rst_n`` rises. The Gray counter starts from 0 in simulation
+only, through an ``initial`` block, because silicon may start anywhere.
+
+Operation
+---------
+
+Sequencer
+~~~~~~~~~
+
+The sequencer has seven states, read back in the SEQUENCER register. Every state that waits for
+something has a limit. Only the disabled, locked and failed states are held indefinitely.
+
+====  ========  ======  ======  ==============================================  ======================
+Code  State     enable  preset  Leaves when                                     Limit
+====  ========  ======  ======  ==============================================  ======================
+0     disabled  0       1       ``enable`` is 1 in CONTROL                      none
+1     bias      1       1       the bias has had 8 cycles (160 ns) to settle    8 cycles
+2     preset    1       1       vctrl has had 48 cycles (0.96 µs) at VDD/2      48 cycles
+3     search    1       1       the band search ends                            512 cycles, then failed
+4     acquire   1       0       the lock detector declares lock                 1024 cycles, then a try
+5     locked    1       0       lock is lost, or the band is stuck at its end   none
+6     failed    1       1       a register write restarts the sequence          none
+====  ========  ======  ======  ==============================================  ======================
+
+A failed try is an acquisition that runs out of time, a loss of lock, or 256 cycles with vctrl outside
+the window while the band is already at 0 or 15. After a failed try the sequencer goes back to preset
+and searches again, and the third failed try in a row ends in the failed state. A try that has held lock
+for 2048 cycles (41 µs) clears the count, so a rare slip, for example from a strike, never adds up to a
+calibration failure over time. A search that finds no band within tolerance, or reads no fb_clk edges at
+all, ends in the failed state at once. In the failed state ``cal_fail`` is 1, ``locked`` is 0 and the
+loop stays in preset with the bias on.
+
+``locked`` and ``cal_fail`` are decoded from the next state and registered, as are ``enable`` and
+``preset``. ``locked`` can only be 1 in the locked state, where preset is 0, so it is never 1 together with
+preset or ``cal_fail``.
+
+Band search
+~~~~~~~~~~~
+
+The search runs in preset, with vctrl at VDD/2. Each trial sets a band code, waits 4 cycles for the ring
+and the divider to follow, and counts fb_clk edges over a window of 32 reference cycles. Its count error
+is the count less 32, so positive means the band is too fast. One trial takes 36 cycles (0.72 µs).
+
+Code 0 is the fastest band, so the binary search looks for the slowest band whose count error is not
+negative. It tries 8 first, then keeps or clears each bit from the top down. By the time the four trials
+are done it has measured both that code (the last trial that passed) and its slower neighbour (the last
+trial that failed), and it keeps whichever of the two has the smaller count error. On a tie it keeps the
+faster band. When no trial passes, code 0 itself was never measured, so one more window measures it. When
+every trial passes, code 15 has no slower neighbour and is kept.
+
+For example, with the target between bands 5 and 6, the trials are 8 (slow), 4 (fast), 6 (slow) and 5
+(fast). Band 5 reads +3 counts and band 6 reads -1, so band 6 is kept and the loop starts within half a
+band step of VDD/2.
+
+The band kept at lock is stored for each value of M, and so are the steps that drift tracking makes
+later. When the search runs again for an M that has a stored band, it measures that band first, then its
+neighbour on the side that the count error points to (slower for a positive error). When the two errors
+bracket zero, the nearer band is kept after two windows. When they do not, the full binary search runs.
+An error of exactly 0 on the neighbour counts as bracketing.
+
+The band kept must be within 5 counts (about 16 %) of the target, otherwise the search reports failure.
+Each count is 1/32 of the target frequency, so the nearest-band choice can be off by up to one count
+beyond half a band step.
+
+Lock detector
+~~~~~~~~~~~~~
+
+The detector runs only in the acquire and locked states, and it is cleared in every other state, so
+preset, the search, ``cal_fail``, a write of M and ``enable`` low all clear it. A cycle passes when
+neither UP nor DN was high at the falling edge of ref_clk and the fb_clk count rose by exactly 1 since
+the previous cycle. Both samples come through the synchronisers above. Lock is declared after 64
+consecutive passing cycles.
+
+While locked, the detector keeps the results of the last 8 cycles. When 4 of them fail, it reports the
+loss, which sets ``lock_lost`` and returns the sequencer to preset in the same clock edge, so ``locked``
+falls then too. ``lock_lost`` is set only from the locked state and is cleared only by reset or by a
+register write. Preset and the search leave it alone, so a status read after the new search still shows
+the loss.
+
+Drift tracking
+~~~~~~~~~~~~~~
+
+Drift tracking runs only in the locked state, and not while the band override is on. ``vc_high`` means
+vctrl is above 2VDD/3, so the ring is too slow and the band moves one code faster (lower). ``vc_low``
+moves it one code slower. A step needs 16 consecutive cycles of the same comparator, and after a step
+the tracker waits 128 cycles before it counts again, so vctrl can settle after each step. Steps are
+therefore at least 143 cycles apart. Both comparators high in the same cycle counts as neither. The band
+saturates at 0 and 15, and 256 consecutive cycles outside the window at a saturated band count as a
+failed try.
+
+Timing of a change of M
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A write of M restarts from preset. Preset is released after the 48-cycle settling wait plus the search,
+that is 4 windows for an M that has not been seen before, 5 when no trial passes, and 2 for an M with a
+stored band in the usual case. This gives 3.84 µs, 4.56 µs and 2.40 µs from the write to the release of
+preset. The loop then acquires from within half a band step of VDD/2, and ``locked`` follows at least 64
+cycles after the phase error has settled.
+
+Ports
+-----
+
+==============  =========  ================================================================
+Port            Direction  Function
+==============  =========  ================================================================
+ref_clk         input      50 MHz reference, the controller's clock
+rst_n           input      reset, asynchronous, active low
+reg_addr[3:0]   input      register address
+reg_wdata[7:0]  input      write data
+reg_write       input      write strobe, sampled on the rising edge of ref_clk
+reg_rdata[7:0]  output     read data, combinational from ``reg_addr``
+fb_clk          input      divided clock from counter_div
+up, dn          input      detector pulses from pfd
+vc_low          input      vctrl below VDD/3, from vc_window
+vc_high         input      vctrl above 2VDD/3, from vc_window
+band[3:0]       output     ring band code, 0 is the fastest
+div_m[3:0]      output     counter setting M, 5 to 10
+preset          output     holds the detector in reset and ties vctrl to VDD/2
+enable          output     turns on the bias and the ring
+locked          output     the loop is locked
+lock_lost       output     sticky, lock was lost since the last write or reset
+cal_fail        output     the search or three tries failed, the loop is held in preset
+==============  =========  ================================================================
+
+The registers are described in the register notes.
