@@ -91,3 +91,64 @@ clock: the peak output phase displacement is the largest 2 pi (t_struck - t_clea
 after the strike, and the error pulses are the missing plus extra edges in windows between the clean
 run's edge midpoints. The charge through the struck leg's resistor into the filter is the integral of
 its last strip's current over 9 ns from the strike.
+
+logic
+-----
+
+The logic bench runs once, at no corner, because pll_ctrl is RTL. ``benches/logic.py`` first compiles the
+Icarus reset test ``tb/reset_tb.sv`` with every file under ``rtl/`` and runs it. The testbench drives
+``rst_n`` low from time zero, releases it, and takes the sequencer through start-up, lock, a write of M,
+a disable and enable, and a stopped fb_clk that ends in ``cal_fail``, reading every register address in
+turn. Its fb_clk runs at a rate set by the band while preset is high and follows ref_clk otherwise, so
+the search makes real decisions and the detector locks. Half a nanosecond after each clock edge it
+checks every output bit for X and Z. ``reset_unknown_outputs`` is the number of output ports that were
+ever unknown. The testbench also counts the sequencer states it did not reach, and the bench fails when
+that count is not 0, since the test would then have checked too little.
+
+The bench then builds pll_ctrl for Icarus with cocotb's runner and runs the cases of
+``tb/pll_ctrl_cases.py`` in one simulation, each around the loop model with the parameters of
+``tests/cases/model_tt.json``. The harness (``tilepll/harness.py``) drives ref_clk, reads pll_ctrl's
+outputs just after each rising edge, steps the model by one reference period with them as its controls,
+and plays the period's fb_clk edges, UP and DN pulses and comparator decisions back into the RTL with
+1 ps resolution. Register writes and reads take two cycles and one cycle. Each case saves its named
+checks. ``failures`` is the number of failed checks, plus one for each case that did not finish. The
+bench exits with an error when a simulation cannot run, a result file is missing, or the cases that ran
+differ from those the file declares.
+
+=========================  ==================================================================================
+Case                       Checks
+=========================  ==================================================================================
+startup                    outputs in reset; busy during the search; bias, settling wait and search in that
+                           order; the band kept is the nearest measured; lock within 1000 cycles; output
+                           within 0.1 % of 1 GHz; the status, band, M and enable registers
+search_each_n              a write of each M from 5 to 10 locks within 1000 cycles with the nearest band and
+                           the output within 0.1 % of 100 M MHz; ``lock_lost`` stays 0 (R9); a second visit to
+                           M = 5 and 10 starts from the kept band (at most two windows in preset)
+write_m                    writes of 4, 11, 0x15 and 0xFF to M are refused and leave the loop locked; a write
+                           of the same M searches and locks again with ``lock_lost`` at 0
+search_fails_slow          ring scaled by 0.5 at M = 10: ``cal_fail`` within 400 cycles, ``locked`` always 0,
+                           preset held afterwards, status reads ``cal_fail`` only
+search_fails_fast          the same with the ring scaled by 2.0 at M = 5
+feedback_dead_from_reset   fb_clk held low, then high, from reset: ``cal_fail`` within 400 cycles, ``locked``
+                           always 0 (R11)
+feedback_dead_after_lock   fb_clk held low, then high, after lock: ``locked`` falls within 10 cycles,
+                           ``lock_lost`` set, ``cal_fail`` within 400 cycles (R11)
+slip_and_tries             three slips, each soon after lock: ``lock_lost``, a new search and lock, the tries
+                           counted, and ``cal_fail`` with preset held at the third; a write then locks again,
+                           and a slip after 2048 locked cycles counts as the first try again
+drift_tracking             ``vc_high`` and then ``vc_low`` forced for 300 cycles: steps of -1 and +1, the first
+                           after 16 cycles, at least 128 cycles apart, lock held (R10); at band 0 with
+                           ``vc_high`` held, preset after 256 cycles and a new lock without ``lock_lost``
+sampling_edge              fb_clk as the RTL sees it swept from 6 ps before to 6 ps after the ref_clk rising
+                           edge in 1 ps steps of 40 cycles, with 2 ps of uniform jitter: lock held (S1)
+sticky_loss                after a slip and a new lock, STATUS shows ``lock_lost`` at once and 500 cycles later;
+                           preset and the search leave it set; a write to STATUS clears it without a restart (S2)
+disable_and_override       ``enable`` written 0 and 1; the band override locks with no search and no drift
+                           step; clearing it searches and locks again
+=========================  ==================================================================================
+
+Every case also checks R9 in each cycle it ran: ``locked`` is 0 whenever ``preset`` or ``cal_fail`` is 1.
+A slip is eight kicks of the ring by a quarter of a reference period in consecutive cycles, and the case
+checks that the model then gave a cycle without exactly one fb_clk edge. In the drift case the model
+keeps the band it locked with, so that the loop stays locked while the tracker acts on the forced
+comparator decisions. The case checks the tracker's timing, not the loop's response to a band step.
