@@ -228,3 +228,23 @@ Whole loop too slow to simulate
    The whole transistor loop (about 550 devices) ran at 1.65 CPU s per simulated ns with ngspice's
    default solver and a 10 ps step limit. KLU and a 20 ps limit (50 steps in a 1 GHz cycle) bring it to
    about 0.6 s/ns.
+
+pll_ctrl
+--------
+
+Flops never reset in the reset test
+   The first reset testbench gave ``rst_n`` the value 0 in its declaration. Icarus makes no falling edge
+   from that, so no flop was reset and all 8 outputs stayed unknown. The testbench now drives ``rst_n``
+   low from an initial block. Any other bench of pll_ctrl (cocotb, or ngspice through d_cosim) must
+   also give ``rst_n`` a falling edge.
+
+Kept band fell back to the full search
+   In the reset test the kept band read +1 count and its slower neighbour exactly 0. Only a negative
+   neighbour counted as bracketing, so the search ran four more windows. An error of 0 on the neighbour
+   now brackets, and the search ends after two windows.
+
+Write of M lost after reset
+   The harness wrote M one cycle after ``rst_n`` rose, while the reset synchroniser still held the
+   registers in reset. The write was lost, the search ran for M = 10, and the case that should have
+   ended in ``cal_fail`` locked instead. The harness now returns from reset after the third rising
+   edge, and the register notes give the rule.
