@@ -118,11 +118,15 @@ async def lock(harness, checks, m=10):
 
 
 def trial_frequencies(records, begin):
-    """{band: output frequency} in the last cycle of each band while preset was held with the ring on."""
+    """{band: output frequency} in the last cycle of each band tried by the search. Only cycles more than
+    60 cycles into a stretch of preset with the ring on count, which leaves out the band held while
+    vctrl settles."""
     found = {}
+    held = 0
     for band, preset, enable, frequency in zip(records.band[begin:], records.preset[begin:],
                                                records.enable[begin:], records.frequency[begin:]):
-        if preset and enable:
+        held = held + 1 if preset and enable else 0
+        if held > 60:
             found[int(band)] = float(frequency)
     return found
 
