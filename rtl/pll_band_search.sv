@@ -1,11 +1,10 @@
 `timescale 1ns/1ps
 
-// Band search for the oscillator, run while the loop is held in preset with vctrl at VDD/2. Each trial
-// sets a band code, waits a few cycles for the divider to follow, and counts fb_clk edges over a window
-// of reference cycles; the count error is that count less the window length. A binary search finds the
-// slowest band that is not slow, which also measures its slower neighbour, and the nearer of the two is
-// kept. When a band was kept from an earlier search at the same M, that code and the neighbour on the
-// side of its error are tried first, and the binary search runs only if the pair does not bracket.
+// Band search, run while preset holds vctrl at VDD/2. Each trial sets a band code, waits for the divider
+// to follow and counts fb_clk edges over a window of reference cycles, less the window's length, to give
+// the count error. A binary search finds the slowest band that is not slow, measuring its slower
+// neighbour on the way, and keeps the nearer of the two. For an M with a band kept from an earlier
+// search, that band and its neighbour are tried first.
 module pll_band_search #(
     parameter int WINDOW = 32,
     parameter int GAP = 4,
@@ -54,7 +53,8 @@ module pll_band_search #(
     logic [3:0] kept [6];
     logic [5:0] kept_valid;
 
-    // Count error of the window now ending
+    // Count error of the window now ending. The difference wraps above 255 edges, eight a cycle, which
+    // no band reaches at VDD/2.
     logic [7:0]        edges;
     logic signed [9:0] error;
     logic              fast;

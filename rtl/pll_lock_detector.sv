@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 
 // Lock detector. A cycle passes when neither UP nor DN was high at the falling edge of ref_clk and
-// exactly one fb_clk edge came in the cycle. Lock is declared after an unbroken run of passing cycles,
-// and lost when enough cycles of the last few fail; the loss sets the sticky lock_lost flag, which only
-// reset or a register write clears. Everything but lock_lost is cleared while the detector is not run.
+// exactly one fb_clk edge came in the cycle. Lock is declared after an unbroken run of passing cycles and
+// lost when enough of the last few cycles fail. The loss sets the sticky lock_lost flag, which only reset
+// or a register write clears, while everything else is cleared whenever the detector is not run.
 module pll_lock_detector #(
     parameter int LOCK_CYCLES = 64,
     parameter int LOSS_WINDOW = 8,

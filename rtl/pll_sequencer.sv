@@ -1,10 +1,9 @@
 `timescale 1ns/1ps
 
-// Start-up and recovery sequencer. It turns the bias on, holds the loop in preset while vctrl settles
-// and the band search runs, then releases preset and waits for lock. A lost lock, an acquisition that
-// times out or a drift tracker stuck at the end of the band range sends it back to preset for another
-// try, and the third failed try in a row ends in the failed state with cal_fail set and the loop held
-// in preset. A register write that changes the setting restarts the sequence from preset.
+// Start-up and recovery sequencer. It turns on the bias, holds the loop in preset while vctrl settles and
+// the band search runs, then releases preset and waits for lock. A lost lock, an acquisition that times
+// out or a band stuck at its end sends it back to preset for another try, and the third failed try in a
+// row ends in the failed state with the loop held in preset. A register write of a setting restarts it.
 module pll_sequencer #(
     parameter int BIAS_CYCLES = 8,
     parameter int PRESET_CYCLES = 48,
