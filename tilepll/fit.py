@@ -1,0 +1,451 @@
+"""Loop model parameters of one corner, fitted from block runs on transistors."""
+
+import argparse
+import json
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+from scipy import optimize
+
+from . import decks, loop, measure, model, sim, waveform
+from .decks import PERIOD, REFERENCE_HZ, static_line, supply
+
+TEMPERATURES = (-40.0, 0.0, 27.0, 85.0, 125.0)
+TARGETS = tuple(ratio * REFERENCE_HZ for ratio in range(10, 21, 2))
+# curve points besides VDD/2, as shares of VDD
+CURVE_SHARES = (0.2, 1 / 3, 2 / 3, 0.8)
+PUMP_SHARES = (0.25, 1 / 3, 0.5, 2 / 3, 0.75)
+PUMP_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -600, 1000, -1000, 2500, -2500)
+# Each pump cycle lasts from 1 ns before its first edge to 7.5 ns after its reset, five time constants of
+# a leg's resistor body, rather than a whole reference period; the idle rest of a period costs steps.
+PUMP_LEAD = 1e-9
+PUMP_TAIL = 7.5e-9
+PUMP_RESET = 0.3e-9
+# vctrl is set through this resistor at the operating point. It must stay well below the convergence
+# shunts that every leg strip adds (about 0.2 Gohm together), and its own current is taken out of the charge.
+HOLD_OHMS = 1e6
+# the window comparators and the preset source until their own benches give figures
+WINDOW_SECONDS = 200e3 * 1e-12
+PRESET_OHMS = 3e3
+GENERATOR = "python3 -m tilepll.fit"
+
+
+@dataclass
+class Cost:
+    seconds: float = 0.0
+    simulated_ns: float = 0.0
+    runs: list = field(default_factory=list)
+
+    def add(self, name, seconds, simulated_ns):
+        self.seconds += seconds
+        self.simulated_ns += simulated_ns
+        self.runs.append({"run": name, "cpu_s": round(seconds, 2), "simulated_ns": round(simulated_ns, 1)})
+
+
+def heading(base, temperature=None):
+    """The corner's header, with the last .temp winning where a temperature is given."""
+    return base if temperature is None else f"{base}\n.temp {temperature:g}\n"
+
+
+def _column(data, node):
+    names = [name for name in data if name.lower() == f"v({node})"]
+    if len(names) != 1:
+        raise measure.MeasurementError(f"no single column v({node}) in {sorted(data)}")
+    return data[names[0]]
+
+
+# Oscillator
+
+def oscillator_deck(points, guesses, stretch):
+    """ring_vco with its bias and loads, one transient a (band, vctrl) point, each about four and a half
+    cycles of its guessed frequency after 2 ns of start."""
+    lines = decks.ring_lines(*points[0])
+    for index, ((band, vctrl), guess) in enumerate(zip(points, guesses)):
+        cycle = 1 / guess
+        stop = 2e-9 + 4.5 * cycle * stretch
+        lines += decks.alter_code("band", band) + [
+            f"alter vvctrl dc = {vctrl:.5f}",
+            f"tran 2p {stop:.4g} 0 {cycle / 60:.4g}",
+            f"wrdata point{index}.txt v(ring_out)",
+            "destroy all",
+        ]
+    lines += ["rusage", ".endc"]
+    return "\n".join(lines), sum(2e-9 + 4.5 * stretch / guess for guess in guesses) * 1e9
+
+
+def oscillator_runs(folder, name, points, guesses, head, cost):
+    """{(band, vctrl): Hz}. A point with fewer than four rising edges after 2 ns runs again, longer."""
+    vdd = decks.vdd()
+    found = {}
+    todo = list(zip(points, guesses))
+    for stretch in (1.0, 3.0, 9.0):
+        if not todo:
+            break
+        deck, simulated = oscillator_deck([point for point, _ in todo], [guess for _, guess in todo], stretch)
+        log, _ = sim.run(deck, folder, name, head=head)
+        cost.add(name, sim.cpu_seconds(log), simulated)
+        again = []
+        for index, (point, guess) in enumerate(todo):
+            data = waveform.read_wrdata(Path(folder) / f"point{index}.txt")
+            time = data["time"]
+            edges = measure.crossings(time[time > 2e-9], _column(data, "ring_out")[time > 2e-9], vdd / 2, "rise")
+            if len(edges) >= 4:
+                found[point] = measure.frequency(edges)
+            else:
+                again.append((point, guess))
+        todo = again
+    if todo:
+        raise measure.MeasurementError(f"the ring gives too few edges at {[point for point, _ in todo]}")
+    return found
+
+
+def picks(middle, temperature, targets):
+    """{target: band} that the calibration picks from the VDD/2 frequencies at one temperature."""
+    ring = model.Ring([temperature], decks.vdd() / 2, {band: [hertz] for band, hertz in middle.items()},
+                      [{0: ([0.1, decks.vdd() / 2, decks.vdd() - 0.1], [0.5, 1.0, 2.0])}])
+    return {target: ring.search(target, temperature) for target in targets}
+
+
+def measure_ring(folder, base, cost):
+    """Every band at VDD/2 at each temperature, then curves over vctrl for the bands that the calibration
+    picks there: the window edges for every target's band, and 0.2 and 0.8 VDD as well for N = 10 and 20."""
+    vdd = decks.vdd()
+    middle_vctrl = vdd / 2
+    scans, curves = {}, {}
+    previous = None
+    for temperature in sorted(TEMPERATURES, key=lambda value: abs(value - 27.0)):
+        if previous is None:
+            guesses = [1.3e9 / (1 + 0.13 * band) for band in range(model.BANDS)]
+        else:
+            guesses = [0.8 * previous[band] for band in range(model.BANDS)]
+        points = [(band, middle_vctrl) for band in range(model.BANDS)]
+        found = oscillator_runs(Path(folder), f"ring_middle_{temperature:+.0f}", points, guesses, heading(base, temperature), cost)
+        scans[temperature] = previous = {band: found[band, middle_vctrl] for band in range(model.BANDS)}
+
+        picked = picks(scans[temperature], temperature, TARGETS)
+        shares = {}
+        for target, band in picked.items():
+            wide = target in (TARGETS[0], TARGETS[-1])
+            shares[band] = sorted(set(shares.get(band, ())) | set(CURVE_SHARES if wide else CURVE_SHARES[1:3]))
+        points, guesses = [], []
+        for band, chosen in sorted(shares.items()):
+            for share in chosen:
+                points.append((band, round(share * vdd, 5)))
+                guesses.append(scans[temperature][band] * (0.4 if share < 0.25 else 0.6 if share < 0.5 else 1.0))
+        found = oscillator_runs(Path(folder), f"ring_curves_{temperature:+.0f}", points, guesses, heading(base, temperature), cost)
+        curves[temperature] = {}
+        for band, chosen in sorted(shares.items()):
+            measured = {round(share * vdd, 5): found[band, round(share * vdd, 5)] for share in chosen}
+            measured[round(middle_vctrl, 5)] = scans[temperature][band]
+            vctrls = sorted(measured)
+            curves[temperature][str(band)] = {"vctrl": vctrls, "frequency": [measured[vctrl] for vctrl in vctrls]}
+    return {
+        "temperatures": list(TEMPERATURES),
+        "middle_vctrl": middle_vctrl,
+        "middle": {str(band): [scans[temperature][band] for temperature in TEMPERATURES] for band in range(model.BANDS)},
+        "curves": [curves[temperature] for temperature in TEMPERATURES],
+    }
+
+
+# Loop filter
+
+def filter_deck():
+    """The detector, pump, filter and bias held idle, with a small-signal current into vctrl."""
+    lines = [
+        supply(),
+        static_line("enable", "enable", 1),
+        static_line("detect", "detect", 0),
+        static_line("preset", "preset", 0),
+        static_line("presetb", "presetb", 1),
+        "vref ref_src 0 0",
+        "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
+        "vfb fb_src 0 0",
+        "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
+        "xloop ref_clk enable detect preset presetb fb_clk up dn vctrl vdd 0 tile_pll_settling",
+        f"vhold hold 0 {decks.vdd() / 2:.4f}",
+        f"rhold hold vctrl {HOLD_OHMS:g}",
+        "iprobe 0 vctrl dc 0 ac 1",
+        f".nodeset v(xloop.{loop.BIAS_NODE})=0.6",
+        f".options {decks.CONVERGENCE}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 10 10k 30meg",
+        "let zr = real(v(vctrl))",
+        "let zi = imag(v(vctrl))",
+        "wrdata filter.txt zr zi",
+        "rusage",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def fit_filter(hertz, impedance, leak=0.0):
+    """R2, C1 and C2 from the impedance at vctrl, by least squares on the relative error. A conductance
+    beside the filter is fitted too, starting from leak (the bench's hold resistor)."""
+    omega = 2 * numpy.pi * numpy.asarray(hertz)
+    impedance = numpy.asarray(impedance)
+    total = float(numpy.median(-1 / (omega[:3] * (1 / (1 / impedance[:3] - leak)).imag)))
+    admittance = 1 / impedance[-1] - leak
+    c2 = float(admittance.imag / omega[-1])
+    r2 = float(1 / admittance.real)
+    if not (total > c2 > 0 and r2 > 0):
+        raise measure.MeasurementError("the impedance at vctrl does not look like R2 and C1 beside C2")
+
+    def residuals(values):
+        r2, c1, c2 = numpy.exp(values[:3])
+        model_z = 1 / (1 / model.Filter(r2, c1, c2).impedance(1j * omega) + values[3] * 1e-6)
+        error = (model_z - impedance) / numpy.abs(impedance)
+        return numpy.concatenate([error.real, error.imag])
+
+    start = numpy.concatenate((numpy.log([r2, total - c2, c2]), [leak * 1e6]))
+    result = optimize.least_squares(residuals, start, xtol=1e-12, ftol=1e-12)
+    worst = float(numpy.max(numpy.abs(residuals(result.x))))
+    if worst > 0.02:
+        raise measure.MeasurementError(f"the filter fit leaves {100 * worst:.1f} % of the impedance unexplained")
+    r2, c1, c2 = numpy.exp(result.x[:3])
+    return {"r2": float(r2), "c1": float(c1), "c2": float(c2), "leak_siemens": float(result.x[3] * 1e-6),
+            "fit_worst_pct": 100 * worst}
+
+
+def measure_filter(folder, base, cost):
+    log, _ = sim.run(filter_deck(), folder, "filter", head=base)
+    cost.add("filter", sim.cpu_seconds(log), 0.0)
+    hertz, real, imaginary = read_sweep(Path(folder) / "filter.txt", ("frequency", "zr", "zi"))
+    return fit_filter(hertz, real + 1j * imaginary, leak=1 / HOLD_OHMS)
+
+
+def read_sweep(path, names):
+    """Columns of an AC wrdata file, which the transient reader refuses for its frequency scale."""
+    try:
+        lines = Path(path).read_text().strip().split("\n")
+        if lines[0].split() != list(names):
+            raise ValueError(f"columns {lines[0].split()}, expected {list(names)}")
+        table = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except (OSError, ValueError, IndexError) as error:
+        raise measure.MeasurementError(f"{path}: cannot read the sweep ({error})") from None
+    if table.ndim != 2 or table.shape[1] != len(names) or table.shape[0] < 5 or not numpy.all(numpy.isfinite(table)):
+        raise measure.MeasurementError(f"{path}: the sweep is short or garbled")
+    return table.T
+
+
+# Detector and pump
+
+def pump_cycles(errors):
+    """Window starts, reference edges and the end of the last window, one cycle per error (the first at 0)."""
+    starts, references = [], []
+    time = 0.0
+    for error in numpy.concatenate(([0.0], errors)):
+        starts.append(time)
+        references.append(time + PUMP_LEAD + max(-error, 0.0))
+        time = references[-1] + max(error, 0.0) + PUMP_RESET + PUMP_TAIL
+    return numpy.array(starts), numpy.array(references), time
+
+
+def _pulses(edges, vdd):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.9e} 0", f"{edge + 50e-12:.9e} {vdd:.4f}", f"{edge + 2e-9:.9e} {vdd:.4f}",
+                   f"{edge + 2.05e-9:.9e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def pump_deck(vctrls, errors, name="pump"):
+    """ref_clk and fb_clk through bench drivers into the detector, pump, filter and bias, the fb_clk edge
+    moved by the next error every cycle; one transient a vctrl."""
+    vdd = decks.vdd()
+    starts, references, stop = pump_cycles(errors)
+    feedback = references + numpy.concatenate(([0.0], errors))
+    lines = [
+        supply(),
+        static_line("enable", "enable", 1),
+        static_line("detect", "detect", 1),
+        static_line("preset", "preset", 0),
+        static_line("presetb", "presetb", 1),
+        f"vref ref_src 0 {_pulses(references, vdd)}",
+        "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
+        f"vfb fb_src 0 {_pulses(feedback, vdd)}",
+        "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
+        "xloop ref_clk enable detect preset presetb fb_clk up dn vctrl vdd 0 tile_pll_settling",
+        "cw_up up 0 5f",
+        "cw_dn dn 0 5f",
+        f"vhold hold 0 {vctrls[0]:.5f}",
+        f"rhold hold vctrl {HOLD_OHMS:g}",
+        f".nodeset v(xloop.{loop.BIAS_NODE})=0.6",
+        f".options method=trap {decks.CONVERGENCE}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    c1_node = f"xloop.{loop.C1_NODE}"
+    for index, vctrl in enumerate(vctrls):
+        # 20 ps at most: longer steps move the charge of a cycle by several fC
+        lines += [f"alter vhold dc = {vctrl:.5f}", f"tran 1p {stop:.6g} 0 20p",
+                  f"wrdata {name}{index}.txt v(ref_clk) v(fb_clk) v(up) v(dn) v(vctrl) v({c1_node})", "destroy all"]
+    lines += ["rusage", ".endc"]
+    return "\n".join(lines), starts, stop, stop * 1e9 * len(vctrls)
+
+
+def pump_charges(data, starts, stop, loop_filter, vdd, hold):
+    """Per cycle after the first: the detector's error, the net charge into the filter, and the UP and DN widths."""
+    time = data["time"]
+    control, plate = _column(data, "vctrl"), _column(data, f"xloop.{loop.C1_NODE}")
+    stored = loop_filter["c1"] * plate + loop_filter["c2"] * control
+    held = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * ((hold - control[1:]) + (hold - control[:-1])) / 2)))
+    stored = stored - held / HOLD_OHMS
+    ref = measure.crossings(time, _column(data, "ref_clk"), vdd / 2, "rise")
+    fb = measure.crossings(time, _column(data, "fb_clk"), vdd / 2, "rise")
+    bounds = numpy.append(starts, stop)
+    rows = []
+    for begin, end in zip(bounds[1:-1], bounds[2:]):
+        inside = lambda times: times[(times > begin) & (times < end)]
+        ref_edge, fb_edge = inside(ref), inside(fb)
+        if len(ref_edge) != 1 or len(fb_edge) != 1:
+            raise measure.MeasurementError(f"the cycle at {begin * 1e9:.1f} ns holds {len(ref_edge)} reference and {len(fb_edge)} feedback edges")
+        charge = numpy.diff(numpy.interp([begin, end], time, stored))[0]
+        widths = []
+        for node in ("up", "dn"):
+            rises = inside(measure.crossings(time, _column(data, node), vdd / 2, "rise"))
+            falls = measure.crossings(time, _column(data, node), vdd / 2, "fall")
+            if len(rises) != 1:
+                raise measure.MeasurementError(f"{len(rises)} {node} pulses in the cycle at {begin * 1e9:.1f} ns")
+            fall = falls[falls > rises[0]]
+            if len(fall) == 0 or fall[0] > end:
+                raise measure.MeasurementError(f"the {node} pulse at {rises[0] * 1e9:.2f} ns does not fall inside its cycle")
+            widths.append(fall[0] - rises[0])
+        rows.append((fb_edge[0] - ref_edge[0], charge, widths[0], widths[1]))
+    return rows
+
+
+def measure_pump(folder, loop_filter, base, cost, vctrls=None, errors_ps=PUMP_ERRORS_PS, name="pump"):
+    """The pump table at each vctrl (shares of VDD across the window and beyond unless given) and the
+    detector's reset width."""
+    vdd = decks.vdd()
+    vctrls = [share * vdd for share in PUMP_SHARES] if vctrls is None else list(vctrls)
+    errors = numpy.array(errors_ps) * 1e-12
+    deck, starts, stop, simulated = pump_deck(vctrls, errors, name)
+    log, _ = sim.run(deck, folder, name, head=base)
+    cost.add(name, sim.cpu_seconds(log), simulated)
+    order = numpy.argsort(errors)
+    charges, measured, levels, resets = [], [], [], []
+    for index in range(len(vctrls)):
+        data = waveform.read_wrdata(Path(folder) / f"{name}{index}.txt")
+        rows = numpy.array(pump_charges(data, starts, stop, loop_filter, vdd, vctrls[index]))
+        measured.append(rows[order, 0])
+        charges.append(rows[order, 1].tolist())
+        levels.append(float(numpy.mean(_column(data, "vctrl"))))
+        near = numpy.abs(rows[:, 0]) < 1e-9
+        resets += list(rows[near, 2] - numpy.maximum(rows[near, 0], 0)) + list(rows[near, 3] - numpy.maximum(-rows[near, 0], 0))
+    measured = numpy.array(measured)
+    if numpy.ptp(measured, axis=0).max() > 2e-12:
+        raise measure.MeasurementError("the detector's error at one programmed shift differs by more than 2 ps between runs")
+    return {
+        "vctrl": levels,
+        "error": numpy.mean(measured, axis=0).tolist(),
+        "charge": charges,
+    }, float(numpy.median(resets))
+
+
+# Dividers
+
+def measure_dividers(folder, band, vctrl, base, cost):
+    """Delay from a ring_out edge to the fb_clk edge it causes, and how many ring cycles fb_clk stays high."""
+    # M = 5 gives a feedback edge every 10 ns, so 40 ns holds at least two whole pulses after the start
+    stop_ns = 40.0
+    lines = decks.ring_lines(band, vctrl, counter=5) + [
+        f"tran 1p {stop_ns}n 0 15p", "wrdata divide0.txt v(ring_out) v(fb_clk)", "rusage", ".endc"]
+    log, _ = sim.run("\n".join(lines), folder, "divider", head=base)
+    cost.add("divider", sim.cpu_seconds(log), stop_ns)
+    data = waveform.read_wrdata(Path(folder) / "divide0.txt")
+    time, vdd = data["time"], decks.vdd()
+    ring = measure.crossings(time, _column(data, "ring_out"), vdd / 2, "rise")
+    rises = measure.crossings(time, _column(data, "fb_clk"), vdd / 2, "rise")
+    falls = measure.crossings(time, _column(data, "fb_clk"), vdd / 2, "fall")
+    rises = rises[rises > 5e-9]
+    if len(rises) < 2:
+        raise measure.MeasurementError(f"only {len(rises)} feedback edges after 5 ns")
+    delays, highs = [], []
+    ring_period = measure.period(ring[ring > 2e-9])
+    for rise in rises:
+        before = ring[ring <= rise]
+        after = falls[falls > rise]
+        if len(before) and len(after):
+            delays.append(rise - before[-1])
+            highs.append((after[0] - rise) / ring_period)
+    if not delays:
+        raise measure.MeasurementError("no whole feedback pulse after a ring edge")
+    return float(numpy.median(delays)), float(numpy.median(highs))
+
+
+# Whole corner
+
+def fit_corner(folder, base=None):
+    """Every block run of the corner and the parameters that they give, as the JSON dictionary."""
+    folder = Path(folder)
+    base = base if base is not None else sim.header()
+    corner = sim.corner_from_environment()
+    vdd = decks.vdd()
+    cost = Cost()
+
+    ring = measure_ring(folder, base, cost)
+    loop_filter = measure_filter(folder, base, cost)
+    pump, reset_width = measure_pump(folder, loop_filter, base, cost)
+    middle = {band: values[TEMPERATURES.index(27.0) if corner.temp not in TEMPERATURES else TEMPERATURES.index(corner.temp)]
+              for band, values in ring["middle"].items()}
+    band = picks(middle, corner.temp, [loop.TARGET_HZ])[loop.TARGET_HZ]
+    delay, high_cycles = measure_dividers(folder, band, vdd / 2, base, cost)
+
+    parameters = {
+        "generated": f"by {GENERATOR} from transistor runs at the corner; not to be edited",
+        "corner": {"name": corner.name, "process": corner.process, "vdd": vdd, "temperature": corner.temp,
+                   "passives": corner.passives},
+        "filter": {key: loop_filter[key] for key in ("r2", "c1", "c2")},
+        "detector": {"reset_width": reset_width},
+        "pump": pump,
+        "ring": ring,
+        "dividers": {"delay": delay, "high_cycles": high_cycles},
+        "window": {"low": vdd / 3, "high": 2 * vdd / 3, "seconds": WINDOW_SECONDS},
+        "preset": {"voltage": vdd / 2, "resistance": PRESET_OHMS},
+        "source": {
+            "ring": "ring_vco with bias_beta, div2_tspc and clock_buffer into 0.5 pF, vctrl a DC source; every band "
+                    "at VDD/2 and the picked bands at 0.2, 1/3, 2/3 and 0.8 VDD, at each temperature",
+            "filter": f"AC impedance at vctrl of tile_pll_settling held idle, fitted within {loop_filter['fit_worst_pct']:.2f} %",
+            "pump": "tile_pll_settling (bias_beta, pfd, pump_filter) with ref_clk and fb_clk through bench drivers, "
+                    "the fb_clk edge stepped every cycle; net charge C1 dV1 + C2 dV2 over each cycle",
+            "detector": "UP and DN widths of the pump runs less the error, for errors within 1 ns",
+            "dividers": f"ring_vco into div2_tspc and counter_div at M = 5, band {band}, vctrl VDD/2",
+            "window": "nominal trips VDD/3 and 2VDD/3 and 200 kohm with 1 pF at each input",
+            "preset": "nominal VDD/2 behind 3 kohm",
+            "runs": cost.runs,
+            "cpu_s": round(cost.seconds, 1),
+        },
+    }
+    model.Parameters.from_dict(parameters)
+    return parameters, cost
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the loop model's parameters at one corner from transistor runs")
+    parser.add_argument("--corner", default="tt", choices=sorted(sim.CORNERS))
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--folder")
+    options = parser.parse_args()
+    # the deck helpers read the corner's supply from the environment, as under signoff
+    os.environ["SIGNOFF_CORNER"] = options.corner
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS", "SIGNOFF_HEADER"):
+        os.environ.pop(name, None)
+    folder = Path(options.folder or f"build/fit_{options.corner}")
+    try:
+        parameters, cost = fit_corner(folder, sim.header(sim.CORNERS[options.corner]))
+    except (sim.SimulationError, measure.MeasurementError, model.ModelError) as error:
+        sys.exit(f"fit failed: {error}")
+    parameters["generated"] = f"by {GENERATOR} --corner {options.corner} --out {options.out}; not to be edited"
+    Path(options.out).write_text(json.dumps(parameters, indent=1) + "\n")
+    print(f"wrote {options.out} from {cost.seconds:.0f} CPU s of ngspice")
+
+
+if __name__ == "__main__":
+    main()
