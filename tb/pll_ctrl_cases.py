@@ -30,6 +30,10 @@ LOCK_LIMIT = 1000
 FAIL_LIMIT = 400
 LOSS_LIMIT = 24
 
+# The lock test passes while the output still rings by a few tenths of a percent, so the frequency is
+# checked this many cycles after lock.
+SETTLE_CYCLES = 300
+
 
 def target(m):
     return 2 * m / REF_PERIOD
@@ -193,7 +197,7 @@ async def startup(dut, make, checks):
                   "band unchanged while vctrl settles in preset")
     check_nearest(checks, records, begin, 10)
 
-    await harness.run(100)
+    await harness.run(SETTLE_CYCLES)
     check_frequency(checks, harness, 10)
     status = await harness.read(STATUS)
     checks.expect(status == STATUS_LOCKED, f"status reads locked only (0x{status:02x})")
@@ -217,7 +221,8 @@ async def search_each_n(dut, make, checks):
         cycles = await harness.run_until(is_locked, LOCK_LIMIT)
         if not checks.expect(cycles is not None, f"M = {m}: locks within {LOCK_LIMIT} cycles of the write"):
             continue
-        await harness.run(100)
+        locked_at = len(harness.records) - 1
+        await harness.run(SETTLE_CYCLES)
         records = harness.records
         checks.expect(numpy.all(records.div_m[begin + 2:] == m), f"M = {m}: div_m follows the write")
         checks.expect(numpy.all(records.lock_lost[begin:] == 0), f"M = {m}: lock_lost stays 0 (R9)")
@@ -233,7 +238,8 @@ async def search_each_n(dut, make, checks):
 
         index = settle_index(records.frequency, target(m), 1e-3, start=begin)
         settle = "never" if index is None else f"{(index - begin) * REF_PERIOD * 1e6:.2f} us"
-        dut._log.info("M = %d: %d cycles in preset, settled to 0.1 %% after %s", m, held, settle)
+        dut._log.info("M = %d: %d cycles in preset, locked after %.2f us, within 0.1 %% after %s", m, held,
+                      (locked_at - begin) * REF_PERIOD * 1e6, settle)
 
 
 @case
