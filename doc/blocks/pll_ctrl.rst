@@ -163,3 +163,36 @@ cal_fail        output     the search or three tries failed, the loop is held in
 ==============  =========  ================================================================
 
 The registers are described in the register notes.
+
+Checks and results
+------------------
+
+``verilator --lint-only -Wall`` passes with no warning, and ``yosys -p "read_slang rtl/*.sv; synth -top
+pll_ctrl"`` reads and synthesises the RTL with no warning, into 237 flip-flops and 1385 generic cells. It
+has not been through the kit's flow yet.
+
+The figures below come from one run of the logic bench (``signoff sim signoff/tile_pll.toml logic
+--corner tt``), with the RTL in Icarus 13 and cocotb 2.1 around the loop model fitted at tt. They are
+model figures, since the plant is the model, not transistors.
+
+=====================================================  ======================================
+Figure                                                 Value
+=====================================================  ======================================
+Outputs unknown after reset (Icarus reset test)        0
+Failed checks of the cocotb cases                      0 of 157
+Write of a new M to ``locked``                         5.20 to 6.08 µs
+Write of a new M to the output within 0.1 %            5.44 to 6.70 µs
+Write of an M with a kept band to ``locked``           3.76 to 3.86 µs
+Write of an M with a kept band to within 0.1 %         3.46 to 4.14 µs
+Drift steps with a comparator held for 300 cycles      after 18 and 161 cycles
+CPU time of the bench                                  36 s
+=====================================================  ======================================
+
+``locked`` can rise while the output is still ringing by a few tenths of a percent, because the lock
+test looks at phase and count, not at frequency. In this run it came up to 1.4 µs before the output
+stayed within 0.1 %, so software that needs the settled frequency should wait that much longer.
+
+The planted fault ``tests/faults/logic_rising_edge_sample.patch`` moves the first synchroniser flop to
+the rising edge of ref_clk. The bench's ``sampling_edge`` case then loses lock and fails, which is
+exactly the failure of S1, while every other case still passes. signoff's fault check (``signoff run
+signoff/tile_pll.toml --only faults``) passed with it.
