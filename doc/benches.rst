@@ -152,3 +152,7 @@ A slip is eight kicks of the ring by a quarter of a reference period in consecut
 checks that the model then gave a cycle without exactly one fb_clk edge. In the drift case the model
 keeps the band it locked with, so that the loop stays locked while the tracker acts on the forced
 comparator decisions. The case checks the tracker's timing, not the loop's response to a band step.
+
+One run through ``signoff sim signoff/tile_pll.toml logic --corner tt`` printed ``reset_unknown_outputs =
+0`` and ``failures = 0`` (157 checks in 12 cases) and took 36 s of CPU, almost all of it in the cocotb
+cases. The pll_ctrl notes give the lock and settling times that the cases logged.

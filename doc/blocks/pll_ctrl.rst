@@ -189,7 +189,7 @@ CPU time of the bench                                  36 s
 =====================================================  ======================================
 
 ``locked`` can rise while the output is still ringing by a few tenths of a percent, because the lock
-test looks at phase and count, not at frequency. In this run it came up to 1.4 µs before the output
+test looks at phase and count, not at frequency. In this run it came up to 1.2 µs before the output
 stayed within 0.1 %, so software that needs the settled frequency should wait that much longer.
 
 The planted fault ``tests/faults/logic_rising_edge_sample.patch`` moves the first synchroniser flop to
