@@ -77,6 +77,7 @@ if $lo_moved * $hi_moved = 1
   let error = trip - $vsupply/3*1000
   echo "trip_low_mv = $&trip"
   echo "error_low_mv = $&error"
+  set trip_low = "$&trip"
 else
   echo "no low trip point within VDD/3 +- 250 mV"
 end
@@ -107,9 +108,41 @@ if $lo_moved * $hi_moved = 1
   let error = trip - 2*$vsupply/3*1000
   echo "trip_high_mv = $&trip"
   echo "error_high_mv = $&error"
+  set trip_high = "$&trip"
 else
   echo "no high trip point within 2VDD/3 +- 250 mV"
 end
+
+* decision time 5 mV either side of each trip point, from the clock's falling edge at 25 ns
+* until the comparator's outputs are VDD/2 apart; the slowest of the four
+set decision_ns = 0
+foreach offset -5 5
+  let test = ($trip_low + $offset)/1000
+  alter @vset[dc] = $&test
+  tran 100p 35n
+  let split = abs(v(xdut.low_out_a) - v(xdut.low_out_b))
+  meas tran clock_fall when v(clk)=$vhalf fall=1 td=24n
+  meas tran decided when split=$vhalf rise=1 td=24n
+  let delay_ns = (decided - clock_fall)*1e9
+  set delay_ns = "$&delay_ns"
+  if $delay_ns gt $decision_ns
+    set decision_ns = $delay_ns
+  end
+end
+foreach offset -5 5
+  let test = ($trip_high + $offset)/1000
+  alter @vset[dc] = $&test
+  tran 100p 35n
+  let split = abs(v(xdut.high_out_a) - v(xdut.high_out_b))
+  meas tran clock_fall when v(clk)=$vhalf fall=1 td=24n
+  meas tran decided when split=$vhalf rise=1 td=24n
+  let delay_ns = (decided - clock_fall)*1e9
+  set delay_ns = "$&delay_ns"
+  if $delay_ns gt $decision_ns
+    set decision_ns = $delay_ns
+  end
+end
+echo "decision_ns = $decision_ns"
 
 * held vctrl at VDD/3, VDD/2 and 2VDD/3: kick-back over the last period, worst of the three
 set kick_peak_uv = 0

@@ -7,12 +7,12 @@ E {}
 T {strongarm_n: clocked comparator, NMOS input pair} -340 -260 0 0 0.8 0.8 {}
 T {Evaluates while clk is high. out_a falls when in_a is above in_b, out_b when in_b is above in_a.} -340 -200 0 0 0.35 0.35 {}
 T {While clk is low both outputs and both inner nodes are precharged to vdd, so no decision is remembered.} -340 -175 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 300 0 0 {name=MN_in_a L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 300 0 0 {name=MN_in_a L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {4 / 0.5 µm: 2 µm² each, for offset} 11 328 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 1 {name=MN_in_b L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {8 / 0.5 µm: 4 µm² each, for offset} 11 328 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 300 0 1 {name=MN_in_b L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,12 +30,12 @@ C {lab_wire.sym} 60 350 0 0 {name=l1 sig_type=std_logic lab=tail}
 N 120 410 120 440 {lab=}
 N -300 440 120 440 {lab=}
 C {iopin.sym} -300 440 0 0 {name=p1 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 20 180 0 1 {name=MN_latch_a L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 20 180 0 1 {name=MN_latch_a L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1 / 0.15 µm: regeneration} -11 208 0 1 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 180 0 0 {name=MN_latch_b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 / 0.3 µm: long for matching} -11 208 0 1 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 180 0 0 {name=MN_latch_b L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,16 +58,16 @@ N -160 240 0 240 {lab=}
 N 400 240 240 240 {lab=}
 C {lab_wire.sym} -60 240 0 0 {name=l2 sig_type=std_logic lab=xa}
 C {lab_wire.sym} 300 240 0 0 {name=l3 sig_type=std_logic lab=xb}
-C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 1 {name=MP_latch_a L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 1 {name=MP_latch_a L=0.3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1 / 0.15 µm} -11 68 0 1 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 40 0 0 {name=MP_latch_b L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {2 / 0.3 µm: long for matching} -11 68 0 1 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 40 0 0 {name=MP_latch_b L=0.3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1 / 0.15 µm} 251 68 0 0 0.25 0.25 {}
+T {matches latch_a} 251 68 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -180 40 0 0 {name=MP_reset_a L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -7,12 +7,12 @@ E {}
 T {strongarm_p: clocked comparator, PMOS input pair} -340 -40 0 0 0.8 0.8 {}
 T {Evaluates while clk is low. out_a rises when in_a is below in_b, out_b when in_b is below in_a.} -340 20 0 0 0.35 0.35 {}
 T {While clk is high both outputs and both inner nodes are discharged to vss, so no decision is remembered.} -340 45 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} -20 300 0 0 {name=MP_in_a L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 300 0 0 {name=MP_in_a L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {8 / 0.5 µm: 4 µm² each, on at VDD/3 at ss} 11 328 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 300 0 1 {name=MP_in_b L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {lvt 16 / 0.35 µm: fast at VDD/3, ss, -40 °C} 11 328 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 300 0 1 {name=MP_in_b L=0.35 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,12 +30,12 @@ C {lab_wire.sym} 60 250 0 0 {name=l1 sig_type=std_logic lab=tail}
 N 120 190 120 160 {lab=}
 N -300 160 120 160 {lab=}
 C {iopin.sym} -300 160 0 0 {name=p1 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 20 420 0 1 {name=MP_latch_a L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 420 0 1 {name=MP_latch_a L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {2 / 0.15 µm: matches the NMOS pull} -11 448 0 1 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 420 0 0 {name=MP_latch_b L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {lvt 4 / 0.35 µm: matching sets the offset} -11 448 0 1 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 420 0 0 {name=MP_latch_b L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,16 +58,16 @@ N -160 360 0 360 {lab=}
 N 400 360 240 360 {lab=}
 C {lab_wire.sym} -60 360 0 0 {name=l2 sig_type=std_logic lab=xa}
 C {lab_wire.sym} 300 360 0 0 {name=l3 sig_type=std_logic lab=xb}
-C {sky130_fd_pr/nfet_01v8.sym} 20 560 0 1 {name=MN_latch_a L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 20 560 0 1 {name=MN_latch_a L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1 / 0.15 µm} -11 588 0 1 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 560 0 0 {name=MN_latch_b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 / 0.3 µm: long for matching} -11 588 0 1 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 560 0 0 {name=MN_latch_b L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1 / 0.15 µm} 251 588 0 0 0.25 0.25 {}
+T {matches latch_a} 251 588 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 560 0 0 {name=MN_reset_a L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

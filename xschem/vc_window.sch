@@ -6,7 +6,7 @@ S {}
 E {}
 T {vc_window: control window comparators} -1000 -900 0 0 1.0 1.0 {}
 T {vc_low is high while vctrl is below VDD/3, vc_high while vctrl is above 2VDD/3. pll_ctrl's drift tracking reads both.} -1000 -820 0 0 0.4 0.4 {}
-T {Both comparators decide on the falling edge of clk (ref_clk, 50 MHz) and hold for a period. 1.8 V, about 23 µA at tt, 15 µA of it in the ladder.} -1000 -790 0 0 0.4 0.4 {}
+T {Both comparators decide on the falling edge of clk (ref_clk, 50 MHz) and hold for a period. 1.8 V, 30 µA at tt, half of it in the ladder.} -1000 -790 0 0 0.4 0.4 {}
 C {ipin.sym} -1000 640 0 0 {name=p1 lab=clk}
 C {iopin.sym} -1000 0 0 0 {name=p2 lab=vctrl}
 C {opin.sym} 1000 200 0 0 {name=p3 lab=vc_low}
