@@ -91,3 +91,52 @@ clock: the peak output phase displacement is the largest 2 pi (t_struck - t_clea
 after the strike, and the error pulses are the missing plus extra edges in windows between the clean
 run's edge midpoints. The charge through the struck leg's resistor into the filter is the integral of
 its last strip's current over 9 ns from the strike.
+
+vc_window
+---------
+
+This bench is a plain deck, ``benches/vc_window.sp``, that signoff runs with the corner's models,
+temperature and supply. ``clk`` is a 50 MHz ref_clk through ``bench_driver``. vctrl comes from an ideal
+source behind the loop filter's R2 (2.25 kΩ, res_high_po_1p41) with C2 (8 pF of MIM) on the node, which is
+the impedance vctrl has at the reference frequency, where C1 acts as a short. Each flag drives a
+``bench_logic`` input and 10 fF of route. The drivers and loads have their own supply, so ``vdd``
+carries the cell's current alone.
+
+The 200 kΩ and 1 pF in front of each comparator delay vctrl by about 200 ns, so a ramp would need
+tens of microseconds for millivolt resolution. We step instead. Every trial is its own transient that
+starts from the operating point at the trial's vctrl, so the isolation has settled by construction. The
+clock starts high (both comparators in reset), and the flag is read 9 ns after the second falling edge.
+A bisection over ±250 mV around VDD/3 (for ``vc_low``) and around 2VDD/3 (for ``vc_high``) takes eleven
+trials, which leaves a bracket of 0.24 mV. The trip point is the bracket's middle, so it is known to
+±0.12 mV. A search whose bracket end never moved found no trip point in the range and prints nothing,
+which fails the row.
+
+The figures are:
+
+==================  =================================================================================
+Figure              Meaning
+==================  =================================================================================
+trip_low_mv         vctrl at which ``vc_low`` changes
+error_low_mv        trip_low_mv less VDD/3, signed
+trip_high_mv        vctrl at which ``vc_high`` changes
+error_high_mv       trip_high_mv less 2VDD/3, signed
+rails_ok            1 when the flags are right at vctrl = 0.1 V and VDD - 0.1 V
+decision_ns         slowest time, 5 mV either side of each trip point, from the falling clock edge
+                    until the comparator's two outputs are VDD/2 apart
+supply_ua           the cell's mean supply current with vctrl held at VDD/2
+comparator_ua       supply_ua less the current while both comparators are in reset (the ladder)
+kick_peak_uv        largest excursion of vctrl from its mean over one period, with vctrl held at
+                    VDD/3, VDD/2 and 2VDD/3, the worst of the three
+kick_peak_na        the same for the current out of the vctrl source
+kick_ripple_uv      the 50 MHz component of vctrl over that period, the worst of the three
+==================  =================================================================================
+
+Each held run starts from its operating point, lasts 205 ns and uses the last period. ngspice's measures keep six digits, so the
+kick-back figures come from the vectors themselves. The deck sets ``trtol=1`` with a 100 ps step
+limit, which agreed with a 10 ps step limit on every figure at ff (the same trip points, 1.5 % on the
+decision time and the kick-back).
+
+In ``signoff sim signoff/tile_pll.toml vc_window -j 1`` the twelve runs of the bench's rows (three
+corners, ss at -40 C and eight mismatch samples) took 5.2 CPU minutes, about 26 CPU seconds (0.43 CPU
+minutes) a run. The deck prints no ``cpu_s`` line, so the CPU total of ``make check``, which reads the
+command benches' logs, leaves it out.

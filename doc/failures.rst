@@ -158,6 +158,44 @@ Bench artefacts
    that does not reach the rails, and the route is 15 fF. The circuit itself met every requirement on
    its first run.
 
+vc_window
+---------
+
+Offset from the reference taps' own recovery
+   The first cut had the vctrl inputs behind 200 kohm and 1 pF but decoupled each ladder tap with 1 pF
+   alone. The common-mode kick at each clock edge then recovered through 200 kohm on one input and
+   about 27 kohm on the other, and both trip points sat 2.4 mV outside the window at tt and ss (at ff
+   the time-step fault below hid the high one). Each reference input now has the same 200 kohm and
+   1 pF, and the error is within the bisection's 0.12 mV.
+
+PMOS pair too slow at ss and -40 C
+   With a standard pfet pair (W 8, L 0.5 um) the low comparator took 8.2 ns to decide at 5 mV from its
+   trip point at ss and -40 C, most of the 10 ns evaluation phase. The kit's pfet at L = 0.5 um has a
+   much higher threshold than at minimum length and passed 1.7 uA at VDD/3 there. In a copy with the
+   ladder fault planted (reference at 0.72 V) it did not decide at all at tt and -40 C, and vc_low kept
+   a stale value. The pair is now pfet_01v8_lvt (16 / 0.35 um), and the slowest decision is 0.95 ns.
+
+Offset spread from the latch devices
+   With minimum-length latch devices the mismatch spread was 9 to 10 mV in both comparators (eight
+   samples of our own at tt). Longer latch devices (2 / 0.3 um) brought the NMOS comparator to 5.0 mV
+   and a larger pair to 3.7 mV. In the PMOS comparator a standard pfet latch at L = 0.3 um doubled the
+   spread to 18 mV, and an lvt latch (4 / 0.35 um) brought it to 4.5 mV. The sign-off's own eight
+   samples give 7.5 mV (low) and 3.5 mV (high).
+
+Decisions that depended on the time step
+   With a 100 ps step limit and ngspice's default trtol, the high trip point read 40 mV low at ff, while
+   a 20 ps limit gave 0.5 mV. The regeneration after the clock edge needs finer steps than the rest of
+   the period. The deck sets trtol=1, which agrees with a 10 ps run on every figure at ff, at about a
+   fifth of the CPU time.
+
+Kick-back figures in 10 uV steps
+   ngspice keeps six digits of a measure, so an excursion of tens of microvolts on a 1.2 V node came out
+   in 10 uV steps. The kick-back figures are computed from the vectors instead.
+
+Comparison lost to a redirection
+   In the deck's control block, ``<`` on a ``let`` line is an input redirection, so the vector that held
+   the expected flag was never made. The comparisons use ``lt`` and ``gt``.
+
 Measurement code
 ----------------
 
