@@ -131,10 +131,10 @@ kick_peak_na        the same for the current out of the vctrl source
 kick_ripple_uv      the 50 MHz component of vctrl over that period, the worst of the three
 ==================  =================================================================================
 
-Each held run starts from its operating point, lasts 205 ns and uses the last period. ngspice's measures keep six digits, so the
-kick-back figures come from the vectors themselves. The deck sets ``trtol=1`` with a 100 ps step
-limit, which agreed with a 10 ps step limit on every figure at ff (the same trip points, 1.5 % on the
-decision time and the kick-back).
+Each held run starts from its operating point, lasts 205 ns and uses the last period. ngspice's measures
+keep six digits, so the kick-back figures come from the vectors themselves. The deck sets ``trtol=1``
+with a 100 ps step limit, which agreed with a 10 ps step limit on every figure at ff (the same trip
+points, 1.5 % on the decision time and the kick-back).
 
 In ``signoff sim signoff/tile_pll.toml vc_window -j 1`` the twelve runs of the bench's rows (three
 corners, ss at -40 C and eight mismatch samples) took 5.2 CPU minutes, about 26 CPU seconds (0.43 CPU
