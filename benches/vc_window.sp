@@ -2,7 +2,7 @@ vc_window: trip points, supply current and kick-back of the window comparators
 .include $ROOT/spice/bench_parts.spice
 .options method=trap trtol=1
 
-* supplies; drivers and loads sit on their own supply so that the cell's current is measured alone
+* supplies, with the drivers and loads on their own so that vdd carries the cell's current alone
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdrive drive 0 {vdd}
@@ -64,7 +64,7 @@ repeat 11
   set mid = "$&mid"
   tran 100p 35n
   meas tran flag find v(vc_low) at=34n
-  if flag > $vhalf
+  if flag gt $vhalf
     set lo = $mid
     set lo_moved = 1
   else
@@ -95,7 +95,7 @@ repeat 11
   set mid = "$&mid"
   tran 100p 35n
   meas tran flag find v(vc_high) at=34n
-  if flag > $vhalf
+  if flag gt $vhalf
     set hi = $mid
     set hi_moved = 1
   else
@@ -113,8 +113,8 @@ else
   echo "no high trip point within 2VDD/3 +- 250 mV"
 end
 
-* decision time 5 mV either side of each trip point, from the clock's falling edge at 25 ns
-* until the comparator's outputs are VDD/2 apart; the slowest of the four
+* decision time 5 mV either side of each trip point, the slowest of the four, from the clock's
+* falling edge at 25 ns until the comparator's outputs are VDD/2 apart
 set decision_ns = 0
 foreach offset -5 5
   let test = ($trip_low + $offset)/1000
@@ -144,7 +144,7 @@ foreach offset -5 5
 end
 echo "decision_ns = $decision_ns"
 
-* held vctrl at VDD/3, VDD/2 and 2VDD/3: kick-back over the last period, worst of the three
+* kick-back over the last period with vctrl held at VDD/3, VDD/2 and 2VDD/3, the worst of the three
 set kick_peak_uv = 0
 set kick_peak_na = 0
 set kick_ripple_uv = 0

@@ -140,3 +140,7 @@ In ``signoff sim signoff/tile_pll.toml vc_window -j 1`` the twelve runs of the b
 corners, ss at -40 C and eight mismatch samples) took 5.2 CPU minutes, about 26 CPU seconds (0.43 CPU
 minutes) a run. The deck prints no ``cpu_s`` line, so the CPU total of ``make check``, which reads the
 command benches' logs, leaves it out.
+
+Outside signoff the deck needs ``ROOT`` set to the project's root for its ``.include``, for example
+``ROOT=$PWD python3 -m tilepll.sim benches/vc_window.sp --corner ss --temp -40``. ngspice then warns
+that ``bench_driver`` and ``bench_logic`` are defined twice, since ``tilepll.sim`` includes them as well.
