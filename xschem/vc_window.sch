@@ -145,6 +145,7 @@ T {same as xset_high} 400 -120 0 0 0.25 0.25 {}
 C {window_nor2.sym} 640 -400 0 0 {name=xnor_high_qb}
 C {window_nor2.sym} 640 -200 0 0 {name=xnor_high_q}
 T {NOR latch: holds the decision for a period} 560 -520 0 0 0.25 0.25 {}
+T {near-minimum gates: light load} 560 -500 0 0 0.25 0.25 {}
 N 480 -420 580 -420 {lab=}
 N 480 -180 580 -180 {lab=}
 C {lab_wire.sym} 530 -420 0 0 {name=l28 sig_type=std_logic lab=high_set}
@@ -180,6 +181,7 @@ T {same as xreset_low} 400 470 0 0 0.25 0.25 {}
 C {window_nand2.sym} 640 200 0 0 {name=xnand_low_qb}
 C {window_nand2.sym} 640 400 0 0 {name=xnand_low_q}
 T {NAND latch: holds the decision for a period} 560 480 0 0 0.25 0.25 {}
+T {near-minimum gates: light load} 560 500 0 0 0.25 0.25 {}
 N 480 180 580 180 {lab=}
 N 480 420 580 420 {lab=}
 C {lab_wire.sym} 530 180 0 0 {name=l34 sig_type=std_logic lab=low_reset_b}
