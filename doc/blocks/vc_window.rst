@@ -130,7 +130,7 @@ Kick-back, 50 MHz component of vctrl (µV)          21.8      14.4      35.3    
 
 In the same run, eight mismatch samples at tt gave low trip errors from -9.9 to +15.3 mV (standard
 deviation 7.5 mV) and high trip errors from -5.0 to +5.0 mV (3.5 mV). The other figures moved by less
-than 2 % between samples.
+than 5 % between samples.
 
 The kick-back was measured with vctrl held at VDD/3, VDD/2 and 2VDD/3 behind R2 and C2 of the loop
 filter, and the table gives the worst of the three. The loop's ripple fundamental on vctrl must stay
