@@ -261,13 +261,14 @@ class Ring:
             self._span = numpy.linspace(-0.1, top + 0.1, int(round((top + 0.2) / 1e-3)) + 1)
             self._fine = {}
         values = []
-        for index in (low, high):
+        for index in (low, high) if weight else (low,):
             table = self._fine.get((band, index))
             if table is None:
                 curve, offset = self._band(band)[index]
                 table = self._fine[band, index] = curve(self._span) + offset
             values.append(numpy.interp(vctrls, self._span, table))
-        return self.scale * numpy.exp((1 - weight) * values[0] + weight * values[1])
+        blend = (1 - weight) * values[0] + weight * values[1] if weight else values[0]
+        return self.scale * numpy.exp(blend)
 
     def gain(self, band, vctrl, temperature):
         """Kvco (Hz/V)."""
@@ -585,12 +586,7 @@ class Loop:
                 events.append(self.reset_at)
             if self.pending:
                 events.append(self.pending[0])
-            until = max(min(events), self.time)
-            crossing = self._advance(until)
-            if crossing is not None:
-                self.pending.append(crossing + self.parameters.divider_delay)
-                self.pending.sort()
-                continue
+            self._advance(max(min(events), self.time))
             if self.reset_at is not None and self.time >= self.reset_at:
                 self._reset()
             while self.pending and self.pending[0] <= self.time and self.pending[0] < stop:
@@ -601,13 +597,14 @@ class Loop:
                         self._feedback_edge(edge)
 
     def _advance(self, until):
-        """Move filter and ring from self.time to until at the present current, stopping early at a divider
-        terminal count. Returns the terminal count's time, or None."""
+        """Move filter and ring from self.time toward until at the present current. Each divider terminal
+        count on the way schedules a feedback edge one divider delay later, and the stretch ends early at
+        such an edge, since the detector may change the current there."""
         parameters = self.parameters
+        loop_filter = parameters.filter
         span = until - self.time
         if span <= 0:
-            return None
-        loop_filter = parameters.filter
+            return
         mean, difference = loop_filter.split(self.vctrl, self.plate)
         offsets = span * _SAMPLES
         if self.presetting:
@@ -616,39 +613,46 @@ class Loop:
             differences = difference * numpy.exp(-offsets / loop_filter.tau)
         else:
             means, differences = loop_filter.evolve(mean, difference, self.current, offsets)
-        vctrls = means + loop_filter.c1 / loop_filter.total * differences
+        vctrls = means + (loop_filter.c1 / loop_filter.total) * differences
+        steps = _STEPS * span
+
+        # ring phase, and the terminal counts it passes
+        end = until
         if self.enabled:
             rates = parameters.ring.fast_frequency(self.band, vctrls, self.temperature)
             phases = numpy.empty_like(offsets)
             phases[0] = self.phase
-            numpy.cumsum(_STEPS * (rates[1:] + rates[:-1]) * (0.5 * span), out=phases[1:])
+            numpy.cumsum(steps * (rates[1:] + rates[:-1]) * 0.5, out=phases[1:])
             phases[1:] += self.phase
+            while phases[-1] >= self.next_count:
+                index = max(int(numpy.searchsorted(phases, self.next_count)), 1)
+                share = (self.next_count - phases[index - 1]) / (phases[index] - phases[index - 1])
+                count = self.time + offsets[index - 1] + share * steps[index - 1]
+                # a later count lies beyond where this stretch stops, and the current may change there
+                if count > end:
+                    break
+                self.pending.append(count + parameters.divider_delay)
+                self.next_count += self.ratio
+                end = min(end, count + parameters.divider_delay)
+            self.pending.sort()
         else:
             phases = numpy.full_like(offsets, self.phase)
-        crossing = None
-        index = offsets.size - 1
-        if phases[-1] >= self.next_count:
-            index = int(numpy.searchsorted(phases, self.next_count))
-            share = (self.next_count - phases[index - 1]) / (phases[index] - phases[index - 1])
-            offset = offsets[index - 1] + share * (offsets[index] - offsets[index - 1])
-            crossing = self.time + offset
-            self.next_count += self.ratio
+
+        # state where the stretch ends
+        if end < until:
+            offset = end - self.time
+            index = max(int(numpy.searchsorted(offsets, offset)), 1)
+            vctrl, plate = self._state_at(mean, difference, offset)
+            self.phase = float(numpy.interp(offset, offsets, phases))
+            self._sum_vctrl += float(numpy.dot(steps[:index - 1], vctrls[1:index] + vctrls[:index - 1])) / 2 \
+                + (offset - offsets[index - 1]) * (vctrls[index - 1] + vctrl) / 2
         else:
-            offset = span
-        # state at the stopping point
-        if crossing is not None:
-            reached = self._state_at(mean, difference, offset)
-            phase_now = numpy.interp(offset, offsets, phases)
-            self._sum_vctrl += float(numpy.dot(_STEPS[:index - 1], vctrls[1:index] + vctrls[:index - 1])) * span / 2 \
-                + (offset - offsets[index - 1]) * (vctrls[index - 1] + reached[0]) / 2
-        else:
-            reached = (float(vctrls[-1]), float(means[-1] - loop_filter.c2 / loop_filter.total * differences[-1]))
-            phase_now = phases[-1]
-            self._sum_vctrl += float(numpy.dot(_STEPS, vctrls[1:] + vctrls[:-1])) * span / 2
-        self.vctrl, self.plate = reached
-        self.phase = float(phase_now)
-        self.time = crossing if crossing is not None else until
-        return crossing
+            vctrl = float(vctrls[-1])
+            plate = float(means[-1] - loop_filter.c2 / loop_filter.total * differences[-1])
+            self.phase = float(phases[-1])
+            self._sum_vctrl += float(numpy.dot(steps, vctrls[1:] + vctrls[:-1])) / 2
+        self.vctrl, self.plate = vctrl, plate
+        self.time = end
 
     def _state_at(self, mean, difference, offset):
         parameters = self.parameters
@@ -659,8 +663,7 @@ class Loop:
             difference = difference * math.exp(-offset / loop_filter.tau)
         else:
             mean, difference = loop_filter.evolve(mean, difference, self.current, offset)
-        vctrl, plate = loop_filter.join(float(mean), float(difference))
-        return vctrl, plate
+        return loop_filter.join(float(mean), float(difference))
 
     # detector and pump
 
