@@ -275,7 +275,9 @@ def pump_deck(vctrls, errors, name="pump"):
         f"vhold hold 0 {vctrls[0]:.5f}",
         f"rhold hold vctrl {HOLD_OHMS:g}",
         f".nodeset v(xloop.{loop.BIAS_NODE})=0.6",
-        f".options method=trap {decks.CONVERGENCE}",
+        # trap stopped with a time step too small at one fb_clk edge in every row at ss; gear runs through
+        # and moves a cycle's charge by 0.4 fC or less against trap at tt
+        f".options method=gear {decks.CONVERGENCE}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
