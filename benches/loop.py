@@ -10,7 +10,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import decks, loop, measure  # noqa: E402
+from tilepll import comparison, decks, loop, measure  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
 # the transistor run starts with the feedback this much later than its settled offset
@@ -81,7 +81,16 @@ def main():
     if settling.locked:
         figure("lock_time_us", settling.lock_time * 1e6, SETTLED)
     figure("power_mw", power * 1e3, CYCLES + ", last five reference cycles")
-    parts = (search, curve, refined, probe, settling, run)
+    # the model against transistors on a 2 ns reference step, both from the transistors' lock state
+    tuned = {**curve.frequencies, **refined.frequencies}
+    points = sorted((vctrl_point, hertz) for (code, vctrl_point), hertz in tuned.items() if code == search.band)
+    step = comparison.compare(folder, search.band, tuple(zip(*points)), vctrl, aligned, offset, delay, probe)
+    for line in step.notes:
+        note(line)
+    figure("model_error_pct", step.error_pct, "the 2 ns reference step on transistors alone, against the model "
+           "fitted to this bench's tuning curve, divider delay, filter and pump runs")
+
+    parts = (search, curve, refined, probe, settling, run, step)
     seconds = sum(part.analysis_seconds for part in parts)
     figure("cpu_s", seconds)
     figure("cpu_s_per_ns", seconds / sum(part.simulated_ns for part in parts))

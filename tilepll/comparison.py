@@ -1,0 +1,161 @@
+"""The loop model against the whole transistor loop on a 2 ns reference phase step at N = 20."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from . import decks, fit, loop, measure, model, sim, waveform
+from .decks import PERIOD
+
+STEP = 2e-9
+AFTER = 0.6e-6
+# reference periods in lock before the step, after the detector's release; the model starts from the
+# transistors' own state there, so a longer lead-in only costs time
+BEFORE = 2
+# pump table rows either side of the lock point, and errors for a step that makes the feedback lead
+ROW_SPACING = 0.06
+CURVE_REACH = 0.35
+STEP_ERRORS_PS = (0, 40, -40, 120, -120, 300, -300, 600, -600, 1000, -1000, -1600, -2500)
+
+
+@dataclass
+class Comparison:
+    error_pct: float
+    transistor: numpy.ndarray
+    model: numpy.ndarray
+    analysis_seconds: float
+    simulated_ns: float
+    notes: list = field(default_factory=list)
+
+
+def stepped_reference(first_edge, step_index, count):
+    """The 50 MHz reference through the bench's pad-like driver, its edges from step_index on moved STEP later."""
+    vdd = decks.vdd()
+    points = ["0 0"]
+    for index in range(count):
+        edge = first_edge + index * PERIOD + (STEP if index >= step_index else 0.0)
+        points += [f"{edge:.9e} 0", f"{edge + 50e-12:.9e} {vdd:.4f}", f"{edge + PERIOD / 2:.9e} {vdd:.4f}",
+                   f"{edge + PERIOD / 2 + 50e-12:.9e} 0"]
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")\nxref_driver ref_src ref_clk vdd_bench 0 bench_driver"
+
+
+def step_deck(band, vctrl, detect_at, first_edge, step_index, stop):
+    """The whole loop on transistors started as the loop bench starts it in lock, with the stepped reference."""
+    c1_node = f"xpll.{loop.C1_NODE}"
+    vectors = f"v(ref_clk) v(fb_clk) v(vctrl) v({c1_node})"
+    count = int((stop - first_edge) / PERIOD) + 2
+    lines = [
+        loop.controls(band, enable=1, detect=(0, 1, detect_at), preset=0),
+        stepped_reference(first_edge, step_index, count),
+        "xpll ref_clk band[3] band[2] band[1] band[0] m[3] m[2] m[1] m[0] enable detect preset presetb "
+        "clk_out fb_clk up dn vctrl vdd 0 tile_pll",
+        "cload clk_out 0 0.5p",
+        f".ic v(vctrl)={vctrl:.5f} v({c1_node})={vctrl:.5f} v(xpll.{loop.RING_KICK})=0",
+        f".nodeset v(xpll.{loop.BIAS_NODE})=0.6",
+        f".options method=trap klu {decks.CONVERGENCE}",
+        f".save {vectors}",
+        f".tran 2p {stop:.6g} 0 20p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata step.txt {vectors}",
+        "rusage",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def model_parameters(folder, band, curve, vctrl, delay, high_cycles, temperature, cost, base=None):
+    """The model from the loop bench's own runs: the band's tuning curve, the divider delay, the filter's
+    impedance and a pump table around the lock point."""
+    base = base if base is not None else sim.header()
+    vdd = decks.vdd()
+    vctrls, frequencies = (numpy.asarray(values, dtype=float) for values in curve)
+    order = numpy.argsort(vctrls)
+    # the curve near the lock point only; the ring's flat foot below about 0.4 V is of no use to a step
+    near = numpy.abs(vctrls[order] - vctrl) <= CURVE_REACH
+    vctrls, frequencies = vctrls[order][near], frequencies[order][near]
+    # the table's reference point is the lock point here, since no search runs on it
+    middle = float(numpy.exp(model._Curve(vctrls, numpy.log(frequencies))(vctrl)))
+    ring = model.Ring([temperature], vctrl, {band: [middle]}, [{band: (vctrls, frequencies)}], complete=False)
+    loop_filter = fit.measure_filter(folder, base, cost)
+    rows = [vctrl - ROW_SPACING, vctrl + ROW_SPACING]
+    pump, reset_width = fit.measure_pump(folder, loop_filter, base, cost, rows, STEP_ERRORS_PS, name="step_pump")
+    return model.Parameters(
+        corner={"name": sim.corner_from_environment().name, "vdd": vdd, "temperature": temperature},
+        filter=model.Filter(loop_filter["r2"], loop_filter["c1"], loop_filter["c2"]),
+        pump=model.Pump(pump["vctrl"], pump["error"], pump["charge"]),
+        reset_width=reset_width,
+        ring=ring,
+        divider_delay=delay,
+        feedback_high_cycles=high_cycles,
+        window_low=vdd / 3,
+        window_high=2 * vdd / 3,
+        window_seconds=fit.WINDOW_SECONDS,
+        preset_voltage=vdd / 2,
+        preset_resistance=fit.PRESET_OHMS,
+    )
+
+
+def high_cycles(run):
+    """How many output cycles fb_clk stays high, from a transistor run."""
+    rises, falls = loop.rising(run.data, "fb_clk"), measure.crossings(run.data["time"], run.data["v(fb_clk)"], decks.vdd() / 2, "fall")
+    output = measure.period(loop.rising(run.data, "clk_out"))
+    widths = [falls[falls > rise][0] - rise for rise in rises if numpy.any(falls > rise)]
+    if not widths:
+        raise measure.MeasurementError("no whole fb_clk pulse in the run")
+    return float(numpy.median(widths)) / output
+
+
+def compare(folder, band, curve, vctrl, aligned, offset, delay, probe):
+    """Transistors and model after the reference's edges move 2 ns later, both from the transistors' lock state."""
+    folder = Path(folder)
+    corner = sim.corner_from_environment()
+    cost = fit.Cost()
+    parameters = model_parameters(folder, band, curve, vctrl, delay, high_cycles(probe), corner.temp, cost)
+
+    # transistors
+    first_edge = aligned - offset
+    step_edge = first_edge + BEFORE * PERIOD + STEP
+    stop = step_edge + AFTER + PERIOD / 2
+    log, _ = sim.run(step_deck(band, vctrl, aligned - 8e-9, first_edge, BEFORE, stop), folder, "step")
+    cost.add("step", sim.cpu_seconds(log), stop * 1e9)
+    data = waveform.read_wrdata(folder / "step.txt")
+    ref_edges = loop.rising(data, "ref_clk")
+    fb_edges = loop.rising(data, "fb_clk")
+    stepped = ref_edges[(ref_edges > step_edge - PERIOD / 2) & (ref_edges <= step_edge + AFTER)]
+    if len(stepped) < int(AFTER / PERIOD):
+        raise measure.MeasurementError(f"only {len(stepped)} reference edges in the {AFTER * 1e6:.1f} us after the step")
+    transistor = measure.phase_errors(stepped, fb_edges)
+
+    # the model from the transistors' state half a period before the moved edge
+    start = step_edge - STEP - PERIOD / 2
+    vctrl_now = float(numpy.interp(start, data["time"], data["v(vctrl)"]))
+    plate_now = float(numpy.interp(start, data["time"], data[f"v(xpll.{loop.C1_NODE})"]))
+    following = fb_edges[fb_edges > start]
+    if len(following) == 0:
+        raise measure.MeasurementError("no feedback edge after the model's start")
+    controls = model.Controls(band=band, m=loop.COUNT, preset=False, enable=True, temperature=corner.temp)
+    modelled = model.Loop(parameters, corner.temp)
+    nominal = step_edge - STEP
+    modelled.lock(controls, vctrl_now, float(following[0]) - nominal, nominal, plate=plate_now)
+    # the model's periods are exactly 20 ns, so it gets the nominal edges from the first moved one on
+    errors = []
+    for index in range(len(stepped)):
+        period = modelled.period(float(stepped[0]) + index * PERIOD, controls)
+        if period.phase_error is None:
+            raise model.ModelError("the model lost its feedback edge after the step")
+        errors.append(period.phase_error)
+    errors = numpy.array(errors)
+
+    difference = numpy.abs(errors - transistor)
+    result = Comparison(float(100 * numpy.max(difference) / STEP), transistor, errors, cost.seconds, cost.simulated_ns)
+    result.notes = [
+        f"step comparison: transistor phase error per cycle (ps) {numpy.round(transistor * 1e12, 1).tolist()}",
+        f"step comparison: model phase error per cycle (ps) {numpy.round(errors * 1e12, 1).tolist()}",
+        f"step comparison: largest difference at cycle {int(numpy.argmax(difference))} after the step",
+        f"step comparison: model started at {start * 1e9:.2f} ns from vctrl {vctrl_now:.4f} V and C1 {plate_now:.4f} V",
+    ]
+    return result
