@@ -1,8 +1,8 @@
 Sign-off benches
 ================
 
-signoff runs four command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
-``loop`` and ``strike``. Each is a Python script under ``benches/`` that writes its own ngspice decks from
+signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
+``model``, ``loop`` and ``strike``. Each is a Python script under ``benches/`` that writes its own ngspice decks from
 signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
 another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
 ``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
@@ -76,6 +76,32 @@ allows for the small frequency error that the tuning fit leaves at the start (ab
 the loop needs more than ten cycles to remove.
 ``power_mw`` is the IP's supply power over the last five reference periods of this run. ``locked`` is 1
 when both runs pass.
+
+The bench then compares the loop model with the transistors. The whole loop on transistors starts in
+lock as in the ten-cycle run, at the settled offset, and after two reference periods the reference's
+edges move 2 ns later through the same driver (a PWL source). The run goes on for 0.6 us after the
+step. The model is fitted from this bench's own runs: the band's tuning curve and the secant points
+within 0.35 V of the lock point, the divider delay and fb_clk width of the run with the detector held,
+the filter's impedance, and a pump table 60 mV either side of the lock point (13 errors from -2.5 to
++1 ns). It starts half a period before the moved edge from the transistors' vctrl, C1 voltage
+and next feedback edge, and is given the transistors' own reference edges. ``model_error_pct`` is
+100 max |e_model - e_transistor| / 2 ns over the reference edges of the 0.6 us, with e the detector's
+phase error (nearest fb_clk edge less the ref_clk edge) of each cycle.
+
+model
+-----
+
+The bench fits the loop model (``doc/model.rst``) to block runs at its corner and five temperatures,
+through signoff's header and netlist, and runs it. The block runs are the ring at VDD/2 in all 16 bands
+and over vctrl in the bands the calibration picks, at -40, 0, 27, 85 and 125 C (one deck a
+temperature), the filter's AC impedance, the pump table from the detector, pump, filter and bias at
+five vctrl, and the dividers' delay. It prints the fitted filter, reset width and divider delay, then
+for N = 10 and 20 one ``bw_n10_mhz`` / ``pm_n10_deg`` (or ``_n20_``) pair for every lock point the loop
+can hold, each after a note line that names the point: band, how it was picked, frequency, temperature,
+vctrl, Kvco, static offset and pump gain. Points outside the comparator window are listed as not held.
+A time-domain 10 ps phase step at three points for each N (the search's own point at the corner's
+temperature and the lowest and highest bandwidth at the target) gives ``step_bw_n10_mhz`` and
+``step_agreement_n10_pct``, the step response's bandwidth against the small-signal one.
 
 strike
 ------

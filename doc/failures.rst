@@ -158,6 +158,51 @@ Bench artefacts
    that does not reach the rails, and the route is 15 fF. The circuit itself met every requirement on
    its first run.
 
+model
+-----
+
+Bandwidth and phase margin below their rows (first loop's pump)
+   At tt the model gives 0.75 to 1.44 MHz and 45 to 60 degrees at N = 20, and 0.85 to 1.74 MHz and 49
+   to 62 degrees at N = 10, over the 70 lock points of each (model bench, fitted to the schematic's
+   block runs). The pump table shows why. With the detector's reset overlap both switches of a leg
+   conduct together, so at 0.9 V the loop settles with the feedback 340 ps late, where the pump gain is
+   only 20 uA (it is 45 uA over ±100 ps around zero). Toward 1.2 V the offset passes 1 ns and the gain
+   falls to 12 uA. The cure is the pump's own fix, the DN drive delayed past the longest lock pulse,
+   which is built on its own branch. The model and its fits are not tuned to these numbers and run
+   again on the repaired blocks.
+
+Pump table vctrl lost to the convergence shunts
+   The pump runs first held vctrl through 1 Gohm. Every strip node of the four legs carries the
+   decks' 1e10 ohm convergence shunt, about 0.2 Gohm together, so vctrl sat near 0.16 V instead of
+   0.9 V. The hold resistor is now 1 Mohm, and its own charge is taken out of each cycle.
+
+Pump table at long time steps
+   With a 50 ps or 200 ps step limit the charge of a cycle moved by up to 3 fC against 20 ps, and its
+   curve against the error was no longer monotonic near zero. The pump runs keep 20 ps.
+
+Pump table run stopped at ss
+   With trap integration every row stopped at the same fb_clk edge at ss with a time step too small.
+   The pump runs use gear, which differs from trap by 0.4 fC or less a cycle at tt.
+
+Filter fit with the hold resistor
+   With vctrl held through 1 Mohm the fit of R2, C1 and C2 left 9.5 % of the impedance unexplained at
+   10 kHz. A conductance beside the filter is now fitted with them.
+
+Ring curves for every band that any temperature picks
+   With the first loop's 42 % drift the calibration picks 15 different bands for the six targets over
+   the five temperatures, and curves in all of them at every temperature took about 440 CPU seconds. A
+   band now has a curve only where it is picked, and elsewhere borrows the nearest band's curve, which
+   brought the ring runs to about 250 s.
+
+Divider run too short and too fine
+   At M = 10 the counter's first terminal count came 29 ns into the run, so 45 ns held one whole
+   fb_clk pulse, and at ff the first came at 30 ns. The run uses M = 5 for 50 ns, and a 15 ps step
+   limit instead of 5 ps halves its cost.
+
+Feedback edge at a period's end
+   An fb_clk edge falling exactly on the next reference edge was counted in the period that ends there,
+   so a kick that came after it did not move it. Periods are half-open, [t, t + 20 ns).
+
 Measurement code
 ----------------
 

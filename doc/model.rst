@@ -1,0 +1,217 @@
+Loop model
+==========
+
+The loop model is a time-domain description of the whole PLL that steps one reference period at a time.
+It is written in Python (``tilepll/model.py``) and takes every parameter from transistor runs of the
+blocks at one corner (``tilepll/fit.py``). It serves three purposes: the ``model`` bench computes the
+bandwidth and phase margin from it at every lock point the loop can hold, the logic's cocotb bench closes
+``pll_ctrl`` around it, and the ``loop`` bench compares it with the whole transistor loop on a reference
+phase step.
+
+Equations
+---------
+
+The state is the control voltage ``vctrl`` (the top of C2), the voltage of the C1 plate, the ring's
+phase in output cycles, the detector's state and the inputs of the window comparators. Times are
+absolute seconds. Within a period the model moves from event to event: the reference edge, each
+feedback edge and each detector reset. Between two events the pump current is constant, so the
+filter has a closed form and only the ring's phase needs an integral.
+
+Detector
+   UP rises at the reference edge and DN at the feedback edge. Once both are high, both fall after the
+   reset width t\ :sub:`r`. The detector's error of a pair is e = t\ :sub:`fb` - t\ :sub:`ref`, positive
+   when the feedback lags. An edge that arrives while its own pulse is already high, or during the
+   reset, is lost, as in the tri-state detector on transistors.
+
+Pump
+   The pump is a table Q(v, e) of the net charge that one pulse pair moves into the filter, over vctrl
+   and the error. It holds everything the detector and the V-CP do at that point, including the reset
+   overlap and the static offset that it causes. While one pulse is high alone, the pump delivers the
+   table's slope at the matching end, I\ :sub:`up` = ∂Q/∂e at the largest error and I\ :sub:`dn` at the
+   smallest, which is the large-signal current of a leg's resistor. The rest of the pair's charge,
+   Q(v, e) less what the lone pulse delivered, flows evenly during the reset overlap. A pair therefore
+   always moves exactly the table's charge, and a long pulse (during acquisition or a slip) moves charge
+   as it happens. Beyond the table's errors Q is continued with its end slopes, and beyond its vctrl
+   rows with the slope between the last two rows. No current drives vctrl past either rail.
+
+Filter
+   With Q\ :sub:`t` = C1 v\ :sub:`1` + C2 v\ :sub:`2` and d = v\ :sub:`2` - v\ :sub:`1`, a constant
+   current i into vctrl for a time s gives
+
+   Q\ :sub:`t`\ (s) = Q\ :sub:`t`\ (0) + i s
+
+   d(s) = d\ :sub:`∞` + (d(0) - d\ :sub:`∞`) exp(-s/τ), with d\ :sub:`∞` = i τ / C2 and
+   τ = R2 C1 C2 / (C1 + C2).
+
+   While preset is high, the charge relaxes toward C\ :sub:`t` VDD/2 through the preset source
+   resistance instead.
+
+Ring and dividers
+   The ring runs at f(band, vctrl, T). Its phase is the integral of f over the closed-form vctrl, taken
+   by the trapezoid rule on 17 points a stretch (denser at the start, where the exponential moves
+   fastest). The dividers count N = 2M ring cycles from one terminal count to the next, and each count
+   gives a feedback edge one divider delay later. A new M takes effect at the next terminal count, as
+   counter_div reloads there. With enable low the ring stops, the phase holds and no feedback edge
+   comes.
+
+Window comparators
+   Each comparator sees vctrl through its input filter (a first-order lag of 200 ns) and decides at the
+   reference edge; vc_low and vc_high hold that decision for the period.
+
+Ring table
+----------
+
+ln f is interpolated, since the ring's frequency is close to exponential in vctrl and in the band
+capacitance. At each of the five temperatures (-40, 0, 27, 85 and 125 °C) every band is run at VDD/2.
+The bands that the calibration picks for some target there (500, 600, ... 1000 MHz) also get a curve:
+1/3 and 2/3 VDD for every target, and 0.2 and 0.8 VDD as well for 500 MHz and 1 GHz (N = 10 and 20),
+whose rows the bench prints. Along vctrl the curve is a PCHIP of ln f, continued as a straight line
+beyond its end points. A band without a curve at a temperature borrows the curve of the nearest band
+that has one there, shifted to its own VDD/2 frequency. Between temperatures ln f is interpolated
+linearly. The time-domain loop reads the same function from a table of ln f every millivolt.
+
+The search is the calibration's rule on the VDD/2 frequencies: a binary search for the slowest band
+still at or above the target (code 0 is the fastest), then the nearer of it and its slower neighbour.
+
+Small-signal loop
+-----------------
+
+At a lock point the loop settles where the pump moves no net charge, at the static offset
+e\ :sub:`0`, with Q(v, e\ :sub:`0`) = 0. The pump gain there is I\ :sub:`P` = ∂Q/∂e (in A, since the
+mean current is I\ :sub:`P` e / T\ :sub:`ref`). With the error in seconds the open loop is
+
+   L(s) = I\ :sub:`P` Z(s) K\ :sub:`VCO` / (N s), with Z(s) = (1 + s R2 C1) / (s (C1 + C2) (1 + s τ))
+
+and K\ :sub:`VCO` = ∂f/∂vctrl from the ring table. The bandwidth is the -3 dB frequency of the
+closed loop L / (1 + L), and the phase margin is 180° plus the phase of L where |L| = 1, both with the
+C2 pole. The continuous loop leaves out the detector's sampling, which is small at a bandwidth near a
+twentieth of the reference.
+
+A lock point is a band, a frequency and a temperature. For N = 10 and 20 the bench takes the band that
+the search picks at each of the five temperatures, with three frequencies: the target itself and both
+half-step extremes of the search (half way to each neighbour's VDD/2 frequency, the worst rounding the
+search can leave). Each of these is then taken at every temperature at that band, which is the drift
+over a ramp. A point whose vctrl falls outside the comparator window is not held, since drift tracking
+would step the band there; the bench lists it in a note.
+
+The time-domain model confirms the small-signal figures. It starts in lock at a point, moves the
+reference edges 10 ps later, and records the detector's error for 200 periods. A larger step reaches
+into the curved part of the pump table: at 50 ps the step read 15 % high at 0.65 V (tt), and 10 ps
+keeps it near the local slope. Only points at the target itself are stepped, since the time-domain
+reference runs at 50 MHz. The loop gain of the
+small-signal step response is then scaled until it fits that record, and the bandwidth at the fitted
+gain is compared with the small-signal one.
+
+Fits
+----
+
+``python3 -m tilepll.fit --corner tt --out tests/cases/model_tt.json`` writes a corner's parameters, and
+the ``model`` bench makes the same fit from signoff's header and netlist. Every run uses the cells of
+the netlist and the corner's models, supply and passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Parameter
+     - Run
+     - Fitted as
+   * - Ring table
+     - ring_vco with bias_beta, div2_tspc and clock_buffer into 0.5 pF, vctrl a DC source, one deck a
+       temperature with ``.temp`` after the header; each point about 4.5 cycles after 2 ns of start
+     - frequency from the rising edges of ring_out
+   * - R2, C1, C2
+     - AC impedance at vctrl of ``tile_pll_settling`` (bias, detector, pump and filter) held idle,
+       10 kHz to 30 MHz
+     - least squares on the relative error, with a conductance beside the filter for the hold resistor
+   * - Pump table
+     - ``tile_pll_settling`` with ref_clk and fb_clk through bench drivers, vctrl held through 1 Mohm at
+       0.25, 1/3, 1/2, 2/3 and 0.75 VDD, the fb_clk edge moved to the next of 17 errors (0 to ±2.5 ns)
+       every cycle
+     - C1 dV1 + C2 dV2 over each cycle with the fitted capacitors, less the hold resistor's charge
+   * - Reset width
+     - the pump runs, errors within 1 ns
+     - median of the UP and DN widths less the error
+   * - Divider delay, fb_clk width
+     - ring_vco into div2_tspc and counter_div at M = 5, band of 1 GHz, vctrl VDD/2
+     - median ring_out edge to fb_clk edge; fb_clk high time in ring cycles
+   * - Window trips
+     - none yet
+     - VDD/3 and 2VDD/3, 200 kohm and 1 pF at each input
+   * - Preset source
+     - none yet
+     - VDD/2 behind 3 kohm
+
+Each pump cycle lasts from 1 ns before its first edge to 7.5 ns after its reset, rather than a whole
+reference period. A leg's resistor body settles with a time constant near 1.5 ns, so 7.5 ns leaves
+about 0.5 % of its charge, and the short cycles cut the pump run from about 900 to 170 ns a vctrl. The
+pump run needs a 20 ps step limit; at 50 ps the charge of a cycle moved by up to 3 fC.
+
+Plant interface
+---------------
+
+The logic's bench drives the model through ``Parameters``, ``Loop`` and ``Controls``:
+
+.. code-block:: python
+
+   from tilepll.model import Parameters, Loop, Controls
+
+   parameters = Parameters.load("tests/cases/model_tt.json")
+   loop = Loop(parameters, temperature=27.0)
+   loop.preset()
+   controls = Controls(band=7, m=10, preset=False, enable=True, temperature=27.0)
+   period = loop.period(start=t, controls=controls)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Name
+     - Meaning
+   * - ``Controls``
+     - band (code 0 fastest), m (5 to 10, N = 2m), preset (detector held reset, vctrl pulled to VDD/2),
+       enable (ring on), temperature (None keeps the loop's own)
+   * - ``period.fb_edges``
+     - rising edges of fb_clk in the period (s)
+   * - ``period.fb_width``
+     - how long fb_clk stays high after each rising edge (s); 0 with the ring stopped
+   * - ``period.up``, ``period.dn``
+     - (rise, fall) of each pulse in the period (s)
+   * - ``period.vctrl``
+     - control voltage at the end of the period (V)
+   * - ``period.vc_low``, ``period.vc_high``
+     - the comparators' decisions at the period's reference edge
+   * - ``period.frequency``
+     - output frequency averaged over the period (Hz)
+   * - ``period.phase_error``
+     - nearest feedback edge less the reference edge (s), or None without a feedback edge within half a
+       period
+   * - ``loop.kick(t)``
+     - every later output and feedback edge moves t later
+   * - ``parameters.scaled(k)``
+     - every ring frequency times k
+
+A pulse still high at the end of a period is closed there and opens again at the start of the next, so
+the lists of consecutive periods join. Where the caller starts a period later than the previous one
+ended (a reference phase step), the gap runs first and its edges and pulses are listed with that
+period. A divide setting outside 5 to 10 raises ``ModelError`` while the ring runs.
+
+One period takes about 0.5 ms of Python, so a 1 ms ramp of 50,000 reference periods takes about half a
+minute.
+
+Limits of the model
+-------------------
+
+- The pump table and the filter come from the corner's own temperature. Their drift with temperature
+  is left out of the drift points and the ramp.
+- The ring curves have three or five points. Kvco between them comes from the PCHIP, and a band
+  without a curve at a temperature has the shape of a band a few codes away (its Kvco / f differs by
+  a few percent a code).
+- Beyond 0.2 and 0.8 VDD the ring is extrapolated in ln f, so the ring's flat foot near 0 V is not in
+  the model.
+- The bias start-up, the preset ladder and the window comparators are nominal until their own benches
+  give figures.
+- The detector's reset width is one number; its small change with the error is in the pump table's
+  charge but not in the pulse times handed to the logic.
+- The ring's frequency does not depend on the pump's ripple at the reference rate other than through
+  vctrl, and no noise is modelled.
