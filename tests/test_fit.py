@@ -118,7 +118,7 @@ def test_pump_charges_refuse_a_missing_feedback_edge():
 
 def test_picks_follow_the_calibration():
     middle = {band: 1.25e9 / (1 + 0.1 * band) for band in range(16)}
-    found = fit.picks(middle, 27.0, fit.TARGETS)
+    found = fit.picks(middle, fit.TARGETS)
     for target, band in found.items():
         assert band == min(range(16), key=lambda code: abs(middle[code] - target))
     assert found[1e9] == 3 and found[500e6] == 15

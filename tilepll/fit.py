@@ -102,11 +102,9 @@ def oscillator_runs(folder, name, points, guesses, head, cost):
     return found
 
 
-def picks(middle, temperature, targets):
+def picks(middle, targets):
     """{target: band} that the calibration picks from the VDD/2 frequencies at one temperature."""
-    ring = model.Ring([temperature], decks.vdd() / 2, {band: [hertz] for band, hertz in middle.items()},
-                      [{0: ([0.1, decks.vdd() / 2, decks.vdd() - 0.1], [0.5, 1.0, 2.0])}])
-    return {target: ring.search(target, temperature) for target in targets}
+    return {target: model.pick_band(middle.__getitem__, target) for target in targets}
 
 
 def measure_ring(folder, base, cost):
@@ -125,7 +123,7 @@ def measure_ring(folder, base, cost):
         found = oscillator_runs(Path(folder), f"ring_middle_{temperature:+.0f}", points, guesses, heading(base, temperature), cost)
         scans[temperature] = previous = {band: found[band, middle_vctrl] for band in range(model.BANDS)}
 
-        picked = picks(scans[temperature], temperature, TARGETS)
+        picked = picks(scans[temperature], TARGETS)
         shares = {}
         for target, band in picked.items():
             wide = target in (TARGETS[0], TARGETS[-1])
@@ -394,9 +392,9 @@ def fit_corner(folder, base=None):
     ring = measure_ring(folder, base, cost)
     loop_filter = measure_filter(folder, base, cost)
     pump, reset_width = measure_pump(folder, loop_filter, base, cost)
-    middle = {band: values[TEMPERATURES.index(27.0) if corner.temp not in TEMPERATURES else TEMPERATURES.index(corner.temp)]
-              for band, values in ring["middle"].items()}
-    band = picks(middle, corner.temp, [loop.TARGET_HZ])[loop.TARGET_HZ]
+    nearest = min(range(len(TEMPERATURES)), key=lambda index: abs(TEMPERATURES[index] - corner.temp))
+    middle = {int(band): values[nearest] for band, values in ring["middle"].items()}
+    band = picks(middle, [loop.TARGET_HZ])[loop.TARGET_HZ]
     delay, high_cycles = measure_dividers(folder, band, vdd / 2, base, cost)
 
     parameters = {

@@ -281,15 +281,8 @@ class Ring:
         return float(self.frequency(band, self.middle_vctrl, temperature))
 
     def search(self, target, temperature):
-        """The calibration's band: a binary search at VDD/2 for the slowest band still at or above the target
-        (code 0 is the fastest), then the nearer of it and its slower neighbour."""
-        code = 0
-        for bit in (8, 4, 2, 1):
-            if self.middle_frequency(code | bit, temperature) >= target:
-                code |= bit
-        if self.middle_frequency(code, temperature) < target or code == BANDS - 1:
-            return code
-        return min((code, code + 1), key=lambda band: abs(self.middle_frequency(band, temperature) - target))
+        """The band that the calibration picks for the target at this temperature."""
+        return pick_band(lambda band: self.middle_frequency(band, temperature), target)
 
     def lock_vctrl(self, band, target, temperature):
         """The vctrl at which the band runs at the target, or None beyond the curve's reach in 0 ... 2 VDD/2."""
@@ -299,6 +292,19 @@ class Ring:
             return None
         return float(optimize.brentq(lambda vctrl: float(self.log_frequency(band, vctrl, temperature)) - math.log(target),
                                      0.0, top, xtol=1e-9))
+
+
+def pick_band(frequency, target):
+    """The calibration's choice from the bands' VDD/2 frequencies (frequency(band) in Hz): a binary search
+    for the slowest band still at or above the target (code 0 is the fastest), then the nearer of it and
+    its slower neighbour."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if frequency(code | bit) >= target:
+            code |= bit
+    if frequency(code) < target or code == BANDS - 1:
+        return code
+    return min((code, code + 1), key=lambda band: abs(frequency(band) - target))
 
 
 # Parameters of one corner
@@ -828,7 +834,7 @@ def linear_step(pump_gain, kvco, ratio, loop_filter, periods):
     return response
 
 
-def step_bandwidth(parameters, point, step=50e-12, periods=200):
+def step_bandwidth(parameters, point, step=10e-12, periods=200):
     """The bandwidth that the time-domain step response shows: the loop gain scaled until the small-signal
     step response fits the time-domain one, then the -3 dB frequency at that gain."""
     # a later reference edge makes the feedback lead, so the detector's error starts at -step
