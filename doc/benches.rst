@@ -117,3 +117,44 @@ clock: the peak output phase displacement is the largest 2 pi (t_struck - t_clea
 after the strike, and the error pulses are the missing plus extra edges in windows between the clean
 run's edge midpoints. The charge through the struck leg's resistor into the filter is the integral of
 its last strip's current over 9 ns from the strike.
+
+CPU time of the model's runs
+----------------------------
+
+CPU seconds of the ngspice processes (model loading included), measured one corner at a time on a
+shared 8-core machine that was running other simulations, which inflates them against an idle one. The
+split of the ``model`` bench is that of its tt run; at ss and ff the split is that of the generator's
+run of the same fit (``tilepll.fit``), whose totals were 560 s and 502 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - Ring at five temperatures
+     - 227 s
+     - 335 s
+     - 283 s
+   * - Pump table (five vctrl, 17 errors)
+     - 155 s
+     - 179 s
+     - 167 s
+   * - Filter and dividers
+     - 41 s
+     - 46 s
+     - 52 s
+   * - ``model`` bench in all
+     - 424 s (7.1 min)
+     - 410 s (6.8 min)
+     - 508 s (8.5 min)
+   * - ``loop`` bench: the model comparison (filter, pump rows, 0.65 us step run)
+     - 633 s (10.6 min)
+     - 611 s (10.2 min)
+     -
+
+The tt comparison figure is from a run with four reference periods before the step and three pump rows;
+the ss one has two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per
+simulated ns here, and nearly all of the comparison's time.

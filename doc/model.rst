@@ -199,6 +199,66 @@ period. A divide setting outside 5 to 10 raises ``ModelError`` while the ring ru
 One period takes about 0.5 ms of Python, so a 1 ms ramp of 50,000 reference periods takes about half a
 minute.
 
+Results
+-------
+
+The figures below come from the model fitted to the schematic's block runs (transistors with estimated
+wire loads), from ``signoff sim signoff/tile_pll.toml model`` at each corner, and ``model_error_pct``
+from ``signoff sim signoff/tile_pll.toml loop``. The offsets and pump gains are those of the lock points
+in the generated parameter files ``tests/cases/model_*.json``, which come from the same runs. The blocks are the first loop's, whose pump has the
+reset-overlap fault of the design review (L1), so the rows are missed and will be run again on the
+repaired pump and ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock points held, N = 10 / 20
+     - 70 / 70
+     - 73 / 28
+     - 30 / 70
+   * - Bandwidth, N = 10 (MHz)
+     - 0.86 to 1.65
+     - 0.94 to 3.19
+     - 1.06 to 1.60
+   * - Bandwidth, N = 20 (MHz)
+     - 0.76 to 1.48
+     - 0.92 to 2.46
+     - 0.81 to 1.39
+   * - Least phase margin, N = 10 / 20 (deg)
+     - 49.0 / 45.6
+     - 57.5 / 57.0
+     - 46.5 / 39.5
+   * - Static offset at the lock points (ps)
+     - +97 to +810
+     - -30 to +407
+     - +122 to +617
+   * - Pump gain at the lock points (uA)
+     - 13 to 39
+     - 13 to 67
+     - 18 to 47
+   * - Step response against the small-signal bandwidth (%)
+     - +1.9 to +7.7
+     - +1.7 to +12.8
+     - +2.0 to +5.8
+   * - Model against transistors, 2 ns step (model_error_pct)
+     - 6.5
+     - 4.2
+     -
+   * - R2 (kohm), C1 (pF), C2 (pF)
+     - 2.25, 160.0, 8.09
+     - 2.68, 179.5, 9.07
+     - 1.89, 141.5, 7.16
+
+The step response reads a little faster than the small-signal loop, more so at the highest bandwidths
+(a twentieth of the reference and above), where the detector's sampling starts to count. At tt the
+transistors' phase error after the 2 ns step overshoots to about +1 ns before it returns to the static
+offset of +340 ps, and the model follows it within 130 ps.
+
 Limits of the model
 -------------------
 
