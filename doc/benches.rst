@@ -123,7 +123,7 @@ CPU time of the model's runs
 
 CPU seconds of the ngspice processes (model loading included), measured one corner at a time on a
 shared 8-core machine that was running other simulations, which inflates them against an idle one. The
-split of the ``model`` bench is that of its tt run; at ss and ff the split is that of the generator's
+split of the ``model`` bench is that of its tt run. At ss and ff the split is that of the generator's
 run of the same fit (``tilepll.fit``), whose totals were 560 s and 502 s.
 
 .. list-table::
@@ -155,6 +155,6 @@ run of the same fit (``tilepll.fit``), whose totals were 560 s and 502 s.
      - 611 s (10.2 min)
      -
 
-The tt comparison figure is from a run with four reference periods before the step and three pump rows;
-the ss one has two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per
+The tt comparison figure is from a run with four reference periods before the step and three pump rows,
+and the ss one has two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per
 simulated ns here, and nearly all of the comparison's time.

@@ -195,9 +195,10 @@ Ring curves for every band that any temperature picks
    brought the ring runs to about 250 s.
 
 Divider run too short and too fine
-   At M = 10 the counter's first terminal count came 29 ns into the run, so 45 ns held one whole
-   fb_clk pulse, and at ff the first came at 30 ns. The run uses M = 5 for 50 ns, and a 15 ps step
-   limit instead of 5 ps halves its cost.
+   The counter's first terminal count came 29 ns into the run at tt, so 45 ns at M = 10 held one whole
+   fb_clk pulse and no delay after it. At M = 5 and 40 ns the same happened at ff, where the first count
+   came at 30 ns. The run now uses M = 5 for 50 ns, and a 15 ps step limit instead of 5 ps halves its
+   cost.
 
 Feedback edge at a period's end
    An fb_clk edge falling exactly on the next reference edge was counted in the period that ends there,

@@ -56,13 +56,13 @@ Ring and dividers
 
 Window comparators
    Each comparator sees vctrl through its input filter (a first-order lag of 200 ns) and decides at the
-   reference edge; vc_low and vc_high hold that decision for the period.
+   reference edge. vc_low and vc_high hold that decision for the period.
 
 Ring table
 ----------
 
-ln f is interpolated, since the ring's frequency is close to exponential in vctrl and in the band
-capacitance. At each of the five temperatures (-40, 0, 27, 85 and 125 °C) every band is run at VDD/2.
+ln f is interpolated rather than f, since the ring's frequency moves by nearly equal ratios for equal
+steps of vctrl, so ln f is close to straight between points. At each of the five temperatures (-40, 0, 27, 85 and 125 °C) every band is run at VDD/2.
 The bands that the calibration picks for some target there (500, 600, ... 1000 MHz) also get a curve:
 1/3 and 2/3 VDD for every target, and 0.2 and 0.8 VDD as well for 500 MHz and 1 GHz (N = 10 and 20),
 whose rows the bench prints. Along vctrl the curve is a PCHIP of ln f, continued as a straight line
@@ -92,15 +92,14 @@ the search picks at each of the five temperatures, with three frequencies: the t
 half-step extremes of the search (half way to each neighbour's VDD/2 frequency, the worst rounding the
 search can leave). Each of these is then taken at every temperature at that band, which is the drift
 over a ramp. A point whose vctrl falls outside the comparator window is not held, since drift tracking
-would step the band there; the bench lists it in a note.
+would step the band there, and the bench lists it in a note.
 
 The time-domain model confirms the small-signal figures. It starts in lock at a point, moves the
-reference edges 10 ps later, and records the detector's error for 200 periods. A larger step reaches
-into the curved part of the pump table: at 50 ps the step read 15 % high at 0.65 V (tt), and 10 ps
-keeps it near the local slope. Only points at the target itself are stepped, since the time-domain
-reference runs at 50 MHz. The loop gain of the
+reference edges 10 ps later, and records the detector's error for 200 periods. The loop gain of the
 small-signal step response is then scaled until it fits that record, and the bandwidth at the fitted
-gain is compared with the small-signal one.
+gain is compared with the small-signal one. The step is small because a larger one reaches into the
+curved part of the pump table (at 50 ps the step read 15 % high at 0.65 V, tt). Only points at the
+target itself are stepped, since the time-domain reference runs at 50 MHz.
 
 Fits
 ----
@@ -118,7 +117,7 @@ the netlist and the corner's models, supply and passives.
      - Fitted as
    * - Ring table
      - ring_vco with bias_beta, div2_tspc and clock_buffer into 0.5 pF, vctrl a DC source, one deck a
-       temperature with ``.temp`` after the header; each point about 4.5 cycles after 2 ns of start
+       temperature with ``.temp`` after the header, each point about 4.5 cycles after 2 ns of start
      - frequency from the rising edges of ring_out
    * - R2, C1, C2
      - AC impedance at vctrl of ``tile_pll_settling`` (bias, detector, pump and filter) held idle,
@@ -134,7 +133,7 @@ the netlist and the corner's models, supply and passives.
      - median of the UP and DN widths less the error
    * - Divider delay, fb_clk width
      - ring_vco into div2_tspc and counter_div at M = 5, band of 1 GHz, vctrl VDD/2
-     - median ring_out edge to fb_clk edge; fb_clk high time in ring cycles
+     - median ring_out edge to fb_clk edge, and the fb_clk high time in ring cycles
    * - Window trips
      - none yet
      - VDD/3 and 2VDD/3, 200 kohm and 1 pF at each input
@@ -144,8 +143,9 @@ the netlist and the corner's models, supply and passives.
 
 Each pump cycle lasts from 1 ns before its first edge to 7.5 ns after its reset, rather than a whole
 reference period. A leg's resistor body settles with a time constant near 1.5 ns, so 7.5 ns leaves
-about 0.5 % of its charge, and the short cycles cut the pump run from about 900 to 170 ns a vctrl. The
-pump run needs a 20 ps step limit; at 50 ps the charge of a cycle moved by up to 3 fC.
+about 0.5 % of its charge, and the short cycles cut the pump run from 360 to about 170 ns a vctrl. The
+pump run needs a 20 ps step limit, since at 50 ps the charge of a cycle moved by up to 3 fC. It uses
+gear integration, because trap stopped at one fb_clk edge at ss.
 
 Plant interface
 ---------------
@@ -174,7 +174,7 @@ The logic's bench drives the model through ``Parameters``, ``Loop`` and ``Contro
    * - ``period.fb_edges``
      - rising edges of fb_clk in the period (s)
    * - ``period.fb_width``
-     - how long fb_clk stays high after each rising edge (s); 0 with the ring stopped
+     - how long fb_clk stays high after each rising edge (s), 0 with the ring stopped
    * - ``period.up``, ``period.dn``
      - (rise, fall) of each pulse in the period (s)
    * - ``period.vctrl``
@@ -205,9 +205,9 @@ Results
 The figures below come from the model fitted to the schematic's block runs (transistors with estimated
 wire loads), from ``signoff sim signoff/tile_pll.toml model`` at each corner, and ``model_error_pct``
 from ``signoff sim signoff/tile_pll.toml loop``. The offsets and pump gains are those of the lock points
-in the generated parameter files ``tests/cases/model_*.json``, which come from the same runs. The blocks are the first loop's, whose pump has the
-reset-overlap fault of the design review (L1), so the rows are missed and will be run again on the
-repaired pump and ring.
+in the generated parameter files ``tests/cases/model_*.json``, which come from the same runs. The
+blocks are the first loop's, whose pump has the reset-overlap fault of the design review (L1), so the
+rows are missed and will be run again on the repaired pump and ring.
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +256,8 @@ repaired pump and ring.
 
 The step response reads a little faster than the small-signal loop, more so at the highest bandwidths
 (a twentieth of the reference and above), where the detector's sampling starts to count. At tt the
-transistors' phase error after the 2 ns step overshoots to about +1 ns before it returns to the static
-offset of +340 ps, and the model follows it within 130 ps.
+transistors' phase error after the 2 ns step swings from -1.6 ns through the static offset of +340 ps
+and reaches +1.03 ns at the end of the 0.6 us, and the model follows it within 130 ps.
 
 Limits of the model
 -------------------
@@ -271,7 +271,6 @@ Limits of the model
   the model.
 - The bias start-up, the preset ladder and the window comparators are nominal until their own benches
   give figures.
-- The detector's reset width is one number; its small change with the error is in the pump table's
+- The detector's reset width is one number. Its small change with the error is in the pump table's
   charge but not in the pulse times handed to the logic.
-- The ring's frequency does not depend on the pump's ripple at the reference rate other than through
-  vctrl, and no noise is modelled.
+- The ring follows vctrl at once, and no noise is modelled.
