@@ -153,8 +153,8 @@ run of the same fit (``tilepll.fit``), whose totals were 560 s and 502 s.
    * - ``loop`` bench: the model comparison (filter, pump rows, 0.65 us step run)
      - 633 s (10.6 min)
      - 611 s (10.2 min)
-     -
+     - 700 s (11.7 min)
 
 The tt comparison figure is from a run with four reference periods before the step and three pump rows,
-and the ss one has two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per
+and the ss and ff ones have two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per
 simulated ns here, and nearly all of the comparison's time.

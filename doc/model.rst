@@ -248,7 +248,7 @@ rows are missed and will be run again on the repaired pump and ring.
    * - Model against transistors, 2 ns step (model_error_pct)
      - 6.5
      - 4.2
-     -
+     - 2.0
    * - R2 (kohm), C1 (pF), C2 (pF)
      - 2.25, 160.0, 8.09
      - 2.68, 179.5, 9.07
