@@ -1,8 +1,8 @@
 Sign-off benches
 ================
 
-signoff runs four command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
-``loop`` and ``strike``. Each is a Python script under ``benches/`` that writes its own ngspice decks from
+signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
+``model``, ``loop`` and ``strike``. Each is a Python script under ``benches/`` that writes its own ngspice decks from
 signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
 another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
 ``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
@@ -77,6 +77,32 @@ the loop needs more than ten cycles to remove.
 ``power_mw`` is the IP's supply power over the last five reference periods of this run. ``locked`` is 1
 when both runs pass.
 
+The bench then compares the loop model with the transistors. The whole loop on transistors starts in
+lock as in the ten-cycle run, at the settled offset, and after two reference periods the reference's
+edges move 2 ns later through the same driver (a PWL source). The run goes on for 0.6 us after the
+step. The model is fitted from this bench's own runs: the band's tuning curve and the secant points
+within 0.35 V of the lock point, the divider delay and fb_clk width of the run with the detector held,
+the filter's impedance, and a pump table 60 mV either side of the lock point (13 errors from -2.5 to
++1 ns). It starts half a period before the moved edge from the transistors' vctrl, C1 voltage
+and next feedback edge, and is given the transistors' own reference edges. ``model_error_pct`` is
+100 max |e_model - e_transistor| / 2 ns over the reference edges of the 0.6 us, with e the detector's
+phase error (nearest fb_clk edge less the ref_clk edge) of each cycle.
+
+model
+-----
+
+The bench fits the loop model (``doc/model.rst``) to block runs at its corner and five temperatures,
+through signoff's header and netlist, and runs it. The block runs are the ring at VDD/2 in all 16 bands
+and over vctrl in the bands the calibration picks, at -40, 0, 27, 85 and 125 C (one deck a
+temperature), the filter's AC impedance, the pump table from the detector, pump, filter and bias at
+five vctrl, and the dividers' delay. It prints the fitted filter, reset width and divider delay, then
+for N = 10 and 20 one ``bw_n10_mhz`` / ``pm_n10_deg`` (or ``_n20_``) pair for every lock point the loop
+can hold, each after a note line that names the point: band, how it was picked, frequency, temperature,
+vctrl, Kvco, static offset and pump gain. Points outside the comparator window are listed as not held.
+A time-domain 10 ps phase step at three points for each N (the search's own point at the corner's
+temperature and the lowest and highest bandwidth at the target) gives ``step_bw_n10_mhz`` and
+``step_agreement_n10_pct``, the step response's bandwidth against the small-signal one.
+
 strike
 ------
 
@@ -115,7 +141,7 @@ checks. ``failures`` is the number of failed checks, plus one for each case that
 bench exits with an error when a simulation cannot run, a result file is missing, or the cases that ran
 differ from those the file declares.
 
-=========================  ===========================================================================
+=========================  ====================================================================
 Case                       Checks
 =========================  ==================================================================================
 startup                    outputs in reset; busy during the search; bias, settling wait and search in that
@@ -209,3 +235,44 @@ command benches' logs, leaves it out.
 Outside signoff the deck needs ``ROOT`` set to the project's root for its ``.include``, for example
 ``ROOT=$PWD python3 -m tilepll.sim benches/vc_window.sp --corner ss --temp -40``. ngspice then warns
 that ``bench_driver`` and ``bench_logic`` are defined twice, since ``tilepll.sim`` includes them as well.
+=======
+CPU time of the model's runs
+----------------------------
+
+CPU seconds of the ngspice processes (model loading included), measured one corner at a time on a
+shared 8-core machine that was running other simulations, which inflates them against an idle one. The
+split of the ``model`` bench is that of its tt run. At ss and ff the split is that of the generator's
+run of the same fit (``tilepll.fit``), whose totals were 560 s and 502 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - Ring at five temperatures
+     - 227 s
+     - 335 s
+     - 283 s
+   * - Pump table (five vctrl, 17 errors)
+     - 155 s
+     - 179 s
+     - 167 s
+   * - Filter and dividers
+     - 41 s
+     - 46 s
+     - 52 s
+   * - ``model`` bench in all
+     - 424 s (7.1 min)
+     - 410 s (6.8 min)
+     - 508 s (8.5 min)
+   * - ``loop`` bench: the model comparison (filter, pump rows, 0.65 us step run)
+     - 633 s (10.6 min)
+     - 611 s (10.2 min)
+     - 700 s (11.7 min)
+
+The tt comparison figure is from a run with four reference periods before the step and three pump rows,
+and the ss and ff ones have two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per
+simulated ns here, and nearly all of the comparison's time.
