@@ -74,8 +74,9 @@ def main():
     figure("band", search.band, "the oscillator runs")
     settling = loop.settling_run(folder, (vctrls, frequencies), 0.0, release=RELEASE, phase_error=PHASE_ERROR)
     figure("settling_locked", int(settling.locked), "the settling run")
-    figure("settling_lock_time_us", settling.lock_time * 1e6, "the settling run")
-    stop = RELEASE + max(settling.lock_time, 2e-6) + 2.5e-6
+    if settling.locked:
+        figure("settling_lock_time_us", settling.lock_time * 1e6, "the settling run")
+    stop = RELEASE + max(settling.lock_time or 0.0, 2e-6) + 2.5e-6
 
     log, _ = sim.run(transistor_deck(search.band, stop), folder, "whole")
     data = waveform.read_wrdata(folder / "whole.txt")
@@ -85,7 +86,8 @@ def main():
         note(f"whole transistor run: {reason}")
     run = "the whole transistor run"
     figure("locked", int(verdict.locked), run)
-    figure("lock_time_us", verdict.lock_time * 1e6, run)
+    if verdict.locked:
+        figure("lock_time_us", verdict.lock_time * 1e6, run)
     figure("final_offset_ps", 1e12 * float(numpy.mean(verdict.phase_errors[verdict.ref_edges > stop - 1e-6])), run)
     figure("simulated_us", stop * 1e6, run)
     figure("cpu_s", seconds, run)

@@ -22,26 +22,7 @@ SETTLED = "the settling run (behavioural oscillator and dividers, other blocks t
 
 
 def check_cycles(run, aligned, settled_offset):
-    """N output edges in every reference period, vctrl moving the way the phase error asks, and the
-    error's step per cycle turning toward the settled offset (a small frequency error left at the start
-    only delays that)."""
-    ref_edges = loop.rising(run.data, "ref_clk")
-    ref_edges = ref_edges[ref_edges > aligned - loop.PERIOD / 2]
-    counts = loop.counts_per_period(loop.rising(run.data, "clk_out"), ref_edges)
-    errors = measure.phase_errors(ref_edges, loop.rising(run.data, "fb_clk")) - settled_offset
-    control = numpy.interp(ref_edges, run.data["time"], run.data["v(vctrl)"])
-    note(f"ten-cycle run: phase error less the settled offset, per cycle (ps) {numpy.round(errors * 1e12, 1).tolist()}")
-    note(f"ten-cycle run: vctrl at each reference edge (V) {numpy.round(control, 4).tolist()}")
-    reasons = []
-    if numpy.any(counts != loop.RATIO):
-        reasons.append(f"output edges per reference period {counts.tolist()}")
-    sense = numpy.sign(errors[0])
-    if numpy.sign(control[-1] - control[0]) != sense:
-        reasons.append("vctrl moved against the phase error")
-    steps = numpy.diff(errors)
-    if not sense * steps[-1] < sense * steps[0]:
-        reasons.append("the phase error's step per cycle did not turn toward the settled offset")
-    return reasons, ref_edges
+    return loop.check_cycles(run, aligned, settled_offset)
 
 
 def main():

@@ -277,7 +277,7 @@ def test_fit_ideal_clock():
     with_outliers = np.concatenate([[0.1 * NS], noisy, [100 * NS]])
 
     t0, fitted = fit_ideal_clock(with_outliers, 1.5 * NS, 60 * NS)
-    assert fitted == pytest.approx(1.1 * NS, rel=1e-4)
+    assert fitted == pytest.approx(1.1 * NS, rel=1e-4, abs=0)
     assert t0 == pytest.approx(2 * NS, abs=2 * PS)
 
     t0, fixed = fit_ideal_clock(noisy, 1.5 * NS, 60 * NS, period=1.1 * NS)
@@ -343,6 +343,19 @@ def test_peak_phase_displacement_takes_larger_size(first, second):
     peak = peak_phase_displacement(edges, 10 * NS, STRIKE, STRIKE)
     expected = first if abs(first) > abs(second) else second
     assert peak == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("error", [3e-4, -3e-4])
+def test_peak_phase_displacement_against_a_given_period(error):
+    # a clock 300 ppm off the nominal period drifts from it in proportion to the count of edges
+    edges = clock(400, (1 + error) * OUT, 3 * NS)
+    peak = peak_phase_displacement(edges, 10 * NS, STRIKE, STRIKE, period=OUT)
+    assert peak == pytest.approx(2 * np.pi * error * (399 - mean_index(edges, 10 * NS, STRIKE)), rel=0.01)
+    assert peak_phase_displacement(edges, 10 * NS, STRIKE, STRIKE) == pytest.approx(0, abs=1e-9)
+
+
+def mean_index(edges, start, stop):
+    return float(np.mean(np.flatnonzero((edges >= start) & (edges <= stop))))
 
 
 def test_peak_phase_displacement_sees_a_lost_pulse():

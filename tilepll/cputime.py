@@ -1,5 +1,6 @@
 """CPU time of the benches in a sign-off run, from the cpu_s lines of each bench point's log."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -7,20 +8,41 @@ from pathlib import Path
 LINE = re.compile(r"(?m)^cpu_s = (\S+)")
 
 
+class CpuLogError(ValueError):
+    """A bench log whose CPU time cannot be read."""
+
+
+def seconds_of(text, name="log"):
+    """The one cpu_s figure of a bench point's log."""
+    found = LINE.findall(text)
+    if len(found) != 1:
+        raise CpuLogError(f"{name}: {len(found)} cpu_s lines, exactly one expected")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        seconds = math.nan
+    if not math.isfinite(seconds) or seconds < 0:
+        raise CpuLogError(f"{name}: cpu_s is not a count of seconds ({found[0]!r})")
+    return seconds
+
+
 def totals(folder):
     """{bench: (points, seconds)} over every command log under the run's folder."""
     found = {}
     for log in sorted(Path(folder).glob("spec/*/*/command.log")):
-        values = [float(value) for value in LINE.findall(log.read_text(errors="replace"))]
+        seconds = seconds_of(log.read_text(errors="replace"), str(log))
         bench = log.parent.parent.name
-        points, seconds = found.get(bench, (0, 0.0))
-        found[bench] = (points + 1, seconds + sum(values))
+        points, total = found.get(bench, (0, 0.0))
+        found[bench] = (points + 1, total + seconds)
     return found
 
 
 def main():
     folder = Path(sys.argv[1])
-    found = totals(folder)
+    try:
+        found = totals(folder)
+    except CpuLogError as error:
+        sys.exit(f"cpu: {error}")
     if not found:
         sys.exit(f"no bench logs under {folder}")
     for bench, (points, seconds) in found.items():

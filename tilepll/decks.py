@@ -138,6 +138,10 @@ def run_tuning(folder, points, name="tuning"):
             time, value = data["time"], data[_column(data, "ring_out")]
             edges = measure.crossings(time[time > 2e-9], value[time > 2e-9], vdd() / 2, "rise")
             if len(edges) >= 4:
+                # a running ring has its last rising edge within a period of the run's end
+                if time[-1] - edges[-1] > 1.5 * measure.period(edges):
+                    raise measure.MeasurementError(f"band {band} at {vctrl:.3f} V stops at {edges[-1] * 1e9:.1f} ns "
+                                                   f"of a {time[-1] * 1e9:.1f} ns run")
                 tuning.frequencies[band, vctrl] = measure.frequency(edges)
             elif stretch < 3:
                 again.append((band, vctrl))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from . import decks, measure, sim, waveform
+from . import decks, measure, report, sim, waveform
 from .decks import REFERENCE_HZ, code_lines, static_line, stepped_line, supply
 
 TARGET_HZ = 1e9
@@ -112,9 +112,13 @@ class Run:
     simulated_ns: float
 
 
-def transistor_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=None, strike=None, saves=()):
-    """The whole loop on transistors, started with the filter at vctrl and the detector held until detect_at."""
-    vectors = "v(ref_clk) v(fb_clk) v(clk_out) v(vctrl) v(up) v(dn) i(vsupply)"
+def transistor_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=None, strike=None, saves=(), control=None):
+    """The whole loop on transistors, started with the filter at vctrl and the detector held until detect_at.
+
+    control(file, vectors), where given, returns the commands that run the transient and write the
+    vectors to the file, in place of a plain run; the run may then end before stop.
+    """
+    vectors = " ".join(["v(ref_clk) v(fb_clk) v(clk_out) v(vctrl) v(up) v(dn) i(vsupply)", *saves])
     body = [
         controls(band, enable=1, detect=(0, 1, detect_at) if detect_at else 0, preset=0),
         reference(ref_first),
@@ -126,25 +130,31 @@ def transistor_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=No
         f".nodeset v(xpll.{BIAS_NODE})=0.6",
         # KLU is faster than the default solver at this size; 20 ps keeps 50 steps in a 1 GHz cycle
         f".options method=trap klu {decks.CONVERGENCE}",
-        f".save {vectors} " + " ".join(saves),
+        f".save {vectors}",
         f".tran 2p {stop:.6g} 0 20p",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt {vectors} " + " ".join(saves),
+        *(control(f"{name}.txt", vectors) if control else ["run", f"wrdata {name}.txt {vectors}"]),
         "rusage",
         ".endc",
     ]
     log, _ = sim.run("\n".join(body), folder, name)
-    return Run(waveform.read_wrdata(Path(folder) / f"{name}.txt"), sim.cpu_seconds(log), stop * 1e9)
+    data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
+    return Run(data, sim.cpu_seconds(log), data["time"][-1] * 1e9)
 
 
-def rising(data, node, level=None):
+def voltage(data, node):
     column = next((key for key in data if key.lower() == f"v({node})"), None)
     if column is None:
         raise measure.MeasurementError(f"no v({node}) among {sorted(data)}")
-    return measure.crossings(data["time"], data[column], level or decks.vdd() / 2, "rise")
+    return data[column]
+
+
+def rising(data, node, level=None):
+    if "time" not in data:
+        raise measure.MeasurementError(f"no time among {sorted(data)}")
+    return measure.crossings(data["time"], voltage(data, node), level or decks.vdd() / 2, "rise")
 
 
 def edges_with_detector_held(folder, name, band, vctrl):
@@ -172,6 +182,38 @@ def counts_per_period(out_edges, ref_edges):
     first = out_edges[numpy.argmin(numpy.abs(out_edges - ref_edges[0]))]
     offset = first - ref_edges[0] + output_period / 2
     return measure.count_in_windows(out_edges, ref_edges + offset)
+
+
+def check_cycles(run, aligned, settled_offset):
+    """Reasons why the ten transistor cycles started in lock fail, and the reference edges used.
+
+    Every reference period must hold N output edges, vctrl must move the way the phase error (less the
+    settled offset) asks, and the error's step per cycle must turn toward the settled offset. A small
+    frequency error left at the start only delays that turn, so a smaller error after ten cycles is not
+    asked for.
+    """
+    ref_edges = rising(run.data, "ref_clk")
+    ref_edges = ref_edges[ref_edges > aligned - PERIOD / 2]
+    if len(ref_edges) < 4:
+        raise measure.MeasurementError(f"{len(ref_edges)} reference edges after the start, at least 4 needed")
+    counts = counts_per_period(rising(run.data, "clk_out"), ref_edges)
+    errors = measure.phase_errors(ref_edges, rising(run.data, "fb_clk")) - settled_offset
+    control = numpy.interp(ref_edges, run.data["time"], voltage(run.data, "vctrl"))
+    report.note(f"ten-cycle run: phase error less the settled offset, per cycle (ps) {numpy.round(errors * 1e12, 1).tolist()}")
+    report.note(f"ten-cycle run: vctrl at each reference edge (V) {numpy.round(control, 4).tolist()}")
+
+    reasons = []
+    if numpy.any(counts != RATIO):
+        reasons.append(f"output edges per reference period {counts.tolist()}")
+    if abs(errors[0]) < 1e-12:
+        raise measure.MeasurementError("the run starts with no phase error, so no correction can be judged")
+    sense = numpy.sign(errors[0])
+    if numpy.sign(control[-1] - control[0]) != sense:
+        reasons.append("vctrl moved against the phase error")
+    steps = numpy.diff(errors)
+    if not sense * steps[-1] < sense * steps[0]:
+        reasons.append("the phase error's step per cycle did not turn toward the settled offset")
+    return reasons, ref_edges
 
 
 def settling_deck(band_curve, delay, release, stop, phase0):
@@ -212,7 +254,7 @@ def settling_deck(band_curve, delay, release, stop, phase0):
 @dataclass
 class Settling:
     locked: bool
-    lock_time: float
+    lock_time: float | None
     reasons: list
     data: dict
     analysis_seconds: float
@@ -268,9 +310,14 @@ def judge_settling(data, release, stop, seconds, out_edges=None):
         slipped = measure.slips(ref_edges, fb_edges, after=float(ref_edges[below[0]]))
         if slipped:
             reasons.append(f"{slipped} slips after the error first fell below 1 ns")
-    final = float(numpy.mean(errors[window]))
-    outside = numpy.flatnonzero(numpy.abs(errors - final) >= 50e-12)
-    lock_time = float(ref_edges[outside[-1] + 1] - release) if len(outside) and outside[-1] + 1 < len(ref_edges) else 0.0
+
+    # lock time: from release to the reference edge after which the error stays within 50 ps of its final value
+    lock_time = None
+    if not reasons:
+        final = float(numpy.mean(errors[window]))
+        outside = numpy.flatnonzero(numpy.abs(errors - final) >= 50e-12)
+        settled = ref_edges[outside[-1] + 1] if len(outside) else ref_edges[0]
+        lock_time = float(settled - release)
     return Settling(not reasons, lock_time, reasons, data, seconds, stop * 1e9, errors, ref_edges)
 
 

@@ -166,16 +166,17 @@ def phase_displacement(edges, t0, period):
     return 2 * np.pi * (edges - (t0 + index * period)) / period
 
 
-def peak_phase_displacement(edges, fit_start, fit_stop, after):
+def peak_phase_displacement(edges, fit_start, fit_stop, after, period=None):
     """Signed displacement of largest size among the edges after `after`.
 
-    The ideal clock, period included, is fitted to the edges in [fit_start, fit_stop] before the event.
+    The ideal clock is fitted to the edges in [fit_start, fit_stop] before the event, its period too
+    unless `period` is given.
     """
     edges = _edges("edges", edges)
     after = _number("after", after)
     if after < _number("fit_stop", fit_stop):
         raise MeasurementError("the fit window must end before the event")
-    t0, fitted = fit_ideal_clock(edges, fit_start, fit_stop)
+    t0, fitted = fit_ideal_clock(edges, fit_start, fit_stop, period)
     displacement = phase_displacement(edges, t0, fitted)[edges > after]
     if displacement.size == 0:
         raise MeasurementError("no edge after the event")
