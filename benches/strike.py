@@ -1,21 +1,19 @@
 #!/usr/bin/env python3
-"""Strike bench: 500 fC on a pump leg's drain in the transistor loop locked at 1 GHz, both polarities.
-Each struck run has a twin without the strike, whose output edges are the ideal clock."""
+"""Strike bench: 500 fC on a pump leg's drain in the transistor loop locked at 1 GHz, both polarities."""
 
 import os
 import sys
 from pathlib import Path
 
-import numpy
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tilepll import decks, loop, strike  # noqa: E402
-from tilepll.report import figure  # noqa: E402
+from tilepll.report import figure, note  # noqa: E402
 
 # An NMOS-drain hit pulls pd_k down, worst with vctrl high; a PMOS-drain hit pushes it up, worst with vctrl low
 CASES = (("nmos", "upper"), ("pmos", "lower"))
 TUNED = "the oscillator runs (transistors, schematic)"
+STARTED = "the oscillator runs, the loop with the detector held and the pump's offset runs (transistors, schematic)"
 
 
 def main():
@@ -23,41 +21,58 @@ def main():
     vdd = decks.vdd()
     low, high = vdd / 3, 2 * vdd / 3
     tuning = decks.run_tuning(folder, [(band, vctrl) for band in range(16) for vctrl in (low, high)], name="edges")
-    parts = [tuning]
+    seconds, simulated = tuning.analysis_seconds, tuning.simulated_ns
 
-    pulses, peaks = [], []
+    pulses, peaks, failed = [], [], []
     for kind, edge in CASES:
         band = strike.band_near_edge(tuning, edge, low, high)
-        curve = loop.tuning_curve(folder, band)
-        vctrl, _, refined = loop.refine_lock_voltage(folder, band, loop.lock_voltage(*curve.curve(band)))
         figure(f"{kind}_band", band, TUNED)
-        figure(f"{kind}_lock_vctrl", vctrl, TUNED)
+        start = strike.settled_start(folder, kind, tuning, band, low, high)
+        figure(f"{kind}_lock_vctrl", start.vctrl, STARTED)
+        figure(f"{kind}_probe_error_ppm", 1e6 * (start.probe_hz / loop.TARGET_HZ - 1), STARTED)
+        figure(f"{kind}_static_offset_ps", start.offset * 1e12, STARTED)
 
-        probe, aligned = loop.edges_with_detector_held(folder, f"strike_{kind}", band, vctrl)
-        start = aligned + strike.STRIKE_CYCLE * loop.PERIOD
-        clean = loop.start_in_lock(folder, f"clean_{kind}", band, vctrl, 0.0, strike.CYCLES, aligned)
-        struck = loop.start_in_lock(folder, f"strike_{kind}", band, vctrl, 0.0, strike.CYCLES, aligned,
-                                    strike=lambda edge: strike.source(kind, edge + strike.STRIKE_CYCLE * loop.PERIOD),
-                                    saves=[strike.LEG_CURRENT])
-        parts += [curve, refined, probe, clean, struck]
+        struck = strike.struck_run(folder, f"strike_{kind}", kind, start)
+        seconds += start.seconds + struck.run.analysis_seconds
+        simulated += start.simulated_ns + struck.run.simulated_ns
+        where = f"the {kind}-drain strike run (transistors alone, schematic)"
+        if struck.strike is None:
+            wander = "no fit window" if struck.last_wander is None else f"{struck.last_wander:.3f} rad"
+            failed.append(f"{kind}-drain strike: the output was not quiet within {strike.SETTLE_LIMIT} reference "
+                          f"periods (last wander {wander}, limit {strike.QUIET_RAD} rad), so no strike was placed")
+            continue
 
-        count, peak = strike.paired(loop.rising(struck.data, "clk_out"), loop.rising(clean.data, "clk_out"), start)
-        run = f"the {kind}-drain strike run and its twin without the strike (transistors alone, schematic)"
-        figure(f"{kind}_error_pulses", count, run)
-        figure(f"{kind}_peak_phase_rad", abs(peak), run)
-        time = struck.data["time"]
-        current = struck.data[next(key for key in struck.data if key.lower() == strike.LEG_CURRENT.lower())]
-        window = (time >= start) & (time <= start + 9e-9)
-        figure(f"{kind}_leg_charge_fc", -1e15 * numpy.trapezoid(current[window], time[window]), run + ", into the filter")
-        pulses.append(count)
-        peaks.append(abs(peak))
+        data = struck.run.data
+        found = strike.response(loop.rising(data, "clk_out"), struck.fit_start, struck.fit_stop, struck.strike,
+                                data["time"][-1])
+        charge = strike.strike_charge(data, struck.strike)
+        figure(f"{kind}_settled_periods", round((struck.strike - struck.plan.aligned) / loop.PERIOD - 0.5), where)
+        figure(f"{kind}_fit_wander_rad", found.wander, where + ", fit window before the strike")
+        figure(f"{kind}_strike_charge_fc", 1e15 * charge, where)
+        figure(f"{kind}_error_pulses", found.error_pulses, where)
+        figure(f"{kind}_leg_charge_fc", 1e15 * strike.leg_charge(data, struck.strike), where + ", into the filter")
+        figure(f"{kind}_run_after_strike_ns", 1e9 * (data["time"][-1] - struck.strike), where)
+        pulses.append(found.error_pulses)
+        reasons = found.reasons
+        if abs(charge / strike.CHARGE - 1) > strike.CHARGE_TOLERANCE:
+            reasons.append(f"the strike delivered {charge * 1e15:.1f} fC instead of {strike.CHARGE * 1e15:.0f} fC")
+        if reasons:
+            failed += [f"{kind}-drain strike: {reason}" for reason in reasons]
+            continue
+        figure(f"{kind}_peak_phase_rad", abs(found.peak), where)
+        figure(f"{kind}_peak_after_strike_ns", 1e9 * (found.peak_time - struck.strike), where)
+        figure(f"{kind}_half_peak_after_strike_ns", 1e9 * (found.recovered - struck.strike), where)
+        peaks.append(abs(found.peak))
 
+    figure("cpu_s", seconds)
+    figure("cpu_s_per_ns", seconds / simulated)
+    for reason in failed:
+        note(reason)
+    if failed:
+        sys.exit("strike bench: a run gives no peak, so no worst figure is printed")
     worst = "the worse of the two strike runs"
     figure("pump_error_pulses", max(pulses), worst)
     figure("pump_peak_phase_rad", max(peaks), worst)
-    seconds = sum(part.analysis_seconds for part in parts)
-    figure("cpu_s", seconds)
-    figure("cpu_s_per_ns", seconds / sum(part.simulated_ns for part in parts))
 
 
 if __name__ == "__main__":

@@ -1,19 +1,46 @@
 """Single-event strikes on a pump leg's drain in the locked transistor loop."""
 
+import json
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
 import numpy
 
-from . import decks, loop, measure
+from . import loop, measure, pump, sim, waveform
 
 CHARGE = 500e-15
 RISE = 10e-12
 FALL = 200e-12
+# the waveform is written during the run without breakpoints at its corners, which adds about 1 %
+CHARGE_TOLERANCE = 0.02
 LEG = 3
 PD_NODE = f"xpump.xvcp.xleg{LEG}.pd"
 # current through the last strip of the struck leg's resistor, positive out of the filter
 LEG_CURRENT = f"@r.xpll.xpump.xvcp.xleg{LEG}.xr10.x0.rhead[i]"
-CYCLES = 20
-STRIKE_CYCLE = 3.5
+STRIKE_CURRENT = "@istrike[current]"
 POINTS = 80
+
+OUTPUT_PERIOD = loop.PERIOD / loop.RATIO
+
+# Run plan, in reference periods: the least settling before the fit window, the fit window, the
+# latest period for the strike, the checks after it and the longest run after it
+SETTLE_PERIODS = 3
+FIT_PERIODS = 5
+SETTLE_LIMIT = 30
+CHECK_PERIODS = 2
+LONGEST = 40
+
+# The fit window's own wander must stay under this, and the peak must stand this many times above it
+QUIET_RAD = 0.05
+ABOVE_WANDER = 4
+
+# The charge through the struck leg is integrated this long, which ends before the next detector
+# pulse for static offsets up to 1.5 ns
+LEG_WINDOW = 8e-9
+
+PROBE_STOP = 50e-9
+PROBE_REFERENCE = 10e-9
 
 
 def pulse_points(start):
@@ -24,40 +51,337 @@ def pulse_points(start):
     return start + times, current
 
 
-def source(kind, start):
-    """An NMOS-drain hit draws the charge out of pd_k toward vss; a PMOS-drain hit drives it in from the n-well at vdd."""
-    times, current = pulse_points(start)
-    shape = " ".join(f"{time:.6e} {value:.6e}" for time, value in zip(times, current))
-    node = f"xpll.{PD_NODE}"
-    ends = f"{node} 0" if kind == "nmos" else f"vdd {node}"
-    return f"istrike {ends} pwl(0 0 {shape})"
-
-
 def band_near_edge(tuning, edge, low, high, target=loop.TARGET_HZ):
     """The band whose lock point for the target lies nearest inside the given window edge."""
+    if edge not in ("upper", "lower"):
+        raise measure.MeasurementError(f"edge must be upper or lower, got {edge!r}")
+    bands = sorted({band for band, _ in tuning.frequencies})
     if edge == "upper":
-        fitting = [band for band in range(16) if tuning.frequencies[band, high] >= target]
-        return min(fitting, key=lambda band: tuning.frequencies[band, high])
-    fitting = [band for band in range(16) if tuning.frequencies[band, low] <= target]
-    return max(fitting, key=lambda band: tuning.frequencies[band, low])
+        fitting = [band for band in bands if tuning.frequencies[band, high] >= target]
+        choose, key = min, (lambda band: tuning.frequencies[band, high])
+    else:
+        fitting = [band for band in bands if tuning.frequencies[band, low] <= target]
+        choose, key = max, (lambda band: tuning.frequencies[band, low])
+    if not fitting:
+        raise measure.MeasurementError(f"no band reaches {target / 1e6:.0f} MHz inside the {edge} window edge")
+    return choose(fitting, key=key)
 
 
-def paired(struck_edges, clean_edges, after):
-    """Error pulses and the peak output phase displacement of a struck run against the same run
-    without the strike, whose edges serve as the ideal clock. Each clean edge owns the window between
-    the midpoints with its neighbours; the k-th struck edge is compared with the k-th clean edge."""
-    struck = numpy.asarray(struck_edges, dtype=float)
-    clean = numpy.asarray(clean_edges, dtype=float)
-    if struck.size < 3 or clean.size < 3:
-        raise measure.MeasurementError("too few output edges to compare the struck run with the clean one")
-    period = loop.PERIOD / loop.RATIO
-    owned = clean[1:-1]
-    counts = measure.count_in_windows(struck, (clean[:-1] + clean[1:]) / 2)
-    pulses = int(numpy.sum(numpy.abs(counts[owned >= after - period] - 1)))
-    common = min(struck.size, clean.size)
-    shift = 2 * numpy.pi * (struck[:common] - clean[:common]) / period
-    later = clean[:common] >= after
-    if not numpy.any(later):
-        raise measure.MeasurementError("no output edge after the strike")
-    worst = shift[later][numpy.argmax(numpy.abs(shift[later]))]
-    return pulses, float(worst)
+# Output phase after the strike
+
+@dataclass
+class Response:
+    peak: float
+    peak_time: float
+    error_pulses: int
+    wander: float
+    recovered: float | None
+    stop: float
+
+    @property
+    def reasons(self):
+        """Why the run cannot give a peak; empty when it can."""
+        found = []
+        if self.wander > QUIET_RAD:
+            found.append(f"the output phase wanders {self.wander:.3f} rad over the fit window before the strike, "
+                         f"more than {QUIET_RAD} rad")
+        if self.recovered is None:
+            found.append(f"the output phase has not fallen below half its peak of {self.peak:+.3f} rad "
+                         f"by the end of the run at {self.stop * 1e9:.0f} ns")
+        return found
+
+
+def response(out_edges, fit_start, fit_stop, strike_time, stop, period=OUTPUT_PERIOD):
+    """Output phase displacement after a strike against an ideal clock of the given period whose phase
+    is fitted over [fit_start, fit_stop], and the missing plus extra pulses from the window's start to stop.
+
+    The run has recovered at the first edge after the peak whose displacement is under half the peak,
+    provided the peak stands ABOVE_WANDER times above the wander over the fit window.
+    """
+    edges = numpy.asarray(out_edges, dtype=float)
+    peak = measure.peak_phase_displacement(edges, fit_start, fit_stop, strike_time, period)
+    t0, _ = measure.fit_ideal_clock(edges, fit_start, fit_stop, period)
+    displacement = measure.phase_displacement(edges, t0, period)
+    wander = float(numpy.ptp(displacement[(edges >= fit_start) & (edges <= fit_stop)]))
+    pulses = measure.error_pulses(edges, period, t0, stop)
+
+    later = edges > strike_time
+    after, moved = edges[later], displacement[later]
+    top = int(numpy.argmax(numpy.abs(moved)))
+    below = numpy.flatnonzero(numpy.abs(moved[top + 1:]) < abs(peak) / 2)
+    recovered = None
+    if len(below) and abs(peak) >= ABOVE_WANDER * wander:
+        recovered = float(after[top + 1 + below[0]])
+    return Response(peak, float(after[top]), pulses, wander, recovered, float(stop))
+
+
+# Lock point and start
+
+@dataclass
+class Start:
+    band: int
+    vctrl: float
+    kvco: float
+    probe_hz: float
+    aligned: float
+    driver_delay: float
+    offset: float
+    seconds: float
+    simulated_ns: float
+
+
+def lock_point(folder, tuning, band, low, high):
+    """vctrl for 1 GHz and Kvco there: a straight line between the window edges, then two secants 40 mV wide."""
+    f_low, f_high = tuning.frequencies[band, low], tuning.frequencies[band, high]
+    vctrl = low + (loop.TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
+    parts = []
+    for _ in range(2):
+        vctrl, kvco, refined = loop.refine_lock_voltage(folder, band, vctrl)
+        parts.append(refined)
+    return vctrl, kvco, parts
+
+
+def probe(folder, name, band, vctrl):
+    """The loop with the detector held and the reference running: the first feedback edge after 22 ns,
+    the output frequency after it, and the reference driver's delay to half VDD."""
+    run = loop.transistor_run(folder, f"{name}_probe", band, vctrl, PROBE_STOP, ref_first=PROBE_REFERENCE)
+    feedback = loop.rising(run.data, "fb_clk")
+    output = loop.rising(run.data, "clk_out")
+    reference = loop.rising(run.data, "ref_clk")
+    later = feedback[feedback > 22e-9]
+    if len(later) == 0 or len(reference) == 0:
+        raise measure.MeasurementError("no feedback edge after 22 ns or no reference edge with the detector held")
+    # the output's periods alternate by a few ps with div2_tspc's state, so whole pairs are averaged
+    output = output[output > 15e-9]
+    hertz = measure.frequency(output if len(output) % 2 else output[:-1])
+    return run, float(later[0]), hertz, float(reference[0] - PROBE_REFERENCE)
+
+
+def settled_start(folder, name, tuning, band, low, high):
+    """The lock point corrected by the loop's own frequency with the detector held, and the detector's
+    static offset there.
+
+    The loop runs a fraction of a percent away from the oscillator runs (ring kick-back on vctrl, the
+    counter's load), so vctrl is moved by that error over Kvco, and the aligned feedback edge moves with
+    the ring's new period.
+    """
+    vctrl, kvco, parts = lock_point(folder, tuning, band, low, high)
+    run, aligned, hertz, delay = probe(folder, name, band, vctrl)
+    vctrl, aligned = corrected(vctrl, kvco, hertz, aligned)
+    offset, _, (offset_seconds, offset_ns) = pump.static_offset(folder, band, vctrl)
+    parts.append(run)
+    seconds = offset_seconds + sum(part.analysis_seconds for part in parts)
+    simulated = offset_ns + sum(part.simulated_ns for part in parts)
+    return Start(band, vctrl, kvco, hertz, aligned, delay, offset, seconds, simulated)
+
+
+def corrected(vctrl, kvco, hertz, aligned):
+    """vctrl that brings the loop from hertz to the target, and the aligned feedback edge once the ring
+    runs at the target from the start of the run."""
+    return vctrl + (loop.TARGET_HZ - hertz) / kvco, aligned * hertz / loop.TARGET_HZ
+
+
+# Struck run
+
+def fit_window(out_edges, before, periods=FIT_PERIODS):
+    """The span that holds the last periods * N output edges before `before`, from midpoint to midpoint."""
+    edges = numpy.asarray(out_edges, dtype=float)
+    edges = edges[edges < before]
+    count = periods * loop.RATIO
+    if len(edges) < count + 1:
+        raise measure.MeasurementError(f"{len(edges)} output edges before {before * 1e9:.1f} ns, {count + 1} needed")
+    return (edges[-count - 1] + edges[-count]) / 2, edges[-1] + OUTPUT_PERIOD / 2
+
+
+@dataclass
+class Plan:
+    aligned: float
+    release: float
+    reference: float
+
+    def check(self, index):
+        """The run pauses a quarter period after each aligned feedback edge while it settles."""
+        return self.aligned + (index + 0.25) * loop.PERIOD
+
+    def strike_after(self, index):
+        """Mid reference period, between the detector's pulses."""
+        return self.aligned + (index + 0.5) * loop.PERIOD
+
+    @property
+    def first(self):
+        return SETTLE_PERIODS + FIT_PERIODS
+
+    @property
+    def stop(self):
+        return self.check(SETTLE_LIMIT) + (LONGEST + 1) * loop.PERIOD
+
+
+def plan(start):
+    return Plan(aligned=start.aligned, release=start.aligned - 8e-9,
+                reference=start.aligned - start.offset - start.driver_delay)
+
+
+def source(kind):
+    """The strike's current source, idle until the run writes its waveform. An NMOS-drain hit draws the
+    charge out of pd_k toward vss; a PMOS-drain hit drives it in from the n-well at vdd."""
+    node = f"xpll.{PD_NODE}"
+    ends = f"{node} 0" if kind == "nmos" else f"vdd {node}"
+    return f"istrike {ends} pwl(0 0 1 0)"
+
+
+def control(run_plan, folder):
+    """Commands that pause the transient at each check and let check_run judge the output so far.
+
+    While the loop settles it is checked every reference period, and once its output is quiet the
+    strike is placed at the next mid period by rewriting the source's waveform (the strike time is
+    not known when the deck is written). After the strike it is checked every CHECK_PERIODS until it
+    may stop. The transient is never resumed past its last check, since a resume after the end of a
+    transient starts it again.
+    """
+    folder = Path(folder)
+    check = (f"shell PYTHONPATH={sim.ROOT} {sys.executable} -m tilepll.strike {folder / PLAN_FILE} "
+             f"strike_part.txt {folder / STATE_FILE} strike_verdict.raw")
+    settle_checks = SETTLE_LIMIT - run_plan.first + 1
+    count = settle_checks + LONGEST // CHECK_PERIODS
+    places = []
+    for index in range(run_plan.first, SETTLE_LIMIT + 1):
+        times, current = pulse_points(run_plan.strike_after(index))
+        shape = " ".join(f"{time:.6e} {value:.6e}" for time, value in zip(times, current))
+        places += [f"if place = {index}", f"alter @istrike[pwl] = [ 0 0 {shape} 1 0 ]", "end"]
+
+    def lines(file, vectors):
+        return [
+            f"let next = {run_plan.check(run_plan.first):.6e}",
+            f"let place = {run_plan.first}",
+            "stop when time > $&next",
+            "run",
+            "let checks = 1",
+            f"while checks <= {count}",
+            "delete all",
+            "wrdata strike_part.txt v(clk_out)",
+            check,
+            "load strike_verdict.raw",
+            "if verdict > 1.5",
+            "set fire",
+            "end",
+            "if verdict > 0.5",
+            "if verdict < 1.5",
+            "set finished",
+            "end",
+            "end",
+            "setplot tran1",
+            "if $?finished",
+            "break",
+            "end",
+            "if $?fire",
+            "unset fire",
+            "set struck",
+            *places,
+            "end",
+            "let checks = checks + 1",
+            "let place = place + 1",
+            "if $?struck",
+            f"let next = next + {CHECK_PERIODS * loop.PERIOD:.6e}",
+            "else",
+            f"let next = next + {loop.PERIOD:.6e}",
+            "end",
+            "stop when time > $&next",
+            "resume",
+            "end",
+            f"wrdata {file} {vectors}",
+        ]
+    return lines
+
+
+PLAN_FILE = "strike_plan.json"
+STATE_FILE = "strike_state.json"
+
+
+@dataclass
+class Struck:
+    run: object
+    plan: Plan
+    strike: float | None
+    fit_start: float | None
+    fit_stop: float | None
+    last_wander: float | None
+
+
+def struck_run(folder, name, kind, start):
+    """The loop started at its settled offset, struck once its output is quiet."""
+    folder = Path(folder)
+    run_plan = plan(start)
+    (folder / STATE_FILE).unlink(missing_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / PLAN_FILE).write_text(json.dumps(asdict(run_plan)))
+    run = loop.transistor_run(folder, name, start.band, start.vctrl, run_plan.stop, detect_at=run_plan.release,
+                              ref_first=run_plan.reference, strike=source(kind),
+                              saves=[LEG_CURRENT, STRIKE_CURRENT], control=control(run_plan, folder))
+    state = json.loads((folder / STATE_FILE).read_text()) if (folder / STATE_FILE).exists() else {}
+    return Struck(run, run_plan, state.get("strike"), state.get("fit_start"), state.get("fit_stop"), state.get("wander"))
+
+
+def leg_charge(data, strike_time):
+    """Charge into the filter through the struck leg's resistor over LEG_WINDOW from the strike."""
+    return -integral(data, LEG_CURRENT, strike_time, strike_time + LEG_WINDOW)
+
+
+def strike_charge(data, strike_time):
+    """Charge that the strike source delivered, in its own direction."""
+    return integral(data, STRIKE_CURRENT, strike_time - 1e-9, strike_time + 12 * FALL + 1e-9)
+
+
+def integral(data, vector, begin, end):
+    column = next((key for key in data if key.lower() == vector.lower()), None)
+    if column is None:
+        raise measure.MeasurementError(f"no {vector} among {sorted(data)}")
+    time = data["time"]
+    window = (time >= begin) & (time <= end)
+    if numpy.count_nonzero(window) < 10 or time[-1] < end:
+        raise measure.MeasurementError(f"the run does not hold {vector} from {begin * 1e9:.1f} to {end * 1e9:.1f} ns")
+    return float(numpy.trapezoid(data[column][window], time[window]))
+
+
+# Check inside the run
+
+def judge_progress(edges, now, run_plan, state):
+    """0 to go on, 1 to stop, 2 to strike at the next mid period; state holds the strike and fit window."""
+    edges = numpy.asarray(edges, dtype=float)
+    edges = edges[edges <= now]
+    if state.get("strike") is None:
+        index = round((now - run_plan.aligned) / loop.PERIOD - 0.25)
+        fit_start, fit_stop = fit_window(edges, now)
+        t0, _ = measure.fit_ideal_clock(edges, fit_start, fit_stop, OUTPUT_PERIOD)
+        inside = edges[(edges >= fit_start) & (edges <= fit_stop)]
+        state["wander"] = float(numpy.ptp(measure.phase_displacement(inside, t0, OUTPUT_PERIOD)))
+        if state["wander"] <= QUIET_RAD:
+            state.update(strike=run_plan.strike_after(index), fit_start=fit_start, fit_stop=fit_stop, period=index)
+            return 2
+        return 1 if index >= SETTLE_LIMIT else 0
+    found = response(edges, state["fit_start"], state["fit_stop"], state["strike"], now)
+    if found.recovered is not None or found.error_pulses > 0:
+        return 1
+    return 1 if now >= state["strike"] + (LONGEST - 1) * loop.PERIOD else 0
+
+
+def check_run(plan_file, part, state_file, verdict):
+    """Writes verdict (an ngspice raw file) for the loop in the run. Any failure to judge stops the run,
+    and the bench's own judgement of the whole run then fails it."""
+    state_file = Path(state_file)
+    state = json.loads(state_file.read_text()) if state_file.exists() else {}
+    try:
+        run_plan = Plan(**json.loads(Path(plan_file).read_text()))
+        data = waveform.read_wrdata(part)
+        now = float(data["time"][-1])
+        action = judge_progress(loop.rising(data, "clk_out"), now, run_plan, state)
+        print(f"strike check at {now * 1e9:.1f} ns: wander {state.get('wander', 0):.4f} rad, action {action}", flush=True)
+    except (measure.MeasurementError, OSError, ValueError, TypeError) as problem:
+        print(f"strike check cannot judge the run: {problem}", flush=True)
+        action = 1
+    state_file.write_text(json.dumps(state))
+    Path(verdict).write_text("Title: strike check\nDate: none\nPlotname: verdict\nFlags: real\nNo. Variables: 1\n"
+                             f"No. Points: 1\nVariables:\n\t0\tverdict\tnotype\nValues:\n 0\t{action}\n")
+
+
+if __name__ == "__main__":
+    check_run(*sys.argv[1:5])

@@ -1,0 +1,293 @@
+"""Known answers for the strike bench's charge, band choice, start, and output phase after the strike."""
+
+import dataclasses
+import json
+
+import numpy
+import pytest
+
+from tilepll import decks, loop, measure, strike
+
+NS = 1e-9
+OUT = strike.OUTPUT_PERIOD
+FIT_START, FIT_STOP = 100 * NS, 200 * NS
+STRIKE = 210 * NS
+EDGES = 5 * NS + OUT * numpy.arange(1200)
+STOP = EDGES[-1] + OUT / 2
+
+
+def bump(edges, centre, height_rad, width):
+    """Edges displaced by a Gaussian bump of the given height in output radians."""
+    return edges + height_rad / (2 * numpy.pi) * OUT * numpy.exp(-(((edges - centre) / width) ** 2))
+
+
+def rise_and_fall(edges, peak_rad, rise, fall):
+    """Displacement that rises linearly for `rise` after the strike, then falls as exp(-t/fall)."""
+    after = numpy.clip(edges - STRIKE, 0, None)
+    shape = numpy.where(after < rise, after / rise, numpy.exp(-(after - rise) / fall))
+    return edges + peak_rad / (2 * numpy.pi) * OUT * shape
+
+
+# charge and polarity
+
+def test_strike_pulse_carries_500_fc():
+    times, current = strike.pulse_points(1e-9)
+    assert 1e15 * numpy.trapezoid(current, times) == pytest.approx(500, rel=0.01)
+    assert times[numpy.argmax(current)] - 1e-9 < 50e-12
+
+
+def test_strike_source_polarity():
+    assert strike.source("nmos").split()[1:3] == [f"xpll.{strike.PD_NODE}", "0"]
+    assert strike.source("pmos").split()[1:3] == ["vdd", f"xpll.{strike.PD_NODE}"]
+
+
+def test_leg_charge_into_the_filter():
+    time = numpy.linspace(0, 40 * NS, 4001)
+    current = numpy.where((time > 20 * NS) & (time < 21 * NS), -25e-6, 0.0)
+    data = {"time": time, strike.LEG_CURRENT: current}
+    assert 1e15 * strike.leg_charge(data, 20 * NS) == pytest.approx(25, rel=0.02)
+    with pytest.raises(measure.MeasurementError):
+        strike.leg_charge(data, 35 * NS)
+    with pytest.raises(measure.MeasurementError):
+        strike.leg_charge({"time": time}, 20 * NS)
+
+
+# band near a window edge
+
+def tuning_of(rows):
+    tuning = decks.Tuning()
+    for band, low, high in rows:
+        tuning.frequencies[band, 0.6] = low
+        tuning.frequencies[band, 1.2] = high
+    return tuning
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_near_edge_in_either_code_direction(order):
+    rows = [(band, 1.4e9 - 0.1e9 * band, 2.2e9 - 0.15e9 * band) for band in range(16)]
+    if order < 0:
+        rows = [(15 - band, low, high) for band, low, high in rows]
+    tuning = tuning_of(rows)
+    # upper: 2.2 - 0.15 b >= 1.0 is tightest at b = 8; lower: 1.4 - 0.1 b <= 1.0 is tightest at b = 4
+    assert strike.band_near_edge(tuning, "upper", 0.6, 1.2) == (8 if order > 0 else 7)
+    assert strike.band_near_edge(tuning, "lower", 0.6, 1.2) == (4 if order > 0 else 11)
+
+
+def test_band_near_edge_with_bands_out_of_frequency_order():
+    # codes shuffled against frequency, as a bank with a wrong bit weight would give
+    permutation = [5, 0, 9, 3, 12, 1, 15, 7, 2, 10, 6, 14, 4, 11, 8, 13]
+    rows = [(code, 1.4e9 - 0.1e9 * rank, 2.2e9 - 0.15e9 * rank) for code, rank in enumerate(permutation)]
+    tuning = tuning_of(rows)
+    assert strike.band_near_edge(tuning, "upper", 0.6, 1.2) == permutation.index(8)
+    assert strike.band_near_edge(tuning, "lower", 0.6, 1.2) == permutation.index(4)
+
+
+def test_band_near_edge_without_a_fitting_band():
+    tuning = tuning_of([(band, 2.0e9, 3.0e9) for band in range(16)])
+    with pytest.raises(measure.MeasurementError, match="no band"):
+        strike.band_near_edge(tuning, "lower", 0.6, 1.2)
+    with pytest.raises(measure.MeasurementError):
+        strike.band_near_edge(tuning, "middle", 0.6, 1.2)
+
+
+# start at the lock point
+
+@pytest.mark.parametrize("hertz, shift", [(1.002e9, -4e-3 / 3), (0.997e9, 2e-3)])
+def test_start_corrected_by_the_loop_frequency(hertz, shift):
+    vctrl, aligned = strike.corrected(1.1, 1.5e9, hertz, 30 * NS)
+    assert vctrl == pytest.approx(1.1 + shift, abs=1e-9)
+    assert aligned == pytest.approx(30 * NS * hertz / 1e9, abs=1e-15)
+
+
+START = strike.Start(band=7, vctrl=1.1, kvco=1.5e9, probe_hz=1e9, aligned=30 * NS, driver_delay=60e-12,
+                     offset=250e-12, seconds=0.0, simulated_ns=0.0)
+
+
+def test_plan_places_the_reference_the_checks_and_the_strike():
+    plan = strike.plan(START)
+    # a feedback that lags by the offset needs the reference earlier, by the driver's delay too
+    assert plan.reference == pytest.approx(30 * NS - 250e-12 - 60e-12, abs=1e-15)
+    assert plan.release == pytest.approx(22 * NS, abs=1e-15)
+    # mid reference period, between the detector's pulses, and after its own check
+    assert numpy.mod(plan.strike_after(12) - START.aligned, loop.PERIOD) == pytest.approx(loop.PERIOD / 2, abs=1e-15)
+    assert plan.check(12) < plan.strike_after(12) < plan.check(13)
+    assert plan.first == strike.SETTLE_PERIODS + strike.FIT_PERIODS
+    assert plan.stop > plan.check(strike.SETTLE_LIMIT) + strike.LONGEST * loop.PERIOD
+
+
+def test_fit_window_holds_whole_reference_periods():
+    edges = 30 * NS + 0.37 * OUT + OUT * numpy.arange(400)
+    fit_start, fit_stop = strike.fit_window(edges, 215.3 * NS)
+    inside = edges[(edges >= fit_start) & (edges <= fit_stop)]
+    assert len(inside) == strike.FIT_PERIODS * loop.RATIO
+    assert inside[-1] == edges[edges < 215.3 * NS][-1]
+    with pytest.raises(measure.MeasurementError):
+        strike.fit_window(edges, 100 * NS)
+
+
+# output phase after the strike
+
+@pytest.mark.parametrize("height", [0.5, -0.5])
+def test_response_peak_and_its_sign(height):
+    found = strike.response(bump(EDGES, STRIKE + 160 * NS, height, 40 * NS), FIT_START, FIT_STOP, STRIKE, STOP)
+    assert found.peak == pytest.approx(height, rel=0.01)
+    assert found.peak_time == pytest.approx(STRIKE + 160 * NS, abs=1 * NS)
+    assert found.error_pulses == 0
+    assert found.reasons == []
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.5), (-0.5, 0.3), (0.5, -0.3), (-0.3, 0.5)])
+def test_response_takes_the_larger_bump_in_either_order(first, second):
+    edges = bump(bump(EDGES, STRIKE + 60 * NS, first, 15 * NS), STRIKE + 200 * NS, second, 15 * NS)
+    found = strike.response(edges, FIT_START, FIT_STOP, STRIKE, STOP)
+    assert found.peak == pytest.approx(first if abs(first) > abs(second) else second, rel=0.01)
+
+
+def test_response_time_to_half_the_peak():
+    # a Gaussian of width w falls to half at w sqrt(ln 2) after its centre
+    found = strike.response(bump(EDGES, STRIKE + 250 * NS, 0.4, 60 * NS), FIT_START, FIT_STOP, STRIKE, STOP)
+    assert found.recovered - (STRIKE + 250 * NS) == pytest.approx(60 * NS * numpy.sqrt(numpy.log(2)), abs=1.5 * NS)
+
+
+def test_response_half_peak_of_a_rise_and_an_exponential_fall():
+    found = strike.response(rise_and_fall(EDGES, -0.6, 30 * NS, 200 * NS), FIT_START, FIT_STOP, STRIKE, STOP)
+    assert found.peak == pytest.approx(-0.6, rel=0.01)
+    assert found.recovered - STRIKE == pytest.approx(30 * NS + 200 * NS * numpy.log(2), abs=1.5 * NS)
+
+
+def test_response_cut_before_half_the_peak_fails():
+    edges = rise_and_fall(EDGES, 0.6, 30 * NS, 200 * NS)
+    cut = edges[edges < STRIKE + 150 * NS]
+    found = strike.response(cut, FIT_START, FIT_STOP, STRIKE, cut[-1] + OUT / 2)
+    assert found.recovered is None
+    assert len(found.reasons) == 1 and "not fallen below half its peak" in found.reasons[0]
+
+
+def test_response_counts_a_missing_plus_an_extra_pulse():
+    edges = bump(EDGES, STRIKE + 160 * NS, 0.3, 40 * NS)
+    edges = numpy.sort(numpy.append(numpy.delete(edges, 600), edges[800] + 0.5 * OUT))
+    found = strike.response(edges, FIT_START, FIT_STOP, STRIKE, STOP)
+    assert found.error_pulses == 2
+
+
+def test_response_counts_an_extra_pulse_before_the_strike():
+    edges = numpy.sort(numpy.append(bump(EDGES, STRIKE + 160 * NS, 0.3, 40 * NS), 180.5 * NS))
+    found = strike.response(edges, FIT_START, FIT_STOP, STRIKE, STOP)
+    assert found.error_pulses == 1
+    assert found.wander > strike.QUIET_RAD
+
+
+def test_response_is_taken_against_the_reference_times_n():
+    # a loop 10 ppm slow drifts away from the ideal clock: 2 pi 1e-5 (1199 - 144.5) at the last edge
+    edges = 5 * NS + OUT * (1 + 1e-5) * numpy.arange(1200)
+    found = strike.response(edges, FIT_START, FIT_STOP, STRIKE, edges[-1])
+    assert found.peak == pytest.approx(2 * numpy.pi * 1e-5 * (1199 - 144.5), rel=0.01)
+
+
+def test_response_counts_a_slip_as_a_pulse():
+    slipped = EDGES + OUT * numpy.clip((EDGES - STRIKE) / (200 * NS), 0, 1)
+    found = strike.response(slipped[slipped < STOP], FIT_START, FIT_STOP, STRIKE, STOP)
+    assert found.error_pulses == 1
+    assert found.peak == pytest.approx(2 * numpy.pi, rel=0.01)
+
+
+@pytest.mark.parametrize("error, quiet", [(1e-4, False), (-1e-4, False), (1e-5, True)])
+def test_response_wander_of_a_start_off_frequency(error, quiet):
+    # 100 edges over the fit window at a period error e wander 2 pi 99 e
+    edges = 5 * NS + OUT * (1 + error) * numpy.arange(1200)
+    edges = bump(edges, STRIKE + 160 * NS, 0.5, 40 * NS)
+    found = strike.response(edges, FIT_START, FIT_STOP, STRIKE, edges[-1])
+    assert found.wander == pytest.approx(2 * numpy.pi * 99 * abs(error), rel=0.02)
+    assert (found.wander <= strike.QUIET_RAD) == quiet
+    assert any("wanders" in reason for reason in found.reasons) != quiet
+
+
+def test_response_peak_lost_in_the_wander_is_not_recovered():
+    wobble = EDGES + 0.01 / (2 * numpy.pi) * OUT * numpy.sin(2 * numpy.pi * EDGES / (20 * NS))
+    found = strike.response(bump(wobble, STRIKE + 30 * NS, 0.02, 10 * NS), FIT_START, FIT_STOP, STRIKE, STOP)
+    assert found.wander == pytest.approx(0.02, rel=0.05)
+    assert found.recovered is None
+
+
+def test_response_refuses_missing_edges():
+    with pytest.raises(measure.MeasurementError):
+        strike.response([], FIT_START, FIT_STOP, STRIKE, STOP)
+    with pytest.raises(measure.MeasurementError):
+        strike.response(EDGES[EDGES < STRIKE], FIT_START, FIT_STOP, STRIKE, STOP)
+    with pytest.raises(measure.MeasurementError):
+        strike.response(EDGES[(EDGES < FIT_START) | (EDGES > FIT_STOP)], FIT_START, FIT_STOP, STRIKE, STOP)
+
+
+# check inside the run
+
+PLAN = strike.plan(START)
+
+
+def settling_edges(error):
+    """Output edges aligned with START's feedback edge, running at (1 + error) of 1 GHz."""
+    return START.aligned + OUT * (1 + error) * numpy.arange(1500)
+
+
+def test_judge_progress_places_the_strike_once_quiet():
+    state = {}
+    now = PLAN.check(PLAN.first)
+    assert strike.judge_progress(settling_edges(0.0), now, PLAN, state) == 2
+    assert state["strike"] == pytest.approx(PLAN.strike_after(PLAN.first), abs=1e-15)
+    assert state["fit_stop"] < state["strike"]
+    assert state["period"] == PLAN.first
+
+
+@pytest.mark.parametrize("error", [1e-3, -1e-3, 1e-4])
+def test_judge_progress_waits_while_the_loop_wanders(error):
+    state = {}
+    edges = settling_edges(error)
+    assert strike.judge_progress(edges, PLAN.check(PLAN.first), PLAN, state) == 0
+    assert state["wander"] == pytest.approx(2 * numpy.pi * 99 * abs(error), rel=0.02)
+    assert "strike" not in state
+    assert strike.judge_progress(edges, PLAN.check(strike.SETTLE_LIMIT), PLAN, state) == 1
+
+
+def test_judge_progress_stops_after_half_the_peak_or_at_the_longest_run():
+    struck_at = PLAN.strike_after(PLAN.first)
+    fit_start, fit_stop = strike.fit_window(settling_edges(0.0), PLAN.check(PLAN.first))
+    state = {"strike": struck_at, "fit_start": fit_start, "fit_stop": fit_stop}
+    after = numpy.clip(settling_edges(0.0) - struck_at, 0, None)
+    edges = settling_edges(0.0) + 0.6 / (2 * numpy.pi) * OUT * numpy.where(after < 30 * NS, after / (30 * NS),
+                                                                           numpy.exp(-(after - 30 * NS) / (200 * NS)))
+    assert strike.judge_progress(edges, struck_at + 80 * NS, PLAN, state) == 0
+    assert strike.judge_progress(edges, struck_at + 300 * NS, PLAN, state) == 1
+    slow = settling_edges(0.0) + 0.6 / (2 * numpy.pi) * OUT * numpy.clip(after / (900 * NS), 0, 1)
+    assert strike.judge_progress(slow, struck_at + 600 * NS, PLAN, state) == 0
+    assert strike.judge_progress(slow, struck_at + (strike.LONGEST - 1) * loop.PERIOD, PLAN, state) == 1
+
+
+def part_file(path, edges, stop):
+    edges = edges[edges < stop - 0.1 * NS]
+    corners = numpy.sort(numpy.concatenate([edges - 20e-12, edges + 20e-12, edges + OUT / 2 - 20e-12,
+                                            edges + OUT / 2 + 20e-12]))
+    levels = numpy.tile([0.0, 1.8, 1.8, 0.0], edges.size)
+    time = numpy.union1d(corners[corners < stop], [0.0, stop])
+    value = numpy.interp(time, corners, levels, left=0.0, right=0.0)
+    path.write_text("time v(clk_out)\n" + "".join(f"{t:.9e} {v:.6e}\n" for t, v in zip(time, value)))
+
+
+def verdict_of(path):
+    return int(path.read_text().split("Values:")[1].split()[1])
+
+
+def test_check_run_writes_the_verdict_and_keeps_the_state(monkeypatch, tmp_path):
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
+    (tmp_path / "plan.json").write_text(json.dumps(dataclasses.asdict(PLAN)))
+    now = PLAN.check(PLAN.first) + 5e-12
+    part_file(tmp_path / "part.txt", settling_edges(0.0), now)
+    strike.check_run(tmp_path / "plan.json", tmp_path / "part.txt", tmp_path / "state.json", tmp_path / "verdict.raw")
+    assert verdict_of(tmp_path / "verdict.raw") == 2
+    state = json.loads((tmp_path / "state.json").read_text())
+    assert state["strike"] == pytest.approx(PLAN.strike_after(PLAN.first), abs=1e-15)
+
+
+def test_check_run_stops_a_run_it_cannot_judge(tmp_path):
+    (tmp_path / "plan.json").write_text(json.dumps(dataclasses.asdict(PLAN)))
+    (tmp_path / "part.txt").write_text("time v(clk_out)\n0 0\n1e-9 garbled\n")
+    strike.check_run(tmp_path / "plan.json", tmp_path / "part.txt", tmp_path / "state.json", tmp_path / "verdict.raw")
+    assert verdict_of(tmp_path / "verdict.raw") == 1
