@@ -37,9 +37,10 @@ def main():
         simulated += start.simulated_ns + struck.run.simulated_ns
         where = f"the {kind}-drain strike run (transistors alone, schematic)"
         if struck.strike is None:
-            wander = "no fit window" if struck.last_wander is None else f"{struck.last_wander:.3f} rad"
+            last = "no fit window" if struck.last_wander is None else \
+                f"last wander {struck.last_wander:.3f} rad, drift {struck.last_drift:+.4f} rad a period"
             failed.append(f"{kind}-drain strike: the output was not quiet within {strike.SETTLE_LIMIT} reference "
-                          f"periods (last wander {wander}, limit {strike.QUIET_RAD} rad), so no strike was placed")
+                          f"periods ({last}), so no strike was placed")
             continue
 
         data = struck.run.data
@@ -47,7 +48,11 @@ def main():
                                 data["time"][-1])
         charge = strike.strike_charge(data, struck.strike)
         figure(f"{kind}_settled_periods", round((struck.strike - struck.plan.aligned) / loop.PERIOD - 0.5), where)
-        figure(f"{kind}_fit_wander_rad", found.wander, where + ", fit window before the strike")
+        window = where + ", fit window before the strike"
+        figure(f"{kind}_fit_ripple_rad", found.quiet.ripple, window)
+        figure(f"{kind}_fit_wander_rad", found.quiet.wander, window)
+        figure(f"{kind}_fit_drift_rad", found.quiet.drift, window + ", per reference period")
+        figure(f"{kind}_drift_at_peak_rad", found.drift_at_peak, where)
         figure(f"{kind}_strike_charge_fc", 1e15 * charge, where)
         figure(f"{kind}_error_pulses", found.error_pulses, where)
         figure(f"{kind}_leg_charge_fc", 1e15 * strike.leg_charge(data, struck.strike), where + ", into the filter")

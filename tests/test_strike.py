@@ -174,7 +174,7 @@ def test_response_counts_an_extra_pulse_before_the_strike():
     edges = numpy.sort(numpy.append(bump(EDGES, STRIKE + 160 * NS, 0.3, 40 * NS), 180.5 * NS))
     found = strike.response(edges, FIT_START, FIT_STOP, STRIKE, STOP)
     assert found.error_pulses == 1
-    assert found.wander > strike.QUIET_RAD
+    assert found.quiet.wander > strike.QUIET_RAD
 
 
 def test_response_is_taken_against_the_reference_times_n():
@@ -191,21 +191,37 @@ def test_response_counts_a_slip_as_a_pulse():
     assert found.peak == pytest.approx(2 * numpy.pi, rel=0.01)
 
 
-@pytest.mark.parametrize("error, quiet", [(1e-4, False), (-1e-4, False), (1e-5, True)])
-def test_response_wander_of_a_start_off_frequency(error, quiet):
-    # 100 edges over the fit window at a period error e wander 2 pi 99 e
+@pytest.mark.parametrize("error, reason", [(3e-4, "wanders"), (-3e-4, "wanders"), (5e-5, "drift"),
+                                           (-5e-5, "drift"), (2e-5, None)])
+def test_response_start_off_frequency(error, reason):
+    # five reference-period means, 20 edges apart, of a clock off by e lie 2 pi 20 e apart
     edges = 5 * NS + OUT * (1 + error) * numpy.arange(1200)
     edges = bump(edges, STRIKE + 160 * NS, 0.5, 40 * NS)
     found = strike.response(edges, FIT_START, FIT_STOP, STRIKE, edges[-1])
-    assert found.wander == pytest.approx(2 * numpy.pi * 99 * abs(error), rel=0.02)
-    assert (found.wander <= strike.QUIET_RAD) == quiet
-    assert any("wanders" in reason for reason in found.reasons) != quiet
+    assert found.quiet.wander == pytest.approx(2 * numpy.pi * 80 * abs(error), rel=0.02)
+    assert found.quiet.drift == pytest.approx(2 * numpy.pi * 20 * error, rel=0.02)
+    assert found.drift_at_peak == pytest.approx(abs(found.quiet.drift) * (found.peak_time - 150 * NS) / (20 * NS),
+                                                rel=0.02)
+    if reason is None:
+        assert found.reasons == []
+    else:
+        assert any(reason in line for line in found.reasons)
+        assert reason == "wanders" or not any("wanders" in line for line in found.reasons)
 
 
-def test_response_peak_lost_in_the_wander_is_not_recovered():
+def test_ripple_inside_each_reference_period_is_not_wander():
+    ripple = 0.03 * numpy.sin(2 * numpy.pi * (EDGES - 5 * NS) / (20 * NS))
+    window = strike.quiet(EDGES + ripple / (2 * numpy.pi) * OUT, FIT_START, FIT_STOP)
+    assert window.ripple == pytest.approx(0.06, rel=0.02)
+    assert window.wander < 0.002
+    assert abs(window.drift) < 0.001
+    assert window.settled
+
+
+def test_response_peak_lost_in_the_ripple_is_not_recovered():
     wobble = EDGES + 0.01 / (2 * numpy.pi) * OUT * numpy.sin(2 * numpy.pi * EDGES / (20 * NS))
     found = strike.response(bump(wobble, STRIKE + 30 * NS, 0.02, 10 * NS), FIT_START, FIT_STOP, STRIKE, STOP)
-    assert found.wander == pytest.approx(0.02, rel=0.05)
+    assert found.quiet.ripple == pytest.approx(0.02, rel=0.05)
     assert found.recovered is None
 
 
@@ -237,12 +253,19 @@ def test_judge_progress_places_the_strike_once_quiet():
     assert state["period"] == PLAN.first
 
 
-@pytest.mark.parametrize("error", [1e-3, -1e-3, 1e-4])
+def test_judge_progress_is_not_held_back_by_the_ripple():
+    edges = settling_edges(0.0)
+    edges = edges + 0.03 / (2 * numpy.pi) * OUT * numpy.sin(2 * numpy.pi * (edges - START.aligned) / loop.PERIOD)
+    assert strike.judge_progress(edges, PLAN.check(PLAN.first), PLAN, {}) == 2
+
+
+@pytest.mark.parametrize("error", [1e-3, -1e-3, 1e-4, 5e-5])
 def test_judge_progress_waits_while_the_loop_wanders(error):
     state = {}
     edges = settling_edges(error)
     assert strike.judge_progress(edges, PLAN.check(PLAN.first), PLAN, state) == 0
-    assert state["wander"] == pytest.approx(2 * numpy.pi * 99 * abs(error), rel=0.02)
+    assert state["wander"] == pytest.approx(2 * numpy.pi * 80 * abs(error), rel=0.02)
+    assert state["drift"] == pytest.approx(2 * numpy.pi * 20 * error, rel=0.02)
     assert "strike" not in state
     assert strike.judge_progress(edges, PLAN.check(strike.SETTLE_LIMIT), PLAN, state) == 1
 

@@ -29,11 +29,15 @@ SETTLE_PERIODS = 3
 FIT_PERIODS = 5
 SETTLE_LIMIT = 30
 CHECK_PERIODS = 2
-LONGEST = 40
+LONGEST = 50
 
-# The fit window's own wander must stay under this, and the peak must stand this many times above it
+# Quiet fit window: its reference-period means of the displacement must stay within QUIET_RAD, and
+# their drift carried to the peak (LOOKAHEAD periods while the run cannot know the peak yet) too.
+# The peak must stand ABOVE_RIPPLE times above the edge-to-edge spread of the window, which holds
+# the control ripple, before its half can be judged.
 QUIET_RAD = 0.05
-ABOVE_WANDER = 4
+LOOKAHEAD = 10
+ABOVE_RIPPLE = 2
 
 # The charge through the struck leg is integrated this long, which ends before the next detector
 # pulse for static offsets up to 1.5 ns
@@ -70,21 +74,64 @@ def band_near_edge(tuning, edge, low, high, target=loop.TARGET_HZ):
 # Output phase after the strike
 
 @dataclass
+class Quiet:
+    """The fit window's output phase: the spread of its edges (rad), the peak-to-peak of its
+    reference-period means (rad), their drift (rad per reference period) and the window's centre."""
+    ripple: float
+    wander: float
+    drift: float
+    centre: float
+
+    def carried(self, time):
+        """The drift carried from the window's centre to the given time, in rad."""
+        return abs(self.drift) * (time - self.centre) / loop.PERIOD
+
+    @property
+    def settled(self):
+        return self.wander <= QUIET_RAD and self.carried(self.centre + LOOKAHEAD * loop.PERIOD) <= QUIET_RAD
+
+
+def quiet(edges, fit_start, fit_stop, period=OUTPUT_PERIOD):
+    """The fit window's output phase, grouped by reference period from fit_start so that the control
+    ripple inside each period, which repeats every period, is not taken for wander."""
+    edges = numpy.asarray(edges, dtype=float)
+    t0, _ = measure.fit_ideal_clock(edges, fit_start, fit_stop, period)
+    inside = edges[(edges >= fit_start) & (edges <= fit_stop)]
+    displacement = measure.phase_displacement(inside, t0, period)
+    groups = ((inside - fit_start) // loop.PERIOD).astype(int)
+    whole = numpy.unique(groups)
+    if len(whole) < 3:
+        raise measure.MeasurementError(f"the fit window spans {len(whole)} reference periods, at least 3 needed")
+    means = numpy.array([displacement[groups == group].mean() for group in whole])
+    centres = numpy.array([inside[groups == group].mean() for group in whole])
+    slope = numpy.polyfit(centres, means, 1)[0]
+    return Quiet(float(numpy.ptp(displacement)), float(numpy.ptp(means)), float(slope * loop.PERIOD),
+                 float(numpy.mean(centres)))
+
+
+@dataclass
 class Response:
     peak: float
     peak_time: float
     error_pulses: int
-    wander: float
+    quiet: Quiet
     recovered: float | None
     stop: float
+
+    @property
+    def drift_at_peak(self):
+        return self.quiet.carried(self.peak_time)
 
     @property
     def reasons(self):
         """Why the run cannot give a peak; empty when it can."""
         found = []
-        if self.wander > QUIET_RAD:
-            found.append(f"the output phase wanders {self.wander:.3f} rad over the fit window before the strike, "
-                         f"more than {QUIET_RAD} rad")
+        if self.quiet.wander > QUIET_RAD:
+            found.append(f"the output phase wanders {self.quiet.wander:.3f} rad over the fit window before the "
+                         f"strike, more than {QUIET_RAD} rad")
+        if self.drift_at_peak > QUIET_RAD:
+            found.append(f"the drift before the strike, {self.quiet.drift:+.4f} rad a reference period, carried "
+                         f"to the peak is {self.drift_at_peak:.3f} rad, more than {QUIET_RAD} rad")
         if self.recovered is None:
             found.append(f"the output phase has not fallen below half its peak of {self.peak:+.3f} rad "
                          f"by the end of the run at {self.stop * 1e9:.0f} ns")
@@ -96,13 +143,13 @@ def response(out_edges, fit_start, fit_stop, strike_time, stop, period=OUTPUT_PE
     is fitted over [fit_start, fit_stop], and the missing plus extra pulses from the window's start to stop.
 
     The run has recovered at the first edge after the peak whose displacement is under half the peak,
-    provided the peak stands ABOVE_WANDER times above the wander over the fit window.
+    provided the peak stands ABOVE_RIPPLE times above the edge-to-edge spread over the fit window.
     """
     edges = numpy.asarray(out_edges, dtype=float)
     peak = measure.peak_phase_displacement(edges, fit_start, fit_stop, strike_time, period)
     t0, _ = measure.fit_ideal_clock(edges, fit_start, fit_stop, period)
     displacement = measure.phase_displacement(edges, t0, period)
-    wander = float(numpy.ptp(displacement[(edges >= fit_start) & (edges <= fit_stop)]))
+    window = quiet(edges, fit_start, fit_stop, period)
     pulses = measure.error_pulses(edges, period, t0, stop)
 
     later = edges > strike_time
@@ -110,9 +157,9 @@ def response(out_edges, fit_start, fit_stop, strike_time, stop, period=OUTPUT_PE
     top = int(numpy.argmax(numpy.abs(moved)))
     below = numpy.flatnonzero(numpy.abs(moved[top + 1:]) < abs(peak) / 2)
     recovered = None
-    if len(below) and abs(peak) >= ABOVE_WANDER * wander:
+    if len(below) and abs(peak) >= ABOVE_RIPPLE * window.ripple:
         recovered = float(after[top + 1 + below[0]])
-    return Response(peak, float(after[top]), pulses, wander, recovered, float(stop))
+    return Response(peak, float(after[top]), pulses, window, recovered, float(stop))
 
 
 # Lock point and start
@@ -305,6 +352,7 @@ class Struck:
     fit_start: float | None
     fit_stop: float | None
     last_wander: float | None
+    last_drift: float | None
 
 
 def struck_run(folder, name, kind, start):
@@ -318,7 +366,8 @@ def struck_run(folder, name, kind, start):
                               ref_first=run_plan.reference, strike=source(kind),
                               saves=[LEG_CURRENT, STRIKE_CURRENT], control=control(run_plan, folder))
     state = json.loads((folder / STATE_FILE).read_text()) if (folder / STATE_FILE).exists() else {}
-    return Struck(run, run_plan, state.get("strike"), state.get("fit_start"), state.get("fit_stop"), state.get("wander"))
+    return Struck(run, run_plan, state.get("strike"), state.get("fit_start"), state.get("fit_stop"), state.get("wander"),
+                  state.get("drift"))
 
 
 def leg_charge(data, strike_time):
@@ -351,10 +400,9 @@ def judge_progress(edges, now, run_plan, state):
     if state.get("strike") is None:
         index = round((now - run_plan.aligned) / loop.PERIOD - 0.25)
         fit_start, fit_stop = fit_window(edges, now)
-        t0, _ = measure.fit_ideal_clock(edges, fit_start, fit_stop, OUTPUT_PERIOD)
-        inside = edges[(edges >= fit_start) & (edges <= fit_stop)]
-        state["wander"] = float(numpy.ptp(measure.phase_displacement(inside, t0, OUTPUT_PERIOD)))
-        if state["wander"] <= QUIET_RAD:
+        window = quiet(edges, fit_start, fit_stop)
+        state.update(wander=window.wander, drift=window.drift)
+        if window.settled:
             state.update(strike=run_plan.strike_after(index), fit_start=fit_start, fit_stop=fit_stop, period=index)
             return 2
         return 1 if index >= SETTLE_LIMIT else 0
@@ -374,7 +422,8 @@ def check_run(plan_file, part, state_file, verdict):
         data = waveform.read_wrdata(part)
         now = float(data["time"][-1])
         action = judge_progress(loop.rising(data, "clk_out"), now, run_plan, state)
-        print(f"strike check at {now * 1e9:.1f} ns: wander {state.get('wander', 0):.4f} rad, action {action}", flush=True)
+        print(f"strike check at {now * 1e9:.1f} ns: wander {state.get('wander', 0):.4f} rad, "
+              f"drift {state.get('drift', 0):+.4f} rad a period, action {action}", flush=True)
     except (measure.MeasurementError, OSError, ValueError, TypeError) as problem:
         print(f"strike check cannot judge the run: {problem}", flush=True)
         action = 1
