@@ -4,7 +4,10 @@ Measurement code
 Every figure that a bench prints is computed from the simulator's own output by two modules.
 ``tilepll.waveform`` reads the vectors that ngspice writes with ``wrdata``, and ``tilepll.measure``
 turns them into edges, periods, phase errors, pulse counts, band tables, the reference spur and
-power. Both use numpy only. Times are in seconds, frequencies in hertz and phases in radians.
+power. Both use numpy only. Times are in seconds, frequencies in hertz and phases in radians. The
+judgements that the loop and strike benches build on them (lock, the ten transistor cycles, the
+output phase after a strike) are in ``tilepll.loop`` and ``tilepll.strike``, and are described
+after the functions.
 
 Anything that cannot be measured raises ``MeasurementError`` (a ``ValueError``). The reader raises
 ``WaveformError``, a subclass of it. No function returns zero, NaN or an empty result in place of a
@@ -139,10 +142,97 @@ of a voltage source into its + terminal, so for a supply source from vdd to grou
 -i(vdd). The window's ends are interpolated, so they need not fall on samples, and ``vdd`` may be a
 number or a waveform on the same time points.
 
+Loop and strike judgements
+--------------------------
+
+Settling run
+~~~~~~~~~~~~
+
+``loop.judge_settling`` takes the reference and feedback edges after release and the output edges.
+The loop is locked when, over the last 1 µs, every reference period holds exactly N output edges,
+the feedback offset moves less than 50 ps peak to peak, and no slip (``slips``) happened after the
+phase error first fell below 1 ns. Each failed condition is returned as a reason. The lock time is
+the time from release to the reference edge after which the error stays within 50 ps of its mean
+over the last 1 µs. A loop that is not locked has no lock time (``None``), and the benches print
+``lock_time_us`` only for a locked loop.
+
+Ten transistor cycles
+~~~~~~~~~~~~~~~~~~~~~
+
+``loop.check_cycles`` judges the run on transistors alone that starts in lock with a small phase
+error. Every reference period must hold exactly N output edges, vctrl must move the way the phase
+error less the settled offset asks (up when the feedback lags), and the error's step per cycle must
+turn toward the settled offset (the last step smaller than the first, with the error's sign). A run
+with fewer than four reference edges, without vctrl, or that starts within 1 ps of the settled
+offset cannot be judged and raises.
+
+Output phase after a strike
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``strike.response`` measures the output phase displacement as the specification defines it: the
+output edge times against an ideal clock at N times the reference. The ideal clock's period is fixed
+at 1 ns and only its phase t0 is fitted, over a window of whole reference periods before the strike
+(``fit_window`` takes the last 5 × 20 output edges, from midpoint to midpoint). The displacement of
+each edge is then ``phase_displacement`` against that clock. A fitted period would absorb a
+frequency error of the loop and extrapolate it over hundreds of output periods, so the period is
+never fitted here.
+
+``strike.quiet`` judges the fit window. The control ripple moves the output edges inside each
+reference period by a few hundredths of a radian (0.05 rad peak to peak at ff), and repeats every
+period, so the window's edges are grouped by reference period and only the groups' means count as
+wander. The figures are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - ripple
+     - Peak-to-peak displacement of the single edges over the fit window.
+   * - wander
+     - Peak-to-peak of the five reference-period means. It must stay under 0.05 rad.
+   * - drift
+     - Slope of a line through the period means, in rad per reference period.
+   * - drift at the peak
+     - The drift times the reference periods from the window's centre to the peak. It must stay
+       under 0.05 rad, because a loop still pulling in a frequency error carries on doing so
+       through the response. A loop 50 ppm off frequency drifts 0.006 rad a period, which fails
+       once the peak comes 8 periods after the window's centre.
+   * - peak
+     - The signed displacement of largest size after the strike (``peak_phase_displacement`` with
+       the period given).
+   * - recovered
+     - The first edge after the peak whose displacement is under half the peak, provided the peak
+       is at least twice the ripple. A run that ends before it gives no peak.
+   * - error pulses
+     - ``error_pulses`` against the same ideal clock, from the start of the fit window to the end
+       of the run.
+
+The strike run is judged while it runs. ngspice pauses the transient at set times, writes the
+output so far, and calls ``python3 -m tilepll.strike``, which runs ``judge_progress`` and answers
+through a one-value raw file that ngspice loads: go on, stop, or place the strike. Before the strike
+it asks for the last five reference periods to have a wander under 0.05 rad and a drift that,
+carried ten periods past the window's centre, stays under 0.05 rad, and it places the strike at the
+next mid period once they do. After the strike it stops the run once the phase has recovered or a
+pulse is lost or added, or at the longest run. The state (strike time, fit window, last wander and
+drift) is kept in a small JSON file that the bench reads after the run, and the bench measures the
+whole run again with ``response``. If the in-run check cannot read its data it stops the run, and
+the bench's own measurement then fails it.
+
+Oscillator runs and CPU time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``decks.run_tuning`` takes a point's frequency from the rising edges of ``ring_out`` after 2 ns, and
+refuses a point whose last edge is more than 1.5 periods before the end of its run, since a ring
+that stops part way would otherwise read as running. ``cputime`` adds the one ``cpu_s`` line of
+every bench point's log. A log with no such line, more than one, or a value that is not a finite,
+non-negative number fails the total.
+
 Tests
 -----
 
-``python3 -m pytest -q tests`` runs the tests in about a second. Each function is checked on a
+``python3 -m pytest -q tests`` runs the tests in a few seconds. Each function is checked on a
 signal with a known answer, tight enough to catch a factor of two, a swapped edge or a swapped
 sign. Wherever a function picks a worst case or a minimum, the unequal values are given in both
 orders. Missing, empty, truncated and garbled inputs must raise.
@@ -190,7 +280,47 @@ orders. Missing, empty, truncated and garbled inputs must raise.
        fundamental.
    * - ``average_power``
      - 2 mA at 1.8 V gives +3.6 mW, and the same current with the source's sign gives -3.6 mW.
+   * - ``judge_settling``
+     - A feedback error of 3 ns · exp(-t/τ) gives a lock time of τ ln 60 less the release, within
+       half a reference period, for τ of 0.3 and 0.4 µs, and 10 ns for a loop settled at release.
+       A slip of one reference period after the error fell below 1 ns gives only the slip reason, a
+       missing or an extra output edge in the last 1 µs only the count reason ([19, 20] or
+       [20, 21]), an error that never falls below 1 ns and one that decays too slowly their own
+       reasons. None of these has a lock time.
+   * - ``check_cycles``
+     - A correction of either sign passes, vctrl moving against the error fails in both signs, an
+       error whose step does not turn fails in both signs, a missing output edge gives its count,
+       and a run without vctrl, with too few cycles or with no starting error raises.
+   * - ``response``, ``quiet``
+     - Bumps of ±0.5 rad give their peak and sign within 1 %, bumps of 0.3 and 0.5 rad give the
+       larger in both orders, a Gaussian bump recovers w√ln 2 after its peak and a rise with an
+       exponential fall τ ln 2 after it, a run cut before half the peak fails, a missing plus an
+       extra pulse gives 2, an extra pulse before the strike 1, a slip 1 with 2π, and a clock 10 ppm
+       slow shows the drift against the fixed period. A clock off by e has a wander of 2π · 80 · e
+       and a drift of 2π · 20 · e with its sign: 3 · 10\ :sup:`-4` of either sign fails on the
+       wander, 5 · 10\ :sup:`-5` of either sign on the drift at the peak, and 2 · 10\ :sup:`-5`
+       passes. A sine of 0.03 rad at the reference period gives a ripple of 0.06 rad and no wander,
+       and a peak inside the ripple never recovers.
+   * - ``judge_progress``, ``check_run``
+     - A quiet output places the strike at the next mid period, also under 0.03 rad of ripple. An
+       output 0.1 %, 0.01 % or 0.005 % off frequency waits and stops at the settling limit. A struck
+       run stops after half its peak or at its longest run, and a garbled output file stops the run.
+   * - ``band_near_edge``
+     - The band nearest inside each window edge in both code directions and with the codes shuffled
+       against frequency. No band that fits raises.
+   * - ``run_tuning``, ``cputime``
+     - A ring at 1.25 GHz reads as 1.25 GHz, and the same ring stopped at 6 ns of a 9 ns run raises.
+       A log without a ``cpu_s`` line, with two, or with a garbled, NaN or negative value fails.
 
-Each fault in a list of 30 deliberate edits to the two modules (a swapped sign, edge or order, a
-missing factor of two, the old overlap formula, a window without its half-period offset, a wrapped
-phase) was applied to a copy, and every one made the tests fail.
+Note that ``pytest.approx`` adds an absolute tolerance of 10\ :sup:`-12` unless one is given, which
+passes any charge in femtocoulombs and any time within a picosecond. Tests of such quantities give
+their own absolute tolerance or compare in scaled units.
+
+Each fault in a list of 30 deliberate edits to the two measurement modules (a swapped sign, edge or
+order, a missing factor of two, the old overlap formula, a window without its half-period offset, a
+wrapped phase) was applied to a copy, and every one made the tests fail. A second list of 38 edits
+to the loop, strike, oscillator-run and CPU code and to the lock-time print (a doubled or halved
+lock time, a lock time for an unlocked loop, swapped signs in the ten-cycle check and in the start
+correction, a fitted instead of a fixed period, single edges in place of period means, a drift left
+out of the quiet test, the wrong half-peak factor, a missing check of the ring's end or of the CPU
+line) was applied in the same way, and every one made the tests fail.
