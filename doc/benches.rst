@@ -80,14 +80,168 @@ when both runs pass.
 strike
 ------
 
-The bench finds two lock points: the slowest band whose f(2VDD/3) still reaches 1 GHz (lock point near
-the upper window edge) and the fastest band whose f(VDD/3) is at most 1 GHz (near the lower edge). At
-each, the loop on transistors starts in lock and runs 20 reference periods (400 ns) twice: once clean and
-once with a 500 fC double-exponential current (10 ps rise, 200 ps fall) across a drain junction of leg 3's
-pump output pd, at mid reference period after 3.5 periods, while the switches are off. The NMOS-drain hit
-(charge drawn out of pd) runs at the upper lock point and the PMOS-drain hit (charge driven in from the
-n-well) at the lower one, the worse polarity for each. The clean run's output edges are the ideal
-clock: the peak output phase displacement is the largest 2 pi (t_struck - t_clean) / 1 ns over the edges
-after the strike, and the error pulses are the missing plus extra edges in windows between the clean
-run's edge midpoints. The charge through the struck leg's resistor into the filter is the integral of
-its last strip's current over 9 ns from the strike.
+The bench strikes one pump leg's drain in the loop on transistors, locked at 1 GHz with N = 20. It
+runs two cases, the worst lock point for each polarity:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Case
+     - Lock point
+     - Strike
+   * - ``nmos``
+     - the slowest band whose f(2VDD/3) still reaches 1 GHz, so vctrl sits just below the upper
+       window edge
+     - charge drawn out of pd of leg 3 toward vss (NMOS drain junction)
+   * - ``pmos``
+     - the fastest band whose f(VDD/3) is at most 1 GHz, so vctrl sits just above the lower edge
+     - charge driven into pd of leg 3 from the n-well at vdd (PMOS drain junction)
+
+The strike is a double exponential of 500 fC with 10 ps rise and 200 ps fall, placed at mid reference
+period, where the detector's pulses are over and the switches are off.
+
+Lock point and start
+~~~~~~~~~~~~~~~~~~~~
+
+The 16 bands are run at VDD/3 and 2VDD/3 to choose the band. A straight line between the band's two
+frequencies gives a first vctrl for 1 GHz, and two secants 40 mV wide on oscillator runs refine it
+and give Kvco. The loop itself runs a fraction of a percent away from the oscillator runs (at tt,
+-260 ppm at the upper point and -3700 ppm at the lower one), so a 50 ns run of the whole loop with
+the detector held measures its own output frequency, and vctrl is moved by that error over Kvco. The
+same run gives the first feedback edge after 22 ns, which the start is aligned to, and the delay of
+the reference's driver. The output's rising edges alternate between two periods a few picoseconds
+apart with div2_tspc's state, so the frequency is taken over whole pairs of periods. The pump's
+offset runs (``pump.static_offset``) then give the static offset at the corrected vctrl.
+
+The struck run starts with both filter capacitors at the corrected vctrl and the detector held. The
+detector is released 8 ns before the aligned feedback edge, and the reference's first edge is placed
+so that the detector sees the feedback lag it by the static offset.
+
+Quiet window, strike and end of the run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output phase displacement is measured against an ideal clock at 20 times the reference, whose
+phase is fitted over the five reference periods before the strike (see the measurement notes). The
+run is judged while it runs. From the eighth reference period after the aligned edge, ngspice pauses
+a quarter period after each feedback edge and the output so far is checked. The window is quiet when
+the means of its five periods lie within 0.05 rad of each other and their drift, carried ten periods
+on, stays under 0.05 rad. The strike is then written into its source for the next mid period. A loop
+that is not quiet by the 30th period gets no strike, and the case fails. After the strike the run is
+checked every two periods and stops at the first check after the phase has fallen below half its
+peak, or when a pulse is lost or added. A run that has not recovered 50 periods (1 µs) after the
+strike fails, since a time-out is never a pass. The whole run is measured again after it ends, and
+the drift before the strike, carried to the actual peak, must also stay under 0.05 rad.
+
+Figures
+~~~~~~~
+
+Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Meaning
+   * - ``KIND_band``, ``KIND_lock_vctrl``
+     - band and corrected vctrl of the case's lock point
+   * - ``KIND_probe_error_ppm``
+     - the loop's frequency error at the oscillator runs' lock point, with the detector held
+   * - ``KIND_static_offset_ps``
+     - the pump's static offset at that point, where the run starts
+   * - ``KIND_settled_periods``
+     - reference periods from the aligned edge to the strike
+   * - ``KIND_fit_ripple_rad``, ``KIND_fit_wander_rad``, ``KIND_fit_drift_rad``
+     - over the fit window, the peak-to-peak displacement of single edges and of the reference-period
+       means, and the means' drift per reference period
+   * - ``KIND_drift_at_peak_rad``
+     - that drift carried from the window's centre to the peak
+   * - ``KIND_strike_charge_fc``
+     - charge the strike source delivered (it must be within 2 % of 500 fC)
+   * - ``KIND_leg_charge_fc``
+     - charge into the filter through the last strip of the struck leg's resistor, over 8 ns from
+       the strike
+   * - ``KIND_error_pulses``
+     - missing plus extra output pulses against the ideal clock, from the fit window to the end
+   * - ``KIND_peak_phase_rad``, ``KIND_peak_after_strike_ns``, ``KIND_half_peak_after_strike_ns``
+     - size of the peak displacement, and when it came and when it had fallen to half
+   * - ``pump_error_pulses``, ``pump_peak_phase_rad``
+     - the worse of the two cases, printed only when both cases give a peak
+
+A case without a peak is listed with its reason, the bench prints no worst figure and exits non-zero.
+
+Results and CPU time
+~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from one ``signoff sim signoff/tile_pll.toml strike`` run at each corner, on
+the transistor schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 15 15
+
+   * - Corner
+     - NMOS-drain case (upper edge)
+     - PMOS-drain case (lower edge)
+     - Worst, first loop
+     - CPU minutes
+   * - tt
+     - band 7, 1.173 V. Not quiet by the 30th period (wander 0.38 rad, drift -0.096 rad a period),
+       no strike
+     - band 0, 0.770 V. 0.437 rad after 21 periods of settling, peak 52 ns and half 133 ns after
+       the strike, 22.1 fC through the leg
+     - none, 0.48
+     - 26.7
+   * - ss
+     - band 3, 1.072 V. Not quiet by the 30th period (wander 0.14 rad, drift -0.034 rad a period),
+       no strike
+     - band 0, 0.837 V. 0.319 rad after 17 periods, peak 53 ns and half 141 ns after the strike,
+       18.3 fC
+     - none, 0.30
+     - 26.5
+   * - ff
+     - band 14, 1.228 V. 0.411 rad after 9 periods, peak 129 ns and half 612 ns after the strike,
+       25.0 fC out of the filter
+     - band 0, 0.689 V. 0.431 rad after 17 periods, peak 32 ns and half 93 ns after the strike,
+       25.6 fC
+     - 0.431, 0.52
+     - 31.2
+
+No case lost or added a pulse, and every strike source delivered 497 to 504 fC. The drift carried to
+the peak was at most 0.044 rad (ff, NMOS-drain case), so each peak is good to that much.
+
+The first loop's figures came from runs that were not in lock. At tt the loop with the detector held
+runs 3700 ppm slow at the oscillator runs' lock point in band 0, and the first bench's clean run
+pulled in a feedback error from -84 ps to +640 ps over its 20 cycles, with the strike at about
+250 ps. Run again that way, the PMOS-drain case at tt gives 0.48 rad, against 0.437 rad from the
+settled start. The other corners' first figures were not run again. The NMOS-drain case at ff shows
+the slow tail near the upper edge: its phase took 612 ns to fall to half, which the first bench's
+330 ns after the strike would not have covered.
+
+The NMOS-drain cases at tt and ss fail because the pump's gain near the upper edge is 11 to 12 µA,
+the pump's offset search misses its zero at tt (1.42 ns against about 1.0 ns), and ring_vco's
+frequency drifts for microseconds after its start (see the design failures). Until they are fixed
+the two strike rows stand in ``signoff/pending``.
+
+Each corner takes 26 to 31 CPU minutes against an aim of about 18. At tt they are spent as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Part
+     - CPU seconds (tt)
+   * - band runs, 16 bands at VDD/3 and 2VDD/3
+     - 142
+   * - lock points and loop runs with the detector held, both cases
+     - about 120
+   * - the pump's offset runs, both cases
+     - about 370
+   * - struck runs (NMOS-drain to its 30-period limit, PMOS-drain to half its peak)
+     - 499 and 469
+
+About half of the whole is the settling before the strike (17 to 21 periods in the cases that are
+struck, and the full 30 in those that are not), which follows the ring's start-up drift. Each in-run
+check is a Python process that reads the output so far, about 1 CPU second, which comes to 40 to 50 s
+a corner and is counted in the struck runs.

@@ -169,6 +169,73 @@ Flat control voltage not refused
    Rounding left a spur amplitude of about 1e-17 V instead of 0 on a flat vctrl. The ripple must now be
    above 1 pV.
 
+Lock time of a loop that never settled
+   The settling verdict gave a lock time of 0 when the error was still outside 50 ps at the last
+   reference edge, and ``full_lock`` printed whatever lock time it had. A loop that is not locked now
+   has no lock time, and both benches print one only for a locked loop.
+
+Tests that could not fail
+   The lock-time test accepted 1.5 to 3.5 µs, so a doubled value passed. The settling verdict had no
+   slip or count case, the ten-cycle check had no test at all, a CPU log without a ``cpu_s`` line
+   counted as zero, the strike pairing had no case of a missing plus an extra pulse, and the
+   band-choice test listed the same table in two orders, which a lookup by code cannot tell apart. Each
+   now has a known answer (see the measurement notes), and a list of 38 deliberate edits to the code
+   was run to show that every one fails a test.
+
+Absolute tolerance of pytest.approx
+   ``pytest.approx(500e-15, rel=0.01)`` also accepts anything within 1e-12, so the test of the strike
+   pulse's 500 fC and the pump's net-charge test passed any charge in the femtocoulomb range. Those
+   tests now compare in femtocoulombs or give ``abs=0``, and every other comparison of a small quantity
+   gives its own absolute tolerance.
+
+A ring that stops read as running
+   ``run_tuning`` took the frequency from any four rising edges after 2 ns, so a ring that died at 6 ns
+   of a 9 ns run gave a plausible frequency. A point whose last edge is more than 1.5 periods before
+   the end of its run now raises.
+
+Strike bench
+------------
+
+Runs started out of lock
+   The first strike bench started each run at zero phase error at the oscillator runs' lock point and
+   took the displacement as the struck run less a twin without the strike. At tt the loop runs 3700 ppm
+   slow at that point in band 0 (the lower lock point), so both runs were pulling in a phase error that
+   swung from -84 ps to +640 ps over their 20 cycles, and the strike came at about 250 ps. The
+   PMOS-drain peak was 0.48 rad that way and is 0.44 rad from the settled start, where the pump's gain
+   is 30 µA rather than the 46 µA it has at zero error. Each run now starts at the loop's own frequency
+   and at the pump's static offset, and is struck only once its output has been quiet for five
+   reference periods.
+
+Static offset at the upper window edge
+   ``pump.static_offset`` gives 1.42 ns at tt in band 7 at 1.173 V, where the pump's open-loop net
+   charge is still +5.1 fC per cycle (the pump's offset deck run at fixed delays of 0.6, 1.0, 1.2 and
+   1.42 ns, schematic). The zero is near 1.0 ns (+0.04 fC). The search fits a line through -100, 0 and
+   +100 ps and a second pair 30 ps either side of its zero, but the charge curve flattens from 45 fC/ns
+   near zero to 7 fC/ns at 0.37 ns, so the first zero lands at 0.37 ns and the second is extrapolated
+   over a whole nanosecond. The run started there moved by 0.6 rad over every fit window. The design
+   review's fix for L4 widens the search to ±1.5 ns, and the strike bench keeps calling the same
+   function.
+
+Upper lock point never quiet
+   Started at 1.0 ns in a trial run of the same deck, the NMOS-drain case at tt still moved 0.12 to
+   0.18 rad over every fit window up to the 30th reference period, with the feedback error drifting 5
+   ps a cycle and vctrl moving 0.2 mV in 600 ns. At ss the offset search is close (367 ps against a
+   zero near 390 ps in the offset deck), and the case still ends its 30 periods with a wander of 0.14
+   rad and a drift of 0.034 rad a period. Near the upper edge the pump's gain is 11 to 12 µA at both
+   corners, because the switches overlap (design review L1), so the loop pulls in a frequency error of
+   a few hundred ppm over microseconds. No strike is placed, and the case fails until the pump's
+   switches no longer overlap.
+
+Ring frequency drifts after its start
+   ring_vco with its loads at tt (a 2 µs run of the band-run deck, schematic) runs 1580 ppm faster
+   after 2 µs than at 10 ns in band 0 at 0.77 V, and 420 ppm faster in band 7 at 1.17 V, and neither
+   has settled. The bank capacitors whose switches are off have floating bottom plates, and their
+   voltage drifts with the frequency (0.713 V falling to 0.690 V in band 0), which points to the off
+   switches' junction capacitance. The loop follows the drift with a lag that changes as the drift
+   slows, so the PMOS-drain case needs 17 (ss) to 21 (tt) reference periods before five of them are
+   quiet, about half of the strike bench's CPU time. Not fixed here; a defined bias on the off plates
+   should remove the drift.
+
 Bring-up
 --------
 
