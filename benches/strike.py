@@ -36,6 +36,9 @@ def main():
         seconds += start.seconds + struck.run.analysis_seconds
         simulated += start.simulated_ns + struck.run.simulated_ns
         where = f"the {kind}-drain strike run (transistors alone, schematic)"
+        if struck.problem:
+            failed.append(f"{kind}-drain strike: the check inside the run could not judge it ({struck.problem})")
+            continue
         if struck.strike is None:
             last = "no fit window" if struck.last_wander is None else \
                 f"last wander {struck.last_wander:.3f} rad, drift {struck.last_drift:+.4f} rad a period"

@@ -314,3 +314,4 @@ def test_check_run_stops_a_run_it_cannot_judge(tmp_path):
     (tmp_path / "part.txt").write_text("time v(clk_out)\n0 0\n1e-9 garbled\n")
     strike.check_run(tmp_path / "plan.json", tmp_path / "part.txt", tmp_path / "state.json", tmp_path / "verdict.raw")
     assert verdict_of(tmp_path / "verdict.raw") == 1
+    assert "garbled" in json.loads((tmp_path / "state.json").read_text())["problem"]

@@ -208,9 +208,8 @@ def settled_start(folder, name, tuning, band, low, high):
     """The lock point corrected by the loop's own frequency with the detector held, and the detector's
     static offset there.
 
-    The loop runs a fraction of a percent away from the oscillator runs (ring kick-back on vctrl, the
-    counter's load), so vctrl is moved by that error over Kvco, and the aligned feedback edge moves with
-    the ring's new period.
+    The loop runs up to a fraction of a percent away from the oscillator runs, so vctrl is moved by
+    that error over Kvco, and the aligned feedback edge moves with the ring's new period.
     """
     vctrl, kvco, parts = lock_point(folder, tuning, band, low, high)
     run, aligned, hertz, delay = probe(folder, name, band, vctrl)
@@ -353,6 +352,7 @@ class Struck:
     fit_stop: float | None
     last_wander: float | None
     last_drift: float | None
+    problem: str | None
 
 
 def struck_run(folder, name, kind, start):
@@ -367,7 +367,7 @@ def struck_run(folder, name, kind, start):
                               saves=[LEG_CURRENT, STRIKE_CURRENT], control=control(run_plan, folder))
     state = json.loads((folder / STATE_FILE).read_text()) if (folder / STATE_FILE).exists() else {}
     return Struck(run, run_plan, state.get("strike"), state.get("fit_start"), state.get("fit_stop"), state.get("wander"),
-                  state.get("drift"))
+                  state.get("drift"), state.get("problem"))
 
 
 def leg_charge(data, strike_time):
@@ -426,6 +426,7 @@ def check_run(plan_file, part, state_file, verdict):
               f"drift {state.get('drift', 0):+.4f} rad a period, action {action}", flush=True)
     except (measure.MeasurementError, OSError, ValueError, TypeError) as problem:
         print(f"strike check cannot judge the run: {problem}", flush=True)
+        state["problem"] = str(problem)
         action = 1
     state_file.write_text(json.dumps(state))
     Path(verdict).write_text("Title: strike check\nDate: none\nPlotname: verdict\nFlags: real\nNo. Variables: 1\n"
