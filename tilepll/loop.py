@@ -311,7 +311,7 @@ def judge_settling(data, release, stop, seconds, out_edges=None):
         if slipped:
             reasons.append(f"{slipped} slips after the error first fell below 1 ns")
 
-    # lock time: from release to the reference edge after which the error stays within 50 ps of its final value
+    # lock time, for a locked loop only
     lock_time = None
     if not reasons:
         final = float(numpy.mean(errors[window]))
