@@ -114,9 +114,14 @@ class Harness:
 
     def __init__(self, dut, parameters, temperature=27.0, seed=1):
         self.dut = dut
+        self.parameters = parameters
         self.loop = Loop(parameters, temperature=temperature)
         self.temperature = temperature
+        # None keeps self.temperature, else a function of the period's start (s) giving degrees C
+        self.temperature_profile = None
         self.records = Records()
+        # every feedback edge of the model, in the model's seconds
+        self.feedback_edges = []
         self.cycle = 0
         self.origin_ps = 0
         self.time_ps = 0
@@ -183,6 +188,18 @@ class Harness:
         """Move the ring's phase at once, as a slip or a strike would."""
         self.loop.kick(seconds)
 
+    def set_ring_scale(self, factor):
+        """From the next period, every ring frequency is the harness's own parameters' times factor."""
+        self.loop.parameters = self.parameters.scaled(factor)
+
+    def controls(self, outputs, start):
+        """The model's controls for the period that starts at start (s), from pll_ctrl's outputs."""
+        if self.temperature_profile is not None:
+            self.temperature = float(self.temperature_profile(start))
+        band = outputs["band"] if self.model_band is None else self.model_band
+        return Controls(band=band, m=outputs["div_m"], preset=bool(outputs["preset"]),
+                        enable=bool(outputs["enable"]), temperature=self.temperature)
+
     async def run(self, cycles):
         """Run this many reference periods with the plant."""
         for _ in range(cycles):
@@ -213,10 +230,8 @@ class Harness:
         dut.ref_clk.value = 1
         await ReadOnly()
         outputs = {name: _unsigned(getattr(dut, name)) for name in OUTPUTS}
-        band = outputs["band"] if self.model_band is None else self.model_band
-        controls = Controls(band=band, m=outputs["div_m"], preset=bool(outputs["preset"]),
-                            enable=bool(outputs["enable"]), temperature=self.temperature)
-        period = self.loop.period(start=start, controls=controls)
+        period = self.loop.period(start=start, controls=self.controls(outputs, start))
+        self.feedback_edges.extend(period.fb_edges)
 
         # Feedback edges as the RTL sees them
         widths = numpy.broadcast_to(numpy.asarray(period.fb_width, dtype=float), (len(period.fb_edges),))
