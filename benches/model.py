@@ -1,18 +1,22 @@
 #!/usr/bin/env python3
 """Model bench: the loop model fitted to block runs at the corner, with bandwidth and phase margin at every
-lock point the loop can hold and a time-domain phase step to confirm them."""
+lock point the loop can hold, a time-domain phase step to confirm them, and pll_ctrl closed around the model
+for the settling and temperature-ramp rows."""
 
+import json
 import os
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import fit, measure, model, sim  # noqa: E402
+from tilepll import closed_loop, fit, measure, model, sim  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
 FITTED = "the small-signal loop of the model fitted to this corner's block runs (transistors, schematic)"
 STEPPED = "the time-domain model's 10 ps phase step, fitted to this corner's block runs"
+CLOSED = "pll_ctrl's RTL in Icarus through cocotb around the model fitted to this corner's block runs"
 RATIOS = (10, 20)
 
 
@@ -72,8 +76,82 @@ def main():
     except model.ModelError as error:
         sys.exit(f"model analysis failed: {error}")
 
-    figure("cpu_s", cost.seconds)
+    # pll_ctrl around the model
+    parameters_path = folder / "model_parameters.json"
+    parameters_path.write_text(json.dumps(data, indent=1) + "\n")
+    unmeasured = []
+    try:
+        closed_cpu = closed_loop.simulate(parameters_path, folder / "closed_loop")
+    except closed_loop.ClosedLoopError as error:
+        sys.exit(f"closed-loop runs failed: {error}")
+    unmeasured += settling(folder / "closed_loop")
+    for side in closed_loop.SIDES:
+        unmeasured += ramp(folder / "closed_loop", side)
+
+    figure("fit_cpu_s", cost.seconds, "ngspice runs of the fits")
+    figure("closed_loop_cpu_s", closed_cpu, "Icarus build and the cocotb runs")
+    figure("cpu_s", own_cpu(), "the whole bench")
     figure("cpu_s_per_ns", cost.seconds / cost.simulated_ns)
+    if unmeasured:
+        sys.exit("not measured: " + "; ".join(unmeasured))
+
+
+def own_cpu():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def settling(folder):
+    """settle_worst_us over every change that ran; the names of what could not be measured."""
+    try:
+        changes = closed_loop.settling(folder)
+    except closed_loop.ClosedLoopError as error:
+        note(f"settling: {error}")
+        return ["settle_worst_us"]
+    for change in changes:
+        found = f"{change['seconds'] * 1e6:.2f} us" if "seconds" in change else change["problem"]
+        note(f"settling, {change['visit']} visit, N = {2 * change['start']} to {2 * change['end']}: {found}")
+    for visit in ("first", "warm-up", "kept"):
+        times = [change["seconds"] for change in changes if change["visit"] == visit and "seconds" in change]
+        if times:
+            note(f"settling, {visit} visits: {len(times)} changes, worst {max(times) * 1e6:.2f} us")
+    try:
+        (visit, start, end), seconds = closed_loop.settle_worst(changes)
+    except closed_loop.ClosedLoopError as error:
+        note(f"settling: {error}")
+        return ["settle_worst_us"]
+    note(f"settling: worst change N = {2 * start} to {2 * end} ({visit} visit)")
+    figure("settle_worst_us", seconds * 1e6, f"{len(changes)} changes of M (every ordered pair as a first visit and "
+                                             f"with its kept band), {CLOSED}")
+    return []
+
+
+def ramp(folder, side):
+    """The ramp's three figures from one start; the names of what could not be measured."""
+    names = ["ramp_slips", "ramp_lock_losses", "ramp_peak_error_ns"]
+    try:
+        result = closed_loop.ramp(folder, side)
+    except closed_loop.ClosedLoopError as error:
+        note(f"ramp from half a step {side}: {error}")
+        return [f"{name} ({side})" for name in names]
+    start = result["start"]
+    note(f"ramp from half a step {side}: band {start['band']} picked at {closed_loop.RAMP_LOW:g} C, ring scaled by "
+         f"{start['scale']:.4f} so that its VDD/2 frequency is {start['middle_frequency'] / 1e6:.1f} MHz, vctrl "
+         f"{start['vctrl']:.3f} V, offset {start['offset'] * 1e12:+.0f} ps at the start")
+    note(f"ramp from half a step {side}: band {result['bands'][0]} to {result['bands'][1]}, drift steps "
+         f"{[(round(time * 1e6, 1), change) for time, change in result['steps']]} (us, code), vctrl "
+         f"{result['vctrl'][0]:.3f} to {result['vctrl'][1]:.3f} V (least margin to a window trip {result['margin'] * 1e3:.0f} mV), "
+         f"{result['unlocked_cycles']} cycles with locked 0")
+    if result["first_slip"] is not None:
+        note(f"ramp from half a step {side}: first slip {result['first_slip'] * 1e6:.1f} us into the ramp")
+    run = f"the 1 ms ramp at 1 GHz from half a band step {side} band {start['band']}, {CLOSED}"
+    figure("ramp_slips", result["slips"], run)
+    figure("ramp_lock_losses", result["lock_losses"], run)
+    figure("ramp_peak_error_ns", result["peak_error"] * 1e9, run)
+    return []
 
 
 if __name__ == "__main__":
