@@ -79,38 +79,25 @@ def main():
     # pll_ctrl around the model
     parameters_path = folder / "model_parameters.json"
     parameters_path.write_text(json.dumps(data, indent=1) + "\n")
-    unmeasured = []
+    runs = folder / "closed_loop"
     try:
-        closed_cpu = closed_loop.simulate(parameters_path, folder / "closed_loop")
+        closed_cpu = closed_loop.simulate(parameters_path, runs)
+        settling(runs)
+        for side in closed_loop.SIDES:
+            ramp(runs, side)
     except closed_loop.ClosedLoopError as error:
         sys.exit(f"closed-loop runs failed: {error}")
-    unmeasured += settling(folder / "closed_loop")
-    for side in closed_loop.SIDES:
-        unmeasured += ramp(folder / "closed_loop", side)
 
     figure("fit_cpu_s", cost.seconds, "ngspice runs of the fits")
     figure("closed_loop_cpu_s", closed_cpu, "Icarus build and the cocotb runs")
     figure("cpu_s", own_cpu(), "the whole bench")
     figure("cpu_s_per_ns", cost.seconds / cost.simulated_ns)
-    if unmeasured:
-        sys.exit("not measured: " + "; ".join(unmeasured))
-
-
-def own_cpu():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def settling(folder):
-    """settle_worst_us over every change that ran; the names of what could not be measured."""
-    try:
-        changes = closed_loop.settling(folder)
-    except closed_loop.ClosedLoopError as error:
-        note(f"settling: {error}")
-        return ["settle_worst_us"]
+    """settle_worst_us over every change that ran. A change that did not settle leaves the figure out, so that
+    the row fails as not measured."""
+    changes = closed_loop.settling(folder)
     for change in changes:
         found = f"{change['seconds'] * 1e6:.2f} us" if "seconds" in change else change["problem"]
         note(f"settling, {change['visit']} visit, N = {2 * change['start']} to {2 * change['end']}: {found}")
@@ -121,23 +108,22 @@ def settling(folder):
     try:
         (visit, start, end), seconds = closed_loop.settle_worst(changes)
     except closed_loop.ClosedLoopError as error:
-        note(f"settling: {error}")
-        return ["settle_worst_us"]
+        note(f"settle_worst_us not printed: {error}")
+        return
     note(f"settling: worst change N = {2 * start} to {2 * end} ({visit} visit)")
     figure("settle_worst_us", seconds * 1e6, f"{len(changes)} changes of M (every ordered pair as a first visit and "
                                              f"with its kept band), {CLOSED}")
-    return []
 
 
 def ramp(folder, side):
-    """The ramp's three figures from one start; the names of what could not be measured."""
-    names = ["ramp_slips", "ramp_lock_losses", "ramp_peak_error_ns"]
-    try:
-        result = closed_loop.ramp(folder, side)
-    except closed_loop.ClosedLoopError as error:
-        note(f"ramp from half a step {side}: {error}")
-        return [f"{name} ({side})" for name in names]
+    """The ramp's three figures from one start. A start that the loop did not reach leaves them out, so that
+    the rows fail as not measured."""
+    result = closed_loop.ramp(folder, side)
     start = result["start"]
+    if not result["reached"]:
+        note(f"ramp from half a step {side}: ramp_slips, ramp_lock_losses and ramp_peak_error_ns not printed, "
+             f"since the start was not reached: {result['why']}")
+        return
     note(f"ramp from half a step {side}: band {start['band']} picked at {closed_loop.RAMP_LOW:g} C, ring scaled by "
          f"{start['scale']:.4f} so that its VDD/2 frequency is {start['middle_frequency'] / 1e6:.1f} MHz, vctrl "
          f"{start['vctrl']:.3f} V, offset {start['offset'] * 1e12:+.0f} ps at the start")
@@ -151,7 +137,14 @@ def ramp(folder, side):
     figure("ramp_slips", result["slips"], run)
     figure("ramp_lock_losses", result["lock_losses"], run)
     figure("ramp_peak_error_ns", result["peak_error"] * 1e9, run)
-    return []
+
+
+def own_cpu():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 if __name__ == "__main__":

@@ -94,7 +94,15 @@ async def ramp_start(dut, side):
     band's VDD/2 frequency on the given side. Returns the harness and a description of the start."""
     harness = await fresh(dut, RAMP_LOW)
     _, locked = await change(harness, RAMP_M)
-    band = int(harness.last()["band"])
+    last = harness.last()
+    band = int(last["band"])
+    start = {"side": side, "band": band, "window": [PARAMETERS.window_low, PARAMETERS.window_high],
+             "search_frequency": float(PARAMETERS.ring.middle_frequency(band, RAMP_LOW))}
+    if not locked:
+        state = "cal_fail set" if last["cal_fail"] else f"locked {last['locked']}, preset {last['preset']}"
+        start.update(reached=False, why=f"no lock at M = {RAMP_M} and {RAMP_LOW:g} C after the search ({state}, "
+                                        f"band {band} at {start['search_frequency'] / 1e6:.0f} MHz at VDD/2)")
+        return harness, start
     scale = closed_loop.half_step_scales(PARAMETERS.ring, band, closed_loop.target(RAMP_M), RAMP_LOW)[side]
     begin = len(harness.records)
 
@@ -107,22 +115,15 @@ async def ramp_start(dut, side):
 
     records = harness.records.since(begin)
     why = []
-    if not locked:
-        why.append(f"no lock at M = {RAMP_M} and {RAMP_LOW:g} C after the search")
     if not trimmed:
         why.append("not settled after the ring was scaled")
     if numpy.any(records["band"] != band):
         why.append(f"the band left {band} while the ring was scaled (codes {sorted(set(records['band'].tolist()))})")
     if numpy.any(records["lock_lost"] != 0):
         why.append("lock_lost was set while the ring was scaled")
-    last = harness.last()
-    start = {
-        "side": side, "band": band, "scale": scale, "reached": not why, "why": "; ".join(why),
-        "vctrl": float(last["vctrl"]),
-        "offset": float(numpy.nanmedian(records["phase_error"][-50:])),
-        "middle_frequency": float(PARAMETERS.ring.middle_frequency(band, RAMP_LOW) * scale),
-        "window": [PARAMETERS.window_low, PARAMETERS.window_high],
-    }
+    start.update(reached=not why, why="; ".join(why), scale=scale, vctrl=float(harness.last()["vctrl"]),
+                 offset=float(numpy.nanmedian(records["phase_error"][-50:])),
+                 middle_frequency=start["search_frequency"] * scale)
     return harness, start
 
 
@@ -132,6 +133,10 @@ async def ramp(dut):
         began = time.process_time()
         harness, start = await ramp_start(dut, side)
         dut._log.info("ramp from %s: %s", side, start)
+        if not start["reached"]:
+            start["cpu_s"] = time.process_time() - began
+            save(f"ramp_{side}.json", start)
+            continue
 
         # pll_ctrl keeps lock_lost until a register write, so every rise is cleared by a write to STATUS, which
         # changes nothing else, and a later loss raises the flag again.

@@ -367,8 +367,17 @@ def test_ramp_record_of_the_wrong_length_fails(tmp_path):
         closed_loop.ramp(tmp_path, "above")
 
 
-def test_ramp_record_from_a_start_not_reached_fails(tmp_path):
+def test_ramp_record_from_a_start_not_reached_has_no_figures(tmp_path):
     write_ramp(tmp_path, reached=False)
+    result = closed_loop.ramp(tmp_path, "above")
+    assert result["reached"] is False and result["why"] == "test"
+    assert "slips" not in result and "lock_losses" not in result and "peak_error" not in result
+
+
+@pytest.mark.parametrize("text", ["", "[]", '{"side": "above"}', '{"reached": "yes"}'])
+def test_garbled_ramp_start_fails(tmp_path, text):
+    write_ramp(tmp_path)
+    (tmp_path / "ramp_above.json").write_text(text)
     with pytest.raises(ClosedLoopError):
         closed_loop.ramp(tmp_path, "above")
 

@@ -1,5 +1,4 @@
-"""Settling and temperature-ramp runs of pll_ctrl in Icarus, closed around the loop model through cocotb,
-and the measurements taken from them."""
+"""pll_ctrl closed around the loop model: the settling and ramp runs and their measurements."""
 
 import argparse
 import json
@@ -23,8 +22,8 @@ TESTS = ("settling", "ramp")
 SETTINGS = (5, 6, 7, 8, 9, 10)
 TOLERANCE = 1e-3
 HOLD_CYCLES = 250
-SETTLE_LIMIT = 2500
-LOCK_LIMIT = 2500
+SETTLE_LIMIT = 1500
+LOCK_LIMIT = 1500
 
 # Temperature ramp at 1 GHz
 RAMP_M = 10
@@ -277,9 +276,13 @@ def settle_worst(results):
 
 def ramp(folder, side):
     """Figures of one start of the ramp: slips, lock losses, peak phase error and what the start and the
-    band did."""
+    band did. A start that the loop did not reach has only its description and reason."""
     folder = Path(folder)
     start = _load(folder / f"ramp_{side}.json")
+    if not isinstance(start, dict) or not isinstance(start.get("reached"), bool):
+        raise ClosedLoopError(f"ramp record from {side}: no start description")
+    if not start["reached"]:
+        return {"side": side, "start": start, "reached": False, "why": start.get("why") or "no reason given"}
     try:
         arrays = numpy.load(folder / f"ramp_{side}.npz")
         reference = arrays["reference"]
@@ -289,8 +292,6 @@ def ramp(folder, side):
         raise ClosedLoopError(f"ramp record from {side}: {error}") from None
     if reference.size != RAMP_CYCLES or not all(values.size == RAMP_CYCLES for values in (lock_lost, locked, band, vctrl)):
         raise ClosedLoopError(f"ramp record from {side}: {reference.size} cycles, expected {RAMP_CYCLES}")
-    if not start.get("reached"):
-        raise ClosedLoopError(f"ramp from {side}: the start was not reached ({start.get('why', 'no reason given')})")
 
     try:
         low, high = (float(value) for value in start["window"])
@@ -301,6 +302,7 @@ def ramp(folder, side):
     return {
         "side": side,
         "start": start,
+        "reached": True,
         "slips": int(slips.size),
         "first_slip": None if slips.size == 0 else float(reference[slips[0]] - reference[0]),
         "lock_losses": rises(numpy.concatenate([[0], lock_lost])),
@@ -337,6 +339,9 @@ def main():
             result = ramp(options.folder, side)
         except ClosedLoopError as error:
             print(f"ramp from {side}: {error}")
+            continue
+        if not result["reached"]:
+            print(f"ramp from {side}: start not reached, {result['why']}")
             continue
         print(f"ramp from {result['side']}: {result['slips']} slips, {result['lock_losses']} lock losses, "
               f"peak error {result['peak_error'] * 1e9:.3f} ns, band {result['bands'][0]} to {result['bands'][1]}, "
