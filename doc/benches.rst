@@ -103,6 +103,20 @@ A time-domain 10 ps phase step at three points for each N (the search's own poin
 temperature and the lowest and highest bandwidth at the target) gives ``step_bw_n10_mhz`` and
 ``step_agreement_n10_pct``, the step response's bandwidth against the small-signal one.
 
+The bench then writes the fitted parameters to ``model_parameters.json`` in its folder, builds pll_ctrl
+once for Icarus and runs the settling and ramp tests of ``tb/pll_ctrl_loop_runs.py`` around the model in
+one simulation (``doc/model.rst`` describes both). A note line gives every change of M with its settle
+time, and ``settle_worst_us`` is the worst of the 65. Each start of the ramp gets two note lines (how it
+was set up, then the band, drift steps, vctrl range and least margin to a comparator trip) and its own
+``ramp_slips``, ``ramp_lock_losses`` and ``ramp_peak_error_ns``. When a change does not settle within
+30 µs, or a ramp start is not reached, the bench says why in a note and leaves out the figures that
+depend on it, so their rows fail as not measured while the others keep their values. A run that crashes
+or leaves a missing or garbled record makes the bench exit with an error.
+
+The bench prints ``fit_cpu_s`` (the ngspice runs of the fits), ``closed_loop_cpu_s`` (the Icarus build
+and both cocotb tests) and ``cpu_s``, the whole bench with its own Python, so ``make check`` counts the
+closed-loop runs in its total. ``cpu_s_per_ns`` stays that of ngspice.
+
 strike
 ------
 
@@ -235,7 +249,7 @@ command benches' logs, leaves it out.
 Outside signoff the deck needs ``ROOT`` set to the project's root for its ``.include``, for example
 ``ROOT=$PWD python3 -m tilepll.sim benches/vc_window.sp --corner ss --temp -40``. ngspice then warns
 that ``bench_driver`` and ``bench_logic`` are defined twice, since ``tilepll.sim`` includes them as well.
-=======
+
 CPU time of the model's runs
 ----------------------------
 

@@ -197,7 +197,85 @@ ended (a reference phase step), the gap runs first and its edges and pulses are 
 period. A divide setting outside 5 to 10 raises ``ModelError`` while the ring runs.
 
 One period takes about 0.5 ms of Python, so a 1 ms ramp of 50,000 reference periods takes about half a
-minute.
+minute. Closed around pll_ctrl through cocotb, a period costs about 1.5 ms of CPU in all, since the
+harness plays every edge of the period into Icarus.
+
+The cocotb harness (``tilepll/harness.py``) adds three things for the settling and ramp runs.
+``harness.set_ring_scale(k)`` scales every ring frequency of the harness's own parameters by k from the
+next period on. ``harness.temperature_profile``, when set, is a function of a period's start time that
+gives the temperature the ring table is read at. ``harness.feedback_edges`` keeps every feedback edge the
+model has given, in the model's seconds.
+
+pll_ctrl around the model
+-------------------------
+
+The settling and ramp rows are the model closed around the logic. Each corner's bench builds pll_ctrl
+once for Icarus and runs two cocotb tests in one simulation (``tb/pll_ctrl_loop_runs.py``) with the
+parameters it has just fitted. The harness steps the model one reference period at a time with
+pll_ctrl's outputs as its controls and plays the period's fb_clk edges, UP and DN pulses and comparator
+decisions back into the RTL. The tests save their records, and ``tilepll/closed_loop.py`` measures
+them.
+
+Settling
+~~~~~~~~
+
+A change starts with a write of M through the register port, as software would make it, and its time
+runs from the rising edge of ref_clk that takes the write. The output frequency is the ring's, averaged
+over each reference period. The change has settled from the start of the first period after which every
+period stays within 0.1 % of 2M × 50 MHz. Each change runs until the output has been inside for 250
+periods (5 µs) with ``locked`` high, and for at most 1500 periods (30 µs). A change that does not get
+there has no settle time. The bench then names it in a note and prints no ``settle_worst_us``, so the
+row fails as not measured.
+
+pll_ctrl keeps the band it locked with for each M, and a later write of that M searches from it in two
+windows instead of four, so the first visit to a setting is slower than a later one. We therefore run
+every ordered pair of the six settings both ways:
+
+- First visits. Each of the 30 pairs starts from its own reset. The first setting is written and
+  searched, and once it has settled the second is written. The second setting has no kept band.
+- Kept bands. After one reset, the settings are visited in the order N = 20, 10, 12, 14, 16 and 18
+  (warm-up changes, which are first visits as well). A tour of 30 more writes then covers every ordered
+  pair once, each to a setting that has its kept band: N = 18, 10, 12, 10, 14, 10, 16, 10, 18, 12, 14,
+  12, 16, 12, 18, 14, 16, 14, 18, 16, 18, 20, 10, 20, 12, 20, 14, 20, 16, 20, 18.
+
+Every change starts from the loop settled at the first setting after its own search. ``settle_worst_us``
+is the worst of all 65 changes.
+
+Temperature ramp
+~~~~~~~~~~~~~~~~
+
+The ramp runs at N = 20 from -40 to 125 °C in a straight line over 1 ms (50,000 reference periods). The
+ring table is read at each period's temperature, and pll_ctrl tracks drift with the comparators as in
+the product. It runs twice, from both half-step extremes of the band choice. We set up each start by
+scaling the ring, not with the band override, because the override turns drift tracking off:
+
+#. After reset at -40 °C, pll_ctrl searches for 1 GHz and the loop locks with the band it picks.
+#. Over 1000 periods (20 µs) the ring's frequencies are scaled, in equal ratios a period, until
+   1 GHz lies half way from that band's VDD/2 frequency to its faster neighbour's (the start above, with
+   vctrl above VDD/2) or to its slower neighbour's (the start below). Band 0 has no faster neighbour,
+   so its step above is taken as large as the step to band 1, and band 15 mirrors band 14 the same way.
+#. The loop runs until it has settled as above. The start counts only if the band has not moved
+   during these steps and ``lock_lost`` stayed 0.
+
+When the search at -40 °C does not lock, or a start does not count, the ramp is not run from it. The
+bench gives the reason in a note and prints none of that start's figures, so the rows fail as not
+measured.
+
+The scale stays at its last value through the ramp. The ramp's figures, printed for each start, are:
+
+``ramp_slips``
+   Cycles that slip. Each reference edge owns the window from half a period before it to half a period
+   after it. A cycle slips when its window does not hold exactly one feedback edge, or when the
+   detector's error jumps by more than half a period from the cycle before, which is a wrap by a whole
+   period. A loss of lock that sends the loop back to a search therefore counts many slips.
+
+``ramp_lock_losses``
+   Rises of ``lock_lost``. The flag is sticky, so the test writes STATUS after each rise. That write
+   changes nothing but the flag, and a later loss raises it again.
+
+``ramp_peak_error_ns``
+   The largest size of the detector's error, the nearest feedback edge less the reference edge, over the
+   ramp. It includes the static offset. A window without a feedback edge counts as half a period.
 
 Results
 -------
