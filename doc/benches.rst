@@ -253,10 +253,11 @@ that ``bench_driver`` and ``bench_logic`` are defined twice, since ``tilepll.sim
 CPU time of the model's runs
 ----------------------------
 
-CPU seconds of the ngspice processes (model loading included), measured one corner at a time on a
-shared 8-core machine that was running other simulations, which inflates them against an idle one. The
-split of the ``model`` bench is that of its tt run. At ss and ff the split is that of the generator's
-run of the same fit (``tilepll.fit``), whose totals were 560 s and 502 s.
+CPU seconds measured one corner at a time on a shared 8-core machine that was running other
+simulations, which inflates them against an idle one. The ``model`` bench's figures are from the runs of
+``signoff sim signoff/tile_pll.toml model`` whose results are in the model notes. Its fits are the CPU of
+the ngspice processes (model loading included), and the closed-loop runs that of the Icarus process
+with cocotb and the model inside it.
 
 .. list-table::
    :header-rows: 1
@@ -267,25 +268,39 @@ run of the same fit (``tilepll.fit``), whose totals were 560 s and 502 s.
      - ss
      - ff
    * - Ring at five temperatures
-     - 227 s
-     - 335 s
-     - 283 s
+     - 250 s
+     - 260 s
+     - 221 s
    * - Pump table (five vctrl, 17 errors)
-     - 155 s
-     - 179 s
-     - 167 s
+     - 149 s
+     - 160 s
+     - 154 s
    * - Filter and dividers
-     - 41 s
+     - 40 s
      - 46 s
-     - 52 s
-   * - ``model`` bench in all
-     - 424 s (7.1 min)
-     - 410 s (6.8 min)
-     - 508 s (8.5 min)
+     - 46 s
+   * - Settling, 65 changes of M
+     - 84 s
+     - 100 s
+     - 101 s
+   * - Ramp, both starts
+     - 178 s
+     - 4 s (not run)
+     - 170 s
+   * - ``model`` bench in all (``cpu_s``)
+     - 720 s (12.0 min)
+     - 587 s (9.8 min)
+     - 707 s (11.8 min)
    * - ``loop`` bench: the model comparison (filter, pump rows, 0.65 us step run)
      - 633 s (10.6 min)
      - 611 s (10.2 min)
      - 700 s (11.7 min)
+
+The closed-loop runs of a corner share one Icarus build and one simulation. A reference period costs
+about 1.5 ms of CPU there, two thirds of it in cocotb's handling of the edges played into the RTL, so
+the two ramps of 50,000 periods take most of the time. A change of M that does not settle runs to its
+limit of 1500 periods, which is why ff's settling costs as much as tt's. The whole bench runs 10 to 12
+CPU minutes a corner, of which the closed-loop runs take about 4.5 when both ramps run.
 
 The tt comparison figure is from a run with four reference periods before the step and three pump rows,
 and the ss and ff ones have two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per

@@ -242,6 +242,23 @@ Feedback edge at a period's end
    An fb_clk edge falling exactly on the next reference edge was counted in the period that ends there,
    so a kick that came after it did not move it. Periods are half-open, [t, t + 20 ns).
 
+Ramp cannot start at ss (first loop's ring)
+   At ss and -40 C the fastest band runs at only 692 MHz at VDD/2 (model bench, fitted to the
+   schematic's block runs). The search's count error for 1 GHz is then about -10 counts against its
+   tolerance of 5, so pll_ctrl ends in ``cal_fail`` and neither start of the ramp exists. The loop
+   could hold 1 GHz in band 0 at 1.03 V, inside the window, but the search measures at VDD/2. The cause
+   is ring_vco's coarse range at ss and cold, which misses the plan's rule that every target lies within
+   half a band step of some band's VDD/2 frequency at every corner and temperature. The ring's repair
+   (degenerated V-to-I, drift within 10 %) is built on its own branch, and the ramp runs again on the
+   refitted model. No setting of the bench was changed for it.
+
+N = 10 never calibrates at ff (first loop's ring)
+   At ff and -40 C the slowest band runs at 594 MHz at VDD/2, 19 % above 500 MHz. The search reads
+   +6 counts against its tolerance of 5, so every write of M = 5 ends in ``cal_fail`` and the changes to
+   and from N = 10 have no settle time (model bench, fitted to the schematic's block runs). The loop
+   could hold 500 MHz in band 15 at 0.86 V. The cause is again the ring's coarse range, here at its
+   slow end when cold. It waits for the ring's repair like the item above.
+
 Measurement code
 ----------------
 

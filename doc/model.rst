@@ -337,6 +337,66 @@ The step response reads a little faster than the small-signal loop, more so at t
 transistors' phase error after the 2 ns step swings from -1.6 ns through the static offset of +340 ps
 and reaches +1.03 ns at the end of the 0.6 us, and the model follows it within 130 ps.
 
+The settling and ramp figures below come from the same ``model`` bench runs, with pll_ctrl's RTL in
+Icarus around the model fitted at each corner. They are model figures on the first loop's blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``settle_worst_us``, all 65 changes
+     - 6.68 (N = 14 to 16, first visit)
+     - 7.98 (N = 12 to 20, first visit)
+     - not printed
+   * - Worst first visit / with a kept band (µs)
+     - 6.68 / 5.24
+     - 7.98 / 5.86
+     - 6.24 / 4.78 (40 changes without N = 10)
+   * - Band picked for 1 GHz at -40 °C
+     - 0
+     - none (``cal_fail``)
+     - 6
+   * - Ring scale for the start above / below
+     - 0.9066 / 1.0068
+     -
+     - 0.9895 / 1.0612
+   * - vctrl over the ramp from above (V)
+     - 0.928 to 0.728
+     -
+     - 0.966 to 0.803
+   * - vctrl over the ramp from below (V)
+     - 0.872 to 0.655
+     -
+     - 0.927 to 0.756
+   * - Least margin to a comparator trip (mV)
+     - 55 (from below)
+     -
+     - 126 (from below)
+   * - Drift steps, slips, lock losses (each start)
+     - 0, 0, 0
+     -
+     - 0, 0, 0
+   * - ``ramp_peak_error_ns``, above / below
+     - 0.392 / 0.308
+     -
+     - 0.397 / 0.343
+
+At tt and ff the 1 ms ramp needs no band step. The first loop's ring runs about 42 % faster at 125 °C
+than at -40 °C, but its Kvco near 1 GHz is high enough that vctrl falls by only 0.16 to 0.22 V, which
+the lower half of the window holds. The peak phase error is then almost all static offset. A first
+visit is slower than a later one by the two extra search windows (1.44 µs), and the search and the
+settling wait take 3.84 µs of every first visit before preset is released.
+
+The ss corner has no ramp. Its fastest band runs at 692 MHz at VDD/2 at -40 °C, so pll_ctrl's search
+for 1 GHz ends in ``cal_fail`` there. At ff every write of N = 10 ends in ``cal_fail`` the same way,
+because the slowest band runs at 594 MHz at VDD/2 at -40 °C, 6 counts from 500 MHz against the
+search's tolerance of 5. Both are the ring's coarse range, described with the failure notes, and both
+rows stand open until the model is refitted on the repaired ring.
+
 Limits of the model
 -------------------
 
@@ -352,3 +412,7 @@ Limits of the model
 - The detector's reset width is one number. Its small change with the error is in the pump table's
   charge but not in the pulse times handed to the logic.
 - The ring follows vctrl at once, and no noise is modelled.
+- The ramp's starts are set by scaling the ring so that the target lies exactly half a band step from
+  the band's VDD/2 frequency. The search counts in steps of 1/32 of the target, so on silicon its choice
+  can leave the loop up to one count beyond half a step.
+- The comparators' trips and the divider delay do not follow the temperature in the ramp either.
