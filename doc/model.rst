@@ -3,10 +3,10 @@ Loop model
 
 The loop model is a time-domain description of the whole PLL that steps one reference period at a time.
 It is written in Python (``tilepll/model.py``) and takes every parameter from transistor runs of the
-blocks at one corner (``tilepll/fit.py``). It serves three purposes: the ``model`` bench computes the
-bandwidth and phase margin from it at every lock point the loop can hold, the logic's cocotb bench closes
-``pll_ctrl`` around it, and the ``loop`` bench compares it with the whole transistor loop on a reference
-phase step.
+blocks at one corner (``tilepll/fit.py``). The ``model`` bench computes the bandwidth and phase margin
+from it at every lock point the loop can hold and closes ``pll_ctrl`` around it for the settling and
+temperature-ramp rows. The logic's cocotb bench closes ``pll_ctrl`` around it as well, and the ``loop``
+bench compares it with the whole transistor loop on a reference phase step.
 
 Equations
 ---------
@@ -214,7 +214,9 @@ once for Icarus and runs two cocotb tests in one simulation (``tb/pll_ctrl_loop_
 parameters it has just fitted. The harness steps the model one reference period at a time with
 pll_ctrl's outputs as its controls and plays the period's fb_clk edges, UP and DN pulses and comparator
 decisions back into the RTL. The tests save their records, and ``tilepll/closed_loop.py`` measures
-them.
+them. The same runs can be made outside signoff from a parameter file, for example
+``python3 -m tilepll.closed_loop --parameters tests/cases/model_tt.json --folder build/closed_loop_tt``,
+which prints every change and both ramps.
 
 Settling
 ~~~~~~~~
@@ -386,7 +388,7 @@ Icarus around the model fitted at each corner. They are model figures on the fir
      - 0.397 / 0.343
 
 At tt and ff the 1 ms ramp needs no band step. The first loop's ring runs about 42 % faster at 125 °C
-than at -40 °C, but its Kvco near 1 GHz is high enough that vctrl falls by only 0.16 to 0.22 V, which
+than at -40 °C at tt, but its Kvco near 1 GHz is high enough that vctrl falls by only 0.16 to 0.22 V, which
 the lower half of the window holds. The peak phase error is then almost all static offset. A first
 visit is slower than a later one by the two extra search windows (1.44 µs), and the search and the
 settling wait take 3.84 µs of every first visit before preset is released.
