@@ -269,7 +269,8 @@ The scale stays at its last value through the ramp. The ramp's figures, printed 
    Cycles that slip. Each reference edge owns the window from half a period before it to half a period
    after it. A cycle slips when its window does not hold exactly one feedback edge, or when the
    detector's error jumps by more than half a period from the cycle before, which is a wrap by a whole
-   period. A loss of lock that sends the loop back to a search therefore counts many slips.
+   period. After a loss of lock the windows of the new search are empty or hold two edges in many
+   cycles, so one loss counts many slips.
 
 ``ramp_lock_losses``
    Rises of ``lock_lost``. The flag is sticky, so the test writes STATUS after each rise. That write
