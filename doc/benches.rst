@@ -103,6 +103,20 @@ A time-domain 10 ps phase step at three points for each N (the search's own poin
 temperature and the lowest and highest bandwidth at the target) gives ``step_bw_n10_mhz`` and
 ``step_agreement_n10_pct``, the step response's bandwidth against the small-signal one.
 
+The bench then writes the fitted parameters to ``model_parameters.json`` in its folder, builds pll_ctrl
+once for Icarus and runs the settling and ramp tests of ``tb/pll_ctrl_loop_runs.py`` around the model in
+one simulation (``doc/model.rst`` describes both). A note line gives every change of M with its settle
+time, and ``settle_worst_us`` is the worst of the 65. Each start of the ramp gets two note lines (how it
+was set up, then the band, drift steps, vctrl range and least margin to a comparator trip) and its own
+``ramp_slips``, ``ramp_lock_losses`` and ``ramp_peak_error_ns``. When a change does not settle within
+30 µs, or a ramp start is not reached, the bench says why in a note and leaves out the figures that
+depend on it, so their rows fail as not measured while the others keep their values. A run that crashes
+or leaves a missing or garbled record makes the bench exit with an error.
+
+The bench prints ``fit_cpu_s`` (the ngspice runs of the fits), ``closed_loop_cpu_s`` (the Icarus build
+and both cocotb tests) and ``cpu_s``, the whole bench with its own Python, so ``make check`` counts the
+closed-loop runs in its total. ``cpu_s_per_ns`` stays that of ngspice.
+
 strike
 ------
 
@@ -336,7 +350,6 @@ comparator decisions. The case checks the tracker's timing, not the loop's respo
 One run through ``signoff sim signoff/tile_pll.toml logic --corner tt`` printed ``reset_unknown_outputs =
 0`` and ``failures = 0`` (157 checks in 12 cases) and took 36 s of CPU, almost all of it in the cocotb
 cases. The pll_ctrl notes give the lock and settling times that the cases logged.
-=======
 
 vc_window
 ---------
@@ -390,15 +403,15 @@ command benches' logs, leaves it out.
 Outside signoff the deck needs ``ROOT`` set to the project's root for its ``.include``, for example
 ``ROOT=$PWD python3 -m tilepll.sim benches/vc_window.sp --corner ss --temp -40``. ngspice then warns
 that ``bench_driver`` and ``bench_logic`` are defined twice, since ``tilepll.sim`` includes them as well.
-=======
 
 CPU time of the model's runs
 ----------------------------
 
-CPU seconds of the ngspice processes (model loading included), measured one corner at a time on a
-shared 8-core machine that was running other simulations, which inflates them against an idle one. The
-split of the ``model`` bench is that of its tt run. At ss and ff the split is that of the generator's
-run of the same fit (``tilepll.fit``), whose totals were 560 s and 502 s.
+CPU seconds measured one corner at a time on a shared 8-core machine that was running other
+simulations, which inflates them against an idle one. The ``model`` bench's figures are from the runs of
+``signoff sim signoff/tile_pll.toml model`` whose results are in the model notes. Its fits are the CPU of
+the ngspice processes (model loading included), and the closed-loop runs that of the Icarus process
+with cocotb and the model inside it.
 
 .. list-table::
    :header-rows: 1
@@ -409,25 +422,39 @@ run of the same fit (``tilepll.fit``), whose totals were 560 s and 502 s.
      - ss
      - ff
    * - Ring at five temperatures
-     - 227 s
-     - 335 s
-     - 283 s
+     - 250 s
+     - 260 s
+     - 221 s
    * - Pump table (five vctrl, 17 errors)
-     - 155 s
-     - 179 s
-     - 167 s
+     - 149 s
+     - 160 s
+     - 154 s
    * - Filter and dividers
-     - 41 s
+     - 40 s
      - 46 s
-     - 52 s
-   * - ``model`` bench in all
-     - 424 s (7.1 min)
-     - 410 s (6.8 min)
-     - 508 s (8.5 min)
+     - 46 s
+   * - Settling, 65 changes of M
+     - 84 s
+     - 100 s
+     - 101 s
+   * - Ramp, both starts
+     - 178 s
+     - 4 s (not run)
+     - 170 s
+   * - ``model`` bench in all (``cpu_s``)
+     - 720 s (12.0 min)
+     - 587 s (9.8 min)
+     - 707 s (11.8 min)
    * - ``loop`` bench: the model comparison (filter, pump rows, 0.65 us step run)
      - 633 s (10.6 min)
      - 611 s (10.2 min)
      - 700 s (11.7 min)
+
+The closed-loop runs of a corner share one Icarus build and one simulation. A reference period costs
+about 1.5 ms of CPU there, two thirds of it in cocotb's handling of the edges played into the RTL, so
+the two ramps of 50,000 periods take most of the time. A change of M that does not settle runs to its
+limit of 1500 periods, which is why ff's settling costs as much as tt's. The whole bench runs 10 to 12
+CPU minutes a corner, of which the closed-loop runs take about 4.5 when both ramps run.
 
 The tt comparison figure is from a run with four reference periods before the step and three pump rows,
 and the ss and ff ones have two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per
