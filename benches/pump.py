@@ -1,46 +1,77 @@
 #!/usr/bin/env python3
-"""Pump bench: static offset and reference spur of the detector, pump and filter at the 1 GHz lock point."""
+"""Pump bench: gain, dead zone, static offset and reference spur of the detector, pump and filter."""
 
 import os
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import decks, loop, measure, pump  # noqa: E402
+from tilepll import decks, measure, pump  # noqa: E402
 from tilepll.report import figure  # noqa: E402
+
+TUNED = "the oscillator runs (transistors, schematic)"
+RERUN_PS = 10
+CHARGE = "the charge runs of detector, pump and filter (transistors, schematic)"
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_pump_bench"))
-    seconds = simulated = 0.0
+    cost = pump.Cost()
+    vdd = decks.vdd()
 
-    # lock point and oscillator gain
-    search = loop.search_band(folder)
-    vctrl, kvco, tuning = pump.lock_point(folder, search.band)
-    seconds += search.analysis_seconds + tuning.analysis_seconds
-    simulated += search.simulated_ns + tuning.simulated_ns
-    tuned = "the oscillator runs (transistors, schematic)"
-    figure("lock_band", search.band, tuned)
-    figure("lock_vctrl", vctrl, tuned)
-    figure("kvco_mhz_per_v", kvco / 1e6, tuned)
+    # lock points and oscillator gain
+    points = pump.lock_points(folder, cost)
+    for point in points:
+        figure(f"{point.name}_band", point.band, TUNED)
+        figure(f"{point.name}_vctrl", point.vctrl, TUNED)
+        figure(f"{point.name}_kvco_mhz_per_v", point.kvco / 1e6, TUNED)
 
-    # static offset: the feedback delay at which the net charge per reference cycle is zero
-    offset, charges, cost = pump.static_offset(folder, search.band, vctrl)
-    seconds += cost[0]
-    simulated += cost[1]
-    figure("static_offset_ps", offset * 1e12, "the offset runs of detector, pump and filter (transistors, schematic)")
+    # small-signal gain about the static offset at VDD/3, VDD/2 and 2VDD/3
+    gains = {}
+    for name, share in (("low", 1 / 3), ("mid", 1 / 2), ("high", 2 / 3)):
+        gain = pump.small_signal(folder, vdd * share, cost)
+        gains[name] = gain
+        run = f"{CHARGE} at vctrl = {gain.vctrl:.3f} V"
+        figure(f"offset_{name}_ps", gain.offset * 1e12, run)
+        figure(f"gain_{name}_lag_ua", gain.lagging * 1e6, run + ", feedback 20 ps later than the offset")
+        figure(f"gain_{name}_lead_ua", gain.leading * 1e6, run + ", feedback 20 ps earlier than the offset")
+    middle = gains["mid"]
+    figure("gain_mid_ua", (middle.lagging + middle.leading) / 2 * 1e6, f"{CHARGE}, mean of both signs at VDD/2")
+    lowest, highest = pump.gain_ratios(gains["low"], middle, gains["high"])
+    figure("gain_ratio_min", lowest, f"{CHARGE}, window-edge gains over the VDD/2 gain")
+    figure("gain_ratio_max", highest, f"{CHARGE}, window-edge gains over the VDD/2 gain")
+    figure("dead_zone_ok", int(all(gain.dead_zone_clear for gain in gains.values())),
+           f"{CHARGE}, 5 ps either side of the offset at all three vctrl")
 
-    # reference spur at that offset
-    time, control, cost = pump.locked_ripple(folder, search.band, vctrl, offset)
-    seconds += cost[0]
-    simulated += cost[1]
-    start = pump.RIPPLE_START
-    stop = start + pump.RIPPLE_CYCLES * decks.PERIOD
-    ripple = measure.spur_dbc(time, control, decks.REFERENCE_HZ, kvco, start, stop)
-    figure("spur_dbc", ripple, "the ripple run at the static offset with the measured Kvco (transistors, schematic)")
-    figure("cpu_s", seconds)
-    figure("cpu_s_per_ns", seconds / simulated)
+    # static offset and reference spur at each lock point. The ripple run starts at the offset that the
+    # three offsets above give for its vctrl, and its net charge per period over the local gain
+    # corrects it; a correction of over 10 ps runs the ripple again at the corrected offset.
+    vctrls = [gain.vctrl for gain in gains.values()]
+    trend = numpy.polyfit(vctrls, [gain.offset for gain in gains.values()], 2)
+    slopes = [(gain.lagging + gain.leading) / 2 for gain in gains.values()]
+    for point in points:
+        where = f"at the {point.name} lock point (band {point.band}, {point.vctrl:.3f} V)"
+        slope = float(numpy.interp(point.vctrl, vctrls, slopes))
+        offset = float(numpy.polyval(trend, point.vctrl))
+        ripple = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}")
+        correction = -ripple.charge / slope
+        if abs(correction) > RERUN_PS * 1e-12:
+            offset += correction
+            ripple = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}_again")
+            correction = -ripple.charge / slope
+        run = f"the ripple run {where} (transistors, schematic)"
+        figure("static_offset_ps", (offset + correction) * 1e12, run + ", its net charge over the gain at that vctrl")
+        stop = pump.RIPPLE_START + pump.RIPPLE_CYCLES * decks.PERIOD
+        spur = measure.spur_dbc(ripple.time, ripple.control, decks.REFERENCE_HZ, point.kvco, pump.RIPPLE_START, stop)
+        figure("spur_dbc", spur, f"{run} at {offset * 1e12:.0f} ps with the measured Kvco")
+        figure(f"ripple_{point.name}_charge_fc", ripple.charge * 1e15, run + ", from the legs")
+        figure(f"ripple_{point.name}_filter_charge_fc", ripple.filter_charge * 1e15, run + ", from the filter at nominal C1 and C2")
+
+    figure("cpu_s", cost.analysis_seconds)
+    figure("cpu_s_per_ns", cost.analysis_seconds / cost.simulated_ns)
 
 
 if __name__ == "__main__":

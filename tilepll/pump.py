@@ -1,21 +1,265 @@
-"""Detector, pump and filter in open loop at the lock point: static offset and control ripple."""
+"""Detector, pump and filter in open loop: lock points, static offset, small-signal gain and control ripple."""
 
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
 from . import decks, loop, measure, sim, waveform
-from .decks import PERIOD, code_lines, static_line, supply
+from .decks import PERIOD, code_lines, static_line, stepped_line, supply
 
-OFFSETS = (-100e-12, 0.0, 100e-12)
-CYCLES = 6
-RIPPLE_START = 2e-9 + 2 * PERIOD
-RIPPLE_CYCLES = 6
-FIRST_EDGE = 2e-9
 # loop_filter's capacitors; only their ratio sets the zero of the net charge
 C1_FARADS = 160e-12
 C2_FARADS = 8e-12
 
+# Charge runs
+OFFSET_SPAN = 1.5e-9
+SWEEP_OFFSETS = tuple(float(offset) for offset in numpy.linspace(-OFFSET_SPAN, OFFSET_SPAN, 5))
+CLOSE_STEP = 30e-12
+CLOSE_ROUNDS = 3
+GAIN_STEP = 20e-12
+DEAD_ZONE_STEP = 5e-12
+# Each charge point is one reference edge and one feedback edge, a point every 15 ns rather than every
+# 20 ns. The pulses, the late halves and the drains' return to vctrl end inside 10 ns at ss, and the
+# filter holds vctrl within a millivolt, so the points do not disturb each other.
+POINT_SPACING = 15e-9
+FIRST_EDGE = 3e-9
+WINDOW_LEAD = 3e-9
+DETECT_AT = 1e-9
+# ring_vco's vctrl input in the charge runs, where the stopped ring would only add run time
+RING_GATE = "cring_gate vctrl 0 10f"
+# The sweep only has to bracket the zero, and the close points find it to a picosecond. The gain
+# points must resolve the charge of a 5 ps step, about 0.15 fC. ngspice's default charge tolerance
+# of 10 fC leaves the small drain and delay-chain nodes to chance, and the late pulses then wander by
+# a picosecond from point to point, so the truncation tolerance is tightened for them.
+SWEEP_OPTIONS = "method=trap reltol=1e-4"
+CLOSE_OPTIONS = "method=trap reltol=3e-4 chgtol=1e-15"
+GAIN_OPTIONS = "method=trap reltol=1e-4 trtol=1"
+
+# Lock points: the second parabola spans this much either side of the first estimate
+LOCK_SPAN = 0.025
+
+# Ripple run at the real reference period
+RIPPLE_FIRST_EDGE = 2e-9
+RIPPLE_SETTLE = 1
+RIPPLE_CYCLES = 2
+RIPPLE_START = RIPPLE_FIRST_EDGE - WINDOW_LEAD + RIPPLE_SETTLE * PERIOD
+
+
+@dataclass
+class Cost:
+    analysis_seconds: float = 0.0
+    simulated_ns: float = 0.0
+
+    def add(self, seconds, nanoseconds):
+        self.analysis_seconds += seconds
+        self.simulated_ns += nanoseconds
+
+
+# Pump legs and the probes on their vctrl ends
+
+def _subckt(text, name):
+    match = re.search(rf"^\.subckt {name}\s(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise measure.MeasurementError(f"no subcircuit {name} in the cells' netlist")
+    return match[1]
+
+
+def leg_probes(text):
+    """Current probes of each leg's last resistor strip, positive out of the filter. The legs are the
+    vcp_leg instances of vcp; the strip is the one whose first terminal is vctrl."""
+    legs = [line.split()[0].lower() for line in _subckt(text, "vcp").split("\n")
+            if line.split() and line.split()[-1].lower() == "vcp_leg"]
+    strips = [line.split()[0].lower() for line in _subckt(text, "vcp_leg").split("\n")
+              if line.split()[:2] and line.split()[0].lower().startswith("xr") and line.split()[1].lower() == "vctrl"]
+    if not legs or len(strips) != 1:
+        raise measure.MeasurementError(f"found {len(legs)} pump legs and {len(strips)} strips on vctrl")
+    return [f"@r.xpump.xvcp.{leg}.{strips[0]}.x0.rhead[i]" for leg in legs]
+
+
+# Charge per reference edge against the feedback delay
+
+def clock_source(name, edges, width=3e-9, edge=50e-12):
+    points = [(0.0, 0)]
+    for time in edges:
+        points += [(time, 0), (time + edge, 1), (time + edge + width, 1), (time + 2 * edge + width, 0)]
+    return f"v{name} {name}_src 0 pwl(" + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")"
+
+
+def charge_deck(vctrl, offsets, probes, name, options):
+    """Reference and feedback through pad-like drivers, one pair of edges a point, the feedback edge
+    offset by each delay in turn; the detector is released just before the first pair."""
+    references = [FIRST_EDGE + index * POINT_SPACING for index in range(len(offsets))]
+    stop = references[-1] + POINT_SPACING - WINDOW_LEAD
+    lines = [
+        supply(),
+        static_line("enable_bias", "enable_bias", 1),
+        stepped_line("detect", "detect", 0, 1, DETECT_AT),
+        static_line("preset", "preset", 0),
+        static_line("presetb", "presetb", 1),
+        clock_source("ref", references),
+        "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
+        clock_source("fb", [time + offset for time, offset in zip(references, offsets)]),
+        "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
+        "xbias enable_bias nbias vpreset vdd 0 bias_beta",
+        "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
+        "xpump upb dn preset presetb vpreset vctrl vdd 0 pump_filter",
+        RING_GATE,
+        "cw_upb upb 0 6f",
+        "cw_dn dn 0 6f",
+        "cw_vctrl vctrl 0 5f",
+        f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
+        ".nodeset v(nbias)=0.6",
+        f".options klu {options} {decks.CONVERGENCE}",
+        ".save " + " ".join(probes),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stop:.6e} 0 1n",
+        f"wrdata {name}.txt " + " ".join(probes),
+        "rusage",
+        ".endc",
+    ]
+    return "\n".join(lines), references, stop
+
+
+def charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
+    """Net charge into the filter in the window of each reference edge, from lead before it to
+    spacing - lead after it, as the sum of the legs' currents into vctrl."""
+    time = data["time"]
+    columns = [key for key in data if key != "time"]
+    if not columns:
+        raise measure.MeasurementError("no leg currents in the charge run")
+    current = -sum(data[key] for key in columns)
+    time, current = measure._waveform(time, current)
+    bounds = numpy.append(numpy.asarray(references, dtype=float) - lead, references[-1] - lead + spacing)
+    if bounds[0] < time[0] or bounds[-1] > time[-1] * (1 + 1e-9):
+        raise measure.MeasurementError("the charge windows are not inside the run")
+    cumulative = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)])
+    return numpy.diff(numpy.interp(bounds, time, cumulative))
+
+
+def charges(folder, vctrl, offsets, name, cost, options):
+    """Net charge per reference edge at each feedback delay, with the filter started at vctrl."""
+    text, references, stop = charge_deck(vctrl, offsets, leg_probes(sim.netlist().read_text()), name, options)
+    log, _ = sim.run(text, folder, name)
+    cost.add(sim.cpu_seconds(log), stop * 1e9)
+    return charges_per_edge(waveform.read_wrdata(Path(folder) / f"{name}.txt"), references)
+
+
+def _zero(delays, charges):
+    slope, intercept = numpy.polyfit(delays, charges, 1)
+    if slope <= 0:
+        raise measure.MeasurementError("the net charge does not rise as the feedback lags: the pump's sign is wrong")
+    return float(-intercept / slope)
+
+
+def bracket_zero(delays, charges):
+    """Where the net charge crosses zero, interpolated between the two delays that bracket it. A
+    later feedback edge lengthens UP, so the charge must rise with the delay."""
+    delays, charges = numpy.asarray(delays, dtype=float), numpy.asarray(charges, dtype=float)
+    if delays.size < 2 or delays.size != charges.size or not numpy.all(numpy.isfinite(charges)):
+        raise measure.MeasurementError("the charge sweep needs matching, finite delays and charges")
+    if numpy.any(numpy.diff(delays) <= 0):
+        raise measure.MeasurementError("the delays of the charge sweep do not rise")
+    if numpy.any(numpy.diff(charges) <= 0):
+        raise measure.MeasurementError("the net charge does not rise as the feedback lags")
+    if charges[0] > 0 or charges[-1] < 0:
+        raise measure.MeasurementError(f"no zero of the net charge between {delays[0] * 1e12:.0f} and "
+                                       f"{delays[-1] * 1e12:.0f} ps")
+    return float(numpy.interp(0.0, charges, delays))
+
+
+def quadratic_zero(delays, charges):
+    """The zero of the parabola through three points of a rising charge, on its rising side."""
+    delays, charges = numpy.asarray(delays, dtype=float), numpy.asarray(charges, dtype=float)
+    if delays.shape != (3,) or charges.shape != (3,) or not numpy.all(numpy.isfinite(charges)):
+        raise measure.MeasurementError("the close points need three finite delays and charges")
+    if numpy.any(numpy.diff(delays) <= 0) or numpy.any(numpy.diff(charges) <= 0):
+        raise measure.MeasurementError("the net charge does not rise as the feedback lags")
+    centre = delays[1]
+    curve, slope, value = numpy.polyfit(delays - centre, charges, 2)
+    if abs(curve) * (delays[2] - delays[0]) < 1e-6 * slope:
+        return _zero(delays, charges)
+    roots = numpy.roots([curve, slope, value])
+    rising = [root.real for root in roots if abs(root.imag) < 1e-30 and 2 * curve * root.real + slope > 0]
+    if not rising:
+        raise measure.MeasurementError("the parabola through the close points has no rising zero")
+    return float(centre + min(rising, key=abs))
+
+
+def static_offset(folder, band, vctrl, guess=None):
+    """The feedback delay at which the net charge per reference cycle is zero. Without a guess a sweep
+    over -1.5 ... +1.5 ns brackets it first; three points 30 ps apart about the estimate then give it
+    from a parabola, again about the new estimate while it lies outside them. The charge runs do not
+    need the ring, so band only names the runs."""
+    cost = Cost()
+    tag = f"band{band:02d}_" if band is not None else ""
+    name = f"offset_{tag}{vctrl * 1000:.0f}mv"
+    found = []
+    if guess is None:
+        swept = charges(folder, vctrl, SWEEP_OFFSETS, f"{name}_sweep", cost, SWEEP_OPTIONS)
+        found += list(swept)
+        guess = bracket_zero(SWEEP_OFFSETS, swept)
+    for attempt in range(CLOSE_ROUNDS):
+        near = (guess - CLOSE_STEP, guess, guess + CLOSE_STEP)
+        close = charges(folder, vctrl, near, f"{name}_close{attempt}", cost, CLOSE_OPTIONS)
+        found += list(close)
+        offset = quadratic_zero(near, close)
+        if abs(offset - guess) <= CLOSE_STEP:
+            return offset, found, (cost.analysis_seconds, cost.simulated_ns)
+        guess = offset
+    raise measure.MeasurementError(f"the offset at {vctrl:.3f} V still lies outside its close points after {CLOSE_ROUNDS} rounds")
+
+
+# Small-signal gain about the static offset
+
+@dataclass
+class Gain:
+    vctrl: float
+    offset: float
+    lagging: float     # A, charge per cycle per second of delay, for a feedback edge later than the offset
+    leading: float     # A, for an earlier one
+    dead_zone_clear: bool
+    charges: tuple
+
+
+def gains_about(charges, gain_step=GAIN_STEP, dead_zone_step=DEAD_ZONE_STEP):
+    """Gains and the dead-zone check from the charges at offset - gain_step, - dead_zone_step,
+    + dead_zone_step and + gain_step, where the charge at the offset itself is zero. Either 5 ps step
+    must move charge of its own sign, at least half of what the gain on that side predicts, so that a
+    step lost in a dead zone cannot pass."""
+    charges = numpy.asarray(charges, dtype=float)
+    if charges.shape != (4,) or not numpy.all(numpy.isfinite(charges)):
+        raise measure.MeasurementError("the gain needs four finite charges about the offset")
+    earliest, earlier, later, latest = charges
+    lagging = latest / gain_step
+    leading = -earliest / gain_step
+    clear = bool(later > 0.5 * lagging * dead_zone_step > 0 and -earlier > 0.5 * leading * dead_zone_step > 0)
+    return float(lagging), float(leading), clear
+
+
+def small_signal(folder, vctrl, cost):
+    """Static offset at vctrl, then the gain for both error signs and the ±5 ps dead-zone check."""
+    offset, _, (seconds, nanoseconds) = static_offset(folder, None, vctrl)
+    cost.add(seconds, nanoseconds)
+    steps = (-GAIN_STEP, -DEAD_ZONE_STEP, DEAD_ZONE_STEP, GAIN_STEP)
+    found = charges(folder, vctrl, [offset + step for step in steps], f"gain_{vctrl * 1000:.0f}mv", cost, GAIN_OPTIONS)
+    lagging, leading, clear = gains_about(found)
+    return Gain(vctrl, offset, lagging, leading, clear, tuple(found))
+
+
+def gain_ratios(low, middle, high):
+    """Each window-edge gain, both signs, over the VDD/2 gain (the mean of its two signs)."""
+    reference = (middle.lagging + middle.leading) / 2
+    if reference <= 0:
+        raise measure.MeasurementError("the pump's gain at VDD/2 is not positive")
+    ratios = [gain / reference for edge in (low, high) for gain in (edge.lagging, edge.leading)]
+    return min(ratios), max(ratios)
+
+
+# Lock points
 
 def lock_point(folder, band):
     """vctrl where the band runs at 1 GHz, and the oscillator's gain there."""
@@ -30,44 +274,128 @@ def lock_point(folder, band):
     return vctrl, kvco, coarse
 
 
-def deck(band, vctrl, delays, cycles, name):
-    """Reference and feedback at 50 MHz through pad-like drivers, the feedback delayed by a parameter."""
-    stop = FIRST_EDGE + cycles * PERIOD + 1e-9
-    lines = [
-        supply(),
-        static_line("enable_bias", "enable_bias", 1),
-        static_line("enable_ring", "enable_ring", 0),
-        static_line("detect", "detect", 1),
-        static_line("preset", "preset", 0),
-        static_line("presetb", "presetb", 1),
-        code_lines("band", band),
-        f".param delay={delays[0]:.6g}",
-        f"vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
-        "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
-        f"vfb fb_src 0 pulse(0 {{vdd}} {{{FIRST_EDGE:.6g}+delay}} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
-        "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
-        "xbias enable_bias nbias vpreset vdd 0 bias_beta",
-        "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
-        "xpump upb dn preset presetb vpreset vctrl vdd 0 pump_filter",
-        "* ring_vco is the filter's load, stopped so that its 1 GHz kick-back does not set the time step",
-        "xring vctrl band[3] band[2] band[1] band[0] nbias enable_ring ring_out vdd 0 ring_vco",
-        "cw_upb upb 0 6f",
-        "cw_dn dn 0 6f",
-        "cw_vctrl vctrl 0 5f",
-        f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
-        ".nodeset v(nbias)=0.6",
-        f".options method=trap {decks.CONVERGENCE}",
-        f".tran 1p {stop:.6g} 0 20p",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    for index, delay in enumerate(delays):
-        lines += [f"alterparam delay={delay:.6g}", "reset", "run",
-                  f"wrdata {name}{index}.txt v(vctrl) v({loop.C1_NODE})", "destroy all"]
-    lines += ["rusage", ".endc"]
-    return "\n".join(lines), stop
+def calibration_search(middle, target=loop.TARGET_HZ):
+    """The calibration's choice at VDD/2, step by step as loop.search_band makes it: each yield asks
+    for a band's frequency, and the band comes back when the search ends."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if (yield (code | bit, middle)) >= target:
+            code |= bit
+    if (yield (code, middle)) < target:
+        return code
+    slower = min(code + 1, 15)
+    found = {}
+    for band in (code, slower):
+        found[band] = yield (band, middle)
+    return min((code, slower), key=lambda band: abs(found[band] - target))
 
+
+def upper_edge_search(high, target=loop.TARGET_HZ):
+    """The slowest band whose frequency at 2VDD/3 still reaches the target."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if (yield (code | bit, high)) >= target:
+            code |= bit
+    if (yield (code, high)) < target:
+        raise measure.MeasurementError(f"no band reaches {target / 1e6:.0f} MHz at {high:.3f} V")
+    return code
+
+
+def lower_edge_search(low, target=loop.TARGET_HZ):
+    """The fastest band whose frequency at VDD/3 is at most the target."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if (yield (code | bit, low)) > target:
+            code |= bit
+    if (yield (code, low)) > target:
+        code += 1
+        if code > 15 or (yield (code, low)) > target:
+            raise measure.MeasurementError(f"every band runs above {target / 1e6:.0f} MHz at {low:.3f} V")
+    return code
+
+
+def run_searches(searches, measure_points):
+    """Advances every search together: each round measures the points that the searches ask for in
+    one call of measure_points([(band, vctrl), ...]) -> {(band, vctrl): Hz}, and the answers are kept."""
+    known, found, waiting = {}, {}, {}
+    for name, search in searches.items():
+        waiting[name] = next(search)
+    while waiting:
+        asked = sorted({point for point in waiting.values() if point not in known})
+        if asked:
+            known.update(measure_points(asked))
+        for name in list(waiting):
+            try:
+                waiting[name] = searches[name].send(known[waiting[name]])
+            except StopIteration as stop:
+                found[name] = stop.value
+                del waiting[name]
+    return found, known
+
+
+@dataclass
+class LockPoint:
+    name: str
+    band: int
+    vctrl: float
+    kvco: float
+
+
+def lock_on_curve(vctrls, frequencies, target=loop.TARGET_HZ, reach=0.0):
+    """Lock vctrl and oscillator gain from the parabola through three points of a band's curve. With
+    reach the crossing may lie that far outside the points, which serves a narrow span about an
+    estimate; without it the target must lie within their frequencies."""
+    vctrls, frequencies = numpy.asarray(vctrls, dtype=float), numpy.asarray(frequencies, dtype=float)
+    if vctrls.shape != (3,) or frequencies.shape != (3,) or not numpy.all(numpy.isfinite(frequencies)):
+        raise measure.MeasurementError("a lock point needs the band's frequency at three control voltages")
+    if numpy.any(numpy.diff(vctrls) <= 0) or numpy.any(numpy.diff(frequencies) <= 0):
+        raise measure.MeasurementError("the tuning curve does not rise with vctrl")
+    if not reach and not frequencies[0] <= target <= frequencies[-1]:
+        raise measure.MeasurementError(f"{target / 1e6:.0f} MHz is outside the band's range "
+                                       f"{frequencies[0] / 1e6:.0f} to {frequencies[-1] / 1e6:.0f} MHz")
+    curve = numpy.polyfit(vctrls, frequencies, 2)
+    slope = numpy.polyder(curve)
+    crossings = [root.real for root in numpy.roots(curve - [0, 0, target])
+                 if abs(root.imag) < 1e-9 and vctrls[0] - reach <= root.real <= vctrls[-1] + reach
+                 and numpy.polyval(slope, root.real) > 0]
+    if len(crossings) != 1:
+        raise measure.MeasurementError("the band's curve does not cross the target once, rising, near these points")
+    return float(crossings[0]), float(numpy.polyval(slope, crossings[0]))
+
+
+def lock_points(folder, cost, target=loop.TARGET_HZ):
+    """The calibration's band at VDD/2 and the bands that put the target near the upper and the lower
+    window edge (as the strike bench chooses them), each with its lock vctrl and oscillator gain. A
+    parabola through each band's frequencies at VDD/3, VDD/2 and 2VDD/3 gives a first estimate, and
+    a second through it and points 25 mV either side gives the lock point."""
+    vdd = decks.vdd()
+    low, middle, high = vdd / 3, vdd / 2, 2 * vdd / 3
+    rounds = iter(range(100))
+
+    def measure_points(points):
+        tuning = decks.run_tuning(folder, points, name=f"search{next(rounds)}")
+        cost.add(tuning.analysis_seconds, tuning.simulated_ns)
+        return tuning.frequencies
+
+    bands, known = run_searches({"lower": lower_edge_search(low, target), "middle": calibration_search(middle, target),
+                                 "upper": upper_edge_search(high, target)}, measure_points)
+    missing = sorted({(band, vctrl) for band in bands.values() for vctrl in (low, middle, high)} - set(known))
+    if missing:
+        known.update(measure_points(missing))
+
+    estimates = {name: round(lock_on_curve((low, middle, high), [known[band, vctrl] for vctrl in (low, middle, high)],
+                                           target)[0], 5) for name, band in bands.items()}
+    known.update(measure_points(sorted({(bands[name], round(estimate + side, 5)) for name, estimate in estimates.items()
+                                        for side in (-LOCK_SPAN, 0.0, LOCK_SPAN)})))
+    found = []
+    for name in ("lower", "middle", "upper"):
+        span = [round(estimates[name] + side, 5) for side in (-LOCK_SPAN, 0.0, LOCK_SPAN)]
+        vctrl, kvco = lock_on_curve(span, [known[bands[name], vctrl] for vctrl in span], target, reach=2 * LOCK_SPAN)
+        found.append(LockPoint(name, bands[name], vctrl, kvco))
+    return found
+
+
+# Ripple at the real reference period
 
 def net_charge(data, start, stop):
     """Charge into the filter per reference cycle, as C1 dV1 + C2 dV2 at equal phases of the cycle.
@@ -80,34 +408,60 @@ def net_charge(data, start, stop):
     return moved / ((stop - start) / PERIOD)
 
 
-def _charges(folder, band, vctrl, delays, name):
-    text, stop = deck(band, vctrl, delays, CYCLES, name)
+def ripple_deck(band, vctrl, offset, probes, name):
+    """Reference and feedback at 50 MHz, the feedback delayed by the offset."""
+    stop = RIPPLE_START + RIPPLE_CYCLES * PERIOD
+    lines = [
+        supply(),
+        static_line("enable_bias", "enable_bias", 1),
+        stepped_line("detect", "detect", 0, 1, DETECT_AT),
+        static_line("preset", "preset", 0),
+        static_line("presetb", "presetb", 1),
+        f"vref ref_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
+        "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
+        f"vfb fb_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE + offset:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
+        "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
+        "xbias enable_bias nbias vpreset vdd 0 bias_beta",
+        "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
+        "xpump upb dn preset presetb vpreset vctrl vdd 0 pump_filter",
+        RING_GATE,
+        "cw_upb upb 0 6f",
+        "cw_dn dn 0 6f",
+        "cw_vctrl vctrl 0 5f",
+        f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
+        ".nodeset v(nbias)=0.6",
+        f".options klu {GAIN_OPTIONS} {decks.CONVERGENCE}",
+        f".save v(vctrl) v({loop.C1_NODE}) " + " ".join(probes),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stop:.6e} 0 200p",
+        f"wrdata {name}.txt v(vctrl) v({loop.C1_NODE}) " + " ".join(probes),
+        "rusage",
+        ".endc",
+    ]
+    return "\n".join(lines), stop
+
+
+@dataclass
+class Ripple:
+    time: numpy.ndarray
+    control: numpy.ndarray
+    charge: float           # net charge from the legs into the filter per reference period, C
+    filter_charge: float    # the same from the filter capacitors' voltages at nominal values, C
+
+
+def locked_ripple(folder, band, vctrl, offset, cost, name="ripple"):
+    """vctrl over the measured periods at a feedback delay, and the net charge per period there.
+    The band only names the run, since the ring is represented by its vctrl gate."""
+    probes = leg_probes(sim.netlist().read_text())
+    text, stop = ripple_deck(band, vctrl, offset, probes, name)
     log, _ = sim.run(text, folder, name)
-    start, end = FIRST_EDGE + 2 * PERIOD - 1e-9, FIRST_EDGE + CYCLES * PERIOD - 1e-9
-    charges = [net_charge(waveform.read_wrdata(Path(folder) / f"{name}{index}.txt"), start, end) for index in range(len(delays))]
-    return charges, sim.cpu_seconds(log), stop * 1e9 * len(delays)
-
-
-def _zero(delays, charges):
-    slope, intercept = numpy.polyfit(delays, charges, 1)
-    if slope <= 0:
-        raise measure.MeasurementError("the net charge does not rise as the feedback lags: the pump's sign is wrong")
-    return float(-intercept / slope)
-
-
-def static_offset(folder, band, vctrl):
-    """A coarse fit over -100 ... 100 ps, then a second pair of runs 30 ps either side of its zero,
-    since the charge is not linear in the delay that far out."""
-    charges, seconds, simulated = _charges(folder, band, vctrl, OFFSETS, "offset")
-    coarse = _zero(OFFSETS, charges)
-    near = (coarse - 30e-12, coarse + 30e-12)
-    fine, more_seconds, more_simulated = _charges(folder, band, vctrl, near, "offset_fine")
-    return _zero(near, fine), charges + fine, (seconds + more_seconds, simulated + more_simulated)
-
-
-def locked_ripple(folder, band, vctrl, offset):
-    text, stop = deck(band, vctrl, [offset], 2 + RIPPLE_CYCLES + 1, "ripple")
-    log, _ = sim.run(text, folder, "ripple")
-    data = waveform.read_wrdata(Path(folder) / "ripple0.txt")
+    cost.add(sim.cpu_seconds(log), stop * 1e9)
+    data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
+    currents = {key: value for key, value in data.items() if key == "time" or key.lower().startswith("@")}
+    starts = RIPPLE_START + PERIOD * numpy.arange(RIPPLE_CYCLES)
+    per_period = charges_per_edge(currents, starts + WINDOW_LEAD, spacing=PERIOD)
     control = data[next(key for key in data if key.lower() == "v(vctrl)")]
-    return data["time"], control, (sim.cpu_seconds(log), stop * 1e9)
+    stop = RIPPLE_START + RIPPLE_CYCLES * PERIOD
+    return Ripple(data["time"], control, float(numpy.mean(per_period)), net_charge(data, RIPPLE_START, stop))

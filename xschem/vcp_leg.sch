@@ -4,138 +4,162 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=1.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {vcp_leg: one leg of the voltage-based charge pump} -320 -520 0 0 0.8 0.8 {}
+T {UP (upb low) ties the drain node pd to vdd and DN (dn high) ties it to vss. The 206 kΩ leg resistor} -320 -440 0 0 0.3 0.3 {}
+T {carries the charge to vctrl. Between pulses both switches are off and pd settles back to vctrl.} -320 -410 0 0 0.3 0.3 {}
+T {Operating point: 1.71 to 1.89 V, vctrl 0.6 to 1.2 V, pulses 0.16 to 1.6 ns once per 20 ns reference period.} -320 -380 0 0 0.3 0.3 {}
+T {vcp drives one of the two gates of every leg late, so the two switches never conduct together.} -320 -350 0 0 0.3 0.3 {}
+T {SWITCHES} -320 -290 0 0 0.55 0.55 {layer=4}
+C {iopin.sym} -300 -220 0 0 {name=p1 lab=vdd}
+N -300 -220 120 -220 {}
+C {iopin.sym} -300 240 0 0 {name=p2 lab=vss}
+N -300 240 1600 240 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=upb}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=pd}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {2.8x W of M2: overlap midpoint near VDD/2} 40 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -90 0 0 {name=l5 lab=pd}
-C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=dn}
-C {lab_pin.sym} 20 -30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 20 -60 0 0 {name=l8 lab=vss}
-T {small drain and gate load} 40 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 120 -120 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 120 -150 0 0 {name=l9 lab=pd}
-C {lab_pin.sym} 120 -90 0 0 {name=l10 lab=vss}
-T {wire estimates: 1 fF drain node, 0.3 fF per short strip jumper} 120 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 250 100 0 0 {name=R1
+T {0.42 / 0.15 µm: least drain charge on pd,} 90 -160 0 0 0.2 0.2 {layer=8}
+T {a few kΩ on against 206 kΩ} 90 -143 0 0 0.2 0.2 {layer=8}
+T {0.42 / 0.15 µm: least drain charge on pd} 90 150 0 0 0.2 0.2 {layer=8}
+C {ipin.sym} -300 -120 0 0 {name=p3 lab=upb}
+N -300 -120 -20 -120 {}
+C {ipin.sym} -300 120 0 0 {name=p4 lab=dn}
+N -300 120 -20 120 {}
+N 20 -150 20 -220 {}
+N 20 -120 60 -120 {}
+N 60 -120 60 -220 {}
+N 20 150 20 240 {}
+N 20 120 60 120 {}
+N 60 120 60 240 {}
+N 20 -90 20 0 {}
+N 20 0 20 90 {}
+C {lab_wire.sym} 40 0 0 0 {name=l1 sig_type=std_logic lab=pd}
+C {devices/capa.sym} 100 60 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
+N 100 0 100 30 {}
+N 100 90 100 240 {}
+T {wire estimate} 110 100 0 0 0.2 0.2 {layer=8}
+T {LEG RESISTOR} 260 -290 0 0 0.55 0.55 {layer=4}
+T {206 kΩ as ten strips of 19.7 µm, so that the body charge sits where it is, and 0.3 fF of wire on each joint.} 260 -230 0 0 0.3 0.3 {}
+T {Keep the last strip named R10 with its M end on vctrl, since the benches read the current of its head.} 260 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 0 3 0 {name=R1
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 250 70 0 0 {name=l11 lab=pd}
-C {lab_pin.sym} 250 130 0 0 {name=l12 lab=r1}
-C {lab_pin.sym} 230 100 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 330 100 0 0 {name=R2
+N 20 0 230 0 {}
+N 260 20 260 240 {}
+N 290 0 310 0 {}
+C {lab_wire.sym} 310 0 0 0 {name=l2 sig_type=std_logic lab=r1}
+C {devices/capa.sym} 310 110 0 0 {name=C2 m=1 value=0.3f footprint=1206 device="wire load"}
+N 310 0 310 80 {}
+N 310 140 310 240 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 390 0 3 0 {name=R2
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 330 70 0 0 {name=l14 lab=r1}
-C {lab_pin.sym} 330 130 0 0 {name=l15 lab=r2}
-C {lab_pin.sym} 310 100 0 0 {name=l16 lab=vss}
-C {devices/capa.sym} 290 260 0 0 {name=C2 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 290 230 0 0 {name=l17 lab=r1}
-C {lab_pin.sym} 290 290 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 410 100 0 0 {name=R3
+N 310 0 360 0 {}
+N 390 20 390 240 {}
+N 420 0 440 0 {}
+C {lab_wire.sym} 440 0 0 0 {name=l3 sig_type=std_logic lab=r2}
+C {devices/capa.sym} 440 110 0 0 {name=C3 m=1 value=0.3f footprint=1206 device="wire load"}
+N 440 0 440 80 {}
+N 440 140 440 240 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 0 3 0 {name=R3
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 410 70 0 0 {name=l19 lab=r2}
-C {lab_pin.sym} 410 130 0 0 {name=l20 lab=r3}
-C {lab_pin.sym} 390 100 0 0 {name=l21 lab=vss}
-C {devices/capa.sym} 370 260 0 0 {name=C3 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 370 230 0 0 {name=l22 lab=r2}
-C {lab_pin.sym} 370 290 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 490 100 0 0 {name=R4
+N 440 0 490 0 {}
+N 520 20 520 240 {}
+N 550 0 570 0 {}
+C {lab_wire.sym} 570 0 0 0 {name=l4 sig_type=std_logic lab=r3}
+C {devices/capa.sym} 570 110 0 0 {name=C4 m=1 value=0.3f footprint=1206 device="wire load"}
+N 570 0 570 80 {}
+N 570 140 570 240 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 650 0 3 0 {name=R4
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 490 70 0 0 {name=l24 lab=r3}
-C {lab_pin.sym} 490 130 0 0 {name=l25 lab=r4}
-C {lab_pin.sym} 470 100 0 0 {name=l26 lab=vss}
-C {devices/capa.sym} 450 260 0 0 {name=C4 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 450 230 0 0 {name=l27 lab=r3}
-C {lab_pin.sym} 450 290 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 570 100 0 0 {name=R5
+N 570 0 620 0 {}
+N 650 20 650 240 {}
+N 680 0 700 0 {}
+C {lab_wire.sym} 700 0 0 0 {name=l5 sig_type=std_logic lab=r4}
+C {devices/capa.sym} 700 110 0 0 {name=C5 m=1 value=0.3f footprint=1206 device="wire load"}
+N 700 0 700 80 {}
+N 700 140 700 240 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 0 3 0 {name=R5
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 570 70 0 0 {name=l29 lab=r4}
-C {lab_pin.sym} 570 130 0 0 {name=l30 lab=r5}
-C {lab_pin.sym} 550 100 0 0 {name=l31 lab=vss}
-C {devices/capa.sym} 530 260 0 0 {name=C5 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 530 230 0 0 {name=l32 lab=r4}
-C {lab_pin.sym} 530 290 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 650 100 0 0 {name=R6
+N 700 0 750 0 {}
+N 780 20 780 240 {}
+N 810 0 830 0 {}
+C {lab_wire.sym} 830 0 0 0 {name=l6 sig_type=std_logic lab=r5}
+C {devices/capa.sym} 830 110 0 0 {name=C6 m=1 value=0.3f footprint=1206 device="wire load"}
+N 830 0 830 80 {}
+N 830 140 830 240 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 910 0 3 0 {name=R6
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 650 70 0 0 {name=l34 lab=r5}
-C {lab_pin.sym} 650 130 0 0 {name=l35 lab=r6}
-C {lab_pin.sym} 630 100 0 0 {name=l36 lab=vss}
-C {devices/capa.sym} 610 260 0 0 {name=C6 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 610 230 0 0 {name=l37 lab=r5}
-C {lab_pin.sym} 610 290 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 730 100 0 0 {name=R7
+N 830 0 880 0 {}
+N 910 20 910 240 {}
+N 940 0 960 0 {}
+C {lab_wire.sym} 960 0 0 0 {name=l7 sig_type=std_logic lab=r6}
+C {devices/capa.sym} 960 110 0 0 {name=C7 m=1 value=0.3f footprint=1206 device="wire load"}
+N 960 0 960 80 {}
+N 960 140 960 240 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 0 3 0 {name=R7
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 730 70 0 0 {name=l39 lab=r6}
-C {lab_pin.sym} 730 130 0 0 {name=l40 lab=r7}
-C {lab_pin.sym} 710 100 0 0 {name=l41 lab=vss}
-C {devices/capa.sym} 690 260 0 0 {name=C7 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 690 230 0 0 {name=l42 lab=r6}
-C {lab_pin.sym} 690 290 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 810 100 0 0 {name=R8
+N 960 0 1010 0 {}
+N 1040 20 1040 240 {}
+N 1070 0 1090 0 {}
+C {lab_wire.sym} 1090 0 0 0 {name=l8 sig_type=std_logic lab=r7}
+C {devices/capa.sym} 1090 110 0 0 {name=C8 m=1 value=0.3f footprint=1206 device="wire load"}
+N 1090 0 1090 80 {}
+N 1090 140 1090 240 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1170 0 3 0 {name=R8
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 810 70 0 0 {name=l44 lab=r7}
-C {lab_pin.sym} 810 130 0 0 {name=l45 lab=r8}
-C {lab_pin.sym} 790 100 0 0 {name=l46 lab=vss}
-C {devices/capa.sym} 770 260 0 0 {name=C8 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 770 230 0 0 {name=l47 lab=r7}
-C {lab_pin.sym} 770 290 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 890 100 0 0 {name=R9
+N 1090 0 1140 0 {}
+N 1170 20 1170 240 {}
+N 1200 0 1220 0 {}
+C {lab_wire.sym} 1220 0 0 0 {name=l9 sig_type=std_logic lab=r8}
+C {devices/capa.sym} 1220 110 0 0 {name=C9 m=1 value=0.3f footprint=1206 device="wire load"}
+N 1220 0 1220 80 {}
+N 1220 140 1220 240 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 0 3 0 {name=R9
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 890 70 0 0 {name=l49 lab=r8}
-C {lab_pin.sym} 890 130 0 0 {name=l50 lab=r9}
-C {lab_pin.sym} 870 100 0 0 {name=l51 lab=vss}
-C {devices/capa.sym} 850 260 0 0 {name=C9 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 850 230 0 0 {name=l52 lab=r8}
-C {lab_pin.sym} 850 290 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 970 100 0 0 {name=R10
+N 1220 0 1270 0 {}
+N 1300 20 1300 240 {}
+N 1330 0 1350 0 {}
+C {lab_wire.sym} 1350 0 0 0 {name=l10 sig_type=std_logic lab=r9}
+C {devices/capa.sym} 1350 110 0 0 {name=C10 m=1 value=0.3f footprint=1206 device="wire load"}
+N 1350 0 1350 80 {}
+N 1350 140 1350 240 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1430 0 3 0 {name=R10
 L=19.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 970 70 0 0 {name=l54 lab=r9}
-C {lab_pin.sym} 970 130 0 0 {name=l55 lab=vctrl}
-C {lab_pin.sym} 950 100 0 0 {name=l56 lab=vss}
-C {devices/capa.sym} 930 260 0 0 {name=C10 m=1 value=0.3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 930 230 0 0 {name=l57 lab=r9}
-C {lab_pin.sym} 930 290 0 0 {name=l58 lab=vss}
-T {ten strips of 19.7 um, 20.6 kohm each: 206 kohm leg, body capacitance distributed} 250 30 0 0 0.2 0.2 {}
-C {ipin.sym} -400 -400 0 0 {name=p59 lab=upb}
-C {ipin.sym} -400 -380 0 0 {name=p60 lab=dn}
-C {iopin.sym} -400 -360 0 0 {name=p61 lab=vctrl}
-C {iopin.sym} -400 -340 0 0 {name=p62 lab=vdd}
-C {iopin.sym} -400 -320 0 0 {name=p63 lab=vss}
+N 1350 0 1400 0 {}
+N 1430 20 1430 240 {}
+C {iopin.sym} 1600 0 0 1 {name=p5 lab=vctrl}
+N 1460 0 1600 0 {}
+C {title.sym} -320 420 0 0 {name=l0 author="tile_pll"}

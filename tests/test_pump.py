@@ -1,0 +1,271 @@
+"""Known answers for the pump bench's measurements: charge per edge, offset, gain, dead zone and lock points."""
+
+import numpy
+import pytest
+
+from tilepll import decks, loop, measure, pump, strike
+
+NETLIST = """
+.subckt pump_filter upb dn preset presetb vpreset vctrl vdd vss
+xvcp upb dn vctrl vdd vss vcp
+.ends
+.subckt vcp upb dn vctrl vdd vss
+xdelay_dn dn dn_late dn_lateb vdd vss vcp_delay
+xleg0 upb dn_late vctrl vdd vss vcp_leg
+xleg1 up_lateb dn vctrl vdd vss vcp_leg
+.ends
+.subckt vcp_leg upb dn vctrl vdd vss
+XM1 pd upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XR1 r1 pd vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
+XR2 vctrl r1 vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
+.ends
+"""
+
+
+# leg probes
+
+def test_leg_probes_name_each_leg_at_its_vctrl_strip():
+    assert pump.leg_probes(NETLIST) == ["@r.xpump.xvcp.xleg0.xr2.x0.rhead[i]", "@r.xpump.xvcp.xleg1.xr2.x0.rhead[i]"]
+
+
+def test_leg_probes_refuse_a_leg_without_a_strip_on_vctrl():
+    with pytest.raises(measure.MeasurementError):
+        pump.leg_probes(NETLIST.replace("XR2 vctrl r1", "XR2 r2 r1"))
+
+
+def test_leg_probes_refuse_a_netlist_without_the_pump():
+    with pytest.raises(measure.MeasurementError):
+        pump.leg_probes(NETLIST.replace(".subckt vcp ", ".subckt other "))
+
+
+# charge per reference edge
+
+def pulse_currents(charges, references, width=0.5e-9, delay=1e-9):
+    """Two leg currents, positive out of the filter, that move the given charges into it after each edge."""
+    time = numpy.linspace(0, references[-1] + 20e-9, 40001)
+    current = numpy.zeros_like(time)
+    for charge, reference in zip(charges, references):
+        inside = (time >= reference + delay) & (time < reference + delay + width)
+        current[inside] = -charge / width
+    return {"time": time, "@r.a[i]": 0.25 * current, "@r.b[i]": 0.75 * current}
+
+
+def test_charges_per_edge_known_answer():
+    references = [3e-9, 18e-9, 33e-9]
+    data = pulse_currents([10e-15, -4e-15, 0.5e-15], references)
+    found = pump.charges_per_edge(data, references)
+    assert found == pytest.approx([10e-15, -4e-15, 0.5e-15], rel=2e-3, abs=2e-18)
+
+
+def test_charges_per_edge_sign_is_into_the_filter():
+    references = [3e-9, 18e-9]
+    data = pulse_currents([6e-15, 6e-15], references)
+    data = {key: -value if key != "time" else value for key, value in data.items()}
+    assert pump.charges_per_edge(data, references) == pytest.approx([-6e-15, -6e-15], rel=2e-3)
+
+
+def test_charges_per_edge_refuse_windows_outside_the_run():
+    references = [3e-9, 18e-9]
+    data = pulse_currents([1e-15, 1e-15], references)
+    with pytest.raises(measure.MeasurementError):
+        pump.charges_per_edge(data, [3e-9, 18e-9, 60e-9])
+
+
+def test_charges_per_edge_refuse_a_run_without_currents():
+    with pytest.raises(measure.MeasurementError):
+        pump.charges_per_edge({"time": numpy.linspace(0, 40e-9, 100)}, [3e-9])
+
+
+# static offset
+
+def test_bracket_zero_interpolates_between_the_bracketing_delays():
+    delays = [-1.5e-9, -0.75e-9, 0.0, 0.75e-9, 1.5e-9]
+    charges = [-40e-15, -20e-15, -5e-15, 25e-15, 60e-15]
+    assert pump.bracket_zero(delays, charges) == pytest.approx(0.75e-9 * 5 / 30)
+
+
+def test_bracket_zero_refuses_a_falling_charge():
+    with pytest.raises(measure.MeasurementError, match="does not rise"):
+        pump.bracket_zero([-1e-9, 0.0, 1e-9], [10e-15, 0.0, -10e-15])
+
+
+def test_bracket_zero_refuses_a_sweep_without_a_zero():
+    with pytest.raises(measure.MeasurementError, match="no zero"):
+        pump.bracket_zero([-1e-9, 0.0, 1e-9], [2e-15, 5e-15, 9e-15])
+
+
+def test_bracket_zero_refuses_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        pump.bracket_zero([-1e-9, 0.0, 1e-9], [-2e-15, float("nan"), 9e-15])
+    with pytest.raises(measure.MeasurementError):
+        pump.bracket_zero([-1e-9, 0.0], [-2e-15, 1e-15, 9e-15])
+
+
+def test_quadratic_zero_of_a_curved_charge():
+    # q = 40 uA * (t - 12 ps) + 2e5 A/s * (t - 12 ps)^2 crosses zero at 12 ps, rising
+    delays = numpy.array([-30e-12, 0.0, 30e-12])
+    charges = 40e-6 * (delays - 12e-12) + 2e5 * (delays - 12e-12) ** 2
+    assert pump.quadratic_zero(delays, charges) == pytest.approx(12e-12, abs=1e-16)
+
+
+def test_quadratic_zero_of_a_straight_charge():
+    delays = numpy.array([100e-12, 130e-12, 160e-12])
+    assert pump.quadratic_zero(delays, 30e-6 * (delays - 141e-12)) == pytest.approx(141e-12, abs=1e-16)
+
+
+def test_quadratic_zero_refuses_a_falling_charge():
+    with pytest.raises(measure.MeasurementError):
+        pump.quadratic_zero([-30e-12, 0.0, 30e-12], [1e-15, 0.0, -1e-15])
+
+
+def test_static_zero_of_a_rising_charge():
+    assert pump._zero((-100e-12, 0.0, 100e-12), [-30e-15, -10e-15, 10e-15]) == pytest.approx(50e-12)
+
+
+# gain and dead zone
+
+def charges_about(lagging, leading, dead_zone=0.0):
+    """Charges at -20, -5, +5 and +20 ps about the offset, flat within dead_zone / 2 of it."""
+    def charge(step):
+        reach = max(abs(step) - dead_zone / 2, 0.0)
+        return lagging * reach if step > 0 else -leading * reach
+    return [charge(step) for step in (-20e-12, -5e-12, 5e-12, 20e-12)]
+
+
+def test_gains_about_known_answer():
+    lagging, leading, clear = pump.gains_about(charges_about(40e-6, 28e-6))
+    assert lagging == pytest.approx(40e-6)
+    assert leading == pytest.approx(28e-6)
+    assert clear
+
+
+@pytest.mark.parametrize("lagging, leading", [(40e-6, 28e-6), (28e-6, 40e-6)])
+def test_gains_about_keep_each_sign_on_its_side(lagging, leading):
+    found = pump.gains_about(charges_about(lagging, leading))
+    assert found[:2] == pytest.approx((lagging, leading))
+
+
+def test_gains_about_see_a_dead_zone():
+    assert not pump.gains_about(charges_about(40e-6, 40e-6, dead_zone=10e-12))[2]
+
+
+def test_gains_about_see_a_step_of_the_wrong_sign():
+    charges = charges_about(40e-6, 40e-6)
+    charges[2] = -charges[2]
+    assert not pump.gains_about(charges)[2]
+
+
+def test_gains_about_refuse_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        pump.gains_about([1e-16, 2e-16, 3e-16])
+    with pytest.raises(measure.MeasurementError):
+        pump.gains_about([-8e-16, -2e-16, float("inf"), 8e-16])
+
+
+def gain(lagging, leading):
+    return pump.Gain(0.9, 0.0, lagging, leading, True, ())
+
+
+def test_gain_ratios_known_answer():
+    lowest, highest = pump.gain_ratios(gain(30e-6, 27e-6), gain(64e-6, 76e-6), gain(35e-6, 28e-6))
+    assert (lowest, highest) == pytest.approx((27 / 70, 35 / 70))
+
+
+def test_gain_ratios_in_both_orders_of_the_edges():
+    edges = (gain(30e-6, 27e-6), gain(35e-6, 28e-6))
+    middle = gain(64e-6, 76e-6)
+    assert pump.gain_ratios(edges[0], middle, edges[1]) == pump.gain_ratios(edges[1], middle, edges[0])
+
+
+def test_gain_ratios_refuse_a_dead_middle():
+    with pytest.raises(measure.MeasurementError):
+        pump.gain_ratios(gain(30e-6, 27e-6), gain(0.0, 0.0), gain(35e-6, 28e-6))
+
+
+# lock points
+
+def band_table(order):
+    """f(band, vctrl) falling 8 % a code, rising 1.2 /V with vctrl; order -1 lists the codes backwards."""
+    table = {}
+    for band in range(16)[::order]:
+        for vctrl in (0.6, 0.9, 1.2):
+            table[band, vctrl] = 1.6e9 * 0.92 ** band * numpy.exp(1.2 * (vctrl - 0.9))
+    return table
+
+
+def run_search(search, table):
+    def measure_points(points):
+        return {point: table[point] for point in points}
+    found, _ = pump.run_searches({"only": search}, measure_points)
+    return found["only"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_searches_agree_with_the_strike_bench(order):
+    table = band_table(order)
+    tuning = decks.Tuning(frequencies=table)
+    assert run_search(pump.upper_edge_search(1.2), table) == strike.band_near_edge(tuning, "upper", 0.6, 1.2)
+    assert run_search(pump.lower_edge_search(0.6), table) == strike.band_near_edge(tuning, "lower", 0.6, 1.2)
+    # 1.6e9 * 0.92**b * e^0.36 >= 1e9 up to b = 9; 1.6e9 * 0.92**b * e^-0.36 <= 1e9 from b = 2
+    assert run_search(pump.upper_edge_search(1.2), table) == 9
+    assert run_search(pump.lower_edge_search(0.6), table) == 2
+
+
+@pytest.mark.parametrize("scale, expected", [(0.96, 5), (1.0, 6)])
+def test_calibration_search_agrees_with_the_loop_bench(monkeypatch, tmp_path, scale, expected):
+    # at VDD/2 band 5 runs 1.012 GHz and band 6 0.931 GHz, so band 5 is nearer; unscaled they run
+    # 1.054 and 0.970 GHz, and band 6 is nearer
+    table = {(band, 0.9): scale * 1.6e9 * 0.92 ** band for band in range(16)}
+
+    def run_tuning(folder, points, name="tuning"):
+        return decks.Tuning(frequencies={point: table[point] for point in points})
+
+    monkeypatch.setattr(decks, "run_tuning", run_tuning)
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
+    assert run_search(pump.calibration_search(0.9), table) == expected
+    assert loop.search_band(tmp_path).band == expected
+
+
+def test_edge_searches_refuse_a_target_out_of_reach():
+    table = {(band, vctrl): 0.5e9 for band in range(16) for vctrl in (0.6, 1.2)}
+    with pytest.raises(measure.MeasurementError):
+        run_search(pump.upper_edge_search(1.2), table)
+    table = {(band, vctrl): 2e9 for band in range(16) for vctrl in (0.6, 1.2)}
+    with pytest.raises(measure.MeasurementError):
+        run_search(pump.lower_edge_search(0.6), table)
+
+
+def test_run_searches_measure_each_point_once():
+    table = band_table(1)
+    asked = []
+
+    def measure_points(points):
+        asked.extend(points)
+        return {point: table[point] for point in points}
+
+    searches = {"upper": pump.upper_edge_search(1.2), "again": pump.upper_edge_search(1.2)}
+    found, known = pump.run_searches(searches, measure_points)
+    assert found == {"upper": 9, "again": 9}
+    assert len(asked) == len(set(asked)) == len(known)
+
+
+def test_lock_on_curve_known_answer():
+    # f = 1e9 + 1.5e9 (v - 0.8) + 1e9 (v - 0.8)^2 crosses 1 GHz at 0.8 V with a slope of 1.5 GHz/V
+    vctrls = numpy.array([0.6, 0.9, 1.2])
+    frequencies = 1e9 + 1.5e9 * (vctrls - 0.8) + 1e9 * (vctrls - 0.8) ** 2
+    vctrl, kvco = pump.lock_on_curve(vctrls, frequencies)
+    assert vctrl == pytest.approx(0.8)
+    assert kvco == pytest.approx(1.5e9)
+
+
+def test_lock_on_curve_reaches_past_a_narrow_span():
+    vctrls = numpy.array([0.85, 0.875, 0.9])
+    frequencies = 1e9 + 1.2e9 * (vctrls - 0.92)
+    with pytest.raises(measure.MeasurementError):
+        pump.lock_on_curve(vctrls, frequencies)
+    assert pump.lock_on_curve(vctrls, frequencies, reach=0.05) == pytest.approx((0.92, 1.2e9))
+
+
+def test_lock_on_curve_refuses_a_falling_curve():
+    with pytest.raises(measure.MeasurementError):
+        pump.lock_on_curve([0.6, 0.9, 1.2], [1.3e9, 1.0e9, 0.8e9])
