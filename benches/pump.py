@@ -45,28 +45,30 @@ def main():
     figure("gain_ratio_max", highest, f"{CHARGE}, window-edge gains over the VDD/2 gain")
     figure("dead_zone_ok", int(all(gain.dead_zone_clear for gain in gains.values())),
            f"{CHARGE}, 5 ps either side of the offset at all three vctrl")
+    figure("switch_gap_ps", min(gain.switch_gap for gain in gains.values()) * 1e12,
+           f"{CHARGE}, gain points at all three vctrl, end of each leg's early pulse to the start of its late one")
 
     # static offset and reference spur at each lock point. The ripple run starts at the offset that the
     # three offsets above give for its vctrl, and its net charge per period over the local gain
-    # corrects it; a correction of over 10 ps runs the ripple again at the corrected offset.
+    # corrects it. A correction of over 10 ps runs the ripple again at the corrected offset, and the
+    # offset then comes from the secant of the two runs.
     vctrls = [gain.vctrl for gain in gains.values()]
     trend = numpy.polyfit(vctrls, [gain.offset for gain in gains.values()], 2)
     slopes = [(gain.lagging + gain.leading) / 2 for gain in gains.values()]
     for point in points:
         where = f"at the {point.name} lock point (band {point.band}, {point.vctrl:.3f} V)"
-        slope = float(numpy.interp(point.vctrl, vctrls, slopes))
-        offset = float(numpy.polyval(trend, point.vctrl))
-        ripple = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}")
-        correction = -ripple.charge / slope
-        if abs(correction) > RERUN_PS * 1e-12:
-            offset += correction
-            ripple = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}_again")
-            correction = -ripple.charge / slope
+        first = float(numpy.polyval(trend, point.vctrl))
+        ripple = pump.locked_ripple(folder, point.band, point.vctrl, first, cost, f"ripple_{point.name}")
+        offset, measured = first - ripple.charge / float(numpy.interp(point.vctrl, vctrls, slopes)), first
+        if abs(offset - first) > RERUN_PS * 1e-12:
+            again = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}_again")
+            measured, offset = offset, pump._zero((first, offset), (ripple.charge, again.charge))
+            ripple = again
         run = f"the ripple run {where} (transistors, schematic)"
-        figure("static_offset_ps", (offset + correction) * 1e12, run + ", its net charge over the gain at that vctrl")
+        figure("static_offset_ps", offset * 1e12, run + ", where its net charge per period is zero")
         stop = pump.RIPPLE_START + pump.RIPPLE_CYCLES * decks.PERIOD
         spur = measure.spur_dbc(ripple.time, ripple.control, decks.REFERENCE_HZ, point.kvco, pump.RIPPLE_START, stop)
-        figure("spur_dbc", spur, f"{run} at {offset * 1e12:.0f} ps with the measured Kvco")
+        figure("spur_dbc", spur, f"{run} at {measured * 1e12:.0f} ps with the measured Kvco")
         figure(f"ripple_{point.name}_charge_fc", ripple.charge * 1e15, run + ", from the legs")
         figure(f"ripple_{point.name}_filter_charge_fc", ripple.filter_charge * 1e15, run + ", from the filter at nominal C1 and C2")
 

@@ -1,16 +1,32 @@
-* pump_filter gain: net charge into the filter per reference cycle against phase error
+* pump_filter gain: charge per pulse pair against phase error, with the detector's pulse shape
 
-.param tphase=0 vstart=0.9
-.param tfall=5.4n overlap=200p period=20n edge=20p
-.param tup={tfall-overlap-max(tphase,0)} tdn={tfall-overlap-max(-tphase,0)}
+.param vstart=0.9
+.param tr=200p edge=20p
 
 Vdd vdd 0 {vdd}
 
-* detector pulses with a common falling edge, as the reset path gives them
-Vup upb_source 0 PULSE({vdd} 0 {tup} {edge} {edge} {tfall-tup-edge} {period})
-Vdn dn_source 0 PULSE(0 {vdd} {tdn} {edge} {edge} {tfall-tdn-edge} {period})
+* detector-shaped pulses, one pair every 15 ns: both end together, the shorter lasts tr and the other
+* tr plus the phase error; offsets -1200, -800, -400, -200, -100, 0, 100, 200, 400, 800, 1200 ps, later feedback lengthening UP
+Vup upb_source 0 PWL(0 {vdd} {5n-tr-0p} {vdd} {5n-tr-0p+edge} 0 {5n} 0 {5n+edge} {vdd} {20n-tr-0p} {vdd} {20n-tr-0p+edge}
++ 0 {20n} 0 {20n+edge} {vdd} {35n-tr-0p} {vdd} {35n-tr-0p+edge} 0 {35n} 0 {35n+edge} {vdd}
++ {50n-tr-0p} {vdd} {50n-tr-0p+edge} 0 {50n} 0 {50n+edge} {vdd} {65n-tr-0p} {vdd} {65n-tr-0p+edge} 0
++ {65n} 0 {65n+edge} {vdd} {80n-tr-0p} {vdd} {80n-tr-0p+edge} 0 {80n} 0 {80n+edge} {vdd}
++ {95n-tr-100p} {vdd} {95n-tr-100p+edge} 0 {95n} 0 {95n+edge} {vdd} {110n-tr-200p} {vdd}
++ {110n-tr-200p+edge} 0 {110n} 0 {110n+edge} {vdd} {125n-tr-400p} {vdd} {125n-tr-400p+edge} 0 {125n}
++ 0 {125n+edge} {vdd} {140n-tr-800p} {vdd} {140n-tr-800p+edge} 0 {140n} 0 {140n+edge} {vdd}
++ {155n-tr-1200p} {vdd} {155n-tr-1200p+edge} 0 {155n} 0 {155n+edge} {vdd})
+Vdn dn_source 0 PWL(0 0 {5n-tr-1200p} 0 {5n-tr-1200p+edge} {vdd} {5n} {vdd} {5n+edge} 0 {20n-tr-800p} 0
++ {20n-tr-800p+edge} {vdd} {20n} {vdd} {20n+edge} 0 {35n-tr-400p} 0 {35n-tr-400p+edge} {vdd} {35n}
++ {vdd} {35n+edge} 0 {50n-tr-200p} 0 {50n-tr-200p+edge} {vdd} {50n} {vdd} {50n+edge} 0 {65n-tr-100p}
++ 0 {65n-tr-100p+edge} {vdd} {65n} {vdd} {65n+edge} 0 {80n-tr-0p} 0 {80n-tr-0p+edge} {vdd} {80n}
++ {vdd} {80n+edge} 0 {95n-tr-0p} 0 {95n-tr-0p+edge} {vdd} {95n} {vdd} {95n+edge} 0 {110n-tr-0p} 0
++ {110n-tr-0p+edge} {vdd} {110n} {vdd} {110n+edge} 0 {125n-tr-0p} 0 {125n-tr-0p+edge} {vdd} {125n}
++ {vdd} {125n+edge} 0 {140n-tr-0p} 0 {140n-tr-0p+edge} {vdd} {140n} {vdd} {140n+edge} 0 {155n-tr-0p}
++ 0 {155n-tr-0p+edge} {vdd} {155n} {vdd} {155n+edge} 0)
 Xup upb_source upb vdd 0 bench_driver
 Xdn dn_source dn vdd 0 bench_driver
+Cw_upb upb 0 6f
+Cw_dn dn 0 6f
 
 * preset off, ladder at VDD/2 behind its source resistance
 Vpreset preset_source 0 0
@@ -21,91 +37,100 @@ Vladder ladder 0 {vdd/2}
 Rladder ladder vpreset 3k
 
 X1 upb dn preset presetb vpreset vctrl vdd 0 pump_filter
+* ring_vco's vctrl gate
+Cring vctrl 0 10f
 
 .ic v(vctrl)={vstart} v(x1.xlf.c1)={vstart}
-.options method=trap
-.tran 2p 62n 0 5p
+.save v(upb) v(dn) v(x1.xvcp.dn_late) v(x1.xvcp.up_late_b) @r.x1.xvcp.xleg0.xr10.x0.rhead[i] @r.x1.xvcp.xleg1.xr10.x0.rhead[i] @r.x1.xvcp.xleg2.xr10.x0.rhead[i] @r.x1.xvcp.xleg3.xr10.x0.rhead[i] @r.x1.xvcp.xleg4.xr10.x0.rhead[i] @r.x1.xvcp.xleg5.xr10.x0.rhead[i] @r.x1.xvcp.xleg6.xr10.x0.rhead[i] @r.x1.xvcp.xleg7.xr10.x0.rhead[i] @r.x1.xvcp.xleg8.xr10.x0.rhead[i] @r.x1.xvcp.xleg9.xr10.x0.rhead[i]
+.options method=gear reltol=1e-4 trtol=1
 
 .control
-let phases = vector(13) * 0
-let phases[0] = -600p
-let phases[1] = -400p
-let phases[2] = -200p
-let phases[3] = -100p
-let phases[4] = -50p
-let phases[5] = -20p
-let phases[6] = 0
-let phases[7] = 20p
-let phases[8] = 50p
-let phases[9] = 100p
-let phases[10] = 200p
-let phases[11] = 400p
-let phases[12] = 600p
-let charges = vector(39) * 0
-let k = 0
+let offsets = vector(11)
+let offsets[0] = -1200e-12
+let offsets[1] = -800e-12
+let offsets[2] = -400e-12
+let offsets[3] = -200e-12
+let offsets[4] = -100e-12
+let offsets[5] = 0e-12
+let offsets[6] = 100e-12
+let offsets[7] = 200e-12
+let offsets[8] = 400e-12
+let offsets[9] = 800e-12
+let offsets[10] = 1200e-12
+let charges = vector(11)
+let block = 0
 foreach vstart 0.6 0.9 1.2
-  foreach tphase -600p -400p -200p -100p -50p -20p 0 20p 50p 100p 200p 400p 600p
-    alterparam vstart = $vstart
-    alterparam tphase = $tphase
-    reset
-    tran 2p 62n 0 5p
+  alterparam vstart = $vstart
+  reset
+  tran 2p 165n 0 1n
 
-    * net charge per cycle: the filter's two capacitors at the kit's corner values, same phase three cycles apart
-    let c1value = @c.x1.xlf.xc1.c1[capacitance]
-    let c2value = @c.x1.xlf.xc2.c1[capacitance]
-    meas tran va1 find v(vctrl) at=2n
-    meas tran vb1 find v(x1.xlf.c1) at=2n
-    meas tran va2 find v(vctrl) at=62n
-    meas tran vb2 find v(x1.xlf.c1) at=62n
-    let charges[k] = (c2value*(va2-va1) + c1value*(vb2-vb1))/3
+  * net charge of each pair, from the legs' currents into vctrl, from 3 ns before the pair to 12 ns after
+  let into = -(@r.x1.xvcp.xleg0.xr10.x0.rhead[i] + @r.x1.xvcp.xleg1.xr10.x0.rhead[i] + @r.x1.xvcp.xleg2.xr10.x0.rhead[i] + @r.x1.xvcp.xleg3.xr10.x0.rhead[i] + @r.x1.xvcp.xleg4.xr10.x0.rhead[i] + @r.x1.xvcp.xleg5.xr10.x0.rhead[i] + @r.x1.xvcp.xleg6.xr10.x0.rhead[i] + @r.x1.xvcp.xleg7.xr10.x0.rhead[i] + @r.x1.xvcp.xleg8.xr10.x0.rhead[i] + @r.x1.xvcp.xleg9.xr10.x0.rhead[i])
+  let k = 0
+  while k < 11
+    let from = (5 + k * 15 - 5) * 1e-9
+    let until = from + 15e-9
+    meas tran q integ into from=$&from to=$&until
+    let charges[k] = q
     let k = k + 1
   end
-end
-print phases charges
 
-* slopes and the zero crossing of each start voltage
-let block = 0
-while block < 3
-  let base = 13 * block
-  let small = (charges[base+7] - charges[base+5]) / 40p * 1e6
-  let wide = (charges[base+9] - charges[base+3]) / 200p * 1e6
-
-  * a zero outside the sweep prints nothing
+  * zero crossing and the secant of the two points about it
   let offset = 9999
-  let local = 0
   let j = 0
-  while j < 12
-    let qa = charges[base+j]
-    let qb = charges[base+j+1]
-    if (qa le 0) & (qb gt 0)
-      let offset = (phases[j] - qa * (phases[j+1] - phases[j]) / (qb - qa)) * 1e12
-      let local = (qb - qa) / (phases[j+1] - phases[j]) * 1e6
+  while j < 10
+    if (charges[j] le 0) & (charges[j+1] gt 0)
+      let offset = (offsets[j] - charges[j] * (offsets[j+1] - offsets[j]) / (charges[j+1] - charges[j])) * 1e12
+      let secant = (charges[j+1] - charges[j]) / (offsets[j+1] - offsets[j]) * 1e6
     end
     let j = j + 1
   end
+
+  * late switch against early switch at the pairs 1.0 and 1.4 ns long: end of the early pulse, start of the late
+  * one, each where its gate is 0.3 V from its off rail
+  let vhigh = @vdd[dc] - 0.3
+  meas tran up_end when v(upb)=$&vhigh rise=1 td=16n
+  meas tran dn_late_start when v(x1.xvcp.dn_late)=0.3 rise=1 td=16n
+  meas tran dn_end when v(dn)=0.3 fall=1 td=136n
+  meas tran up_late_start when v(x1.xvcp.up_late_b)=$&vhigh fall=1 td=136n
+  meas tran up_end_long when v(upb)=$&vhigh rise=1 td=1n
+  meas tran dn_late_start_long when v(x1.xvcp.dn_late)=0.3 rise=1 td=1n
+  meas tran dn_end_long when v(dn)=0.3 fall=1 td=151n
+  meas tran up_late_start_long when v(x1.xvcp.up_late_b)=$&vhigh fall=1 td=151n
+  let gap = (dn_late_start - up_end) * 1e12
+  let other = (up_late_start - dn_end) * 1e12
+  if other lt gap
+    let gap = other
+  end
+  let gap_long = (dn_late_start_long - up_end_long) * 1e12
+  let other = (up_late_start_long - dn_end_long) * 1e12
+  if other lt gap_long
+    let gap_long = other
+  end
+  print charges
   if block eq 0
-    echo i_eff_small_ua_0v6 = $&small
-    echo i_eff_wide_ua_0v6 = $&wide
     if offset lt 9000
       echo offset_ps_0v6 = $&offset
-      echo i_eff_lock_ua_0v6 = $&local
+      echo secant_ua_0v6 = $&secant
     end
+    echo switch_gap_ps_0v6 = $&gap
+    echo switch_gap_long_ps_0v6 = $&gap_long
   end
   if block eq 1
-    echo i_eff_small_ua_0v9 = $&small
-    echo i_eff_wide_ua_0v9 = $&wide
     if offset lt 9000
       echo offset_ps_0v9 = $&offset
-      echo i_eff_lock_ua_0v9 = $&local
+      echo secant_ua_0v9 = $&secant
     end
+    echo switch_gap_ps_0v9 = $&gap
+    echo switch_gap_long_ps_0v9 = $&gap_long
   end
   if block eq 2
-    echo i_eff_small_ua_1v2 = $&small
-    echo i_eff_wide_ua_1v2 = $&wide
     if offset lt 9000
       echo offset_ps_1v2 = $&offset
-      echo i_eff_lock_ua_1v2 = $&local
+      echo secant_ua_1v2 = $&secant
     end
+    echo switch_gap_ps_1v2 = $&gap
+    echo switch_gap_long_ps_1v2 = $&gap_long
   end
   let block = block + 1
 end

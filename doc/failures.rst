@@ -129,12 +129,60 @@ Series resistors in the switches
    offset at the window edges past 300 ps, so they were dropped.
 
 Gain and offset away from mid-rail
-   During the detector's reset overlap both switches are on and every pump output sits at the switches'
-   midpoint, whatever vctrl is. Equal pulses therefore move charge toward mid-rail, and the loop settles
-   with one pulse longer than the other. At tt the small-signal gain falls to 15 to 18 uA at 0.6 and
-   1.2 V, and the static offset reaches hundreds of ps. This is a property of the V-CP with an
-   overlapping detector; it stays open for the loop model to weigh, since a shorter overlap trades
-   against the detector's dead zone.
+   During the detector's reset overlap both switches of every leg were on and every pump output sat at
+   the switches' midpoint, whatever vctrl was. Equal pulses therefore moved charge toward mid-rail, and
+   the small-signal gain fell from 71 to 76 uA at 0.9 V to 15 to 18 uA at 0.6 and 1.2 V (tt). The
+   overlap is now removed by time: half of the legs take DN late and the other half UP late, through a
+   transistor delay longer than every lock pulse, so a leg's two switches never conduct together and no
+   pulse is cut short.
+
+Spur with every leg's DN late
+   Delaying DN in every leg, as first planned, separates the UP and the DN charge of each cycle by the
+   delay. Leg runs at tt (one leg per pulse width and vctrl, combined by superposition with the filter's
+   impedance) gave -33 dBc at 2VDD/3 with a 1.3 ns delay and Kvco of 1.5 GHz/V, and -31 dBc at ss with
+   1.6 ns, against the specification's -32 dBc. With the late side split between DN (legs 0 to 4) and UP
+   (legs 5 to 9) the charge of each sign arrives at both instants, and the same estimate gave -41 to
+   -50 dBc whatever the delay.
+
+Delay chain swallowed short pulses
+   A plain inverter chain long enough for the delay (20 stages at L = 0.3 um, 85 ps a stage) lost every
+   pulse under 240 ps at tt, and 60 fast stages cost 25 s of CPU for 70 ns. The delay cell now carries
+   the start and the stop edge of each pulse as wide pulses down two matched six-stage chains.
+
+Late pulses widened near the shortest width
+   In the first delay cell the stop edge depended on how far hold_stop had risen, and the NOR's inner node
+   discharged while in was high. Between 190 and 250 ps the output grew 1.3 to 1.9 ps for each picosecond
+   of input, which raised the gain of the late-UP legs near zero offset and put a peak of 111 uA into the
+   slope at 0.9 V. stop now follows in by five more gates and the NOR's in_delayed device sits next to the
+   output; the output's end then stays within 3 ps from the shortest pulse up at every corner.
+
+Offset moved by the simulator's charge tolerance
+   The default reltol of 1e-3 gave charges per edge that wandered by 20 fC, and reltol 3e-4 with chgtol
+   1e-15 still put the offset at VDD/3 90 ps from its true place (-280 against -191 ps with the first cell
+   at tt), because ngspice's 10 fC charge tolerance leaves the small drain and delay nodes uncontrolled.
+   The close and gain points run with Gear, reltol 1e-4 and trtol 1, which agree with the trapezoidal
+   method at the same tolerances within 0.07 fC; the trapezoidal method alone at times shrank its steps to
+   3 ps for 7 ns and took four times as long.
+
+Gain at the window edges below 2/3 of the mid-rail gain (three attempts)
+   The time shift makes the side that carries the static offset set the slope for both error signs,
+   which in the plan gives min(vctrl, VDD - vctrl)/R_P, exactly 2/3 of the mid-rail value at VDD/3 and
+   2VDD/3. The leg resistor's body charge breaks this: a pulse of one reset width (about 0.2 ns) still
+   charges the line, so its incremental charge is 1.5 to 2 times V/R, while the long pulse at a window
+   edge (0.6 to 1 ns) sees only V/R. The ratio can therefore only approach 2/3 from below.
+
+   1. The plan as drawn: DN late in every leg and the first loop's switches (1.4 and 0.5 um). Leg runs at
+      tt combined for the detector's pulses gave 0.41 at both edges and offsets of -1.09 and +0.88 ns.
+   2. Least drain charge: both switches at 0.42 um, which cuts the fixed charge per pulse from 6.3 to
+      4.9 fF per volt. The same estimate gave 0.41 to 0.44; the pump bench measures this design (table in
+      the block notes).
+   3. All pulses stretched by 0.15 to 0.3 ns, so that even the mid-rail pulse sees the resistive slope.
+      The estimate gave 0.50 to 0.59 at tt, but the offsets grew to 1.9 ns at ss, outside the bench's
+      1.5 ns search, and the delay would have to exceed 2.5 ns. Shorter legs (103 kohm) were estimated at
+      0.64 to 0.68, but a 500 fC strike on one of them sends 30 to 34 fC to the filter against 23 to 25 fC,
+      which puts the strike equivalent near 490 ps against the specification's 350 ps.
+
+   Attempt 2 is kept. The row stands in ``signoff/pending`` with its best figure.
 
 counter_div
 -----------

@@ -163,7 +163,7 @@ def test_gains_about_refuse_garbled_input():
 
 
 def gain(lagging, leading):
-    return pump.Gain(0.9, 0.0, lagging, leading, True, ())
+    return pump.Gain(0.9, 0.0, lagging, leading, True, (), 1e-9)
 
 
 def test_gain_ratios_known_answer():
@@ -258,14 +258,49 @@ def test_lock_on_curve_known_answer():
     assert kvco == pytest.approx(1.5e9)
 
 
-def test_lock_on_curve_reaches_past_a_narrow_span():
-    vctrls = numpy.array([0.85, 0.875, 0.9])
-    frequencies = 1e9 + 1.2e9 * (vctrls - 0.92)
-    with pytest.raises(measure.MeasurementError):
-        pump.lock_on_curve(vctrls, frequencies)
-    assert pump.lock_on_curve(vctrls, frequencies, reach=0.05) == pytest.approx((0.92, 1.2e9))
-
-
 def test_lock_on_curve_refuses_a_falling_curve():
     with pytest.raises(measure.MeasurementError):
         pump.lock_on_curve([0.6, 0.9, 1.2], [1.3e9, 1.0e9, 0.8e9])
+
+
+# switch gap
+
+def gate_pulse(time, start, stop, kind, vdd=1.8, edge=40e-12):
+    """A gate that turns its switch on from start to stop with linear edges: low for a PMOS, high for an NMOS."""
+    on = numpy.clip(numpy.minimum(time - start, stop - time) / edge + 0.5, 0.0, 1.0)
+    return vdd * (1 - on) if kind == "p" else vdd * on
+
+
+def gate_run(first_end, second_start, references=(3e-9, 18e-9)):
+    """UP on 0.2 ns in each window, DN late from second_start; DN on 0.2 ns, UP late from the same shift."""
+    time = numpy.linspace(0, 33e-9, 66001)
+    data = {"time": time}
+    for node, kind, start, width in (("upb", "p", 0.0, first_end), ("xpump.xvcp.dn_late", "n", second_start, 0.2e-9),
+                                     ("dn", "n", 0.0, first_end), ("xpump.xvcp.up_late_b", "p", second_start, 0.2e-9)):
+        wave = numpy.full_like(time, 1.8 if kind == "p" else 0.0)
+        for reference in references:
+            pulse = gate_pulse(time, reference + start, reference + start + width, kind)
+            inside = (time > reference - 3e-9) & (time < reference + 12e-9)
+            wave[inside] = pulse[inside]
+        data[f"v({node})"] = wave
+    return data, list(references)
+
+
+def test_switch_gaps_known_answer():
+    # each early pulse ends at 0.2 ns plus half an edge past the 0.3 V margin; each late one starts at
+    # 1.5 ns less the same, so the gap is 1.3 ns less one edge times (0.5 - 0.3 / 1.8) * 2
+    data, references = gate_run(0.2e-9, 1.5e-9)
+    expected = 1.3e-9 - 2 * 40e-12 * (0.5 - 0.3 / 1.8)
+    assert pump.switch_gaps(data, references, 1.8) == pytest.approx([expected, expected], rel=1e-3)
+
+
+def test_switch_gaps_see_switches_on_together():
+    data, references = gate_run(1.0e-9, 0.8e-9)
+    assert all(gap < 0 for gap in pump.switch_gaps(data, references, 1.8))
+
+
+def test_switch_gaps_refuse_a_missing_late_pulse():
+    data, references = gate_run(0.2e-9, 1.5e-9)
+    data["v(xpump.xvcp.dn_late)"] = numpy.zeros_like(data["time"])
+    with pytest.raises(measure.MeasurementError):
+        pump.switch_gaps(data, references, 1.8)

@@ -29,15 +29,21 @@ WINDOW_LEAD = 3e-9
 DETECT_AT = 1e-9
 # ring_vco's vctrl input in the charge runs, where the stopped ring would only add run time
 RING_GATE = "cring_gate vctrl 0 10f"
-# The sweep only has to bracket the zero, and the close points find it to a picosecond. The gain
-# points must resolve the charge of a 5 ps step, about 0.15 fC. ngspice's default charge tolerance
-# of 10 fC leaves the small drain and delay-chain nodes to chance, and the late pulses then wander by
-# a picosecond from point to point, so the truncation tolerance is tightened for them.
-SWEEP_OPTIONS = "method=trap reltol=1e-4"
-CLOSE_OPTIONS = "method=trap reltol=3e-4 chgtol=1e-15"
-GAIN_OPTIONS = "method=trap reltol=1e-4 trtol=1"
+# The sweep only has to bracket the zero. The close and gain points must resolve the charge of a
+# 5 ps step, about 0.15 fC: ngspice's default charge tolerance of 10 fC leaves the small drain and
+# delay-chain nodes to chance, which moved the offset at VDD/3 by 90 ps, so the truncation tolerance
+# is tightened there. Gear, because trapezoidal steps at times shrink to a few picoseconds for
+# several nanoseconds while the drains settle, which costs four times the run time.
+SWEEP_OPTIONS = "method=gear reltol=1e-4"
+CLOSE_OPTIONS = "method=gear reltol=1e-4 trtol=1"
+GAIN_OPTIONS = CLOSE_OPTIONS
 
-# Lock points: the second parabola spans this much either side of the first estimate
+# Gates of the early and the late switches of each half of the legs, (early, late, early kind, late kind)
+HALVES = (("upb", "xpump.xvcp.dn_late", "p", "n"), ("dn", "xpump.xvcp.up_late_b", "n", "p"))
+# A gate within this much of its off rail counts as off
+SWITCH_MARGIN = 0.3
+
+# Lock points: the secant spans this much either side of the first estimate
 LOCK_SPAN = 0.025
 
 # Ripple run at the real reference period
@@ -87,7 +93,7 @@ def clock_source(name, edges, width=3e-9, edge=50e-12):
     return f"v{name} {name}_src 0 pwl(" + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")"
 
 
-def charge_deck(vctrl, offsets, probes, name, options):
+def charge_deck(vctrl, offsets, probes, name, options, gates=()):
     """Reference and feedback through pad-like drivers, one pair of edges a point, the feedback edge
     offset by each delay in turn; the detector is released just before the first pair."""
     references = [FIRST_EDGE + index * POINT_SPACING for index in range(len(offsets))]
@@ -112,12 +118,12 @@ def charge_deck(vctrl, offsets, probes, name, options):
         f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
         ".nodeset v(nbias)=0.6",
         f".options klu {options} {decks.CONVERGENCE}",
-        ".save " + " ".join(probes),
+        ".save " + " ".join(probes + [f"v({gate})" for gate in gates]),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 1p {stop:.6e} 0 1n",
-        f"wrdata {name}.txt " + " ".join(probes),
+        f"wrdata {name}.txt " + " ".join(probes + [f"v({gate})" for gate in gates]),
         "rusage",
         ".endc",
     ]
@@ -140,12 +146,15 @@ def charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
     return numpy.diff(numpy.interp(bounds, time, cumulative))
 
 
-def charges(folder, vctrl, offsets, name, cost, options):
-    """Net charge per reference edge at each feedback delay, with the filter started at vctrl."""
-    text, references, stop = charge_deck(vctrl, offsets, leg_probes(sim.netlist().read_text()), name, options)
+def charges(folder, vctrl, offsets, name, cost, options, gates=()):
+    """Net charge per reference edge at each feedback delay, with the filter started at vctrl, and the
+    run's waveforms with the reference edges."""
+    text, references, stop = charge_deck(vctrl, offsets, leg_probes(sim.netlist().read_text()), name, options, gates)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
-    return charges_per_edge(waveform.read_wrdata(Path(folder) / f"{name}.txt"), references)
+    data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
+    currents = {key: value for key, value in data.items() if key == "time" or key.startswith("@")}
+    return charges_per_edge(currents, references), data, references
 
 
 def _zero(delays, charges):
@@ -199,12 +208,12 @@ def static_offset(folder, band, vctrl, guess=None):
     name = f"offset_{tag}{vctrl * 1000:.0f}mv"
     found = []
     if guess is None:
-        swept = charges(folder, vctrl, SWEEP_OFFSETS, f"{name}_sweep", cost, SWEEP_OPTIONS)
+        swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, f"{name}_sweep", cost, SWEEP_OPTIONS)
         found += list(swept)
         guess = bracket_zero(SWEEP_OFFSETS, swept)
     for attempt in range(CLOSE_ROUNDS):
         near = (guess - CLOSE_STEP, guess, guess + CLOSE_STEP)
-        close = charges(folder, vctrl, near, f"{name}_close{attempt}", cost, CLOSE_OPTIONS)
+        close, _, _ = charges(folder, vctrl, near, f"{name}_close{attempt}", cost, CLOSE_OPTIONS)
         found += list(close)
         offset = quadratic_zero(near, close)
         if abs(offset - guess) <= CLOSE_STEP:
@@ -223,6 +232,7 @@ class Gain:
     leading: float     # A, for an earlier one
     dead_zone_clear: bool
     charges: tuple
+    switch_gap: float  # s, least time from the end of a leg's early pulse to the start of its late one
 
 
 def gains_about(charges, gain_step=GAIN_STEP, dead_zone_step=DEAD_ZONE_STEP):
@@ -245,9 +255,47 @@ def small_signal(folder, vctrl, cost):
     offset, _, (seconds, nanoseconds) = static_offset(folder, None, vctrl)
     cost.add(seconds, nanoseconds)
     steps = (-GAIN_STEP, -DEAD_ZONE_STEP, DEAD_ZONE_STEP, GAIN_STEP)
-    found = charges(folder, vctrl, [offset + step for step in steps], f"gain_{vctrl * 1000:.0f}mv", cost, GAIN_OPTIONS)
+    gates = sorted({gate for half in HALVES for gate in half[:2]})
+    found, data, references = charges(folder, vctrl, [offset + step for step in steps], f"gain_{vctrl * 1000:.0f}mv",
+                                      cost, GAIN_OPTIONS, gates)
     lagging, leading, clear = gains_about(found)
-    return Gain(vctrl, offset, lagging, leading, clear, tuple(found))
+    return Gain(vctrl, offset, lagging, leading, clear, tuple(found), min(switch_gaps(data, references, decks.vdd())))
+
+
+def _gate(data, node):
+    names = [key for key in data if key.lower() == f"v({node})"]
+    if len(names) != 1:
+        raise measure.MeasurementError(f"no single waveform of {node}")
+    return data[names[0]]
+
+
+def _on_interval(time, gate, kind, vdd, start, stop, margin):
+    """First interval inside [start, stop) where a switch of this kind is on, from its gate voltage."""
+    inside = (time >= start) & (time < stop)
+    level = vdd - margin if kind == "p" else margin
+    edge_on, edge_off = ("fall", "rise") if kind == "p" else ("rise", "fall")
+    ons = measure.crossings(time[inside], gate[inside], level, edge_on)
+    offs = measure.crossings(time[inside], gate[inside], level, edge_off)
+    if len(ons) != 1 or len(offs) != 1 or offs[0] <= ons[0]:
+        raise measure.MeasurementError(f"no single pulse of a {kind}MOS gate between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return ons[0], offs[0]
+
+
+def switch_gaps(data, references, vdd, spacing=POINT_SPACING, lead=WINDOW_LEAD, margin=SWITCH_MARGIN):
+    """For each reference edge, the least time from the end of a leg's early pulse to the start of its
+    late one, over both halves of the legs. A switch counts as on while its gate is more than margin
+    away from its off rail; a negative gap means the two switches conducted together."""
+    time = data["time"]
+    gaps = []
+    for reference in references:
+        start, stop = reference - lead, reference - lead + spacing
+        gap = numpy.inf
+        for early, late, early_kind, late_kind in HALVES:
+            _, early_end = _on_interval(time, _gate(data, early), early_kind, vdd, start, stop, margin)
+            late_start, _ = _on_interval(time, _gate(data, late), late_kind, vdd, start, stop, margin)
+            gap = min(gap, late_start - early_end)
+        gaps.append(float(gap))
+    return gaps
 
 
 def gain_ratios(low, middle, high):
@@ -341,25 +389,23 @@ class LockPoint:
     kvco: float
 
 
-def lock_on_curve(vctrls, frequencies, target=loop.TARGET_HZ, reach=0.0):
-    """Lock vctrl and oscillator gain from the parabola through three points of a band's curve. With
-    reach the crossing may lie that far outside the points, which serves a narrow span about an
-    estimate; without it the target must lie within their frequencies."""
+def lock_on_curve(vctrls, frequencies, target=loop.TARGET_HZ):
+    """Lock vctrl and oscillator gain from the parabola through three points of a band's curve, whose
+    frequencies must span the target."""
     vctrls, frequencies = numpy.asarray(vctrls, dtype=float), numpy.asarray(frequencies, dtype=float)
     if vctrls.shape != (3,) or frequencies.shape != (3,) or not numpy.all(numpy.isfinite(frequencies)):
         raise measure.MeasurementError("a lock point needs the band's frequency at three control voltages")
     if numpy.any(numpy.diff(vctrls) <= 0) or numpy.any(numpy.diff(frequencies) <= 0):
         raise measure.MeasurementError("the tuning curve does not rise with vctrl")
-    if not reach and not frequencies[0] <= target <= frequencies[-1]:
+    if not frequencies[0] <= target <= frequencies[-1]:
         raise measure.MeasurementError(f"{target / 1e6:.0f} MHz is outside the band's range "
                                        f"{frequencies[0] / 1e6:.0f} to {frequencies[-1] / 1e6:.0f} MHz")
     curve = numpy.polyfit(vctrls, frequencies, 2)
     slope = numpy.polyder(curve)
     crossings = [root.real for root in numpy.roots(curve - [0, 0, target])
-                 if abs(root.imag) < 1e-9 and vctrls[0] - reach <= root.real <= vctrls[-1] + reach
-                 and numpy.polyval(slope, root.real) > 0]
+                 if abs(root.imag) < 1e-9 and vctrls[0] <= root.real <= vctrls[-1] and numpy.polyval(slope, root.real) > 0]
     if len(crossings) != 1:
-        raise measure.MeasurementError("the band's curve does not cross the target once, rising, near these points")
+        raise measure.MeasurementError("the band's curve does not cross the target once, rising, in the window")
     return float(crossings[0]), float(numpy.polyval(slope, crossings[0]))
 
 
@@ -367,7 +413,7 @@ def lock_points(folder, cost, target=loop.TARGET_HZ):
     """The calibration's band at VDD/2 and the bands that put the target near the upper and the lower
     window edge (as the strike bench chooses them), each with its lock vctrl and oscillator gain. A
     parabola through each band's frequencies at VDD/3, VDD/2 and 2VDD/3 gives a first estimate, and
-    a second through it and points 25 mV either side gives the lock point."""
+    the secant of two points 25 mV either side of it gives the lock point and the gain."""
     vdd = decks.vdd()
     low, middle, high = vdd / 3, vdd / 2, 2 * vdd / 3
     rounds = iter(range(100))
@@ -386,12 +432,14 @@ def lock_points(folder, cost, target=loop.TARGET_HZ):
     estimates = {name: round(lock_on_curve((low, middle, high), [known[band, vctrl] for vctrl in (low, middle, high)],
                                            target)[0], 5) for name, band in bands.items()}
     known.update(measure_points(sorted({(bands[name], round(estimate + side, 5)) for name, estimate in estimates.items()
-                                        for side in (-LOCK_SPAN, 0.0, LOCK_SPAN)})))
+                                        for side in (-LOCK_SPAN, LOCK_SPAN)})))
     found = []
     for name in ("lower", "middle", "upper"):
-        span = [round(estimates[name] + side, 5) for side in (-LOCK_SPAN, 0.0, LOCK_SPAN)]
-        vctrl, kvco = lock_on_curve(span, [known[bands[name], vctrl] for vctrl in span], target, reach=2 * LOCK_SPAN)
-        found.append(LockPoint(name, bands[name], vctrl, kvco))
+        below, above = round(estimates[name] - LOCK_SPAN, 5), round(estimates[name] + LOCK_SPAN, 5)
+        slope = (known[bands[name], above] - known[bands[name], below]) / (above - below)
+        if slope <= 0:
+            raise measure.MeasurementError(f"band {bands[name]} does not rise with vctrl near its lock point")
+        found.append(LockPoint(name, bands[name], below + (target - known[bands[name], below]) / slope, slope))
     return found
 
 

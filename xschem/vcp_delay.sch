@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {vcp_delay: pulse delay for the late half of the pump legs} -160 -640 0 0 0.8 0.8 {}
-T {late (late_b inverted) repeats the pulse on in about 1.8 ns later at tt (1.3 ns ff at -40 C, 2.5 ns ss at 125 C), 50 ps wider.} -160 -560 0 0 0.3 0.3 {}
+T {late (and late_b inverted) repeats the pulse on in 1.83 ns later at tt (1.34 ns ff -40 C, 2.52 ns ss 125 C), 0.15 ns wider.} -160 -560 0 0 0.3 0.3 {}
 T {A delay longer than every lock pulse keeps the early and the late switch of a leg from conducting together.} -160 -530 0 0 0.3 0.3 {}
 T {The start and the stop edge travel down separate six-stage chains as wide pulses, so a 0.16 ns pulse is not} -160 -500 0 0 0.3 0.3 {}
-T {swallowed by slow stages: hold_start stays high for about 1 ns after in falls, stop marks the falling edge.} -160 -470 0 0 0.3 0.3 {}
+T {swallowed by slow stages: start stays high for about 1 ns after in falls, and stop rises when in falls.} -160 -470 0 0 0.3 0.3 {}
 T {Operating point: 1.71 to 1.89 V, -40 to 125 C; in is dn (or up) from the detector, once per 20 ns.} -160 -440 0 0 0.3 0.3 {}
 T {INPUT AND START} -140 -330 0 0 0.55 0.55 {layer=4}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
@@ -338,11 +338,11 @@ N 560 760 560 920 {}
 N 420 700 500 700 {}
 N 540 700 560 700 {}
 C {lab_wire.sym} 560 700 0 0 {name=l14 sig_type=std_logic lab=hold_stop_b}
-C {sky130_fd_pr/pfet_01v8.sym} 220 1180 0 0 {name=MP_in_delayed L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 220 1180 0 0 {name=MP_in_delayed1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 220 1300 0 0 {name=MN_in_delayed L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 220 1300 0 0 {name=MN_in_delayed1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -356,14 +356,99 @@ N 240 1180 260 1180 {}
 N 260 1180 260 1100 {}
 N 240 1300 260 1300 {}
 N 260 1300 260 1460 {}
-T {stop rises two gates after in falls} 190 1468 0 0 0.2 0.2 {layer=8}
 N 60 1240 200 1240 {}
-C {lab_wire.sym} 300 1240 0 0 {name=l15 sig_type=std_logic lab=in_delayed}
-C {sky130_fd_pr/pfet_01v8.sym} 760 600 0 0 {name=MP_stop_in L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 240 1240 280 1240 {}
+C {lab_wire.sym} 280 1240 0 0 {name=l15 sig_type=std_logic lab=in_delayed1}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1180 0 0 {name=MP_in_delayed2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 760 660 0 0 {name=MP_stop_hold L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 360 1300 0 0 {name=MN_in_delayed2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 340 1180 340 1240 {}
+N 340 1240 340 1300 {}
+N 380 1210 380 1240 {}
+N 380 1240 380 1270 {}
+N 380 1150 380 1100 {}
+N 380 1330 380 1460 {}
+N 380 1180 400 1180 {}
+N 400 1180 400 1100 {}
+N 380 1300 400 1300 {}
+N 400 1300 400 1460 {}
+N 280 1240 340 1240 {}
+N 380 1240 420 1240 {}
+C {lab_wire.sym} 420 1240 0 0 {name=l16 sig_type=std_logic lab=in_delayed2}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1180 0 0 {name=MP_in_delayed3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MN_in_delayed3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 480 1180 480 1240 {}
+N 480 1240 480 1300 {}
+N 520 1210 520 1240 {}
+N 520 1240 520 1270 {}
+N 520 1150 520 1100 {}
+N 520 1330 520 1460 {}
+N 520 1180 540 1180 {}
+N 540 1180 540 1100 {}
+N 520 1300 540 1300 {}
+N 540 1300 540 1460 {}
+N 420 1240 480 1240 {}
+N 520 1240 560 1240 {}
+C {lab_wire.sym} 560 1240 0 0 {name=l17 sig_type=std_logic lab=in_delayed3}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1180 0 0 {name=MP_in_delayed4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1300 0 0 {name=MN_in_delayed4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 620 1180 620 1240 {}
+N 620 1240 620 1300 {}
+N 660 1210 660 1240 {}
+N 660 1240 660 1270 {}
+N 660 1150 660 1100 {}
+N 660 1330 660 1460 {}
+N 660 1180 680 1180 {}
+N 680 1180 680 1100 {}
+N 660 1300 680 1300 {}
+N 680 1300 680 1460 {}
+N 560 1240 620 1240 {}
+N 660 1240 700 1240 {}
+C {lab_wire.sym} 700 1240 0 0 {name=l18 sig_type=std_logic lab=in_delayed4}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1180 0 0 {name=MP_in_delayed L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1300 0 0 {name=MN_in_delayed L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 760 1180 760 1240 {}
+N 760 1240 760 1300 {}
+N 800 1210 800 1240 {}
+N 800 1240 800 1270 {}
+N 800 1150 800 1100 {}
+N 800 1330 800 1460 {}
+N 800 1180 820 1180 {}
+N 820 1180 820 1100 {}
+N 800 1300 820 1300 {}
+N 820 1300 820 1460 {}
+N 700 1240 760 1240 {}
+N 800 1240 840 1240 {}
+C {lab_wire.sym} 880 1240 0 0 {name=l19 sig_type=std_logic lab=in_delayed}
+T {five gates: stop rises well after hold_stop is set, even for the shortest pulse} 200 1470 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 760 600 0 0 {name=MP_stop_hold L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 760 660 0 0 {name=MP_stop_in L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -378,7 +463,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 780 570 780 560 {}
 N 780 600 800 600 {}
 N 800 600 800 560 {}
-C {lab_wire.sym} 780 630 0 0 {name=l16 sig_type=std_logic lab=stop_mid}
+C {lab_wire.sym} 780 630 0 0 {name=l20 sig_type=std_logic lab=stop_mid}
 N 780 660 800 660 {}
 N 800 660 800 600 {}
 N 780 690 780 710 {}
@@ -391,15 +476,17 @@ N 780 760 800 760 {}
 N 800 760 800 920 {}
 N 880 760 900 760 {}
 N 900 760 900 920 {}
-N 240 1240 700 1240 {}
-N 700 1240 700 760 {}
+N 840 1240 1200 1240 {}
+N 1200 1240 1200 930 {}
+N 1200 930 700 930 {}
+N 700 930 700 760 {}
 N 700 760 740 760 {}
-N 700 760 700 600 {}
-N 700 600 740 600 {}
+N 700 760 700 660 {}
+N 700 660 740 660 {}
 N 560 700 600 700 {}
-N 600 700 600 660 {}
-N 600 660 740 660 {}
-N 720 660 720 850 {}
+N 600 700 600 600 {}
+N 600 600 740 600 {}
+N 720 600 720 850 {}
 N 720 850 820 850 {}
 N 820 850 820 760 {}
 N 820 760 840 760 {}
@@ -407,8 +494,9 @@ C {devices/capa.sym} 980 760 0 0 {name=C_stop m=1 value=1f footprint=1206 device
 N 880 710 980 710 {}
 N 980 710 980 730 {}
 N 980 790 980 920 {}
-C {lab_wire.sym} 940 710 0 0 {name=l17 sig_type=std_logic lab=stop}
-T {NOR: P 1.68 / 0.15 µm in series, N 0.42 / 0.15 µm} 720 930 0 0 0.2 0.2 {layer=8}
+C {lab_wire.sym} 940 710 0 0 {name=l21 sig_type=std_logic lab=stop}
+T {NOR: P 1.68 / 0.15 µm in series, N 0.42 / 0.15 µm;} 720 930 0 0 0.2 0.2 {layer=8}
+T {in_delayed next to stop, so stop_mid waits charged} 720 946 0 0 0.2 0.2 {layer=8}
 T {STOP CHAIN} 1080 430 0 0 0.55 0.55 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 650 0 0 {name=MP_stop1 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -433,7 +521,7 @@ C {devices/capa.sym} 1200 770 0 0 {name=C_stop1 m=1 value=0.5f footprint=1206 de
 N 1140 710 1200 710 {}
 N 1200 710 1200 740 {}
 N 1200 800 1200 920 {}
-C {lab_wire.sym} 1180 710 0 0 {name=l18 sig_type=std_logic lab=stop1}
+C {lab_wire.sym} 1180 710 0 0 {name=l22 sig_type=std_logic lab=stop1}
 C {sky130_fd_pr/pfet_01v8.sym} 1290 650 0 0 {name=MP_stop2 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -457,7 +545,7 @@ C {devices/capa.sym} 1370 770 0 0 {name=C_stop2 m=1 value=0.5f footprint=1206 de
 N 1310 710 1370 710 {}
 N 1370 710 1370 740 {}
 N 1370 800 1370 920 {}
-C {lab_wire.sym} 1350 710 0 0 {name=l19 sig_type=std_logic lab=stop2}
+C {lab_wire.sym} 1350 710 0 0 {name=l23 sig_type=std_logic lab=stop2}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 650 0 0 {name=MP_stop3 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -481,7 +569,7 @@ C {devices/capa.sym} 1540 770 0 0 {name=C_stop3 m=1 value=0.5f footprint=1206 de
 N 1480 710 1540 710 {}
 N 1540 710 1540 740 {}
 N 1540 800 1540 920 {}
-C {lab_wire.sym} 1520 710 0 0 {name=l20 sig_type=std_logic lab=stop3}
+C {lab_wire.sym} 1520 710 0 0 {name=l24 sig_type=std_logic lab=stop3}
 C {sky130_fd_pr/pfet_01v8.sym} 1630 650 0 0 {name=MP_stop4 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -505,7 +593,7 @@ C {devices/capa.sym} 1710 770 0 0 {name=C_stop4 m=1 value=0.5f footprint=1206 de
 N 1650 710 1710 710 {}
 N 1710 710 1710 740 {}
 N 1710 800 1710 920 {}
-C {lab_wire.sym} 1690 710 0 0 {name=l21 sig_type=std_logic lab=stop4}
+C {lab_wire.sym} 1690 710 0 0 {name=l25 sig_type=std_logic lab=stop4}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 650 0 0 {name=MP_stop5 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -529,7 +617,7 @@ C {devices/capa.sym} 1880 770 0 0 {name=C_stop5 m=1 value=0.5f footprint=1206 de
 N 1820 710 1880 710 {}
 N 1880 710 1880 740 {}
 N 1880 800 1880 920 {}
-C {lab_wire.sym} 1860 710 0 0 {name=l22 sig_type=std_logic lab=stop5}
+C {lab_wire.sym} 1860 710 0 0 {name=l26 sig_type=std_logic lab=stop5}
 C {sky130_fd_pr/pfet_01v8.sym} 1970 650 0 0 {name=MP_stop6 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -553,7 +641,7 @@ C {devices/capa.sym} 2050 770 0 0 {name=C_stop6 m=1 value=0.5f footprint=1206 de
 N 1990 710 2050 710 {}
 N 2050 710 2050 740 {}
 N 2050 800 2050 920 {}
-C {lab_wire.sym} 2030 710 0 0 {name=l23 sig_type=std_logic lab=stop_late}
+C {lab_wire.sym} 2030 710 0 0 {name=l27 sig_type=std_logic lab=stop_late}
 T {1 / 0.42 µm at L 0.65 µm: about 0.3 ns a stage at tt;} 1080 930 0 0 0.2 0.2 {layer=8}
 T {both chains alike, so the pulse width survives} 1080 946 0 0 0.2 0.2 {layer=8}
 T {RECOMBINE} 2180 430 0 0 0.55 0.55 {layer=4}
@@ -577,7 +665,7 @@ N 2240 770 2260 770 {}
 N 2260 770 2260 920 {}
 N 2050 710 2200 710 {}
 N 2240 710 2280 710 {}
-C {lab_wire.sym} 2280 710 0 0 {name=l24 sig_type=std_logic lab=stop_late_b}
+C {lab_wire.sym} 2280 710 0 0 {name=l28 sig_type=std_logic lab=stop_late_b}
 C {sky130_fd_pr/pfet_01v8.sym} 2440 650 0 0 {name=MP_late_start L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -605,7 +693,7 @@ N 2460 710 2460 740 {}
 N 2560 680 2560 710 {}
 N 2560 710 2460 710 {}
 N 2460 800 2460 820 {}
-C {lab_wire.sym} 2460 810 0 0 {name=l25 sig_type=std_logic lab=late_mid}
+C {lab_wire.sym} 2460 810 0 0 {name=l29 sig_type=std_logic lab=late_mid}
 N 2460 880 2460 920 {}
 N 2460 770 2480 770 {}
 N 2480 770 2480 850 {}
@@ -643,7 +731,7 @@ N 2740 770 2760 770 {}
 N 2760 770 2760 920 {}
 T {2 / 1 µm: four NMOS gates and 15 fF} 2690 928 0 0 0.2 0.2 {layer=8}
 N 2560 710 2700 710 {}
-C {lab_wire.sym} 2640 710 0 0 {name=l26 sig_type=std_logic lab=late_b}
+C {lab_wire.sym} 2640 710 0 0 {name=l30 sig_type=std_logic lab=late_b}
 N 2640 710 2640 540 {}
 N 2640 540 2860 540 {}
 C {opin.sym} 2860 540 0 0 {name=p4 lab=late_b}
@@ -655,8 +743,8 @@ N 1920 -140 2800 -140 {}
 N 2800 -140 2800 560 {}
 N -140 560 2800 560 {}
 N -100 920 2800 920 {}
-N -140 1100 340 1100 {}
-N -100 1460 340 1460 {}
+N -140 1100 860 1100 {}
+N -100 1460 860 1460 {}
 N -140 -140 -140 560 {}
 N -140 560 -140 1100 {}
 N -100 220 -100 920 {}
