@@ -51,19 +51,24 @@ def main():
     # static offset and reference spur at each lock point. The ripple run starts at the offset that the
     # three offsets above give for its vctrl, and its net charge per period over the local gain
     # corrects it. A correction of over 10 ps runs the ripple again at the corrected offset, and the
-    # offset then comes from the secant of the two runs.
+    # offset then comes from the secant of the two runs. Two lock points in one band (the slow corner
+    # can give the calibration's band and the lower-edge band alike) share their runs.
     vctrls = [gain.vctrl for gain in gains.values()]
     trend = numpy.polyfit(vctrls, [gain.offset for gain in gains.values()], 2)
     slopes = [(gain.lagging + gain.leading) / 2 for gain in gains.values()]
+    found = {}
     for point in points:
         where = f"at the {point.name} lock point (band {point.band}, {point.vctrl:.3f} V)"
-        first = float(numpy.polyval(trend, point.vctrl))
-        ripple = pump.locked_ripple(folder, point.band, point.vctrl, first, cost, f"ripple_{point.name}")
-        offset, measured = first - ripple.charge / float(numpy.interp(point.vctrl, vctrls, slopes)), first
-        if abs(offset - first) > RERUN_PS * 1e-12:
-            again = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}_again")
-            measured, offset = offset, pump._zero((first, offset), (ripple.charge, again.charge))
-            ripple = again
+        if (point.band, point.vctrl) not in found:
+            first = float(numpy.polyval(trend, point.vctrl))
+            ripple = pump.locked_ripple(folder, point.band, point.vctrl, first, cost, f"ripple_{point.name}")
+            offset, measured = first - ripple.charge / float(numpy.interp(point.vctrl, vctrls, slopes)), first
+            if abs(offset - first) > RERUN_PS * 1e-12:
+                again = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}_again")
+                measured, offset = offset, pump._zero((first, offset), (ripple.charge, again.charge))
+                ripple = again
+            found[point.band, point.vctrl] = offset, measured, ripple
+        offset, measured, ripple = found[point.band, point.vctrl]
         run = f"the ripple run {where} (transistors, schematic)"
         figure("static_offset_ps", offset * 1e12, run + ", where its net charge per period is zero")
         stop = pump.RIPPLE_START + pump.RIPPLE_CYCLES * decks.PERIOD

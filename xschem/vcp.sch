@@ -125,11 +125,11 @@ N 360 260 390 260 {}
 C {lab_pin.sym} 390 260 0 1 {name=p25 lab=vss}
 T {1.3 ns at ff and -40 C, 2.5 ns at ss and 125 C:} 220 320 0 0 0.2 0.2 {layer=8}
 T {above every lock pulse, about 20 % of the period at most} 220 336 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1260 0 0 {name=MP_up L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 1260 0 0 {name=MP_up L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1380 0 0 {name=MN_up L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 1380 0 0 {name=MN_up L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -143,7 +143,7 @@ N 120 1260 140 1260 {}
 N 140 1260 140 1210 {}
 N 120 1380 140 1380 {}
 N 140 1380 140 1430 {}
-T {0.84 / 0.42 µm: one delay input} 70 1438 0 0 0.2 0.2 {layer=8}
+T {2 / 1 µm: keeps a 0.16 ns pulse whole into the delay} 70 1438 0 0 0.2 0.2 {layer=8}
 N -200 0 -200 1320 {}
 N -200 1320 80 1320 {}
 C {vcp_delay.sym} 300 1320 0 0 {name=xdelay_up}

@@ -4,138 +4,189 @@ pump_filter
 Design
 ------
 
-The block is the loop's voltage-based charge pump (``vcp``) and its loop filter
-(``loop_filter``). The pump has four identical legs (``vcp_leg``). Each leg is a
-PMOS switch from vdd and an NMOS switch to vss, both driving the leg's drain
-node ``pd``, and a 206 kΩ res_high_po_0p35 resistor from ``pd`` to vctrl. The
-resistor is drawn as ten series strips of 19.7 µm, so that the charge stored
-along its body is simulated where it sits. A pulse on UP or DN switches the
-leg's end of the resistor to a rail, and the current into the filter follows
-the voltage across the resistor rather than a current source.
+The block is the loop's voltage-based charge pump (``vcp``) and its loop filter (``loop_filter``).
+The pump has ten identical legs (``vcp_leg``). Each leg is a PMOS switch from vdd and an NMOS switch to
+vss, both on the leg's drain node ``pd``, and a 206 kΩ res_high_po_0p35 resistor from ``pd`` to vctrl.
+The resistor is drawn as ten series strips of 19.7 µm, so that the charge stored along its body is
+simulated where it sits. A pulse switches the leg's end of the resistor to a rail, and the current into
+the filter follows the voltage across the resistor rather than a current source. Between pulses both
+switches are off and ``pd`` settles back to vctrl within about 3 ns.
 
-The filter is C2 = 8 pF from vctrl to vss and R2 = 2.25 kΩ (res_high_po_1p41) in
-series with C1 = 160 pF (88 cap_mim_m3_1 units of 30 × 30 µm). C2 is four units of
-30 × 33 µm, so the MIM area is 83,000 µm². While preset is high, two
-transmission gates (N 10 µm, P 20 µm) tie vctrl and the C1 node to vpreset.
+The detector's UP and DN pulses overlap for one reset width (about 0.2 ns at tt) and end together. If
+both switches of a leg followed them directly, both would conduct during the overlap and park ``pd`` at
+their midpoint, which is what cut the first loop's gain at the window edges to a fifth of its mid-rail
+value. Instead, one side of every leg is driven late, through a transistor delay longer than every lock
+pulse:
 
-The plan's filter was 4.5 kΩ, 80 pF and 4 pF. The ring's gain came out about twice
-the plan's, and the strike's phase goes as R2 times Kvco, so R2 was halved and C1
-and C2 doubled, which keeps the loop gain, the zero and the C2 pole. The figures
-below that depend on the filter (ripple, strike charge into the filter, preset
-settling) were measured with the plan's filter and have not been rerun with the
-new one; the sign-off benches measure the spur and the strike on the new filter.
+- legs 0 to 4 take UP from ``upb`` at once and DN late, from ``dn_late``;
+- legs 5 to 9 take DN from ``dn`` at once and UP late, from ``up_late_b``.
 
-We use four legs instead of sixteen. The resistor body holds charge, so a short
-pulse moves several times more charge than V·t/R, and four legs already give
-76 µA of small-signal gain at 0.9 V (tt). The charge per leg does not depend on
-the number of legs, so the gain scales with the leg count.
+The late pulse of a leg starts after its early pulse has ended, so the two switches never conduct
+together, and each pulse keeps its whole width, so no dead zone opens. Because the late side is split
+between DN and UP, charge of both signs still arrives at both instants, and the reference ripple stays
+close to that of a pump without delay. With every leg's DN late, leg runs put the spur at about -33 dBc
+at tt, since the UP and the DN charge of a cycle were then 1.5 to 2 ns apart.
+
+The delay cell (``vcp_delay``) must pass pulses from 0.16 ns up without shortening them, and a chain of
+slow stages would swallow them. The cell therefore turns each pulse into two wide pulses. ``start``
+rises with the input and is held high for about 1 ns after it falls (``hold_start``), and ``stop``
+rises when the input falls, for as long as ``hold_stop`` lasts. Both travel down matched chains of six
+inverters at L = 0.65 µm, and ``late_b`` is the NAND of ``start_late`` and the inverse of ``stop_late``.
+The late pulse is therefore the input pulse moved by the chain delay and widened by a fixed 0.13 to
+0.23 ns. ``stop`` follows the input through five more gates, so that ``hold_stop`` is set before it
+rises even for the shortest pulse, and the NOR that makes it has its ``in_delayed`` device next to the
+output, so that its inner node waits charged. The end of the late pulse then stays within 3 ps of a
+fixed delay after the input's end, from the shortest pulse up, at every corner and crossing.
+
+The filter is C2 = 8 pF from vctrl to vss and R2 = 2.25 kΩ (res_high_po_1p41) in series with C1 = 160 pF
+(88 cap_mim_m3_1 units of 30 × 30 µm). C2 is four units of 30 × 33 µm, so the MIM area is 83,000 µm².
+While preset is high, two transmission gates (N 10 µm, P 20 µm) tie vctrl and the C1 node to vpreset.
+The filter values are unchanged, since the spur stays far below its limit.
 
 Ports
 -----
 
-========  =========  ====================================================
+========  =========  ====================================================================
 Port      Direction  Function
-========  =========  ====================================================
-upb       in         UP, active low, gates of the four PMOS switches
-dn        in         DN, active high, gates of the four NMOS switches
+========  =========  ====================================================================
+upb       in         UP, active low: PMOS gates of legs 0 to 4 and the UP delay cell
+dn        in         DN, active high: NMOS gates of legs 5 to 9 and the DN delay cell
 preset    in         active high, ties vctrl and the C1 node to vpreset
 presetb   in         complement of preset
 vpreset   inout      VDD/2 from bias_beta
 vctrl     inout      control voltage to ring_vco
 vdd       supply
 vss       supply
-========  =========  ====================================================
+========  =========  ====================================================================
 
-With the block instantiated as ``x1``, the drain nodes are ``x1.xvcp.xleg0.pd``
-to ``x1.xvcp.xleg3.pd`` and the C1 node is ``x1.xlf.c1``. The gate load is
-25 fF on upb and 22 fF on dn at tt, each with a 20 fF wire estimate.
+With the block instantiated as ``x1``, the drain nodes are ``x1.xvcp.xleg0.pd`` to ``x1.xvcp.xleg9.pd``,
+the late drives are ``x1.xvcp.dn_late`` and ``x1.xvcp.up_late_b``, and the C1 node is ``x1.xlf.c1``. The
+last strip of each leg is ``XR10`` with its M end on vctrl, whose head current the benches read.
 
 Sizes
 -----
 
-=============  ======================  =================================================
-Device         Size                    Reason
-=============  ======================  =================================================
-PMOS switch    W 1.4 µm, L 0.15 µm     2.8 times the NMOS, so that the reset overlap
-                                       holds pd near VDD/2 at tt
-NMOS switch    W 0.5 µm, L 0.15 µm     small gate and drain load
-Leg resistor   10 × 19.7 µm, 0.35 µm   206 kΩ at tt, 20.6 kΩ a strip
-R2             8.56 µm, 1.41 µm wide   2.25 kΩ, sets the strike phase with Kvco
-C1, C2         88 and 4 MIM units      160 pF and 8 pF, C1/C2 = 20
-Preset gates   N 10 µm, P 20 µm        both halves near threshold at VDD/2 at ss
-=============  ======================  =================================================
+=====================  ======================  ===============================================================
+Device                 Size                    Reason
+=====================  ======================  ===============================================================
+Leg switches           P and N 0.42 / 0.15 µm  least drain charge on pd; a few kΩ on against 206 kΩ
+Leg resistor           10 × 19.7 µm, 0.35 µm   206 kΩ at tt, 20.6 kΩ a strip
+Legs                   10 (5 + 5)              71 µA of gain at VDD/2 at tt, about the first loop's
+Delay chains           1 / 0.42 µm, L 0.65 µm  six stages: 1.41 ns at ff and -40 C, above its longest lock pulse
+Hold set               P 2 / 0.15 µm           sets the hold node within 0.1 ns
+Hold release           N 0.42 / 5 and 7 µm     start held about 1 ns; stop's hold outlasts start's
+Hold capacitors        N 1 / 1 µm              sets the hold time with the release
+Delay input, output    2 / 1 µm                drives both stretchers; five gates and 15 fF of wire
+R2                     8.56 µm, 1.41 µm wide   2.25 kΩ, sets the strike phase with Kvco
+C1, C2                 88 and 4 MIM units      160 pF and 8 pF, C1/C2 = 20
+Preset gates           N 10 µm, P 20 µm        both halves near threshold at VDD/2 at ss
+=====================  ======================  ===============================================================
 
-Wire loads are estimates: 1 fF on each pd, 0.3 fF on each strip jumper, 20 fF on
-upb and dn, 15 fF on vctrl and 5 fF on the C1 node and on vpreset. The kit's
-model gives each 19.7 µm strip 0.75 fF of body capacitance, so a leg carries
-about 10 fF with the jumpers.
+Wire loads are estimates: 1 fF on each pd, 0.3 fF on each strip joint, 20 fF on upb and dn, 15 fF on each
+late drive, 10 fF on vctrl, 1 fF on the delay cell's hold, start and stop nodes and 0.5 fF on each chain
+node.
 
-Gain and offset
----------------
+Delay against the longest lock pulse
+------------------------------------
 
-``benches/pump_filter_gain.sp`` drives upb and dn through ``bench_driver`` at
-50 MHz with the detector's pulse shape. Both pulses end together, the shorter
-lasts 200 ps and the other 200 ps plus the phase error t. The filter starts at
-0.6, 0.9 or 1.2 V, and the net charge per cycle is taken from the two filter
-capacitors, at the kit's values for the corner, three cycles apart. The
-effective current I_eff is the slope of that charge against t, so that the
-average pump current is I_eff · t / T_ref. "Small" is the slope over ±20 ps,
-"wide" the slope over ±100 ps, and "at the offset" the slope between the two
-points around the zero crossing, which is the gain of the locked loop.
+The delay is measured from the cell's input to the start of its late output (``benches`` cell runs with
+bench drivers, schematic). The longest lock pulse is the UP pulse at 2VDD/3, one reset width plus the
+static offset there (pump bench, schematic). The switch gap is the pump bench's ``switch_gap_ps``, the
+least time from the end of a leg's early pulse to the start of its late one, with each gate 0.3 V from
+its off rail.
 
-The charge is far from linear in t. In the first tens of picoseconds of a pulse
-the drain node and the near end of the resistor charge almost at once, and the
-reset overlap takes back only part of it. Both slopes are well above
-min(v, VDD - v)/R_P, which is 17.5 µA for four legs at 0.9 V.
+====================  ==========  ==================  ==========
+Corner                Delay (ns)  Longest pulse (ns)  Gap (ps)
+====================  ==========  ==================  ==========
+tt, 27 C, 1.8 V       1.90        1.04                729
+ss, 125 C, 1.71 V     2.59        1.35                1100
+ff, -40 C, 1.89 V     1.41        0.81                502
+ss, -40 C, 1.71 V     2.27
+ff, 125 C, 1.71 V     1.99
+====================  ==========  ==================  ==========
 
-While both switches are on, each pd sits at the switches' midpoint whatever
-vctrl is. Near the window edges every cycle therefore moves charge toward
-mid-rail, and the loop must lock with one pulse a few hundred picoseconds
-longer than the other. There the local slope is close to the plain
-(VDD - v)/R_P of a resistor, about a quarter of the slope near t = 0. The
-midpoint also moves with process and temperature, which shifts the offset at
-0.9 V from -170 ps (ss) to +223 ps (ff).
+The delay spreads by 1.84 from ff to ss, about as much as the detector's reset width, and at ss it
+takes 13 % of the reference period.
 
-Results
--------
+Gain, offset and spur
+---------------------
 
-All figures are from the schematic. Each deck is ``benches/pump_filter_<name>.sp``.
-An offset outside the swept -600 to +600 ps is given as a bound, with the slope
-of the two outermost points.
+The pump bench drives the detector with pairs of reference and feedback edges through pad-like drivers,
+one pair every 15 ns, with the filter started at the vctrl under test. The net charge of each pair is
+the integral of the ten legs' currents into vctrl. A sweep over -1.5 to +1.5 ns of feedback delay
+brackets the static offset, three points 30 ps apart find it from a parabola, and four points at -20,
+-5, +5 and +20 ps about it give the gain for both error signs and the dead-zone check. A later
+feedback edge lengthens UP. The gain is the charge per reference cycle per second of phase error.
 
-========================================================  ==================  ==================  ==================  ======
-Figure                                                    tt                  ss                  ff                  Deck
-========================================================  ==================  ==================  ==================  ======
-I_eff small, 0.6 / 0.9 / 1.2 V (µA)                       73 / 76 / 74        77 / 73 / 63        54 / 60 / 65        gain
-I_eff wide, 0.6 / 0.9 / 1.2 V (µA)                        45 / 45 / 45        47 / 46 / 45        39 / 40 / 41        gain
-Static offset, 0.6 V (ps)                                 -172                below -600          +33                 gain
-Static offset, 0.9 V (ps)                                 +10                 -170                +223                gain
-Static offset, 1.2 V (ps)                                 +287                -21                 above +600          gain
-I_eff at the offset, 0.6 V (µA)                           18                  12 (at -600)        56                  gain
-I_eff at the offset, 0.9 V (µA)                           71                  29                  25                  gain
-I_eff at the offset, 1.2 V (µA)                           15                  73                  16 (at +600)        gain
-Ripple fundamental, equal pulses, 0.6 / 0.9 / 1.2 V (mV)  0.34 / 0.05 / 0.45  0.77 / 0.44 / 0.10  0.18 / 0.65 / 1.13  ripple
-Ripple fundamental, 300 ps offset, 0.6 / 1.2 V (mV)       0.17 / 0.09         0.32 / 0.45         0.65 / 0.55         ripple
-Strike, NMOS drain, vctrl 1.2 V (fC)                      -23.6               -22.2               -24.6               strike
-Strike, PMOS drain, vctrl 0.6 V (fC)                      +24.0               +21.1               +26.4               strike
-Preset settling to 1 % (µs)                               1.38                1.65                1.13                preset
-Preset settling to 1 mV (µs)                              2.18                2.57                1.75                preset
-========================================================  ==================  ==================  ==================  ======
+All figures below are from the schematic, from one ``signoff sim signoff/tile_pll.toml pump`` run at
+each corner (no mismatch samples).
 
-The strike is 500 fC with 10 ps rise and 200 ps fall on ``x1.xvcp.xleg3.pd``,
-with the switches off. The charge is the change of the filter's charge from
-1 ns before to 40 ns after the strike, less the same run without it. The
-integral of the struck leg's current at its vctrl end,
-``@r.x1.xvcp.xleg3.xr10.x0.rhead[i]`` (positive out of the filter, named in a
-``.save`` line), agrees within 0.3 %. The struck node reaches -1.8 V (NMOS drain
-hit) and +3.6 V (PMOS drain hit) at tt.
+=======================================  ===============  ===============  ===============
+Figure                                   tt               ss               ff
+=======================================  ===============  ===============  ===============
+Gain at VDD/3, lag / lead (µA)           37.5 / 36.8      29.7 / 30.6      45.1 / 44.8
+Gain at VDD/2, lag / lead (µA)           67.3 / 74.8      57.9 / 64.4      82.8 / 88.2
+Gain at 2VDD/3, lag / lead (µA)          36.6 / 38.1      29.0 / 28.6      45.7 / 46.9
+Gain at VDD/2, mean (µA)                 71.1             61.2             85.5
+Window-edge gain over VDD/2 gain         0.52 to 0.54     0.47 to 0.50     0.52 to 0.55
+Dead-zone check (±5 ps)                  passed           passed           passed
+Static offset at VDD/3 / VDD/2 (ps)      -422 / +98       -553 / +114      -371 / +66
+Static offset at 2VDD/3 (ps)             +837             +1059            +646
+Lock points, band and vctrl (V)          0 / 0.768,       0 / 0.836,       0 / 0.688,
+                                         2 / 0.896,       0 / 0.836,       6 / 0.958,
+                                         7 / 1.173        3 / 1.073        14 / 1.229
+Static offset at the lock points (ps)    -47, +94, +752   +84, +84, +758   -249, +81, +572
+Reference spur at the lock points (dBc)  -64.7, -68.3,    -72.6, -72.6,    -53.5, -62.9,
+                                         -48.9            -51.1            -49.0
+Bench CPU (s)                            666              674              681
+=======================================  ===============  ===============  ===============
+
+The spread of the gain over the window, the three corners and both signs is 28.6 to 88.2 µA, a ratio
+of 3.1. The gain is highest at small offsets, where both pulses are one reset width long and still
+charge the leg resistor's body: at 0.768 V, where the offset crosses zero at tt, the slope reaches about
+100 µA. The window edges fall short of 2/3 of the VDD/2 gain; the reason and the attempts are in the
+failure notes, and the row stands in ``signoff/pending``.
+
+Block bench and crossings
+-------------------------
+
+``benches/pump_filter_gain.sp`` is the block's short bench. It drives ``upb`` and ``dn`` through
+``bench_driver`` with eleven pairs of detector-shaped pulses (both end together, the shorter lasts
+200 ps), one pair every 15 ns, at vctrl = 0.6, 0.9 and 1.2 V. It prints the offset by interpolation of
+the net charge, the secant slope of the two pairs about it, and the switch gap at pulses of 1.0 and
+1.4 ns. The crossings ran by hand on a scratch copy of each corner.
+
+=====================================  ====================  ==================  =================
+Corner                                 Offset 0.6 / 0.9 /    Secant 0.6 / 0.9 /  Gap at 1.0 / 1.4
+                                       1.2 V (ps)            1.2 V (µA)          ns pulses (ps)
+=====================================  ====================  ==================  =================
+tt, 27 C, 1.8 V                        -402 / +92 / +786     29 / 66 / 29        765 / 365
+ss, 125 C, 1.71 V                      -264 / +160 / +1137   35 / 60 / 26        1420 / 1020
+ff, -40 C, 1.89 V                      -487 / +29 / +526     46 / 86 / 49        304 / -97
+ss, -40 C, 1.71 V                      -182 / +172 / +1068   45 / 64 / 29        1119 / 719
+ff, 125 C, 1.71 V                      -423 / +120 / +974    36 / 56 / 34        863 / 463
+ss, 125 C, 1.71 V, passives low        -282 / +157 / +1097   37 / 61 / 30        1420 / 1020
+ff, -40 C, 1.89 V, passives high       -485 / +31 / +531     38 / 83 / 42        304 / -97
+=====================================  ====================  ==================  =================
+
+The block kept its gain and its ordering everywhere. At ff and -40 C the late switch would overlap a
+1.4 ns pulse by 97 ps, but the longest lock pulse there is 0.7 ns (offset 531 ps with the passives high),
+0.6 ns short of the delay.
+
+A 500 fC strike on leg 3's drain with the switches off (``benches/pump_filter_strike.sp``) sends
+-23.0 fC (NMOS drain, 1.2 V) and +26.7 fC (PMOS drain, 0.6 V) into the filter at tt, -21.6 and +23.5 fC
+at ss, and -24.1 and +29.6 fC at ff. The small PMOS drain lets the struck node reach 6 V, where the
+first loop's 1.4 µm switch held it at 3.6 V.
 
 Open points
 -----------
 
-The loop gain at the lock point falls to 15 to 18 µA at the window edges (tt),
-about a third of the 47 µA that the bandwidth budget assumes there, while it is
-71 µA at 0.9 V. More legs would lift the edges but raise the mid-rail gain by
-the same factor. The spread of gain and offset with vctrl and corner needs the
-loop model's bandwidth and phase margin checked with these figures before the
-leg count is frozen.
+The strike charge over the VDD/2 gain, which the drawn block must hold to 350 ps, is 376 ps at tt,
+384 ps at ss and 346 ps at ff with these sizes. A 0.84 µm PMOS switch brings the PMOS-drain charge to
+23.5 fC at tt but puts the offset at VDD/2 near zero, where the gain peaks, and lowers the edge ratio
+to about 0.44; twelve legs would bring the figure to about 315 ps at a mid-rail gain of 85 µA.
+
+The bench takes about 11 CPU minutes a corner on this machine while other simulations run, against
+the 3.5 minutes aimed at. The close and gain points need Gear with trtol = 1 to resolve 0.15 fC, each
+costs about 10 s with the delay cells, and the offset needs its own search at each of the six control
+voltages.
