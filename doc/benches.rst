@@ -37,15 +37,51 @@ ff at 125 C and 1.71 V, and ss at -40 C.
 pump
 ----
 
-The bench first finds the band that calibration would choose (below) and the lock point vctrl for
-1 GHz, with Kvco from two runs 50 mV either side of it. The detector, pump, filter and bias then run in
-open loop: ref_clk and fb_clk are 50 MHz clocks through pad-like drivers, fb_clk delayed by a set amount,
-and ring_vco hangs on vctrl as its load, stopped so that its 1 GHz kick-back does not set the time step.
-The net charge per reference cycle is C1 dV1 + C2 dV2 at equal phases of the cycle. A fit over -100, 0
-and +100 ps of delay, then a second over 30 ps either side of its zero, gives ``static_offset_ps``, the
-delay at which no net charge flows. At that delay the control ripple over six reference periods gives
-``spur_dbc`` with the measured Kvco (narrowband FM, after the mean and the drift are removed). The
-mismatch row runs the same bench for eight fixed samples.
+The bench first finds three lock points for 1 GHz: the band that calibration would choose (a binary
+search at VDD/2 and one comparison with its slower neighbour, keeping the nearer), the slowest band whose
+f(2VDD/3) still reaches 1 GHz (lock point near the upper window edge) and the fastest band whose f(VDD/3)
+is at most 1 GHz (near the lower edge), the last two as the strike bench chooses them. The three searches
+advance together, one oscillator run for each round. A parabola through each band's frequencies at VDD/3,
+VDD/2 and 2VDD/3 estimates its lock point, and the secant of two runs 25 mV either side of it gives the
+lock vctrl and Kvco.
+
+The detector, pump, filter and bias then run in open loop. In the charge runs ref_clk and fb_clk come
+through pad-like drivers as one pair of edges every 15 ns, fb_clk offset by a delay that changes from pair
+to pair, and the detector is released 2 ns before the first pair. The pulses, the pump's late drives and
+the drains' return to vctrl end well inside 15 ns, and the filter holds vctrl within a millivolt, so the
+pairs do not disturb each other. The net charge of each pair is the integral of the ten legs' currents
+into vctrl, read at the last strip of each leg. ring_vco's vctrl input is a 10 fF gate capacitance there.
+
+At vctrl = VDD/3, VDD/2 and 2VDD/3 a sweep of five delays over -1.5 to +1.5 ns brackets the static
+offset, three delays 30 ps apart give it from a parabola (again about the new estimate while it lies
+outside them), and four delays at -20, -5, +5 and +20 ps about it give ``gain_*_lag_ua`` and
+``gain_*_lead_ua`` (a later feedback edge lengthens UP) and the dead-zone check. ``dead_zone_ok`` is 1
+when every 5 ps step moves charge of its own sign, at least half of what the 20 ps gain on its side
+predicts. ``gain_ratio_min`` and ``gain_ratio_max`` take the four window-edge gains over the mean of the
+two at VDD/2. ``switch_gap_ps`` is the least time, over both halves of the legs, from the end of a leg's
+early pulse to the start of its late one, each where its gate is 0.3 V from the switch's off rail.
+
+At each lock point a ripple run at the real 50 MHz period starts at the offset that a parabola through the
+three offsets above gives for its vctrl. Its net charge per period over the local gain corrects the
+offset, and a correction of more than 10 ps runs the ripple again there; the offset then comes from the
+secant of the two runs. Each run settles for one period and measures two. ``static_offset_ps`` and
+``spur_dbc`` (narrowband FM with the measured Kvco, after the mean and the drift are removed) are printed
+for each lock point. Two lock points in one band share their runs. The mismatch row runs the whole bench
+for eight fixed samples.
+
+Close and gain points run with Gear, reltol 1e-4 and trtol 1, which resolve the 0.15 fC of a 5 ps step;
+the sweep only has to bracket the zero and runs at reltol 1e-4.
+
+==========  ====================  =========================================
+Corner      CPU minutes (pump)    Run
+==========  ====================  =========================================
+tt          10.0                  ``signoff sim`` at tt, no samples
+ss          9.2                   ``signoff sim`` at ss, no samples
+ff          9.9                   ``signoff sim`` at ff, no samples
+==========  ====================  =========================================
+
+These were measured on a shared machine while other simulations ran; a run takes about 8 oscillator
+decks, 14 charge decks and 3 to 5 ripple decks.
 
 loop
 ----

@@ -174,8 +174,9 @@ Gain at the window edges below 2/3 of the mid-rail gain (three attempts)
    1. The plan as drawn: DN late in every leg and the first loop's switches (1.4 and 0.5 um). Leg runs at
       tt combined for the detector's pulses gave 0.41 at both edges and offsets of -1.09 and +0.88 ns.
    2. Least drain charge: both switches at 0.42 um, which cuts the fixed charge per pulse from 6.3 to
-      4.9 fF per volt. The same estimate gave 0.41 to 0.44; the pump bench measures this design (table in
-      the block notes).
+      4.9 fF per volt. The same estimate gave 0.41 to 0.44. The pump bench measures 0.52 (tt), 0.45 (ss)
+      and 0.52 (ff) on this design, since the late pulses come out 0.10 to 0.19 ns wider and so see
+      less of the body's charge.
    3. All pulses stretched by 0.15 to 0.3 ns, so that even the mid-rail pulse sees the resistive slope.
       The estimate gave 0.50 to 0.59 at tt, but the offsets grew to 1.9 ns at ss, outside the bench's
       1.5 ns search, and the delay would have to exceed 2.5 ns. Shorter legs (103 kohm) were estimated at

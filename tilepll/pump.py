@@ -9,7 +9,7 @@ import numpy
 from . import decks, loop, measure, sim, waveform
 from .decks import PERIOD, code_lines, static_line, stepped_line, supply
 
-# loop_filter's capacitors; only their ratio sets the zero of the net charge
+# loop_filter's capacitors at their nominal values, for the ripple run's second count of its net charge
 C1_FARADS = 160e-12
 C2_FARADS = 8e-12
 

@@ -32,11 +32,12 @@ slow stages would swallow them. The cell therefore turns each pulse into two wid
 rises with the input and is held high for about 1 ns after it falls (``hold_start``), and ``stop``
 rises when the input falls, for as long as ``hold_stop`` lasts. Both travel down matched chains of six
 inverters at L = 0.65 µm, and ``late_b`` is the NAND of ``start_late`` and the inverse of ``stop_late``.
-The late pulse is therefore the input pulse moved by the chain delay and widened by a fixed 0.13 to
-0.23 ns. ``stop`` follows the input through five more gates, so that ``hold_stop`` is set before it
-rises even for the shortest pulse, and the NOR that makes it has its ``in_delayed`` device next to the
-output, so that its inner node waits charged. The end of the late pulse then stays within 3 ps of a
-fixed delay after the input's end, from the shortest pulse up, at every corner and crossing.
+The late pulse is therefore the input pulse moved by the chain delay and widened by a fixed 0.10 to
+0.26 ns, depending on corner and side. ``stop`` follows the input through five more gates, so that
+``hold_stop`` is set before it rises even for the shortest pulse, and the NOR that makes it has its
+``in_delayed`` device next to the output, so that its inner node waits charged. On the DN side the late
+pulse's end then stays within 3 ps of a fixed delay after the input's end for pulses from 0.2 ns up, at
+every corner and crossing.
 
 The filter is C2 = 8 pF from vctrl to vss and R2 = 2.25 kΩ (res_high_po_1p41) in series with C1 = 160 pF
 (88 cap_mim_m3_1 units of 30 × 30 µm). C2 is four units of 30 × 33 µm, so the MIM area is 83,000 µm².
@@ -72,11 +73,12 @@ Device                 Size                    Reason
 Leg switches           P and N 0.42 / 0.15 µm  least drain charge on pd; a few kΩ on against 206 kΩ
 Leg resistor           10 × 19.7 µm, 0.35 µm   206 kΩ at tt, 20.6 kΩ a strip
 Legs                   10 (5 + 5)              71 µA of gain at VDD/2 at tt, about the first loop's
-Delay chains           1 / 0.42 µm, L 0.65 µm  six stages: 1.41 ns at ff and -40 C, above its longest lock pulse
+Delay chains           1 / 0.42 µm, L 0.65 µm  six stages: 1.38 ns at ff and -40 C, above its longest lock pulse
 Hold set               P 2 / 0.15 µm           sets the hold node within 0.1 ns
 Hold release           N 0.42 / 5 and 7 µm     start held about 1 ns; stop's hold outlasts start's
 Hold capacitors        N 1 / 1 µm              sets the hold time with the release
 Delay input, output    2 / 1 µm                drives both stretchers; five gates and 15 fF of wire
+UP inverter            2 / 1 µm                keeps a 0.16 ns pulse whole into the UP delay
 R2                     8.56 µm, 1.41 µm wide   2.25 kΩ, sets the strike phase with Kvco
 C1, C2                 88 and 4 MIM units      160 pF and 8 pF, C1/C2 = 20
 Preset gates           N 10 µm, P 20 µm        both halves near threshold at VDD/2 at ss
@@ -89,24 +91,28 @@ node.
 Delay against the longest lock pulse
 ------------------------------------
 
-The delay is measured from the cell's input to the start of its late output (``benches`` cell runs with
-bench drivers, schematic). The longest lock pulse is the UP pulse at 2VDD/3, one reset width plus the
-static offset there (pump bench, schematic). The switch gap is the pump bench's ``switch_gap_ps``, the
-least time from the end of a leg's early pulse to the start of its late one, with each gate 0.3 V from
-its off rail.
+``benches/pump_filter_delay.sp`` drives ``upb`` and ``dn`` through ``bench_driver`` with pulses of 0.16
+to 1.6 ns and measures, at VDD/2, the delay from ``dn`` to ``dn_late`` and from ``upb`` to ``up_late_b``
+and how much wider the late pulses are. The longest lock pulse is the UP pulse at 2VDD/3, one reset width
+plus the static offset there, and the switch gap is the pump bench's ``switch_gap_ps``, the least time
+from the end of a leg's early pulse to the start of its late one with each gate 0.3 V from its off rail.
+The crossings ran by hand on a scratch copy of the corner. All figures are from the schematic.
 
-====================  ==========  ==================  ==========
-Corner                Delay (ns)  Longest pulse (ns)  Gap (ps)
-====================  ==========  ==================  ==========
-tt, 27 C, 1.8 V       1.90        1.04                729
-ss, 125 C, 1.71 V     2.59        1.35                1100
-ff, -40 C, 1.89 V     1.41        0.81                502
-ss, -40 C, 1.71 V     2.27
-ff, 125 C, 1.71 V     1.99
-====================  ==========  ==================  ==========
+====================  ===============  ===============  ==================  ==========
+Corner                Delay DN / UP    Wider by DN /    Longest lock pulse  Gap (ps)
+                      (ns)             UP (ps)          (ns)
+====================  ===============  ===============  ==================  ==========
+tt, 27 C, 1.8 V       1.85 / 1.88      133 / 169        1.04                703
+ss, 125 C, 1.71 V     2.52 / 2.57      189 / 196        1.34                1063
+ff, -40 C, 1.89 V     1.38 / 1.40      102 / 156        0.80                483
+ss, -40 C, 1.71 V     2.22 / 2.24      171 / 259
+ff, 125 C, 1.71 V     1.94 / 1.99      112 / 127
+====================  ===============  ===============  ==================  ==========
 
-The delay spreads by 1.84 from ff to ss, about as much as the detector's reset width, and at ss it
-takes 13 % of the reference period.
+The widening holds within 3 ps from 0.2 ns up on the DN side. On the UP side, which passes one more
+inverter, a 0.2 ns pulse comes out 8 ps (tt) to 16 ps (ff at 125 C) less wide than a long one. The delay
+spreads by 1.83 from ff to ss, about as much as the detector's reset width, and at ss it takes 13 % of
+the reference period.
 
 Gain, offset and spur
 ---------------------
@@ -118,34 +124,36 @@ brackets the static offset, three points 30 ps apart find it from a parabola, an
 -5, +5 and +20 ps about it give the gain for both error signs and the dead-zone check. A later
 feedback edge lengthens UP. The gain is the charge per reference cycle per second of phase error.
 
-All figures below are from the schematic, from one ``signoff sim signoff/tile_pll.toml pump`` run at
-each corner (no mismatch samples).
+All figures below are from the schematic, from one ``signoff sim signoff/tile_pll.toml pump --samples 0``
+run at each corner.
 
 =======================================  ===============  ===============  ===============
 Figure                                   tt               ss               ff
 =======================================  ===============  ===============  ===============
-Gain at VDD/3, lag / lead (µA)           37.5 / 36.8      29.7 / 30.6      45.1 / 44.8
-Gain at VDD/2, lag / lead (µA)           67.3 / 74.8      57.9 / 64.4      82.8 / 88.2
-Gain at 2VDD/3, lag / lead (µA)          36.6 / 38.1      29.0 / 28.6      45.7 / 46.9
-Gain at VDD/2, mean (µA)                 71.1             61.2             85.5
-Window-edge gain over VDD/2 gain         0.52 to 0.54     0.47 to 0.50     0.52 to 0.55
+Gain at VDD/3, lag / lead (µA)           37.0 / 36.8      30.1 / 30.5      44.6 / 45.0
+Gain at VDD/2, lag / lead (µA)           67.7 / 73.8      58.3 / 64.4      83.4 / 88.4
+Gain at 2VDD/3, lag / lead (µA)          37.8 / 38.0      30.0 / 27.9      46.5 / 46.4
+Gain at VDD/2, mean (µA)                 70.8             61.4             85.9
+Window-edge gain over VDD/2 gain         0.52 to 0.54     0.45 to 0.50     0.52 to 0.54
 Dead-zone check (±5 ps)                  passed           passed           passed
-Static offset at VDD/3 / VDD/2 (ps)      -422 / +98       -553 / +114      -371 / +66
-Static offset at 2VDD/3 (ps)             +837             +1059            +646
+Static offset at VDD/3 / VDD/2 (ps)      -433 / +95       -543 / +116      -389 / +61
+Static offset at 2VDD/3 (ps)             +827             +1053            +635
+Switch gap (ps)                          703              1063             483
 Lock points, band and vctrl (V)          0 / 0.768,       0 / 0.836,       0 / 0.688,
                                          2 / 0.896,       0 / 0.836,       6 / 0.958,
                                          7 / 1.173        3 / 1.073        14 / 1.229
-Static offset at the lock points (ps)    -47, +94, +752   +84, +84, +758   -249, +81, +572
-Reference spur at the lock points (dBc)  -64.7, -68.3,    -72.6, -72.6,    -53.5, -62.9,
-                                         -48.9            -51.1            -49.0
-Bench CPU (s)                            666              674              681
+Static offset at the lock points (ps)    -52, +91, +742   +87, +87, +755   -265, +75, +561
+Reference spur at the lock points (dBc)  -65.3, -66.4,    -67.2, -67.2,    -53.1, -61.9,
+                                         -48.7            -50.7            -49.1
+Bench CPU (s)                            598              552              595
 =======================================  ===============  ===============  ===============
 
-The spread of the gain over the window, the three corners and both signs is 28.6 to 88.2 µA, a ratio
-of 3.1. The gain is highest at small offsets, where both pulses are one reset width long and still
-charge the leg resistor's body: at 0.768 V, where the offset crosses zero at tt, the slope reaches about
-100 µA. The window edges fall short of 2/3 of the VDD/2 gain; the reason and the attempts are in the
-failure notes, and the row stands in ``signoff/pending``.
+The spread of the gain over the window, the three corners and both signs is 27.9 to 88.4 µA, a ratio
+of 3.2. The gain is highest for small positive offsets, where both pulses are about one reset width
+long and still charge the leg resistor's body. At the lower lock point at tt (0.768 V, offset -52 ps),
+six points of the bench's charge deck gave 60 to 78 µA about the offset and 95 µA between 0 and +60 ps.
+The window edges fall short of 2/3 of the VDD/2 gain. The reason and the three attempts are in the
+design failures (pump_filter), and the row stands in ``signoff/pending``.
 
 Block bench and crossings
 -------------------------
@@ -181,12 +189,12 @@ first loop's 1.4 µm switch held it at 3.6 V.
 Open points
 -----------
 
-The strike charge over the VDD/2 gain, which the drawn block must hold to 350 ps, is 376 ps at tt,
-384 ps at ss and 346 ps at ff with these sizes. A 0.84 µm PMOS switch brings the PMOS-drain charge to
+The strike charge over the VDD/2 gain, which the drawn block must hold to 350 ps, is 377 ps at tt,
+383 ps at ss and 345 ps at ff with these sizes. A 0.84 µm PMOS switch brings the PMOS-drain charge to
 23.5 fC at tt but puts the offset at VDD/2 near zero, where the gain peaks, and lowers the edge ratio
 to about 0.44; twelve legs would bring the figure to about 315 ps at a mid-rail gain of 85 µA.
 
-The bench takes about 11 CPU minutes a corner on this machine while other simulations run, against
+The bench takes 9.2 to 10.0 CPU minutes a corner on this machine while other simulations run, against
 the 3.5 minutes aimed at. The close and gain points need Gear with trtol = 1 to resolve 0.15 fC, each
 costs about 10 s with the delay cells, and the offset needs its own search at each of the six control
 voltages.
