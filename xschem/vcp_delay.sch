@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {vcp_delay: pulse delay for the late half of the pump legs} -160 -640 0 0 0.8 0.8 {}
-T {late (and late_b inverted) repeats the pulse on in 1.85 ns later at tt (1.38 ns ff -40 C, 2.52 ns ss 125 C), 0.10 to 0.19 ns wider.} -160 -560 0 0 0.3 0.3 {}
+T {late (and late_b inverted) repeats the pulse on in 1.85 ns later at tt (1.38 ns ff -40 C, 2.52 ns ss 125 C), 0.10 to 0.26 ns wider.} -160 -560 0 0 0.3 0.3 {}
 T {A delay longer than every lock pulse keeps the early and the late switch of a leg from conducting together.} -160 -530 0 0 0.3 0.3 {}
 T {The start and the stop edge travel down separate six-stage chains as wide pulses, so a 0.16 ns pulse is not} -160 -500 0 0 0.3 0.3 {}
 T {swallowed by slow stages: start stays high for about 1 ns after in falls, and stop rises when in falls.} -160 -470 0 0 0.3 0.3 {}

@@ -168,18 +168,19 @@ the net charge, the secant slope of the two pairs about it, and the switch gap a
 Corner                                 Offset 0.6 / 0.9 /    Secant 0.6 / 0.9 /  Gap at 1.0 / 1.4
                                        1.2 V (ps)            1.2 V (µA)          ns pulses (ps)
 =====================================  ====================  ==================  =================
-tt, 27 C, 1.8 V                        -402 / +92 / +786     29 / 66 / 29        765 / 365
-ss, 125 C, 1.71 V                      -264 / +160 / +1137   35 / 60 / 26        1420 / 1020
-ff, -40 C, 1.89 V                      -487 / +29 / +526     46 / 86 / 49        304 / -97
-ss, -40 C, 1.71 V                      -182 / +172 / +1068   45 / 64 / 29        1119 / 719
-ff, 125 C, 1.71 V                      -423 / +120 / +974    36 / 56 / 34        863 / 463
-ss, 125 C, 1.71 V, passives low        -282 / +157 / +1097   37 / 61 / 30        1420 / 1020
-ff, -40 C, 1.89 V, passives high       -485 / +31 / +531     38 / 83 / 42        304 / -97
+tt, 27 C, 1.8 V                        -411 / +89 / +775     36 / 81 / 37        760 / 360
+ss, 125 C, 1.71 V                      -260 / +163 / +1133   36 / 61 / 26        1414 / 1014
+ff, -40 C, 1.89 V                      -499 / +24 / +517     46 / 85 / 49        298 / -102
+ss, -40 C, 1.71 V                      -209 / +168 / +1057   38 / 64 / 29        1112 / 712
+ff, 125 C, 1.71 V                      -433 / +117 / +965    37 / 56 / 34        858 / 458
+ss, 125 C, 1.71 V, passives low        -278 / +161 / +1095   37 / 62 / 31        1414 / 1014
+ff, -40 C, 1.89 V, passives high       -500 / +26 / +522     38 / 82 / 42        298 / -102
 =====================================  ====================  ==================  =================
 
-The block kept its gain and its ordering everywhere. At ff and -40 C the late switch would overlap a
-1.4 ns pulse by 97 ps, but the longest lock pulse there is 0.7 ns (offset 531 ps with the passives high),
-0.6 ns short of the delay.
+The secants span 100 to 400 ps of offset, so they only show that the gain keeps its size and sign. The
+block kept both at every crossing. At ff and -40 C the late switch would overlap a 1.4 ns pulse by
+102 ps, but the longest lock pulse there is 0.7 ns (offset 522 ps with the passives high), 0.6 ns short
+of the delay.
 
 A 500 fC strike on leg 3's drain with the switches off (``benches/pump_filter_strike.sp``) sends
 -23.0 fC (NMOS drain, 1.2 V) and +26.7 fC (PMOS drain, 0.6 V) into the filter at tt, -21.6 and +23.5 fC
