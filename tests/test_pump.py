@@ -271,12 +271,14 @@ def gate_pulse(time, start, stop, kind, vdd=1.8, edge=40e-12):
     return vdd * (1 - on) if kind == "p" else vdd * on
 
 
-def gate_run(first_end, second_start, references=(3e-9, 18e-9)):
-    """UP on 0.2 ns in each window, DN late from second_start; DN on 0.2 ns, UP late from the same shift."""
+def gate_run(first_end, second_start, other_start=None, references=(3e-9, 18e-9)):
+    """Early UP from 0 to first_end and late DN from second_start in each window; early DN over the same
+    time and late UP from other_start (second_start unless given)."""
+    other_start = second_start if other_start is None else other_start
     time = numpy.linspace(0, 33e-9, 66001)
     data = {"time": time}
     for node, kind, start, width in (("upb", "p", 0.0, first_end), ("xpump.xvcp.dn_late", "n", second_start, 0.2e-9),
-                                     ("dn", "n", 0.0, first_end), ("xpump.xvcp.up_late_b", "p", second_start, 0.2e-9)):
+                                     ("dn", "n", 0.0, first_end), ("xpump.xvcp.up_late_b", "p", other_start, 0.2e-9)):
         wave = numpy.full_like(time, 1.8 if kind == "p" else 0.0)
         for reference in references:
             pulse = gate_pulse(time, reference + start, reference + start + width, kind)
@@ -291,6 +293,13 @@ def test_switch_gaps_known_answer():
     # 1.5 ns less the same, so the gap is 1.3 ns less one edge times (0.5 - 0.3 / 1.8) * 2
     data, references = gate_run(0.2e-9, 1.5e-9)
     expected = 1.3e-9 - 2 * 40e-12 * (0.5 - 0.3 / 1.8)
+    assert pump.switch_gaps(data, references, 1.8) == pytest.approx([expected, expected], rel=1e-3)
+
+
+@pytest.mark.parametrize("late_dn, late_up", [(1.5e-9, 0.9e-9), (0.9e-9, 1.5e-9)])
+def test_switch_gaps_take_the_nearer_half_in_either_order(late_dn, late_up):
+    data, references = gate_run(0.2e-9, late_dn, late_up)
+    expected = 0.7e-9 - 2 * 40e-12 * (0.5 - 0.3 / 1.8)
     assert pump.switch_gaps(data, references, 1.8) == pytest.approx([expected, expected], rel=1e-3)
 
 
