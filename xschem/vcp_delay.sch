@@ -38,16 +38,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 220 -60 0 0 {name=MP_set_hold_start L=0.15 W=2 nf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 220 40 0 0 {name=MN_switch_hold_start L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 220 40 0 0 {name=MN_release_hold_start L=5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 220 120 0 0 {name=MN_release_hold_start L=5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 220 120 0 0 {name=MN_switch_hold_start L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 200 -60 200 0 {}
-N 200 0 200 40 {}
+N 200 0 160 0 {}
+N 160 0 160 120 {}
+N 160 120 200 120 {}
 N 240 -90 240 -140 {}
 N 240 -60 260 -60 {}
 N 260 -60 260 -140 {}
@@ -59,8 +61,8 @@ N 240 150 240 220 {}
 N 240 40 260 40 {}
 N 260 40 260 220 {}
 N 240 120 260 120 {}
-N 200 120 170 120 {}
-C {lab_pin.sym} 170 120 0 0 {name=p2 lab=vdd}
+N 200 40 190 40 {}
+C {lab_pin.sym} 190 40 0 0 {name=p2 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 60 0 0 {name=MN_hold_hold_start L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -77,7 +79,7 @@ N 420 90 420 220 {}
 C {lab_wire.sym} 340 0 0 0 {name=l3 sig_type=std_logic lab=hold_start}
 T {release 0.42 / 5 µm: hold lasts about 1 ns} 180 230 0 0 0.2 0.2 {layer=8}
 T {set 2 / 0.15 µm, charges hold in 0.1 ns} 180 246 0 0 0.2 0.2 {layer=8}
-N 60 0 200 0 {}
+N 60 0 160 0 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -60 0 0 {name=MP_start_b L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -277,16 +279,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 220 640 0 0 {name=MP_set_hold_stop L=0.15 W=2 nf=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 220 740 0 0 {name=MN_switch_hold_stop L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 220 740 0 0 {name=MN_release_hold_stop L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 220 820 0 0 {name=MN_release_hold_stop L=7 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 220 820 0 0 {name=MN_switch_hold_stop L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 200 640 200 700 {}
-N 200 700 200 740 {}
+N 200 700 160 700 {}
+N 160 700 160 820 {}
+N 160 820 200 820 {}
 N 240 610 240 560 {}
 N 240 640 260 640 {}
 N 260 640 260 560 {}
@@ -298,8 +302,8 @@ N 240 850 240 920 {}
 N 240 740 260 740 {}
 N 260 740 260 920 {}
 N 240 820 260 820 {}
-N 200 820 170 820 {}
-C {lab_pin.sym} 170 820 0 0 {name=p3 lab=vdd}
+N 200 740 190 740 {}
+C {lab_pin.sym} 190 740 0 0 {name=p3 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 760 0 0 {name=MN_hold_hold_stop L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -314,9 +318,9 @@ N 300 700 420 700 {}
 N 420 700 420 730 {}
 N 420 790 420 920 {}
 C {lab_wire.sym} 340 700 0 0 {name=l13 sig_type=std_logic lab=hold_stop}
-T {release 0.42 / 7 µm: outlasts hold_start} 180 930 0 0 0.2 0.2 {layer=8}
+T {release 0.42 / 10 µm: outlasts hold_start by 0.4 ns or more} 180 930 0 0 0.2 0.2 {layer=8}
 T {set 2 / 0.15 µm, charges hold in 0.1 ns} 180 946 0 0 0.2 0.2 {layer=8}
-N 60 700 200 700 {}
+N 60 700 160 700 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=MP_hold_stop_b L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
