@@ -75,13 +75,13 @@ the sweep only has to bracket the zero and runs at reltol 1e-4.
 ==========  ====================  =========================================
 Corner      CPU minutes (pump)    Run
 ==========  ====================  =========================================
-tt          10.0                  ``signoff sim`` at tt, no samples
-ss          9.2                   ``signoff sim`` at ss, no samples
-ff          9.9                   ``signoff sim`` at ff, no samples
+tt          11.5                  ``signoff sim`` at tt, no samples
+ss          10.2                  ``signoff sim`` at ss, no samples
+ff          11.5                  ``signoff sim`` at ff, no samples
 ==========  ====================  =========================================
 
-These were measured on a shared machine while other simulations ran; a run takes about 8 oscillator
-decks, 14 charge decks and 3 to 5 ripple decks.
+They were measured on a shared machine while other simulations ran. A run at tt took 7 oscillator decks,
+11 charge decks and 5 ripple decks.
 
 loop
 ----

@@ -156,6 +156,14 @@ Late pulses widened near the shortest width
    slope at 0.9 V. stop now follows in by five more gates and the NOR's in_delayed device sits next to the
    output; the output's end then stays within 3 ps from the shortest pulse up at every corner.
 
+Late pulse glitch under mismatch
+   In the first mismatch sample at tt, stop_late fell before start_late at the end of a cycle, and
+   dn_late gave a 30 ps pulse above 0.3 V after the real one (the pump bench's switch-gap measure refused
+   the run). The two hold nodes were released only 0.1 to 0.16 ns apart. The long release device now sits
+   between the hold node and the switch, so that closing the switch no longer shares the hold node's
+   charge with that device's channel, and hold_stop is released through 10 um against hold_start's 5 um.
+   stop_late now falls about 0.9 ns after start_late at tt.
+
 Offset moved by the simulator's charge tolerance
    The default reltol of 1e-3 gave charges per edge that wandered by 20 fC, and reltol 3e-4 with chgtol
    1e-15 still put the offset at VDD/3 90 ps from its true place (-280 against -191 ps with the first cell
@@ -174,8 +182,8 @@ Gain at the window edges below 2/3 of the mid-rail gain (three attempts)
    1. The plan as drawn: DN late in every leg and the first loop's switches (1.4 and 0.5 um). Leg runs at
       tt combined for the detector's pulses gave 0.41 at both edges and offsets of -1.09 and +0.88 ns.
    2. Least drain charge: both switches at 0.42 um, which cuts the fixed charge per pulse from 6.3 to
-      4.9 fF per volt. The same estimate gave 0.41 to 0.44. The pump bench measures 0.52 (tt), 0.45 (ss)
-      and 0.52 (ff) on this design, since the late pulses come out 0.10 to 0.19 ns wider and so see
+      4.9 fF per volt. The same estimate gave 0.41 to 0.44. The pump bench measures 0.51 (tt), 0.43 (ss)
+      and 0.51 (ff) on this design, since the late pulses come out 0.08 to 0.24 ns wider and so see
       less of the body's charge.
    3. All pulses stretched by 0.15 to 0.3 ns, so that even the mid-rail pulse sees the resistive slope.
       The estimate gave 0.50 to 0.59 at tt, but the offsets grew to 1.9 ns at ss, outside the bench's

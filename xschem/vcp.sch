@@ -123,7 +123,7 @@ N 360 240 390 240 {}
 C {lab_pin.sym} 390 240 0 1 {name=p24 lab=vdd}
 N 360 260 390 260 {}
 C {lab_pin.sym} 390 260 0 1 {name=p25 lab=vss}
-T {1.3 ns at ff and -40 C, 2.5 ns at ss and 125 C:} 220 320 0 0 0.2 0.2 {layer=8}
+T {1.4 ns at ff and -40 C, 2.5 ns at ss and 125 C:} 220 320 0 0 0.2 0.2 {layer=8}
 T {above every lock pulse, about 20 % of the period at most} 220 336 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1260 0 0 {name=MP_up L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {vcp_delay: pulse delay for the late half of the pump legs} -160 -640 0 0 0.8 0.8 {}
-T {late (and late_b inverted) repeats the pulse on in 1.85 ns later at tt (1.38 ns ff -40 C, 2.52 ns ss 125 C), 0.10 to 0.26 ns wider.} -160 -560 0 0 0.3 0.3 {}
+T {late (and late_b inverted) repeats the pulse on in 1.86 ns later at tt (1.39 ns ff -40 C, 2.53 ns ss 125 C), 0.08 to 0.24 ns wider.} -160 -560 0 0 0.3 0.3 {}
 T {A delay longer than every lock pulse keeps the early and the late switch of a leg from conducting together.} -160 -530 0 0 0.3 0.3 {}
 T {The start and the stop edge travel down separate six-stage chains as wide pulses, so a 0.16 ns pulse is not} -160 -500 0 0 0.3 0.3 {}
-T {swallowed by slow stages: start stays high for about 1 ns after in falls, and stop rises when in falls.} -160 -470 0 0 0.3 0.3 {}
+T {swallowed by slow stages: start stays high for about 1.2 ns after in falls, and stop rises when in falls.} -160 -470 0 0 0.3 0.3 {}
 T {Operating point: 1.71 to 1.89 V, -40 to 125 C; in is dn (or up) from the detector, once per 20 ns.} -160 -440 0 0 0.3 0.3 {}
 T {INPUT AND START} -140 -330 0 0 0.55 0.55 {layer=4}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
@@ -77,7 +77,7 @@ N 300 0 420 0 {}
 N 420 0 420 30 {}
 N 420 90 420 220 {}
 C {lab_wire.sym} 340 0 0 0 {name=l3 sig_type=std_logic lab=hold_start}
-T {release 0.42 / 5 µm: hold lasts about 1 ns} 180 230 0 0 0.2 0.2 {layer=8}
+T {release 0.42 / 5 µm: hold lasts about 1.2 ns} 180 230 0 0 0.2 0.2 {layer=8}
 T {set 2 / 0.15 µm, charges hold in 0.1 ns} 180 246 0 0 0.2 0.2 {layer=8}
 N 60 0 160 0 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -60 0 0 {name=MP_start_b L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X

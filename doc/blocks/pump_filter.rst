@@ -29,14 +29,16 @@ at tt, since the UP and the DN charge of a cycle were then 1.5 to 2 ns apart.
 
 The delay cell (``vcp_delay``) must pass pulses from 0.16 ns up without shortening them, and a chain of
 slow stages would swallow them. The cell therefore turns each pulse into two wide pulses. ``start``
-rises with the input and is held high for about 1 ns after it falls (``hold_start``), and ``stop``
-rises when the input falls, for as long as ``hold_stop`` lasts. Both travel down matched chains of six
+rises with the input and is held high for about 1.2 ns after it falls (``hold_start``), and ``stop``
+rises when the input falls, for as long as ``hold_stop`` lasts (about 1.9 ns). ``stop_late`` therefore
+falls about 0.7 ns after ``start_late``, so the NAND gives no second pulse when the chains or the hold
+devices mismatch. Both travel down matched chains of six
 inverters at L = 0.65 µm, and ``late_b`` is the NAND of ``start_late`` and the inverse of ``stop_late``.
-The late pulse is therefore the input pulse moved by the chain delay and widened by a fixed 0.10 to
-0.26 ns, depending on corner and side. ``stop`` follows the input through five more gates, so that
+The late pulse is therefore the input pulse moved by the chain delay and widened by a fixed 0.08 to
+0.24 ns, depending on corner and side. ``stop`` follows the input through five more gates, so that
 ``hold_stop`` is set before it rises even for the shortest pulse, and the NOR that makes it has its
 ``in_delayed`` device next to the output, so that its inner node waits charged. On the DN side the late
-pulse's end then stays within 3 ps of a fixed delay after the input's end for pulses from 0.2 ns up, at
+pulse's end then stays within 7 ps of a fixed delay after the input's end for pulses from 0.2 ns up, at
 every corner and crossing.
 
 The filter is C2 = 8 pF from vctrl to vss and R2 = 2.25 kΩ (res_high_po_1p41) in series with C1 = 160 pF
@@ -75,7 +77,7 @@ Leg resistor           10 × 19.7 µm, 0.35 µm   206 kΩ at tt, 20.6 kΩ a stri
 Legs                   10 (5 + 5)              71 µA of gain at VDD/2 at tt, about the first loop's
 Delay chains           1 / 0.42 µm, L 0.65 µm  six stages: 1.38 ns at ff and -40 C, above its longest lock pulse
 Hold set               P 2 / 0.15 µm           sets the hold node within 0.1 ns
-Hold release           N 0.42 / 5 and 7 µm     start held about 1 ns; stop's hold outlasts start's
+Hold release           N 0.42 / 5 and 10 µm    start held about 1.2 ns, stop about 1.9 ns; above the switch
 Hold capacitors        N 1 / 1 µm              sets the hold time with the release
 Delay input, output    2 / 1 µm                drives both stretchers; five gates and 15 fF of wire
 UP inverter            2 / 1 µm                keeps a 0.16 ns pulse whole into the UP delay
@@ -102,17 +104,18 @@ The crossings ran by hand on a scratch copy of the corner. All figures are from 
 Corner                Delay DN / UP    Wider by DN /    Longest lock pulse  Gap (ps)
                       (ns)             UP (ps)          (ns)
 ====================  ===============  ===============  ==================  ==========
-tt, 27 C, 1.8 V       1.85 / 1.88      133 / 169        1.04                703
-ss, 125 C, 1.71 V     2.52 / 2.57      189 / 196        1.34                1063
-ff, -40 C, 1.89 V     1.38 / 1.40      102 / 156        0.80                483
-ss, -40 C, 1.71 V     2.22 / 2.24      171 / 259
-ff, 125 C, 1.71 V     1.94 / 1.99      112 / 127
+tt, 27 C, 1.8 V       1.86 / 1.90      115 / 152        1.03                729
+ss, 125 C, 1.71 V     2.53 / 2.59      173 / 181        1.33                1088
+ff, -40 C, 1.89 V     1.39 / 1.41      84 / 137         0.79                506
+ss, -40 C, 1.71 V     2.24 / 2.26      151 / 239
+ff, 125 C, 1.71 V     1.96 / 2.00      94 / 109
 ====================  ===============  ===============  ==================  ==========
 
-The widening holds within 3 ps from 0.2 ns up on the DN side. On the UP side, which passes one more
-inverter, a 0.2 ns pulse comes out 8 ps (tt) to 16 ps (ff at 125 C) less wide than a long one. The delay
-spreads by 1.83 from ff to ss, about as much as the detector's reset width, and at ss it takes 13 % of
-the reference period.
+On the DN side a 0.2 ns pulse comes out within 7 ps as much wider as a long one. On the UP side,
+which passes one more inverter behind the bench driver's slower ``upb`` edges, it falls 4 ps (ff) to
+44 ps (ss) short at 0.2 ns and 13 ps short at ss at 0.3 ns, near the detector's 0.29 ns pulse there.
+The delay spreads by 1.82 from ff to ss, about as much as the detector's reset width, and at ss it takes
+13 % of the reference period.
 
 Gain, offset and spur
 ---------------------
@@ -130,26 +133,26 @@ run at each corner.
 =======================================  ===============  ===============  ===============
 Figure                                   tt               ss               ff
 =======================================  ===============  ===============  ===============
-Gain at VDD/3, lag / lead (µA)           37.0 / 36.8      30.1 / 30.5      44.6 / 45.0
-Gain at VDD/2, lag / lead (µA)           67.7 / 73.8      58.3 / 64.4      83.4 / 88.4
-Gain at 2VDD/3, lag / lead (µA)          37.8 / 38.0      30.0 / 27.9      46.5 / 46.4
-Gain at VDD/2, mean (µA)                 70.8             61.4             85.9
-Window-edge gain over VDD/2 gain         0.52 to 0.54     0.45 to 0.50     0.52 to 0.54
+Gain at VDD/3, lag / lead (µA)           36.9 / 37.8      29.2 / 31.0      45.0 / 45.8
+Gain at VDD/2, lag / lead (µA)           69.5 / 75.9      59.7 / 66.4      85.1 / 90.3
+Gain at 2VDD/3, lag / lead (µA)          37.5 / 38.0      28.7 / 27.0      46.1 / 47.0
+Gain at VDD/2, mean (µA)                 72.7             63.1             87.7
+Window-edge gain over VDD/2 gain         0.51 to 0.52     0.43 to 0.49     0.51 to 0.54
 Dead-zone check (±5 ps)                  passed           passed           passed
-Static offset at VDD/3 / VDD/2 (ps)      -433 / +95       -543 / +116      -389 / +61
-Static offset at 2VDD/3 (ps)             +827             +1053            +635
-Switch gap (ps)                          703              1063             483
+Static offset at VDD/3 / VDD/2 (ps)      -411 / +95       -523 / +116      -373 / +61
+Static offset at 2VDD/3 (ps)             +816             +1044            +626
+Switch gap (ps)                          729              1088             506
 Lock points, band and vctrl (V)          0 / 0.768,       0 / 0.836,       0 / 0.688,
                                          2 / 0.896,       0 / 0.836,       6 / 0.958,
                                          7 / 1.173        3 / 1.073        14 / 1.229
-Static offset at the lock points (ps)    -52, +91, +742   +87, +87, +755   -265, +75, +561
-Reference spur at the lock points (dBc)  -65.3, -66.4,    -67.2, -67.2,    -53.1, -61.9,
-                                         -48.7            -50.7            -49.1
-Bench CPU (s)                            598              552              595
+Static offset at the lock points (ps)    -44, +91, +730   +87, +87, +745   -252, +76, +552
+Reference spur at the lock points (dBc)  -68.7, -66.4,    -67.0, -67.0,    -54.1, -61.9,
+                                         -49.1            -51.0            -49.5
+Bench CPU (s)                            689              610              689
 =======================================  ===============  ===============  ===============
 
-The spread of the gain over the window, the three corners and both signs is 27.9 to 88.4 µA, a ratio
-of 3.2. The gain is highest for small positive offsets, where both pulses are about one reset width
+The spread of the gain over the window, the three corners and both signs is 27.0 to 90.3 µA, a ratio
+of 3.3. The gain is highest for small positive offsets, where both pulses are about one reset width
 long and still charge the leg resistor's body. At the lower lock point at tt (0.768 V, offset -52 ps),
 six points of the bench's charge deck gave 60 to 78 µA about the offset and 95 µA between 0 and +60 ps.
 The window edges fall short of 2/3 of the VDD/2 gain. The reason and the three attempts are in the
@@ -168,18 +171,18 @@ the net charge, the secant slope of the two pairs about it, and the switch gap a
 Corner                                 Offset 0.6 / 0.9 /    Secant 0.6 / 0.9 /  Gap at 1.0 / 1.4
                                        1.2 V (ps)            1.2 V (µA)          ns pulses (ps)
 =====================================  ====================  ==================  =================
-tt, 27 C, 1.8 V                        -411 / +89 / +775     36 / 81 / 37        760 / 360
-ss, 125 C, 1.71 V                      -260 / +163 / +1133   36 / 61 / 26        1414 / 1014
-ff, -40 C, 1.89 V                      -499 / +24 / +517     46 / 85 / 49        298 / -102
-ss, -40 C, 1.71 V                      -209 / +168 / +1057   38 / 64 / 29        1112 / 712
-ff, 125 C, 1.71 V                      -433 / +117 / +965    37 / 56 / 34        858 / 458
-ss, 125 C, 1.71 V, passives low        -278 / +161 / +1095   37 / 62 / 31        1414 / 1014
-ff, -40 C, 1.89 V, passives high       -500 / +26 / +522     38 / 82 / 42        298 / -102
+tt, 27 C, 1.8 V                        -388 / +89 / +761     39 / 84 / 37        774 / 374
+ss, 125 C, 1.71 V                      -227 / +160 / +1110   36 / 62 / 26        1430 / 1030
+ff, -40 C, 1.89 V                      -487 / +25 / +512     45 / 87 / 49        313 / -88
+ss, -40 C, 1.71 V                      -186 / +166 / +1037   47 / 65 / 29        1134 / 734
+ff, 125 C, 1.71 V                      -413 / +114 / +953    37 / 57 / 34        871 / 470
+ss, 125 C, 1.71 V, passives low        -248 / +158 / +1077   38 / 63 / 31        1430 / 1030
+ff, -40 C, 1.89 V, passives high       -482 / +27 / +512     38 / 84 / 43        313 / -88
 =====================================  ====================  ==================  =================
 
 The secants span 100 to 400 ps of offset, so they only show that the gain keeps its size and sign. The
 block kept both at every crossing. At ff and -40 C the late switch would overlap a 1.4 ns pulse by
-102 ps, but the longest lock pulse there is 0.7 ns (offset 522 ps with the passives high), 0.6 ns short
+88 ps, but the longest lock pulse there is 0.7 ns (offset 512 ps with the passives high), 0.7 ns short
 of the delay.
 
 A 500 fC strike on leg 3's drain with the switches off (``benches/pump_filter_strike.sp``) sends
@@ -190,12 +193,12 @@ first loop's 1.4 µm switch held it at 3.6 V.
 Open points
 -----------
 
-The strike charge over the VDD/2 gain, which the drawn block must hold to 350 ps, is 377 ps at tt,
-383 ps at ss and 345 ps at ff with these sizes. A 0.84 µm PMOS switch brings the PMOS-drain charge to
+The strike charge over the VDD/2 gain, which the drawn block must hold to 350 ps, is 367 ps at tt,
+372 ps at ss and 338 ps at ff with these sizes. A 0.84 µm PMOS switch brings the PMOS-drain charge to
 23.5 fC at tt but puts the offset at VDD/2 near zero, where the gain peaks, and lowers the edge ratio
 to about 0.44; twelve legs would bring the figure to about 315 ps at a mid-rail gain of 85 µA.
 
-The bench takes 9.2 to 10.0 CPU minutes a corner on this machine while other simulations run, against
+The bench takes 10.2 to 11.5 CPU minutes a corner on this machine while other simulations run, against
 the 3.5 minutes aimed at. The close and gain points need Gear with trtol = 1 to resolve 0.15 fC, each
 costs about 10 s with the delay cells, and the offset needs its own search at each of the six control
 voltages.
