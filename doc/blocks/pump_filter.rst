@@ -74,7 +74,7 @@ Device                 Size                    Reason
 =====================  ======================  ===============================================================
 Leg switches           P and N 0.42 / 0.15 µm  least drain charge on pd; a few kΩ on against 206 kΩ
 Leg resistor           10 × 19.7 µm, 0.35 µm   206 kΩ at tt, 20.6 kΩ a strip
-Legs                   10 (5 + 5)              71 µA of gain at VDD/2 at tt, about the first loop's
+Legs                   10 (5 + 5)              73 µA of gain at VDD/2 at tt, about the first loop's
 Delay chains           1 / 0.42 µm, L 0.65 µm  six stages: 1.38 ns at ff and -40 C, above its longest lock pulse
 Hold set               P 2 / 0.15 µm           sets the hold node within 0.1 ns
 Hold release           N 0.42 / 5 and 10 µm    start held about 1.2 ns, stop about 1.9 ns; above the switch
@@ -111,9 +111,10 @@ ss, -40 C, 1.71 V     2.24 / 2.26      151 / 239
 ff, 125 C, 1.71 V     1.96 / 2.00      94 / 109
 ====================  ===============  ===============  ==================  ==========
 
-On the DN side a 0.2 ns pulse comes out within 7 ps as much wider as a long one. On the UP side,
-which passes one more inverter behind the bench driver's slower ``upb`` edges, it falls 4 ps (ff) to
-44 ps (ss) short at 0.2 ns and 13 ps short at ss at 0.3 ns, near the detector's 0.29 ns pulse there.
+On the DN side a 0.2 ns pulse is widened within 7 ps of as much as a long one. The UP side passes one
+more inverter, behind the bench driver's slower ``upb`` edges, and there a 0.2 ns pulse is widened 4 ps
+(ff) to 44 ps (ss) less than a long one, and a 0.3 ns pulse at ss, near the detector's 0.29 ns pulse
+there, 13 ps less.
 The delay spreads by 1.82 from ff to ss, about as much as the detector's reset width, and at ss it takes
 13 % of the reference period.
 
@@ -150,6 +151,10 @@ Reference spur at the lock points (dBc)  -68.7, -66.4,    -67.0, -67.0,    -54.1
                                          -49.1            -51.0            -49.5
 Bench CPU (s)                            689              610              689
 =======================================  ===============  ===============  ===============
+
+Two of the eight mismatch samples at tt ran with the same bench (``signoff sim ... --samples 2``): the
+spur stayed at -48.9 to -66.8 dBc, the switch gap at 705 and 753 ps, the dead-zone check passed, and the
+edge ratio was 0.51 in both. The other six samples were not run.
 
 The spread of the gain over the window, the three corners and both signs is 27.0 to 90.3 µA, a ratio
 of 3.3. The gain is highest for small positive offsets, where both pulses are about one reset width
