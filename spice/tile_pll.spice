@@ -10,6 +10,7 @@ xring vctrl band[3] band[2] band[1] band[0] nbias enable ring_out vdd vss ring_v
 xdiv2 ring_out div_clk div_clkb vdd vss div2_tspc
 xcount div_clk m[3] m[2] m[1] m[0] fb_clk vdd vss counter_div
 xbuffer ring_out clk_out vdd vss clock_buffer
+xwindow ref_clk vctrl vc_low vc_high vdd vss vc_window
 
 * estimated wire loads between blocks
 cw_ring_out ring_out vss 4f
@@ -20,14 +21,23 @@ cw_dn dn vss 6f
 cw_vctrl vctrl vss 5f
 cw_nbias nbias vss 5f
 cw_vpreset vpreset vss 5f
+cw_window_clk ref_clk vss 4f
+cw_window_in vctrl vss 3f
+cw_vc_low vc_low vss 8f
+cw_vc_high vc_high vss 8f
+
+* pll_ctrl's synchroniser flops on the comparator outputs
+cin_vc_low vc_low vss 2f
+cin_vc_high vc_high vss 2f
 .ends
 
-* The settling run's loop: detector, pump, filter and bias on transistors. The bench adds the
-* oscillator and dividers as equations fitted to the transistor runs at the same corner.
+* The settling run's loop: detector, pump, filter, bias and vc_window on transistors. The bench adds
+* the oscillator and dividers as equations fitted to the transistor runs at the same corner.
 .subckt tile_pll_settling ref_clk enable detect preset presetb fb_clk up dn vctrl vdd vss
 xbias enable nbias vpreset vdd vss bias_beta
 xpfd ref_clk fb_clk detect up upb dn dnb vdd vss pfd
 xpump upb dn preset presetb vpreset vctrl vdd vss pump_filter
+xwindow ref_clk vctrl vc_low vc_high vdd vss vc_window
 
 * ring_vco's vctrl input, as a gate load
 cgate vctrl vss 5f
@@ -37,4 +47,12 @@ cw_upb upb vss 6f
 cw_dn dn vss 6f
 cw_vctrl vctrl vss 5f
 cw_vpreset vpreset vss 5f
+cw_window_clk ref_clk vss 4f
+cw_window_in vctrl vss 3f
+cw_vc_low vc_low vss 8f
+cw_vc_high vc_high vss 8f
+
+* pll_ctrl's synchroniser flops on the comparator outputs
+cin_vc_low vc_low vss 2f
+cin_vc_high vc_high vss 2f
 .ends
