@@ -10,7 +10,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import decks, loop, measure  # noqa: E402
+from tilepll import cosim, decks, loop, measure  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
 # the transistor run starts with the feedback this much later than its settled offset
@@ -61,10 +61,11 @@ def main():
     delay = loop.divider_delay(probe)
     figure("divider_delay_ps", delay * 1e12, "the transistor run with the detector held")
 
-    # settling run from preset
-    settling = loop.settling_run(folder, (vctrls, frequencies), delay)
+    # settling run from reset, with pll_ctrl acting
+    settling, controller = cosim.settling_run(folder, search.band, (vctrls, frequencies), delay)
     for reason in settling.reasons:
         note(f"settling run: {reason}")
+    cosim.report(controller)
     offset = float(numpy.mean(settling.phase_errors[settling.ref_edges > settling.ref_edges[-1] - 1e-6]))
     figure("settling_locked", int(settling.locked), SETTLED)
     figure("settled_offset_ps", offset * 1e12, SETTLED)
@@ -77,9 +78,11 @@ def main():
     power = measure.average_power(run.data["time"], -run.data["i(vsupply)"], decks.vdd(), ref_edges[-6], ref_edges[-1])
     figure("transistor_locked", int(not reasons), CYCLES)
 
-    figure("locked", int(settling.locked and not reasons), "both runs")
+    figure("locked", int(settling.locked and controller.locked and not reasons), "both runs")
     if settling.locked:
         figure("lock_time_us", settling.lock_time * 1e6, SETTLED)
+    if controller.locked:
+        figure("locked_rise_us", controller.locked_rise * 1e6, cosim.RUN)
     figure("power_mw", power * 1e3, CYCLES + ", last five reference cycles")
     parts = (search, curve, refined, probe, settling, run)
     seconds = sum(part.analysis_seconds for part in parts)

@@ -1,0 +1,284 @@
+"""Known answers for the co-simulated settling run: logic levels read from bridge outputs, the
+controller's verdict, the divider's start phase, the deck's drivers, and the wrapper in ngspice."""
+
+import math
+import subprocess
+
+import numpy
+import pytest
+
+from tilepll import cosim, decks, loop, measure, waveform
+
+VDD = 1.8
+
+
+@pytest.fixture(autouse=True)
+def fixed_supply(monkeypatch):
+    monkeypatch.setattr(decks, "vdd", lambda: VDD)
+
+
+def logic_wave(time, rises, falls, start_high=False, ramp=100e-12):
+    """A bridge output with linear ramps that start at the given instants."""
+    value = numpy.full_like(time, VDD if start_high else 0.0)
+    for edge in sorted([(t, 1) for t in rises] + [(t, -1) for t in falls]):
+        ramp_part = numpy.clip((time - edge[0]) / ramp, 0, 1)
+        value = numpy.where(time >= edge[0], VDD * ramp_part if edge[1] > 0 else VDD * (1 - ramp_part), value)
+    return value
+
+
+TIME = numpy.arange(0, 100e-9, 10e-12)
+
+
+# logic levels
+
+def test_trace_finds_edges_at_half_supply():
+    trace = cosim.logic_trace(TIME, logic_wave(TIME, [10e-9, 50e-9], [30e-9]), VDD)
+    assert trace.rises == pytest.approx([10.05e-9, 50.05e-9], abs=1e-12)
+    assert trace.falls == pytest.approx([30.05e-9], abs=1e-12)
+    assert trace.final == 1
+
+
+def test_trace_keeps_rising_and_falling_apart():
+    trace = cosim.logic_trace(TIME, logic_wave(TIME, [30e-9], [10e-9, 50e-9], start_high=True), VDD)
+    assert trace.rises == pytest.approx([30.05e-9], abs=1e-12)
+    assert trace.falls == pytest.approx([10.05e-9, 50.05e-9], abs=1e-12)
+    assert trace.final == 0
+
+
+def test_trace_ignores_what_comes_before_the_start():
+    trace = cosim.logic_trace(TIME, logic_wave(TIME, [10e-9, 50e-9], [30e-9]), VDD, start=20e-9)
+    assert trace.rises == pytest.approx([50.05e-9], abs=1e-12)
+
+
+def test_trace_refuses_a_level_between_the_rails():
+    value = logic_wave(TIME, [10e-9], [])
+    value[(TIME > 40e-9) & (TIME < 45e-9)] = 0.9
+    with pytest.raises(measure.MeasurementError, match="between levels"):
+        cosim.logic_trace(TIME, value, VDD)
+
+
+def test_trace_refuses_an_end_between_levels():
+    value = logic_wave(TIME, [10e-9], [])
+    value[-1] = 1.0
+    with pytest.raises(measure.MeasurementError, match="ends at"):
+        cosim.logic_trace(TIME, value, VDD)
+
+
+@pytest.mark.parametrize("bad", [math.nan, 5.0, -1.0])
+def test_trace_refuses_a_garbled_sample(bad):
+    value = logic_wave(TIME, [10e-9], [])
+    value[500] = bad
+    with pytest.raises(measure.MeasurementError):
+        cosim.logic_trace(TIME, value, VDD)
+
+
+def test_trace_refuses_unequal_lengths_and_an_empty_wave():
+    with pytest.raises(measure.MeasurementError):
+        cosim.logic_trace(TIME, TIME[:-1] * 0, VDD)
+    with pytest.raises(measure.MeasurementError):
+        cosim.logic_trace(TIME, TIME * 0, VDD, start=1.0)
+
+
+def test_missing_column_fails():
+    with pytest.raises(measure.MeasurementError, match="locked"):
+        cosim.column({"time": TIME, "v(lock_lost)": TIME * 0}, "locked")
+
+
+def test_cut_waveform_file_fails(tmp_path):
+    path = tmp_path / "cosim.txt"
+    path.write_text("time v(locked)\n0 0\n1e-9 1.8\n2e-9 1.")
+    with pytest.raises(waveform.WaveformError):
+        waveform.read_wrdata(path)
+
+
+def test_code_reads_the_first_bit_as_the_most_significant():
+    data = {"time": TIME}
+    for node, level in zip(cosim.BAND_BITS, (1, 0, 1, 1)):
+        data[f"v({node})"] = numpy.full_like(TIME, VDD * level)
+    assert cosim.final_code(data, cosim.BAND_BITS, VDD) == 11
+    assert cosim.final_code(data, cosim.BAND_BITS[::-1], VDD) == 13
+
+
+# controller verdict
+
+RELEASE = 1.045e-6
+STOP = 6e-6
+
+
+def square(steps, first):
+    """A 50 MHz square wave on a 250 ps grid, high from sample first on."""
+    return numpy.where(((steps - first) % 80 < 40) & (steps >= first), VDD, 0.0)
+
+
+def controller_data(band=2, count=10, locked_at=3.0e-6, locked_falls=(), flag=None, lag=5e-9, step=250e-12):
+    steps = numpy.arange(round(STOP / step))
+    time = steps * step
+    data = {"time": time}
+    data["v(ref_clk)"] = square(steps, 20)
+    data["v(fb_clk)"] = square(steps, 20 + round(lag / step))
+    data["v(detect)"] = logic_wave(time, [RELEASE], [], ramp=step)
+    data["v(locked)"] = logic_wave(time, [locked_at] if locked_at else [], list(locked_falls), ramp=step)
+    for name in ("lock_lost", "cal_fail", "xloop.vc_low", "xloop.vc_high"):
+        data[f"v({name})"] = numpy.zeros_like(time)
+    if flag:
+        data[f"v({flag})"] = logic_wave(time, [4e-6], [4.5e-6], ramp=step)
+    for bits, code in ((cosim.BAND_BITS, band), (cosim.COUNT_BITS, count)):
+        for index, node in enumerate(bits):
+            data[f"v({node})"] = numpy.full_like(time, VDD * ((code >> (len(bits) - 1 - index)) & 1))
+    return data
+
+
+def test_controller_verdict_on_a_clean_lock():
+    data = controller_data()
+    verdict = cosim.judge_controller(data, 2, 10, cosim.release_time(data, VDD), VDD)
+    assert verdict.locked, verdict.reasons
+    assert verdict.release == pytest.approx(RELEASE + 125e-12, abs=1e-12)
+    assert verdict.locked_rise == pytest.approx(3.0e-6 - RELEASE, abs=1e-12)
+    assert verdict.start_error == pytest.approx(5e-9, abs=1e-12)
+    assert (verdict.band, verdict.count) == (2, 10)
+
+
+def test_controller_verdict_gives_the_sign_of_the_start_error():
+    data = controller_data(lag=-4e-9)
+    verdict = cosim.judge_controller(data, 2, 10, RELEASE, VDD)
+    assert verdict.start_error == pytest.approx(-4e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("change, words", [
+    (dict(locked_at=None), "never rose"),
+    (dict(locked_falls=(5e-6,)), "fell"),
+    (dict(flag="lock_lost"), "lock_lost"),
+    (dict(flag="cal_fail"), "cal_fail"),
+    (dict(band=3), "band 3"),
+    (dict(count=5), "M = 5"),
+    (dict(locked_at=0.5e-6), "before the detector"),
+])
+def test_controller_verdict_fails(change, words):
+    verdict = cosim.judge_controller(controller_data(**change), 2, 10, RELEASE, VDD)
+    assert not verdict.locked
+    assert any(words in reason for reason in verdict.reasons), verdict.reasons
+
+
+def test_locked_that_never_rose_has_no_rise_time():
+    verdict = cosim.judge_controller(controller_data(locked_at=None), 2, 10, RELEASE, VDD)
+    assert math.isnan(verdict.locked_rise)
+
+
+def test_release_must_be_one_rising_edge():
+    data = controller_data()
+    time = data["time"]
+    data["v(detect)"] = logic_wave(time, [RELEASE, 2e-6], [1.5e-6], ramp=250e-12)
+    with pytest.raises(measure.MeasurementError, match="detect"):
+        cosim.release_time(data, VDD)
+    data["v(detect)"] = numpy.zeros_like(time)
+    with pytest.raises(measure.MeasurementError, match="detect"):
+        cosim.release_time(data, VDD)
+
+
+# divider start phase
+
+@pytest.mark.parametrize("phase_error", [5e-9, -3e-9])
+@pytest.mark.parametrize("drift", [0.0, 7.3, -41.6])
+def test_start_phase_puts_the_feedback_behind_by_the_error(phase_error, drift):
+    delay = 250e-12
+    phase0 = cosim.start_phase(delay, phase_error, drift)
+    reference = loop.PERIOD / 4 + 52 * loop.PERIOD
+    # the divider's rising edges: REFERENCE_HZ (t - delay) + drift / RATIO + phase0 is a whole number
+    edges = (numpy.arange(-200, 200) - phase0 - drift / loop.RATIO) / decks.REFERENCE_HZ + delay
+    nearest = edges[numpy.argmin(numpy.abs(edges - reference))]
+    assert nearest - reference == pytest.approx(phase_error, abs=1e-13)
+
+
+# the deck
+
+CURVE = (numpy.array([0.6, 0.9, 1.2]), numpy.array([0.8e9, 1.0e9, 1.25e9]))
+
+
+def test_deck_keeps_the_settling_run_circuit():
+    deck = cosim.cosim_deck(CURVE, 250e-12, 2e-6, 0.1, "cosim").split("\n")
+    plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1).split("\n")
+    for line in plain:
+        if line.split()[:1] and line.split()[0] in cosim.OSCILLATOR:
+            assert line in deck
+
+
+def test_no_ideal_source_drives_the_loop():
+    deck = cosim.cosim_deck(CURVE, 250e-12, 2e-6, 0.1, "cosim").split("\n")
+    loop_nodes = set(next(line for line in deck if line.startswith("xloop ")).split()[1:-1]) - {"vdd", "0"}
+    driven = set()
+    for line in deck:
+        words = line.replace("[", " [ ").replace("]", " ] ").split()
+        if not words or words[0][0] not in "va":
+            continue
+        if words[0][0] == "v":
+            driven |= {words[1], words[2]}
+        else:
+            outputs = line[line.rindex("[") + 1:line.rindex("]")].split()
+            driven |= set(outputs)
+    assert not driven & loop_nodes
+    for name in cosim.CONTROLS:
+        drivers = [line for line in deck if line.split()[2:3] == [name] and line.endswith(" bench_logic")]
+        assert drivers == [f"xdrive_{name} {name}_src {name} vdd_bench 0 bench_logic"]
+
+
+# the wrapper in ngspice
+
+def wrapper_run(folder, band, held_high):
+    """pll_ctrl_cosim with ideal digital stimuli: a 50 MHz reference, fb_clk 1 ns behind it, and one
+    input held high. Returns the bridge outputs as a waveform."""
+    cosim.compile_controller(folder, band)
+    sources = []
+    for node in cosim.SENSED:
+        if node == "ref_clk":
+            sources.append(f"v_{node} {node} 0 pulse(0 {VDD} 5n 50p 50p 9.95n 20n)")
+        elif node == "fb_clk":
+            sources.append(f"v_{node} {node} 0 pulse(0 {VDD} 6n 50p 50p 9.95n 20n)")
+        else:
+            sources.append(f"v_{node.replace('.', '_')} {node} 0 {VDD if node == held_high else 0}")
+    outputs = cosim.OUTPUTS
+    deck = "\n".join([
+        "* pll_ctrl_cosim alone",
+        *sources,
+        *cosim.controller_lines(VDD),
+        f"aout {cosim.vector(map(cosim.digital_name, outputs))} {cosim.vector(outputs)} edges",
+        f".model edges dac_bridge out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=100p t_fall=100p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "tran 20p 2.6u 0 100p",
+        "wrdata outputs.txt " + " ".join(f"v({name})" for name in outputs),
+        ".endc",
+        ".end",
+    ])
+    (folder / "wrapper.cir").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "wrapper.cir"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return waveform.read_wrdata(folder / "outputs.txt")
+
+
+def test_wrapper_writes_the_band_and_releases_after_the_preset_wait(tmp_path):
+    data = wrapper_run(tmp_path, 5, None)
+    release = cosim.release_time(data, VDD)
+    # reset ends at 11 ns; the writes land on the third and fourth rising edges (65 and 85 ns), and the
+    # 48-cycle preset wait from 85 ns ends on the edge at 1045 ns
+    assert release == pytest.approx(1045.385e-9, abs=50e-12)
+    preset = cosim.logic_trace(data["time"], cosim.column(data, "preset"), VDD, 50e-9)
+    assert preset.falls == pytest.approx([release], abs=1e-12) and preset.final == 0
+    assert cosim.final_code(data, cosim.BAND_BITS, VDD, 50e-9) == 5
+    assert cosim.final_code(data, cosim.COUNT_BITS, VDD, 50e-9) == 10
+    locked = cosim.logic_trace(data["time"], cosim.column(data, "locked"), VDD, 50e-9)
+    assert locked.rises - release == pytest.approx([64 * 20e-9], abs=50e-12)
+    for flag in ("lock_lost", "cal_fail"):
+        assert cosim.logic_trace(data["time"], cosim.column(data, flag), VDD, 50e-9).rises.size == 0
+
+
+def test_wrapper_reads_up_where_it_belongs(tmp_path):
+    data = wrapper_run(tmp_path, 5, "up")
+    assert cosim.logic_trace(data["time"], cosim.column(data, "locked"), VDD, 50e-9).rises.size == 0
+
+
+def test_wrapper_ignores_the_comparators_under_the_override(tmp_path):
+    data = wrapper_run(tmp_path, 5, "xloop.vc_low")
+    locked = cosim.logic_trace(data["time"], cosim.column(data, "locked"), VDD, 50e-9)
+    assert locked.rises.size == 1
+    assert cosim.final_code(data, cosim.BAND_BITS, VDD, 50e-9) == 5
