@@ -181,8 +181,9 @@ def test_release_must_be_one_rising_edge():
 @pytest.mark.parametrize("drift", [0.0, 7.3, -41.6])
 def test_start_phase_puts_the_feedback_behind_by_the_error(phase_error, drift):
     delay = 250e-12
-    phase0 = cosim.start_phase(delay, phase_error, drift)
-    reference = loop.PERIOD / 4 + 52 * loop.PERIOD
+    reference = loop.PERIOD / 4 + 52 * loop.PERIOD + 83e-12
+    phase0 = cosim.start_phase(delay, phase_error, drift, reference)
+    assert 0 <= phase0 < 1
     # the divider's rising edges: REFERENCE_HZ (t - delay) + drift / RATIO + phase0 is a whole number
     edges = (numpy.arange(-200, 200) - phase0 - drift / loop.RATIO) / decks.REFERENCE_HZ + delay
     nearest = edges[numpy.argmin(numpy.abs(edges - reference))]

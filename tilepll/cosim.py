@@ -31,9 +31,10 @@ INPUT_LOADS = (("ref_clk", "12f"), ("fb_clk", "7f"), ("up", "5f"), ("dn", "5f"))
 # The settling run's own element lines, taken from loop.settling_deck so that both runs hold one circuit
 OSCILLATOR = ("xloop", "cphase", "bphase", "bdivide", "rdivide", "cdivide")
 
-# The first run ends just after the release, the second runs as long after it as the plain settling run did.
-START_STOP = 1.2e-6
-AFTER_RELEASE = 7.8e-6
+# The first run ends one reference period after the release. The second holds the judged last 1 us
+# with about 1.5 us to spare after the slowest lock seen.
+START_STOP = 1.1e-6
+AFTER_RELEASE = 5.5e-6
 PHASE_ERROR = 5e-9
 
 RUN = ("the settling run with pll_ctrl in d_cosim (behavioural oscillator and dividers, other blocks "
@@ -246,16 +247,17 @@ def judge_controller(data, band, count, release, vdd):
     return Controller(not reasons, reasons, release, rise, driven_band, driven_count, start_error, *window)
 
 
-def start_phase(delay, phase_error, drift):
-    """The divider's phase constant that puts the feedback phase_error behind the reference at the
-    release, given the oscillator's phase offset (in output cycles) accumulated up to it."""
-    return REFERENCE_HZ * (delay - phase_error) - 0.25 - drift / loop.RATIO
+def start_phase(delay, phase_error, drift, edge):
+    """The divider's phase constant that puts the feedback edge phase_error after the reference edge at
+    edge, given the oscillator's phase offset there in output cycles."""
+    return float(numpy.mod(REFERENCE_HZ * (delay - phase_error - edge) - drift / loop.RATIO, 1.0))
 
 
 def settling_run(folder, band, band_curve, delay, phase_error=PHASE_ERROR):
-    """The settling run from reset with pll_ctrl acting. The first run finds the release and the
-    oscillator's phase there, and the second starts the divider so that the feedback lags by
-    phase_error at the release. Returns the settling judge's verdict and the controller's."""
+    """The settling run from reset with pll_ctrl acting. A first run up to the release gives the
+    oscillator's phase at the first reference edge after it, and the second run starts the divider so
+    that the feedback lags that edge by phase_error. Returns the settling judge's verdict and the
+    controller's."""
     folder = Path(folder)
     vdd = decks.vdd()
     seconds = compile_controller(folder, band)
@@ -264,10 +266,15 @@ def settling_run(folder, band, band_curve, delay, phase_error=PHASE_ERROR):
     seconds += sim.cpu_seconds(log)
     start = waveform.read_wrdata(folder / "cosim_start.txt")
     release = release_time(start, vdd)
-    drift = float(numpy.interp(release, start["time"], column(start, "dphi")))
+    edges = loop.rising(start, "ref_clk")
+    edges = edges[edges > release]
+    if edges.size == 0:
+        raise measure.MeasurementError(f"no reference edge between the release and {START_STOP * 1e6:.2f} us")
+    drift = float(numpy.interp(edges[0], start["time"], column(start, "dphi")))
 
     stop = math.ceil((release + AFTER_RELEASE) / 100e-9) * 100e-9
-    log, _ = sim.run(cosim_deck(band_curve, delay, stop, start_phase(delay, phase_error, drift), "cosim"), folder, "cosim")
+    phase0 = start_phase(delay, phase_error, drift, float(edges[0]))
+    log, _ = sim.run(cosim_deck(band_curve, delay, stop, phase0, "cosim"), folder, "cosim")
     seconds += sim.cpu_seconds(log)
     data = waveform.read_wrdata(folder / "cosim.txt")
     release = release_time(data, vdd)
