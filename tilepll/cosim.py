@@ -116,7 +116,7 @@ def saved_vectors():
     return " ".join(f"v({node})" for node in nodes)
 
 
-def cosim_deck(band_curve, delay, stop, phase0, name):
+def cosim_deck(band_curve, delay, stop, phase0, name, max_step=100e-12):
     vdd = decks.vdd()
     middle = vdd / 2
     return "\n".join([
@@ -127,7 +127,7 @@ def cosim_deck(band_curve, delay, stop, phase0, name):
         # the loop starts from the preset voltage; before the bias runs, preset pulls toward its open ladder
         f".ic v(dphi)=0 v(vctrl)={middle:.4f} v(xloop.{loop.C1_NODE})={middle:.4f}",
         f".options method=trap klu {decks.CONVERGENCE}",
-        f".tran 5p {stop:.6g} 0 100p",
+        f".tran 5p {stop:.6g} 0 {max_step:.3g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -262,7 +262,9 @@ def settling_run(folder, band, band_curve, delay, phase_error=PHASE_ERROR):
     vdd = decks.vdd()
     seconds = compile_controller(folder, band)
 
-    log, _ = sim.run(cosim_deck(band_curve, delay, START_STOP, 0.0, "cosim_start"), folder, "cosim_start")
+    # The first run needs only the release and the oscillator's phase, both smooth before the detector
+    # acts, so it takes steps of up to 1 ns. That moves the phase by about 10 ps against 100 ps steps.
+    log, _ = sim.run(cosim_deck(band_curve, delay, START_STOP, 0.0, "cosim_start", 1e-9), folder, "cosim_start")
     seconds += sim.cpu_seconds(log)
     start = waveform.read_wrdata(folder / "cosim_start.txt")
     release = release_time(start, vdd)
