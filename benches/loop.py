@@ -81,7 +81,7 @@ def main():
     figure("locked", int(settling.locked and controller.locked and not reasons), "both runs")
     if settling.locked:
         figure("lock_time_us", settling.lock_time * 1e6, SETTLED)
-    if controller.locked:
+    if numpy.isfinite(controller.locked_rise):
         figure("locked_rise_us", controller.locked_rise * 1e6, cosim.RUN)
     figure("power_mw", power * 1e3, CYCLES + ", last five reference cycles")
     parts = (search, curve, refined, probe, settling, run)

@@ -31,7 +31,7 @@ INPUT_LOADS = (("ref_clk", "12f"), ("fb_clk", "7f"), ("up", "5f"), ("dn", "5f"))
 # The settling run's own element lines, taken from loop.settling_deck so that both runs hold one circuit
 OSCILLATOR = ("xloop", "cphase", "bphase", "bdivide", "rdivide", "cdivide")
 
-# The first run ends one reference period after the release. The second holds the judged last 1 us
+# The first run ends a few reference periods after the release. The second holds the judged last 1 us
 # with about 1.5 us to spare after the slowest lock seen.
 START_STOP = 1.1e-6
 AFTER_RELEASE = 5.5e-6
