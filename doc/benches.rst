@@ -56,16 +56,24 @@ curve (vctrl from 0.2 V to VDD - 0.2 V in 0.1 V steps) and a secant 40 mV wide a
 lock point. A short transistor run with the detector held gives the feedback edges and the dividers'
 delay.
 
-The settling run has the detector, pump, filter and bias on transistors and the oscillator and dividers
-as equations fitted at the corner: the oscillator's phase offset from an ideal 1 GHz clock integrates
-f(vctrl) - 1 GHz from the tuning curve, and fb_clk is a smooth square wave of that phase divided by 20,
-delayed by the fitted divider delay, behind 1 kohm and 10 fF. It starts in preset (vctrl at VDD/2 from
-the bias ladder, detector held) and releases preset at 200 ns with the feedback lagging the reference by
-5 ns, then runs to 8 us. It is locked when, over the last 1 us, every reference period holds exactly
-20 output edges, the feedback offset moves less than 50 ps peak to peak, and no slip happened after the
-phase error first fell below 1 ns. Output edges are counted between instants half an output period away
-from the aligned edges, so a phase wobble under pi never changes a count. ``lock_time_us`` is the time
-from release until the phase error stays within 50 ps of its settled value.
+The settling run has the detector, pump, filter, bias and vc_window on transistors, the oscillator and
+dividers as equations fitted at the corner, and pll_ctrl's RTL acting through ngspice's ``d_cosim``. The
+oscillator's phase offset from an ideal 1 GHz clock integrates f(vctrl) - 1 GHz from the tuning curve,
+and fb_clk is a smooth square wave of that phase divided by 20, delayed by the fitted divider delay,
+behind 1 kohm and 10 fF. pll_ctrl is reset at the start and is given M = 10 and the band override (0x80
+plus the calibrated band) through its register port, so it skips the search. Its sequencer turns on the
+bias, holds preset for 48 reference cycles and releases the detector at 1.046 us. The divider's phase is
+set from a first run up to the release so that the feedback lags the first reference edge after it by
+about 5 ns, and the second run lasts until 5.5 us after the release (6.6 us in all). The notes *pll_ctrl
+in the loop bench* describe the wrapper, the bridges and this sequence.
+
+The run is locked when, over the last 1 us, every reference period holds exactly 20 output edges, the
+feedback offset moves less than 50 ps peak to peak, and no slip happened after the phase error first fell
+below 1 ns, and when pll_ctrl's own ``locked`` rose after the release and stayed high, ``lock_lost`` and
+``cal_fail`` never rose, and the band and M it drives are those written. Output edges are counted between
+instants half an output period away from the aligned edges, so a phase wobble under pi never changes a
+count. ``lock_time_us`` is the time from the release until the phase error stays within 50 ps of its
+settled value, and ``locked_rise_us`` the time from the release until pll_ctrl's ``locked`` rose.
 
 The ten-cycle run is the whole loop on transistors, started in lock: the filter at the lock point, the
 detector released 8 ns before a feedback edge, and the reference's first edge 300 ps ahead of the
@@ -74,8 +82,8 @@ must move the way the phase error (less the settled offset) asks for, and the er
 must turn toward the settled offset. The last condition, rather than a smaller error after ten cycles,
 allows for the small frequency error that the tuning fit leaves at the start (about 0.2 % at tt), which
 the loop needs more than ten cycles to remove.
-``power_mw`` is the IP's supply power over the last five reference periods of this run. ``locked`` is 1
-when both runs pass.
+``power_mw`` is the IP's supply power over the last five reference periods of this run, vc_window
+included. ``locked`` is 1 when both runs pass, pll_ctrl's verdict included.
 
 strike
 ------

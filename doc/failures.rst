@@ -229,6 +229,32 @@ Whole loop too slow to simulate
    default solver and a 10 ps step limit. KLU and a 20 ps limit (50 steps in a 1 GHz cycle) bring it to
    about 0.6 s/ns.
 
+Loop bench
+----------
+
+Divider phase at the release missed by three periods
+   The co-simulated settling run first set the behavioural divider's phase from the oscillator's drift
+   at VDD/2, as the plain settling run does. With pll_ctrl in charge, preset pulls vctrl toward VDD
+   through the open ladder until the bias runs, and vctrl then settles back through the 0.96 us of
+   preset. At tt the drift came to 62.9 output cycles at the release against 6.7 predicted, almost three
+   reference periods off. A first run up to the release now gives the phase, and the second run starts
+   the divider from it.
+
+Start error read at the release
+   The phase was next taken at the release itself, 19 ns before the first reference edge after it, and
+   the first error came out at 4.59 ns at tt instead of 5 ns. The phase is now read at that reference
+   edge. What remains comes from the DN pulse that the detector gives right after the release, and is
+   printed as ``start_error_ns`` (4.998 ns at ss, 5.21 ns at tt).
+
+Preset too short after the disabled state (open)
+   A run of the co-simulated deck from its operating point with ``enable`` low, where the open ladder
+   holds vctrl at VDD, reached the release with vctrl at 1.035 V at tt. The ladder's 2.8 kohm and the
+   filter's 166 pF give about 0.46 us, and the 48 preset cycles are about two of these. After a
+   power-up or an enable, the search's first window would measure the band well above its VDD/2
+   frequency. The loop bench starts from vctrl at VDD/2 and skips the search, so it does not show this.
+   It is not fixed here. A longer preset wait, or a ladder that holds VDD/2 while the bias is off, would
+   remove it.
+
 pll_ctrl
 --------
 
