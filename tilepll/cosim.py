@@ -32,9 +32,9 @@ INPUT_LOADS = (("ref_clk", "12f"), ("fb_clk", "7f"), ("up", "5f"), ("dn", "5f"))
 OSCILLATOR = ("xloop", "cphase", "bphase", "bdivide", "rdivide", "cdivide")
 
 # The first run ends a few reference periods after the release. The second holds the judged last 1 us
-# with about 1.5 us to spare after the slowest lock seen.
+# with 0.7 us to spare after the slowest lock seen (3.3 us at ss).
 START_STOP = 1.1e-6
-AFTER_RELEASE = 5.5e-6
+AFTER_RELEASE = 5.0e-6
 PHASE_ERROR = 5e-9
 
 RUN = ("the settling run with pll_ctrl in d_cosim (behavioural oscillator and dividers, other blocks "
