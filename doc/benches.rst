@@ -64,7 +64,7 @@ behind 1 kohm and 10 fF. pll_ctrl is reset at the start and is given M = 10 and 
 plus the calibrated band) through its register port, so it skips the search. Its sequencer turns on the
 bias, holds preset for 48 reference cycles and releases the detector at 1.046 us. The divider's phase is
 set from a first run up to the release so that the feedback lags the first reference edge after it by
-about 5 ns, and the second run lasts until 5.5 us after the release (6.6 us in all). The notes *pll_ctrl
+about 5 ns, and the second run lasts until 5 us after the release (6.1 us in all). The notes *pll_ctrl
 in the loop bench* describe the wrapper, the bridges and this sequence.
 
 The run is locked when, over the last 1 us, every reference period holds exactly 20 output edges, the

@@ -244,7 +244,7 @@ Start error read at the release
    The phase was next taken at the release itself, 19 ns before the first reference edge after it, and
    the first error came out at 4.59 ns at tt instead of 5 ns. The phase is now read at that reference
    edge. What remains comes from the DN pulse that the detector gives right after the release, and is
-   printed as ``start_error_ns`` (4.998 ns at ss, 5.21 ns at tt).
+   printed as ``start_error_ns`` (5.22 ns at tt, 5.00 ns at ss, 5.54 ns at ff).
 
 Preset too short after the disabled state (open)
    A run of the co-simulated deck from its operating point with ``enable`` low, where the open ladder
