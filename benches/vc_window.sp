@@ -2,7 +2,7 @@ vc_window: trip points, supply current and kick-back of the window comparators
 .include $ROOT/spice/bench_parts.spice
 .options method=trap trtol=1
 
-* supplies; drivers and loads sit on their own supply so that the cell's current is measured alone
+* supplies, with the drivers and loads on their own so that vdd carries the cell's current alone
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdrive drive 0 {vdd}
@@ -64,7 +64,7 @@ repeat 11
   set mid = "$&mid"
   tran 100p 35n
   meas tran flag find v(vc_low) at=34n
-  if flag > $vhalf
+  if flag gt $vhalf
     set lo = $mid
     set lo_moved = 1
   else
@@ -77,6 +77,7 @@ if $lo_moved * $hi_moved = 1
   let error = trip - $vsupply/3*1000
   echo "trip_low_mv = $&trip"
   echo "error_low_mv = $&error"
+  set trip_low = "$&trip"
 else
   echo "no low trip point within VDD/3 +- 250 mV"
 end
@@ -94,7 +95,7 @@ repeat 11
   set mid = "$&mid"
   tran 100p 35n
   meas tran flag find v(vc_high) at=34n
-  if flag > $vhalf
+  if flag gt $vhalf
     set hi = $mid
     set hi_moved = 1
   else
@@ -107,11 +108,43 @@ if $lo_moved * $hi_moved = 1
   let error = trip - 2*$vsupply/3*1000
   echo "trip_high_mv = $&trip"
   echo "error_high_mv = $&error"
+  set trip_high = "$&trip"
 else
   echo "no high trip point within 2VDD/3 +- 250 mV"
 end
 
-* held vctrl at VDD/3, VDD/2 and 2VDD/3: kick-back over the last period, worst of the three
+* decision time 5 mV either side of each trip point, the slowest of the four, from the clock's
+* falling edge at 25 ns until the comparator's outputs are VDD/2 apart
+set decision_ns = 0
+foreach offset -5 5
+  let test = ($trip_low + $offset)/1000
+  alter @vset[dc] = $&test
+  tran 100p 35n
+  let split = abs(v(xdut.low_out_a) - v(xdut.low_out_b))
+  meas tran clock_fall when v(clk)=$vhalf fall=1 td=24n
+  meas tran decided when split=$vhalf rise=1 td=24n
+  let delay_ns = (decided - clock_fall)*1e9
+  set delay_ns = "$&delay_ns"
+  if $delay_ns gt $decision_ns
+    set decision_ns = $delay_ns
+  end
+end
+foreach offset -5 5
+  let test = ($trip_high + $offset)/1000
+  alter @vset[dc] = $&test
+  tran 100p 35n
+  let split = abs(v(xdut.high_out_a) - v(xdut.high_out_b))
+  meas tran clock_fall when v(clk)=$vhalf fall=1 td=24n
+  meas tran decided when split=$vhalf rise=1 td=24n
+  let delay_ns = (decided - clock_fall)*1e9
+  set delay_ns = "$&delay_ns"
+  if $delay_ns gt $decision_ns
+    set decision_ns = $delay_ns
+  end
+end
+echo "decision_ns = $decision_ns"
+
+* kick-back over the last period with vctrl held at VDD/3, VDD/2 and 2VDD/3, the worst of the three
 set kick_peak_uv = 0
 set kick_peak_na = 0
 set kick_ripple_uv = 0

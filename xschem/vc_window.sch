@@ -6,7 +6,7 @@ S {}
 E {}
 T {vc_window: control window comparators} -1000 -900 0 0 1.0 1.0 {}
 T {vc_low is high while vctrl is below VDD/3, vc_high while vctrl is above 2VDD/3. pll_ctrl's drift tracking reads both.} -1000 -820 0 0 0.4 0.4 {}
-T {Both comparators decide on the falling edge of clk (ref_clk, 50 MHz) and hold for a period. 1.8 V, about 23 µA at tt, 15 µA of it in the ladder.} -1000 -790 0 0 0.4 0.4 {}
+T {Both comparators decide on the falling edge of clk (ref_clk, 50 MHz) and hold for a period. 1.8 V, 30 µA at tt, half of it in the ladder.} -1000 -790 0 0 0.4 0.4 {}
 C {ipin.sym} -1000 640 0 0 {name=p1 lab=clk}
 C {iopin.sym} -1000 0 0 0 {name=p2 lab=vctrl}
 C {opin.sym} 1000 200 0 0 {name=p3 lab=vc_low}
@@ -145,6 +145,7 @@ T {same as xset_high} 400 -120 0 0 0.25 0.25 {}
 C {window_nor2.sym} 640 -400 0 0 {name=xnor_high_qb}
 C {window_nor2.sym} 640 -200 0 0 {name=xnor_high_q}
 T {NOR latch: holds the decision for a period} 560 -520 0 0 0.25 0.25 {}
+T {near-minimum gates: light load} 560 -500 0 0 0.25 0.25 {}
 N 480 -420 580 -420 {lab=}
 N 480 -180 580 -180 {lab=}
 C {lab_wire.sym} 530 -420 0 0 {name=l28 sig_type=std_logic lab=high_set}
@@ -180,6 +181,7 @@ T {same as xreset_low} 400 470 0 0 0.25 0.25 {}
 C {window_nand2.sym} 640 200 0 0 {name=xnand_low_qb}
 C {window_nand2.sym} 640 400 0 0 {name=xnand_low_q}
 T {NAND latch: holds the decision for a period} 560 480 0 0 0.25 0.25 {}
+T {near-minimum gates: light load} 560 500 0 0 0.25 0.25 {}
 N 480 180 580 180 {lab=}
 N 480 420 580 420 {lab=}
 C {lab_wire.sym} 530 180 0 0 {name=l34 sig_type=std_logic lab=low_reset_b}
