@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench: the 16 bands at VDD/3, VDD/2 and 2VDD/3, and the dividers at the ring's highest frequency."""
+"""Oscillator bench: the 16 bands, the lock-point bands at five temperatures, and the dividers at the ring's top."""
 
 import os
 import sys
@@ -7,18 +7,24 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import decks, measure  # noqa: E402
+from tilepll import decks, measure, sim  # noqa: E402
 from tilepll.report import figure  # noqa: E402
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_vco_bench"))
     vdd = decks.vdd()
-    low, middle, high = vdd / 3, vdd / 2, 2 * vdd / 3
+    levels = (vdd / 3, vdd / 2, 2 * vdd / 3)
+    low, middle, high = levels
 
-    # band curves
-    points = [(band, vctrl) for band in range(16) for vctrl in (low, middle, high)]
-    tuning = decks.run_tuning(folder, points)
+    # band curves at the corner's own temperature: the middles first, then the edges sized from them
+    tuning = decks.run_tuning(folder, [(band, middle) for band in range(16)], name="middle")
+    estimates = {(band, vctrl): tuning.frequencies[band, middle] * share
+                 for band in range(16) for vctrl, share in ((low, 0.75), (high, 1.3))}
+    edges = decks.run_tuning(folder, list(estimates), name="edges", estimates=estimates)
+    tuning.frequencies.update(edges.frequencies)
+    tuning.analysis_seconds += edges.analysis_seconds
+    tuning.simulated_ns += edges.simulated_ns
     table = tuning.band_table(low, middle, high)
     bands = "the band runs (transistors, schematic with estimated wire loads)"
     for band, _, f_middle, _ in table:
@@ -29,7 +35,28 @@ def main():
     figure("largest_step_pct", 100 * measure.largest_step(table), bands)
     ranges = measure.fine_ranges(table)
     figure("fine_range_min", ranges.minimum_high_low, bands)
-    figure("fine_half_min", min(ranges.minimum_high_mid, ranges.minimum_mid_low), bands)
+
+    # the 1 GHz lock band at the corner's own temperature
+    rows = {band: (f_low, f_middle, f_high) for band, f_low, f_middle, f_high in table}
+    chosen = decks.search_pick({band: row[1] for band, row in rows.items()}, 1e9)
+    vctrl, slope = decks.lock_level(levels, rows[chosen], 1e9)
+    figure("band_1ghz", chosen, bands)
+    figure("vctrl_1ghz", vctrl, bands)
+    figure("kvco_1ghz_mhz_per_v", 1e3 * slope, bands)
+    for name, value in zip(("low", "mid", "high"), decks.log_slopes(levels, rows[chosen])):
+        figure(f"kvco_per_f_1ghz_{name}", value, bands)
+
+    # the bands that can lock a target, at five temperatures
+    own = round(sim.corner_from_environment().temp)
+    runs = decks.run_temperatures(folder, levels, rows, own)
+    locks = decks.lock_figures(runs.tables, levels)
+    temperatures = "the band runs at -40, 0, 27, 85 and 125 C (transistors, schematic with estimated wire loads)"
+    band, level, temperature = locks.drift_case
+    figure("drift_pct", locks.drift_pct, f"{temperatures}; band {band} at {level:.3f} V and {temperature} C")
+    figure("kvco_per_f_min", locks.kvco_per_f_min, temperatures)
+    figure("kvco_per_f_max", locks.kvco_per_f_max, temperatures)
+    figure("fine_half_min", min(ranges.minimum_high_mid, ranges.minimum_mid_low, locks.fine_half_min),
+           f"{bands}, and {temperatures}")
 
     # dividers at the ring's highest frequency
     counts, ring_hertz, seconds, simulated = decks.run_divider_check(folder, band=0, vctrl=vdd)
@@ -37,8 +64,9 @@ def main():
     figure("ring_max_mhz", ring_hertz / 1e6, divided)
     figure("divider_ok", int(all((found == 2 * setting).all() for setting, found in counts.items())), divided)
 
-    figure("cpu_s", tuning.analysis_seconds + seconds)
-    figure("cpu_s_per_ns", (tuning.analysis_seconds + seconds) / (tuning.simulated_ns + simulated))
+    cpu = tuning.analysis_seconds + runs.analysis_seconds + seconds
+    figure("cpu_s", cpu)
+    figure("cpu_s_per_ns", cpu / (tuning.simulated_ns + runs.simulated_ns + simulated))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Deck pieces shared by the benches: supplies, control drivers, and the oscillator's tuning runs."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,6 +17,16 @@ RING_KICK = "s1"
 # It leaks 0.1 nA a volt, far below the junctions' own leakage when hot.
 CONVERGENCE = "rshunt=1e10"
 PERIOD = 1 / REFERENCE_HZ
+
+# oscillator runs: the first 2 ns are the ring's start, then at least four rising edges are measured
+START_NS = 2.0
+ESTIMATED_CYCLES = 5
+STEPS_PER_CYCLE = 60
+
+# temperatures of the lock-point figures, the drift's reference among them, and the tile's targets
+TEMPERATURES = (-40, 0, 27, 85, 125)
+DRIFT_REFERENCE = 27
+TARGETS_HZ = tuple(1e6 * mhz for mhz in range(500, 1001, 100))
 
 
 def bits(value, width=4):
@@ -65,6 +76,129 @@ class Tuning:
         return numpy.array([p[0] for p in points]), numpy.array([p[1] for p in points])
 
 
+class MissingBand(measure.MeasurementError):
+    """A figure needs a band that the runs so far have left out."""
+
+    def __init__(self, code, reason):
+        super().__init__(f"band {code} is needed: {reason}")
+        self.code = code
+
+
+def lockable_bands(rows, targets=TARGETS_HZ):
+    """Codes whose window, f(VDD/3) to f(2VDD/3), holds at least one target; rows maps code to (f_low, f_mid, f_high)."""
+    return sorted(code for code, (low, _, high) in rows.items() if any(low <= target <= high for target in targets))
+
+
+def search_pick(middles, target, codes=16):
+    """The band that calibration picks for a target from the frequencies at VDD/2 (code 0 fastest): the slowest
+    band still at or above the target, or its slower neighbour where that one is nearer. With every band
+    below the target the search ends on band 0, and with every band above it on the slowest band.
+
+    middles may hold a run of adjacent codes only; MissingBand names the code that the pick still needs.
+    """
+    known = sorted(middles)
+    if not known or known != list(range(known[0], known[-1] + 1)):
+        raise measure.MeasurementError(f"f(VDD/2) must be known for adjacent codes, got {known}")
+    if any(middles[code + 1] >= middles[code] for code in known[:-1]):
+        raise measure.MeasurementError("f(VDD/2) does not fall with the code")
+    above = [code for code in known if middles[code] >= target]
+    if not above:
+        if known[0] > 0:
+            raise MissingBand(known[0] - 1, f"every known band is below {target / 1e6:.0f} MHz")
+        return 0
+    code = above[-1]
+    if code == codes - 1:
+        return code
+    if code + 1 not in middles:
+        raise MissingBand(code + 1, f"the slower neighbour of band {code}")
+    return min((code, code + 1), key=lambda band: abs(middles[band] - target))
+
+
+def log_slopes(levels, frequencies):
+    """Kvco/f, d ln f / d vctrl in 1/V, at three equally spaced control levels, from the parabola through ln f."""
+    low, middle, high = (float(level) for level in levels)
+    step = middle - low
+    if step <= 0 or abs((high - middle) - step) > 1e-6 * step:
+        raise measure.MeasurementError(f"control levels {levels} are not rising in equal steps")
+    if len(frequencies) != 3 or not all(math.isfinite(f) and f > 0 for f in frequencies):
+        raise measure.MeasurementError(f"need three positive frequencies, got {frequencies}")
+    first, second, third = (math.log(f) for f in frequencies)
+    return ((-3 * first + 4 * second - third) / (2 * step), (third - first) / (2 * step),
+            (first - 4 * second + 3 * third) / (2 * step))
+
+
+def lock_level(levels, frequencies, target):
+    """Control voltage where the parabola through ln f reaches the target, and Kvco/f (1/V) there.
+    The target must lie within one level step beyond the outer levels."""
+    slopes = log_slopes(levels, frequencies)
+    step = levels[1] - levels[0]
+    curvature = (slopes[2] - slopes[0]) / (2 * step)
+    offset = math.log(frequencies[1] / target)
+    root = slopes[1] ** 2 - 2 * curvature * offset
+    if root < 0 or slopes[1] + math.sqrt(root) <= 0:
+        raise measure.MeasurementError(f"the curve does not reach {target / 1e6:.0f} MHz")
+    shift = -2 * offset / (slopes[1] + math.sqrt(root))
+    if abs(shift) > 2 * step:
+        raise measure.MeasurementError(f"{target / 1e6:.0f} MHz lies {shift:+.3f} V from the middle level")
+    return levels[1] + shift, slopes[1] + curvature * shift
+
+
+def signed_extreme(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise measure.MeasurementError("no values")
+    return max(values, key=abs)
+
+
+def drift_pct(frequencies, reference=DRIFT_REFERENCE):
+    """100 (f(T) / f(reference) - 1) for each temperature of {temperature: Hz}."""
+    if reference not in frequencies:
+        raise measure.MeasurementError(f"no frequency at the reference temperature {reference} C")
+    base = frequencies[reference]
+    return {temperature: 100 * (hertz / base - 1) for temperature, hertz in frequencies.items()}
+
+
+@dataclass
+class LockFigures:
+    """Figures of the bands that can lock a target, over the temperatures run."""
+
+    drift_pct: float
+    drift_case: tuple
+    kvco_per_f_min: float
+    kvco_per_f_max: float
+    fine_half_min: float
+    picks: dict
+
+
+def lock_figures(tables, levels, targets=TARGETS_HZ, picked=(500e6, 1000e6)):
+    """tables maps temperature to {code: (f_low, f_mid, f_high)}. Kvco/f and the halves come from the bands that
+    can lock a target at each temperature; the drift comes from the bands that calibration picks for the
+    picked targets at any temperature, at each of the three levels, against DRIFT_REFERENCE."""
+    picks = {(temperature, target): search_pick({code: row[1] for code, row in table.items()}, target)
+             for temperature, table in tables.items() for target in picked}
+    slopes, halves = [], []
+    for temperature, table in tables.items():
+        for code in lockable_bands(table, targets):
+            slopes += log_slopes(levels, table[code])
+            low, middle, high = table[code]
+            halves += [middle / low, high / middle]
+    if not slopes:
+        raise measure.MeasurementError("no band can lock a target")
+    drifts = []
+    for code in sorted(set(picks.values())):
+        for index, level in enumerate(levels):
+            missing = [temperature for temperature, table in tables.items() if code not in table]
+            if missing:
+                raise MissingBand(code, f"picked by calibration, not run at {missing} C")
+            by_temperature = {temperature: table[code][index] for temperature, table in tables.items()}
+            for temperature, value in drift_pct(by_temperature).items():
+                drifts.append((value, (code, level, temperature)))
+    worst = signed_extreme(value for value, _ in drifts)
+    case = next(case for value, case in drifts if value == worst)
+    return LockFigures(worst, case, min(slopes), max(slopes), min(halves), picks)
+
+
 def run_length_ns(band):
     """Slow bands need longer runs for the same count of cycles."""
     return 9.0 + 1.4 * band
@@ -110,41 +244,125 @@ def alter_code(prefix, value):
     return [f"alter v{prefix}{bit} dc = {level * vdd():.4f}" for bit, level in zip(range(3, -1, -1), bits(value))]
 
 
-def oscillator_deck(points, stretch=1.0):
-    """The ring and its loads, one run a (band, vctrl) point."""
+def run_window(band, estimate=None, stretch=1.0):
+    """Stop time and step limit of one oscillator run, in ns and ps.
+
+    Without an estimate the run grows with the band code and its step limit gives about 60 steps a cycle
+    at the fastest frequency that a band of this length can have. With an estimate of the frequency the
+    run holds the start plus a fixed count of cycles at 0.8 of it, at STEPS_PER_CYCLE steps a cycle.
+    """
+    if estimate is None:
+        stop = run_length_ns(band) * stretch
+        return stop, stop / 1.5
+    period_ns = 1e9 / estimate
+    stop = (START_NS + ESTIMATED_CYCLES * period_ns / 0.8) * stretch
+    return stop, 1e3 * period_ns / STEPS_PER_CYCLE
+
+
+def oscillator_deck(points, stretch=1.0, estimates=None, name="point"):
+    """The ring and its loads, one run a (band, vctrl) point; each writes name_index.txt."""
     lines = ring_lines(*points[0])
     for index, (band, vctrl) in enumerate(points):
-        stop = run_length_ns(band) * stretch
-        # about 60 steps a cycle at the fastest frequency a band of this run length can have
-        lines += alter_code("band", band) + [f"alter vvctrl dc = {vctrl:.5f}", f"tran 2p {stop:.3f}n 0 {stop / 1.5:.2f}p",
-                                             f"wrdata point{index}.txt v(ring_out)", "destroy all"]
+        stop, limit = run_window(band, (estimates or {}).get((band, vctrl)), stretch)
+        lines += alter_code("band", band) + [f"alter vvctrl dc = {vctrl:.5f}", f"tran 2p {stop:.3f}n 0 {limit:.2f}p",
+                                             f"wrdata {name}_{index}.txt v(ring_out)", "destroy all"]
     lines += ["rusage", ".endc"]
     return "\n".join(lines)
 
 
-def run_tuning(folder, points, name="tuning"):
+def run_tuning(folder, points, name="tuning", temperature=None, estimates=None):
     """Oscillator frequency at each (band, vctrl) point, measured from ring_out after the first 2 ns.
-    Points with too few cycles run again, three times as long."""
+
+    temperature replaces the corner's own with a .temp line after the header. estimates maps points to
+    an expected frequency, which shortens their runs. Points with too few cycles run again, three times
+    as long.
+    """
     folder = Path(folder)
     tuning = Tuning()
+    head = None if temperature is None else f"{sim.header()}\n.temp {temperature}\n"
     todo, stretch = list(points), 1.0
     while todo:
-        log, _ = sim.run(oscillator_deck(todo, stretch), folder, name)
+        log, _ = sim.run(oscillator_deck(todo, stretch, estimates, name), folder, name, head=head)
         tuning.analysis_seconds += sim.cpu_seconds(log)
-        tuning.simulated_ns += sum(run_length_ns(band) * stretch for band, _ in todo)
+        tuning.simulated_ns += sum(run_window(band, (estimates or {}).get((band, vctrl)), stretch)[0] for band, vctrl in todo)
         again = []
         for index, (band, vctrl) in enumerate(todo):
-            data = waveform.read_wrdata(folder / f"point{index}.txt")
+            data = waveform.read_wrdata(folder / f"{name}_{index}.txt")
             time, value = data["time"], data[_column(data, "ring_out")]
-            edges = measure.crossings(time[time > 2e-9], value[time > 2e-9], vdd() / 2, "rise")
+            edges = measure.crossings(time[time > START_NS * 1e-9], value[time > START_NS * 1e-9], vdd() / 2, "rise")
             if len(edges) >= 4:
                 tuning.frequencies[band, vctrl] = measure.frequency(edges)
             elif stretch < 3:
                 again.append((band, vctrl))
             else:
-                raise measure.MeasurementError(f"band {band} at {vctrl:.3f} V gives {len(edges)} edges in {run_length_ns(band) * stretch:.0f} ns")
+                raise measure.MeasurementError(f"band {band} at {vctrl:.3f} V gives {len(edges)} edges after "
+                                               f"{START_NS:.0f} ns in a run of {stretch} times its length")
         todo, stretch = again, 3.0
     return tuning
+
+
+@dataclass
+class TemperatureRuns:
+    """Band curves at several temperatures: {temperature: {code: (f_low, f_mid, f_high)}}."""
+
+    tables: dict = field(default_factory=dict)
+    analysis_seconds: float = 0.0
+    simulated_ns: float = 0.0
+
+
+def _needed_bands(tables, targets, picked, codes=16):
+    """Bands that each temperature still lacks for the lock figures: the neighbours that close its run of
+    lockable bands, those that its picks need, and every band picked at any temperature."""
+    needed, picks = {}, set()
+    for temperature, table in tables.items():
+        wants = set()
+        lockable = lockable_bands(table, targets)
+        if not lockable:
+            raise measure.MeasurementError(f"no band run at {temperature} C can lock a target")
+        wants |= {lockable[0] - 1} if lockable[0] > 0 else set()
+        wants |= {lockable[-1] + 1} if lockable[-1] < codes - 1 else set()
+        for target in picked:
+            try:
+                picks.add(search_pick({code: row[1] for code, row in table.items()}, target, codes))
+            except MissingBand as missing:
+                wants.add(missing.code)
+        needed[temperature] = wants
+    return {temperature: {code for code in wants | picks if code not in tables[temperature]}
+            for temperature, wants in needed.items()}
+
+
+def run_temperatures(folder, levels, first, first_temperature, temperatures=TEMPERATURES, targets=TARGETS_HZ,
+                     picked=(500e6, 1000e6)):
+    """Band curves at each temperature, in the bands that can lock a target there or that calibration picks.
+
+    first holds every band at first_temperature. Each other temperature starts from the bands that can lock
+    a target in first, with one more on each side, and one deck a temperature runs what is missing until
+    the figures of lock_figures need no other band. Frequencies in first size the runs.
+    """
+    runs = TemperatureRuns()
+    if first_temperature in temperatures:
+        runs.tables[first_temperature] = dict(first)
+    start = set(lockable_bands(first, targets))
+    start |= {search_pick({code: row[1] for code, row in first.items()}, target) for target in picked}
+    start |= {code - 1 for code in start if code > 0} | {code + 1 for code in start if code < len(first) - 1}
+    wanted = {temperature: start for temperature in temperatures if temperature not in runs.tables}
+    for _ in range(len(first)):
+        for temperature, codes in wanted.items():
+            todo = sorted(codes - set(runs.tables.get(temperature, {})))
+            if not todo:
+                continue
+            points = [(code, level) for code in todo for level in levels]
+            estimates = {(code, level): first[code][index] for code in todo for index, level in enumerate(levels)}
+            tuning = run_tuning(folder, points, name=f"tuning_{temperature}", temperature=temperature, estimates=estimates)
+            runs.analysis_seconds += tuning.analysis_seconds
+            runs.simulated_ns += tuning.simulated_ns
+            table = runs.tables.setdefault(temperature, {})
+            for code in todo:
+                table[code] = tuple(tuning.frequencies[code, level] for level in levels)
+        wanted = _needed_bands(runs.tables, targets, picked, len(first))
+        if not any(wanted.values()):
+            return runs
+    raise measure.MeasurementError(f"the band runs did not close: still missing {wanted}")
 
 
 def _column(data, node):
