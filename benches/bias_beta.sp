@@ -9,15 +9,13 @@ Xenable enable_in enable vdd vss bench_logic
 
 Xdut enable nbias vpreset vdd vss bias_beta
 
-* ring mirror gates on nbias, one through the current probe
+* the ring's gates on nbias (fixed share W = 3, two pair tails W = 5.5, all L = 1), and a W = 2 copy through the probe
 Vring ring 0 DC {vdd/2}
 Vprobe ring probe 0
-Xmirror1 probe nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmirror2 ring nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmirror3 ring nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmirror4 ring nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmirror5 ring nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmirror6 ring nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmirror probe nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfixed ring nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail_a ring nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xtail_b ring nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 Cwire nbias vss 5f
 
 * preset path: transmission gate into the loop filter's 84 pF, starting from vss

@@ -17,8 +17,8 @@ Vprobe_fast ring probe_fast 0
 Vprobe_slow ring probe_slow 0
 Xmirror_fast probe_fast nbias_fast vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmirror_slow probe_slow nbias_slow vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cload_fast nbias_fast vss 35f
-Cload_slow nbias_slow vss 35f
+Cload_fast nbias_fast vss 80f
+Cload_slow nbias_slow vss 80f
 
 .control
 set noaskquit

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tilepll import decks, measure, sim  # noqa: E402
-from tilepll.report import figure  # noqa: E402
+from tilepll.report import figure, note  # noqa: E402
 
 
 def main():
@@ -17,14 +17,21 @@ def main():
     levels = (vdd / 3, vdd / 2, 2 * vdd / 3)
     low, middle, high = levels
 
-    # band curves at the corner's own temperature: the middles first, then the edges sized from them
-    tuning = decks.run_tuning(folder, [(band, middle) for band in range(16)], name="middle")
-    estimates = {(band, vctrl): tuning.frequencies[band, middle] * share
-                 for band in range(16) for vctrl, share in ((low, 0.75), (high, 1.3))}
-    edges = decks.run_tuning(folder, list(estimates), name="edges", estimates=estimates)
-    tuning.frequencies.update(edges.frequencies)
-    tuning.analysis_seconds += edges.analysis_seconds
-    tuning.simulated_ns += edges.simulated_ns
+    # band curves at the corner's own temperature: the two end bands and the ring's top first, then the rest
+    # sized from them, since 1/f is close to linear in the code
+    tuning = decks.run_tuning(folder, [(0, middle), (15, middle), (0, vdd)], name="ends")
+    slow, fast = 1 / tuning.frequencies[15, middle], 1 / tuning.frequencies[0, middle]
+    estimates = {}
+    for band in range(16):
+        f_middle = 1 / (fast + (slow - fast) * band / 15)
+        for vctrl, share in ((low, 0.75), (middle, 1.0), (high, 1.3)):
+            if (band, vctrl) not in tuning.frequencies:
+                estimates[band, vctrl] = f_middle * share
+    rest = decks.run_tuning(folder, list(estimates), name="bands", estimates=estimates)
+    tuning.frequencies.update(rest.frequencies)
+    tuning.analysis_seconds += rest.analysis_seconds
+    tuning.simulated_ns += rest.simulated_ns
+    top = tuning.frequencies.pop((0, vdd))
     table = tuning.band_table(low, middle, high)
     bands = "the band runs (transistors, schematic with estimated wire loads)"
     for band, _, f_middle, _ in table:
@@ -46,20 +53,27 @@ def main():
     for name, value in zip(("low", "mid", "high"), decks.log_slopes(levels, rows[chosen])):
         figure(f"kvco_per_f_1ghz_{name}", value, bands)
 
-    # the bands that can lock a target, at five temperatures
-    own = round(sim.corner_from_environment().temp)
-    runs = decks.run_temperatures(folder, levels, rows, own)
-    locks = decks.lock_figures(runs.tables, levels)
-    temperatures = "the band runs at -40, 0, 27, 85 and 125 C (transistors, schematic with estimated wire loads)"
-    band, level, temperature = locks.drift_case
-    figure("drift_pct", locks.drift_pct, f"{temperatures}; band {band} at {level:.3f} V and {temperature} C")
-    figure("kvco_per_f_min", locks.kvco_per_f_min, temperatures)
-    figure("kvco_per_f_max", locks.kvco_per_f_max, temperatures)
-    figure("fine_half_min", min(ranges.minimum_high_mid, ranges.minimum_mid_low, locks.fine_half_min),
-           f"{bands}, and {temperatures}")
+    # the bands that can lock a target, at five temperatures, at the corners' own process, passives and supply;
+    # a crossing (a row's own temperature or supply) checks the range and the dividers only
+    here = sim.corner_from_environment()
+    named = sim.CORNERS[here.name]
+    runs = decks.TemperatureRuns()
+    if abs(here.temp - named.temp) < 0.5 and abs(here.vdd - named.vdd) < 1e-3:
+        runs = decks.run_temperatures(folder, levels, rows, round(here.temp))
+        locks = decks.lock_figures(runs.tables, levels)
+        temperatures = "the band runs at -40, 0, 27, 85 and 125 C (transistors, schematic with estimated wire loads)"
+        band, level, temperature = locks.drift_case
+        figure("drift_pct", locks.drift_pct, f"{temperatures}; band {band} at {level:.3f} V and {temperature} C")
+        figure("kvco_per_f_min", locks.kvco_per_f_min, temperatures)
+        figure("kvco_per_f_max", locks.kvco_per_f_max, temperatures)
+        figure("fine_half_min", min(ranges.minimum_high_mid, ranges.minimum_mid_low, locks.fine_half_min),
+               f"{bands}, and {temperatures}")
+    else:
+        note(f"{here.temp:g} C and {here.vdd:g} V is a crossing: drift and Kvco/f run at the corners' own temperature and supply")
+        figure("fine_half_min", min(ranges.minimum_high_mid, ranges.minimum_mid_low), bands)
 
     # dividers at the ring's highest frequency
-    counts, ring_hertz, seconds, simulated = decks.run_divider_check(folder, band=0, vctrl=vdd)
+    counts, ring_hertz, seconds, simulated = decks.run_divider_check(folder, band=0, vctrl=vdd, estimate=top)
     divided = "the divider runs at band 0, vctrl = VDD (transistors, schematic)"
     figure("ring_max_mhz", ring_hertz / 1e6, divided)
     figure("divider_ok", int(all((found == 2 * setting).all() for setting, found in counts.items())), divided)

@@ -336,15 +336,14 @@ def run_temperatures(folder, levels, first, first_temperature, temperatures=TEMP
     """Band curves at each temperature, in the bands that can lock a target there or that calibration picks.
 
     first holds every band at first_temperature. Each other temperature starts from the bands that can lock
-    a target in first, with one more on each side, and one deck a temperature runs what is missing until
-    the figures of lock_figures need no other band. Frequencies in first size the runs.
+    a target in first, and one deck a temperature runs what is missing until the figures of lock_figures need
+    no other band. Frequencies in first size the runs.
     """
     runs = TemperatureRuns()
     if first_temperature in temperatures:
         runs.tables[first_temperature] = dict(first)
     start = set(lockable_bands(first, targets))
     start |= {search_pick({code: row[1] for code, row in first.items()}, target) for target in picked}
-    start |= {code - 1 for code in start if code > 0} | {code + 1 for code in start if code < len(first) - 1}
     wanted = {temperature: start for temperature in temperatures if temperature not in runs.tables}
     for _ in range(len(first)):
         for temperature, codes in wanted.items():
@@ -373,20 +372,24 @@ def _column(data, node):
 
 
 def divider_deck(band, vctrl, settings, stop_ns):
-    """The ring at a fixed band and vctrl driving div2_tspc and counter_div, one run a divide setting."""
+    """The ring at a fixed band and vctrl driving div2_tspc and counter_div, one run a divide setting.
+    stop_ns is one stop time for every setting, or a list with one for each."""
+    stops = stop_ns if isinstance(stop_ns, (list, tuple)) else [stop_ns] * len(settings)
     lines = ring_lines(band, vctrl, counter=settings[0])
-    for index, setting in enumerate(settings):
+    for index, (setting, stop) in enumerate(zip(settings, stops)):
         lines += alter_code("m", setting)
-        lines += [f"tran 1p {stop_ns}n 0 5p", f"wrdata divide{index}.txt v(ring_out) v(fb_clk)", "destroy all"]
+        lines += [f"tran 1p {stop:.3f}n 0 5p", f"wrdata divide{index}.txt v(ring_out) v(fb_clk)", "destroy all"]
     lines += ["rusage", ".endc"]
     return "\n".join(lines)
 
 
-def run_divider_check(folder, band, vctrl, settings=(5, 10), stop_ns=60.0):
+def run_divider_check(folder, band, vctrl, settings=(5, 10), stop_ns=60.0, estimate=None):
     """Ring edges between feedback edges for each divide setting M; each must be exactly 2 M.
-    60 ns holds at least three feedback edges at M = 10 down to a 1.2 GHz ring."""
+    60 ns holds at least three feedback edges at M = 10 down to a 1.2 GHz ring. With an estimate of the
+    ring's frequency each setting runs 5 ns plus 3.5 feedback periods at 0.9 of it instead."""
     folder = Path(folder)
-    log, _ = sim.run(divider_deck(band, vctrl, list(settings), stop_ns), folder, "divider")
+    stops = [stop_ns] * len(settings) if estimate is None else [5.0 + 3.5 * 2 * setting * 1e9 / (0.9 * estimate) for setting in settings]
+    log, _ = sim.run(divider_deck(band, vctrl, list(settings), stops), folder, "divider")
     found = {}
     ring_hertz = None
     for index, setting in enumerate(settings):
@@ -399,4 +402,4 @@ def run_divider_check(folder, band, vctrl, settings=(5, 10), stop_ns=60.0):
             raise measure.MeasurementError(f"only {len(feedback)} feedback edges for M = {setting}")
         found[setting] = measure.count_in_windows(ring, feedback)
         ring_hertz = measure.frequency(ring[ring > 2e-9])
-    return found, ring_hertz, sim.cpu_seconds(log), stop_ns * len(settings)
+    return found, ring_hertz, sim.cpu_seconds(log), sum(stops)
