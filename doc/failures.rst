@@ -47,9 +47,22 @@ Preset gate too weak at ss and -40 C
    never came within 1 % of vpreset. The preset gates need W 10/20 um or more.
 
 Ladder power against source resistance
-   A passive ladder at 2.8 kohm takes VDD^2/(4R) = 0.29 mW alone, so the bias block draws 0.36 mW at tt
-   against a 0.3 mW budget, and its source resistance is 3.36 kohm at ss against 3 kohm. No fix was taken
-   in this release; a ladder switched by preset needs a port of the controller.
+   A passive ladder at 2.8 kohm takes VDD^2/(4R) = 0.29 mW alone, so the bias block draws more than its
+   0.3 mW budget, and its source resistance is 3.36 kohm at ss against 3 kohm. No fix was taken; a ladder
+   switched by preset needs a port of the controller.
+
+A flat reference could not hold the ring still
+   The ring runs 12 to 20 % faster from -40 to 125 C at a fixed reference current, so a flat bias left
+   the low end of the window drifting by about that much. The beta multiplier was replaced by a
+   threshold-referenced source: an lvt NMOS holds its own gate-source voltage across generic_nd in
+   series with high_po. Its current falls by about a quarter from -40 to 125 C and moves by only a
+   few percent between ss and ff, because a high threshold and a high resistor come together.
+
+Start-up held the reference in the wrong state
+   The first threshold-referenced core settled with the start-up device still pulling pg down and the
+   follower in its linear region, with regular long PMOS mirrors whose threshold near 1.1 V leaves no
+   headroom at 1.71 V. The mirrors are lvt, the start-up device is long (L = 8 um) so that it only
+   kicks, and its release device is lvt so that it lets go at ss and -40 C.
 
 ring_vco
 --------
@@ -86,10 +99,46 @@ Compressed frequency curve (second pass)
    crossing), and a 2 x 2.5 um bank unit brought the slowest band back under 500 MHz there.
 
 Temperature drift
-   The ring runs 42 % faster at 125 C than at -40 C at tt (51 % at ss) at a fixed band and vctrl,
-   against the plan's 10 %. The reference current is flat to 2 %, so the stages themselves move less
-   charge before the next one switches as they warm. Not fixed in this release; it stands in
-   ``signoff/pending`` as a budget the ramp rows depend on.
+   The first loop's ring ran 42 % faster at 125 C than at -40 C at tt (51 % at ss) at a fixed band and
+   vctrl. Taking it apart at tt: the V-to-I's reference current was flat at VDD/2 (128 to 126 uA), rose
+   17 % at VDD/3 and fell 19 % at 2VDD/3; the minimum-length PMOS mirror into nstarve added 20 % more
+   NMOS current when hot; and with both diodes fed a fixed 129 uA the stages alone ran 32 to 36 % faster
+   when hot (bands 15 to 0). The stages' own share came from the minimum-length starving PMOS. With an
+   lvt starving PMOS at L = 0.5 um it fell to 12 to 20 %, and a reference current that falls by about a
+   quarter when hot (bias_beta's new core and p-well resistance in the V-to-I) cancels the rest. The drift
+   is now within +-10 % at every corner.
+
+Ring stuck at a small swing at low current
+   With long, wide starving devices, band 0 at low reference current and hot (below about 95 uA at ff
+   and 125 C, below 30 uA at tt) leaves rail-to-rail swing for a small, fast oscillation, so its
+   frequency rises as the current falls. The operating current stays above that region: the fixed share
+   alone gives about 80 uA at vctrl = 0.
+
+V-to-I pair without headroom
+   Degenerated pairs of native devices against ladder taps gave a shape that follows VDD and not the
+   thresholds, but a native device on the vctrl side has its source near vctrl, so it runs out of drain
+   voltage below vi_a near the top of the window and its pair stops delivering current. Only the top
+   segment is a pair, of regular devices; the lower part is two degenerated branches.
+
+Kvco/f above its row (three recorded attempts)
+   The ring follows its current less at high frequency: d ln f / d ln I falls from about 0.8 near 400 MHz
+   to about 0.45 near 1.3 GHz, most at ss and hot. Each half of the window must still reach 1.25 in the
+   band that locks 1 GHz at ss, so the reference current must rise faster than exponentially toward the
+   top of the window, and the bands that lock 500 MHz, where the ring follows its current well, then see
+   Kvco/f up to 1.5 to 1.7 /V when cold. The figures below are from the vco bench's band runs at each
+   corner on transistors with estimated wire loads (drift in %, Kvco/f range in 1/V, least half).
+
+   #. Pair at 0.733 VDD, tails of 2.5 bias units: tt +7.7, 0.88 to 1.56, 1.30; ss +9.2, 0.72 to 1.69,
+      1.25; ff -9.2, 0.83 to 1.46, 1.34. The half at ss sat on its row.
+   #. Pair at 0.72 VDD, tails of 2.75 units: tt +7.5, 0.86 to 1.63, 1.31; ss +8.7, 0.77 to 1.74, 1.28;
+      ff -9.4, 0.84 to 1.52, 1.35. Kept.
+   #. As the second, with more p-well resistance in both branches so that they fall more when hot and the
+      curve stays as convex when hot as when cold: tt +7.1, 0.89 to 1.60, 1.31; ss +8.4, 0.78 to 1.73,
+      1.27; ff -10.3, 0.84 to 1.57, 1.35. No gain on Kvco/f, and ff drifted past its row.
+
+   Less fixed share (2.7 units, with the second attempt's pair) steepened the bottom of the window and
+   gave ss +10.3 % drift. The row kvco_per_f_high stays unmet with 1.74 /V, and the loop model will
+   weigh the resulting bandwidth spread.
 
 pfd
 ---
