@@ -95,7 +95,7 @@ def ten_cycles(folder, bench, band, vctrl, aligned, settled_offset):
 
 
 def line(stage, result):
-    lock_time = "-" if numpy.isnan(result.lock_time) else f"{result.lock_time * 1e6:.2f}"
+    lock_time = "-" if result.lock_time is None or numpy.isnan(result.lock_time) else f"{result.lock_time * 1e6:.2f}"
     return (f"{stage.number:<6} {stage.swap:<40} {int(result.locked):<7} {lock_time:>13} "
             f"{result.offset * 1e12:>18.0f} {result.seconds:>8.0f}")
 
