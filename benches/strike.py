@@ -7,12 +7,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import decks, loop, strike  # noqa: E402
+from tilepll import decks, loop, pump, strike  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
 # An NMOS-drain hit pulls pd_k down, worst with vctrl high; a PMOS-drain hit pushes it up, worst with vctrl low
 CASES = (("nmos", "upper"), ("pmos", "lower"))
-TUNED = "the oscillator runs (transistors, schematic)"
+TUNED = "the band searches' oscillator runs (transistors, schematic)"
 STARTED = "the oscillator runs, the loop with the detector held and the pump's offset runs (transistors, schematic)"
 
 
@@ -20,14 +20,16 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_strike_bench"))
     vdd = decks.vdd()
     low, high = vdd / 3, 2 * vdd / 3
-    tuning = decks.run_tuning(folder, [(band, vctrl) for band in range(16) for vctrl in (low, high)], name="edges")
-    seconds, simulated = tuning.analysis_seconds, tuning.simulated_ns
+    searches = pump.Cost()
+    bands, known = strike.edge_bands(folder, low, high, searches)
+    figure("band_points", len(known), TUNED)
+    seconds, simulated = searches.analysis_seconds, searches.simulated_ns
 
     pulses, peaks, failed = [], [], []
     for kind, edge in CASES:
-        band = strike.band_near_edge(tuning, edge, low, high)
+        band = bands[edge]
         figure(f"{kind}_band", band, TUNED)
-        start = strike.settled_start(folder, kind, tuning, band, low, high)
+        start = strike.settled_start(folder, kind, band, known[band, low], known[band, high], low, high)
         figure(f"{kind}_lock_vctrl", start.vctrl, STARTED)
         figure(f"{kind}_probe_error_ppm", 1e6 * (start.probe_hz / loop.TARGET_HZ - 1), STARTED)
         figure(f"{kind}_static_offset_ps", start.offset * 1e12, STARTED)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import loop, measure, pump, sim, waveform
+from . import decks, loop, measure, pump, sim, waveform
 
 CHARGE = 500e-15
 RISE = 10e-12
@@ -43,8 +43,23 @@ ABOVE_RIPPLE = 2
 # pulse for static offsets up to 1.5 ns
 LEG_WINDOW = 8e-9
 
-PROBE_STOP = 50e-9
+PROBE_STOP = 40e-9
 PROBE_REFERENCE = 10e-9
+PROBE_FEEDBACK = 22e-9
+PROBE_OUTPUT = 12e-9
+
+# Every run of the ring here uses the loop's own step limit, since the ring's frequency in ngspice
+# moves by about 0.1 % between step limits of 16 and 20 ps
+STEP_LIMIT = 20e-12
+RING_START = 3e-9
+RING_CYCLES = 16
+
+# The bank's off capacitors float on their switches' drains. The operating point leaves every plate at
+# 0 V, and with the first stage held low for the start the second stage sits at VDD, so its off plates
+# swing 0.8 V below ground once the ring runs and charge through their switches for microseconds,
+# while the ring speeds up by 0.2 to 0.3 %. Those plates start at this share of VDD instead, where the
+# running ring holds them (a swing from about 5 mV to 1.6 V at tt).
+PLATE_SHARE = 0.97
 
 
 def pulse_points(start):
@@ -162,7 +177,106 @@ def response(out_edges, fit_start, fit_stop, strike_time, stop, period=OUTPUT_PE
     return Response(peak, float(after[top]), pulses, window, recovered, float(stop))
 
 
+# Runs of the ring and the loop
+
+def plate_lines(band, prefix):
+    """Start voltages of the second stage's off bank plates for a band code; prefix names ring_vco."""
+    off = [bit for bit in range(4) if not (band >> bit) & 1]
+    if not off:
+        return ""
+    level = PLATE_SHARE * decks.vdd()
+    return ".ic " + " ".join(f"v({prefix}s2_c{bit})={level:.4f}" for bit in off)
+
+
+def ring_deck(band, vctrls, name):
+    """The ring with its loads at one band, one run a control voltage, each long enough for RING_CYCLES
+    at 0.8 of the target after RING_START."""
+    lines = decks.ring_lines(band, vctrls[0])
+    lines.insert(lines.index(".control"), plate_lines(band, "xring."))
+    stop = RING_START + RING_CYCLES / (0.8 * loop.TARGET_HZ)
+    for index, vctrl in enumerate(vctrls):
+        lines += [f"alter vvctrl dc = {vctrl:.5f}", f"tran 2p {stop:.6e} 0 {STEP_LIMIT:.3e}",
+                  f"wrdata {name}_{index}.txt v(ring_out)", "destroy all"]
+    return "\n".join(lines + ["rusage", ".endc"]), stop
+
+
+def whole_periods(edges):
+    """Frequency over an even count of periods, since the ring's periods alternate by a few ps with
+    div2_tspc's state."""
+    edges = numpy.asarray(edges, dtype=float)
+    if len(edges) % 2 == 0:
+        edges = edges[1:]
+    return measure.frequency(edges)
+
+
+def ring_frequencies(folder, points, name, cost):
+    """{(band, vctrl): Hz}, one deck a band, so that each deck starts its own band's plates."""
+    found = {}
+    for band in sorted({band for band, _ in points}):
+        vctrls = [vctrl for code, vctrl in points if code == band]
+        deck_name = f"{name}_band{band:02d}"
+        text, stop = ring_deck(band, vctrls, deck_name)
+        log, _ = sim.run(text, folder, deck_name)
+        cost.add(sim.cpu_seconds(log), 1e9 * stop * len(vctrls))
+        for index, vctrl in enumerate(vctrls):
+            data = waveform.read_wrdata(Path(folder) / f"{deck_name}_{index}.txt")
+            edges = loop.rising(data, "ring_out")
+            edges = edges[edges > RING_START]
+            if len(edges) < 5:
+                raise measure.MeasurementError(f"band {band} at {vctrl:.3f} V gives {len(edges)} edges after "
+                                               f"{RING_START * 1e9:.0f} ns")
+            if data["time"][-1] - edges[-1] > 1.5 * measure.period(edges):
+                raise measure.MeasurementError(f"band {band} at {vctrl:.3f} V stops at {edges[-1] * 1e9:.1f} ns")
+            found[band, vctrl] = whole_periods(edges)
+    return found
+
+
+def loop_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=None, lines="", saves=(), control=None):
+    """The whole loop on transistors, as loop.transistor_run builds it, with the second stage's off
+    plates started where the running ring holds them. lines go into the deck as they are."""
+    vectors = " ".join(["v(ref_clk) v(fb_clk) v(clk_out) v(vctrl) v(up) v(dn)", *saves])
+    body = [
+        loop.controls(band, enable=1, detect=(0, 1, detect_at) if detect_at else 0, preset=0),
+        loop.reference(ref_first),
+        "xpll ref_clk band[3] band[2] band[1] band[0] m[3] m[2] m[1] m[0] enable detect preset presetb "
+        "clk_out fb_clk up dn vctrl vdd 0 tile_pll",
+        "cload clk_out 0 0.5p",
+        lines,
+        f".ic v(vctrl)={vctrl:.5f} v(xpll.{loop.C1_NODE})={vctrl:.5f} v(xpll.{loop.RING_KICK})=0",
+        plate_lines(band, "xpll.xring."),
+        f".nodeset v(xpll.{loop.BIAS_NODE})=0.6",
+        f".options method=trap klu {decks.CONVERGENCE}",
+        f".save {vectors}",
+        f".tran 2p {stop:.6g} 0 {STEP_LIMIT:.3e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *(control(f"{name}.txt", vectors) if control else ["run", f"wrdata {name}.txt {vectors}"]),
+        "rusage",
+        ".endc",
+    ]
+    log, _ = sim.run("\n".join(body), folder, name)
+    data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
+    return loop.Run(data, sim.cpu_seconds(log), data["time"][-1] * 1e9)
+
+
 # Lock point and start
+
+def edge_bands(folder, low, high, cost, target=loop.TARGET_HZ):
+    """The slowest band that reaches the target at 2VDD/3 and the fastest that stays at or below it at
+    VDD/3, by binary searches that share their runs, and every frequency measured on the way."""
+    rounds = iter(range(100))
+
+    def measure_points(points):
+        return ring_frequencies(folder, points, f"search{next(rounds)}", cost)
+
+    bands, known = pump.run_searches({"upper": pump.upper_edge_search(high, target),
+                                      "lower": pump.lower_edge_search(low, target)}, measure_points)
+    missing = sorted({(band, vctrl) for band in bands.values() for vctrl in (low, high)} - set(known))
+    if missing:
+        known.update(measure_points(missing))
+    return bands, known
+
 
 @dataclass
 class Start:
@@ -177,48 +291,53 @@ class Start:
     simulated_ns: float
 
 
-def lock_point(folder, tuning, band, low, high):
-    """vctrl for 1 GHz and Kvco there: a straight line between the window edges, then two secants 40 mV wide."""
-    f_low, f_high = tuning.frequencies[band, low], tuning.frequencies[band, high]
-    vctrl = low + (loop.TARGET_HZ - f_low) * (high - low) / (f_high - f_low)
-    parts = []
-    for _ in range(2):
-        vctrl, kvco, refined = loop.refine_lock_voltage(folder, band, vctrl)
-        parts.append(refined)
-    return vctrl, kvco, parts
+def first_estimate(f_low, f_high, low, high, target=loop.TARGET_HZ):
+    """vctrl for the target on the straight line between the band's frequencies at the window edges."""
+    if not f_high > f_low:
+        raise measure.MeasurementError("the band's frequency does not rise from VDD/3 to 2VDD/3")
+    return low + (target - f_low) * (high - low) / (f_high - f_low)
+
+
+def secant(folder, band, guess, cost, step=0.02, target=loop.TARGET_HZ):
+    """vctrl for the target and Kvco from two ring runs step either side of a guess."""
+    points = [(band, round(guess - step, 5)), (band, round(guess + step, 5))]
+    found = ring_frequencies(folder, points, "secant", cost)
+    (below, f_below), (above, f_above) = [(vctrl, found[band, vctrl]) for _, vctrl in points]
+    slope = (f_above - f_below) / (above - below)
+    if slope <= 0:
+        raise measure.MeasurementError(f"band {band} does not rise with vctrl near {guess:.3f} V")
+    return below + (target - f_below) / slope, slope
 
 
 def probe(folder, name, band, vctrl):
-    """The loop with the detector held and the reference running: the first feedback edge after 22 ns,
-    the output frequency after it, and the reference driver's delay to half VDD."""
-    run = loop.transistor_run(folder, f"{name}_probe", band, vctrl, PROBE_STOP, ref_first=PROBE_REFERENCE)
+    """The loop with the detector held and the reference running: the first feedback edge after
+    PROBE_FEEDBACK, the output frequency after PROBE_OUTPUT, and the reference driver's delay."""
+    run = loop_run(folder, f"{name}_probe", band, vctrl, PROBE_STOP, ref_first=PROBE_REFERENCE)
     feedback = loop.rising(run.data, "fb_clk")
     output = loop.rising(run.data, "clk_out")
     reference = loop.rising(run.data, "ref_clk")
-    later = feedback[feedback > 22e-9]
+    later = feedback[feedback > PROBE_FEEDBACK]
     if len(later) == 0 or len(reference) == 0:
-        raise measure.MeasurementError("no feedback edge after 22 ns or no reference edge with the detector held")
-    # the output's periods alternate by a few ps with div2_tspc's state, so whole pairs are averaged
-    output = output[output > 15e-9]
-    hertz = measure.frequency(output if len(output) % 2 else output[:-1])
-    return run, float(later[0]), hertz, float(reference[0] - PROBE_REFERENCE)
+        raise measure.MeasurementError(f"no feedback edge after {PROBE_FEEDBACK * 1e9:.0f} ns or no reference "
+                                       "edge with the detector held")
+    return run, float(later[0]), whole_periods(output[output > PROBE_OUTPUT]), float(reference[0] - PROBE_REFERENCE)
 
 
-def settled_start(folder, name, tuning, band, low, high):
-    """The lock point corrected by the loop's own frequency with the detector held, and the detector's
-    static offset there.
+def settled_start(folder, name, band, f_low, f_high, low, high):
+    """The lock point from the ring runs, corrected by the loop's own frequency with the detector held,
+    and the detector's static offset there.
 
-    The loop runs up to a fraction of a percent away from the oscillator runs, so vctrl is moved by
-    that error over Kvco, and the aligned feedback edge moves with the ring's new period.
+    The loop runs a few hundred ppm away from the ring runs, so vctrl is moved by that error over Kvco,
+    and the aligned feedback edge moves with the ring's new period.
     """
-    vctrl, kvco, parts = lock_point(folder, tuning, band, low, high)
+    cost = pump.Cost()
+    vctrl, kvco = secant(folder, band, first_estimate(f_low, f_high, low, high), cost)
     run, aligned, hertz, delay = probe(folder, name, band, vctrl)
+    cost.add(run.analysis_seconds, run.simulated_ns)
     vctrl, aligned = corrected(vctrl, kvco, hertz, aligned)
     offset, _, (offset_seconds, offset_ns) = pump.static_offset(folder, band, vctrl)
-    parts.append(run)
-    seconds = offset_seconds + sum(part.analysis_seconds for part in parts)
-    simulated = offset_ns + sum(part.simulated_ns for part in parts)
-    return Start(band, vctrl, kvco, hertz, aligned, delay, offset, seconds, simulated)
+    cost.add(offset_seconds, offset_ns)
+    return Start(band, vctrl, kvco, hertz, aligned, delay, offset, cost.analysis_seconds, cost.simulated_ns)
 
 
 def corrected(vctrl, kvco, hertz, aligned):
@@ -362,9 +481,9 @@ def struck_run(folder, name, kind, start):
     (folder / STATE_FILE).unlink(missing_ok=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / PLAN_FILE).write_text(json.dumps(asdict(run_plan)))
-    run = loop.transistor_run(folder, name, start.band, start.vctrl, run_plan.stop, detect_at=run_plan.release,
-                              ref_first=run_plan.reference, strike=source(kind),
-                              saves=[LEG_CURRENT, STRIKE_CURRENT], control=control(run_plan, folder))
+    run = loop_run(folder, name, start.band, start.vctrl, run_plan.stop, detect_at=run_plan.release,
+                   ref_first=run_plan.reference, lines=source(kind), saves=[LEG_CURRENT, STRIKE_CURRENT],
+                   control=control(run_plan, folder))
     state = json.loads((folder / STATE_FILE).read_text()) if (folder / STATE_FILE).exists() else {}
     return Struck(run, run_plan, state.get("strike"), state.get("fit_start"), state.get("fit_stop"), state.get("wander"),
                   state.get("drift"), state.get("problem"))
