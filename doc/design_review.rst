@@ -26,8 +26,8 @@ First review
      - Control window VDD/3 to 2VDD/3, coarse range defined at VDD/2, filter resized to 4.5 kohm,
        80 pF and 4 pF. Since the ring's gain came out twice the plan's, the built filter is 2.25 kohm,
        160 pF and 8 pF, which keeps the loop gain, the zero and the C2 pole of the plan.
-     - Model bench (bandwidth and phase margin at every corner and both window edges), not built yet.
-       The filter values are in ``pump_filter``.
+     - ``model`` bench rows ``bandwidth_n10``, ``bandwidth_n20``, ``phase_margin_n10`` and
+       ``phase_margin_n20`` at every lock point the loop can hold. The filter values are in ``pump_filter``.
    * - R2
      - A 500 fC strike on a pump drain clamps the node for about 1 ns, and the struck leg's resistor body
        refills from vctrl. About 25 fC reaches the filter whatever the leg count, which gave 1 to 1.5 rad
@@ -61,7 +61,8 @@ First review
      - high
      - Nearest-band selection, fine range at least 1.5, Kvco/f about 0.7 /V, drift at most 10 %.
      - ``vco`` bench prints the largest step and the fine ranges at every corner; the loop bench's band
-       choice keeps the nearer neighbour. The ramp runs on the model, not built yet.
+       choice keeps the nearer neighbour. The ``model`` bench runs the ramp from both half-step extremes
+       with pll_ctrl acting (``ramp_slips``, ``ramp_lock_losses``).
    * - R7
      - At ff, 125 C and 1.71 V, band 15 ran on the bias share alone at 0.54 to 0.66 GHz, so 0.5 GHz
        could not be reached.
@@ -74,13 +75,15 @@ First review
      - vc_window's comparators kick charge into vctrl every reference period, about -32 dBc of spur.
      - medium
      - Each comparator input isolated by about 200 kohm and 1 pF, PMOS pair for the low comparator.
-     - vc_window and its place in the pump and strike benches, not built yet.
+     - ``vc_window`` bench (trip points, also over mismatch and at ss, -40 C); vc_window sits on vctrl in
+       the loop cells of the loop and strike benches, and the pump bench's ripple runs hold it.
    * - R9
      - The lock detector ran in preset, so ``locked`` rose with the detector held and an ordinary change
        of M set the sticky flag.
      - high
      - Detector active only while acquiring or locked.
-     - Logic bench, not built yet.
+     - Logic bench: every case holds ``locked`` at 0 while preset or cal_fail is 1, and the search at
+       each N and the write of M check that lock_lost stays 0.
    * - R10
      - Drift tracking stepped several times before vctrl settled, and a dead divider drove vctrl to a
        rail with nothing to recover it.
@@ -88,13 +91,14 @@ First review
      - 16-cycle persistence, 128-cycle hold-off, saturation, re-search with three tries; the dividers
        must count at the ring's highest frequency.
      - The divider part: ``vco`` bench row ``dividers_at_top`` (band 0, vctrl = VDD, M = 5 and 10, every
-       corner and both crossings). The logic part: logic bench, not built yet.
+       corner and both crossings). The logic part: logic bench cases ``drift_tracking``,
+       ``feedback_dead_after_lock`` and ``slip_and_tries``.
    * - R11
      - A count that needs fb_clk edges to clear froze with a dead divider, so a later search
        "succeeded" on an old count.
      - medium
      - Free-running Gray counter sampled through synchronisers, time-outs on every state.
-     - Logic bench, not built yet.
+     - Logic bench cases ``feedback_dead_from_reset`` and ``feedback_dead_after_lock``.
 
 Second review
 -------------
@@ -115,14 +119,16 @@ Second review
      - high
      - The lock test takes the counter's first synchroniser sample on the falling edge of ref_clk, half a
        reference period from the fb_clk edge in lock.
-     - Logic bench with the sampling instant swept through the fb_clk edge, not built yet.
+     - Logic bench case ``sampling_edge`` (fb_clk swept from 6 ps before to 6 ps after the ref_clk
+       edge) and the planted fault ``logic_rising_edge_sample``, which samples on the rising edge.
    * - S2
      - The return to preset after a loss of lock cleared the sticky lock_lost flag, so a status read
        10 us later showed no loss.
      - high
      - Preset and the search clear only the detector's counters and ``locked``. lock_lost is set only
        from the locked state and cleared only by reset or a register write.
-     - Logic bench and the ramp row's status read, not built yet.
+     - Logic bench case ``sticky_loss`` (status read after the new search and 10 us later, cleared by a
+       register write).
    * - S3
      - Charge stored along the long pump resistors raises the small-signal pump gain above V t / R,
        which a resistor with lumped end capacitance hides.
@@ -130,13 +136,114 @@ Second review
      - Each leg's resistor is simulated as ten series segments, the charge per pulse is measured, and
        the leg count is chosen from the measured gain: four legs of 206 kohm give 71 to 76 uA at 0.9 V
        (``benches/pump_filter_gain.sp``, tt, schematic), where sixteen gave about 300 uA.
-     - ``benches/pump_filter_gain.sp`` (charge per cycle against phase error) and the ``pump`` bench;
-       the model fit is not built yet.
+     - ``benches/pump_filter_gain.sp`` (charge per cycle against phase error), the ``pump`` bench, and
+       the model fit's pump table from the detector, pump and filter on transistors.
    * - S4
      - A band that just meets the 1.5 fine range gives only 1.20 in each half, so the ramp can cross a
        threshold when 1 GHz falls half a step off the band centre.
      - medium
      - Each half, f(2VDD/3)/f(VDD/2) and f(VDD/2)/f(VDD/3), at least 1.22 at every corner and
        temperature; the ramp also runs from both half-step extremes.
-     - ``vco`` bench row ``fine_half`` at every corner. The five temperatures and the ramp run on the
-       model, not built yet.
+     - ``vco`` bench row ``fine_half`` at every corner and five temperatures (raised to 1.25 by P4), and
+       the ``model`` bench's ramp from both half-step extremes.
+
+Review of the first loop
+------------------------
+
+The first loop was read as built, its benches and measurement tests included, and the parts of the plan
+that it changed were reviewed once more. Findings L come from the built loop and P from the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - During the detector's reset overlap both switches of every leg conducted and parked the leg's
+       drain at their midpoint. The small-signal gain fell from 71 to 76 uA at 0.9 V to 12 to 18 uA at
+       0.6 and 1.2 V, which spread the bandwidth over about 0.5 to 4.5 MHz.
+     - high
+     - Switches that never conduct together and no dead zone, by the time shift of P1.
+     - ``pump`` bench: gain at VDD/3, VDD/2 and 2VDD/3 for both error signs, rows
+       ``pump_gain_ratio_min``, ``pump_gain_ratio_max``, ``pump_dead_zone`` and ``pump_switch_gap`` at
+       every corner; the ``model`` bench's bandwidth and phase-margin rows at every lock point.
+   * - L2
+     - ring_vco drifted +42 % (tt) to +51 % (ss) from -40 to 125 C at a fixed band and vctrl, and its
+       curves were flat below about 0.7 V. The 1 ms ramp then needed band steps while locked.
+     - high
+     - Degenerated V-to-I and a bias current that falls when hot, so the drift stays within 10 % and
+       Kvco/f within 0.75 to 1.15 /V.
+     - ``vco`` bench rows ``temperature_drift``, ``kvco_per_f_low`` and ``kvco_per_f_high`` at five
+       temperatures and every corner; the ``model`` bench's ramp from both half-step extremes.
+   * - L3
+     - The strike runs started at zero phase error, where the pump gain is highest, and ended 330 ns after
+       the strike, before the slow corner's peak had passed.
+     - high
+     - Each run starts at its lock point's settled static offset and lasts until the output phase has
+       fallen below half its peak. A run that ends earlier fails.
+     - ``strike`` bench at every corner, and ``tests/test_strike.py``
+       (``test_judge_progress_stops_after_half_the_peak_or_at_the_longest_run``).
+   * - L4
+     - Spur and static offset were measured only at the search's band near VDD/2, and the window edges'
+       offset lay outside the 600 ps sweep.
+     - medium
+     - Spur and offset also at both edge lock points, offset search over 1.5 ns either side.
+     - ``pump`` bench at every corner and over the eight mismatch samples.
+   * - L5
+     - The V-to-I mirror devices that set every stage current were at minimum length, while the sizing
+       notes credited the long starving devices with the flicker budget.
+     - medium
+     - Long mirror devices and corrected sizing notes (``doc/blocks/ring_vco.rst``).
+     - The jitter bench's noise contributors, not built yet.
+   * - L6
+     - Measurement tests that could not fail: a lock time accepted over 1.5 to 3.5 us, no slip or count
+       case for the settling judge, no test of the ten-cycle check, a CPU log without a figure counted as
+       zero, a strike pairing blind to a missing plus an extra pulse, a stopped ring read as running, and
+       a loop that never settles given a lock time.
+     - high
+     - Known answers tight enough for a factor of 2, both orders, garbled and missing inputs that fail.
+     - ``tests/test_loop_measures.py`` (``test_settling_lock_time_of_a_decaying_error``,
+       ``test_settling_slip_after_the_error_fell_below_1_ns``, the ``test_ten_cycles_*`` cases,
+       ``test_cpu_log_without_one_figure_fails``, ``test_tuning_refuses_a_ring_that_stops_before_the_end``,
+       ``test_full_lock_prints_no_lock_time_when_not_locked``), ``tests/test_measure.py``
+       (``test_error_pulses_missing_and_extra_add``, ``test_peak_phase_displacement_takes_larger_size``)
+       and ``tests/test_strike.py`` (``test_band_near_edge_in_either_code_direction``).
+   * - P1
+     - Gating the switches off during the overlap swallows the remainder pulse and leaves a dead zone of
+       about 120 ps (tt) to 160 ps (ss), inside which a strike is never corrected.
+     - high
+     - No gating. Half of the legs have their DN drive delayed past the longest lock pulse and half their
+       UP drive, through the ``vcp_delay`` cell, so every pulse keeps its reset width.
+     - ``pump`` bench rows ``pump_dead_zone`` (5 ps either side of the offset) and ``pump_switch_gap``.
+   * - P2
+     - With non-overlapping switches and zero offset a lagging and a leading error see (VDD - v) / R and
+       v / R, a spread of 3.5 against the window's 3.2.
+     - high
+     - The time shift of P1, so the side that carries the static offset sets the slope for both signs.
+     - ``pump`` bench gains for both signs at three vctrl.
+   * - P3
+     - A filter centred on the floor of the Kvco/f range lets ff at 1.89 V reach 4.5 MHz.
+     - high
+     - Kvco/f held within 0.75 to 1.15 /V and the filter centred on the loop-gain spread, the strike
+       budget read as Q_f / I_P.
+     - ``model`` bench bandwidth rows at every corner for N of 10 and 20.
+   * - P4
+     - A drift that slows the ring when hot runs the upper half of the window out at ff during the ramp.
+     - high
+     - Each half of the window at least 1.25 at every corner and temperature, drift measured with its
+       sign.
+     - ``vco`` bench row ``fine_half`` (1.25) and the ``model`` bench's ramp from both half-step extremes.
+   * - P5
+     - The model's fits and the comparison add 120 to 150 CPU minutes, and a comparison started from the
+       model's lock state carries a 0.5 % ring error into the 2 ns step.
+     - high
+     - Lean fits, a CPU table per bench and corner, the comparison started from the transistors' own lock.
+     - ``make check`` prints the CPU total; ``doc/benches.rst`` holds the table; the ``loop`` bench's
+       ``model_error_pct``.
+
+Which of these rows are met, and with what figures, is in the README's results table and in
+``signoff/pending``.
