@@ -139,11 +139,13 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--passives", choices=("nom", "low", "high"))
     parser.add_argument("--folder")
     options = parser.parse_args()
     corner = CORNERS[options.corner]
     corner = replace(corner, temp=corner.temp if options.temp is None else options.temp,
-                     vdd=corner.vdd if options.vdd is None else options.vdd)
+                     vdd=corner.vdd if options.vdd is None else options.vdd,
+                     passives=corner.passives if options.passives is None else options.passives)
     deck = Path(options.deck)
     lines = deck.read_text().split("\n")
     folder = Path(options.folder or f"/tmp/run_{deck.stem}_{corner.name}")
