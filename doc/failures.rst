@@ -140,6 +140,12 @@ Kvco/f above its row (three recorded attempts)
    gave ss +10.3 % drift. The row kvco_per_f_high stays unmet with 1.74 /V, and the loop model will
    weigh the resulting bandwidth spread.
 
+Divider run ended before its third feedback edge
+   The divider runs at the ring's top were sized from the band runs' estimate, 5 ns plus 3.5 feedback
+   periods. At tt the first fb_clk edge came 14.3 ns after the start, so M = 5 saw only two edges and
+   the bench stopped with an error. Each run now waits 16 ns before the 3.5 periods, and tt counts
+   exactly (2096 MHz at band 0, vctrl = VDD).
+
 pfd
 ---
 
