@@ -2,7 +2,8 @@ Sign-off benches
 ================
 
 signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
-``model``, ``loop`` and ``strike``. Each is a Python script under ``benches/`` that writes its own ngspice decks from
+``model``, ``loop`` and ``strike``. A sixth, ``logic``, runs the controller's RTL once with no corner,
+and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
 signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
 another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
 ``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
