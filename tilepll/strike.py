@@ -29,7 +29,7 @@ SETTLE_PERIODS = 3
 FIT_PERIODS = 5
 SETTLE_LIMIT = 30
 CHECK_PERIODS = 2
-LONGEST = 50
+LONGEST = 80
 
 # Quiet fit window: its reference-period means of the displacement must stay within QUIET_RAD, and
 # their drift carried to the peak (LOOKAHEAD periods while the run cannot know the peak yet) too.
@@ -53,6 +53,7 @@ PROBE_OUTPUT = 12e-9
 STEP_LIMIT = 20e-12
 RING_START = 3e-9
 RING_CYCLES = 16
+STRETCH = 4
 
 # The bank's off capacitors float on their switches' drains. The operating point leaves every plate at
 # 0 V, and with the first stage held low for the start the second stage sits at VDD, so its off plates
@@ -188,12 +189,12 @@ def plate_lines(band, prefix):
     return ".ic " + " ".join(f"v({prefix}s2_c{bit})={level:.4f}" for bit in off)
 
 
-def ring_deck(band, vctrls, name):
+def ring_deck(band, vctrls, name, stretch=1):
     """The ring with its loads at one band, one run a control voltage, each long enough for RING_CYCLES
-    at 0.8 of the target after RING_START."""
+    at 0.8 of the target after RING_START, or stretch times that."""
     lines = decks.ring_lines(band, vctrls[0])
     lines.insert(lines.index(".control"), plate_lines(band, "xring."))
-    stop = RING_START + RING_CYCLES / (0.8 * loop.TARGET_HZ)
+    stop = RING_START + stretch * RING_CYCLES / (0.8 * loop.TARGET_HZ)
     for index, vctrl in enumerate(vctrls):
         lines += [f"alter vvctrl dc = {vctrl:.5f}", f"tran 2p {stop:.6e} 0 {STEP_LIMIT:.3e}",
                   f"wrdata {name}_{index}.txt v(ring_out)", "destroy all"]
@@ -203,32 +204,50 @@ def ring_deck(band, vctrls, name):
 def whole_periods(edges):
     """Frequency over an even count of periods, since the ring's periods alternate by a few ps with
     div2_tspc's state."""
-    edges = numpy.asarray(edges, dtype=float)
     if len(edges) % 2 == 0:
         edges = edges[1:]
     return measure.frequency(edges)
 
 
+class FewEdges(measure.MeasurementError):
+    """A ring run too short for its band's frequency."""
+
+
 def ring_frequencies(folder, points, name, cost):
-    """{(band, vctrl): Hz}, one deck a band, so that each deck starts its own band's plates."""
+    """{(band, vctrl): Hz}, one deck a band, so that each deck starts its own band's plates. A point
+    with too few edges runs again STRETCH times as long."""
     found = {}
     for band in sorted({band for band, _ in points}):
-        vctrls = [vctrl for code, vctrl in points if code == band]
-        deck_name = f"{name}_band{band:02d}"
-        text, stop = ring_deck(band, vctrls, deck_name)
-        log, _ = sim.run(text, folder, deck_name)
-        cost.add(sim.cpu_seconds(log), 1e9 * stop * len(vctrls))
-        for index, vctrl in enumerate(vctrls):
-            data = waveform.read_wrdata(Path(folder) / f"{deck_name}_{index}.txt")
-            edges = loop.rising(data, "ring_out")
-            edges = edges[edges > RING_START]
-            if len(edges) < 5:
-                raise measure.MeasurementError(f"band {band} at {vctrl:.3f} V gives {len(edges)} edges after "
-                                               f"{RING_START * 1e9:.0f} ns")
-            if data["time"][-1] - edges[-1] > 1.5 * measure.period(edges):
-                raise measure.MeasurementError(f"band {band} at {vctrl:.3f} V stops at {edges[-1] * 1e9:.1f} ns")
-            found[band, vctrl] = whole_periods(edges)
+        todo, stretch = [vctrl for code, vctrl in points if code == band], 1
+        while todo:
+            deck_name = f"{name}_band{band:02d}" + ("" if stretch == 1 else "_long")
+            text, stop = ring_deck(band, todo, deck_name, stretch)
+            log, _ = sim.run(text, folder, deck_name)
+            cost.add(sim.cpu_seconds(log), 1e9 * stop * len(todo))
+            again = []
+            for index, vctrl in enumerate(todo):
+                data = waveform.read_wrdata(Path(folder) / f"{deck_name}_{index}.txt")
+                try:
+                    found[band, vctrl] = ring_frequency(data, f"band {band} at {vctrl:.3f} V")
+                except FewEdges:
+                    if stretch > 1:
+                        raise
+                    again.append(vctrl)
+            todo, stretch = again, STRETCH
     return found
+
+
+def ring_frequency(data, label):
+    """The ring's frequency after RING_START; a ring with fewer than five edges there raises FewEdges,
+    and one whose last edge is more than 1.5 periods before the end of the run has stopped and raises."""
+    edges = loop.rising(data, "ring_out")
+    edges = edges[edges > RING_START]
+    if len(edges) < 5:
+        raise FewEdges(f"{label} gives {len(edges)} edges after {RING_START * 1e9:.0f} ns")
+    if data["time"][-1] - edges[-1] > 1.5 * measure.period(edges):
+        raise measure.MeasurementError(f"{label} stops at {edges[-1] * 1e9:.1f} ns of a "
+                                       f"{data['time'][-1] * 1e9:.1f} ns run")
+    return whole_periods(edges)
 
 
 def loop_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=None, lines="", saves=(), control=None):

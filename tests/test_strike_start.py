@@ -1,0 +1,208 @@
+"""Known answers for the strike bench's band searches, ring frequencies, lock point and probe."""
+
+import numpy
+import pytest
+
+from tilepll import decks, loop, measure, pump, strike
+
+NS = 1e-9
+
+
+@pytest.fixture(autouse=True)
+def supply(monkeypatch):
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
+
+
+def square(node, period, stop, first=0.3 * NS, edge=20e-12, step=5e-12, vdd=1.8):
+    """A square wave on node, rising at first + k period, sampled every step."""
+    time = numpy.arange(0, stop, step)
+    phase = numpy.mod(time - first, period) / period
+    value = numpy.where(time < first, 0.0, numpy.where(phase < 0.5, vdd, 0.0))
+    ramp = numpy.clip(numpy.mod(time - first, period) / edge, 0, 1)
+    value = numpy.where((time >= first) & (phase < 0.5), vdd * ramp, value)
+    return {"time": time, f"v({node})": value}
+
+
+# frequency over whole pairs of periods
+
+@pytest.mark.parametrize("long_first", [True, False])
+def test_whole_periods_cancel_alternating_periods(long_first):
+    periods = numpy.tile([1.003 * NS, 0.997 * NS] if long_first else [0.997 * NS, 1.003 * NS], 20)
+    edges = 5 * NS + numpy.concatenate([[0.0], numpy.cumsum(periods)])
+    # 41 edges hold 20 pairs; 40 of them end on a half pair, which whole_periods drops
+    assert strike.whole_periods(edges) == pytest.approx(1e9, rel=1e-9)
+    assert strike.whole_periods(edges[:-1]) == pytest.approx(1e9, rel=1e-9)
+    assert measure.frequency(edges[:-1]) != pytest.approx(1e9, rel=1e-5)
+
+
+def test_whole_periods_of_a_half_rate_clock():
+    assert strike.whole_periods(2 * NS * numpy.arange(10)) == pytest.approx(0.5e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[1 * NS, 2 * NS], [1 * NS, 2 * NS, float("nan"), 4 * NS, 5 * NS],
+                                   [1 * NS, 3 * NS, 2 * NS, 4 * NS, 5 * NS], ["1e-9", "x", "3e-9"]])
+def test_whole_periods_refuse_short_or_garbled_edges(edges):
+    with pytest.raises(measure.MeasurementError):
+        strike.whole_periods(edges)
+
+
+def test_ring_frequency_of_a_square_wave():
+    data = square("ring_out", 0.8 * NS, 25 * NS)
+    assert strike.ring_frequency(data, "band 3") == pytest.approx(1.25e9, rel=1e-4)
+
+
+def test_ring_frequency_refuses_a_ring_that_stops():
+    data = square("ring_out", 0.8 * NS, 25 * NS)
+    data["v(ring_out)"][data["time"] > 12 * NS] = 0.0
+    with pytest.raises(measure.MeasurementError, match="stops"):
+        strike.ring_frequency(data, "band 3")
+
+
+def test_ring_frequency_refuses_too_few_edges_or_a_missing_node():
+    with pytest.raises(measure.MeasurementError, match="edges"):
+        strike.ring_frequency(square("ring_out", 8 * NS, 25 * NS), "band 15")
+    with pytest.raises(measure.MeasurementError):
+        strike.ring_frequency(square("clk_out", 0.8 * NS, 25 * NS), "band 3")
+
+
+# band searches
+
+def curve(band, vctrl):
+    """Frequencies falling with the code and rising with vctrl: 1.4 - 0.1 b GHz at 0.6 V, 2.2 - 0.15 b at 1.2 V."""
+    share = (vctrl - 0.6) / 0.6
+    return 1e9 * ((1.4 - 0.1 * band) * (1 - share) + (2.2 - 0.15 * band) * share)
+
+
+def test_edge_bands_agree_with_the_full_table(monkeypatch):
+    asked = []
+
+    def frequencies(folder, points, name, cost):
+        asked.extend(points)
+        return {(band, vctrl): curve(band, vctrl) for band, vctrl in points}
+
+    monkeypatch.setattr(strike, "ring_frequencies", frequencies)
+    bands, known = strike.edge_bands("unused", 0.6, 1.2, pump.Cost())
+    tuning = decks.Tuning({(band, vctrl): curve(band, vctrl) for band in range(16) for vctrl in (0.6, 1.2)})
+    # upper: 2.2 - 0.15 b >= 1.0 up to b = 8; lower: 1.4 - 0.1 b <= 1.0 from b = 4
+    assert bands == {"upper": 8, "lower": 4}
+    assert bands["upper"] == strike.band_near_edge(tuning, "upper", 0.6, 1.2)
+    assert bands["lower"] == strike.band_near_edge(tuning, "lower", 0.6, 1.2)
+    for band in bands.values():
+        assert (band, 0.6) in known and (band, 1.2) in known
+    assert len(set(asked)) == len(asked) < 16
+
+
+def test_edge_bands_refuse_a_target_out_of_reach(monkeypatch):
+    monkeypatch.setattr(strike, "ring_frequencies",
+                        lambda folder, points, name, cost: {point: 0.4 * curve(*point) for point in points})
+    with pytest.raises(measure.MeasurementError):
+        strike.edge_bands("unused", 0.6, 1.2, pump.Cost())
+
+
+# lock point
+
+@pytest.mark.parametrize("f_low, f_high, expected", [(0.8e9, 1.4e9, 0.8), (0.5e9, 1.1e9, 1.1)])
+def test_first_estimate_on_the_line_between_the_edges(f_low, f_high, expected):
+    assert strike.first_estimate(f_low, f_high, 0.6, 1.2) == pytest.approx(expected, abs=1e-9)
+
+
+def test_first_estimate_refuses_a_falling_band():
+    with pytest.raises(measure.MeasurementError):
+        strike.first_estimate(1.4e9, 0.8e9, 0.6, 1.2)
+
+
+def test_secant_gives_the_lock_point_and_kvco(monkeypatch):
+    # a ring at 1.5 GHz/V through 1 GHz at 1.05 V
+    monkeypatch.setattr(strike, "ring_frequencies", lambda folder, points, name, cost:
+                        {(band, vctrl): 1e9 + 1.5e9 * (vctrl - 1.05) for band, vctrl in points})
+    vctrl, kvco = strike.secant("unused", 4, 1.0, pump.Cost())
+    assert vctrl == pytest.approx(1.05, abs=1e-6)
+    assert kvco == pytest.approx(1.5e9, rel=1e-6)
+
+
+def test_secant_refuses_a_falling_curve(monkeypatch):
+    monkeypatch.setattr(strike, "ring_frequencies", lambda folder, points, name, cost:
+                        {(band, vctrl): 1e9 - 1.5e9 * (vctrl - 1.05) for band, vctrl in points})
+    with pytest.raises(measure.MeasurementError):
+        strike.secant("unused", 4, 1.0, pump.Cost())
+
+
+# bank plates and decks
+
+def test_plate_lines_start_only_the_off_plates():
+    line = strike.plate_lines(0b0100, "xpll.xring.")
+    assert line.split()[0] == ".ic"
+    assert sorted(line.split()[1:]) == [f"v(xpll.xring.s2_c{bit})=1.7460" for bit in (0, 1, 3)]
+    assert strike.plate_lines(15, "xring.") == ""
+    assert len(strike.plate_lines(0, "xring.").split()) == 5
+
+
+def test_ring_deck_runs_each_point_at_the_loop_step():
+    text, stop = strike.ring_deck(6, [0.9, 1.1], "secant")
+    assert stop == pytest.approx(strike.RING_START + strike.RING_CYCLES / 0.8e9, rel=1e-12)
+    assert text.count(f"tran 2p {stop:.6e} 0 {strike.STEP_LIMIT:.3e}") == 2
+    assert ".ic v(xring.s2_c0)=1.7460 v(xring.s2_c3)=1.7460" in text
+    assert text.index(".ic") < text.index(".control")
+
+
+# probe of the loop with the detector held
+
+def probe_data(feedback_first, output_hz):
+    data = square("ref_clk", 20 * NS, strike.PROBE_STOP, first=strike.PROBE_REFERENCE + 92e-12)
+    data.update({key: value for key, value in square("fb_clk", 20 * NS, strike.PROBE_STOP, first=feedback_first).items()
+                 if key != "time"})
+    data.update({key: value for key, value in square("clk_out", 1 / output_hz, strike.PROBE_STOP).items()
+                 if key != "time"})
+    return data
+
+
+def test_probe_reads_the_feedback_edge_the_frequency_and_the_driver(monkeypatch):
+    data = probe_data(9.3 * NS, 0.997e9)
+    monkeypatch.setattr(strike, "loop_run", lambda *args, **kwargs: loop.Run(data, 10.0, 40.0))
+    _, aligned, hertz, delay = strike.probe("unused", "nmos", 4, 1.1)
+    # each edge crosses VDD/2 halfway up its 20 ps ramp
+    assert aligned == pytest.approx(29.31 * NS, abs=1e-12)
+    assert hertz == pytest.approx(0.997e9, rel=2e-5)
+    assert delay == pytest.approx(102e-12, abs=1e-12)
+
+
+def test_probe_refuses_a_run_without_a_late_feedback_edge(monkeypatch):
+    data = probe_data(9.3 * NS, 0.997e9)
+    data["v(fb_clk)"][data["time"] > 20 * NS] = 0.0
+    monkeypatch.setattr(strike, "loop_run", lambda *args, **kwargs: loop.Run(data, 10.0, 40.0))
+    with pytest.raises(measure.MeasurementError, match="no feedback edge"):
+        strike.probe("unused", "nmos", 4, 1.1)
+
+
+def fake_ring_runs(monkeypatch, hertz_of_band):
+    """sim.run stand-in that writes a square ring_out for each point of a ring deck; returns the deck names."""
+    names = []
+
+    def run(text, folder, name):
+        names.append(name)
+        stop = float(text.split("tran 2p ")[1].split()[0])
+        for index in range(text.count("tran 2p ")):
+            band = int(name.split("_band")[1][:2])
+            data = square("ring_out", 1 / hertz_of_band[band], stop, step=10e-12)
+            body = "".join(f"{t:.6e} {v:.4e}\n" for t, v in zip(data["time"], data["v(ring_out)"]))
+            (folder / f"{name}_{index}.txt").write_text("time v(ring_out)\n" + body)
+        return "ngspice process CPU seconds: 2.5\n", {}
+
+    monkeypatch.setattr(strike.sim, "run", run)
+    return names
+
+
+def test_ring_frequencies_run_a_slow_band_again_longer(monkeypatch, tmp_path):
+    names = fake_ring_runs(monkeypatch, {2: 1.1e9, 12: 0.15e9})
+    cost = pump.Cost()
+    found = strike.ring_frequencies(tmp_path, [(2, 0.6), (12, 0.6)], "search0", cost)
+    assert found[2, 0.6] == pytest.approx(1.1e9, rel=1e-3)
+    assert found[12, 0.6] == pytest.approx(0.15e9, rel=1e-3)
+    assert names == ["search0_band02", "search0_band12", "search0_band12_long"]
+    assert cost.analysis_seconds == pytest.approx(7.5, abs=1e-9)
+
+
+def test_ring_frequencies_refuse_a_band_too_slow_even_when_run_longer(monkeypatch, tmp_path):
+    fake_ring_runs(monkeypatch, {12: 0.03e9})
+    with pytest.raises(measure.MeasurementError, match="edges"):
+        strike.ring_frequencies(tmp_path, [(12, 0.6)], "search0", pump.Cost())
