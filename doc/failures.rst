@@ -446,8 +446,38 @@ Ring frequency drifts after its start
    voltage drifts with the frequency (0.713 V falling to 0.690 V in band 0), which points to the off
    switches' junction capacitance. The loop follows the drift with a lag that changes as the drift
    slows, so the PMOS-drain case needs 17 (ss) to 21 (tt) reference periods before five of them are
-   quiet, about half of the strike bench's CPU time. Not fixed here; a defined bias on the off plates
-   should remove the drift.
+   quiet, about half of the strike bench's CPU time. The cause is in the next note.
+
+Second stage's bank plates start 0.8 V below their running level
+   The operating point leaves every off plate of the band bank at 0 V. The runs hold the first stage
+   low at the start, so the second stage sits at VDD there, and once the ring runs its off plates swing
+   down to about -0.8 V. They then charge back through their switches over microseconds, and the ring
+   runs slow meanwhile. In a 600 ns run of the ring with its loads (tt, band 4, 1.19 V, schematic) the
+   frequency rose from 1008.9 to 1009.5 MHz and was still rising. In a 300 ns run of the same deck the
+   lowest point of one plate (s2_c1) rose from -0.81 V in the first 20 ns to -0.39 V in the last
+   50 ns, while the first and third stages' plates swung from 5 mV to 1.6 V from the start. With the
+   second stage's off plates started at 0.97 VDD, every plate swung from 7 mV to 1.6 V from the first
+   cycle, and the ring ran at 1011.7 MHz, within 70 ppm over 300 ns. Every run of the strike bench now
+   starts those plates there. The oscillator runs of
+   ``decks.run_tuning``, which the vco, pump, model and loop benches use, still start them at 0 V.
+   In silicon the plates settle through leakage long before a strike, so the bench's start is the
+   closer one.
+
+No figure at tt and ss on the rebuilt pump and ring
+   The bench as it stood, on the time-shifted pump and the degenerated ring, spent 360 CPU s on its 32
+   edge runs at tt and picked band 4 at 1.179 V for the NMOS-drain case (static offset 745 ps). That
+   case wandered 0.14 rad with a drift of -0.036 rad a period at the 16th period, was quiet only at
+   the 29th, one short of the limit, and after the strike its phase was still rising at 275 ns
+   (0.335 rad). The run was stopped there. The second stage's plates (note above) and a start that
+   was 30 ps late for the closed loop, which settles at 715 ps, account for the slow settling.
+
+Step limit and integration method do not lower the loop's cost
+   A 50 ns run of the whole loop with the detector held (tt, band 4, schematic, on a machine loaded
+   with about eight other jobs on eight cores) took 1.27 CPU s a simulated ns with trap and a 20 ps
+   step limit, 1.44 with a 50 ps limit, 1.33 with Gear and 1.39 with trap and trtol=20. The steps are
+   set by the edges of the ring, the dividers and the comparators, not by the limit. The 50 ps limit
+   also moved the loop's frequency by -4400 ppm against the 20 ps runs, so the bench keeps trap and
+   20 ps, and its ring runs use the same limit (16 ps instead of 20 ps moves the ring by about 800 ppm).
 
 Bring-up
 --------
