@@ -13,23 +13,12 @@ from tilepll import decks, measure, pump  # noqa: E402
 from tilepll.report import figure  # noqa: E402
 
 TUNED = "the oscillator runs (transistors, schematic)"
-RERUN_PS = 10
 CHARGE = "the charge runs of detector, pump and filter (transistors, schematic)"
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_pump_bench"))
-    cost = pump.Cost()
-    vdd = decks.vdd()
-
-    # lock points and oscillator gain
-    points = pump.lock_points(folder, cost)
-    for point in points:
-        figure(f"{point.name}_band", point.band, TUNED)
-        figure(f"{point.name}_vctrl", point.vctrl, TUNED)
-        figure(f"{point.name}_kvco_mhz_per_v", point.kvco / 1e6, TUNED)
-
-    # small-signal gain about the static offset at VDD/3, VDD/2 and 2VDD/3
+def small_signal_figures(folder, vdd, cost):
+    """Gains, dead zone and switch gap at VDD/3, VDD/2 and 2VDD/3, and the first estimate of the
+    offset and the slope at any vctrl from them."""
     gains = {}
     for name, share in (("low", 1 / 3), ("mid", 1 / 2), ("high", 2 / 3)):
         gain = pump.small_signal(folder, vdd * share, cost)
@@ -48,28 +37,46 @@ def main():
     figure("switch_gap_ps", min(gain.switch_gap for gain in gains.values()) * 1e12,
            f"{CHARGE}, gain points at all three vctrl, end of each leg's early pulse to the start of its late one")
 
-    # static offset and reference spur at each lock point. The ripple run starts at the offset that the
-    # three offsets above give for its vctrl, and its net charge per period over the local gain
-    # corrects it. A correction of over 10 ps runs the ripple again at the corrected offset, and the
-    # offset then comes from the secant of the two runs. Two lock points in one band (the slow corner
-    # can give the calibration's band and the lower-edge band alike) share their runs.
     vctrls = [gain.vctrl for gain in gains.values()]
     trend = numpy.polyfit(vctrls, [gain.offset for gain in gains.values()], 2)
     slopes = [(gain.lagging + gain.leading) / 2 for gain in gains.values()]
+    return lambda point: (float(numpy.polyval(trend, point.vctrl)), float(numpy.interp(point.vctrl, vctrls, slopes)))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/run_pump_bench"))
+    cost = pump.Cost()
+    vdd = decks.vdd()
+    sample = pump.sample_run()
+
+    # lock points and oscillator gain
+    points = pump.lock_points(folder, cost)
+    for point in points:
+        figure(f"{point.name}_band", point.band, TUNED)
+        figure(f"{point.name}_vctrl", point.vctrl, TUNED)
+        figure(f"{point.name}_kvco_mhz_per_v", point.kvco / 1e6, TUNED)
+
+    # A mismatch sample is judged on its spur alone, so it skips the gain points, and the first
+    # estimate at each lock point comes from a sweep over -1.5 ... +1.5 ns at its own vctrl.
+    if sample:
+        swept = {}
+        for point in points:
+            if (point.band, point.vctrl) not in swept:
+                swept[point.band, point.vctrl] = pump.swept_offset(folder, point.vctrl, cost, f"sweep_{point.name}")
+        estimate = lambda point: swept[point.band, point.vctrl]  # noqa: E731
+    else:
+        estimate = small_signal_figures(folder, vdd, cost)
+
+    # static offset and reference spur at each lock point, two lock points in one band sharing their runs
     found = {}
     for point in points:
         where = f"at the {point.name} lock point (band {point.band}, {point.vctrl:.3f} V)"
         if (point.band, point.vctrl) not in found:
-            first = float(numpy.polyval(trend, point.vctrl))
-            ripple = pump.locked_ripple(folder, point.band, point.vctrl, first, cost, f"ripple_{point.name}")
-            offset, measured = first - ripple.charge / float(numpy.interp(point.vctrl, vctrls, slopes)), first
-            if abs(offset - first) > RERUN_PS * 1e-12:
-                again = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}_again")
-                measured, offset = offset, pump._zero((first, offset), (ripple.charge, again.charge))
-                ripple = again
-            found[point.band, point.vctrl] = offset, measured, ripple
+            def run(offset, suffix, point=point):
+                return pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}{suffix}")
+            found[point.band, point.vctrl] = pump.ripple_zero(run, *estimate(point))
         offset, measured, ripple = found[point.band, point.vctrl]
-        run = f"the ripple run {where} (transistors, schematic)"
+        run = f"the ripple run {where} with vc_window on vctrl (transistors, schematic)"
         figure("static_offset_ps", offset * 1e12, run + ", where its net charge per period is zero")
         stop = pump.RIPPLE_START + pump.RIPPLE_CYCLES * decks.PERIOD
         spur = measure.spur_dbc(ripple.time, ripple.control, decks.REFERENCE_HZ, point.kvco, pump.RIPPLE_START, stop)

@@ -313,3 +313,115 @@ def test_switch_gaps_refuse_a_missing_late_pulse():
     data["v(xpump.xvcp.dn_late)"] = numpy.zeros_like(data["time"])
     with pytest.raises(measure.MeasurementError):
         pump.switch_gaps(data, references, 1.8)
+
+
+# run sizing of the oscillator points
+
+def test_run_estimate_steps_from_the_nearest_band_at_the_same_vctrl():
+    # bands 4 and 6 at 0.9 V step by 0.9 a code, so band 7 is 0.9 below band 6
+    known = {(4, 0.9): 1.0e9, (6, 0.9): 0.81e9, (6, 1.2): 1.1e9}
+    assert pump.run_estimate(known, 7, 0.9) == pytest.approx(0.729e9)
+    assert pump.run_estimate(known, 3, 0.9) == pytest.approx(1.0e9 / 0.9)
+
+
+def test_run_estimate_uses_the_default_step_with_one_band_known():
+    assert pump.run_estimate({(8, 0.6): 0.7e9}, 10, 0.6) == pytest.approx(0.7e9 * pump.CODE_STEP ** 2)
+
+
+def test_run_estimate_moves_along_the_band_without_a_neighbour():
+    known = {(2, 0.6): 0.8e9, (2, 1.2): 1.4e9}
+    assert pump.run_estimate(known, 2, 0.65) == pytest.approx(0.8e9 * numpy.exp(pump.LOG_SLOPE * 0.05))
+    assert pump.run_estimate(known, 2, 1.15) == pytest.approx(1.4e9 * numpy.exp(-pump.LOG_SLOPE * 0.05))
+
+
+def test_run_estimate_is_none_with_nothing_known():
+    assert pump.run_estimate({(3, 0.6): 0.8e9}, 5, 0.9) is None
+    assert pump.run_estimate({}, 5, 0.9) is None
+
+
+# first estimate from the sweep
+
+def test_bracket_slope_known_answer():
+    delays = [-1.5e-9, -0.75e-9, 0.0, 0.75e-9, 1.5e-9]
+    assert pump.bracket_slope(delays, [-40e-15, -20e-15, -5e-15, 25e-15, 60e-15]) == pytest.approx(40e-6)
+    assert pump.bracket_slope(delays, [-90e-15, -60e-15, -20e-15, -5e-15, 10e-15]) == pytest.approx(20e-6)
+
+
+def test_bracket_slope_refuses_a_sweep_without_a_zero():
+    with pytest.raises(measure.MeasurementError):
+        pump.bracket_slope([-1e-9, 0.0, 1e-9], [2e-15, 5e-15, 9e-15])
+
+
+# zero of the ripple runs
+
+class LinearRipple:
+    """Ripple runs whose net charge is slope * (offset - zero), with the offsets that were run."""
+
+    def __init__(self, slope, zero):
+        self.slope, self.zero, self.offsets = slope, zero, []
+
+    def __call__(self, offset, suffix):
+        self.offsets.append(offset)
+        return pump.Ripple(numpy.zeros(2), numpy.zeros(2), self.slope * (offset - self.zero), 0.0)
+
+
+def test_ripple_zero_corrects_a_near_estimate_without_a_second_run():
+    run = LinearRipple(60e-6, 104e-12)
+    offset, measured, ripple = pump.ripple_zero(run, 100e-12, 60e-6)
+    assert offset == pytest.approx(104e-12)
+    assert measured == pytest.approx(100e-12)
+    assert run.offsets == [100e-12]
+
+
+@pytest.mark.parametrize("slope", [30e-6, 120e-6])
+def test_ripple_zero_runs_again_and_takes_the_secant(slope):
+    # a slope off by a factor of 2 either way misses the zero, and the secant of the two runs finds it
+    run = LinearRipple(60e-6, 40e-12)
+    offset, measured, ripple = pump.ripple_zero(run, 100e-12, slope)
+    assert offset == pytest.approx(40e-12, abs=1e-16)
+    assert len(run.offsets) == 2
+    assert measured == pytest.approx(run.offsets[1])
+    assert ripple.charge == pytest.approx(60e-6 * (measured - 40e-12))
+
+
+def test_ripple_zero_refuses_a_falling_charge():
+    with pytest.raises(measure.MeasurementError):
+        pump.ripple_zero(LinearRipple(-60e-6, 40e-12), 100e-12, 60e-6)
+
+
+def test_ripple_zero_refuses_a_slope_that_is_not_positive():
+    with pytest.raises(measure.MeasurementError):
+        pump.ripple_zero(LinearRipple(60e-6, 40e-12), 100e-12, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        pump.ripple_zero(LinearRipple(60e-6, 40e-12), 100e-12, float("nan"))
+
+
+# sample or corner
+
+def test_sample_run_from_the_seed():
+    assert pump.sample_run({"SIGNOFF_SEED": "3", "SIGNOFF_CORNER": "tt"})
+    assert not pump.sample_run({"SIGNOFF_SEED": "", "SIGNOFF_CORNER": "tt"})
+    assert not pump.sample_run({})
+
+
+def test_sample_run_refuses_a_garbled_seed():
+    with pytest.raises(measure.MeasurementError):
+        pump.sample_run({"SIGNOFF_SEED": "three"})
+
+
+# vc_window in the decks
+
+def test_ripple_deck_puts_vc_window_on_vctrl_after_the_pump(monkeypatch):
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
+    text, _ = pump.ripple_deck(2, 0.9, 100e-12, ["@r.a[i]"], "ripple")
+    lines = [line.split() for line in text.split("\n")]
+    window = next(index for index, words in enumerate(lines) if words and words[-1] == "vc_window")
+    assert lines[window][1:3] == ["ref_clk", "vctrl"]
+    assert window > next(index for index, words in enumerate(lines) if words and words[-1] == "pump_filter")
+
+
+def test_charge_deck_leaves_vc_window_out_unless_asked():
+    text, _, _ = pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear")
+    assert "vc_window" not in text
+    text, _, _ = pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear", window=True)
+    assert "xwindow ref_clk vctrl vc_low vc_high vdd 0 vc_window" in text

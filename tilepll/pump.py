@@ -1,5 +1,6 @@
 """Detector, pump and filter in open loop: lock points, static offset, small-signal gain and control ripple."""
 
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +17,7 @@ C2_FARADS = 8e-12
 # Charge runs
 OFFSET_SPAN = 1.5e-9
 SWEEP_OFFSETS = tuple(float(offset) for offset in numpy.linspace(-OFFSET_SPAN, OFFSET_SPAN, 5))
-CLOSE_STEP = 30e-12
+CLOSE_STEP = 50e-12
 CLOSE_ROUNDS = 3
 GAIN_STEP = 20e-12
 DEAD_ZONE_STEP = 5e-12
@@ -34,9 +35,22 @@ RING_GATE = "cring_gate vctrl 0 10f"
 # delay-chain nodes to chance, which moved the offset at VDD/3 by 90 ps, so the truncation tolerance
 # is tightened there. Gear, because trapezoidal steps at times shrink to a few picoseconds for
 # several nanoseconds while the drains settle, which costs four times the run time.
-SWEEP_OPTIONS = "method=gear reltol=1e-4"
-CLOSE_OPTIONS = "method=gear reltol=1e-4 trtol=1"
+SWEEP_OPTIONS = "method=gear reltol=1e-3"
+CLOSE_OPTIONS = "method=gear reltol=1e-4 trtol=3"
 GAIN_OPTIONS = CLOSE_OPTIONS
+
+# vc_window on vctrl, clocked by ref_clk, with the wire and flop loads that tile_pll gives it. It is
+# placed after the pump in every deck, so that a mismatch sample draws the same devices for the pump
+# in the charge and the ripple runs.
+WINDOW = (
+    "xwindow ref_clk vctrl vc_low vc_high vdd 0 vc_window",
+    "cw_window_clk ref_clk 0 4f",
+    "cw_window_in vctrl 0 3f",
+    "cw_vc_low vc_low 0 8f",
+    "cw_vc_high vc_high 0 8f",
+    "cin_vc_low vc_low 0 2f",
+    "cin_vc_high vc_high 0 2f",
+)
 
 # Gates of the early and the late switches of each half of the legs, (early, late, early kind, late kind)
 HALVES = (("upb", "xpump.xvcp.dn_late", "p", "n"), ("dn", "xpump.xvcp.up_late_b", "n", "p"))
@@ -45,12 +59,19 @@ SWITCH_MARGIN = 0.3
 
 # Lock points: the secant spans this much either side of the first estimate
 LOCK_SPAN = 0.025
+# Run sizing: the ring's usual frequency step from one band code to the next, and d ln f / d vctrl
+CODE_STEP = 0.92
+LOG_SLOPE = 1.0
 
-# Ripple run at the real reference period
-RIPPLE_FIRST_EDGE = 2e-9
-RIPPLE_SETTLE = 1
+# Ripple run at the real reference period. The measured periods start with the first pair of edges,
+# since the legs and the delay cells forget a cycle within 10 ns and both filter nodes start at vctrl.
+RIPPLE_FIRST_EDGE = 5e-9
+RIPPLE_SETTLE = 0
 RIPPLE_CYCLES = 2
 RIPPLE_START = RIPPLE_FIRST_EDGE - WINDOW_LEAD + RIPPLE_SETTLE * PERIOD
+RIPPLE_OPTIONS = "method=gear reltol=1e-4 trtol=3"
+# A ripple run whose net charge moves its offset by more than this runs again at the corrected offset
+RERUN = 10e-12
 
 
 @dataclass
@@ -93,7 +114,7 @@ def clock_source(name, edges, width=3e-9, edge=50e-12):
     return f"v{name} {name}_src 0 pwl(" + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")"
 
 
-def charge_deck(vctrl, offsets, probes, name, options, gates=()):
+def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False):
     """Reference and feedback through pad-like drivers, one pair of edges a point, the feedback edge
     offset by each delay in turn; the detector is released just before the first pair."""
     references = [FIRST_EDGE + index * POINT_SPACING for index in range(len(offsets))]
@@ -115,6 +136,7 @@ def charge_deck(vctrl, offsets, probes, name, options, gates=()):
         "cw_upb upb 0 6f",
         "cw_dn dn 0 6f",
         "cw_vctrl vctrl 0 5f",
+        *(WINDOW if window else ()),
         f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
         ".nodeset v(nbias)=0.6",
         f".options klu {options} {decks.CONVERGENCE}",
@@ -180,6 +202,18 @@ def bracket_zero(delays, charges):
     return float(numpy.interp(0.0, charges, delays))
 
 
+def bracket_slope(delays, charges):
+    """Slope of the net charge between the two delays that bracket its zero, from a sweep that
+    bracket_zero accepts."""
+    bracket_zero(delays, charges)
+    delays, charges = numpy.asarray(delays, dtype=float), numpy.asarray(charges, dtype=float)
+    above = int(numpy.argmax(charges >= 0))
+    below = max(above - 1, 0)
+    if above == below:
+        above += 1
+    return float((charges[above] - charges[below]) / (delays[above] - delays[below]))
+
+
 def quadratic_zero(delays, charges):
     """The zero of the parabola through three points of a rising charge, on its rising side."""
     delays, charges = numpy.asarray(delays, dtype=float), numpy.asarray(charges, dtype=float)
@@ -220,6 +254,13 @@ def static_offset(folder, band, vctrl, guess=None):
             return offset, found, (cost.analysis_seconds, cost.simulated_ns)
         guess = offset
     raise measure.MeasurementError(f"the offset at {vctrl:.3f} V still lies outside its close points after {CLOSE_ROUNDS} rounds")
+
+
+def swept_offset(folder, vctrl, cost, name):
+    """The sweep over -1.5 ... +1.5 ns alone: the zero between the two delays that bracket it and the
+    slope there, a first estimate for a ripple run."""
+    swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, name, cost, SWEEP_OPTIONS)
+    return bracket_zero(SWEEP_OFFSETS, swept), bracket_slope(SWEEP_OFFSETS, swept)
 
 
 # Small-signal gain about the static offset
@@ -409,6 +450,27 @@ def lock_on_curve(vctrls, frequencies, target=loop.TARGET_HZ):
     return float(crossings[0]), float(numpy.polyval(slope, crossings[0]))
 
 
+def run_estimate(known, band, vctrl, code_step=CODE_STEP, log_slope=LOG_SLOPE):
+    """A frequency that sizes the oscillator run of (band, vctrl) from the points known so far: the
+    nearest known band at the same vctrl, moved by the step per code between the two known bands
+    nearest it there (or code_step), else the band itself at the nearest known vctrl, moved by
+    log_slope in 1/V. None when neither is known. The estimate only sets the run's length and step
+    limit, and a run with too few edges runs again three times as long."""
+    same_level = sorted((abs(code - band), code) for code, level in known if abs(level - vctrl) < 1e-9)
+    if same_level:
+        nearest = same_level[0][1]
+        step = code_step
+        if len(same_level) > 1 and same_level[1][1] != nearest:
+            other = same_level[1][1]
+            step = (known[other, vctrl] / known[nearest, vctrl]) ** (1 / (other - nearest))
+        return known[nearest, vctrl] * step ** (band - nearest)
+    same_band = sorted((abs(level - vctrl), level) for code, level in known if code == band)
+    if same_band:
+        level = same_band[0][1]
+        return known[band, level] * numpy.exp(log_slope * (vctrl - level))
+    return None
+
+
 def lock_points(folder, cost, target=loop.TARGET_HZ):
     """The calibration's band at VDD/2 and the bands that put the target near the upper and the lower
     window edge (as the strike bench chooses them), each with its lock vctrl and oscillator gain. A
@@ -417,10 +479,14 @@ def lock_points(folder, cost, target=loop.TARGET_HZ):
     vdd = decks.vdd()
     low, middle, high = vdd / 3, vdd / 2, 2 * vdd / 3
     rounds = iter(range(100))
+    seen = {}
 
     def measure_points(points):
-        tuning = decks.run_tuning(folder, points, name=f"search{next(rounds)}")
+        estimates = {point: run_estimate(seen, *point) for point in points}
+        tuning = decks.run_tuning(folder, points, name=f"search{next(rounds)}",
+                                  estimates={point: hertz for point, hertz in estimates.items() if hertz})
         cost.add(tuning.analysis_seconds, tuning.simulated_ns)
+        seen.update(tuning.frequencies)
         return tuning.frequencies
 
     bands, known = run_searches({"lower": lower_edge_search(low, target), "middle": calibration_search(middle, target),
@@ -456,8 +522,8 @@ def net_charge(data, start, stop):
     return moved / ((stop - start) / PERIOD)
 
 
-def ripple_deck(band, vctrl, offset, probes, name):
-    """Reference and feedback at 50 MHz, the feedback delayed by the offset."""
+def ripple_deck(band, vctrl, offset, probes, name, window=True):
+    """Reference and feedback at 50 MHz, the feedback delayed by the offset, and vc_window on vctrl."""
     stop = RIPPLE_START + RIPPLE_CYCLES * PERIOD
     lines = [
         supply(),
@@ -476,9 +542,10 @@ def ripple_deck(band, vctrl, offset, probes, name):
         "cw_upb upb 0 6f",
         "cw_dn dn 0 6f",
         "cw_vctrl vctrl 0 5f",
+        *(WINDOW if window else ()),
         f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
         ".nodeset v(nbias)=0.6",
-        f".options klu {GAIN_OPTIONS} {decks.CONVERGENCE}",
+        f".options klu {RIPPLE_OPTIONS} {decks.CONVERGENCE}",
         f".save v(vctrl) v({loop.C1_NODE}) " + " ".join(probes),
         ".control",
         "set wr_singlescale",
@@ -499,11 +566,11 @@ class Ripple:
     filter_charge: float    # the same from the filter capacitors' voltages at nominal values, C
 
 
-def locked_ripple(folder, band, vctrl, offset, cost, name="ripple"):
+def locked_ripple(folder, band, vctrl, offset, cost, name="ripple", window=True):
     """vctrl over the measured periods at a feedback delay, and the net charge per period there.
     The band only names the run, since the ring is represented by its vctrl gate."""
     probes = leg_probes(sim.netlist().read_text())
-    text, stop = ripple_deck(band, vctrl, offset, probes, name)
+    text, stop = ripple_deck(band, vctrl, offset, probes, name, window)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
@@ -513,3 +580,27 @@ def locked_ripple(folder, band, vctrl, offset, cost, name="ripple"):
     control = data[next(key for key in data if key.lower() == "v(vctrl)")]
     stop = RIPPLE_START + RIPPLE_CYCLES * PERIOD
     return Ripple(data["time"], control, float(numpy.mean(per_period)), net_charge(data, RIPPLE_START, stop))
+
+
+def ripple_zero(run, first, slope, rerun=RERUN):
+    """Static offset at a lock point from ripple runs, run(offset, suffix) -> Ripple. The first run's
+    net charge per period over slope corrects first. A correction of more than rerun runs the ripple
+    again at the corrected offset, and the zero then comes from the secant of the two runs. Returns
+    the zero, the offset of the last run and that run, which gives the spur."""
+    if not slope > 0:
+        raise measure.MeasurementError("the slope that corrects the ripple's offset is not positive")
+    ripple = run(first, "")
+    corrected = first - ripple.charge / slope
+    if abs(corrected - first) <= rerun:
+        return corrected, first, ripple
+    again = run(corrected, "_again")
+    return _zero((first, corrected), (ripple.charge, again.charge)), corrected, again
+
+
+def sample_run(environment=None):
+    """True in a mismatch sample, where signoff sets SIGNOFF_SEED to the sample's number; a corner
+    run has it empty."""
+    seed = (os.environ if environment is None else environment).get("SIGNOFF_SEED", "").strip()
+    if seed and not seed.isdigit():
+        raise measure.MeasurementError(f"SIGNOFF_SEED is {seed!r}, not a sample number")
+    return bool(seed)
