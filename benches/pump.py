@@ -72,8 +72,9 @@ def main():
     for point in points:
         where = f"at the {point.name} lock point (band {point.band}, {point.vctrl:.3f} V)"
         if (point.band, point.vctrl) not in found:
-            def run(offset, suffix, point=point):
-                return pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}{suffix}")
+            def run(offset, suffix, cycles, point=point):
+                return pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}{suffix}",
+                                          cycles=cycles)
             found[point.band, point.vctrl] = pump.ripple_zero(run, *estimate(point))
         offset, measured, ripple = found[point.band, point.vctrl]
         run = f"the ripple run {where} with vc_window on vctrl (transistors, schematic)"

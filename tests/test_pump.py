@@ -355,33 +355,35 @@ def test_bracket_slope_refuses_a_sweep_without_a_zero():
 # zero of the ripple runs
 
 class LinearRipple:
-    """Ripple runs whose net charge is slope * (offset - zero), with the offsets that were run."""
+    """Ripple runs whose net charge is slope * (offset - zero), with the offsets and lengths that were run."""
 
     def __init__(self, slope, zero):
-        self.slope, self.zero, self.offsets = slope, zero, []
+        self.slope, self.zero, self.runs = slope, zero, []
 
-    def __call__(self, offset, suffix):
-        self.offsets.append(offset)
+    def __call__(self, offset, suffix, cycles):
+        self.runs.append((offset, cycles))
         return pump.Ripple(numpy.zeros(2), numpy.zeros(2), self.slope * (offset - self.zero), 0.0)
 
 
-def test_ripple_zero_corrects_a_near_estimate_without_a_second_run():
-    run = LinearRipple(60e-6, 104e-12)
-    offset, measured, ripple = pump.ripple_zero(run, 100e-12, 60e-6)
-    assert offset == pytest.approx(104e-12)
-    assert measured == pytest.approx(100e-12)
-    assert run.offsets == [100e-12]
-
-
 @pytest.mark.parametrize("slope", [30e-6, 120e-6])
-def test_ripple_zero_runs_again_and_takes_the_secant(slope):
+def test_ripple_zero_probes_then_runs_at_the_corrected_offset(slope):
     # a slope off by a factor of 2 either way misses the zero, and the secant of the two runs finds it
     run = LinearRipple(60e-6, 40e-12)
     offset, measured, ripple = pump.ripple_zero(run, 100e-12, slope)
     assert offset == pytest.approx(40e-12, abs=1e-16)
-    assert len(run.offsets) == 2
-    assert measured == pytest.approx(run.offsets[1])
+    assert measured == pytest.approx(100e-12 - 60e-6 * 60e-12 / slope)
+    assert [cycles for _, cycles in run.runs] == [1, pump.RIPPLE_CYCLES]
+    assert run.runs[1][0] == pytest.approx(measured)
     assert ripple.charge == pytest.approx(60e-6 * (measured - 40e-12))
+
+
+def test_ripple_zero_at_the_estimate_uses_the_local_slope():
+    # the probe lands on the zero, so the two runs are too close for a secant
+    run = LinearRipple(60e-6, 100e-12)
+    offset, measured, _ = pump.ripple_zero(run, 100e-12, 50e-6)
+    assert offset == pytest.approx(100e-12, abs=1e-16)
+    assert measured == pytest.approx(100e-12)
+    assert len(run.runs) == 2
 
 
 def test_ripple_zero_refuses_a_falling_charge():
@@ -413,7 +415,9 @@ def test_sample_run_refuses_a_garbled_seed():
 
 def test_ripple_deck_puts_vc_window_on_vctrl_after_the_pump(monkeypatch):
     monkeypatch.setattr(decks, "vdd", lambda: 1.8)
-    text, _ = pump.ripple_deck(2, 0.9, 100e-12, ["@r.a[i]"], "ripple")
+    text, stop = pump.ripple_deck(2, 0.9, 100e-12, ["@r.a[i]"], "ripple")
+    assert stop == pytest.approx(pump.RIPPLE_START + 2 * pump.PERIOD)
+    assert pump.ripple_deck(2, 0.9, 100e-12, ["@r.a[i]"], "ripple", cycles=1)[1] == pytest.approx(pump.RIPPLE_START + pump.PERIOD)
     lines = [line.split() for line in text.split("\n")]
     window = next(index for index, words in enumerate(lines) if words and words[-1] == "vc_window")
     assert lines[window][1:3] == ["ref_clk", "vctrl"]

@@ -70,8 +70,8 @@ RIPPLE_SETTLE = 0
 RIPPLE_CYCLES = 2
 RIPPLE_START = RIPPLE_FIRST_EDGE - WINDOW_LEAD + RIPPLE_SETTLE * PERIOD
 RIPPLE_OPTIONS = "method=gear reltol=1e-4 trtol=3"
-# A ripple run whose net charge moves its offset by more than this runs again at the corrected offset
-RERUN = 10e-12
+# Below this step between the probe and the full ripple run the secant is left to the local slope
+CLOSE_RIPPLE = 1e-12
 
 
 @dataclass
@@ -522,9 +522,9 @@ def net_charge(data, start, stop):
     return moved / ((stop - start) / PERIOD)
 
 
-def ripple_deck(band, vctrl, offset, probes, name, window=True):
+def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CYCLES):
     """Reference and feedback at 50 MHz, the feedback delayed by the offset, and vc_window on vctrl."""
-    stop = RIPPLE_START + RIPPLE_CYCLES * PERIOD
+    stop = RIPPLE_START + cycles * PERIOD
     lines = [
         supply(),
         static_line("enable_bias", "enable_bias", 1),
@@ -566,35 +566,36 @@ class Ripple:
     filter_charge: float    # the same from the filter capacitors' voltages at nominal values, C
 
 
-def locked_ripple(folder, band, vctrl, offset, cost, name="ripple", window=True):
+def locked_ripple(folder, band, vctrl, offset, cost, name="ripple", window=True, cycles=RIPPLE_CYCLES):
     """vctrl over the measured periods at a feedback delay, and the net charge per period there.
     The band only names the run, since the ring is represented by its vctrl gate."""
     probes = leg_probes(sim.netlist().read_text())
-    text, stop = ripple_deck(band, vctrl, offset, probes, name, window)
+    text, stop = ripple_deck(band, vctrl, offset, probes, name, window, cycles)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
     currents = {key: value for key, value in data.items() if key == "time" or key.lower().startswith("@")}
-    starts = RIPPLE_START + PERIOD * numpy.arange(RIPPLE_CYCLES)
+    starts = RIPPLE_START + PERIOD * numpy.arange(cycles)
     per_period = charges_per_edge(currents, starts + WINDOW_LEAD, spacing=PERIOD)
     control = data[next(key for key in data if key.lower() == "v(vctrl)")]
-    stop = RIPPLE_START + RIPPLE_CYCLES * PERIOD
+    stop = RIPPLE_START + cycles * PERIOD
     return Ripple(data["time"], control, float(numpy.mean(per_period)), net_charge(data, RIPPLE_START, stop))
 
 
-def ripple_zero(run, first, slope, rerun=RERUN):
-    """Static offset at a lock point from ripple runs, run(offset, suffix) -> Ripple. The first run's
-    net charge per period over slope corrects first. A correction of more than rerun runs the ripple
-    again at the corrected offset, and the zero then comes from the secant of the two runs. Returns
-    the zero, the offset of the last run and that run, which gives the spur."""
+def ripple_zero(run, first, slope, close=CLOSE_RIPPLE):
+    """Static offset at a lock point from ripple runs, run(offset, suffix, cycles) -> Ripple. A probe
+    of one period at the first estimate gives a net charge, which over slope corrects the estimate,
+    and the full run at the corrected offset gives the spur. The zero is the secant of the two runs,
+    or the full run's own correction over slope where the probe was closer than `close` to it.
+    Returns the zero, the offset of the full run and that run."""
     if not slope > 0:
         raise measure.MeasurementError("the slope that corrects the ripple's offset is not positive")
-    ripple = run(first, "")
-    corrected = first - ripple.charge / slope
-    if abs(corrected - first) <= rerun:
-        return corrected, first, ripple
-    again = run(corrected, "_again")
-    return _zero((first, corrected), (ripple.charge, again.charge)), corrected, again
+    probe = run(first, "_probe", 1)
+    corrected = first - probe.charge / slope
+    full = run(corrected, "", RIPPLE_CYCLES)
+    if abs(corrected - first) < close:
+        return corrected - full.charge / slope, corrected, full
+    return _zero((first, corrected), (probe.charge, full.charge)), corrected, full
 
 
 def sample_run(environment=None):
