@@ -44,7 +44,9 @@ f(2VDD/3) still reaches 1 GHz (lock point near the upper window edge) and the fa
 is at most 1 GHz (near the lower edge), the last two as the strike bench chooses them. The three searches
 advance together, one oscillator run for each round. A parabola through each band's frequencies at VDD/3,
 VDD/2 and 2VDD/3 estimates its lock point, and the secant of two runs 25 mV either side of it gives the
-lock vctrl and Kvco.
+lock vctrl and Kvco. Every oscillator point after the first round is sized from the points known so far
+(the nearest band at the same vctrl, moved by the step per code seen there, or the same band at the
+nearest vctrl), so it runs for 2 ns plus five periods instead of a length set by its band code.
 
 The detector, pump, filter and bias then run in open loop. In the charge runs ref_clk and fb_clk come
 through pad-like drivers as one pair of edges every 15 ns, fb_clk offset by a delay that changes from pair
@@ -52,9 +54,13 @@ to pair, and the detector is released 2 ns before the first pair. The pulses, th
 the drains' return to vctrl end well inside 15 ns, and the filter holds vctrl within a millivolt, so the
 pairs do not disturb each other. The net charge of each pair is the integral of the ten legs' currents
 into vctrl, read at the last strip of each leg. ring_vco's vctrl input is a 10 fF gate capacitance there.
+vc_window is left out of the charge runs. There it adds 24 % to their CPU time, and its only effect is
+its clock input's load on ref_clk, which delays the reference edge at the detector: at VDD/3 at tt the
+charges of the gain points moved by -0.43 fC (a zero 12 ps later) with the window on ref_clk, and by
+under 0.03 fC with the window clocked from a driver of its own. The gains moved by under 1 %.
 
 At vctrl = VDD/3, VDD/2 and 2VDD/3 a sweep of five delays over -1.5 to +1.5 ns brackets the static
-offset, three delays 30 ps apart give it from a parabola (again about the new estimate while it lies
+offset, three delays 50 ps apart give it from a parabola (again about the new estimate while it lies
 outside them), and four delays at -20, -5, +5 and +20 ps about it give ``gain_*_lag_ua`` and
 ``gain_*_lead_ua`` (a later feedback edge lengthens UP) and the dead-zone check. ``dead_zone_ok`` is 1
 when every 5 ps step moves charge of its own sign, at least half of what the 20 ps gain on its side
@@ -62,27 +68,84 @@ predicts. ``gain_ratio_min`` and ``gain_ratio_max`` take the four window-edge ga
 two at VDD/2. ``switch_gap_ps`` is the least time, over both halves of the legs, from the end of a leg's
 early pulse to the start of its late one, each where its gate is 0.3 V from the switch's off rail.
 
-At each lock point a ripple run at the real 50 MHz period starts at the offset that a parabola through the
-three offsets above gives for its vctrl. Its net charge per period over the local gain corrects the
-offset, and a correction of more than 10 ps runs the ripple again there; the offset then comes from the
-secant of the two runs. Each run settles for one period and measures two. ``static_offset_ps`` and
-``spur_dbc`` (narrowband FM with the measured Kvco, after the mean and the drift are removed) are printed
-for each lock point. Two lock points in one band share their runs. The mismatch row runs the whole bench
-for eight fixed samples.
+At each lock point the ripple runs at the real 50 MHz period, with vc_window on vctrl as in tile_pll:
+its clock is ref_clk after the same reference driver, and its outputs carry the wire and flop loads of
+the whole loop. A probe of one period starts at the offset that a parabola through the three offsets
+above gives for its vctrl, and its net charge over the local gain corrects that offset. The full run of
+two periods then runs at the corrected offset, and the static offset is the secant of the two runs'
+net charges. Both runs measure from the first pair of edges. ``static_offset_ps`` and ``spur_dbc``
+(narrowband FM with the measured Kvco, after the mean and the drift are removed) come from the full run
+and are printed for each lock point. Two lock points in one band share their runs.
 
-Close and gain points run with Gear, reltol 1e-4 and trtol 1, which resolve the 0.15 fC of a 5 ps step;
-the sweep only has to bracket the zero and runs at reltol 1e-4.
+The spur is sensitive to how close the run is to the zero, because a net charge per period leaves a
+staircase on vctrl that the linear drift removal turns into a sawtooth at 50 MHz. At the lower lock point
+at tt (band 1, 0.808 V) a run 81 ps from the zero gave -52.4 dBc and one 17 ps from it -64.7 dBc.
+With vc_window on vctrl the filter's own count of the net charge (``ripple_*_filter_charge_fc``) differs
+from the legs' by up to 0.5 fC a period (upper lock point at tt), charge that moves between vctrl and the
+window's input network. The zero comes from the legs' count.
 
-==========  ====================  =========================================
-Corner      CPU minutes (pump)    Run
-==========  ====================  =========================================
-tt          11.5                  ``signoff sim`` at tt, no samples
-ss          10.2                  ``signoff sim`` at ss, no samples
-ff          11.5                  ``signoff sim`` at ff, no samples
-==========  ====================  =========================================
+Mismatch samples
+~~~~~~~~~~~~~~~~
 
-They were measured on a shared machine while other simulations ran. A run at tt took 7 oscillator decks,
-11 charge decks and 5 ripple decks.
+signoff runs the bench once for each of the eight fixed samples of ``reference_spur_mismatch`` and
+gives it the sample's number in ``SIGNOFF_SEED``, which is empty at a corner. A sample runs only what
+that row and the offsets need: the lock points, a sweep of five delays over -1.5 to +1.5 ns at each lock
+point's own vctrl, and the two ripple runs there, the probe starting at the sweep's interpolated zero
+and corrected by the slope between the two delays that bracket it. It prints the lock points,
+``static_offset_ps``, ``spur_dbc`` and the ripple charges, and leaves out the gain, dead-zone and switch-gap
+figures, whose rows judge the corners.
+
+Tolerances
+~~~~~~~~~~
+
+The close and gain points and the ripple runs use Gear at reltol 1e-4 and trtol 3, and the sweep, which
+only has to bracket the zero, Gear at reltol 1e-3. Against the earlier settings (trtol 1 for the close,
+gain and ripple runs, reltol 1e-4 for the sweep, one period of settling before the ripple's two) at tt:
+
+* the gain points at VDD/3 moved by 0.03 to 0.05 fC, which shifts the offset there by 1.4 ps and the
+  mean of the two 20 ps gains by 0.8 %;
+* the sweep at VDD/2 put its bracket's zero at 135.6 ps against 133.8 ps, the charges within 1 fC;
+* the ripple at the lower lock point (13.9 ps, without vc_window) gave a net charge of 1.30 fC against
+  1.24 fC (about 1 ps of offset) and a spur of -64.1 dBc against -64.7 dBc;
+* the sized oscillator runs moved the lock points by at most 0.6 mV and Kvco by at most 1 %.
+
+Over the whole bench at tt the gains moved by up to 3 % (``gain_ratio_max`` 0.538 against 0.521,
+``gain_ratio_min`` 0.511 against 0.505), the offsets at VDD/3, VDD/2 and 2VDD/3 by under 2 ps, and the
+spur at the three lock points by at most 0.7 dB. The offsets at the lock points moved by +10 to +13 ps,
+most of it from vc_window's load on ref_clk: at the lower lock point a ripple run at 13.9 ps gave 0.15 fC
+with the window and 1.30 fC without it, a zero about 17 ps later.
+
+CPU time
+~~~~~~~~
+
+The runs below are ``signoff sim signoff/tile_pll.toml pump`` with ``-j 2`` on a shared 8-core machine
+with a load of about 7, one at each corner and two mismatch samples at tt. The earlier bench took 728 CPU
+seconds at tt on this design, and 10.2 to 11.5 minutes a corner in its own runs on the earlier ring.
+
+============  ===========  ==========  ===========  ===========  ============
+Run           Oscillator   Charge      Ripple       Whole (s)    CPU minutes
+============  ===========  ==========  ===========  ===========  ============
+tt            60           207         114          381          6.3
+ss            58           217         66           341          5.7
+ff            95           222         108          425          7.1
+tt sample 1   134          44          109          288          4.8
+tt sample 2   77           50          134          261          4.4
+============  ===========  ==========  ===========  ===========  ============
+
+At ss the lower and middle lock points share band 0 and their runs. At ff the oscillator runs cost most,
+since the ring runs fastest there and the first search round, which nothing sizes yet, runs band 8 for
+20 ns at three vctrl. In the mismatch samples some oscillator decks take four to ten times as long as
+at the corner: in sample 1 a deck of two points of about 6.5 ns took 52 s. With mismatch on, the
+trapezoidal steps of 12 to 13 ps (60 a period) need about 23 Newton iterations each there. The same deck
+took 5.4 s with the step limit halved (120 steps a period), and the same deck without mismatch 6.2 s
+against 6.4 s, so the limit in the shared oscillator runs (``STEPS_PER_CYCLE`` of ``tilepll.decks``) is
+the next saving.
+
+The tt figures are compared with the earlier bench under Tolerances. The ss and ff figures of the pump_filter notes came from an earlier ring, so their lock points differ.
+At ss this bench gives a mid-rail gain of 63.4 µA, window-edge ratios of 0.451 to 0.494, offsets of
+-527, +117 and +1047 ps, a switch gap of 1087 ps and spurs of -66.5 dBc (bands 0, shared) and -55.1 dBc
+(band 1). At ff it gives 88.3 µA, 0.504 to 0.528, -373, +62 and +626 ps, 506 ps and -58.2, -69.9 and
+-52.1 dBc (bands 2, 4 and 8). The two samples at tt gave spurs of -50.9 to -73.5 dBc.
 
 loop
 ----
