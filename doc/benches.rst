@@ -134,12 +134,12 @@ tt sample 2   77           50          134          261          4.4
 
 At ss the lower and middle lock points share band 0 and their runs. At ff the oscillator runs cost most,
 since the ring runs fastest there and the first search round, which nothing sizes yet, runs band 8 for
-20 ns at three vctrl. In the mismatch samples some oscillator decks take four to ten times as long as
-at the corner: in sample 1 a deck of two points of about 6.5 ns took 52 s. With mismatch on, the
-trapezoidal steps of 12 to 13 ps (60 a period) need about 23 Newton iterations each there. The same deck
-took 5.4 s with the step limit halved (120 steps a period), and the same deck without mismatch 6.2 s
-against 6.4 s, so the limit in the shared oscillator runs (``STEPS_PER_CYCLE`` of ``tilepll.decks``) is
-the next saving.
+20 ns at three vctrl. In the mismatch samples some oscillator decks take four to ten times as long as at the corner: in sample
+1 a deck of two points of about 6.5 ns took 52 s, where its trapezoidal steps of 12 to 13 ps needed about
+23 Newton iterations each. With the step limit halved the same deck took 5.4 s, and without mismatch
+6.2 s against 6.4 s, but halving the limit made a deck of the first search round at ff slower (56 s
+against 15 s), so it is no general cure. Gear avoids the iterations but moves the frequency by 0.3 %, and
+the oscillator runs stay on the trapezoidal method.
 
 The tt figures are compared with the earlier bench under Tolerances. The ss and ff figures of the pump_filter notes came from an earlier ring, so their lock points differ.
 At ss this bench gives a mid-rail gain of 63.4 µA, window-edge ratios of 0.451 to 0.494, offsets of

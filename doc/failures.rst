@@ -259,7 +259,7 @@ Pump bench over its CPU budget
    are sized from those already run. At tt the bench takes 6.3 CPU minutes and a sample 4.4 to 4.8
    (Sign-off benches, pump), still above the 6 and 4 aimed at. In the samples part of the excess is in
    oscillator decks where, with mismatch on, the trapezoidal method needs about 23 Newton iterations a
-   time point.
+   time point. A smaller step limit cured one such deck and slowed another at ff, so it was not taken.
 
 counter_div
 -----------

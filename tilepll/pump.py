@@ -39,9 +39,9 @@ SWEEP_OPTIONS = "method=gear reltol=1e-3"
 CLOSE_OPTIONS = "method=gear reltol=1e-4 trtol=3"
 GAIN_OPTIONS = CLOSE_OPTIONS
 
-# vc_window on vctrl, clocked by ref_clk, with the wire and flop loads that tile_pll gives it. It is
-# placed after the pump in every deck, so that a mismatch sample draws the same devices for the pump
-# in the charge and the ripple runs.
+# vc_window on vctrl, clocked by ref_clk, with the wire and flop loads that tile_pll gives it. It goes
+# after the pump because ngspice draws a sample's mismatch in the order of the instances, so the charge
+# runs, which leave it out, see the same pump as the ripple runs.
 WINDOW = (
     "xwindow ref_clk vctrl vc_low vc_high vdd 0 vc_window",
     "cw_window_clk ref_clk 0 4f",
