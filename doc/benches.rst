@@ -93,7 +93,9 @@ that row and the offsets need: the lock points, a sweep of five delays over -1.5
 point's own vctrl, and the two ripple runs there, the probe starting at the sweep's interpolated zero
 and corrected by the slope between the two delays that bracket it. It prints the lock points,
 ``static_offset_ps``, ``spur_dbc`` and the ripple charges, and leaves out the gain, dead-zone and switch-gap
-figures, whose rows judge the corners.
+figures, whose rows judge the corners. vc_window follows the pump in the ripple deck because ngspice
+draws a sample's mismatch in the order of the instances, so the pump of the ripple runs has the same
+mismatch as that of the charge runs, which leave the window out.
 
 Tolerances
 ~~~~~~~~~~
