@@ -4,164 +4,211 @@ bias_beta
 Design
 ------
 
-bias_beta is a beta-multiplier current reference with a start-up circuit,
-followed by a 2:1 PMOS mirror into the output diode M8. The core runs at
-10 µA a branch. M6 is the unit NMOS (W = 2, L = 1 µm) and M7 is four unit
-devices with the degeneration resistor in their source. The PMOS mirror
-M3/M4 closes the loop, and M5 (two of M3) gives 20 µA into M8, whose gate and
-drain form ``nbias``. M8 has the size of the ring's mirror devices, so the
-ring copies the 20 µA at its own device ratios.
+bias_beta is a threshold-referenced current source with a start-up circuit, an output diode for
+ring_vco and the preset ladder that pump_filter uses to hold vctrl at VDD/2. The reference gives about
+22 µA at tt and falls by about a quarter from -40 to 125 °C. ring_vco needs that fall, because its
+stages run 12 to 20 % faster when hot at a fixed current, and the falling bias keeps the ring's
+frequency at a fixed band and vctrl within 10 % over temperature.
 
-A square-law beta multiplier gives I ∝ 1/(µ R²), so with a temperature-flat
-resistor the current rises by roughly (T/T0)^1.5 when hot. The resistor must
-therefore rise with temperature by about 2.5e-3/K. We checked the kit's
-models first. res_high_po has a body coefficient of +0.51e-3/K and none in its
-heads, so it does not supply the negative part that the plan assumed. The
-resistor is instead a series pair: res_generic_nd (6.9 kΩ, +1.42e-3/K, ±10 %
-over the resistor corners) and res_iso_pw (2.2 kΩ, +3.5e-3/K, about ±27 %).
-The diffusion part alone leaves +16 % of current rise from -40 to 125 °C
-but only a few percent of process spread. A quarter of p-well flattens the
-temperature curve to a few percent and costs some process spread, which the
-band search absorbs. res_iso_pw sits in a deep n-well tied to ``vdd``.
+**Core.** M6 is an lvt NMOS whose gate sits on ``rs``, the top of the resistor string R0
+(res_generic_nd, about 13 kΩ) and R1 (res_high_po_0p35, about 14 kΩ). The follower M7 drives ``rs`` from
+``nb``, the drain of M6, so the loop holds the gate-source voltage of M6 across the string and the
+current is Vgs(M6) / R. The lvt PMOS diode M3 takes M7's current, and M4 copies it into M6. M6 is wide
+and long for its 20 µA, so its Vgs stays close to its threshold (0.60 V at tt, 27 °C).
 
-The start-up is M9 to M11. M9 is a weak PMOS (W = 0.42, L = 20 µm) that pulls
-``sn`` high, and M11 then pulls ``pg`` low and forces current into the core.
-Once ``nb`` conducts, M10 holds ``sn`` at 3 to 6 mV, so M11 is fully off in
-operation. M9's gate is ``enb``, so the start-up draws nothing while the block
-is disabled.
+Both terms lower the current when hot. The threshold of M6 falls when hot, and the string rises,
+mostly through the diffusion resistor (+1.42e-3/K) and a little through high_po. From -40 to 125 °C at
+tt, ``rs`` falls from 0.634 to 0.555 V and the string rises by about 15 %, so the current falls by 24 %.
+Across process the two terms partly cancel, since the ss corner brings a higher threshold and higher
+resistors at once. At 27 °C the current is 21.5 µA at ss, 22.3 µA at tt and 23.4 µA at ff. At the
+crossings where slow transistors meet low resistors, or fast transistors meet high ones, they add
+instead (see Results).
 
-``vpreset`` comes from two res_high_po_1p41 halves of 5.6 kΩ, a source
-resistance of 2.8 kΩ at tt. M16 (W = 10 µm) opens the bottom of the ladder
-when ``enable`` is low. Its 40 Ω shifts ``vpreset`` by about 3 mV.
+The mirrors are lvt and long (W = 16 µm, L = 2 µm) to leave headroom for M4 and M7 at 1.71 V and to
+match well. M6 and M7 are lvt for the same reason.
 
-Operation
----------
+**Start-up.** The core has a second stable state with no current. With ``enable`` high, ``enb`` is low
+and the weak PMOS M9 (L = 20 µm) lifts ``sn``. M11 then pulls ``pg`` down, the mirrors turn on and M4
+charges ``nb``. Once M7 conducts, ``rs`` rises and turns on M10, which pulls ``sn`` down to 3 to 5 mV
+and switches M11 off. In operation M9's 0.4 to 0.8 µA flows on through M10, and M11 leaks only
+picoamperes. M11 is long (L = 8 µm) so that it only kicks the core and can never hold ``pg`` down
+against it, and M10 is lvt so that it still lets go at ss and -40 °C.
 
-With ``enable`` high the reference starts from any state. ``nbias`` settles
-to within 2 mV (about 1 % of the mirrored current) 50 to 65 ns after
-``enable`` rises. With ``enable`` held high through the supply ramp the
-reference follows the supply and has settled within 60 ns of the end of a
-100 ns ramp, and before the end of a 10 µs ramp.
+**Output.** M5, a third copy of M3, feeds the NMOS diode M8 (W = 2 µm, L = 1 µm), whose gate and drain
+are ``nbias``. M8 is a regular nfet_01v8 of the same length as the ring's mirror devices, so every
+ring device copies M8's current in the ratio of widths. The ring takes 1.5 units for its fixed share
+(W = 3 µm) and 2.75 units for each of its two tails (W = 5.5 µm). At tt, 27 °C, ``nbias`` sits at
+0.89 V and 1/gm of M8 is about 7.1 kΩ.
 
-With ``enable`` low, M12 pulls ``pg`` to ``vdd``, M13 and M14 pull ``nb`` and
-``nbias`` to ``vss``, M15 holds the start-up off and M16 opens the ladder.
-``vpreset`` then rises to ``vdd`` through the upper half.
+**Preset ladder.** R3 and R4 are equal res_high_po_1p41 halves of about 5.6 kΩ, so ``vpreset`` is VDD/2
+behind about 2.8 kΩ. M16 (W = 10 µm) closes the bottom of the ladder while ``enable`` is high. It has
+64 Ω at tt (30 Ω at ff and -40 °C, 100 Ω at ss and 125 °C). ``vpreset`` sits 4 to 11 mV above VDD/2 in
+the runs below, part of it from M16's drop. pump_filter's preset gates connect vctrl and the C1 node to
+``vpreset``.
+
+**Disable.** With ``enable`` low, M12 pulls ``pg`` to ``vdd``, M13 and M14 pull ``nb`` and ``nbias`` to
+``vss``, M15 holds ``sn`` low so the start-up is off, and M16 opens the ladder. ``vpreset`` then rises
+to ``vdd`` through R3. The inverter M1/M2 makes ``enb``.
+
+The operating-point figures in this section (node voltages, 1/gm, switch resistance, start-up current)
+come from ngspice's device values in an operating-point deck with the load of ``benches/bias_beta.sp``,
+run at tt, ss and ff at -40, 27 and 125 °C on the schematic.
 
 Ports
 -----
 
-=======  =========  ==============================================================
+=======  =========  ====================================================================
 Port     Direction  Function
-=======  =========  ==============================================================
-enable   input      high runs the reference and the ladder, about 12 fF of gate
-nbias    output     gate and drain of M8 (W = 2, L = 1 µm) at 20 µA, 0.85 to 0.89 V,
-                    1/gm about 7.5 kΩ at tt
+=======  =========  ====================================================================
+enable   input      high runs the reference and the ladder, drives M1, M2, M12 and M16
+nbias    output     gate and drain of M8, 22.3 µA at tt (18.4 at ss, 26.2 at ff),
+                    0.84 to 0.93 V
 vpreset  output     VDD/2 from the ladder, 2.3 to 3.4 kΩ source resistance
-vdd      supply     1.8 V ±5 %, also the deep n-well of R1
+vdd      supply     1.8 V ±5 %
 vss      supply     ground
-=======  =========  ==============================================================
+=======  =========  ====================================================================
 
-Internal nodes worth probing are ``nb`` (core NMOS gate), ``pg`` (PMOS mirror
-gate), ``rs`` and ``rm`` (the resistor string) and ``sn`` (start-up gate), as
-``x<instance>.nb`` and so on.
+Internal nodes worth probing are ``nb`` (M6 drain, M7 gate), ``pg`` (the PMOS mirror gate), ``rs`` and
+``rm`` (top and middle of the resistor string), ``sn`` (start-up gate), ``enb`` and ``lb`` (ladder
+bottom), as ``x<instance>.nb`` and so on.
 
 Sizes
 -----
 
-======  ========================================  ====================================
-Device  Size (µm)                                 Reason
-======  ========================================  ====================================
-M6      W 2, L 1                                  unit NMOS, 10 µA
-M7      4 × (W 2, L 1)                            K = 4
-M3, M4  W 4, L 2                                  PMOS mirror, long for matching
-M5      2 × (W 4, L 2)                            20 µA into the output
-M8      W 2, L 1                                  output diode, as the ring's mirrors
-R1      res_iso_pw, W 2.65, L 1                   2.2 kΩ, +3.5e-3/K
-R2      res_generic_nd, W 0.42, L 24              6.9 kΩ, +1.42e-3/K
-M9      W 0.42, L 20                              start-up pull-up, 0.54 µA at tt
-M10     W 2, L 0.5                                releases the start-up
-M11     W 0.42, L 1                               start-up kick into ``pg``
-R3, R4  res_high_po_1p41, L 23                    5.6 kΩ each
-M16     W 10, L 0.15                              ladder switch, about 40 Ω
-======  ========================================  ====================================
+=================  ===============================  ==============================================
+Device             Size (µm)                        Reason
+=================  ===============================  ==============================================
+M1, M2             W 0.42 and 0.84, L 0.15          enable inverter
+M3                 pfet lvt, W 16, L 2              mirror diode, lvt for headroom at 1.71 V
+M4                 pfet lvt, W 16, L 2              copies M3 into M6
+M5                 pfet lvt, W 16, L 2              1:1 output copy into M8
+M6                 nfet lvt, W 8, L 1               low current density, its Vgs sets the current
+M7                 nfet lvt, W 4, L 1               follower that drives ``rs``
+R0                 res_generic_nd, W 0.42, L 45     about 13 kΩ, +1.42e-3/K
+R1                 res_high_po_0p35, L 14           about 14 kΩ
+M8                 nfet, W 2, L 1                   output diode, the ring's mirror unit
+M9                 pfet, W 0.42, L 20               weak start-up pull-up, 0.54 µA at tt
+M10                nfet lvt, W 4, L 0.5             releases the start-up, lvt for ss and -40 °C
+M11                nfet, W 0.42, L 8                start-up kick into ``pg``, long so it
+                                                    cannot clamp
+M12                pfet, W 0.84, L 0.15             holds ``pg`` at ``vdd`` when disabled
+M13, M14, M15      nfet, W 0.42, L 0.15             empty ``nb`` and ``nbias``, hold ``sn`` low
+R3, R4             res_high_po_1p41, L 23           about 5.6 kΩ each
+M16                nfet, W 10, L 0.15               ladder switch, 64 Ω at tt
+=================  ===============================  ==============================================
 
 The wire loads (1 to 3 fF on the internal nets) are estimates.
 
 Results
 -------
 
-``benches/bias_beta.sp`` ramps the supply from 0 to VDD in 100 ns and raises
-``enable`` through bench_logic at 200 ns. ``nbias`` drives six ring-mirror
-devices (W = 2, L = 1 µm, drains at VDD/2) and 5 fF of wire. The reference
-current is that of one of those mirrors, through a zero-volt source. At
-1.5 µs a transmission gate (W = 10 and 20 µm) connects ``vpreset`` to 84 pF
-of MIM that starts at 0 V. The source resistance comes from a 10 µA load
-step at the operating point. The temperature figures are operating points at
-five temperatures in the same run. ``benches/bias_beta_ramp.sp`` holds
-``enable`` high through a 100 ns and a 10 µs ramp. All figures are
-schematic.
+``benches/bias_beta.sp`` ramps the supply from 0 to VDD in 100 ns and raises ``enable`` through
+bench_logic at 200 ns. ``nbias`` drives the ring's gates (the fixed share of W = 3 µm, two tails of
+W = 5.5 µm, all L = 1 µm with drains at VDD/2), a W = 2 µm copy whose current through a zero-volt
+source is the reference current, and 5 fF of wire. At 1.5 µs a transmission gate (W = 10 and 20 µm)
+connects ``vpreset`` to 84 pF of MIM that starts at 0 V. The source resistance comes from a 10 µA load
+step at the operating point. The temperature figures are operating points at five temperatures in the
+same run, at the run's process, supply and passives. ``benches/bias_beta_ramp.sp`` holds ``enable``
+high through a 100 ns and a 10 µs supply ramp. Every figure below is from the schematic with
+estimated wire loads, and each run took 3.4 to 5.0 CPU seconds.
 
-Reference current, operating points in ``benches/bias_beta.sp`` at each
-process and the corner's supply (µA):
+The runs are ``python3 -m tilepll.sim DECK`` with these options:
 
-=================  ======  ======  ======  ======  ======
-Process, supply    -40 °C  0 °C    27 °C   85 °C   125 °C
-=================  ======  ======  ======  ======  ======
-tt, 1.8 V          18.81   19.77   20.11   20.01   19.77
-ss, 1.71 V         16.91   17.77   17.95   17.85   17.49
-ff, 1.89 V         20.74   22.05   22.51   22.61   22.31
-ss, 1.89 V         17.89   18.69   18.90   18.55   18.24
-ff, 1.71 V         19.62   20.90   21.31   21.55   21.26
-=================  ======  ======  ======  ======  ======
+==========  =============================================  ==========================================
+Run         Options                                        Conditions
+==========  =============================================  ==========================================
+tt          ``--corner tt``                                1.8 V, 27 °C, nominal passives
+ss          ``--corner ss``                                1.71 V, 125 °C, high passives
+ff          ``--corner ff``                                1.89 V, -40 °C, low passives
+ss cold     ``--corner ss --temp -40``                     1.71 V, -40 °C, high passives
+ff hot      ``--corner ff --temp 125 --vdd 1.71``          1.71 V, 125 °C, low passives
+ss low R    ``--corner ss --passives low``                 1.71 V, 125 °C, low passives
+ff high R   ``--corner ff --passives high``                1.89 V, -40 °C, high passives
+==========  =============================================  ==========================================
 
-Over temperature the current moves by 6.5 % at tt, 6 % at ss and 8.6 % at
-ff. Over all processes, supplies and temperatures it stays within 16.9 to
-22.6 µA. The supply moves it by about ±2 % over ±5 %.
+Reference current from the operating points of ``benches/bias_beta.sp`` (µA). The ss cold run repeats
+the ss row, and the ff hot run gives the ff row at 1.71 V.
 
-Transient figures, ``benches/bias_beta.sp`` (settle is from ``enable`` rising
-to within 2 mV on ``nbias``; preset times are from ``preset`` rising to 63 %,
-95 % and 99 % of ``vpreset`` on the 84 pF):
+=================================  ======  ======  ======  ======  ======  ===========
+Process, supply, passives          -40 °C  0 °C    27 °C   85 °C   125 °C  Fall (%)
+=================================  ======  ======  ======  ======  ======  ===========
+tt, 1.8 V, nominal                 24.85   23.33   22.33   20.28   18.94   23.8
+ss, 1.71 V, high                   23.61   22.36   21.48   19.61   18.37   22.2
+ff, 1.89 V, low                    26.16   24.48   23.39   21.16   19.73   24.6
+ff, 1.71 V, low                    25.65   24.03   22.97   20.81   19.41   24.3
+ss, 1.71 V, low (ss low R)         29.82   28.84   27.93   25.72   24.19   18.9
+ff, 1.89 V, high (ff high R)       19.94   18.62   17.76   16.02   14.90   25.3
+=================================  ======  ======  ======  ======  ======  ===========
 
-=========================  ======  ======  ======  ======  ======  ======  ============  ============
-Quantity                   tt      tt      tt      ss      ss      ff      ff            ff 125 °C
-                           27 °C   -40 °C  125 °C  125 °C  -40 °C  -40 °C  125 °C        1.71 V
-=========================  ======  ======  ======  ======  ======  ======  ============  ============
-Reference current (µA)     19.93   18.79   19.71   17.57   16.91   20.76   22.34         21.37
-nbias (V)                  0.871   0.870   0.862   0.865   0.880   0.860   0.861         0.854
-nbias settle (ns)          63      56      62      57      63      49      59            48
-vpreset (V)                0.907   0.906   0.908   0.863   0.861   0.951   0.955         0.865
-vpreset resistance (kΩ)    2.81    2.73    2.98    3.36    3.08    2.35    2.57          2.57
-Preset 63 % (ns)           246     237     262     332     300     180     200           202
-Preset 95 % (ns)           771     748     810     1050    1043    552     614           628
-Preset 99 % (ns)           1232    1232    1265    1670    1998    867     952           982
-Supply current (µA)        200     203     191     163     173     243     230           210
-Power (µW)                 361     365     344     278     296     460     434           359
-Disabled supply (nA)       2.7     0.05    342     45      0.04    0.66    2704          1956
-=========================  ======  ======  ======  ======  ======  ======  ============  ============
+The fall is taken from -40 to 125 °C relative to the -40 °C value. At the three corners and their
+supplies the current stays within 18.4 to 26.2 µA over temperature. The supply moves it by about 2 %
+from 1.71 to 1.89 V at ff. The resistor crossings move it by +26 to +32 % (ss low R) and by -24 %
+(ff high R) against the corner with the same transistors, so the whole range becomes 14.9 to 29.8 µA.
 
-The crossing ss, -40 °C, 1.89 V gives 17.90 µA, a source resistance of
-3.08 kΩ and 358 µW. The disabled supply current includes the bench's
-enable driver and is mostly the off current of M16 when hot.
+Transient figures of ``benches/bias_beta.sp``. The settle time runs from ``enable`` rising until
+``nbias`` stays within 2 mV of its final value (about 1 % of the mirrored current). The preset times
+run from ``preset`` rising until vctrl on the 84 pF reaches 63 %, 95 % and 99 % of ``vpreset``.
+
+=========================  ======  ======  ======  =======  ======  ========  =========
+Quantity                   tt      ss      ff      ss cold  ff hot  ss low R  ff high R
+=========================  ======  ======  ======  =======  ======  ========  =========
+Reference current (µA)     22.33   18.37   26.16   23.61    19.41   24.19     19.94
+nbias (V)                  0.888   0.873   0.891   0.922    0.836   0.927     0.855
+nbias settle (ns)          103     150     74      139      106     154       78
+Start-up gate sn (mV)      3.3     3.2     3.7     2.6      3.9     2.7       4.7
+vpreset (V)                0.907   0.863   0.951   0.861    0.865   0.866     0.949
+vpreset resistance (kΩ)    2.81    3.36    2.35    3.08     2.57    2.53      3.12
+Preset 63 % (ns)           246     332     180     300      202     202       299
+Preset 95 % (ns)           771     1050    552     1043     628     651       912
+Preset 99 % (ns)           1232    1670    867     1998     982     1047      1424
+Supply current (µA)        226     182     279     206      224     240       210
+Power (µW)                 408     310     527     353      384     410       398
+Disabled supply (nA)       2.8     47      0.65    0.03     2011    47        0.65
+=========================  ======  ======  ======  =======  ======  ========  =========
+
+The reference started from the supply ramp and settled in every run. The disabled supply includes
+the bench's enable driver and was not split by device.
 
 Start-up with ``enable`` held high, ``benches/bias_beta_ramp.sp``:
 
-==========================  ======  ======  ======  ================  ================
-Quantity                    tt      ss      ff      ss -40 °C 1.89 V  ff 125 °C 1.71 V
-==========================  ======  ======  ======  ================  ================
-Current (µA)                20.04   17.42   20.86   17.87             21.31
-Settle after 100 ns (ns)    47      59      39      47                25
-==========================  ======  ======  ======  ================  ================
-
-After the 10 µs ramp ``nbias`` was already within 2 mV of its final value
-before the ramp ended, at every corner.
+==================================================  ======  ======  ======
+Quantity                                            tt      ss      ff
+==================================================  ======  ======  ======
+Reference current (µA)                              22.33   18.37   26.16
+Settle after the end of the 100 ns ramp (ns)        73      65      59
+Settled before the end of the 10 µs ramp by (ns)    725     507     1016
+==================================================  ======  ======  ======
 
 Limits and open points
 ----------------------
 
-The ladder alone takes VDD² / (4 R) = 0.29 mW at 2.8 kΩ, so the block uses
-0.36 mW at tt and 0.46 mW at ff, -40 °C, against a plan figure of 0.3 mW. A
-passive divider cannot meet both the 3 kΩ source resistance and that power.
-At ss the resistance reaches 3.36 kΩ, and the 84 pF reaches 63 % in 330 ns.
-The last percent of the preset charge is slow at ss and -40 °C because a
-transmission gate passing VDD/2 at 1.71 V has both devices near threshold,
-which the preset switches in pump_filter should be sized for.
+The architecture's power budget (Budgets) gives the bias 0.3 mW. The block draws
+0.41 mW at tt, 0.31 mW at ss and 0.53 mW at ff. The ladder alone takes VDD² / (4 R) = 0.29 mW at 2.8 kΩ,
+and the core's three branches add about 0.12 mW at tt. A passive divider cannot meet both the 3 kΩ
+source resistance and that power. A ladder switched by ``preset`` rather than ``enable`` would save it
+outside preset, but needs a port from the controller.
+
+The ladder's source resistance is 3.36 kΩ at ss, 3.08 kΩ at ss cold and 3.12 kΩ at ff high R, above the
+3 kΩ that the architecture asks of the ladder. At ss the 84 pF reaches 95 % in 1.05 µs and 99 % in
+1.67 µs (2.0 µs at ss cold). The sequencer gives the bias and the preset 56 reference cycles (1.12 µs) before
+the band search starts. At that time the ss run's vctrl has passed 95 % but not 99 % of ``vpreset``, so
+the first search steps at ss see vctrl a few percent away from VDD/2. The last percent is slow because a
+transmission gate passing VDD/2 at 1.71 V has both devices near threshold. Note also that in the
+sequence vctrl starts from ``vdd`` (preset is high while the bias is off, and the open ladder holds
+``vpreset`` at ``vdd``), while the bench starts it from 0 V. The discharge from ``vdd`` was not
+simulated.
+
+``nbias`` settles in up to 154 ns (ss low R) against the sequencer's bias state of 160 ns. Nothing
+depends on ``nbias`` before the band search, about 1.1 µs after ``enable``, so the margin is larger in practice.
+
+At ss, 1.71 V and -40 °C the core runs short of headroom. An operating point with the bench's ring
+load (ngspice device values, schematic) gives M7 a Vds of 0.10 V against a Vdsat of 0.19 V, and M4
+0.20 V against 0.24 V, so both are in their linear region. M6 then carries 20.0 µA while M7 carries
+23.7 µA. The reference still starts and settles (23.6 µA, ``sn`` at 2.6 mV), and it rises by 3 % to
+24.3 µA at 1.89 V, against about 2 % at ss at 27 and 125 °C and at ff. At ss and 27 °C both devices
+are just saturated (M4 at 0.29 V against 0.28 V), and at 125 °C with margin.
+
+The resistor crossings span 14.9 µA (ff high R at 125 °C) to 29.8 µA (ss low R at -40 °C), about twice
+the spread of the three corners. In both crossings the transistor corner works against the current's
+effect on the ring, since slow stages get more current and fast stages less. Whether the band range
+covers the ring at those two extremes is for ring_vco's bench, which this block's runs do not show.
