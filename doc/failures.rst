@@ -24,14 +24,14 @@ bias_beta
 ---------
 
 Reference at half its target
-   The resistor was sized from a probe that read all the current returning to vss, not the output
-   branch's, so the first cut gave 9.9 uA. The resistor was cut to about 60 % of its length.
+   In the first loop's beta multiplier, the resistor was sized from a probe that read all the current
+   returning to vss, not the output branch's, so the first cut gave 9.9 uA. The resistor was cut to about 60 % of its length.
 
 No negative temperature coefficient in res_high_po
    The plan mixed res_high_po with a positive-coefficient resistor. In the kit's model the body of
-   res_high_po has +0.51e-3/K and its heads none, so it offers nothing to cancel. The resistor is
-   res_generic_nd in series with res_iso_pw instead, and the reference moves 6.5 % over -40 to 125 C at
-   tt.
+   res_high_po has +0.51e-3/K and its heads none, so it offers nothing to cancel. The first loop's beta
+   multiplier used res_generic_nd in series with res_iso_pw instead, and its reference moved 6.5 % over
+   -40 to 125 C at tt.
 
 Temperature sweep gave false points
    A ``.dc temp`` sweep alternated between the zero-current state and the right one, because the
@@ -48,21 +48,31 @@ Preset gate too weak at ss and -40 C
 
 Ladder power against source resistance
    A passive ladder at 2.8 kohm takes VDD^2/(4R) = 0.29 mW alone, so the bias block draws more than its
-   0.3 mW budget, and its source resistance is 3.36 kohm at ss against 3 kohm. No fix was taken; a ladder
-   switched by preset needs a port of the controller.
+   0.3 mW budget (0.41 mW at tt, 0.53 mW at ff with the threshold-referenced core), and its source
+   resistance is 3.36 kohm at ss against 3 kohm. No fix was taken, because a ladder switched by preset
+   needs a port of the controller.
 
 A flat reference could not hold the ring still
    The ring runs 12 to 20 % faster from -40 to 125 C at a fixed reference current, so a flat bias left
    the low end of the window drifting by about that much. The beta multiplier was replaced by a
    threshold-referenced source: an lvt NMOS holds its own gate-source voltage across generic_nd in
-   series with high_po. Its current falls by about a quarter from -40 to 125 C and moves by only a
-   few percent between ss and ff, because a high threshold and a high resistor come together.
+   series with high_po. Its current falls by 22 to 25 % from -40 to 125 C at the three corners and
+   moves by only a few percent between ss and ff, because a high threshold and a high resistor come
+   together. At the crossings of transistors against passives they add instead, and the current spans
+   14.9 to 29.8 uA (benches/bias_beta.sp with low passives at ss and high passives at ff).
 
 Start-up held the reference in the wrong state
    The first threshold-referenced core settled with the start-up device still pulling pg down and the
    follower in its linear region, with regular long PMOS mirrors whose threshold near 1.1 V leaves no
    headroom at 1.71 V. The mirrors are lvt, the start-up device is long (L = 8 um) so that it only
    kicks, and its release device is lvt so that it lets go at ss and -40 C.
+
+Follower in its linear region at ss, 1.71 V and -40 C
+   An operating point of the drawn core with the bench's ring load gives the follower M7 a Vds of 0.10 V
+   against a Vdsat of 0.19 V, and the mirror output M4 0.20 V against 0.24 V. The reference still starts
+   and gives 23.6 uA, but it moves by 3 % to 1.89 V instead of 2 %. Not fixed. A wider M7 would lower nb
+   and give M4 room, and wider mirrors would give M7 room. A lower Vgs in M6 would also help but changes
+   the temperature slope that ring_vco relies on.
 
 ring_vco
 --------
