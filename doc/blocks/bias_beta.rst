@@ -31,7 +31,7 @@ match well. M6 and M7 are lvt for the same reason.
 and the weak PMOS M9 (L = 20 µm) lifts ``sn``. M11 then pulls ``pg`` down, the mirrors turn on and M4
 charges ``nb``. Once M7 conducts, ``rs`` rises and turns on M10, which pulls ``sn`` down to 3 to 5 mV
 and switches M11 off. In operation M9's 0.4 to 0.8 µA flows on through M10, and M11 leaks only
-picoamperes. M11 is long (L = 8 µm) so that it only kicks the core and can never hold ``pg`` down
+picoamperes. M11 is long (L = 8 µm) so that it only kicks the core and cannot hold ``pg`` down
 against it, and M10 is lvt so that it still lets go at ss and -40 °C.
 
 **Output.** M5, a third copy of M3, feeds the NMOS diode M8 (W = 2 µm, L = 1 µm), whose gate and drain
