@@ -10,7 +10,7 @@ C {opin.sym} -1300 -840 0 0 {name=p3 lab=vpreset}
 C {iopin.sym} -1300 -810 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -1300 -780 0 0 {name=p5 lab=vss}
 T {bias_beta: threshold-referenced current source, start-up and preset ladder} -1300 -1130 0 0 0.8 0.8 {}
-T {nbias sinks about 22 uA at tt (1.8 V, 27 C), 22 uA at ss and 23 uA at ff, falling by about a quarter from -40 to 125 C.} -1300 -1070 0 0 0.35 0.35 {}
+T {nbias sinks about 22 uA at tt (1.8 V, 27 C), 18 uA at ss (125 C) and 26 uA at ff (-40 C), falling by about a quarter from -40 to 125 C.} -1300 -1070 0 0 0.35 0.35 {}
 T {vpreset is VDD/2 behind about 2.8 kOhm while enable is high. Plain capacitors are wire-load estimates.} -1300 -1040 0 0 0.35 0.35 {}
 T {Enable} -1300 -720 0 0 0.6 0.6 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1180 -560 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -220,7 +220,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 -300 0 0 {name=M16 L=0.15 W=10 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {ladder switch, about 40 Ohm} 810 -355 0 0 0.2 0.2 {layer=8}
+T {ladder switch, 30 to 100 Ohm} 810 -355 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 800 -610 0 0 {name=l60 sig_type=std_logic lab=vdd}
 N 800 -550 800 -510 {}
 N 800 -510 800 -470 {}
