@@ -266,7 +266,7 @@ Pump bench over its CPU budget
    oscillator runs were sized by band code. A sample now runs only the lock points, a sweep at each and
    a one-period probe before the full ripple run. The close points are 50 ps apart and run, with the gain
    points and the ripple, at trtol 3, the ripple measures from its first edges, and the oscillator points
-   are sized from those already run. At tt the bench takes 6.3 CPU minutes and a sample 4.4 to 4.8
+   are sized from those already run. The bench takes 6.3 CPU minutes at tt (5.7 at ss, 7.1 at ff) and a sample 4.4 to 4.8
    (Sign-off benches, pump), still above the 6 and 4 aimed at. In the samples part of the excess is in
    oscillator decks where, with mismatch on, the trapezoidal method needs about 23 Newton iterations a
    time point. A smaller step limit cured one such deck and slowed another at ff, so it was not taken.
