@@ -259,17 +259,17 @@ Gain at the window edges below 2/3 of the mid-rail gain (three attempts)
    Attempt 2 is kept. The row stands in ``signoff/pending`` with its best figure.
 
 Pump bench over its CPU budget
-   The pump bench took 11 to 12 CPU minutes a corner, and the mismatch row ran it whole for each of
-   its eight samples, 135 CPU minutes of one CI run. A close or gain point cost about 12 s at trtol 1,
-   the sweep's interpolated zero fell outside the first close round's 30 ps span at two of the three
-   vctrl, every ripple run settled a period before the two it measured and often ran twice, and the
-   oscillator runs were sized by band code. A sample now runs only the lock points, a sweep at each and
-   a one-period probe before the full ripple run. The close points are 50 ps apart and run, with the gain
-   points and the ripple, at trtol 3, the ripple measures from its first edges, and the oscillator points
-   are sized from those already run. The bench takes 6.3 CPU minutes at tt (5.7 at ss, 7.1 at ff) and a sample 4.4 to 4.8
+   The pump bench took 11 to 12 CPU minutes a corner, and the mismatch row ran it whole for each of its
+   eight samples, 135 CPU minutes of one CI run. A close or gain point cost about 12 s at trtol 1, the
+   sweep's interpolated zero fell outside the first close round's 30 ps span at two of the three vctrl,
+   every ripple run settled a period before the two it measured and often ran twice, and the oscillator
+   runs were sized by band code. A sample now runs only the lock points, a sweep at each and a one-period
+   probe before the full ripple run. The close points are 50 ps apart and run, with the gain points and the
+   ripple, at trtol 3, the ripple measures from its first edges, and the oscillator points are sized from
+   those already run. The bench takes 6.3 CPU minutes at tt (5.7 at ss, 7.1 at ff) and a sample 4.4 to 4.8
    (Sign-off benches, pump), still above the 6 and 4 aimed at. In the samples part of the excess is in
-   oscillator decks where, with mismatch on, the trapezoidal method needs about 23 Newton iterations a
-   time point. A smaller step limit cured one such deck and slowed another at ff, so it was not taken.
+   oscillator decks where, with mismatch on, the trapezoidal method needs about 23 Newton iterations a time
+   point. A smaller step limit cured one such deck and slowed another at ff, so it was not taken.
 
 counter_div
 -----------
