@@ -325,10 +325,10 @@ def fake_oscillator_runs(monkeypatch, hertz, dies_at=None):
     """sim.run for run_tuning: every point of the deck writes a ring at hertz, stopped at dies_at."""
     monkeypatch.setattr(decks, "vdd", lambda: 1.8)
 
-    def run(deck, folder, name):
+    def run(deck, folder, name, head=None):
         stops = [float(value) * 1e-9 for value in re.findall(r"^tran 2p ([\d.]+)n", deck, re.M)]
         for index, stop in enumerate(stops):
-            ring_file(Path(folder) / f"point{index}.txt", hertz, stop, dies_at)
+            ring_file(Path(folder) / f"{name}_{index}.txt", hertz, stop, dies_at)
         return "ngspice process CPU seconds: 2.0\n", {}
 
     monkeypatch.setattr(decks.sim, "run", run)
