@@ -13,7 +13,7 @@ from tilepll.report import figure, note  # noqa: E402
 # An NMOS-drain hit pulls pd_k down, worst with vctrl high; a PMOS-drain hit pushes it up, worst with vctrl low
 CASES = (("nmos", "upper"), ("pmos", "lower"))
 TUNED = "the band searches' oscillator runs (transistors, schematic)"
-STARTED = "the oscillator runs, the loop with the detector held and the pump's sweep and ripple runs (transistors, schematic)"
+STARTED = "the oscillator runs, the loop with the detector held and the pump's offset runs (transistors, schematic)"
 
 
 def main():

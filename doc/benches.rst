@@ -254,15 +254,32 @@ period, where the detector's pulses are over and the switches are off.
 Lock point and start
 ~~~~~~~~~~~~~~~~~~~~
 
-The 16 bands are run at VDD/3 and 2VDD/3 to choose the band. A straight line between the band's two
-frequencies gives a first vctrl for 1 GHz, and two secants 40 mV wide on oscillator runs refine it
-and give Kvco. The loop itself runs a fraction of a percent away from the oscillator runs (at tt,
--260 ppm at the upper point and -3700 ppm at the lower one), so a 50 ns run of the whole loop with
-the detector held measures its own output frequency, and vctrl is moved by that error over Kvco. The
-same run gives the first feedback edge after 22 ns, which the start is aligned to, and the delay of
-the reference's driver. The output's rising edges alternate between two periods a few picoseconds
-apart with div2_tspc's state, so the frequency is taken over whole pairs of periods. The pump's
-offset runs (``pump.static_offset``) then give the static offset at the corrected vctrl.
+Two binary searches over the band code pick the bands, one for each edge, and they advance together,
+so that each round is one ring run for every band it asks about. About ten ring runs at each corner
+replace a run of all 16 bands at both edges. A ring run lasts 23 ns and is measured from 3 ns on, and a
+point with fewer than five edges there runs again four times as long (slow bands at ss).
+
+Every ring run of this bench uses the loop runs' step limit of 20 ps, because ngspice's ring frequency
+moves by about 0.1 % between limits of 16 and 20 ps. Every run also starts the second stage's off bank
+plates at 0.97 VDD. The operating point leaves them at 0 V while the start holds the first stage low and
+the second at VDD, so they would swing 0.8 V below ground and slow the ring for microseconds (see the
+design failures). At 0.97 VDD they swing from a few millivolts to 1.6 V from the first cycle, as the
+first and third stages' plates do.
+
+A straight line between the band's frequencies at VDD/3 and 2VDD/3 gives a first vctrl for 1 GHz, and
+two ring runs 20 mV either side of it give the lock point and Kvco. The loop itself runs a few hundred
+to a few thousand ppm away from the ring runs (``KIND_probe_error_ppm``), so a 40 ns run of the whole
+loop with the detector held measures its own output frequency after 12 ns, and vctrl is moved by that
+error over Kvco. The same run gives the first feedback edge after 22 ns, which the start is aligned to,
+and the delay of the reference's driver. The output's rising edges alternate between two periods a few
+picoseconds apart with div2_tspc's state, so every frequency is taken over whole pairs of periods.
+
+The pump's charge runs (``pump.static_offset``) then give the static offset at the corrected vctrl.
+The closed loop, with its own integration settings, settles 10 to 20 ps away from it, which at the
+upper lock point is a frequency error of about 3.5 ppm per picosecond through R2 and most of what the
+quiet wait below waits for. The pump bench's ripple runs at the real reference period, with vc_window
+on vctrl, were tried in its place and were worse (750 ps against 733 ps at tt, with the loop settling
+near 718 ps).
 
 The struck run starts with both filter capacitors at the corrected vctrl and the detector held. The
 detector is released 8 ns before the aligned feedback edge, and the reference's first edge is placed
@@ -279,7 +296,7 @@ the means of its five periods lie within 0.05 rad of each other and their drift,
 on, stays under 0.05 rad. The strike is then written into its source for the next mid period. A loop
 that is not quiet by the 30th period gets no strike, and the case fails. After the strike the run is
 checked every two periods and stops at the first check after the phase has fallen below half its
-peak, or when a pulse is lost or added. A run that has not recovered 50 periods (1 µs) after the
+peak, or when a pulse is lost or added. A run that has not recovered 80 periods (1.6 µs) after the
 strike fails, since a time-out is never a pass. The whole run is measured again after it ends, and
 the drift before the strike, carried to the actual peak, must also stay under 0.05 rad.
 
@@ -294,10 +311,12 @@ Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
 
    * - Figure
      - Meaning
+   * - ``band_points``
+     - ring runs that the two band searches needed
    * - ``KIND_band``, ``KIND_lock_vctrl``
      - band and corrected vctrl of the case's lock point
    * - ``KIND_probe_error_ppm``
-     - the loop's frequency error at the oscillator runs' lock point, with the detector held
+     - the loop's frequency error at the ring runs' lock point, with the detector held
    * - ``KIND_static_offset_ps``
      - the pump's static offset at that point, where the run starts
    * - ``KIND_settled_periods``

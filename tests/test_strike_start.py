@@ -210,28 +210,21 @@ def test_ring_frequencies_refuse_a_band_too_slow_even_when_run_longer(monkeypatc
 
 # start: lock point, probe and offset together
 
-def test_settled_start_takes_the_ripple_zero(monkeypatch):
-    zero, gain = 412e-12, 38e-6  # the charge per period rises 38 fC a ns about its zero
-    ripples = []
-
-    def ripple(folder, band, vctrl, offset, cost, name, cycles):
-        ripples.append((offset, cycles))
-        cost.add(5.0, 20.0 * cycles)
-        return pump.Ripple(None, None, gain * (offset - zero), gain * (offset - zero))
-
-    def sweep(folder, vctrl, cost, name):
-        cost.add(7.0, 75.0)
-        return 300e-12, 0.5 * gain
-
+def test_settled_start_corrects_vctrl_and_the_aligned_edge(monkeypatch):
     monkeypatch.setattr(strike, "secant", lambda folder, band, guess, cost: (1.1, 1.5e9))
     monkeypatch.setattr(strike, "probe", lambda folder, name, band, vctrl: (loop.Run({}, 30.0, 40.0), 29.3 * NS,
                                                                             1.003e9, 92e-12))
-    monkeypatch.setattr(pump, "swept_offset", sweep)
-    monkeypatch.setattr(pump, "locked_ripple", ripple)
+    offsets = []
+
+    def static_offset(folder, band, vctrl):
+        offsets.append(vctrl)
+        return 733e-12, [], (60.0, 150.0)
+
+    monkeypatch.setattr(pump, "static_offset", static_offset)
     start = strike.settled_start("unused", "nmos", 4, 0.8e9, 1.4e9, 0.6, 1.2)
-    assert start.vctrl == pytest.approx(1.1 - 3e6 / 1.5e9, abs=1e-9)
+    # 3000 ppm fast at 1.5 GHz/V moves vctrl 2 mV down, and the offset is taken there
+    assert start.vctrl == pytest.approx(1.098, abs=1e-9)
+    assert offsets == [pytest.approx(1.098, abs=1e-9)]
     assert start.aligned == pytest.approx(29.3 * NS * 1.003, abs=1e-15)
-    assert start.offset == pytest.approx(zero, abs=0.1e-12)
-    # a one-period probe of the ripple at the sweep's estimate, then the full run
-    assert ripples[0] == (300e-12, 1) and ripples[1][1] == pump.RIPPLE_CYCLES
-    assert start.seconds == pytest.approx(30.0 + 7.0 + 2 * 5.0, abs=1e-9)
+    assert start.offset == pytest.approx(733e-12, abs=1e-15)
+    assert (start.seconds, start.simulated_ns) == (pytest.approx(90.0), pytest.approx(190.0))

@@ -344,25 +344,20 @@ def probe(folder, name, band, vctrl):
 
 def settled_start(folder, name, band, f_low, f_high, low, high):
     """The lock point from the ring runs, corrected by the loop's own frequency with the detector held,
-    and the detector's static offset there as the pump bench finds it.
+    and the detector's static offset there.
 
     The loop runs a few hundred to a few thousand ppm away from the ring runs, so vctrl is moved by that
-    error over Kvco, and the aligned feedback edge moves with the ring's new period. The offset is the
-    zero of the net charge per period in ripple runs at the real reference period with vc_window on
-    vctrl, because the charge runs' pairs of edges 15 ns apart left the closed loop settling 10 to
-    30 ps away from their zero.
+    error over Kvco, and the aligned feedback edge moves with the ring's new period. The offset comes
+    from the charge runs rather than from the pump bench's ripple runs, because the closed loop, with
+    its own integration settings, settles nearer the former (15 against 32 ps away at tt).
     """
     cost = pump.Cost()
     vctrl, kvco = secant(folder, band, first_estimate(f_low, f_high, low, high), cost)
     run, aligned, hertz, delay = probe(folder, name, band, vctrl)
     cost.add(run.analysis_seconds, run.simulated_ns)
     vctrl, aligned = corrected(vctrl, kvco, hertz, aligned)
-    first, slope = pump.swept_offset(folder, vctrl, cost, f"{name}_sweep")
-
-    def ripple(offset, suffix, cycles):
-        return pump.locked_ripple(folder, band, vctrl, offset, cost, f"{name}_ripple{suffix}", cycles=cycles)
-
-    offset, _, _ = pump.ripple_zero(ripple, first, slope)
+    offset, _, (offset_seconds, offset_ns) = pump.static_offset(folder, band, vctrl)
+    cost.add(offset_seconds, offset_ns)
     return Start(band, vctrl, kvco, hertz, aligned, delay, offset, cost.analysis_seconds, cost.simulated_ns)
 
 
