@@ -502,6 +502,25 @@ Step limit and integration method do not lower the loop's cost
    also moved the loop's frequency by -4400 ppm against the 20 ps runs, so the bench keeps trap and
    20 ps, and its ring runs use the same limit (16 ps instead of 20 ps moves the ring by about 800 ppm).
 
+Offset from the ripple runs started the loop further out
+   With the static offset taken from the pump bench's ripple runs at the real reference period, with
+   vc_window on vctrl, the NMOS-drain case at tt started at 750 ps and was quiet only at the 17th
+   period. From the charge runs' 733 ps the same case was quiet at the 9th. The closed loop, integrated
+   with trap, reltol 1e-3 and a 20 ps limit, settles near 718 ps there, and the ripple runs use Gear,
+   reltol 1e-4 and trtol 3. The bench stays with the charge runs, and the closed loop's own settling
+   takes the rest.
+
+Upper lock point slow to recover
+   At tt the NMOS-drain case's lock point (band 4, 1.176 V) has a pump gain of 38 µA at its 733 ps
+   offset (the charge runs' close points) and a Kvco of 848 MHz/V (ring runs 20 mV either side), where
+   the band's curve flattens toward 2VDD/3. With C1 = 160 pF and R2 = 2.25 kohm that is a natural
+   frequency of about 0.5 MHz and a damping of 0.57, so a -3 dB bandwidth near 0.95 MHz, below the
+   specification's 1.2 MHz. The PMOS-drain case's point (band 1, 0.809 V) has 87 µA and 1075 MHz/V,
+   about 0.86 MHz and 0.97. The NMOS-drain phase peaks 73 ns after the strike and falls to half only
+   after 336 ns, against 54 and 139 ns for the PMOS-drain case, so the NMOS-drain run is the bench's
+   largest cost. The pump gain at the edge offset is the pump's open row (``pump_gain_ratio_min``), and
+   the bandwidth at this lock point is for the model rows to judge.
+
 Bring-up
 --------
 
