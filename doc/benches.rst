@@ -279,7 +279,7 @@ The closed loop, with its own integration settings, settles 10 to 20 ps away fro
 upper lock point is a frequency error of about 3.5 ppm per picosecond through R2 and most of what the
 quiet wait below waits for. The pump bench's ripple runs at the real reference period, with vc_window
 on vctrl, were tried in its place and were worse (750 ps against 733 ps at tt, with the loop settling
-near 718 ps).
+near 715 ps).
 
 The struck run starts with both filter capacitors at the corrected vctrl and the detector held. The
 detector is released 8 ns before the aligned feedback edge, and the reference's first edge is placed

@@ -506,7 +506,7 @@ Offset from the ripple runs started the loop further out
    With the static offset taken from the pump bench's ripple runs at the real reference period, with
    vc_window on vctrl, the NMOS-drain case at tt started at 750 ps and was quiet only at the 17th
    period. From the charge runs' 733 ps the same case was quiet at the 9th. The closed loop, integrated
-   with trap, reltol 1e-3 and a 20 ps limit, settles near 718 ps there, and the ripple runs use Gear,
+   with trap, reltol 1e-3 and a 20 ps limit, settles near 715 ps there, and the ripple runs use Gear,
    reltol 1e-4 and trtol 3. The bench stays with the charge runs, and the closed loop's own settling
    takes the rest.
 

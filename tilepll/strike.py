@@ -349,7 +349,7 @@ def settled_start(folder, name, band, f_low, f_high, low, high):
     The loop runs a few hundred to a few thousand ppm away from the ring runs, so vctrl is moved by that
     error over Kvco, and the aligned feedback edge moves with the ring's new period. The offset comes
     from the charge runs rather than from the pump bench's ripple runs, because the closed loop, with
-    its own integration settings, settles nearer the former (15 against 32 ps away at tt).
+    its own integration settings, settles nearer the former (18 against 35 ps away at tt).
     """
     cost = pump.Cost()
     vctrl, kvco = secant(folder, band, first_estimate(f_low, f_high, low, high), cost)
