@@ -55,11 +55,9 @@ RING_START = 3e-9
 RING_CYCLES = 16
 STRETCH = 4
 
-# The bank's off capacitors float on their switches' drains. The operating point leaves every plate at
-# 0 V, and with the first stage held low for the start the second stage sits at VDD, so its off plates
-# swing 0.8 V below ground once the ring runs and charge through their switches for microseconds,
-# while the ring speeds up by 0.2 to 0.3 %. Those plates start at this share of VDD instead, where the
-# running ring holds them (a swing from about 5 mV to 1.6 V at tt).
+# The operating point leaves the band bank's floating off plates at 0 V, and with the first stage held
+# low for the start, the second stage's plates would swing 0.8 V below ground and slow the ring for
+# microseconds. They start at this share of VDD instead, where the running ring holds them.
 PLATE_SHARE = 0.97
 
 
