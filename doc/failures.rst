@@ -492,7 +492,9 @@ No figure at tt and ss on the rebuilt pump and ring
    case wandered 0.14 rad with a drift of -0.036 rad a period at the 16th period, was quiet only at
    the 29th, one short of the limit, and after the strike its phase was still rising at 275 ns
    (0.335 rad). The run was stopped there. The second stage's plates (note above) and a start that
-   was 30 ps late for the closed loop, which settles at 715 ps, account for the slow settling.
+   was 30 ps late for the closed loop, which settles at 715 ps, account for the slow settling. With
+   the plates started where the running ring holds them, the same case was quiet at the 9th period,
+   and the bench gives both figures at every corner (Sign-off benches, strike).
 
 Step limit and integration method do not lower the loop's cost
    A 50 ns run of the whole loop with the detector held (tt, band 4, schematic, on a machine loaded
