@@ -335,6 +335,8 @@ Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
      - missing plus extra output pulses against the ideal clock, from the fit window to the end
    * - ``KIND_peak_phase_rad``, ``KIND_peak_after_strike_ns``, ``KIND_half_peak_after_strike_ns``
      - size of the peak displacement, and when it came and when it had fallen to half
+   * - ``KIND_run_after_strike_ns``
+     - length of the struck run after the strike, up to the check that ended it
    * - ``pump_error_pulses``, ``pump_peak_phase_rad``
      - the worse of the two cases, printed only when both cases give a peak
 
@@ -343,77 +345,82 @@ A case without a peak is listed with its reason, the bench prints no worst figur
 Results and CPU time
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from one ``signoff sim signoff/tile_pll.toml strike`` run at each corner, on
-the transistor schematics with estimated wire loads.
+The figures below come from one ``signoff sim signoff/tile_pll.toml strike`` run at each corner, on the
+transistor schematics with estimated wire loads. The band of each case, its lock vctrl and static
+offset come first, then the reference periods of settling before the strike, the charge into the
+filter through the struck leg, and the peak with the times of the peak and of its half after the
+strike.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 30 30 15 15
+   :widths: 8 34 34 10 14
 
    * - Corner
      - NMOS-drain case (upper edge)
      - PMOS-drain case (lower edge)
-     - Worst, first loop
+     - Worst (rad)
      - CPU minutes
    * - tt
-     - band 7, 1.173 V. Not quiet by the 30th period (wander 0.38 rad, drift -0.096 rad a period),
-       no strike
-     - band 0, 0.770 V. 0.437 rad after 21 periods of settling, peak 52 ns and half 133 ns after
-       the strike, 22.1 fC through the leg
-     - none, 0.48
-     - 26.7
+     - band 4, 1.176 V, 733 ps. 10 periods, -22.9 fC. 0.258 rad, peak 71 ns, half 336 ns
+     - band 1, 0.809 V, 1 ps. 11 periods, +24.6 fC. 0.356 rad, peak 54 ns, half 139 ns
+     - 0.356
+     - 25.3
    * - ss
-     - band 3, 1.072 V. Not quiet by the 30th period (wander 0.14 rad, drift -0.034 rad a period),
-       no strike
-     - band 0, 0.837 V. 0.319 rad after 17 periods, peak 53 ns and half 141 ns after the strike,
-       18.3 fC
-     - none, 0.30
-     - 26.5
+     - band 1, 0.985 V, 425 ps. 12 periods, -19.4 fC. 0.299 rad, peak 73 ns, half 200 ns
+     - band 0, 0.817 V, 59 ps. 8 periods, +21.2 fC. 0.387 rad, peak 66 ns, half 231 ns
+     - 0.387
+     - 25.6
    * - ff
-     - band 14, 1.228 V. 0.411 rad after 9 periods, peak 129 ns and half 612 ns after the strike,
-       25.0 fC out of the filter
-     - band 0, 0.689 V. 0.431 rad after 17 periods, peak 32 ns and half 93 ns after the strike,
-       25.6 fC
-     - 0.431, 0.52
-     - 31.2
+     - band 8, 1.206 V, 495 ps. 8 periods, -24.3 fC. 0.312 rad, peak 51 ns, half 236 ns
+     - band 2, 0.713 V, -205 ps. 11 periods, +28.5 fC. 0.476 rad, peak 54 ns, half 277 ns
+     - 0.476
+     - 28.9
 
-No case lost or added a pulse, and every strike source delivered 497 to 504 fC. The drift carried to
-the peak was at most 0.044 rad (ff, NMOS-drain case), so each peak is good to that much.
+No case lost or added a pulse, and every strike source delivered 500 to 504 fC. The drift before the
+strike, carried to the peak, was at most 0.030 rad, so each peak is good to that much. The loop
+itself runs 470 to 4300 ppm away from the ring runs at the ring runs' lock point, which the probe
+removes.
 
-The first loop's figures came from runs that were not in lock. At tt the loop with the detector held
-runs 3700 ppm slow at the oscillator runs' lock point in band 0, and the first bench's clean run
-pulled in a feedback error from -84 ps to +640 ps over its 20 cycles, with the strike at about
-250 ps. Run again that way, the PMOS-drain case at tt gives 0.48 rad, against 0.437 rad from the
-settled start. The other corners' first figures were not run again. The NMOS-drain case at ff shows
-the slow tail near the upper edge: its phase took 612 ns to fall to half, which the first bench's
-330 ns after the strike would not have covered.
-
-The NMOS-drain cases at tt and ss fail because the pump's gain near the upper edge is 11 to 12 µA,
-the pump's offset search misses its zero at tt (1.42 ns against about 1.0 ns), and ring_vco's
-frequency drifts for microseconds after its start (see the design failures). Until they are fixed
-the two strike rows stand in ``signoff/pending``.
-
-Each corner takes 26 to 31 CPU minutes against an aim of about 18. At tt they are spent as follows.
+The CPU minutes are the user and system time of the whole ``signoff sim`` run, the in-run checks
+included, on a machine of eight cores that ran five to seven other simulations at the same time. The
+aim of 15 minutes a corner is not met. The loop on transistors costs 1.2 to 1.4 CPU s a simulated ns
+there whatever the step limit or method (see the design failures), and the two struck runs are four
+fifths of each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20
+   :widths: 52 16 16 16
 
-   * - Part
-     - CPU seconds (tt)
-   * - band runs, 16 bands at VDD/3 and 2VDD/3
-     - 142
-   * - lock points and loop runs with the detector held, both cases
-     - about 120
+   * - Part (CPU seconds)
+     - tt
+     - ss
+     - ff
+   * - band searches, 9 or 10 ring runs (32 before)
+     - 47
+     - 68
+     - 67
+   * - secants, two ring runs for each case
+     - 15
+     - 19
+     - 25
+   * - loop runs with the detector held, 40 ns for each case
+     - 107
+     - 137
+     - 140
    * - the pump's offset runs, both cases
-     - about 370
-   * - struck runs (NMOS-drain to its 30-period limit, PMOS-drain to half its peak)
-     - 499 and 469
+     - 75
+     - 85
+     - 81
+   * - struck runs, NMOS-drain and PMOS-drain case
+     - 756 and 509
+     - 667 and 553
+     - 654 and 759
 
-About half of the whole is the settling before the strike (17 to 21 periods in the cases that are
-struck, and the full 30 in those that are not), which follows the ring's start-up drift. Each in-run
-check is a Python process that reads the output so far, about 1 CPU second, which comes to 40 to 50 s
-a corner and is counted in the struck runs.
+The struck runs are set by the loop. About a third of each is the wait for a quiet loop (8 to 12
+reference periods after the release, against 17 to 21 before the bank plates were started right and
+the full 30 where no strike was placed), and the rest is the recovery to half the peak, 140 to 340 ns
+after the strike. Each in-run check is a Python process of about 1.2 CPU s, about 20 of them a corner.
+Before this bench the last CI run took about 40 CPU minutes a corner and gave a figure at ff only.
 
 logic
 -----
