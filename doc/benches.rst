@@ -254,15 +254,32 @@ period, where the detector's pulses are over and the switches are off.
 Lock point and start
 ~~~~~~~~~~~~~~~~~~~~
 
-The 16 bands are run at VDD/3 and 2VDD/3 to choose the band. A straight line between the band's two
-frequencies gives a first vctrl for 1 GHz, and two secants 40 mV wide on oscillator runs refine it
-and give Kvco. The loop itself runs a fraction of a percent away from the oscillator runs (at tt,
--260 ppm at the upper point and -3700 ppm at the lower one), so a 50 ns run of the whole loop with
-the detector held measures its own output frequency, and vctrl is moved by that error over Kvco. The
-same run gives the first feedback edge after 22 ns, which the start is aligned to, and the delay of
-the reference's driver. The output's rising edges alternate between two periods a few picoseconds
-apart with div2_tspc's state, so the frequency is taken over whole pairs of periods. The pump's
-offset runs (``pump.static_offset``) then give the static offset at the corrected vctrl.
+Two binary searches over the band code pick the bands, one for each edge, and they advance together,
+so that each round is one ring run for every band it asks about. About ten ring runs at each corner
+replace a run of all 16 bands at both edges. A ring run lasts 23 ns and is measured from 3 ns on, and a
+point with fewer than five edges there runs again four times as long (slow bands at ss).
+
+Every ring run of this bench uses the loop runs' step limit of 20 ps, because ngspice's ring frequency
+moves by about 0.1 % between limits of 16 and 20 ps. Every run also starts the second stage's off bank
+plates at 0.97 VDD. The operating point leaves them at 0 V while the start holds the first stage low and
+the second at VDD, so they would swing 0.8 V below ground and slow the ring for microseconds (see the
+design failures). At 0.97 VDD they swing from a few millivolts to 1.6 V from the first cycle, as the
+first and third stages' plates do.
+
+A straight line between the band's frequencies at VDD/3 and 2VDD/3 gives a first vctrl for 1 GHz, and
+two ring runs 20 mV either side of it give the lock point and Kvco. The loop itself runs a few hundred
+to a few thousand ppm away from the ring runs (``KIND_probe_error_ppm``), so a 40 ns run of the whole
+loop with the detector held measures its own output frequency after 12 ns, and vctrl is moved by that
+error over Kvco. The same run gives the first feedback edge after 22 ns, which the start is aligned to,
+and the delay of the reference's driver. The output's rising edges alternate between two periods a few
+picoseconds apart with div2_tspc's state, so every frequency is taken over whole pairs of periods.
+
+The pump's charge runs (``pump.static_offset``) then give the static offset at the corrected vctrl.
+The closed loop, with its own integration settings, settles 10 to 20 ps away from it, which at the
+upper lock point is a frequency error of about 3.5 ppm per picosecond through R2 and most of what the
+quiet wait below waits for. The pump bench's ripple runs at the real reference period, with vc_window
+on vctrl, were tried in its place and were worse (750 ps against 733 ps at tt, with the loop settling
+near 715 ps).
 
 The struck run starts with both filter capacitors at the corrected vctrl and the detector held. The
 detector is released 8 ns before the aligned feedback edge, and the reference's first edge is placed
@@ -279,7 +296,7 @@ the means of its five periods lie within 0.05 rad of each other and their drift,
 on, stays under 0.05 rad. The strike is then written into its source for the next mid period. A loop
 that is not quiet by the 30th period gets no strike, and the case fails. After the strike the run is
 checked every two periods and stops at the first check after the phase has fallen below half its
-peak, or when a pulse is lost or added. A run that has not recovered 50 periods (1 µs) after the
+peak, or when a pulse is lost or added. A run that has not recovered 80 periods (1.6 µs) after the
 strike fails, since a time-out is never a pass. The whole run is measured again after it ends, and
 the drift before the strike, carried to the actual peak, must also stay under 0.05 rad.
 
@@ -294,10 +311,12 @@ Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
 
    * - Figure
      - Meaning
+   * - ``band_points``
+     - ring runs that the two band searches needed
    * - ``KIND_band``, ``KIND_lock_vctrl``
      - band and corrected vctrl of the case's lock point
    * - ``KIND_probe_error_ppm``
-     - the loop's frequency error at the oscillator runs' lock point, with the detector held
+     - the loop's frequency error at the ring runs' lock point, with the detector held
    * - ``KIND_static_offset_ps``
      - the pump's static offset at that point, where the run starts
    * - ``KIND_settled_periods``
@@ -316,6 +335,8 @@ Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
      - missing plus extra output pulses against the ideal clock, from the fit window to the end
    * - ``KIND_peak_phase_rad``, ``KIND_peak_after_strike_ns``, ``KIND_half_peak_after_strike_ns``
      - size of the peak displacement, and when it came and when it had fallen to half
+   * - ``KIND_run_after_strike_ns``
+     - length of the struck run after the strike, up to the check that ended it
    * - ``pump_error_pulses``, ``pump_peak_phase_rad``
      - the worse of the two cases, printed only when both cases give a peak
 
@@ -324,77 +345,82 @@ A case without a peak is listed with its reason, the bench prints no worst figur
 Results and CPU time
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from one ``signoff sim signoff/tile_pll.toml strike`` run at each corner, on
-the transistor schematics with estimated wire loads.
+The figures below come from one ``signoff sim signoff/tile_pll.toml strike`` run at each corner, on the
+transistor schematics with estimated wire loads. The band of each case, its lock vctrl and static
+offset come first, then the reference periods of settling before the strike, the charge into the
+filter through the struck leg, and the peak with the times of the peak and of its half after the
+strike.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 30 30 15 15
+   :widths: 8 34 34 10 14
 
    * - Corner
      - NMOS-drain case (upper edge)
      - PMOS-drain case (lower edge)
-     - Worst, first loop
+     - Worst (rad)
      - CPU minutes
    * - tt
-     - band 7, 1.173 V. Not quiet by the 30th period (wander 0.38 rad, drift -0.096 rad a period),
-       no strike
-     - band 0, 0.770 V. 0.437 rad after 21 periods of settling, peak 52 ns and half 133 ns after
-       the strike, 22.1 fC through the leg
-     - none, 0.48
-     - 26.7
+     - band 4, 1.176 V, 733 ps. 10 periods, -22.9 fC. 0.258 rad, peak 71 ns, half 336 ns
+     - band 1, 0.809 V, 1 ps. 11 periods, +24.6 fC. 0.356 rad, peak 54 ns, half 139 ns
+     - 0.356
+     - 25.3
    * - ss
-     - band 3, 1.072 V. Not quiet by the 30th period (wander 0.14 rad, drift -0.034 rad a period),
-       no strike
-     - band 0, 0.837 V. 0.319 rad after 17 periods, peak 53 ns and half 141 ns after the strike,
-       18.3 fC
-     - none, 0.30
-     - 26.5
+     - band 1, 0.985 V, 425 ps. 12 periods, -19.4 fC. 0.299 rad, peak 73 ns, half 200 ns
+     - band 0, 0.817 V, 59 ps. 8 periods, +21.2 fC. 0.387 rad, peak 66 ns, half 231 ns
+     - 0.387
+     - 25.6
    * - ff
-     - band 14, 1.228 V. 0.411 rad after 9 periods, peak 129 ns and half 612 ns after the strike,
-       25.0 fC out of the filter
-     - band 0, 0.689 V. 0.431 rad after 17 periods, peak 32 ns and half 93 ns after the strike,
-       25.6 fC
-     - 0.431, 0.52
-     - 31.2
+     - band 8, 1.206 V, 495 ps. 8 periods, -24.3 fC. 0.312 rad, peak 51 ns, half 236 ns
+     - band 2, 0.713 V, -205 ps. 11 periods, +28.5 fC. 0.476 rad, peak 54 ns, half 277 ns
+     - 0.476
+     - 28.9
 
-No case lost or added a pulse, and every strike source delivered 497 to 504 fC. The drift carried to
-the peak was at most 0.044 rad (ff, NMOS-drain case), so each peak is good to that much.
+No case lost or added a pulse, and every strike source delivered 500 to 504 fC. The drift before the
+strike, carried to the peak, was at most 0.030 rad, so each peak is good to that much. The loop
+itself runs 470 to 4300 ppm away from the ring runs at the ring runs' lock point, which the probe
+removes.
 
-The first loop's figures came from runs that were not in lock. At tt the loop with the detector held
-runs 3700 ppm slow at the oscillator runs' lock point in band 0, and the first bench's clean run
-pulled in a feedback error from -84 ps to +640 ps over its 20 cycles, with the strike at about
-250 ps. Run again that way, the PMOS-drain case at tt gives 0.48 rad, against 0.437 rad from the
-settled start. The other corners' first figures were not run again. The NMOS-drain case at ff shows
-the slow tail near the upper edge: its phase took 612 ns to fall to half, which the first bench's
-330 ns after the strike would not have covered.
-
-The NMOS-drain cases at tt and ss fail because the pump's gain near the upper edge is 11 to 12 µA,
-the pump's offset search misses its zero at tt (1.42 ns against about 1.0 ns), and ring_vco's
-frequency drifts for microseconds after its start (see the design failures). Until they are fixed
-the two strike rows stand in ``signoff/pending``.
-
-Each corner takes 26 to 31 CPU minutes against an aim of about 18. At tt they are spent as follows.
+The CPU minutes are the user and system time of the whole ``signoff sim`` run, the in-run checks
+included, on a machine of eight cores that ran five to seven other simulations at the same time. The
+aim of 15 minutes a corner is not met. The loop on transistors costs 1.2 to 1.4 CPU s a simulated ns
+there whatever the step limit or method (see the design failures), and the two struck runs are four
+fifths of each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20
+   :widths: 52 16 16 16
 
-   * - Part
-     - CPU seconds (tt)
-   * - band runs, 16 bands at VDD/3 and 2VDD/3
-     - 142
-   * - lock points and loop runs with the detector held, both cases
-     - about 120
+   * - Part (CPU seconds)
+     - tt
+     - ss
+     - ff
+   * - band searches, 9 or 10 ring runs (32 before)
+     - 47
+     - 68
+     - 67
+   * - secants, two ring runs for each case
+     - 15
+     - 19
+     - 25
+   * - loop runs with the detector held, 40 ns for each case
+     - 107
+     - 137
+     - 140
    * - the pump's offset runs, both cases
-     - about 370
-   * - struck runs (NMOS-drain to its 30-period limit, PMOS-drain to half its peak)
-     - 499 and 469
+     - 75
+     - 85
+     - 81
+   * - struck runs, NMOS-drain and PMOS-drain case
+     - 756 and 509
+     - 667 and 553
+     - 654 and 759
 
-About half of the whole is the settling before the strike (17 to 21 periods in the cases that are
-struck, and the full 30 in those that are not), which follows the ring's start-up drift. Each in-run
-check is a Python process that reads the output so far, about 1 CPU second, which comes to 40 to 50 s
-a corner and is counted in the struck runs.
+The struck runs are set by the loop. About a third of each is the wait for a quiet loop (8 to 12
+reference periods after the release, against 17 to 21 before the bank plates were started right and
+the full 30 where no strike was placed), and the rest is the recovery to half the peak, 140 to 340 ns
+after the strike. Each in-run check is a Python process of about 1.2 CPU s, about 20 of them a corner.
+Before this bench the last CI run took about 40 CPU minutes a corner and gave a figure at ff only.
 
 logic
 -----
