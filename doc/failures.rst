@@ -150,6 +150,16 @@ Kvco/f above its row (three recorded attempts)
    gave ss +10.3 % drift. The row kvco_per_f_high stays unmet with 1.74 /V, and the loop model will
    weigh the resulting bandwidth spread.
 
+Off bank plates with no DC path
+   A bank capacitor whose switch is off has its lower plate floating. The operating point leaves it at
+   0 V, and with the first stage held low for the start the second stage's off plates swing about
+   0.8 V below ground once the ring runs, then charge back over microseconds while the ring speeds up
+   by 0.2 to 0.3 % (tt, band 4, 600 ns run). The strike bench, whose quiet judge saw that drift, now
+   starts those plates where the running ring holds them, and its loop is quiet within 8 to 12
+   reference periods. The other benches still start them at 0 V and read the ring about 0.2 % slow at
+   first. The circuit fix, a pull-up of about a megohm on each lower plate (far above the plate's
+   reactance at 1 GHz), is not drawn yet.
+
 Divider run ended before its third feedback edge
    The divider runs at the ring's top were sized from the band runs' estimate, 5 ns plus 3.5 feedback
    periods. At tt the first fb_clk edge came 14.3 ns after the start, so M = 5 saw only two edges and
