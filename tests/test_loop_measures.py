@@ -231,6 +231,27 @@ def test_ten_cycles_fail_a_missing_output_edge(monkeypatch):
     assert reasons == ["output edges per reference period [20, 20, 20, 20, 20, 19, 20, 20, 20, 20]"]
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ten_cycles_end_before_a_later_step(monkeypatch, sign):
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
+    # four more cycles whose error runs away, as a reference step would make it
+    errors = numpy.concatenate([sign * TURNING, sign * 1e-12 * (100 + 60 * numpy.arange(1, 5))])
+    run = cycles_run(errors, sign * 1e5)
+    reasons, _ = loop.check_cycles(run, ALIGNED, SETTLED)
+    assert reasons == ["the phase error's step per cycle did not turn toward the settled offset"]
+    until = ALIGNED - SETTLED - 300e-12 + 10.5 * 20e-9
+    reasons, ref_edges = loop.check_cycles(run, ALIGNED, SETTLED, until=until)
+    assert reasons == []
+    assert len(ref_edges) == 11
+    assert ref_edges[-1] < until < ref_edges[-1] + 20e-9
+
+
+def test_ten_cycles_refuse_too_few_cycles_before_the_step(monkeypatch):
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
+    with pytest.raises(measure.MeasurementError, match="3 reference edges"):
+        loop.check_cycles(cycles_run(TURNING, 1e5), ALIGNED, SETTLED, until=ALIGNED + 2.5 * 20e-9)
+
+
 def test_ten_cycles_refuse_a_run_without_vctrl_or_without_cycles(monkeypatch):
     monkeypatch.setattr(decks, "vdd", lambda: 1.8)
     run = cycles_run(TURNING, 1e5)
@@ -325,10 +346,10 @@ def fake_oscillator_runs(monkeypatch, hertz, dies_at=None):
     """sim.run for run_tuning: every point of the deck writes a ring at hertz, stopped at dies_at."""
     monkeypatch.setattr(decks, "vdd", lambda: 1.8)
 
-    def run(deck, folder, name):
+    def run(deck, folder, name, **options):
         stops = [float(value) * 1e-9 for value in re.findall(r"^tran 2p ([\d.]+)n", deck, re.M)]
         for index, stop in enumerate(stops):
-            ring_file(Path(folder) / f"point{index}.txt", hertz, stop, dies_at)
+            ring_file(Path(folder) / f"{name}_{index}.txt", hertz, stop, dies_at)
         return "ngspice process CPU seconds: 2.0\n", {}
 
     monkeypatch.setattr(decks.sim, "run", run)

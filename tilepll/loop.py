@@ -184,8 +184,9 @@ def counts_per_period(out_edges, ref_edges):
     return measure.count_in_windows(out_edges, ref_edges + offset)
 
 
-def check_cycles(run, aligned, settled_offset):
-    """Reasons why the ten transistor cycles started in lock fail, and the reference edges used.
+def check_cycles(run, aligned, settled_offset, until=None):
+    """Reasons why the ten transistor cycles started in lock fail, and the reference edges used, which
+    end before until where it is given.
 
     Every reference period must hold N output edges, vctrl must move the way the phase error (less the
     settled offset) asks, and the error's step per cycle must turn toward the settled offset. A small
@@ -194,6 +195,8 @@ def check_cycles(run, aligned, settled_offset):
     """
     ref_edges = rising(run.data, "ref_clk")
     ref_edges = ref_edges[ref_edges > aligned - PERIOD / 2]
+    if until is not None:
+        ref_edges = ref_edges[ref_edges < until]
     if len(ref_edges) < 4:
         raise measure.MeasurementError(f"{len(ref_edges)} reference edges after the start, at least 4 needed")
     counts = counts_per_period(rising(run.data, "clk_out"), ref_edges)
@@ -216,10 +219,14 @@ def check_cycles(run, aligned, settled_offset):
     return reasons, ref_edges
 
 
-def settling_deck(band_curve, delay, release, stop, phase0):
-    """Detector, pump, filter and bias on transistors; the oscillator and dividers as fitted equations."""
+def settling_deck(band_curve, delay, release, stop, phase0, hold=None):
+    """Detector, pump, filter and bias on transistors; the oscillator and dividers as fitted equations.
+    With hold, the oscillator's phase offset stays at zero until that node rises."""
     vctrls, frequencies = band_curve
     table = ", ".join(f"{vctrl:.4f}, {hertz:.6e}" for vctrl, hertz in zip(vctrls, frequencies))
+    rate = f"1e-9 * (pwl(v(vctrl), {table}) - {TARGET_HZ:.6e})"
+    if hold:
+        rate += f" * (1 + tanh(20 * (v({hold}) / {{vdd}} - 0.5))) / 2"
     lines = [
         supply(),
         static_line("enable", "enable", 1),
@@ -230,7 +237,7 @@ def settling_deck(band_curve, delay, release, stop, phase0):
         "xloop ref_clk enable detect preset presetb fb_clk up dn vctrl vdd 0 tile_pll_settling",
         "* oscillator: the phase offset from an ideal 1 GHz clock, in output cycles",
         "cphase dphi 0 1n",
-        f"bphase 0 dphi i = 1e-9 * (pwl(v(vctrl), {table}) - {TARGET_HZ:.6e})",
+        f"bphase 0 dphi i = {rate}",
         "* dividers: one feedback edge every 20 output cycles, after the dividers' fitted delay",
         f"bdivide fb_raw 0 v = {{vdd}} / 2 * (1 + tanh(40 * sin(2 * pi * ({REFERENCE_HZ:.6e} * (time - {delay:.6e}) "
         f"+ v(dphi) / {RATIO} + {phase0:.6f}))))",
