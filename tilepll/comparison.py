@@ -40,10 +40,10 @@ def stepped_reference(first_edge, step_index, count):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\nxref_driver ref_src ref_clk vdd_bench 0 bench_driver"
 
 
-def step_deck(band, vctrl, detect_at, first_edge, step_index, stop):
+def step_deck(band, vctrl, detect_at, first_edge, step_index, stop, saves=()):
     """The whole loop on transistors started as the loop bench starts it in lock, with the stepped reference."""
     c1_node = f"xpll.{loop.C1_NODE}"
-    vectors = f"v(ref_clk) v(fb_clk) v(vctrl) v({c1_node})"
+    vectors = " ".join([f"v(ref_clk) v(fb_clk) v(vctrl) v({c1_node})", *saves])
     count = int((stop - first_edge) / PERIOD) + 2
     lines = [
         loop.controls(band, enable=1, detect=(0, 1, detect_at), preset=0),
@@ -109,20 +109,45 @@ def high_cycles(run):
     return float(numpy.median(widths)) / output
 
 
+@dataclass
+class Stepped:
+    """A transistor run with the stepped reference."""
+
+    data: dict
+    step_edge: float
+    analysis_seconds: float
+    simulated_ns: float
+
+
+def stepped_run(folder, band, vctrl, aligned, phase_error, before=BEFORE, saves=()):
+    """The whole loop on transistors started in lock with the reference's first edge phase_error ahead of
+    the aligned feedback edge, and the reference's edges from index before on moved STEP later."""
+    folder = Path(folder)
+    first_edge = aligned - phase_error
+    step_edge = first_edge + before * PERIOD + STEP
+    stop = step_edge + AFTER + PERIOD / 2
+    log, _ = sim.run(step_deck(band, vctrl, aligned - 8e-9, first_edge, before, stop, saves), folder, "step")
+    data = waveform.read_wrdata(folder / "step.txt")
+    return Stepped(data, step_edge, sim.cpu_seconds(log), stop * 1e9)
+
+
 def compare(folder, band, curve, vctrl, aligned, offset, delay, probe):
     """Transistors and model after the reference's edges move 2 ns later, both from the transistors' lock state."""
+    run = stepped_run(folder, band, vctrl, aligned, offset)
+    return compare_run(folder, band, curve, vctrl, delay, probe, run)
+
+
+def compare_run(folder, band, curve, vctrl, delay, probe, run):
+    """The model against a stepped transistor run, started from the transistors' state before the step.
+    The cost covers the model's fits and the transistor run."""
     folder = Path(folder)
     corner = sim.corner_from_environment()
     cost = fit.Cost()
     parameters = model_parameters(folder, band, curve, vctrl, delay, high_cycles(probe), corner.temp, cost)
+    cost.add("step", run.analysis_seconds, run.simulated_ns)
 
     # transistors
-    first_edge = aligned - offset
-    step_edge = first_edge + BEFORE * PERIOD + STEP
-    stop = step_edge + AFTER + PERIOD / 2
-    log, _ = sim.run(step_deck(band, vctrl, aligned - 8e-9, first_edge, BEFORE, stop), folder, "step")
-    cost.add("step", sim.cpu_seconds(log), stop * 1e9)
-    data = waveform.read_wrdata(folder / "step.txt")
+    data, step_edge = run.data, run.step_edge
     ref_edges = loop.rising(data, "ref_clk")
     fb_edges = loop.rising(data, "fb_clk")
     stepped = ref_edges[(ref_edges > step_edge - PERIOD / 2) & (ref_edges <= step_edge + AFTER)]
@@ -132,8 +157,8 @@ def compare(folder, band, curve, vctrl, aligned, offset, delay, probe):
 
     # the model from the transistors' state half a period before the moved edge
     start = step_edge - STEP - PERIOD / 2
-    vctrl_now = float(numpy.interp(start, data["time"], data["v(vctrl)"]))
-    plate_now = float(numpy.interp(start, data["time"], data[f"v(xpll.{loop.C1_NODE})"]))
+    vctrl_now = float(numpy.interp(start, data["time"], loop.voltage(data, "vctrl")))
+    plate_now = float(numpy.interp(start, data["time"], loop.voltage(data, f"xpll.{loop.C1_NODE}")))
     following = fb_edges[fb_edges > start]
     if len(following) == 0:
         raise measure.MeasurementError("no feedback edge after the model's start")
