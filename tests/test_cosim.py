@@ -197,10 +197,50 @@ CURVE = (numpy.array([0.6, 0.9, 1.2]), numpy.array([0.8e9, 1.0e9, 1.25e9]))
 
 def test_deck_keeps_the_settling_run_circuit():
     deck = cosim.cosim_deck(CURVE, 250e-12, 2e-6, 0.1, "cosim").split("\n")
-    plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1).split("\n")
+    plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1, hold="detect").split("\n")
     for line in plain:
         if line.split()[:1] and line.split()[0] in cosim.OSCILLATOR:
             assert line in deck
+
+
+def held_phase_run(folder, hold_at):
+    """The oscillator's lines alone, with vctrl at 1.2 V (1.25 GHz on CURVE) and the hold node rising
+    at hold_at. Returns the waveform."""
+    lines = [line for line in loop.settling_deck(CURVE, 250e-12, 0.0, 1e-6, 0.1, hold="detect").split("\n")
+             if line.split()[:1] and line.split()[0] in ("cphase", "bphase")]
+    deck = "\n".join([
+        "* held phase",
+        f".param vdd={VDD}",
+        "vctrl vctrl 0 1.2",
+        f"vdetect detect 0 pwl(0 0 {hold_at:.6e} 0 {hold_at + 100e-12:.6e} {VDD})",
+        *lines,
+        ".ic v(dphi)=0",
+        ".tran 1n 300n 0 1n",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata held.txt v(dphi)",
+        ".endc",
+        ".end",
+    ])
+    (folder / "held.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "held.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    return waveform.read_wrdata(folder / "held.txt")
+
+
+@pytest.mark.parametrize("hold_at", [100e-9, 200e-9])
+def test_oscillator_phase_is_held_until_the_release(tmp_path, hold_at):
+    data = held_phase_run(tmp_path, hold_at)
+    time, phase = data["time"], data["v(dphi)"]
+    assert numpy.max(numpy.abs(phase[time < hold_at])) < 1e-3
+    # 0.25 GHz above the ideal clock from the release on
+    assert phase[-1] == pytest.approx(0.25e9 * (300e-9 - hold_at - 50e-12), rel=2e-3)
+
+
+def test_plain_settling_deck_has_no_hold():
+    plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1)
+    assert "detect) /" not in plain and "tanh(20" not in plain
 
 
 def test_no_ideal_source_drives_the_loop():
@@ -283,3 +323,100 @@ def test_wrapper_ignores_the_comparators_under_the_override(tmp_path):
     locked = cosim.logic_trace(data["time"], cosim.column(data, "locked"), VDD, 50e-9)
     assert locked.rises.size == 1
     assert cosim.final_code(data, cosim.BAND_BITS, VDD, 50e-9) == 5
+
+
+# the check inside the run
+
+def settling_part(now, spread=0.0, locked_at=2.5e-6, locked_falls=(), step=250e-12):
+    """The run up to now: release at RELEASE, the feedback 40 ps behind the reference, and a phase error
+    that ramps by spread over the last 1 us."""
+    steps = numpy.arange(round(now / step) + 1)
+    time = steps * step
+    ref = numpy.arange(5e-9, now, 20e-9)
+    lag = 40e-12 + spread * numpy.clip((ref - (now - 1e-6)) / 1e-6, 0, 1)
+    return {
+        "time": time,
+        "v(ref_clk)": trapezoid_clock(time, ref),
+        "v(fb_clk)": trapezoid_clock(time, ref + lag),
+        "v(detect)": logic_wave(time, [RELEASE], [], ramp=step),
+        "v(locked)": logic_wave(time, [locked_at] if locked_at else [], list(locked_falls), ramp=step),
+    }
+
+
+def trapezoid_clock(time, rises, high=10e-9, edge=1e-9):
+    value = numpy.zeros_like(time)
+    for rise in rises:
+        value = numpy.maximum(value, VDD * numpy.clip(numpy.minimum((time - rise) / edge + 0.5,
+                                                                    (rise + high - time) / edge + 0.5), 0, 1))
+    return value
+
+
+def test_check_ends_a_settled_run():
+    assert cosim.settled_so_far(settling_part(3.6e-6, spread=5e-12), VDD)
+
+
+@pytest.mark.parametrize("spread, settled", [(15e-12, True), (20e-12, True), (35e-12, False), (-35e-12, False),
+                                             (50e-12, False)])
+def test_check_holds_the_spread_under_half_the_judges(spread, settled):
+    assert cosim.settled_so_far(settling_part(3.6e-6, spread=spread), VDD) is settled
+
+
+@pytest.mark.parametrize("change", [dict(locked_at=None), dict(locked_falls=(3.0e-6,))])
+def test_check_goes_on_until_locked_is_high(change):
+    assert not cosim.settled_so_far(settling_part(3.6e-6, **change), VDD)
+
+
+def test_check_goes_on_for_1_us_after_the_release():
+    assert not cosim.settled_so_far(settling_part(RELEASE + 0.9e-6, locked_at=1.5e-6), VDD)
+    assert cosim.settled_so_far(settling_part(RELEASE + 1.1e-6, locked_at=1.5e-6), VDD)
+
+
+def test_check_refuses_a_garbled_waveform():
+    data = settling_part(3.6e-6)
+    del data["v(locked)"]
+    with pytest.raises(measure.MeasurementError, match="locked"):
+        cosim.settled_so_far(data, VDD)
+    data = settling_part(3.6e-6)
+    data["v(fb_clk)"][100] = numpy.nan
+    with pytest.raises(measure.MeasurementError, match="fb_clk"):
+        cosim.settled_so_far(data, VDD)
+    data = settling_part(3.6e-6)
+    data["v(ref_clk)"] = data["v(ref_clk)"][:-5]
+    with pytest.raises(measure.MeasurementError, match="ref_clk"):
+        cosim.settled_so_far(data, VDD)
+
+
+def write_part(path, data):
+    names = list(data)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{data[name][index]:.9e}" for name in names)
+                                                      for index in range(len(data["time"]))) + "\n")
+
+
+def verdict_of(path):
+    text = path.read_text()
+    return int(text.split("Values:")[1].split()[1])
+
+
+@pytest.mark.parametrize("spread, action", [(5e-12, 1), (40e-12, 0)])
+def test_check_run_writes_its_verdict(tmp_path, spread, action):
+    write_part(tmp_path / "part.txt", settling_part(3.6e-6, spread=spread, step=500e-12))
+    cosim.check_run(tmp_path / "part.txt", tmp_path / "verdict.raw", tmp_path / "problem.txt", VDD)
+    assert verdict_of(tmp_path / "verdict.raw") == action
+    assert not (tmp_path / "problem.txt").exists()
+
+
+@pytest.mark.parametrize("text", ["", "time v(ref_clk)\n0 0\n1e-9 garbled\n"])
+def test_check_run_ends_and_reports_a_run_it_cannot_read(tmp_path, text):
+    (tmp_path / "part.txt").write_text(text)
+    cosim.check_run(tmp_path / "part.txt", tmp_path / "verdict.raw", tmp_path / "problem.txt", VDD)
+    assert verdict_of(tmp_path / "verdict.raw") == 1
+    assert (tmp_path / "problem.txt").read_text().strip()
+
+
+def test_checks_stop_short_of_the_end():
+    lines = cosim.check_commands(VDD, first=2.4e-6, interval=0.2e-6, last=6.1e-6)
+    assert lines[0] == "let next = 2.400000e-06"
+    assert "while checks <= 19" in lines
+    # 2.4 us plus 18 steps of 0.2 us is 6.0 us, short of the end at 6.1 us
+    lines = cosim.check_commands(VDD, first=2.4e-6, interval=0.2e-6, last=6.0e-6)
+    assert "while checks <= 18" in lines

@@ -3,6 +3,7 @@
 import math
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -31,11 +32,18 @@ INPUT_LOADS = (("ref_clk", "12f"), ("fb_clk", "7f"), ("up", "5f"), ("dn", "5f"))
 # The settling run's own element lines, taken from loop.settling_deck so that both runs hold one circuit
 OSCILLATOR = ("xloop", "cphase", "bphase", "bdivide", "rdivide", "cdivide")
 
-# The first run ends a few reference periods after the release. The second holds the judged last 1 us
-# with 0.7 us to spare after the slowest lock seen (3.3 us at ss).
-START_STOP = 1.1e-6
-AFTER_RELEASE = 5.0e-6
+# The run is checked every CHECK_INTERVAL from FIRST_CHECK on and ends once pll_ctrl's locked is high
+# and the phase error has moved less than STOP_SPREAD, half the judge's 50 ps, over the judged last 1 us.
+# A loop that never gets there runs until LAST_STOP, 5 us after the release.
+FIRST_CHECK = 2.4e-6
+CHECK_INTERVAL = 0.2e-6
+LAST_STOP = 6.1e-6
+WINDOW = 1e-6
+STOP_SPREAD = 25e-12
 PHASE_ERROR = 5e-9
+
+# Steps of up to 500 ps between the detector's edges; the edges themselves take the usual steps
+MAX_STEP = 500e-12
 
 RUN = ("the settling run with pll_ctrl in d_cosim (behavioural oscillator and dividers, other blocks "
        "transistors, schematic)")
@@ -102,8 +110,9 @@ def logic_lines(vdd):
 
 
 def oscillator_lines(band_curve, delay, phase0):
-    """The loop instance, oscillator and dividers exactly as the plain settling run writes them."""
-    text = loop.settling_deck(band_curve, delay, 0.0, 1e-6, phase0)
+    """The loop instance, oscillator and dividers as the plain settling run writes them, with the
+    oscillator's phase held until detect rises."""
+    text = loop.settling_deck(band_curve, delay, 0.0, 1e-6, phase0, hold="detect")
     lines = [line for line in text.split("\n") if line.split()[:1] and line.split()[0] in OSCILLATOR]
     names = [line.split()[0] for line in lines]
     if sorted(names) != sorted(OSCILLATOR):
@@ -116,7 +125,49 @@ def saved_vectors():
     return " ".join(f"v({node})" for node in nodes)
 
 
-def cosim_deck(band_curve, delay, stop, phase0, name, max_step=100e-12):
+CHECK_VECTORS = "v(ref_clk) v(fb_clk) v(detect) v(locked)"
+PART = "cosim_part.txt"
+VERDICT = "cosim_verdict.raw"
+PROBLEM = "cosim_check.txt"
+
+
+def check_commands(vdd, first=FIRST_CHECK, interval=CHECK_INTERVAL, last=LAST_STOP):
+    """Control lines that pause the transient at each check and end it once check_run says so. Old
+    stop conditions are deleted before the next is set, and the transient is never resumed past its
+    end, since a resume there starts it again."""
+    count = int(math.floor((last - first) / interval + 1e-6)) + 1
+    if first + (count - 1) * interval >= last:
+        count -= 1
+    check = (f"shell PYTHONPATH={ROOT} {sys.executable} -m tilepll.cosim {PART} {VERDICT} {PROBLEM} {vdd:.4f}")
+    return [
+        f"let next = {first:.6e}",
+        "stop when time > $&next",
+        "run",
+        "let checks = 1",
+        f"while checks <= {count}",
+        "delete all",
+        f"shell rm -f {VERDICT}",
+        f"wrdata {PART} {CHECK_VECTORS}",
+        check,
+        f"load {VERDICT}",
+        "if verdict > 0.5",
+        "set finished",
+        "end",
+        "setplot tran1",
+        "if $?finished",
+        "break",
+        "end",
+        "let checks = checks + 1",
+        f"if checks <= {count}",
+        f"let next = next + {interval:.6e}",
+        "stop when time > $&next",
+        "end",
+        "resume",
+        "end",
+    ]
+
+
+def cosim_deck(band_curve, delay, stop, phase0, name, max_step=MAX_STEP, checked=False):
     vdd = decks.vdd()
     middle = vdd / 2
     return "\n".join([
@@ -127,11 +178,12 @@ def cosim_deck(band_curve, delay, stop, phase0, name, max_step=100e-12):
         # the loop starts from the preset voltage; before the bias runs, preset pulls toward its open ladder
         f".ic v(dphi)=0 v(vctrl)={middle:.4f} v(xloop.{loop.C1_NODE})={middle:.4f}",
         f".options method=trap klu {decks.CONVERGENCE}",
+        f".save {saved_vectors()}",
         f".tran 5p {stop:.6g} 0 {max_step:.3g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
+        *(check_commands(vdd, last=stop) if checked else ["run"]),
         f"wrdata {name}.txt {saved_vectors()}",
         "rusage",
         ".endc",
@@ -253,36 +305,68 @@ def start_phase(delay, phase_error, drift, edge):
     return float(numpy.mod(REFERENCE_HZ * (delay - phase_error - edge) - drift / loop.RATIO, 1.0))
 
 
+def settled_so_far(data, vdd):
+    """True when the run so far may end: pll_ctrl's locked rose after the release and is high, and over
+    the last WINDOW the phase error has moved less than STOP_SPREAD peak to peak. Anything not yet
+    there gives False, and a garbled waveform raises MeasurementError."""
+    if "time" not in data:
+        raise measure.MeasurementError("no time among the saved vectors")
+    time = numpy.asarray(data["time"], dtype=float)
+    detect, locked = column(data, "detect"), column(data, "locked")
+    for name, values in (("time", time), ("detect", detect), ("locked", locked), ("ref_clk", column(data, "ref_clk")),
+                         ("fb_clk", column(data, "fb_clk"))):
+        if len(values) != len(time) or len(values) < 2 or not numpy.all(numpy.isfinite(values)):
+            raise measure.MeasurementError(f"{name} is not a whole waveform of finite samples")
+    now = float(time[-1])
+    releases = measure.crossings(time, detect, vdd / 2, "rise")
+    if releases.size == 0 or now - releases[0] < WINDOW:
+        return False
+    if locked[-1] < vdd / 2 or measure.crossings(time, locked, vdd / 2, "rise").size == 0:
+        return False
+    ref_edges = loop.rising(data, "ref_clk")
+    ref_edges = ref_edges[(ref_edges > releases[0]) & (ref_edges > now - WINDOW)]
+    fb_edges = loop.rising(data, "fb_clk")
+    if ref_edges.size < round(WINDOW / loop.PERIOD) - 1 or fb_edges.size == 0:
+        return False
+    return bool(numpy.ptp(measure.phase_errors(ref_edges, fb_edges)) < STOP_SPREAD)
+
+
+def check_run(part, verdict, problem, vdd):
+    """Writes verdict (an ngspice raw file): 1 to end the run, 0 to go on. A waveform that cannot be
+    read ends the run too, with the reason in the problem file, and the bench then fails."""
+    try:
+        action = int(settled_so_far(waveform.read_wrdata(part), float(vdd)))
+        print(f"cosim check: {'ends the run' if action else 'goes on'}", flush=True)
+    except Exception as error:  # noqa: BLE001, any failure to judge must end the run and fail the bench
+        Path(problem).write_text(f"{error}\n")
+        print(f"cosim check cannot judge the run: {error}", flush=True)
+        action = 1
+    Path(verdict).write_text("Title: cosim check\nDate: none\nPlotname: verdict\nFlags: real\nNo. Variables: 1\n"
+                             f"No. Points: 1\nVariables:\n\t0\tverdict\tnotype\nValues:\n 0\t{action}\n")
+
+
 def settling_run(folder, band, band_curve, delay, phase_error=PHASE_ERROR):
-    """The settling run from reset with pll_ctrl acting. A first run up to the release gives the
-    oscillator's phase at the first reference edge after it, and the second run starts the divider so
-    that the feedback lags that edge by phase_error. Returns the settling judge's verdict and the
-    controller's."""
+    """The settling run from reset with pll_ctrl acting, in one transient. The oscillator's phase is held
+    until the release, so the divider's phase constant puts the feedback phase_error behind the
+    reference's edges there, and the run ends once the loop is judged settled. Returns the settling
+    judge's verdict and the controller's."""
     folder = Path(folder)
     vdd = decks.vdd()
     seconds = compile_controller(folder, band)
+    (folder / PROBLEM).unlink(missing_ok=True)
 
-    # The first run needs only the release and the oscillator's phase, both smooth before the detector
-    # acts, so it takes steps of up to 1 ns. That moves the phase by about 10 ps against 100 ps steps.
-    log, _ = sim.run(cosim_deck(band_curve, delay, START_STOP, 0.0, "cosim_start", 1e-9), folder, "cosim_start")
+    phase0 = start_phase(delay, phase_error, 0.0, loop.PERIOD / 4)
+    log, _ = sim.run(cosim_deck(band_curve, delay, LAST_STOP, phase0, "cosim", MAX_STEP, checked=True), folder, "cosim")
     seconds += sim.cpu_seconds(log)
-    start = waveform.read_wrdata(folder / "cosim_start.txt")
-    release = release_time(start, vdd)
-    edges = loop.rising(start, "ref_clk")
-    edges = edges[edges > release]
-    if edges.size == 0:
-        raise measure.MeasurementError(f"no reference edge between the release and {START_STOP * 1e6:.2f} us")
-    drift = float(numpy.interp(edges[0], start["time"], column(start, "dphi")))
-
-    stop = math.ceil((release + AFTER_RELEASE) / 100e-9) * 100e-9
-    phase0 = start_phase(delay, phase_error, drift, float(edges[0]))
-    log, _ = sim.run(cosim_deck(band_curve, delay, stop, phase0, "cosim"), folder, "cosim")
-    seconds += sim.cpu_seconds(log)
+    if (folder / PROBLEM).exists():
+        raise measure.MeasurementError(f"the check inside the settling run could not judge it: "
+                                       f"{(folder / PROBLEM).read_text().strip()}")
     data = waveform.read_wrdata(folder / "cosim.txt")
     release = release_time(data, vdd)
+    stop = float(data["time"][-1])
 
     settling = loop.judge_settling(data, release, stop, seconds)
-    settling = replace(settling, simulated_ns=(START_STOP + stop) * 1e9)
+    settling = replace(settling, simulated_ns=stop * 1e9)
     return settling, judge_controller(data, band, loop.COUNT, release, vdd)
 
 
@@ -295,3 +379,7 @@ def report(controller):
     figure("release_us", controller.release * 1e6, RUN)
     figure("start_error_ns", controller.start_error * 1e9, RUN)
     figure("controller_locked", int(controller.locked), RUN)
+
+
+if __name__ == "__main__":
+    check_run(*sys.argv[1:5])
