@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench at N = 20: the settling run on behavioural oscillator and dividers fitted at the corner,
-and ten reference cycles on transistors alone started in lock."""
+then one transistor run started in lock, whose first ten reference cycles are judged before the
+reference steps by 2 ns for the model comparison."""
 
 import os
 import sys
@@ -16,13 +17,16 @@ from tilepll.report import figure, note  # noqa: E402
 # the transistor run starts with the feedback this much later than its settled offset
 START_ERROR = 300e-12
 
+# reference cycles judged and measured before the step
+CYCLES_BEFORE_STEP = 10
+
 TUNED = "the oscillator runs (transistors, schematic)"
-CYCLES = "the ten-cycle run (transistors alone, schematic)"
+CYCLES = "the first ten cycles of the transistor run (transistors alone, schematic)"
 SETTLED = "the settling run (behavioural oscillator and dividers, other blocks transistors, schematic)"
 
 
-def check_cycles(run, aligned, settled_offset):
-    return loop.check_cycles(run, aligned, settled_offset)
+def check_cycles(run, aligned, settled_offset, until=None):
+    return loop.check_cycles(run, aligned, settled_offset, until)
 
 
 def main():
@@ -51,9 +55,15 @@ def main():
     figure("settling_locked", int(settling.locked), SETTLED)
     figure("settled_offset_ps", offset * 1e12, SETTLED)
 
-    # ten cycles on transistors alone
-    run = loop.start_in_lock(folder, "cycles", search.band, vctrl, offset + START_ERROR, 10, aligned)
-    reasons, ref_edges = check_cycles(run, aligned, offset)
+    # ten cycles on transistors alone, then the 2 ns reference step
+    first_error = offset + START_ERROR
+    run = comparison.stepped_run(folder, search.band, vctrl, aligned, first_error, before=CYCLES_BEFORE_STEP + 1,
+                                 saves=("v(clk_out)", "i(vsupply)"))
+    before_step = aligned - first_error + (CYCLES_BEFORE_STEP + 0.5) * loop.PERIOD
+    reasons, ref_edges = check_cycles(run, aligned, offset, until=before_step)
+    if len(ref_edges) != CYCLES_BEFORE_STEP + 1:
+        raise measure.MeasurementError(f"{len(ref_edges)} reference edges before the step, "
+                                       f"not {CYCLES_BEFORE_STEP + 1}")
     for reason in reasons:
         note(f"ten-cycle run: {reason}")
     power = measure.average_power(run.data["time"], -run.data["i(vsupply)"], decks.vdd(), ref_edges[-6], ref_edges[-1])
@@ -64,17 +74,19 @@ def main():
         figure("lock_time_us", settling.lock_time * 1e6, SETTLED)
     if numpy.isfinite(controller.locked_rise):
         figure("locked_rise_us", controller.locked_rise * 1e6, cosim.RUN)
-    figure("power_mw", power * 1e3, CYCLES + ", last five reference cycles")
-    # the model against transistors on a 2 ns reference step, both from the transistors' lock state
+    figure("power_mw", power * 1e3, CYCLES + ", last five reference cycles before the step")
+
+    # the model against transistors on the same run's 2 ns reference step, from the transistors' state
     tuned = {**curve.frequencies, **refined.frequencies}
     points = sorted((vctrl_point, hertz) for (code, vctrl_point), hertz in tuned.items() if code == search.band)
-    step = comparison.compare(folder, search.band, tuple(zip(*points)), vctrl, aligned, offset, delay, probe)
+    step = comparison.compare_run(folder, search.band, tuple(zip(*points)), vctrl, delay, probe, run)
     for line in step.notes:
         note(line)
     figure("model_error_pct", step.error_pct, "the 2 ns reference step on transistors alone, against the model "
            "fitted to this bench's tuning curve, divider delay, filter and pump runs")
 
-    parts = (search, curve, refined, probe, settling, run, step)
+    # the step's cost holds the transistor run's
+    parts = (search, curve, refined, probe, settling, step)
     seconds = sum(part.analysis_seconds for part in parts)
     figure("cpu_s", seconds)
     figure("cpu_s_per_ns", seconds / sum(part.simulated_ns for part in parts))
