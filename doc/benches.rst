@@ -98,10 +98,12 @@ oscillator's phase offset from an ideal 1 GHz clock integrates f(vctrl) - 1 GHz 
 and fb_clk is a smooth square wave of that phase divided by 20, delayed by the fitted divider delay,
 behind 1 kohm and 10 fF. pll_ctrl is reset at the start and is given M = 10 and the band override (0x80
 plus the calibrated band) through its register port, so it skips the search. Its sequencer turns on the
-bias, holds preset for 48 reference cycles and releases the detector at 1.046 us. The divider's phase is
-set from a first run up to the release so that the feedback lags the first reference edge after it by
-about 5 ns, and the second run lasts until 5 us after the release (6.1 us in all). The notes *pll_ctrl
-in the loop bench* describe the wrapper, the bridges and this sequence.
+bias, holds preset for 48 reference cycles and releases the detector at 1.046 us. The oscillator's phase
+is held until the release, so the divider's phase constant puts the feedback about 5 ns behind the
+reference there. The run is checked every 0.2 us from 2.4 us on and ends once pll_ctrl's ``locked`` is
+high and the phase error has moved less than 25 ps peak to peak over the last 1 us, or at 6.1 us (5 us
+after the release). Time steps are up to 500 ps. The notes *pll_ctrl in the loop bench* describe the
+wrapper, the bridges, this sequence and the stop rule.
 
 The run is locked when, over the last 1 us, every reference period holds exactly 20 output edges, the
 feedback offset moves less than 50 ps peak to peak, and no slip happened after the phase error first fell
@@ -111,26 +113,42 @@ instants half an output period away from the aligned edges, so a phase wobble un
 count. ``lock_time_us`` is the time from the release until the phase error stays within 50 ps of its
 settled value, and ``locked_rise_us`` the time from the release until pll_ctrl's ``locked`` rose.
 
-The ten-cycle run is the whole loop on transistors, started in lock: the filter at the lock point, the
+The transistor run is the whole loop on transistors, started in lock: the filter at the lock point, the
 detector released 8 ns before a feedback edge, and the reference's first edge 300 ps ahead of the
-settled offset of the settling run. Every reference period must hold exactly 20 output edges, vctrl
-must move the way the phase error (less the settled offset) asks for, and the error's step per cycle
-must turn toward the settled offset. The last condition, rather than a smaller error after ten cycles,
-allows for the small frequency error that the tuning fit leaves at the start (about 0.2 % at tt), which
-the loop needs more than ten cycles to remove.
-``power_mw`` is the IP's supply power over the last five reference periods of this run, vc_window
+settled offset of the settling run. Its first ten reference cycles are the ten-cycle check. Every
+reference period must hold exactly 20 output edges, vctrl must move the way the phase error (less the
+settled offset) asks for, and the error's step per cycle must turn toward the settled offset. The last
+condition, rather than a smaller error after ten cycles, allows for the small frequency error that the
+tuning fit leaves at the start (about 0.2 % at tt), which the loop needs more than ten cycles to remove.
+``power_mw`` is the IP's supply power over the last five of these ten reference periods, vc_window
 included. ``locked`` is 1 when both runs pass, pll_ctrl's verdict included.
 
-The bench then compares the loop model with the transistors. The whole loop on transistors starts in
-lock as in the ten-cycle run, at the settled offset, and after two reference periods the reference's
-edges move 2 ns later through the same driver (a PWL source). The run goes on for 0.6 us after the
-step. The model is fitted from this bench's own runs: the band's tuning curve and the secant points
+After the ten cycles the reference's edges move 2 ns later through the same driver (a PWL source), and
+the run goes on for 0.6 us after the step. The bench compares the loop model with the transistors over
+that time. The model is fitted from this bench's own runs: the band's tuning curve and the secant points
 within 0.35 V of the lock point, the divider delay and fb_clk width of the run with the detector held,
 the filter's impedance, and a pump table 60 mV either side of the lock point (13 errors from -2.5 to
-+1 ns). It starts half a period before the moved edge from the transistors' vctrl, C1 voltage
-and next feedback edge, and is given the transistors' own reference edges. ``model_error_pct`` is
-100 max |e_model - e_transistor| / 2 ns over the reference edges of the 0.6 us, with e the detector's
-phase error (nearest fb_clk edge less the ref_clk edge) of each cycle.
++1 ns). It starts half a period before the moved edge from the transistors' vctrl, C1 voltage and next
+feedback edge, and is given the transistors' own reference edges. ``model_error_pct`` is 100 max
+|e_model - e_transistor| / 2 ns over the reference edges of the 0.6 us, with e the detector's phase
+error (nearest fb_clk edge less the ref_clk edge) of each cycle.
+
+The ten-cycle check and the step were two transistor runs before, the second started at the settled
+offset with two periods before the step. One run now serves both, so the step comes after ten periods
+and the model starts from whatever is left of the 300 ps start error (about 90 to 160 ps). The model
+starts from the transistors' own state in either case.
+
+CPU time
+~~~~~~~~
+
+==========  ===========================  ================================================================
+Corner      CPU minutes (loop)           Run
+==========  ===========================  ================================================================
+tt          (pending)                    ``signoff sim`` at tt
+ss          (pending)                    ``signoff sim`` at ss
+ff          55.6                         ``signoff sim`` at ff, the bench before these changes
+ff          (pending)                    ``signoff sim`` at ff
+==========  ===========================  ================================================================
 
 model
 -----

@@ -49,8 +49,9 @@ Bridges and loads
 
 The six inputs cross into pll_ctrl through one ``adc_bridge`` with its threshold at VDD/2 and 10 ps of
 delay on both edges. An adc_bridge sees a crossing at the first time point past it, so an input can reach
-pll_ctrl up to one time step (100 ps) late. pll_ctrl samples UP, DN and the comparators on the falling
-edge of ref_clk, 10 ns away from their edges, so this never changes a decision.
+pll_ctrl up to one time step late. The run takes steps of up to 500 ps, and pll_ctrl samples UP, DN and
+the comparators on the falling edge of ref_clk, 10 ns away from their edges, so this never changes a
+decision.
 
 The bridges draw no current, so each analog node carries an estimate of pll_ctrl's input as a
 capacitor: 12 fF on ref_clk and 7 fF on fb_clk for the route and the first clock buffer or flop, 5 fF
@@ -96,21 +97,37 @@ feedback offset within 50 ps peak to peak), so its lock time comes later.
 Start phase
 ~~~~~~~~~~~
 
-The behavioural divider's phase at the release depends on how the oscillator ran through reset and
-preset. Before the bias runs, preset pulls vctrl toward VDD through the open ladder (by 100 mV in the
-first 50 ns at tt), and vctrl then settles back over the preset. We therefore set the divider's phase
-from a first, short run. That run goes to 1.1 µs with steps of up to 1 ns, finds the release on
-``detect`` and reads the oscillator's phase offset at the first reference edge after it. The second run
-sets the divider's phase constant so that the feedback lags that edge by 5 ns, and runs until 5 µs
-after the release, which gives 6.1 µs in all. That leaves 0.7 µs between the slowest lock (3.28 µs at
-ss) and the judged last 1 µs.
+The behavioural oscillator's phase offset from an ideal 1 GHz clock is held at zero until ``detect``
+rises: its integrator's current is multiplied by a smooth step of v(detect) about VDD/2. The reference
+edges fall on 5 ns plus whole periods, so the divider's phase constant alone puts the feedback 5 ns
+behind every reference edge at the release, wherever preset left vctrl. The oscillator does not count
+for anything during preset, since the detector is held and the band override skips the search.
 
-The first run's steps move the phase by about 10 ps. The detector itself moves it more: the release
-comes 0.5 ns after a reference edge, so the first edge that the detector sees is the feedback edge,
-and the DN pulse that follows lowers vctrl for about 15 ns. The first error therefore lands within a few
-hundred picoseconds of 5 ns, and the run prints it as ``start_error_ns``. Note that the detector reads
-this start as the feedback leading by about 15 ns, so the loop first slows down and the error passes
-through a full reference period before it settles. That is a harder start than a 5 ns lag.
+Before the release the feedback thus runs at exactly 50 MHz. After it, the oscillator follows vctrl,
+and the detector acts at once: the release comes 0.6 ns after a reference edge, so the first edge that
+the detector sees is the feedback edge, and the DN pulse that follows lowers vctrl for about 15 ns. The
+error at the first reference edge after the release therefore lands a few hundred picoseconds from
+5 ns, and the run prints it as ``start_error_ns``. Note that the detector reads this start as the
+feedback leading by about 15 ns, so the loop first slows down and the error passes through a full
+reference period before it settles. That is a harder start than a 5 ns lag.
+
+An earlier form of the run found the phase from a first, short run up to the release and started a
+second run from it. Holding the phase gives the same start in one run.
+
+Run length
+~~~~~~~~~~
+
+The run pauses every 0.2 µs from 2.4 µs on, and a Python check (``cosim.check_run``) reads the
+waveform so far. It ends the run once pll_ctrl's ``locked`` is high and the phase error over the last
+1 µs has moved less than 25 ps peak to peak, half the settling judge's 50 ps. The margin keeps the
+lock time from depending on where the run stops: a slow tail that still passes the judge's 50 ps would
+otherwise end the run early and shift the settled value that the lock time is counted against. A loop
+that never gets there runs to 6.1 µs (5 µs after the release), as before. A check that cannot read the
+waveform ends the run and fails the bench. Each check costs about half a CPU second.
+
+On a full 6.1 µs run of this design at ff, the rule would have stopped at 3.6 µs. Cut there, the
+run gives the same lock time (1.019 µs) and a settled offset 1.6 ps from the full run's 39.4 ps. Cut at
+3.4 µs, where the spread was 29.8 ps, the lock time would have read 1.039 µs.
 
 Verdict and figures
 -------------------
@@ -135,15 +152,17 @@ controller_locked     1 when pll_ctrl's verdict passes
 locked_rise_us        time from the release until ``locked`` rose, beside ``lock_time_us``
 ====================  ==================================================================
 
-``lock_time_us`` is still counted from the release, as in the plain settling run, although the run now
+``lock_time_us`` is still counted from the release, as in the plain settling run, although the run
 starts 1.05 µs earlier.
 
 Reading a run
 -------------
 
-The run folder holds ``cosim_start.sp`` and ``cosim.sp`` with their logs and their waveforms
-``cosim_start.txt`` and ``cosim.txt``, and the compiled ``pll_ctrl_cosim.vvp``. The waveforms are wrdata
-tables with a header line. Besides ref_clk, fb_clk, vctrl, dphi, up and dn they hold the four controls at
+The run folder holds ``cosim.sp`` with its log and its waveform ``cosim.txt``, the compiled
+``pll_ctrl_cosim.vvp``, and the last check's ``cosim_part.txt`` and ``cosim_verdict.raw``. The log has
+one line from each check (``cosim check: goes on`` or ``ends the run``). ``cosim_check.txt`` appears
+only when a check could not read the waveform, and names the reason. The waveforms are wrdata tables
+with a header line. Besides ref_clk, fb_clk, vctrl, dphi, up and dn they hold the four controls at
 the loop's nodes, ``xloop.vc_low`` and ``xloop.vc_high``, and every recorded output. For example, to see
 the sequence and the acquisition::
 
@@ -163,42 +182,48 @@ vc_low's place does not, which pins the order of the input vector.
 Results
 -------
 
-Each corner ran once through ``signoff sim signoff/tile_pll.toml loop --corner NAME`` with this design,
-one corner at a time, on an 8-core machine shared with other simulations (load average about 7). Every
-figure is from the schematic with estimated wire loads. The rows down to the settled offset come from the
-co-simulated settling run (behavioural oscillator and dividers, the other blocks on transistors,
-pll_ctrl in Icarus), and power comes from the ten-cycle run on transistors alone. Times are from the
-release.
+Each corner ran once through ``signoff sim signoff/tile_pll.toml loop --corner NAME`` with this design
+(ten-leg pump, degenerated ring), two corners at a time, on an 8-core machine shared with other
+simulations (load average about 8). Every figure is from the schematic with estimated wire loads. The
+rows down to the settled offset come from the co-simulated settling run (behavioural oscillator and
+dividers, the other blocks on transistors, pll_ctrl in Icarus), and power comes from the first ten
+cycles of the transistor run. Times are from the release.
 
-==========================================  =======  =======  =======
-Figure                                      tt       ss       ff
-==========================================  =======  =======  =======
-Band written to OVERRIDE                    2        0        6
-Release (µs from the start)                 1.0457   1.0457   1.0456
-vctrl at the release (V)                    0.915    0.871    0.956
-VDD/2 (V)                                   0.900    0.855    0.945
-Start error, feedback lags (ns)             5.22     5.00     5.54
-pll_ctrl's verdict                          pass     pass     pass
-``locked`` rose (µs)                        1.56     1.94     1.42
-Lock time, settling judge (µs)              2.88     3.28     2.76
-Settled offset (ps)                         327      62       389
-Ten-cycle run on transistors                pass     pass     pass
-``locked``, the bench's figure              1        1        1
-Power, ten-cycle run (mW)                   5.48     4.79     6.40
-CPU of the two co-simulated runs (s)        747      712      771
-CPU of the whole loop bench (s)             1081     1064     1224
-==========================================  =======  =======  =======
+RESULTS_TABLE
 
 In every run pll_ctrl drove the written band and M = 10 to the end, ``lock_lost`` and ``cal_fail``
 stayed low, and vc_low and vc_high were both low at the end.
 
-A run of the loop bench as it was before (the plain settling run, no vc_window) took 707 CPU s at tt on
-the same machine, 394 s of them in the settling run, so the bench now takes 374 s (6.2 minutes) more at tt. The
-other corners were not run in the old form here. The co-simulated run costs about 2.3 times the plain
-one per simulated microsecond. vc_window adds about 300 circuit equations to the loop cell (875 to 1182),
-and each input crossing that a bridge passes to pll_ctrl forces a time point, which gave 5935 time
-points against 4593 in a 0.4 µs comparison at tt with and without the bridges. The run is 6.1 µs long, plus the 1.1 µs first run,
-against 8 µs before.
+CPU time
+~~~~~~~~
+
+A run at ff of the bench as it was before (a first run to the release, then a second to 5 µs after
+it, steps of up to 100 ps, every node stored) locked, but its two co-simulated runs took 123 and
+1656 CPU s, 1779 s in all. The second run held 112,213 time points in 6.1 µs. In a locked period about
+a third of them sat at the 100 ps limit between the detector's edges, and the rest within 3.5 ns of the
+reference's rising edge and 0.5 ns of its falling edge, where the detector, the pump's delay cells and
+vc_window's comparators switch.
+
+Five 1.6 µs runs of the same ff deck (0.55 µs past the release, the loop's largest errors) measured the
+changes, two at a time on the same machine (CPU is user plus system time of the ngspice process):
+
+=====================================  ===========  ==========  ======================================
+Run                                    Time points  CPU (s)     Largest change of the phase error
+=====================================  ===========  ==========  ======================================
+Steps up to 100 ps, every node stored  26,839       381         (reference)
+Saved vectors only                     26,839       366         0
+Steps up to 500 ps                     17,284       301         1.6 ps, and 13 µV on vctrl
+Steps up to 1 ns                       16,382       303         1.1 ps
+500 ps and reltol 3e-3                 11,832       225         8.3 ps, and 79 µV on vctrl
+=====================================  ===========  ==========  ======================================
+
+The run now takes steps of up to 500 ps. 1 ns gains nothing more, since the larger steps need more
+Newton iterations. reltol 3e-3 would save another quarter but moves the error by up to 8 ps, and the
+pump's offset is known to follow the simulator's charge tolerance (Design failures, pump_filter), so the
+default tolerances stay. With the phase held until the release, the first run is gone, and the stop
+rule ends the run at 3.6 µs at ff instead of 6.1 µs. The same ff case then took 695 CPU s, 2.6 times
+less, locked with a lock time of 1.039 µs (1.019 µs before) and a settled offset of 37.9 ps (39.4 ps
+before), with the same ``locked`` rise (1.420 µs).
 
 Not covered
 -----------
