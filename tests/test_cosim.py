@@ -420,3 +420,42 @@ def test_checks_stop_short_of_the_end():
     # 2.4 us plus 18 steps of 0.2 us is 6.0 us, short of the end at 6.1 us
     lines = cosim.check_commands(VDD, first=2.4e-6, interval=0.2e-6, last=6.0e-6)
     assert "while checks <= 18" in lines
+
+
+def checked_run(folder, locked_at):
+    """The check commands around ideal sources: the release at 0.1 us, the feedback 40 ps behind the
+    reference, and locked rising at locked_at (never when None). Returns the waveform and the log."""
+    locked = f"pwl(0 0 {locked_at:.6e} 0 {locked_at + 100e-12:.6e} {VDD})" if locked_at else "0"
+    deck = "\n".join([
+        "* checked run",
+        f"vref ref_clk 0 pulse(0 {VDD} 5n 50p 50p 9.95n 20n)",
+        f"vfb fb_clk 0 pulse(0 {VDD} 5.04n 50p 50p 9.95n 20n)",
+        f"vdetect detect 0 pwl(0 0 100n 0 100.1n {VDD})",
+        f"vlocked locked 0 {locked}",
+        ".tran 0.1n 2.05u 0 0.5n",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *cosim.check_commands(VDD, first=1.2e-6, interval=0.2e-6, last=2.05e-6),
+        f"wrdata checked.txt {cosim.CHECK_VECTORS}",
+        ".endc",
+        ".end",
+    ])
+    (folder / "checked.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "checked.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    return waveform.read_wrdata(folder / "checked.txt"), done.stdout + done.stderr
+
+
+def test_checked_run_ends_at_the_first_passing_check(tmp_path):
+    data, log = checked_run(tmp_path, 0.3e-6)
+    assert data["time"][-1] == pytest.approx(1.2e-6, abs=1e-9)
+    assert log.count("cosim check: ends the run") == 1
+    assert "cosim check: goes on" not in log
+
+
+def test_checked_run_goes_to_its_end_when_no_check_passes(tmp_path):
+    data, log = checked_run(tmp_path, None)
+    assert data["time"][-1] == pytest.approx(2.05e-6, abs=1e-12)
+    # checks at 1.2, 1.4, 1.6, 1.8 and 2.0 us
+    assert log.count("cosim check: goes on") == 5
+    assert numpy.all(numpy.diff(data["time"]) > 0)
