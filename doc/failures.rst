@@ -520,6 +520,17 @@ Start error read at the release
    edge. What remains comes from the DN pulse that the detector gives right after the release, and is
    printed as ``start_error_ns`` (5.22 ns at tt, 5.00 ns at ss, 5.54 ns at ff).
 
+Loop bench past its time-out at ff
+   With the ten-leg pump and the degenerated ring, a run of the loop bench at ff took longer than
+   signoff's 50 minutes and was stopped in the step run, so no row got a figure. The settling run,
+   pll_ctrl's verdict and the ten-cycle check had all passed by then (``locked = 1``, lock time
+   1.019 us, 8.14 mW). Its two co-simulated runs alone took 1779 CPU s, since the ten legs' resistor
+   strips and delay cells cost about 15 ms a time point, and the run took 100 ps steps between the
+   detector's edges for 6.1 us whatever the loop did. The co-simulated run now holds the oscillator's
+   phase until the release instead of a first run, takes steps of up to 500 ps, and ends once pll_ctrl's
+   ``locked`` is high and the error has settled to 25 ps over 1 us (695 CPU s at ff). The ten-cycle check
+   and the 2 ns step share one transistor run.
+
 Preset too short after the disabled state (open)
    A run of the co-simulated deck from its operating point with ``enable`` low, where the open ladder
    holds vctrl at VDD, reached the release with vctrl at 1.035 V at tt. The ladder's 2.8 kohm and the
