@@ -197,7 +197,7 @@ CURVE = (numpy.array([0.6, 0.9, 1.2]), numpy.array([0.8e9, 1.0e9, 1.25e9]))
 
 def test_deck_keeps_the_settling_run_circuit():
     deck = cosim.cosim_deck(CURVE, 250e-12, 2e-6, 0.1, "cosim").split("\n")
-    plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1, hold="detect").split("\n")
+    plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1, hold="phase_start").split("\n")
     for line in plain:
         if line.split()[:1] and line.split()[0] in cosim.OSCILLATOR:
             assert line in deck
@@ -238,6 +238,32 @@ def test_oscillator_phase_is_held_until_the_release(tmp_path, hold_at):
     assert phase[-1] == pytest.approx(0.25e9 * (300e-9 - hold_at - 50e-12), rel=2e-3)
 
 
+@pytest.mark.parametrize("release", [45.3e-9, 52.0e-9])
+def test_phase_starts_at_the_first_reference_edge_after_the_release(tmp_path, release):
+    deck = "\n".join([
+        "* phase start",
+        f"vref ref_clk 0 pulse(0 {VDD} 5n 50p 50p 9.95n 20n)",
+        f"vdetect detect 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {VDD})",
+        "asense [ref_clk detect] [d_ref_clk d_detect] threshold",
+        f".model threshold adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay=10p",
+        *cosim.start_lines(VDD),
+        ".tran 10p 120n 0 100p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata start.txt v(phase_start)",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "start.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "start.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    data = waveform.read_wrdata(tmp_path / "start.txt")
+    rises = measure.crossings(data["time"], data["v(phase_start)"], VDD / 2, "rise")
+    # the reference rises at 5 ns plus whole periods, so the first edge after the release is at 65 ns
+    assert rises == pytest.approx([65e-9 + 25e-12 + 20e-12 + 50e-12], abs=50e-12)
+
+
 def test_plain_settling_deck_has_no_hold():
     plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1)
     assert "detect) /" not in plain and "tanh(20" not in plain
@@ -253,6 +279,8 @@ def test_no_ideal_source_drives_the_loop():
             continue
         if words[0][0] == "v":
             driven |= {words[1], words[2]}
+        elif "[" not in words:
+            driven |= set(words[1:-1])
         else:
             outputs = line[line.rindex("[") + 1:line.rindex("]")].split()
             driven |= set(outputs)

@@ -111,8 +111,8 @@ def logic_lines(vdd):
 
 def oscillator_lines(band_curve, delay, phase0):
     """The loop instance, oscillator and dividers as the plain settling run writes them, with the
-    oscillator's phase held until detect rises."""
-    text = loop.settling_deck(band_curve, delay, 0.0, 1e-6, phase0, hold="detect")
+    oscillator's phase held until phase_start rises."""
+    text = loop.settling_deck(band_curve, delay, 0.0, 1e-6, phase0, hold="phase_start")
     lines = [line for line in text.split("\n") if line.split()[:1] and line.split()[0] in OSCILLATOR]
     names = [line.split()[0] for line in lines]
     if sorted(names) != sorted(OSCILLATOR):
@@ -121,8 +121,18 @@ def oscillator_lines(band_curve, delay, phase0):
 
 
 def saved_vectors():
-    nodes = ("ref_clk", "fb_clk", "vctrl", "dphi", "up", "dn", "xloop.vc_low", "xloop.vc_high", *OUTPUTS)
+    nodes = ("ref_clk", "fb_clk", "vctrl", "dphi", "up", "dn", "xloop.vc_low", "xloop.vc_high", "phase_start", *OUTPUTS)
     return " ".join(f"v({node})" for node in nodes)
+
+
+def start_lines(vdd):
+    """phase_start, which rises at the first rising edge of ref_clk that finds pll_ctrl's detect high."""
+    return [
+        "astart d_detect d_ref_clk null null d_phase_start null start_flop",
+        ".model start_flop d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p",
+        "aphase_start [d_phase_start] [phase_start] start_edge",
+        f".model start_edge dac_bridge out_low=0 out_high={vdd:.4f} out_undef=0 t_rise=100p t_fall=100p",
+    ]
 
 
 CHECK_VECTORS = "v(ref_clk) v(fb_clk) v(detect) v(locked)"
@@ -175,6 +185,8 @@ def cosim_deck(band_curve, delay, stop, phase0, name, max_step=MAX_STEP, checked
         loop.reference(loop.PERIOD / 4),
         *oscillator_lines(band_curve, delay, phase0),
         *logic_lines(vdd),
+        "* the oscillator's phase starts at the first reference edge after the release",
+        *start_lines(vdd),
         # the loop starts from the preset voltage; before the bias runs, preset pulls toward its open ladder
         f".ic v(dphi)=0 v(vctrl)={middle:.4f} v(xloop.{loop.C1_NODE})={middle:.4f}",
         f".options method=trap klu {decks.CONVERGENCE}",
@@ -347,9 +359,9 @@ def check_run(part, verdict, problem, vdd):
 
 def settling_run(folder, band, band_curve, delay, phase_error=PHASE_ERROR):
     """The settling run from reset with pll_ctrl acting, in one transient. The oscillator's phase is held
-    until the release, so the divider's phase constant puts the feedback phase_error behind the
-    reference's edges there, and the run ends once the loop is judged settled. Returns the settling
-    judge's verdict and the controller's."""
+    until the first reference edge after the release, so the divider's phase constant puts the feedback
+    phase_error behind it, and the run ends once the loop is judged settled. Returns the settling judge's
+    verdict and the controller's."""
     folder = Path(folder)
     vdd = decks.vdd()
     seconds = compile_controller(folder, band)
