@@ -99,8 +99,8 @@ and fb_clk is a smooth square wave of that phase divided by 20, delayed by the f
 behind 1 kohm and 10 fF. pll_ctrl is reset at the start and is given M = 10 and the band override (0x80
 plus the calibrated band) through its register port, so it skips the search. Its sequencer turns on the
 bias, holds preset for 48 reference cycles and releases the detector at 1.046 us. The oscillator's phase
-is held until the release, so the divider's phase constant puts the feedback about 5 ns behind the
-reference there. The run is checked every 0.2 us from 2.4 us on and ends once pll_ctrl's ``locked`` is
+is held until the first reference edge after the release, so the divider's phase constant puts the
+feedback 5 ns behind that edge. The run is checked every 0.2 us from 2.4 us on and ends once pll_ctrl's ``locked`` is
 high and the phase error has moved less than 25 ps peak to peak over the last 1 us, or at 6.1 us (5 us
 after the release). Time steps are up to 500 ps. The notes *pll_ctrl in the loop bench* describe the
 wrapper, the bridges, this sequence and the stop rule.

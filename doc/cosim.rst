@@ -97,22 +97,26 @@ feedback offset within 50 ps peak to peak), so its lock time comes later.
 Start phase
 ~~~~~~~~~~~
 
-The behavioural oscillator's phase offset from an ideal 1 GHz clock is held at zero until ``detect``
-rises: its integrator's current is multiplied by a smooth step of v(detect) about VDD/2. The reference
-edges fall on 5 ns plus whole periods, so the divider's phase constant alone puts the feedback 5 ns
-behind every reference edge at the release, wherever preset left vctrl. The oscillator does not count
-for anything during preset, since the detector is held and the band override skips the search.
+The behavioural oscillator's phase offset from an ideal 1 GHz clock is held at zero until the first
+rising edge of ref_clk after the release. A ``d_dff`` clocked by the bridged ref_clk samples pll_ctrl's
+detect and drives ``phase_start`` through a dac_bridge, and the phase integrator's current is
+multiplied by a smooth step of v(phase_start) about VDD/2. The reference edges fall on 5 ns plus whole
+periods, so the divider's phase constant alone puts the feedback 5 ns behind that edge, wherever
+preset left vctrl. The oscillator does not count for anything before it, since the detector is held
+during preset and the band override skips the search.
 
-Before the release the feedback thus runs at exactly 50 MHz. After it, the oscillator follows vctrl,
-and the detector acts at once: the release comes 0.6 ns after a reference edge, so the first edge that
-the detector sees is the feedback edge, and the DN pulse that follows lowers vctrl for about 15 ns. The
-error at the first reference edge after the release therefore lands a few hundred picoseconds from
-5 ns, and the run prints it as ``start_error_ns``. Note that the detector reads this start as the
-feedback leading by about 15 ns, so the loop first slows down and the error passes through a full
-reference period before it settles. That is a harder start than a 5 ns lag.
+Until that edge the feedback runs at exactly 50 MHz. The detector acts from the release, which comes
+0.6 ns after a reference edge, so the first edge that it sees is the feedback edge 5 ns after that
+reference edge, and the DN pulse that follows lowers vctrl for about 15 ns. The loop thus starts with
+the feedback 5 ns behind and vctrl a little low, and the run prints the error at the first reference
+edge after the release as ``start_error_ns``. Note that the detector reads this start as the feedback
+leading by about 15 ns, so the loop first slows down and the error passes through a full reference
+period before it settles. That is a harder start than a 5 ns lag.
 
 An earlier form of the run found the phase from a first, short run up to the release and started a
-second run from it. Holding the phase gives the same start in one run.
+second run from it, which left the start error a few hundred picoseconds from 5 ns. Holding the phase
+until the release itself (on detect) gave 7.0 ns at tt, since the oscillator then ran 19 ns at its
+preset frequency, about 47 MHz below 1 GHz, before the first edge.
 
 Run length
 ~~~~~~~~~~
