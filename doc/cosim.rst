@@ -115,8 +115,8 @@ period before it settles. That is a harder start than a 5 ns lag.
 
 An earlier form of the run found the phase from a first, short run up to the release and started a
 second run from it, which left the start error a few hundred picoseconds from 5 ns. Holding the phase
-until the release itself (on detect) gave 7.0 ns at tt, since the oscillator then ran 19 ns at its
-preset frequency, about 47 MHz below 1 GHz, before the first edge.
+until the release itself (on detect) gave 7.0 ns at tt, since the oscillator then ran for 19 ns at
+954 MHz or less before the first edge and fell 1.4 output cycles behind.
 
 Run length
 ~~~~~~~~~~
