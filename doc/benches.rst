@@ -134,21 +134,75 @@ feedback edge, and is given the transistors' own reference edges. ``model_error_
 error (nearest fb_clk edge less the ref_clk edge) of each cycle.
 
 The ten-cycle check and the step were two transistor runs before, the second started at the settled
-offset with two periods before the step. One run now serves both, so the step comes after ten periods
-and the model starts from whatever is left of the 300 ps start error (about 90 to 160 ps). The model
-starts from the transistors' own state in either case.
+offset with two periods before the step. One run now serves both, so the step comes after ten periods,
+and the model starts from whatever is left of the 300 ps start error then (89 ps at ff, 287 ps at tt,
+where the error first grew). The model starts from the transistors' own state in either case, but its
+figure now also covers the end of that correction. The two forms were not run side by side on this
+design.
 
 CPU time
 ~~~~~~~~
 
-==========  ===========================  ================================================================
-Corner      CPU minutes (loop)           Run
-==========  ===========================  ================================================================
-tt          (pending)                    ``signoff sim`` at tt
-ss          (pending)                    ``signoff sim`` at ss
-ff          55.6                         ``signoff sim`` at ff, the bench before these changes
-ff          (pending)                    ``signoff sim`` at ff
-==========  ===========================  ================================================================
+CPU seconds of the ngspice processes of one ``signoff sim signoff/tile_pll.toml loop --corner NAME``
+each, two corners at a time on the shared 8-core machine (load average 7 to 8 from other simulations,
+which makes the same run's CPU time vary by up to about 1.5 times).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - tt
+     - ss
+     - ff
+     - ff, before
+   * - Oscillator runs (search, curve, secant)
+     - TT_OSC
+     - SS_OSC
+     - 126
+     - 89
+   * - Transistor run with the detector held (50 ns)
+     - TT_PROBE
+     - SS_PROBE
+     - 78
+     - 79
+   * - Co-simulated settling run
+     - TT_COSIM
+     - SS_COSIM
+     - 668 (3.6 us)
+     - 1779 (1.1 and 6.1 us)
+   * - Ten-cycle run
+     - 
+     - 
+     - 
+     - 331
+   * - Transistor run with the step (ten cycles, then 0.6 us)
+     - TT_STEP
+     - SS_STEP
+     - 1116 (861 ns)
+     - not finished
+   * - Model fits (filter, pump table)
+     - TT_FITS
+     - SS_FITS
+     - 149
+     - 177
+   * - Whole bench (``cpu_s``)
+     - TT_TOTAL
+     - SS_TOTAL
+     - 2136 (35.6 min)
+     - 2455 (40.9 min) when stopped
+
+The ff run before these changes was the bench on the ten-leg pump and the degenerated ring. It passed
+the settling run, pll_ctrl's verdict and the ten-cycle check, and was stopped by signoff's 50-minute
+time-out during its 681 ns step run. At the merged run's 1.30 CPU s per ns that step run would have
+taken about 880 s, so the whole bench about 3340 s (56 minutes).
+
+The bench misses the aim of 15 CPU minutes a corner. The transistor run alone holds 860 ns at 20 ps
+steps, about 1.3 to 1.5 CPU s per simulated ns, so it takes 19 to 21 minutes by itself. Ten reference
+cycles and the 0.6 us after the step are what the rows need, and the 20 ps limit gives the 50 steps a
+1 GHz cycle that frequency counts need. The co-simulated run is the next largest part, and about two
+thirds of its time points fall within 4 ns of the reference's edges, where the detector, the pump's
+delay cells and vc_window switch. signoff's time-out for the bench is 70 minutes.
 
 model
 -----

@@ -224,10 +224,11 @@ Steps up to 1 ns                       16,382       303         1.1 ps
 The run now takes steps of up to 500 ps. 1 ns gains nothing more, since the larger steps need more
 Newton iterations. reltol 3e-3 would save another quarter but moves the error by up to 8 ps, and the
 pump's offset is known to follow the simulator's charge tolerance (Design failures, pump_filter), so the
-default tolerances stay. With the phase held until the release, the first run is gone, and the stop
-rule ends the run at 3.6 µs at ff instead of 6.1 µs. The same ff case then took 695 CPU s, 2.6 times
-less, locked with a lock time of 1.039 µs (1.019 µs before) and a settled offset of 37.9 ps (39.4 ps
-before), with the same ``locked`` rise (1.420 µs).
+default tolerances stay. With the phase held until the first reference edge after the release, the
+first run is gone, and the stop rule ends the run at 3.6 µs at ff instead of 6.1 µs. In the bench's ff
+run the co-simulated run then took 668 CPU s, 2.7 times less, and locked with a lock time of 1.040 µs
+(1.019 µs before), a settled offset of 37.6 ps (39.4 ps before), a start error of 5.19 ns (5.19 ns)
+and the same ``locked`` rise (1.420 µs).
 
 Not covered
 -----------

@@ -528,7 +528,7 @@ Loop bench past its time-out at ff
    strips and delay cells cost about 15 ms a time point, and the run took 100 ps steps between the
    detector's edges for 6.1 us whatever the loop did. The co-simulated run now holds the oscillator's
    phase until the release instead of a first run, takes steps of up to 500 ps, and ends once pll_ctrl's
-   ``locked`` is high and the error has settled to 25 ps over 1 us (695 CPU s at ff). The ten-cycle check
+   ``locked`` is high and the error has settled to 25 ps over 1 us (668 CPU s at ff). The ten-cycle check
    and the 2 ns step share one transistor run.
 
 Preset too short after the disabled state (open)
