@@ -1,5 +1,6 @@
 """Known answers for the co-simulated settling run: logic levels read from bridge outputs, the
-controller's verdict, the divider's start phase, the deck's drivers, and the wrapper in ngspice."""
+controller's verdict, the divider's start phase and the held oscillator phase, the deck's drivers, the
+check that ends the run, and the wrapper in ngspice."""
 
 import math
 import subprocess
