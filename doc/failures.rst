@@ -560,6 +560,18 @@ Loop bench past its time-out at ff
    ``locked`` is high and the error has settled to 25 ps over 1 us (668 CPU s at ff). The ten-cycle check
    and the 2 ns step share one transistor run.
 
+Ring slower in the loop than in the oscillator runs at ss (open)
+   At ss the ten-cycle check failed (output edges per reference period 20, 19, 20, 20, 19, ...), so
+   ``locked`` was 0, and the model missed the 2 ns step by 65 %. The settling run and pll_ctrl's verdict
+   passed. The oscillator runs put 1 GHz of band 0 at 0.805 V, but the transistor run with the detector
+   held at that vctrl ran at 978 MHz from 20 to 50 ns (output periods of 1018 to 1027 ps, after 873, 951
+   and 979 ps in the first three). The oscillator runs read the ring from 2 ns to 10.4 ns, while it is
+   still fast after its start. At tt and ff the same run was 0.36 % and 0.17 % slow. The transistor run
+   thus started 2.2 % slow, its error grew by 437 ps in the first period, and the model, fitted to the
+   same fast curve, could not follow it. This is the ring's slow start that the strike bench also meets.
+   It is not fixed here. The oscillator runs need to read the ring after it has settled, or the lock
+   point and the curve need a correction from the run with the detector held, as the strike bench makes.
+
 Preset too short after the disabled state (open)
    A run of the co-simulated deck from its operating point with ``enable`` low, where the open ladder
    holds vctrl at VDD, reached the release with vctrl at 1.035 V at tt. The ladder's 2.8 kohm and the
