@@ -223,18 +223,18 @@ which makes the same run's CPU time vary by up to about 1.5 times).
      - ff
      - ff, before
    * - Oscillator runs (search, curve, secant)
-     - TT_OSC
-     - SS_OSC
+     - 93
+     - 322
      - 126
      - 89
    * - Transistor run with the detector held (50 ns)
-     - TT_PROBE
-     - SS_PROBE
+     - 61
+     - 70
      - 78
      - 79
    * - Co-simulated settling run
-     - TT_COSIM
-     - SS_COSIM
+     - 848 (4.0 us)
+     - 708 (4.2 us)
      - 668 (3.6 us)
      - 1779 (1.1 and 6.1 us)
    * - Ten-cycle run
@@ -243,20 +243,24 @@ which makes the same run's CPU time vary by up to about 1.5 times).
      - 
      - 331
    * - Transistor run with the step (ten cycles, then 0.6 us)
-     - TT_STEP
-     - SS_STEP
+     - 1210 (861 ns)
+     - 1083 (871 ns)
      - 1116 (861 ns)
      - not finished
    * - Model fits (filter, pump table)
-     - TT_FITS
-     - SS_FITS
+     - 131
+     - 184
      - 149
      - 177
    * - Whole bench (``cpu_s``)
-     - TT_TOTAL
-     - SS_TOTAL
+     - 2344 (39.1 min)
+     - 2368 (39.5 min)
      - 2136 (35.6 min)
      - 2455 (40.9 min) when stopped
+
+At ss three of the band search's single-point oscillator runs (bands 1, 2 and 4) took 50 to 72 s each
+against about 5 s for the others, with an average step of 2.7 ps against their 6.9 ps limit. The cause
+was not looked into.
 
 The ff run before these changes was the bench on the ten-leg pump and the degenerated ring. It passed
 the settling run, pll_ctrl's verdict and the ten-cycle check, and was stopped by signoff's 50-minute

@@ -193,10 +193,33 @@ rows down to the settled offset come from the co-simulated settling run (behavio
 dividers, the other blocks on transistors, pll_ctrl in Icarus), and power comes from the first ten
 cycles of the transistor run. Times are from the release.
 
-RESULTS_TABLE
+==========================================  =======  =======  =======
+Figure                                      tt       ss       ff
+==========================================  =======  =======  =======
+Band written to OVERRIDE                    2        0        4
+Release (µs from the start)                 1.0457   1.0457   1.0456
+vctrl at the release (V)                    0.915    0.871    0.956
+Start error, feedback lags (ns)             5.49     4.78     5.19
+pll_ctrl's verdict                          pass     pass     pass
+``locked`` rose (µs)                        1.38     1.68     1.42
+Lock time, settling judge (µs)              1.64     1.88     1.04
+Settled offset (ps)                         145      45       38
+Run ended at (µs from the start)            4.0      4.2      3.6
+Ten-cycle check on transistors              pass     fail     pass
+``locked``, the bench's figure              1        0        1
+Power, first ten cycles (mW)                6.95     5.59     8.13
+Model error on the 2 ns step (%)            9.4      64.9     2.1
+CPU of the co-simulated run (s)             848      708      668
+CPU of the whole loop bench (s)             2344     2368     2136
+==========================================  =======  =======  =======
+
+At ss the ten-cycle check failed, because the ring runs 2.2 % slower in the loop than the oscillator
+runs say (Design failures, Loop bench), so the bench's ``locked`` is 0 there although the settling run
+and pll_ctrl's verdict pass.
 
 In every run pll_ctrl drove the written band and M = 10 to the end, ``lock_lost`` and ``cal_fail``
-stayed low, and vc_low and vc_high were both low at the end.
+stayed low, and vc_low and vc_high were both low at the end. The run ended through the stop rule at
+every corner, after 9, 10 and 7 checks (tt, ss, ff).
 
 CPU time
 ~~~~~~~~
