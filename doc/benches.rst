@@ -206,8 +206,8 @@ where the error first grew). The model starts from the transistors' own state in
 figure now also covers the end of that correction. The two forms were not run side by side on this
 design.
 
-CPU time
-~~~~~~~~
+Loop bench CPU time
+~~~~~~~~~~~~~~~~~~~
 
 CPU seconds of the ngspice processes of one ``signoff sim signoff/tile_pll.toml loop --corner NAME``
 each, two corners at a time on the shared 8-core machine (load average 7 to 8 from other simulations,
