@@ -164,10 +164,12 @@ oscillator's phase offset from an ideal 1 GHz clock integrates f(vctrl) - 1 GHz 
 and fb_clk is a smooth square wave of that phase divided by 20, delayed by the fitted divider delay,
 behind 1 kohm and 10 fF. pll_ctrl is reset at the start and is given M = 10 and the band override (0x80
 plus the calibrated band) through its register port, so it skips the search. Its sequencer turns on the
-bias, holds preset for 48 reference cycles and releases the detector at 1.046 us. The divider's phase is
-set from a first run up to the release so that the feedback lags the first reference edge after it by
-about 5 ns, and the second run lasts until 5 us after the release (6.1 us in all). The notes *pll_ctrl
-in the loop bench* describe the wrapper, the bridges and this sequence.
+bias, holds preset for 48 reference cycles and releases the detector at 1.046 us. The oscillator's phase
+is held until the first reference edge after the release, so the divider's phase constant puts the
+feedback 5 ns behind that edge. The run is checked every 0.2 us from 2.4 us on and ends once pll_ctrl's ``locked`` is
+high and the phase error has moved less than 25 ps peak to peak over the last 1 us, or at 6.1 us (5 us
+after the release). Time steps are up to 500 ps. The notes *pll_ctrl in the loop bench* describe the
+wrapper, the bridges, this sequence and the stop rule.
 
 The run is locked when, over the last 1 us, every reference period holds exactly 20 output edges, the
 feedback offset moves less than 50 ps peak to peak, and no slip happened after the phase error first fell
@@ -177,26 +179,100 @@ instants half an output period away from the aligned edges, so a phase wobble un
 count. ``lock_time_us`` is the time from the release until the phase error stays within 50 ps of its
 settled value, and ``locked_rise_us`` the time from the release until pll_ctrl's ``locked`` rose.
 
-The ten-cycle run is the whole loop on transistors, started in lock: the filter at the lock point, the
+The transistor run is the whole loop on transistors, started in lock: the filter at the lock point, the
 detector released 8 ns before a feedback edge, and the reference's first edge 300 ps ahead of the
-settled offset of the settling run. Every reference period must hold exactly 20 output edges, vctrl
-must move the way the phase error (less the settled offset) asks for, and the error's step per cycle
-must turn toward the settled offset. The last condition, rather than a smaller error after ten cycles,
-allows for the small frequency error that the tuning fit leaves at the start (about 0.2 % at tt), which
-the loop needs more than ten cycles to remove.
-``power_mw`` is the IP's supply power over the last five reference periods of this run, vc_window
+settled offset of the settling run. Its first ten reference cycles are the ten-cycle check. Every
+reference period must hold exactly 20 output edges, vctrl must move the way the phase error (less the
+settled offset) asks for, and the error's step per cycle must turn toward the settled offset. The last
+condition, rather than a smaller error after ten cycles, allows for the small frequency error that the
+tuning fit leaves at the start (about 0.2 % at tt), which the loop needs more than ten cycles to remove.
+``power_mw`` is the IP's supply power over the last five of these ten reference periods, vc_window
 included. ``locked`` is 1 when both runs pass, pll_ctrl's verdict included.
 
-The bench then compares the loop model with the transistors. The whole loop on transistors starts in
-lock as in the ten-cycle run, at the settled offset, and after two reference periods the reference's
-edges move 2 ns later through the same driver (a PWL source). The run goes on for 0.6 us after the
-step. The model is fitted from this bench's own runs: the band's tuning curve and the secant points
+After the ten cycles the reference's edges move 2 ns later through the same driver (a PWL source), and
+the run goes on for 0.6 us after the step. The bench compares the loop model with the transistors over
+that time. The model is fitted from this bench's own runs: the band's tuning curve and the secant points
 within 0.35 V of the lock point, the divider delay and fb_clk width of the run with the detector held,
 the filter's impedance, and a pump table 60 mV either side of the lock point (13 errors from -2.5 to
-+1 ns). It starts half a period before the moved edge from the transistors' vctrl, C1 voltage
-and next feedback edge, and is given the transistors' own reference edges. ``model_error_pct`` is
-100 max |e_model - e_transistor| / 2 ns over the reference edges of the 0.6 us, with e the detector's
-phase error (nearest fb_clk edge less the ref_clk edge) of each cycle.
++1 ns). It starts half a period before the moved edge from the transistors' vctrl, C1 voltage and next
+feedback edge, and is given the transistors' own reference edges. ``model_error_pct`` is 100 max
+|e_model - e_transistor| / 2 ns over the reference edges of the 0.6 us, with e the detector's phase
+error (nearest fb_clk edge less the ref_clk edge) of each cycle.
+
+The ten-cycle check and the step were two transistor runs before, the second started at the settled
+offset with two periods before the step. One run now serves both, so the step comes after ten periods,
+and the model starts from whatever is left of the 300 ps start error then (89 ps at ff, 287 ps at tt,
+where the error first grew). The model starts from the transistors' own state in either case, but its
+figure now also covers the end of that correction. The two forms were not run side by side on this
+design.
+
+Loop bench CPU time
+~~~~~~~~~~~~~~~~~~~
+
+CPU seconds of the ngspice processes of one ``signoff sim signoff/tile_pll.toml loop --corner NAME``
+each, two corners at a time on the shared 8-core machine (load average 7 to 8 from other simulations,
+which makes the same run's CPU time vary by up to about 1.5 times).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - tt
+     - ss
+     - ff
+     - ff, before
+   * - Oscillator runs (search, curve, secant)
+     - 93
+     - 322
+     - 126
+     - 89
+   * - Transistor run with the detector held (50 ns)
+     - 61
+     - 70
+     - 78
+     - 79
+   * - Co-simulated settling run
+     - 848 (4.0 us)
+     - 708 (4.2 us)
+     - 668 (3.6 us)
+     - 1779 (1.1 and 6.1 us)
+   * - Ten-cycle run
+     - 
+     - 
+     - 
+     - 331
+   * - Transistor run with the step (ten cycles, then 0.6 us)
+     - 1210 (861 ns)
+     - 1083 (871 ns)
+     - 1116 (861 ns)
+     - not finished
+   * - Model fits (filter, pump table)
+     - 131
+     - 184
+     - 149
+     - 177
+   * - Whole bench (``cpu_s``)
+     - 2344 (39.1 min)
+     - 2368 (39.5 min)
+     - 2136 (35.6 min)
+     - 2455 (40.9 min) when stopped
+
+At ss three of the band search's single-point oscillator runs (bands 1, 2 and 4) took 50 to 72 s each
+against about 5 s for the others, with an average step of 2.7 ps against their 6.9 ps limit. The cause
+was not looked into.
+
+The ff run before these changes was the bench on the ten-leg pump and the degenerated ring. It passed
+the settling run, pll_ctrl's verdict and the ten-cycle check, and was stopped by signoff's 50-minute
+time-out during its 681 ns step run. At the merged run's 1.30 CPU s per ns that step run would have
+taken about 880 s, so the whole bench about 3340 s (56 minutes).
+
+The bench misses the aim of 15 CPU minutes a corner. The transistor run alone holds 860 ns at 20 ps
+steps, about 1.3 to 1.5 CPU s per simulated ns, so it takes 19 to 21 minutes by itself. Ten reference
+cycles and the 0.6 us after the step are what the rows need, and the 20 ps limit gives the 50 steps a
+1 GHz cycle that frequency counts need. The co-simulated run is the next largest part, and about two
+thirds of its time points fall within 4 ns of the reference's edges, where the detector, the pump's
+delay cells and vc_window switch. signoff's time-out for the bench is 70 minutes.
 
 model
 -----

@@ -610,6 +610,29 @@ Start error read at the release
    edge. What remains comes from the DN pulse that the detector gives right after the release, and is
    printed as ``start_error_ns`` (5.22 ns at tt, 5.00 ns at ss, 5.54 ns at ff).
 
+Loop bench past its time-out at ff
+   With the ten-leg pump and the degenerated ring, a run of the loop bench at ff took longer than
+   signoff's 50 minutes and was stopped in the step run, so no row got a figure. The settling run,
+   pll_ctrl's verdict and the ten-cycle check had all passed by then (``locked = 1``, lock time
+   1.019 us, 8.14 mW). Its two co-simulated runs alone took 1779 CPU s, since the ten legs' resistor
+   strips and delay cells cost about 15 ms a time point, and the run took 100 ps steps between the
+   detector's edges for 6.1 us whatever the loop did. The co-simulated run now holds the oscillator's
+   phase until the release instead of a first run, takes steps of up to 500 ps, and ends once pll_ctrl's
+   ``locked`` is high and the error has settled to 25 ps over 1 us (668 CPU s at ff). The ten-cycle check
+   and the 2 ns step share one transistor run.
+
+Ring slower in the loop than in the oscillator runs at ss (open)
+   At ss the ten-cycle check failed (output edges per reference period 20, 19, 20, 20, 19, ...), so
+   ``locked`` was 0, and the model missed the 2 ns step by 65 %. The settling run and pll_ctrl's verdict
+   passed. The oscillator runs put 1 GHz of band 0 at 0.805 V, but the transistor run with the detector
+   held at that vctrl ran at 978 MHz from 20 to 50 ns (output periods of 1018 to 1027 ps, after 873, 951
+   and 979 ps in the first three). The oscillator runs read the ring from 2 ns to 10.4 ns, while it is
+   still fast after its start. At tt and ff the same run was 0.36 % and 0.17 % slow. The transistor run
+   thus started 2.2 % slow, its error grew by 437 ps in the first period, and the model, fitted to the
+   same fast curve, could not follow it. This is the ring's slow start that the strike bench also meets.
+   It is not fixed here. The oscillator runs need to read the ring after it has settled, or the lock
+   point and the curve need a correction from the run with the detector held, as the strike bench makes.
+
 Preset too short after the disabled state (open)
    A run of the co-simulated deck from its operating point with ``enable`` low, where the open ladder
    holds vctrl at VDD, reached the release with vctrl at 1.035 V at tt. The ladder's 2.8 kohm and the

@@ -1,5 +1,6 @@
 """Known answers for the co-simulated settling run: logic levels read from bridge outputs, the
-controller's verdict, the divider's start phase, the deck's drivers, and the wrapper in ngspice."""
+controller's verdict, the divider's start phase and the held oscillator phase, the deck's drivers, the
+check that ends the run, and the wrapper in ngspice."""
 
 import math
 import subprocess
@@ -197,10 +198,76 @@ CURVE = (numpy.array([0.6, 0.9, 1.2]), numpy.array([0.8e9, 1.0e9, 1.25e9]))
 
 def test_deck_keeps_the_settling_run_circuit():
     deck = cosim.cosim_deck(CURVE, 250e-12, 2e-6, 0.1, "cosim").split("\n")
-    plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1).split("\n")
+    plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1, hold="phase_start").split("\n")
     for line in plain:
         if line.split()[:1] and line.split()[0] in cosim.OSCILLATOR:
             assert line in deck
+
+
+def held_phase_run(folder, hold_at):
+    """The oscillator's lines alone, with vctrl at 1.2 V (1.25 GHz on CURVE) and the hold node rising
+    at hold_at. Returns the waveform."""
+    lines = [line for line in loop.settling_deck(CURVE, 250e-12, 0.0, 1e-6, 0.1, hold="detect").split("\n")
+             if line.split()[:1] and line.split()[0] in ("cphase", "bphase")]
+    deck = "\n".join([
+        "* held phase",
+        f".param vdd={VDD}",
+        "vctrl vctrl 0 1.2",
+        f"vdetect detect 0 pwl(0 0 {hold_at:.6e} 0 {hold_at + 100e-12:.6e} {VDD})",
+        *lines,
+        ".ic v(dphi)=0",
+        ".tran 1n 300n 0 1n",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata held.txt v(dphi)",
+        ".endc",
+        ".end",
+    ])
+    (folder / "held.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "held.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    return waveform.read_wrdata(folder / "held.txt")
+
+
+@pytest.mark.parametrize("hold_at", [100e-9, 200e-9])
+def test_oscillator_phase_is_held_until_the_release(tmp_path, hold_at):
+    data = held_phase_run(tmp_path, hold_at)
+    time, phase = data["time"], data["v(dphi)"]
+    assert numpy.max(numpy.abs(phase[time < hold_at])) < 1e-3
+    # 0.25 GHz above the ideal clock from the release on
+    assert phase[-1] == pytest.approx(0.25e9 * (300e-9 - hold_at - 50e-12), rel=2e-3)
+
+
+@pytest.mark.parametrize("release", [45.3e-9, 52.0e-9])
+def test_phase_starts_at_the_first_reference_edge_after_the_release(tmp_path, release):
+    deck = "\n".join([
+        "* phase start",
+        f"vref ref_clk 0 pulse(0 {VDD} 5n 50p 50p 9.95n 20n)",
+        f"vdetect detect 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {VDD})",
+        "asense [ref_clk detect] [d_ref_clk d_detect] threshold",
+        f".model threshold adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay=10p",
+        *cosim.start_lines(VDD),
+        ".tran 10p 120n 0 100p",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata start.txt v(phase_start)",
+        ".endc",
+        ".end",
+    ])
+    (tmp_path / "start.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "start.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    data = waveform.read_wrdata(tmp_path / "start.txt")
+    rises = measure.crossings(data["time"], data["v(phase_start)"], VDD / 2, "rise")
+    # the reference rises at 5 ns plus whole periods, so the first edge after the release is at 65 ns
+    assert rises == pytest.approx([65e-9 + 25e-12 + 20e-12 + 50e-12], abs=50e-12)
+
+
+def test_plain_settling_deck_has_no_hold():
+    plain = loop.settling_deck(CURVE, 250e-12, 200e-9, 2e-6, 0.1)
+    assert "detect) /" not in plain and "tanh(20" not in plain
 
 
 def test_no_ideal_source_drives_the_loop():
@@ -213,6 +280,8 @@ def test_no_ideal_source_drives_the_loop():
             continue
         if words[0][0] == "v":
             driven |= {words[1], words[2]}
+        elif "[" not in words:
+            driven |= set(words[1:-1])
         else:
             outputs = line[line.rindex("[") + 1:line.rindex("]")].split()
             driven |= set(outputs)
@@ -283,3 +352,139 @@ def test_wrapper_ignores_the_comparators_under_the_override(tmp_path):
     locked = cosim.logic_trace(data["time"], cosim.column(data, "locked"), VDD, 50e-9)
     assert locked.rises.size == 1
     assert cosim.final_code(data, cosim.BAND_BITS, VDD, 50e-9) == 5
+
+
+# the check inside the run
+
+def settling_part(now, spread=0.0, locked_at=2.5e-6, locked_falls=(), step=250e-12):
+    """The run up to now: release at RELEASE, the feedback 40 ps behind the reference, and a phase error
+    that ramps by spread over the last 1 us."""
+    steps = numpy.arange(round(now / step) + 1)
+    time = steps * step
+    ref = numpy.arange(5e-9, now, 20e-9)
+    lag = 40e-12 + spread * numpy.clip((ref - (now - 1e-6)) / 1e-6, 0, 1)
+    return {
+        "time": time,
+        "v(ref_clk)": trapezoid_clock(time, ref),
+        "v(fb_clk)": trapezoid_clock(time, ref + lag),
+        "v(detect)": logic_wave(time, [RELEASE], [], ramp=step),
+        "v(locked)": logic_wave(time, [locked_at] if locked_at else [], list(locked_falls), ramp=step),
+    }
+
+
+def trapezoid_clock(time, rises, high=10e-9, edge=1e-9):
+    value = numpy.zeros_like(time)
+    for rise in rises:
+        value = numpy.maximum(value, VDD * numpy.clip(numpy.minimum((time - rise) / edge + 0.5,
+                                                                    (rise + high - time) / edge + 0.5), 0, 1))
+    return value
+
+
+def test_check_ends_a_settled_run():
+    assert cosim.settled_so_far(settling_part(3.6e-6, spread=5e-12), VDD)
+
+
+@pytest.mark.parametrize("spread, settled", [(15e-12, True), (20e-12, True), (35e-12, False), (-35e-12, False),
+                                             (50e-12, False)])
+def test_check_holds_the_spread_under_half_the_judges(spread, settled):
+    assert cosim.settled_so_far(settling_part(3.6e-6, spread=spread), VDD) is settled
+
+
+@pytest.mark.parametrize("change", [dict(locked_at=None), dict(locked_falls=(3.0e-6,))])
+def test_check_goes_on_until_locked_is_high(change):
+    assert not cosim.settled_so_far(settling_part(3.6e-6, **change), VDD)
+
+
+def test_check_goes_on_for_1_us_after_the_release():
+    assert not cosim.settled_so_far(settling_part(RELEASE + 0.9e-6, locked_at=1.5e-6), VDD)
+    assert cosim.settled_so_far(settling_part(RELEASE + 1.1e-6, locked_at=1.5e-6), VDD)
+
+
+def test_check_refuses_a_garbled_waveform():
+    data = settling_part(3.6e-6)
+    del data["v(locked)"]
+    with pytest.raises(measure.MeasurementError, match="locked"):
+        cosim.settled_so_far(data, VDD)
+    data = settling_part(3.6e-6)
+    data["v(fb_clk)"][100] = numpy.nan
+    with pytest.raises(measure.MeasurementError, match="fb_clk"):
+        cosim.settled_so_far(data, VDD)
+    data = settling_part(3.6e-6)
+    data["v(ref_clk)"] = data["v(ref_clk)"][:-5]
+    with pytest.raises(measure.MeasurementError, match="ref_clk"):
+        cosim.settled_so_far(data, VDD)
+
+
+def write_part(path, data):
+    names = list(data)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{data[name][index]:.9e}" for name in names)
+                                                      for index in range(len(data["time"]))) + "\n")
+
+
+def verdict_of(path):
+    text = path.read_text()
+    return int(text.split("Values:")[1].split()[1])
+
+
+@pytest.mark.parametrize("spread, action", [(5e-12, 1), (40e-12, 0)])
+def test_check_run_writes_its_verdict(tmp_path, spread, action):
+    write_part(tmp_path / "part.txt", settling_part(3.6e-6, spread=spread, step=500e-12))
+    cosim.check_run(tmp_path / "part.txt", tmp_path / "verdict.raw", tmp_path / "problem.txt", VDD)
+    assert verdict_of(tmp_path / "verdict.raw") == action
+    assert not (tmp_path / "problem.txt").exists()
+
+
+@pytest.mark.parametrize("text", ["", "time v(ref_clk)\n0 0\n1e-9 garbled\n"])
+def test_check_run_ends_and_reports_a_run_it_cannot_read(tmp_path, text):
+    (tmp_path / "part.txt").write_text(text)
+    cosim.check_run(tmp_path / "part.txt", tmp_path / "verdict.raw", tmp_path / "problem.txt", VDD)
+    assert verdict_of(tmp_path / "verdict.raw") == 1
+    assert (tmp_path / "problem.txt").read_text().strip()
+
+
+def test_checks_stop_short_of_the_end():
+    lines = cosim.check_commands(VDD, first=2.4e-6, interval=0.2e-6, last=6.1e-6)
+    assert lines[0] == "let next = 2.400000e-06"
+    assert "while checks <= 19" in lines
+    # 2.4 us plus 18 steps of 0.2 us is 6.0 us, short of the end at 6.1 us
+    lines = cosim.check_commands(VDD, first=2.4e-6, interval=0.2e-6, last=6.0e-6)
+    assert "while checks <= 18" in lines
+
+
+def checked_run(folder, locked_at):
+    """The check commands around ideal sources: the release at 0.1 us, the feedback 40 ps behind the
+    reference, and locked rising at locked_at (never when None). Returns the waveform and the log."""
+    locked = f"pwl(0 0 {locked_at:.6e} 0 {locked_at + 100e-12:.6e} {VDD})" if locked_at else "0"
+    deck = "\n".join([
+        "* checked run",
+        f"vref ref_clk 0 pulse(0 {VDD} 5n 50p 50p 9.95n 20n)",
+        f"vfb fb_clk 0 pulse(0 {VDD} 5.04n 50p 50p 9.95n 20n)",
+        f"vdetect detect 0 pwl(0 0 100n 0 100.1n {VDD})",
+        f"vlocked locked 0 {locked}",
+        ".tran 0.1n 2.05u 0 0.5n",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *cosim.check_commands(VDD, first=1.2e-6, interval=0.2e-6, last=2.05e-6),
+        f"wrdata checked.txt {cosim.CHECK_VECTORS}",
+        ".endc",
+        ".end",
+    ])
+    (folder / "checked.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "checked.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    return waveform.read_wrdata(folder / "checked.txt"), done.stdout + done.stderr
+
+
+def test_checked_run_ends_at_the_first_passing_check(tmp_path):
+    data, log = checked_run(tmp_path, 0.3e-6)
+    assert data["time"][-1] == pytest.approx(1.2e-6, abs=1e-9)
+    assert log.count("cosim check: ends the run") == 1
+    assert "cosim check: goes on" not in log
+
+
+def test_checked_run_goes_to_its_end_when_no_check_passes(tmp_path):
+    data, log = checked_run(tmp_path, None)
+    assert data["time"][-1] == pytest.approx(2.05e-6, abs=1e-12)
+    # checks at 1.2, 1.4, 1.6, 1.8 and 2.0 us
+    assert log.count("cosim check: goes on") == 5
+    assert numpy.all(numpy.diff(data["time"]) > 0)
