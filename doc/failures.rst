@@ -156,9 +156,9 @@ Off bank plates with no DC path
    0.8 V below ground once the ring runs, then charge back over microseconds while the ring speeds up
    by 0.2 to 0.3 % (tt, band 4, 600 ns run). The strike bench, whose quiet judge saw that drift, now
    starts those plates where the running ring holds them, and its loop is quiet within 8 to 12
-   reference periods. The other benches still start them at 0 V and read the ring about 0.2 % slow at
-   first. The circuit fix, a pull-up of about a megohm on each lower plate (far above the plate's
-   reactance at 1 GHz), is not drawn yet.
+   reference periods. Every other ring run now starts the second stage's four plates there too
+   (``decks.plate_start``). The circuit fix, a pull-up of about a megohm on each lower plate (far above
+   the plate's reactance at 1 GHz), is not drawn yet.
 
 Divider run ended before its third feedback edge
    The divider runs at the ring's top were sized from the band runs' estimate, 5 ns plus 3.5 feedback
@@ -621,7 +621,7 @@ Loop bench past its time-out at ff
    ``locked`` is high and the error has settled to 25 ps over 1 us (668 CPU s at ff). The ten-cycle check
    and the 2 ns step share one transistor run.
 
-Ring slower in the loop than in the oscillator runs at ss (open)
+Ring slower in the loop than in the oscillator runs at ss
    At ss the ten-cycle check failed (output edges per reference period 20, 19, 20, 20, 19, ...), so
    ``locked`` was 0, and the model missed the 2 ns step by 65 %. The settling run and pll_ctrl's verdict
    passed. The oscillator runs put 1 GHz of band 0 at 0.805 V, but the transistor run with the detector
@@ -630,8 +630,10 @@ Ring slower in the loop than in the oscillator runs at ss (open)
    still fast after its start. At tt and ff the same run was 0.36 % and 0.17 % slow. The transistor run
    thus started 2.2 % slow, its error grew by 437 ps in the first period, and the model, fitted to the
    same fast curve, could not follow it. This is the ring's slow start that the strike bench also meets.
-   It is not fixed here. The oscillator runs need to read the ring after it has settled, or the lock
-   point and the curve need a correction from the run with the detector held, as the strike bench makes.
+   The cause is ring_vco's floating bank plates (ring_vco, Off bank plates with no DC path). Every ring
+   run now starts them where the running ring holds them. A 60 ns run of band 0 at 0.805 V at ss then
+   reads 988.6 MHz from 2 to 10 ns and 986.2 MHz from 20 to 60 ns, against 990.2 and 977.1 MHz with
+   the plates started at 0 V (``tilepll.decks`` ring lines, schematic).
 
 Preset too short after the disabled state (open)
    A run of the co-simulated deck from its operating point with ``enable`` low, where the open ladder
