@@ -122,3 +122,80 @@ def test_picks_follow_the_calibration():
     for target, band in found.items():
         assert band == min(range(16), key=lambda code: abs(middle[code] - target))
     assert found[1e9] == 3 and found[500e6] == 15
+
+
+def test_line_frequencies_follow_the_period_line():
+    found = fit.line_frequencies(1e9, 0.25e9, [0, 5, 15])
+    assert found[0] == pytest.approx(1e9)
+    assert found[5] == pytest.approx(0.5e9)
+    assert found[15] == pytest.approx(0.25e9)
+
+
+def test_line_frequencies_refuse_swapped_ends():
+    with pytest.raises(measure.MeasurementError):
+        fit.line_frequencies(0.25e9, 1e9)
+
+
+def test_needed_bands_are_the_picks_and_their_neighbours():
+    middle = {band: 1.25e9 / (1 + 0.1 * band) for band in range(16)}
+    assert fit.needed_bands(middle, (500e6, 1e9)) == {2, 3, 4, 14, 15}
+
+
+def test_fill_drift_follows_the_nearest_measured_band():
+    previous = {band: 1e9 - 50e6 * band for band in range(16)}
+    filled = fit.fill_drift(previous, {3: 1.1 * previous[3], 9: 0.9 * previous[9]})
+    assert filled[3] == pytest.approx(1.1 * previous[3])
+    assert filled[0] == pytest.approx(1.1 * previous[0])
+    assert filled[5] == pytest.approx(1.1 * previous[5])
+    assert filled[7] == pytest.approx(0.9 * previous[7])
+    assert filled[15] == pytest.approx(0.9 * previous[15])
+    # band 6 is as near to 3 as to 9 and takes the faster band's drift, in either order of the readings
+    assert filled[6] == pytest.approx(1.1 * previous[6])
+    swapped = fit.fill_drift(previous, {9: 0.9 * previous[9], 3: 1.1 * previous[3]})
+    assert swapped[6] == pytest.approx(1.1 * previous[6])
+
+
+def test_fill_drift_refuses_an_empty_temperature():
+    with pytest.raises(measure.MeasurementError):
+        fit.fill_drift({band: 1e9 for band in range(16)}, {})
+
+
+def synthetic_ring(band, vctrl, temperature):
+    """A ring whose period is linear in the code, log-linear in vctrl, and whose drift grows with speed."""
+    base = 1 / (0.7e-9 + 0.19e-9 * band) * numpy.exp(1.1 * (vctrl - 0.9))
+    return base * (1 + 4e-4 * (temperature - 27) * (15 - band) / 15)
+
+
+def test_measure_ring_runs_the_needed_bands(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit.decks, "vdd", lambda: 1.8)
+    runs = []
+
+    def runs_of(folder, name, points, guesses, head, cost, expected=None):
+        temperature = float(head.rsplit(".temp", 1)[1])
+        runs.append((name, temperature, list(points)))
+        assert all(guess <= synthetic_ring(band, vctrl, temperature) for (band, vctrl), guess in zip(points, guesses))
+        return {(band, vctrl): synthetic_ring(band, vctrl, temperature) for band, vctrl in points}
+
+    monkeypatch.setattr(fit, "oscillator_runs", runs_of)
+    ring = fit.measure_ring(tmp_path, "* header", fit.Cost(), corner_temperature=27.0)
+    home = fit.TEMPERATURES.index(27.0)
+    assert ring["measured"][home] == list(range(16))
+    for index, temperature in enumerate(fit.TEMPERATURES):
+        middle = {band: ring["middle"][str(band)][index] for band in range(16)}
+        for band in range(16):
+            assert middle[band] == pytest.approx(synthetic_ring(band, 0.9, temperature), rel=0.02)
+        for target, band in fit.picks(middle, (500e6, 1e9)).items():
+            assert {band - 1, band, band + 1} & set(range(16)) <= set(ring["measured"][index])
+            curve = ring["curves"][index][str(band)]
+            assert curve["vctrl"] == pytest.approx([0.36, 0.6, 0.9, 1.2, 1.44])
+        if temperature != 27.0:
+            assert len(ring["measured"][index]) < 16
+    ended = {band for index in range(5) for band in fit.picks(
+        {band: ring["middle"][str(band)][index] for band in range(16)}, (500e6, 1e9)).values()}
+    picked = set(fit.picks({band: synthetic_ring(band, 0.9, 27.0) for band in range(16)}, fit.TARGETS).values())
+    assert sorted(ring["curves"][home]) == sorted(str(band) for band in picked | ended)
+    for index, temperature in enumerate(fit.TEMPERATURES):
+        if temperature != 27.0:
+            assert sorted(ring["curves"][index]) == sorted(str(band) for band in ended)
+    model.Ring(ring["temperatures"], ring["middle_vctrl"], ring["middle"],
+               [{band: (curve["vctrl"], curve["frequency"]) for band, curve in found.items()} for found in ring["curves"]])

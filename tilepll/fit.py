@@ -17,11 +17,25 @@ TEMPERATURES = (-40.0, 0.0, 27.0, 85.0, 125.0)
 TARGETS = tuple(ratio * REFERENCE_HZ for ratio in range(10, 21, 2))
 # curve points besides VDD/2, as shares of VDD
 CURVE_SHARES = (0.2, 1 / 3, 2 / 3, 0.8)
-PUMP_SHARES = (0.25, 1 / 3, 0.5, 2 / 3, 0.75)
+# f(share VDD) / f(VDD/2) of the picked bands over every corner and temperature was 0.51 ... 0.74 at 0.2,
+# 0.63 ... 0.79 at 1/3, 1.30 ... 1.57 at 2/3 and 1.40 ... 1.86 at 0.8; a run lasts for the low end less
+# 10 %, and is stepped for the middle of the range
+CURVE_RATIOS = {0.2: (0.45, 0.62), 1 / 3: (0.57, 0.71), 2 / 3: (1.17, 1.44), 0.8: (1.26, 1.63)}
+# bands 0 and 15 at VDD/2 before anything is known: runs long enough for ss and steps fine enough for ff
+END_GUESSES = ((0.85e9, 0.18e9), (2.4e9, 0.48e9))
+GUESS_MARGIN = 0.88
+STEPS_PER_CYCLE = 50
+# Lock points stay inside the window, and beyond its edges the table continues as a line, so three rows
+# do: against five rows (0.25 to 0.75 VDD) no lock point's pump gain moved by more than 0.4 %.
+PUMP_SHARES = (1 / 3, 0.5, 2 / 3)
 PUMP_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -600, 1000, -1000, 2500, -2500)
-# Each pump cycle lasts from 1 ns before its first edge to 7.5 ns after its reset, five time constants of
-# a leg's resistor body, rather than a whole reference period; the idle rest of a period costs steps.
-PUMP_LEAD = 1e-9
+# The fit leaves out +-1 ns, since the charge is nearly straight from 600 ps to 2.5 ns; without them no lock
+# point's pump gain moved by more than 0.4 %.
+FIT_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -600, 2500, -2500)
+# Each pump cycle lasts from 0.2 ns before its first edge to 7.5 ns after its reset, about seven time
+# constants of a leg's resistor body, rather than a whole reference period; the idle rest of a period
+# costs steps. The lead only has to hold the bench driver's delay.
+PUMP_LEAD = 0.2e-9
 PUMP_TAIL = 7.5e-9
 PUMP_RESET = 0.3e-9
 # vctrl is set through this resistor at the operating point. It must stay well below the convergence
@@ -59,16 +73,19 @@ def _column(data, node):
 
 # Oscillator
 
-def oscillator_deck(points, guesses, stretch):
+def oscillator_deck(points, guesses, stretch, expected=None):
     """ring_vco with its bias and loads, one transient a (band, vctrl) point, each about four and a half
-    cycles of its guessed frequency after 2 ns of start."""
+    cycles of its guessed frequency after 2 ns of start. A guess is kept low, so that the run is long
+    enough, and the step limit gives STEPS_PER_CYCLE steps a cycle at the expected frequency."""
+    expected = guesses if expected is None else expected
     lines = decks.ring_lines(*points[0])
-    for index, ((band, vctrl), guess) in enumerate(zip(points, guesses)):
-        cycle = 1 / guess
-        stop = 2e-9 + 4.5 * cycle * stretch
+    # KLU gave the same frequencies within 0.02 % and ran about a quarter faster
+    lines.insert(lines.index(".control"), ".options klu")
+    for index, ((band, vctrl), guess, likely) in enumerate(zip(points, guesses, expected)):
+        stop = 2e-9 + 4.5 * stretch / guess
         lines += decks.alter_code("band", band) + [
             f"alter vvctrl dc = {vctrl:.5f}",
-            f"tran 2p {stop:.4g} 0 {cycle / 60:.4g}",
+            f"tran 2p {stop:.4g} 0 {1 / max(guess, likely) / STEPS_PER_CYCLE:.4g}",
             f"wrdata point{index}.txt v(ring_out)",
             "destroy all",
         ]
@@ -76,29 +93,30 @@ def oscillator_deck(points, guesses, stretch):
     return "\n".join(lines), sum(2e-9 + 4.5 * stretch / guess for guess in guesses) * 1e9
 
 
-def oscillator_runs(folder, name, points, guesses, head, cost):
+def oscillator_runs(folder, name, points, guesses, head, cost, expected=None):
     """{(band, vctrl): Hz}. A point with fewer than four rising edges after 2 ns runs again, longer."""
     vdd = decks.vdd()
     found = {}
-    todo = list(zip(points, guesses))
+    todo = list(zip(points, guesses, guesses if expected is None else expected))
     for stretch in (1.0, 3.0, 9.0):
         if not todo:
             break
-        deck, simulated = oscillator_deck([point for point, _ in todo], [guess for _, guess in todo], stretch)
+        points_left, guesses_left, expected_left = (list(column) for column in zip(*todo))
+        deck, simulated = oscillator_deck(points_left, guesses_left, stretch, expected_left)
         log, _ = sim.run(deck, folder, name, head=head)
         cost.add(name, sim.cpu_seconds(log), simulated)
         again = []
-        for index, (point, guess) in enumerate(todo):
+        for index, item in enumerate(todo):
             data = waveform.read_wrdata(Path(folder) / f"point{index}.txt")
             time = data["time"]
             edges = measure.crossings(time[time > 2e-9], _column(data, "ring_out")[time > 2e-9], vdd / 2, "rise")
             if len(edges) >= 4:
-                found[point] = measure.frequency(edges)
+                found[item[0]] = measure.frequency(edges)
             else:
-                again.append((point, guess))
+                again.append(item)
         todo = again
     if todo:
-        raise measure.MeasurementError(f"the ring gives too few edges at {[point for point, _ in todo]}")
+        raise measure.MeasurementError(f"the ring gives too few edges at {[item[0] for item in todo]}")
     return found
 
 
@@ -107,43 +125,132 @@ def picks(middle, targets):
     return {target: model.pick_band(middle.__getitem__, target) for target in targets}
 
 
-def measure_ring(folder, base, cost):
-    """Every band at VDD/2 at each temperature, then curves over vctrl for the bands that the calibration
-    picks there: the window edges for every target's band, and 0.2 and 0.8 VDD as well for N = 10 and 20."""
-    vdd = decks.vdd()
-    middle_vctrl = vdd / 2
-    scans, curves = {}, {}
-    previous = None
-    for temperature in sorted(TEMPERATURES, key=lambda value: abs(value - 27.0)):
-        if previous is None:
-            guesses = [1.3e9 / (1 + 0.13 * band) for band in range(model.BANDS)]
-        else:
-            guesses = [0.8 * previous[band] for band in range(model.BANDS)]
-        points = [(band, middle_vctrl) for band in range(model.BANDS)]
-        found = oscillator_runs(Path(folder), f"ring_middle_{temperature:+.0f}", points, guesses, heading(base, temperature), cost)
-        scans[temperature] = previous = {band: found[band, middle_vctrl] for band in range(model.BANDS)}
+def line_frequencies(first, last, bands=range(model.BANDS)):
+    """VDD/2 frequencies of the bands on the line through the fastest and slowest band's periods. The
+    period is nearly linear in the code (a binary-weighted load), and within 7 % of that line in every
+    corner's runs."""
+    slope = (1 / last - 1 / first) / (model.BANDS - 1)
+    if not slope > 0:
+        raise measure.MeasurementError(f"band 15 ({last / 1e6:.0f} MHz) is not slower than band 0 ({first / 1e6:.0f} MHz)")
+    return {band: 1 / (1 / first + slope * band) for band in bands}
 
-        picked = picks(scans[temperature], TARGETS)
-        shares = {}
-        for target, band in picked.items():
-            wide = target in (TARGETS[0], TARGETS[-1])
-            shares[band] = sorted(set(shares.get(band, ())) | set(CURVE_SHARES if wide else CURVE_SHARES[1:3]))
-        points, guesses = [], []
-        for band, chosen in sorted(shares.items()):
-            for share in chosen:
-                points.append((band, round(share * vdd, 5)))
-                guesses.append(scans[temperature][band] * (0.4 if share < 0.25 else 0.6 if share < 0.5 else 1.0))
-        found = oscillator_runs(Path(folder), f"ring_curves_{temperature:+.0f}", points, guesses, heading(base, temperature), cost)
+
+def needed_bands(middle, targets):
+    """The bands picked for the targets and their neighbours, which the half-step extremes and the
+    calibration's last comparison read."""
+    found = set()
+    for band in picks(middle, targets).values():
+        found |= {code for code in (band - 1, band, band + 1) if 0 <= code < model.BANDS}
+    return found
+
+
+def fill_drift(previous, measured):
+    """Every band's VDD/2 frequency at a temperature where only some were measured: an unmeasured band
+    takes its frequency at the previous temperature times the drift of the nearest measured band (the
+    faster one where two are as near)."""
+    if not measured:
+        raise measure.MeasurementError("no band measured at this temperature")
+    filled = {}
+    for band in range(model.BANDS):
+        if band in measured:
+            filled[band] = measured[band]
+            continue
+        donor = min(measured, key=lambda other: (abs(other - band), other))
+        filled[band] = previous[band] * measured[donor] / previous[donor]
+    return filled
+
+
+def curve_points(middle, bands, wide, vdd, shapes=None):
+    """(points, guesses, expected frequencies) of the curves: 1/3 and 2/3 VDD for each band, and 0.2 and
+    0.8 VDD as well for the bands in wide. shapes ({(band, share): f / f(VDD/2)} from the nearest temperature done)
+    narrows the guesses where it holds the point; those ratios moved by less than 5 % from one
+    temperature to the nearest done in every corner's runs."""
+    points, guesses, expected = [], [], []
+    for band in sorted(bands):
+        for share in (CURVE_SHARES if band in wide else CURVE_SHARES[1:3]):
+            low, likely = CURVE_RATIOS[share]
+            if shapes and (band, share) in shapes:
+                low, likely = GUESS_MARGIN * shapes[band, share], shapes[band, share]
+            points.append((band, round(share * vdd, 5)))
+            guesses.append(low * middle[band])
+            expected.append(likely * middle[band])
+    return points, guesses, expected
+
+
+def measure_ring(folder, base, cost, corner_temperature=27.0):
+    """Every band at VDD/2 at the corner's own temperature, and there the curves over vctrl of every
+    target's band. At the other temperatures only the bands around the picks for N = 10 and 20 run at
+    VDD/2 (the rest follow the drift of their nearest measured band), and the curves of the bands picked
+    for N = 10 and 20 at any temperature. Curves hold 1/3 and 2/3 VDD, and 0.2 and 0.8 VDD as well for
+    N = 10 and 20."""
+    vdd = decks.vdd()
+    middle_vctrl = round(vdd / 2, 5)
+    home = min(TEMPERATURES, key=lambda value: abs(value - corner_temperature))
+    order = sorted(TEMPERATURES, key=lambda value: (abs(value - home), value))
+    ends = (TARGETS[0], TARGETS[-1])
+    scans, measured = {}, {}
+
+    # every band at the corner's temperature, the guesses from the fastest and slowest band
+    head = heading(base, home)
+    found = oscillator_runs(Path(folder), f"ring_ends_{home:+.0f}", [(0, middle_vctrl), (model.BANDS - 1, middle_vctrl)],
+                            list(END_GUESSES[0]), head, cost, expected=list(END_GUESSES[1]))
+    first, last = found[0, middle_vctrl], found[model.BANDS - 1, middle_vctrl]
+    line = line_frequencies(first, last, range(1, model.BANDS - 1))
+    found.update(oscillator_runs(Path(folder), f"ring_middle_{home:+.0f}", [(band, middle_vctrl) for band in line],
+                                 [GUESS_MARGIN * value for value in line.values()], head, cost, expected=list(line.values())))
+    scans[home] = {band: found[band, middle_vctrl] for band in range(model.BANDS)}
+    measured[home] = list(range(model.BANDS))
+
+    # the bands around the N = 10 and 20 picks elsewhere, nearest temperature first; a band picked at one
+    # temperature is measured at every other, since its curve runs there
+    ended, references = set(), {}
+    for temperature in order[1:]:
+        references[temperature] = scans[min(scans, key=lambda done: abs(done - temperature))]
+        scans[temperature], measured[temperature] = dict(references[temperature]), []
+    for sweep in range(model.BANDS):
+        ended |= {band for temperature in order for band in picks(scans[temperature], ends).values()}
+        missing = False
+        for temperature in order[1:]:
+            todo = sorted((needed_bands(scans[temperature], ends) | ended) - set(measured[temperature]))
+            if not todo:
+                continue
+            missing = True
+            name = f"ring_middle_{temperature:+.0f}" + (f"_{sweep}" if sweep else "")
+            found = oscillator_runs(Path(folder), name, [(band, middle_vctrl) for band in todo],
+                                    [GUESS_MARGIN * scans[temperature][band] for band in todo], heading(base, temperature), cost,
+                                    expected=[scans[temperature][band] for band in todo])
+            readings = {band: scans[temperature][band] for band in measured[temperature]}
+            readings.update({band: found[band, middle_vctrl] for band in todo})
+            scans[temperature] = fill_drift(references[temperature], readings)
+            measured[temperature] = sorted(readings)
+        if not missing:
+            break
+    else:
+        raise measure.MeasurementError("the bands to measure away from the corner's temperature never settled")
+
+    # curves: every target's band at home, the N = 10 and 20 bands at every temperature
+    curves, shapes = {}, {}
+    for temperature in order:
+        nearest = min(shapes, key=lambda done: abs(done - temperature)) if shapes else None
+        picked = picks(scans[temperature], TARGETS if temperature == home else ends)
+        bands = set(picked.values()) | ended
+        wide = {band for target, band in picked.items() if target in ends} | ended
+        points, guesses, expected = curve_points(scans[temperature], bands, wide, vdd, shapes.get(nearest))
+        found = oscillator_runs(Path(folder), f"ring_curves_{temperature:+.0f}", points, guesses, heading(base, temperature),
+                                cost, expected=expected)
         curves[temperature] = {}
-        for band, chosen in sorted(shares.items()):
-            measured = {round(share * vdd, 5): found[band, round(share * vdd, 5)] for share in chosen}
-            measured[round(middle_vctrl, 5)] = scans[temperature][band]
-            vctrls = sorted(measured)
-            curves[temperature][str(band)] = {"vctrl": vctrls, "frequency": [measured[vctrl] for vctrl in vctrls]}
+        for band in sorted(bands):
+            readings = {vctrl: frequency for (code, vctrl), frequency in found.items() if code == band}
+            readings[middle_vctrl] = scans[temperature][band]
+            vctrls = sorted(readings)
+            curves[temperature][str(band)] = {"vctrl": vctrls, "frequency": [readings[vctrl] for vctrl in vctrls]}
+        shapes[temperature] = {(band, share): found[band, round(share * vdd, 5)] / scans[temperature][band]
+                               for band in bands for share in CURVE_SHARES if (band, round(share * vdd, 5)) in found}
     return {
         "temperatures": list(TEMPERATURES),
         "middle_vctrl": middle_vctrl,
         "middle": {str(band): [scans[temperature][band] for temperature in TEMPERATURES] for band in range(model.BANDS)},
+        "measured": [measured[temperature] for temperature in TEMPERATURES],
         "curves": [curves[temperature] for temperature in TEMPERATURES],
     }
 
@@ -274,15 +381,15 @@ def pump_deck(vctrls, errors, name="pump"):
         f"rhold hold vctrl {HOLD_OHMS:g}",
         f".nodeset v(xloop.{loop.BIAS_NODE})=0.6",
         # trap stopped with a time step too small at one fb_clk edge in every row at ss; gear runs through
-        # and moves a cycle's charge by 0.4 fC or less against trap at tt
-        f".options method=gear {decks.CONVERGENCE}",
+        # and moves a cycle's charge by 0.4 fC or less against trap at tt. KLU gave the same charges within
+        # 0.01 fC in three quarters of the time.
+        f".options method=gear klu {decks.CONVERGENCE}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
     c1_node = f"xloop.{loop.C1_NODE}"
     for index, vctrl in enumerate(vctrls):
-        # 20 ps at most: longer steps move the charge of a cycle by several fC
         lines += [f"alter vhold dc = {vctrl:.5f}", f"tran 1p {stop:.6g} 0 20p",
                   f"wrdata {name}{index}.txt v(ref_clk) v(fb_clk) v(up) v(dn) v(vctrl) v({c1_node})", "destroy all"]
     lines += ["rusage", ".endc"]
@@ -321,8 +428,8 @@ def pump_charges(data, starts, stop, loop_filter, vdd, hold):
 
 
 def measure_pump(folder, loop_filter, base, cost, vctrls=None, errors_ps=PUMP_ERRORS_PS, name="pump"):
-    """The pump table at each vctrl (shares of VDD across the window and beyond unless given) and the
-    detector's reset width."""
+    """The pump table at each vctrl (the window's edges and middle unless given) and the detector's reset
+    width."""
     vdd = decks.vdd()
     vctrls = [share * vdd for share in PUMP_SHARES] if vctrls is None else list(vctrls)
     errors = numpy.array(errors_ps) * 1e-12
@@ -356,8 +463,9 @@ def measure_dividers(folder, band, vctrl, base, cost):
     # The counter's first terminal count came 29 to 30 ns into the run at tt and ff; at M = 5 the next
     # follow every 10 ns, so 50 ns holds at least one whole fb_clk pulse after it.
     stop_ns = 50.0
-    lines = decks.ring_lines(band, vctrl, counter=5) + [
-        f"tran 1p {stop_ns}n 0 15p", "wrdata divide0.txt v(ring_out) v(fb_clk)", "rusage", ".endc"]
+    lines = decks.ring_lines(band, vctrl, counter=5)
+    lines.insert(lines.index(".control"), ".options klu")
+    lines += [f"tran 1p {stop_ns}n 0 15p", "wrdata divide0.txt v(ring_out) v(fb_clk)", "rusage", ".endc"]
     log, _ = sim.run("\n".join(lines), folder, "divider", head=base)
     cost.add("divider", sim.cpu_seconds(log), stop_ns)
     data = waveform.read_wrdata(Path(folder) / "divide0.txt")
@@ -389,9 +497,9 @@ def fit_corner(folder, base=None):
     vdd = decks.vdd()
     cost = Cost()
 
-    ring = measure_ring(folder, base, cost)
+    ring = measure_ring(folder, base, cost, corner.temp)
     loop_filter = measure_filter(folder, base, cost)
-    pump, reset_width = measure_pump(folder, loop_filter, base, cost)
+    pump, reset_width = measure_pump(folder, loop_filter, base, cost, errors_ps=FIT_ERRORS_PS)
     nearest = min(range(len(TEMPERATURES)), key=lambda index: abs(TEMPERATURES[index] - corner.temp))
     middle = {int(band): values[nearest] for band, values in ring["middle"].items()}
     band = picks(middle, [loop.TARGET_HZ])[loop.TARGET_HZ]
