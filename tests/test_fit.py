@@ -1,5 +1,7 @@
 """Known answers for the fits that turn block runs into model parameters."""
 
+import re
+
 import numpy
 import pytest
 
@@ -199,3 +201,29 @@ def test_measure_ring_runs_the_needed_bands(monkeypatch, tmp_path):
             assert sorted(ring["curves"][index]) == sorted(str(band) for band in ended)
     model.Ring(ring["temperatures"], ring["middle_vctrl"], ring["middle"],
                [{band: (curve["vctrl"], curve["frequency"]) for band, curve in found.items()} for found in ring["curves"]])
+
+
+def test_oscillator_deck_runs_long_on_the_guess_and_steps_on_the_expected(monkeypatch):
+    monkeypatch.setattr(fit.decks, "vdd", lambda: 1.8)
+    deck, simulated = fit.oscillator_deck([(3, 0.9), (7, 0.6)], [0.5e9, 0.25e9], 1.0, [1e9, 0.2e9])
+    runs = re.findall(r"^tran 2p (\S+) 0 (\S+)$", deck, re.M)
+    assert [float(stop) for stop, _ in runs] == pytest.approx([2e-9 + 9e-9, 2e-9 + 18e-9], rel=1e-3)
+    # the step follows the faster of guess and expected, at STEPS_PER_CYCLE a cycle
+    assert [float(step) for _, step in runs] == pytest.approx([1e-9 / fit.STEPS_PER_CYCLE, 4e-9 / fit.STEPS_PER_CYCLE], rel=1e-3)
+    assert simulated == pytest.approx(31.0)
+    assert deck.index(".options klu") < deck.index(".control")
+    longer, _ = fit.oscillator_deck([(3, 0.9)], [0.5e9], 3.0)
+    assert float(re.findall(r"^tran 2p (\S+) ", longer, re.M)[0]) == pytest.approx(2e-9 + 27e-9, rel=1e-3)
+
+
+def test_curve_points_take_the_ratios_of_the_nearest_temperature():
+    middle = {2: 1e9, 7: 0.5e9}
+    points, guesses, expected = fit.curve_points(middle, {2, 7}, {7}, 1.8)
+    assert points == [(2, 0.6), (2, 1.2), (7, 0.36), (7, 0.6), (7, 1.2), (7, 1.44)]
+    assert guesses[0] == pytest.approx(fit.CURVE_RATIOS[1 / 3][0] * 1e9)
+    assert expected[5] == pytest.approx(fit.CURVE_RATIOS[0.8][1] * 0.5e9)
+    shapes = {(7, 0.2): 0.6, (2, 2 / 3): 1.5}
+    points, guesses, expected = fit.curve_points(middle, {2, 7}, {7}, 1.8, shapes)
+    assert guesses[1] == pytest.approx(fit.GUESS_MARGIN * 1.5e9) and expected[1] == pytest.approx(1.5e9)
+    assert guesses[2] == pytest.approx(fit.GUESS_MARGIN * 0.3e9) and expected[2] == pytest.approx(0.3e9)
+    assert guesses[3] == pytest.approx(fit.CURVE_RATIOS[1 / 3][0] * 0.5e9)
