@@ -455,3 +455,27 @@ def test_generated_parameter_files_load():
         parameters = Parameters.load(path)
         assert "tilepll.fit" in json.loads(path.read_text())["generated"]
         assert parameters.ring.search(1e9, parameters.corner["temperature"]) in range(16)
+
+
+def test_pump_row_matches_scipy_pchip_exactly():
+    generator = numpy.random.default_rng(3)
+    for trial in range(60):
+        count = int(generator.integers(4, 18))
+        errors = numpy.sort(generator.uniform(-3e-9, 3e-9, count))
+        charges = numpy.cumsum(generator.uniform(0, 1e-14, count)) if trial % 2 else generator.normal(0, 1e-14, count)
+        reference, row = model._Curve(errors, charges), model._Row(errors, charges)
+        points = numpy.concatenate((generator.uniform(-4e-9, 4e-9, 40), errors))
+        assert [row(float(x)) for x in points] == [reference(float(x)) for x in points]
+        assert row.derivative(points).tolist() == reference.derivative(points).tolist()
+        assert (row.s0, row.s1) == (reference.s0, reference.s1)
+
+
+def test_pump_row_on_a_straight_line():
+    errors = numpy.array([-2e-9, -0.5e-9, 0.0, 0.1e-9, 1e-9])
+    row = model._Row(errors, 3e-6 * errors + 1e-15)
+    assert row(0.37e-9) == pytest.approx(3e-6 * 0.37e-9 + 1e-15, rel=1e-12)
+    assert row(-3e-9) == pytest.approx(-9e-15 + 1e-15, rel=1e-12)
+    assert row.derivative(numpy.array([0.05e-9, 2e-9])).tolist() == pytest.approx([3e-6, 3e-6], rel=1e-12)
+    # a curve that falls is not turned around
+    falling = model._Row(errors, -3e-6 * errors)
+    assert falling(0.5e-9) == pytest.approx(-1.5e-15, rel=1e-12)

@@ -73,6 +73,80 @@ class _Curve:
         return numpy.where(x < self.x0, self.s0, numpy.where(x > self.x1, self.s1, self.slope(numpy.clip(x, self.x0, self.x1))))
 
 
+class _Row:
+    """The same curve as _Curve for one row of the pump table, built without scipy. The time-domain loop
+    builds a row for nearly every new vctrl while it acquires, and scipy's generic set-up took about 1 ms a
+    row. The derivatives, coefficients and evaluation repeat scipy's PCHIP step by step."""
+
+    def __init__(self, x, y):
+        x, y = numpy.asarray(x, dtype=float), numpy.asarray(y, dtype=float)
+        step = x[1:] - x[:-1]
+        secant = (y[1:] - y[:-1]) / step
+        slopes = numpy.zeros_like(y)
+        signs = numpy.sign(secant)
+        flat = (signs[1:] != signs[:-1]) | (secant[1:] == 0) | (secant[:-1] == 0)
+        right, left = 2 * step[1:] + step[:-1], step[1:] + 2 * step[:-1]
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            mean = (right / secant[:-1] + left / secant[1:]) / (right + left)
+        slopes[1:-1] = numpy.where(flat, 0.0, 1.0 / numpy.where(flat, 1.0, mean))
+        slopes[0] = self._end(step[0], step[1], secant[0], secant[1])
+        slopes[-1] = self._end(step[-1], step[-2], secant[-1], secant[-2])
+        bend = (slopes[:-1] + slopes[1:] - 2 * secant) / step
+        self.knots = x.tolist()
+        self.cubic = (bend / step).tolist()
+        self.square = ((secant - slopes[:-1]) / step - bend).tolist()
+        self.linear = slopes[:-1].tolist()
+        self.value = y[:-1].tolist()
+        self.x0, self.x1 = float(x[0]), float(x[-1])
+        self.y0, self.y1 = float(y[0]), float(y[-1])
+        self.s0 = float(slopes[0])
+        self.s1 = self._slope_at(len(step) - 1, float(step[-1]))
+
+    @staticmethod
+    def _end(first, second, near, far):
+        """One-sided three-point slope at an end, limited to keep the shape."""
+        slope = ((2 * first + second) * near - first * far) / (first + second)
+        if numpy.sign(slope) != numpy.sign(near):
+            return 0.0
+        if numpy.sign(near) != numpy.sign(far) and abs(slope) > 3.0 * abs(near):
+            return 3.0 * near
+        return float(slope)
+
+    def _interval(self, x):
+        return min(max(bisect.bisect_right(self.knots, x) - 1, 0), len(self.knots) - 2)
+
+    def _value_at(self, index, offset):
+        square = offset * offset
+        return self.value[index] + self.linear[index] * offset + self.square[index] * square \
+            + self.cubic[index] * (square * offset)
+
+    def _slope_at(self, index, offset):
+        return self.linear[index] + 2.0 * self.square[index] * offset + 3.0 * self.cubic[index] * (offset * offset)
+
+    def _one(self, x):
+        if x < self.x0:
+            return self.y0 + self.s0 * (x - self.x0)
+        if x > self.x1:
+            return self.y1 + self.s1 * (x - self.x1)
+        index = self._interval(x)
+        return self._value_at(index, x - self.knots[index])
+
+    def __call__(self, x):
+        if isinstance(x, float):
+            return self._one(x)
+        return numpy.array([self._one(float(value)) for value in numpy.ravel(x)]).reshape(numpy.shape(x))
+
+    def derivative(self, x):
+        def one(value):
+            if value < self.x0:
+                return self.s0
+            if value > self.x1:
+                return self.s1
+            index = self._interval(value)
+            return self._slope_at(index, value - self.knots[index])
+        return numpy.array([one(float(value)) for value in numpy.ravel(x)]).reshape(numpy.shape(x))
+
+
 # Loop filter
 
 @dataclass(frozen=True)
@@ -140,7 +214,7 @@ class Pump:
                 row = self.charges[-1] + (key - self.vctrls[-1]) * self._slopes(-1)
             else:
                 row = self._rows(key)
-            curve = _Curve(self.errors, row)
+            curve = _Row(self.errors, row)
             if len(self._cache) > 4096:
                 self._cache.clear()
             self._cache[key] = curve
