@@ -32,6 +32,9 @@ PUMP_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -60
 # The fit leaves out +-1 ns, since the charge is nearly straight from 600 ps to 2.5 ns; without them no lock
 # point's pump gain moved by more than 0.4 %.
 FIT_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -600, 2500, -2500)
+# Device bypass skips devices whose terminals have not moved, which is most of them between the pulses.
+# At VDD/2 at tt it moved no charge by more than 0.06 fC and took a fifth less time.
+FIT_PUMP_OPTIONS = "bypass=1"
 # Each pump cycle lasts from 0.2 ns before its first edge to 7.5 ns after its reset, about seven time
 # constants of a leg's resistor body, rather than a whole reference period; the idle rest of a period
 # costs steps. The lead only has to hold the bench driver's delay.
@@ -358,7 +361,7 @@ def _pulses(edges, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def pump_deck(vctrls, errors, name="pump"):
+def pump_deck(vctrls, errors, name="pump", options=""):
     """ref_clk and fb_clk through bench drivers into the detector, pump, filter and bias, the fb_clk edge
     moved by the next error every cycle; one transient a vctrl."""
     vdd = decks.vdd()
@@ -383,7 +386,7 @@ def pump_deck(vctrls, errors, name="pump"):
         # trap stopped with a time step too small at one fb_clk edge in every row at ss; gear runs through
         # and moves a cycle's charge by 0.4 fC or less against trap at tt. KLU gave the same charges within
         # 0.01 fC in three quarters of the time.
-        f".options method=gear klu {decks.CONVERGENCE}",
+        f".options method=gear klu {options} {decks.CONVERGENCE}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -427,13 +430,13 @@ def pump_charges(data, starts, stop, loop_filter, vdd, hold):
     return rows
 
 
-def measure_pump(folder, loop_filter, base, cost, vctrls=None, errors_ps=PUMP_ERRORS_PS, name="pump"):
+def measure_pump(folder, loop_filter, base, cost, vctrls=None, errors_ps=PUMP_ERRORS_PS, name="pump", options=""):
     """The pump table at each vctrl (the window's edges and middle unless given) and the detector's reset
-    width."""
+    width. options go on the run's .options line."""
     vdd = decks.vdd()
     vctrls = [share * vdd for share in PUMP_SHARES] if vctrls is None else list(vctrls)
     errors = numpy.array(errors_ps) * 1e-12
-    deck, starts, stop, simulated = pump_deck(vctrls, errors, name)
+    deck, starts, stop, simulated = pump_deck(vctrls, errors, name, options)
     log, _ = sim.run(deck, folder, name, head=base)
     cost.add(name, sim.cpu_seconds(log), simulated)
     order = numpy.argsort(errors)
@@ -463,7 +466,9 @@ def measure_dividers(folder, band, vctrl, base, cost):
     # The counter's first terminal count came 29 to 30 ns into the run at tt and ff; at M = 5 the next
     # follow every 10 ns, so 50 ns holds at least one whole fb_clk pulse after it.
     stop_ns = 50.0
-    lines = decks.ring_lines(band, vctrl, counter=5)
+    # gear, since with trap the counter took some 20 Newton iterations a step at ss (375 CPU s against 36);
+    # the delay moved by 3 to 4 ps
+    lines = [line.replace("method=trap", "method=gear") for line in decks.ring_lines(band, vctrl, counter=5)]
     lines.insert(lines.index(".control"), ".options klu")
     lines += [f"tran 1p {stop_ns}n 0 15p", "wrdata divide0.txt v(ring_out) v(fb_clk)", "rusage", ".endc"]
     log, _ = sim.run("\n".join(lines), folder, "divider", head=base)
@@ -499,7 +504,7 @@ def fit_corner(folder, base=None):
 
     ring = measure_ring(folder, base, cost, corner.temp)
     loop_filter = measure_filter(folder, base, cost)
-    pump, reset_width = measure_pump(folder, loop_filter, base, cost, errors_ps=FIT_ERRORS_PS)
+    pump, reset_width = measure_pump(folder, loop_filter, base, cost, errors_ps=FIT_ERRORS_PS, options=FIT_PUMP_OPTIONS)
     nearest = min(range(len(TEMPERATURES)), key=lambda index: abs(TEMPERATURES[index] - corner.temp))
     middle = {int(band): values[nearest] for band, values in ring["middle"].items()}
     band = picks(middle, [loop.TARGET_HZ])[loop.TARGET_HZ]
