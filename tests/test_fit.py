@@ -227,3 +227,25 @@ def test_curve_points_take_the_ratios_of_the_nearest_temperature():
     assert guesses[1] == pytest.approx(fit.GUESS_MARGIN * 1.5e9) and expected[1] == pytest.approx(1.5e9)
     assert guesses[2] == pytest.approx(fit.GUESS_MARGIN * 0.3e9) and expected[2] == pytest.approx(0.3e9)
     assert guesses[3] == pytest.approx(fit.CURVE_RATIOS[1 / 3][0] * 0.5e9)
+
+
+def test_pump_rows_refuse_a_vctrl_that_left_its_hold(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit.decks, "vdd", lambda: 1.8)
+    errors = [0.0, 20e-12, -20e-12, 300e-12]
+
+    def run(deck, folder, name, head=None):
+        for index, level in enumerate((0.937, 0.938)):
+            data, starts, stop, loop_filter = synthetic_pump_run(errors, [-5e-15, -3e-15, -7e-15, 12e-15], hold=level)
+            rows = "\n".join(" ".join(f"{data[key][row]:.9e}" for key in data) for row in range(len(data["time"])))
+            (tmp_path / f"pump{index}.txt").write_text(" ".join(data) + "\n" + rows + "\n")
+        return "ngspice process CPU seconds: 1.0\n", {}
+
+    monkeypatch.setattr(fit.sim, "run", run)
+    loop_filter = {"c1": 160e-12, "c2": 8e-12}
+    with pytest.raises(measure.MeasurementError, match="held at 0.600"):
+        fit.measure_pump(tmp_path, loop_filter, "* header", fit.Cost(), vctrls=[0.6, 0.9], errors_ps=[e * 1e12 for e in errors])
+    # rows near their holds are read
+    found, reset = fit.measure_pump(tmp_path, loop_filter, "* header", fit.Cost(), vctrls=[0.9, 1.0], errors_ps=[e * 1e12 for e in errors])
+    assert found["vctrl"] == pytest.approx([0.937, 0.938])
+    assert found["charge"][0] == pytest.approx([-7e-15, -5e-15, -3e-15, 12e-15], abs=1e-17)
+    assert found["error"] == pytest.approx([-20e-12, 0.0, 20e-12, 300e-12], abs=6e-12)

@@ -32,9 +32,6 @@ PUMP_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -60
 # The fit leaves out +-1 ns, since the charge is nearly straight from 600 ps to 2.5 ns; without them no lock
 # point's pump gain moved by more than 0.4 %.
 FIT_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -600, 2500, -2500)
-# Device bypass skips devices whose terminals have not moved, which is most of them between the pulses.
-# At VDD/2 at tt it moved no charge by more than 0.06 fC and took a fifth less time.
-FIT_PUMP_OPTIONS = "bypass=1"
 # Each pump cycle lasts from 0.2 ns before its first edge to 7.5 ns after its reset, about seven time
 # constants of a leg's resistor body, rather than a whole reference period; the idle rest of a period
 # costs steps. The lead only has to hold the bench driver's delay.
@@ -361,7 +358,7 @@ def _pulses(edges, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def pump_deck(vctrls, errors, name="pump", options=""):
+def pump_deck(vctrls, errors, name="pump"):
     """ref_clk and fb_clk through bench drivers into the detector, pump, filter and bias, the fb_clk edge
     moved by the next error every cycle; one transient a vctrl."""
     vdd = decks.vdd()
@@ -386,7 +383,7 @@ def pump_deck(vctrls, errors, name="pump", options=""):
         # trap stopped with a time step too small at one fb_clk edge in every row at ss; gear runs through
         # and moves a cycle's charge by 0.4 fC or less against trap at tt. KLU gave the same charges within
         # 0.01 fC in three quarters of the time.
-        f".options method=gear klu {options} {decks.CONVERGENCE}",
+        f".options method=gear klu {decks.CONVERGENCE}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -430,13 +427,13 @@ def pump_charges(data, starts, stop, loop_filter, vdd, hold):
     return rows
 
 
-def measure_pump(folder, loop_filter, base, cost, vctrls=None, errors_ps=PUMP_ERRORS_PS, name="pump", options=""):
+def measure_pump(folder, loop_filter, base, cost, vctrls=None, errors_ps=PUMP_ERRORS_PS, name="pump"):
     """The pump table at each vctrl (the window's edges and middle unless given) and the detector's reset
-    width. options go on the run's .options line."""
+    width."""
     vdd = decks.vdd()
     vctrls = [share * vdd for share in PUMP_SHARES] if vctrls is None else list(vctrls)
     errors = numpy.array(errors_ps) * 1e-12
-    deck, starts, stop, simulated = pump_deck(vctrls, errors, name, options)
+    deck, starts, stop, simulated = pump_deck(vctrls, errors, name)
     log, _ = sim.run(deck, folder, name, head=base)
     cost.add(name, sim.cpu_seconds(log), simulated)
     order = numpy.argsort(errors)
@@ -449,6 +446,10 @@ def measure_pump(folder, loop_filter, base, cost, vctrls=None, errors_ps=PUMP_ER
         levels.append(float(numpy.mean(_column(data, "vctrl"))))
         near = numpy.abs(rows[:, 0]) < 1e-9
         resets += list(rows[near, 2] - numpy.maximum(rows[near, 0], 0)) + list(rows[near, 3] - numpy.maximum(-rows[near, 0], 0))
+    for level, target in zip(levels, vctrls):
+        # the row's charge pulls vctrl off its hold by a few tens of mV, not by a tenth of the supply
+        if abs(level - target) > 0.1 * vdd:
+            raise measure.MeasurementError(f"vctrl sat at {level:.3f} V in the row held at {target:.3f} V")
     measured = numpy.array(measured)
     if numpy.ptp(measured, axis=0).max() > 2e-12:
         raise measure.MeasurementError("the detector's error at one programmed shift differs by more than 2 ps between runs")
@@ -504,7 +505,7 @@ def fit_corner(folder, base=None):
 
     ring = measure_ring(folder, base, cost, corner.temp)
     loop_filter = measure_filter(folder, base, cost)
-    pump, reset_width = measure_pump(folder, loop_filter, base, cost, errors_ps=FIT_ERRORS_PS, options=FIT_PUMP_OPTIONS)
+    pump, reset_width = measure_pump(folder, loop_filter, base, cost, errors_ps=FIT_ERRORS_PS)
     nearest = min(range(len(TEMPERATURES)), key=lambda index: abs(TEMPERATURES[index] - corner.temp))
     middle = {int(band): values[nearest] for band, values in ring["middle"].items()}
     band = picks(middle, [loop.TARGET_HZ])[loop.TARGET_HZ]
