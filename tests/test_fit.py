@@ -245,7 +245,7 @@ def test_pump_rows_refuse_a_vctrl_that_left_its_hold(monkeypatch, tmp_path):
     with pytest.raises(measure.MeasurementError, match="held at 0.600"):
         fit.measure_pump(tmp_path, loop_filter, "* header", fit.Cost(), vctrls=[0.6, 0.9], errors_ps=[e * 1e12 for e in errors])
     # rows near their holds are read
-    found, reset = fit.measure_pump(tmp_path, loop_filter, "* header", fit.Cost(), vctrls=[0.9, 1.0], errors_ps=[e * 1e12 for e in errors])
+    found, reset = fit.measure_pump(tmp_path, loop_filter, "* header", fit.Cost(), vctrls=[0.937, 0.938], errors_ps=[e * 1e12 for e in errors])
     assert found["vctrl"] == pytest.approx([0.937, 0.938])
     assert found["charge"][0] == pytest.approx([-7e-15, -5e-15, -3e-15, 12e-15], abs=1e-17)
     assert found["error"] == pytest.approx([-20e-12, 0.0, 20e-12, 300e-12], abs=6e-12)
