@@ -136,10 +136,12 @@ model
 -----
 
 The bench fits the loop model (``doc/model.rst``) to block runs at its corner and five temperatures,
-through signoff's header and netlist, and runs it. The block runs are the ring at VDD/2 in all 16 bands
-and over vctrl in the bands the calibration picks, at -40, 0, 27, 85 and 125 C (one deck a
-temperature), the filter's AC impedance, the pump table from the detector, pump, filter and bias at
-five vctrl, and the dividers' delay. It prints the fitted filter, reset width and divider delay, then
+through signoff's header and netlist, and runs it. The block runs are the ring at -40, 0, 27, 85 and
+125 C, the filter's AC impedance, the pump table from the detector, pump, filter and bias at VDD/3, VDD/2
+and 2VDD/3, and the dividers' delay. At the corner's own temperature the ring runs in all 16 bands at
+VDD/2 and over vctrl in the bands that the calibration picks for every target. At the other four it runs
+only around the bands picked for N = 10 and 20, whose rows the bench prints, and the other bands follow
+the drift of their nearest measured band. It prints the fitted filter, reset width and divider delay, then
 for N = 10 and 20 one ``bw_n10_mhz`` / ``pm_n10_deg`` (or ``_n20_``) pair for every lock point the loop
 can hold, each after a note line that names the point: band, how it was picked, frequency, temperature,
 vctrl, Kvco, static offset and pump gain. Points outside the comparator window are listed as not held.
@@ -451,11 +453,12 @@ that ``bench_driver`` and ``bench_logic`` are defined twice, since ``tilepll.sim
 CPU time of the model's runs
 ----------------------------
 
-CPU seconds measured one corner at a time on a shared 8-core machine that was running other
-simulations, which inflates them against an idle one. The ``model`` bench's figures are from the runs of
-``signoff sim signoff/tile_pll.toml model`` whose results are in the model notes. Its fits are the CPU of
-the ngspice processes (model loading included), and the closed-loop runs that of the Icarus process
-with cocotb and the model inside it.
+CPU seconds measured one corner at a time, two runs side by side, on a shared 8-core machine that was
+running other simulations, which inflates them against an idle one. Repeated runs of the same fits
+differed by up to 10 % there. The ``model`` bench's figures are from the runs of ``signoff sim
+signoff/tile_pll.toml model`` whose results are in the model notes. Its fits are the CPU of the ngspice
+processes (model loading included), and the closed-loop runs that of the Icarus process with cocotb and
+the model inside it.
 
 .. list-table::
    :header-rows: 1
@@ -466,39 +469,55 @@ with cocotb and the model inside it.
      - ss
      - ff
    * - Ring at five temperatures
-     - 250 s
-     - 260 s
-     - 221 s
-   * - Pump table (five vctrl, 17 errors)
-     - 149 s
-     - 160 s
-     - 154 s
+     - 208 s
+     - 161 s
+     - 246 s
+   * - Pump table (three vctrl, 15 errors)
+     - 199 s
+     - 203 s
+     - 217 s
    * - Filter and dividers
-     - 40 s
-     - 46 s
-     - 46 s
+     - 43 s
+     - 50 s
+     - 57 s
    * - Settling, 65 changes of M
-     - 84 s
-     - 100 s
-     - 101 s
+     - 56 s
+     - 64 s
+     - 54 s
    * - Ramp, both starts
-     - 178 s
-     - 4 s (not run)
-     - 170 s
+     - 151 s
+     - 146 s
+     - 158 s
    * - ``model`` bench in all (``cpu_s``)
-     - 720 s (12.0 min)
-     - 587 s (9.8 min)
-     - 707 s (11.8 min)
-   * - ``loop`` bench: the model comparison (filter, pump rows, 0.65 us step run)
+     - 670 s (11.2 min)
+     - 639 s (10.6 min)
+     - 744 s (12.4 min)
+   * - ``loop`` bench: the model comparison (filter, pump rows, 0.65 us step run), an earlier run
      - 633 s (10.6 min)
      - 611 s (10.2 min)
      - 700 s (11.7 min)
 
+Before these changes the bench took 1296 CPU s at tt (1040 s of fits, the pump table alone 565 s),
+1458 s at ss and 1347 s at ff on the same machine. The aim is 8 minutes a corner, which the bench still
+misses by 2.5 to 4.5 minutes. The fits were cut as follows, each checked against the earlier fit of the
+same design:
+
+- The pump table has three rows instead of five and 15 errors instead of 17, the cycles start 0.2 ns
+  before their first edge instead of 1 ns, and the run uses KLU. Against the earlier table at tt no lock
+  point's pump gain moved by more than 0.8 %, and no bandwidth by more than 0.7 %.
+- Away from the corner's temperature the ring runs only around the bands picked for N = 10 and 20, and
+  every run's length and step limit come from the frequency already known for the point, at 50 steps a
+  cycle, with KLU. The curves of those bands are now measured at every temperature, which moved some
+  drifted lock points (see the design failures).
+- The divider run uses gear, which took 36 s at ss against 375 s with trap.
+- The model builds each pump row without scipy's set-up, which made the closed-loop runs about a
+  quarter faster (270 s to 215 s at tt).
+
 The closed-loop runs of a corner share one Icarus build and one simulation. A reference period costs
 about 1.5 ms of CPU there, two thirds of it in cocotb's handling of the edges played into the RTL, so
 the two ramps of 50,000 periods take most of the time. A change of M that does not settle runs to its
-limit of 1500 periods, which is why ff's settling costs as much as tt's. The whole bench runs 10 to 12
-CPU minutes a corner, of which the closed-loop runs take about 4.5 when both ramps run.
+limit of 1500 periods. The whole bench runs 10.5 to 12.5 CPU minutes a corner, of which the closed-loop
+runs take about 3.5.
 
 The tt comparison figure is from a run with four reference periods before the step and three pump rows,
 and the ss and ff ones have two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per

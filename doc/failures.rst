@@ -365,6 +365,26 @@ N = 10 never calibrates at ff (first loop's ring)
    could hold 500 MHz in band 15 at 0.86 V. The cause is again the ring's coarse range, here at its
    slow end when cold. It waits for the ring's repair like the item above.
 
+Borrowed ring curves at drifted lock points
+   The fit gave a ring curve only to the bands picked at each temperature, so a band picked for 1 GHz at
+   -40 C and drifted to 125 C read the curve of its neighbour there. At tt band 1 borrowed band 2's curve
+   at 125 C, which put Kvco 22 % high at those points, and band 2 at -40 C had only three points, which
+   put it 14 % low. The bands picked for N = 10 and 20 at any temperature now get their own five-point
+   curves at all five temperatures. The least bandwidth at N = 20 at tt fell from 1.63 to 1.29 MHz with
+   that alone (model bench, fitted to the schematic's block runs).
+
+Pump table windows cut short, with the tail's charge estimated
+   To save time the pump cycles were cut to 4.5 ns after the reset, and the charge still to come was
+   taken from the decay of the flow at each window's end (a time constant near 1.1 ns). On the 7.5 ns
+   runs that estimate agreed within 0.02 fC, but in a real run with the short windows the charges moved
+   by up to 3 fC and the rows' static offsets by up to 64 ps at tt. The next cycle's switching disturbs the
+   leg resistors' bodies while they still discharge, so the tails do not add. The windows stay at
+   7.5 ns after the reset.
+
+Divider run stalled at ss
+   With trap integration the divider run took about 20 Newton iterations a time step at ss and 375 CPU
+   seconds for 50 ns. Gear takes 36 s there and moves the delay by 3 to 4 ps, so the divider run uses it.
+
 Measurement code
 ----------------
 

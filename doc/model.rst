@@ -62,13 +62,26 @@ Ring table
 ----------
 
 ln f is interpolated rather than f, since the ring's frequency moves by nearly equal ratios for equal
-steps of vctrl, so ln f is close to straight between points. At each of the five temperatures (-40, 0, 27, 85 and 125 °C) every band is run at VDD/2.
-The bands that the calibration picks for some target there (500, 600, ... 1000 MHz) also get a curve:
-1/3 and 2/3 VDD for every target, and 0.2 and 0.8 VDD as well for 500 MHz and 1 GHz (N = 10 and 20),
-whose rows the bench prints. Along vctrl the curve is a PCHIP of ln f, continued as a straight line
-beyond its end points. A band without a curve at a temperature borrows the curve of the nearest band
-that has one there, shifted to its own VDD/2 frequency. Between temperatures ln f is interpolated
-linearly. The time-domain loop reads the same function from a table of ln f every millivolt.
+steps of vctrl, so ln f is close to straight between points. The table is measured at five temperatures
+(-40, 0, 27, 85 and 125 °C). At the corner's own temperature (the grid temperature nearest to it) every
+band runs at VDD/2, and the bands that the calibration picks there for some target (500, 600, ... 1000
+MHz) also get a curve: 1/3 and 2/3 VDD for every target, and 0.2 and 0.8 VDD as well for 500 MHz and 1 GHz
+(N = 10 and 20), whose rows the bench prints.
+
+At the other four temperatures only N = 10 and 20 matter, since the settling runs stay at the corner's
+temperature and the ramp runs at 1 GHz. There the bands picked for 500 MHz and 1 GHz and their
+neighbours run at VDD/2, and every other band takes its frequency at the nearest temperature already
+done, times the drift of the nearest measured band. Such a band only enters the search's comparisons
+far from a target. In a fit at tt the estimates lay within 1.4 % of the measured values of a full scan.
+A band picked for N = 10 or 20 at any temperature runs at VDD/2 and gets its curve at all five
+temperatures, because the drifted lock points read it there. For example at tt, 1 GHz picks band 1 or
+2 and 500 MHz band 7, so away from 27 °C the bench runs bands 1 to 3 and 6 to 8 at VDD/2 (and band 0 at
+-40 °C, where band 1 is picked) and curves for bands 1, 2 and 7.
+
+Along vctrl the curve is a PCHIP of ln f, continued as a straight line beyond its end points. A band
+without a curve at a temperature borrows the curve of the nearest band that has one there, shifted to
+its own VDD/2 frequency. Between temperatures ln f is interpolated linearly. The time-domain loop reads
+the same function from a table of ln f every millivolt.
 
 The search is the calibration's rule on the VDD/2 frequencies: a binary search for the slowest band
 still at or above the target (code 0 is the fastest), then the nearer of it and its slower neighbour.
@@ -116,8 +129,9 @@ the netlist and the corner's models, supply and passives.
      - Run
      - Fitted as
    * - Ring table
-     - ring_vco with bias_beta, div2_tspc and clock_buffer into 0.5 pF, vctrl a DC source, one deck a
-       temperature with ``.temp`` after the header, each point about 4.5 cycles after 2 ns of start
+     - ring_vco with bias_beta, div2_tspc and clock_buffer into 0.5 pF, vctrl a DC source, decks a
+       temperature with ``.temp`` after the header, each point at least 4.5 cycles after 2 ns of start
+       and 50 steps a cycle
      - frequency from the rising edges of ring_out
    * - R2, C1, C2
      - AC impedance at vctrl of ``tile_pll_settling`` (bias, detector, pump and filter) held idle,
@@ -125,14 +139,13 @@ the netlist and the corner's models, supply and passives.
      - least squares on the relative error, with a conductance beside the filter for the hold resistor
    * - Pump table
      - ``tile_pll_settling`` with ref_clk and fb_clk through bench drivers, vctrl held through 1 Mohm at
-       0.25, 1/3, 1/2, 2/3 and 0.75 VDD, the fb_clk edge moved to the next of 17 errors (0 to ±2.5 ns)
-       every cycle
+       1/3, 1/2 and 2/3 VDD, the fb_clk edge moved to the next of 15 errors (0 to ±2.5 ns) every cycle
      - C1 dV1 + C2 dV2 over each cycle with the fitted capacitors, less the hold resistor's charge
    * - Reset width
      - the pump runs, errors within 1 ns
      - median of the UP and DN widths less the error
    * - Divider delay, fb_clk width
-     - ring_vco into div2_tspc and counter_div at M = 5, band of 1 GHz, vctrl VDD/2
+     - ring_vco into div2_tspc and counter_div at M = 5, band of 1 GHz, vctrl VDD/2, gear integration
      - median ring_out edge to fb_clk edge, and the fb_clk high time in ring cycles
    * - Window trips
      - none yet
@@ -141,11 +154,23 @@ the netlist and the corner's models, supply and passives.
      - none yet
      - VDD/2 behind 3 kohm
 
-Each pump cycle lasts from 1 ns before its first edge to 7.5 ns after its reset, rather than a whole
-reference period. A leg's resistor body settles with a time constant near 1.5 ns, so 7.5 ns leaves
-about 0.5 % of its charge, and the short cycles cut the pump run from 360 to about 170 ns a vctrl. The
-pump run needs a 20 ps step limit, since at 50 ps the charge of a cycle moved by up to 3 fC. It uses
-gear integration, because trap stopped at one fb_clk edge at ss.
+Each pump cycle lasts from 0.2 ns before its first edge to 7.5 ns after its reset, rather than a whole
+reference period. After the pulses the leg resistors' bodies keep handing charge to the filter, a flow
+that decays with a time constant near 1.1 ns, so 7.5 ns leaves a few hundredths of a fC. A shorter window
+with the rest of the tail estimated from its decay did not work (see the design failures). The lead only
+has to hold the bench driver's delay. The rows sit at the window's edges and middle, since every lock
+point lies inside the window and the table continues as a line beyond its last rows, and the errors of
+±1 ns are left out, since the charge is nearly straight from 600 ps to 2.5 ns. Against the table of
+five rows and 17 errors, the same data with these three rows and 15 errors moved no lock point's pump
+gain by more than 0.4 % at any corner.
+
+The pump run needs a 20 ps step limit. At 50 ps the charges of a tt run moved by up to 0.4 fC, which
+moved the pump gain at lock points whose offset is near zero by up to 16 %, because there the gain comes
+from charges 20 ps apart that differ by only 2 fC. The run uses gear integration, because trap stopped at
+one fb_clk edge at ss, and the KLU solver, which gave the same charges within 0.01 fC in three quarters of
+the time. The fit's run also sets device bypass, which skips the devices whose terminals have not moved,
+most of them between the pulses. At VDD/2 at tt it moved no charge by more than 0.06 fC and took a fifth
+less time.
 
 Plant interface
 ---------------
@@ -284,11 +309,8 @@ Results
 -------
 
 The figures below come from the model fitted to the schematic's block runs (transistors with estimated
-wire loads), from ``signoff sim signoff/tile_pll.toml model`` at each corner, and ``model_error_pct``
-from ``signoff sim signoff/tile_pll.toml loop``. The offsets and pump gains are those of the lock points
-in the generated parameter files ``tests/cases/model_*.json``, which come from the same runs. The
-blocks are the first loop's, whose pump has the reset-overlap fault of the design review (L1), so the
-rows are missed and will be run again on the repaired pump and ring.
+wire loads), from one ``signoff sim signoff/tile_pll.toml model`` run at each corner. The offsets and
+pump gains are those of the lock points that the bench names in its notes, over N = 10 and 20.
 
 .. list-table::
    :header-rows: 1
@@ -299,49 +321,51 @@ rows are missed and will be run again on the repaired pump and ring.
      - ss
      - ff
    * - Lock points held, N = 10 / 20
-     - 70 / 70
-     - 73 / 28
-     - 30 / 70
+     - 55 / 60
+     - 55 / 30
+     - 60 / 55
    * - Bandwidth, N = 10 (MHz)
-     - 0.86 to 1.65
-     - 0.94 to 3.19
-     - 1.06 to 1.60
+     - 2.08 to 3.08
+     - 2.05 to 2.93
+     - 1.89 to 4.13
    * - Bandwidth, N = 20 (MHz)
-     - 0.76 to 1.48
-     - 0.92 to 2.46
-     - 0.81 to 1.39
+     - 1.29 to 3.43
+     - 0.72 to 2.56
+     - 1.80 to 3.49
    * - Least phase margin, N = 10 / 20 (deg)
-     - 49.0 / 45.6
-     - 57.5 / 57.0
-     - 46.5 / 39.5
+     - 64.0 / 57.9
+     - 64.7 / 51.5
+     - 59.3 / 58.4
    * - Static offset at the lock points (ps)
-     - +97 to +810
-     - -30 to +407
-     - +122 to +617
+     - -124 to +291
+     - -354 to +339
+     - +3 to +156
    * - Pump gain at the lock points (uA)
-     - 13 to 39
-     - 13 to 67
-     - 18 to 47
+     - 50 to 103
+     - 35 to 81
+     - 60 to 122
    * - Step response against the small-signal bandwidth (%)
-     - +1.9 to +7.7
-     - +1.7 to +12.8
-     - +2.0 to +5.8
-   * - Model against transistors, 2 ns step (model_error_pct)
-     - 6.5
-     - 4.2
-     - 2.0
+     - +4.3 to +16.3
+     - +8.8 to +11.3
+     - +7.7 to +23.7
    * - R2 (kohm), C1 (pF), C2 (pF)
-     - 2.25, 160.0, 8.09
-     - 2.68, 179.5, 9.07
-     - 1.89, 141.5, 7.16
+     - 2.20, 162.1, 8.17
+     - 2.62, 181.8, 9.16
+     - 1.85, 143.4, 7.23
 
-The step response reads a little faster than the small-signal loop, more so at the highest bandwidths
-(a twentieth of the reference and above), where the detector's sampling starts to count. At tt the
-transistors' phase error after the 2 ns step swings from -1.6 ns through the static offset of +340 ps
-and reaches +1.03 ns at the end of the 0.6 us, and the model follows it within 130 ps.
+tt meets every row. At ss the N = 20 rows miss at band 0 half a step below 1 GHz, drifted to 85 and
+125 °C. There vctrl sits near the lower window edge (0.617 V at 125 °C), the static offset is -354 ps
+and the pump gain about it only 34.7 uA, and the ring's Kvco/f is 0.69 /V, so the bandwidth falls to
+0.72 MHz and the phase margin to 51.5°. At ff four N = 10 points lie above 3.6 MHz (up to 4.13), all at
+band 11 half a step below 500 MHz, where the offset is near zero and the pump gain reaches 122 uA. Both
+come from the pump's gain against its static offset, whose own row (``pump_gain_ratio_min``) is unmet,
+and from the ring's Kvco/f at the window edges. The spread over the corners, 0.72 to 4.13 MHz, is wider
+than the row's 3:1 window, so no single scaling of the filter meets ss and ff together. The step response
+reads faster than the small-signal loop, most at the highest bandwidths (a twentieth of the reference
+and above), where the detector's sampling starts to count.
 
-The settling and ramp figures below come from the same ``model`` bench runs, with pll_ctrl's RTL in
-Icarus around the model fitted at each corner. They are model figures on the first loop's blocks.
+The settling and ramp figures come from the same runs, with pll_ctrl's RTL in Icarus around the model
+fitted at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -352,53 +376,70 @@ Icarus around the model fitted at each corner. They are model figures on the fir
      - ss
      - ff
    * - ``settle_worst_us``, all 65 changes
-     - 6.68 (N = 14 to 16, first visit)
-     - 7.98 (N = 12 to 20, first visit)
-     - not printed
+     - 5.12 (N = 14 to 16, first visit)
+     - 6.26 (N = 16 to 20, first visit)
+     - 4.94 (N = 20 to 14, first visit)
    * - Worst first visit / with a kept band (µs)
-     - 6.68 / 5.24
-     - 7.98 / 5.86
-     - 6.24 / 4.78 (40 changes without N = 10)
+     - 5.12 / 3.70
+     - 6.26 / 4.06
+     - 4.94 / 3.50
    * - Band picked for 1 GHz at -40 °C
+     - 1
      - 0
-     - none (``cal_fail``)
-     - 6
+     - 4
    * - Ring scale for the start above / below
-     - 0.9066 / 1.0068
-     -
-     - 0.9895 / 1.0612
+     - 0.8277 / 1.0033
+     - 0.9669 / 1.1768
+     - 0.9167 / 1.0448
    * - vctrl over the ramp from above (V)
-     - 0.928 to 0.728
-     -
-     - 0.966 to 0.803
+     - 0.919 to 0.978
+     - 0.834 to 0.926
+     - 0.994 to 1.020
    * - vctrl over the ramp from below (V)
-     - 0.872 to 0.655
-     -
-     - 0.927 to 0.756
+     - 0.724 to 0.836
+     - 0.616 to 0.769
+     - 0.901 to 0.911
    * - Least margin to a comparator trip (mV)
-     - 55 (from below)
-     -
-     - 126 (from below)
+     - 124 (from below)
+     - 46 (from below)
+     - 240 (from above)
    * - Drift steps, slips, lock losses (each start)
      - 0, 0, 0
-     -
+     - 0, 0, 0
      - 0, 0, 0
    * - ``ramp_peak_error_ns``, above / below
-     - 0.392 / 0.308
-     -
-     - 0.397 / 0.343
+     - 0.220 / 0.136
+     - 0.259 / 0.376
+     - 0.148 / 0.028
 
-At tt and ff the 1 ms ramp needs no band step. The first loop's ring runs about 42 % faster at 125 °C
-than at -40 °C at tt, but its Kvco near 1 GHz is high enough that vctrl falls by only 0.16 to 0.22 V, which
-the lower half of the window holds. The peak phase error is then almost all static offset. A first
-visit is slower than a later one by the two extra search windows (1.44 µs), and the search and the
-settling wait take 3.84 µs of every first visit before preset is released.
+No ramp needs a band step. The closest call is ss from below, where vctrl falls to 0.616 V, 46 mV above
+the lower trip. The comparison with the transistors (``model_error_pct``) belongs to the ``loop``
+bench, which was not run again with this fit.
 
-The ss corner has no ramp. Its fastest band runs at 692 MHz at VDD/2 at -40 °C, so pll_ctrl's search
-for 1 GHz ends in ``cal_fail`` there. At ff every write of N = 10 ends in ``cal_fail`` the same way,
-because the slowest band runs at 594 MHz at VDD/2 at -40 °C, 6 counts from 500 MHz against the
-search's tolerance of 5. Both are the ring's coarse range, described with the failure notes, and both
-rows stand open until the model is refitted on the repaired ring.
+Planted fault
+-------------
+
+``tests/faults/loop_filter_c1_half.patch`` draws C1 with 44 MIM units instead of 88, a slip of the
+multiplier, while the label still reads 160 pF. The filter fit then reads about 80 pF, the zero moves up
+by two, and C1/C2 halves, so the phase margin falls at every lock point. ``phase_margin_n10``, which
+holds at every corner on the clean design, fails at each with the fault (model bench on a patched copy):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Least phase margin, N = 10 (deg)
+     - tt
+     - ss
+     - ff
+   * - Clean
+     - 64.0
+     - 64.7
+     - 59.3
+   * - C1 halved
+     - 51.0 (52 of 55 points below 55)
+     - 54.1 (26 of 55)
+     - 44.6 (58 of 59)
 
 Limits of the model
 -------------------
@@ -410,6 +451,11 @@ Limits of the model
   a few percent a code).
 - Beyond 0.2 and 0.8 VDD the ring is extrapolated in ln f, so the ring's flat foot near 0 V is not in
   the model.
+- A ring point's frequency is the mean period after 2 ns of start, but the ring's period still grows
+  for about four cycles after its start. At a slow point (about 600 MHz) the mean read 2.5 % fast against
+  the settled period, and two fits whose runs differed in length differed by up to 1.4 % at 0.2 VDD.
+- Away from the corner's own temperature the VDD/2 frequencies of the bands that are not measured are
+  estimates from the drift of the nearest measured band.
 - The bias start-up, the preset ladder and the window comparators are nominal until their own benches
   give figures.
 - The detector's reset width is one number. Its small change with the error is in the pump table's
