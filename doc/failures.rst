@@ -381,6 +381,13 @@ Pump table windows cut short, with the tail's charge estimated
    leg resistors' bodies while they still discharge, so the tails do not add. The windows stay at
    7.5 ns after the reset.
 
+Device bypass in the pump run
+   With ngspice's device bypass the pump run took a fifth less time at tt and moved no charge by more than
+   0.06 fC there. At ff, though, every row's operating point kept vctrl near 0.94 V whatever the hold
+   source asked, so the three rows were one and a pump gain of 300 uA came out near VDD/2. The pump run
+   does without bypass, and a row whose vctrl sits more than a tenth of the supply from its hold now fails
+   the fit.
+
 Divider run stalled at ss
    With trap integration the divider run took about 20 Newton iterations a time step at ss and 375 CPU
    seconds for 50 ns. Gear takes 36 s there and moves the delay by 3 to 4 ps, so the divider run uses it.

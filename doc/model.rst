@@ -168,9 +168,7 @@ The pump run needs a 20 ps step limit. At 50 ps the charges of a tt run moved by
 moved the pump gain at lock points whose offset is near zero by up to 16 %, because there the gain comes
 from charges 20 ps apart that differ by only 2 fC. The run uses gear integration, because trap stopped at
 one fb_clk edge at ss, and the KLU solver, which gave the same charges within 0.01 fC in three quarters of
-the time. The fit's run also sets device bypass, which skips the devices whose terminals have not moved,
-most of them between the pulses. At VDD/2 at tt it moved no charge by more than 0.06 fC and took a fifth
-less time.
+the time. A row whose mean vctrl sits more than a tenth of the supply from its hold fails the fit.
 
 Plant interface
 ---------------
