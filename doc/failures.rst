@@ -392,6 +392,15 @@ Divider run stalled at ss
    With trap integration the divider run took about 20 Newton iterations a time step at ss and 375 CPU
    seconds for 50 ns. Gear takes 36 s there and moves the delay by 3 to 4 ps, so the divider run uses it.
 
+The logic bench's fast-ring case on the refitted model
+   With ``tests/cases/model_tt.json`` fitted to today's ring, the logic bench's ``search_fails_fast``
+   case fails 5 of its 6 checks (``logic.failures`` = 5, ``reset_unknown_outputs`` = 0). The case
+   scales the ring by 2 and expects the search for 500 MHz to end in ``cal_fail``. The repaired ring's
+   slowest band runs at 284 MHz at VDD/2 at 27 C (421 MHz in the first loop's fit), so scaled by 2 it
+   runs 13.6 % above 500 MHz, inside the search's tolerance of 5 counts in 32, and the search can
+   succeed. The case needs a larger scale, which belongs to the logic's testbench, so it stands as a
+   listed miss until then.
+
 Measurement code
 ----------------
 

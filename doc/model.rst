@@ -156,7 +156,7 @@ the netlist and the corner's models, supply and passives.
 
 Each pump cycle lasts from 0.2 ns before its first edge to 7.5 ns after its reset, rather than a whole
 reference period. After the pulses the leg resistors' bodies keep handing charge to the filter, a flow
-that decays with a time constant near 1.1 ns, so 7.5 ns leaves a few hundredths of a fC. A shorter window
+that decays with a time constant near 1.1 ns, so 7.5 ns leaves up to about 0.1 fC. A shorter window
 with the rest of the tail estimated from its decay did not work (see the design failures). The lead only
 has to hold the bench driver's delay. The rows sit at the window's edges and middle, since every lock
 point lies inside the window and the table continues as a line beyond its last rows, and the errors of
