@@ -23,6 +23,8 @@ CURVE_SHARES = (0.2, 1 / 3, 2 / 3, 0.8)
 CURVE_RATIOS = {0.2: (0.45, 0.62), 1 / 3: (0.57, 0.71), 2 / 3: (1.17, 1.44), 0.8: (1.26, 1.63)}
 # bands 0 and 15 at VDD/2 before anything is known: runs long enough for ss and steps fine enough for ff
 END_GUESSES = ((0.85e9, 0.18e9), (2.4e9, 0.48e9))
+# a run's guess sits this far below the frequency expected for it, since a run that ends short is run
+# again three times as long
 GUESS_MARGIN = 0.88
 STEPS_PER_CYCLE = 50
 # Lock points stay inside the window, and beyond its edges the table continues as a line, so three rows
