@@ -404,6 +404,42 @@ N = 10 never calibrates at ff (first loop's ring)
    could hold 500 MHz in band 15 at 0.86 V. The cause is again the ring's coarse range, here at its
    slow end when cold. It waits for the ring's repair like the item above.
 
+Borrowed ring curves at drifted lock points
+   The fit gave a ring curve only to the bands picked at each temperature, so a band picked for 1 GHz at
+   -40 C and drifted to 125 C read the curve of its neighbour there. At tt band 1 borrowed band 2's curve
+   at 125 C, which put Kvco 22 % high at those points, and band 2 at -40 C had only three points, which
+   put it 14 % low. The bands picked for N = 10 and 20 at any temperature now get their own five-point
+   curves at all five temperatures. The least bandwidth at N = 20 at tt fell from 1.63 to 1.29 MHz with
+   that alone (model bench, fitted to the schematic's block runs).
+
+Pump table windows cut short, with the tail's charge estimated
+   To save time the pump cycles were cut to 4.5 ns after the reset, and the charge still to come was
+   taken from the decay of the flow at each window's end (a time constant near 1.1 ns). On the 7.5 ns
+   runs that estimate agreed within 0.02 fC, but in a real run with the short windows the charges moved
+   by up to 3 fC and the rows' static offsets by up to 64 ps at tt. The next cycle's switching disturbs the
+   leg resistors' bodies while they still discharge, so the tails do not add. The windows stay at
+   7.5 ns after the reset.
+
+Device bypass in the pump run
+   With ngspice's device bypass the pump run took a fifth less time at tt and moved no charge by more than
+   0.06 fC there. At ff, though, every row's operating point kept vctrl near 0.94 V whatever the hold
+   source asked, so the three rows were one and a pump gain of 300 uA came out near VDD/2. The pump run
+   does without bypass, and a row whose vctrl sits more than a tenth of the supply from its hold now fails
+   the fit.
+
+Divider run stalled at ss
+   With trap integration the divider run took about 20 Newton iterations a time step at ss and 375 CPU
+   seconds for 50 ns. Gear takes 36 s there and moves the delay by 3 to 4 ps, so the divider run uses it.
+
+The logic bench's fast-ring case on the refitted model
+   With ``tests/cases/model_tt.json`` fitted to today's ring, the logic bench's ``search_fails_fast``
+   case fails 5 of its 6 checks (``logic.failures`` = 5, ``reset_unknown_outputs`` = 0). The case
+   scales the ring by 2 and expects the search for 500 MHz to end in ``cal_fail``. The repaired ring's
+   slowest band runs at 284 MHz at VDD/2 at 27 C (421 MHz in the first loop's fit), so scaled by 2 it
+   runs 13.6 % above 500 MHz, inside the search's tolerance of 5 counts in 32, and the search can
+   succeed. The case needs a larger scale, which belongs to the logic's testbench, so it stands as a
+   listed miss until then.
+
 Measurement code
 ----------------
 

@@ -1,5 +1,7 @@
 """Known answers for the fits that turn block runs into model parameters."""
 
+import re
+
 import numpy
 import pytest
 
@@ -122,3 +124,128 @@ def test_picks_follow_the_calibration():
     for target, band in found.items():
         assert band == min(range(16), key=lambda code: abs(middle[code] - target))
     assert found[1e9] == 3 and found[500e6] == 15
+
+
+def test_line_frequencies_follow_the_period_line():
+    found = fit.line_frequencies(1e9, 0.25e9, [0, 5, 15])
+    assert found[0] == pytest.approx(1e9)
+    assert found[5] == pytest.approx(0.5e9)
+    assert found[15] == pytest.approx(0.25e9)
+
+
+def test_line_frequencies_refuse_swapped_ends():
+    with pytest.raises(measure.MeasurementError):
+        fit.line_frequencies(0.25e9, 1e9)
+
+
+def test_needed_bands_are_the_picks_and_their_neighbours():
+    middle = {band: 1.25e9 / (1 + 0.1 * band) for band in range(16)}
+    assert fit.needed_bands(middle, (500e6, 1e9)) == {2, 3, 4, 14, 15}
+
+
+def test_fill_drift_follows_the_nearest_measured_band():
+    previous = {band: 1e9 - 50e6 * band for band in range(16)}
+    filled = fit.fill_drift(previous, {3: 1.1 * previous[3], 9: 0.9 * previous[9]})
+    assert filled[3] == pytest.approx(1.1 * previous[3])
+    assert filled[0] == pytest.approx(1.1 * previous[0])
+    assert filled[5] == pytest.approx(1.1 * previous[5])
+    assert filled[7] == pytest.approx(0.9 * previous[7])
+    assert filled[15] == pytest.approx(0.9 * previous[15])
+    # band 6 is as near to 3 as to 9 and takes the faster band's drift, in either order of the readings
+    assert filled[6] == pytest.approx(1.1 * previous[6])
+    swapped = fit.fill_drift(previous, {9: 0.9 * previous[9], 3: 1.1 * previous[3]})
+    assert swapped[6] == pytest.approx(1.1 * previous[6])
+
+
+def test_fill_drift_refuses_an_empty_temperature():
+    with pytest.raises(measure.MeasurementError):
+        fit.fill_drift({band: 1e9 for band in range(16)}, {})
+
+
+def synthetic_ring(band, vctrl, temperature):
+    """A ring whose period is linear in the code, log-linear in vctrl, and whose drift grows with speed."""
+    base = 1 / (0.7e-9 + 0.19e-9 * band) * numpy.exp(1.1 * (vctrl - 0.9))
+    return base * (1 + 4e-4 * (temperature - 27) * (15 - band) / 15)
+
+
+def test_measure_ring_runs_the_needed_bands(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit.decks, "vdd", lambda: 1.8)
+    runs = []
+
+    def runs_of(folder, name, points, guesses, head, cost, expected=None):
+        temperature = float(head.rsplit(".temp", 1)[1])
+        runs.append((name, temperature, list(points)))
+        assert all(guess <= synthetic_ring(band, vctrl, temperature) for (band, vctrl), guess in zip(points, guesses))
+        return {(band, vctrl): synthetic_ring(band, vctrl, temperature) for band, vctrl in points}
+
+    monkeypatch.setattr(fit, "oscillator_runs", runs_of)
+    ring = fit.measure_ring(tmp_path, "* header", fit.Cost(), corner_temperature=27.0)
+    home = fit.TEMPERATURES.index(27.0)
+    assert ring["measured"][home] == list(range(16))
+    for index, temperature in enumerate(fit.TEMPERATURES):
+        middle = {band: ring["middle"][str(band)][index] for band in range(16)}
+        for band in range(16):
+            assert middle[band] == pytest.approx(synthetic_ring(band, 0.9, temperature), rel=0.02)
+        for target, band in fit.picks(middle, (500e6, 1e9)).items():
+            assert {band - 1, band, band + 1} & set(range(16)) <= set(ring["measured"][index])
+            curve = ring["curves"][index][str(band)]
+            assert curve["vctrl"] == pytest.approx([0.36, 0.6, 0.9, 1.2, 1.44])
+        if temperature != 27.0:
+            assert len(ring["measured"][index]) < 16
+    ended = {band for index in range(5) for band in fit.picks(
+        {band: ring["middle"][str(band)][index] for band in range(16)}, (500e6, 1e9)).values()}
+    picked = set(fit.picks({band: synthetic_ring(band, 0.9, 27.0) for band in range(16)}, fit.TARGETS).values())
+    assert sorted(ring["curves"][home]) == sorted(str(band) for band in picked | ended)
+    for index, temperature in enumerate(fit.TEMPERATURES):
+        if temperature != 27.0:
+            assert sorted(ring["curves"][index]) == sorted(str(band) for band in ended)
+    model.Ring(ring["temperatures"], ring["middle_vctrl"], ring["middle"],
+               [{band: (curve["vctrl"], curve["frequency"]) for band, curve in found.items()} for found in ring["curves"]])
+
+
+def test_oscillator_deck_runs_long_on_the_guess_and_steps_on_the_expected(monkeypatch):
+    monkeypatch.setattr(fit.decks, "vdd", lambda: 1.8)
+    deck, simulated = fit.oscillator_deck([(3, 0.9), (7, 0.6)], [0.5e9, 0.25e9], 1.0, [1e9, 0.2e9])
+    runs = re.findall(r"^tran 2p (\S+) 0 (\S+)$", deck, re.M)
+    assert [float(stop) for stop, _ in runs] == pytest.approx([2e-9 + 9e-9, 2e-9 + 18e-9], rel=1e-3)
+    # the step follows the faster of guess and expected, at STEPS_PER_CYCLE a cycle
+    assert [float(step) for _, step in runs] == pytest.approx([1e-9 / fit.STEPS_PER_CYCLE, 4e-9 / fit.STEPS_PER_CYCLE], rel=1e-3)
+    assert simulated == pytest.approx(31.0)
+    assert deck.index(".options klu") < deck.index(".control")
+    longer, _ = fit.oscillator_deck([(3, 0.9)], [0.5e9], 3.0)
+    assert float(re.findall(r"^tran 2p (\S+) ", longer, re.M)[0]) == pytest.approx(2e-9 + 27e-9, rel=1e-3)
+
+
+def test_curve_points_take_the_ratios_of_the_nearest_temperature():
+    middle = {2: 1e9, 7: 0.5e9}
+    points, guesses, expected = fit.curve_points(middle, {2, 7}, {7}, 1.8)
+    assert points == [(2, 0.6), (2, 1.2), (7, 0.36), (7, 0.6), (7, 1.2), (7, 1.44)]
+    assert guesses[0] == pytest.approx(fit.CURVE_RATIOS[1 / 3][0] * 1e9)
+    assert expected[5] == pytest.approx(fit.CURVE_RATIOS[0.8][1] * 0.5e9)
+    shapes = {(7, 0.2): 0.6, (2, 2 / 3): 1.5}
+    points, guesses, expected = fit.curve_points(middle, {2, 7}, {7}, 1.8, shapes)
+    assert guesses[1] == pytest.approx(fit.GUESS_MARGIN * 1.5e9) and expected[1] == pytest.approx(1.5e9)
+    assert guesses[2] == pytest.approx(fit.GUESS_MARGIN * 0.3e9) and expected[2] == pytest.approx(0.3e9)
+    assert guesses[3] == pytest.approx(fit.CURVE_RATIOS[1 / 3][0] * 0.5e9)
+
+
+def test_pump_rows_refuse_a_vctrl_that_left_its_hold(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit.decks, "vdd", lambda: 1.8)
+    errors = [0.0, 20e-12, -20e-12, 300e-12]
+
+    def run(deck, folder, name, head=None):
+        for index, level in enumerate((0.937, 0.938)):
+            data, starts, stop, loop_filter = synthetic_pump_run(errors, [-5e-15, -3e-15, -7e-15, 12e-15], hold=level)
+            rows = "\n".join(" ".join(f"{data[key][row]:.9e}" for key in data) for row in range(len(data["time"])))
+            (tmp_path / f"pump{index}.txt").write_text(" ".join(data) + "\n" + rows + "\n")
+        return "ngspice process CPU seconds: 1.0\n", {}
+
+    monkeypatch.setattr(fit.sim, "run", run)
+    loop_filter = {"c1": 160e-12, "c2": 8e-12}
+    with pytest.raises(measure.MeasurementError, match="held at 0.600"):
+        fit.measure_pump(tmp_path, loop_filter, "* header", fit.Cost(), vctrls=[0.6, 0.9], errors_ps=[e * 1e12 for e in errors])
+    # rows near their holds are read
+    found, reset = fit.measure_pump(tmp_path, loop_filter, "* header", fit.Cost(), vctrls=[0.937, 0.938], errors_ps=[e * 1e12 for e in errors])
+    assert found["vctrl"] == pytest.approx([0.937, 0.938])
+    assert found["charge"][0] == pytest.approx([-7e-15, -5e-15, -3e-15, 12e-15], abs=1e-17)
+    assert found["error"] == pytest.approx([-20e-12, 0.0, 20e-12, 300e-12], abs=6e-12)
