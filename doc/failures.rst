@@ -437,8 +437,10 @@ The logic bench's fast-ring case on the refitted model
    scales the ring by 2 and expects the search for 500 MHz to end in ``cal_fail``. The repaired ring's
    slowest band runs at 284 MHz at VDD/2 at 27 C (421 MHz in the first loop's fit), so scaled by 2 it
    runs 13.6 % above 500 MHz, inside the search's tolerance of 5 counts in 32, and the search can
-   succeed. The case needs a larger scale, which belongs to the logic's testbench, so it stands as a
-   listed miss until then.
+   succeed, which is right for a ring that can still reach 500 MHz. The case now takes its scale from
+   the fit, 1.3 times 500 MHz over the slowest band's frequency at VDD/2 (2.29 at tt), so the range is
+   out of reach by 30 % for any fit. The logic bench then gives ``failures`` = 0 and
+   ``reset_unknown_outputs`` = 0 (``signoff sim signoff/tile_pll.toml logic``, 38 CPU s).
 
 Measurement code
 ----------------

@@ -293,9 +293,14 @@ async def search_fails_slow(dut, make, checks):
     await cannot_succeed(checks, make(PARAMETERS.scaled(0.5)), 10, 0.5)
 
 
+# The fast case must put the slowest band well above 500 MHz whatever the fit, so its scale comes from
+# that band's frequency at VDD/2 (284 MHz at tt, where a plain factor of 2 left 500 MHz in reach)
+FAST_SCALE = round(1.3 * target(5) / PARAMETERS.ring.middle_frequency(15, 27.0), 2)
+
+
 @case
 async def search_fails_fast(dut, make, checks):
-    await cannot_succeed(checks, make(PARAMETERS.scaled(2.0)), 5, 2.0)
+    await cannot_succeed(checks, make(PARAMETERS.scaled(FAST_SCALE)), 5, FAST_SCALE)
 
 
 @case
