@@ -163,8 +163,10 @@ Off bank plates with no DC path
 Divider run ended before its third feedback edge
    The divider runs at the ring's top were sized from the band runs' estimate, 5 ns plus 3.5 feedback
    periods. At tt the first fb_clk edge came 14.3 ns after the start, so M = 5 saw only two edges and
-   the bench stopped with an error. Each run now waits 16 ns before the 3.5 periods, and tt counts
-   exactly (2096 MHz at band 0, vctrl = VDD).
+   the bench stopped with an error, and at ss and -40 C the first edge came at 19.4 ns. counter_div's
+   first count from its start state lasts about 30 ring periods, so each run now allows 5 ns plus 34
+   ring periods before the 3.5 feedback periods, all at 0.9 of the estimate. tt then counts exactly
+   (2096 MHz at band 0, vctrl = VDD).
 
 pfd
 ---

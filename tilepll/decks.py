@@ -402,9 +402,13 @@ def divider_deck(band, vctrl, settings, stop_ns):
 def run_divider_check(folder, band, vctrl, settings=(5, 10), stop_ns=60.0, estimate=None):
     """Ring edges between feedback edges for each divide setting M; each must be exactly 2 M.
     60 ns holds at least three feedback edges at M = 10 down to a 1.2 GHz ring. With an estimate of the
-    ring's frequency each setting runs 5 ns plus 3.5 feedback periods at 0.9 of it instead."""
+    ring's frequency each setting runs 5 ns plus 34 ring periods plus 3.5 feedback periods, all at 0.9
+    of it, instead, since counter_div's first count from its start state lasts about 30 ring periods
+    (the first feedback edge came at 14.3 ns at tt and 19.4 ns at ss and -40 C)."""
     folder = Path(folder)
-    stops = [stop_ns] * len(settings) if estimate is None else [5.0 + 3.5 * 2 * setting * 1e9 / (0.9 * estimate) for setting in settings]
+    stops = [stop_ns] * len(settings)
+    if estimate is not None:
+        stops = [5.0 + (34 + 3.5 * 2 * setting) * 1e9 / (0.9 * estimate) for setting in settings]
     log, _ = sim.run(divider_deck(band, vctrl, list(settings), stops), folder, "divider")
     found = {}
     ring_hertz = None

@@ -9,51 +9,68 @@ excursion on one leg, and only the charge that leaks through that leg's resistor
 
 ```
             +-----+  up   +---------------+ vctrl +----------------+  ring  +-------+
- ref_clk -->| pfd |------>|  pump_filter  |------>|    ring_vco    |---+--->| clock |--> clk_out (0.5 pF)
-            |     |  dn   |  4 V-CP legs, |       | 3 starved      |   |    |buffer |
-       +--->|     |------>| R2 C1 C2,     |       | stages, 4-bit  |   |    +-------+
-       |    +-----+       | preset switch |       | MIM band bank  |   |
-       |                  +---------------+       +----------------+   |
-       |        fb_clk   +-------------+   +------------+               |
-       +-----------------| counter_div |<--| div2_tspc  |<--------------+
+ ref_clk -->| pfd |------>|  pump_filter  |---+-->|    ring_vco    |---+--->| clock |--> clk_out (0.5 pF)
+            |     |  dn   | 10 V-CP legs, |   |   | 3 starved      |   |    |buffer |
+       +--->|     |------>| R2 C1 C2,     |   |   | stages, 4-bit  |   |    +-------+
+       |    +-----+       | preset switch |   |   | MIM band bank  |   |
+       |                  +---------------+   |   +----------------+   |
+       |                         +------------+                        |
+       |                         |  vc_window: vc_low, vc_high         |
+       |        fb_clk   +-------------+   +------------+              |
+       +-----------------| counter_div |<--| div2_tspc  |<-------------+
                          |  /5 ... /10 |   |     /2     |
                          +-------------+   +------------+
-  bias_beta: beta multiplier with start-up, feeds ring_vco and the preset ladder
+  bias_beta: threshold-referenced current with start-up, feeds ring_vco and the preset ladder
+  pll_ctrl (rtl/): sequencer, band search, lock detector, drift tracking and registers, on ref_clk
 ```
 
-This release holds the whole loop at transistor level. The controller (band search, lock detection,
-drift tracking, registers), the comparator window, the loop model, the layout and the datasheet follow.
+This release holds the whole loop at transistor level with the repaired pump (time-shifted V-CP legs)
+and ring (degenerated V-to-I, bias current that falls when hot), the window comparators vc_window, the
+controller pll_ctrl in SystemVerilog, and the loop model with its benches. The jitter bench, the layout,
+the flow and the register-driven sequence follow.
 
 ## Results
 
-All figures below are from the transistor schematics with estimated wire loads (nothing is extracted
-yet), from one `signoff run signoff/tile_pll.toml` of this design on 2026-12-20 unless the row says
-otherwise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives
-low).
+All figures are from the transistor schematics with estimated wire loads (nothing is extracted yet) or
+from the loop model fitted to them. They come from single-bench runs of this design
+(`signoff sim signoff/tile_pll.toml BENCH --corner NAME`, 2026-12-21) unless the row names another run.
+Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low).
+Rows marked "own" are the project's own; the rest are the specification's.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Slowest band at VDD/3 | at most 500 MHz | 250 | 210 | 319 (415 at 125 C, 1.71 V) | vco bench, band runs |
-| Fastest band at 2VDD/3 | at least 1000 MHz | 1787 | 1364 (1200 at -40 C) | 2521 | vco bench, band runs |
-| Least overlap of adjacent bands | at least 10 % | 90 | 86 | 94 | vco bench, band runs |
-| Each half of the window, f ratio (own row) | at least 1.22 | 1.44 | 1.33 | 1.55 (1.27 at 125 C, 1.71 V) | vco bench, band runs |
-| Dividers count at the ring's top (own row) | 1 | 1 | 1 (1 at -40 C) | 1 (1 at 125 C, 1.71 V) | vco bench, divider runs |
-| Reference spur | at most -32 dBc | -56.2 | -68.1 | -52.2 | pump bench, ripple run |
-| Reference spur, 8 mismatch samples | at most -32 dBc | worst -51.0 | | | pump bench, ripple run |
-| Static offset (stretch, untrimmed) | none | +310 ps | +64 ps | +321 ps | pump bench, offset runs |
-| Lock at N = 20 | 1 | 1 | 1 | 1 | loop bench, settling and ten-cycle runs |
-| Lock time (stretch) | none | 2.3 us | 2.9 us | 2.4 us | loop bench, settling run (behavioural oscillator and dividers) |
-| Power at 1 GHz into 0.5 pF | at most 14 mW | 5.44 | (4.75) | (6.36) | loop bench, ten-cycle run on transistors |
+| Slowest band at VDD/3 | at most 500 MHz | 191 | 141 | 267 | vco bench, band runs |
+| Fastest band at 2VDD/3 | at least 1000 MHz | 1865 | 1365 | 2762 | vco bench, band runs |
+| Least overlap of adjacent bands | at least 10 % | 72 | 63 | 74 | vco bench, band runs |
+| Each half of the window (own) | at least 1.25 | 1.33 | 1.28 | 1.35 | vco bench, band runs at five temperatures |
+| Drift at a fixed band and vctrl, -40 to 125 C (own) | within 10 % | +8.9 | +8.5 | -9.4 | vco bench, band runs at five temperatures |
+| Least Kvco/f over the window (own) | at least 0.75 /V | 0.94 | 0.79 | 0.86 | vco bench, band runs at five temperatures |
+| Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.64** | **1.74** | **1.52** | vco bench, band runs at five temperatures |
+| Dividers count at the ring's top (own) | 1 | 1 | 1 | 1 | vco bench, divider runs |
+| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.51** | **0.45** | **0.50** | pump bench, charge runs |
+| Pump dead-zone check, 5 ps either side (own) | 1 | 1 | 1 | 1 | pump bench, charge runs |
+| Reference spur, worst of three lock points | at most -32 dBc | -51.7 | -55.1 | -52.1 | pump bench, ripple runs with vc_window |
+| Window trip points against VDD/3 and 2VDD/3 (own) | within 30 mV | +0.1, -0.1 | +0.1, -0.1 | +0.1, -0.1 | vc_window bench |
+| Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run |
+| Lock time (stretch) | none | 1.64 us | 1.88 us | 1.04 us | loop bench, co-simulated settling run |
+| Power at 1 GHz into 0.5 pF | at most 14 mW | 6.95 | (5.59) | (8.13) | loop bench, transistor run |
+| Model against transistors, 2 ns step | at most 20 % | 9.4 | | 2.1 | loop bench, transistor run and model |
+| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.08 to 3.08 | 2.05 to 2.93 | **1.89 to 4.13** | model bench |
+| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.29 to 3.43 | **0.72 to 2.56** | 1.80 to 3.49 | model bench |
+| Phase margin, N = 10, least | at least 55 deg | 64.0 | 64.7 | 59.3 | model bench |
+| Phase margin, N = 20, least | at least 55 deg | 57.9 | **51.5** | 58.4 | model bench |
+| Settling, worst change of N | at most 10 us | 5.12 | 6.26 | 4.94 | model bench, pll_ctrl around the model |
+| Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model |
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench |
-| Strike on a pump drain, peak output phase | at most 1 rad | 0.48 | 0.30 | 0.52 | strike bench |
+| Strike on a pump drain, peak output phase | at most 1 rad | 0.36 | 0.39 | 0.48 | strike bench |
+| Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
+| Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 
-The dividers also count exactly at ss and -40 C (own row, same run). The whole loop on transistors at
-tt, from preset, locked 2.11 us after release in 5.3 us of simulation (`make lock-tt`,
-`doc/full_lock.rst`). The sign-off's benches took 136 and 166 CPU minutes in two clean-clone
-runs of the same design (strike 54 and 71 of them), and 27 to 33 minutes on 8 cores. Rows of the loop model
-(bandwidth, phase margin, settling, temperature ramp, model agreement), jitter, the controller and the
-flow are not built yet and stand in `signoff/pending`, together with the plan's budgets that the
-blocks miss (temperature drift, Kvco, detector pulse at ss, bias power).
+Figures in bold miss their row and stand in `signoff/pending` with their cause. The pump's gain falls
+at the window edges, where its static offset is largest, to about half of its gain at VDD/2, and the
+ring's Kvco/f is highest in the slow bands when cold, so the loop gain over every lock point spans
+more than the bandwidth row's 3:1. Power is stated at tt only; the other corners are in parentheses.
+Jitter, the layout, the flow and the register-driven sequence are not built yet and stand there too.
 
 ![Band curves at tt](doc/plots/bands_tt.png)
 
@@ -75,7 +92,8 @@ bench at a corner.
 
 ## Tools
 
-The project needs ngspice, xschem, make and Python 3 with numpy, scipy, matplotlib and pytest, the
+The project needs ngspice, xschem, Icarus Verilog, make and Python 3 with numpy, scipy, matplotlib,
+pytest and cocotb, the
 SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. signoff runs every bench at the
 corners of `signoff/tile_pll.limits.toml` and holds each figure to the specification. Only a run whose
 last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every unmet row,
@@ -89,6 +107,8 @@ unbuilt cell and unbuilt fault stands in `signoff/pending` with its reason.
 | `spice/` | Hand-written levels above the leaf cells: `tile_pll.spice` (the loop), bench drivers |
 | `benches/` | Block benches (plain ngspice decks) and the sign-off benches' command scripts |
 | `tilepll/` | Measurement code, the ngspice runner and the bench logic |
-| `tests/` | pytest suite; `tests/cases/` holds inputs written here |
+| `rtl/` | pll_ctrl in synthesisable SystemVerilog, one module a file |
+| `tb/` | Icarus reset test, cocotb cases around the loop model, and the d_cosim wrapper |
+| `tests/` | pytest suite; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Block notes, design review, failure notes, the recorded whole lock run and plots |
