@@ -52,9 +52,9 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Reference spur, worst of three lock points | at most -32 dBc | -51.7 | -55.1 | -52.1 | pump bench, ripple runs with vc_window |
 | Window trip points against VDD/3 and 2VDD/3 (own) | within 30 mV | +0.1, -0.1 | +0.1, -0.1 | +0.1, -0.1 | vc_window bench |
 | Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run |
-| Lock time (stretch) | none | 1.64 us | 1.88 us | 1.04 us | loop bench, co-simulated settling run |
-| Power at 1 GHz into 0.5 pF | at most 14 mW | 6.95 | (5.59) | (8.13) | loop bench, transistor run |
-| Model against transistors, 2 ns step | at most 20 % | 9.4 | | 2.1 | loop bench, transistor run and model |
+| Lock time (stretch) | none | 1.64 us | 1.64 us | 1.04 us | loop bench, co-simulated settling run |
+| Power at 1 GHz into 0.5 pF | at most 14 mW | 6.95 | (5.60) | (8.13) | loop bench, transistor run |
+| Model against transistors, 2 ns step | at most 20 % | 9.4 | 12.1 | 2.1 | loop bench, transistor run and model |
 | Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.08 to 3.08 | 2.05 to 2.93 | **1.89 to 4.13** | model bench |
 | Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.29 to 3.43 | **0.72 to 2.56** | 1.80 to 3.49 | model bench |
 | Phase margin, N = 10, least | at least 55 deg | 64.0 | 64.7 | 59.3 | model bench |
