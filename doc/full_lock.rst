@@ -17,26 +17,26 @@ and no slip happens after the phase error first falls below 1 ns.
 Recorded run
 ------------
 
-Run once with the committed design (filter 2.25 kohm, 160 pF, 8 pF; ring_vco of the second pass),
-schematic with estimated wire loads, on the machine that runs CI, alongside other simulations.
+Run once with the second release's blocks (ten time-shifted pump legs, the degenerated ring, filter
+2.25 kohm, 160 pF, 8 pF), schematic with estimated wire loads, on the machine that runs CI, alongside
+other simulations. The run started before the ring runs set the bank plates' start voltages, so its
+ring began with them at 0 V.
 
 ======================================  ===================================
 Figure                                  Value
 ======================================  ===================================
 band chosen by the search               2
-lock on the settling run                held, 2.59 us after release
+lock on the settling run                held, 1.43 us after release
 lock on the whole transistor run        held
-lock time, whole transistor run         2.11 us after release
-feedback offset at lock                 +311 ps (feedback lags)
-simulated time                          5.29 us
-CPU time of the transistor run          3616 s (0.68 s per simulated ns)
+lock time, whole transistor run         1.51 us after release
+feedback offset at lock                 +154 ps (feedback lags)
+simulated time                          4.7 us
+CPU time of the transistor run          6095 s (1.30 s per simulated ns)
 ======================================  ===================================
 
 The plot ``doc/plots/lock_transient_tt.png`` (made by the same script) shows vctrl and the phase error
-at each reference edge. The loop leaves preset with the feedback 0.6 ns late, since the ring's phase at
-release is whatever it is. The band's frequency at vpreset (0.907 V) is about 1 % above 1 GHz, so the
-error swings to -2.5 ns while vctrl falls, and the loop settles at 0.8966 V with the offset that the
-pump bench measures (310 ps at tt). A step of about 20 ps near 3.75 us is one of the slow wobbles of
-the lock point that ``doc/bringup.rst`` describes; it stays inside the 50 ps limit.
+at each reference edge. The loop leaves preset with the feedback late, since the ring's phase at
+release is whatever it is, overshoots to about 7 ns while vctrl rises from vpreset (0.907 V) to about
+0.965 V, and settles at 0.949 V within about 1.5 us.
 
-Only tt was run. The other corners' whole locks were not run; the loop bench's two runs serve there.
+Only tt was run. The other corners' whole locks were not run; the loop bench's runs serve there.
