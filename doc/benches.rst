@@ -690,3 +690,26 @@ runs take about 3.5.
 The tt comparison figure is from a run with four reference periods before the step and three pump rows,
 and the ss and ff ones have two of each, as now. The step run on the whole transistor loop takes about 0.85 CPU s per
 simulated ns here, and nearly all of the comparison's time.
+
+CPU per bench and corner
+------------------------
+
+CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``.ci/run`` on a clean clone of this
+design (2026-12-21), with every point of the run sharing the machine's 8 cores. The faults' reruns are
+not in the table.
+
+=========  ======  ======  ======  ==============================================  ==========
+Bench      tt      ss      ff      Other points                                    Total
+=========  ======  ======  ======  ==============================================  ==========
+vco        15.9    16.0    16.0    7.1 (ss, -40 C), 7.8 (ff, 125 C, 1.71 V)        62.8
+pump       6.6     6.4     7.3     3.4 to 3.8 for each of the 8 mismatch samples   49.1
+model      12.6    11.8    13.7                                                    38.1
+loop       44.9    39.0    38.4                                                    122.3
+strike     29.4    29.0    31.3                                                    89.7
+logic      0.5                                                                     0.5
+=========  ======  ======  ======  ==============================================  ==========
+
+The whole comes to about 362 CPU minutes against the aim of about 200 (``budget_ci_cpu`` in
+``signoff/pending``). The loop and strike benches spend most of theirs in transistor runs of the whole
+loop at 1.2 to 1.4 CPU s per simulated ns, and the vco bench's figures ran about half again above the
+same bench run alone, since the machine was full. The vc_window deck prints no ``cpu_s``.

@@ -32,8 +32,9 @@ the flow and the register-driven sequence follow.
 ## Results
 
 All figures are from the transistor schematics with estimated wire loads (nothing is extracted yet) or
-from the loop model fitted to them. They come from single-bench runs of this design
-(`signoff sim signoff/tile_pll.toml BENCH --corner NAME`, 2026-12-21) unless the row names another run.
+from the loop model fitted to them. The loop, model and strike rows come from one `.ci/run` of this
+design on a clean clone (2026-12-21); the vco, pump and window rows from single-bench runs
+(`signoff sim signoff/tile_pll.toml BENCH --corner NAME`) of the same blocks.
 Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low).
 Rows marked "own" are the project's own; the rest are the specification's.
 
@@ -52,17 +53,17 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Reference spur, worst of three lock points | at most -32 dBc | -51.7 | -55.1 | -52.1 | pump bench, ripple runs with vc_window |
 | Window trip points against VDD/3 and 2VDD/3 (own) | within 30 mV | +0.1, -0.1 | +0.1, -0.1 | +0.1, -0.1 | vc_window bench |
 | Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run |
-| Lock time (stretch) | none | 1.64 us | 1.64 us | 1.04 us | loop bench, co-simulated settling run |
-| Power at 1 GHz into 0.5 pF | at most 14 mW | 6.95 | (5.60) | (8.13) | loop bench, transistor run |
-| Model against transistors, 2 ns step | at most 20 % | 9.4 | 12.1 | 2.1 | loop bench, transistor run and model |
-| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.08 to 3.08 | 2.05 to 2.93 | **1.89 to 4.13** | model bench |
-| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.29 to 3.43 | **0.72 to 2.56** | 1.80 to 3.49 | model bench |
-| Phase margin, N = 10, least | at least 55 deg | 64.0 | 64.7 | 59.3 | model bench |
-| Phase margin, N = 20, least | at least 55 deg | 57.9 | **51.5** | 58.4 | model bench |
-| Settling, worst change of N | at most 10 us | 5.12 | 6.26 | 4.94 | model bench, pll_ctrl around the model |
+| Lock time (stretch) | none | 1.60 us | 1.64 us | 1.04 us | loop bench, co-simulated settling run |
+| Power at 1 GHz into 0.5 pF | at most 14 mW | 6.94 | (5.60) | (8.12) | loop bench, transistor run |
+| Model against transistors, 2 ns step | at most 20 % | 4.7 | 11.9 | 2.1 | loop bench, transistor run and model |
+| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.09 to 3.09 | 2.07 to 3.01 | **1.89 to 4.15** | model bench |
+| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.62 to 3.51 | **0.91 to 2.55** | 1.80 to 3.57 | model bench |
+| Phase margin, N = 10, least | at least 55 deg | 64.0 | 64.6 | 59.3 | model bench |
+| Phase margin, N = 20, least | at least 55 deg | 61.4 | 56.6 | 58.4 | model bench |
+| Settling, worst change of N | at most 10 us | 5.12 | 6.22 | 4.94 | model bench, pll_ctrl around the model |
 | Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model |
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench |
-| Strike on a pump drain, peak output phase | at most 1 rad | 0.36 | 0.39 | 0.48 | strike bench |
+| Strike on a pump drain, peak output phase | at most 1 rad | 0.35 | 0.39 | 0.47 | strike bench |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 
