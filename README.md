@@ -32,25 +32,26 @@ the flow and the register-driven sequence follow.
 ## Results
 
 All figures are from the transistor schematics with estimated wire loads (nothing is extracted yet) or
-from the loop model fitted to them. The loop, model and strike rows come from one `.ci/run` of this
-design on a clean clone (2026-12-21); the vco, pump and window rows from single-bench runs
-(`signoff sim signoff/tile_pll.toml BENCH --corner NAME`) of the same blocks.
+from the loop model fitted to them. They come from one `.ci/run` of this design on a clean clone
+(2026-12-21), except the window rows, which come from a run of the vc_window bench alone
+(`doc/blocks/vc_window.rst`).
 Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low).
 Rows marked "own" are the project's own; the rest are the specification's.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Slowest band at VDD/3 | at most 500 MHz | 191 | 141 | 267 | vco bench, band runs |
-| Fastest band at 2VDD/3 | at least 1000 MHz | 1865 | 1365 | 2762 | vco bench, band runs |
-| Least overlap of adjacent bands | at least 10 % | 72 | 63 | 74 | vco bench, band runs |
-| Each half of the window (own) | at least 1.25 | 1.33 | 1.28 | 1.35 | vco bench, band runs at five temperatures |
-| Drift at a fixed band and vctrl, -40 to 125 C (own) | within 10 % | +8.9 | +8.5 | -9.4 | vco bench, band runs at five temperatures |
-| Least Kvco/f over the window (own) | at least 0.75 /V | 0.94 | 0.79 | 0.86 | vco bench, band runs at five temperatures |
-| Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.64** | **1.74** | **1.52** | vco bench, band runs at five temperatures |
+| Fastest band at 2VDD/3 | at least 1000 MHz | 1872 | 1367 | 2774 | vco bench, band runs |
+| Least overlap of adjacent bands | at least 10 % | 73 | 66 | 76 | vco bench, band runs |
+| Each half of the window (own) | at least 1.25 | 1.34 | 1.30 | 1.32 | vco bench, band runs at five temperatures |
+| Drift at a fixed band and vctrl, -40 to 125 C (own) | within 10 % | +7.1 | +7.1 | -9.5 | vco bench, band runs at five temperatures |
+| Least Kvco/f over the window (own) | at least 0.75 /V | 0.92 | 0.79 | 0.80 | vco bench, band runs at five temperatures |
+| Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.64** | **1.75** | **1.52** | vco bench, band runs at five temperatures |
 | Dividers count at the ring's top (own) | 1 | 1 | 1 | 1 | vco bench, divider runs |
 | Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.51** | **0.45** | **0.50** | pump bench, charge runs |
 | Pump dead-zone check, 5 ps either side (own) | 1 | 1 | 1 | 1 | pump bench, charge runs |
 | Reference spur, worst of three lock points | at most -32 dBc | -51.7 | -55.1 | -52.1 | pump bench, ripple runs with vc_window |
+| Reference spur, 8 mismatch samples | at most -32 dBc | worst -50.9 | | | pump bench, ripple runs with vc_window |
 | Window trip points against VDD/3 and 2VDD/3 (own) | within 30 mV | +0.1, -0.1 | +0.1, -0.1 | +0.1, -0.1 | vc_window bench |
 | Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run |
 | Lock time (stretch) | none | 1.60 us | 1.64 us | 1.04 us | loop bench, co-simulated settling run |
