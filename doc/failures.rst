@@ -356,6 +356,37 @@ Bandwidth and phase margin below their rows (first loop's pump)
    which is built on its own branch. The model and its fits are not tuned to these numbers and run
    again on the repaired blocks.
 
+Bandwidth over every lock point of the second loop
+   The model bench on the second release's blocks gave 1.89 to 4.15 MHz at N = 10 at ff and 0.91 to
+   2.55 MHz at N = 20 at ss, against 1.2 to 3.6 MHz (clean-clone sign-off run of 797bd96, model fitted
+   to the schematic's block runs). The high points are band 11 locking 500 MHz at ff, where the ring's
+   Kvco/f reaches 1.7 /V. The low points are band 0 locking 1 GHz at ss, drifted to 85 and 125 C toward
+   the window's lower edge, where the pump gain about its static offset falls to 35 uA and Kvco/f to
+   0.87 /V. Within band 0 at ss the loop gain alone spans nearly 3:1, so the band alone cannot choose a
+   gain that fits it. Each attempt below was weighed with ``python3 -m tilepll.study`` on that run's three
+   ``model_parameters.json`` files (with the pump's legs written as ten in every band, as the pump then
+   was).
+
+   1. Filter scaled alone. A grid of R2 (0.7 to 1.1), C1 (0.6 to 1.25) and C2 (0.6 to 1.5) times today's
+      gave at best a spread of 3.58:1 over the corners against the row's 3:1, at R2 0.7, C1 0.6 and C2
+      0.6 (0.95 to 3.39 MHz), and there the least phase margin fell to 36 deg. A filter that compresses
+      the spread lowers the damping, so no filter meets both ends.
+   2. Pump gain by band. Two of the ten legs held off while band[3] is high (bands 8 to 15) brings
+      N = 10 at ff to 1.59 to 3.33 MHz with a least margin of 56.1 deg and moves nothing else, so it is
+      built (pump_filter's gain step). A band-0 gain of 1.35 on top of it reaches only 1.16 to 3.47 MHz at
+      N = 20 at ss, and 1.40 reaches 1.19 to 3.61 MHz, because band 0's own spread is nearly 3:1.
+   3. Pump gain by band with the filter reshaped. With band 0 at 1.5 times the gain, C1 at 0.9 and C2 at
+      0.35 times today's, every corner and N falls within 1.24 to 3.48 MHz with a least margin of 57.7
+      deg, the best of a grid of 180 (R2 0.9 to 1.1, C1 0.9 to 1.1, C2 0.35 to 0.6, band-0 gain 1.35 to
+      1.6). That margin is 3.5 % at the low end, against the model's 11.9 % disagreement with the
+      transistor step at ss (model_agreement), and it needs five more legs that run in band 0 only. It
+      is not built.
+
+   The row at N = 20 stays unmet at ss with the built step. Its cure is in the blocks: a pump whose gain
+   holds at the window's edges (pump_gain_ratio_min) and a ring whose Kvco/f stays within 0.75 to
+   1.15 /V (kvco_per_f_high), each with three recorded attempts of its own under pump_filter and
+   ring_vco.
+
 Pump table vctrl lost to the convergence shunts
    The pump runs first held vctrl through 1 Gohm. Every strip node of the four legs carries the
    decks' 1e10 ohm convergence shunt, about 0.2 Gohm together, so vctrl sat near 0.16 V instead of

@@ -34,6 +34,10 @@ Pump
    as it happens. Beyond the table's errors Q is continued with its end slopes, and beyond its vctrl
    rows with the slope between the last two rows. No current drives vctrl past either rail.
 
+   The table is measured with all ten V-CP legs running. In bands 8 to 15 (band[3] high) two legs are
+   held off, so there every charge and current is scaled by 8/10. The pump bench measures that ratio on
+   transistors as ``gain_step``.
+
 Filter
    With Q\ :sub:`t` = C1 v\ :sub:`1` + C2 v\ :sub:`2` and d = v\ :sub:`2` - v\ :sub:`1`, a constant
    current i into vctrl for a time s gives
@@ -302,6 +306,14 @@ The scale stays at its last value through the ramp. The ramp's figures, printed 
 ``ramp_peak_error_ns``
    The largest size of the detector's error, the nearest feedback edge less the reference edge, over the
    ramp. It includes the static offset. A window without a feedback edge counts as half a period.
+
+Weighing a change
+-----------------
+
+``python3 -m tilepll.study`` reads the model bench's ``model_parameters.json`` of one or more corners and
+prints the bandwidth spread and the least phase margin at N = 10 and 20 with the filter scaled
+(``--filter 1,1,0.5`` for R2, C1 and C2) and the pump gain scaled by band (``--band-scale 0=1.5,8-15=0.8``).
+It was used to weigh the gain step and the filter before drawing them (doc/failures.rst, model).
 
 Results
 -------

@@ -53,7 +53,7 @@ def parameter_dict(offset=60e-12):
         "corner": {"name": "tt", "vdd": 1.8, "temperature": 27.0},
         "filter": {"r2": FILTER.r2, "c1": FILTER.c1, "c2": FILTER.c2},
         "detector": {"reset_width": 200e-12},
-        "pump": {"vctrl": vctrls, "error": errors, "charge": charges},
+        "pump": {"vctrl": vctrls, "error": errors, "charge": charges, "legs": 10, "slow_legs": 8},
         "ring": {"temperatures": TEMPERATURES, "middle_vctrl": 0.9, "middle": {str(band): values for band, values in middle.items()},
                  "curves": [{str(band): {"vctrl": curve[0], "frequency": curve[1]} for band, curve in found.items()}
                             for found in curves]},
@@ -403,6 +403,57 @@ def test_lock_points_skip_those_outside_the_window():
     assert kinds == {"target", "half step above", "half step below"}
 
 
+# pump legs by band
+
+def legs_dict(legs=10, slow_legs=8):
+    data = parameter_dict(offset=0.0)
+    data["pump"].update(legs=legs, slow_legs=slow_legs)
+    return data
+
+
+def test_pump_share_drops_in_the_slow_half_only():
+    parameters = Parameters.from_dict(legs_dict())
+    assert [parameters.pump_share(band) for band in (0, 7, 8, 15)] == [1.0, 1.0, 0.8, 0.8]
+    assert Parameters.from_dict(legs_dict(slow_legs=10)).pump_share(12) == 1.0
+
+
+def test_small_signal_gain_follows_the_legs_in_the_band():
+    slow = Parameters.from_dict(legs_dict())
+    every = Parameters.from_dict(legs_dict(slow_legs=10))
+    found = model.small_signal(slow, 14, 8, 700e6, 27.0)
+    alike = model.small_signal(every, 14, 8, 700e6, 27.0)
+    assert found[3] == pytest.approx(0.8 * alike[3], rel=1e-9)
+    assert found[4] < alike[4]
+    fast = model.small_signal(slow, 20, 3, 1e9, 27.0)
+    assert fast[3] == pytest.approx(model.small_signal(every, 20, 3, 1e9, 27.0)[3], rel=1e-12)
+
+
+def vctrl_change_after_a_kick(parameters, band=8, ratio=14):
+    loop = Loop(parameters, 27.0)
+    frequency = ratio * model.REFERENCE_HZ
+    vctrl = parameters.ring.lock_vctrl(band, frequency, 27.0)
+    controls = Controls(band=band, m=ratio // 2, preset=False, enable=True, temperature=27.0)
+    loop.lock(controls, vctrl, 0.0, 10 * PERIOD)
+    loop.kick(-1e-9)
+    loop.period(loop.time, controls)
+    return loop.vctrl - vctrl
+
+
+def test_time_domain_charge_follows_the_legs_in_the_band():
+    slow = vctrl_change_after_a_kick(Parameters.from_dict(legs_dict()))
+    every = vctrl_change_after_a_kick(Parameters.from_dict(legs_dict(slow_legs=10)))
+    assert every > 0
+    assert slow == pytest.approx(0.8 * every, rel=0.02)
+    fast = vctrl_change_after_a_kick(Parameters.from_dict(legs_dict()), band=3, ratio=20)
+    assert fast == pytest.approx(vctrl_change_after_a_kick(Parameters.from_dict(legs_dict(slow_legs=10)), band=3, ratio=20), rel=1e-9)
+
+
+@pytest.mark.parametrize("legs, slow_legs", [(10, 12), (0, 0), ("10", 8), (10, 8.0), (True, 1)])
+def test_pump_legs_that_make_no_sense_raise(legs, slow_legs):
+    with pytest.raises(ModelError):
+        Parameters.from_dict(legs_dict(legs, slow_legs))
+
+
 # parameter file
 
 def test_parameter_file_round_trip(tmp_path):
@@ -413,7 +464,8 @@ def test_parameter_file_round_trip(tmp_path):
     assert parameters.vdd == 1.8
 
 
-@pytest.mark.parametrize("keys", [("filter", "r2"), ("pump", "charge"), ("ring", "middle"), ("dividers", "delay"),
+@pytest.mark.parametrize("keys", [("filter", "r2"), ("pump", "charge"), ("pump", "legs"), ("pump", "slow_legs"),
+                                  ("ring", "middle"), ("dividers", "delay"),
                                   ("window", "low"), ("corner", "vdd"), ("detector",)])
 def test_parameter_file_without_a_key_raises(keys):
     data = parameter_dict()

@@ -97,6 +97,8 @@ def model_parameters(folder, band, curve, vctrl, delay, high_cycles, temperature
         window_seconds=fit.WINDOW_SECONDS,
         preset_voltage=vdd / 2,
         preset_resistance=fit.PRESET_OHMS,
+        legs=fit.PUMP_LEGS,
+        slow_legs=fit.SLOW_BAND_LEGS,
     )
 
 

@@ -34,6 +34,12 @@ PUMP_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -60
 # The fit leaves out +-1 ns, since the charge is nearly straight from 600 ps to 2.5 ns; without them no lock
 # point's pump gain moved by more than 0.4 %.
 FIT_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -600, 2500, -2500)
+
+# The table is measured with every vcp leg on. Two of the ten are held off while band[3] is high, and the
+# pump bench's gain_step row measures that ratio on transistors.
+PUMP_LEGS = 10
+SLOW_BAND_LEGS = 8
+
 # Each pump cycle lasts from 0.2 ns before its first edge to 7.5 ns after its reset, about seven time
 # constants of a leg's resistor body, rather than a whole reference period; the idle rest of a period
 # costs steps. The lead only has to hold the bench driver's delay.
@@ -519,7 +525,7 @@ def fit_corner(folder, base=None):
                    "passives": corner.passives},
         "filter": {key: loop_filter[key] for key in ("r2", "c1", "c2")},
         "detector": {"reset_width": reset_width},
-        "pump": pump,
+        "pump": {**pump, "legs": PUMP_LEGS, "slow_legs": SLOW_BAND_LEGS},
         "ring": ring,
         "dividers": {"delay": delay, "high_cycles": high_cycles},
         "window": {"low": vdd / 3, "high": 2 * vdd / 3, "seconds": WINDOW_SECONDS},

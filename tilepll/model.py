@@ -13,6 +13,7 @@ from scipy.interpolate import PchipInterpolator
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 BANDS = 16
+SLOW_BANDS = 8              # band[3] high: the pump runs with its slow-band legs only
 
 
 class ModelError(ValueError):
@@ -31,6 +32,12 @@ def _numbers(name, values, shape=None, positive=False):
     if positive and numpy.any(array <= 0):
         raise ModelError(f"{name}: must be positive")
     return array
+
+
+def _count(name, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ModelError(f"{name} must be a whole number of at least 1, got {value!r}")
+    return value
 
 
 def _grid(name, values, minimum=2):
@@ -398,11 +405,17 @@ class Parameters:
     window_seconds: float
     preset_voltage: float
     preset_resistance: float
+    legs: int
+    slow_legs: int
     source: dict = field(default_factory=dict)
 
     @property
     def vdd(self):
         return float(self.corner["vdd"])
+
+    def pump_share(self, band):
+        """The pump's charge in this band against the table's, which was measured with every leg on."""
+        return self.slow_legs / self.legs if band >= SLOW_BANDS else 1.0
 
     def scaled(self, factor):
         """The same loop with every ring frequency times factor."""
@@ -446,6 +459,9 @@ class Parameters:
             except (AttributeError, KeyError, TypeError) as error:
                 raise ModelError(f"{name}: ring.curves[{index}] is not a set of curves with vctrl and frequency "
                                  f"({error!r})") from None
+        legs, slow_legs = part("pump", "legs"), part("pump", "slow_legs")
+        if isinstance(legs, int) and isinstance(slow_legs, int) and slow_legs > legs:
+            raise ModelError(f"{name}: {slow_legs} pump legs in the slow bands, more than the pump's {legs}")
         return cls(
             corner=dict(corner),
             filter=Filter(*(_scalar(f"filter {key}", part("filter", key)) for key in ("r2", "c1", "c2"))),
@@ -459,6 +475,8 @@ class Parameters:
             window_seconds=_scalar("window input time constant", part("window", "seconds")),
             preset_voltage=_scalar("preset voltage", part("preset", "voltage")),
             preset_resistance=_scalar("preset resistance", part("preset", "resistance")),
+            legs=_count("pump legs", legs),
+            slow_legs=_count("pump legs in the slow bands", slow_legs),
             source=dict(data.get("source", {})),
         )
 
@@ -769,18 +787,20 @@ class Loop:
 
     def _lone_currents(self):
         """The pump's currents while one pulse is high; neither can drive vctrl past its rail."""
-        up_current, dn_current = self.parameters.pump.currents(self.vctrl)
+        share = self.parameters.pump_share(self.band)
+        up_current, dn_current = (share * current for current in self.parameters.pump.currents(self.vctrl))
         return (up_current if self.vctrl < self.parameters.vdd else 0.0), (dn_current if self.vctrl > 0 else 0.0)
 
     def _both_high(self, time, error):
         """Both pulses high: the reset ends them after the reset width. The charge still owed for this pair
         (the table's charge less what the lone pulse's current already moved) flows during the overlap."""
         pump = self.parameters.pump
+        share = self.parameters.pump_share(self.band)
         vctrl = self.pair_vctrl if self.pair_vctrl is not None else self.vctrl
         up_current, dn_current = pump.currents(vctrl)
         clipped = min(max(error, pump.errors[0]), pump.errors[-1])
         lone = (up_current if clipped > 0 else dn_current) * clipped
-        owed = pump.charge(vctrl, clipped) - lone
+        owed = share * (pump.charge(vctrl, clipped) - lone)
         if owed > 0 and self.vctrl >= self.parameters.vdd or owed < 0 and self.vctrl <= 0:
             owed = 0.0
         width = self.parameters.reset_width
@@ -828,7 +848,7 @@ def small_signal(parameters, ratio, band, frequency, temperature):
         return None
     kvco = float(parameters.ring.gain(band, vctrl, temperature))
     offset = parameters.pump.static_offset(vctrl)
-    gain = parameters.pump.gain(vctrl, offset)
+    gain = parameters.pump_share(band) * parameters.pump.gain(vctrl, offset)
     if gain <= 0:
         raise ModelError(f"the pump gain at {vctrl:.3f} V and {offset * 1e12:.0f} ps is not positive")
     hertz = bandwidth(gain, kvco, ratio, parameters.filter)
