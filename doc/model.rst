@@ -313,7 +313,7 @@ Weighing a change
 ``python3 -m tilepll.study`` reads the model bench's ``model_parameters.json`` of one or more corners and
 prints the bandwidth spread and the least phase margin at N = 10 and 20 with the filter scaled
 (``--filter 1,1,0.5`` for R2, C1 and C2) and the pump gain scaled by band (``--band-scale 0=1.5,8-15=0.8``).
-It was used to weigh the gain step and the filter before drawing them (doc/failures.rst, model).
+It was used to weigh the gain step and the filter before drawing them (Design failures, model).
 
 Results
 -------
