@@ -111,6 +111,28 @@ trailing skews are both positive, so ``dn`` is shifted late by about 20 ps
 against ``upb`` while the two pulse widths stay close. A 13-point run takes
 about 150 s of CPU.
 
+Crossings
+---------
+
+The same 13-point deck ran once at the two crossings that the corners leave out, slow and cold (ss,
+-40 °C, 1.71 V) and fast and hot (ff, 125 °C, 1.71 V), through ``python3 -m tilepll.sim benches/pfd.sp``
+with ``--temp`` and ``--vdd`` (schematic, about 200 s of CPU each). The detector has no kit resistor or
+capacitor, so the passives' crossings do not apply.
+
+=============================================  ==============  ==============
+Figure                                         ss, -40 °C      ff, 125 °C
+=============================================  ==============  ==============
+UP - DN monotonic over ±2 ns                   yes             yes
+slope near zero                                1.077           1.095
+lock pulse (ps)                                249             206
+upb - dn width (ps)                            -14             -10
+leading / trailing skew of dn (ps)             21 / 35         17 / 27
+supply power in lock (µW)                      54              66
+=============================================  ==============  ==============
+
+Both keep the transfer monotonic with no dead zone, and both lock pulses lie within the 150 to 250 ps
+that the pump's delayed DN drive is sized for. The widest pulse stays the ss corner's 286 ps at 125 °C.
+
 Open points
 -----------
 
