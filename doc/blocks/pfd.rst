@@ -130,8 +130,9 @@ leading / trailing skew of dn (ps)             21 / 35         17 / 27
 supply power in lock (µW)                      54              66
 =============================================  ==============  ==============
 
-Both keep the transfer monotonic with no dead zone, and both lock pulses lie within the 150 to 250 ps
-that the pump's delayed DN drive is sized for. The widest pulse stays the ss corner's 286 ps at 125 °C.
+Both keep the transfer monotonic with no dead zone. Both lock pulses lie within the plan's 150 to 250 ps
+and are shorter than the ss corner's 286 ps at 125 °C, which stays the widest that the pump's delayed DN
+drive has to clear.
 
 Open points
 -----------
