@@ -365,6 +365,38 @@ def test_preset_holds_the_detector_and_pulls_vctrl_to_the_preset_voltage():
     assert len(period.fb_edges) == 1
 
 
+def test_preset_with_the_bias_off_pulls_vctrl_to_the_rail_and_back():
+    parameters = Parameters.from_dict(parameter_dict())
+    tau = 3e3 * (FILTER.c1 + FILTER.c2)
+    loop = Loop(parameters, 27.0)
+    loop.preset()
+    controls = Controls(band=3, m=10, preset=True, enable=False, temperature=27.0)
+    start = 0.0
+    periods = round(tau / PERIOD)
+
+    # Open ladder: from 0.9 V toward VDD, no feedback
+    for _ in range(periods):
+        period = loop.period(start, controls)
+        assert period.fb_edges == [] and period.up == [] and period.dn == []
+        start += PERIOD
+    expected = 1.8 - 0.9 * math.exp(-start / tau)
+    assert period.vctrl == pytest.approx(expected, abs=1e-3)
+    for _ in range(20 * periods):
+        period = loop.period(start, controls)
+        start += PERIOD
+    assert period.vctrl == pytest.approx(1.8, abs=1e-3)
+    assert period.vc_high and not period.vc_low
+
+    # Bias on: back toward 0.9 V with the same time constant
+    controls.enable = True
+    began = start
+    for _ in range(periods):
+        period = loop.period(start, controls)
+        start += PERIOD
+    expected = 0.9 + 0.9 * math.exp(-(start - began) / tau)
+    assert period.vctrl == pytest.approx(expected, abs=1e-3)
+
+
 def test_slow_ring_runs_to_the_rail_and_flags_it():
     parameters = Parameters.from_dict(parameter_dict()).scaled(0.2)
     loop, _, _, found = lock_from_preset(parameters, periods=600)

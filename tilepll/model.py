@@ -618,6 +618,10 @@ class Loop:
         if controls.temperature is not None:
             self.temperature = float(controls.temperature)
 
+    def _preset_goal(self):
+        """With the bias off the preset ladder is open, so the preset switch pulls vctrl to VDD."""
+        return self.parameters.preset_voltage if self.enabled else self.parameters.vdd
+
     def _frequency(self, vctrl):
         if not self.enabled:
             return 0.0
@@ -707,7 +711,8 @@ class Loop:
         offsets = span * _SAMPLES
         if self.presetting:
             tau = parameters.preset_resistance * loop_filter.total
-            means = parameters.preset_voltage + (mean - parameters.preset_voltage) * numpy.exp(-offsets / tau)
+            goal = self._preset_goal()
+            means = goal + (mean - goal) * numpy.exp(-offsets / tau)
             differences = difference * numpy.exp(-offsets / loop_filter.tau)
         else:
             means, differences = loop_filter.evolve(mean, difference, self.current, offsets)
@@ -757,7 +762,8 @@ class Loop:
         loop_filter = parameters.filter
         if self.presetting:
             tau = parameters.preset_resistance * loop_filter.total
-            mean = parameters.preset_voltage + (mean - parameters.preset_voltage) * math.exp(-offset / tau)
+            goal = self._preset_goal()
+            mean = goal + (mean - goal) * math.exp(-offset / tau)
             difference = difference * math.exp(-offset / loop_filter.tau)
         else:
             mean, difference = loop_filter.evolve(mean, difference, self.current, offset)
