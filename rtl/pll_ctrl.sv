@@ -127,6 +127,8 @@ module pll_ctrl (
         .restart(restart),
         .override_on(override_on),
         .override_band(override_band),
+        .vc_low(vc_low_sync),
+        .vc_high(vc_high_sync),
         .search_code(search_code),
         .search_done(search_done),
         .search_found(search_found),

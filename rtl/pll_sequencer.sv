@@ -1,12 +1,14 @@
 `timescale 1ns/1ps
 
-// Start-up and recovery sequencer. It turns on the bias, holds the loop in preset while vctrl settles and
-// the band search runs, then releases preset and waits for lock. A lost lock, an acquisition that times
-// out or a band stuck at its end sends it back to preset for another try, and the third failed try in a
-// row ends in the failed state with the loop held in preset. A register write of a setting restarts it.
+// Start-up and recovery sequencer. It turns on the bias, holds the loop in preset until the window
+// comparators read vctrl inside the window and for a fixed settling wait after that, runs the band search,
+// then releases preset and waits for lock. A lost lock, an acquisition that times out or a band stuck at
+// its end sends it back to preset for another try, and the third failed try in a row ends in the failed
+// state with the loop held in preset. A register write of a setting restarts it.
 module pll_sequencer #(
     parameter int BIAS_CYCLES = 8,
     parameter int PRESET_CYCLES = 48,
+    parameter int PRESET_LIMIT = 256,
     parameter int SEARCH_TIMEOUT = 512,
     parameter int ACQUIRE_TIMEOUT = 1024,
     parameter int HELD_CYCLES = 2048,
@@ -20,6 +22,10 @@ module pll_sequencer #(
     input  logic       restart,
     input  logic       override_on,
     input  logic [3:0] override_band,
+
+    // Window comparators, synchronised
+    input  logic       vc_low,
+    input  logic       vc_high,
 
     // Band search
     input  logic [3:0] search_code,
@@ -62,9 +68,19 @@ module pll_sequencer #(
     logic [3:0]  next_band;
     logic        retry;
     logic [1:0]  retry_failures;
+    logic        waiting;
+    logic        wait_over;
 
     // A loss after a long lock starts a new count of tries.
     assign retry_failures = (state == LOCKED && timer >= 12'(HELD_CYCLES)) ? 2'd1 : failures + 2'd1;
+
+    // Window wait in preset
+    // With the bias off, the open ladder leaves vctrl at VDD, so the settling count only starts at the
+    // first reading inside the window. The limit keeps stuck comparators from holding the start for
+    // ever, and it is counted from the entry to preset, settling included. The synchronised
+    // flags read 0 (inside) in reset, but every way into preset from reset passes through the bias state,
+    // and they carry real decisions by the time it ends.
+    assign wait_over = (!vc_low && !vc_high) || timer >= 12'(PRESET_LIMIT - PRESET_CYCLES);
 
     // Next state
     always_comb begin
@@ -87,7 +103,7 @@ module pll_sequencer #(
 
                 PRESET: begin
                     if (override_on) next_band = override_band;
-                    if (timer >= 12'(PRESET_CYCLES - 1)) next_state = override_on ? ACQUIRE : SEARCH;
+                    if (!waiting && timer >= 12'(PRESET_CYCLES - 1)) next_state = override_on ? ACQUIRE : SEARCH;
                 end
 
                 SEARCH: begin
@@ -129,6 +145,7 @@ module pll_sequencer #(
         if (!rst_n) begin
             state <= DISABLED;
             timer <= '0;
+            waiting <= 1'b0;
             failures <= 2'd0;
             band <= 4'd0;
             bias_enable <= 1'b0;
@@ -145,8 +162,11 @@ module pll_sequencer #(
             failures <= next_failures;
             band <= next_band;
 
+            // The cycle that ends the wait is the first of the settling count.
             if (next_state != state) timer <= '0;
+            else if (waiting && wait_over) timer <= 12'd1;
             else if (timer != '1) timer <= timer + 12'd1;
+            waiting <= next_state == PRESET && (state != PRESET || (waiting && !wait_over));
 
             bias_enable <= next_state != DISABLED;
             preset <= next_state != ACQUIRE && next_state != LOCKED;
