@@ -10,7 +10,7 @@ import numpy
 
 from tilepll.harness import (BAND, CONTROL, DIVIDE, OVERRIDE, REF_PERIOD, SEQUENCER, STATUS,
                              STATUS_BUSY, STATUS_CAL_FAIL, STATUS_LOCK_LOST, STATUS_LOCKED, Harness,
-                             band_steps, settle_index)
+                             band_steps, settle_index, state_stretch)
 from tilepll.model import Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,12 +18,18 @@ PARAMETERS = Parameters.load(ROOT / "tests/cases/model_tt.json")
 
 # Design figures of pll_ctrl that the checks lean on
 PRESET_CYCLES = 48
+PRESET_LIMIT = 256
 WINDOW = 32
 WINDOW_STEP = 36
 PERSIST_CYCLES = 16
 HOLD_OFF_CYCLES = 128
 SATURATED_CYCLES = 256
 HELD_CYCLES = 2048
+
+# Sequencer state codes
+PRESET = 2
+SEARCH = 3
+ACQUIRE = 4
 
 # Bounds of the checks, in reference cycles
 LOCK_LIMIT = 1000
@@ -167,6 +173,28 @@ async def slip(harness, checks):
                          f"lock_lost set and locked cleared within {LOSS_LIMIT + 8} cycles of a slip")
 
 
+async def run_watching(harness, condition, limit):
+    """Run until condition(record, state) holds for the latest cycle, at most limit cycles. Returns the
+    sequencer's state after each rising edge by record index, and the cycles run or None."""
+    states = {}
+    for count in range(1, limit + 1):
+        await harness.run(1)
+        index = len(harness.records) - 1
+        states[index] = int(harness.dut.state.value)
+        if condition(harness.last(), states[index]):
+            return states, count
+    return states, None
+
+
+def middle_error(band, m):
+    return abs(PARAMETERS.ring.middle_frequency(band, 27.0) / target(m) - 1)
+
+
+# What the settling count leaves of a start at the window's upper edge, the worst start after a change of M
+PRESET_TAU = PARAMETERS.preset_resistance * PARAMETERS.filter.total
+PRESET_LEFT = (PARAMETERS.window_high - PARAMETERS.preset_voltage) * numpy.exp(-PRESET_CYCLES * REF_PERIOD / PRESET_TAU)
+
+
 # Cases
 
 @case
@@ -204,6 +232,85 @@ async def startup(dut, make, checks):
     checks.expect(await harness.read(BAND) == harness.last()["band"], "the band register reads the band output")
     checks.expect(await harness.read(DIVIDE) == 10, "M reads 10 after reset")
     checks.expect(await harness.read(CONTROL) == 1, "enable reads 1 after reset")
+
+
+@case
+async def power_up_from_rail(dut, make, checks):
+    best = {m: min(middle_error(band, m) for band in range(16)) for m in range(5, 11)}
+    for m in (10, 5, 6, 7, 8, 9):
+        harness = make()
+        await harness.start(vctrl=PARAMETERS.vdd)
+        await harness.reset()
+        if m != 10:
+            await harness.write(DIVIDE, m)
+        begin = len(harness.records)
+        states, cycles = await run_watching(harness, lambda record, state: record["locked"] == 1,
+                                            PRESET_LIMIT + LOCK_LIMIT)
+        if not checks.expect(cycles is not None, f"M = {m} from the rail: locks within {PRESET_LIMIT + LOCK_LIMIT} cycles"):
+            continue
+        records = harness.records
+        held = state_stretch(states, PRESET, begin)
+        if not checks.expect(held is not None, f"M = {m} from the rail: preset, then the search"):
+            continue
+        entry, last = held
+        checks.expect(records.vctrl[entry] > PARAMETERS.window_high,
+                      f"M = {m}: vctrl above the window when preset starts ({records.vctrl[entry]:.3f} V)")
+
+        # The sequencer acts in cycle j on the decisions played in cycle j - 1.
+        inside = next((index for index in range(entry, last + 1)
+                       if records.vc_low[index - 1] == 0 and records.vc_high[index - 1] == 0), None)
+        if not checks.expect(inside is not None and inside > entry,
+                             f"M = {m}: the comparators read vctrl outside, then inside, during preset"):
+            continue
+        checks.expect(last - inside + 1 == PRESET_CYCLES and states[last + 1] == SEARCH,
+                      f"M = {m}: the search starts {PRESET_CYCLES} cycles after the first reading inside "
+                      f"({last - inside + 1}, after {inside - entry} cycles of waiting)")
+
+        left = records.vctrl[last + 1] - PARAMETERS.preset_voltage
+        checks.expect(abs(left) <= PRESET_LEFT,
+                      f"M = {m}: vctrl within {1e3 * PRESET_LEFT:.0f} mV of the preset voltage when the search "
+                      f"starts ({1e3 * left:+.0f} mV)")
+
+        release = last + 1 + int(numpy.argmax(records.preset[last + 1:] == 0))
+        chosen = int(records.band[release])
+        checks.expect(middle_error(chosen, m) <= best[m] + 1.0 / WINDOW,
+                      f"M = {m}: band {chosen} is within one count of the band nearest the target at VDD/2 "
+                      f"({middle_error(chosen, m):.3f} against {best[m]:.3f})")
+        dut._log.info("M = %d from the rail: %d cycles of preset before the first reading inside, band %d, "
+                      "locked %d cycles after the start", m, inside - entry, chosen, cycles)
+
+    # A change of M and an override write start inside the window and see no wait
+    await harness.run(50)
+    for name, address, data, after in (("a write of M", DIVIDE, 9, SEARCH),
+                                        ("an override write", OVERRIDE, 0x80 | harness.last()["band"], ACQUIRE)):
+        begin = len(harness.records)
+        await harness.write(address, data)
+        states, cycles = await run_watching(harness, lambda record, state: record["locked"] == 1, LOCK_LIMIT)
+        checks.expect(cycles is not None, f"{name} locks again")
+        held = state_stretch(states, PRESET, begin)
+        checks.expect(held is not None and held[1] - held[0] + 1 == PRESET_CYCLES and states[held[1] + 1] == after,
+                      f"{name}: exactly {PRESET_CYCLES} cycles in preset "
+                      f"({None if held is None else held[1] - held[0] + 1})")
+
+
+@case
+async def window_stuck_outside(dut, make, checks):
+    for name, window in (("vc_high", (0, 1)), ("vc_low", (1, 0))):
+        harness = make()
+        harness.window = window
+        await harness.start(vctrl=PARAMETERS.vdd)
+        await harness.reset()
+        begin = len(harness.records)
+        states, cycles = await run_watching(harness, lambda record, state: state == SEARCH, PRESET_LIMIT + 20)
+        held = state_stretch(states, PRESET, begin)
+        if not checks.expect(cycles is not None and held is not None,
+                             f"{name} held high: the search starts within {PRESET_LIMIT + 20} cycles"):
+            continue
+        checks.expect(held[1] - held[0] + 1 == PRESET_LIMIT,
+                      f"{name} held high: preset ends at its limit of {PRESET_LIMIT} cycles ({held[1] - held[0] + 1})")
+        harness.window = None
+        checks.expect(await harness.run_until(is_locked, LOCK_LIMIT) is not None,
+                      f"{name} released at the search: locks within {LOCK_LIMIT} cycles")
 
 
 @case

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from tilepll.harness import Pulses, band_steps, edge_offset, settle_index
+from tilepll.harness import Pulses, band_steps, edge_offset, settle_index, state_stretch
 
 # settle_index
 

@@ -145,8 +145,9 @@ class Harness:
 
     # Start and reset
 
-    async def start(self):
-        """Drive every input to a known level with reset asserted, and preset the model."""
+    async def start(self, vctrl=None):
+        """Drive every input to a known level with reset asserted, and preset the model. With vctrl given,
+        the filter starts there instead of at the preset voltage (at VDD for a power-up)."""
         dut = self.dut
         for name in ("ref_clk", "fb_clk", "up", "dn", "vc_low", "vc_high", "reg_write"):
             getattr(dut, name).value = 0
@@ -154,6 +155,8 @@ class Harness:
         dut.reg_wdata.value = 0
         dut.rst_n.value = 0
         self.loop.preset()
+        if vctrl is not None:
+            self.loop.vctrl = self.loop.plate = self.loop.window_input = float(vctrl)
         await Timer(1, unit="ps")
         self.time_ps = _sim_time_ps() + PERIOD_PS - 1
         self.time_ps -= self.time_ps % PERIOD_PS
@@ -323,3 +326,17 @@ def band_steps(band):
         raise ValueError("band needs at least two cycles")
     changes = numpy.flatnonzero(numpy.diff(codes)) + 1
     return [(int(index), int(codes[index]) - int(codes[index - 1])) for index in changes]
+
+
+def state_stretch(states, state, begin=0):
+    """First and last index, from begin on, of the first run of this state in a log of states by cycle
+    index ({index: code}); None when the state never comes or the log ends inside the run."""
+    indices = sorted(states)
+    if not indices or indices != list(range(indices[0], indices[-1] + 1)):
+        raise ValueError("the state log needs consecutive cycle indices")
+    later = [index for index in indices if index >= begin]
+    first = next((index for index in later if states[index] == state), None)
+    if first is None:
+        return None
+    end = next((index for index in later if index > first and states[index] != state), None)
+    return None if end is None else (first, end - 1)
