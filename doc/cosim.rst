@@ -260,8 +260,12 @@ The band search and drift tracking do not act in this run, because the band over
 and turns the tracker off. The oscillator equations hold one band's curve, so a band step could not be
 followed anyway. Both are exercised by the logic bench around the loop model.
 
-The run starts from the preset voltage, not from the disabled state. A run of the same deck from its
-operating point with ``enable`` low, where the open ladder holds vctrl at VDD, reached the release with
-vctrl at 1.035 V at tt, 135 mV above VDD/2. The ladder's 2.8 kΩ against the filter's 166 pF gives a time
-constant of about 0.46 µs, and 48 preset cycles are only about two of them. After a power-up or an
-enable, the first search window would then measure the band well above its VDD/2 frequency.
+The run starts from the preset voltage, not from the disabled state. It starts inside the window, so
+pll_ctrl's wait for the window comparators ends in the first cycle of preset and the timeline above
+stays as it was (the bench has not been run again since the wait was added). While the bias is off, the
+open ladder holds vctrl at VDD, and the ladder's 2.8 kΩ against the filter's 166 pF gives a time constant
+of about 0.46 µs. A run of the same deck from its operating point with ``enable`` low reached the
+release after the fixed 48 preset cycles with vctrl at 1.035 V at tt. With the wait, one run of the deck
+started with vctrl and the C1 node at VDD (tt, band 2 with the model's curve, 2.4 µs, 337 CPU s) had
+``vc_high`` fall at 856 ns and released preset at 1.846 µs with vctrl at 0.941 V. That run is not part
+of the bench.

@@ -706,17 +706,20 @@ Ring slower in the loop than in the oscillator runs at ss
    reads 988.6 MHz from 2 to 10 ns and 986.2 MHz from 20 to 60 ns, against 990.2 and 977.1 MHz with
    the plates started at 0 V (``tilepll.decks`` ring lines, schematic).
 
-Preset too short after the disabled state (open)
-   A run of the co-simulated deck from its operating point with ``enable`` low, where the open ladder
-   holds vctrl at VDD, reached the release with vctrl at 1.035 V at tt. The ladder's 2.8 kohm and the
-   filter's 166 pF give about 0.46 us, and the 48 preset cycles are about two of these. After a
-   power-up or an enable, the search's first window would measure the band well above its VDD/2
-   frequency. The loop bench starts from vctrl at VDD/2 and skips the search, so it does not show this.
-   It is not fixed here. A longer preset wait, or a ladder that holds VDD/2 while the bias is off, would
-   remove it.
-
 pll_ctrl
 --------
+
+Preset too short after the disabled state
+   While the bias is off its ladder is open, and the preset switch holds vctrl at VDD. A run of the
+   co-simulated deck from its operating point with ``enable`` low reached the release after the fixed 48
+   preset cycles with vctrl at 1.035 V at tt. The ladder against the filter gives about 0.46 µs, so after a
+   power-up or an enable the search's first window would measure the band with vctrl near 1.0 V and could
+   pick a band one off. The sequencer now starts its 48-cycle count only once the synchronised window
+   flags both read inside, and stops waiting 256 cycles after preset began. The same deck started with
+   vctrl and the C1 node at VDD (tt, band 2 with the model's curve, one run of 337 CPU s) had ``vc_high``
+   fall at 856 ns and released preset at 1.846 µs with vctrl at 0.941 V. In the logic bench's
+   ``power_up_from_rail`` case (model at tt) the wait took 33 to 39 cycles and vctrl was 27 mV above VDD/2
+   when the search began, against 97 to 122 mV with the fixed count.
 
 Flops never reset in the reset test
    The first reset testbench gave ``rst_n`` the value 0 in its declaration. Icarus makes no falling edge

@@ -55,7 +55,7 @@ Code  State     enable  preset  Leaves when                                     
 ====  ========  ======  ======  ==============================================  ======================
 0     disabled  0       1       ``enable`` is 1 in CONTROL                      none
 1     bias      1       1       the bias has had 8 cycles (160 ns) to settle    8 cycles
-2     preset    1       1       vctrl has had 48 cycles (0.96 µs) at VDD/2      48 cycles
+2     preset    1       1       vctrl read inside the window, then 48 cycles    256 cycles in all
 3     search    1       1       the band search ends                            512 cycles, then failed
 4     acquire   1       0       the lock detector declares lock                 1024 cycles, then a try
 5     locked    1       0       lock is lost, or the band is stuck at its end   none
@@ -69,6 +69,18 @@ for 2048 cycles (41 µs) clears the count, so a rare slip, for example from a st
 calibration failure over time. A search that finds no band within tolerance, or reads no fb_clk edges at
 all, ends in the failed state at once. In the failed state ``cal_fail`` is 1, ``locked`` is 0 and the
 loop stays in preset with the bias on.
+
+Preset ties vctrl to VDD/2 through the bias block's ladder, but while the bias is off that ladder is
+open and the preset switch holds vctrl at VDD. After a power-up or an enable, vctrl therefore comes down
+from the rail with the ladder's time constant against the filter (about 0.46 µs at tt on transistors),
+and a fixed 48 cycles would leave it near 1.0 V when the search measures its first band. The sequencer
+starts its 48-cycle count only at the first cycle in which the window comparators read vctrl inside the
+window, that is ``vc_low`` and ``vc_high`` both 0 after their synchroniser. A change of M, a retry and
+an override write find vctrl inside already, so the first cycle of preset counts and preset lasts exactly
+48 cycles, as before. If the comparators never read inside, for example with a flag stuck high, preset
+ends 256 cycles after it began and the search runs as usual, with its own ways to fail. The synchronised
+flags read 0 (inside) in reset, but every path from reset into preset passes through the bias state,
+and by its end they carry the comparators' decisions.
 
 ``locked`` and ``cal_fail`` are decoded from the next state and registered, as are ``enable`` and
 ``preset``. ``locked`` can only be 1 in the locked state, where preset is 0, so it is never 1 together with
@@ -131,11 +143,13 @@ failed try.
 Timing of a change of M
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-A write of M restarts from preset. Preset is released after the 48-cycle settling wait plus the search,
-that is 4 windows for an M that has not been seen before, 5 when no trial passes, and 2 for an M with a
-stored band in the usual case. This gives 3.84 µs, 4.56 µs and 2.40 µs from the write to the release of
-preset. The loop then acquires from within half a band step of VDD/2, and ``locked`` follows at least 64
-cycles after the phase error has settled.
+A write of M restarts from preset with vctrl inside the window, so the settling count starts at once.
+Preset is released after the 48-cycle settling wait plus the search, that is 4 windows for an M that has
+not been seen before, 5 when no trial passes, and 2 for an M with a stored band in the usual case. This
+gives 3.84 µs, 4.56 µs and 2.40 µs from the write to the release of preset. The loop then acquires from
+within half a band step of VDD/2, and ``locked`` follows at least 64 cycles after the phase error has
+settled. After a power-up or an enable, the wait for vctrl to come inside the window adds to this (33 to
+39 cycles in the logic bench at tt).
 
 Ports
 -----
@@ -168,7 +182,7 @@ Checks and results
 ------------------
 
 ``verilator --lint-only -Wall`` passes with no warning, and ``yosys -p "read_slang rtl/*.sv; synth -top
-pll_ctrl"`` reads and synthesises the RTL with no warning, into 237 flip-flops and 1385 generic cells. It
+pll_ctrl"`` reads and synthesises the RTL with no warning, into 238 flip-flops and 1431 generic cells. It
 has not been through the kit's flow yet.
 
 The figures below come from one run of the logic bench (``signoff sim signoff/tile_pll.toml logic
