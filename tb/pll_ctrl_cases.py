@@ -129,13 +129,17 @@ async def lock(harness, checks, m=10):
 
 def trial_frequencies(records, begin):
     """{band: output frequency} in the last cycle of each band tried by the search. Only cycles more than
-    60 cycles into a stretch of preset with the ring on count, which leaves out the band held while
-    vctrl settles."""
+    60 cycles into a stretch of preset with the ring on count, from its first cycle with both comparators
+    reading inside, which leaves out the band held while vctrl settles."""
     found = {}
     held = 0
-    for band, preset, enable, frequency in zip(records.band[begin:], records.preset[begin:],
-                                               records.enable[begin:], records.frequency[begin:]):
-        held = held + 1 if preset and enable else 0
+    for band, preset, enable, frequency, low, high in zip(records.band[begin:], records.preset[begin:],
+                                                          records.enable[begin:], records.frequency[begin:],
+                                                          records.vc_low[begin:], records.vc_high[begin:]):
+        if not (preset and enable):
+            held = 0
+        elif held or not (low or high):
+            held += 1
         if held > 60:
             found[int(band)] = float(frequency)
     return found
@@ -276,6 +280,7 @@ async def power_up_from_rail(dut, make, checks):
         checks.expect(middle_error(chosen, m) <= best[m] + 1.0 / WINDOW,
                       f"M = {m}: band {chosen} is within one count of the band nearest the target at VDD/2 "
                       f"({middle_error(chosen, m):.3f} against {best[m]:.3f})")
+        check_nearest(checks, records, begin, m)
         dut._log.info("M = %d from the rail: %d cycles of preset before the first reading inside, band %d, "
                       "locked %d cycles after the start", m, inside - entry, chosen, cycles)
 
