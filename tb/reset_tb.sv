@@ -12,7 +12,7 @@ module reset_tb;
     logic       up = 1'b0;
     logic       dn = 1'b0;
     logic       vc_low = 1'b0;
-    logic       vc_high = 1'b0;
+    logic       vc_high = 1'b1;
 
     logic [7:0] reg_rdata;
     logic [3:0] band;
@@ -84,6 +84,9 @@ module reset_tb;
             reg_addr = 4'(i % 16);
         end
     endtask
+
+    // vctrl above the window from power-up until 2 us, so that preset waits for it
+    initial #2000 vc_high = 1'b0;
 
     // Start-up, a write of M, a disable, a dead fb_clk
     initial begin
