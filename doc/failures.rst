@@ -719,7 +719,8 @@ Preset too short after the disabled state
    vctrl and the C1 node at VDD (tt, band 2 with the model's curve, one run of 337 CPU s) had ``vc_high``
    fall at 856 ns and released preset at 1.846 µs with vctrl at 0.941 V. In the logic bench's
    ``power_up_from_rail`` case (model at tt) the wait took 33 to 39 cycles and vctrl was 27 mV above VDD/2
-   when the search began, against 97 to 122 mV with the fixed count.
+   when the search began, against 97 to 122 mV with the fixed count. The bands picked at tt were the same
+   either way, so the case tells the two apart by the preset timing and by vctrl at the search.
 
 Flops never reset in the reset test
    The first reset testbench gave ``rst_n`` the value 0 in its declaration. Icarus makes no falling edge

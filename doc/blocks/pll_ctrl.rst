@@ -189,24 +189,38 @@ The figures below come from one run of the logic bench (``signoff sim signoff/ti
 --corner tt``), with the RTL in Icarus 13 and cocotb 2.1 around the loop model fitted at tt. They are
 model figures, since the plant is the model, not transistors.
 
-=====================================================  ======================================
-Figure                                                 Value
-=====================================================  ======================================
-Outputs unknown after reset (Icarus reset test)        0
-Failed checks of the cocotb cases                      0 of 157
-Write of a new M to ``locked``                         5.20 to 6.08 µs
-Write of a new M to the output within 0.1 %            5.44 to 6.70 µs
-Write of an M with a kept band to ``locked``           3.76 to 3.86 µs
-Write of an M with a kept band to within 0.1 %         3.46 to 4.14 µs
-Drift steps with a comparator held for 300 cycles      after 18 and 161 cycles
-CPU time of the bench                                  36 s
-=====================================================  ======================================
+=======================================================  ====================================
+Figure                                                   Value
+=======================================================  ====================================
+Outputs unknown after reset (Icarus reset test)          0
+Failed checks of the cocotb cases                        0 of 229
+Write of a new M to ``locked``                           5.20 to 5.34 µs
+Write of a new M to the output within 0.1 %              4.94 to 5.14 µs
+Write of an M with a kept band to ``locked``             3.76 to 3.90 µs
+Write of an M with a kept band to within 0.1 %           3.54 to 3.66 µs
+Power-up from VDD, preset cycles before vctrl is inside  33 to 39
+vctrl above VDD/2 when the search starts, from VDD       27 mV
+Power-up from VDD to ``locked``                          298 to 305 cycles (5.96 to 6.10 µs)
+Drift steps with a comparator held for 300 cycles        after 18 and 161 cycles
+CPU time of the bench                                    18.6 s
+=======================================================  ====================================
+
+The power-up figures come from the ``power_up_from_rail`` case, which starts the model's filter at VDD
+with ``enable`` low, as the open ladder leaves it, and counts from the end of reset or from the write of
+M. Run once against the sequencer without the wait (fixed 48-cycle preset), the same case put vctrl 97
+to 122 mV above VDD/2 at the start of the search and failed its timing and vctrl checks, although the
+bands picked at tt were the same. The
+``window_stuck_outside`` case holds ``vc_high`` and then ``vc_low`` high from reset and checks that
+preset ends after exactly 256 cycles and that the loop then searches and locks.
 
 ``locked`` can rise while the output is still ringing by a few tenths of a percent, because the lock
-test looks at phase and count, not at frequency. In this run it came up to 1.2 µs before the output
-stayed within 0.1 %, so software that needs the settled frequency should wait that much longer.
+test looks at phase and count, not at frequency. In this run it rose 0.14 to 0.26 µs after the output
+had stayed within 0.1 %, but with an earlier fit of the model it came up to 1.2 µs before, so software
+that needs the settled frequency should wait that much longer.
 
 The planted fault ``tests/faults/logic_rising_edge_sample.patch`` moves the first synchroniser flop to
 the rising edge of ref_clk. The bench's ``sampling_edge`` case then loses lock and fails, which is
-exactly the failure of S1, while every other case still passes. signoff's fault check (``signoff run
-signoff/tile_pll.toml --only faults``) passed with it.
+exactly the failure of S1. The comparator flags then also arrive a cycle later, so ``power_up_from_rail``
+counts 49 cycles from the first reading inside instead of 48 and fails six checks. Every other case
+still passes (7 failed checks in one run of the bench on a patched copy). The patch still applies to
+the present RTL. signoff's fault check has not been run with it since the preset wait was added.
