@@ -40,7 +40,9 @@ wants to clear the flag can write to STATUS, which changes nothing else.
 A write to CONTROL, to OVERRIDE, or of a valid M to DIVIDE restarts the sequence from preset, and the
 loop searches and acquires again. This holds even when the value written equals the old one. The
 restart also clears ``cal_fail`` and the count of failed tries. With ``enable`` written 0 the sequencer
-goes to its disabled state instead, and a later write of 1 starts from the bias wait.
+goes to its disabled state instead, and a later write of 1 starts from the bias wait. The ring's bias
+is then off and vctrl drifts to VDD, so after the write of 1, as after reset, preset holds until vctrl
+is back inside the window before its 48 cycles, which adds about 0.7 to 0.8 µs at tt.
 
 A write to DIVIDE whose whole byte is outside 5 to 10 (for example 4, 11 or 0x15) is refused. M keeps its
 value, the loop is not disturbed, and the only effect is the clearing of ``lock_lost``. Reading DIVIDE

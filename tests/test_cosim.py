@@ -293,7 +293,7 @@ def test_no_ideal_source_drives_the_loop():
 
 # the wrapper in ngspice
 
-def wrapper_run(folder, band, held_high):
+def wrapper_run(folder, band, held_high, stop=2.6e-6):
     """pll_ctrl_cosim with ideal digital stimuli: a 50 MHz reference, fb_clk 1 ns behind it, and one
     input held high. Returns the bridge outputs as a waveform."""
     cosim.compile_controller(folder, band)
@@ -315,7 +315,7 @@ def wrapper_run(folder, band, held_high):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "tran 20p 2.6u 0 100p",
+        f"tran 20p {stop:.4g} 0 100p",
         "wrdata outputs.txt " + " ".join(f"v({name})" for name in outputs),
         ".endc",
         ".end",
@@ -347,10 +347,15 @@ def test_wrapper_reads_up_where_it_belongs(tmp_path):
     assert cosim.logic_trace(data["time"], cosim.column(data, "locked"), VDD, 50e-9).rises.size == 0
 
 
-def test_wrapper_ignores_the_comparators_under_the_override(tmp_path):
-    data = wrapper_run(tmp_path, 5, "xloop.vc_low")
+def test_wrapper_with_a_comparator_stuck_releases_at_the_preset_limit_and_keeps_the_band(tmp_path):
+    # preset from 85 ns waits for vctrl inside the window, which vc_low held high never shows, until its
+    # 256-cycle limit; drift tracking is off under the override
+    data = wrapper_run(tmp_path, 5, "xloop.vc_low", stop=6.8e-6)
+    release = cosim.release_time(data, VDD)
+    assert release == pytest.approx(5205.385e-9, abs=50e-12)
     locked = cosim.logic_trace(data["time"], cosim.column(data, "locked"), VDD, 50e-9)
-    assert locked.rises.size == 1
+    assert locked.rises - release == pytest.approx([64 * 20e-9], abs=50e-12)
+    assert locked.falls.size == 0
     assert cosim.final_code(data, cosim.BAND_BITS, VDD, 50e-9) == 5
 
 
