@@ -262,7 +262,8 @@ followed anyway. Both are exercised by the logic bench around the loop model.
 
 The run starts from the preset voltage, not from the disabled state. It starts inside the window, so
 pll_ctrl's wait for the window comparators ends in the first cycle of preset and the timeline above
-stays as it was (the bench has not been run again since the wait was added). While the bias is off, the
+stays as it was. The bench has not been run again since the wait was added, but the wrapper's own test
+in ngspice, with both flags low, still releases preset at 1045.4 ns. While the bias is off, the
 open ladder holds vctrl at VDD, and the ladder's 2.8 kΩ against the filter's 166 pF gives a time constant
 of about 0.46 µs. A run of the same deck from its operating point with ``enable`` low reached the
 release after the fixed 48 preset cycles with vctrl at 1.035 V at tt. With the wait, one run of the deck
