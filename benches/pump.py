@@ -17,8 +17,8 @@ CHARGE = "the charge runs of detector, pump and filter (transistors, schematic)"
 
 
 def small_signal_figures(folder, vdd, cost):
-    """Gains, dead zone and switch gap at VDD/3, VDD/2 and 2VDD/3, and the first estimate of the
-    offset and the slope at any vctrl from them."""
+    """Gains, dead zone and switch gap at VDD/3, VDD/2 and 2VDD/3 and the gain step at VDD/2, and the
+    first estimate of the offset and the slope at any lock point from them."""
     gains = {}
     for name, share in (("low", 1 / 3), ("mid", 1 / 2), ("high", 2 / 3)):
         gain = pump.small_signal(folder, vdd * share, cost)
@@ -37,10 +37,18 @@ def small_signal_figures(folder, vdd, cost):
     figure("switch_gap_ps", min(gain.switch_gap for gain in gains.values()) * 1e12,
            f"{CHARGE}, gain points at all three vctrl, end of each leg's early pulse to the start of its late one")
 
+    step = pump.gain_step(folder, middle, cost)
+    figure("gain_step", step, f"{CHARGE} at vctrl = {middle.vctrl:.3f} V, band3 high over band3 low, "
+                               "feedback 20 ps either side of the band3-low offset")
+
     vctrls = [gain.vctrl for gain in gains.values()]
     trend = numpy.polyfit(vctrls, [gain.offset for gain in gains.values()], 2)
     slopes = [(gain.lagging + gain.leading) / 2 for gain in gains.values()]
-    return lambda point: (float(numpy.polyval(trend, point.vctrl)), float(numpy.interp(point.vctrl, vctrls, slopes)))
+
+    def estimate(point):
+        scale = step if pump.band3_of(point.band) else 1.0
+        return float(numpy.polyval(trend, point.vctrl)), float(numpy.interp(point.vctrl, vctrls, slopes)) * scale
+    return estimate
 
 
 def main():
@@ -62,7 +70,8 @@ def main():
         swept = {}
         for point in points:
             if (point.band, point.vctrl) not in swept:
-                swept[point.band, point.vctrl] = pump.swept_offset(folder, point.vctrl, cost, f"sweep_{point.name}")
+                swept[point.band, point.vctrl] = pump.swept_offset(folder, point.vctrl, cost, f"sweep_{point.name}",
+                                                                   band3=pump.band3_of(point.band))
         estimate = lambda point: swept[point.band, point.vctrl]  # noqa: E731
     else:
         estimate = small_signal_figures(folder, vdd, cost)

@@ -1,6 +1,6 @@
 * pump_filter gain: charge per pulse pair against phase error, with the detector's pulse shape
 
-.param vstart=0.9
+.param vstart=0.9 band3=0
 .param tr=200p edge=20p
 
 Vdd vdd 0 {vdd}
@@ -36,7 +36,11 @@ Xpresetb presetb_source presetb vdd 0 bench_logic
 Vladder ladder 0 {vdd/2}
 Rladder ladder vpreset 3k
 
-X1 upb dn preset presetb vpreset vctrl vdd 0 pump_filter
+* band3 high holds legs 4 and 9 off (bands 8 to 15)
+Vband3 band3_source 0 {band3*vdd}
+Xband3 band3_source band3 vdd 0 bench_logic
+
+X1 upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter
 * ring_vco's vctrl gate
 Cring vctrl 0 10f
 

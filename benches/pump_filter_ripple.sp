@@ -20,7 +20,11 @@ Xpresetb presetb_source presetb vdd 0 bench_logic
 Vladder ladder 0 {vdd/2}
 Rladder ladder vpreset 3k
 
-X1 upb dn preset presetb vpreset vctrl vdd 0 pump_filter
+* band3 low: all ten legs
+Vband3 band3_source 0 0
+Xband3 band3_source band3 vdd 0 bench_logic
+
+X1 upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter
 
 .ic v(vctrl)={vstart} v(x1.xlf.c1)={vstart}
 .options method=trap

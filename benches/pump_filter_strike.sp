@@ -19,7 +19,11 @@ Xpresetb presetb_source presetb vdd 0 bench_logic
 Vladder ladder 0 {vdd/2}
 Rladder ladder vpreset 3k
 
-X1 upb dn preset presetb vpreset vctrl vdd 0 pump_filter
+* band3 low: all ten legs
+Vband3 band3_source 0 0
+Xband3 band3_source band3 vdd 0 bench_logic
+
+X1 upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter
 
 * double exponential, 10 ps rise and 200 ps fall: out of pd for an NMOS drain hit, into pd for a PMOS drain hit
 Inmos x1.xvcp.xleg3.pd 0 EXP(0 {strike*peak*(vstart>0.9)} {onset} 10p {onset} 200p)

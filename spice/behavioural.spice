@@ -29,17 +29,21 @@ aoutputs [up_d up_bar dn_d dn_bar] [up upb dn dnb] pfd_output
 .ends
 
 * Voltage-based pump as switched conductances to the rails through R_leg / legs, and the filter as
-* plain elements of the kit's values; rscale and cscale carry the corner's passive spread
-.subckt pump_filter_behavioural upb dn preset presetb vpreset vctrl vdd vss
+* plain elements of the kit's values; rscale and cscale carry the corner's passive spread. band3 high
+* holds two of ten legs off, as in vcp, so the current falls to 0.8.
+.subckt pump_filter_behavioural upb dn preset presetb vpreset vctrl band3 vdd vss
 + params: leg_resistance=206k legs=4 r2=2.25k c1=160p c2=8p rscale=1 cscale=1
 * the transistor block's gate and wire loads
 cupb upb vss 25f
 cdn dn vss 22f
 cpreset preset vss 10f
 cpresetb presetb vss 10f
+cband3 band3 vss 10f
 
 bup vdd vctrl i = 0.5 * (1 + tanh(20 * (0.5 - v(upb, vss) / v(vdd, vss)))) * v(vdd, vctrl) * legs / (leg_resistance * rscale)
++ * (1 - 0.1 * (1 + tanh(20 * (v(band3, vss) / v(vdd, vss) - 0.5))))
 bdn vctrl vss i = 0.5 * (1 + tanh(20 * (v(dn, vss) / v(vdd, vss) - 0.5))) * v(vctrl, vss) * legs / (leg_resistance * rscale)
++ * (1 - 0.1 * (1 + tanh(20 * (v(band3, vss) / v(vdd, vss) - 0.5))))
 
 cfilter2 vctrl vss {c2 * cscale}
 rfilter2 vctrl c1 {r2 * rscale}
@@ -66,7 +70,7 @@ rnbias nbias vss 1meg
 + params: rscale=1 cscale=1
 xbias enable nbias vpreset vdd vss bias_behavioural
 xpfd ref_clk fb_clk detect up upb dn dnb vdd vss pfd_behavioural
-xpump upb dn preset presetb vpreset vctrl vdd vss pump_filter_behavioural rscale={rscale} cscale={cscale}
+xpump upb dn preset presetb vpreset vctrl vss vdd vss pump_filter_behavioural rscale={rscale} cscale={cscale}
 cgate vctrl vss 5f
 cw_upb upb vss 6f
 cw_dn dn vss 6f
@@ -78,7 +82,7 @@ cw_vpreset vpreset vss 5f
 + params: rscale=1 cscale=1
 xbias enable nbias vpreset vdd vss bias_behavioural
 xpfd ref_clk fb_clk detect up upb dn dnb vdd vss pfd
-xpump upb dn preset presetb vpreset vctrl vdd vss pump_filter_behavioural rscale={rscale} cscale={cscale}
+xpump upb dn preset presetb vpreset vctrl vss vdd vss pump_filter_behavioural rscale={rscale} cscale={cscale}
 cgate vctrl vss 5f
 cw_upb upb vss 6f
 cw_dn dn vss 6f
@@ -89,7 +93,7 @@ cw_vpreset vpreset vss 5f
 .subckt settling_pfd_pump ref_clk enable detect preset presetb fb_clk up dn vctrl vdd vss
 xbias enable nbias vpreset vdd vss bias_behavioural
 xpfd ref_clk fb_clk detect up upb dn dnb vdd vss pfd
-xpump upb dn preset presetb vpreset vctrl vdd vss pump_filter
+xpump upb dn preset presetb vpreset vctrl vss vdd vss pump_filter
 cgate vctrl vss 5f
 cw_upb upb vss 6f
 cw_dn dn vss 6f

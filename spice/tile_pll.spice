@@ -5,7 +5,7 @@
 + clk_out fb_clk up dn vctrl vdd vss
 xbias enable nbias vpreset vdd vss bias_beta
 xpfd ref_clk fb_clk detect up upb dn dnb vdd vss pfd
-xpump upb dn preset presetb vpreset vctrl vdd vss pump_filter
+xpump upb dn preset presetb vpreset vctrl band[3] vdd vss pump_filter
 xring vctrl band[3] band[2] band[1] band[0] nbias enable ring_out vdd vss ring_vco
 xdiv2 ring_out div_clk div_clkb vdd vss div2_tspc
 xcount div_clk m[3] m[2] m[1] m[0] fb_clk vdd vss counter_div
@@ -36,7 +36,8 @@ cin_vc_high vc_high vss 2f
 .subckt tile_pll_settling ref_clk enable detect preset presetb fb_clk up dn vctrl vdd vss
 xbias enable nbias vpreset vdd vss bias_beta
 xpfd ref_clk fb_clk detect up upb dn dnb vdd vss pfd
-xpump upb dn preset presetb vpreset vctrl vdd vss pump_filter
+* band3 low: every pump leg on, since the model bench fits the full pump and scales it for bands 8 to 15
+xpump upb dn preset presetb vpreset vctrl vss vdd vss pump_filter
 xwindow ref_clk vctrl vc_low vc_high vdd vss vc_window
 
 * ring_vco's vctrl input, as a gate load

@@ -86,6 +86,8 @@ class Cost:
 
 # Pump legs and the probes on their vctrl ends
 
+LEG_CELLS = ("vcp_leg", "vcp_leg_enable")
+
 def _subckt(text, name):
     match = re.search(rf"^\.subckt {name}\s(.*?)^\.ends", text, re.S | re.M | re.I)
     if not match:
@@ -95,14 +97,19 @@ def _subckt(text, name):
 
 def leg_probes(text):
     """Current probes of each leg's last resistor strip, positive out of the filter. The legs are the
-    vcp_leg instances of vcp; the strip is the one whose first terminal is vctrl."""
-    legs = [line.split()[0].lower() for line in _subckt(text, "vcp").split("\n")
-            if line.split() and line.split()[-1].lower() == "vcp_leg"]
-    strips = [line.split()[0].lower() for line in _subckt(text, "vcp_leg").split("\n")
-              if line.split()[:2] and line.split()[0].lower().startswith("xr") and line.split()[1].lower() == "vctrl"]
-    if not legs or len(strips) != 1:
-        raise measure.MeasurementError(f"found {len(legs)} pump legs and {len(strips)} strips on vctrl")
-    return [f"@r.xpump.xvcp.{leg}.{strips[0]}.x0.rhead[i]" for leg in legs]
+    vcp_leg and vcp_leg_enable instances of vcp; the strip is the one whose first terminal is vctrl."""
+    lines = [line.split() for line in _subckt(text, "vcp").split("\n")]
+    legs = [(words[0].lower(), words[-1].lower()) for words in lines if words and words[-1].lower() in LEG_CELLS]
+    strips = {}
+    for cell in sorted({cell for _, cell in legs}):
+        found = [line.split()[0].lower() for line in _subckt(text, cell).split("\n")
+                 if line.split()[:2] and line.split()[0].lower().startswith("xr") and line.split()[1].lower() == "vctrl"]
+        if len(found) != 1:
+            raise measure.MeasurementError(f"found {len(found)} strips on vctrl in {cell}")
+        strips[cell] = found[0]
+    if not legs:
+        raise measure.MeasurementError("found no pump legs in vcp")
+    return [f"@r.xpump.xvcp.{leg}.{strips[cell]}.x0.rhead[i]" for leg, cell in legs]
 
 
 # Charge per reference edge against the feedback delay
@@ -114,9 +121,10 @@ def clock_source(name, edges, width=3e-9, edge=50e-12):
     return f"v{name} {name}_src 0 pwl(" + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")"
 
 
-def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False):
+def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False, band3=0):
     """Reference and feedback through pad-like drivers, one pair of edges a point, the feedback edge
-    offset by each delay in turn; the detector is released just before the first pair."""
+    offset by each delay in turn; the detector is released just before the first pair. band3 is held
+    through a logic driver, high for the pump of bands 8 to 15."""
     references = [FIRST_EDGE + index * POINT_SPACING for index in range(len(offsets))]
     stop = references[-1] + POINT_SPACING - WINDOW_LEAD
     lines = [
@@ -125,13 +133,14 @@ def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False):
         stepped_line("detect", "detect", 0, 1, DETECT_AT),
         static_line("preset", "preset", 0),
         static_line("presetb", "presetb", 1),
+        static_line("band3", "band3", band3),
         clock_source("ref", references),
         "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
         clock_source("fb", [time + offset for time, offset in zip(references, offsets)]),
         "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
         "xbias enable_bias nbias vpreset vdd 0 bias_beta",
         "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
-        "xpump upb dn preset presetb vpreset vctrl vdd 0 pump_filter",
+        "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter",
         RING_GATE,
         "cw_upb upb 0 6f",
         "cw_dn dn 0 6f",
@@ -168,10 +177,11 @@ def charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
     return numpy.diff(numpy.interp(bounds, time, cumulative))
 
 
-def charges(folder, vctrl, offsets, name, cost, options, gates=()):
+def charges(folder, vctrl, offsets, name, cost, options, gates=(), band3=0):
     """Net charge per reference edge at each feedback delay, with the filter started at vctrl, and the
     run's waveforms with the reference edges."""
-    text, references, stop = charge_deck(vctrl, offsets, leg_probes(sim.netlist().read_text()), name, options, gates)
+    text, references, stop = charge_deck(vctrl, offsets, leg_probes(sim.netlist().read_text()), name, options, gates,
+                                         band3=band3)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
@@ -256,10 +266,10 @@ def static_offset(folder, band, vctrl, guess=None):
     raise measure.MeasurementError(f"the offset at {vctrl:.3f} V still lies outside its close points after {CLOSE_ROUNDS} rounds")
 
 
-def swept_offset(folder, vctrl, cost, name):
+def swept_offset(folder, vctrl, cost, name, band3=0):
     """The sweep over -1.5 ... +1.5 ns alone: the zero between the two delays that bracket it and the
     slope there, a first estimate for a ripple run."""
-    swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, name, cost, SWEEP_OPTIONS)
+    swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, name, cost, SWEEP_OPTIONS, band3=band3)
     return bracket_zero(SWEEP_OFFSETS, swept), bracket_slope(SWEEP_OFFSETS, swept)
 
 
@@ -301,6 +311,31 @@ def small_signal(folder, vctrl, cost):
                                       cost, GAIN_OPTIONS, gates)
     lagging, leading, clear = gains_about(found)
     return Gain(vctrl, offset, lagging, leading, clear, tuple(found), min(switch_gaps(data, references, decks.vdd())))
+
+
+def step_ratio(charges, middle, gain_step=GAIN_STEP):
+    """The gain with band3 high over the gain with band3 low, both at the same vctrl. charges are the
+    net charges with band3 high at middle.offset - gain_step and + gain_step, and the band3-low gain is
+    the mean of middle's two signs, which is the secant over the same two points."""
+    charges = numpy.asarray(charges, dtype=float)
+    if charges.shape != (2,) or not numpy.all(numpy.isfinite(charges)):
+        raise measure.MeasurementError("the gain step needs two finite charges about the offset")
+    reference = (middle.lagging + middle.leading) / 2
+    if not reference > 0:
+        raise measure.MeasurementError("the pump's gain with every leg on is not positive")
+    stepped = (charges[1] - charges[0]) / (2 * gain_step)
+    if not stepped > 0:
+        raise measure.MeasurementError("the net charge with band3 high does not rise as the feedback lags")
+    return float(stepped / reference)
+
+
+def gain_step(folder, middle, cost):
+    """One charge run with band3 high at the two gain points of middle (a Gain with band3 low), and
+    the ratio of the two gains."""
+    steps = (-GAIN_STEP, GAIN_STEP)
+    found, _, _ = charges(folder, middle.vctrl, [middle.offset + step for step in steps],
+                          f"gain_step_{middle.vctrl * 1000:.0f}mv", cost, GAIN_OPTIONS, band3=1)
+    return step_ratio(found, middle)
 
 
 def _gate(data, node):
@@ -522,8 +557,16 @@ def net_charge(data, start, stop):
     return moved / ((stop - start) / PERIOD)
 
 
+def band3_of(band):
+    """The pump's band3 input for a band code: bit 3, as tile_pll wires it."""
+    if not isinstance(band, (int, numpy.integer)) or isinstance(band, bool) or not 0 <= band <= 15:
+        raise measure.MeasurementError(f"band {band!r} is not a code from 0 to 15")
+    return (int(band) >> 3) & 1
+
+
 def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CYCLES):
-    """Reference and feedback at 50 MHz, the feedback delayed by the offset, and vc_window on vctrl."""
+    """Reference and feedback at 50 MHz, the feedback delayed by the offset, and vc_window on vctrl.
+    The pump's band3 follows the band, so bands 8 to 15 run with two legs held off."""
     stop = RIPPLE_START + cycles * PERIOD
     lines = [
         supply(),
@@ -531,13 +574,14 @@ def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CY
         stepped_line("detect", "detect", 0, 1, DETECT_AT),
         static_line("preset", "preset", 0),
         static_line("presetb", "presetb", 1),
+        static_line("band3", "band3", band3_of(band)),
         f"vref ref_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
         "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
         f"vfb fb_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE + offset:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
         "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
         "xbias enable_bias nbias vpreset vdd 0 bias_beta",
         "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
-        "xpump upb dn preset presetb vpreset vctrl vdd 0 pump_filter",
+        "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter",
         RING_GATE,
         "cw_upb upb 0 6f",
         "cw_dn dn 0 6f",
@@ -568,7 +612,7 @@ class Ripple:
 
 def locked_ripple(folder, band, vctrl, offset, cost, name="ripple", window=True, cycles=RIPPLE_CYCLES):
     """vctrl over the measured periods at a feedback delay, and the net charge per period there.
-    The band only names the run, since the ring is represented by its vctrl gate."""
+    The ring is represented by its vctrl gate, so the band sets only the pump's band3."""
     probes = leg_probes(sim.netlist().read_text())
     text, stop = ripple_deck(band, vctrl, offset, probes, name, window, cycles)
     log, _ = sim.run(text, folder, name)

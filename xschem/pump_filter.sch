@@ -8,6 +8,7 @@ T {pump_filter: voltage-based charge pump and loop filter} -400 -420 0 0 0.8 0.8
 T {UP and DN pulses from the detector switch ten 206 kΩ legs between the rails, half of them with DN late and} -400 -340 0 0 0.3 0.3 {}
 T {half with UP late, into a filter of C2 8 pF, R2 2.25 kΩ and C1 160 pF. preset ties vctrl and the C1 node} -400 -310 0 0 0.3 0.3 {}
 T {to vpreset (VDD/2). Gain about 70 µA at VDD/2 and 38 µA at VDD/3 and 2VDD/3, tt; no dead zone.} -400 -280 0 0 0.3 0.3 {}
+T {band3 (band[3] of the ring) high holds two of the ten legs off, so bands 8 to 15 run at 0.8 of that gain.} -400 -250 0 0 0.3 0.3 {}
 T {PUMP} -200 -160 0 0 0.55 0.55 {layer=4}
 C {vcp.sym} 0 0 0 0 {name=xvcp}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=upb}
@@ -36,6 +37,8 @@ N 400 240 400 40 {}
 N 400 40 440 40 {}
 C {iopin.sym} 820 -80 0 1 {name=p6 lab=vctrl}
 N 680 -80 820 -80 {}
+C {ipin.sym} -400 40 0 0 {name=p9 lab=band3}
+N -400 40 -60 40 {}
 C {iopin.sym} -400 320 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p8 lab=vss}
 N -400 320 740 320 {}

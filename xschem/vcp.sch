@@ -4,13 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {vcp: voltage-based charge pump, ten legs} -420 -420 0 0 0.8 0.8 {}
+T {vcp: voltage-based charge pump, ten legs, eight in bands 8 to 15} -420 -420 0 0 0.8 0.8 {}
 T {Legs 0 to 4 take UP at once and DN about 1.9 ns late (tt); legs 5 to 9 take DN at once and UP late.} -420 -340 0 0 0.3 0.3 {}
 T {Each late side starts after its leg's early side has ended, for pulses up to about 1.7 ns (tt),} -420 -310 0 0 0.3 0.3 {}
 T {so no leg conducts from vdd to vss and no pulse is cut short. With the late side split between UP and} -420 -280 0 0 0.3 0.3 {}
 T {DN, the charge of both signs still arrives together on average, so the ripple stays that of a plain pump.} -420 -250 0 0 0.3 0.3 {}
 T {Operating point: R_P = 206 kΩ / 10; small-signal gain about 70 µA at VDD/2 and 38 µA at VDD/3 and 2VDD/3 (tt).} -420 -220 0 0 0.3 0.3 {}
-T {EARLY UP, LATE DN} 620 -120 0 0 0.55 0.55 {layer=4}
+T {band3 high holds legs 4 and 9 off, one of each timing group, so the slow bands 8 to 15, where Kvco/f is highest,} -420 -190 0 0 0.3 0.3 {}
+T {see 0.8 of the gain and the split between early UP and early DN stays even.} -420 -160 0 0 0.3 0.3 {}
+T {EARLY UP, LATE DN} 620 -100 0 0 0.55 0.55 {layer=4}
 C {vcp_leg.sym} 800 0 0 0 {name=xleg0}
 N 700 0 740 0 {}
 N 660 20 740 20 {}
@@ -43,7 +45,7 @@ N 860 380 890 380 {}
 C {lab_pin.sym} 890 380 0 1 {name=p7 lab=vdd}
 N 860 400 890 400 {}
 C {lab_pin.sym} 890 400 0 1 {name=p8 lab=vss}
-C {vcp_leg.sym} 800 480 0 0 {name=xleg4}
+C {vcp_leg_enable.sym} 800 480 0 0 {name=xleg4}
 N 700 480 740 480 {}
 N 660 500 740 500 {}
 N 860 480 900 480 {}
@@ -88,7 +90,7 @@ N 860 1100 890 1100 {}
 C {lab_pin.sym} 890 1100 0 1 {name=p17 lab=vdd}
 N 860 1120 890 1120 {}
 C {lab_pin.sym} 890 1120 0 1 {name=p18 lab=vss}
-C {vcp_leg.sym} 800 1200 0 0 {name=xleg9}
+C {vcp_leg_enable.sym} 800 1200 0 0 {name=xleg9}
 N 700 1200 740 1200 {}
 N 660 1220 740 1220 {}
 N 860 1200 900 1200 {}
@@ -161,7 +163,7 @@ C {lab_pin.sym} 140 1210 0 1 {name=p28 lab=vdd}
 N 120 1430 140 1430 {}
 C {lab_pin.sym} 140 1430 0 1 {name=p29 lab=vss}
 T {WIRE LOADS} 1000 760 0 0 0.55 0.55 {layer=4}
-T {upb and dn run across the array and into a delay input} 1000 820 0 0 0.3 0.3 {}
+T {upb and dn run across the array and into a delay input, band3 and band3_b to legs 4 and 9} 1000 820 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1000 940 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire load"}
 N 1000 910 1000 890 {}
 C {lab_pin.sym} 1000 890 0 0 {name=p30 lab=upb}
@@ -198,4 +200,53 @@ C {lab_pin.sym} -360 1520 0 1 {name=p43 lab=vdd}
 C {iopin.sym} -420 1580 0 0 {name=p44 lab=vss}
 N -420 1580 -360 1580 {}
 C {lab_pin.sym} -360 1580 0 1 {name=p45 lab=vss}
+N 780 580 780 600 {}
+C {lab_pin.sym} 780 600 1 0 {name=p46 lab=band3}
+N 820 580 820 600 {}
+C {lab_pin.sym} 820 600 1 0 {name=p47 lab=band3_b}
+N 780 1300 780 1320 {}
+C {lab_pin.sym} 780 1320 1 0 {name=p48 lab=band3}
+N 820 1300 820 1320 {}
+C {lab_pin.sym} 820 1320 1 0 {name=p49 lab=band3_b}
+T {LEG ENABLE} 1100 -100 0 0 0.55 0.55 {layer=4}
+T {band[3] from the ring's band bus, static while locked} 1100 -40 0 0 0.3 0.3 {}
+C {ipin.sym} 1100 160 0 0 {name=p50 lab=band3}
+N 1100 160 1260 160 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MP_enable L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=MN_enable L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1280 100 1260 100 {}
+N 1260 100 1260 160 {}
+N 1260 160 1260 220 {}
+N 1260 220 1280 220 {}
+N 1320 130 1320 160 {}
+N 1320 160 1320 190 {}
+N 1320 160 1420 160 {}
+C {lab_wire.sym} 1400 160 0 0 {name=l6 sig_type=std_logic lab=band3_b}
+N 1320 70 1320 50 {}
+N 1320 100 1340 100 {}
+N 1340 100 1340 50 {}
+N 1320 50 1340 50 {}
+C {lab_pin.sym} 1340 50 0 1 {name=p51 lab=vdd}
+N 1320 250 1320 270 {}
+N 1320 220 1340 220 {}
+N 1340 220 1340 270 {}
+N 1320 270 1340 270 {}
+C {lab_pin.sym} 1340 270 0 1 {name=p52 lab=vss}
+T {0.42 / 0.15 µm: static, drives only the four enable gates} 1180 290 0 0 0.2 0.2 {layer=8}
+C {devices/capa.sym} 1660 940 0 0 {name=C7 m=1 value=10f footprint=1206 device="wire load"}
+N 1660 910 1660 890 {}
+C {lab_pin.sym} 1660 890 0 0 {name=p53 lab=band3}
+N 1660 970 1660 990 {}
+C {lab_pin.sym} 1660 990 0 0 {name=p54 lab=vss}
+C {devices/capa.sym} 1770 940 0 0 {name=C8 m=1 value=10f footprint=1206 device="wire load"}
+N 1770 910 1770 890 {}
+C {lab_pin.sym} 1770 890 0 0 {name=p55 lab=band3_b}
+N 1770 970 1770 990 {}
+C {lab_pin.sym} 1770 990 0 0 {name=p56 lab=vss}
 C {title.sym} -420 1780 0 0 {name=l0 author="tile_pll"}

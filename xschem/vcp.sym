@@ -14,6 +14,9 @@ T {upb} -35 -6 0 0 0.15 0.15 {}
 L 4 -60 20 -40 20 {}
 B 5 -62.5 17.5 -57.5 22.5 {name=dn dir=in}
 T {dn} -35 14 0 0 0.15 0.15 {}
+L 4 -60 40 -40 40 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=band3 dir=in}
+T {band3} -35 34 0 0 0.15 0.15 {}
 L 4 40 0 60 0 {}
 B 5 57.5 -2.5 62.5 2.5 {name=vctrl dir=inout}
 T {vctrl} 35 -6 0 1 0.15 0.15 {}
