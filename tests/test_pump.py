@@ -6,18 +6,25 @@ import pytest
 from tilepll import decks, loop, measure, pump, strike
 
 NETLIST = """
-.subckt pump_filter upb dn preset presetb vpreset vctrl vdd vss
-xvcp upb dn vctrl vdd vss vcp
+.subckt pump_filter upb dn preset presetb vpreset vctrl band3 vdd vss
+xvcp upb dn band3 vctrl vdd vss vcp
 .ends
-.subckt vcp upb dn vctrl vdd vss
+.subckt vcp upb dn band3 vctrl vdd vss
 xdelay_dn dn dn_late dn_lateb vdd vss vcp_delay
 xleg0 upb dn_late vctrl vdd vss vcp_leg
 xleg1 up_lateb dn vctrl vdd vss vcp_leg
+xleg2 up_lateb dn band3 band3_b vctrl vdd vss vcp_leg_enable
 .ends
 .subckt vcp_leg upb dn vctrl vdd vss
 XM1 pd upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 XR1 r1 pd vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
 XR2 vctrl r1 vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
+.ends
+.subckt vcp_leg_enable upb dn disable enable vctrl vdd vss
+XM1 pd upb upper vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XM3 upper disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2
+XR1 r1 pd vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
+XR3 vctrl r1 vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
 .ends
 """
 
@@ -25,7 +32,18 @@ XR2 vctrl r1 vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
 # leg probes
 
 def test_leg_probes_name_each_leg_at_its_vctrl_strip():
-    assert pump.leg_probes(NETLIST) == ["@r.xpump.xvcp.xleg0.xr2.x0.rhead[i]", "@r.xpump.xvcp.xleg1.xr2.x0.rhead[i]"]
+    assert pump.leg_probes(NETLIST) == ["@r.xpump.xvcp.xleg0.xr2.x0.rhead[i]", "@r.xpump.xvcp.xleg1.xr2.x0.rhead[i]",
+                                        "@r.xpump.xvcp.xleg2.xr3.x0.rhead[i]"]
+
+
+def test_leg_probes_refuse_an_enable_leg_without_a_strip_on_vctrl():
+    with pytest.raises(measure.MeasurementError):
+        pump.leg_probes(NETLIST.replace("XR3 vctrl r1", "XR3 r3 r1"))
+
+
+def test_leg_probes_refuse_an_enable_leg_cell_that_is_missing():
+    with pytest.raises(measure.MeasurementError):
+        pump.leg_probes(NETLIST.replace(".subckt vcp_leg_enable ", ".subckt other_leg "))
 
 
 def test_leg_probes_refuse_a_leg_without_a_strip_on_vctrl():
@@ -180,6 +198,70 @@ def test_gain_ratios_in_both_orders_of_the_edges():
 def test_gain_ratios_refuse_a_dead_middle():
     with pytest.raises(measure.MeasurementError):
         pump.gain_ratios(gain(30e-6, 27e-6), gain(0.0, 0.0), gain(35e-6, 28e-6))
+
+
+# gain step with band3 high
+
+def test_step_ratio_known_answer():
+    # band3 high at 0.8 of the band3-low gain on each side, 20 ps either side of the offset
+    middle = gain(70e-6, 76e-6)
+    charges = (-0.8 * 76e-6 * 20e-12, 0.8 * 70e-6 * 20e-12)
+    assert pump.step_ratio(charges, middle) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_step_ratio_sees_a_factor_of_two():
+    middle = gain(70e-6, 76e-6)
+    charges = (-0.4 * 76e-6 * 20e-12, 0.4 * 70e-6 * 20e-12)
+    assert pump.step_ratio(charges, middle) == pytest.approx(0.4, rel=1e-9)
+    assert pump.step_ratio([2 * charge for charge in charges], middle) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_step_ratio_keeps_an_offset_shift_out():
+    # a band3-high offset 5 ps later moves both charges down by the same amount, not the secant
+    middle = gain(73e-6, 73e-6)
+    charges = (0.8 * 73e-6 * (-20e-12 - 5e-12), 0.8 * 73e-6 * (20e-12 - 5e-12))
+    assert pump.step_ratio(charges, middle) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_step_ratio_refuses_swapped_charges():
+    middle = gain(70e-6, 76e-6)
+    with pytest.raises(measure.MeasurementError):
+        pump.step_ratio((0.8 * 70e-6 * 20e-12, -0.8 * 76e-6 * 20e-12), middle)
+
+
+@pytest.mark.parametrize("charges", [(), (1e-15,), (-1e-15, 0.0, 1e-15), (-1e-15, float("nan")), (float("-inf"), 1e-15)])
+def test_step_ratio_refuses_garbled_charges(charges):
+    with pytest.raises(measure.MeasurementError):
+        pump.step_ratio(charges, gain(70e-6, 76e-6))
+
+
+def test_step_ratio_refuses_a_dead_reference():
+    with pytest.raises(measure.MeasurementError):
+        pump.step_ratio((-1e-15, 1e-15), gain(0.0, 0.0))
+
+
+@pytest.mark.parametrize("band, expected", [(0, 0), (7, 0), (8, 1), (14, 1), (15, 1), (numpy.int64(9), 1)])
+def test_band3_of_a_code(band, expected):
+    assert pump.band3_of(band) == expected
+
+
+@pytest.mark.parametrize("band", [-1, 16, "8", 8.0, True, None])
+def test_band3_of_refuses_a_garbled_code(band):
+    with pytest.raises(measure.MeasurementError):
+        pump.band3_of(band)
+
+
+@pytest.mark.parametrize("band, level", [(7, 0), (8, 1)])
+def test_ripple_deck_holds_band3_at_the_band_bit(monkeypatch, band, level):
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
+    text, _ = pump.ripple_deck(band, 0.9, 100e-12, ["@r.a[i]"], "ripple")
+    assert f"vband3 band3_src 0 {{{level}*vdd}}" in text
+    assert "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter" in text
+
+
+def test_charge_deck_holds_band3_low_unless_asked():
+    assert "vband3 band3_src 0 {0*vdd}" in pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear")[0]
+    assert "vband3 band3_src 0 {1*vdd}" in pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear", band3=1)[0]
 
 
 # lock points
