@@ -23,6 +23,8 @@ XR2 vctrl r1 vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
 .subckt vcp_leg_enable upb dn disable enable vctrl vdd vss
 XM1 pd upb upper vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 XM3 upper disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2
+XM2 pd dn lower vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XM4 lower enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
 XR1 r1 pd vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
 XR3 vctrl r1 vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
 .ends
@@ -201,6 +203,34 @@ def test_gain_ratios_refuse_a_dead_middle():
 
 
 # gain step with band3 high
+
+def test_held_off_nodes_name_both_switch_sources_of_each_enable_leg():
+    assert pump.held_off_nodes(NETLIST) == ["xpump.xvcp.xleg2.upper", "xpump.xvcp.xleg2.lower"]
+    two = NETLIST.replace("xleg2 up_lateb dn band3 band3_b vctrl vdd vss vcp_leg_enable",
+                          "xleg2 up_lateb dn band3 band3_b vctrl vdd vss vcp_leg_enable\n"
+                          "xleg3 upb dn_late band3 band3_b vctrl vdd vss vcp_leg_enable")
+    assert pump.held_off_nodes(two) == ["xpump.xvcp.xleg2.upper", "xpump.xvcp.xleg2.lower",
+                                        "xpump.xvcp.xleg3.upper", "xpump.xvcp.xleg3.lower"]
+
+
+def test_held_off_nodes_refuse_a_leg_without_its_floating_node():
+    with pytest.raises(measure.MeasurementError):
+        pump.held_off_nodes(NETLIST.replace(" lower ", " bottom "))
+
+
+def test_held_off_nodes_refuse_a_pump_without_enable_legs():
+    with pytest.raises(measure.MeasurementError):
+        pump.held_off_nodes(NETLIST.replace("vcp_leg_enable\n.ends", "vcp_leg\n.ends", 1))
+
+
+def test_charge_deck_starts_held_off_nodes_at_vctrl_only_with_band3_high():
+    held = ["xpump.xvcp.xleg4.upper", "xpump.xvcp.xleg4.lower"]
+    low = pump.charge_deck(0.855, [0.0], ["@r.a[i]"], "charge", "method=gear", held=held)[0]
+    high = pump.charge_deck(0.855, [0.0], ["@r.a[i]"], "charge", "method=gear", band3=1, held=held)[0]
+    assert ".ic v(vctrl)=0.85500 v(xpump.xlf.c1)=0.85500\n" in low
+    assert (".ic v(vctrl)=0.85500 v(xpump.xlf.c1)=0.85500 v(xpump.xvcp.xleg4.upper)=0.85500 "
+            "v(xpump.xvcp.xleg4.lower)=0.85500\n") in high
+
 
 def test_step_ratio_known_answer():
     # band3 high at 0.8 of the band3-low gain on each side, 20 ps either side of the offset

@@ -87,6 +87,7 @@ class Cost:
 # Pump legs and the probes on their vctrl ends
 
 LEG_CELLS = ("vcp_leg", "vcp_leg_enable")
+HELD_NODES = ("upper", "lower")
 
 def _subckt(text, name):
     match = re.search(rf"^\.subckt {name}\s(.*?)^\.ends", text, re.S | re.M | re.I)
@@ -112,6 +113,19 @@ def leg_probes(text):
     return [f"@r.xpump.xvcp.{leg}.{strips[cell]}.x0.rhead[i]" for leg, cell in legs]
 
 
+def held_off_nodes(text):
+    """The floating switch sources of the legs that band3 holds off. A run with band3 high starts them
+    at vctrl, near where the locked loop keeps them. From the DC point they would sit at the rails, and
+    the first few pulses would carry that charge into the filter as if the legs were on."""
+    legs = [line.split()[0].lower() for line in _subckt(text, "vcp").split("\n")
+            if line.split() and line.split()[-1].lower() == "vcp_leg_enable"]
+    terminals = {word.lower() for line in _subckt(text, "vcp_leg_enable").split("\n") for word in line.split()[1:5]}
+    missing = [node for node in HELD_NODES if node not in terminals]
+    if not legs or missing:
+        raise measure.MeasurementError(f"found {len(legs)} enable legs, and no node {', '.join(missing) or '-'} in them")
+    return [f"xpump.xvcp.{leg}.{node}" for leg in legs for node in HELD_NODES]
+
+
 # Charge per reference edge against the feedback delay
 
 def clock_source(name, edges, width=3e-9, edge=50e-12):
@@ -121,10 +135,11 @@ def clock_source(name, edges, width=3e-9, edge=50e-12):
     return f"v{name} {name}_src 0 pwl(" + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")"
 
 
-def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False, band3=0):
+def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False, band3=0, held=()):
     """Reference and feedback through pad-like drivers, one pair of edges a point, the feedback edge
     offset by each delay in turn; the detector is released just before the first pair. band3 is held
-    through a logic driver, high for the pump of bands 8 to 15."""
+    through a logic driver, high for the pump of bands 8 to 15, and then the held-off legs' floating
+    nodes (held) start at vctrl."""
     references = [FIRST_EDGE + index * POINT_SPACING for index in range(len(offsets))]
     stop = references[-1] + POINT_SPACING - WINDOW_LEAD
     lines = [
@@ -146,7 +161,7 @@ def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False, b
         "cw_dn dn 0 6f",
         "cw_vctrl vctrl 0 5f",
         *(WINDOW if window else ()),
-        f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
+        initial_line(vctrl, held if band3 else ()),
         ".nodeset v(nbias)=0.6",
         f".options klu {options} {decks.CONVERGENCE}",
         ".save " + " ".join(probes + [f"v({gate})" for gate in gates]),
@@ -159,6 +174,11 @@ def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False, b
         ".endc",
     ]
     return "\n".join(lines), references, stop
+
+
+def initial_line(vctrl, held=()):
+    """Both filter nodes, and any floating node of a held-off leg, at vctrl."""
+    return " ".join([".ic"] + [f"v({node})={vctrl:.5f}" for node in ("vctrl", loop.C1_NODE, *held)])
 
 
 def charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
@@ -180,8 +200,9 @@ def charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
 def charges(folder, vctrl, offsets, name, cost, options, gates=(), band3=0):
     """Net charge per reference edge at each feedback delay, with the filter started at vctrl, and the
     run's waveforms with the reference edges."""
-    text, references, stop = charge_deck(vctrl, offsets, leg_probes(sim.netlist().read_text()), name, options, gates,
-                                         band3=band3)
+    netlist = sim.netlist().read_text()
+    text, references, stop = charge_deck(vctrl, offsets, leg_probes(netlist), name, options, gates, band3=band3,
+                                         held=held_off_nodes(netlist) if band3 else ())
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
@@ -331,11 +352,12 @@ def step_ratio(charges, middle, gain_step=GAIN_STEP):
 
 def gain_step(folder, middle, cost):
     """One charge run with band3 high at the two gain points of middle (a Gain with band3 low), and
-    the ratio of the two gains."""
-    steps = (-GAIN_STEP, GAIN_STEP)
+    the ratio of the two gains. A first pair at the offset lets the held-off legs' floating nodes
+    settle from vctrl to their periodic level, and only the two after it count."""
+    steps = (0.0, -GAIN_STEP, GAIN_STEP)
     found, _, _ = charges(folder, middle.vctrl, [middle.offset + step for step in steps],
                           f"gain_step_{middle.vctrl * 1000:.0f}mv", cost, GAIN_OPTIONS, band3=1)
-    return step_ratio(found, middle)
+    return step_ratio(found[1:], middle)
 
 
 def _gate(data, node):
@@ -564,9 +586,10 @@ def band3_of(band):
     return (int(band) >> 3) & 1
 
 
-def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CYCLES):
+def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CYCLES, held=()):
     """Reference and feedback at 50 MHz, the feedback delayed by the offset, and vc_window on vctrl.
-    The pump's band3 follows the band, so bands 8 to 15 run with two legs held off."""
+    The pump's band3 follows the band, so bands 8 to 15 run with two legs held off, whose floating
+    nodes (held) then start at vctrl."""
     stop = RIPPLE_START + cycles * PERIOD
     lines = [
         supply(),
@@ -587,7 +610,7 @@ def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CY
         "cw_dn dn 0 6f",
         "cw_vctrl vctrl 0 5f",
         *(WINDOW if window else ()),
-        f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
+        initial_line(vctrl, held if band3_of(band) else ()),
         ".nodeset v(nbias)=0.6",
         f".options klu {RIPPLE_OPTIONS} {decks.CONVERGENCE}",
         f".save v(vctrl) v({loop.C1_NODE}) " + " ".join(probes),
@@ -613,8 +636,9 @@ class Ripple:
 def locked_ripple(folder, band, vctrl, offset, cost, name="ripple", window=True, cycles=RIPPLE_CYCLES):
     """vctrl over the measured periods at a feedback delay, and the net charge per period there.
     The ring is represented by its vctrl gate, so the band sets only the pump's band3."""
-    probes = leg_probes(sim.netlist().read_text())
-    text, stop = ripple_deck(band, vctrl, offset, probes, name, window, cycles)
+    netlist = sim.netlist().read_text()
+    held = held_off_nodes(netlist) if band3_of(band) else ()
+    text, stop = ripple_deck(band, vctrl, offset, leg_probes(netlist), name, window, cycles, held)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
