@@ -5,9 +5,8 @@
 
 Vdd vdd 0 {vdd}
 
-* two of each pulse, 15 ns apart, and the second one measured, since a held-off leg's floating switch
-* sources start at the rails: UP of 0.2 ns at 5 and 20 ns, UP of 1.0 ns at 35 and 50 ns, DN of 0.2 ns at
-* 65 and 80 ns, DN of 1.0 ns at 95 and 110 ns
+* two of each pulse, 15 ns apart, and the second one measured: UP of 0.2 ns at 5 and 20 ns, UP of
+* 1.0 ns at 35 and 50 ns, DN of 0.2 ns at 65 and 80 ns, DN of 1.0 ns at 95 and 110 ns
 Vup upb_source 0 PWL(0 {vdd} 5n {vdd} {5n+edge} 0 {5.2n} 0 {5.2n+edge} {vdd} 20n {vdd} {20n+edge} 0 {20.2n} 0
 + {20.2n+edge} {vdd} 35n {vdd} {35n+edge} 0 36n 0 {36n+edge} {vdd} 50n {vdd} {50n+edge} 0 51n 0 {51n+edge} {vdd})
 Vdn dn_source 0 PWL(0 0 65n 0 {65n+edge} {vdd} {65.2n} {vdd} {65.2n+edge} 0 80n 0 {80n+edge} {vdd} {80.2n} {vdd}
@@ -35,6 +34,9 @@ Vplain vc_plain 0 {vstart}
 Von vc_on 0 {vstart}
 Voff vc_off 0 {vstart}
 
+* The held-off leg's switch sources float. The locked loop keeps them near vctrl, while the DC point
+* leaves them at the rails, so they start at vctrl.
+.ic v(xoff.upper)={vstart} v(xoff.lower)={vstart}
 .save i(Vplain) i(Von) i(Voff)
 .options method=gear reltol=1e-4 trtol=1
 

@@ -283,6 +283,24 @@ Pump bench over its CPU budget
    oscillator decks where, with mismatch on, the trapezoidal method needs about 23 Newton iterations a time
    point. A smaller step limit cured one such deck and slowed another at ff, so it was not taken.
 
+Enable devices too narrow for the shortest pulse
+   The first enable devices of vcp_leg_enable were 4 and 2 um wide. ``benches/pump_filter_leg.sp`` showed
+   an enabled leg moving 1.8 % (tt) to 2.2 % (ss) less charge than a plain leg on a 0.2 ns UP pulse, and
+   0.6 to 0.7 % less on a 1 ns pulse. A short pulse charges mostly the first strips' body through the
+   switch's few kOhm, so the enable's on-resistance counts against the switch and not against 206 kOhm.
+   8 and 4 um halved that. The devices are now 16 and 8 um in two fingers, and the enabled leg is within
+   0.52 % of a plain leg on every pulse at tt, ss and ff.
+
+Gain step read from switch sources at the rails
+   The first pump bench runs with the gain step gave 1.68 (tt), 0.849 (ss) and 1.46 (ff) against the
+   0.8 expected. A held-off leg's switch sources (``upper`` and ``lower``) float, and the DC point of a
+   charge run leaves them at the rails. The first pulses then carry that charge into the filter: on ten
+   1 ns UP pulses at ss, a held-off leg passed 44 %, 17 % and 7 % of a plain leg's charge on the first
+   three and settled at 1.35 % (DN: 38 % down to 0.1 %). The locked loop keeps those nodes near vctrl,
+   so every run with band3 high now starts them at vctrl, and the gain-step run has one pair at the
+   offset before its two points. Started at 0.9 V, the same ten pulses passed -0.1 % on the first and
+   1.3 % from the fourth on. The gain step is now 0.780 (tt), 0.798 (ss) and 0.792 (ff).
+
 counter_div
 -----------
 

@@ -11,7 +11,7 @@ T {Operating point: 1.71 to 1.89 V, vctrl 0.6 to 1.2 V, pulses 0.16 to 1.6 ns on
 T {vcp drives one of the two gates of every leg late, so the two switches never conduct together.} -320 -410 0 0 0.3 0.3 {}
 T {disable high (band[3]) opens both enable devices, so neither switch reaches its rail and pd floats as between pulses.} -320 -380 0 0 0.3 0.3 {}
 T {Enabled, it moves at most 0.52 % less charge than vcp_leg (0.2 ns UP pulse, ss), 0.17 % on a 1 ns pulse.} -320 -350 0 0 0.3 0.3 {}
-T {Held off, it still passes 3.4 to 6.7 % of a plain leg's charge on a 1 ns pulse, from the switch sources' leakage.} -320 -320 0 0 0.3 0.3 {}
+T {Held off, with upper and lower settled near vctrl, it passes at most 1.3 % of a plain leg's charge (1 ns UP, ss).} -320 -320 0 0 0.3 0.3 {}
 T {ENABLES AND SWITCHES} -320 -280 0 0 0.55 0.55 {layer=4}
 C {iopin.sym} -300 -240 0 0 {name=p1 lab=vdd}
 N -300 -240 120 -240 {}
