@@ -67,11 +67,19 @@ when every 5 ps step moves charge of its own sign, at least half of what the 20 
 predicts. ``gain_ratio_min`` and ``gain_ratio_max`` take the four window-edge gains over the mean of the
 two at VDD/2. ``switch_gap_ps`` is the least time, over both halves of the legs, from the end of a leg's
 early pulse to the start of its late one, each where its gate is 0.3 V from the switch's off rail.
+These runs hold the pump's ``band3`` low through a logic driver, so all ten legs work.
 
-At each lock point the ripple runs at the real 50 MHz period, with vc_window on vctrl as in tile_pll:
+``gain_step`` comes from one more charge run at VDD/2 with ``band3`` high, which holds legs 4 and 9
+off. It has only the two gain points 20 ps either side of the band3-low offset, and the figure is the
+secant of their charges over the same secant with ``band3`` low (the mean of the two VDD/2 gains). The
+secant keeps a small shift of the offset with ``band3`` high out of the ratio.
+
+At each lock point the ripple runs at the real 50 MHz period, with the pump's ``band3`` at bit 3 of the
+lock point's band and vc_window on vctrl as in tile_pll:
 its clock is ref_clk after the same reference driver, and its outputs carry the wire and flop loads of
 the whole loop. A probe of one period starts at the offset that a parabola through the three offsets
-above gives for its vctrl, and its net charge over the local gain corrects that offset. The full run of
+above gives for its vctrl, and its net charge over the local gain (times ``gain_step`` in bands 8 to
+15) corrects that offset. The full run of
 two periods then runs at the corrected offset, and the static offset is the secant of the two runs'
 net charges. Both runs measure from the first pair of edges. ``static_offset_ps`` and ``spur_dbc``
 (narrowband FM with the measured Kvco, after the mean and the drift are removed) come from the full run
@@ -121,8 +129,9 @@ CPU time
 ~~~~~~~~
 
 The runs below are ``signoff sim signoff/tile_pll.toml pump`` with ``-j 2`` on a shared 8-core machine
-with a load of about 7, one at each corner and two mismatch samples at tt. The earlier bench took 728 CPU
-seconds at tt on this design, and 10.2 to 11.5 minutes a corner in its own runs on the earlier ring.
+with a load of about 7, one at each corner and two mismatch samples at tt, before the enable legs. The
+earlier bench took 728 CPU seconds at tt on this design, and 10.2 to 11.5 minutes a corner in its own
+runs on the earlier ring.
 
 ============  ===========  ==========  ===========  ===========  ============
 Run           Oscillator   Charge      Ripple       Whole (s)    CPU minutes
@@ -133,6 +142,21 @@ ff            95           222         108          425          7.1
 tt sample 1   134          44          109          288          4.8
 tt sample 2   77           50          134          261          4.4
 ============  ===========  ==========  ===========  ===========  ============
+
+With the enable legs and the gain step, ``signoff sim signoff/tile_pll.toml pump --corner CORNER
+--samples 0 -j 1`` ran at the three corners side by side, with other simulations on the machine. The
+gain-step run is part of the charge column, 19 to 23 s of it.
+
+============  ===========  ==========  ===========  ===========  ============
+Run           Oscillator   Charge      Ripple       Whole (s)    CPU minutes
+============  ===========  ==========  ===========  ===========  ============
+tt            61           239         113          413          6.9
+ss            75           242         68           385          6.4
+ff            106          239         111          456          7.6
+============  ===========  ==========  ===========  ===========  ============
+
+The mismatch samples were not run with the enable legs. Their lock points at tt lie in bands 1 to 4,
+where all ten legs work, so only the inverter and the enables' series devices are new to them.
 
 At ss the lower and middle lock points share band 0 and their runs. At ff the oscillator runs cost most,
 since the ring runs fastest there and the first search round, which nothing sizes yet, runs band 8 for

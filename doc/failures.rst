@@ -294,12 +294,13 @@ Enable devices too narrow for the shortest pulse
 Gain step read from switch sources at the rails
    The first pump bench runs with the gain step gave 1.68 (tt), 0.849 (ss) and 1.46 (ff) against the
    0.8 expected. A held-off leg's switch sources (``upper`` and ``lower``) float, and the DC point of a
-   charge run leaves them at the rails. The first pulses then carry that charge into the filter: on ten
-   1 ns UP pulses at ss, a held-off leg passed 44 %, 17 % and 7 % of a plain leg's charge on the first
-   three and settled at 1.35 % (DN: 38 % down to 0.1 %). The locked loop keeps those nodes near vctrl,
-   so every run with band3 high now starts them at vctrl, and the gain-step run has one pair at the
-   offset before its two points. Started at 0.9 V, the same ten pulses passed -0.1 % on the first and
-   1.3 % from the fourth on. The gain step is now 0.780 (tt), 0.798 (ss) and 0.792 (ff).
+   charge run leaves them at the rails. The first pulses then carry that charge into the filter. On ten
+   1 ns UP pulses at ss (a scratch copy of the leg bench), a held-off leg passed 44 %, 17 % and 7 % of
+   a plain leg's charge on the first three and settled at 1.35 % (DN: 38 % down to 0.1 %). The locked
+   loop keeps those nodes near vctrl, so every run with band3 high now starts them at vctrl, and the
+   gain-step run has one pair at the offset before its two points. Started at 0.9 V, the same ten pulses
+   passed -0.1 % on the first and 1.3 % from the fourth on. The gain step is now 0.780 (tt), 0.798 (ss)
+   and 0.792 (ff).
 
 counter_div
 -----------

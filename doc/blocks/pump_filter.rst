@@ -41,6 +41,16 @@ The late pulse is therefore the input pulse moved by the chain delay and widened
 pulse's end then stays within 7 ps of a fixed delay after the input's end for pulses from 0.2 ns up, at
 every corner and crossing.
 
+The ring's Kvco/f is highest in its slow bands, so the loop gain is too. The pump therefore drops to
+eight legs in bands 8 to 15. Legs 4 and 9 are ``vcp_leg_enable`` cells, in which a PMOS enable sits
+above the PMOS switch and an NMOS enable below the NMOS switch. The PMOS enable takes ``band3``
+(band[3] of the ring's code) and the NMOS enable its inverse from a local inverter in ``vcp``. With
+``band3`` high neither switch of those two legs can reach its rail, so their ``pd`` nodes float as any
+leg's does between pulses, and the gain falls to about 0.8. One leg of each timing group is held off,
+so early UP and early DN stay four against four and the static offset does not move. The search picks
+the band, so this is a calibration that follows the band code and needs no change in the logic.
+The model bench measures the full pump through ``tile_pll_settling``, which ties ``band3`` low.
+
 The filter is C2 = 8 pF from vctrl to vss and R2 = 2.25 kΩ (res_high_po_1p41) in series with C1 = 160 pF
 (88 cap_mim_m3_1 units of 30 × 30 µm). C2 is four units of 30 × 33 µm, so the MIM area is 83,000 µm².
 While preset is high, two transmission gates (N 10 µm, P 20 µm) tie vctrl and the C1 node to vpreset.
@@ -58,13 +68,16 @@ preset    in         active high, ties vctrl and the C1 node to vpreset
 presetb   in         complement of preset
 vpreset   inout      VDD/2 from bias_beta
 vctrl     inout      control voltage to ring_vco
+band3     in         band[3]: high holds legs 4 and 9 off (bands 8 to 15)
 vdd       supply
 vss       supply
 ========  =========  ====================================================================
 
+The port order is ``upb dn preset presetb vpreset vctrl band3 vdd vss``, with ``band3`` after vctrl.
 With the block instantiated as ``x1``, the drain nodes are ``x1.xvcp.xleg0.pd`` to ``x1.xvcp.xleg9.pd``,
 the late drives are ``x1.xvcp.dn_late`` and ``x1.xvcp.up_late_b``, and the C1 node is ``x1.xlf.c1``. The
-last strip of each leg is ``XR10`` with its M end on vctrl, whose head current the benches read.
+last strip of each leg is ``XR10`` with its M end on vctrl, whose head current the benches read. Legs 4
+and 9 are ``vcp_leg_enable``, whose switch sources are ``upper`` and ``lower``.
 
 Sizes
 -----
@@ -73,6 +86,9 @@ Sizes
 Device                 Size                    Reason
 =====================  ======================  ===============================================================
 Leg switches           P and N 0.42 / 0.15 µm  least drain charge on pd; a few kΩ on against 206 kΩ
+Leg enables (4 and 9)  P 16, N 8 / 0.15 µm,    an enabled leg within 0.52 % of a plain leg's charge on
+                       two fingers             every pulse; the short pulse sees the switch's kΩ
+band3 inverter         P and N 0.42 / 0.15 µm  static, drives four enable gates
 Leg resistor           10 × 19.7 µm, 0.35 µm   206 kΩ at tt, 20.6 kΩ a strip
 Legs                   10 (5 + 5)              73 µA of gain at VDD/2 at tt, about the first loop's
 Delay chains           1 / 0.42 µm, L 0.65 µm  six stages: 1.38 ns at ff and -40 C, above its longest lock pulse
@@ -128,40 +144,89 @@ brackets the static offset, three points 30 ps apart find it from a parabola, an
 -5, +5 and +20 ps about it give the gain for both error signs and the dead-zone check. A later
 feedback edge lengthens UP. The gain is the charge per reference cycle per second of phase error.
 
-All figures below are from the schematic, from one ``signoff sim signoff/tile_pll.toml pump --samples 0``
-run at each corner.
+All figures below are from the schematic, from one ``signoff sim signoff/tile_pll.toml pump --corner
+CORNER --samples 0 -j 1`` run at each corner on the pump with the enable legs (three runs side by side on
+a shared machine).
 
 =======================================  ===============  ===============  ===============
 Figure                                   tt               ss               ff
 =======================================  ===============  ===============  ===============
-Gain at VDD/3, lag / lead (µA)           36.9 / 37.8      29.2 / 31.0      45.0 / 45.8
-Gain at VDD/2, lag / lead (µA)           69.5 / 75.9      59.7 / 66.4      85.1 / 90.3
-Gain at 2VDD/3, lag / lead (µA)          37.5 / 38.0      28.7 / 27.0      46.1 / 47.0
-Gain at VDD/2, mean (µA)                 72.7             63.1             87.7
-Window-edge gain over VDD/2 gain         0.51 to 0.52     0.43 to 0.49     0.51 to 0.54
+Gain at VDD/3, lag / lead (µA)           36.0 / 38.0      29.5 / 31.8      45.8 / 45.5
+Gain at VDD/2, lag / lead (µA)           68.9 / 74.8      61.2 / 66.0      86.4 / 89.9
+Gain at 2VDD/3, lag / lead (µA)          38.1 / 37.5      30.2 / 27.1      46.1 / 46.2
+Gain at VDD/2, mean (µA)                 71.9             63.6             88.1
+Window-edge gain over VDD/2 gain         0.50 to 0.53     0.43 to 0.50     0.52 to 0.52
 Dead-zone check (±5 ps)                  passed           passed           passed
-Static offset at VDD/3 / VDD/2 (ps)      -411 / +95       -523 / +116      -373 / +61
-Static offset at 2VDD/3 (ps)             +816             +1044            +626
-Switch gap (ps)                          729              1088             506
-Lock points, band and vctrl (V)          0 / 0.768,       0 / 0.836,       0 / 0.688,
-                                         2 / 0.896,       0 / 0.836,       6 / 0.958,
-                                         7 / 1.173        3 / 1.073        14 / 1.229
-Static offset at the lock points (ps)    -44, +91, +730   +87, +87, +745   -252, +76, +552
-Reference spur at the lock points (dBc)  -68.7, -66.4,    -67.0, -67.0,    -54.1, -61.9,
-                                         -49.1            -51.0            -49.5
-Bench CPU (s)                            689              610              689
+Static offset at VDD/3 / VDD/2 (ps)      -411 / +95       -526 / +117      -372 / +62
+Static offset at 2VDD/3 (ps)             +816             +1047            +626
+Switch gap (ps)                          729              1086             506
+Gain step, band3 high over low           0.780            0.798            0.792
+Lock points, band and vctrl (V)          1 / 0.808,       0 / 0.814,       2 / 0.713,
+                                         2 / 0.946,       0 / 0.814,       4 / 0.934,
+                                         4 / 1.177        1 / 0.983        8 / 1.207
+Static offset at the lock points (ps)    +8, +177, +753   +72, +72, +439   -194, +62, +516
+Reference spur at the lock points (dBc)  -65.3, -60.5,    -65.3, -65.3,    -58.1, -69.9,
+                                         -51.7            -55.1            -54.1
+Bench CPU (s)                            413              385              456
 =======================================  ===============  ===============  ===============
 
-Two of the eight mismatch samples at tt ran with the same bench (``signoff sim ... --samples 2``): the
-spur stayed at -48.9 to -66.8 dBc, the switch gap at 705 and 753 ps, the dead-zone check passed, and the
-edge ratio was 0.51 in both. The other six samples were not run.
+The upper lock point at ff is in band 8, so its ripple runs have legs 4 and 9 held off. Its spur is
+2.0 dB below the -52.1 dBc of the bench's last run with ten legs there (Sign-off benches, pump), about
+the 1.9 dB that 0.8 of the charge gives. Against that run the offsets at VDD/3, VDD/2 and 2VDD/3 moved
+by at most 1 ps at ss and ff, the other spurs by at most 0.1 dB except band 0 at ss (-65.3 against
+-66.5 dBc), and the mean gain at VDD/2 by at most 0.3 %.
 
-The spread of the gain over the window, the three corners and both signs is 27.0 to 90.3 µA, a ratio
-of 3.3. The gain is highest for small positive offsets, where both pulses are about one reset width
-long and still charge the leg resistor's body. At the lower lock point at tt (0.768 V, offset -52 ps),
-six points of the bench's charge deck gave 60 to 78 µA about the offset and 95 µA between 0 and +60 ps.
+The gain of each sign is the charge 20 ps from the offset over 20 ps, so a shift of 1 ps between the
+close points' zero and the gain points' moves the two signs by about 5 % in opposite directions. That
+is what moved ``gain_ratio_min`` from the last run's 0.511 (tt), 0.451 (ss) and 0.504 (ff) to 0.500,
+0.427 and 0.517. Three gain points were rerun with legs 4 and 9 swapped back to plain legs in a scratch
+copy of the netlist (``pump.small_signal`` alone, schematic):
+
+============================  ==========================  ==========================
+Point                         Plain legs 4 and 9          Enable legs 4 and 9
+                              (offset, lag / lead)        (offset, lag / lead)
+============================  ==========================  ==========================
+tt, VDD/3                     -412.7 ps, 36.7 / 38.4 µA   -411.5 ps, 36.0 / 38.0 µA
+ss, 2VDD/3                    +1046.8 ps, 28.8 / 28.6 µA  +1047.2 ps, 30.2 / 27.1 µA
+ff, VDD/3                     -372.8 ps, 46.1 / 44.5 µA   -372.3 ps, 45.8 / 45.5 µA
+============================  ==========================  ==========================
+
+The mean of the two signs moved by -1.4 % (tt), -0.1 % (ss) and +0.8 % (ff), while single signs moved by
+up to 5 %. The edge ratio row stays unmet either way.
+
+The spread of the gain over the window, the three corners and both signs is 27.1 to 89.9 µA, a ratio
+of 3.3, and bands 8 to 15 take 0.8 of it. The gain is highest for small positive offsets, where both
+pulses are about one reset width long and still charge the leg resistor's body. At a lower lock point at
+tt on an earlier ring (0.768 V, offset -52 ps), six points of the bench's charge deck gave 60 to 78 µA
+about the offset and 95 µA between 0 and +60 ps.
 The window edges fall short of 2/3 of the VDD/2 gain. The reason and the three attempts are in the
 design failures (pump_filter), and the row stands in ``signoff/pending``.
+
+Gain step in bands 8 to 15
+--------------------------
+
+``benches/pump_filter_leg.sp`` compares one ``vcp_leg_enable`` held on and one held off with a plain
+``vcp_leg``, each into its own control node held at 0.9 V. Each leg gets two UP pulses of 0.2 ns, two of
+1.0 ns, and the same of DN, 15 ns apart, through ``bench_driver``, and the second of each pair is
+measured. The held-off leg's ``upper`` and ``lower`` start at 0.9 V, near where the locked loop keeps
+them. Runs of ``python3 -m tilepll.sim benches/pump_filter_leg.sp --corner CORNER``, schematic, 1.3 to
+1.5 CPU s each:
+
+=================================================  ========  ========  ========
+Charge against the plain leg (%)                   tt        ss        ff
+=================================================  ========  ========  ========
+Enabled, UP 0.2 / 1.0 ns                           -0.43 /   -0.52 /   -0.34 /
+                                                   -0.15     -0.17     -0.14
+Enabled, DN 0.2 / 1.0 ns                           -0.07 /   -0.19 /   -0.01 /
+                                                   -0.03     -0.06     -0.01
+Held off, UP / DN 1.0 ns                           -0.12 /   +1.25 /   -0.13 /
+                                                   -0.29     -0.15     -0.28
+=================================================  ========  ========  ========
+
+A short UP pulse charges mostly the first strips' body through the switch, so it sees the PMOS enable
+most. The pump bench's ``gain_step`` is the small-signal gain at VDD/2 with ``band3`` high over the gain
+with ``band3`` low: 0.780 (tt), 0.798 (ss) and 0.792 (ff), inside the project's row of 0.75 to 0.85.
+Two of ten legs held off would give exactly 0.8 if every leg carried the same share of the gain.
 
 Block bench and crossings
 -------------------------
@@ -203,7 +268,6 @@ The strike charge over the VDD/2 gain, which the drawn block must hold to 350 ps
 23.5 fC at tt but puts the offset at VDD/2 near zero, where the gain peaks, and lowers the edge ratio
 to about 0.44; twelve legs would bring the figure to about 315 ps at a mid-rail gain of 85 µA.
 
-The bench takes 10.2 to 11.5 CPU minutes a corner on this machine while other simulations run, against
-the 3.5 minutes aimed at. The close and gain points need Gear with trtol = 1 to resolve 0.15 fC, each
-costs about 10 s with the delay cells, and the offset needs its own search at each of the six control
-voltages.
+The bench takes 6.4 (ss) to 7.6 (ff) CPU minutes a corner in the runs above, against the 3.5 minutes
+aimed at. The close and gain points need Gear at tight tolerances to resolve 0.15 fC, and the offset
+needs its own search at each control voltage.
