@@ -44,7 +44,10 @@ X1 upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter
 * ring_vco's vctrl gate
 Cring vctrl 0 10f
 
+* With band3 high the held-off legs' switch sources float, and they start at vctrl as in the locked loop
 .ic v(vctrl)={vstart} v(x1.xlf.c1)={vstart}
++ v(x1.xvcp.xleg4.upper)={band3*vstart+(1-band3)*vdd} v(x1.xvcp.xleg9.upper)={band3*vstart+(1-band3)*vdd}
++ v(x1.xvcp.xleg4.lower)={band3*vstart} v(x1.xvcp.xleg9.lower)={band3*vstart}
 .save v(upb) v(dn) v(x1.xvcp.dn_late) v(x1.xvcp.up_late_b) @r.x1.xvcp.xleg0.xr10.x0.rhead[i] @r.x1.xvcp.xleg1.xr10.x0.rhead[i] @r.x1.xvcp.xleg2.xr10.x0.rhead[i] @r.x1.xvcp.xleg3.xr10.x0.rhead[i] @r.x1.xvcp.xleg4.xr10.x0.rhead[i] @r.x1.xvcp.xleg5.xr10.x0.rhead[i] @r.x1.xvcp.xleg6.xr10.x0.rhead[i] @r.x1.xvcp.xleg7.xr10.x0.rhead[i] @r.x1.xvcp.xleg8.xr10.x0.rhead[i] @r.x1.xvcp.xleg9.xr10.x0.rhead[i]
 .options method=gear reltol=1e-4 trtol=1
 

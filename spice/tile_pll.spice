@@ -36,7 +36,7 @@ cin_vc_high vc_high vss 2f
 .subckt tile_pll_settling ref_clk enable detect preset presetb fb_clk up dn vctrl vdd vss
 xbias enable nbias vpreset vdd vss bias_beta
 xpfd ref_clk fb_clk detect up upb dn dnb vdd vss pfd
-* band3 low: every pump leg on, since the model bench fits the full pump and scales it for bands 8 to 15
+* band3 low: every pump leg on, as the model bench measures the full pump
 xpump upb dn preset presetb vpreset vctrl vss vdd vss pump_filter
 xwindow ref_clk vctrl vc_low vc_high vdd vss vc_window
 

@@ -228,6 +228,12 @@ most. The pump bench's ``gain_step`` is the small-signal gain at VDD/2 with ``ba
 with ``band3`` low: 0.780 (tt), 0.798 (ss) and 0.792 (ff), inside the project's row of 0.75 to 0.85.
 Two of ten legs held off would give exactly 0.8 if every leg carried the same share of the gain.
 
+The block's short bench takes ``band3`` as a parameter. At tt with ``band3`` = 1 (a scratch copy of
+``benches/pump_filter_gain.sp``, 102 CPU s) the secants over the same pulse pairs were 31.1, 67.4 and
+29.5 µA at 0.6, 0.9 and 1.2 V, against 38.8, 84.3 and 36.9 µA with ``band3`` = 0 (110 CPU s), ratios of
+0.802, 0.799 and 0.800. The interpolated offsets moved by +1.7, +0.9 and +5.4 ps, and the switch gaps
+by under 0.3 ps. With ``band3`` = 0 the bench repeats the figures of the tt row below.
+
 Block bench and crossings
 -------------------------
 
