@@ -1,6 +1,6 @@
 * pump_filter gain: charge per pulse pair against phase error, with the detector's pulse shape
 
-.param vstart=0.9
+.param vstart=0.9 band3=0
 .param tr=200p edge=20p
 
 Vdd vdd 0 {vdd}
@@ -36,11 +36,18 @@ Xpresetb presetb_source presetb vdd 0 bench_logic
 Vladder ladder 0 {vdd/2}
 Rladder ladder vpreset 3k
 
-X1 upb dn preset presetb vpreset vctrl vdd 0 pump_filter
+* band3 high holds legs 4 and 9 off (bands 8 to 15)
+Vband3 band3_source 0 {band3*vdd}
+Xband3 band3_source band3 vdd 0 bench_logic
+
+X1 upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter
 * ring_vco's vctrl gate
 Cring vctrl 0 10f
 
+* With band3 high the held-off legs' switch sources float, and they start at vctrl as in the locked loop
 .ic v(vctrl)={vstart} v(x1.xlf.c1)={vstart}
++ v(x1.xvcp.xleg4.upper)={band3*vstart+(1-band3)*vdd} v(x1.xvcp.xleg9.upper)={band3*vstart+(1-band3)*vdd}
++ v(x1.xvcp.xleg4.lower)={band3*vstart} v(x1.xvcp.xleg9.lower)={band3*vstart}
 .save v(upb) v(dn) v(x1.xvcp.dn_late) v(x1.xvcp.up_late_b) @r.x1.xvcp.xleg0.xr10.x0.rhead[i] @r.x1.xvcp.xleg1.xr10.x0.rhead[i] @r.x1.xvcp.xleg2.xr10.x0.rhead[i] @r.x1.xvcp.xleg3.xr10.x0.rhead[i] @r.x1.xvcp.xleg4.xr10.x0.rhead[i] @r.x1.xvcp.xleg5.xr10.x0.rhead[i] @r.x1.xvcp.xleg6.xr10.x0.rhead[i] @r.x1.xvcp.xleg7.xr10.x0.rhead[i] @r.x1.xvcp.xleg8.xr10.x0.rhead[i] @r.x1.xvcp.xleg9.xr10.x0.rhead[i]
 .options method=gear reltol=1e-4 trtol=1
 

@@ -86,6 +86,9 @@ class Cost:
 
 # Pump legs and the probes on their vctrl ends
 
+LEG_CELLS = ("vcp_leg", "vcp_leg_enable")
+HELD_NODES = ("upper", "lower")
+
 def _subckt(text, name):
     match = re.search(rf"^\.subckt {name}\s(.*?)^\.ends", text, re.S | re.M | re.I)
     if not match:
@@ -95,14 +98,32 @@ def _subckt(text, name):
 
 def leg_probes(text):
     """Current probes of each leg's last resistor strip, positive out of the filter. The legs are the
-    vcp_leg instances of vcp; the strip is the one whose first terminal is vctrl."""
+    vcp_leg and vcp_leg_enable instances of vcp; the strip is the one whose first terminal is vctrl."""
+    lines = [line.split() for line in _subckt(text, "vcp").split("\n")]
+    legs = [(words[0].lower(), words[-1].lower()) for words in lines if words and words[-1].lower() in LEG_CELLS]
+    strips = {}
+    for cell in sorted({cell for _, cell in legs}):
+        found = [line.split()[0].lower() for line in _subckt(text, cell).split("\n")
+                 if line.split()[:2] and line.split()[0].lower().startswith("xr") and line.split()[1].lower() == "vctrl"]
+        if len(found) != 1:
+            raise measure.MeasurementError(f"found {len(found)} strips on vctrl in {cell}")
+        strips[cell] = found[0]
+    if not legs:
+        raise measure.MeasurementError("found no pump legs in vcp")
+    return [f"@r.xpump.xvcp.{leg}.{strips[cell]}.x0.rhead[i]" for leg, cell in legs]
+
+
+def held_off_nodes(text):
+    """The floating switch sources of the legs that band3 holds off. A run with band3 high starts them
+    at vctrl, near where the locked loop keeps them. From the DC point they would sit at the rails, and
+    the first few pulses would carry that charge into the filter as if the legs were on."""
     legs = [line.split()[0].lower() for line in _subckt(text, "vcp").split("\n")
-            if line.split() and line.split()[-1].lower() == "vcp_leg"]
-    strips = [line.split()[0].lower() for line in _subckt(text, "vcp_leg").split("\n")
-              if line.split()[:2] and line.split()[0].lower().startswith("xr") and line.split()[1].lower() == "vctrl"]
-    if not legs or len(strips) != 1:
-        raise measure.MeasurementError(f"found {len(legs)} pump legs and {len(strips)} strips on vctrl")
-    return [f"@r.xpump.xvcp.{leg}.{strips[0]}.x0.rhead[i]" for leg in legs]
+            if line.split() and line.split()[-1].lower() == "vcp_leg_enable"]
+    terminals = {word.lower() for line in _subckt(text, "vcp_leg_enable").split("\n") for word in line.split()[1:5]}
+    missing = [node for node in HELD_NODES if node not in terminals]
+    if not legs or missing:
+        raise measure.MeasurementError(f"found {len(legs)} enable legs, and no node {', '.join(missing) or '-'} in them")
+    return [f"xpump.xvcp.{leg}.{node}" for leg in legs for node in HELD_NODES]
 
 
 # Charge per reference edge against the feedback delay
@@ -114,9 +135,11 @@ def clock_source(name, edges, width=3e-9, edge=50e-12):
     return f"v{name} {name}_src 0 pwl(" + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")"
 
 
-def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False):
+def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False, band3=0, held=()):
     """Reference and feedback through pad-like drivers, one pair of edges a point, the feedback edge
-    offset by each delay in turn; the detector is released just before the first pair."""
+    offset by each delay in turn; the detector is released just before the first pair. band3 is held
+    through a logic driver, high for the pump of bands 8 to 15, and then the held-off legs' floating
+    nodes (held) start at vctrl."""
     references = [FIRST_EDGE + index * POINT_SPACING for index in range(len(offsets))]
     stop = references[-1] + POINT_SPACING - WINDOW_LEAD
     lines = [
@@ -125,19 +148,20 @@ def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False):
         stepped_line("detect", "detect", 0, 1, DETECT_AT),
         static_line("preset", "preset", 0),
         static_line("presetb", "presetb", 1),
+        static_line("band3", "band3", band3),
         clock_source("ref", references),
         "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
         clock_source("fb", [time + offset for time, offset in zip(references, offsets)]),
         "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
         "xbias enable_bias nbias vpreset vdd 0 bias_beta",
         "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
-        "xpump upb dn preset presetb vpreset vctrl vdd 0 pump_filter",
+        "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter",
         RING_GATE,
         "cw_upb upb 0 6f",
         "cw_dn dn 0 6f",
         "cw_vctrl vctrl 0 5f",
         *(WINDOW if window else ()),
-        f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
+        initial_line(vctrl, held if band3 else ()),
         ".nodeset v(nbias)=0.6",
         f".options klu {options} {decks.CONVERGENCE}",
         ".save " + " ".join(probes + [f"v({gate})" for gate in gates]),
@@ -150,6 +174,11 @@ def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False):
         ".endc",
     ]
     return "\n".join(lines), references, stop
+
+
+def initial_line(vctrl, held=()):
+    """Both filter nodes, and any floating node of a held-off leg, at vctrl."""
+    return " ".join([".ic"] + [f"v({node})={vctrl:.5f}" for node in ("vctrl", loop.C1_NODE, *held)])
 
 
 def charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
@@ -168,10 +197,12 @@ def charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
     return numpy.diff(numpy.interp(bounds, time, cumulative))
 
 
-def charges(folder, vctrl, offsets, name, cost, options, gates=()):
+def charges(folder, vctrl, offsets, name, cost, options, gates=(), band3=0):
     """Net charge per reference edge at each feedback delay, with the filter started at vctrl, and the
     run's waveforms with the reference edges."""
-    text, references, stop = charge_deck(vctrl, offsets, leg_probes(sim.netlist().read_text()), name, options, gates)
+    netlist = sim.netlist().read_text()
+    text, references, stop = charge_deck(vctrl, offsets, leg_probes(netlist), name, options, gates, band3=band3,
+                                         held=held_off_nodes(netlist) if band3 else ())
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
@@ -256,10 +287,10 @@ def static_offset(folder, band, vctrl, guess=None):
     raise measure.MeasurementError(f"the offset at {vctrl:.3f} V still lies outside its close points after {CLOSE_ROUNDS} rounds")
 
 
-def swept_offset(folder, vctrl, cost, name):
+def swept_offset(folder, vctrl, cost, name, band3=0):
     """The sweep over -1.5 ... +1.5 ns alone: the zero between the two delays that bracket it and the
     slope there, a first estimate for a ripple run."""
-    swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, name, cost, SWEEP_OPTIONS)
+    swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, name, cost, SWEEP_OPTIONS, band3=band3)
     return bracket_zero(SWEEP_OFFSETS, swept), bracket_slope(SWEEP_OFFSETS, swept)
 
 
@@ -301,6 +332,32 @@ def small_signal(folder, vctrl, cost):
                                       cost, GAIN_OPTIONS, gates)
     lagging, leading, clear = gains_about(found)
     return Gain(vctrl, offset, lagging, leading, clear, tuple(found), min(switch_gaps(data, references, decks.vdd())))
+
+
+def step_ratio(charges, middle, gain_step=GAIN_STEP):
+    """The gain with band3 high over the gain with band3 low, both at the same vctrl. charges are the
+    net charges with band3 high at middle.offset - gain_step and + gain_step, and the band3-low gain is
+    the mean of middle's two signs, which is the secant over the same two points."""
+    charges = numpy.asarray(charges, dtype=float)
+    if charges.shape != (2,) or not numpy.all(numpy.isfinite(charges)):
+        raise measure.MeasurementError("the gain step needs two finite charges about the offset")
+    reference = (middle.lagging + middle.leading) / 2
+    if not reference > 0:
+        raise measure.MeasurementError("the pump's gain with every leg on is not positive")
+    stepped = (charges[1] - charges[0]) / (2 * gain_step)
+    if not stepped > 0:
+        raise measure.MeasurementError("the net charge with band3 high does not rise as the feedback lags")
+    return float(stepped / reference)
+
+
+def gain_step(folder, middle, cost):
+    """One charge run with band3 high at the two gain points of middle (a Gain with band3 low), and
+    the ratio of the two gains. A first pair at the offset lets the held-off legs' floating nodes
+    settle from vctrl to their periodic level, and only the two after it count."""
+    steps = (0.0, -GAIN_STEP, GAIN_STEP)
+    found, _, _ = charges(folder, middle.vctrl, [middle.offset + step for step in steps],
+                          f"gain_step_{middle.vctrl * 1000:.0f}mv", cost, GAIN_OPTIONS, band3=1)
+    return step_ratio(found[1:], middle)
 
 
 def _gate(data, node):
@@ -522,8 +579,17 @@ def net_charge(data, start, stop):
     return moved / ((stop - start) / PERIOD)
 
 
-def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CYCLES):
-    """Reference and feedback at 50 MHz, the feedback delayed by the offset, and vc_window on vctrl."""
+def band3_of(band):
+    """The pump's band3 input for a band code: bit 3, as tile_pll wires it."""
+    if not isinstance(band, (int, numpy.integer)) or isinstance(band, bool) or not 0 <= band <= 15:
+        raise measure.MeasurementError(f"band {band!r} is not a code from 0 to 15")
+    return (int(band) >> 3) & 1
+
+
+def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CYCLES, held=()):
+    """Reference and feedback at 50 MHz, the feedback delayed by the offset, and vc_window on vctrl.
+    The pump's band3 follows the band, so bands 8 to 15 run with two legs held off, whose floating
+    nodes (held) then start at vctrl."""
     stop = RIPPLE_START + cycles * PERIOD
     lines = [
         supply(),
@@ -531,19 +597,20 @@ def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CY
         stepped_line("detect", "detect", 0, 1, DETECT_AT),
         static_line("preset", "preset", 0),
         static_line("presetb", "presetb", 1),
+        static_line("band3", "band3", band3_of(band)),
         f"vref ref_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
         "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
         f"vfb fb_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE + offset:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
         "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
         "xbias enable_bias nbias vpreset vdd 0 bias_beta",
         "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
-        "xpump upb dn preset presetb vpreset vctrl vdd 0 pump_filter",
+        "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter",
         RING_GATE,
         "cw_upb upb 0 6f",
         "cw_dn dn 0 6f",
         "cw_vctrl vctrl 0 5f",
         *(WINDOW if window else ()),
-        f".ic v(vctrl)={vctrl:.5f} v({loop.C1_NODE})={vctrl:.5f}",
+        initial_line(vctrl, held if band3_of(band) else ()),
         ".nodeset v(nbias)=0.6",
         f".options klu {RIPPLE_OPTIONS} {decks.CONVERGENCE}",
         f".save v(vctrl) v({loop.C1_NODE}) " + " ".join(probes),
@@ -568,9 +635,10 @@ class Ripple:
 
 def locked_ripple(folder, band, vctrl, offset, cost, name="ripple", window=True, cycles=RIPPLE_CYCLES):
     """vctrl over the measured periods at a feedback delay, and the net charge per period there.
-    The band only names the run, since the ring is represented by its vctrl gate."""
-    probes = leg_probes(sim.netlist().read_text())
-    text, stop = ripple_deck(band, vctrl, offset, probes, name, window, cycles)
+    The ring is represented by its vctrl gate, so the band sets only the pump's band3."""
+    netlist = sim.netlist().read_text()
+    held = held_off_nodes(netlist) if band3_of(band) else ()
+    text, stop = ripple_deck(band, vctrl, offset, leg_probes(netlist), name, window, cycles, held)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
