@@ -220,7 +220,7 @@ within 0.35 V of the lock point, the divider delay and fb_clk width of the run w
 the filter's impedance, and a pump table 60 mV either side of the lock point (13 errors from -2.5 to
 +1 ns). It starts half a period before the moved edge from the transistors' vctrl, C1 voltage and next
 feedback edge, and is given the transistors' own reference edges. ``model_error_pct`` is 100 max
-|e_model - e_transistor| / 2 ns over the reference edges of the 0.6 us, with e the detector's phase
+``|e_model - e_transistor|`` / 2 ns over the reference edges of the 0.6 us, with e the detector's phase
 error (nearest fb_clk edge less the ref_clk edge) of each cycle.
 
 The ten-cycle check and the step were two transistor runs before, the second started at the settled
@@ -532,7 +532,8 @@ Icarus reset test ``tb/reset_tb.sv`` with every file under ``rtl/`` and runs it.
 ``rst_n`` low from time zero, releases it, and takes the sequencer through start-up, lock, a write of M,
 a disable and enable, and a stopped fb_clk that ends in ``cal_fail``, reading every register address in
 turn. Its fb_clk runs at a rate set by the band while preset is high and follows ref_clk otherwise, so
-the search makes real decisions and the detector locks. Half a nanosecond after each clock edge it
+the search makes real decisions and the detector locks. ``vc_high`` is held high for the first 2 us, so
+the start-up goes through the preset's wait for vctrl to enter the window. Half a nanosecond after each clock edge it
 checks every output bit for X and Z. ``reset_unknown_outputs`` is the number of output ports that were
 ever unknown. The testbench also counts the sequencer states it did not reach, and the bench fails when
 that count is not 0, since the test would then have checked too little.
@@ -547,12 +548,18 @@ checks. ``failures`` is the number of failed checks, plus one for each case that
 bench exits with an error when a simulation cannot run, a result file is missing, or the cases that ran
 differ from those the file declares.
 
-=========================  ====================================================================
+=========================  ==================================================================================
 Case                       Checks
 =========================  ==================================================================================
 startup                    outputs in reset; busy during the search; bias, settling wait and search in that
                            order; the band kept is the nearest measured; lock within 1000 cycles; output
                            within 0.1 % of 1 GHz; the status, band, M and enable registers
+power_up_from_rail         from reset with vctrl at VDD, at each M from 5 to 10: vctrl above the window when
+                           preset begins, the search exactly 48 cycles after the comparators first read
+                           vctrl inside, vctrl within 46 mV of VDD/2 there, the nearest band, lock; a write
+                           of M and an override write then preset for exactly 48 cycles
+window_stuck_outside       ``vc_high`` and then ``vc_low`` forced high from reset: preset ends at its limit of
+                           256 cycles, then the loop searches and locks
 search_each_n              a write of each M from 5 to 10 locks within 1000 cycles with the nearest band and
                            the output within 0.1 % of 100 M MHz; ``lock_lost`` stays 0 (R9); a second visit to
                            M = 5 and 10 starts from the kept band (at most two windows in preset)
@@ -586,7 +593,7 @@ keeps the band it locked with, so that the loop stays locked while the tracker a
 comparator decisions. The case checks the tracker's timing, not the loop's response to a band step.
 
 One run through ``signoff sim signoff/tile_pll.toml logic --corner tt`` printed ``reset_unknown_outputs =
-0`` and ``failures = 0`` (157 checks in 12 cases) and took 36 s of CPU, almost all of it in the cocotb
+0`` and ``failures = 0`` (229 checks in 14 cases) and took 19 s of CPU, almost all of it in the cocotb
 cases. The pll_ctrl notes give the lock and settling times that the cases logged.
 
 vc_window

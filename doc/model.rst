@@ -100,7 +100,7 @@ mean current is I\ :sub:`P` e / T\ :sub:`ref`). With the error in seconds the op
    L(s) = I\ :sub:`P` Z(s) K\ :sub:`VCO` / (N s), with Z(s) = (1 + s R2 C1) / (s (C1 + C2) (1 + s τ))
 
 and K\ :sub:`VCO` = ∂f/∂vctrl from the ring table. The bandwidth is the -3 dB frequency of the
-closed loop L / (1 + L), and the phase margin is 180° plus the phase of L where |L| = 1, both with the
+closed loop L / (1 + L), and the phase margin is 180° plus the phase of L where the size of L is 1, both with the
 C2 pole. The continuous loop leaves out the detector's sampling, which is small at a bandwidth near a
 twentieth of the reference.
 
