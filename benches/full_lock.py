@@ -25,7 +25,7 @@ def transistor_deck(band, stop):
         "xpll ref_clk band[3] band[2] band[1] band[0] m[3] m[2] m[1] m[0] enable detect preset presetb "
         "clk_out fb_clk up dn vctrl vdd 0 tile_pll",
         "cload clk_out 0 0.5p",
-        f".ic v(xpll.{loop.RING_KICK})=0 {decks.plate_start('xpll.xring.')}",
+        f".ic v(xpll.{loop.RING_KICK})=0",
         f".nodeset v(xpll.{loop.BIAS_NODE})=0.6",
         f".options method=trap klu {decks.CONVERGENCE}",
         ".save v(ref_clk) v(fb_clk) v(clk_out) v(vctrl) i(vsupply)",

@@ -127,21 +127,14 @@ def test_secant_refuses_a_falling_curve(monkeypatch):
         strike.secant("unused", 4, 1.0, pump.Cost())
 
 
-# bank plates and decks
-
-def test_plate_lines_start_only_the_off_plates():
-    line = strike.plate_lines(0b0100, "xpll.xring.")
-    assert line.split()[0] == ".ic"
-    assert sorted(line.split()[1:]) == [f"v(xpll.xring.s2_c{bit})=1.7460" for bit in (0, 1, 3)]
-    assert strike.plate_lines(15, "xring.") == ""
-    assert len(strike.plate_lines(0, "xring.").split()) == 5
-
+# ring decks
 
 def test_ring_deck_runs_each_point_at_the_loop_step():
     text, stop = strike.ring_deck(6, [0.9, 1.1], "secant")
     assert stop == pytest.approx(strike.RING_START + strike.RING_CYCLES / 0.8e9, rel=1e-12)
     assert text.count(f"tran 2p {stop:.6e} 0 {strike.STEP_LIMIT:.3e}") == 2
-    assert ".ic v(xring.s2_c0)=1.7460 v(xring.s2_c3)=1.7460" in text
+    assert ".ic v(xring.s1)=0\n" in text
+    assert "s2_c" not in text
     assert text.index(".ic") < text.index(".control")
 
 

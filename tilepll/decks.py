@@ -12,18 +12,6 @@ REFERENCE_HZ = 50e6
 # a ring_vco stage node, pulled low at the operating point to start the ring
 RING_KICK = "s1"
 
-# ring_vco's off bank plates have no DC path, so the operating point leaves them at 0 V, and with stage 1
-# held low the second stage's plates then swing below ground and move the ring's frequency by up to
-# 1.3 % over microseconds (ss). Its plates start where the running ring holds them instead; an on plate
-# is discharged by its switch within a fraction of a nanosecond.
-PLATE_SHARE = 0.97
-
-
-def plate_start(prefix):
-    """.ic terms for the second stage's four bank plates of the ring_vco instance named by prefix."""
-    level = PLATE_SHARE * vdd()
-    return " ".join(f"v({prefix}s2_c{bit})={level:.4f}" for bit in range(4))
-
 # A 1e10 ohm path from every node to ground lets the operating point converge at ff and -40 C,
 # where the dividers' dynamic nodes otherwise leave it to a transient start that never ends.
 # It leaks 0.1 nA a volt, far below the junctions' own leakage when hot.
@@ -244,7 +232,7 @@ def ring_lines(band, vctrl, counter=None):
         # the operating point must find the bias running, not its zero-current state; the ring
         # starts from its operating point with one stage node pulled low, so that its bias is settled
         ".nodeset v(nbias)=0.6",
-        f".ic v(xring.{RING_KICK})=0 {plate_start('xring.')}",
+        f".ic v(xring.{RING_KICK})=0",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -126,7 +126,7 @@ def transistor_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=No
         "clk_out fb_clk up dn vctrl vdd 0 tile_pll",
         "cload clk_out 0 0.5p",
         strike or "",
-        f".ic v(vctrl)={vctrl:.5f} v(xpll.{C1_NODE})={vctrl:.5f} v(xpll.{RING_KICK})=0 {decks.plate_start('xpll.xring.')}",
+        f".ic v(vctrl)={vctrl:.5f} v(xpll.{C1_NODE})={vctrl:.5f} v(xpll.{RING_KICK})=0",
         f".nodeset v(xpll.{BIAS_NODE})=0.6",
         # KLU is faster than the default solver at this size; 20 ps keeps 50 steps in a 1 GHz cycle
         f".options method=trap klu {decks.CONVERGENCE}",

@@ -55,11 +55,6 @@ RING_START = 3e-9
 RING_CYCLES = 16
 STRETCH = 4
 
-# The operating point leaves the band bank's floating off plates at 0 V, and with the first stage held
-# low for the start, the second stage's plates would swing 0.8 V below ground and slow the ring for
-# microseconds. They start at this share of VDD instead, where the running ring holds them.
-PLATE_SHARE = 0.97
-
 
 def pulse_points(start):
     """Double exponential Q (exp(-t/fall) - exp(-t/rise)) / (fall - rise), sampled so that its integral is Q."""
@@ -178,20 +173,10 @@ def response(out_edges, fit_start, fit_stop, strike_time, stop, period=OUTPUT_PE
 
 # Runs of the ring and the loop
 
-def plate_lines(band, prefix):
-    """Start voltages of the second stage's off bank plates for a band code; prefix names ring_vco."""
-    off = [bit for bit in range(4) if not (band >> bit) & 1]
-    if not off:
-        return ""
-    level = PLATE_SHARE * decks.vdd()
-    return ".ic " + " ".join(f"v({prefix}s2_c{bit})={level:.4f}" for bit in off)
-
-
 def ring_deck(band, vctrls, name, stretch=1):
     """The ring with its loads at one band, one run a control voltage, each long enough for RING_CYCLES
     at 0.8 of the target after RING_START, or stretch times that."""
     lines = decks.ring_lines(band, vctrls[0])
-    lines.insert(lines.index(".control"), plate_lines(band, "xring."))
     stop = RING_START + stretch * RING_CYCLES / (0.8 * loop.TARGET_HZ)
     for index, vctrl in enumerate(vctrls):
         lines += [f"alter vvctrl dc = {vctrl:.5f}", f"tran 2p {stop:.6e} 0 {STEP_LIMIT:.3e}",
@@ -260,7 +245,6 @@ def loop_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=None, li
         "cload clk_out 0 0.5p",
         lines,
         f".ic v(vctrl)={vctrl:.5f} v(xpll.{loop.C1_NODE})={vctrl:.5f} v(xpll.{loop.RING_KICK})=0",
-        plate_lines(band, "xpll.xring."),
         f".nodeset v(xpll.{loop.BIAS_NODE})=0.6",
         f".options method=trap klu {decks.CONVERGENCE}",
         f".save {vectors}",
