@@ -338,11 +338,7 @@ replace a run of all 16 bands at both edges. A ring run lasts 23 ns and is measu
 point with fewer than five edges there runs again four times as long (slow bands at ss).
 
 Every ring run of this bench uses the loop runs' step limit of 20 ps, because ngspice's ring frequency
-moves by about 0.1 % between limits of 16 and 20 ps. Every run also starts the second stage's off bank
-plates at 0.97 VDD. The operating point leaves them at 0 V while the start holds the first stage low and
-the second at VDD, so they would swing 0.8 V below ground and slow the ring for microseconds (see the
-design failures). At 0.97 VDD they swing from a few millivolts to 1.6 V from the first cycle, as the
-first and third stages' plates do.
+moves by about 0.1 % between limits of 16 and 20 ps.
 
 A straight line between the band's frequencies at VDD/3 and 2VDD/3 gives a first vctrl for 1 GHz, and
 two ring runs 20 mV either side of it give the lock point and Kvco. The loop itself runs a few hundred
@@ -495,7 +491,7 @@ fifths of each corner.
      - 654 and 759
 
 The struck runs are set by the loop. About a third of each is the wait for a quiet loop (8 to 12
-reference periods after the release, against 17 to 21 before the bank plates were started right and
+reference periods after the release, against 17 to 21 while the bank plates still started 0.8 V low and
 the full 30 where no strike was placed), and the rest is the recovery to half the peak, 140 to 340 ns
 after the strike. Each in-run check is a Python process of about 1.2 CPU s, about 20 of them a corner.
 Before this bench the last CI run took about 40 CPU minutes a corner and gave a figure at ff only.

@@ -151,14 +151,31 @@ Kvco/f above its row (three recorded attempts)
    weigh the resulting bandwidth spread.
 
 Off bank plates with no DC path
-   A bank capacitor whose switch is off has its lower plate floating. The operating point leaves it at
-   0 V, and with the first stage held low for the start the second stage's off plates swing about
-   0.8 V below ground once the ring runs, then charge back over microseconds while the ring speeds up
-   by 0.2 to 0.3 % (tt, band 4, 600 ns run). The strike bench, whose quiet judge saw that drift, now
-   starts those plates where the running ring holds them, and its loop is quiet within 8 to 12
-   reference periods. Every other ring run now starts the second stage's four plates there too
-   (``decks.plate_start``). The circuit fix, a pull-up of about a megohm on each lower plate (far above
-   the plate's reactance at 1 GHz), is not drawn yet.
+   A bank capacitor whose switch is off had its lower plate floating. The operating point left it at
+   0 V, and with the first stage held low for the start the second stage's off plates swung about
+   0.8 V below ground once the ring ran, then charged back over microseconds while the ring sped up
+   (band 0 at 0.805 V at ss: 977.1 MHz from 20 to 60 ns with the plates started at 0 V, 986.2 MHz with
+   them started at 0.97 VDD). The benches started those plates at 0.97 VDD by hand until the fix.
+   Each lower plate now has a minimum PMOS to its own stage node, on while its band bit is low (Design,
+   Plate hold), and no bench sets a plate. Two 200 ns runs of the ring deck at ss (band 0, 0.805 V,
+   schematic, run outside signoff with ``tilepll.decks.ring_lines``) started the second stage's plates
+   at 0 V and at 0.97 VDD. They read 986.14 and 986.20 MHz from 160 to 200 ns (-0.007 %), and were
+   within 0.011 % of each other from 40 ns on. The 8-unit plate's lowest point rose from -0.57 V to
+   0.03 V within 80 ns of the 0 V start.
+
+Plate hold to vdd loaded the bank
+   The first hold was a long PMOS (W = 0.42 um, L = 20 um) from each lower plate to vdd with its gate on
+   the band bit, 0.5 to 1.1 MOhm with 0.1 V across it over the corners. The off switches of 8 and 1
+   units leak 0.7 nA together at ff, 125 C and 1.89 V, so it would hold a still plate within a
+   millivolt of VDD. In the running ring, though, band 0 at 0.805 V at ss ran at 745 MHz against
+   977 MHz (120 ns runs). An off plate follows 0.87 of its node's swing around its own mean, and the
+   pull-up lifted that mean to VDD, so the first stage's plates swung from 1.2 to 2.2 V. The PMOS's
+   channel then sat in its linear region with half of its 67 fF gate on the plate, which connects most
+   of the bank. The same PMOS as a current source on vi_d gave 800 to 830 MHz, and an NMOS of that
+   size to vss on nstarve stopped the operating point from converging. A minimum PMOS to the node
+   fixed it (entry above). Its four on each node slowed band 0 by 2.6 % at first, so the fixed units
+   went from 2 x 2 um to 2 x 1.8 um. Band 0 and band 15 at VDD/2 at ss then ran 0.06 % and 0.32 % faster
+   than before the hold (40 ns runs of the same deck).
 
 Divider run ended before its third feedback edge
    The divider runs at the ring's top were sized from the band runs' estimate, 5 ns plus 3.5 feedback
@@ -530,11 +547,9 @@ Second stage's bank plates start 0.8 V below their running level
    lowest point of one plate (s2_c1) rose from -0.81 V in the first 20 ns to -0.39 V in the last
    50 ns, while the first and third stages' plates swung from 5 mV to 1.6 V from the start. With the
    second stage's off plates started at 0.97 VDD, every plate swung from 7 mV to 1.6 V from the first
-   cycle, and the ring ran at 1011.7 MHz, within 70 ppm over 300 ns. Every run of the strike bench now
-   starts those plates there. The oscillator runs of
-   ``decks.run_tuning``, which the vco, pump, model and loop benches use, still start them at 0 V.
-   In silicon the plates settle through leakage long before a strike, so the bench's start is the
-   closer one.
+   cycle, and the ring ran at 1011.7 MHz, within 70 ppm over 300 ns. The bench started those plates
+   there until ring_vco got its plate holds (ring_vco, Off bank plates with no DC path), and no run
+   sets them now.
 
 No figure at tt and ss on the rebuilt pump and ring
    The bench as it stood, on the time-shifted pump and the degenerated ring, spent 360 CPU s on its 32
