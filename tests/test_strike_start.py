@@ -138,6 +138,29 @@ def test_ring_deck_runs_each_point_at_the_loop_step():
     assert text.index(".ic") < text.index(".control")
 
 
+
+def test_loop_run_writes_its_deck_through_the_loop_bench(monkeypatch):
+    written = []
+
+    class Written(Exception):
+        pass
+
+    def capture(body, folder, name):
+        written.append(body)
+        raise Written
+
+    monkeypatch.setattr(loop.sim, "run", capture)
+    with pytest.raises(Written):
+        strike.loop_run("unused", "struck", 4, 1.1, 400e-9, detect_at=30e-9, ref_first=22e-9, lines=strike.source("nmos"),
+                        saves=["i(vleg)"], control=lambda file, vectors: ["run", f"wrdata {file} {vectors}", "echo own"])
+    text = written[0]
+    assert strike.source("nmos") in text.split("\n")
+    assert ".save v(ref_clk) v(fb_clk) v(clk_out) v(vctrl) v(up) v(dn) i(vsupply) i(vleg)" in text
+    assert "echo own" in text and "wrdata struck.txt" in text
+    assert text.count(".tran 2p 4e-07 0 20p") == 1
+    assert "s2_c" not in text
+
+
 # probe of the loop with the detector held
 
 def probe_data(feedback_first, output_hz):

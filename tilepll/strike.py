@@ -197,8 +197,8 @@ class FewEdges(measure.MeasurementError):
 
 
 def ring_frequencies(folder, points, name, cost):
-    """{(band, vctrl): Hz}, one deck a band, so that each deck starts its own band's plates. A point
-    with too few edges runs again STRETCH times as long."""
+    """{(band, vctrl): Hz}, one deck a band. A point with too few edges runs again STRETCH times as
+    long."""
     found = {}
     for band in sorted({band for band, _ in points}):
         todo, stretch = [vctrl for code, vctrl in points if code == band], 1
@@ -234,31 +234,10 @@ def ring_frequency(data, label):
 
 
 def loop_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=None, lines="", saves=(), control=None):
-    """The whole loop on transistors, as loop.transistor_run builds it, with the second stage's off
-    plates started where the running ring holds them. lines go into the deck as they are."""
-    vectors = " ".join(["v(ref_clk) v(fb_clk) v(clk_out) v(vctrl) v(up) v(dn)", *saves])
-    body = [
-        loop.controls(band, enable=1, detect=(0, 1, detect_at) if detect_at else 0, preset=0),
-        loop.reference(ref_first),
-        "xpll ref_clk band[3] band[2] band[1] band[0] m[3] m[2] m[1] m[0] enable detect preset presetb "
-        "clk_out fb_clk up dn vctrl vdd 0 tile_pll",
-        "cload clk_out 0 0.5p",
-        lines,
-        f".ic v(vctrl)={vctrl:.5f} v(xpll.{loop.C1_NODE})={vctrl:.5f} v(xpll.{loop.RING_KICK})=0",
-        f".nodeset v(xpll.{loop.BIAS_NODE})=0.6",
-        f".options method=trap klu {decks.CONVERGENCE}",
-        f".save {vectors}",
-        f".tran 2p {stop:.6g} 0 {STEP_LIMIT:.3e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *(control(f"{name}.txt", vectors) if control else ["run", f"wrdata {name}.txt {vectors}"]),
-        "rusage",
-        ".endc",
-    ]
-    log, _ = sim.run("\n".join(body), folder, name)
-    data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
-    return loop.Run(data, sim.cpu_seconds(log), data["time"][-1] * 1e9)
+    """The whole loop on transistors, built by loop.transistor_run with lines (the strike's source) in
+    the deck as they are."""
+    return loop.transistor_run(folder, name, band, vctrl, stop, detect_at=detect_at, ref_first=ref_first,
+                               strike=lines or None, saves=saves, control=control)
 
 
 # Lock point and start
