@@ -211,7 +211,9 @@ Loop bench CPU time
 
 CPU seconds of the ngspice processes of one ``signoff sim signoff/tile_pll.toml loop --corner NAME``
 each, two corners at a time on the shared 8-core machine (load average 7 to 8 from other simulations,
-which makes the same run's CPU time vary by up to about 1.5 times).
+which makes the same run's CPU time vary by up to about 1.5 times). The tt column comes from a later
+run with ring_vco's plate holds, alone at tt beside two vco runs of this design and other engineers'
+jobs.
 
 .. list-table::
    :header-rows: 1
@@ -223,17 +225,17 @@ which makes the same run's CPU time vary by up to about 1.5 times).
      - ff
      - ff, before
    * - Oscillator runs (search, curve, secant)
-     - 93
+     - 122
      - 322
      - 126
      - 89
    * - Transistor run with the detector held (50 ns)
-     - 61
+     - 62
      - 70
      - 78
      - 79
    * - Co-simulated settling run
-     - 848 (4.0 us)
+     - 773 (4.0 us)
      - 708 (4.2 us)
      - 668 (3.6 us)
      - 1779 (1.1 and 6.1 us)
@@ -243,17 +245,17 @@ which makes the same run's CPU time vary by up to about 1.5 times).
      - 
      - 331
    * - Transistor run with the step (ten cycles, then 0.6 us)
-     - 1210 (861 ns)
+     - 1593 (861 ns)
      - 1083 (871 ns)
      - 1116 (861 ns)
      - not finished
    * - Model fits (filter, pump table)
-     - 131
+     - 109
      - 184
      - 149
      - 177
    * - Whole bench (``cpu_s``)
-     - 2344 (39.1 min)
+     - 2660 (44.3 min)
      - 2368 (39.5 min)
      - 2136 (35.6 min)
      - 2455 (40.9 min) when stopped
@@ -268,9 +270,9 @@ time-out during its 681 ns step run. At the merged run's 1.30 CPU s per ns that 
 taken about 880 s, so the whole bench about 3340 s (56 minutes).
 
 The bench misses the aim of 15 CPU minutes a corner. The transistor run alone holds 860 ns at 20 ps
-steps, about 1.3 to 1.5 CPU s per simulated ns, so it takes 19 to 21 minutes by itself. Ten reference
-cycles and the 0.6 us after the step are what the rows need, and the 20 ps limit gives the 50 steps a
-1 GHz cycle that frequency counts need. The co-simulated run is the next largest part, and about two
+steps, about 1.3 to 1.5 CPU s per simulated ns (1.85 in the tt run with the plate holds), so it takes
+19 to 27 minutes by itself. Ten reference cycles and the 0.6 us after the step are what the rows need,
+and the 20 ps limit gives the 50 steps a 1 GHz cycle that frequency counts need. The co-simulated run is the next largest part, and about two
 thirds of its time points fall within 4 ns of the reference's edges, where the detector, the pump's
 delay cells and vc_window switch. signoff's time-out for the bench is 70 minutes.
 
