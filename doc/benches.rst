@@ -711,3 +711,7 @@ The whole comes to about 362 CPU minutes against the aim of about 200 (``budget_
 ``signoff/pending``). The loop and strike benches spend most of theirs in transistor runs of the whole
 loop at 1.2 to 1.4 CPU s per simulated ns, and the vco bench's figures ran about half again above the
 same bench run alone, since the machine was full. The vc_window deck prints no ``cpu_s``.
+
+A later run of the vco bench with ring_vco's plate holds (``signoff sim`` one corner at a time with
+``-j 1``, beside the loop or strike bench and other engineers' jobs) took 17.1, 12.5 and 11.5 CPU minutes
+at tt, ss and ff, 6.5 at ss and -40 C and 6.3 at ff, 125 C and 1.71 V.

@@ -177,6 +177,16 @@ Plate hold to vdd loaded the bank
    went from 2 x 2 um to 2 x 1.8 um. Band 0 and band 15 at VDD/2 at ss then ran 0.06 % and 0.32 % faster
    than before the hold (40 ns runs of the same deck).
 
+Divider run slower with the plate holds (open)
+   ``signoff sim`` of the vco bench with ``--corner tt`` also runs the crossings at tt. At 125 C and
+   1.71 V its divider run (band 0, vctrl = VDD, 114 ns at 5 ps steps) passed signoff's 30 minutes and
+   gave no figure. The first 12 ns of the same deck took 189 CPU s with the plate holds and 131 CPU s
+   without them (run by hand, one process each), with nearly the same count of time points (3853
+   and 3865), so each point costs about 44 % more and the whole run would need about 30 minutes against
+   about 21. The crossings that signoff runs itself (ss at -40 C, ff at 125 C and 1.71 V) finished their
+   divider runs in 391 s and 379 s of CPU for the whole part. The cause of the extra cost was not looked
+   into.
+
 Divider run ended before its third feedback edge
    The divider runs at the ring's top were sized from the band runs' estimate, 5 ns plus 3.5 feedback
    periods. At tt the first fb_clk edge came 14.3 ns after the start, so M = 5 saw only two edges and
