@@ -168,8 +168,8 @@ Plate hold to vdd loaded the bank
    the band bit, 0.5 to 1.1 MOhm with 0.1 V across it over the corners. The off switches of 8 and 1
    units leak 0.7 nA together at ff, 125 C and 1.89 V, so it would hold a still plate within a
    millivolt of VDD. In the running ring, though, band 0 at 0.805 V at ss ran at 745 MHz against
-   977 MHz (120 ns runs). An off plate follows 0.87 of its node's swing around its own mean, and the
-   pull-up lifted that mean to VDD, so the first stage's plates swung from 1.2 to 2.2 V. The PMOS's
+   977 MHz (120 ns runs). An off plate follows 0.97 of its node's swing around its own mean, and the
+   pull-up lifted that mean toward VDD, so the first stage's plates swung from 1.2 to 2.2 V. The PMOS's
    channel then sat in its linear region with half of its 67 fF gate on the plate, which connects most
    of the bank. The same PMOS as a current source on vi_d gave 800 to 830 MHz, and an NMOS of that
    size to vss on nstarve stopped the operating point from converging. A minimum PMOS to the node
