@@ -170,8 +170,8 @@ Plate hold to vdd loaded the bank
    millivolt of VDD. In the running ring, though, band 0 at 0.805 V at ss ran at 745 MHz against
    977 MHz (120 ns runs). An off plate follows 0.97 of its node's swing around its own mean, and the
    pull-up lifted that mean toward VDD, so the first stage's plates swung from 1.2 to 2.2 V. The PMOS's
-   channel then sat in its linear region with half of its 67 fF gate on the plate, which connects most
-   of the bank. The same PMOS as a current source on vi_d gave 800 to 830 MHz, and an NMOS of that
+   channel then sits in its linear region, where the model puts half of its gate (about 67 fF by hand)
+   on the plate, which connects most of the bank. The same PMOS as a current source on vi_d gave 800 to 830 MHz, and an NMOS of that
    size to vss on nstarve stopped the operating point from converging. A minimum PMOS to the node
    fixed it (entry above). Its four on each node slowed band 0 by 2.6 % at first, so the fixed units
    went from 2 x 2 um to 2 x 1.8 um. Band 0 and band 15 at VDD/2 at ss then ran 0.06 % and 0.32 % faster
