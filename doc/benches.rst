@@ -422,7 +422,9 @@ Results and CPU time
 ~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from one ``signoff sim signoff/tile_pll.toml strike`` run at each corner, on the
-transistor schematics with estimated wire loads. The band of each case, its lock vctrl and static
+transistor schematics with estimated wire loads. The tt row comes from a later run with ring_vco's plate
+holds and the loop run built by ``loop.transistor_run``, whose CPU minutes count its ngspice processes
+only. The band of each case, its lock vctrl and static
 offset come first, then the reference periods of settling before the strike, the charge into the
 filter through the struck leg, and the peak with the times of the peak and of its half after the
 strike.
@@ -437,10 +439,10 @@ strike.
      - Worst (rad)
      - CPU minutes
    * - tt
-     - band 4, 1.176 V, 733 ps. 10 periods, -22.9 fC. 0.258 rad, peak 71 ns, half 336 ns
-     - band 1, 0.809 V, 1 ps. 11 periods, +24.6 fC. 0.356 rad, peak 54 ns, half 139 ns
-     - 0.356
-     - 25.3
+     - band 4, 1.174 V, 726 ps. 11 periods, -22.8 fC. 0.256 rad, peak 73 ns, half 318 ns
+     - band 1, 0.806 V, -2 ps. 12 periods, +24.7 fC. 0.354 rad, peak 54 ns, half 141 ns
+     - 0.354
+     - 23.8 (ngspice only)
    * - ss
      - band 1, 0.985 V, 425 ps. 12 periods, -19.4 fC. 0.299 rad, peak 73 ns, half 200 ns
      - band 0, 0.817 V, 59 ps. 8 periods, +21.2 fC. 0.387 rad, peak 66 ns, half 231 ns
@@ -472,23 +474,23 @@ fifths of each corner.
      - ss
      - ff
    * - band searches, 9 or 10 ring runs (32 before)
-     - 47
+     - 50
      - 68
      - 67
    * - secants, two ring runs for each case
-     - 15
+     - 22
      - 19
      - 25
    * - loop runs with the detector held, 40 ns for each case
-     - 107
+     - 92
      - 137
      - 140
    * - the pump's offset runs, both cases
-     - 75
+     - 67
      - 85
      - 81
    * - struck runs, NMOS-drain and PMOS-drain case
-     - 756 and 509
+     - 690 and 508
      - 667 and 553
      - 654 and 759
 
