@@ -235,7 +235,9 @@ Loop bench CPU time
 
 CPU seconds of the ngspice processes of one ``signoff sim signoff/tile_pll.toml loop --corner NAME``
 each, two corners at a time on the shared 8-core machine (load average 7 to 8 from other simulations,
-which makes the same run's CPU time vary by up to about 1.5 times).
+which makes the same run's CPU time vary by up to about 1.5 times). The tt column comes from a later
+run with ring_vco's plate holds, alone at tt beside two vco runs of this design and other engineers'
+jobs.
 
 .. list-table::
    :header-rows: 1
@@ -247,17 +249,17 @@ which makes the same run's CPU time vary by up to about 1.5 times).
      - ff
      - ff, before
    * - Oscillator runs (search, curve, secant)
-     - 93
+     - 122
      - 322
      - 126
      - 89
    * - Transistor run with the detector held (50 ns)
-     - 61
+     - 62
      - 70
      - 78
      - 79
    * - Co-simulated settling run
-     - 848 (4.0 us)
+     - 773 (4.0 us)
      - 708 (4.2 us)
      - 668 (3.6 us)
      - 1779 (1.1 and 6.1 us)
@@ -267,17 +269,17 @@ which makes the same run's CPU time vary by up to about 1.5 times).
      - 
      - 331
    * - Transistor run with the step (ten cycles, then 0.6 us)
-     - 1210 (861 ns)
+     - 1593 (861 ns)
      - 1083 (871 ns)
      - 1116 (861 ns)
      - not finished
    * - Model fits (filter, pump table)
-     - 131
+     - 109
      - 184
      - 149
      - 177
    * - Whole bench (``cpu_s``)
-     - 2344 (39.1 min)
+     - 2660 (44.3 min)
      - 2368 (39.5 min)
      - 2136 (35.6 min)
      - 2455 (40.9 min) when stopped
@@ -292,9 +294,9 @@ time-out during its 681 ns step run. At the merged run's 1.30 CPU s per ns that 
 taken about 880 s, so the whole bench about 3340 s (56 minutes).
 
 The bench misses the aim of 15 CPU minutes a corner. The transistor run alone holds 860 ns at 20 ps
-steps, about 1.3 to 1.5 CPU s per simulated ns, so it takes 19 to 21 minutes by itself. Ten reference
-cycles and the 0.6 us after the step are what the rows need, and the 20 ps limit gives the 50 steps a
-1 GHz cycle that frequency counts need. The co-simulated run is the next largest part, and about two
+steps, about 1.3 to 1.5 CPU s per simulated ns (1.85 in the tt run with the plate holds), so it takes
+19 to 27 minutes by itself. Ten reference cycles and the 0.6 us after the step are what the rows need,
+and the 20 ps limit gives the 50 steps a 1 GHz cycle that frequency counts need. The co-simulated run is the next largest part, and about two
 thirds of its time points fall within 4 ns of the reference's edges, where the detector, the pump's
 delay cells and vc_window switch. signoff's time-out for the bench is 70 minutes.
 
@@ -362,11 +364,7 @@ replace a run of all 16 bands at both edges. A ring run lasts 23 ns and is measu
 point with fewer than five edges there runs again four times as long (slow bands at ss).
 
 Every ring run of this bench uses the loop runs' step limit of 20 ps, because ngspice's ring frequency
-moves by about 0.1 % between limits of 16 and 20 ps. Every run also starts the second stage's off bank
-plates at 0.97 VDD. The operating point leaves them at 0 V while the start holds the first stage low and
-the second at VDD, so they would swing 0.8 V below ground and slow the ring for microseconds (see the
-design failures). At 0.97 VDD they swing from a few millivolts to 1.6 V from the first cycle, as the
-first and third stages' plates do.
+moves by about 0.1 % between limits of 16 and 20 ps.
 
 A straight line between the band's frequencies at VDD/3 and 2VDD/3 gives a first vctrl for 1 GHz, and
 two ring runs 20 mV either side of it give the lock point and Kvco. The loop itself runs a few hundred
@@ -448,7 +446,9 @@ Results and CPU time
 ~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from one ``signoff sim signoff/tile_pll.toml strike`` run at each corner, on the
-transistor schematics with estimated wire loads. The band of each case, its lock vctrl and static
+transistor schematics with estimated wire loads. The tt row comes from a later run with ring_vco's plate
+holds and the loop run built by ``loop.transistor_run``, whose CPU minutes count its ngspice processes
+only. The band of each case, its lock vctrl and static
 offset come first, then the reference periods of settling before the strike, the charge into the
 filter through the struck leg, and the peak with the times of the peak and of its half after the
 strike.
@@ -463,10 +463,10 @@ strike.
      - Worst (rad)
      - CPU minutes
    * - tt
-     - band 4, 1.176 V, 733 ps. 10 periods, -22.9 fC. 0.258 rad, peak 71 ns, half 336 ns
-     - band 1, 0.809 V, 1 ps. 11 periods, +24.6 fC. 0.356 rad, peak 54 ns, half 139 ns
-     - 0.356
-     - 25.3
+     - band 4, 1.174 V, 726 ps. 11 periods, -22.8 fC. 0.256 rad, peak 73 ns, half 318 ns
+     - band 1, 0.806 V, -2 ps. 12 periods, +24.7 fC. 0.354 rad, peak 54 ns, half 141 ns
+     - 0.354
+     - 23.8 (ngspice only)
    * - ss
      - band 1, 0.985 V, 425 ps. 12 periods, -19.4 fC. 0.299 rad, peak 73 ns, half 200 ns
      - band 0, 0.817 V, 59 ps. 8 periods, +21.2 fC. 0.387 rad, peak 66 ns, half 231 ns
@@ -498,28 +498,28 @@ fifths of each corner.
      - ss
      - ff
    * - band searches, 9 or 10 ring runs (32 before)
-     - 47
+     - 50
      - 68
      - 67
    * - secants, two ring runs for each case
-     - 15
+     - 22
      - 19
      - 25
    * - loop runs with the detector held, 40 ns for each case
-     - 107
+     - 92
      - 137
      - 140
    * - the pump's offset runs, both cases
-     - 75
+     - 67
      - 85
      - 81
    * - struck runs, NMOS-drain and PMOS-drain case
-     - 756 and 509
+     - 690 and 508
      - 667 and 553
      - 654 and 759
 
 The struck runs are set by the loop. About a third of each is the wait for a quiet loop (8 to 12
-reference periods after the release, against 17 to 21 before the bank plates were started right and
+reference periods after the release, against 17 to 21 while the bank plates still started 0.8 V low and
 the full 30 where no strike was placed), and the rest is the recovery to half the peak, 140 to 340 ns
 after the strike. Each in-run check is a Python process of about 1.2 CPU s, about 20 of them a corner.
 Before this bench the last CI run took about 40 CPU minutes a corner and gave a figure at ff only.
@@ -744,3 +744,7 @@ The whole comes to about 362 CPU minutes against the aim of about 200 (``budget_
 ``signoff/pending``). The loop and strike benches spend most of theirs in transistor runs of the whole
 loop at 1.2 to 1.4 CPU s per simulated ns, and the vco bench's figures ran about half again above the
 same bench run alone, since the machine was full. The vc_window deck prints no ``cpu_s``.
+
+A later run of the vco bench with ring_vco's plate holds (``signoff sim`` one corner at a time with
+``-j 1``, beside the loop or strike bench and other engineers' jobs) took 17.1, 12.5 and 11.5 CPU minutes
+at tt, ss and ff, 6.5 at ss and -40 C and 6.3 at ff, 125 C and 1.71 V.
