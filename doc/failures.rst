@@ -745,10 +745,11 @@ Ring slower in the loop than in the oscillator runs at ss
    still fast after its start. At tt and ff the same run was 0.36 % and 0.17 % slow. The transistor run
    thus started 2.2 % slow, its error grew by 437 ps in the first period, and the model, fitted to the
    same fast curve, could not follow it. This is the ring's slow start that the strike bench also meets.
-   The cause is ring_vco's floating bank plates (ring_vco, Off bank plates with no DC path). Every ring
-   run now starts them where the running ring holds them. A 60 ns run of band 0 at 0.805 V at ss then
-   reads 988.6 MHz from 2 to 10 ns and 986.2 MHz from 20 to 60 ns, against 990.2 and 977.1 MHz with
-   the plates started at 0 V (``tilepll.decks`` ring lines, schematic).
+   The cause was ring_vco's floating bank plates (ring_vco, Off bank plates with no DC path). For a
+   while every ring run started them where the running ring holds them. A 60 ns run of band 0 at 0.805 V
+   at ss then read 988.6 MHz from 2 to 10 ns and 986.2 MHz from 20 to 60 ns, against 990.2 and
+   977.1 MHz with the plates started at 0 V (``tilepll.decks`` ring lines, schematic). ring_vco's plate
+   holds have since replaced that start, and no bench sets a plate voltage.
 
 pll_ctrl
 --------

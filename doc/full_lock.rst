@@ -19,8 +19,8 @@ Recorded run
 
 Run once with the second release's blocks (ten time-shifted pump legs, the degenerated ring, filter
 2.25 kohm, 160 pF, 8 pF), schematic with estimated wire loads, on the machine that runs CI, alongside
-other simulations. The run started before the ring runs set the bank plates' start voltages, so its
-ring began with them at 0 V.
+other simulations. The run was made before ring_vco got its bank-plate holds, with the off plates
+starting at 0 V, so its ring started up to 1.3 % off its settled frequency.
 
 ======================================  ===================================
 Figure                                  Value
