@@ -559,6 +559,16 @@ A ring that stops read as running
 Strike bench
 ------------
 
+PMOS-drain case not quiet within 30 periods at ss
+   In the clean-clone sign-off run of b57da85 the PMOS-drain case at ss (band 0, 0.816 V) drifted by
+   -0.0093 to -0.0068 rad a reference period from 500 to 643 ns, so the drift carried ten periods ahead
+   stayed above the 0.05 rad quiet limit and no strike was placed by the 30th period. The same case had
+   been quiet at the 8th period with the bank plates started by hand. All twelve of band 0's bank plates
+   are off there, and their holds, which conduct only over part of each cycle, bring the plates from
+   the operating point to their running level over several hundred nanoseconds at ss and 125 C, so the
+   ring's frequency creeps by tens of ppm while the loop settles. The strike now waits up to 60
+   periods for a quiet output, and the quiet limits are unchanged.
+
 Runs started out of lock
    The first strike bench started each run at zero phase error at the oscillator runs' lock point and
    took the displacement as the struck run less a twin without the strike. At tt the loop runs 3700 ppm

@@ -27,7 +27,7 @@ OUTPUT_PERIOD = loop.PERIOD / loop.RATIO
 # latest period for the strike, the checks after it and the longest run after it
 SETTLE_PERIODS = 3
 FIT_PERIODS = 5
-SETTLE_LIMIT = 30
+SETTLE_LIMIT = 60
 CHECK_PERIODS = 2
 LONGEST = 80
 
