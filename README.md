@@ -24,9 +24,11 @@ excursion on one leg, and only the charge that leaks through that leg's resistor
   pll_ctrl (rtl/): sequencer, band search, lock detector, drift tracking and registers, on ref_clk
 ```
 
-This release holds the whole loop at transistor level with the repaired pump (time-shifted V-CP legs)
-and ring (degenerated V-to-I, bias current that falls when hot), the window comparators vc_window, the
-controller pll_ctrl in SystemVerilog, and the loop model with its benches. The jitter bench, the layout,
+This release holds the whole loop at transistor level with the repaired pump (time-shifted V-CP legs,
+two of the ten held off in the slow bands 8 to 15, where the ring's Kvco/f is highest) and ring
+(degenerated V-to-I, bias current that falls when hot, off bank plates held to their stage nodes), the
+window comparators vc_window, the controller pll_ctrl in SystemVerilog (its preset waits for vctrl to
+enter the window after a power-up), and the loop model with its benches. The jitter bench, the layout,
 the flow and the register-driven sequence follow.
 
 ## Results
@@ -70,8 +72,10 @@ Rows marked "own" are the project's own; the rest are the specification's.
 
 Figures in bold miss their row and stand in `signoff/pending` with their cause. The pump's gain falls
 at the window edges, where its static offset is largest, to about half of its gain at VDD/2, and the
-ring's Kvco/f is highest in the slow bands when cold, so the loop gain over every lock point spans
-more than the bandwidth row's 3:1. Power is stated at tt only; the other corners are in parentheses.
+ring's Kvco/f is highest in the slow bands when cold. The pump's gain step in bands 8 to 15 brings the
+bandwidth at N = 10 within its row, but at ss band 0's own loop gain spans nearly 3:1 over the
+temperatures it holds, so the bandwidth at N = 20 stays below 1.2 MHz there after three recorded
+attempts (doc/failures.rst, model). Power is stated at tt only; the other corners are in parentheses.
 Jitter, the layout, the flow and the register-driven sequence are not built yet and stand there too.
 
 ![Band curves at tt](doc/plots/bands_tt.png)
