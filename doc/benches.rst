@@ -726,25 +726,26 @@ CPU per bench and corner
 ------------------------
 
 CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``.ci/run`` on a clean clone of this
-design (2026-12-21), with every point of the run sharing the machine's 8 cores. The faults' reruns are
-not in the table.
+design (2026-12-21, with the slow-band pump step, the plate holds and the preset wait), with the points
+of the run sharing the machine's 8 cores beside three other jobs of one or two simulations each.
 
 =========  ======  ======  ======  ==============================================  ==========
 Bench      tt      ss      ff      Other points                                    Total
 =========  ======  ======  ======  ==============================================  ==========
-vco        15.9    16.0    16.0    7.1 (ss, -40 C), 7.8 (ff, 125 C, 1.71 V)        62.8
-pump       6.6     6.4     7.3     3.4 to 3.8 for each of the 8 mismatch samples   49.1
-model      12.6    11.8    13.7                                                    38.1
-loop       44.9    39.0    38.4                                                    122.3
-strike     29.4    29.0    31.3                                                    89.7
-logic      0.5                                                                     0.5
+vco        8.2     6.6     7.3     2.3 (ss, -40 C), 2.5 (ff, 125 C, 1.71 V)        26.8
+pump       3.4     3.1     3.3     1.4 to 1.8 for each of the 8 mismatch samples   22.6
+model      5.6     5.3     6.5                                                     17.4
+loop       24.6    20.8    20.5                                                    65.9
+strike     13.8    21.3    19.4                                                    54.5
+logic      0.2                                                                     0.2
 =========  ======  ======  ======  ==============================================  ==========
 
-The whole comes to about 362 CPU minutes against the aim of about 200 (``budget_ci_cpu`` in
-``signoff/pending``). The loop and strike benches spend most of theirs in transistor runs of the whole
-loop at 1.2 to 1.4 CPU s per simulated ns, and the vco bench's figures ran about half again above the
-same bench run alone, since the machine was full. The vc_window deck prints no ``cpu_s``.
+The benches came to 187.3 CPU minutes, and the three faults' reruns (the model bench at three corners
+and the logic bench) to 16.0 more, so about 203 in all against the aim of about 200. The vc_window deck
+prints no ``cpu_s`` and is not counted. The spec group took 2019 s and the faults 640 s of wall time.
+The loop and strike benches spend most of theirs in transistor runs of the whole loop.
 
-A later run of the vco bench with ring_vco's plate holds (``signoff sim`` one corner at a time with
-``-j 1``, beside the loop or strike bench and other engineers' jobs) took 17.1, 12.5 and 11.5 CPU minutes
-at tt, ss and ff, 6.5 at ss and -40 C and 6.3 at ff, 125 C and 1.71 V.
+The same benches read about 362 CPU minutes in an earlier clean-clone run of this release, before
+the pump step and the plate holds, when five to seven other simulations filled the machine beside it.
+A bench's CPU minutes differed by up to 2.3 times between the two runs (vco 62.8 against 26.8), though
+the later design simulates more, so these figures compare only between runs under a similar load.

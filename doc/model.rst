@@ -319,8 +319,9 @@ Results
 -------
 
 The figures below come from the model fitted to the schematic's block runs (transistors with estimated
-wire loads), from one ``signoff sim signoff/tile_pll.toml model`` run at each corner. The offsets and
-pump gains are those of the lock points that the bench names in its notes, over N = 10 and 20.
+wire loads), from the model bench in one ``.ci/run`` on a clean clone of the release (2026-12-21), with
+the pump's gain step in bands 8 to 15 and the ring's plate holds. The offsets and pump gains are those of
+the lock points that the bench names in its notes, over N = 10 and 20.
 
 .. list-table::
    :header-rows: 1
@@ -331,48 +332,48 @@ pump gains are those of the lock points that the bench names in its notes, over 
      - ss
      - ff
    * - Lock points held, N = 10 / 20
-     - 55 / 60
+     - 55 / 55
      - 55 / 30
      - 60 / 55
    * - Bandwidth, N = 10 (MHz)
-     - 2.08 to 3.08
-     - 2.05 to 2.93
-     - 1.89 to 4.13
+     - 2.09 to 3.11
+     - 2.07 to 3.02
+     - 1.59 to 3.33
    * - Bandwidth, N = 20 (MHz)
-     - 1.29 to 3.43
-     - 0.72 to 2.56
-     - 1.80 to 3.49
+     - 1.80 to 2.99
+     - 0.94 to 2.57
+     - 1.80 to 3.57
    * - Least phase margin, N = 10 / 20 (deg)
-     - 64.0 / 57.9
-     - 64.7 / 51.5
-     - 59.3 / 58.4
+     - 64.0 / 62.6
+     - 64.6 / 57.3
+     - 56.0 / 58.4
    * - Static offset at the lock points (ps)
-     - -124 to +291
-     - -354 to +339
-     - +3 to +156
+     - -18 to +281
+     - -244 to +334
+     - +2 to +164
    * - Pump gain at the lock points (uA)
-     - 50 to 103
-     - 35 to 81
-     - 60 to 122
+     - 52 to 103
+     - 38 to 81
+     - 48 to 121
    * - Step response against the small-signal bandwidth (%)
-     - +4.3 to +16.3
-     - +8.8 to +11.3
-     - +7.7 to +23.7
+     - +6.0 to +12.6
+     - +6.8 to +11.5
+     - +6.8 to +18.8
    * - R2 (kohm), C1 (pF), C2 (pF)
      - 2.20, 162.1, 8.17
      - 2.62, 181.8, 9.16
      - 1.85, 143.4, 7.23
 
-tt meets every row. At ss the N = 20 rows miss at band 0 half a step below 1 GHz, drifted to 85 and
-125 °C. There vctrl sits near the lower window edge (0.617 V at 125 °C), the static offset is -354 ps
-and the pump gain about it only 34.7 uA, and the ring's Kvco/f is 0.69 /V, so the bandwidth falls to
-0.72 MHz and the phase margin to 51.5°. At ff four N = 10 points lie above 3.6 MHz (up to 4.13), all at
-band 11 half a step below 500 MHz, where the offset is near zero and the pump gain reaches 122 uA. Both
-come from the pump's gain against its static offset, whose own row (``pump_gain_ratio_min``) is unmet,
-and from the ring's Kvco/f at the window edges. The spread over the corners, 0.72 to 4.13 MHz, is wider
-than the row's 3:1 window, so no single scaling of the filter meets ss and ff together. The step response
-reads faster than the small-signal loop, most at the highest bandwidths (a twentieth of the reference
-and above), where the detector's sampling starts to count.
+tt and ff meet every row. At ss the N = 20 rows miss at band 0, picked at -40 °C half a step below
+1 GHz and drifted to 85 and 125 °C. At 125 °C vctrl sits near the lower window edge (0.653 V), the
+static offset is -244 ps, the pump gain about it only 38.1 uA and Kvco 0.761 GHz/V, so the bandwidth
+falls to 0.94 MHz. This comes from the pump's gain against its static offset, whose own row
+(``pump_gain_ratio_min``) is unmet, and from the ring's Kvco/f at the window edges. The gain step in the
+slow bands brought ff's N = 10 points, which reached 4.15 MHz before it, inside the row. Band 0's own
+loop gain at ss spans nearly 3:1 over the temperatures it holds, so no filter or band gain meets every
+point with margin (Design failures, model). The step response reads faster than the small-signal loop,
+most at the highest bandwidths (a twentieth of the reference and above), where the detector's sampling
+starts to count.
 
 The settling and ramp figures come from the same runs, with pll_ctrl's RTL in Icarus around the model
 fitted at each corner.
@@ -386,45 +387,45 @@ fitted at each corner.
      - ss
      - ff
    * - ``settle_worst_us``, all 65 changes
-     - 5.12 (N = 14 to 16, first visit)
-     - 6.26 (N = 16 to 20, first visit)
-     - 4.94 (N = 20 to 14, first visit)
-   * - Worst first visit / with a kept band (µs)
-     - 5.12 / 3.70
-     - 6.26 / 4.06
-     - 4.94 / 3.50
+     - 5.14 (N = 16 to 18, first visit)
+     - 6.20 (N = 18 to 20, first visit)
+     - 5.36 (N = 10 to 12, first visit)
+   * - Worst with a kept band (µs)
+     - 3.70
+     - 4.06
+     - 4.00
    * - Band picked for 1 GHz at -40 °C
      - 1
      - 0
      - 4
    * - Ring scale for the start above / below
-     - 0.8277 / 1.0033
-     - 0.9669 / 1.1768
-     - 0.9167 / 1.0448
+     - 0.8256 / 0.9993
+     - 0.9680 / 1.1728
+     - 0.9127 / 1.0418
    * - vctrl over the ramp from above (V)
-     - 0.919 to 0.978
-     - 0.834 to 0.926
-     - 0.994 to 1.020
+     - 0.923 to 0.972
+     - 0.840 to 0.924
+     - 0.996 to 1.026
    * - vctrl over the ramp from below (V)
-     - 0.724 to 0.836
-     - 0.616 to 0.769
-     - 0.901 to 0.911
+     - 0.767 to 0.839
+     - 0.652 to 0.772
+     - 0.902 to 0.917
    * - Least margin to a comparator trip (mV)
-     - 124 (from below)
-     - 46 (from below)
-     - 240 (from above)
+     - 167 (from below)
+     - 82 (from below)
+     - 234 (from above)
    * - Drift steps, slips, lock losses (each start)
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
    * - ``ramp_peak_error_ns``, above / below
-     - 0.220 / 0.136
-     - 0.259 / 0.376
-     - 0.148 / 0.028
+     - 0.209 / 0.054
+     - 0.254 / 0.257
+     - 0.158 / 0.034
 
-No ramp needs a band step. The closest call is ss from below, where vctrl falls to 0.616 V, 46 mV above
+No ramp needs a band step. The closest call is ss from below, where vctrl falls to 0.652 V, 82 mV above
 the lower trip. The comparison with the transistors (``model_error_pct``) belongs to the ``loop``
-bench, which was not run again with this fit.
+bench: 4.5 % at tt, 11.1 % at ss and 2.1 % at ff in the same run.
 
 Planted fault
 -------------
@@ -432,7 +433,8 @@ Planted fault
 ``tests/faults/loop_filter_c1_half.patch`` draws C1 with 44 MIM units instead of 88, a slip of the
 multiplier, while the label still reads 160 pF. The filter fit then reads about 80 pF, the zero moves up
 by two, and C1/C2 halves, so the phase margin falls at every lock point. ``phase_margin_n10``, which
-holds at every corner on the clean design, fails at each with the fault (model bench on a patched copy):
+holds at every corner on the clean design, fails at each with the fault (the faults group of the same
+``.ci/run``, model bench on a patched copy):
 
 .. list-table::
    :header-rows: 1
@@ -444,12 +446,12 @@ holds at every corner on the clean design, fails at each with the fault (model b
      - ff
    * - Clean
      - 64.0
-     - 64.7
-     - 59.3
+     - 64.6
+     - 56.0
    * - C1 halved
-     - 51.0 (52 of 55 points below 55)
-     - 54.1 (26 of 55)
-     - 44.6 (58 of 59)
+     - 51.1 (49 of 55 points below 55)
+     - 54.2 (22 of 55)
+     - 41.1 (60 of 60)
 
 Limits of the model
 -------------------

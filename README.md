@@ -43,30 +43,31 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Slowest band at VDD/3 | at most 500 MHz | 191 | 141 | 267 | vco bench, band runs |
-| Fastest band at 2VDD/3 | at least 1000 MHz | 1872 | 1367 | 2774 | vco bench, band runs |
-| Least overlap of adjacent bands | at least 10 % | 73 | 66 | 76 | vco bench, band runs |
+| Fastest band at 2VDD/3 | at least 1000 MHz | 1872 | 1367 | 2771 | vco bench, band runs |
+| Least overlap of adjacent bands | at least 10 % | 73 | 67 | 76 | vco bench, band runs |
 | Each half of the window (own) | at least 1.25 | 1.34 | 1.30 | 1.32 | vco bench, band runs at five temperatures |
-| Drift at a fixed band and vctrl, -40 to 125 C (own) | within 10 % | +7.1 | +7.1 | -9.5 | vco bench, band runs at five temperatures |
-| Least Kvco/f over the window (own) | at least 0.75 /V | 0.92 | 0.79 | 0.80 | vco bench, band runs at five temperatures |
-| Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.64** | **1.75** | **1.52** | vco bench, band runs at five temperatures |
+| Drift at a fixed band and vctrl, -40 to 125 C (own) | within 10 % | +3.9 | +6.8 | -9.5 | vco bench, band runs at five temperatures |
+| Least Kvco/f over the window (own) | at least 0.75 /V | 0.92 | 0.79 | 0.79 | vco bench, band runs at five temperatures |
+| Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.65** | **1.75** | **1.52** | vco bench, band runs at five temperatures |
 | Dividers count at the ring's top (own) | 1 | 1 | 1 | 1 | vco bench, divider runs |
-| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.51** | **0.45** | **0.50** | pump bench, charge runs |
+| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.50** | **0.43** | **0.52** | pump bench, charge runs |
+| Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.78 | 0.80 | 0.79 | pump bench, charge runs |
 | Pump dead-zone check, 5 ps either side (own) | 1 | 1 | 1 | 1 | pump bench, charge runs |
-| Reference spur, worst of three lock points | at most -32 dBc | -51.7 | -55.1 | -52.1 | pump bench, ripple runs with vc_window |
-| Reference spur, 8 mismatch samples | at most -32 dBc | worst -50.9 | | | pump bench, ripple runs with vc_window |
+| Reference spur, worst of three lock points | at most -32 dBc | -51.7 | -55.2 | -54.1 | pump bench, ripple runs with vc_window |
+| Reference spur, 8 mismatch samples | at most -32 dBc | worst -50.3 | | | pump bench, ripple runs with vc_window |
 | Window trip points against VDD/3 and 2VDD/3 (own) | within 30 mV | +0.1, -0.1 | +0.1, -0.1 | +0.1, -0.1 | vc_window bench |
 | Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run |
-| Lock time (stretch) | none | 1.60 us | 1.64 us | 1.04 us | loop bench, co-simulated settling run |
+| Lock time (stretch) | none | 1.58 us | 1.64 us | 1.04 us | loop bench, co-simulated settling run |
 | Power at 1 GHz into 0.5 pF | at most 14 mW | 6.94 | (5.60) | (8.12) | loop bench, transistor run |
-| Model against transistors, 2 ns step | at most 20 % | 4.7 | 11.9 | 2.1 | loop bench, transistor run and model |
-| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.09 to 3.09 | 2.07 to 3.01 | **1.89 to 4.15** | model bench |
-| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.62 to 3.51 | **0.91 to 2.55** | 1.80 to 3.57 | model bench |
-| Phase margin, N = 10, least | at least 55 deg | 64.0 | 64.6 | 59.3 | model bench |
-| Phase margin, N = 20, least | at least 55 deg | 61.4 | 56.6 | 58.4 | model bench |
-| Settling, worst change of N | at most 10 us | 5.12 | 6.22 | 4.94 | model bench, pll_ctrl around the model |
+| Model against transistors, 2 ns step | at most 20 % | 4.5 | 11.1 | 2.1 | loop bench, transistor run and model |
+| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.09 to 3.11 | 2.07 to 3.02 | 1.59 to 3.33 | model bench |
+| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.80 to 3.00 | **0.94 to 2.57** | 1.80 to 3.57 | model bench |
+| Phase margin, N = 10, least | at least 55 deg | 64.0 | 64.6 | 56.0 | model bench |
+| Phase margin, N = 20, least | at least 55 deg | 62.6 | 57.3 | 58.4 | model bench |
+| Settling, worst change of N | at most 10 us | 5.14 | 6.20 | 5.36 | model bench, pll_ctrl around the model |
 | Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model |
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench |
-| Strike on a pump drain, peak output phase | at most 1 rad | 0.35 | 0.39 | 0.47 | strike bench |
+| Strike on a pump drain, peak output phase | at most 1 rad | 0.36 | 0.34 | 0.47 | strike bench |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 
