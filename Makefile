@@ -5,7 +5,7 @@ CELLS := pfd pump_filter ring_vco div2_tspc counter_div bias_beta clock_buffer v
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists setup test check signoff lock-tt bands-tt clean
+.PHONY: all netlists setup test check signoff lock-tt bands-tt jitter-tt clean
 
 all: netlists build/cells.spice
 
@@ -52,6 +52,10 @@ lock-tt: all
 # Band curves at tt, as a plot
 bands-tt: all
 	$(PYTHON) benches/band_plot.py --corner tt --folder build/band_plot_tt --plot doc/plots/bands_tt.png
+
+# The jitter bench at tt outside signoff, with its phase-noise plot (about 4 CPU minutes)
+jitter-tt: all
+	$(PYTHON) benches/jitter.py --corner tt --folder build/jitter_tt --plot doc/plots/phase_noise_tt.png | tee build/jitter_tt.log
 
 clean:
 	rm -rf build

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Jitter bench: integrated jitter at 1 GHz and N = 20 from the ring's impulse sensitivity and device noise,
-the bias chain's and the pump's noise, shaped by the loop model at the lock point. The result is an estimate,
-since ngspice's devices are silent in a transient."""
+"""Jitter bench: an estimate of the integrated jitter at 1 GHz and N = 20 at the lock point."""
 
 import argparse
 import math
@@ -200,6 +198,7 @@ def main():
         path.parent.mkdir(parents=True, exist_ok=True)
         jitter.plot(path, GRID, curves, title)
 
+    note("ngspice CPU of the runs (s): " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cost.runs))
     figure("cpu_s", own_cpu(), "the whole bench, ngspice and Python")
     figure("cpu_s_per_ns", cost.seconds / cost.simulated_ns)
 

@@ -2,8 +2,8 @@ Sign-off benches
 ================
 
 signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
-``model``, ``loop`` and ``strike``. A sixth, ``logic``, runs the controller's RTL once with no corner,
-and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
+``model``, ``loop`` and ``strike``. ``jitter`` runs at tt alone, since its row names that corner only.
+``logic`` runs the controller's RTL once with no corner, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
 signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
 another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
 ``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
@@ -596,6 +596,22 @@ One run through ``signoff sim signoff/tile_pll.toml logic --corner tt`` printed 
 0`` and ``failures = 0`` (229 checks in 14 cases) and took 19 s of CPU, almost all of it in the cocotb
 cases. The pll_ctrl notes give the lock and settling times that the cases logged.
 
+jitter
+------
+
+The bench estimates the integrated jitter at the tt lock point for 1 GHz and N = 20. It finds the lock
+point with the calibration's search and a short curve of the picked band, fits the model's filter and a
+two-row pump table there, measures the ring's impulse sensitivity with 24 pairs of ±2 fC kicks in one
+transient, runs ``.noise`` of the current into a stage node held at 48 instants of the cycle, measures
+the ring's frequency against its two starving bias nodes and the noise of that combination, and runs
+``.noise`` of the current into vctrl from the pump, the filter and vc_window's inputs. The model's loop
+at the lock point shapes each source, and the bench prints ``rms_ps``, ``ring_l1mhz_dbc``,
+``ring_flicker_corner_khz``, a ``share_*_pct`` for every source class, the lock point and two checks of
+the sensitivities against the fitted Kvco. Note lines give the sensitivity by phase, the largest device
+contributors and the CPU of every run. The notes *Jitter estimate* describe the method, the figures at
+tt and what is estimated. ``make jitter-tt`` runs it outside signoff and writes the plot
+``doc/plots/phase_noise_tt.png``.
+
 vc_window
 ---------
 
@@ -744,6 +760,10 @@ The whole comes to about 362 CPU minutes against the aim of about 200 (``budget_
 ``signoff/pending``). The loop and strike benches spend most of theirs in transistor runs of the whole
 loop at 1.2 to 1.4 CPU s per simulated ns, and the vco bench's figures ran about half again above the
 same bench run alone, since the machine was full. The vc_window deck prints no ``cpu_s``.
+
+The jitter bench, added after that run, took 187 CPU seconds (3.1 minutes) in ``signoff sim
+signoff/tile_pll.toml jitter --corner tt``, about 78 s of it in the kicked ring and 60 s in the pump
+table.
 
 A later run of the vco bench with ring_vco's plate holds (``signoff sim`` one corner at a time with
 ``-j 1``, beside the loop or strike bench and other engineers' jobs) took 17.1, 12.5 and 11.5 CPU minutes

@@ -41,7 +41,10 @@ First review
      - A ring at -88 dBc/Hz at 1 MHz gave 10 to 15 ps of integrated jitter against 12 ps.
      - high
      - Ring target -92 dBc/Hz at 1 MHz with a flicker corner below 300 kHz, twice minimum length.
-     - Jitter bench, not built yet.
+     - ``jitter`` bench row ``jitter`` with ``ring_l1mhz_dbc``, ``ring_flicker_corner_khz`` and each
+       source's share; ``tests/test_jitter.py`` (white and 1/f\ :sup:`2` known answers for the
+       integrator). The estimate at tt is 27.3 ps and -78.4 dBc/Hz, and the row stands in
+       ``signoff/pending``.
    * - R4
      - A whole transistor lock takes about 100 CPU minutes a corner.
      - high
@@ -198,7 +201,9 @@ that it changed were reviewed once more. Findings L come from the built loop and
        notes credited the long starving devices with the flicker budget.
      - medium
      - Long mirror devices and corrected sizing notes (``doc/blocks/ring_vco.rst``).
-     - The jitter bench's noise contributors, not built yet.
+     - The ``jitter`` bench's contributor notes. At tt the ``vi_a`` diode and its mirror (L = 1 µm) give
+       3 % of the variance, and the ``nstarve`` diode at L = 0.5 µm (24 %) and bias_beta's ``nbias``
+       diode (41 %) lead.
    * - L6
      - Measurement tests that could not fail: a lock time accepted over 1.5 to 3.5 us, no slip or count
        case for the settling judge, no test of the ten-cycle check, a CPU log without a figure counted as

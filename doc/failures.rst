@@ -556,6 +556,10 @@ A ring that stops read as running
    of a 9 ns run gave a plausible frequency. A point whose last edge is more than 1.5 periods before
    the end of its run now raises.
 
+Sensitivity between kicks read straight
+   With linear interpolation between 12 kick phases, the rms of a sinusoidal sensitivity read 2.2 % low
+   in the test's known case. The sensitivity is now a periodic cubic spline through the kicks' points.
+
 Strike bench
 ------------
 
@@ -657,6 +661,57 @@ Upper lock point slow to recover
    after 336 ns, against 54 and 139 ns for the PMOS-drain case, so the NMOS-drain run is the bench's
    largest cost. The pump gain at the edge offset is the pump's open row (``pump_gain_ratio_min``), and
    the bandwidth at this lock point is for the model rows to judge.
+
+Jitter bench
+------------
+
+Integrated jitter above its row (four recorded attempts)
+   The jitter bench estimates 27.3 ps at tt against 12 ps (``signoff sim``, schematic). The free ring's
+   L(1 MHz) is -78.4 dBc/Hz against the plan's -92 dBc/Hz, and its flicker corner is 5.4 MHz against
+   300 kHz. The ring stages alone give -97.5 dBc/Hz. The rest is flicker noise in the chain that sets
+   every stage's current: bias_beta's ``nbias`` diode M8 (W 2 µm, L 1 µm) gives 41 % of the variance,
+   ring_vco's ``nstarve`` diode (W 6 µm, L 0.5 µm) 24 %, its fixed share 12 % and the mirror into ``vi_d``
+   6 %. Their noise moves the three stages together, so it acts as frequency noise, and with the corner
+   above the loop bandwidth the loop still passes half of its power at 1 MHz. Each attempt below changed
+   sizes in a copy of the schematics and ran the bench at tt outside signoff (``python3 benches/jitter.py
+   --corner tt``). None is kept.
+
+   #. M8, the fixed share and the pair's tails at twice W and L, so that their W/L stays: 22.2 ps, with
+      the lock point 9 mV lower. M8's variance fell by 3.9 dB for four times its area.
+   #. As the first, with the ``nstarve`` diode and its copy at L = 1 µm (W 12 µm), the ``vi_d`` diode at
+      L = 1 µm (W 16 µm) and the ``vi_a`` diode and its mirror at L = 2 µm (W 40 and 108 µm): 19.7 ps.
+      The starving devices stay at L = 0.5 µm, so their ratio to the diodes moved, and the lock point
+      rose by 17 mV with Kvco at 1609 MHz/V.
+   #. As the second, with M8, the fixed share and the tails at L = 4 µm (W 8, 12 and 22 µm) and
+      bias_beta's PMOS mirror M3 to M5 at L = 4 µm and W = 32 µm: 14.9 ps. bias_beta's current rose, so
+      1 GHz moved to band 1 at 0.839 V, where the pump gain of 100 µA at a +26 ps offset gives 3.0 MHz
+      of bandwidth, and that wider loop is part of the gain.
+   #. As the third, with the ``nstarve`` diode and its copy at L = 2 µm (W 24 µm) and the ``vi_d`` diode
+      at L = 2 µm (W 32 µm): 13.6 ps, with L(1 MHz) at -83.7 dBc/Hz, the corner at 430 kHz and 1 GHz in
+      band 1 at 0.878 V. The vco bench at tt on that copy (``signoff sim signoff/tile_pll.toml vco
+      --corner tt -j 1``) found band 1 stopped at VDD/3 after 4.9 ns, and at 125 C and 1.71 V band 0 ran
+      faster at VDD/3 than at VDD/2, so this ring fails the oscillator rows, most likely because diodes at
+      four times the starving devices' length no longer set their current at the bottom of the window.
+      The vco bench was not run on the first three attempts.
+
+   Lengthening the chain gains about 3 to 4 dB of its variance for each doubling of L, and the fourth
+   attempt already has the devices of the reference chain at 4 to 16 times their area and the ring
+   in another band. The row stays unmet with 27.3 ps on the built design and stands in
+   ``signoff/pending``. Closing it needs a bias chain designed for flicker noise rather than the present
+   one lengthened, for example diodes that carry a larger share of the stage current, or a low-pass on
+   ``nbias``, which the controller's bias wait of 160 ns does not allow for yet.
+
+Kicks placed from the target period
+   The first kicked run placed its kicks at k (5 + 1/K) periods of 1 ns. The ring ran at 1.0066 GHz there,
+   so each kick fell 3.3 % of a cycle earlier in its cycle than planned, which nearly cancelled the step
+   of 1/K, and 40 kicks covered only phases 0.44 to 0.75. The bench now measures the period and phase 0 in
+   a free run of the same deck and places the kicks from them.
+
+Shift of a kick with no charge
+   In the same trial a run of kicks with zero charge moved the output by -0.17 to +0.17 ps, a smooth
+   function of the phase, because the pulse's corners force short time steps. Against the 1 to 2 ps of a
+   2 fC kick that is up to 8 %. The kicks now come in pairs of opposite charge at one phase, and half the
+   difference of their shifts is kept.
 
 Bring-up
 --------

@@ -229,6 +229,45 @@ that stops part way would otherwise read as running. ``cputime`` adds the one ``
 every bench point's log. A log with no such line, more than one, or a value that is not a finite,
 non-negative number fails the total.
 
+Phase noise and jitter
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tilepll.jitter`` holds the jitter bench's measurement, in seconds of output timing error throughout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Function
+     - Result
+   * - ``kick_shifts``
+     - Each kick's phase in the node's cycle and its output time shift, from one least-squares fit of
+       the output's rising and falling crossings: one period, a slow quadratic drift, an offset for
+       each edge and cycle parity, and one offset for each stretch between kicks. Crossings within the
+       settling cycles after a kick are left out. Kicks outside the crossings, a stretch with fewer
+       than two crossings left, a kick before the node's first crossing and garbled edges raise.
+   * - ``pair_sensitivity``
+     - The sensitivity (s/C) from kicks in pairs of opposite charge at one phase, as half the
+       difference of the pair's shifts over the charge. A pair that does not start with the positive
+       kick or whose two kicks land more than 0.05 of a cycle apart raises.
+   * - ``Sensitivity``
+     - A periodic cubic spline through the pairs' points, with its mean and rms over the cycle.
+   * - ``stage_rates``
+     - Each device's white rate, mean(h\ :sup:`2` S), and flicker rate, mean(h √S)\ :sup:`2`, from
+       noise held at instants spread evenly over one cycle.
+   * - ``frequency_sensitivities``
+     - df/dv for two nodes from a base run and two runs that each moved both nodes.
+   * - ``read_raw``, ``device_noise``
+     - An ngspice ASCII rawfile of real vectors, and each device's white and flicker power from a
+       noise plot's root densities. A device's vectors are grouped under the project's instance
+       (``onoise_r.xbias.xr1.x0.rbody`` belongs to ``xbias.xr1``).
+   * - ``transfers``, ``integrate``, ``rms_jitter``
+     - |1 / (1 + L)|\ :sup:`2` and |L / (1 + L)|\ :sup:`2` of the model's open loop, and the integral
+       of a density as a power law between grid points.
+   * - ``flicker_corner``
+     - Where a flicker part falls to the white part, by a log-log crossing. No crossing, or more than
+       one, raises.
+
 Tests
 -----
 
@@ -308,6 +347,33 @@ orders. Missing, empty, truncated and garbled inputs must raise.
    * - ``band_near_edge``
      - The band nearest inside each window edge in both code directions and with the codes shuffled
        against frequency. No band that fits raises.
+   * - ``integrate``, ``rms_jitter``
+     - A white density gives its level times 25 MHz less 10 kHz and 4 · 10\ :sup:`-18` / f\ :sup:`2`
+       gives 4 · 10\ :sup:`-18` (1/10 kHz - 1/25 MHz), both to 10\ :sup:`-9`, also with band edges
+       between grid points. A flat -100 dBc/Hz at 1 GHz gives √(2 · 10\ :sup:`-10` · 24.99 MHz) / 2π GHz.
+       A band outside the grid, NaN, zero, falling frequencies and a short density raise.
+   * - ``transfers``
+     - At 1 kHz the ring's transfer is 1/|L|\ :sup:`2` with L = I\ :sub:`P` K\ :sub:`VCO` /
+       (N C\ :sub:`total` s\ :sup:`2`) within 1 % and the reference's is 1, at 1 GHz the ring's is 1 and
+       the reference's |I\ :sub:`P` K\ :sub:`VCO` / (N C2 s\ :sup:`2`)|\ :sup:`2` within 1 %.
+   * - ``kick_shifts``, ``pair_sensitivity``
+     - A clock whose phase moves at 12 pairs of ±2 fC kicks by h = 0.8 sin 2πφ + 0.1 ps/fC, with odd
+       cycles 3 ps late and a step artefact of 0.15 ps cos 2πφ for either sign, gives h within
+       10 s/C with its sign, its mean within 2 % and its rms within 1 %. One sign alone is 50 s/C off,
+       and phases read from the node's falling edge are 1000 s/C off. Swapped charges, kicks beyond
+       the run, too long a settling, a NaN crossing and too few crossings raise.
+   * - ``stage_rates``, ``kvco_from_sensitivity``
+     - A constant h = 2 ps/fC on white noise gives h\ :sup:`2` S. A sinusoidal h with flicker
+       only in the first half of the cycle gives (√S 10\ :sup:`3` / π)\ :sup:`2` within 1 %, and over the
+       whole cycle nearly nothing. Uneven instants, mismatched devices, negative noise and too few
+       instants raise. h = -500 s/C and +1 mA/V give +1.5 GHz/V.
+   * - ``read_raw``, ``device_noise``
+     - A rawfile written in ngspice's layout gives each device's white and flicker power, a resistor's
+       body and heads added, and a wrong point count, a complex plot, a missing file or a word in
+       place of a number raises.
+   * - ``kind``, ``pump_average``
+     - Stage, chain, bias, pump, R2, window and bench devices get their classes and an unknown one
+       raises. Duties of 2 % and 1 % weight the three pump states, and duties over one period raise.
    * - ``run_tuning``, ``cputime``
      - A ring at 1.25 GHz reads as 1.25 GHz, and the same ring stopped at 6 ns of a 9 ns run raises.
        A log without a ``cpu_s`` line, with two, or with a garbled, NaN or negative value fails.
@@ -323,4 +389,9 @@ to the loop, strike, oscillator-run and CPU code and to the lock-time print (a d
 lock time, a lock time for an unlocked loop, swapped signs in the ten-cycle check and in the start
 correction, a fitted instead of a fixed period, single edges in place of period means, a drift left
 out of the quiet test, the wrong half-peak factor, a missing check of the ring's end or of the CPU
-line) was applied in the same way, and every one made the tests fail.
+line) was applied in the same way, and every one made the tests fail. So did each of 15 edits to the
+jitter measurement: a missing factor of 2 in either dBc conversion, the trapezoid rule in place of the
+power law, the two transfers swapped, the kicks' shifts or the Kvco check with the wrong sign, one kick
+of a pair alone, the mean of h\ :sup:`2` for flicker or of h for white noise, root densities taken as
+power, the pump's gain over the period inverted, the parity classes left out, phases half a cycle off,
+the pump's duties swapped and the corner at a fixed share between points.

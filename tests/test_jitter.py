@@ -17,25 +17,25 @@ BAND = (10e3, 25e6)
 # Integration
 
 def test_white_density_integrates_to_its_width():
-    assert jitter.integrate(GRID, numpy.full(GRID.size, 3e-30), *BAND) == pytest.approx(3e-30 * (25e6 - 10e3), rel=1e-9)
+    assert jitter.integrate(GRID, numpy.full(GRID.size, 3e-30), *BAND) == pytest.approx(3e-30 * (25e6 - 10e3), rel=1e-9, abs=0)
 
 
 def test_one_over_f_squared_integrates_in_closed_form():
     density = 4e-18 / GRID ** 2
     expected = 4e-18 * (1 / 10e3 - 1 / 25e6)
-    assert jitter.integrate(GRID, density, *BAND) == pytest.approx(expected, rel=1e-9)
+    assert jitter.integrate(GRID, density, *BAND) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_band_edges_between_grid_points_and_sub_band():
     density = 1e-20 / GRID
-    assert jitter.integrate(GRID, density, 12345.0, 2e6) == pytest.approx(1e-20 * math.log(2e6 / 12345.0), rel=1e-9)
+    assert jitter.integrate(GRID, density, 12345.0, 2e6) == pytest.approx(1e-20 * math.log(2e6 / 12345.0), rel=1e-9, abs=0)
 
 
 def test_flat_phase_noise_gives_its_rms_jitter():
     timing = jitter.timing_from_phase_noise(numpy.full(GRID.size, -100.0), 1e9)
     expected = math.sqrt(2 * 1e-10 * (25e6 - 10e3)) / (2 * math.pi * 1e9)
-    assert jitter.rms_jitter(GRID, timing) == pytest.approx(expected, rel=1e-9)
-    assert jitter.phase_noise_dbc(timing, 1e9) == pytest.approx(numpy.full(GRID.size, -100.0))
+    assert jitter.rms_jitter(GRID, timing) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert jitter.phase_noise_dbc(timing, 1e9) == pytest.approx(numpy.full(GRID.size, -100.0), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("change", ["outside", "nan", "zero", "order", "shape"])
@@ -59,13 +59,13 @@ def test_loglog_continues_a_power_law_beyond_its_points():
     known = numpy.array([1e3, 1e4, 1e5])
     values = 5e-12 / known ** 0.9
     found = jitter.loglog([100.0, 3e4, 1e7], known, values)
-    assert found == pytest.approx(5e-12 / numpy.array([100.0, 3e4, 1e7]) ** 0.9, rel=1e-9)
+    assert found == pytest.approx(5e-12 / numpy.array([100.0, 3e4, 1e7]) ** 0.9, rel=1e-9, abs=0)
 
 
 def test_flicker_corner_of_one_over_f():
     white = numpy.full(GRID.size, 2e-20)
     flicker = 2e-20 * 3e5 / GRID
-    assert jitter.flicker_corner(GRID, white, flicker) == pytest.approx(3e5, rel=1e-6)
+    assert jitter.flicker_corner(GRID, white, flicker) == pytest.approx(3e5, rel=1e-6, abs=0)
     with pytest.raises(MeasurementError):
         jitter.flicker_corner(GRID, white, flicker * 1e-6)
 
@@ -82,14 +82,14 @@ def test_ring_noise_is_high_passed_and_reference_low_passed():
     # well inside the loop the open loop is Ip Kvco / (N Ctotal s^2), far outside Ip Kvco / (N C2 s^2)
     inside = gain / (loop_filter.total * (2 * math.pi * 1e3) ** 2)
     outside = gain / (loop_filter.c2 * (2 * math.pi * 1e9) ** 2)
-    assert high[0] == pytest.approx(1 / inside ** 2, rel=0.01)
+    assert high[0] == pytest.approx(1 / inside ** 2, rel=0.01, abs=0)
     assert low[0] == pytest.approx(1.0, abs=1e-5)
     assert high[1] == pytest.approx(1.0, abs=1e-3)
-    assert low[1] == pytest.approx(outside ** 2, rel=0.01)
+    assert low[1] == pytest.approx(outside ** 2, rel=0.01, abs=0)
 
 
 def test_pump_current_as_detector_error():
-    assert jitter.timing_from_current(4e-24, 20e-9, 50e-6) == pytest.approx(4e-24 * (20e-9 / 50e-6) ** 2)
+    assert jitter.timing_from_current(4e-24, 20e-9, 50e-6) == pytest.approx(4e-24 * (20e-9 / 50e-6) ** 2, rel=1e-9, abs=0)
 
 
 # Impulse sensitivity from kicks
@@ -128,14 +128,14 @@ def test_paired_kicks_recover_the_sensitivity_with_its_sign():
     kicks = jitter.kick_plan(0.2e-9 - 0.3e-9 + 5e-9, 1e-9, phases, 5, 2e-15)
     rises, falls, node = kicked_crossings(kicks)
     found, shifts, period, residual = jitter.kick_shifts(rises, falls, node, kicks, 2.0, 1e-9)
-    assert period == pytest.approx(1e-9, rel=1e-6)
+    assert period == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert residual < 1e-15
     sensitivity = jitter.pair_sensitivity(found, shifts, kicks)
     assert sensitivity.phases == pytest.approx(numpy.sort(phases), abs=0.01)
     assert sensitivity.values == pytest.approx(true_sensitivity(sensitivity.phases), abs=10.0)
     assert sensitivity(0.25) > 700 and sensitivity(0.75) < -600
-    assert sensitivity.mean() == pytest.approx(100.0, rel=0.02)
-    assert sensitivity.rms() == pytest.approx(math.sqrt(0.8e3 ** 2 / 2 + 100.0 ** 2), rel=0.01)
+    assert sensitivity.mean() == pytest.approx(100.0, rel=0.02, abs=0)
+    assert sensitivity.rms() == pytest.approx(math.sqrt(0.8e3 ** 2 / 2 + 100.0 ** 2), rel=0.01, abs=0)
 
     # one sign alone carries the artefact
     alone = shifts[0::2] / 2e-15
@@ -198,8 +198,8 @@ def test_white_noise_adds_as_the_mean_square():
     white = [{"a": 1e-22} for _ in PHASES]
     flicker = [{"a": numpy.zeros(3)} for _ in PHASES]
     rates = jitter.stage_rates(sensitivity, PHASES, white, flicker)
-    assert rates["a"][0] == pytest.approx(4e6 * 1e-22, rel=1e-12)
-    assert rates["a"][1] == pytest.approx(numpy.zeros(3))
+    assert rates["a"][0] == pytest.approx(4e6 * 1e-22, rel=1e-12, abs=0)
+    assert rates["a"][1] == pytest.approx(numpy.zeros(3), rel=1e-9, abs=0)
 
 
 def test_flicker_follows_the_mean_of_the_sensitivity_where_the_device_conducts():
@@ -210,7 +210,7 @@ def test_flicker_follows_the_mean_of_the_sensitivity_where_the_device_conducts()
     flicker = [{"up": slow * (phase < 0.5), "both": slow} for phase in PHASES]
     white = [{"up": 0.0, "both": 0.0} for _ in PHASES]
     rates = jitter.stage_rates(sensitivity, PHASES, white, flicker)
-    assert rates["up"][1] == pytest.approx(slow * (1e3 / math.pi) ** 2, rel=0.01)
+    assert rates["up"][1] == pytest.approx(slow * (1e3 / math.pi) ** 2, rel=0.01, abs=0)
     assert numpy.all(rates["both"][1] < 1e-6 * rates["up"][1])
 
 
@@ -236,7 +236,7 @@ def test_kvco_from_sensitivity_has_the_right_sign():
     # charge into a node makes the edges early (h < 0), and more vctrl pushes more charge, so the ring speeds up
     sensitivity = jitter.Sensitivity(numpy.arange(4) / 4, numpy.full(4, -500.0))
     kvco = jitter.kvco_from_sensitivity(sensitivity, PHASES, numpy.full(PHASES.size, 1e-3), 1e9)
-    assert kvco == pytest.approx(3 * 1e9 * 500.0 * 1e-3)
+    assert kvco == pytest.approx(3 * 1e9 * 500.0 * 1e-3, rel=1e-9, abs=0)
 
 
 def test_frequency_sensitivities_from_coupled_runs():
@@ -246,7 +246,7 @@ def test_frequency_sensitivities_from_coupled_runs():
         return (1e9 + slopes[0] * (first - 1.0) + slopes[1] * (second - 0.75), first, second)
 
     found = jitter.frequency_sensitivities(run(1.0, 0.75), [run(1.004, 0.747), run(0.9995, 0.756)])
-    assert found == pytest.approx(slopes, rel=1e-9)
+    assert found == pytest.approx(slopes, rel=1e-9, abs=0)
     with pytest.raises(MeasurementError):
         jitter.frequency_sensitivities(run(1.0, 0.75), [run(1.004, 0.747), run(1.008, 0.744)])
 
@@ -287,15 +287,15 @@ def write_raw(path, vectors=VECTORS, flags="real"):
 
 def test_rawfile_devices_split_white_and_flicker(tmp_path):
     raw = jitter.read_raw(write_raw(tmp_path / "held.raw"))
-    assert raw["frequency"] == pytest.approx([1e3, 1e6])
+    assert raw["frequency"] == pytest.approx([1e3, 1e6], rel=1e-9, abs=0)
     devices = jitter.device_noise(raw)
     assert sorted(devices) == ["xbias.xr0", "xbias.xr1", "xring.xminv_n1"]
     white, flicker = devices["xring.xminv_n1"]
-    assert flicker == pytest.approx([16e-20, 16e-24])
-    assert white == pytest.approx([25e-20 - 16e-20, 25e-22 - 16e-24])
+    assert flicker == pytest.approx([16e-20, 16e-24], rel=1e-9, abs=0)
+    assert white == pytest.approx([25e-20 - 16e-20, 25e-22 - 16e-24], rel=1e-9, abs=0)
     # the resistor's body and heads add up as one device
-    assert devices["xbias.xr1"][0] == pytest.approx([5e-22, 5e-22])
-    assert devices["xbias.xr0"][1] == pytest.approx([0.0, 0.0])
+    assert devices["xbias.xr1"][0] == pytest.approx([5e-22, 5e-22], rel=1e-9, abs=0)
+    assert devices["xbias.xr0"][1] == pytest.approx([0.0, 0.0], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("change", ["count", "flags", "missing", "text"])
@@ -347,6 +347,11 @@ def test_unknown_device_has_no_class():
 
 def test_pump_average_weights_the_states_by_duty():
     noise = jitter_runs.PumpNoise(numpy.array([1e3]), {"idle": {"a": 1.0}, "up": {"a": 11.0}, "dn": {"a": 101.0}}, {})
-    assert jitter_runs.pump_average(noise, 0.02, 0.01)["a"] == pytest.approx(0.97 + 0.22 + 1.01)
+    assert jitter_runs.pump_average(noise, 0.02, 0.01)["a"] == pytest.approx(0.97 + 0.22 + 1.01, rel=1e-9, abs=0)
     with pytest.raises(MeasurementError):
         jitter_runs.pump_average(noise, 0.7, 0.4)
+
+
+def test_sensitivity_needs_four_phases():
+    with pytest.raises(MeasurementError):
+        jitter.Sensitivity(numpy.array([0.1, 0.4, 0.7]), numpy.array([1.0, 2.0, 3.0]))(0.5)

@@ -1,6 +1,5 @@
-"""Phase noise and integrated jitter of the loop from the ring's impulse sensitivity, device noise and the
-loop model, after Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", IEEE JSSC,
-1998. Everything is kept as the output's timing error in seconds."""
+"""Phase noise and jitter from impulse sensitivity and device noise, after Hajimiri and Lee, "A General Theory
+of Phase Noise in Electrical Oscillators", IEEE JSSC, 1998."""
 
 import math
 import re
@@ -405,7 +404,7 @@ def plot(path, frequencies, curves, title):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(7.5, 4.8))
+    figure, axes = pyplot.subplots(figsize=(9.5, 4.8))
     for label, values, style in curves:
         axes.semilogx(frequencies, values, style, label=label, linewidth=1.4)
     for edge in BAND:
@@ -416,7 +415,7 @@ def plot(path, frequencies, curves, title):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", color="0.9")
-    axes.legend(fontsize=8, loc="lower left")
+    axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     pyplot.close(figure)

@@ -1,5 +1,4 @@
-"""Simulations of the jitter bench: the lock point, the ring's charge kicks and held instants, the bias chain's
-frequency sensitivity and the pump's and filter's noise into vctrl."""
+"""Simulations of the jitter bench."""
 
 import re
 import types
@@ -44,6 +43,7 @@ CHAIN_NODES = ("xring.nstarve", "xring.vi_d")
 STAGE = re.compile(r"^xring\.xm(inv|starve|series|hold|band|tap|copy)_?[a-z]*\d")
 BENCH = re.compile(r"^(xdrive_|v|h|e|i)")
 
+# pump table rows either side of the first lock estimate
 PUMP_ROWS = 0.06
 
 

@@ -212,3 +212,9 @@ The resistor crossings span 14.9 µA (ff high R at 125 °C) to 29.8 µA (ss low 
 the spread of the three corners. In both crossings the transistor corner works against the current's
 effect on the ring, since slow stages get more current and fast stages less. Whether the band range
 covers the ring at those two extremes is for ring_vco's bench, which this block's runs do not show.
+
+The output diode M8 is the largest single source of jitter in the loop: its flicker noise moves
+``nbias``, which the ring's fixed share and pair tails copy into every stage's current, and it gives 41 %
+of the integrated variance at tt (Jitter estimate). Twice its W and L, with the ring's copies scaled
+alike, lowered its variance by 3.9 dB (Design failures, Jitter bench), but that change is
+not built.

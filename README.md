@@ -28,7 +28,8 @@ This release holds the whole loop at transistor level with the repaired pump (ti
 two of the ten held off in the slow bands 8 to 15, where the ring's Kvco/f is highest) and ring
 (degenerated V-to-I, bias current that falls when hot, off bank plates held to their stage nodes), the
 window comparators vc_window, the controller pll_ctrl in SystemVerilog (its preset waits for vctrl to
-enter the window after a power-up), and the loop model with its benches. The jitter bench, the layout,
+enter the window after a power-up), the loop model with its benches, and the jitter bench, which
+estimates the integrated jitter from the ring's impulse sensitivity and its devices' noise. The layout,
 the flow and the register-driven sequence follow.
 
 ## Results
@@ -36,7 +37,8 @@ the flow and the register-driven sequence follow.
 All figures are from the transistor schematics with estimated wire loads (nothing is extracted yet) or
 from the loop model fitted to them. They come from one `.ci/run` of this design on a clean clone
 (2026-12-21), except the window rows, which come from a run of the vc_window bench alone
-(`doc/blocks/vc_window.rst`).
+(`doc/blocks/vc_window.rst`), and the jitter row, which comes from a run of the jitter bench alone at tt
+(Jitter estimate, Results at tt).
 Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low).
 Rows marked "own" are the project's own; the rest are the specification's.
 
@@ -58,6 +60,7 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run |
 | Lock time (stretch) | none | 1.60 us | 1.64 us | 1.04 us | loop bench, co-simulated settling run |
 | Power at 1 GHz into 0.5 pF | at most 14 mW | 6.94 | (5.60) | (8.12) | loop bench, transistor run |
+| Integrated jitter, 10 kHz to 25 MHz at 1 GHz | at most 12 ps | **27.3** | | | jitter bench, estimate shaped by the model's loop |
 | Model against transistors, 2 ns step | at most 20 % | 4.7 | 11.9 | 2.1 | loop bench, transistor run and model |
 | Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.09 to 3.09 | 2.07 to 3.01 | **1.89 to 4.15** | model bench |
 | Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.62 to 3.51 | **0.91 to 2.55** | 1.80 to 3.57 | model bench |
@@ -76,20 +79,27 @@ ring's Kvco/f is highest in the slow bands when cold. The pump's gain step in ba
 bandwidth at N = 10 within its row, but at ss band 0's own loop gain spans nearly 3:1 over the
 temperatures it holds, so the bandwidth at N = 20 stays below 1.2 MHz there after three recorded
 attempts (doc/failures.rst, model). Power is stated at tt only; the other corners are in parentheses.
-Jitter, the layout, the flow and the register-driven sequence are not built yet and stand there too.
+The jitter estimate misses by more than twice its row: flicker noise in the bias chain that sets every
+ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share) gives the free
+ring -78.4 dBc/Hz at 1 MHz against the plan's -92, and four recorded attempts with longer devices did
+not reach 12 ps (Design failures, Jitter bench). The layout, the flow and the register-driven sequence
+are not built yet and stand there too.
 
 ![Band curves at tt](doc/plots/bands_tt.png)
 
 ![Whole transistor lock at tt](doc/plots/lock_transient_tt.png)
 
+![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
+
 ## Commands
 
-Both commands do all the set-up on a fresh machine (Debian and PyPI packages, from `make setup`).
+Each command does all the set-up on a fresh machine (Debian and PyPI packages, from `make setup`).
 
 | Purpose | Command |
 |---|---|
 | Main job: the whole loop on transistors at tt, from preset until lock, with its plot | `make setup lock-tt` |
 | Tests, exactly as CI runs them | `make setup check` |
+| Jitter estimate at tt with its phase-noise plot | `make setup jitter-tt` |
 
 `make check` builds the netlists from the schematics, runs the pytest suite, prints `signoff/pending`,
 and runs `signoff run` on each configuration in `signoff/`, then prints the benches' CPU time.
