@@ -25,7 +25,7 @@ LABELS = {
     "ring_stage": "ring stages",
     "ring_chain": "ring V-to-I and mirrors",
     "bias": "bias_beta",
-    "pump": "pump and detector",
+    "pump": "pump, filter switches and detector",
     "r2": "R2",
     "window": "vc_window inputs",
     "reference": "reference floor",
@@ -129,7 +129,6 @@ def main():
         slow = sum(parts[1] for parts in vco.values())
         free_dbc = jitter.phase_noise_dbc(free, TARGET_HZ)
         l1mhz = float(jitter.phase_noise_dbc(jitter.loglog([1e6], GRID, free), TARGET_HZ)[0])
-        corner_hz = jitter.flicker_corner(GRID, white, slow)
         isf_kvco = jitter.kvco_from_sensitivity(kicked.sensitivity, cycle.phases, held.slopes, TARGET_HZ, STAGES)
     except (sim.SimulationError, measure.MeasurementError, model.ModelError) as error:
         sys.exit(f"jitter bench failed: {error}")
@@ -160,7 +159,10 @@ def main():
          f"ring at {chain.frequency / 1e6:.1f} MHz")
     free_run = "the free-running ring with its bias at the lock point, vctrl quiet: " + ESTIMATE
     figure("ring_l1mhz_dbc", l1mhz, free_run)
-    figure("ring_flicker_corner_khz", corner_hz / 1e3, free_run)
+    try:
+        figure("ring_flicker_corner_khz", jitter.flicker_corner(GRID, white, slow) / 1e3, free_run)
+    except measure.MeasurementError as error:
+        note(f"ring_flicker_corner_khz not printed: {error}")
     for name in ("ring_stage", "ring_chain", "bias"):
         own = float(jitter.phase_noise_dbc(jitter.loglog([1e6], GRID, sum(vco[name])), TARGET_HZ)[0])
         note(f"free-running L(1 MHz) from {LABELS[name]} alone: {own:.1f} dBc/Hz")

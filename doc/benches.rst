@@ -761,9 +761,8 @@ The whole comes to about 362 CPU minutes against the aim of about 200 (``budget_
 loop at 1.2 to 1.4 CPU s per simulated ns, and the vco bench's figures ran about half again above the
 same bench run alone, since the machine was full. The vc_window deck prints no ``cpu_s``.
 
-The jitter bench, added after that run, took 187 CPU seconds (3.1 minutes) in ``signoff sim
-signoff/tile_pll.toml jitter --corner tt``, about 78 s of it in the kicked ring and 60 s in the pump
-table.
+The jitter bench, added after that run, took 173 CPU seconds (2.9 minutes) in ``signoff sim
+signoff/tile_pll.toml jitter --corner tt``, 66 s of it in the pump table and 64 s in the kicked ring.
 
 A later run of the vco bench with ring_vco's plate holds (``signoff sim`` one corner at a time with
 ``-j 1``, beside the loop or strike bench and other engineers' jobs) took 17.1, 12.5 and 11.5 CPU minutes

@@ -10,7 +10,7 @@ Electrical Oscillators", IEEE JSSC, 1998, kept in seconds of output timing error
 
 At tt the estimate is 27.3 ps, so the row is missed. Almost all of it is flicker noise in the bias chain
 that sets every ring stage's current, and the ring stages themselves add about 1 %. Four attempts at
-the chain's device sizes are recorded in the design failures (jitter).
+the chain's device sizes are recorded (Design failures, Jitter bench).
 
 Lock point
 ----------
@@ -145,7 +145,7 @@ ring stages                                    1.3
 R2                                             0.29
 reference floor                                0.009
 vc_window's inputs                             0.005
-pump legs, delay cells and detector            0.001
+pump, filter switches and detector             0.001
 =============================================  =========
 
 The largest single devices are bias_beta's ``nbias`` diode M8 (NMOS W = 2 µm, L = 1 µm, 41 %),
@@ -173,7 +173,7 @@ What is estimated
 CPU time
 --------
 
-The bench took 187 CPU seconds under ``signoff sim`` at tt, with other simulations on the machine. The
-kicked ring (about 260 ns at 200 steps a cycle) took 78 s of it and the two-row pump table 60 s. The band
-search and the curve took 24 s, the 48 held instants 8 s, and the free run, the chain's runs, the filter
-fit and the pump's noise 15 s together.
+The bench took 173 CPU seconds under ``signoff sim`` at tt, with other simulations on the machine. The
+two-row pump table took 66 s of it and the kicked ring (about 260 ns at 200 steps a cycle) 64 s. The band
+search, the curve and the secant took 18 s, the 48 held instants 7 s, and the free run, the chain's runs,
+the filter fit and the pump's noise 14 s together. The bench prints each run's CPU in a note.
