@@ -25,7 +25,7 @@ LABELS = {
     "ring_stage": "ring stages",
     "ring_chain": "ring V-to-I and mirrors",
     "bias": "bias_beta",
-    "pump": "pump, filter switches and detector",
+    "pump": "pump legs and filter switches",
     "r2": "R2",
     "window": "vc_window inputs",
     "reference": "reference floor",

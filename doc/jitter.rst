@@ -33,7 +33,7 @@ which is phase 0 of the cycle from here on.
 
 The kicked run is the same deck with a current source into ``xring.s1``. It holds 24 pairs of kicks, a
 trapezoid of 10 ps with 2 ps edges carrying +2 fC and, five cycles later at the same phase, one carrying
--2 fC. 2 fC is about 1 % of a stage node's charge swing. The pairs' phases are spread evenly over the
+-2 fC. 2 fC is about 1 % of a stage node's charge swing (by hand, about 150 fF over 1.6 V). The pairs' phases are spread evenly over the
 cycle. The rising and falling crossings of ``ring_out`` from 7 ns on are fitted by least squares with one
 period, a slow quadratic drift, an offset for each edge and cycle parity, and one offset for every
 stretch between kicks. Crossings within two cycles after a kick are left out. A kick's time shift is the
@@ -63,7 +63,8 @@ the rest, read at 1 MHz.
 For the devices that drive or load node 1 (inverters, starving devices, the enable device, band bank,
 plate holds, taps and the loads on ``ring_out``) the output's timing rate has the power density
 
-   S\ :sub:`white` = mean( h(φ)\ :sup:`2` S\ :sub:`w`\ (φ) ),
+   S\ :sub:`white` = mean( h(φ)\ :sup:`2` S\ :sub:`w`\ (φ) )
+
    S\ :sub:`flicker`\ (f) = ( mean( h(φ) √S\ :sub:`1/f`\ (φ, f) ) )\ :sup:`2`
 
 over the 48 instants, which is Hajimiri and Lee's Γ\ :sub:`rms` and Γ\ :sub:`dc` with the noise
@@ -109,8 +110,8 @@ Loop and integration
 --------------------
 
 With the model's open loop L(s) = I\ :sub:`P` Z(s) K\ :sub:`VCO` / (N s) at the lock point, the ring's
-and the bias chain's timing noise pass through |1 / (1 + L)|\ :sup:`2`, and the detector errors of the
-reference, pump, filter and window through |L / (1 + L)|\ :sup:`2`. The sum is integrated from 10 kHz to
+and the bias chain's timing noise pass through \|1 / (1 + L)\|\ :sup:`2`, and the detector errors of the
+reference, pump, filter and window through \|L / (1 + L)\|\ :sup:`2`. The sum is integrated from 10 kHz to
 25 MHz as a power law between grid points (361 points from 100 Hz to 100 MHz), which is exact for white
 and 1/f\ :sup:`n` densities. Phase noise is L(f) = (2π f\ :sub:`0`)\ :sup:`2` S\ :sub:`t`\ (f) / 2.
 
@@ -145,7 +146,7 @@ ring stages                                    1.3
 R2                                             0.29
 reference floor                                0.009
 vc_window's inputs                             0.005
-pump, filter switches and detector             0.001
+pump legs, delay cells and filter switches     0.001
 =============================================  =========
 
 The largest single devices are bias_beta's ``nbias`` diode M8 (NMOS W = 2 µm, L = 1 µm, 41 %),
@@ -165,8 +166,9 @@ What is estimated
 - The three stages are taken as alike, and the stage nodes' loads as equal.
 - The bias chain acts as frequency noise. Its white noise near the harmonics of 1 GHz, which the bias
   nodes' gate capacitance filters, is left out.
-- The detector's own devices, div2_tspc, counter_div and clock_buffer add no noise here, and the reference
-  is a stated floor.
+- The detector's and counter_div's devices add no noise here, div2_tspc and clock_buffer only what
+  reaches stage node 1, and clock_buffer's own jitter at the tile clock is not counted. The reference is a
+  stated floor.
 - The loop is the model's continuous small-signal loop, without the detector's sampling.
 - The devices' flicker noise is the kit's model as it is.
 

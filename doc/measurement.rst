@@ -262,7 +262,7 @@ Phase noise and jitter
        noise plot's root densities. A device's vectors are grouped under the project's instance
        (``onoise_r.xbias.xr1.x0.rbody`` belongs to ``xbias.xr1``).
    * - ``transfers``, ``integrate``, ``rms_jitter``
-     - |1 / (1 + L)|\ :sup:`2` and |L / (1 + L)|\ :sup:`2` of the model's open loop, and the integral
+     - \|1 / (1 + L)\|\ :sup:`2` and \|L / (1 + L)\|\ :sup:`2` of the model's open loop, and the integral
        of a density as a power law between grid points.
    * - ``flicker_corner``
      - Where a flicker part falls to the white part, by a log-log crossing. No crossing, or more than
@@ -353,9 +353,9 @@ orders. Missing, empty, truncated and garbled inputs must raise.
        between grid points. A flat -100 dBc/Hz at 1 GHz gives √(2 · 10\ :sup:`-10` · 24.99 MHz) / 2π GHz.
        A band outside the grid, NaN, zero, falling frequencies and a short density raise.
    * - ``transfers``
-     - At 1 kHz the ring's transfer is 1/|L|\ :sup:`2` with L = I\ :sub:`P` K\ :sub:`VCO` /
+     - At 1 kHz the ring's transfer is 1/\|L\|\ :sup:`2` with L = I\ :sub:`P` K\ :sub:`VCO` /
        (N C\ :sub:`total` s\ :sup:`2`) within 1 % and the reference's is 1, at 1 GHz the ring's is 1 and
-       the reference's |I\ :sub:`P` K\ :sub:`VCO` / (N C2 s\ :sup:`2`)|\ :sup:`2` within 1 %.
+       the reference's \|I\ :sub:`P` K\ :sub:`VCO` / (N C2 s\ :sup:`2`)\|\ :sup:`2` within 1 %.
    * - ``kick_shifts``, ``pair_sensitivity``
      - A clock whose phase moves at 12 pairs of ±2 fC kicks by h = 0.8 sin 2πφ + 0.1 ps/fC, with odd
        cycles 3 ps late and a step artefact of 0.15 ps cos 2πφ for either sign, gives h within
