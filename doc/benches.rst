@@ -2,8 +2,8 @@ Sign-off benches
 ================
 
 signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
-``model``, ``loop`` and ``strike``. A sixth, ``logic``, runs the controller's RTL once with no corner,
-and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
+``model``, ``loop`` and ``strike``. ``jitter`` runs at tt alone, since its row names that corner only.
+``logic`` runs the controller's RTL once with no corner, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
 signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
 another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
 ``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
@@ -596,6 +596,22 @@ One run through ``signoff sim signoff/tile_pll.toml logic --corner tt`` printed 
 0`` and ``failures = 0`` (229 checks in 14 cases) and took 19 s of CPU, almost all of it in the cocotb
 cases. The pll_ctrl notes give the lock and settling times that the cases logged.
 
+jitter
+------
+
+The bench estimates the integrated jitter at the tt lock point for 1 GHz and N = 20. It finds the lock
+point with the calibration's search and a short curve of the picked band, fits the model's filter and a
+two-row pump table there, measures the ring's impulse sensitivity with 24 pairs of ±2 fC kicks in one
+transient, runs ``.noise`` of the current into a stage node held at 48 instants of the cycle, measures
+the ring's frequency against its two starving bias nodes and the noise of that combination, and runs
+``.noise`` of the current into vctrl from the pump, the filter and vc_window's inputs. The model's loop
+at the lock point shapes each source, and the bench prints ``rms_ps``, ``ring_l1mhz_dbc``,
+``ring_flicker_corner_khz``, a ``share_*_pct`` for every source class, the lock point and two checks of
+the sensitivities against the fitted Kvco. Note lines give the sensitivity by phase, the largest device
+contributors and the CPU of every run. The notes *Jitter estimate* describe the method, the figures at
+tt and what is estimated. ``make jitter-tt`` runs it outside signoff and writes the plot
+``doc/plots/phase_noise_tt.png``.
+
 vc_window
 ---------
 
@@ -749,3 +765,6 @@ The same benches read about 362 CPU minutes in an earlier clean-clone run of thi
 the pump step and the plate holds, when five to seven other simulations filled the machine beside it.
 A bench's CPU minutes differed by up to 2.3 times between the two runs (vco 62.8 against 26.8), though
 the later design simulates more, so these figures compare only between runs under a similar load.
+
+The jitter bench, added after that run, took 173 CPU seconds (2.9 minutes) in ``signoff sim
+signoff/tile_pll.toml jitter --corner tt``, 66 s of it in the pump table and 64 s in the kicked ring.
