@@ -10,18 +10,18 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tilepll import decks, measure, pump  # noqa: E402
-from tilepll.report import figure  # noqa: E402
+from tilepll.report import figure, note  # noqa: E402
 
 TUNED = "the oscillator runs (transistors, schematic)"
 CHARGE = "the charge runs of detector, pump and filter (transistors, schematic)"
 
 
-def small_signal_figures(folder, vdd, cost):
+def small_signal_figures(folder, vdd, cost, filter_values):
     """Gains, dead zone and switch gap at VDD/3, VDD/2 and 2VDD/3 and the gain step at VDD/2, and the
     first estimate of the offset and the slope at any lock point from them."""
     gains = {}
     for name, share in (("low", 1 / 3), ("mid", 1 / 2), ("high", 2 / 3)):
-        gain = pump.small_signal(folder, vdd * share, cost)
+        gain = pump.small_signal(folder, vdd * share, cost, filter_values)
         gains[name] = gain
         run = f"{CHARGE} at vctrl = {gain.vctrl:.3f} V"
         figure(f"offset_{name}_ps", gain.offset * 1e12, run)
@@ -37,7 +37,7 @@ def small_signal_figures(folder, vdd, cost):
     figure("switch_gap_ps", min(gain.switch_gap for gain in gains.values()) * 1e12,
            f"{CHARGE}, gain points at all three vctrl, end of each leg's early pulse to the start of its late one")
 
-    step = pump.gain_step(folder, middle, cost)
+    step = pump.gain_step(folder, middle, cost, filter_values)
     figure("gain_step", step, f"{CHARGE} at vctrl = {middle.vctrl:.3f} V, band3 high over band3 low, "
                                "feedback 20 ps either side of the band3-low offset")
 
@@ -57,6 +57,12 @@ def main():
     vdd = decks.vdd()
     sample = pump.sample_run()
 
+    # C1 and C2 at the corner, for the charge that the filter's voltages give
+    filter_values = pump.filter_values(folder, cost)
+    blocks = "the impedance at vctrl of the idle detector, pump and filter (transistors, schematic)"
+    figure("c1_pf", filter_values.c1 * 1e12, blocks)
+    figure("c2_pf", filter_values.c2 * 1e12, blocks)
+
     # lock points and oscillator gain
     points = pump.lock_points(folder, cost)
     for point in points:
@@ -71,31 +77,74 @@ def main():
         for point in points:
             if (point.band, point.vctrl) not in swept:
                 swept[point.band, point.vctrl] = pump.swept_offset(folder, point.vctrl, cost, f"sweep_{point.name}",
-                                                                   band3=pump.band3_of(point.band))
+                                                                   filter_values, band3=pump.band3_of(point.band))
         estimate = lambda point: swept[point.band, point.vctrl]  # noqa: E731
     else:
-        estimate = small_signal_figures(folder, vdd, cost)
+        estimate = small_signal_figures(folder, vdd, cost, filter_values)
 
     # static offset and reference spur at each lock point, two lock points in one band sharing their runs
     found = {}
     for point in points:
         where = f"at the {point.name} lock point (band {point.band}, {point.vctrl:.3f} V)"
         if (point.band, point.vctrl) not in found:
-            def run(offset, suffix, cycles, point=point):
-                return pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}{suffix}",
-                                          cycles=cycles)
-            found[point.band, point.vctrl] = pump.ripple_zero(run, *estimate(point))
-        offset, measured, ripple = found[point.band, point.vctrl]
+            idle = pump.idle_ripple(folder, point.band, point.vctrl, cost, filter_values, f"ripple_{point.name}_idle")
+            runs = []
+
+            def run(offset, suffix, cycles, point=point, idle=idle, runs=runs):
+                ripple = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, filter_values, idle,
+                                            f"ripple_{point.name}{suffix}", cycles=cycles)
+                runs.append((offset, ripple))
+                return ripple
+            found[point.band, point.vctrl] = pump.ripple_zero(run, *estimate(point)) + (idle, runs)
+        offset, measured, ripple, idle, runs = found[point.band, point.vctrl]
         run = f"the ripple run {where} with vc_window on vctrl (transistors, schematic)"
         figure("static_offset_ps", offset * 1e12, run + ", where its net charge per period is zero")
         stop = pump.RIPPLE_START + pump.RIPPLE_CYCLES * decks.PERIOD
         spur = measure.spur_dbc(ripple.time, ripple.control, decks.REFERENCE_HZ, point.kvco, pump.RIPPLE_START, stop)
         figure("spur_dbc", spur, f"{run} at {measured * 1e12:.0f} ps with the measured Kvco")
-        figure(f"ripple_{point.name}_charge_fc", ripple.charge * 1e15, run + ", from the legs")
-        figure(f"ripple_{point.name}_filter_charge_fc", ripple.filter_charge * 1e15, run + ", from the filter at nominal C1 and C2")
+        figure(f"ripple_{point.name}_charge_fc", ripple.charge * 1e15, run + ", the filter's less the idle run's")
+        figure(f"ripple_{point.name}_filter_charge_fc", ripple.filter_charge * 1e15, run + ", the filter's own")
+        figure(f"ripple_{point.name}_window_charge_fc", float(numpy.mean(idle)) * 1e15, run + ", vc_window's draw with the detector held")
+        figure(f"legs_ripple_{point.name}_charge_fc", ripple.legs_charge * 1e15, run + ", the legs' currents")
+        slope = estimate(point)[1]
+        (first, probe), (corrected, full) = runs
+        if abs(corrected - first) < pump.CLOSE_RIPPLE:
+            legs_zero = corrected - full.legs_charge / slope
+        else:
+            legs_zero = pump._zero((first, corrected), (probe.legs_charge, full.legs_charge))
+        figure("legs_static_offset_ps", legs_zero * 1e12, run + ", the legs' currents")
+
+    legs_figures()
 
     figure("cpu_s", cost.analysis_seconds)
     figure("cpu_s_per_ns", cost.analysis_seconds / cost.simulated_ns)
+
+
+def legs_figures():
+    """The legs' own count of the same charge runs, for the comparison with the filter's."""
+    runs = {name: (offsets, found, legs) for name, offsets, found, legs in pump.LEGS}
+    for name, (offsets, found, legs) in runs.items():
+        note(f"charges {name}: " + ", ".join(f"{offset * 1e12:+.1f} ps {new * 1e15:+.4f} / {old * 1e15:+.4f} fC"
+                                             for offset, new, old in zip(offsets, found, legs)))
+    gains = {}
+    for label, vctrl in (("low", 600), ("mid", 900), ("high", 1200)):
+        vctrl = round(decks.vdd() * {"low": 1 / 3, "mid": 1 / 2, "high": 2 / 3}[label] * 1000)
+        closes = sorted(name for name in runs if name.startswith(f"offset_{vctrl}mv_close"))
+        if not closes:
+            return
+        offsets, _, legs = runs[closes[-1]]
+        figure(f"legs_offset_{label}_ps", pump.quadratic_zero(offsets, legs) * 1e12)
+        _, _, legs = runs[f"gain_{vctrl}mv"]
+        lagging, leading, _ = pump.gains_about(legs)
+        figure(f"legs_gain_{label}_lag_ua", lagging * 1e6)
+        figure(f"legs_gain_{label}_lead_ua", leading * 1e6)
+        gains[label] = pump.Gain(vctrl / 1000, 0.0, lagging, leading, True, tuple(legs), 0.0)
+    lowest, highest = pump.gain_ratios(gains["low"], gains["mid"], gains["high"])
+    figure("legs_gain_ratio_min", lowest)
+    figure("legs_gain_ratio_max", highest)
+    step = [name for name in runs if name.startswith("gain_step_")]
+    if step:
+        figure("legs_gain_step", pump.step_ratio(runs[step[0]][2][1:], gains["mid"]))
 
 
 if __name__ == "__main__":

@@ -25,11 +25,21 @@ def main():
     figure("band_points", len(known), TUNED)
     seconds, simulated = searches.analysis_seconds, searches.simulated_ns
 
+    # C1 and C2 at the corner, for the charge that the filter's voltages give
+    calibration = pump.Cost()
+    filter_values = pump.filter_values(folder, calibration)
+    seconds += calibration.analysis_seconds
+    blocks = "the impedance at vctrl of the idle detector, pump and filter (transistors, schematic)"
+    figure("c1_pf", filter_values.c1 * 1e12, blocks)
+    figure("c2_pf", filter_values.c2 * 1e12, blocks)
+    plate = f"xpll.{loop.c1_node()}"
+
     pulses, peaks, failed = [], [], []
     for kind, edge in CASES:
         band = bands[edge]
         figure(f"{kind}_band", band, TUNED)
-        start = strike.settled_start(folder, kind, band, known[band, low], known[band, high], low, high)
+        start = strike.settled_start(folder, kind, band, known[band, low], known[band, high], low, high,
+                                     filter_values)
         figure(f"{kind}_lock_vctrl", start.vctrl, STARTED)
         figure(f"{kind}_probe_error_ppm", 1e6 * (start.probe_hz / loop.TARGET_HZ - 1), STARTED)
         figure(f"{kind}_static_offset_ps", start.offset * 1e12, STARTED)
@@ -60,7 +70,9 @@ def main():
         figure(f"{kind}_drift_at_peak_rad", found.drift_at_peak, where)
         figure(f"{kind}_strike_charge_fc", 1e15 * charge, where)
         figure(f"{kind}_error_pulses", found.error_pulses, where)
-        figure(f"{kind}_leg_charge_fc", 1e15 * strike.leg_charge(data, struck.strike), where + ", into the filter")
+        figure(f"{kind}_leg_charge_fc", 1e15 * strike.filter_charge(data, struck.strike, filter_values, plate),
+               where + ", into the filter, less the same window a period before")
+        figure(f"legs_{kind}_leg_charge_fc", 1e15 * strike.leg_charge(data, struck.strike), where + ", the leg's current")
         figure(f"{kind}_run_after_strike_ns", 1e9 * (data["time"][-1] - struck.strike), where)
         pulses.append(found.error_pulses)
         reasons = found.reasons

@@ -264,16 +264,6 @@ def test_ten_cycles_refuse_a_run_without_vctrl_or_without_cycles(monkeypatch):
         loop.check_cycles(cycles_run(numpy.zeros(11), 1e5), ALIGNED, SETTLED)
 
 
-# pump charge per cycle
-
-def test_net_charge_weights_the_two_capacitors():
-    time = numpy.linspace(0, 100e-9, 1001)
-    data = {"time": time, "v(vctrl)": 0.9 + 1e6 * time, f"v({loop.C1_NODE})": 0.9 + 2e5 * time}
-    charge = pump.net_charge(data, 20e-9, 80e-9)
-    expected = (160e-12 * 2e5 * 60e-9 + 8e-12 * 1e6 * 60e-9) / 3
-    assert charge == pytest.approx(expected, rel=1e-9, abs=0)
-
-
 # runner and CPU totals
 
 def test_values_skip_failed_measures_and_byte_counts():

@@ -6,7 +6,7 @@ import pytest
 from tilepll.measure import (
     MeasurementError, average_power, band_overlap, count_in_windows, crossings, edges_per_period,
     boundary_shift, error_pulses, fine_ranges, fit_ideal_clock, frequency, frequency_of, largest_step,
-    peak_phase_displacement, period, phase_displacement, phase_errors, slips, spur_dbc)
+    filter_charges, peak_phase_displacement, period, phase_displacement, phase_errors, slips, spur_dbc)
 
 VDD = 1.8
 NS = 1e-9
@@ -637,3 +637,67 @@ def test_average_power_rejects_bad_data():
         average_power(time, np.ones(11), np.ones(5), 0.0, 1.0)
     with pytest.raises(MeasurementError):
         average_power(time, np.ones(11), math.nan, 0.0, 1.0)
+
+
+# Charge into the loop filter
+
+C1, C2, R2 = 160e-12, 8e-12, 2.25e3
+
+
+def filter_after(kicks, time, start=0.9):
+    """vctrl and the C1 plate after charges into vctrl at the given times, each moving on to C1 through R2."""
+    tau = R2 * C1 * C2 / (C1 + C2)
+    control, plate = np.full_like(time, start), np.full_like(time, start)
+    for at, charge in kicks:
+        after = np.clip(time - at, 0, None)
+        spread = np.where(time >= at, 1 - np.exp(-after / tau), 0.0)
+        landed = np.where(time >= at, charge / (C1 + C2), 0.0)
+        control += landed + np.where(time >= at, charge * C1 / (C2 * (C1 + C2)), 0.0) * (1 - spread)
+        plate += landed * spread
+    return control, plate
+
+
+def test_filter_charges_count_each_kick_while_it_moves_to_c1():
+    # each kick lands 2.5 ns before its window closes, while most of it is still on C2
+    time = np.linspace(0, 60 * NS, 6001)
+    control, plate = filter_after([(12.5 * NS, 1.5e-15), (27.5 * NS, -0.4e-15), (42.5 * NS, 3e-15)], time)
+    found = filter_charges(time, control, plate, C1, C2, [0, 15 * NS, 30 * NS, 45 * NS, 60 * NS])
+    assert found / 1e-15 == pytest.approx([1.5, -0.4, 3.0, 0.0], abs=1e-6)
+
+
+def test_filter_charges_see_swapped_or_doubled_capacitors():
+    time = np.linspace(0, 40 * NS, 4001)
+    control, plate = filter_after([(5 * NS, 2e-15)], time)
+    bounds = [0, 10 * NS, 40 * NS]
+    assert filter_charges(time, control, plate, C1, C2, bounds) / 1e-15 == pytest.approx([2.0, 0.0], abs=1e-6)
+    swapped = filter_charges(time, plate, control, C1, C2, bounds)
+    doubled = filter_charges(time, control, plate, C1, 2 * C2, bounds)
+    assert abs(swapped[0] / 2e-15 - 1) > 0.5
+    assert abs(doubled[0] / 2e-15 - 1) > 0.3
+    assert abs(filter_charges(time, control, plate, 2 * C1, C2, bounds)[1]) > 0.3e-15
+
+
+def test_filter_charges_sign_follows_the_charge():
+    time = np.linspace(0, 40 * NS, 4001)
+    up = filter_after([(5 * NS, 2e-15)], time)
+    down = filter_after([(5 * NS, -2e-15)], time)
+    assert filter_charges(time, *up, C1, C2, [0, 20 * NS])[0] == pytest.approx(2e-15, rel=1e-6)
+    assert filter_charges(time, *down, C1, C2, [0, 20 * NS])[0] == pytest.approx(-2e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("bounds", [[0, 50 * NS], [-1 * NS, 10 * NS], [10 * NS, 5 * NS], [10 * NS], []])
+def test_filter_charges_refuse_bounds_outside_or_out_of_order(bounds):
+    time = np.linspace(0, 40 * NS, 401)
+    with pytest.raises(MeasurementError):
+        filter_charges(time, np.full(401, 0.9), np.full(401, 0.9), C1, C2, bounds)
+
+
+def test_filter_charges_refuse_garbled_data():
+    time = np.linspace(0, 40 * NS, 401)
+    flat = np.full(401, 0.9)
+    broken = flat.copy()
+    broken[7] = np.nan
+    for control, plate, c1, c2 in ((broken, flat, C1, C2), (flat, flat[:-1], C1, C2), (flat, flat, 0.0, C2),
+                                   (flat, flat, C1, -C2), (flat, None, C1, C2), (flat, flat, C1, float("nan"))):
+        with pytest.raises(MeasurementError):
+            filter_charges(time, control, plate, c1, c2, [0, 20 * NS])

@@ -3,7 +3,7 @@
 import numpy
 import pytest
 
-from tilepll import decks, loop, measure, pump, strike
+from tilepll import decks, loop, measure, model, pump, strike
 
 NETLIST = """
 .subckt pump_filter upb dn preset presetb vpreset vctrl band3 vdd vss
@@ -73,7 +73,7 @@ def pulse_currents(charges, references, width=0.5e-9, delay=1e-9):
 def test_charges_per_edge_known_answer():
     references = [3e-9, 18e-9, 33e-9]
     data = pulse_currents([10e-15, -4e-15, 0.5e-15], references)
-    found = pump.charges_per_edge(data, references)
+    found = pump.leg_charges_per_edge(data, references)
     assert found == pytest.approx([10e-15, -4e-15, 0.5e-15], rel=2e-3, abs=2e-18)
 
 
@@ -81,19 +81,86 @@ def test_charges_per_edge_sign_is_into_the_filter():
     references = [3e-9, 18e-9]
     data = pulse_currents([6e-15, 6e-15], references)
     data = {key: -value if key != "time" else value for key, value in data.items()}
-    assert pump.charges_per_edge(data, references) == pytest.approx([-6e-15, -6e-15], rel=2e-3)
+    assert pump.leg_charges_per_edge(data, references) == pytest.approx([-6e-15, -6e-15], rel=2e-3)
 
 
 def test_charges_per_edge_refuse_windows_outside_the_run():
     references = [3e-9, 18e-9]
     data = pulse_currents([1e-15, 1e-15], references)
     with pytest.raises(measure.MeasurementError):
-        pump.charges_per_edge(data, [3e-9, 18e-9, 60e-9])
+        pump.leg_charges_per_edge(data, [3e-9, 18e-9, 60e-9])
 
 
 def test_charges_per_edge_refuse_a_run_without_currents():
     with pytest.raises(measure.MeasurementError):
-        pump.charges_per_edge({"time": numpy.linspace(0, 40e-9, 100)}, [3e-9])
+        pump.leg_charges_per_edge({"time": numpy.linspace(0, 40e-9, 100)}, [3e-9])
+
+
+FILTER = model.Filter(2.25e3, 160e-12, 8e-12)
+PLATE = "xpump.xlf.c1"
+GATES = (("upb", "xpump.xvcp.dn_late", "p", "n"), ("dn", "xpump.xvcp.up_late_b", "n", "p"))
+
+
+def filter_run(kicks, stop, start=0.9, leak=0.0):
+    """vctrl and the C1 plate after charges into vctrl at the given times, each moving on to C1 through
+    R2, and a steady current into vctrl (leak) from the start."""
+    time = numpy.linspace(0, stop, 30001)
+    tau = FILTER.tau
+    total = FILTER.c1 + FILTER.c2
+    control, plate = numpy.full_like(time, start), numpy.full_like(time, start)
+    for at, charge in kicks:
+        spread = numpy.where(time >= at, 1 - numpy.exp(-numpy.clip(time - at, 0, None) / tau), 0.0)
+        landed = numpy.where(time >= at, charge / total, 0.0)
+        control += landed + numpy.where(time >= at, charge * FILTER.c1 / (FILTER.c2 * total), 0.0) * (1 - spread)
+        plate += landed * spread
+    # a steady current reaches both capacitors alike once R2 has settled
+    control += leak * time / total
+    plate += leak * time / total
+    return {"time": time, "v(vctrl)": control, f"v({PLATE})": plate}
+
+
+def test_charges_per_edge_from_the_filter_known_answer():
+    references = [3e-9, 18e-9, 33e-9]
+    data = filter_run([(reference + 1e-9, charge) for reference, charge in zip(references, (10e-15, -4e-15, 0.5e-15))],
+                      50e-9)
+    found = pump.charges_per_edge(data, references, FILTER, PLATE)
+    assert found / 1e-15 == pytest.approx([10, -4, 0.5], abs=1e-6)
+
+
+def test_charges_per_edge_from_the_filter_see_a_swapped_sign_or_capacitor():
+    references = [3e-9, 18e-9]
+    data = filter_run([(4e-9, 6e-15), (19e-9, -6e-15)], 40e-9)
+    assert pump.charges_per_edge(data, references, FILTER, PLATE) / 1e-15 == pytest.approx([6, -6], abs=1e-6)
+    swapped = model.Filter(FILTER.r2, FILTER.c2, FILTER.c1)
+    assert abs(pump.charges_per_edge(data, references, swapped, PLATE)[0] / 6e-15 - 1) > 0.5
+
+
+def test_charges_per_edge_from_the_filter_refuse_a_missing_node_or_window():
+    references = [3e-9, 18e-9]
+    data = filter_run([(4e-9, 6e-15)], 40e-9)
+    with pytest.raises(measure.MeasurementError):
+        pump.charges_per_edge(data, [3e-9, 18e-9, 33e-9], FILTER, PLATE)
+    with pytest.raises(measure.MeasurementError):
+        pump.charges_per_edge(data, references, FILTER, "xpump.xlf_c1")
+    del data["v(vctrl)"]
+    with pytest.raises(measure.MeasurementError):
+        pump.charges_per_edge(data, references, FILTER, PLATE)
+
+
+@pytest.mark.parametrize("draw", [(0.5e-15, 0.45e-15), (-0.3e-15, -0.27e-15)])
+def test_window_draw_leaves_the_steady_drain_out(draw):
+    # a drain of 20 nA from the start, and the window's draw in each period after its first clock edge
+    start = pump.RIPPLE_START
+    kicks = [(start + (index + 0.5) * pump.PERIOD, charge) for index, charge in enumerate(draw)]
+    data = filter_run(kicks, start + 2 * pump.PERIOD + 1e-9, leak=-20e-9)
+    found = pump.window_draw(data, FILTER, PLATE)
+    assert found / 1e-15 == pytest.approx([charge / 1e-15 for charge in draw], abs=1e-4)
+
+
+def test_window_draw_refuses_a_short_idle_run():
+    data = filter_run([], pump.RIPPLE_START + 1.5 * pump.PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        pump.window_draw(data, FILTER, PLATE)
 
 
 # static offset
@@ -204,29 +271,10 @@ def test_gain_ratios_refuse_a_dead_middle():
 
 # gain step with band3 high
 
-def test_held_off_nodes_name_both_switch_sources_of_each_enable_leg():
-    assert pump.held_off_nodes(NETLIST) == ["xpump.xvcp.xleg2.upper", "xpump.xvcp.xleg2.lower"]
-    two = NETLIST.replace("xleg2 up_lateb dn band3 band3_b vctrl vdd vss vcp_leg_enable",
-                          "xleg2 up_lateb dn band3 band3_b vctrl vdd vss vcp_leg_enable\n"
-                          "xleg3 upb dn_late band3 band3_b vctrl vdd vss vcp_leg_enable")
-    assert pump.held_off_nodes(two) == ["xpump.xvcp.xleg2.upper", "xpump.xvcp.xleg2.lower",
-                                        "xpump.xvcp.xleg3.upper", "xpump.xvcp.xleg3.lower"]
-
-
-def test_held_off_nodes_refuse_a_leg_without_its_floating_node():
-    with pytest.raises(measure.MeasurementError):
-        pump.held_off_nodes(NETLIST.replace(" lower ", " bottom "))
-
-
-def test_held_off_nodes_refuse_a_pump_without_enable_legs():
-    with pytest.raises(measure.MeasurementError):
-        pump.held_off_nodes(NETLIST.replace("vcp_leg_enable\n.ends", "vcp_leg\n.ends", 1))
-
-
 def test_charge_deck_starts_held_off_nodes_at_vctrl_only_with_band3_high():
     held = ["xpump.xvcp.xleg4.upper", "xpump.xvcp.xleg4.lower"]
-    low = pump.charge_deck(0.855, [0.0], ["@r.a[i]"], "charge", "method=gear", held=held)[0]
-    high = pump.charge_deck(0.855, [0.0], ["@r.a[i]"], "charge", "method=gear", band3=1, held=held)[0]
+    low = pump.charge_deck(0.855, [0.0], "charge", "method=gear", held=held, plate=PLATE)[0]
+    high = pump.charge_deck(0.855, [0.0], "charge", "method=gear", band3=1, held=held, plate=PLATE)[0]
     assert ".ic v(vctrl)=0.85500 v(xpump.xlf.c1)=0.85500\n" in low
     assert (".ic v(vctrl)=0.85500 v(xpump.xlf.c1)=0.85500 v(xpump.xvcp.xleg4.upper)=0.85500 "
             "v(xpump.xvcp.xleg4.lower)=0.85500\n") in high
@@ -284,14 +332,14 @@ def test_band3_of_refuses_a_garbled_code(band):
 @pytest.mark.parametrize("band, level", [(7, 0), (8, 1)])
 def test_ripple_deck_holds_band3_at_the_band_bit(monkeypatch, band, level):
     monkeypatch.setattr(decks, "vdd", lambda: 1.8)
-    text, _ = pump.ripple_deck(band, 0.9, 100e-12, ["@r.a[i]"], "ripple")
+    text, _ = pump.ripple_deck(band, 0.9, 100e-12, "ripple", plate=PLATE)
     assert f"vband3 band3_src 0 {{{level}*vdd}}" in text
     assert "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter" in text
 
 
 def test_charge_deck_holds_band3_low_unless_asked():
-    assert "vband3 band3_src 0 {0*vdd}" in pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear")[0]
-    assert "vband3 band3_src 0 {1*vdd}" in pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear", band3=1)[0]
+    assert "vband3 band3_src 0 {0*vdd}" in pump.charge_deck(0.9, [0.0], "charge", "method=gear", plate=PLATE)[0]
+    assert "vband3 band3_src 0 {1*vdd}" in pump.charge_deck(0.9, [0.0], "charge", "method=gear", plate=PLATE, band3=1)[0]
 
 
 # lock points
@@ -405,26 +453,26 @@ def test_switch_gaps_known_answer():
     # 1.5 ns less the same, so the gap is 1.3 ns less one edge times (0.5 - 0.3 / 1.8) * 2
     data, references = gate_run(0.2e-9, 1.5e-9)
     expected = 1.3e-9 - 2 * 40e-12 * (0.5 - 0.3 / 1.8)
-    assert pump.switch_gaps(data, references, 1.8) == pytest.approx([expected, expected], rel=1e-3)
+    assert pump.switch_gaps(data, references, 1.8, gates=GATES) == pytest.approx([expected, expected], rel=1e-3)
 
 
 @pytest.mark.parametrize("late_dn, late_up", [(1.5e-9, 0.9e-9), (0.9e-9, 1.5e-9)])
 def test_switch_gaps_take_the_nearer_half_in_either_order(late_dn, late_up):
     data, references = gate_run(0.2e-9, late_dn, late_up)
     expected = 0.7e-9 - 2 * 40e-12 * (0.5 - 0.3 / 1.8)
-    assert pump.switch_gaps(data, references, 1.8) == pytest.approx([expected, expected], rel=1e-3)
+    assert pump.switch_gaps(data, references, 1.8, gates=GATES) == pytest.approx([expected, expected], rel=1e-3)
 
 
 def test_switch_gaps_see_switches_on_together():
     data, references = gate_run(1.0e-9, 0.8e-9)
-    assert all(gap < 0 for gap in pump.switch_gaps(data, references, 1.8))
+    assert all(gap < 0 for gap in pump.switch_gaps(data, references, 1.8, gates=GATES))
 
 
 def test_switch_gaps_refuse_a_missing_late_pulse():
     data, references = gate_run(0.2e-9, 1.5e-9)
     data["v(xpump.xvcp.dn_late)"] = numpy.zeros_like(data["time"])
     with pytest.raises(measure.MeasurementError):
-        pump.switch_gaps(data, references, 1.8)
+        pump.switch_gaps(data, references, 1.8, gates=GATES)
 
 
 # run sizing of the oscillator points
@@ -527,9 +575,9 @@ def test_sample_run_refuses_a_garbled_seed():
 
 def test_ripple_deck_puts_vc_window_on_vctrl_after_the_pump(monkeypatch):
     monkeypatch.setattr(decks, "vdd", lambda: 1.8)
-    text, stop = pump.ripple_deck(2, 0.9, 100e-12, ["@r.a[i]"], "ripple")
+    text, stop = pump.ripple_deck(2, 0.9, 100e-12, "ripple", plate=PLATE)
     assert stop == pytest.approx(pump.RIPPLE_START + 2 * pump.PERIOD)
-    assert pump.ripple_deck(2, 0.9, 100e-12, ["@r.a[i]"], "ripple", cycles=1)[1] == pytest.approx(pump.RIPPLE_START + pump.PERIOD)
+    assert pump.ripple_deck(2, 0.9, 100e-12, "ripple", cycles=1, plate=PLATE)[1] == pytest.approx(pump.RIPPLE_START + pump.PERIOD)
     lines = [line.split() for line in text.split("\n")]
     window = next(index for index, words in enumerate(lines) if words and words[-1] == "vc_window")
     assert lines[window][1:3] == ["ref_clk", "vctrl"]
@@ -537,7 +585,7 @@ def test_ripple_deck_puts_vc_window_on_vctrl_after_the_pump(monkeypatch):
 
 
 def test_charge_deck_leaves_vc_window_out_unless_asked():
-    text, _, _ = pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear")
+    text, _, _ = pump.charge_deck(0.9, [0.0], "charge", "method=gear", plate=PLATE)
     assert "vc_window" not in text
-    text, _, _ = pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear", window=True)
+    text, _, _ = pump.charge_deck(0.9, [0.0], "charge", "method=gear", plate=PLATE, window=True)
     assert "xwindow ref_clk vctrl vc_low vc_high vdd 0 vc_window" in text

@@ -2,14 +2,16 @@
 
 import dataclasses
 import json
+from pathlib import Path
 
 import numpy
 import pytest
 
-from tilepll import decks, loop, measure, strike
+from tilepll import decks, loop, measure, model, strike
 
 NS = 1e-9
 OUT = strike.OUTPUT_PERIOD
+FLAT = (Path(__file__).resolve().parent / "cases/pump_filter_flat.spice").read_text()
 FIT_START, FIT_STOP = 100 * NS, 200 * NS
 STRIKE = 210 * NS
 EDGES = 5 * NS + OUT * numpy.arange(1200)
@@ -37,19 +39,48 @@ def test_strike_pulse_carries_500_fc():
 
 
 def test_strike_source_polarity():
-    assert strike.source("nmos").split()[1:3] == [f"xpll.{strike.PD_NODE}", "0"]
-    assert strike.source("pmos").split()[1:3] == ["vdd", f"xpll.{strike.PD_NODE}"]
+    assert strike.source("nmos", FLAT).split()[1:3] == ["xpll.xpump.xvcp_xleg3_pd", "0"]
+    assert strike.source("pmos", FLAT).split()[1:3] == ["vdd", "xpll.xpump.xvcp_xleg3_pd"]
 
 
-def test_leg_charge_into_the_filter():
-    time = numpy.linspace(0, 40 * NS, 4001)
-    current = numpy.where((time > 20 * NS) & (time < 21 * NS), -25e-6, 0.0)
-    data = {"time": time, strike.LEG_CURRENT: current}
-    assert 1e15 * strike.leg_charge(data, 20 * NS) == pytest.approx(25, rel=0.02)
+def struck_filter(strike_charge, background, periods=6, start=0.9):
+    """vctrl and the C1 plate of a locked loop whose filter gets a background charge at 1 ns after each
+    mid period and the strike's charge 0.3 ns after the strike, which lands at mid period 4."""
+    time = numpy.linspace(0, periods * loop.PERIOD, 24001)
+    c1, c2, r2 = FILTER.c1, FILTER.c2, FILTER.r2
+    tau = r2 * c1 * c2 / (c1 + c2)
+    kicks = [((index + 0.5) * loop.PERIOD + NS, background) for index in range(periods)]
+    kicks.append((STRUCK + 0.3 * NS, strike_charge))
+    control, plate = numpy.full_like(time, start), numpy.full_like(time, start)
+    for at, charge in kicks:
+        spread = numpy.where(time >= at, 1 - numpy.exp(-numpy.clip(time - at, 0, None) / tau), 0.0)
+        landed = numpy.where(time >= at, charge / (c1 + c2), 0.0)
+        control += landed + numpy.where(time >= at, charge * c1 / (c2 * (c1 + c2)), 0.0) * (1 - spread)
+        plate += landed * spread
+    return {"time": time, "v(vctrl)": control, "v(xpll.xpump.xlf.c1)": plate}
+
+
+FILTER = model.Filter(2.25e3, 160e-12, 8e-12)
+STRUCK = 4.5 * loop.PERIOD
+
+
+@pytest.mark.parametrize("charge", [-25e-15, 25e-15, -12e-15])
+def test_filter_charge_of_the_strike_less_the_period_before(charge):
+    data = struck_filter(charge, 0.4e-15)
+    found = strike.filter_charge(data, STRUCK, FILTER, "xpll.xpump.xlf.c1")
+    assert found / 1e-15 == pytest.approx(charge / 1e-15, abs=1e-4)
+
+
+def test_filter_charge_refuses_a_run_too_short_or_without_the_plate():
+    data = struck_filter(-25e-15, 0.4e-15)
+    short = {key: value[data["time"] < STRUCK + 5 * NS] for key, value in data.items()}
     with pytest.raises(measure.MeasurementError):
-        strike.leg_charge(data, 35 * NS)
+        strike.filter_charge(short, STRUCK, FILTER, "xpll.xpump.xlf.c1")
     with pytest.raises(measure.MeasurementError):
-        strike.leg_charge({"time": time}, 20 * NS)
+        strike.filter_charge(data, 0.5 * loop.PERIOD, FILTER, "xpll.xpump.xlf.c1")
+    data = struck_filter(-25e-15, 0.4e-15)
+    with pytest.raises(measure.MeasurementError):
+        strike.filter_charge(data, STRUCK, FILTER, "xpll.xpump.xlf_c1")
 
 
 # band near a window edge

@@ -232,15 +232,15 @@ def test_settled_start_corrects_vctrl_and_the_aligned_edge(monkeypatch):
                                                                             1.003e9, 92e-12))
     offsets = []
 
-    def static_offset(folder, band, vctrl):
-        offsets.append(vctrl)
+    def static_offset(folder, band, vctrl, filter_values):
+        offsets.append((vctrl, filter_values))
         return 733e-12, [], (60.0, 150.0)
 
     monkeypatch.setattr(pump, "static_offset", static_offset)
-    start = strike.settled_start("unused", "nmos", 4, 0.8e9, 1.4e9, 0.6, 1.2)
+    start = strike.settled_start("unused", "nmos", 4, 0.8e9, 1.4e9, 0.6, 1.2, "filter")
     # 3000 ppm fast at 1.5 GHz/V moves vctrl 2 mV down, and the offset is taken there
     assert start.vctrl == pytest.approx(1.098, abs=1e-9)
-    assert offsets == [pytest.approx(1.098, abs=1e-9)]
+    assert offsets == [(pytest.approx(1.098, abs=1e-9), "filter")]
     assert start.aligned == pytest.approx(29.3 * NS * 1.003, abs=1e-15)
     assert start.offset == pytest.approx(733e-12, abs=1e-15)
     assert (start.seconds, start.simulated_ns) == (pytest.approx(90.0), pytest.approx(190.0))

@@ -42,7 +42,7 @@ def stepped_reference(first_edge, step_index, count):
 
 def step_deck(band, vctrl, detect_at, first_edge, step_index, stop, saves=()):
     """The whole loop on transistors started as the loop bench starts it in lock, with the stepped reference."""
-    c1_node = f"xpll.{loop.C1_NODE}"
+    c1_node = f"xpll.{loop.c1_node()}"
     vectors = " ".join([f"v(ref_clk) v(fb_clk) v(vctrl) v({c1_node})", *saves])
     count = int((stop - first_edge) / PERIOD) + 2
     lines = [
@@ -160,7 +160,7 @@ def compare_run(folder, band, curve, vctrl, delay, probe, run):
     # the model from the transistors' state half a period before the moved edge
     start = step_edge - STEP - PERIOD / 2
     vctrl_now = float(numpy.interp(start, data["time"], loop.voltage(data, "vctrl")))
-    plate_now = float(numpy.interp(start, data["time"], loop.voltage(data, f"xpll.{loop.C1_NODE}")))
+    plate_now = float(numpy.interp(start, data["time"], loop.voltage(data, f"xpll.{loop.c1_node()}")))
     following = fb_edges[fb_edges > start]
     if len(following) == 0:
         raise measure.MeasurementError("no feedback edge after the model's start")

@@ -188,7 +188,7 @@ def cosim_deck(band_curve, delay, stop, phase0, name, max_step=MAX_STEP, checked
         "* the oscillator's phase starts at the first reference edge after the release",
         *start_lines(vdd),
         # the loop starts from the preset voltage; before the bias runs, preset pulls toward its open ladder
-        f".ic v(dphi)=0 v(vctrl)={middle:.4f} v(xloop.{loop.C1_NODE})={middle:.4f}",
+        f".ic v(dphi)=0 v(vctrl)={middle:.4f} v(xloop.{loop.c1_node()})={middle:.4f}",
         f".options method=trap klu {decks.CONVERGENCE}",
         f".save {saved_vectors()}",
         f".tran 5p {stop:.6g} 0 {max_step:.3g}",

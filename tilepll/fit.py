@@ -396,7 +396,7 @@ def pump_deck(vctrls, errors, name="pump"):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    c1_node = f"xloop.{loop.C1_NODE}"
+    c1_node = f"xloop.{loop.c1_node()}"
     for index, vctrl in enumerate(vctrls):
         lines += [f"alter vhold dc = {vctrl:.5f}", f"tran 1p {stop:.6g} 0 20p",
                   f"wrdata {name}{index}.txt v(ref_clk) v(fb_clk) v(up) v(dn) v(vctrl) v({c1_node})", "destroy all"]
@@ -407,7 +407,7 @@ def pump_deck(vctrls, errors, name="pump"):
 def pump_charges(data, starts, stop, loop_filter, vdd, hold):
     """Per cycle after the first: the detector's error, the net charge into the filter, and the UP and DN widths."""
     time = data["time"]
-    control, plate = _column(data, "vctrl"), _column(data, f"xloop.{loop.C1_NODE}")
+    control, plate = _column(data, "vctrl"), _column(data, f"xloop.{loop.c1_node()}")
     stored = loop_filter["c1"] * plate + loop_filter["c2"] * control
     held = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * ((hold - control[1:]) + (hold - control[:-1])) / 2)))
     stored = stored - held / HOLD_OHMS

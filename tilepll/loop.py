@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from . import decks, measure, report, sim, waveform
+from . import decks, measure, nets, report, sim, waveform
 from .decks import REFERENCE_HZ, code_lines, static_line, stepped_line, supply
 
 TARGET_HZ = 1e9
@@ -14,9 +14,13 @@ COUNT = RATIO // 2  # counter_div setting after div2_tspc
 PERIOD = 1 / REFERENCE_HZ
 
 # Inner nodes of the hierarchy that the benches set or probe
-C1_NODE = "xpump.xlf.c1"
 RING_KICK = f"xring.{decks.RING_KICK}"
 BIAS_NODE = "nbias"
+
+
+def c1_node(text=None):
+    """The filter's C1 plate under pump_filter's instance xpump, as the cells' netlist names it."""
+    return f"xpump.{nets.pump_net('xlf.c1', text)}"
 
 
 @dataclass
@@ -126,7 +130,7 @@ def transistor_run(folder, name, band, vctrl, stop, detect_at=None, ref_first=No
         "clk_out fb_clk up dn vctrl vdd 0 tile_pll",
         "cload clk_out 0 0.5p",
         strike or "",
-        f".ic v(vctrl)={vctrl:.5f} v(xpll.{C1_NODE})={vctrl:.5f} v(xpll.{RING_KICK})=0",
+        f".ic v(vctrl)={vctrl:.5f} v(xpll.{c1_node()})={vctrl:.5f} v(xpll.{RING_KICK})=0",
         f".nodeset v(xpll.{BIAS_NODE})=0.6",
         # KLU is faster than the default solver at this size; 20 ps keeps 50 steps in a 1 GHz cycle
         f".options method=trap klu {decks.CONVERGENCE}",

@@ -421,3 +421,21 @@ def average_power(time, current, vdd, t_start, t_stop):
     points = np.concatenate(([t_start], time[inside], [t_stop]))
     values = np.interp(points, time, power)
     return float(_trapezoid(values, points) / (t_stop - t_start))
+
+
+def filter_charges(time, control, plate, c1, c2, bounds):
+    """Charge into the loop filter between successive bounds, C2 dv(vctrl) + C1 dv(c1).
+
+    The sum holds at every instant, whatever R2 moves between the two capacitors, so the bounds need
+    not wait for the filter to settle. Positive charge raises the filter's voltages.
+    """
+    time, control = _waveform(time, control)
+    _, plate = _waveform(time, plate)
+    c1, c2 = _number("c1", c1, positive=True), _number("c2", c2, positive=True)
+    bounds = _array("bounds", bounds, 2)
+    if np.any(np.diff(bounds) <= 0):
+        raise MeasurementError("bounds do not increase")
+    if bounds[0] < time[0] or bounds[-1] > time[-1] * (1 + 1e-9):
+        raise MeasurementError(f"bounds {bounds[0]:g} to {bounds[-1]:g} s are not inside the data")
+    stored = c1 * plate + c2 * control
+    return np.diff(np.interp(bounds, time, stored))

@@ -7,12 +7,8 @@ from pathlib import Path
 
 import numpy
 
-from . import decks, loop, measure, sim, waveform
+from . import decks, fit, loop, measure, model, nets, sim, waveform
 from .decks import PERIOD, code_lines, static_line, stepped_line, supply
-
-# loop_filter's capacitors at their nominal values, for the ripple run's second count of its net charge
-C1_FARADS = 160e-12
-C2_FARADS = 8e-12
 
 # Charge runs
 OFFSET_SPAN = 1.5e-9
@@ -52,8 +48,6 @@ WINDOW = (
     "cin_vc_high vc_high 0 2f",
 )
 
-# Gates of the early and the late switches of each half of the legs, (early, late, early kind, late kind)
-HALVES = (("upb", "xpump.xvcp.dn_late", "p", "n"), ("dn", "xpump.xvcp.up_late_b", "n", "p"))
 # A gate within this much of its off rail counts as off
 SWITCH_MARGIN = 0.3
 
@@ -70,6 +64,8 @@ RIPPLE_SETTLE = 0
 RIPPLE_CYCLES = 2
 RIPPLE_START = RIPPLE_FIRST_EDGE - WINDOW_LEAD + RIPPLE_SETTLE * PERIOD
 RIPPLE_OPTIONS = "method=gear reltol=1e-4 trtol=3"
+# The idle ripple run's steady drain is taken between its start and the first reference edge
+QUIET = (0.5e-9, RIPPLE_FIRST_EDGE - 0.5e-9)
 # Below this step between the probe and the full ripple run the secant is left to the local slope
 CLOSE_RIPPLE = 1e-12
 
@@ -84,10 +80,67 @@ class Cost:
         self.simulated_ns += nanoseconds
 
 
-# Pump legs and the probes on their vctrl ends
+# Filter values and pump_filter's inner nets
+
+def filter_deck(name="filter"):
+    """The charge runs' circuit held idle, with vctrl held at VDD/2 through a large resistor and 1 A of AC
+    into it. vc_window is left off, since its inputs' 2 pF behind 200 kohm would pass for part of C1."""
+    return "\n".join([
+        supply(),
+        static_line("enable_bias", "enable_bias", 1),
+        static_line("detect", "detect", 0),
+        static_line("preset", "preset", 0),
+        static_line("presetb", "presetb", 1),
+        static_line("band3", "band3", 0),
+        "vref ref_src 0 0",
+        "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
+        "vfb fb_src 0 0",
+        "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
+        "xbias enable_bias nbias vpreset vdd 0 bias_beta",
+        "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
+        "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter",
+        RING_GATE,
+        "cw_upb upb 0 6f",
+        "cw_dn dn 0 6f",
+        "cw_vctrl vctrl 0 5f",
+        f"vhold hold 0 {decks.vdd() / 2:.4f}",
+        f"rhold hold vctrl {fit.HOLD_OHMS:g}",
+        "iprobe 0 vctrl dc 0 ac 1",
+        ".nodeset v(nbias)=0.6",
+        f".options {decks.CONVERGENCE}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 10 10k 30meg",
+        "let zr = real(v(vctrl))",
+        "let zi = imag(v(vctrl))",
+        f"wrdata {name}.txt zr zi",
+        "rusage",
+        ".endc",
+    ])
+
+
+def filter_values(folder, cost, name="filter"):
+    """R2, C1 and C2 at the corner, fitted to the impedance at vctrl of the idle charge-run circuit. The
+    fitted capacitors hold whatever else sits on their two nets, so C2 dv(vctrl) + C1 dv(c1) counts the
+    charge that reached the filter."""
+    log, _ = sim.run(filter_deck(name), folder, name)
+    cost.add(sim.cpu_seconds(log), 0.0)
+    hertz, real, imaginary = fit.read_sweep(Path(folder) / f"{name}.txt", ("frequency", "zr", "zi"))
+    found = fit.fit_filter(hertz, real + 1j * imaginary, leak=1 / fit.HOLD_OHMS)
+    return model.Filter(found["r2"], found["c1"], found["c2"])
+
+
+def halves(text=None):
+    """Gates of the early and the late switches of each half of the legs, (early, late, early kind, late kind)."""
+    names = nets.pump_nets(text)
+    return (("upb", f"xpump.{names.net('xvcp.dn_late')}", "p", "n"),
+            ("dn", f"xpump.{names.net('xvcp.up_late_b')}", "n", "p"))
+
 
 LEG_CELLS = ("vcp_leg", "vcp_leg_enable")
 HELD_NODES = ("upper", "lower")
+HELD_NET = re.compile(r"xvcp_xleg(\d+)_(upper|lower)")
 
 def _subckt(text, name):
     match = re.search(rf"^\.subckt {name}\s(.*?)^\.ends", text, re.S | re.M | re.I)
@@ -113,17 +166,20 @@ def leg_probes(text):
     return [f"@r.xpump.xvcp.{leg}.{strips[cell]}.x0.rhead[i]" for leg, cell in legs]
 
 
-def held_off_nodes(text):
-    """The floating switch sources of the legs that band3 holds off. A run with band3 high starts them
-    at vctrl, near where the locked loop keeps them. From the DC point they would sit at the rails, and
-    the first few pulses would carry that charge into the filter as if the legs were on."""
-    legs = [line.split()[0].lower() for line in _subckt(text, "vcp").split("\n")
-            if line.split() and line.split()[-1].lower() == "vcp_leg_enable"]
-    terminals = {word.lower() for line in _subckt(text, "vcp_leg_enable").split("\n") for word in line.split()[1:5]}
-    missing = [node for node in HELD_NODES if node not in terminals]
-    if not legs or missing:
-        raise measure.MeasurementError(f"found {len(legs)} enable legs, and no node {', '.join(missing) or '-'} in them")
-    return [f"xpump.xvcp.{leg}.{node}" for leg in legs for node in HELD_NODES]
+def held_off_nodes(text=None):
+    """The floating switch sources of the legs that band3 holds off, found by their names (upper and
+    lower) in either form of pump_filter. A run with band3 high starts them at vctrl, near where the
+    locked loop keeps them. From the DC point they would sit at the rails, and the first few pulses
+    would carry that charge into the filter as if the legs were on."""
+    legs = {}
+    for name in nets.pump_nets(text).matching(HELD_NET.pattern):
+        leg, node = HELD_NET.fullmatch(name.replace(".", "_")).groups()
+        legs.setdefault(int(leg), {})[node] = name
+    partial = sorted(leg for leg, found in legs.items() if len(found) != len(HELD_NODES))
+    if not legs or partial:
+        raise measure.MeasurementError(f"found {len(legs)} enable legs, of which {partial or 'none'} lack a "
+                                       "floating node")
+    return [f"xpump.{legs[leg][node]}" for leg in sorted(legs) for node in HELD_NODES]
 
 
 # Charge per reference edge against the feedback delay
@@ -135,11 +191,13 @@ def clock_source(name, edges, width=3e-9, edge=50e-12):
     return f"v{name} {name}_src 0 pwl(" + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")"
 
 
-def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False, band3=0, held=()):
+def charge_deck(vctrl, offsets, name, options, gates=(), window=False, band3=0, held=(), plate=None, extra=()):
     """Reference and feedback through pad-like drivers, one pair of edges a point, the feedback edge
     offset by each delay in turn; the detector is released just before the first pair. band3 is held
     through a logic driver, high for the pump of bands 8 to 15, and then the held-off legs' floating
-    nodes (held) start at vctrl."""
+    nodes (held) start at vctrl. The run writes both filter nodes, the gates and any extra vectors."""
+    plate = plate or loop.c1_node()
+    vectors = " ".join(["v(vctrl)", f"v({plate})", *extra, *(f"v({gate})" for gate in gates)])
     references = [FIRST_EDGE + index * POINT_SPACING for index in range(len(offsets))]
     stop = references[-1] + POINT_SPACING - WINDOW_LEAD
     lines = [
@@ -161,27 +219,47 @@ def charge_deck(vctrl, offsets, probes, name, options, gates=(), window=False, b
         "cw_dn dn 0 6f",
         "cw_vctrl vctrl 0 5f",
         *(WINDOW if window else ()),
-        initial_line(vctrl, held if band3 else ()),
+        initial_line(vctrl, held if band3 else (), plate),
         ".nodeset v(nbias)=0.6",
         f".options klu {options} {decks.CONVERGENCE}",
-        ".save " + " ".join(probes + [f"v({gate})" for gate in gates]),
+        f".save {vectors}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 1p {stop:.6e} 0 1n",
-        f"wrdata {name}.txt " + " ".join(probes + [f"v({gate})" for gate in gates]),
+        f"wrdata {name}.txt {vectors}",
         "rusage",
         ".endc",
     ]
     return "\n".join(lines), references, stop
 
 
-def initial_line(vctrl, held=()):
+def initial_line(vctrl, held=(), plate=None):
     """Both filter nodes, and any floating node of a held-off leg, at vctrl."""
-    return " ".join([".ic"] + [f"v({node})={vctrl:.5f}" for node in ("vctrl", loop.C1_NODE, *held)])
+    nodes = ("vctrl", plate or loop.c1_node(), *held)
+    return " ".join([".ic"] + [f"v({node})={vctrl:.5f}" for node in nodes])
 
 
-def charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
+def _column(data, node):
+    names = [key for key in data if key.lower() == f"v({node})".lower()]
+    if len(names) != 1:
+        raise measure.MeasurementError(f"no single waveform of {node}")
+    return data[names[0]]
+
+
+def windows(references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
+    """Bounds of the windows of the reference edges, from lead before each edge to spacing - lead after it."""
+    references = numpy.asarray(references, dtype=float)
+    return numpy.append(references - lead, references[-1] - lead + spacing)
+
+
+def charges_per_edge(data, references, filter_values, plate, spacing=POINT_SPACING, lead=WINDOW_LEAD):
+    """Net charge into the filter in the window of each reference edge, C2 dv(vctrl) + C1 dv(plate)."""
+    return measure.filter_charges(data["time"], _column(data, "vctrl"), _column(data, plate), filter_values.c1,
+                                  filter_values.c2, windows(references, spacing, lead))
+
+
+def leg_charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
     """Net charge into the filter in the window of each reference edge, from lead before it to
     spacing - lead after it, as the sum of the legs' currents into vctrl."""
     time = data["time"]
@@ -197,17 +275,25 @@ def charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
     return numpy.diff(numpy.interp(bounds, time, cumulative))
 
 
-def charges(folder, vctrl, offsets, name, cost, options, gates=(), band3=0):
+# The legs' own count beside the filter's, per charge run: (name, offsets, filter's charges, legs' charges)
+LEGS = []
+
+
+def charges(folder, vctrl, offsets, name, cost, options, filter_values, gates=(), band3=0):
     """Net charge per reference edge at each feedback delay, with the filter started at vctrl, and the
     run's waveforms with the reference edges."""
     netlist = sim.netlist().read_text()
-    text, references, stop = charge_deck(vctrl, offsets, leg_probes(netlist), name, options, gates, band3=band3,
-                                         held=held_off_nodes(netlist) if band3 else ())
+    plate = loop.c1_node(netlist)
+    probes = leg_probes(netlist)
+    text, references, stop = charge_deck(vctrl, offsets, name, options, gates, band3=band3,
+                                         held=held_off_nodes(netlist) if band3 else (), plate=plate, extra=probes)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
+    found = charges_per_edge(data, references, filter_values, plate)
     currents = {key: value for key, value in data.items() if key == "time" or key.startswith("@")}
-    return charges_per_edge(currents, references), data, references
+    LEGS.append((name, list(offsets), list(found), list(leg_charges_per_edge(currents, references))))
+    return found, data, references
 
 
 def _zero(delays, charges):
@@ -263,7 +349,7 @@ def quadratic_zero(delays, charges):
     return float(centre + min(rising, key=abs))
 
 
-def static_offset(folder, band, vctrl, guess=None):
+def static_offset(folder, band, vctrl, filter_values, guess=None):
     """The feedback delay at which the net charge per reference cycle is zero. Without a guess a sweep
     over -1.5 ... +1.5 ns brackets it first; three points 30 ps apart about the estimate then give it
     from a parabola, again about the new estimate while it lies outside them. The charge runs do not
@@ -273,12 +359,12 @@ def static_offset(folder, band, vctrl, guess=None):
     name = f"offset_{tag}{vctrl * 1000:.0f}mv"
     found = []
     if guess is None:
-        swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, f"{name}_sweep", cost, SWEEP_OPTIONS)
+        swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, f"{name}_sweep", cost, SWEEP_OPTIONS, filter_values)
         found += list(swept)
         guess = bracket_zero(SWEEP_OFFSETS, swept)
     for attempt in range(CLOSE_ROUNDS):
         near = (guess - CLOSE_STEP, guess, guess + CLOSE_STEP)
-        close, _, _ = charges(folder, vctrl, near, f"{name}_close{attempt}", cost, CLOSE_OPTIONS)
+        close, _, _ = charges(folder, vctrl, near, f"{name}_close{attempt}", cost, CLOSE_OPTIONS, filter_values)
         found += list(close)
         offset = quadratic_zero(near, close)
         if abs(offset - guess) <= CLOSE_STEP:
@@ -287,10 +373,10 @@ def static_offset(folder, band, vctrl, guess=None):
     raise measure.MeasurementError(f"the offset at {vctrl:.3f} V still lies outside its close points after {CLOSE_ROUNDS} rounds")
 
 
-def swept_offset(folder, vctrl, cost, name, band3=0):
+def swept_offset(folder, vctrl, cost, name, filter_values, band3=0):
     """The sweep over -1.5 ... +1.5 ns alone: the zero between the two delays that bracket it and the
     slope there, a first estimate for a ripple run."""
-    swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, name, cost, SWEEP_OPTIONS, band3=band3)
+    swept, _, _ = charges(folder, vctrl, SWEEP_OFFSETS, name, cost, SWEEP_OPTIONS, filter_values, band3=band3)
     return bracket_zero(SWEEP_OFFSETS, swept), bracket_slope(SWEEP_OFFSETS, swept)
 
 
@@ -322,14 +408,14 @@ def gains_about(charges, gain_step=GAIN_STEP, dead_zone_step=DEAD_ZONE_STEP):
     return float(lagging), float(leading), clear
 
 
-def small_signal(folder, vctrl, cost):
+def small_signal(folder, vctrl, cost, filter_values):
     """Static offset at vctrl, then the gain for both error signs and the ±5 ps dead-zone check."""
-    offset, _, (seconds, nanoseconds) = static_offset(folder, None, vctrl)
+    offset, _, (seconds, nanoseconds) = static_offset(folder, None, vctrl, filter_values)
     cost.add(seconds, nanoseconds)
     steps = (-GAIN_STEP, -DEAD_ZONE_STEP, DEAD_ZONE_STEP, GAIN_STEP)
-    gates = sorted({gate for half in HALVES for gate in half[:2]})
+    gates = sorted({gate for half in halves() for gate in half[:2]})
     found, data, references = charges(folder, vctrl, [offset + step for step in steps], f"gain_{vctrl * 1000:.0f}mv",
-                                      cost, GAIN_OPTIONS, gates)
+                                      cost, GAIN_OPTIONS, filter_values, gates)
     lagging, leading, clear = gains_about(found)
     return Gain(vctrl, offset, lagging, leading, clear, tuple(found), min(switch_gaps(data, references, decks.vdd())))
 
@@ -350,21 +436,14 @@ def step_ratio(charges, middle, gain_step=GAIN_STEP):
     return float(stepped / reference)
 
 
-def gain_step(folder, middle, cost):
+def gain_step(folder, middle, cost, filter_values):
     """One charge run with band3 high at the two gain points of middle (a Gain with band3 low), and
     the ratio of the two gains. A first pair at the offset lets the held-off legs' floating nodes
     settle from vctrl to their periodic level, and only the two after it count."""
     steps = (0.0, -GAIN_STEP, GAIN_STEP)
     found, _, _ = charges(folder, middle.vctrl, [middle.offset + step for step in steps],
-                          f"gain_step_{middle.vctrl * 1000:.0f}mv", cost, GAIN_OPTIONS, band3=1)
+                          f"gain_step_{middle.vctrl * 1000:.0f}mv", cost, GAIN_OPTIONS, filter_values, band3=1)
     return step_ratio(found[1:], middle)
-
-
-def _gate(data, node):
-    names = [key for key in data if key.lower() == f"v({node})"]
-    if len(names) != 1:
-        raise measure.MeasurementError(f"no single waveform of {node}")
-    return data[names[0]]
 
 
 def _on_interval(time, gate, kind, vdd, start, stop, margin):
@@ -379,18 +458,19 @@ def _on_interval(time, gate, kind, vdd, start, stop, margin):
     return ons[0], offs[0]
 
 
-def switch_gaps(data, references, vdd, spacing=POINT_SPACING, lead=WINDOW_LEAD, margin=SWITCH_MARGIN):
+def switch_gaps(data, references, vdd, spacing=POINT_SPACING, lead=WINDOW_LEAD, margin=SWITCH_MARGIN, gates=None):
     """For each reference edge, the least time from the end of a leg's early pulse to the start of its
-    late one, over both halves of the legs. A switch counts as on while its gate is more than margin
-    away from its off rail; a negative gap means the two switches conducted together."""
+    late one, over both halves of the legs (gates as halves() gives them). A switch counts as on while
+    its gate is more than margin away from its off rail; a negative gap means the two switches
+    conducted together."""
     time = data["time"]
     gaps = []
     for reference in references:
         start, stop = reference - lead, reference - lead + spacing
         gap = numpy.inf
-        for early, late, early_kind, late_kind in HALVES:
-            _, early_end = _on_interval(time, _gate(data, early), early_kind, vdd, start, stop, margin)
-            late_start, _ = _on_interval(time, _gate(data, late), late_kind, vdd, start, stop, margin)
+        for early, late, early_kind, late_kind in gates or halves():
+            _, early_end = _on_interval(time, _column(data, early), early_kind, vdd, start, stop, margin)
+            late_start, _ = _on_interval(time, _column(data, late), late_kind, vdd, start, stop, margin)
             gap = min(gap, late_start - early_end)
         gaps.append(float(gap))
     return gaps
@@ -568,17 +648,6 @@ def lock_points(folder, cost, target=loop.TARGET_HZ):
 
 # Ripple at the real reference period
 
-def net_charge(data, start, stop):
-    """Charge into the filter per reference cycle, as C1 dV1 + C2 dV2 at equal phases of the cycle.
-    Only the ratio of the MIM capacitors matters for the zero, so nominal values serve."""
-    time = data["time"]
-    control = data[next(key for key in data if key.lower() == "v(vctrl)")]
-    plate = data[next(key for key in data if key.lower() == f"v({loop.C1_NODE})")]
-    at = numpy.array([start, stop])
-    moved = C1_FARADS * numpy.diff(numpy.interp(at, time, plate))[0] + C2_FARADS * numpy.diff(numpy.interp(at, time, control))[0]
-    return moved / ((stop - start) / PERIOD)
-
-
 def band3_of(band):
     """The pump's band3 input for a band code: bit 3, as tile_pll wires it."""
     if not isinstance(band, (int, numpy.integer)) or isinstance(band, bool) or not 0 <= band <= 15:
@@ -586,15 +655,18 @@ def band3_of(band):
     return (int(band) >> 3) & 1
 
 
-def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CYCLES, held=()):
+def ripple_deck(band, vctrl, offset, name, window=True, cycles=RIPPLE_CYCLES, held=(), plate=None, detect=True,
+                extra=()):
     """Reference and feedback at 50 MHz, the feedback delayed by the offset, and vc_window on vctrl.
     The pump's band3 follows the band, so bands 8 to 15 run with two legs held off, whose floating
-    nodes (held) then start at vctrl."""
+    nodes (held) then start at vctrl. With detect false the detector stays reset, so the pump is idle."""
+    plate = plate or loop.c1_node()
+    vectors = " ".join(["v(vctrl)", f"v({plate})", *extra])
     stop = RIPPLE_START + cycles * PERIOD
     lines = [
         supply(),
         static_line("enable_bias", "enable_bias", 1),
-        stepped_line("detect", "detect", 0, 1, DETECT_AT),
+        stepped_line("detect", "detect", 0, 1, DETECT_AT) if detect else static_line("detect", "detect", 0),
         static_line("preset", "preset", 0),
         static_line("presetb", "presetb", 1),
         static_line("band3", "band3", band3_of(band)),
@@ -610,44 +682,80 @@ def ripple_deck(band, vctrl, offset, probes, name, window=True, cycles=RIPPLE_CY
         "cw_dn dn 0 6f",
         "cw_vctrl vctrl 0 5f",
         *(WINDOW if window else ()),
-        initial_line(vctrl, held if band3_of(band) else ()),
+        initial_line(vctrl, held if band3_of(band) else (), plate),
         ".nodeset v(nbias)=0.6",
         f".options klu {RIPPLE_OPTIONS} {decks.CONVERGENCE}",
-        f".save v(vctrl) v({loop.C1_NODE}) " + " ".join(probes),
+        f".save {vectors}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 1p {stop:.6e} 0 200p",
-        f"wrdata {name}.txt v(vctrl) v({loop.C1_NODE}) " + " ".join(probes),
+        f"wrdata {name}.txt {vectors}",
         "rusage",
         ".endc",
     ]
     return "\n".join(lines), stop
 
 
+def period_charges(data, filter_values, plate, cycles):
+    """The filter's net charge in each measured period of a ripple run."""
+    starts = RIPPLE_START + PERIOD * numpy.arange(cycles)
+    return charges_per_edge(data, starts + WINDOW_LEAD, filter_values, plate, spacing=PERIOD)
+
+
+def _ripple_run(folder, band, vctrl, offset, cost, name, window, cycles, detect, extra=()):
+    netlist = sim.netlist().read_text()
+    plate = loop.c1_node(netlist)
+    held = held_off_nodes(netlist) if band3_of(band) else ()
+    text, stop = ripple_deck(band, vctrl, offset, name, window, cycles, held, plate, detect, extra)
+    log, _ = sim.run(text, folder, name)
+    cost.add(sim.cpu_seconds(log), stop * 1e9)
+    return waveform.read_wrdata(Path(folder) / f"{name}.txt"), plate
+
+
+def idle_ripple(folder, band, vctrl, cost, filter_values, name="ripple_idle", window=True, cycles=RIPPLE_CYCLES):
+    """vc_window's draw on the filter in each period of a ripple run, from a run whose detector stays
+    reset. The window's input network starts from its DC point and takes some 200 ns to settle, so in
+    the first periods it draws a fraction of a femtocoulomb a period from vctrl, which the locked loop
+    does not see. The filter's steady drain before the first clock edge (leakage and the simulator's
+    shunts, which the charge runs count too) is left in the ripple runs' count."""
+    data, plate = _ripple_run(folder, band, vctrl, 0.0, cost, name, window, cycles, detect=False)
+    return window_draw(data, filter_values, plate, cycles)
+
+
+def window_draw(data, filter_values, plate, cycles=RIPPLE_CYCLES):
+    """The filter's net charge in each period of an idle ripple run, less its steady drain over QUIET
+    carried to a whole period."""
+    quiet = measure.filter_charges(data["time"], _column(data, "vctrl"), _column(data, plate), filter_values.c1,
+                                   filter_values.c2, QUIET)[0]
+    return period_charges(data, filter_values, plate, cycles) - quiet * PERIOD / (QUIET[1] - QUIET[0])
+
+
 @dataclass
 class Ripple:
     time: numpy.ndarray
     control: numpy.ndarray
-    charge: float           # net charge from the legs into the filter per reference period, C
-    filter_charge: float    # the same from the filter capacitors' voltages at nominal values, C
+    charge: float           # net charge per reference period, vc_window's draw taken out, C
+    filter_charge: float    # the filter's own net charge per reference period, C
+    legs_charge: float = float("nan")  # the legs' currents into vctrl per reference period, C
 
 
-def locked_ripple(folder, band, vctrl, offset, cost, name="ripple", window=True, cycles=RIPPLE_CYCLES):
-    """vctrl over the measured periods at a feedback delay, and the net charge per period there.
-    The ring is represented by its vctrl gate, so the band sets only the pump's band3."""
-    netlist = sim.netlist().read_text()
-    held = held_off_nodes(netlist) if band3_of(band) else ()
-    text, stop = ripple_deck(band, vctrl, offset, leg_probes(netlist), name, window, cycles, held)
-    log, _ = sim.run(text, folder, name)
-    cost.add(sim.cpu_seconds(log), stop * 1e9)
-    data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
+def locked_ripple(folder, band, vctrl, offset, cost, filter_values, idle, name="ripple", window=True,
+                  cycles=RIPPLE_CYCLES):
+    """vctrl over the measured periods at a feedback delay, and the net charge per period there, less
+    vc_window's draw in the same periods (idle, from idle_ripple). The ring is represented by its vctrl gate, so the band
+    sets only the pump's band3."""
+    idle = numpy.asarray(idle, dtype=float)
+    if idle.shape != (RIPPLE_CYCLES,) or not numpy.all(numpy.isfinite(idle)) or cycles > RIPPLE_CYCLES:
+        raise measure.MeasurementError(f"the idle run gives {idle.shape} charges for a run of {cycles} periods")
+    probes = leg_probes(sim.netlist().read_text())
+    data, plate = _ripple_run(folder, band, vctrl, offset, cost, name, window, cycles, detect=True, extra=probes)
+    filtered = period_charges(data, filter_values, plate, cycles)
     currents = {key: value for key, value in data.items() if key == "time" or key.lower().startswith("@")}
     starts = RIPPLE_START + PERIOD * numpy.arange(cycles)
-    per_period = charges_per_edge(currents, starts + WINDOW_LEAD, spacing=PERIOD)
-    control = data[next(key for key in data if key.lower() == "v(vctrl)")]
-    stop = RIPPLE_START + cycles * PERIOD
-    return Ripple(data["time"], control, float(numpy.mean(per_period)), net_charge(data, RIPPLE_START, stop))
+    legs = leg_charges_per_edge(currents, starts + WINDOW_LEAD, spacing=PERIOD)
+    return Ripple(data["time"], _column(data, "vctrl"), float(numpy.mean(filtered - idle[:cycles])),
+                  float(numpy.mean(filtered)), float(numpy.mean(legs)))
 
 
 def ripple_zero(run, first, slope, close=CLOSE_RIPPLE):

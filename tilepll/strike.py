@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import decks, loop, measure, pump, sim, waveform
+from . import decks, loop, measure, nets, pump, sim, waveform
 
 CHARGE = 500e-15
 RISE = 10e-12
@@ -15,7 +15,6 @@ FALL = 200e-12
 # the waveform is written during the run without breakpoints at its corners, which adds about 1 %
 CHARGE_TOLERANCE = 0.02
 LEG = 3
-PD_NODE = f"xpump.xvcp.xleg{LEG}.pd"
 # current through the last strip of the struck leg's resistor, positive out of the filter
 LEG_CURRENT = f"@r.xpll.xpump.xvcp.xleg{LEG}.xr10.x0.rhead[i]"
 STRIKE_CURRENT = "@istrike[current]"
@@ -39,8 +38,8 @@ QUIET_RAD = 0.05
 LOOKAHEAD = 10
 ABOVE_RIPPLE = 2
 
-# The charge through the struck leg is integrated this long, which ends before the next detector
-# pulse for static offsets up to 1.5 ns
+# The charge that the strike sends into the filter is counted this long, which ends before the next
+# detector pulse for static offsets up to 1.5 ns
 LEG_WINDOW = 8e-9
 
 PROBE_STOP = 40e-9
@@ -54,6 +53,11 @@ STEP_LIMIT = 20e-12
 RING_START = 3e-9
 RING_CYCLES = 16
 STRETCH = 4
+
+
+def pd_node(text=None):
+    """The struck leg's drain under pump_filter's instance xpump, as the cells' netlist names it."""
+    return f"xpump.{nets.pump_net(f'xvcp.xleg{LEG}.pd', text)}"
 
 
 def pulse_points(start):
@@ -303,7 +307,7 @@ def probe(folder, name, band, vctrl):
     return run, float(later[0]), whole_periods(output[output > PROBE_OUTPUT]), float(reference[0] - PROBE_REFERENCE)
 
 
-def settled_start(folder, name, band, f_low, f_high, low, high):
+def settled_start(folder, name, band, f_low, f_high, low, high, filter_values):
     """The lock point from the ring runs, corrected by the loop's own frequency with the detector held,
     and the detector's static offset there.
 
@@ -317,7 +321,7 @@ def settled_start(folder, name, band, f_low, f_high, low, high):
     run, aligned, hertz, delay = probe(folder, name, band, vctrl)
     cost.add(run.analysis_seconds, run.simulated_ns)
     vctrl, aligned = corrected(vctrl, kvco, hertz, aligned)
-    offset, _, (offset_seconds, offset_ns) = pump.static_offset(folder, band, vctrl)
+    offset, _, (offset_seconds, offset_ns) = pump.static_offset(folder, band, vctrl, filter_values)
     cost.add(offset_seconds, offset_ns)
     return Start(band, vctrl, kvco, hertz, aligned, delay, offset, cost.analysis_seconds, cost.simulated_ns)
 
@@ -368,10 +372,10 @@ def plan(start):
                 reference=start.aligned - start.offset - start.driver_delay)
 
 
-def source(kind):
+def source(kind, text=None):
     """The strike's current source, idle until the run writes its waveform. An NMOS-drain hit draws the
     charge out of pd_k toward vss; a PMOS-drain hit drives it in from the n-well at vdd."""
-    node = f"xpll.{PD_NODE}"
+    node = f"xpll.{pd_node(text)}"
     ends = f"{node} 0" if kind == "nmos" else f"vdd {node}"
     return f"istrike {ends} pwl(0 0 1 0)"
 
@@ -464,7 +468,8 @@ def struck_run(folder, name, kind, start):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / PLAN_FILE).write_text(json.dumps(asdict(run_plan)))
     run = loop_run(folder, name, start.band, start.vctrl, run_plan.stop, detect_at=run_plan.release,
-                   ref_first=run_plan.reference, lines=source(kind), saves=[LEG_CURRENT, STRIKE_CURRENT],
+                   ref_first=run_plan.reference, lines=source(kind),
+                   saves=[LEG_CURRENT, STRIKE_CURRENT, f"v(xpll.{loop.c1_node()})"],
                    control=control(run_plan, folder))
     state = json.loads((folder / STATE_FILE).read_text()) if (folder / STATE_FILE).exists() else {}
     return Struck(run, run_plan, state.get("strike"), state.get("fit_start"), state.get("fit_stop"), state.get("wander"),
@@ -474,6 +479,22 @@ def struck_run(folder, name, kind, start):
 def leg_charge(data, strike_time):
     """Charge into the filter through the struck leg's resistor over LEG_WINDOW from the strike."""
     return -integral(data, LEG_CURRENT, strike_time, strike_time + LEG_WINDOW)
+
+
+def filter_charge(data, strike_time, filter_values, plate):
+    """Charge that the strike sent into the filter: the filter's net charge over LEG_WINDOW from the
+    strike, less its net charge over the same part of the reference period before. Both windows lie
+    between the detector's pulses, so the earlier one holds what the locked loop moves there anyway
+    (vc_window's draw, the ring's gate and leakage)."""
+    bounds = numpy.array([strike_time - loop.PERIOD, strike_time - loop.PERIOD + LEG_WINDOW,
+                          strike_time, strike_time + LEG_WINDOW])
+    time = data["time"]
+    if time[-1] < bounds[-1] or time[0] > bounds[0]:
+        raise measure.MeasurementError(f"the run does not hold the filter from {bounds[0] * 1e9:.1f} to "
+                                       f"{bounds[-1] * 1e9:.1f} ns")
+    before, _, struck = measure.filter_charges(time, pump._column(data, "vctrl"), pump._column(data, plate),
+                                               filter_values.c1, filter_values.c2, bounds)
+    return float(struck - before)
 
 
 def strike_charge(data, strike_time):
