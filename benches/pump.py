@@ -10,7 +10,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tilepll import decks, measure, pump  # noqa: E402
-from tilepll.report import figure, note  # noqa: E402
+from tilepll.report import figure  # noqa: E402
 
 TUNED = "the oscillator runs (transistors, schematic)"
 CHARGE = "the charge runs of detector, pump and filter (transistors, schematic)"
@@ -58,7 +58,7 @@ def main():
     sample = pump.sample_run()
 
     # C1 and C2 at the corner, for the charge that the filter's voltages give
-    filter_values = pump.filter_values(folder, cost)
+    filter_values = pump.measure_filter(folder, cost)
     blocks = "the impedance at vctrl of the idle detector, pump and filter (transistors, schematic)"
     figure("c1_pf", filter_values.c1 * 1e12, blocks)
     figure("c2_pf", filter_values.c2 * 1e12, blocks)
@@ -88,63 +88,24 @@ def main():
         where = f"at the {point.name} lock point (band {point.band}, {point.vctrl:.3f} V)"
         if (point.band, point.vctrl) not in found:
             idle = pump.idle_ripple(folder, point.band, point.vctrl, cost, filter_values, f"ripple_{point.name}_idle")
-            runs = []
 
-            def run(offset, suffix, cycles, point=point, idle=idle, runs=runs):
-                ripple = pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, filter_values, idle,
-                                            f"ripple_{point.name}{suffix}", cycles=cycles)
-                runs.append((offset, ripple))
-                return ripple
-            found[point.band, point.vctrl] = pump.ripple_zero(run, *estimate(point)) + (idle, runs)
-        offset, measured, ripple, idle, runs = found[point.band, point.vctrl]
+            def run(offset, suffix, cycles, point=point, idle=idle):
+                return pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, filter_values, idle,
+                                          f"ripple_{point.name}{suffix}", cycles=cycles)
+            found[point.band, point.vctrl] = pump.ripple_zero(run, *estimate(point)) + (idle,)
+        offset, measured, ripple, idle = found[point.band, point.vctrl]
         run = f"the ripple run {where} with vc_window on vctrl (transistors, schematic)"
         figure("static_offset_ps", offset * 1e12, run + ", where its net charge per period is zero")
         stop = pump.RIPPLE_START + pump.RIPPLE_CYCLES * decks.PERIOD
         spur = measure.spur_dbc(ripple.time, ripple.control, decks.REFERENCE_HZ, point.kvco, pump.RIPPLE_START, stop)
         figure("spur_dbc", spur, f"{run} at {measured * 1e12:.0f} ps with the measured Kvco")
-        figure(f"ripple_{point.name}_charge_fc", ripple.charge * 1e15, run + ", the filter's less the idle run's")
+        figure(f"ripple_{point.name}_charge_fc", ripple.charge * 1e15, run + ", the filter's less vc_window's draw")
         figure(f"ripple_{point.name}_filter_charge_fc", ripple.filter_charge * 1e15, run + ", the filter's own")
-        figure(f"ripple_{point.name}_window_charge_fc", float(numpy.mean(idle)) * 1e15, run + ", vc_window's draw with the detector held")
-        figure(f"legs_ripple_{point.name}_charge_fc", ripple.legs_charge * 1e15, run + ", the legs' currents")
-        slope = estimate(point)[1]
-        (first, probe), (corrected, full) = runs
-        if abs(corrected - first) < pump.CLOSE_RIPPLE:
-            legs_zero = corrected - full.legs_charge / slope
-        else:
-            legs_zero = pump._zero((first, corrected), (probe.legs_charge, full.legs_charge))
-        figure("legs_static_offset_ps", legs_zero * 1e12, run + ", the legs' currents")
-
-    legs_figures()
+        figure(f"ripple_{point.name}_window_charge_fc", float(numpy.mean(idle)) * 1e15,
+               run + ", vc_window's draw with the detector held")
 
     figure("cpu_s", cost.analysis_seconds)
     figure("cpu_s_per_ns", cost.analysis_seconds / cost.simulated_ns)
-
-
-def legs_figures():
-    """The legs' own count of the same charge runs, for the comparison with the filter's."""
-    runs = {name: (offsets, found, legs) for name, offsets, found, legs in pump.LEGS}
-    for name, (offsets, found, legs) in runs.items():
-        note(f"charges {name}: " + ", ".join(f"{offset * 1e12:+.1f} ps {new * 1e15:+.4f} / {old * 1e15:+.4f} fC"
-                                             for offset, new, old in zip(offsets, found, legs)))
-    gains = {}
-    for label, vctrl in (("low", 600), ("mid", 900), ("high", 1200)):
-        vctrl = round(decks.vdd() * {"low": 1 / 3, "mid": 1 / 2, "high": 2 / 3}[label] * 1000)
-        closes = sorted(name for name in runs if name.startswith(f"offset_{vctrl}mv_close"))
-        if not closes:
-            return
-        offsets, _, legs = runs[closes[-1]]
-        figure(f"legs_offset_{label}_ps", pump.quadratic_zero(offsets, legs) * 1e12)
-        _, _, legs = runs[f"gain_{vctrl}mv"]
-        lagging, leading, _ = pump.gains_about(legs)
-        figure(f"legs_gain_{label}_lag_ua", lagging * 1e6)
-        figure(f"legs_gain_{label}_lead_ua", leading * 1e6)
-        gains[label] = pump.Gain(vctrl / 1000, 0.0, lagging, leading, True, tuple(legs), 0.0)
-    lowest, highest = pump.gain_ratios(gains["low"], gains["mid"], gains["high"])
-    figure("legs_gain_ratio_min", lowest)
-    figure("legs_gain_ratio_max", highest)
-    step = [name for name in runs if name.startswith("gain_step_")]
-    if step:
-        figure("legs_gain_step", pump.step_ratio(runs[step[0]][2][1:], gains["mid"]))
 
 
 if __name__ == "__main__":

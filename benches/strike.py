@@ -27,7 +27,7 @@ def main():
 
     # C1 and C2 at the corner, for the charge that the filter's voltages give
     calibration = pump.Cost()
-    filter_values = pump.filter_values(folder, calibration)
+    filter_values = pump.measure_filter(folder, calibration)
     seconds += calibration.analysis_seconds
     blocks = "the impedance at vctrl of the idle detector, pump and filter (transistors, schematic)"
     figure("c1_pf", filter_values.c1 * 1e12, blocks)
@@ -72,7 +72,6 @@ def main():
         figure(f"{kind}_error_pulses", found.error_pulses, where)
         figure(f"{kind}_leg_charge_fc", 1e15 * strike.filter_charge(data, struck.strike, filter_values, plate),
                where + ", into the filter, less the same window a period before")
-        figure(f"legs_{kind}_leg_charge_fc", 1e15 * strike.leg_charge(data, struck.strike), where + ", the leg's current")
         figure(f"{kind}_run_after_strike_ns", 1e9 * (data["time"][-1] - struck.strike), where)
         pulses.append(found.error_pulses)
         reasons = found.reasons

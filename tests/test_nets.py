@@ -48,15 +48,17 @@ def test_flat_copy_of_the_schematic_keeps_every_inner_net(schematic):
         assert flat.net(path) == path.replace(".", "_")
 
 
-def test_flat_copy_drops_only_the_cells_below_pump_filter(schematic):
-    text = schematic + ".subckt other a b\nxinner a b vcp_delay_user\n.ends\n.subckt vcp_delay_user a b\nr1 a b 1k\n.ends\n"
+def test_flat_copy_keeps_a_cell_below_pump_filter_that_another_cell_uses(schematic):
+    text = schematic + ".subckt other in late late_b vdd vss\nxinner in late late_b vdd vss vcp_delay\n.ends\n"
     cells = nets.subcircuits(flatten.flatten(text))
-    assert {"pump_filter", "other", "vcp_delay_user"} <= set(cells)
+    assert {"pump_filter", "other", "vcp_delay"} <= set(cells)
     assert not {"vcp", "vcp_leg", "vcp_leg_enable", "loop_filter"} & set(cells)
+    assert "vcp_delay" not in nets.subcircuits(flatten.flatten(schematic))
 
 
 def test_continuations_and_comments_are_read():
-    text = FLAT.replace("X13 xlf_c1 vss", "* the C1 bank\nX13 xlf_c1\n+ vss").replace("C1 xlf_c1 vss 3.1f", "C1 xlf_c1 vss 3.1f $ wire")
+    text = FLAT.replace("X13 xlf_c1 vss", "* the C1 bank\nX13 xlf_c1\n+ vss")
+    text = text.replace("C1 xlf_c1 vss 3.1f", "C1 xlf_c1 vss 3.1f $ wire")
     assert loop.c1_node(text) == "xpump.xlf_c1"
 
 

@@ -120,7 +120,7 @@ def filter_deck(name="filter"):
     ])
 
 
-def filter_values(folder, cost, name="filter"):
+def measure_filter(folder, cost, name="filter"):
     """R2, C1 and C2 at the corner, fitted to the impedance at vctrl of the idle charge-run circuit. The
     fitted capacitors hold whatever else sits on their two nets, so C2 dv(vctrl) + C1 dv(c1) counts the
     charge that reached the filter."""
@@ -138,32 +138,8 @@ def halves(text=None):
             ("dn", f"xpump.{names.net('xvcp.up_late_b')}", "n", "p"))
 
 
-LEG_CELLS = ("vcp_leg", "vcp_leg_enable")
 HELD_NODES = ("upper", "lower")
 HELD_NET = re.compile(r"xvcp_xleg(\d+)_(upper|lower)")
-
-def _subckt(text, name):
-    match = re.search(rf"^\.subckt {name}\s(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not match:
-        raise measure.MeasurementError(f"no subcircuit {name} in the cells' netlist")
-    return match[1]
-
-
-def leg_probes(text):
-    """Current probes of each leg's last resistor strip, positive out of the filter. The legs are the
-    vcp_leg and vcp_leg_enable instances of vcp; the strip is the one whose first terminal is vctrl."""
-    lines = [line.split() for line in _subckt(text, "vcp").split("\n")]
-    legs = [(words[0].lower(), words[-1].lower()) for words in lines if words and words[-1].lower() in LEG_CELLS]
-    strips = {}
-    for cell in sorted({cell for _, cell in legs}):
-        found = [line.split()[0].lower() for line in _subckt(text, cell).split("\n")
-                 if line.split()[:2] and line.split()[0].lower().startswith("xr") and line.split()[1].lower() == "vctrl"]
-        if len(found) != 1:
-            raise measure.MeasurementError(f"found {len(found)} strips on vctrl in {cell}")
-        strips[cell] = found[0]
-    if not legs:
-        raise measure.MeasurementError("found no pump legs in vcp")
-    return [f"@r.xpump.xvcp.{leg}.{strips[cell]}.x0.rhead[i]" for leg, cell in legs]
 
 
 def held_off_nodes(text=None):
@@ -191,13 +167,13 @@ def clock_source(name, edges, width=3e-9, edge=50e-12):
     return f"v{name} {name}_src 0 pwl(" + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")"
 
 
-def charge_deck(vctrl, offsets, name, options, gates=(), window=False, band3=0, held=(), plate=None, extra=()):
+def charge_deck(vctrl, offsets, name, options, gates=(), window=False, band3=0, held=(), plate=None):
     """Reference and feedback through pad-like drivers, one pair of edges a point, the feedback edge
     offset by each delay in turn; the detector is released just before the first pair. band3 is held
     through a logic driver, high for the pump of bands 8 to 15, and then the held-off legs' floating
-    nodes (held) start at vctrl. The run writes both filter nodes, the gates and any extra vectors."""
+    nodes (held) start at vctrl. The run writes both filter nodes and the gates."""
     plate = plate or loop.c1_node()
-    vectors = " ".join(["v(vctrl)", f"v({plate})", *extra, *(f"v({gate})" for gate in gates)])
+    vectors = " ".join(["v(vctrl)", f"v({plate})", *(f"v({gate})" for gate in gates)])
     references = [FIRST_EDGE + index * POINT_SPACING for index in range(len(offsets))]
     stop = references[-1] + POINT_SPACING - WINDOW_LEAD
     lines = [
@@ -259,41 +235,17 @@ def charges_per_edge(data, references, filter_values, plate, spacing=POINT_SPACI
                                   filter_values.c2, windows(references, spacing, lead))
 
 
-def leg_charges_per_edge(data, references, spacing=POINT_SPACING, lead=WINDOW_LEAD):
-    """Net charge into the filter in the window of each reference edge, from lead before it to
-    spacing - lead after it, as the sum of the legs' currents into vctrl."""
-    time = data["time"]
-    columns = [key for key in data if key != "time"]
-    if not columns:
-        raise measure.MeasurementError("no leg currents in the charge run")
-    current = -sum(data[key] for key in columns)
-    time, current = measure._waveform(time, current)
-    bounds = numpy.append(numpy.asarray(references, dtype=float) - lead, references[-1] - lead + spacing)
-    if bounds[0] < time[0] or bounds[-1] > time[-1] * (1 + 1e-9):
-        raise measure.MeasurementError("the charge windows are not inside the run")
-    cumulative = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)])
-    return numpy.diff(numpy.interp(bounds, time, cumulative))
-
-
-# The legs' own count beside the filter's, per charge run: (name, offsets, filter's charges, legs' charges)
-LEGS = []
-
-
 def charges(folder, vctrl, offsets, name, cost, options, filter_values, gates=(), band3=0):
     """Net charge per reference edge at each feedback delay, with the filter started at vctrl, and the
     run's waveforms with the reference edges."""
     netlist = sim.netlist().read_text()
     plate = loop.c1_node(netlist)
-    probes = leg_probes(netlist)
     text, references, stop = charge_deck(vctrl, offsets, name, options, gates, band3=band3,
-                                         held=held_off_nodes(netlist) if band3 else (), plate=plate, extra=probes)
+                                         held=held_off_nodes(netlist) if band3 else (), plate=plate)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
-    found = charges_per_edge(data, references, filter_values, plate)
-    currents = {key: value for key, value in data.items() if key == "time" or key.startswith("@")}
-    LEGS.append((name, list(offsets), list(found), list(leg_charges_per_edge(currents, references))))
-    return found, data, references
+    return charges_per_edge(data, references, filter_values, plate), data, references
 
 
 def _zero(delays, charges):
@@ -655,13 +607,12 @@ def band3_of(band):
     return (int(band) >> 3) & 1
 
 
-def ripple_deck(band, vctrl, offset, name, window=True, cycles=RIPPLE_CYCLES, held=(), plate=None, detect=True,
-                extra=()):
+def ripple_deck(band, vctrl, offset, name, window=True, cycles=RIPPLE_CYCLES, held=(), plate=None, detect=True):
     """Reference and feedback at 50 MHz, the feedback delayed by the offset, and vc_window on vctrl.
     The pump's band3 follows the band, so bands 8 to 15 run with two legs held off, whose floating
     nodes (held) then start at vctrl. With detect false the detector stays reset, so the pump is idle."""
     plate = plate or loop.c1_node()
-    vectors = " ".join(["v(vctrl)", f"v({plate})", *extra])
+    vectors = f"v(vctrl) v({plate})"
     stop = RIPPLE_START + cycles * PERIOD
     lines = [
         supply(),
@@ -703,11 +654,11 @@ def period_charges(data, filter_values, plate, cycles):
     return charges_per_edge(data, starts + WINDOW_LEAD, filter_values, plate, spacing=PERIOD)
 
 
-def _ripple_run(folder, band, vctrl, offset, cost, name, window, cycles, detect, extra=()):
+def _ripple_run(folder, band, vctrl, offset, cost, name, window, cycles, detect):
     netlist = sim.netlist().read_text()
     plate = loop.c1_node(netlist)
     held = held_off_nodes(netlist) if band3_of(band) else ()
-    text, stop = ripple_deck(band, vctrl, offset, name, window, cycles, held, plate, detect, extra)
+    text, stop = ripple_deck(band, vctrl, offset, name, window, cycles, held, plate, detect)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     return waveform.read_wrdata(Path(folder) / f"{name}.txt"), plate
@@ -737,25 +688,20 @@ class Ripple:
     control: numpy.ndarray
     charge: float           # net charge per reference period, vc_window's draw taken out, C
     filter_charge: float    # the filter's own net charge per reference period, C
-    legs_charge: float = float("nan")  # the legs' currents into vctrl per reference period, C
 
 
 def locked_ripple(folder, band, vctrl, offset, cost, filter_values, idle, name="ripple", window=True,
                   cycles=RIPPLE_CYCLES):
     """vctrl over the measured periods at a feedback delay, and the net charge per period there, less
-    vc_window's draw in the same periods (idle, from idle_ripple). The ring is represented by its vctrl gate, so the band
-    sets only the pump's band3."""
+    vc_window's draw in the same periods (idle, from idle_ripple). The ring is represented by its vctrl
+    gate, so the band sets only the pump's band3."""
     idle = numpy.asarray(idle, dtype=float)
     if idle.shape != (RIPPLE_CYCLES,) or not numpy.all(numpy.isfinite(idle)) or cycles > RIPPLE_CYCLES:
         raise measure.MeasurementError(f"the idle run gives {idle.shape} charges for a run of {cycles} periods")
-    probes = leg_probes(sim.netlist().read_text())
-    data, plate = _ripple_run(folder, band, vctrl, offset, cost, name, window, cycles, detect=True, extra=probes)
+    data, plate = _ripple_run(folder, band, vctrl, offset, cost, name, window, cycles, detect=True)
     filtered = period_charges(data, filter_values, plate, cycles)
-    currents = {key: value for key, value in data.items() if key == "time" or key.lower().startswith("@")}
-    starts = RIPPLE_START + PERIOD * numpy.arange(cycles)
-    legs = leg_charges_per_edge(currents, starts + WINDOW_LEAD, spacing=PERIOD)
     return Ripple(data["time"], _column(data, "vctrl"), float(numpy.mean(filtered - idle[:cycles])),
-                  float(numpy.mean(filtered)), float(numpy.mean(legs)))
+                  float(numpy.mean(filtered)))
 
 
 def ripple_zero(run, first, slope, close=CLOSE_RIPPLE):

@@ -15,8 +15,6 @@ FALL = 200e-12
 # the waveform is written during the run without breakpoints at its corners, which adds about 1 %
 CHARGE_TOLERANCE = 0.02
 LEG = 3
-# current through the last strip of the struck leg's resistor, positive out of the filter
-LEG_CURRENT = f"@r.xpll.xpump.xvcp.xleg{LEG}.xr10.x0.rhead[i]"
 STRIKE_CURRENT = "@istrike[current]"
 POINTS = 80
 
@@ -469,16 +467,11 @@ def struck_run(folder, name, kind, start):
     (folder / PLAN_FILE).write_text(json.dumps(asdict(run_plan)))
     run = loop_run(folder, name, start.band, start.vctrl, run_plan.stop, detect_at=run_plan.release,
                    ref_first=run_plan.reference, lines=source(kind),
-                   saves=[LEG_CURRENT, STRIKE_CURRENT, f"v(xpll.{loop.c1_node()})"],
+                   saves=[STRIKE_CURRENT, f"v(xpll.{loop.c1_node()})"],
                    control=control(run_plan, folder))
     state = json.loads((folder / STATE_FILE).read_text()) if (folder / STATE_FILE).exists() else {}
     return Struck(run, run_plan, state.get("strike"), state.get("fit_start"), state.get("fit_stop"), state.get("wander"),
                   state.get("drift"), state.get("problem"))
-
-
-def leg_charge(data, strike_time):
-    """Charge into the filter through the struck leg's resistor over LEG_WINDOW from the strike."""
-    return -integral(data, LEG_CURRENT, strike_time, strike_time + LEG_WINDOW)
 
 
 def filter_charge(data, strike_time, filter_values, plate):
