@@ -48,12 +48,14 @@ lock vctrl and Kvco. Every oscillator point after the first round is sized from 
 (the nearest band at the same vctrl, moved by the step per code seen there, or the same band at the
 nearest vctrl), so it runs for 2 ns plus five periods instead of a length set by its band code.
 
-The detector, pump, filter and bias then run in open loop. In the charge runs ref_clk and fb_clk come
-through pad-like drivers as one pair of edges every 15 ns, fb_clk offset by a delay that changes from pair
-to pair, and the detector is released 2 ns before the first pair. The pulses, the pump's late drives and
+The detector, pump, filter and bias then run in open loop. A first AC run of that circuit held idle
+gives C1 and C2 at the corner (``c1_pf``, ``c2_pf``), fitted to the impedance at vctrl. In the charge
+runs ref_clk and fb_clk come through pad-like drivers as one pair of edges every 15 ns, fb_clk offset
+by a delay that changes from pair to pair, and the detector is released 2 ns before the first pair. The pulses, the pump's late drives and
 the drains' return to vctrl end well inside 15 ns, and the filter holds vctrl within a millivolt, so the
-pairs do not disturb each other. The net charge of each pair is the integral of the ten legs' currents
-into vctrl, read at the last strip of each leg. ring_vco's vctrl input is a 10 fF gate capacitance there.
+pairs do not disturb each other. The net charge of each pair is C2·Δv(vctrl) + C1·Δv(c1) over its
+15 ns, read from pump_filter's port and its C1 plate (the measurement notes, *Charge into the filter*).
+ring_vco's vctrl input is a 10 fF gate capacitance there.
 vc_window is left out of the charge runs. There it adds 24 % to their CPU time, and its only effect is
 its clock input's load on ref_clk, which delays the reference edge at the detector: at VDD/3 at tt the
 charges of the gain points moved by -0.43 fC (a zero 12 ps later) with the window on ref_clk, and by
@@ -88,18 +90,22 @@ and are printed for each lock point. Two lock points in one band share their run
 The spur is sensitive to how close the run is to the zero, because a net charge per period leaves a
 staircase on vctrl that the linear drift removal turns into a sawtooth at 50 MHz. At the lower lock point
 at tt (band 1, 0.808 V) a run 81 ps from the zero gave -52.4 dBc and one 17 ps from it -64.7 dBc.
-With vc_window on vctrl the filter's own count of the net charge (``ripple_*_filter_charge_fc``) differs
-from the legs' by up to 0.5 fC a period (upper lock point at tt), charge that moves between vctrl and the
-window's input network. The zero comes from the legs' count.
+With vc_window on vctrl the filter's own count of the net charge (``ripple_*_filter_charge_fc``) holds up
+to 0.6 fC a period (upper lock point at tt) that the window's input network draws while it settles from
+its DC point. One more run of the ripple deck at each lock point, with the detector held, gives that
+draw (``ripple_*_window_charge_fc``), and the zero comes from the filter's count less the draw
+(``ripple_*_charge_fc``).
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
 
 signoff runs the bench once for each of the eight fixed samples of ``reference_spur_mismatch`` and
 gives it the sample's number in ``SIGNOFF_SEED``, which is empty at a corner. A sample runs only what
-that row and the offsets need: the lock points, a sweep of five delays over -1.5 to +1.5 ns at each lock
-point's own vctrl, and the two ripple runs there, the probe starting at the sweep's interpolated zero
-and corrected by the slope between the two delays that bracket it. It prints the lock points,
+that row and the offsets need: the lock points, the AC run for C1 and C2, a sweep of five delays over
+-1.5 to +1.5 ns at each lock point's own vctrl, and the idle and the two ripple runs there, the probe
+starting at the sweep's interpolated zero and corrected by the slope between the two delays that
+bracket it. The AC deck holds its instances in the charge decks' order, so that a sample draws the
+same mismatch for pump_filter in both. It prints the lock points,
 ``static_offset_ps``, ``spur_dbc`` and the ripple charges, and leaves out the gain, dead-zone and switch-gap
 figures, whose rows judge the corners. vc_window follows the pump in the ripple deck because ngspice
 draws a sample's mismatch in the order of the instances, so the pump of the ripple runs has the same
@@ -166,6 +172,11 @@ since the ring runs fastest there and the first search round, which nothing size
 6.2 s against 6.4 s, but halving the limit made a deck of the first search round at ff slower (56 s
 against 15 s), so it is no general cure. Gear avoids the iterations but moves the frequency by 0.3 %, and
 the oscillator runs stay on the trapezoidal method.
+
+Counting the charge from the filter's voltages added the AC run (1.2 CPU s) and one idle ripple run at
+each lock point (about 4 CPU s each). At tt the bench took 210 CPU s in ``signoff sim signoff/tile_pll.toml
+pump --corner tt --samples 0`` on a shared machine, against 203 s in the ``.ci/run`` before the change. The mismatch samples, ss and ff have not been run
+with it yet.
 
 The tt figures are compared with the earlier bench under Tolerances. The ss and ff figures of the pump_filter notes came from an earlier ring, so their lock points differ.
 At ss this bench gives a mid-rail gain of 63.4 µA, window-edge ratios of 0.451 to 0.494, offsets of
@@ -413,6 +424,8 @@ Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
      - Meaning
    * - ``band_points``
      - ring runs that the two band searches needed
+   * - ``c1_pf``, ``c2_pf``
+     - C1 and C2 at the corner from the pump bench's AC run, for ``KIND_leg_charge_fc``
    * - ``KIND_band``, ``KIND_lock_vctrl``
      - band and corrected vctrl of the case's lock point
    * - ``KIND_probe_error_ppm``
@@ -429,8 +442,8 @@ Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
    * - ``KIND_strike_charge_fc``
      - charge the strike source delivered (it must be within 2 % of 500 fC)
    * - ``KIND_leg_charge_fc``
-     - charge into the filter through the last strip of the struck leg's resistor, over 8 ns from
-       the strike
+     - charge that the strike sent into the filter through the struck leg's resistor: the filter's
+       count over 8 ns from the strike less its count over the same 8 ns of the period before
    * - ``KIND_error_pulses``
      - missing plus extra output pulses against the ideal clock, from the fit window to the end
    * - ``KIND_peak_phase_rad``, ``KIND_peak_after_strike_ns``, ``KIND_half_peak_after_strike_ns``
@@ -482,6 +495,14 @@ No case lost or added a pulse, and every strike source delivered 500 to 504 fC. 
 strike, carried to the peak, was at most 0.030 rad, so each peak is good to that much. The loop
 itself runs 470 to 4300 ppm away from the ring runs at the ring runs' lock point, which the probe
 removes.
+
+These runs took the strike's charge and the starting offset from the legs' currents. A run at tt with
+the filter's count (the bench run by hand with signoff's tt header and netlist, 827 CPU s) is compared
+here with the tt strike run of a ``.ci/run`` of the same design before the change. The NMOS case
+started at 728 ps instead of 726 ps and gave 0.249 rad against 0.257 rad, with its peak 71 ns after
+the strike in both and its half at 276 ns against 316 ns. The PMOS case ran the same (0.361 rad) from
+-1.30 ps instead of -1.24 ps. The filter's count gave -22.5 and +24.3 fC, and the struck leg's current
+in the same run -22.8 and +24.7 fC, 1.4 % more (the measurement notes give the reason).
 
 The CPU minutes are the user and system time of the whole ``signoff sim`` run, the in-run checks
 included, on a machine of eight cores that ran five to seven other simulations at the same time. The

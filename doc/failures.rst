@@ -556,6 +556,32 @@ A ring that stops read as running
    of a 9 ns run gave a plausible frequency. A point whose last edge is more than 1.5 periods before
    the end of its run now raises.
 
+Device probes that a flat netlist lacks
+   The pump bench summed the current of each leg's last resistor strip, found the held-off legs by
+   reading the vcp subcircuit, and the strike bench read the struck strip's current. The extracted
+   pump_filter is flat and renumbered, so none of these would exist there. The charge now comes from
+   the filter's voltages, and every inner net from ``tilepll.nets`` in either form.
+
+C1 fitted with vc_window on vctrl
+   The first calibration fitted R2, C1 and C2 to the impedance of the model bench's circuit, which has
+   vc_window on vctrl. Its two 1 pF inputs behind 200 kohm passed for part of C1 (162.1 pF against
+   160.0 pF at tt), and the charge read from the voltages came out 1 to 2 % high right after each
+   pulse. The pump and strike benches now fit the charge runs' circuit, which leaves the window out.
+
+Leg currents integrated over long steps
+   In the same charge runs the legs' current count read up to 0.1 fC a window away from the filter's
+   voltages at 2VDD/3, and a rerun with a 10 ps step limit moved it by up to 0.12 fC while the two
+   counts came within 0.03 fC. The currents are samples at Gear's steps of up to 1 ns, and their
+   integral drifts from the charge that the capacitors hold. The voltages are the simulator's state,
+   so the new count has no such drift. The runs' own step error (the filter's count moved by up to
+   0.06 fC against the 10 ps runs) remains in both.
+
+The window's settling counted as pump charge
+   With vc_window on vctrl, the filter's count of a two-period ripple run held the window input
+   network's settling from its DC point: -0.28 to +0.57 fC a period at tt, up to 14 ps of static
+   offset. An idle run of the same deck with the detector held now gives that draw, which is taken
+   out.
+
 Strike bench
 ------------
 

@@ -86,6 +86,9 @@ values before use.
      - Reference spur from the control voltage ripple, 20 log\ :sub:`10` (Kvco·A / (2 f\ :sub:`ref`)).
    * - ``average_power(time, current, vdd, t_start, t_stop)``
      - Mean of vdd·current over the window by the trapezoid rule, in watts.
+   * - ``filter_charges(time, control, plate, c1, c2, bounds)``
+     - Charge into the loop filter between successive bounds, C2·Δv(vctrl) + C1·Δv(c1), each voltage
+       interpolated at the bounds.
 
 Counting windows
 ~~~~~~~~~~~~~~~~
@@ -141,6 +144,197 @@ Power
 of a voltage source into its + terminal, so for a supply source from vdd to ground the bench passes
 -i(vdd). The window's ends are interpolated, so they need not fall on samples, and ``vdd`` may be a
 number or a waveform on the same time points.
+
+Charge into the filter
+----------------------
+
+The pump and strike benches count the charge that reaches the loop filter from its two voltages, as
+the model bench's pump table already did. The filter's stored charge C2·v(vctrl) + C1·v(c1) changes only by what flows in from
+outside, whatever R2 is moving between the two capacitors at that moment, so a window's count needs
+no wait for the filter to settle. Only the ports of pump_filter and one inner net, the C1 plate, are
+read, which keeps the count the same on the schematic and on the flat netlist of the drawn layout.
+Positive charge raises vctrl.
+
+In the pump and strike benches C1 and C2 come from a calibration run at the bench's corner
+(``pump.measure_filter``). The charge
+runs' circuit is held idle, vctrl is held at VDD/2 through 1 MΩ, and the impedance at vctrl from 10 kHz
+to 30 MHz is fitted with R2 and C1 beside C2 (``fit.fit_filter``, the model bench's fit). The fitted
+capacitors hold whatever else sits on the two nets (wires, switch junctions and the leg resistors'
+own capacitance), so no device is named. vc_window is left out of this run, because its two 1 pF
+inputs behind 200 kΩ pass for part of C1 below 1 MHz. At tt the fit gives C1 = 160.0 pF and
+C2 = 8.16 pF, against 160.0 pF and 8.00 pF for the MIM devices alone. The model bench keeps its own
+fit of the loop with vc_window on vctrl, whose C1 is 162.1 pF at tt.
+
+Three uses differ in what they take out of the count:
+
+* The charge runs count each window of 15 ns as it is.
+* A ripple run has vc_window on vctrl. The window's input network starts from its DC point and takes
+  some 200 ns to settle, so in the two measured periods it draws a fraction of a femtocoulomb a period
+  from vctrl, which a locked loop does not see. An idle run of the same deck with the detector held
+  reset gives that draw (``pump.window_draw``): its count in each period, less its steady drain before
+  the first clock edge (leakage and ngspice's ``rshunt``, which the charge runs count too), carried to
+  a whole period. The ripple run's count less this draw is ``ripple_*_charge_fc``. At tt the draw
+  was -0.28, +0.05 and +0.57 fC a period at the lower, middle and upper lock points, worth about 5, 1
+  and 14 ps of static offset.
+* The strike bench counts 8 ns from the strike and takes away the count over the same part of the
+  reference period before (``strike.filter_charge``). Both windows lie between the detector's pulses,
+  so the earlier one holds what the locked loop moves there anyway.
+
+pump_filter's inner nets
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once pump_filter is drawn, signoff simulates its extracted netlist. That netlist is flat: the devices
+are renumbered, and an inner net keeps its schematic path with underscores in place of the hierarchy's
+separators (``xvcp/xleg3/pd`` becomes ``xvcp_xleg3_pd``). ``tilepll.nets`` reads the cells' netlist
+that the bench simulates (``$SIGNOFF_NETLIST``) and names each inner net in the form it finds there.
+pump_filter is taken as the schematic when it instantiates cells of the netlist, and as flat when it
+holds kit devices and primitives only. Every instance must name a cell of the netlist or a kit device,
+a flat net may not hold a ``.`` or ``/``, and a net asked for must exist, or the lookup raises
+``NetlistFormError``. The benches reach these nets, under pump_filter's instance ``xpump``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 26 24
+
+   * - Net
+     - Schematic
+     - Flat
+     - Use
+   * - C1 plate
+     - ``xlf.c1``
+     - ``xlf_c1``
+     - start of every run (``.ic``), the charge count, the model's start state
+   * - late switch gates
+     - ``xvcp.dn_late``, ``xvcp.up_late_b``
+     - ``xvcp_dn_late``, ``xvcp_up_late_b``
+     - ``switch_gap_ps``
+   * - held-off legs' sources
+     - ``xvcp.xleg4.upper`` ... ``xvcp.xleg9.lower``
+     - ``xvcp_xleg4_upper`` ... ``xvcp_xleg9_lower``
+     - start at vctrl when band3 is high, found by their names
+   * - struck drain
+     - ``xvcp.xleg3.pd``
+     - ``xvcp_xleg3_pd``
+     - the strike's current source
+
+``python3 -m tilepll.flatten IN OUT`` writes a copy of a cells' netlist with pump_filter flat in that
+form, so that the benches can run on it before the layout exists. The block decks
+``benches/pump_filter_*.sp`` are not among the benches above. They probe devices by name (the strike
+deck reads a strip's current and the MIM devices' values) and instantiate vcp_leg alone, so they run on
+the schematic only.
+
+Against the legs' currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before this change the pump bench summed the current of the last resistor strip of each leg, a device
+probe that the flat netlist does not have. Both counts ran side by side on the same waveforms in one
+run of the pump bench at tt on the schematic (``signoff sim signoff/tile_pll.toml pump --corner tt
+--samples 0``, 210 CPU s). Its figures are compared below with the same bench's run on the legs'
+count, from a whole ``.ci/run`` of the same design before the change (203 CPU s). Where the legs'
+figure from the new run is given, it comes from the same close or ripple runs as the new one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Legs, own run
+     - Filter
+     - Legs, same runs
+     - Filter against legs' own run
+   * - ``offset_low_ps``
+     - -411.47
+     - -413.17
+     - -411.34
+     - +0.4 %
+   * - ``offset_mid_ps``
+     - 94.98
+     - 95.29
+     - 95.11
+     - +0.3 %
+   * - ``offset_high_ps``
+     - 816.50
+     - 818.38
+     - 816.26
+     - +0.2 %
+   * - ``gain_low_lag_ua``, ``gain_low_lead_ua``
+     - 35.96, 38.01
+     - 36.89, 39.19
+     -
+     - +2.6 %, +3.1 %
+   * - ``gain_mid_lag_ua``, ``gain_mid_lead_ua``
+     - 68.91, 74.84
+     - 69.69, 74.73
+     -
+     - +1.1 %, -0.1 %
+   * - ``gain_high_lag_ua``, ``gain_high_lead_ua``
+     - 38.06, 37.54
+     - 37.63, 39.06
+     -
+     - -1.1 %, +4.0 %
+   * - ``gain_mid_ua``
+     - 71.87
+     - 72.21
+     - 71.37
+     - +0.5 %
+   * - ``gain_ratio_min``, ``gain_ratio_max``
+     - 0.500, 0.530
+     - 0.511, 0.543
+     -
+     - +2.1 %, +2.5 %
+   * - ``gain_step``
+     - 0.780
+     - 0.794
+     - 0.792
+     - +1.8 %
+   * - ``static_offset_ps``, lower, middle, upper
+     - 6.0, 174.4, 746.6
+     - 6.8, 174.9, 747.8
+     - 6.4, 174.4, 746.6
+     - +0.7 ps, +0.3 %, +0.2 %
+   * - ``spur_dbc``, lower, middle, upper
+     - -66.2, -60.7, -51.7
+     - -67.0, -60.5, -51.7
+     -
+     - -0.8, +0.1, 0.0 dB
+   * - ``switch_gap_ps``
+     - 728.6
+     - 727.1
+     -
+     - -0.2 %
+
+The offsets, the mean gain at VDD/2, the static offsets away from zero and the spurs agree within
+1 %. The gains of one sign, their ratios and ``gain_step`` do not, for two reasons that the runs
+show:
+
+* The legs' count integrates currents that ngspice gives at its time points, which run up to 1 ns
+  apart under Gear between the pulses. In the same gain runs it read 0.08 to 0.10 fC a window away from
+  the filter's count at 2VDD/3, 0.05 to 0.07 fC at VDD/3 and up to 0.03 fC at VDD/2, against 0.7 to
+  1.5 fC at a 20 ps point. The gain runs at the three vctrl were run again with a 10 ps step limit.
+  There the two counts agreed within 0.03 fC a window, and the legs' count had moved by up to
+  0.12 fC from its value at the bench's limit, the filter's by up to 0.06 fC. The filter's count reads
+  the state that the simulator keeps, not an integral over its steps.
+* The charge runs scatter from run to run by about 1 % of a 20 ps point. Three gain runs at VDD/2 with
+  the bench's deck, at offsets of 94.980, 94.985 and 94.990 ps, gave 1.378 to 1.395 fC at +20 ps in
+  both counts. A gain of one sign is the charge 20 ps from an offset that an earlier run found, so a
+  fraction of a picosecond between that offset and the gain run's own zero moves the two signs apart.
+  At VDD/3 the new gain run's zero lay 0.55 ps after its offset, about 3 % of each sign. ``gain_step``
+  agrees within 0.2 % between the two counts of the same runs (0.794 and 0.792), and 0.788 and 0.786
+  with the 10 ps limit, so the earlier run's 0.780 is this scatter.
+
+The difference of about 0.02 fC a window that remains at a 10 ps limit comes from the leg resistors'
+own capacitance, which follows vctrl and sits in the fitted C2 but outside the legs' probes, and
+from ``rshunt`` on the filter's nets (about 1 nA at 0.9 V).
+
+In the strike bench the filter's count of the strike gave -22.5 fC (NMOS drain) and +24.3 fC (PMOS
+drain) at tt, and the struck leg's current over the same 8 ns of the same run -22.8 and +24.7 fC. The
+filter's count also holds what the loop's other loads on vctrl return in those 8 ns. For vc_window's
+two inputs behind 200 kΩ alone, the strike's step of 2.8 mV on vctrl gives an estimate of 0.2 fC.
+
+The model bench already counted its pump table from the filter's voltages, and only the C1 plate's
+name changed there. A run at tt (``signoff sim signoff/tile_pll.toml model --corner tt --samples 0``)
+printed the same 244 figures as the earlier ``.ci/run``, to the last digit: ``bw_n10_mhz`` 2.09 to
+3.11, ``bw_n20_mhz`` 1.80 to 2.99, least ``pm_n10_deg`` 64.0 and ``pm_n20_deg`` 62.6.
 
 Loop and strike judgements
 --------------------------
@@ -301,6 +495,29 @@ orders. Missing, empty, truncated and garbled inputs must raise.
        wander, 5 · 10\ :sup:`-5` of either sign on the drift at the peak, and 2 · 10\ :sup:`-5`
        passes. A sine of 0.03 rad at the reference period gives a ripple of 0.06 rad and no wander,
        and a peak inside the ripple never recovers.
+   * - ``filter_charges``
+     - A charge into vctrl that moves on to C1 through R2, as the exact two-capacitor response, counts
+       in full in its window and zero in the next, for kicks of either sign landing 2.5 ns before a
+       window closes. Swapped voltages or a doubled C1 or C2 miss by over 30 %, and bounds outside the
+       data or out of order, NaN, unequal lengths and capacitors that are not positive raise.
+   * - ``pump.charges_per_edge``, ``pump.window_draw``
+     - The same response per reference edge, with swapped capacitors missing by over 50 %, and a
+       missing node or window raising. An idle run with a drain of 20 nA from the start and a window
+       draw of 0.5 and 0.45 fC, or -0.3 and -0.27 fC, in its two periods gives that draw within 0.1 aC,
+       and an idle run shorter than two periods raises.
+   * - ``strike.filter_charge``
+     - A strike of -25, +25 or -12 fC over a background of 0.4 fC every period gives its charge within
+       0.1 aC. A run that ends before the window, a strike with no period before it and a missing C1
+       plate raise.
+   * - ``tilepll.nets``
+     - The current schematic (``build/xschem/pump_filter.spice``) names the C1 plate, the late gates,
+       the struck drain and the held-off legs' sources by their paths, and
+       ``tests/cases/pump_filter_flat.spice``, a few lines in the extracted form, by their flat names.
+       A flat copy of the schematic (``tilepll.flatten``) holds every one of its 169 inner nets under
+       the flat name. A netlist without pump_filter, with unconverted separators, an instance of a
+       missing cell or with the wrong node count, no ``.ends``, two definitions, no elements, an element
+       of unknown kind, a missing net, a port asked for as an inner net and an enable leg without both
+       floating nodes all raise.
    * - ``judge_progress``, ``check_run``
      - A quiet output places the strike at the next mid period, also under 0.03 rad of ripple. An
        output 0.1 %, 0.01 % or 0.005 % off frequency waits and stops at the settling limit. A struck

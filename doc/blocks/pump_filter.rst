@@ -76,8 +76,11 @@ vss       supply
 The port order is ``upb dn preset presetb vpreset vctrl band3 vdd vss``, with ``band3`` after vctrl.
 With the block instantiated as ``x1``, the drain nodes are ``x1.xvcp.xleg0.pd`` to ``x1.xvcp.xleg9.pd``,
 the late drives are ``x1.xvcp.dn_late`` and ``x1.xvcp.up_late_b``, and the C1 node is ``x1.xlf.c1``. The
-last strip of each leg is ``XR10`` with its M end on vctrl, whose head current the benches read. Legs 4
-and 9 are ``vcp_leg_enable``, whose switch sources are ``upper`` and ``lower``.
+last strip of each leg is ``XR10`` with its M end on vctrl. Legs 4 and 9 are ``vcp_leg_enable``, whose
+switch sources are ``upper`` and ``lower``. In the flat netlist of the drawn block the same nets are
+``x1.xvcp_xleg0_pd``, ``x1.xlf_c1`` and so on, and the sign-off benches take every such name from
+``tilepll.nets``. The block decks ``benches/pump_filter_*.sp`` use the schematic's names and device
+probes, and run on the schematic only.
 
 Sizes
 -----
@@ -139,7 +142,9 @@ Gain, offset and spur
 
 The pump bench drives the detector with pairs of reference and feedback edges through pad-like drivers,
 one pair every 15 ns, with the filter started at the vctrl under test. The net charge of each pair is
-the integral of the ten legs' currents into vctrl. A sweep over -1.5 to +1.5 ns of feedback delay
+C2·Δv(vctrl) + C1·Δv(c1), with C1 and C2 fitted at the corner to the impedance at vctrl. The figures
+below were measured with the earlier count, the integral of the ten legs' currents into vctrl, and the
+measurement notes compare the two at tt. A sweep over -1.5 to +1.5 ns of feedback delay
 brackets the static offset, three points 30 ps apart find it from a parabola, and four points at -20,
 -5, +5 and +20 ps about it give the gain for both error signs and the dead-zone check. A later
 feedback edge lengthens UP. The gain is the charge per reference cycle per second of phase error.
