@@ -500,11 +500,13 @@ orders. Missing, empty, truncated and garbled inputs must raise.
        in full in its window and zero in the next, for kicks of either sign landing 2.5 ns before a
        window closes. Swapped voltages or a doubled C1 or C2 miss by over 30 %, and bounds outside the
        data or out of order, NaN, unequal lengths and capacitors that are not positive raise.
-   * - ``pump.charges_per_edge``, ``pump.window_draw``
+   * - ``pump.charges_per_edge``, ``pump.window_draw``, ``pump.locked_ripple``
      - The same response per reference edge, with swapped capacitors missing by over 50 %, and a
        missing node or window raising. An idle run with a drain of 20 nA from the start and a window
        draw of 0.5 and 0.45 fC, or -0.3 and -0.27 fC, in its two periods gives that draw within 0.1 aC,
-       and an idle run shorter than two periods raises.
+       and an idle run shorter than two periods raises. A ripple run with 1.2 and 0.8 fC from the pump
+       and such a draw on top gives 1.0 fC a period over two periods and 1.2 fC over the first, once
+       the draw is taken out.
    * - ``strike.filter_charge``
      - A strike of -25, +25 or -12 fC over a background of 0.4 fC every period gives its charge within
        0.1 aC. A run that ends before the window, a strike with no period before it and a missing C1

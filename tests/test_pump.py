@@ -68,6 +68,23 @@ def test_window_draw_leaves_the_steady_drain_out(draw):
     assert found / 1e-15 == pytest.approx([charge / 1e-15 for charge in draw], abs=1e-4)
 
 
+@pytest.mark.parametrize("draw", [(0.5e-15, 0.45e-15), (-0.3e-15, -0.27e-15)])
+def test_locked_ripple_takes_the_window_draw_out(monkeypatch, draw):
+    # the pump moves 1.2 fC and then 0.8 fC in its two periods, and the window draws on top of that
+    start = pump.RIPPLE_START
+    kicks = [(start + (index + 0.1) * pump.PERIOD, charge) for index, charge in enumerate((1.2e-15, 0.8e-15))]
+    kicks += [(start + (index + 0.5) * pump.PERIOD, charge) for index, charge in enumerate(draw)]
+    data = filter_run(kicks, start + 2 * pump.PERIOD + 1e-9)
+    monkeypatch.setattr(pump, "_ripple_run", lambda *args, **keywords: (data, PLATE))
+    ripple = pump.locked_ripple("unused", 2, 0.9, 0.0, pump.Cost(), FILTER, numpy.array(draw))
+    assert ripple.charge / 1e-15 == pytest.approx(1.0, abs=1e-4)
+    assert ripple.filter_charge / 1e-15 == pytest.approx(1.0 + sum(draw) / 2e-15, abs=1e-4)
+    probe = pump.locked_ripple("unused", 2, 0.9, 0.0, pump.Cost(), FILTER, numpy.array(draw), cycles=1)
+    assert probe.charge / 1e-15 == pytest.approx(1.2, abs=1e-4)
+    with pytest.raises(measure.MeasurementError):
+        pump.locked_ripple("unused", 2, 0.9, 0.0, pump.Cost(), FILTER, numpy.array(draw[:1]))
+
+
 def test_window_draw_refuses_a_short_idle_run():
     data = filter_run([], pump.RIPPLE_START + 1.5 * pump.PERIOD)
     with pytest.raises(measure.MeasurementError):
