@@ -543,3 +543,10 @@ lock time, a lock time for an unlocked loop, swapped signs in the ten-cycle chec
 correction, a fitted instead of a fixed period, single edges in place of period means, a drift left
 out of the quiet test, the wrong half-peak factor, a missing check of the ring's end or of the CPU
 line) was applied in the same way, and every one made the tests fail.
+A third list of 17 edits to the filter's count and the inner nets (C1 and C2 swapped, C2 doubled, the
+count's sign swapped, bounds out of order let through, the idle run's drain left in or added, vc_window's
+draw added instead of taken out, the strike's earlier window left out or swapped, the flat form's
+separator check, the missing-cell check, the node-count check and the double-definition check left
+out, a flat name looked up with dots, an enable leg with one floating node let through, the strike's
+polarity swapped and a flat copy with dots) was applied in the same way. The draw added instead of
+taken out passed at first, and the ripple test above was written for it. Every one now fails a test.
