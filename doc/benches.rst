@@ -51,12 +51,12 @@ nearest vctrl), so it runs for 2 ns plus five periods instead of a length set by
 The detector, pump, filter and bias then run in open loop. A first AC run of that circuit held idle
 gives C1 and C2 at the corner (``c1_pf``, ``c2_pf``), fitted to the impedance at vctrl. In the charge
 runs ref_clk and fb_clk come through pad-like drivers as one pair of edges every 15 ns, fb_clk offset
-by a delay that changes from pair to pair, and the detector is released 2 ns before the first pair. The pulses, the pump's late drives and
-the drains' return to vctrl end well inside 15 ns, and the filter holds vctrl within a millivolt, so the
-pairs do not disturb each other. The net charge of each pair is C2·Δv(vctrl) + C1·Δv(c1) over its
-15 ns, read from pump_filter's port and its C1 plate (the measurement notes, *Charge into the filter*).
-ring_vco's vctrl input is a 10 fF gate capacitance there.
-vc_window is left out of the charge runs. There it adds 24 % to their CPU time, and its only effect is
+by a delay that changes from pair to pair, and the detector is released 2 ns before the first pair.
+The pulses, the pump's late drives and the drains' return to vctrl end well inside 15 ns, and the
+filter holds vctrl within a millivolt, so the pairs do not disturb each other. The net charge of each
+pair is C2·Δv(vctrl) + C1·Δv(c1) over its 15 ns, read from pump_filter's port and its C1 plate (the
+measurement notes, *Charge into the filter*). ring_vco's vctrl input is a 10 fF gate capacitance
+there. vc_window is left out of the charge runs. There it adds 24 % to their CPU time, and its only effect is
 its clock input's load on ref_clk, which delays the reference edge at the detector: at VDD/3 at tt the
 charges of the gain points moved by -0.43 fC (a zero 12 ps later) with the window on ref_clk, and by
 under 0.03 fC with the window clocked from a driver of its own. The gains moved by under 1 %.
