@@ -218,7 +218,13 @@ a flat net may not hold a ``.`` or ``/``, and a net asked for must exist, or the
      - the strike's current source
 
 ``python3 -m tilepll.flatten IN OUT`` writes a copy of a cells' netlist with pump_filter flat in that
-form, so that the benches can run on it before the layout exists. The block decks
+form, so that the benches can run on it before the layout exists. The four benches were run at tt on
+such a copy of signoff's tt netlist, by hand with signoff's tt header, one after another in their own
+folders. Each printed the same figures as on the schematic, to the last digit, and only its CPU time
+differed: the pump and strike benches against their runs with the filter's count described below, and
+the loop and model benches against a ``.ci/run`` before the change (``locked`` 1, ``lock_time_us``
+1.579, ``power_mw`` 6.94, ``model_error_pct`` 4.49, and the same 244 model figures). These runs are on
+the schematic's devices in the flat form. Nothing has been run on an extracted layout yet. The block decks
 ``benches/pump_filter_*.sp`` are not among the benches above. They probe devices by name (the strike
 deck reads a strip's current and the MIM devices' values) and instantiate vcp_leg alone, so they run on
 the schematic only.
