@@ -219,8 +219,8 @@ a flat net may not hold a ``.`` or ``/``, and a net asked for must exist, or the
 
 ``python3 -m tilepll.flatten IN OUT`` writes a copy of a cells' netlist with pump_filter flat in that
 form, so that the benches can run on it before the layout exists. The four benches were run at tt on
-such a copy of signoff's tt netlist, by hand with signoff's tt header, one after another in their own
-folders. Each printed the same figures as on the schematic, to the last digit, and only its CPU time
+such a copy of signoff's tt netlist, by hand with signoff's tt header, each in its own
+folder. Each printed the same figures as on the schematic, to the last digit, and only its CPU time
 differed: the pump and strike benches against their runs with the filter's count described below, and
 the loop and model benches against a ``.ci/run`` before the change (``locked`` 1, ``lock_time_us``
 1.579, ``power_mw`` 6.94, ``model_error_pct`` 4.49, and the same 244 model figures). These runs are on
