@@ -180,6 +180,13 @@ Three uses differ in what they take out of the count:
   reference period before (``strike.filter_charge``). Both windows lie between the detector's pulses,
   so the earlier one holds what the locked loop moves there anyway.
 
+The steady drain is mostly ngspice's ``rshunt`` of 10 GΩ, which every bench deck puts on every node
+(``decks.CONVERGENCE``). Through the some 200 inner nets of the leg resistors it draws about 22 nA per
+volt of vctrl from the filter. In a 3 ns idle piece of the gain run at VDD/2 at tt it was 19.5 nA,
+and 0.14 nA with ``rshunt`` at 1 TΩ. The legs' count held it as well. Over a 15 ns window it comes to
+about 4 ps of static offset at VDD/2 and 10 ps at 2VDD/3 (its charge over the gain). An extracted
+pump_filter has another number of nets, so this part of the offsets will move with the layout.
+
 pump_filter's inner nets
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
