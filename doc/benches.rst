@@ -175,8 +175,9 @@ the oscillator runs stay on the trapezoidal method.
 
 Counting the charge from the filter's voltages added the AC run (1.2 CPU s) and one idle ripple run at
 each lock point (about 4 CPU s each). At tt the bench took 210 CPU s in ``signoff sim signoff/tile_pll.toml
-pump --corner tt --samples 0`` on a shared machine, against 203 s in the ``.ci/run`` before the change. The mismatch samples, ss and ff have not been run
-with it yet.
+pump --corner tt --samples 0`` on a shared machine, against 203 s in the ``.ci/run`` before the change. The same command with ``--samples 2`` gave the same
+figures at tt and ran two mismatch samples in 127 and 136 CPU s, with spurs of -61.0 to -51.3 dBc
+over their six lock points. ss and ff have not been run with the new count yet.
 
 The tt figures are compared with the earlier bench under Tolerances. The ss and ff figures of the pump_filter notes came from an earlier ring, so their lock points differ.
 At ss this bench gives a mid-rail gain of 63.4 µA, window-edge ratios of 0.451 to 0.494, offsets of
