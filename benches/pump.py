@@ -16,12 +16,12 @@ TUNED = "the oscillator runs (transistors, schematic)"
 CHARGE = "the charge runs of detector, pump and filter (transistors, schematic)"
 
 
-def small_signal_figures(folder, vdd, cost):
+def small_signal_figures(folder, vdd, cost, filter_values):
     """Gains, dead zone and switch gap at VDD/3, VDD/2 and 2VDD/3 and the gain step at VDD/2, and the
     first estimate of the offset and the slope at any lock point from them."""
     gains = {}
     for name, share in (("low", 1 / 3), ("mid", 1 / 2), ("high", 2 / 3)):
-        gain = pump.small_signal(folder, vdd * share, cost)
+        gain = pump.small_signal(folder, vdd * share, cost, filter_values)
         gains[name] = gain
         run = f"{CHARGE} at vctrl = {gain.vctrl:.3f} V"
         figure(f"offset_{name}_ps", gain.offset * 1e12, run)
@@ -37,7 +37,7 @@ def small_signal_figures(folder, vdd, cost):
     figure("switch_gap_ps", min(gain.switch_gap for gain in gains.values()) * 1e12,
            f"{CHARGE}, gain points at all three vctrl, end of each leg's early pulse to the start of its late one")
 
-    step = pump.gain_step(folder, middle, cost)
+    step = pump.gain_step(folder, middle, cost, filter_values)
     figure("gain_step", step, f"{CHARGE} at vctrl = {middle.vctrl:.3f} V, band3 high over band3 low, "
                                "feedback 20 ps either side of the band3-low offset")
 
@@ -57,6 +57,12 @@ def main():
     vdd = decks.vdd()
     sample = pump.sample_run()
 
+    # C1 and C2 at the corner, for the charge that the filter's voltages give
+    filter_values = pump.measure_filter(folder, cost)
+    blocks = "the impedance at vctrl of the idle detector, pump and filter (transistors, schematic)"
+    figure("c1_pf", filter_values.c1 * 1e12, blocks)
+    figure("c2_pf", filter_values.c2 * 1e12, blocks)
+
     # lock points and oscillator gain
     points = pump.lock_points(folder, cost)
     for point in points:
@@ -71,28 +77,32 @@ def main():
         for point in points:
             if (point.band, point.vctrl) not in swept:
                 swept[point.band, point.vctrl] = pump.swept_offset(folder, point.vctrl, cost, f"sweep_{point.name}",
-                                                                   band3=pump.band3_of(point.band))
+                                                                   filter_values, band3=pump.band3_of(point.band))
         estimate = lambda point: swept[point.band, point.vctrl]  # noqa: E731
     else:
-        estimate = small_signal_figures(folder, vdd, cost)
+        estimate = small_signal_figures(folder, vdd, cost, filter_values)
 
     # static offset and reference spur at each lock point, two lock points in one band sharing their runs
     found = {}
     for point in points:
         where = f"at the {point.name} lock point (band {point.band}, {point.vctrl:.3f} V)"
         if (point.band, point.vctrl) not in found:
-            def run(offset, suffix, cycles, point=point):
-                return pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, f"ripple_{point.name}{suffix}",
-                                          cycles=cycles)
-            found[point.band, point.vctrl] = pump.ripple_zero(run, *estimate(point))
-        offset, measured, ripple = found[point.band, point.vctrl]
+            idle = pump.idle_ripple(folder, point.band, point.vctrl, cost, filter_values, f"ripple_{point.name}_idle")
+
+            def run(offset, suffix, cycles, point=point, idle=idle):
+                return pump.locked_ripple(folder, point.band, point.vctrl, offset, cost, filter_values, idle,
+                                          f"ripple_{point.name}{suffix}", cycles=cycles)
+            found[point.band, point.vctrl] = pump.ripple_zero(run, *estimate(point)) + (idle,)
+        offset, measured, ripple, idle = found[point.band, point.vctrl]
         run = f"the ripple run {where} with vc_window on vctrl (transistors, schematic)"
         figure("static_offset_ps", offset * 1e12, run + ", where its net charge per period is zero")
         stop = pump.RIPPLE_START + pump.RIPPLE_CYCLES * decks.PERIOD
         spur = measure.spur_dbc(ripple.time, ripple.control, decks.REFERENCE_HZ, point.kvco, pump.RIPPLE_START, stop)
         figure("spur_dbc", spur, f"{run} at {measured * 1e12:.0f} ps with the measured Kvco")
-        figure(f"ripple_{point.name}_charge_fc", ripple.charge * 1e15, run + ", from the legs")
-        figure(f"ripple_{point.name}_filter_charge_fc", ripple.filter_charge * 1e15, run + ", from the filter at nominal C1 and C2")
+        figure(f"ripple_{point.name}_charge_fc", ripple.charge * 1e15, run + ", the filter's less vc_window's draw")
+        figure(f"ripple_{point.name}_filter_charge_fc", ripple.filter_charge * 1e15, run + ", the filter's own")
+        figure(f"ripple_{point.name}_window_charge_fc", float(numpy.mean(idle)) * 1e15,
+               run + ", vc_window's draw with the detector held")
 
     figure("cpu_s", cost.analysis_seconds)
     figure("cpu_s_per_ns", cost.analysis_seconds / cost.simulated_ns)

@@ -3,97 +3,92 @@
 import numpy
 import pytest
 
-from tilepll import decks, loop, measure, pump, strike
-
-NETLIST = """
-.subckt pump_filter upb dn preset presetb vpreset vctrl band3 vdd vss
-xvcp upb dn band3 vctrl vdd vss vcp
-.ends
-.subckt vcp upb dn band3 vctrl vdd vss
-xdelay_dn dn dn_late dn_lateb vdd vss vcp_delay
-xleg0 upb dn_late vctrl vdd vss vcp_leg
-xleg1 up_lateb dn vctrl vdd vss vcp_leg
-xleg2 up_lateb dn band3 band3_b vctrl vdd vss vcp_leg_enable
-.ends
-.subckt vcp_leg upb dn vctrl vdd vss
-XM1 pd upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
-XR1 r1 pd vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
-XR2 vctrl r1 vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
-.ends
-.subckt vcp_leg_enable upb dn disable enable vctrl vdd vss
-XM1 pd upb upper vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
-XM3 upper disable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2
-XM2 pd dn lower vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-XM4 lower enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
-XR1 r1 pd vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
-XR3 vctrl r1 vss sky130_fd_pr__res_high_po_0p35 L=19.7 mult=1 m=1
-.ends
-"""
-
-
-# leg probes
-
-def test_leg_probes_name_each_leg_at_its_vctrl_strip():
-    assert pump.leg_probes(NETLIST) == ["@r.xpump.xvcp.xleg0.xr2.x0.rhead[i]", "@r.xpump.xvcp.xleg1.xr2.x0.rhead[i]",
-                                        "@r.xpump.xvcp.xleg2.xr3.x0.rhead[i]"]
-
-
-def test_leg_probes_refuse_an_enable_leg_without_a_strip_on_vctrl():
-    with pytest.raises(measure.MeasurementError):
-        pump.leg_probes(NETLIST.replace("XR3 vctrl r1", "XR3 r3 r1"))
-
-
-def test_leg_probes_refuse_an_enable_leg_cell_that_is_missing():
-    with pytest.raises(measure.MeasurementError):
-        pump.leg_probes(NETLIST.replace(".subckt vcp_leg_enable ", ".subckt other_leg "))
-
-
-def test_leg_probes_refuse_a_leg_without_a_strip_on_vctrl():
-    with pytest.raises(measure.MeasurementError):
-        pump.leg_probes(NETLIST.replace("XR2 vctrl r1", "XR2 r2 r1"))
-
-
-def test_leg_probes_refuse_a_netlist_without_the_pump():
-    with pytest.raises(measure.MeasurementError):
-        pump.leg_probes(NETLIST.replace(".subckt vcp ", ".subckt other "))
-
+from tilepll import decks, loop, measure, model, pump, strike
 
 # charge per reference edge
 
-def pulse_currents(charges, references, width=0.5e-9, delay=1e-9):
-    """Two leg currents, positive out of the filter, that move the given charges into it after each edge."""
-    time = numpy.linspace(0, references[-1] + 20e-9, 40001)
-    current = numpy.zeros_like(time)
-    for charge, reference in zip(charges, references):
-        inside = (time >= reference + delay) & (time < reference + delay + width)
-        current[inside] = -charge / width
-    return {"time": time, "@r.a[i]": 0.25 * current, "@r.b[i]": 0.75 * current}
+FILTER = model.Filter(2.25e3, 160e-12, 8e-12)
+PLATE = "xpump.xlf.c1"
+GATES = (("upb", "xpump.xvcp.dn_late", "p", "n"), ("dn", "xpump.xvcp.up_late_b", "n", "p"))
 
 
-def test_charges_per_edge_known_answer():
+def filter_run(kicks, stop, start=0.9, leak=0.0):
+    """vctrl and the C1 plate after charges into vctrl at the given times, each moving on to C1 through
+    R2, and a steady current into vctrl (leak) from the start."""
+    time = numpy.linspace(0, stop, 30001)
+    tau = FILTER.tau
+    total = FILTER.c1 + FILTER.c2
+    control, plate = numpy.full_like(time, start), numpy.full_like(time, start)
+    for at, charge in kicks:
+        spread = numpy.where(time >= at, 1 - numpy.exp(-numpy.clip(time - at, 0, None) / tau), 0.0)
+        landed = numpy.where(time >= at, charge / total, 0.0)
+        control += landed + numpy.where(time >= at, charge * FILTER.c1 / (FILTER.c2 * total), 0.0) * (1 - spread)
+        plate += landed * spread
+    # a steady current reaches both capacitors alike once R2 has settled
+    control += leak * time / total
+    plate += leak * time / total
+    return {"time": time, "v(vctrl)": control, f"v({PLATE})": plate}
+
+
+def test_charges_per_edge_from_the_filter_known_answer():
     references = [3e-9, 18e-9, 33e-9]
-    data = pulse_currents([10e-15, -4e-15, 0.5e-15], references)
-    found = pump.charges_per_edge(data, references)
-    assert found == pytest.approx([10e-15, -4e-15, 0.5e-15], rel=2e-3, abs=2e-18)
+    data = filter_run([(reference + 1e-9, charge) for reference, charge in zip(references, (10e-15, -4e-15, 0.5e-15))],
+                      50e-9)
+    found = pump.charges_per_edge(data, references, FILTER, PLATE)
+    assert found / 1e-15 == pytest.approx([10, -4, 0.5], abs=1e-6)
 
 
-def test_charges_per_edge_sign_is_into_the_filter():
+def test_charges_per_edge_from_the_filter_see_a_swapped_sign_or_capacitor():
     references = [3e-9, 18e-9]
-    data = pulse_currents([6e-15, 6e-15], references)
-    data = {key: -value if key != "time" else value for key, value in data.items()}
-    assert pump.charges_per_edge(data, references) == pytest.approx([-6e-15, -6e-15], rel=2e-3)
+    data = filter_run([(4e-9, 6e-15), (19e-9, -6e-15)], 40e-9)
+    assert pump.charges_per_edge(data, references, FILTER, PLATE) / 1e-15 == pytest.approx([6, -6], abs=1e-6)
+    swapped = model.Filter(FILTER.r2, FILTER.c2, FILTER.c1)
+    assert abs(pump.charges_per_edge(data, references, swapped, PLATE)[0] / 6e-15 - 1) > 0.5
 
 
-def test_charges_per_edge_refuse_windows_outside_the_run():
+def test_charges_per_edge_from_the_filter_refuse_a_missing_node_or_window():
     references = [3e-9, 18e-9]
-    data = pulse_currents([1e-15, 1e-15], references)
+    data = filter_run([(4e-9, 6e-15)], 40e-9)
     with pytest.raises(measure.MeasurementError):
-        pump.charges_per_edge(data, [3e-9, 18e-9, 60e-9])
+        pump.charges_per_edge(data, [3e-9, 18e-9, 33e-9], FILTER, PLATE)
+    with pytest.raises(measure.MeasurementError):
+        pump.charges_per_edge(data, references, FILTER, "xpump.xlf_c1")
+    del data["v(vctrl)"]
+    with pytest.raises(measure.MeasurementError):
+        pump.charges_per_edge(data, references, FILTER, PLATE)
 
 
-def test_charges_per_edge_refuse_a_run_without_currents():
+@pytest.mark.parametrize("draw", [(0.5e-15, 0.45e-15), (-0.3e-15, -0.27e-15)])
+def test_window_draw_leaves_the_steady_drain_out(draw):
+    # a drain of 20 nA from the start, and the window's draw in each period after its first clock edge
+    start = pump.RIPPLE_START
+    kicks = [(start + (index + 0.5) * pump.PERIOD, charge) for index, charge in enumerate(draw)]
+    data = filter_run(kicks, start + 2 * pump.PERIOD + 1e-9, leak=-20e-9)
+    found = pump.window_draw(data, FILTER, PLATE)
+    assert found / 1e-15 == pytest.approx([charge / 1e-15 for charge in draw], abs=1e-4)
+
+
+@pytest.mark.parametrize("draw", [(0.5e-15, 0.45e-15), (-0.3e-15, -0.27e-15)])
+def test_locked_ripple_takes_the_window_draw_out(monkeypatch, draw):
+    # the pump moves 1.2 fC and then 0.8 fC in its two periods, and the window draws on top of that
+    start = pump.RIPPLE_START
+    kicks = [(start + (index + 0.1) * pump.PERIOD, charge) for index, charge in enumerate((1.2e-15, 0.8e-15))]
+    kicks += [(start + (index + 0.5) * pump.PERIOD, charge) for index, charge in enumerate(draw)]
+    data = filter_run(kicks, start + 2 * pump.PERIOD + 1e-9)
+    monkeypatch.setattr(pump, "_ripple_run", lambda *args, **keywords: (data, PLATE))
+    ripple = pump.locked_ripple("unused", 2, 0.9, 0.0, pump.Cost(), FILTER, numpy.array(draw))
+    assert ripple.charge / 1e-15 == pytest.approx(1.0, abs=1e-4)
+    assert ripple.filter_charge / 1e-15 == pytest.approx(1.0 + sum(draw) / 2e-15, abs=1e-4)
+    probe = pump.locked_ripple("unused", 2, 0.9, 0.0, pump.Cost(), FILTER, numpy.array(draw), cycles=1)
+    assert probe.charge / 1e-15 == pytest.approx(1.2, abs=1e-4)
     with pytest.raises(measure.MeasurementError):
-        pump.charges_per_edge({"time": numpy.linspace(0, 40e-9, 100)}, [3e-9])
+        pump.locked_ripple("unused", 2, 0.9, 0.0, pump.Cost(), FILTER, numpy.array(draw[:1]))
+
+
+def test_window_draw_refuses_a_short_idle_run():
+    data = filter_run([], pump.RIPPLE_START + 1.5 * pump.PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        pump.window_draw(data, FILTER, PLATE)
 
 
 # static offset
@@ -204,29 +199,10 @@ def test_gain_ratios_refuse_a_dead_middle():
 
 # gain step with band3 high
 
-def test_held_off_nodes_name_both_switch_sources_of_each_enable_leg():
-    assert pump.held_off_nodes(NETLIST) == ["xpump.xvcp.xleg2.upper", "xpump.xvcp.xleg2.lower"]
-    two = NETLIST.replace("xleg2 up_lateb dn band3 band3_b vctrl vdd vss vcp_leg_enable",
-                          "xleg2 up_lateb dn band3 band3_b vctrl vdd vss vcp_leg_enable\n"
-                          "xleg3 upb dn_late band3 band3_b vctrl vdd vss vcp_leg_enable")
-    assert pump.held_off_nodes(two) == ["xpump.xvcp.xleg2.upper", "xpump.xvcp.xleg2.lower",
-                                        "xpump.xvcp.xleg3.upper", "xpump.xvcp.xleg3.lower"]
-
-
-def test_held_off_nodes_refuse_a_leg_without_its_floating_node():
-    with pytest.raises(measure.MeasurementError):
-        pump.held_off_nodes(NETLIST.replace(" lower ", " bottom "))
-
-
-def test_held_off_nodes_refuse_a_pump_without_enable_legs():
-    with pytest.raises(measure.MeasurementError):
-        pump.held_off_nodes(NETLIST.replace("vcp_leg_enable\n.ends", "vcp_leg\n.ends", 1))
-
-
 def test_charge_deck_starts_held_off_nodes_at_vctrl_only_with_band3_high():
     held = ["xpump.xvcp.xleg4.upper", "xpump.xvcp.xleg4.lower"]
-    low = pump.charge_deck(0.855, [0.0], ["@r.a[i]"], "charge", "method=gear", held=held)[0]
-    high = pump.charge_deck(0.855, [0.0], ["@r.a[i]"], "charge", "method=gear", band3=1, held=held)[0]
+    low = pump.charge_deck(0.855, [0.0], "charge", "method=gear", held=held, plate=PLATE)[0]
+    high = pump.charge_deck(0.855, [0.0], "charge", "method=gear", band3=1, held=held, plate=PLATE)[0]
     assert ".ic v(vctrl)=0.85500 v(xpump.xlf.c1)=0.85500\n" in low
     assert (".ic v(vctrl)=0.85500 v(xpump.xlf.c1)=0.85500 v(xpump.xvcp.xleg4.upper)=0.85500 "
             "v(xpump.xvcp.xleg4.lower)=0.85500\n") in high
@@ -284,14 +260,14 @@ def test_band3_of_refuses_a_garbled_code(band):
 @pytest.mark.parametrize("band, level", [(7, 0), (8, 1)])
 def test_ripple_deck_holds_band3_at_the_band_bit(monkeypatch, band, level):
     monkeypatch.setattr(decks, "vdd", lambda: 1.8)
-    text, _ = pump.ripple_deck(band, 0.9, 100e-12, ["@r.a[i]"], "ripple")
+    text, _ = pump.ripple_deck(band, 0.9, 100e-12, "ripple", plate=PLATE)
     assert f"vband3 band3_src 0 {{{level}*vdd}}" in text
     assert "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter" in text
 
 
 def test_charge_deck_holds_band3_low_unless_asked():
-    assert "vband3 band3_src 0 {0*vdd}" in pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear")[0]
-    assert "vband3 band3_src 0 {1*vdd}" in pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear", band3=1)[0]
+    assert "vband3 band3_src 0 {0*vdd}" in pump.charge_deck(0.9, [0.0], "charge", "method=gear", plate=PLATE)[0]
+    assert "vband3 band3_src 0 {1*vdd}" in pump.charge_deck(0.9, [0.0], "charge", "method=gear", plate=PLATE, band3=1)[0]
 
 
 # lock points
@@ -405,26 +381,26 @@ def test_switch_gaps_known_answer():
     # 1.5 ns less the same, so the gap is 1.3 ns less one edge times (0.5 - 0.3 / 1.8) * 2
     data, references = gate_run(0.2e-9, 1.5e-9)
     expected = 1.3e-9 - 2 * 40e-12 * (0.5 - 0.3 / 1.8)
-    assert pump.switch_gaps(data, references, 1.8) == pytest.approx([expected, expected], rel=1e-3)
+    assert pump.switch_gaps(data, references, 1.8, gates=GATES) == pytest.approx([expected, expected], rel=1e-3)
 
 
 @pytest.mark.parametrize("late_dn, late_up", [(1.5e-9, 0.9e-9), (0.9e-9, 1.5e-9)])
 def test_switch_gaps_take_the_nearer_half_in_either_order(late_dn, late_up):
     data, references = gate_run(0.2e-9, late_dn, late_up)
     expected = 0.7e-9 - 2 * 40e-12 * (0.5 - 0.3 / 1.8)
-    assert pump.switch_gaps(data, references, 1.8) == pytest.approx([expected, expected], rel=1e-3)
+    assert pump.switch_gaps(data, references, 1.8, gates=GATES) == pytest.approx([expected, expected], rel=1e-3)
 
 
 def test_switch_gaps_see_switches_on_together():
     data, references = gate_run(1.0e-9, 0.8e-9)
-    assert all(gap < 0 for gap in pump.switch_gaps(data, references, 1.8))
+    assert all(gap < 0 for gap in pump.switch_gaps(data, references, 1.8, gates=GATES))
 
 
 def test_switch_gaps_refuse_a_missing_late_pulse():
     data, references = gate_run(0.2e-9, 1.5e-9)
     data["v(xpump.xvcp.dn_late)"] = numpy.zeros_like(data["time"])
     with pytest.raises(measure.MeasurementError):
-        pump.switch_gaps(data, references, 1.8)
+        pump.switch_gaps(data, references, 1.8, gates=GATES)
 
 
 # run sizing of the oscillator points
@@ -527,9 +503,9 @@ def test_sample_run_refuses_a_garbled_seed():
 
 def test_ripple_deck_puts_vc_window_on_vctrl_after_the_pump(monkeypatch):
     monkeypatch.setattr(decks, "vdd", lambda: 1.8)
-    text, stop = pump.ripple_deck(2, 0.9, 100e-12, ["@r.a[i]"], "ripple")
+    text, stop = pump.ripple_deck(2, 0.9, 100e-12, "ripple", plate=PLATE)
     assert stop == pytest.approx(pump.RIPPLE_START + 2 * pump.PERIOD)
-    assert pump.ripple_deck(2, 0.9, 100e-12, ["@r.a[i]"], "ripple", cycles=1)[1] == pytest.approx(pump.RIPPLE_START + pump.PERIOD)
+    assert pump.ripple_deck(2, 0.9, 100e-12, "ripple", cycles=1, plate=PLATE)[1] == pytest.approx(pump.RIPPLE_START + pump.PERIOD)
     lines = [line.split() for line in text.split("\n")]
     window = next(index for index, words in enumerate(lines) if words and words[-1] == "vc_window")
     assert lines[window][1:3] == ["ref_clk", "vctrl"]
@@ -537,7 +513,7 @@ def test_ripple_deck_puts_vc_window_on_vctrl_after_the_pump(monkeypatch):
 
 
 def test_charge_deck_leaves_vc_window_out_unless_asked():
-    text, _, _ = pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear")
+    text, _, _ = pump.charge_deck(0.9, [0.0], "charge", "method=gear", plate=PLATE)
     assert "vc_window" not in text
-    text, _, _ = pump.charge_deck(0.9, [0.0], ["@r.a[i]"], "charge", "method=gear", window=True)
+    text, _, _ = pump.charge_deck(0.9, [0.0], "charge", "method=gear", plate=PLATE, window=True)
     assert "xwindow ref_clk vctrl vc_low vc_high vdd 0 vc_window" in text
