@@ -57,16 +57,6 @@ C {lab_pin.sym} 380 450 0 0 {name=l115 lab=presetb}
 C {lab_pin.sym} 420 480 0 0 {name=l116 lab=c1}
 C {lab_pin.sym} 420 450 0 0 {name=l117 lab=vdd}
 T {PMOS half of the C1 gate} 440 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 0 0 0 {name=C3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 -30 0 0 {name=l118 lab=c1}
-C {lab_pin.sym} 600 30 0 0 {name=l119 lab=vss}
-C {devices/capa.sym} 600 300 0 0 {name=C4 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 270 0 0 {name=l120 lab=vpreset}
-C {lab_pin.sym} 600 330 0 0 {name=l121 lab=vss}
-C {devices/capa.sym} 600 450 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 420 0 0 {name=l122 lab=vctrl}
-C {lab_pin.sym} 600 480 0 0 {name=l123 lab=vss}
-T {wire estimates: nets across the capacitor array} 560 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p124 lab=vctrl}
 C {ipin.sym} -400 -380 0 0 {name=p125 lab=preset}
 C {ipin.sym} -400 -360 0 0 {name=p126 lab=presetb}

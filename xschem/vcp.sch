@@ -162,37 +162,17 @@ N 120 1210 140 1210 {}
 C {lab_pin.sym} 140 1210 0 1 {name=p28 lab=vdd}
 N 120 1430 140 1430 {}
 C {lab_pin.sym} 140 1430 0 1 {name=p29 lab=vss}
-T {WIRE LOADS} 1000 760 0 0 0.55 0.55 {layer=4}
-T {upb and dn run across the array and into a delay input, band3 and band3_b to legs 4 and 9} 1000 820 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1000 940 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire load"}
-N 1000 910 1000 890 {}
 C {lab_pin.sym} 1000 890 0 0 {name=p30 lab=upb}
-N 1000 970 1000 990 {}
 C {lab_pin.sym} 1000 990 0 0 {name=p31 lab=vss}
-C {devices/capa.sym} 1110 940 0 0 {name=C2 m=1 value=20f footprint=1206 device="wire load"}
-N 1110 910 1110 890 {}
 C {lab_pin.sym} 1110 890 0 0 {name=p32 lab=dn}
-N 1110 970 1110 990 {}
 C {lab_pin.sym} 1110 990 0 0 {name=p33 lab=vss}
-C {devices/capa.sym} 1220 940 0 0 {name=C3 m=1 value=15f footprint=1206 device="wire load"}
-N 1220 910 1220 890 {}
 C {lab_pin.sym} 1220 890 0 0 {name=p34 lab=dn_late}
-N 1220 970 1220 990 {}
 C {lab_pin.sym} 1220 990 0 0 {name=p35 lab=vss}
-C {devices/capa.sym} 1330 940 0 0 {name=C4 m=1 value=15f footprint=1206 device="wire load"}
-N 1330 910 1330 890 {}
 C {lab_pin.sym} 1330 890 0 0 {name=p36 lab=up_late_b}
-N 1330 970 1330 990 {}
 C {lab_pin.sym} 1330 990 0 0 {name=p37 lab=vss}
-C {devices/capa.sym} 1440 940 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire load"}
-N 1440 910 1440 890 {}
 C {lab_pin.sym} 1440 890 0 0 {name=p38 lab=vctrl}
-N 1440 970 1440 990 {}
 C {lab_pin.sym} 1440 990 0 0 {name=p39 lab=vss}
-C {devices/capa.sym} 1550 940 0 0 {name=C6 m=1 value=2f footprint=1206 device="wire load"}
-N 1550 910 1550 890 {}
 C {lab_pin.sym} 1550 890 0 0 {name=p40 lab=up}
-N 1550 970 1550 990 {}
 C {lab_pin.sym} 1550 990 0 0 {name=p41 lab=vss}
 C {iopin.sym} -420 1520 0 0 {name=p42 lab=vdd}
 N -420 1520 -360 1520 {}
@@ -239,14 +219,8 @@ N 1340 220 1340 270 {}
 N 1320 270 1340 270 {}
 C {lab_pin.sym} 1340 270 0 1 {name=p52 lab=vss}
 T {0.42 / 0.15 µm: static, drives only the four enable gates} 1180 290 0 0 0.2 0.2 {layer=8}
-C {devices/capa.sym} 1660 940 0 0 {name=C7 m=1 value=10f footprint=1206 device="wire load"}
-N 1660 910 1660 890 {}
 C {lab_pin.sym} 1660 890 0 0 {name=p53 lab=band3}
-N 1660 970 1660 990 {}
 C {lab_pin.sym} 1660 990 0 0 {name=p54 lab=vss}
-C {devices/capa.sym} 1770 940 0 0 {name=C8 m=1 value=10f footprint=1206 device="wire load"}
-N 1770 910 1770 890 {}
 C {lab_pin.sym} 1770 890 0 0 {name=p55 lab=band3_b}
-N 1770 970 1770 990 {}
 C {lab_pin.sym} 1770 990 0 0 {name=p56 lab=vss}
 C {title.sym} -420 1780 0 0 {name=l0 author="tile_pll"}

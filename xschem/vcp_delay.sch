@@ -72,10 +72,7 @@ N 300 0 300 60 {}
 N 300 60 320 60 {}
 N 360 30 360 90 {}
 N 360 90 360 220 {}
-C {devices/capa.sym} 420 60 0 0 {name=C_hold_start m=1 value=1f footprint=1206 device="wire load"}
 N 300 0 420 0 {}
-N 420 0 420 30 {}
-N 420 90 420 220 {}
 C {lab_wire.sym} 340 0 0 0 {name=l3 sig_type=std_logic lab=hold_start}
 T {release 0.42 / 5 µm: hold lasts about 1.2 ns} 180 230 0 0 0.2 0.2 {layer=8}
 T {set 2 / 0.15 µm, charges hold in 0.1 ns} 180 246 0 0 0.2 0.2 {layer=8}
@@ -120,10 +117,7 @@ N 700 -60 700 -140 {}
 N 680 60 700 60 {}
 N 700 60 700 220 {}
 N 560 0 640 0 {}
-C {devices/capa.sym} 740 60 0 0 {name=C_start m=1 value=1f footprint=1206 device="wire load"}
 N 680 0 740 0 {}
-N 740 0 740 30 {}
-N 740 90 740 220 {}
 C {lab_wire.sym} 720 0 0 0 {name=l5 sig_type=std_logic lab=start}
 T {START CHAIN} 860 -330 0 0 0.55 0.55 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -60 0 0 {name=MP_start1 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -145,10 +139,7 @@ N 940 -60 940 -140 {}
 N 920 60 940 60 {}
 N 940 60 940 220 {}
 N 740 0 880 0 {}
-C {devices/capa.sym} 980 60 0 0 {name=C_start1 m=1 value=0.5f footprint=1206 device="wire load"}
 N 920 0 980 0 {}
-N 980 0 980 30 {}
-N 980 90 980 220 {}
 C {lab_wire.sym} 960 0 0 0 {name=l6 sig_type=std_logic lab=start1}
 C {sky130_fd_pr/pfet_01v8.sym} 1070 -60 0 0 {name=MP_start2 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -169,10 +160,7 @@ N 1110 -60 1110 -140 {}
 N 1090 60 1110 60 {}
 N 1110 60 1110 220 {}
 N 980 0 1050 0 {}
-C {devices/capa.sym} 1150 60 0 0 {name=C_start2 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1090 0 1150 0 {}
-N 1150 0 1150 30 {}
-N 1150 90 1150 220 {}
 C {lab_wire.sym} 1130 0 0 0 {name=l7 sig_type=std_logic lab=start2}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -60 0 0 {name=MP_start3 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -193,10 +181,7 @@ N 1280 -60 1280 -140 {}
 N 1260 60 1280 60 {}
 N 1280 60 1280 220 {}
 N 1150 0 1220 0 {}
-C {devices/capa.sym} 1320 60 0 0 {name=C_start3 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1260 0 1320 0 {}
-N 1320 0 1320 30 {}
-N 1320 90 1320 220 {}
 C {lab_wire.sym} 1300 0 0 0 {name=l8 sig_type=std_logic lab=start3}
 C {sky130_fd_pr/pfet_01v8.sym} 1410 -60 0 0 {name=MP_start4 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -217,10 +202,7 @@ N 1450 -60 1450 -140 {}
 N 1430 60 1450 60 {}
 N 1450 60 1450 220 {}
 N 1320 0 1390 0 {}
-C {devices/capa.sym} 1490 60 0 0 {name=C_start4 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1430 0 1490 0 {}
-N 1490 0 1490 30 {}
-N 1490 90 1490 220 {}
 C {lab_wire.sym} 1470 0 0 0 {name=l9 sig_type=std_logic lab=start4}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -60 0 0 {name=MP_start5 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -241,10 +223,7 @@ N 1620 -60 1620 -140 {}
 N 1600 60 1620 60 {}
 N 1620 60 1620 220 {}
 N 1490 0 1560 0 {}
-C {devices/capa.sym} 1660 60 0 0 {name=C_start5 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1600 0 1660 0 {}
-N 1660 0 1660 30 {}
-N 1660 90 1660 220 {}
 C {lab_wire.sym} 1640 0 0 0 {name=l10 sig_type=std_logic lab=start5}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 -60 0 0 {name=MP_start6 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -265,10 +244,7 @@ N 1790 -60 1790 -140 {}
 N 1770 60 1790 60 {}
 N 1790 60 1790 220 {}
 N 1660 0 1730 0 {}
-C {devices/capa.sym} 1830 60 0 0 {name=C_start6 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1770 0 1830 0 {}
-N 1830 0 1830 30 {}
-N 1830 90 1830 220 {}
 C {lab_wire.sym} 1810 0 0 0 {name=l11 sig_type=std_logic lab=start_late}
 T {1 / 0.42 µm at L 0.65 µm: about 0.3 ns a stage at tt;} 860 230 0 0 0.2 0.2 {layer=8}
 T {both chains alike, so the pulse width survives} 860 246 0 0 0.2 0.2 {layer=8}
@@ -313,10 +289,7 @@ N 300 700 300 760 {}
 N 300 760 320 760 {}
 N 360 730 360 790 {}
 N 360 790 360 920 {}
-C {devices/capa.sym} 420 760 0 0 {name=C_hold_stop m=1 value=1f footprint=1206 device="wire load"}
 N 300 700 420 700 {}
-N 420 700 420 730 {}
-N 420 790 420 920 {}
 C {lab_wire.sym} 340 700 0 0 {name=l13 sig_type=std_logic lab=hold_stop}
 T {release 0.42 / 10 µm: outlasts hold_start by 0.4 ns or more} 180 930 0 0 0.2 0.2 {layer=8}
 T {set 2 / 0.15 µm, charges hold in 0.1 ns} 180 946 0 0 0.2 0.2 {layer=8}
@@ -494,10 +467,7 @@ N 720 600 720 850 {}
 N 720 850 820 850 {}
 N 820 850 820 760 {}
 N 820 760 840 760 {}
-C {devices/capa.sym} 980 760 0 0 {name=C_stop m=1 value=1f footprint=1206 device="wire load"}
 N 880 710 980 710 {}
-N 980 710 980 730 {}
-N 980 790 980 920 {}
 C {lab_wire.sym} 940 710 0 0 {name=l21 sig_type=std_logic lab=stop}
 T {NOR: P 1.68 / 0.15 µm in series, N 0.42 / 0.15 µm;} 720 930 0 0 0.2 0.2 {layer=8}
 T {in_delayed next to stop, so stop_mid waits charged} 720 946 0 0 0.2 0.2 {layer=8}
@@ -521,10 +491,7 @@ N 1160 650 1160 560 {}
 N 1140 770 1160 770 {}
 N 1160 770 1160 920 {}
 N 980 710 1100 710 {}
-C {devices/capa.sym} 1200 770 0 0 {name=C_stop1 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1140 710 1200 710 {}
-N 1200 710 1200 740 {}
-N 1200 800 1200 920 {}
 C {lab_wire.sym} 1180 710 0 0 {name=l22 sig_type=std_logic lab=stop1}
 C {sky130_fd_pr/pfet_01v8.sym} 1290 650 0 0 {name=MP_stop2 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -545,10 +512,7 @@ N 1330 650 1330 560 {}
 N 1310 770 1330 770 {}
 N 1330 770 1330 920 {}
 N 1200 710 1270 710 {}
-C {devices/capa.sym} 1370 770 0 0 {name=C_stop2 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1310 710 1370 710 {}
-N 1370 710 1370 740 {}
-N 1370 800 1370 920 {}
 C {lab_wire.sym} 1350 710 0 0 {name=l23 sig_type=std_logic lab=stop2}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 650 0 0 {name=MP_stop3 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -569,10 +533,7 @@ N 1500 650 1500 560 {}
 N 1480 770 1500 770 {}
 N 1500 770 1500 920 {}
 N 1370 710 1440 710 {}
-C {devices/capa.sym} 1540 770 0 0 {name=C_stop3 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1480 710 1540 710 {}
-N 1540 710 1540 740 {}
-N 1540 800 1540 920 {}
 C {lab_wire.sym} 1520 710 0 0 {name=l24 sig_type=std_logic lab=stop3}
 C {sky130_fd_pr/pfet_01v8.sym} 1630 650 0 0 {name=MP_stop4 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -593,10 +554,7 @@ N 1670 650 1670 560 {}
 N 1650 770 1670 770 {}
 N 1670 770 1670 920 {}
 N 1540 710 1610 710 {}
-C {devices/capa.sym} 1710 770 0 0 {name=C_stop4 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1650 710 1710 710 {}
-N 1710 710 1710 740 {}
-N 1710 800 1710 920 {}
 C {lab_wire.sym} 1690 710 0 0 {name=l25 sig_type=std_logic lab=stop4}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 650 0 0 {name=MP_stop5 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -617,10 +575,7 @@ N 1840 650 1840 560 {}
 N 1820 770 1840 770 {}
 N 1840 770 1840 920 {}
 N 1710 710 1780 710 {}
-C {devices/capa.sym} 1880 770 0 0 {name=C_stop5 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1820 710 1880 710 {}
-N 1880 710 1880 740 {}
-N 1880 800 1880 920 {}
 C {lab_wire.sym} 1860 710 0 0 {name=l26 sig_type=std_logic lab=stop5}
 C {sky130_fd_pr/pfet_01v8.sym} 1970 650 0 0 {name=MP_stop6 L=0.65 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -641,10 +596,7 @@ N 2010 650 2010 560 {}
 N 1990 770 2010 770 {}
 N 2010 770 2010 920 {}
 N 1880 710 1950 710 {}
-C {devices/capa.sym} 2050 770 0 0 {name=C_stop6 m=1 value=0.5f footprint=1206 device="wire load"}
 N 1990 710 2050 710 {}
-N 2050 710 2050 740 {}
-N 2050 800 2050 920 {}
 C {lab_wire.sym} 2030 710 0 0 {name=l27 sig_type=std_logic lab=stop_late}
 T {1 / 0.42 µm at L 0.65 µm: about 0.3 ns a stage at tt;} 1080 930 0 0 0.2 0.2 {layer=8}
 T {both chains alike, so the pulse width survives} 1080 946 0 0 0.2 0.2 {layer=8}
@@ -714,7 +666,7 @@ N 2320 850 2420 850 {}
 N 2320 850 2320 900 {}
 N 2320 900 2520 900 {}
 N 2520 900 2520 650 {}
-T {NAND: 1 / 0.15 µm, drives four PMOS gates and 15 fF} 2400 930 0 0 0.2 0.2 {layer=8}
+T {NAND: 1 / 0.15 µm, drives four PMOS gates and the late-drive wire} 2400 930 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 650 0 0 {name=MP_late L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -733,7 +685,7 @@ N 2740 650 2760 650 {}
 N 2760 650 2760 560 {}
 N 2740 770 2760 770 {}
 N 2760 770 2760 920 {}
-T {2 / 1 µm: four NMOS gates and 15 fF} 2690 928 0 0 0.2 0.2 {layer=8}
+T {2 / 1 µm: four NMOS gates and the late-drive wire} 2690 928 0 0 0.2 0.2 {layer=8}
 N 2560 710 2700 710 {}
 C {lab_wire.sym} 2640 710 0 0 {name=l30 sig_type=std_logic lab=late_b}
 N 2640 710 2640 540 {}

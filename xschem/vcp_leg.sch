@@ -38,12 +38,8 @@ N 60 120 60 240 {}
 N 20 -90 20 0 {}
 N 20 0 20 90 {}
 C {lab_wire.sym} 40 0 0 0 {name=l1 sig_type=std_logic lab=pd}
-C {devices/capa.sym} 100 60 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
-N 100 0 100 30 {}
-N 100 90 100 240 {}
-T {wire estimate} 110 100 0 0 0.2 0.2 {layer=8}
 T {LEG RESISTOR} 260 -290 0 0 0.55 0.55 {layer=4}
-T {206 kΩ as ten strips of 19.7 µm, so that the body charge sits where it is, and 0.3 fF of wire on each joint.} 260 -230 0 0 0.3 0.3 {}
+T {206 kΩ as ten strips of 19.7 µm, so that the body charge sits where it is.} 260 -230 0 0 0.3 0.3 {}
 T {Keep the last strip named R10 with its M end on vctrl, since the benches read the current of its head.} 260 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 0 3 0 {name=R1
 L=19.7
@@ -54,9 +50,6 @@ N 20 0 230 0 {}
 N 260 20 260 240 {}
 N 290 0 310 0 {}
 C {lab_wire.sym} 310 0 0 0 {name=l2 sig_type=std_logic lab=r1}
-C {devices/capa.sym} 310 110 0 0 {name=C2 m=1 value=0.3f footprint=1206 device="wire load"}
-N 310 0 310 80 {}
-N 310 140 310 240 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 390 0 3 0 {name=R2
 L=19.7
 model=res_high_po_0p35
@@ -66,9 +59,6 @@ N 310 0 360 0 {}
 N 390 20 390 240 {}
 N 420 0 440 0 {}
 C {lab_wire.sym} 440 0 0 0 {name=l3 sig_type=std_logic lab=r2}
-C {devices/capa.sym} 440 110 0 0 {name=C3 m=1 value=0.3f footprint=1206 device="wire load"}
-N 440 0 440 80 {}
-N 440 140 440 240 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 0 3 0 {name=R3
 L=19.7
 model=res_high_po_0p35
@@ -78,9 +68,6 @@ N 440 0 490 0 {}
 N 520 20 520 240 {}
 N 550 0 570 0 {}
 C {lab_wire.sym} 570 0 0 0 {name=l4 sig_type=std_logic lab=r3}
-C {devices/capa.sym} 570 110 0 0 {name=C4 m=1 value=0.3f footprint=1206 device="wire load"}
-N 570 0 570 80 {}
-N 570 140 570 240 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 650 0 3 0 {name=R4
 L=19.7
 model=res_high_po_0p35
@@ -90,9 +77,6 @@ N 570 0 620 0 {}
 N 650 20 650 240 {}
 N 680 0 700 0 {}
 C {lab_wire.sym} 700 0 0 0 {name=l5 sig_type=std_logic lab=r4}
-C {devices/capa.sym} 700 110 0 0 {name=C5 m=1 value=0.3f footprint=1206 device="wire load"}
-N 700 0 700 80 {}
-N 700 140 700 240 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 780 0 3 0 {name=R5
 L=19.7
 model=res_high_po_0p35
@@ -102,9 +86,6 @@ N 700 0 750 0 {}
 N 780 20 780 240 {}
 N 810 0 830 0 {}
 C {lab_wire.sym} 830 0 0 0 {name=l6 sig_type=std_logic lab=r5}
-C {devices/capa.sym} 830 110 0 0 {name=C6 m=1 value=0.3f footprint=1206 device="wire load"}
-N 830 0 830 80 {}
-N 830 140 830 240 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 910 0 3 0 {name=R6
 L=19.7
 model=res_high_po_0p35
@@ -114,9 +95,6 @@ N 830 0 880 0 {}
 N 910 20 910 240 {}
 N 940 0 960 0 {}
 C {lab_wire.sym} 960 0 0 0 {name=l7 sig_type=std_logic lab=r6}
-C {devices/capa.sym} 960 110 0 0 {name=C7 m=1 value=0.3f footprint=1206 device="wire load"}
-N 960 0 960 80 {}
-N 960 140 960 240 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 0 3 0 {name=R7
 L=19.7
 model=res_high_po_0p35
@@ -126,9 +104,6 @@ N 960 0 1010 0 {}
 N 1040 20 1040 240 {}
 N 1070 0 1090 0 {}
 C {lab_wire.sym} 1090 0 0 0 {name=l8 sig_type=std_logic lab=r7}
-C {devices/capa.sym} 1090 110 0 0 {name=C8 m=1 value=0.3f footprint=1206 device="wire load"}
-N 1090 0 1090 80 {}
-N 1090 140 1090 240 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1170 0 3 0 {name=R8
 L=19.7
 model=res_high_po_0p35
@@ -138,9 +113,6 @@ N 1090 0 1140 0 {}
 N 1170 20 1170 240 {}
 N 1200 0 1220 0 {}
 C {lab_wire.sym} 1220 0 0 0 {name=l9 sig_type=std_logic lab=r8}
-C {devices/capa.sym} 1220 110 0 0 {name=C9 m=1 value=0.3f footprint=1206 device="wire load"}
-N 1220 0 1220 80 {}
-N 1220 140 1220 240 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 0 3 0 {name=R9
 L=19.7
 model=res_high_po_0p35
@@ -150,9 +122,6 @@ N 1220 0 1270 0 {}
 N 1300 20 1300 240 {}
 N 1330 0 1350 0 {}
 C {lab_wire.sym} 1350 0 0 0 {name=l10 sig_type=std_logic lab=r9}
-C {devices/capa.sym} 1350 110 0 0 {name=C10 m=1 value=0.3f footprint=1206 device="wire load"}
-N 1350 0 1350 80 {}
-N 1350 140 1350 240 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1430 0 3 0 {name=R10
 L=19.7
 model=res_high_po_0p35
