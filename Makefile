@@ -4,10 +4,11 @@ PYTHON ?= python3
 CELLS := pfd pump_filter ring_vco div2_tspc counter_div bias_beta clock_buffer vc_window
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists setup test check signoff lock-tt bands-tt clean
+.PHONY: all netlists layout setup test check signoff lock-tt bands-tt layout-plot clean
 
-all: netlists build/cells.spice
+all: netlists build/cells.spice layout
 
 netlists: $(NETLISTS)
 
@@ -19,6 +20,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 
 build/cells.spice: $(NETLISTS)
 	cat $^ > $@
+
+# pump_filter drawn by Magic from its script; the GDS stays in build/
+layout: build/gds/pump_filter.gds
+
+build/gds/pump_filter.gds: layout/pump_filter.tcl
+	@mkdir -p build/gds
+	$(MAGIC) layout/pump_filter.tcl < /dev/null > build/gds/pump_filter.log 2>&1 || { tail -n 20 build/gds/pump_filter.log; rm -f $@; exit 1; }
+	@test -s $@
 
 # Packages from Debian and PyPI, and the tools that come with the machine
 setup:
@@ -52,6 +61,10 @@ lock-tt: all
 # Band curves at tt, as a plot
 bands-tt: all
 	$(PYTHON) benches/band_plot.py --corner tt --folder build/band_plot_tt --plot doc/plots/bands_tt.png
+
+# Picture of the drawn pump_filter for its block notes
+layout-plot: build/gds/pump_filter.gds
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py build/gds/pump_filter.gds doc/plots/pump_filter_layout.png
 
 clean:
 	rm -rf build

@@ -6,7 +6,6 @@ set work [file rootname $output]_mag
 file mkdir $work
 cd $work
 drc off
-snap internal
 
 # Painting helpers, in µm on the 5 nm grid
 
@@ -337,6 +336,9 @@ proc drive_cell {} {
     set ::drive(band3_b) 9.0
     set ::drive(upb) $gate
 }
+
+# Magic leaves a failing batch script with exit status 0, so the drawing runs under catch
+if {[catch {
 
 delay_cell
 save vcp_delay
@@ -752,4 +754,8 @@ label_at xvcp_up_late_b metal3 $up_late_b_x [expr {$bus(p_gate) + 1.0}]
 save pump_filter
 gds write $output
 
+} problem]} {
+    puts stderr "pump_filter.tcl: $::errorInfo"
+    exit 1
+}
 quit -noprompt
