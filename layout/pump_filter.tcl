@@ -1,5 +1,4 @@
-# pump_filter drawn from Magic's sky130 device generators, with every wire painted here.
-# Run from the project's root: magic -dnull -noconsole -rcfile .../sky130A.magicrc layout/pump_filter.tcl
+# pump_filter from Magic's sky130 device generators, every wire painted here; make builds it from the root
 
 set output [file normalize [expr {[info exists ::env(PUMP_FILTER_GDS)] ? $::env(PUMP_FILTER_GDS) : "build/gds/pump_filter.gds"}]]
 set work [file rootname $output]_mag
@@ -103,8 +102,8 @@ proc bx {name} { return [lindex $::B($name) 0] }
 proc by {name} { return [lindex $::B($name) 1] }
 
 # ---------------------------------------------------------------------------------------------
-# vcp_delay: the late-drive cell, a row of PMOS over a row of NMOS between its own rails.
-# Signals cross between columns on metal2 tracks in the channel between the rows.
+# vcp_delay: the late-drive cell, a row of PMOS over a row of NMOS between its own rails, with the
+# schematic's sizes. Signals that skip a column cross on metal2 tracks in the channel between the rows.
 
 set cell(height) 10.0
 set rail(vss) 0.25
