@@ -649,6 +649,24 @@ Outside signoff the deck needs ``ROOT`` set to the project's root for its ``.inc
 ``ROOT=$PWD python3 -m tilepll.sim benches/vc_window.sp --corner ss --temp -40``. ngspice then warns
 that ``bench_driver`` and ``bench_logic`` are defined twice, since ``tilepll.sim`` includes them as well.
 
+vcp
+---
+
+``signoff/pump_filter.toml`` runs one command bench, ``benches/vcp.py``, on the extracted pump_filter at
+tt, ss and ff. It drives ``upb`` and ``dn`` through ``bench_driver`` with detector-shaped pulse pairs at
+VDD/2 and finds the static offset and the gain 20 ps either side of it, then strikes leg 3's drain with
+500 fC, once as an NMOS-drain hit at 2VDD/3 and once as a PMOS-drain hit at VDD/3, each beside a run
+without the strike. Every charge comes from the filter's node voltages, because the extracted block has
+no device probes. ``strike_equivalent_ps`` is the larger strike charge over the mean gain. The bench also
+prints the offset, both gains, the dead-zone check, each strike's charge and the struck drain's extreme,
+and the extracted wiring on the two filter nodes. The pump_filter notes (Layout) give the method and the
+figures.
+
+The runs use Gear at reltol 1e-4 and trtol 1, with a 1 ns step limit in the pulse-pair runs and 5 ps in
+the 55 ns strike runs. In one ``signoff run signoff/pump_filter.toml -j 2`` the bench took 100 (tt), 102
+(ss) and 106 (ff) CPU seconds, 0.22 CPU s per simulated ns, of which the four strike runs took about three
+quarters.
+
 CPU time of the model's runs
 ----------------------------
 
@@ -738,6 +756,7 @@ model      12.6    11.8    13.7                                                 
 loop       44.9    39.0    38.4                                                    122.3
 strike     29.4    29.0    31.3                                                    89.7
 logic      0.5                                                                     0.5
+vcp        1.7     1.7     1.8     from a run of signoff/pump_filter.toml, not CI  5.1
 =========  ======  ======  ======  ==============================================  ==========
 
 The whole comes to about 362 CPU minutes against the aim of about 200 (``budget_ci_cpu`` in

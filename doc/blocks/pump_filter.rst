@@ -76,8 +76,9 @@ vss       supply
 The port order is ``upb dn preset presetb vpreset vctrl band3 vdd vss``, with ``band3`` after vctrl.
 With the block instantiated as ``x1``, the drain nodes are ``x1.xvcp.xleg0.pd`` to ``x1.xvcp.xleg9.pd``,
 the late drives are ``x1.xvcp.dn_late`` and ``x1.xvcp.up_late_b``, and the C1 node is ``x1.xlf.c1``. The
-last strip of each leg is ``XR10`` with its M end on vctrl, whose head current the benches read. Legs 4
-and 9 are ``vcp_leg_enable``, whose switch sources are ``upper`` and ``lower``.
+last strip of each leg is ``XR10`` with its M end on vctrl, whose head current the schematic benches read.
+Legs 4 and 9 are ``vcp_leg_enable``, whose switch sources are ``upper`` and ``lower``. The extracted block
+names these nets differently (Layout, Inner nets of the extracted block).
 
 Sizes
 -----
@@ -102,9 +103,11 @@ C1, C2                 88 and 4 MIM units      160 pF and 8 pF, C1/C2 = 20
 Preset gates           N 10 µm, P 20 µm        both halves near threshold at VDD/2 at ss
 =====================  ======================  ===============================================================
 
-Wire loads are estimates: 1 fF on each pd, 0.3 fF on each strip joint, 20 fF on upb and dn, 15 fF on each
-late drive, 10 fF on vctrl, 1 fF on the delay cell's hold, start and stop nodes and 0.5 fF on each chain
-node.
+The schematics (``vcp``, ``vcp_leg``, ``vcp_leg_enable``, ``vcp_delay`` and ``loop_filter``) no longer hold
+estimated wire loads. LVS refuses ideal elements, and the drawn block's extraction now gives the wiring
+(Layout, below). The schematic figures in the sections that follow were simulated with the earlier
+estimates: 1 fF on each pd, 0.3 fF on each strip joint, 20 fF on upb and dn, 15 fF on each late drive,
+10 fF on vctrl, 1 fF on the delay cell's hold, start and stop nodes and 0.5 fF on each chain node.
 
 Delay against the longest lock pulse
 ------------------------------------
@@ -266,14 +269,159 @@ A 500 fC strike on leg 3's drain with the switches off (``benches/pump_filter_st
 at ss, and -24.1 and +29.6 fC at ff. The small PMOS drain lets the struck node reach 6 V, where the
 first loop's 1.4 µm switch held it at 3.6 V.
 
+Layout
+------
+
+``layout/pump_filter.tcl`` draws the block in Magic. Every device comes from Magic's own sky130
+generators (``magic::gencell``), and the script paints every wire itself. ``make`` runs it in batch and
+writes ``build/gds/pump_filter.gds``, which is never committed, and ``make layout-plot`` renders the picture
+below from that GDS with KLayout (``layout/plot_layout.py``). The picture is a generated file.
+
+.. image:: ../plots/pump_filter_layout.png
+
+Floorplan
+~~~~~~~~~
+
+C1 takes the lower five sixths of the block as one array of 11 by 8 units at a 33.06 µm pitch. Each
+column's top plates come out at the array's top edge and join on a metal4 bar (the C1 node), and the
+bottom plates, brought up between the columns, join on a bar below the array (vss). Above the array, from
+left to right, are the pump, the preset gates with R2, and C2 as a row of four units whose top plates
+join on a bar above them (vctrl).
+
+The pump is laid out about a vertical centre line. Legs 0 to 4 stand to the left of a 20 µm gap and
+legs 9 to 5 are their mirror image to its right, so the enable legs 4 and 9 meet at the gap and every
+leg's switches face the centre. A leg is its ten strips side by side at a 0.83 µm pitch, joined at the top
+and the bottom in turn, with strip 0 (on pd) next to the switches and strip 9 (on vctrl) on the far
+side. All ten legs are drawn by one procedure, so they are identical apart from the mirror. Above the
+strips run the vctrl bus, the NMOS gate bus, the vss rail, the NMOS and PMOS switch rows, the vdd rail
+and the PMOS gate bus. The gate buses are split at the gap: on the left the PMOS bus carries upb and the
+NMOS bus dn_late, on the right up_late_b and dn. The two enable pairs sit in the gap, the PMOS enables in
+the switches' PMOS row and the NMOS enables in their NMOS row, each joined to its leg's switch source
+(``upper`` or ``lower``) on metal2.
+
+The drive row above holds the two delay cells, the DN one mirrored on the left, with the band3 and UP
+inverters between them, so that both delay inputs face the centre. dn_late and up_late_b drop on metal3
+from the middle of each delay cell to the gate bus below it. The ports upb, band3 and dn leave at the top
+centre, vctrl, vpreset, preset and presetb are labelled at the preset gates, and vdd and vss at the left
+end of the leg rails. A delay cell is a PMOS row over an NMOS row, 80 by 10 µm, with the start chain running right into
+the NAND and the stop chain running left into it, so the two matched chains are mirror images of each
+other. The 5 µm and 10 µm hold releases lie in the lower NMOS row at the two ends. Signals that skip a
+column cross on metal2 tracks between the rows.
+
+vss ties the substrate through taps on every NMOS rail, a strip under the leg strips and a strap down
+the left edge to C1's bottom bar, so the block has one ground.
+
+==========================  ======================================================
+Part                        Size
+==========================  ======================================================
+Block                       369.2 × 305.3 µm, 112,700 µm² (``pump_filter.area_um2``)
+C1 array                    362 × 253 µm
+MIM units, drawn            92, 83,160 µm², 74 % of the block
+Pump with its drive row     176 × 46 µm
+Leg pitch                   9.6 µm
+vcp_delay                   80.0 × 10.1 µm
+==========================  ======================================================
+
+Checks
+~~~~~~
+
+One ``signoff run signoff/pump_filter.toml -j 2`` ran every check on this layout. The drc check found
+no marker in the kit's KLayout deck (``sky130A_mr.drc``) or in Magic's full rules, and lvs found that
+Magic's extraction of the flattened GDS matches the schematic in netgen. The planted fault
+(``tests/faults/leg_strip_open.patch``, one joint of leg 6 left out) makes lvs fail. Density and antenna
+rules were not run, since the configuration does not ask for them.
+
+Extracted wiring, from the netlist that signoff simulates (capacitance only, every coupling to the
+net's neighbours added):
+
+==========================  ==============  ===========================
+Net                         Extracted (fF)  Earlier estimate (fF)
+==========================  ==============  ===========================
+pd of leg 3                 1.6             1
+upb / dn                    14.1 / 17.9     20 / 20
+dn_late / up_late_b         14.0 / 12.1     15 / 15
+band3_b                     6.9             10
+hold_start / hold_stop      3.5 / 3.9       1 / 1
+==========================  ==============  ===========================
+
+The hold nodes carry three to four times their estimate, mostly to the rails. Against a hold MOS
+capacitor of about 9 fF that should lengthen the hold times by about a fifth. The delay cell alone was
+not rerun on the extracted block.
+
+Magic's extraction also counts metal4 over metal3 under every MIM unit as wiring, although the unit's
+own top plate lies between them. The extracted block therefore holds 7.2 pF more on the C1 node and
+0.39 pF more on vctrl than the drawn MIM, 4.5 % and 4.9 % of C1 and C2. The loop benches will see this
+once they run the extracted block.
+
+Inner nets of the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's extracted netlist (``signoff extract signoff/pump_filter.toml pump_filter`` writes it to
+``build/extracted/pump_filter.spice``) is one flat subcircuit with the schematic's ports. Inner nets keep
+their schematic names with ``_`` in place of the hierarchy's ``/``, so a deck that places the block as
+``x1`` reaches them as below. Devices are renumbered, so ``@r`` and ``@c`` probes of the schematic do not
+reach the extracted block, and the strips' joints get names from their place (``net_X_Y``). Benches
+therefore measure node voltages. Every net in the table is labelled in the top cell, and under a layout
+fault signoff ties each label to its net, so the names still resolve then.
+
+==================================  ===========================  ===========================
+Net                                 Schematic                    Extracted block
+==================================  ===========================  ===========================
+Drain of leg k                      ``x1.xvcp.xlegk.pd``         ``x1.xvcp_xlegk_pd``
+C1 node                             ``x1.xlf.c1``                ``x1.xlf_c1``
+Late drives                         ``x1.xvcp.dn_late``,         ``x1.xvcp_dn_late``,
+                                    ``x1.xvcp.up_late_b``        ``x1.xvcp_up_late_b``
+Enable legs' switch sources         ``x1.xvcp.xleg4.upper``      ``x1.xvcp_xleg4_upper``
+(legs 4 and 9)                      and ``lower``                and ``_lower``
+==================================  ===========================  ===========================
+
+Strike against the pump's gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``vcp`` bench (``benches/vcp.py``) runs on the extracted block and measures charge from the filter's
+node voltages, as C2·v(vctrl) + C1·v(c1). Both capacitances are the drawn MIM at the kit's nominal
+2 fF/µm² plus the extracted wiring on that node. The corner's MIM factor scales the strike charge and
+the gain alike and cancels from the figure, and the wiring shares on the two nodes differ by 0.6 % of
+their capacitance, which moves the figure by far less than that. On the schematic at tt the charges
+from the voltages agreed with the integral of the ten leg currents within 0.02 fC a pulse pair.
+
+The gain comes from detector-shaped pulse pairs at VDD/2 through ``bench_driver``. Both pulses of a pair
+end together and the shorter lasts 200 ps, with a pair every 15 ns. A sweep of five offsets over
+±600 ps brackets the zero of the net charge, three points 30 ps apart find it on a parabola, and the
+secants 20 ps either side of it give the gain for each sign, whose mean is the figure's divisor. The
+strike is 500 fC on leg 3's drain with the switches off, 10 ps rise and 200 ps fall, out of the drain
+(NMOS-drain hit) with the filter at 2VDD/3 and into it (PMOS-drain hit) at VDD/3. Its charge is the
+filter's change over the 50 ns after the strike beyond the same run without it. ring_vco's gate is a
+10 fF load on vctrl and vpreset comes from VDD/2 through 3 kΩ, as in the other block benches.
+
+Figures from the extracted layout, from the run of the Checks above (``vcp`` at each corner):
+
+=======================================  ===========  ===========  ===========
+Figure                                   tt           ss           ff
+=======================================  ===========  ===========  ===========
+Offset at VDD/2 (ps)                     +109         +97          +91
+Gain at VDD/2, lag / lead (µA)           68.3 / 68.8  58.3 / 58.2  84.5 / 87.0
+NMOS-drain strike at 2VDD/3 (fC)         -23.9        -19.5        -28.7
+Struck drain's low (V)                   -1.48        -1.38        -1.53
+PMOS-drain strike at VDD/3 (fC)          +26.2        +20.9        +32.2
+Struck drain's high (V)                  4.48         4.28         4.63
+``strike_equivalent_ps``, at most 350    **382**      **358**      **375**
+Bench CPU (s)                            100          102          106
+=======================================  ===========  ===========  ===========
+
+The row is not met at any corner and stands in ``signoff/pending``. The PMOS-drain hit sets the figure
+everywhere, since only the 0.42 µm PMOS switch clamps the struck drain once it rises a threshold above
+vdd. The same bench on the schematic, without wire loads, gave 57.7 µA, -19.5 fC and +22.9 fC at tt
+(398 ps). The layout's wiring raises the gain more than the strike charge, but not enough. The design
+failures (pump_filter layout) list what was tried.
+
 Open points
 -----------
 
-The strike charge over the VDD/2 gain, which the drawn block must hold to 350 ps, is 367 ps at tt,
-372 ps at ss and 338 ps at ff with these sizes. A 0.84 µm PMOS switch brings the PMOS-drain charge to
-23.5 fC at tt but puts the offset at VDD/2 near zero, where the gain peaks, and lowers the edge ratio
-to about 0.44; twelve legs would bring the figure to about 315 ps at a mid-rail gain of 85 µA.
+The drawn block misses its strike row at every corner (Layout, Strike against the pump's gain). The loop
+benches still simulate the schematic, which now has no wire loads, until they move onto the extracted
+block.
 
-The bench takes 6.4 (ss) to 7.6 (ff) CPU minutes a corner in the runs above, against the 3.5 minutes
-aimed at. The close and gain points need Gear at tight tolerances to resolve 0.15 fC, and the offset
-needs its own search at each control voltage.
+The pump bench takes 6.4 (ss) to 7.6 (ff) CPU minutes a corner in the runs of Gain, offset and spur,
+against the 3.5 minutes aimed at. The close and gain points need Gear at tight tolerances to resolve
+0.15 fC, and the offset needs its own search at each control voltage.

@@ -28,15 +28,21 @@ This release holds the whole loop at transistor level with the repaired pump (ti
 two of the ten held off in the slow bands 8 to 15, where the ring's Kvco/f is highest) and ring
 (degenerated V-to-I, bias current that falls when hot, off bank plates held to their stage nodes), the
 window comparators vc_window, the controller pll_ctrl in SystemVerilog (its preset waits for vctrl to
-enter the window after a power-up), and the loop model with its benches. The jitter bench, the layout,
-the flow and the register-driven sequence follow.
+enter the window after a power-up), and the loop model with its benches. The pump and filter are also
+drawn in Magic by `layout/pump_filter.tcl` and signed off on their own in `signoff/pump_filter.toml`
+(zero DRC errors, an LVS match, the strike row on the extracted block); the loop benches still simulate
+their schematic. The jitter bench, the loop on the extracted pump, the flow and the register-driven
+sequence follow.
 
 ## Results
 
-All figures are from the transistor schematics with estimated wire loads (nothing is extracted yet) or
-from the loop model fitted to them. They come from one `.ci/run` of this design on a clean clone
-(2026-12-21), except the window rows, which come from a run of the vc_window bench alone
-(`doc/blocks/vc_window.rst`).
+All figures are from the transistor schematics with estimated wire loads or from the loop model fitted
+to them, except the drawn pump's strike row, which is from its extracted layout. They come from one
+`.ci/run` of this design on a clean clone (2026-12-21), except the window rows, which come from a run of
+the vc_window bench alone (`doc/blocks/vc_window.rst`), and the strike row of the drawn pump, which comes
+from one `signoff run signoff/pump_filter.toml` (pump_filter notes, Layout). The pump's
+schematics have since lost their wire-load estimates, which the extraction replaces; the loop rows were
+not rerun after that.
 Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low).
 Rows marked "own" are the project's own; the rest are the specification's.
 
@@ -67,6 +73,7 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model |
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench |
 | Strike on a pump drain, peak output phase | at most 1 rad | 0.35 | 0.39 | 0.47 | strike bench |
+| Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | **382** | **358** | **375** | vcp bench, extracted layout |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 
@@ -76,7 +83,8 @@ ring's Kvco/f is highest in the slow bands when cold. The pump's gain step in ba
 bandwidth at N = 10 within its row, but at ss band 0's own loop gain spans nearly 3:1 over the
 temperatures it holds, so the bandwidth at N = 20 stays below 1.2 MHz there after three recorded
 attempts (doc/failures.rst, model). Power is stated at tt only; the other corners are in parentheses.
-Jitter, the layout, the flow and the register-driven sequence are not built yet and stand there too.
+The drawn pump's strike charge, 21 to 32 fC against 58 to 86 µA of gain at VDD/2, stays above its row
+at every corner. Jitter, the flow and the register-driven sequence are not built yet and stand there too.
 
 ![Band curves at tt](doc/plots/bands_tt.png)
 
@@ -93,13 +101,13 @@ Both commands do all the set-up on a fresh machine (Debian and PyPI packages, fr
 
 `make check` builds the netlists from the schematics, runs the pytest suite, prints `signoff/pending`,
 and runs `signoff run` on each configuration in `signoff/`, then prints the benches' CPU time.
-`make` alone builds the netlists. `python3 -m tilepll.sim benches/DECK.sp --corner ss` runs one block
-bench at a corner.
+`make` alone builds the netlists and the pump_filter GDS. `python3 -m tilepll.sim benches/DECK.sp --corner ss`
+runs one block bench at a corner.
 
 ## Tools
 
-The project needs ngspice, xschem, Icarus Verilog, make and Python 3 with numpy, scipy, matplotlib,
-pytest and cocotb, the
+The project needs ngspice, xschem, Magic, netgen, Icarus Verilog, make and Python 3 with numpy, scipy,
+matplotlib, pytest and cocotb (and KLayout's Python module for the layout picture), the
 SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. signoff runs every bench at the
 corners of `signoff/tile_pll.limits.toml` and holds each figure to the specification. Only a run whose
 last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every unmet row,
@@ -113,6 +121,7 @@ unbuilt cell and unbuilt fault stands in `signoff/pending` with its reason.
 | `spice/` | Hand-written levels above the leaf cells: `tile_pll.spice` (the loop), bench drivers |
 | `benches/` | Block benches (plain ngspice decks) and the sign-off benches' command scripts |
 | `tilepll/` | Measurement code, the ngspice runner and the bench logic |
+| `layout/` | The Magic script that draws pump_filter, and the picture's script |
 | `rtl/` | pll_ctrl in synthesisable SystemVerilog, one module a file |
 | `tb/` | Icarus reset test, cocotb cases around the loop model, and the d_cosim wrapper |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
