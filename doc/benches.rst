@@ -663,8 +663,8 @@ and the extracted wiring on the two filter nodes. The pump_filter notes (Layout)
 figures.
 
 The runs use Gear at reltol 1e-4 and trtol 1, with a 1 ns step limit in the pulse-pair runs and 5 ps in
-the 55 ns strike runs. In one ``signoff run signoff/pump_filter.toml -j 2`` the bench took 100 (tt), 102
-(ss) and 106 (ff) CPU seconds, 0.22 CPU s per simulated ns, of which the four strike runs took about three
+the 55 ns strike runs. In one ``signoff run signoff/pump_filter.toml -j 2`` the bench took 86 (tt), 98 (ss)
+and 93 (ff) CPU seconds, 0.21 to 0.24 CPU s per simulated ns, of which the four strike runs took about three
 quarters.
 
 CPU time of the model's runs
@@ -756,7 +756,7 @@ model      12.6    11.8    13.7                                                 
 loop       44.9    39.0    38.4                                                    122.3
 strike     29.4    29.0    31.3                                                    89.7
 logic      0.5                                                                     0.5
-vcp        1.7     1.7     1.8     from a run of signoff/pump_filter.toml, not CI  5.1
+vcp        1.4     1.6     1.5     from a run of signoff/pump_filter.toml, not CI  4.6
 =========  ======  ======  ======  ==============================================  ==========
 
 The whole comes to about 362 CPU minutes against the aim of about 200 (``budget_ci_cpu`` in

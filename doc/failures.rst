@@ -333,8 +333,8 @@ pump_filter layout
 ------------------
 
 Via cut lost to rounding
-   A via1 centred on an output line at x = 64.3325 um came out 0.255 um wide once each of its edges was
-   put on the 5 nm grid, under Magic's 0.26 um, so the GDS got no cut and lvs found hold_stop_b open in
+   A via1 centred on an output line at x = 64.3325 µm came out 0.255 µm wide once each of its edges was
+   put on the 5 nm grid, under Magic's 0.26 µm, so the GDS got no cut and lvs found hold_stop_b open in
    the delay cell. Via centres are now put on the grid before the cut is drawn.
 
 High-resistance poly read back as generic poly
@@ -351,12 +351,12 @@ Enable gates split at the gap
    and band3_b reached neither NMOS enable. One link for each gate net now runs under both pairs.
 
 Preset well without its tap
-   The vdd drop to the preset gates' well tap landed 1 um past the tap's end, and lvs found the two PMOS
+   The vdd drop to the preset gates' well tap landed 1 µm past the tap's end, and lvs found the two PMOS
    bodies on a well of their own. The drop now lands on the tap.
 
 Spacing at two wire ends
-   The substrate strip's metal1 stopped 0.05 um short of its strap's, and dn's via up to its branch sat
-   0.12 um from upb's metal3 branch. Both were moved.
+   The substrate strip's metal1 stopped 0.05 µm short of its strap's, and dn's via up to its branch sat
+   0.12 µm from upb's metal3 branch. Both were moved.
 
 Failing script with exit status 0
    A Tcl error in the layout script still let Magic exit 0, and make kept the old GDS. The drawing now runs
@@ -364,16 +364,16 @@ Failing script with exit status 0
 
 Strike equivalent over 350 ps on the extracted block (three attempts)
    The vcp bench gives 382 (tt), 358 (ss) and 375 ps (ff). A PMOS-drain hit at VDD/3 drives the struck
-   drain to 4.3 to 4.6 V, where only the 0.42 um PMOS switch, turned on backwards, holds it, and 21 to
-   32 fC reach the filter against 58 to 86 uA of gain at VDD/2.
+   drain to 4.3 to 4.6 V, where only the 0.42 µm PMOS switch, turned on backwards, holds it, and 21 to
+   32 fC reach the filter against 58 to 86 µA of gain at VDD/2.
 
    1. Drain junctions five times as large, on the schematic at tt: the drain still rose to 6.1 V and the
       figure grew from 398 to 411 ps, since the junction clamps little and adds capacitance.
    2. Off-state clamp transistors on every drain, a PMOS to vdd and an NMOS to vss with their gates on
-      their own rails, added by hand to the extracted netlist: 369 ps at tt with 1 um devices and 383 ps
-      with 2 um. They hold the drain near 3 V, but their capacitance carries back most of the charge that
+      their own rails, added by hand to the extracted netlist: 369 ps at tt with 1 µm devices and 383 ps
+      with 2 µm. They hold the drain near 3 V, but their capacitance carries back most of the charge that
       they save.
-   3. Both switches at 0.84 um, in the extracted netlist: 371 ps at tt, with the offset at VDD/2 moved
+   3. Both switches at 0.84 µm, in the extracted netlist: 371 ps at tt, with the offset at VDD/2 moved
       from +109 to +67 ps.
 
    Twelve legs would give about 320 ps by scaling, but the loop gain would rise by a fifth, which the loop

@@ -30,7 +30,7 @@ STRIKE_SPAN = 50e-9
 STRUCK_LEG = 3
 STRIKE_OPTIONS = "method=gear reltol=1e-4 trtol=1"
 
-# Drawn MIM units: C1 is 88 of 30 x 30 um, C2 four of 30 x 33 um, at the kit's nominal 2 fF/um2
+# Drawn MIM units: C1 is 88 of 30 × 30 µm, C2 four of 30 × 33 µm, at the kit's nominal 2 fF/µm²
 MIM_FARADS_PER_UM2 = 2.0e-15
 C1_FARADS = 88 * 30 * 30 * MIM_FARADS_PER_UM2
 C2_FARADS = 4 * 30 * 33 * MIM_FARADS_PER_UM2

@@ -329,7 +329,8 @@ One ``signoff run signoff/pump_filter.toml -j 2`` ran every check on this layout
 no marker in the kit's KLayout deck (``sky130A_mr.drc``) or in Magic's full rules, and lvs found that
 Magic's extraction of the flattened GDS matches the schematic in netgen. The planted fault
 (``tests/faults/leg_strip_open.patch``, one joint of leg 6 left out) makes lvs fail. Density and antenna
-rules were not run, since the configuration does not ask for them.
+rules were not run, since the configuration does not ask for them. The verdict was SIGNOFF OPEN, with the
+strike row below as the one open item.
 
 Extracted wiring, from the netlist that signoff simulates (capacitance only, every coupling to the
 net's neighbours added):
@@ -406,7 +407,7 @@ Struck drain's low (V)                   -1.48        -1.38        -1.53
 PMOS-drain strike at VDD/3 (fC)          +26.2        +20.9        +32.2
 Struck drain's high (V)                  4.48         4.28         4.63
 ``strike_equivalent_ps``, at most 350    **382**      **358**      **375**
-Bench CPU (s)                            100          102          106
+Bench CPU (s)                            86           98           93
 =======================================  ===========  ===========  ===========
 
 The row is not met at any corner and stands in ``signoff/pending``. The PMOS-drain hit sets the figure
