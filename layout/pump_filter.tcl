@@ -1,6 +1,6 @@
 # pump_filter from Magic's sky130 device generators, every wire painted here; make builds it from the root
 
-set output [file normalize [expr {[info exists ::env(PUMP_FILTER_GDS)] ? $::env(PUMP_FILTER_GDS) : "build/gds/pump_filter.gds"}]]
+set output [file normalize build/gds/pump_filter.gds]
 set work [file rootname $output]_mag
 file mkdir $work
 cd $work
@@ -239,7 +239,7 @@ proc delay_cell {} {
     # stop side, flowing right to left: stop_late_b, six slow stages, the NOR
     set x [expr {$next + 0.62 + 0.32 + 0.84}]
     set x_stop_late_b $x
-    set previous [inverter stop_late_b $x right 0.84 0.42 0.15]
+    inverter stop_late_b $x right 0.84 0.42 0.15
     hop $::OUT(stop_late_b) $right $::track(hop)
     set chain {}
     foreach name {stop6 stop5 stop4 stop3 stop2 stop1} {
