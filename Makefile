@@ -4,10 +4,11 @@ PYTHON ?= python3
 CELLS := pfd pump_filter ring_vco div2_tspc counter_div bias_beta clock_buffer vc_window
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := HOME=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists setup test check signoff lock-tt bands-tt jitter-tt clean
+.PHONY: all netlists layout setup test check signoff lock-tt bands-tt jitter-tt layout-plot clean
 
-all: netlists build/cells.spice
+all: netlists build/cells.spice layout
 
 netlists: $(NETLISTS)
 
@@ -20,12 +21,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 build/cells.spice: $(NETLISTS)
 	cat $^ > $@
 
+# pump_filter drawn by Magic from its script; the GDS stays in build/
+layout: build/gds/pump_filter.gds
+
+build/gds/pump_filter.gds: layout/pump_filter.tcl
+	@mkdir -p build/gds
+	$(MAGIC) layout/pump_filter.tcl < /dev/null > build/gds/pump_filter.log 2>&1 || { tail -n 20 build/gds/pump_filter.log; rm -f $@; exit 1; }
+	@test -s $@
+
 # Packages from Debian and PyPI, and the tools that come with the machine
 setup:
 	@if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
 	  apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make sed coreutils >/dev/null; fi
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem magic iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
 
@@ -56,6 +65,10 @@ bands-tt: all
 # The jitter bench at tt outside signoff, with its phase-noise plot (about 4 CPU minutes)
 jitter-tt: all
 	$(PYTHON) benches/jitter.py --corner tt --folder build/jitter_tt --plot doc/plots/phase_noise_tt.png | tee build/jitter_tt.log
+
+# Picture of the drawn pump_filter for its block notes
+layout-plot: build/gds/pump_filter.gds
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_layout.py build/gds/pump_filter.gds doc/plots/pump_filter_layout.png
 
 clean:
 	rm -rf build

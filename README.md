@@ -29,16 +29,19 @@ two of the ten held off in the slow bands 8 to 15, where the ring's Kvco/f is hi
 (degenerated V-to-I, bias current that falls when hot, off bank plates held to their stage nodes), the
 window comparators vc_window, the controller pll_ctrl in SystemVerilog (its preset waits for vctrl to
 enter the window after a power-up), the loop model with its benches, and the jitter bench, which
-estimates the integrated jitter from the ring's impulse sensitivity and its devices' noise. The layout,
-the flow and the register-driven sequence follow.
+estimates the integrated jitter from the ring's impulse sensitivity and its devices' noise. The pump and
+filter are drawn in Magic by `layout/pump_filter.tcl` and signed off on their own in
+`signoff/pump_filter.toml` (zero DRC errors, an LVS match, the strike row on the extracted block). The
+flow and the register-driven sequence follow.
 
 ## Results
 
-All figures are from the transistor schematics with estimated wire loads (nothing is extracted yet) or
-from the loop model fitted to them. They come from one `.ci/run` of this design on a clean clone
-(2026-12-21), except the window rows, which come from a run of the vc_window bench alone
-(`doc/blocks/vc_window.rst`), and the jitter row, which comes from a run of the jitter bench alone at tt
-(Jitter estimate, Results at tt).
+All figures are from the transistor schematics with estimated wire loads or from the loop model fitted
+to them, except the drawn pump's strike row, which is from its extracted layout. They come from one
+`.ci/run` of this design on a clean clone (2026-12-21), except the window rows, which come from a run of
+the vc_window bench alone (`doc/blocks/vc_window.rst`), the jitter row, which comes from a run of the
+jitter bench alone at tt (Jitter estimate, Results at tt), and the strike row of the drawn pump, which
+comes from one `signoff run signoff/pump_filter.toml` (pump_filter notes, Layout).
 Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low).
 Rows marked "own" are the project's own; the rest are the specification's.
 
@@ -71,6 +74,7 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model |
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench |
 | Strike on a pump drain, peak output phase | at most 1 rad | 0.36 | 0.34 | 0.47 | strike bench |
+| Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | **382** | **358** | **375** | vcp bench, extracted layout |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 
@@ -83,8 +87,9 @@ attempts (doc/failures.rst, model). Power is stated at tt only; the other corner
 The jitter estimate misses by more than twice its row: flicker noise in the bias chain that sets every
 ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share) gives the free
 ring -78.4 dBc/Hz at 1 MHz against the plan's -92, and four recorded attempts with longer devices did
-not reach 12 ps (Design failures, Jitter bench). The layout, the flow and the register-driven sequence
-are not built yet and stand there too.
+not reach 12 ps (Design failures, Jitter bench).
+The drawn pump's strike charge, 21 to 32 fC against 58 to 86 µA of gain at VDD/2, stays above its row
+at every corner. The flow and the register-driven sequence are not built yet and stand there too.
 
 ![Band curves at tt](doc/plots/bands_tt.png)
 
@@ -104,13 +109,13 @@ Each command does all the set-up on a fresh machine (Debian and PyPI packages, f
 
 `make check` builds the netlists from the schematics, runs the pytest suite, prints `signoff/pending`,
 and runs `signoff run` on each configuration in `signoff/`, then prints the benches' CPU time.
-`make` alone builds the netlists. `python3 -m tilepll.sim benches/DECK.sp --corner ss` runs one block
-bench at a corner.
+`make` alone builds the netlists and the pump_filter GDS. `python3 -m tilepll.sim benches/DECK.sp --corner ss`
+runs one block bench at a corner.
 
 ## Tools
 
-The project needs ngspice, xschem, Icarus Verilog, make and Python 3 with numpy, scipy, matplotlib,
-pytest and cocotb, the
+The project needs ngspice, xschem, Magic, netgen, Icarus Verilog, make and Python 3 with numpy, scipy,
+matplotlib, pytest and cocotb (and KLayout's Python module for the layout picture), the
 SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. signoff runs every bench at the
 corners of `signoff/tile_pll.limits.toml` and holds each figure to the specification. Only a run whose
 last line is SIGNOFF PASS is signed off. Until then the verdict is SIGNOFF OPEN, and every unmet row,
@@ -124,6 +129,7 @@ unbuilt cell and unbuilt fault stands in `signoff/pending` with its reason.
 | `spice/` | Hand-written levels above the leaf cells: `tile_pll.spice` (the loop), bench drivers |
 | `benches/` | Block benches (plain ngspice decks) and the sign-off benches' command scripts |
 | `tilepll/` | Measurement code, the ngspice runner and the bench logic |
+| `layout/` | The Magic script that draws pump_filter, and the picture's script |
 | `rtl/` | pll_ctrl in synthesisable SystemVerilog, one module a file |
 | `tb/` | Icarus reset test, cocotb cases around the loop model, and the d_cosim wrapper |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
