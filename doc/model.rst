@@ -430,8 +430,10 @@ bench: 4.5 % at tt, 11.1 % at ss and 2.1 % at ff in the same run.
 Planted fault
 -------------
 
-``tests/faults/loop_filter_c1_half.patch`` draws C1 with 44 MIM units instead of 88, a slip of the
-multiplier, while the label still reads 160 pF. The filter fit then reads about 80 pF, the zero moves up
+``tests/faults/loop_filter_c1_half.patch`` draws C1 with 44 MIM units instead of 88, as an 11 × 4
+array in the layout script and as the multiplier in the schematic, so the drawn block still matches its
+schematic while the label reads 160 pF. The loop benches simulate the extracted block, so the fault is
+drawn in both views. The filter fit then reads about 80 pF, the zero moves up
 by two, and C1/C2 halves, so the phase margin falls at every lock point. ``phase_margin_n10``, which
 holds at every corner on the clean design, fails at each with the fault (the faults group of the same
 ``.ci/run``, model bench on a patched copy):
