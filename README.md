@@ -97,6 +97,8 @@ at every corner. The flow and the register-driven sequence are not built yet and
 
 ![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
 
+![pump_filter as drawn in Magic](doc/plots/pump_filter_layout.png)
+
 ## Commands
 
 Each command does all the set-up on a fresh machine (Debian and PyPI packages, from `make setup`).
