@@ -2,6 +2,7 @@
 sensitivity from kicked crossings, the combination of device noise, and the noise rawfiles."""
 
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -355,3 +356,29 @@ def test_pump_average_weights_the_states_by_duty():
 def test_sensitivity_needs_four_phases():
     with pytest.raises(MeasurementError):
         jitter.Sensitivity(numpy.array([0.1, 0.4, 0.7]), numpy.array([1.0, 2.0, 3.0]))(0.5)
+
+
+# Source classes when pump_filter is its flat extraction
+
+FLAT = (Path(__file__).parent / "cases" / "pump_filter_flat.spice").read_text()
+
+
+def test_flat_r2_is_found_by_its_model():
+    assert jitter_runs.flat_r2_devices(FLAT) == frozenset({"xpump.x12"})
+
+
+def test_flat_r2_as_x0_shows_as_the_block():
+    text = FLAT.replace("X0 xvcp_xleg3_pd", "X99 xvcp_xleg3_pd").replace("X12 xlf_c1", "X0 xlf_c1")
+    assert jitter_runs.flat_r2_devices(text) == frozenset({"xpump"})
+
+
+def test_flat_block_without_one_r2_fails():
+    with pytest.raises(MeasurementError):
+        jitter_runs.flat_r2_devices(FLAT.replace("res_high_po_1p41", "res_high_po_0p35"))
+
+
+def test_flat_devices_take_their_classes(monkeypatch):
+    monkeypatch.setattr(jitter_runs, "flat_r2_devices", lambda: frozenset({"xpump.x12"}))
+    assert jitter_runs.kind("xpump.x12") == "r2"
+    assert jitter_runs.kind("xpump.x11") == "pump"
+    assert jitter_runs.kind("xpump") == "pump"

@@ -3,11 +3,12 @@
 import re
 import types
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import numpy
 
-from . import decks, fit, jitter, loop, measure, model, sim, waveform
+from . import decks, fit, jitter, loop, measure, model, nets, sim, waveform
 from .decks import code_lines, static_line, supply
 
 RATIO = loop.RATIO
@@ -248,6 +249,24 @@ def held_instants(folder, band, vctrl, cycle, cost):
     return Held(white, flicker, frequencies, numpy.array(slopes))
 
 
+R2_MODEL = "res_high_po_1p41"
+
+
+@lru_cache(maxsize=None)
+def flat_r2_devices(text=None):
+    """R2's names as noise vectors give them when pump_filter is its flat extraction (an instance x0 shows
+    as xpump alone, since the kit's own inner instances are x0 too); none for the schematic."""
+    found = nets.pump_nets(text)
+    if found.form == "schematic":
+        return frozenset()
+    body = nets.subcircuits(sim.netlist().read_text() if text is None else text)[nets.CELL].cards
+    names = {card.split()[0] for card in body if R2_MODEL in card and not card.startswith(".")}
+    if len(names) != 1:
+        raise measure.MeasurementError(f"found {len(names)} {R2_MODEL} devices in the flat {nets.CELL}, not one")
+    name = names.pop()
+    return frozenset({"xpump" if name == "x0" else f"xpump.{name}"})
+
+
 def kind(device):
     """The source class of a device in the bench's decks: ring_stage, ring_chain, bias, pump, r2, window or
     bench (the bench's own drivers and sources, left out)."""
@@ -259,9 +278,9 @@ def kind(device):
         return "ring_chain"
     if device.startswith("xbias."):
         return "bias"
-    if device.startswith("xpump.xlf.xr2"):
+    if device.startswith("xpump.xlf.xr2") or device in flat_r2_devices():
         return "r2"
-    if device.startswith(("xpump.", "xpfd.")):
+    if device == "xpump" or device.startswith(("xpump.", "xpfd.")):
         return "pump"
     if device.startswith("xwindow."):
         return "window"
