@@ -38,6 +38,12 @@ def test_cells_without_pump_filter_are_schematic():
     assert report.described(RUN, RING_ONLY) == RUN
 
 
+def test_views_are_named_inside_a_longer_note():
+    flat = (CASES / "pump_filter_flat.spice").read_text()
+    assert report.described(RUN + " at vctrl = 0.600 V", flat).endswith(
+        "other blocks schematic) at vctrl = 0.600 V")
+
+
 def test_a_note_that_names_no_view_is_unchanged():
     flat = (CASES / "pump_filter_flat.spice").read_text()
     assert report.described("the model's ramp", flat) == "the model's ramp"

@@ -21,9 +21,9 @@ def views(text=None):
 
 
 def described(run, text=None):
-    """A run's note, with the views named where it ends in 'schematic)'."""
-    if run and run.endswith(SCHEMATIC):
-        return run[: -len(SCHEMATIC)] + views(text) + ")"
+    """A run's note, with the views named wherever it says 'schematic)'."""
+    if run and SCHEMATIC in run:
+        return run.replace(SCHEMATIC, views(text) + ")")
     return run
 
 
