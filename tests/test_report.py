@@ -31,7 +31,7 @@ def test_schematic_blocks_keep_their_note():
 def test_flat_pump_filter_is_named_as_extracted():
     flat = (CASES / "pump_filter_flat.spice").read_text()
     assert report.described(RUN, flat) == ("the charge runs of detector, pump and filter (transistors, "
-                                           "pump_filter extracted from its layout, other blocks schematic)")
+                                           "pump_filter from its extracted layout, the rest from schematics)")
 
 
 def test_cells_without_pump_filter_are_schematic():
@@ -41,7 +41,7 @@ def test_cells_without_pump_filter_are_schematic():
 def test_views_are_named_inside_a_longer_note():
     flat = (CASES / "pump_filter_flat.spice").read_text()
     assert report.described(RUN + " at vctrl = 0.600 V", flat).endswith(
-        "other blocks schematic) at vctrl = 0.600 V")
+        "the rest from schematics) at vctrl = 0.600 V")
 
 
 def test_a_note_that_names_no_view_is_unchanged():

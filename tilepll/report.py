@@ -17,7 +17,7 @@ def views(text=None):
         if "pump_filter" in (text if text is not None else nets.sim.netlist().read_text()).lower():
             raise
         return "schematic"
-    return "schematic" if form == "schematic" else "pump_filter extracted from its layout, other blocks schematic"
+    return "schematic" if form == "schematic" else "pump_filter from its extracted layout, the rest from schematics"
 
 
 def described(run, text=None):
