@@ -82,19 +82,19 @@ class Cost:
 
 # Filter values and pump_filter's inner nets
 
-def filter_deck(name="filter"):
-    """The charge runs' circuit held idle, with vctrl held at VDD/2 through a large resistor and 1 A of AC
-    into it. vc_window is left off, since its inputs' 2 pF behind 200 kohm would pass for part of C1."""
-    return "\n".join([
+def detector_and_pump(detect, reference, feedback, band3=0):
+    """bias_beta, pfd and pump_filter as the charge runs join them, with the two clocks through pad-like
+    drivers, the ring's vctrl input as a gate load and the wire loads on UP, DN and vctrl."""
+    return [
         supply(),
         static_line("enable_bias", "enable_bias", 1),
-        static_line("detect", "detect", 0),
+        detect,
         static_line("preset", "preset", 0),
         static_line("presetb", "presetb", 1),
-        static_line("band3", "band3", 0),
-        "vref ref_src 0 0",
+        static_line("band3", "band3", band3),
+        reference,
         "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
-        "vfb fb_src 0 0",
+        feedback,
         "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
         "xbias enable_bias nbias vpreset vdd 0 bias_beta",
         "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
@@ -103,6 +103,14 @@ def filter_deck(name="filter"):
         "cw_upb upb 0 6f",
         "cw_dn dn 0 6f",
         "cw_vctrl vctrl 0 5f",
+    ]
+
+
+def filter_deck(name="filter"):
+    """The charge runs' circuit held idle, with vctrl held at VDD/2 through a large resistor and 1 A of AC
+    into it. vc_window is left off, since its inputs' 2 pF behind 200 kohm would pass for part of C1."""
+    return "\n".join([
+        *detector_and_pump(static_line("detect", "detect", 0), "vref ref_src 0 0", "vfb fb_src 0 0"),
         f"vhold hold 0 {decks.vdd() / 2:.4f}",
         f"rhold hold vctrl {fit.HOLD_OHMS:g}",
         "iprobe 0 vctrl dc 0 ac 1",
@@ -177,23 +185,8 @@ def charge_deck(vctrl, offsets, name, options, gates=(), window=False, band3=0, 
     references = [FIRST_EDGE + index * POINT_SPACING for index in range(len(offsets))]
     stop = references[-1] + POINT_SPACING - WINDOW_LEAD
     lines = [
-        supply(),
-        static_line("enable_bias", "enable_bias", 1),
-        stepped_line("detect", "detect", 0, 1, DETECT_AT),
-        static_line("preset", "preset", 0),
-        static_line("presetb", "presetb", 1),
-        static_line("band3", "band3", band3),
-        clock_source("ref", references),
-        "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
-        clock_source("fb", [time + offset for time, offset in zip(references, offsets)]),
-        "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
-        "xbias enable_bias nbias vpreset vdd 0 bias_beta",
-        "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
-        "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter",
-        RING_GATE,
-        "cw_upb upb 0 6f",
-        "cw_dn dn 0 6f",
-        "cw_vctrl vctrl 0 5f",
+        *detector_and_pump(stepped_line("detect", "detect", 0, 1, DETECT_AT), clock_source("ref", references),
+                           clock_source("fb", [time + offset for time, offset in zip(references, offsets)]), band3),
         *(WINDOW if window else ()),
         initial_line(vctrl, held if band3 else (), plate),
         ".nodeset v(nbias)=0.6",
