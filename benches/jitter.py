@@ -4,7 +4,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import jitter, jitter_runs, measure, model, sim  # noqa: E402
+from tilepll import cputime, jitter, jitter_runs, measure, model, sim  # noqa: E402
 from tilepll.jitter_runs import TARGET_HZ  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
@@ -30,14 +29,6 @@ LABELS = {
     "window": "vc_window inputs",
     "reference": "reference floor",
 }
-
-
-def own_cpu():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def simulate(folder, temperature, cost):
@@ -201,7 +192,7 @@ def main():
         jitter.plot(path, GRID, curves, title)
 
     note("ngspice CPU of the runs (s): " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cost.runs))
-    figure("cpu_s", own_cpu(), "the whole bench, ngspice and Python")
+    figure("cpu_s", cputime.own_seconds(), "the whole bench, ngspice and Python")
     figure("cpu_s_per_ns", cost.seconds / cost.simulated_ns)
 
 

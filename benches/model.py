@@ -5,13 +5,12 @@ for the settling and temperature-ramp rows."""
 
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import closed_loop, fit, measure, model, sim  # noqa: E402
+from tilepll import closed_loop, cputime, fit, measure, model, sim  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
 FITTED = "the small-signal loop of the model fitted to this corner's block runs (transistors, schematic)"
@@ -90,7 +89,7 @@ def main():
 
     figure("fit_cpu_s", cost.seconds, "ngspice runs of the fits")
     figure("closed_loop_cpu_s", closed_cpu, "Icarus build and the cocotb runs")
-    figure("cpu_s", own_cpu(), "the whole bench")
+    figure("cpu_s", cputime.own_seconds(), "the whole bench")
     figure("cpu_s_per_ns", cost.seconds / cost.simulated_ns)
 
 
@@ -137,14 +136,6 @@ def ramp(folder, side):
     figure("ramp_slips", result["slips"], run)
     figure("ramp_lock_losses", result["lock_losses"], run)
     figure("ramp_peak_error_ns", result["peak_error"] * 1e9, run)
-
-
-def own_cpu():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 
 import importlib.util
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -358,3 +360,9 @@ def test_tuning_refuses_a_ring_that_stops_before_the_end(monkeypatch, tmp_path):
     with pytest.raises(measure.MeasurementError, match="stops"):
         decks.run_tuning(tmp_path, [(0, 0.9)])
 
+
+
+def test_own_seconds_counts_a_child_simulation():
+    before = cputime.own_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert cputime.own_seconds() > before

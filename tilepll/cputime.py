@@ -2,10 +2,20 @@
 
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
 LINE = re.compile(r"(?m)^cpu_s = (\S+)")
+
+
+def own_seconds():
+    """CPU seconds of this process and the simulations it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 class CpuLogError(ValueError):

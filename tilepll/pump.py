@@ -608,23 +608,12 @@ def ripple_deck(band, vctrl, offset, name, window=True, cycles=RIPPLE_CYCLES, he
     vectors = f"v(vctrl) v({plate})"
     stop = RIPPLE_START + cycles * PERIOD
     lines = [
-        supply(),
-        static_line("enable_bias", "enable_bias", 1),
-        stepped_line("detect", "detect", 0, 1, DETECT_AT) if detect else static_line("detect", "detect", 0),
-        static_line("preset", "preset", 0),
-        static_line("presetb", "presetb", 1),
-        static_line("band3", "band3", band3_of(band)),
-        f"vref ref_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
-        "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
-        f"vfb fb_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE + offset:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
-        "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
-        "xbias enable_bias nbias vpreset vdd 0 bias_beta",
-        "xpfd ref_clk fb_clk detect up upb dn dnb vdd 0 pfd",
-        "xpump upb dn preset presetb vpreset vctrl band3 vdd 0 pump_filter",
-        RING_GATE,
-        "cw_upb upb 0 6f",
-        "cw_dn dn 0 6f",
-        "cw_vctrl vctrl 0 5f",
+        *detector_and_pump(
+            stepped_line("detect", "detect", 0, 1, DETECT_AT) if detect else static_line("detect", "detect", 0),
+            f"vref ref_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} {PERIOD:.6g})",
+            f"vfb fb_src 0 pulse(0 {{vdd}} {RIPPLE_FIRST_EDGE + offset:.6g} 50p 50p {PERIOD / 2 - 50e-12:.6g} "
+            f"{PERIOD:.6g})",
+            band3_of(band)),
         *(WINDOW if window else ()),
         initial_line(vctrl, held if band3_of(band) else (), plate),
         ".nodeset v(nbias)=0.6",
