@@ -17,6 +17,9 @@ EXTRACTED = """* pump_filter, extracted by Magic
 .subckt pump_filter upb dn preset presetb vpreset vctrl band3 vdd vss
 X0 xvcp_xleg3_pd upb vdd vdd sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
 X1 xlf_c1 vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X2 vss xlf_c1 sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X3 xlf_c1 vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X4 vctrl vss sky130_fd_pr__cap_mim_m3_1 l=40 w=30
 Cw0 vctrl vss 3e-16
 Cw1 xvcp_xleg3_pd vctrl 2e-17
 Cw2 xlf_c1 vss 7e-13
@@ -28,6 +31,13 @@ Cw4 vctrl vctrl 5e-15
 SCHEMATIC = """.subckt pump_filter upb dn preset presetb vpreset vctrl band3 vdd vss
 xvcp upb dn band3 vctrl vdd vss vcp
 xlf preset presetb vpreset vctrl vdd vss loop_filter
+.ends
+"""
+
+LOOP_FILTER = """.subckt loop_filter vctrl preset presetb vpreset vdd vss
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=30 L=40 MF=4 m=4
+XR2 c1 vctrl vss sky130_fd_pr__res_high_po_1p41 L=6.95 mult=1 m=1
+XC1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=108 m=108
 .ends
 """
 
@@ -79,9 +89,27 @@ def test_a_wiring_capacitor_with_a_missing_terminal_fails():
 
 def test_the_filter_holds_the_drawn_mim_and_its_wiring():
     found = vcp.filter_of(EXTRACTED)
-    assert found.c2 == pytest.approx(7.92e-12 + 3.2e-16)
-    assert found.c1 == pytest.approx(158.4e-12 + 8e-13)
+    assert found.c2 == pytest.approx(2.4e-12 + 3.2e-16)
+    assert found.c1 == pytest.approx(3.6e-12 + 8e-13)
     assert found.vctrl_share == pytest.approx(3.2e-16 / found.c2)
+
+
+def test_the_schematic_filter_counts_each_unit_by_its_multiplier():
+    found = vcp.filter_of(SCHEMATIC + LOOP_FILTER)
+    assert found.c2 == pytest.approx(9.6e-12)
+    assert found.c1 == pytest.approx(194.4e-12)
+    assert found.wiring_c1 == 0
+
+
+def test_a_mim_unit_without_its_size_fails():
+    with pytest.raises(measure.MeasurementError):
+        vcp.filter_of(EXTRACTED.replace("X3 xlf_c1 vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30",
+                                        "X3 xlf_c1 vss sky130_fd_pr__cap_mim_m3_1 l=30"))
+
+
+def test_a_filter_node_without_mim_fails():
+    with pytest.raises(measure.MeasurementError):
+        vcp.filter_of(EXTRACTED.replace("X4 vctrl vss", "X4 vss vctrl"))
 
 
 def test_the_filter_charge_weighs_each_node_by_its_own_capacitance():
@@ -121,6 +149,39 @@ def test_pairs_that_would_overlap_fail():
 
 
 # charge per pair and per strike
+
+def test_a_run_leads_with_one_pair_at_its_first_offset():
+    assert vcp.warmed([30e-12, -20e-12]) == [30e-12, 30e-12, -20e-12]
+
+
+def test_a_run_without_offsets_fails():
+    with pytest.raises(measure.MeasurementError):
+        vcp.warmed([])
+
+
+def test_pair_charges_drop_the_warm_up_pair(tmp_path, monkeypatch):
+    # filter charge steps by -3, +1 and -2 fC at the three pair ends; the first is the warm-up pair
+    ends = [5e-9, 20e-9, 35e-9]
+    time = numpy.linspace(0, 50e-9, 5001)
+    steps = numpy.zeros_like(time)
+    for end, step in zip(ends, (-3e-15, 1e-15, -2e-15)):
+        steps += numpy.where(time > end, step, 0.0)
+    c2, c1 = 2.4e-12 + 3.2e-16, 3.6e-12 + 8e-13
+    found = {}
+
+    def run(body, folder, name, title=None):
+        found["body"] = body
+        return "ngspice process CPU seconds: 1.0\n", {}
+
+    monkeypatch.setattr(vcp.sim, "run", run)
+    monkeypatch.setattr(vcp.waveform, "read_wrdata",
+                        lambda path: {"time": time, "v(vctrl)": steps / (c1 + c2), "v(x1.xlf_c1)": steps / (c1 + c2)})
+    charges = vcp.Bench(tmp_path, EXTRACTED).pair_charges(0.9, [40e-12, -40e-12], "points")
+    assert charges == pytest.approx([1e-15, -2e-15], rel=1e-6)
+    upb = next(line for line in found["body"].split("\n") if line.startswith("vupb"))
+    widths, _ = _pulse_widths(upb)
+    assert widths == pytest.approx([240e-12, 240e-12, 200e-12], abs=1e-15)
+
 
 def test_window_charges_give_each_pairs_step():
     time = numpy.linspace(0, 65e-9, 6501)

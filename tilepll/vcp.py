@@ -14,6 +14,9 @@ EDGE = 20e-12
 FIRST_END = 5e-9
 PAIR_SPACING = 15e-9
 WINDOW_LEAD = 3e-9
+# At ss the first pair after the start leaves about 1.5 fC less than the same pair later in the run, so
+# each run leads with one pair at its first offset and drops it
+WARM_UP_PAIRS = 1
 SWEEP_OFFSETS = (-600e-12, -300e-12, 0.0, 300e-12, 600e-12)
 CLOSE_STEP = 30e-12
 CLOSE_ROUNDS = 3
@@ -30,10 +33,9 @@ STRIKE_SPAN = 50e-9
 STRUCK_LEG = 3
 STRIKE_OPTIONS = "method=gear reltol=1e-4 trtol=1"
 
-# Drawn MIM units: C1 is 88 of 30 × 30 µm, C2 four of 30 × 33 µm, at the kit's nominal 2 fF/µm²
+# Drawn MIM at the kit's nominal 2 fF/µm², summed from the netlist's units on each filter node
 MIM_FARADS_PER_UM2 = 2.0e-15
-C1_FARADS = 88 * 30 * 30 * MIM_FARADS_PER_UM2
-C2_FARADS = 4 * 30 * 33 * MIM_FARADS_PER_UM2
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 DUT = "x1"
 RING_GATE = "cring_gate vctrl 0 10f"
@@ -107,11 +109,33 @@ class Filter:
         return self.c2 * numpy.asarray(vctrl, dtype=float) + self.c1 * numpy.asarray(c1, dtype=float)
 
 
+def drawn_mim(netlist_text, cell, node):
+    """Farads of MIM whose top plate is on one net of a subcircuit: each unit's w × l times its m."""
+    total = 0.0
+    for line in _subckt(netlist_text, cell).split("\n"):
+        words = line.split()
+        if MIM_MODEL not in (word.lower() for word in words) or words[1] != node:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        try:
+            area = float(values["w"]) * float(values["l"]) * float(values.get("m", 1))
+        except (KeyError, ValueError):
+            raise measure.MeasurementError(f"a MIM unit without its size: {line.strip()!r}") from None
+        total += area * MIM_FARADS_PER_UM2
+    if total <= 0:
+        raise measure.MeasurementError(f"no MIM on {node} in {cell}")
+    return total
+
+
 def filter_of(netlist_text):
     extracted = nodes(netlist_text).c1.endswith("xlf_c1")
-    vctrl = wiring(netlist_text, "vctrl") if extracted else 0.0
-    c1 = wiring(netlist_text, "xlf_c1") if extracted else 0.0
-    return Filter(C2_FARADS + vctrl, C1_FARADS + c1, vctrl, c1)
+    if extracted:
+        vctrl, c1 = wiring(netlist_text, "vctrl"), wiring(netlist_text, "xlf_c1")
+        drawn_c2, drawn_c1 = (drawn_mim(netlist_text, "pump_filter", net) for net in ("vctrl", "xlf_c1"))
+    else:
+        vctrl = c1 = 0.0
+        drawn_c2, drawn_c1 = (drawn_mim(netlist_text, "loop_filter", net) for net in ("vctrl", "c1"))
+    return Filter(drawn_c2 + vctrl, drawn_c1 + c1, vctrl, c1)
 
 
 def pair_lines(offsets, first_end=FIRST_END, spacing=PAIR_SPACING, width=RESET_WIDTH, edge=EDGE):
@@ -135,6 +159,14 @@ def pair_lines(offsets, first_end=FIRST_END, spacing=PAIR_SPACING, width=RESET_W
         return f"v{name} {name}_src 0 pwl(" + " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points) + ")"
 
     return [source("upb", up), source("dn", dn)], ends
+
+
+def warmed(offsets):
+    """The offsets of a run: the warm-up pairs at the first offset, then the offsets asked for."""
+    offsets = list(offsets)
+    if not offsets:
+        raise measure.MeasurementError("a pulse-pair run needs at least one offset")
+    return [offsets[0]] * WARM_UP_PAIRS + offsets
 
 
 def window_charges(time, charge, ends, spacing=PAIR_SPACING, lead=WINDOW_LEAD):
@@ -231,8 +263,8 @@ class Bench:
         ]
 
     def pair_charges(self, vctrl, offsets, name, options=GAIN_OPTIONS):
-        """Net charge on the filter of each pulse pair, started at vctrl."""
-        sources, ends = pair_lines(offsets)
+        """Net charge on the filter of each pulse pair, started at vctrl, after the warm-up pairs."""
+        sources, ends = pair_lines(warmed(offsets))
         stop = ends[-1] - WINDOW_LEAD + PAIR_SPACING
         probes = ["v(vctrl)", f"v({self.nodes.c1})"]
         lines = self.circuit(vctrl, sources, options) + [
@@ -249,7 +281,7 @@ class Bench:
         self.cost.add(log, stop * 1e9)
         data = waveform.read_wrdata(Path(self.folder) / f"{name}.txt")
         charge = self.filter.charge(data[probes[0]], data[probes[1]])
-        return window_charges(data["time"], charge, ends)
+        return window_charges(data["time"], charge, ends)[WARM_UP_PAIRS:]
 
     def offset(self, vctrl, name):
         """The pair offset of zero net charge: bracketed by a sweep, then from three close points on a parabola."""
