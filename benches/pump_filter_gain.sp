@@ -36,7 +36,7 @@ Xpresetb presetb_source presetb vdd 0 bench_logic
 Vladder ladder 0 {vdd/2}
 Rladder ladder vpreset 3k
 
-* band3 high holds legs 4 and 9 off (bands 8 to 15)
+* band3 high holds legs 5 and 11 off (bands 8 to 15)
 Vband3 band3_source 0 {band3*vdd}
 Xband3 band3_source band3 vdd 0 bench_logic
 
@@ -46,9 +46,9 @@ Cring vctrl 0 10f
 
 * With band3 high the held-off legs' switch sources float, and they start at vctrl as in the locked loop
 .ic v(vctrl)={vstart} v(x1.xlf.c1)={vstart}
-+ v(x1.xvcp.xleg4.upper)={band3*vstart+(1-band3)*vdd} v(x1.xvcp.xleg9.upper)={band3*vstart+(1-band3)*vdd}
-+ v(x1.xvcp.xleg4.lower)={band3*vstart} v(x1.xvcp.xleg9.lower)={band3*vstart}
-.save v(upb) v(dn) v(x1.xvcp.dn_late) v(x1.xvcp.up_late_b) @r.x1.xvcp.xleg0.xr10.x0.rhead[i] @r.x1.xvcp.xleg1.xr10.x0.rhead[i] @r.x1.xvcp.xleg2.xr10.x0.rhead[i] @r.x1.xvcp.xleg3.xr10.x0.rhead[i] @r.x1.xvcp.xleg4.xr10.x0.rhead[i] @r.x1.xvcp.xleg5.xr10.x0.rhead[i] @r.x1.xvcp.xleg6.xr10.x0.rhead[i] @r.x1.xvcp.xleg7.xr10.x0.rhead[i] @r.x1.xvcp.xleg8.xr10.x0.rhead[i] @r.x1.xvcp.xleg9.xr10.x0.rhead[i]
++ v(x1.xvcp.xleg5.upper)={band3*vstart+(1-band3)*vdd} v(x1.xvcp.xleg11.upper)={band3*vstart+(1-band3)*vdd}
++ v(x1.xvcp.xleg5.lower)={band3*vstart} v(x1.xvcp.xleg11.lower)={band3*vstart}
+.save v(upb) v(dn) v(x1.xvcp.dn_late) v(x1.xvcp.up_late_b) @r.x1.xvcp.xleg0.xr10.x0.rhead[i] @r.x1.xvcp.xleg1.xr10.x0.rhead[i] @r.x1.xvcp.xleg2.xr10.x0.rhead[i] @r.x1.xvcp.xleg3.xr10.x0.rhead[i] @r.x1.xvcp.xleg4.xr10.x0.rhead[i] @r.x1.xvcp.xleg5.xr10.x0.rhead[i] @r.x1.xvcp.xleg6.xr10.x0.rhead[i] @r.x1.xvcp.xleg7.xr10.x0.rhead[i] @r.x1.xvcp.xleg8.xr10.x0.rhead[i] @r.x1.xvcp.xleg9.xr10.x0.rhead[i] @r.x1.xvcp.xleg10.xr10.x0.rhead[i] @r.x1.xvcp.xleg11.xr10.x0.rhead[i]
 .options method=gear reltol=1e-4 trtol=1
 
 .control
@@ -72,7 +72,7 @@ foreach vstart 0.6 0.9 1.2
   tran 2p 165n 0 1n
 
   * net charge of each pair, from the legs' currents into vctrl, from 3 ns before the pair to 12 ns after
-  let into = -(@r.x1.xvcp.xleg0.xr10.x0.rhead[i] + @r.x1.xvcp.xleg1.xr10.x0.rhead[i] + @r.x1.xvcp.xleg2.xr10.x0.rhead[i] + @r.x1.xvcp.xleg3.xr10.x0.rhead[i] + @r.x1.xvcp.xleg4.xr10.x0.rhead[i] + @r.x1.xvcp.xleg5.xr10.x0.rhead[i] + @r.x1.xvcp.xleg6.xr10.x0.rhead[i] + @r.x1.xvcp.xleg7.xr10.x0.rhead[i] + @r.x1.xvcp.xleg8.xr10.x0.rhead[i] + @r.x1.xvcp.xleg9.xr10.x0.rhead[i])
+  let into = -(@r.x1.xvcp.xleg0.xr10.x0.rhead[i] + @r.x1.xvcp.xleg1.xr10.x0.rhead[i] + @r.x1.xvcp.xleg2.xr10.x0.rhead[i] + @r.x1.xvcp.xleg3.xr10.x0.rhead[i] + @r.x1.xvcp.xleg4.xr10.x0.rhead[i] + @r.x1.xvcp.xleg5.xr10.x0.rhead[i] + @r.x1.xvcp.xleg6.xr10.x0.rhead[i] + @r.x1.xvcp.xleg7.xr10.x0.rhead[i] + @r.x1.xvcp.xleg8.xr10.x0.rhead[i] + @r.x1.xvcp.xleg9.xr10.x0.rhead[i] + @r.x1.xvcp.xleg10.xr10.x0.rhead[i] + @r.x1.xvcp.xleg11.xr10.x0.rhead[i])
   let k = 0
   while k < 11
     let from = (5 + k * 15 - 5) * 1e-9

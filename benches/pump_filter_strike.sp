@@ -19,7 +19,7 @@ Xpresetb presetb_source presetb vdd 0 bench_logic
 Vladder ladder 0 {vdd/2}
 Rladder ladder vpreset 3k
 
-* band3 low: all ten legs
+* band3 low: all twelve legs
 Vband3 band3_source 0 0
 Xband3 band3_source band3 vdd 0 bench_logic
 

@@ -69,9 +69,9 @@ when every 5 ps step moves charge of its own sign, at least half of what the 20 
 predicts. ``gain_ratio_min`` and ``gain_ratio_max`` take the four window-edge gains over the mean of the
 two at VDD/2. ``switch_gap_ps`` is the least time, over both halves of the legs, from the end of a leg's
 early pulse to the start of its late one, each where its gate is 0.3 V from the switch's off rail.
-These runs hold the pump's ``band3`` low through a logic driver, so all ten legs work.
+These runs hold the pump's ``band3`` low through a logic driver, so all twelve legs work.
 
-``gain_step`` comes from one more charge run at VDD/2 with ``band3`` high, which holds legs 4 and 9
+``gain_step`` comes from one more charge run at VDD/2 with ``band3`` high, which holds legs 5 and 11
 off. It has only the two gain points 20 ps either side of the band3-low offset, and the figure is the
 secant of their charges over the same secant with ``band3`` low (the mean of the two VDD/2 gains). The
 secant keeps a small shift of the offset with ``band3`` high out of the ratio.
@@ -162,7 +162,7 @@ ff            106          239         111          456          7.6
 ============  ===========  ==========  ===========  ===========  ============
 
 The mismatch samples were not run with the enable legs. Their lock points at tt lie in bands 1 to 4,
-where all ten legs work, so only the inverter and the enables' series devices are new to them.
+where all the legs work, so only the inverter and the enables' series devices are new to them.
 
 At ss the lower and middle lock points share band 0 and their runs. At ff the oscillator runs cost most,
 since the ring runs fastest there and the first search round, which nothing sizes yet, runs band 8 for
@@ -639,7 +639,7 @@ vc_window
 
 This bench is a plain deck, ``benches/vc_window.sp``, that signoff runs with the corner's models,
 temperature and supply. ``clk`` is a 50 MHz ref_clk through ``bench_driver``. vctrl comes from an ideal
-source behind the loop filter's R2 (2.25 kΩ, res_high_po_1p41) with C2 (8 pF of MIM) on the node, which is
+source behind the loop filter's R2 (1.875 kΩ, res_high_po_1p41) with C2 (9.6 pF of MIM) on the node, which is
 the impedance vctrl has at the reference frequency, where C1 acts as a short. Each flag drives a
 ``bench_logic`` input and 10 fF of route. The drivers and loads have their own supply, so ``vdd``
 carries the cell's current alone.
@@ -701,9 +701,9 @@ and the extracted wiring on the two filter nodes. The pump_filter notes (Layout)
 figures.
 
 The runs use Gear at reltol 1e-4 and trtol 1, with a 1 ns step limit in the pulse-pair runs and 5 ps in
-the 55 ns strike runs. In one ``signoff run signoff/pump_filter.toml -j 2`` the bench took 86 (tt), 98 (ss)
-and 93 (ff) CPU seconds, 0.21 to 0.24 CPU s per simulated ns, of which the four strike runs took about three
-quarters.
+the 55 ns strike runs. Each pulse-pair run begins with one warm-up pair whose charge is dropped. In one
+``signoff run signoff/pump_filter.toml -j 2`` on twelve legs the bench took 113 (tt), 111 (ss) and 118 (ff)
+CPU seconds, 0.25 to 0.26 CPU s per simulated ns.
 
 CPU time of the model's runs
 ----------------------------
@@ -794,7 +794,7 @@ model      5.6     5.3     6.5                                                  
 loop       24.6    20.8    20.5                                                    65.9
 strike     13.8    21.3    19.4                                                    54.5
 logic      0.2                                                                     0.2
-vcp        1.4     1.6     1.5     from a run of signoff/pump_filter.toml, not CI  4.6
+vcp        1.9     1.8     2.0     from a run of signoff/pump_filter.toml, not CI  5.7
 =========  ======  ======  ======  ==============================================  ==========
 
 The benches came to 187.3 CPU minutes, and the three faults' reruns (the model bench at three corners

@@ -362,10 +362,10 @@ Failing script with exit status 0
    A Tcl error in the layout script still let Magic exit 0, and make kept the old GDS. The drawing now runs
    under catch and exits 1, and make removes the GDS when the script fails.
 
-Strike equivalent over 350 ps on the extracted block (three attempts)
-   The vcp bench gives 382 (tt), 358 (ss) and 375 ps (ff). A PMOS-drain hit at VDD/3 drives the struck
-   drain to 4.3 to 4.6 V, where only the 0.42 µm PMOS switch, turned on backwards, holds it, and 21 to
-   32 fC reach the filter against 58 to 86 µA of gain at VDD/2.
+Strike equivalent over 350 ps on the extracted block (four attempts)
+   With ten legs the vcp bench gave 382 (tt), 358 (ss) and 375 ps (ff). A PMOS-drain hit at VDD/3 drives
+   the struck drain to 4.3 to 4.6 V, where only the 0.42 µm PMOS switch, turned on backwards, holds it,
+   and 21 to 32 fC reach the filter against 58 to 86 µA of gain at VDD/2.
 
    1. Drain junctions five times as large, on the schematic at tt: the drain still rose to 6.1 V and the
       figure grew from 398 to 411 ps, since the junction clamps little and adds capacitance.
@@ -375,10 +375,19 @@ Strike equivalent over 350 ps on the extracted block (three attempts)
       they save.
    3. Both switches at 0.84 µm, in the extracted netlist: 371 ps at tt, with the offset at VDD/2 moved
       from +109 to +67 ps.
+   4. Twelve legs with the filter scaled to keep the loop (R2 1.875 kΩ, C1 196 pF, C2 9.6 pF), drawn and
+      extracted: 318 (tt), 288 (ss) and 310 ps (ff). The strike charge stayed at 26.2, 20.9 and
+      32.2 fC, while the gain at VDD/2 rose to 82.5, 72.5 and 103.7 µA. The model rows met at ff and ss
+      stayed met, and the open bandwidth_n20 at ss moved from 0.897 to 0.894 MHz on the same extracted
+      block (pump_filter notes, Layout). This was kept.
 
-   Twelve legs would give about 320 ps by scaling, but the loop gain would rise by a fifth, which the loop
-   filter and the bandwidth rows would have to follow. Nothing was kept, and the row stands in
-   ``signoff/pending``.
+Bench gain at ss taken from a disturbed first pair
+   The first vcp run on twelve legs gave 196 ps at ss, from a gain of 96.7 and 116.3 µA for the two
+   signs where tt and ff gave two nearly equal gains. The first pulse pair of each run at ss left about
+   1.5 fC less than the same pair later in the run, so the close point and the gain point that came first
+   in their runs were both off, and the offset and the lead gain with them. A single run of fourteen pairs
+   from +40 to +140 ps showed the same step at its first pair and a straight line of about 71 µA after
+   it. Each pulse-pair run now begins with one pair at its first offset, whose charge is dropped.
 
 counter_div
 -----------

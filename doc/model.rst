@@ -34,8 +34,8 @@ Pump
    as it happens. Beyond the table's errors Q is continued with its end slopes, and beyond its vctrl
    rows with the slope between the last two rows. No current drives vctrl past either rail.
 
-   The table is measured with all ten V-CP legs running. In bands 8 to 15 (band[3] high) two legs are
-   held off, so there every charge and current is scaled by 8/10. The pump bench measures that ratio on
+   The table is measured with all twelve V-CP legs running. In bands 8 to 15 (band[3] high) two legs are
+   held off, so there every charge and current is scaled by 10/12. The pump bench measures that ratio on
    transistors as ``gain_step``.
 
 Filter
@@ -430,10 +430,10 @@ bench: 4.5 % at tt, 11.1 % at ss and 2.1 % at ff in the same run.
 Planted fault
 -------------
 
-``tests/faults/loop_filter_c1_half.patch`` draws C1 with 44 MIM units instead of 88, as an 11 × 4
+``tests/faults/loop_filter_c1_half.patch`` draws C1 with 54 MIM units instead of 108, as a 6 × 9
 array in the layout script and as the multiplier in the schematic, so the drawn block still matches its
-schematic while the label reads 160 pF. The loop benches simulate the extracted block, so the fault is
-drawn in both views. The filter fit then reads about 80 pF, the zero moves up
+schematic while the label reads 196 pF. The loop benches simulate the extracted block, so the fault is
+drawn in both views. The filter fit then reads about 98 pF, the zero moves up
 by two, and C1/C2 halves, so the phase margin falls at every lock point. ``phase_margin_n10``, which
 holds at every corner on the clean design, fails at each with the fault (the faults group of the same
 ``.ci/run``, model bench on a patched copy):
@@ -454,6 +454,10 @@ holds at every corner on the clean design, fails at each with the fault (the fau
      - 51.1 (49 of 55 points below 55)
      - 54.2 (22 of 55)
      - 41.1 (60 of 60)
+
+These figures come from the filter of 160 pF, halved to 80 pF by 44 of 88 units. The fault was redrawn
+for the filter of twelve legs, and on a patched copy lvs still matched with C1 at 54 units, but the
+model bench has not been run with it.
 
 Limits of the model
 -------------------

@@ -366,7 +366,8 @@ set well(bottom) 28.05
 set well(top) 30.3
 set gap(left) 48.0
 set gap(right) 68.0
-set field(right) [expr {$gap(right) + 5 * $leg(pitch)}]
+set field(left) [expr {$gap(left) - 6 * $leg(pitch)}]
+set field(right) [expr {$gap(right) + 6 * $leg(pitch)}]
 
 set stripcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 19.7 guard 0 full_metal 1]
 load pump_filter
@@ -378,7 +379,7 @@ proc strip {x y} {
 }
 
 # One leg, drawn flat. Local x runs from the vctrl end (strip 9) to the switch column; s = -1 mirrors
-# the leg about x0. The switch sources are left to the caller (rails, or the enables of legs 4 and 9).
+# the leg about x0. The switch sources are left to the caller (rails, or the enables of legs 5 and 11).
 proc leg {index x0 s} {
     set X [list apply {{x0 s x} {expr {$x0 + $s * $x}}} $x0 $s]
     set rot [expr {$s > 0 ? 90 : 270}]
@@ -429,29 +430,29 @@ proc leg {index x0 s} {
     }
 }
 
-# Legs 0 to 4 to the left of the gap, legs 9 to 5 mirrored to its right, so that the enable legs 4
-# and 9 meet at the gap and every leg's switches face the centre
-for {set i 0} {$i < 5} {incr i} {
-    leg $i [expr {$i * $leg(pitch)}] 1
+# Legs 0 to 5 to the left of the gap, legs 11 to 6 mirrored to its right, so that the enable legs 5
+# and 11 meet at the gap and every leg's switches face the centre
+for {set i 0} {$i < 6} {incr i} {
+    leg $i [expr {$field(left) + $i * $leg(pitch)}] 1
 }
-foreach index {9 8 7 6 5} j {0 1 2 3 4} {
+foreach index {11 10 9 8 7 6} j {0 1 2 3 4 5} {
     leg $index [expr {$gap(right) + ($j + 1) * $leg(pitch)}] -1
 }
 
 # Plain legs: PMOS source up to the vdd rail, NMOS source down to the vss rail
-foreach index {0 1 2 3 5 6 7 8} {
+foreach index {0 1 2 3 4 6 7 8 9 10} {
     path metal1 0.23 [ax leg${index}_p] [ay leg${index}_p] [ax leg${index}_p] $bus(vdd)
     via1 [ax leg${index}_p] $bus(vdd)
     path metal1 0.23 [bx leg${index}_n] [by leg${index}_n] [bx leg${index}_n] $bus(vss)
     via1 [bx leg${index}_n] $bus(vss)
 }
 
-# Enables of legs 4 and 9 in the gap, mirrored about its centre
+# Enables of legs 5 and 11 in the gap, mirrored about its centre
 proc enable_pair {} {
     set centre [expr {($::gap(left) + $::gap(right)) / 2.0}]
     set yp 28.9
     set yn 26.8
-    foreach index {4 9} s {1 -1} {
+    foreach index {5 11} s {1 -1} {
         set X [list apply {{c s x} {expr {$c - $s * $x}}} $centre $s]
         set rot [expr {$s > 0 ? 90 : 270}]
         # P 2 x 8 / 0.15 and N 2 x 4 / 0.15, turned so that their fingers lie along the rows
@@ -514,15 +515,16 @@ foreach {kind y} {p 27.75 n 25.2} {
 
 # Buses across the legs: vctrl and the rails whole, the gate buses split at the gap
 set reach_left -38.0
-set reach_right [expr {$field(right) + 34.0}]
-rect metal2 -1.0 [expr {$bus(vctrl) - 0.2}] [expr {$field(right) + 1.0}] [expr {$bus(vctrl) + 0.2}]
+# The rails' right end stays short of the preset gates, however far the legs reach
+set reach_right 150.0
+rect metal2 [expr {$field(left) - 1.0}] [expr {$bus(vctrl) - 0.2}] [expr {$field(right) + 1.0}] [expr {$bus(vctrl) + 0.2}]
 rect metal2 $reach_left [expr {$bus(vss) - 0.3}] $reach_right [expr {$bus(vss) + 0.3}]
 rect metal2 $reach_left [expr {$bus(vdd) - 0.3}] $reach_right [expr {$bus(vdd) + 0.3}]
-foreach {x1 x2} [list 0 $gap(left) $gap(right) $field(right)] {
+foreach {x1 x2} [list $field(left) $gap(left) $gap(right) $field(right)] {
     rect metal2 $x1 [expr {$bus(n_gate) - 0.15}] $x2 [expr {$bus(n_gate) + 0.15}]
     rect metal2 $x1 [expr {$bus(p_gate) - 0.15}] $x2 [expr {$bus(p_gate) + 0.15}]
 }
-rect nwell -0.5 $well(bottom) [expr {$field(right) + 0.5}] $well(top)
+rect nwell [expr {$field(left) - 0.5}] $well(bottom) [expr {$field(right) + 0.5}] $well(top)
 
 # Drive row: the DN delay cell mirrored on the left, so that both delay inputs face the centre
 set drive(y) 31.6
@@ -604,18 +606,28 @@ foreach x [list [expr {$reach_left + 0.5}] [expr {$reach_right - 1.3}]] {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Loop filter: C1 as one array of 11 x 8 MIM units under everything, C2 as a row of four units beside
+# Loop filter: C1 as one array of 12 x 9 MIM units under everything, C2 as a row of four units beside
 # the legs, R2 between them and the preset gates
 
-set c1(x) 150.0
-set c1(y) -133.0
-set c1cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 11 ny 8]
+# 108 units, 196 pF: 12/10 of the ten-leg C1
+set c1(nx) 12
+set c1(ny) 9
+set c1(x) 166.5
+set c1(y) [expr {-6.6 - $c1(ny) * 15.8}]
+set c1cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx $c1(nx) ny $c1(ny)]
+# four units of 30 x 40 µm, 9.6 pF
+set c2(l) 40.0
 set c2(x) 263.5
-set c2(y) 21.0
-set c2cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 33 nx 4 ny 1]
-set r2cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 8.56 guard 0 full_metal 1]
+set c2(y) [expr {21.0 + ($c2(l) - 33.0) / 2.0}]
+set c2cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l $c2(l) nx 4 ny 1]
+# 1.875 kΩ, 10/12 of the ten-leg R2
+set r2(l) 6.95
+set r2(y) 8.0
+set r2cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $r2(l) guard 0 full_metal 1]
+set r2(top) [expr {$r2(y) + 6.2 - (8.56 - $r2(l)) / 2.0}]
+set r2(bottom) [expr {$r2(y) - 6.0 + (8.56 - $r2(l)) / 2.0}]
 load pump_filter
-foreach {name cellname x y} [list xc1 $c1cell $c1(x) $c1(y) xc2 $c2cell $c2(x) $c2(y) xr2 $r2cell 192.0 8.0] {
+foreach {name cellname x y} [list xc1 $c1cell $c1(x) $c1(y) xc2 $c2cell $c2(x) $c2(y) xr2 $r2cell 192.0 $r2(y)] {
     box 0 0 0 0
     getcell $cellname child 0 0 parent [grid $x]um [grid $y]um
     identify $name
@@ -624,22 +636,24 @@ select clear
 
 # C1: each column's top plates come out at the array's top edge, the bottom plates between columns.
 # Tops join on a metal4 bar above the array (c1), bottoms on one below it (vss).
-set c1(top) [expr {$c1(y) + 126.4}]
-set c1(bottom) [expr {$c1(y) - 126.4}]
-for {set i 0} {$i < 11} {incr i} {
-    set x [expr {$c1(x) - 166.03 + 33.06 * $i}]
+set c1(top) [expr {$c1(y) + $c1(ny) * 15.8}]
+set c1(bottom) [expr {$c1(y) - $c1(ny) * 15.8}]
+set c1(first) [expr {$c1(x) - ($c1(nx) - 1) * 16.53 - 0.73}]
+for {set i 0} {$i < $c1(nx)} {incr i} {
+    set x [expr {$c1(first) + 33.06 * $i}]
     rect metal4 [expr {$x - 0.26}] [expr {$c1(top) - 0.5}] [expr {$x + 0.26}] [expr {$c1(top) + 1.0}]
-    set x [expr {$c1(x) - 149.63 + 33.06 * $i}]
+    set x [expr {$c1(first) + 16.4 + 33.06 * $i}]
     rect metal4 [expr {$x - 0.26}] [expr {$c1(bottom) - 1.0}] [expr {$x + 0.26}] [expr {$c1(bottom) + 0.5}]
 }
+set c1(last) [expr {$c1(first) + 33.06 * ($c1(nx) - 1)}]
 set c1(bar) [expr {$c1(top) + 1.3}]
 set c1(vss_bar) [expr {$c1(bottom) - 1.3}]
-rect metal4 [expr {$c1(x) - 166.4}] [expr {$c1(bar) - 0.3}] [expr {$c1(x) + 164.9}] [expr {$c1(bar) + 0.3}]
-rect metal4 [expr {$reach_left}] [expr {$c1(vss_bar) - 0.3}] [expr {$c1(x) + 181.23}] [expr {$c1(vss_bar) + 0.3}]
+rect metal4 [expr {$c1(first) - 0.37}] [expr {$c1(bar) - 0.3}] [expr {$c1(last) + 0.33}] [expr {$c1(bar) + 0.3}]
+rect metal4 [expr {$reach_left}] [expr {$c1(vss_bar) - 0.3}] [expr {$c1(last) + 16.66}] [expr {$c1(vss_bar) + 0.3}]
 
 # C2: tops joined on a bar above the row (vctrl), bottoms below it (vss)
-set c2(top) [expr {$c2(y) + 16.3}]
-set c2(bottom) [expr {$c2(y) - 16.64}]
+set c2(top) [expr {$c2(y) + 16.3 + ($c2(l) - 33.0) / 2.0}]
+set c2(bottom) [expr {$c2(y) - 16.64 - ($c2(l) - 33.0) / 2.0}]
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {$c2(x) - 50.32 + 33.06 * $i}]
     rect metal4 [expr {$x - 0.3}] [expr {$c2(top) - 1.0}] [expr {$x + 0.3}] [expr {$c2(top) + 2.0}]
@@ -679,7 +693,7 @@ foreach x {155.0 170.0} {
     via1 $x [ay $device]
     path metal2 0.3 $x [ay $device] $x $bus(vctrl)
 }
-path metal1 0.3 192.0 14.2 192.0 $bus(vctrl)
+path metal1 0.3 192.0 $r2(top) 192.0 $bus(vctrl)
 via1 192.0 $bus(vctrl)
 via2 194.5 $bus(vctrl)
 path metal3 0.4 194.5 $bus(vctrl) 194.5 $c2(bar)
@@ -700,7 +714,7 @@ foreach x {161.0 180.0} {
     path metal2 0.3 $x [by $device] $x $c1(line)
 }
 path metal2 0.3 161.0 $c1(line) 192.0 $c1(line)
-path metal1 0.5 192.0 2.0 192.0 $c1(line)
+path metal1 0.5 192.0 $r2(bottom) 192.0 $c1(line)
 via1 192.0 $c1(line)
 stack13 186.0 $c1(line)
 path metal3 0.4 186.0 $c1(line) 186.0 $c1(bar)
@@ -722,8 +736,8 @@ path metal3 0.4 183.0 $bus(vdd) 183.0 16.25
 stack13 183.0 16.25
 
 # Substrate under the strips, and the left strap that ties it, the leg rails, the drive row and C1
-tap p -0.5 -1.3 [expr {$field(right) + 0.5}] -0.8
-rect metal1 $reach_left -1.25 0.0 -0.85
+tap p [expr {$field(left) - 0.5}] -1.3 [expr {$field(right) + 0.5}] -0.8
+rect metal1 $reach_left -1.25 $field(left) -0.85
 set strap [expr {$reach_left + 0.5}]
 stack13 $strap -1.05
 path metal3 0.4 $strap $c1(vss_bar) $strap [row_y 0.25]
@@ -741,10 +755,10 @@ label_at vpreset metal2 167.0 $preset(mid)
 label_at preset metal1 $preset(n_gate) $preset(mid)
 label_at presetb metal1 $preset(p_gate) $preset(mid)
 label_at xlf_c1 metal2 170.0 $c1(line)
-for {set index 0} {$index < 10} {incr index} {
+for {set index 0} {$index < 12} {incr index} {
     label_at xvcp_xleg${index}_pd metal1 {*}$pd($index)
 }
-foreach index {4 9} {
+foreach index {5 11} {
     label_at xvcp_xleg${index}_upper metal2 {*}$upper($index)
     label_at xvcp_xleg${index}_lower metal2 {*}$lower($index)
 }

@@ -30,9 +30,9 @@ aoutputs [up_d up_bar dn_d dn_bar] [up upb dn dnb] pfd_output
 
 * Voltage-based pump as switched conductances to the rails through R_leg / legs, and the filter as
 * plain elements of the kit's values; rscale and cscale carry the corner's passive spread. band3 high
-* holds two of ten legs off, as in vcp, so the current falls to 0.8.
+* holds two of twelve legs off, as in vcp, so the current falls to 10/12.
 .subckt pump_filter_behavioural upb dn preset presetb vpreset vctrl band3 vdd vss
-+ params: leg_resistance=206k legs=4 r2=2.25k c1=160p c2=8p rscale=1 cscale=1
++ params: leg_resistance=206k legs=4 r2=1.875k c1=196p c2=9.6p rscale=1 cscale=1
 * the transistor block's gate and wire loads
 cupb upb vss 25f
 cdn dn vss 22f
@@ -41,9 +41,9 @@ cpresetb presetb vss 10f
 cband3 band3 vss 10f
 
 bup vdd vctrl i = 0.5 * (1 + tanh(20 * (0.5 - v(upb, vss) / v(vdd, vss)))) * v(vdd, vctrl) * legs / (leg_resistance * rscale)
-+ * (1 - 0.1 * (1 + tanh(20 * (v(band3, vss) / v(vdd, vss) - 0.5))))
++ * (1 - (1 + tanh(20 * (v(band3, vss) / v(vdd, vss) - 0.5))) / 12)
 bdn vctrl vss i = 0.5 * (1 + tanh(20 * (v(dn, vss) / v(vdd, vss) - 0.5))) * v(vctrl, vss) * legs / (leg_resistance * rscale)
-+ * (1 - 0.1 * (1 + tanh(20 * (v(band3, vss) / v(vdd, vss) - 0.5))))
++ * (1 - (1 + tanh(20 * (v(band3, vss) / v(vdd, vss) - 0.5))) / 12)
 
 cfilter2 vctrl vss {c2 * cscale}
 rfilter2 vctrl c1 {r2 * rscale}

@@ -25,8 +25,8 @@ def test_schematic_names_the_nets_by_their_path(schematic):
     assert loop.c1_node(schematic) == "xpump.xlf.c1"
     assert strike.pd_node(schematic) == "xpump.xvcp.xleg3.pd"
     assert pump.halves(schematic) == (("upb", "xpump.xvcp.dn_late", "p", "n"), ("dn", "xpump.xvcp.up_late_b", "n", "p"))
-    assert pump.held_off_nodes(schematic) == ["xpump.xvcp.xleg4.upper", "xpump.xvcp.xleg4.lower",
-                                              "xpump.xvcp.xleg9.upper", "xpump.xvcp.xleg9.lower"]
+    assert pump.held_off_nodes(schematic) == ["xpump.xvcp.xleg5.upper", "xpump.xvcp.xleg5.lower",
+                                              "xpump.xvcp.xleg11.upper", "xpump.xvcp.xleg11.lower"]
 
 
 def test_flat_case_names_the_nets_with_underscores():

@@ -35,10 +35,10 @@ PUMP_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -60
 # point's pump gain moved by more than 0.4 %.
 FIT_ERRORS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 350, -350, 600, -600, 2500, -2500)
 
-# The table is measured with every vcp leg on. Two of the ten are held off while band[3] is high, and the
+# The table is measured with every vcp leg on. Two of the twelve are held off while band[3] is high, and the
 # pump bench's gain_step row measures that ratio on transistors.
-PUMP_LEGS = 10
-SLOW_BAND_LEGS = 8
+PUMP_LEGS = 12
+SLOW_BAND_LEGS = 10
 
 # Each pump cycle lasts from 0.2 ns before its first edge to 7.5 ns after its reset, about seven time
 # constants of a leg's resistor body, rather than a whole reference period; the idle rest of a period

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {pump_filter: voltage-based charge pump and loop filter} -400 -420 0 0 0.8 0.8 {}
-T {UP and DN pulses from the detector switch ten 206 kΩ legs between the rails, half of them with DN late and} -400 -340 0 0 0.3 0.3 {}
-T {half with UP late, into a filter of C2 8 pF, R2 2.25 kΩ and C1 160 pF. preset ties vctrl and the C1 node} -400 -310 0 0 0.3 0.3 {}
-T {to vpreset (VDD/2). Gain about 70 µA at VDD/2 and 38 µA at VDD/3 and 2VDD/3, tt; no dead zone.} -400 -280 0 0 0.3 0.3 {}
-T {band3 (band[3] of the ring) high holds two of the ten legs off, so bands 8 to 15 run at 0.8 of that gain.} -400 -250 0 0 0.3 0.3 {}
+T {UP and DN pulses from the detector switch twelve 206 kΩ legs between the rails, half of them with DN late and} -400 -340 0 0 0.3 0.3 {}
+T {half with UP late, into a filter of C2 9.6 pF, R2 1.875 kΩ and C1 196 pF. preset ties vctrl and the C1 node} -400 -310 0 0 0.3 0.3 {}
+T {to vpreset (VDD/2). Gain about 85 µA at VDD/2 and 45 µA at VDD/3 and 2VDD/3, tt; no dead zone.} -400 -280 0 0 0.3 0.3 {}
+T {band3 (band[3] of the ring) high holds two of the twelve legs off, so bands 8 to 15 run at 10/12 of that gain.} -400 -250 0 0 0.3 0.3 {}
 T {PUMP} -200 -160 0 0 0.55 0.55 {layer=4}
 C {vcp.sym} 0 0 0 0 {name=xvcp}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=upb}

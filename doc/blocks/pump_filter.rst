@@ -5,7 +5,7 @@ Design
 ------
 
 The block is the loop's voltage-based charge pump (``vcp``) and its loop filter (``loop_filter``).
-The pump has ten identical legs (``vcp_leg``). Each leg is a PMOS switch from vdd and an NMOS switch to
+The pump has twelve identical legs (``vcp_leg``). Each leg is a PMOS switch from vdd and an NMOS switch to
 vss, both on the leg's drain node ``pd``, and a 206 kΩ res_high_po_0p35 resistor from ``pd`` to vctrl.
 The resistor is drawn as ten series strips of 19.7 µm, so that the charge stored along its body is
 simulated where it sits. A pulse switches the leg's end of the resistor to a rail, and the current into
@@ -18,8 +18,8 @@ their midpoint, which is what cut the first loop's gain at the window edges to a
 value. Instead, one side of every leg is driven late, through a transistor delay longer than every lock
 pulse:
 
-- legs 0 to 4 take UP from ``upb`` at once and DN late, from ``dn_late``;
-- legs 5 to 9 take DN from ``dn`` at once and UP late, from ``up_late_b``.
+- legs 0 to 5 take UP from ``upb`` at once and DN late, from ``dn_late``;
+- legs 6 to 11 take DN from ``dn`` at once and UP late, from ``up_late_b``.
 
 The late pulse of a leg starts after its early pulse has ended, so the two switches never conduct
 together, and each pulse keeps its whole width, so no dead zone opens. Because the late side is split
@@ -42,19 +42,26 @@ pulse's end then stays within 7 ps of a fixed delay after the input's end for pu
 every corner and crossing.
 
 The ring's Kvco/f is highest in its slow bands, so the loop gain is too. The pump therefore drops to
-eight legs in bands 8 to 15. Legs 4 and 9 are ``vcp_leg_enable`` cells, in which a PMOS enable sits
+ten legs in bands 8 to 15. Legs 5 and 11 are ``vcp_leg_enable`` cells, in which a PMOS enable sits
 above the PMOS switch and an NMOS enable below the NMOS switch. The PMOS enable takes ``band3``
 (band[3] of the ring's code) and the NMOS enable its inverse from a local inverter in ``vcp``. With
 ``band3`` high neither switch of those two legs can reach its rail, so their ``pd`` nodes float as any
-leg's does between pulses, and the gain falls to about 0.8. One leg of each timing group is held off,
-so early UP and early DN stay four against four and the static offset does not move. The search picks
+leg's does between pulses, and the gain falls to about 10/12. One leg of each timing group is held off,
+so early UP and early DN stay five against five and the static offset does not move. The search picks
 the band, so this is a calibration that follows the band code and needs no change in the logic.
 The model bench measures the full pump through ``tile_pll_settling``, which ties ``band3`` low.
 
-The filter is C2 = 8 pF from vctrl to vss and R2 = 2.25 kΩ (res_high_po_1p41) in series with C1 = 160 pF
-(88 cap_mim_m3_1 units of 30 × 30 µm). C2 is four units of 30 × 33 µm, so the MIM area is 83,000 µm².
-While preset is high, two transmission gates (N 10 µm, P 20 µm) tie vctrl and the C1 node to vpreset.
-The filter values are unchanged, since the spur stays far below its limit.
+The filter is C2 = 9.6 pF from vctrl to vss and R2 = 1.875 kΩ (res_high_po_1p41) in series with
+C1 = 196 pF (108 cap_mim_m3_1 units of 30 × 30 µm). C2 is four units of 30 × 40 µm, so the MIM area is
+102,000 µm². While preset is high, two transmission gates (N 10 µm, P 20 µm) tie vctrl and the C1 node
+to vpreset.
+
+The pump had ten legs and the filter 2.25 kΩ, 160 pF and 8 pF until the drawn block missed its strike
+row (Layout, Strike against the pump's gain). A strike on one drain sends the same charge into the
+filter however many legs there are, while the gain grows with their number, so the pump went to twelve
+legs. The filter follows so that the loop stays where it was. R2 falls to 10/12 of its value, which
+keeps the product of pump gain and R2, and C1 and C2 rise by 12/10, which keeps the zero near 440 kHz
+and C1/C2 near 20.
 
 Ports
 -----
@@ -62,21 +69,21 @@ Ports
 ========  =========  ====================================================================
 Port      Direction  Function
 ========  =========  ====================================================================
-upb       in         UP, active low: PMOS gates of legs 0 to 4 and the UP delay cell
-dn        in         DN, active high: NMOS gates of legs 5 to 9 and the DN delay cell
+upb       in         UP, active low: PMOS gates of legs 0 to 5 and the UP delay cell
+dn        in         DN, active high: NMOS gates of legs 6 to 11 and the DN delay cell
 preset    in         active high, ties vctrl and the C1 node to vpreset
 presetb   in         complement of preset
 vpreset   inout      VDD/2 from bias_beta
 vctrl     inout      control voltage to ring_vco
-band3     in         band[3]: high holds legs 4 and 9 off (bands 8 to 15)
+band3     in         band[3]: high holds legs 5 and 11 off (bands 8 to 15)
 vdd       supply
 vss       supply
 ========  =========  ====================================================================
 
 The port order is ``upb dn preset presetb vpreset vctrl band3 vdd vss``, with ``band3`` after vctrl.
-With the block instantiated as ``x1``, the drain nodes are ``x1.xvcp.xleg0.pd`` to ``x1.xvcp.xleg9.pd``,
+With the block instantiated as ``x1``, the drain nodes are ``x1.xvcp.xleg0.pd`` to ``x1.xvcp.xleg11.pd``,
 the late drives are ``x1.xvcp.dn_late`` and ``x1.xvcp.up_late_b``, and the C1 node is ``x1.xlf.c1``. The
-last strip of each leg is ``XR10`` with its M end on vctrl. Legs 4 and 9 are ``vcp_leg_enable``, whose
+last strip of each leg is ``XR10`` with its M end on vctrl. Legs 5 and 11 are ``vcp_leg_enable``, whose
 switch sources are ``upper`` and ``lower``. In the flat netlist of the drawn block the same nets are
 ``x1.xvcp_xleg0_pd``, ``x1.xlf_c1`` and so on, and the sign-off benches take every such name from
 ``tilepll.nets`` (Layout, Inner nets of the extracted block). The block decks ``benches/pump_filter_*.sp`` use the schematic's names and device
@@ -89,19 +96,19 @@ Sizes
 Device                 Size                    Reason
 =====================  ======================  ===============================================================
 Leg switches           P and N 0.42 / 0.15 µm  least drain charge on pd; a few kΩ on against 206 kΩ
-Leg enables (4 and 9)  P 16, N 8 / 0.15 µm,    an enabled leg within 0.52 % of a plain leg's charge on
+Leg enables (5, 11)    P 16, N 8 / 0.15 µm,    an enabled leg within 0.52 % of a plain leg's charge on
                        two fingers             every pulse; the short pulse sees the switch's kΩ
 band3 inverter         P and N 0.42 / 0.15 µm  static, drives four enable gates
 Leg resistor           10 × 19.7 µm, 0.35 µm   206 kΩ at tt, 20.6 kΩ a strip
-Legs                   10 (5 + 5)              73 µA of gain at VDD/2 at tt, about the first loop's
+Legs                   12 (6 + 6)              82 µA at VDD/2 at tt; a strike's charge is that of one leg
 Delay chains           1 / 0.42 µm, L 0.65 µm  six stages: 1.38 ns at ff and -40 C, above its longest lock pulse
 Hold set               P 2 / 0.15 µm           sets the hold node within 0.1 ns
 Hold release           N 0.42 / 5 and 10 µm    start held about 1.2 ns, stop about 1.9 ns; above the switch
 Hold capacitors        N 1 / 1 µm              sets the hold time with the release
-Delay input, output    2 / 1 µm                drives both stretchers; five gates and 15 fF of wire
+Delay input, output    2 / 1 µm                drives both stretchers; six gates and 16 fF of wire
 UP inverter            2 / 1 µm                keeps a 0.16 ns pulse whole into the UP delay
-R2                     8.56 µm, 1.41 µm wide   2.25 kΩ, sets the strike phase with Kvco
-C1, C2                 88 and 4 MIM units      160 pF and 8 pF, C1/C2 = 20
+R2                     6.95 µm, 1.41 µm wide   1.875 kΩ, 10/12 of the ten-leg value, keeps gain × R2
+C1, C2                 108 and 4 MIM units     196 pF and 9.6 pF, zero near 440 kHz, C1/C2 = 20
 Preset gates           N 10 µm, P 20 µm        both halves near threshold at VDD/2 at ss
 =====================  ======================  ===============================================================
 
@@ -110,6 +117,8 @@ estimated wire loads. LVS refuses ideal elements, and the drawn block's extracti
 (Layout, below). The schematic figures in the sections that follow were simulated with the earlier
 estimates: 1 fF on each pd, 0.3 fF on each strip joint, 20 fF on upb and dn, 15 fF on each late drive,
 10 fF on vctrl, 1 fF on the delay cell's hold, start and stop nodes and 0.5 fF on each chain node.
+They were also simulated on the pump of ten legs and the filter of 2.25 kΩ, 160 pF and 8 pF. Where a
+figure below was rerun on twelve legs, the text says so.
 
 Delay against the longest lock pulse
 ------------------------------------
@@ -138,6 +147,23 @@ more inverter, behind the bench driver's slower ``upb`` edges, and there a 0.2 n
 there, 13 ps less.
 The delay spreads by 1.82 from ff to ss, about as much as the detector's reset width, and at ss it takes
 13 % of the reference period.
+
+With twelve legs each delay cell drives six legs. The same bench ran once more at the three corners
+(``python3 -m tilepll.sim benches/pump_filter_delay.sp --corner CORNER``), on the schematic without wire
+loads, so its delays are shorter than those above:
+
+====================  ===============  ======================
+Corner                Delay DN / UP    Wider by DN / UP, for
+                      (ns)             0.16 to 1.6 ns (ps)
+====================  ===============  ======================
+tt, 27 C, 1.8 V       1.68 / 1.69      128 to 130 / 134 to 136
+ss, 125 C, 1.71 V     2.30 / 2.31      176 to 182 / 175 to 183
+ff, -40 C, 1.89 V     1.25 / 1.25      99 / 107 to 108
+====================  ===============  ======================
+
+Every late pulse still follows its input by a fixed delay and keeps its width plus a constant within
+8 ps, from 0.16 ns up. The ff delay stays 0.46 ns above the longest lock pulse there (0.79 ns in the table above), and the pump bench
+on the extracted block gave a switch gap of 937 ps at tt (Twelve legs on the extracted block).
 
 Gain, offset and spur
 ---------------------
@@ -209,6 +235,35 @@ about the offset and 95 µA between 0 and +60 ps.
 The window edges fall short of 2/3 of the VDD/2 gain. The reason and the three attempts are in the
 design failures (pump_filter), and the row stands in ``signoff/pending``.
 
+Twelve legs on the extracted block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump bench now runs on the extracted block. Two ``signoff sim signoff/tile_pll.toml pump --corner tt
+--samples 0 -j 1`` runs compare the drawn block of ten legs (the design before the change, on a scratch
+copy) with the drawn block of twelve legs and the scaled filter. Other blocks are schematic.
+
+=======================================  ====================  ====================
+Figure at tt                             Ten legs              Twelve legs
+=======================================  ====================  ====================
+Fitted C1, C2 (pF)                       167.2, 8.56           205.2, 10.35
+Gain at VDD/2, lag / lead (µA)           67.5 / 70.6           83.3 / 84.5
+Gain at VDD/3, lag / lead (µA)           35.3 / 37.2           43.8 / 44.8
+Gain at 2VDD/3, lag / lead (µA)          35.1 / 38.4           44.1 / 43.3
+Static offset at VDD/3, VDD/2, 2VDD/3    -605, +112, +1053     -606, +109, +1048
+(ps)
+Window-edge gain over VDD/2 gain, least  0.509                 0.516
+Gain step, band3 high over low           0.788                 0.821
+Switch gap (ps)                          929                   937
+Reference spur at the three lock         -69.8, -51.7, -46.2   -70.5, -52.0, -46.4
+points (dBc)
+Bench CPU (s)                            212                   198
+=======================================  ====================  ====================
+
+The gain at VDD/2 rose by 21.5 % against the 20 % of the leg count, and the offsets and the spur stayed
+within 5 ps and 0.7 dB. The gain step follows 10 of 12 legs. The spur at the upper lock point (band 4,
+1.175 V, offset +954 ps) is 5 dB above the schematic figure in the table above, in both runs, so the
+change comes from the extraction and not from the leg count.
+
 Gain step in bands 8 to 15
 --------------------------
 
@@ -234,6 +289,9 @@ A short UP pulse charges mostly the first strips' body through the switch, so it
 most. The pump bench's ``gain_step`` is the small-signal gain at VDD/2 with ``band3`` high over the gain
 with ``band3`` low: 0.780 (tt), 0.798 (ss) and 0.792 (ff), inside the project's row of 0.75 to 0.85.
 Two of ten legs held off would give exactly 0.8 if every leg carried the same share of the gain.
+With twelve legs, two held off would give 0.833, and the pump bench gave 0.821 at tt on the extracted
+block (Twelve legs on the extracted block). The leg runs of this section were made before the change,
+but they compare single legs, which did not change.
 
 The block's short bench takes ``band3`` as a parameter. At tt with ``band3`` = 1 (a scratch copy of
 ``benches/pump_filter_gain.sp``, 102 CPU s) the secants over the same pulse pairs were 31.1, 67.4 and
@@ -268,6 +326,13 @@ block kept both at every crossing. At ff and -40 C the late switch would overlap
 88 ps, but the longest lock pulse there is 0.7 ns (offset 512 ps with the passives high), 0.7 ns short
 of the delay.
 
+The bench was run once more at tt on the schematic without wire loads, with ten legs (the design before
+the change, on a scratch copy) and with twelve (``python3 -m tilepll.sim benches/pump_filter_gain.sp
+--corner tt``). The offsets at 0.6, 0.9 and 1.2 V were -426, +79 and +701 ps with ten legs and -427,
++78 and +700 ps with twelve, and the secants rose from 34.3, 62.0 and 34.1 µA to 41.1, 74.3 and
+40.8 µA, 1.20 times as much at each. The switch gaps at 1.0 and 1.4 ns pulses, 635 and 235 ps, moved by
+under 1 ps.
+
 A 500 fC strike on leg 3's drain with the switches off (``benches/pump_filter_strike.sp``) sends
 -23.0 fC (NMOS drain, 1.2 V) and +26.7 fC (PMOS drain, 0.6 V) into the filter at tt, -21.6 and +23.5 fC
 at ss, and -24.1 and +29.6 fC at ff. The small PMOS drain lets the struck node reach 6 V, where the
@@ -286,17 +351,17 @@ below from that GDS with KLayout (``layout/plot_layout.py``). The picture is a g
 Floorplan
 ~~~~~~~~~
 
-C1 takes the lower five sixths of the block as one array of 11 by 8 units at a 33.06 µm pitch. Each
+C1 takes the lower five sixths of the block as one array of 12 by 9 units at a 33.06 µm pitch. Each
 column's top plates come out at the array's top edge and join on a metal4 bar (the C1 node), and the
 bottom plates, brought up between the columns, join on a bar below the array (vss). Above the array, from
 left to right, are the pump, the preset gates with R2, and C2 as a row of four units whose top plates
 join on a bar above them (vctrl).
 
-The pump is laid out about a vertical centre line. Legs 0 to 4 stand to the left of a 20 µm gap and
-legs 9 to 5 are their mirror image to its right, so the enable legs 4 and 9 meet at the gap and every
+The pump is laid out about a vertical centre line. Legs 0 to 5 stand to the left of a 20 µm gap and
+legs 11 to 6 are their mirror image to its right, so the enable legs 5 and 11 meet at the gap and every
 leg's switches face the centre. A leg is its ten strips side by side at a 0.83 µm pitch, joined at the top
 and the bottom in turn, with strip 0 (on pd) next to the switches and strip 9 (on vctrl) on the far
-side. All ten legs are drawn by one procedure, so they are identical apart from the mirror. Above the
+side. All twelve legs are drawn by one procedure, so they are identical apart from the mirror. Above the
 strips run the vctrl bus, the NMOS gate bus, the vss rail, the NMOS and PMOS switch rows, the vdd rail
 and the PMOS gate bus. The gate buses are split at the gap: on the left the PMOS bus carries upb and the
 NMOS bus dn_late, on the right up_late_b and dn. The two enable pairs sit in the gap, the PMOS enables in
@@ -318,9 +383,9 @@ the left edge to C1's bottom bar, so the block has one ground.
 ==========================  ======================================================
 Part                        Size
 ==========================  ======================================================
-Block                       369.2 × 305.3 µm, 112,700 µm² (``pump_filter.area_um2``)
-C1 array                    362 × 253 µm
-MIM units, drawn            92, 83,160 µm², 74 % of the block
+Block                       402.3 × 339.5 µm, 136,600 µm² (``pump_filter.area_um2``)
+C1 array                    396 × 284 µm
+MIM units, drawn            112, 102,000 µm², 75 % of the block
 Pump with its drive row     176 × 46 µm
 Leg pitch                   9.6 µm
 vcp_delay                   80.0 × 10.1 µm
@@ -333,8 +398,9 @@ One ``signoff run signoff/pump_filter.toml -j 2`` ran every check on this layout
 no marker in the kit's KLayout deck (``sky130A_mr.drc``) or in Magic's full rules, and lvs found that
 Magic's extraction of the flattened GDS matches the schematic in netgen. The planted fault
 (``tests/faults/leg_strip_open.patch``, one joint of leg 6 left out) makes lvs fail. Density and antenna
-rules were not run, since the configuration does not ask for them. The verdict was SIGNOFF OPEN, with the
-strike row below as the one open item.
+rules were not run, since the configuration does not ask for them. The verdict was SIGNOFF PASS, with
+the strike row below met at every corner. On a copy with ``tests/faults/loop_filter_c1_half.patch``
+applied, lvs still matched with C1 at 54 units (lvs alone).
 
 Extracted wiring, from the netlist that signoff simulates (capacitance only, every coupling to the
 net's neighbours added):
@@ -343,8 +409,8 @@ net's neighbours added):
 Net                         Extracted (fF)  Earlier estimate (fF)
 ==========================  ==============  ===========================
 pd of leg 3                 1.6             1
-upb / dn                    14.1 / 17.9     20 / 20
-dn_late / up_late_b         14.0 / 12.1     15 / 15
+upb / dn                    15.8 / 20.1     20 / 20
+dn_late / up_late_b         16.3 / 13.8     15 / 15
 band3_b                     6.9             10
 hold_start / hold_stop      3.5 / 3.9       1 / 1
 ==========================  ==============  ===========================
@@ -354,9 +420,9 @@ capacitor of about 9 fF that should lengthen the hold times by about a fifth. Th
 not rerun on the extracted block.
 
 Magic's extraction also counts metal4 over metal3 under every MIM unit as wiring, although the unit's
-own top plate lies between them. The extracted block therefore holds 7.2 pF more on the C1 node and
-0.39 pF more on vctrl than the drawn MIM, 4.5 % and 4.9 % of C1 and C2. The loop benches will see this
-once they run the extracted block.
+own top plate lies between them. The extracted block therefore holds 8.8 pF more on the C1 node and
+0.49 pF more on vctrl than the drawn MIM, 4.5 % and 5.1 % of C1 and C2. The loop benches see this,
+since they run the extracted block.
 
 Inner nets of the extracted block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -376,8 +442,8 @@ Drain of leg k                      ``x1.xvcp.xlegk.pd``         ``x1.xvcp_xlegk
 C1 node                             ``x1.xlf.c1``                ``x1.xlf_c1``
 Late drives                         ``x1.xvcp.dn_late``,         ``x1.xvcp_dn_late``,
                                     ``x1.xvcp.up_late_b``        ``x1.xvcp_up_late_b``
-Enable legs' switch sources         ``x1.xvcp.xleg4.upper``      ``x1.xvcp_xleg4_upper``
-(legs 4 and 9)                      and ``lower``                and ``_lower``
+Enable legs' switch sources         ``x1.xvcp.xleg5.upper``      ``x1.xvcp_xleg5_upper``
+(legs 5 and 11)                     and ``lower``                and ``_lower``
 ==================================  ===========================  ===========================
 
 Strike against the pump's gain
@@ -385,10 +451,11 @@ Strike against the pump's gain
 
 The ``vcp`` bench (``benches/vcp.py``) runs on the extracted block and measures charge from the filter's
 node voltages, as C2·v(vctrl) + C1·v(c1). Both capacitances are the drawn MIM at the kit's nominal
-2 fF/µm² plus the extracted wiring on that node. The corner's MIM factor scales the strike charge and
-the gain alike and cancels from the figure, and the wiring shares on the two nodes differ by 0.6 % of
-their capacitance, which moves the figure by far less than that. On the schematic at tt the charges
-from the voltages agreed with the integral of the ten leg currents within 0.02 fC a pulse pair.
+2 fF/µm² plus the extracted wiring on that node. The bench sums the MIM units whose top plate is on each
+node from the netlist it runs, so the figure follows the drawn filter. The corner's MIM factor scales
+the strike charge and the gain alike and cancels from the figure, and the wiring shares on the two nodes
+differ by 0.6 % of their capacitance, which moves the figure by far less than that. On the schematic at tt the charges
+from the voltages agreed with the integral of the leg currents within 0.02 fC a pulse pair (ten legs).
 
 The gain comes from detector-shaped pulse pairs at VDD/2 through ``bench_driver``. Both pulses of a pair
 end together and the shorter lasts 200 ps, with a pair every 15 ns. A sweep of five offsets over
@@ -399,33 +466,68 @@ strike is 500 fC on leg 3's drain with the switches off, 10 ps rise and 200 ps f
 filter's change over the 50 ns after the strike beyond the same run without it. ring_vco's gate is a
 10 fF load on vctrl and vpreset comes from VDD/2 through 3 kΩ, as in the other block benches.
 
-Figures from the extracted layout, from the run of the Checks above (``vcp`` at each corner):
+Each pulse-pair run begins with one pair at its first offset whose charge is dropped, since at ss the
+first pair after the start leaves about 1.5 fC less than later ones (Design failures, pump_filter
+layout).
 
-=======================================  ===========  ===========  ===========
-Figure                                   tt           ss           ff
-=======================================  ===========  ===========  ===========
-Offset at VDD/2 (ps)                     +109         +97          +91
-Gain at VDD/2, lag / lead (µA)           68.3 / 68.8  58.3 / 58.2  84.5 / 87.0
-NMOS-drain strike at 2VDD/3 (fC)         -23.9        -19.5        -28.7
-Struck drain's low (V)                   -1.48        -1.38        -1.53
-PMOS-drain strike at VDD/3 (fC)          +26.2        +20.9        +32.2
-Struck drain's high (V)                  4.48         4.28         4.63
-``strike_equivalent_ps``, at most 350    **382**      **358**      **375**
-Bench CPU (s)                            86           98           93
-=======================================  ===========  ===========  ===========
+Figures from the extracted layout of twelve legs, from the run of the Checks above (``vcp`` at each
+corner), against the last run on ten legs, which had no warm-up pair:
 
-The row is not met at any corner and stands in ``signoff/pending``. The PMOS-drain hit sets the figure
+=======================================  ===========  ===========  ===========  =================
+Figure                                   tt           ss           ff           Ten legs, tt / ss
+                                                                                / ff
+=======================================  ===========  ===========  ===========  =================
+Offset at VDD/2 (ps)                     +105         +84          +86          +109 / +97 / +91
+Gain at VDD/2, lag / lead (µA)           81.0 / 83.9  70.9 / 74.1  102.2 /      mean 68.6 /
+                                                                   105.2        58.3 / 85.8
+NMOS-drain strike at 2VDD/3 (fC)         -23.9        -19.5        -28.7        the same
+Struck drain's low (V)                   -1.48        -1.38        -1.53        the same
+PMOS-drain strike at VDD/3 (fC)          +26.2        +20.9        +32.2        the same
+Struck drain's high (V)                  4.48         4.28         4.63         the same
+``strike_equivalent_ps``, at most 350    318          288          310          382 / 358 / 375
+Bench CPU (s)                            113          111          118          86 / 98 / 93
+=======================================  ===========  ===========  ===========  =================
+
+The row is met at every corner, by 32 ps at tt and 40 ps at ff. The PMOS-drain hit sets the figure
 everywhere, since only the 0.42 µm PMOS switch clamps the struck drain once it rises a threshold above
-vdd. The same bench on the schematic, without wire loads, gave 57.7 µA, -19.5 fC and +22.9 fC at tt
-(398 ps). The layout's wiring raises the gain more than the strike charge, but not enough. The design
-failures (pump_filter layout) list what was tried.
+vdd. Its charge is the same as with ten legs, since it leaves the struck drain through that leg's own
+strips, while the gain grew by 20 % (tt), 25 % (ss, where the ten-leg run still had the disturbed
+first pair) and 21 % (ff). The design failures (pump_filter layout) list the earlier attempts.
+
+Loop rows with twelve legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench fits the pump and the filter from the extracted block, so the scaled filter has to
+give back the loop of ten legs. ``signoff sim signoff/tile_pll.toml model --corner CORNER --samples 0
+-j 1`` ran at ff and ss on twelve legs, and at ss also on ten legs (the design before the change, on a
+scratch copy), all with the extracted block and the other blocks schematic:
+
+==============================  ==================  ==================  ==================
+Row (limit)                     ff, twelve legs     ss, twelve legs     ss, ten legs
+==============================  ==================  ==================  ==================
+Fitted R2, C1, C2               1.55 kΩ, 184 pF,    2.19 kΩ, 231 pF,    2.62 kΩ, 189 pF,
+                                9.2 pF              11.6 pF             9.6 pF
+bandwidth_n10 (1.2 to 3.6 MHz)  1.70 to 2.94        1.91 to 2.77        1.89 to 2.84
+bandwidth_n20 (1.2 to 3.6 MHz)  1.88 to 3.27        **0.894** to 2.38   **0.897** to 2.44
+phase_margin_n10 (55°)          58.8                64.8                64.6
+phase_margin_n20 (55°)          60.4                57.6                57.1
+settling (10 µs)                5.08                6.26                6.26
+Slips, lock losses              0, 0                0, 0                0, 0
+==============================  ==================  ==================  ==================
+
+Every row that the ten-leg pump met is still met. At ss the low end of bandwidth_n20, already open in
+``signoff/pending``, is 0.3 % lower than with ten legs on the same extracted block (band 0 at 125 C,
+0.653 V, 43.4 µA of pump gain). The figures in that pending row, 0.94 to 2.57 MHz, are from the
+schematic block. At ff the highest bandwidths fell from 3.33 (N = 10) and 3.57 MHz (N = 20) in the
+last run on the schematic block to 2.94 and 3.27 MHz, and the least phase margin at N = 10 rose from
+56.0° to 58.8°. The model bench was not run at tt.
 
 Open points
 -----------
 
-The drawn block misses its strike row at every corner (Layout, Strike against the pump's gain). The loop
-benches still simulate the schematic, which now has no wire loads, until they move onto the extracted
-block.
+The schematic figures in the sections before Layout were measured on ten legs, except the delay bench
+and the pump bench at tt (Twelve legs on the extracted block), and have not been rerun on twelve. The
+model bench ran at ff and ss only, and the strike, loop and jitter benches were not rerun.
 
 The pump bench takes 6.4 (ss) to 7.6 (ff) CPU minutes a corner in the runs of Gain, offset and spur,
 against the 3.5 minutes aimed at. The close and gain points need Gear at tight tolerances to resolve

@@ -10,7 +10,7 @@ excursion on one leg, and only the charge that leaks through that leg's resistor
 ```
             +-----+  up   +---------------+ vctrl +----------------+  ring  +-------+
  ref_clk -->| pfd |------>|  pump_filter  |---+-->|    ring_vco    |---+--->| clock |--> clk_out (0.5 pF)
-            |     |  dn   | 10 V-CP legs, |   |   | 3 starved      |   |    |buffer |
+            |     |  dn   | 12 V-CP legs, |   |   | 3 starved      |   |    |buffer |
        +--->|     |------>| R2 C1 C2,     |   |   | stages, 4-bit  |   |    +-------+
        |    +-----+       | preset switch |   |   | MIM band bank  |   |
        |                  +---------------+   |   +----------------+   |
@@ -25,7 +25,7 @@ excursion on one leg, and only the charge that leaks through that leg's resistor
 ```
 
 This release holds the whole loop at transistor level with the repaired pump (time-shifted V-CP legs,
-two of the ten held off in the slow bands 8 to 15, where the ring's Kvco/f is highest) and ring
+two of the twelve held off in the slow bands 8 to 15, where the ring's Kvco/f is highest) and ring
 (degenerated V-to-I, bias current that falls when hot, off bank plates held to their stage nodes), the
 window comparators vc_window, the controller pll_ctrl in SystemVerilog (its preset waits for vctrl to
 enter the window after a power-up), the loop model with its benches, and the jitter bench, which
@@ -74,7 +74,7 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model |
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench |
 | Strike on a pump drain, peak output phase | at most 1 rad | 0.36 | 0.34 | 0.47 | strike bench |
-| Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | **382** | **358** | **375** | vcp bench, extracted layout |
+| Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted layout |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 
@@ -88,8 +88,11 @@ The jitter estimate misses by more than twice its row: flicker noise in the bias
 ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share) gives the free
 ring -78.4 dBc/Hz at 1 MHz against the plan's -92, and four recorded attempts with longer devices did
 not reach 12 ps (Design failures, Jitter bench).
-The drawn pump's strike charge, 21 to 32 fC against 58 to 86 µA of gain at VDD/2, stays above its row
-at every corner. The flow and the register-driven sequence are not built yet and stand there too.
+The drawn pump meets its strike row with twelve legs, where the strike charge of one leg (21 to 32 fC)
+meets 71 to 105 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain. The
+other rows of this table come from the earlier run and have not all been rerun on twelve legs
+(pump_filter notes). The flow and the register-driven sequence are not built yet and stand in
+`signoff/pending` too.
 
 ![Band curves at tt](doc/plots/bands_tt.png)
 
