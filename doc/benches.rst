@@ -782,30 +782,30 @@ CPU per bench and corner
 ------------------------
 
 CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``.ci/run`` on a clean clone of this
-design (2026-12-21, with the slow-band pump step, the plate holds and the preset wait), with the points
-of the run sharing the machine's 8 cores beside three other jobs of one or two simulations each.
+design (2026-12-21, twelve pump legs, pump_filter from its extracted layout in every bench that holds
+it), with the points of the run sharing the machine's 8 cores beside one or two other simulations.
 
 =========  ======  ======  ======  ==============================================  ==========
 Bench      tt      ss      ff      Other points                                    Total
 =========  ======  ======  ======  ==============================================  ==========
-vco        8.2     6.6     7.3     2.3 (ss, -40 C), 2.5 (ff, 125 C, 1.71 V)        26.8
-pump       3.4     3.1     3.3     1.4 to 1.8 for each of the 8 mismatch samples   22.6
-model      5.6     5.3     6.5                                                     17.4
-loop       24.6    20.8    20.5                                                    65.9
-strike     13.8    21.3    19.4                                                    54.5
+vco        7.1     5.6     6.4     2.4 (ss, -40 C), 2.4 (ff, 125 C, 1.71 V)        24.0
+pump       2.9     2.9     3.5     1.5 to 2.0 for each of the 8 mismatch samples   23.3
+model      4.6     4.6     5.8                                                     15.0
+loop       21.1    18.7    17.2                                                    57.0
+strike     15.4    19.4    12.3                                                    47.2
+jitter     2.6                                                                     2.6
 logic      0.2                                                                     0.2
-vcp        1.9     1.8     2.0     from a run of signoff/pump_filter.toml, not CI  5.7
+vcp        1.7     1.6     1.7     signoff/pump_filter.toml                        5.0
 =========  ======  ======  ======  ==============================================  ==========
 
-The benches came to 187.3 CPU minutes, and the three faults' reruns (the model bench at three corners
-and the logic bench) to 16.0 more, so about 203 in all against the aim of about 200. The vc_window deck
-prints no ``cpu_s`` and is not counted. The spec group took 2019 s and the faults 640 s of wall time.
-The loop and strike benches spend most of theirs in transistor runs of the whole loop.
+The benches came to 174.3 CPU minutes (169.3 in tile_pll and 5.0 in pump_filter), and the three faults'
+reruns of tile_pll (the model bench at three corners and the logic bench) to 13.3 more, so about 188 in
+all against the aim of about 200. The vc_window deck, the extraction and the layout checks print no
+``cpu_s`` and are not counted. tile_pll's spec group took 1676 s and its faults 562 s of wall time, and
+the whole of pump_filter's run about 3.5 minutes. The loop and strike benches spend most of theirs in
+transistor runs of the whole loop.
 
-The same benches read about 362 CPU minutes in an earlier clean-clone run of this release, before
-the pump step and the plate holds, when five to seven other simulations filled the machine beside it.
-A bench's CPU minutes differed by up to 2.3 times between the two runs (vco 62.8 against 26.8), though
-the later design simulates more, so these figures compare only between runs under a similar load.
-
-The jitter bench, added after that run, took 173 CPU seconds (2.9 minutes) in ``signoff sim
-signoff/tile_pll.toml jitter --corner tt``, 66 s of it in the pump table and 64 s in the kicked ring.
+An earlier clean-clone run of this release, before the pump step and the plate holds, read about 362
+CPU minutes, when five to seven other simulations filled the machine beside it. A bench's CPU minutes
+differed by up to 2.3 times between such runs (vco 62.8 against 26.8), though the later design
+simulates more, so these figures compare only between runs under a similar load.

@@ -319,8 +319,8 @@ Results
 -------
 
 The figures below come from the model fitted to the schematic's block runs (transistors with estimated
-wire loads), from the model bench in one ``.ci/run`` on a clean clone of the release (2026-12-21), with
-the pump's gain step in bands 8 to 15 and the ring's plate holds. The offsets and pump gains are those of
+wire loads, with pump_filter from its extracted layout of twelve legs), from the model bench in one
+``.ci/run`` on a clean clone (2026-12-21). The offsets and pump gains are those of
 the lock points that the bench names in its notes, over N = 10 and 20.
 
 .. list-table::
@@ -336,40 +336,42 @@ the lock points that the bench names in its notes, over N = 10 and 20.
      - 55 / 30
      - 60 / 55
    * - Bandwidth, N = 10 (MHz)
-     - 2.09 to 3.11
-     - 2.07 to 3.02
-     - 1.59 to 3.33
+     - 2.09 to 2.81
+     - 1.91 to 2.77
+     - 1.70 to 2.94
    * - Bandwidth, N = 20 (MHz)
-     - 1.80 to 2.99
-     - 0.94 to 2.57
-     - 1.80 to 3.57
+     - 1.75 to 2.70
+     - 0.89 to 2.38
+     - 1.88 to 3.27
    * - Least phase margin, N = 10 / 20 (deg)
-     - 64.0 / 62.6
-     - 64.6 / 57.3
-     - 56.0 / 58.4
+     - 64.5 / 63.1
+     - 64.8 / 57.6
+     - 58.8 / 60.4
    * - Static offset at the lock points (ps)
-     - -18 to +281
-     - -244 to +334
-     - +2 to +164
+     - -50 to +351
+     - -354 to +399
+     - -2 to +215
    * - Pump gain at the lock points (uA)
-     - 52 to 103
-     - 38 to 81
-     - 48 to 121
+     - 58 to 112
+     - 43 to 91
+     - 64 to 127
    * - Step response against the small-signal bandwidth (%)
-     - +6.0 to +12.6
-     - +6.8 to +11.5
-     - +6.8 to +18.8
+     - +5.1 to +10.9
+     - +5.7 to +10.8
+     - +6.2 to +12.8
    * - R2 (kohm), C1 (pF), C2 (pF)
-     - 2.20, 162.1, 8.17
-     - 2.62, 181.8, 9.16
-     - 1.85, 143.4, 7.23
+     - 1.84, 207.2, 10.36
+     - 2.19, 231.4, 11.56
+     - 1.55, 184.3, 9.23
 
 tt and ff meet every row. At ss the N = 20 rows miss at band 0, picked at -40 °C half a step below
 1 GHz and drifted to 85 and 125 °C. At 125 °C vctrl sits near the lower window edge (0.653 V), the
-static offset is -244 ps, the pump gain about it only 38.1 uA and Kvco 0.761 GHz/V, so the bandwidth
-falls to 0.94 MHz. This comes from the pump's gain against its static offset, whose own row
+static offset is -354 ps, the pump gain about it only 43.4 uA and Kvco 0.761 GHz/V, so the bandwidth
+falls to 0.89 MHz. The fitted C1 holds the drawn 196 pF, the metal over the MIM array and vc_window's
+inputs. This comes from the pump's gain against its static offset, whose own row
 (``pump_gain_ratio_min``) is unmet, and from the ring's Kvco/f at the window edges. The gain step in the
-slow bands brought ff's N = 10 points, which reached 4.15 MHz before it, inside the row. Band 0's own
+slow bands brought ff's N = 10 points, which reached 4.15 MHz before it, inside the row, and the twelve
+legs with the filter scaled by 10/12 in R2 and 12/10 in C1 and C2 keep the loop where it was. Band 0's own
 loop gain at ss spans nearly 3:1 over the temperatures it holds, so no filter or band gain meets every
 point with margin (Design failures, model). The step response reads faster than the small-signal loop,
 most at the highest bandwidths (a twentieth of the reference and above), where the detector's sampling
@@ -387,13 +389,13 @@ fitted at each corner.
      - ss
      - ff
    * - ``settle_worst_us``, all 65 changes
-     - 5.14 (N = 16 to 18, first visit)
-     - 6.20 (N = 18 to 20, first visit)
-     - 5.36 (N = 10 to 12, first visit)
+     - 5.20 (N = 16 to 18, first visit)
+     - 6.26 (N = 16 to 20, first visit)
+     - 5.08 (N = 18 to 14, first visit)
    * - Worst with a kept band (µs)
-     - 3.70
-     - 4.06
-     - 4.00
+     - 3.76
+     - 4.14
+     - 3.60
    * - Band picked for 1 GHz at -40 °C
      - 1
      - 0
@@ -419,13 +421,13 @@ fitted at each corner.
      - 0, 0, 0
      - 0, 0, 0
    * - ``ramp_peak_error_ns``, above / below
-     - 0.209 / 0.054
-     - 0.254 / 0.257
-     - 0.158 / 0.034
+     - 0.257 / 0.100
+     - 0.300 / 0.368
+     - 0.208 / 0.040
 
 No ramp needs a band step. The closest call is ss from below, where vctrl falls to 0.652 V, 82 mV above
 the lower trip. The comparison with the transistors (``model_error_pct``) belongs to the ``loop``
-bench: 4.5 % at tt, 11.1 % at ss and 2.1 % at ff in the same run.
+bench: 4.5 % at tt, 10.7 % at ss and 2.0 % at ff in the same run.
 
 Planted fault
 -------------
@@ -433,7 +435,7 @@ Planted fault
 ``tests/faults/loop_filter_c1_half.patch`` draws C1 with 54 MIM units instead of 108, as a 6 × 9
 array in the layout script and as the multiplier in the schematic, so the drawn block still matches its
 schematic while the label reads 196 pF. The loop benches simulate the extracted block, so the fault is
-drawn in both views. The filter fit then reads about 98 pF, the zero moves up
+drawn in both views. The filter fit then reads about half, the zero moves up
 by two, and C1/C2 halves, so the phase margin falls at every lock point. ``phase_margin_n10``, which
 holds at every corner on the clean design, fails at each with the fault (the faults group of the same
 ``.ci/run``, model bench on a patched copy):
@@ -447,17 +449,16 @@ holds at every corner on the clean design, fails at each with the fault (the fau
      - ss
      - ff
    * - Clean
-     - 64.0
-     - 64.6
-     - 56.0
+     - 64.5
+     - 64.8
+     - 58.8
    * - C1 halved
-     - 51.1 (49 of 55 points below 55)
-     - 54.2 (22 of 55)
-     - 41.1 (60 of 60)
+     - 52.0 (55 of 55 points below 55)
+     - 54.1 (11 of 55)
+     - 43.9 (60 of 60)
 
-These figures come from the filter of 160 pF, halved to 80 pF by 44 of 88 units. The fault was redrawn
-for the filter of twelve legs, and on a patched copy lvs still matched with C1 at 54 units, but the
-model bench has not been run with it.
+These figures are from the filter of twelve legs, halved to 54 of 108 units, with the fitted C1 at
+104.7 pF at tt (207.2 pF clean).
 
 Limits of the model
 -------------------

@@ -36,12 +36,12 @@ flow and the register-driven sequence follow.
 
 ## Results
 
-All figures are from the transistor schematics with estimated wire loads or from the loop model fitted
-to them, except the drawn pump's strike row, which is from its extracted layout. They come from one
-`.ci/run` of this design on a clean clone (2026-12-21), except the window rows, which come from a run of
-the vc_window bench alone (`doc/blocks/vc_window.rst`), the jitter row, which comes from a run of the
-jitter bench alone at tt (Jitter estimate, Results at tt), and the strike row of the drawn pump, which
-comes from one `signoff run signoff/pump_filter.toml` (pump_filter notes, Layout).
+All figures come from one `.ci/run` of this design on a clean clone (2026-12-21, twelve pump legs),
+except the window rows, which come from a run of the vc_window bench alone (`doc/blocks/vc_window.rst`).
+The benches that hold pump_filter (pump, model, loop, strike, jitter and the block's own vcp bench)
+simulate it from its extracted layout (capacitance only) and every other block from its transistor
+schematic with estimated wire loads; the model rows come from the loop model fitted to those runs. The
+vco and window rows are schematic alone.
 Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low).
 Rows marked "own" are the project's own; the rest are the specification's.
 
@@ -55,26 +55,26 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Least Kvco/f over the window (own) | at least 0.75 /V | 0.92 | 0.79 | 0.79 | vco bench, band runs at five temperatures |
 | Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.65** | **1.75** | **1.52** | vco bench, band runs at five temperatures |
 | Dividers count at the ring's top (own) | 1 | 1 | 1 | 1 | vco bench, divider runs |
-| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.50** | **0.43** | **0.52** | pump bench, charge runs |
-| Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.78 | 0.80 | 0.79 | pump bench, charge runs |
-| Pump dead-zone check, 5 ps either side (own) | 1 | 1 | 1 | 1 | pump bench, charge runs |
-| Reference spur, worst of three lock points | at most -32 dBc | -51.7 | -55.2 | -54.1 | pump bench, ripple runs with vc_window |
-| Reference spur, 8 mismatch samples | at most -32 dBc | worst -50.3 | | | pump bench, ripple runs with vc_window |
+| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.52** | **0.20** | **0.53** | pump bench, charge runs, extracted pump |
+| Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.82 | 0.83 | 0.83 | pump bench, charge runs, extracted pump |
+| Pump dead-zone check, 5 ps either side (own) | 1 | 1 | 1 | 1 | pump bench, charge runs, extracted pump |
+| Reference spur, worst of three lock points | at most -32 dBc | -46.4 | -49.1 | -47.3 | pump bench, ripple runs with vc_window, extracted pump |
+| Reference spur, 8 mismatch samples | at most -32 dBc | worst -45.7 | | | pump bench, ripple runs with vc_window, extracted pump |
 | Window trip points against VDD/3 and 2VDD/3 (own) | within 30 mV | +0.1, -0.1 | +0.1, -0.1 | +0.1, -0.1 | vc_window bench |
-| Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run |
-| Lock time (stretch) | none | 1.58 us | 1.64 us | 1.04 us | loop bench, co-simulated settling run |
-| Power at 1 GHz into 0.5 pF | at most 14 mW | 6.94 | (5.60) | (8.12) | loop bench, transistor run |
-| Integrated jitter, 10 kHz to 25 MHz at 1 GHz | at most 12 ps | **27.3** | | | jitter bench, estimate shaped by the model's loop |
-| Model against transistors, 2 ns step | at most 20 % | 4.5 | 11.1 | 2.1 | loop bench, transistor run and model |
-| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.09 to 3.11 | 2.07 to 3.02 | 1.59 to 3.33 | model bench |
-| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.80 to 3.00 | **0.94 to 2.57** | 1.80 to 3.57 | model bench |
-| Phase margin, N = 10, least | at least 55 deg | 64.0 | 64.6 | 56.0 | model bench |
-| Phase margin, N = 20, least | at least 55 deg | 62.6 | 57.3 | 58.4 | model bench |
-| Settling, worst change of N | at most 10 us | 5.14 | 6.20 | 5.36 | model bench, pll_ctrl around the model |
-| Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model |
-| Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench |
-| Strike on a pump drain, peak output phase | at most 1 rad | 0.36 | 0.34 | 0.47 | strike bench |
-| Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted layout |
+| Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run, extracted pump |
+| Lock time (stretch) | none | 1.30 us | 1.54 us | 1.12 us | loop bench, co-simulated settling run, extracted pump |
+| Power at 1 GHz into 0.5 pF | at most 14 mW | 6.96 | (5.63) | (8.15) | loop bench, transistor run, extracted pump |
+| Integrated jitter, 10 kHz to 25 MHz at 1 GHz | at most 12 ps | **27.3** | | | jitter bench, estimate shaped by the model's loop, extracted pump |
+| Model against transistors, 2 ns step | at most 20 % | 4.5 | 10.7 | 2.0 | loop bench, transistor run and model, extracted pump |
+| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.09 to 2.81 | 1.91 to 2.77 | 1.70 to 2.94 | model bench, extracted pump |
+| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.75 to 2.70 | **0.89 to 2.38** | 1.88 to 3.27 | model bench, extracted pump |
+| Phase margin, N = 10, least | at least 55 deg | 64.5 | 64.8 | 58.8 | model bench, extracted pump |
+| Phase margin, N = 20, least | at least 55 deg | 63.1 | 57.6 | 60.4 | model bench, extracted pump |
+| Settling, worst change of N | at most 10 us | 5.20 | 6.26 | 5.08 | model bench, pll_ctrl around the model, extracted pump |
+| Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model, extracted pump |
+| Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench, extracted pump |
+| Strike on a pump drain, peak output phase | at most 1 rad | 0.30 | 0.29 | 0.37 | strike bench, extracted pump |
+| Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted pump |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 
@@ -83,16 +83,16 @@ at the window edges, where its static offset is largest, to about half of its ga
 ring's Kvco/f is highest in the slow bands when cold. The pump's gain step in bands 8 to 15 brings the
 bandwidth at N = 10 within its row, but at ss band 0's own loop gain spans nearly 3:1 over the
 temperatures it holds, so the bandwidth at N = 20 stays below 1.2 MHz there after three recorded
-attempts (doc/failures.rst, model). Power is stated at tt only; the other corners are in parentheses.
+attempts (doc/failures.rst, model). On the extracted pump at ss the gain with the feedback early at
+2VDD/3 falls to a fifth of the gain at VDD/2, where the static offset reaches 1.3 ns (pump_filter notes).
+Power is stated at tt only; the other corners are in parentheses.
 The jitter estimate misses by more than twice its row: flicker noise in the bias chain that sets every
 ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share) gives the free
 ring -78.4 dBc/Hz at 1 MHz against the plan's -92, and four recorded attempts with longer devices did
 not reach 12 ps (Design failures, Jitter bench).
 The drawn pump meets its strike row with twelve legs, where the strike charge of one leg (21 to 32 fC)
-meets 71 to 105 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain. The
-other rows of this table come from the earlier run and have not all been rerun on twelve legs
-(pump_filter notes). The flow and the register-driven sequence are not built yet and stand in
-`signoff/pending` too.
+meets 73 to 104 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain. The flow
+and the register-driven sequence are not built yet and stand in `signoff/pending` too.
 
 ![Band curves at tt](doc/plots/bands_tt.png)
 
