@@ -1,0 +1,192 @@
+Tile clock generator datasheet
+==============================
+
+The tile clock generator is an integer-N phase-locked loop for SKY130 that gives each tile of a
+radiation-tolerant many-core processor its clock. It multiplies a 50 MHz reference by N = 10, 12, ... 20,
+so the tile runs at 500 MHz to 1.0 GHz in 100 MHz steps. Its charge pump is voltage-based: each of its
+twelve legs switches a drain node to a rail and a res_high_po resistor carries the charge into the
+filter, so a single-event strike on the pump gives a bounded excursion on one leg and only the charge
+that leaks through that leg's resistor reaches the control voltage. A small controller on the reference
+clock (pll_ctrl) presets the filter, searches the 16 oscillator bands, detects lock and follows the
+drift with temperature.
+
+Block diagram
+-------------
+
+::
+
+               +-----+  up   +---------------+ vctrl +----------------+  ring  +--------+
+    ref_clk -->| pfd |------>|  pump_filter  |---+-->|    ring_vco    |---+--->| clock  |--> clk_out
+               |     |  dn   | 12 V-CP legs, |   |   | 3 starved      |   |    | buffer |    (0.5 pF)
+          +--->|     |------>| R2 C1 C2,     |   |   | stages, 4-bit  |   |    +--------+
+          |    +-----+       | preset gates  |   |   | MIM band bank  |   |
+          |                  +---------------+   |   +----------------+   |
+          |                          +-----------+                        |
+          |                          | vc_window: vc_low, vc_high         |
+          |        fb_clk    +-------------+   +------------+             |
+          +------------------| counter_div |<--| div2_tspc  |<------------+
+                             |  /5 ... /10 |   |     /2     |
+                             +-------------+   +------------+
+     bias_beta: threshold-referenced current with start-up, feeds ring_vco and the preset ladder
+     pll_ctrl: sequencer, band search, lock detector, drift tracking and registers, on ref_clk
+
+Operating conditions
+--------------------
+
+==========================  ===================================================
+Condition                   Range
+==========================  ===================================================
+Supply vdd                  1.71 to 1.89 V
+Junction temperature        -40 to 125 °C
+Reference ref_clk           50 MHz, from an on-chip driver
+Output clk_out              500 MHz to 1.0 GHz (N = 10 to 20, even), 0.5 pF load
+Process                     SKY130 (sky130A), tt, ss and ff with passives at their spread
+==========================  ===================================================
+
+Ports
+-----
+
+The analog macro is ``tile_pll`` (``spice/tile_pll.spice``). Its digital controls come from pll_ctrl.
+
+============  =========  =============================================================================
+Port          Direction  Function
+============  =========  =============================================================================
+ref_clk       in         50 MHz reference
+band[3:0]     in         oscillator band code from pll_ctrl (0 is the fastest); band[3] also holds two
+                         pump legs off in bands 8 to 15
+m[3:0]        in         counter setting M from pll_ctrl, 5 to 10, so N = 2M
+enable        in         runs the bias and the ring
+detect        in         releases the phase detector (low during preset)
+preset        in         ties vctrl and the C1 node to VDD/2 from the bias ladder
+presetb       in         complement of preset
+clk_out       out        tile clock, driven into up to 0.5 pF
+fb_clk        out        divided clock to pll_ctrl (ref_clk when locked)
+up, dn        out        detector pulses to pll_ctrl's lock detector
+vctrl         inout      control voltage (for test and observation only)
+vdd, vss      supply     1.8 V and ground
+============  =========  =============================================================================
+
+pll_ctrl (``rtl/pll_ctrl.sv``) adds ``rst_n``, the register port ``reg_addr[3:0]``, ``reg_wdata[7:0]``,
+``reg_write`` and ``reg_rdata[7:0]``, the window comparators' outputs ``vc_low`` and ``vc_high``, and the
+status outputs ``locked``, ``lock_lost`` and ``cal_fail``.
+
+Registers
+---------
+
+Writes take one rising edge of ref_clk with ``reg_write`` high. Reads are combinational. Every write
+clears ``lock_lost``. The full description, with the side effects of each write, is in the register
+notes (``doc/registers.rst``).
+
+=======  =========  ======  ======  ======  ==========================================================
+Address  Name       Bits    Access  Reset   Function
+=======  =========  ======  ======  ======  ==========================================================
+0x0      CONTROL    0       RW      1       enable: 1 runs the loop, 0 turns off the bias and the ring
+0x1      DIVIDE     3:0     RW      10      M, 5 to 10 (N = 2M)
+0x2      OVERRIDE   3:0     RW      0       band code used while the override is on
+0x2      OVERRIDE   7       RW      0       1 turns the override on: the band above, no search
+0x3      STATUS     0       RO      0       locked
+0x3      STATUS     1       RO      0       lock_lost, sticky
+0x3      STATUS     2       RO      0       cal_fail
+0x3      STATUS     3       RO      0       busy
+0x4      BAND       3:0     RO      0       band code driven to the ring
+0x5      SEQUENCER  2:0     RO      0       sequencer state
+0x5      SEQUENCER  5:4     RO      0       failed tries since the last restart
+=======  =========  ======  ======  ======  ==========================================================
+
+Results
+-------
+
+Every figure below comes from one ``.ci/run`` on a clean clone of this design (2026-12-21), except
+the window rows, which come from a run of the vc_window bench alone. The view column says what was
+simulated. "Extracted pump" means pump_filter from its extracted layout (capacitance only) and the
+other blocks from their transistor schematics with estimated wire loads. "Model" means the loop model
+fitted to those transistor runs at the corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
+resistors and capacitors high) and ff (1.89 V, -40 °C, resistors and capacitors low). Rows marked
+"own" are the project's own; figures in bold miss their row.
+
+==============================================  ==============  ============  ============  ============  =====================================
+Row                                             Limit           tt            ss            ff            Bench and view
+==============================================  ==============  ============  ============  ============  =====================================
+Slowest band at VDD/3 (MHz)                     at most 500     191           141           267           vco, schematic
+Fastest band at 2VDD/3 (MHz)                    at least 1000   1872          1367          2771          vco, schematic
+Least overlap of adjacent bands (%)             at least 10     73            67            76            vco, schematic
+Each half of the window (own)                   at least 1.25   1.34          1.30          1.32          vco, schematic
+Drift -40 to 125 °C, fixed band (own, %)        within 10       +3.9          +6.8          -9.5          vco, schematic
+Least Kvco/f (own, /V)                          at least 0.75   0.92          0.79          0.79          vco, schematic
+Greatest Kvco/f (own, /V)                       at most 1.15    **1.65**      **1.75**      **1.52**      vco, schematic
+Window-edge pump gain over VDD/2 (own)          at least 0.667  **0.52**      **0.20**      **0.53**      pump, extracted pump
+Pump gain in bands 8 to 15 (own)                0.75 to 0.85    0.82          0.83          0.83          pump, extracted pump
+Dead-zone check, 5 ps either side (own)         1               1             1             1             pump, extracted pump
+Reference spur (dBc)                            at most -32     -46.4         -49.1         -47.3         pump, extracted pump
+Reference spur, 8 mismatch samples (dBc)        at most -32     worst -45.7                               pump, extracted pump
+Window trip points (own, mV)                    within 30       +0.1, -0.1    +0.1, -0.1    +0.1, -0.1    vc_window, schematic
+Lock at N = 20                                  1               1             1             1             loop, extracted pump
+Lock time (µs, stretch)                         none            1.30          1.54          1.12          loop, extracted pump
+Power at 1 GHz (mW)                             at most 14      6.96          5.63          8.15          loop, extracted pump
+Model against transistors (%)                   at most 20      4.5           10.7          2.0           loop, extracted pump and model
+Bandwidth, N = 10 (MHz)                         1.2 to 3.6      2.09 to 2.81  1.91 to 2.77  1.70 to 2.94  model, extracted pump
+Bandwidth, N = 20 (MHz)                         1.2 to 3.6      1.75 to 2.70  **0.89**      1.88 to 3.27  model, extracted pump
+                                                                              **to 2.38**
+Phase margin, N = 10 (deg)                      at least 55     64.5          64.8          58.8          model, extracted pump
+Phase margin, N = 20 (deg)                      at least 55     63.1          57.6          60.4          model, extracted pump
+Settling, worst change of N (µs)                at most 10      5.20          6.26          5.08          model with pll_ctrl, extracted pump
+Slips, lock losses in the 1 ms ramp             0               0, 0          0, 0          0, 0          model with pll_ctrl, extracted pump
+Integrated jitter, 10 kHz to 25 MHz (ps)        at most 12      **27.3**                                  jitter (estimate), extracted pump
+Strike on a pump drain, error pulses            0               0             0             0             strike, extracted pump
+Strike on a pump drain, peak phase (rad)        at most 1       0.30          0.29          0.37          strike, extracted pump
+Strike as phase error (ps)                      at most 350     318           288           310           vcp, extracted pump alone
+Controller checks failed                        0               0                                         logic, RTL around the model
+Outputs X or Z from reset                       0               0                                         logic, RTL in Icarus
+==============================================  ==============  ============  ============  ============  =====================================
+
+Power is a row at tt only; the ss and ff figures are given for reference. The jitter row is stated at
+tt only, and the figure is an estimate from the ring's impulse sensitivity and its devices' noise,
+shaped by the model's loop (Jitter estimate).
+
+Untrimmed static offsets
+------------------------
+
+The time-shifted pump balances its charge with a static phase offset between ref_clk and fb_clk that
+depends on vctrl. These are the offsets of the pump bench's ripple runs at the lock points it finds,
+with the feedback edge later than the reference for a positive figure (pump bench, extracted pump).
+
+======================  ================================  ================================  ================================
+Corner                  Lower lock point                  Middle lock point                 Upper lock point
+======================  ================================  ================================  ================================
+tt                      -12 ps (band 1, 0.805 V)          +210 ps (band 2, 0.945 V)         +954 ps (band 4, 1.175 V)
+ss                      +65 ps (band 0, 0.814 V)          +65 ps (band 0, 0.814 V)          +538 ps (band 1, 0.980 V)
+ff                      -283 ps (band 2, 0.712 V)         +73 ps (band 4, 0.933 V)          +659 ps (band 8, 1.207 V)
+tt, 8 mismatch samples  -559 to +3 ps                     +201 to +245 ps                   +940 to +1008 ps
+======================  ================================  ================================  ================================
+
+Two mismatch samples found their lower lock point in band 0 near 0.6 V, where the offset is largest.
+
+Plots
+-----
+
+.. image:: plots/bands_tt.png
+
+.. image:: plots/lock_transient_tt.png
+
+.. image:: plots/phase_noise_tt.png
+
+.. image:: plots/pump_filter_layout.png
+
+The band curves and the lock transient are from the transistor schematics at tt (``make bands-tt``,
+``make lock-tt``). The phase noise by source is the jitter bench's estimate at tt. The layout is
+pump_filter as drawn by ``layout/pump_filter.tcl`` (402 × 340 µm).
+
+What is not met
+---------------
+
+Each item below stands in ``signoff/pending`` with its figure and cause.
+
+- The bandwidth at N = 20 at ss falls to 0.89 MHz at band 0 drifted to 125 °C, where vctrl sits near the
+  lower window edge and both the pump's gain about its static offset and the ring's Kvco/f fall. Three
+  attempts are recorded (Design failures, model).
+- The integrated jitter is estimated at 27.3 ps against 12. Flicker noise in the bias chain that sets
+  every ring stage's current dominates. Four attempts are recorded (Design failures, Jitter bench).
+- The pump's gain at the window edges is about half its gain at VDD/2 at tt and ff, and at ss and
+  2VDD/3 the gain with the feedback early falls to a fifth of it.
+- The ring's Kvco/f reaches 1.75 /V in the slow bands when cold, against 1.15.
+- The stretch strikes on the control node and the ring nodes are not built.

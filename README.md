@@ -36,6 +36,9 @@ flow and the register-driven sequence follow.
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) holds the ports, registers, operating conditions, the untrimmed
+static offsets and the results below with the view behind each.
+
 All figures come from one `.ci/run` of this design on a clean clone (2026-12-21, twelve pump legs),
 except the window rows, which come from a run of the vc_window bench alone (`doc/blocks/vc_window.rst`).
 The benches that hold pump_filter (pump, model, loop, strike, jitter and the block's own vcp bench)
