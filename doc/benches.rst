@@ -3,7 +3,7 @@ Sign-off benches
 
 signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
 ``model``, ``loop`` and ``strike``. ``jitter`` runs at tt alone, since its row names that corner only.
-``logic`` runs the controller's RTL once with no corner, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
+``logic`` and ``sequence`` run the controller's RTL once with no corner, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
 signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
 another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
 ``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
@@ -618,6 +618,18 @@ One run through ``signoff sim signoff/tile_pll.toml logic --corner tt`` printed 
 0`` and ``failures = 0`` (229 checks in 14 cases) and took 19 s of CPU, almost all of it in the cocotb
 cases. The pll_ctrl notes give the lock and settling times that the cases logged.
 
+sequence
+--------
+
+The sequence bench also runs once, at no corner. ``benches/sequence.py`` builds pll_ctrl for Icarus and
+runs the two tests of ``tb/pll_ctrl_sequence.py`` around the model with the same harness and the
+parameters of ``tests/cases/model_tt.json``. The first makes all 30 changes between the six settings of
+M by writing DIVIDE and polling STATUS, as software does, and the second makes writes to undefined
+addresses and of M outside 5 to 10 on a locked loop. The frequency-change sequence notes list the
+checks and the figures. ``failures`` counts the failed checks, plus one for each test that did not
+finish, and the bench exits with an error when the simulation cannot run or a result file is missing
+or garbled. ``lock_worst_us`` and ``settle_worst_us`` are printed for the notes and have no row.
+
 jitter
 ------
 
@@ -795,10 +807,13 @@ loop       21.1    18.7    17.2                                                 
 strike     15.4    19.4    12.3                                                    47.2
 jitter     2.6                                                                     2.6
 logic      0.2                                                                     0.2
+sequence   0.2                                                                     0.2
 vcp        1.7     1.6     1.7     signoff/pump_filter.toml                        5.0
 =========  ======  ======  ======  ==============================================  ==========
 
-The benches came to 174.3 CPU minutes (169.3 in tile_pll and 5.0 in pump_filter), and the three faults'
+The sequence bench came after that run, and its row is from one ``signoff sim signoff/tile_pll.toml
+sequence --samples 0`` on this machine (13 CPU seconds). The other benches came to 174.3 CPU minutes
+(169.3 in tile_pll and 5.0 in pump_filter), and the three faults'
 reruns of tile_pll (the model bench at three corners and the logic bench) to 13.3 more, so about 188 in
 all against the aim of about 200. The vc_window deck, the extraction and the layout checks print no
 ``cpu_s`` and are not counted. tile_pll's spec group took 1676 s and its faults 562 s of wall time, and

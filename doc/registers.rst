@@ -4,7 +4,7 @@ pll_ctrl registers
 pll_ctrl has a small register port on ref_clk. A write presents ``reg_addr`` and ``reg_wdata`` with
 ``reg_write`` high for one rising edge of ref_clk. A read is combinational, so ``reg_rdata`` follows
 ``reg_addr`` within the same cycle and shows the status as of the last rising edge. Bits not listed read
-0, and addresses 6 to 15 read 0 and ignore writes.
+0, and the answers to writes that software must not make are given below.
 
 Writes are taken from the third rising edge after ``rst_n`` rises, because reset is released through a
 two-flop synchroniser. A write on either of the first two edges is lost.
@@ -44,9 +44,28 @@ goes to its disabled state instead, and a later write of 1 starts from the bias 
 is then off and vctrl drifts to VDD, so after the write of 1, as after reset, preset holds until vctrl
 is back inside the window before its 48 cycles, which adds about 0.7 to 0.8 µs at tt.
 
-A write to DIVIDE whose whole byte is outside 5 to 10 (for example 4, 11 or 0x15) is refused. M keeps its
-value, the loop is not disturbed, and the only effect is the clearing of ``lock_lost``. Reading DIVIDE
-back shows whether a write was taken.
+Writes that software must not make
+----------------------------------
+
+Every such write has a defined answer, and none of them disturbs a locked loop. Like every write, each
+one clears ``lock_lost``, and that is its only effect.
+
+=====================================  =================================================================
+Write                                  Answer
+=====================================  =================================================================
+Any value to an undefined address,     ignored, and the address reads 0
+6 to 15
+Any value to STATUS, BAND or           ignored
+SEQUENCER (read only)
+DIVIDE with its whole byte outside     refused, M keeps its value and DIVIDE reads it back, so a read
+5 to 10 (for example 4, 11 or 0x15)    shows whether a write was taken
+Bits not listed in CONTROL or          ignored, and they read 0
+OVERRIDE
+=====================================  =================================================================
+
+The range test of DIVIDE looks at all eight bits, so 0x15 or 0x85 is refused although its low four
+bits are a valid M. The sequence bench checks the first and third rows on a locked loop (the
+frequency-change sequence notes), and the logic bench's ``sticky_loss`` case checks a write to STATUS.
 
 Examples
 --------

@@ -32,7 +32,8 @@ enter the window after a power-up), the loop model with its benches, and the jit
 estimates the integrated jitter from the ring's impulse sensitivity and its devices' noise. The pump and
 filter are drawn in Magic by `layout/pump_filter.tcl` and signed off on their own in
 `signoff/pump_filter.toml` (zero DRC errors, an LVS match, the strike row on the extracted block). The
-flow and the register-driven sequence follow.
+register-driven frequency-change sequence runs pll_ctrl's RTL against the model through all 30 changes
+of M (doc/sequence.rst). The flow follows.
 
 ## Results
 
@@ -77,6 +78,7 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted pump |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
+| Sequence checks failed | 0 | 0 | | | sequence bench (cocotb around the model), from one `signoff sim` run |
 
 Figures in bold miss their row and stand in `signoff/pending` with their cause. The pump's gain falls
 at the window edges, where its static offset is largest, to about half of its gain at VDD/2, and the
@@ -92,7 +94,7 @@ ring -78.4 dBc/Hz at 1 MHz against the plan's -92, and four recorded attempts wi
 not reach 12 ps (Design failures, Jitter bench).
 The drawn pump meets its strike row with twelve legs, where the strike charge of one leg (21 to 32 fC)
 meets 73 to 104 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain. The flow
-and the register-driven sequence are not built yet and stand in `signoff/pending` too.
+is not built yet and stands in `signoff/pending` too.
 
 ![Band curves at tt](doc/plots/bands_tt.png)
 
@@ -136,7 +138,7 @@ unbuilt cell and unbuilt fault stands in `signoff/pending` with its reason.
 | `tilepll/` | Measurement code, the ngspice runner and the bench logic |
 | `layout/` | The Magic script that draws pump_filter, and the picture's script |
 | `rtl/` | pll_ctrl in synthesisable SystemVerilog, one module a file |
-| `tb/` | Icarus reset test, cocotb cases around the loop model, and the d_cosim wrapper |
+| `tb/` | Icarus reset test, cocotb cases and the frequency-change sequence around the loop model, and the d_cosim wrapper |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Block notes, design review, failure notes, the recorded whole lock run and plots |
