@@ -21,6 +21,11 @@ DEAD_ZONE_STEP = 5e-12
 # 20 ns. The pulses, the late halves and the drains' return to vctrl end inside 10 ns at ss, and the
 # filter holds vctrl within a millivolt, so the points do not disturb each other.
 POINT_SPACING = 15e-9
+# Each window ends while the late pulses' drains are still settling, so a little of each pair's charge
+# lands in the next window (0.6 fC at ss on the extracted block, where the late drive is 3.2 ns behind).
+# Every pair after the first gets its predecessor's share back, so a run starts with a pair that does not
+# count.
+WARM_UP_PAIRS = 1
 FIRST_EDGE = 3e-9
 WINDOW_LEAD = 3e-9
 DETECT_AT = 1e-9
@@ -228,17 +233,26 @@ def charges_per_edge(data, references, filter_values, plate, spacing=POINT_SPACI
                                   filter_values.c2, windows(references, spacing, lead))
 
 
+def warmed(offsets, pairs=WARM_UP_PAIRS):
+    """The delays of a charge run: the warm-up pairs at the first delay, then the delays asked for."""
+    offsets = [float(offset) for offset in offsets]
+    if not offsets:
+        raise measure.MeasurementError("a charge run needs at least one feedback delay")
+    return offsets[:1] * pairs + offsets
+
+
 def charges(folder, vctrl, offsets, name, cost, options, filter_values, gates=(), band3=0):
     """Net charge per reference edge at each feedback delay, with the filter started at vctrl, and the
-    run's waveforms with the reference edges."""
+    run's waveforms with the reference edges, the warm-up pairs left out of both."""
     netlist = sim.netlist().read_text()
     plate = loop.c1_node(netlist)
-    text, references, stop = charge_deck(vctrl, offsets, name, options, gates, band3=band3,
+    text, references, stop = charge_deck(vctrl, warmed(offsets), name, options, gates, band3=band3,
                                          held=held_off_nodes(netlist) if band3 else (), plate=plate)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
-    return charges_per_edge(data, references, filter_values, plate), data, references
+    found = charges_per_edge(data, references, filter_values, plate)
+    return found[WARM_UP_PAIRS:], data, references[WARM_UP_PAIRS:]
 
 
 def _zero(delays, charges):
@@ -383,12 +397,12 @@ def step_ratio(charges, middle, gain_step=GAIN_STEP):
 
 def gain_step(folder, middle, cost, filter_values):
     """One charge run with band3 high at the two gain points of middle (a Gain with band3 low), and
-    the ratio of the two gains. A first pair at the offset lets the held-off legs' floating nodes
-    settle from vctrl to their periodic level, and only the two after it count."""
-    steps = (0.0, -GAIN_STEP, GAIN_STEP)
+    the ratio of the two gains. The warm-up pair also lets the held-off legs' floating nodes settle from
+    vctrl to their periodic level."""
+    steps = (-GAIN_STEP, GAIN_STEP)
     found, _, _ = charges(folder, middle.vctrl, [middle.offset + step for step in steps],
                           f"gain_step_{middle.vctrl * 1000:.0f}mv", cost, GAIN_OPTIONS, filter_values, band3=1)
-    return step_ratio(found[1:], middle)
+    return step_ratio(found, middle)
 
 
 def _on_interval(time, gate, kind, vdd, start, stop, margin):
