@@ -329,6 +329,35 @@ Gain step read from switch sources at the rails
    passed -0.1 % on the first and 1.3 % from the fourth on. The gain step is now 0.780 (tt), 0.798 (ss)
    and 0.792 (ff).
 
+Lead gain at 2VDD/3 at ss taken from the first pair of its run
+   On the extracted block of twelve legs the pump bench gave 37.9 µA at ss and 1.14 V with the feedback
+   20 ps late but 13.4 µA with it 20 ps early, so gain_ratio_min fell to 0.197. The pump is not at fault.
+   The bench counts each pair's charge from 3 ns before its reference edge to 12 ns after it. At ss the
+   extracted delay cell takes 3.2 ns (2.3 ns on the schematic without wire loads) and widens both late
+   pulses by 0.36 to 0.37 ns, so in this run they end about 5.6 ns after the edge. At 12 ns the drains of
+   legs 0 to 5 are still 23 mV below vctrl and those of legs 6 to 11 12 mV above it, settling with about
+   1.7 ns, and 0.57 fC of every pair (17 ps of phase at this gain) reaches the filter in the next pair's
+   window. Every later pair gets its predecessor's share back, but the first pair of a run has none, and
+   in the gain run the first pair is the -20 ps point. It read -0.267 fC in the bench's window, which is
+   the 13.4 µA, where the same pair after one at -20 ps read -0.681 fC. At tt and ff only 0.13 and 0.09 fC
+   moved between 12 and 15 ns in the same runs, and their two gains agree within 5 %.
+
+   The delay cell keeps every width at ss. On the extracted block, UP pulses of 1.60 to 2.18 ns and DN
+   pulses of 1.79 to 2.19 ns came out 366 to 370 ps longer, within 4 ps of one another.
+
+   After one pair at -20 ps, the 15 ns windows give 35.5 µA early and 36.4 µA late about the bench's
+   offset (0.52 and 0.54 of the VDD/2 gain). With the pairs 30 ns apart and settled, the gains are 33 to
+   35 µA for both signs in either order. A dropped pair at the first offset of each charge run, as the
+   vcp bench and the gain-step run have, would remove the step. It was not made here, and the VDD/3 and
+   VDD/2 runs, whose first pairs have the same exposure, were not rerun.
+
+   The runs were ngspice reruns of the bench's gain deck at 1.14 V from the ss corner of one clean-clone CI
+   run (pump_filter extracted, the other blocks schematic), with only the feedback edges changed and more
+   nodes saved. Their feedback edges were -20, -20, -5, +5, +20 and -20 ps about the 1335 ps offset, six
+   pairs at the offset, pairs at ±1.50, ±1.72 and ±1.90 ns (all 15 ns apart), and the offset followed by
+   the four gain points 30 ns apart in both orders. Charges are C2·Δv(vctrl) + C1·Δv(c1) with the bench's
+   fitted 229.1 pF and 11.55 pF.
+
 pump_filter layout
 ------------------
 
