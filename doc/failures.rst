@@ -358,6 +358,13 @@ Lead gain at 2VDD/3 at ss taken from the first pair of its run
    the four gain points 30 ns apart in both orders. Charges are C2·Δv(vctrl) + C1·Δv(c1) with the bench's
    fitted 229.1 pF and 11.55 pF.
 
+   Every charge run of the pump bench now starts with one warm-up pair at its first delay, which is left
+   out of the figures, and the gain-step run uses it in place of its own first pair at the offset. The
+   pump bench alone at ss (``signoff sim signoff/tile_pll.toml pump --corner ss --samples 0``) then gave
+   gain_ratio_min 0.48 in place of 0.197, the spur and offsets unchanged, and gain_step 0.846 in place of
+   0.828, near the own row's 0.85 (twelve legs with two held off give 0.833 if every leg carries the same
+   share).
+
 pump_filter layout
 ------------------
 
