@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := HOME=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout setup test check signoff lock-tt bands-tt jitter-tt layout-plot clean
+.PHONY: all netlists layout setup test check signoff flow lock-tt bands-tt jitter-tt layout-plot clean
 
 all: netlists build/cells.spice layout
 
@@ -34,8 +34,9 @@ setup:
 	@if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
 	  apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make sed coreutils >/dev/null; fi
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice xschem magic iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem magic iverilog vvp yosys openroad signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "FLOW_HOME does not hold the OpenROAD flow"; exit 1; }
 	@mkdir -p $(HOME)/.xschem
 
 test: all
@@ -53,6 +54,10 @@ check: test
 
 signoff: all
 	signoff run signoff/tile_pll.toml
+
+# pll_ctrl through the stock OpenROAD flow and its timing, as the flow bench runs it (a few CPU minutes)
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build $(PYTHON) benches/flow.py
 
 # The whole transistor lock at tt, with its plot (about an hour or more of CPU)
 lock-tt: all
