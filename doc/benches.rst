@@ -3,7 +3,8 @@ Sign-off benches
 
 signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
 ``model``, ``loop`` and ``strike``. ``jitter`` runs at tt alone, since its row names that corner only.
-``logic`` runs the controller's RTL once with no corner, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
+``logic`` runs the controller's RTL once with no corner, ``flow`` takes it through the stock OpenROAD
+flow once, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
 signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
 another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
 ``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
@@ -618,6 +619,15 @@ One run through ``signoff sim signoff/tile_pll.toml logic --corner tt`` printed 
 0`` and ``failures = 0`` (229 checks in 14 cases) and took 19 s of CPU, almost all of it in the cocotb
 cases. The pll_ctrl notes give the lock and settling times that the cases logged.
 
+flow
+----
+
+The flow bench runs once, at no corner. ``benches/flow.py`` takes pll_ctrl through the stock OpenROAD flow
+on sky130hd from an empty folder, then times the routed layout in an OpenSTA session of its own at the
+flow's slow, cold and fast corners, and prints ``setup_slack_ns``, ``hold_slack_ns``, ``derate_pct`` and
+``route_violations``. Its ``cpu_s`` holds Yosys, OpenROAD and the timing session, not ngspice. The flow
+notes give the settings, the constraints and the figures.
+
 jitter
 ------
 
@@ -795,15 +805,18 @@ loop       21.1    18.7    17.2                                                 
 strike     15.4    19.4    12.3                                                    47.2
 jitter     2.6                                                                     2.6
 logic      0.2                                                                     0.2
+flow       10.7                                                                    10.7
 vcp        1.7     1.6     1.7     signoff/pump_filter.toml                        5.0
 =========  ======  ======  ======  ==============================================  ==========
 
-The benches came to 174.3 CPU minutes (169.3 in tile_pll and 5.0 in pump_filter), and the three faults'
-reruns of tile_pll (the model bench at three corners and the logic bench) to 13.3 more, so about 188 in
-all against the aim of about 200. The vc_window deck, the extraction and the layout checks print no
-``cpu_s`` and are not counted. tile_pll's spec group took 1676 s and its faults 562 s of wall time, and
-the whole of pump_filter's run about 3.5 minutes. The loop and strike benches spend most of theirs in
-transistor runs of the whole loop.
+The flow row comes from a later ``signoff sim`` of that bench alone, since the bench did not exist at the
+time of the clean-clone run. The benches came to 174.3 CPU minutes (169.3 in tile_pll and 5.0 in
+pump_filter), and the three faults' reruns of tile_pll (the model bench at three corners and the logic
+bench) to 13.3 more, so about 188 in all against the aim of about 200. The flow bench adds 10.7 more, to
+about 199. The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and are not
+counted. tile_pll's spec group took 1676 s and its faults 562 s of wall time, and the whole of
+pump_filter's run about 3.5 minutes. The loop and strike benches spend most of theirs in transistor runs
+of the whole loop.
 
 An earlier clean-clone run of this release, before the pump step and the plate holds, read about 362
 CPU minutes, when five to seven other simulations filled the machine beside it. A bench's CPU minutes

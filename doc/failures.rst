@@ -934,3 +934,13 @@ Write of M lost after reset
    registers in reset. The write was lost, the search ran for M = 10, and the case that should have
    ended in ``cal_fail`` locked instead. The harness now returns from reset after the third rising
    edge, and the register notes give the rule.
+
+flow
+----
+
+Band search too slow at the cold corner
+   The first flow runs repaired and timed pll_ctrl at ss_100C_1v60 and ff_n40C_1v95 alone and met both
+   with 0.84 ns of setup slack. Timed at ss_n40C_1v60, the same layout missed by 1.24 ns on the path from
+   the feedback count's synchroniser through the Gray decode and the count error into
+   ``band_search.result``, because at 1.60 V these cells are slower cold than hot. The flow now has a
+   third corner, cold, with that view, and its repair closes the path with 0.47 ns to spare.

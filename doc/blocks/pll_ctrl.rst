@@ -182,8 +182,9 @@ Checks and results
 ------------------
 
 ``verilator --lint-only -Wall`` passes with no warning, and ``yosys -p "read_slang rtl/*.sv; synth -top
-pll_ctrl"`` reads and synthesises the RTL with no warning, into 238 flip-flops and 1431 generic cells. It
-has not been through the kit's flow yet.
+pll_ctrl"`` reads and synthesises the RTL with no warning, into 238 flip-flops and 1431 generic cells. The
+stock OpenROAD flow places and routes it on sky130hd with positive slack at its slow, cold and fast corners
+and no route or antenna violation. The flow notes give its settings, constraints and figures.
 
 The figures below come from one run of the logic bench (``signoff sim signoff/tile_pll.toml logic
 --corner tt``), with the RTL in Icarus 13 and cocotb 2.1 around the loop model fitted at tt. They are

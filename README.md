@@ -31,8 +31,9 @@ window comparators vc_window, the controller pll_ctrl in SystemVerilog (its pres
 enter the window after a power-up), the loop model with its benches, and the jitter bench, which
 estimates the integrated jitter from the ring's impulse sensitivity and its devices' noise. The pump and
 filter are drawn in Magic by `layout/pump_filter.tcl` and signed off on their own in
-`signoff/pump_filter.toml` (zero DRC errors, an LVS match, the strike row on the extracted block). The
-flow and the register-driven sequence follow.
+`signoff/pump_filter.toml` (zero DRC errors, an LVS match, the strike row on the extracted block).
+pll_ctrl goes through the stock OpenROAD flow on sky130hd (`doc/flow.rst`). The register-driven sequence
+follows.
 
 ## Results
 
@@ -77,6 +78,10 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted pump |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
+| Worst setup slack of the routed pll_ctrl | at least 0 ns | 0.473 | | | flow bench, OpenSTA at the slow, cold and fast views with a 5 % derate |
+| Worst hold slack of the routed pll_ctrl | at least 0 ns | 0.116 | | | flow bench, as above |
+| Derate applied by the timer | at least 5 % | 5 | | | flow bench, constraints written back by OpenSTA |
+| Detailed-route and antenna violations | 0 | 0 | | | flow bench, detailed router and check_antennas |
 
 Figures in bold miss their row and stand in `signoff/pending` with their cause. The pump's gain falls
 at the window edges, where its static offset is largest, to about half of its gain at VDD/2, and the
@@ -85,14 +90,17 @@ bandwidth at N = 10 within its row, but at ss band 0's own loop gain spans nearl
 temperatures it holds, so the bandwidth at N = 20 stays below 1.2 MHz there after three recorded
 attempts (doc/failures.rst, model). On the extracted pump at ss the gain with the feedback early at
 2VDD/3 falls to a fifth of the gain at VDD/2, where the static offset reaches 1.3 ns (pump_filter notes).
-Power is stated at tt only; the other corners are in parentheses.
+Power is stated at tt only; the other corners are in parentheses. The flow rows come from a later
+`signoff sim signoff/tile_pll.toml flow` on its own, not from the clean-clone run. They stand at tt,
+where signoff keeps them, and the flow times its own Liberty corners. The flow's `make lvs` is not run,
+because it fails as installed on sky130hd.
 The jitter estimate misses by more than twice its row: flicker noise in the bias chain that sets every
 ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share) gives the free
 ring -78.4 dBc/Hz at 1 MHz against the plan's -92, and four recorded attempts with longer devices did
 not reach 12 ps (Design failures, Jitter bench).
 The drawn pump meets its strike row with twelve legs, where the strike charge of one leg (21 to 32 fC)
-meets 73 to 104 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain. The flow
-and the register-driven sequence are not built yet and stand in `signoff/pending` too.
+meets 73 to 104 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain. The
+register-driven sequence is not built yet and stands in `signoff/pending` too.
 
 ![Band curves at tt](doc/plots/bands_tt.png)
 
@@ -111,6 +119,7 @@ Each command does all the set-up on a fresh machine (Debian and PyPI packages, f
 | Main job: the whole loop on transistors at tt, from preset until lock, with its plot | `make setup lock-tt` |
 | Tests, exactly as CI runs them | `make setup check` |
 | Jitter estimate at tt with its phase-noise plot | `make setup jitter-tt` |
+| pll_ctrl through the stock OpenROAD flow and its timing | `make setup flow` |
 
 `make check` builds the netlists from the schematics, runs the pytest suite, prints `signoff/pending`,
 and runs `signoff run` on each configuration in `signoff/`, then prints the benches' CPU time.
@@ -119,7 +128,8 @@ runs one block bench at a corner.
 
 ## Tools
 
-The project needs ngspice, xschem, Magic, netgen, Icarus Verilog, make and Python 3 with numpy, scipy,
+The project needs ngspice, xschem, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts
+under `FLOW_HOME`, make and Python 3 with numpy, scipy,
 matplotlib, pytest and cocotb (and KLayout's Python module for the layout picture), the
 SKY130 kit under `PDK_ROOT`, and `signoff`, the sign-off command. signoff runs every bench at the
 corners of `signoff/tile_pll.limits.toml` and holds each figure to the specification. Only a run whose
@@ -136,6 +146,7 @@ unbuilt cell and unbuilt fault stands in `signoff/pending` with its reason.
 | `tilepll/` | Measurement code, the ngspice runner and the bench logic |
 | `layout/` | The Magic script that draws pump_filter, and the picture's script |
 | `rtl/` | pll_ctrl in synthesisable SystemVerilog, one module a file |
+| `flow/` | pll_ctrl's configuration and constraints for the stock OpenROAD flow, and its timing session |
 | `tb/` | Icarus reset test, cocotb cases around the loop model, and the d_cosim wrapper |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
