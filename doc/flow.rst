@@ -13,8 +13,8 @@ the same script outside signoff with its work under ``build/flow/run``. Nothing 
 committed.
 
 The RTL is read by Yosys through its built-in ``read_slang`` (the flow's ``SYNTH_HDL_FRONTEND = slang``).
-Synthesis gives 1348 cells, and the routed block has 1991 cells apart from fill and tap cells in a die of
-197 µm by 197 µm.
+Synthesis gives 1348 cells. The routed block holds 1480 cells besides tap and fill cells, among them 238
+flip-flops, 52 clock-tree cells and 142 repair buffers, in a die of 197 µm by 197 µm.
 
 Flow settings
 -------------
