@@ -42,8 +42,13 @@ the slow cells are slower at -40 °C than at 100 °C.
 Constraints
 -----------
 
-ref_clk is a 20 ns clock. fb_clk clocks only the Gray counter of feedback edges and gets 5 ns, since the
-ring's fastest band divided by the least N of 10 stays below 200 MHz. Both have 0.2 ns of setup and
+ref_clk is a 20 ns clock. fb_clk clocks only the Gray counter of feedback edges. Its fastest rate is the
+fastest band at 2VDD/3 divided by the least N of 10, which is about 140 MHz at ss and 280 MHz at ff (1367
+and 2771 MHz in the vco bench's band runs of the clean-clone run, schematic). OpenSTA takes one period for
+every view, so fb_clk gets 5 ns, which covers the slow views. At the fast view the worst slack of any
+path is 2.89 ns against that 5 ns, so the counter's path with its setup time and uncertainty takes at
+most 2.11 ns and fits in the 3.6 ns of 280 MHz. A vctrl above 2VDD/3 with the fastest band is not
+covered. Both clocks have 0.2 ns of setup and
 0.05 ns of hold uncertainty, and every cell and net delay is derated by 5 %, early and late
 (``set_timing_derate``). Inputs are driven by a ``buf_2`` and outputs load 10 fF.
 
@@ -81,8 +86,7 @@ register stage of its own.
 
 There is no full false path and no clock group. The asynchronous inputs and the fb_clk to ref_clk
 crossing keep a bound instead: ``set_max_delay -ignore_clock_latency`` of half the reference period on
-``up``, ``dn`` and ``rst_n`` (their first flop samples on the falling edge) and of one fb_clk period on
-the Gray count, with ``set_false_path -hold`` on the same paths. A hold check has no meaning on a
+``up``, ``dn`` and ``rst_n`` and of one fb_clk period on the Gray count, with ``set_false_path -hold`` on the same paths. A hold check has no meaning on a
 crossing into a synchroniser, and the Gray code lets only one bit change between samples.
 
 Timing and violations

@@ -5,8 +5,9 @@ current_design pll_ctrl
 # Clocks
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 
-# fb_clk only clocks the Gray counter of feedback edges. We give it 5 ns because the ring's fastest band,
-# divided by the least N of 10, stays below 200 MHz at every corner.
+# fb_clk only clocks the Gray counter of feedback edges. The fastest band at 2VDD/3, divided by the least
+# N of 10, gives about 140 MHz at ss and 280 MHz at ff. One period serves every view, so we take 5 ns for
+# the slow views. The fast view's slack of over 1.4 ns shows that its path also fits in 3.6 ns.
 create_clock -name fb_clk -period 5.0 [get_ports fb_clk]
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
@@ -41,9 +42,8 @@ set_output_delay -clock ref_clk -min 0.0 $analog_outputs
 
 # Asynchronous inputs
 # up and dn are the detector's pulses and rst_n is the tile's reset. All are asynchronous to ref_clk and each
-# is taken through a two-flop synchroniser. We time them from the rising edge, where they change in lock,
-# bound them to half a period instead of a false path so that the first stage stays near its port, and
-# drop their hold check, which has no meaning here.
+# is taken through a two-flop synchroniser. We bound them to half a period instead of a false path, so
+# that the first stage stays near its port, and drop their hold check, which has no meaning here.
 set async_inputs [get_ports {up dn rst_n}]
 set_input_delay -clock ref_clk 0.0 $async_inputs
 set_max_delay 10.0 -ignore_clock_latency -from $async_inputs
