@@ -64,6 +64,10 @@ def timing(work, results):
     if result.returncode != 0:
         fail(f"the timing session stopped with code {result.returncode}:\n" + "\n".join(text.splitlines()[-20:]))
 
+    errors = [line for line in text.splitlines() if line.startswith("Error") or "[ERROR" in line]
+    if errors:
+        fail("the timing session reports errors:\n" + "\n".join(errors[:10]))
+
     # Anything left out of timing would make the slack meaningless
     for warning in ("unconstrained endpoints", "missing set_input_delay", "no clock", "combinational loop"):
         if warning in text:

@@ -117,7 +117,7 @@ setup_slack_ns       0.473     cold corner, the band search's count error into i
 hold_slack_ns        0.116     fast corner
 derate_pct           5         cell and net delays, early and late
 route_violations     0         detailed route 0, antenna nets 0
-cpu_s                641       about 11 CPU minutes, Yosys and OpenROAD included
+cpu_s                606       about 10 CPU minutes, Yosys and OpenROAD included
 ===================  ========  ===========================================================
 
 At the slow corner the worst setup slack is 0.883 ns and at the fast corner 2.89 ns. The flow's own

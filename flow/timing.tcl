@@ -11,11 +11,9 @@ read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
 # Parasitics of the routed nets, the same extraction at every corner
-if { $::env(FLOW_SPEF) ne "" } {
-  read_spef -corner slow $::env(FLOW_SPEF)
-  read_spef -corner cold $::env(FLOW_SPEF)
-  read_spef -corner fast $::env(FLOW_SPEF)
-}
+read_spef -corner slow $::env(FLOW_SPEF)
+read_spef -corner cold $::env(FLOW_SPEF)
+read_spef -corner fast $::env(FLOW_SPEF)
 
 # Constraints as the timer holds them
 write_sdc -no_timestamp $::env(FLOW_SDC_BACK)
