@@ -1,5 +1,6 @@
 """Slack, derate and violations read from the flow's timing session and route log."""
 
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -127,3 +128,33 @@ def test_garbled_route_count_fails():
 def test_missing_or_garbled_antenna_summary_fails(text):
     with pytest.raises(flow.FlowReportError):
         flow.antenna_violations(text)
+
+
+# Bench
+
+def bench():
+    spec = importlib.util.spec_from_file_location("flow_bench", Path(__file__).parents[1] / "benches" / "flow.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_failing_flow_stops_the_bench(tmp_path, monkeypatch):
+    home = tmp_path / "flow_home"
+    home.mkdir()
+    (home / "Makefile").write_text("all:\n\t@echo stopped in synthesis\n\t@exit 2\n")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    with pytest.raises(SystemExit) as stop:
+        bench().run_flow(tmp_path / "run")
+    assert "code 2" in str(stop.value) and "stopped in synthesis" in str(stop.value)
+
+
+def test_missing_flow_home_stops_the_bench(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(SystemExit, match="FLOW_HOME"):
+        bench().run_flow(tmp_path / "run")
+
+
+def test_missing_routed_design_stops_the_timing(tmp_path):
+    with pytest.raises(SystemExit, match="6_final.odb is missing"):
+        bench().timing(tmp_path, tmp_path / "results")
