@@ -3,7 +3,8 @@ Sign-off benches
 
 signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
 ``model``, ``loop`` and ``strike``. ``jitter`` runs at tt alone, since its row names that corner only.
-``logic`` and ``sequence`` run the controller's RTL once with no corner, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
+``logic`` and ``sequence`` run the controller's RTL once with no corner, ``flow`` takes it through the
+stock OpenROAD flow once, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
 signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
 another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
 ``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
@@ -630,6 +631,15 @@ checks and the figures. ``failures`` counts the failed checks, plus one for each
 finish, and the bench exits with an error when the simulation cannot run or a result file is missing
 or garbled. ``lock_worst_us`` and ``settle_worst_us`` are printed for the notes and have no row.
 
+flow
+----
+
+The flow bench runs once, at no corner. ``benches/flow.py`` takes pll_ctrl through the stock OpenROAD flow
+on sky130hd from an empty folder, then times the routed layout in an OpenSTA session of its own at the
+flow's slow, cold and fast corners, and prints ``setup_slack_ns``, ``hold_slack_ns``, ``derate_pct`` and
+``route_violations``. Its ``cpu_s`` holds Yosys, OpenROAD and the timing session, not ngspice. The flow
+notes give the settings, the constraints and the figures.
+
 jitter
 ------
 
@@ -808,17 +818,18 @@ strike     15.4    19.4    12.3                                                 
 jitter     2.6                                                                     2.6
 logic      0.2                                                                     0.2
 sequence   0.2                                                                     0.2
+flow       10.1                                                                    10.1
 vcp        1.7     1.6     1.7     signoff/pump_filter.toml                        5.0
 =========  ======  ======  ======  ==============================================  ==========
 
-The sequence bench came after that run, and its row is from one ``signoff sim signoff/tile_pll.toml
-sequence --samples 0`` on this machine (13 CPU seconds). The other benches came to 174.3 CPU minutes
-(169.3 in tile_pll and 5.0 in pump_filter), and the three faults'
-reruns of tile_pll (the model bench at three corners and the logic bench) to 13.3 more, so about 188 in
-all against the aim of about 200. The vc_window deck, the extraction and the layout checks print no
-``cpu_s`` and are not counted. tile_pll's spec group took 1676 s and its faults 562 s of wall time, and
-the whole of pump_filter's run about 3.5 minutes. The loop and strike benches spend most of theirs in
-transistor runs of the whole loop.
+The sequence and flow benches came after that run, and their rows are from one ``signoff sim`` of each
+bench alone on this machine. The other benches came to 174.3 CPU minutes (169.3 in tile_pll and 5.0 in
+pump_filter), and the three faults' reruns of tile_pll (the model bench at three corners and the logic
+bench) to 13.3 more, so about 188 in all against the aim of about 200. The flow and sequence benches add
+10.3 more, to about 198. The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and
+are not counted. tile_pll's spec group took 1676 s and its faults 562 s of wall time, and the whole of
+pump_filter's run about 3.5 minutes. The loop and strike benches spend most of theirs in transistor runs
+of the whole loop.
 
 An earlier clean-clone run of this release, before the pump step and the plate holds, read about 362
 CPU minutes, when five to seven other simulations filled the machine beside it. A bench's CPU minutes
