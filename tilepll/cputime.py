@@ -56,7 +56,7 @@ def main():
     if not found:
         sys.exit(f"no bench logs under {folder}")
     for bench, (points, seconds) in found.items():
-        print(f"cpu: {bench}: {points} points, {seconds / 60:.1f} CPU minutes of ngspice")
+        print(f"cpu: {bench}: {points} points, {seconds / 60:.1f} CPU minutes as the bench counts them")
     print(f"cpu: total {sum(seconds for _, seconds in found.values()) / 60:.1f} CPU minutes")
 
 
