@@ -114,8 +114,8 @@ Each half of the window (own)                   at least 1.25   1.34          1.
 Drift -40 to 125 °C, fixed band (own, %)        within 10       +3.9          +6.8          -9.5          vco, schematic
 Least Kvco/f (own, /V)                          at least 0.75   0.92          0.79          0.79          vco, schematic
 Greatest Kvco/f (own, /V)                       at most 1.15    **1.65**      **1.75**      **1.52**      vco, schematic
-Window-edge pump gain over VDD/2 (own)          at least 0.667  **0.52**      **0.20**      **0.53**      pump, extracted pump
-Pump gain in bands 8 to 15 (own)                0.75 to 0.85    0.82          0.83          0.83          pump, extracted pump
+Window-edge pump gain over VDD/2 (own)          at least 0.667  **0.51**      **0.48**      **0.52**      pump, extracted pump
+Pump gain in bands 8 to 15 (own)                0.75 to 0.85    0.83          0.85          0.84          pump, extracted pump
 Dead-zone check, 5 ps either side (own)         1               1             1             1             pump, extracted pump
 Reference spur (dBc)                            at most -32     -46.4         -49.1         -47.3         pump, extracted pump
 Reference spur, 8 mismatch samples (dBc)        at most -32     worst -45.7                               pump, extracted pump
@@ -137,6 +137,11 @@ Strike on a pump drain, peak phase (rad)        at most 1       0.30          0.
 Strike as phase error (ps)                      at most 350     318           288           310           vcp, extracted pump alone
 Controller checks failed                        0               0                                         logic, RTL around the model
 Outputs X or Z from reset                       0               0                                         logic, RTL in Icarus
+Sequence checks failed                          0               0                                         sequence, RTL around the model
+Worst setup slack, routed pll_ctrl (ns)         at least 0      0.473                                     flow, OpenSTA, three views
+Worst hold slack, routed pll_ctrl (ns)          at least 0      0.116                                     flow, OpenSTA, three views
+Derate applied by the timer (%)                 at least 5      5                                         flow, OpenSTA
+Route and antenna violations                    0               0                                         flow, router and check_antennas
 ==============================================  ==============  ============  ============  ============  =====================================
 
 Power is a row at tt only; the ss and ff figures are given for reference. The jitter row is stated at
@@ -186,7 +191,6 @@ Each item below stands in ``signoff/pending`` with its figure and cause.
   attempts are recorded (Design failures, model).
 - The integrated jitter is estimated at 27.3 ps against 12. Flicker noise in the bias chain that sets
   every ring stage's current dominates. Four attempts are recorded (Design failures, Jitter bench).
-- The pump's gain at the window edges is about half its gain at VDD/2 at tt and ff, and at ss and
-  2VDD/3 the gain with the feedback early falls to a fifth of it.
+- The pump's gain at the window edges is about half its gain at VDD/2 at every corner, against 2/3.
 - The ring's Kvco/f reaches 1.75 /V in the slow bands when cold, against 1.15.
 - The stretch strikes on the control node and the ring nodes are not built.

@@ -549,7 +549,7 @@ def test_charges_leave_out_the_warm_up_pair(monkeypatch, tmp_path):
     monkeypatch.setattr(pump.sim, "run", lambda text, folder, name: ("log", {}))
     monkeypatch.setattr(pump.sim, "cpu_seconds", lambda log: 1.0)
     monkeypatch.setattr(pump.waveform, "read_wrdata", lambda path: data)
-    found, _, edges = pump.charges(tmp_path, 0.9, [-20e-12, 20e-12], "gain", pump.Cost(), "", FILTER)
+    found, _, edges = pump.charges(tmp_path, 0.9, [-20e-12, 20e-12], "gain", pump.Cost(), "", FILTER, warm_up=1)
     assert asked["offsets"] == [-20e-12, -20e-12, 20e-12]
     assert found / 1e-15 == pytest.approx([0.7, 2.0], abs=1e-6)
     assert list(edges) == pytest.approx(references[1:])

@@ -23,8 +23,8 @@ DEAD_ZONE_STEP = 5e-12
 POINT_SPACING = 15e-9
 # Each window ends while the late pulses' drains are still settling, so a little of each pair's charge
 # lands in the next window (0.6 fC at ss on the extracted block, where the late drive is 3.2 ns behind).
-# Every pair after the first gets its predecessor's share back, so a run starts with a pair that does not
-# count.
+# Every pair after the first gets its predecessor's share back, so the gain runs start with a pair that
+# does not count. The offset searches keep their first pair, since the strike bench starts from them.
 WARM_UP_PAIRS = 1
 FIRST_EDGE = 3e-9
 WINDOW_LEAD = 3e-9
@@ -241,18 +241,18 @@ def warmed(offsets, pairs=WARM_UP_PAIRS):
     return offsets[:1] * pairs + offsets
 
 
-def charges(folder, vctrl, offsets, name, cost, options, filter_values, gates=(), band3=0):
+def charges(folder, vctrl, offsets, name, cost, options, filter_values, gates=(), band3=0, warm_up=0):
     """Net charge per reference edge at each feedback delay, with the filter started at vctrl, and the
     run's waveforms with the reference edges, the warm-up pairs left out of both."""
     netlist = sim.netlist().read_text()
     plate = loop.c1_node(netlist)
-    text, references, stop = charge_deck(vctrl, warmed(offsets), name, options, gates, band3=band3,
+    text, references, stop = charge_deck(vctrl, warmed(offsets, warm_up), name, options, gates, band3=band3,
                                          held=held_off_nodes(netlist) if band3 else (), plate=plate)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
     found = charges_per_edge(data, references, filter_values, plate)
-    return found[WARM_UP_PAIRS:], data, references[WARM_UP_PAIRS:]
+    return found[warm_up:], data, references[warm_up:]
 
 
 def _zero(delays, charges):
@@ -374,7 +374,7 @@ def small_signal(folder, vctrl, cost, filter_values):
     steps = (-GAIN_STEP, -DEAD_ZONE_STEP, DEAD_ZONE_STEP, GAIN_STEP)
     gates = sorted({gate for half in halves() for gate in half[:2]})
     found, data, references = charges(folder, vctrl, [offset + step for step in steps], f"gain_{vctrl * 1000:.0f}mv",
-                                      cost, GAIN_OPTIONS, filter_values, gates)
+                                      cost, GAIN_OPTIONS, filter_values, gates, warm_up=WARM_UP_PAIRS)
     lagging, leading, clear = gains_about(found)
     return Gain(vctrl, offset, lagging, leading, clear, tuple(found), min(switch_gaps(data, references, decks.vdd())))
 
@@ -397,12 +397,12 @@ def step_ratio(charges, middle, gain_step=GAIN_STEP):
 
 def gain_step(folder, middle, cost, filter_values):
     """One charge run with band3 high at the two gain points of middle (a Gain with band3 low), and
-    the ratio of the two gains. The warm-up pair also lets the held-off legs' floating nodes settle from
-    vctrl to their periodic level."""
-    steps = (-GAIN_STEP, GAIN_STEP)
+    the ratio of the two gains. A first pair at the offset lets the held-off legs' floating nodes
+    settle from vctrl to their periodic level, and only the two after it count."""
+    steps = (0.0, -GAIN_STEP, GAIN_STEP)
     found, _, _ = charges(folder, middle.vctrl, [middle.offset + step for step in steps],
                           f"gain_step_{middle.vctrl * 1000:.0f}mv", cost, GAIN_OPTIONS, filter_values, band3=1)
-    return step_ratio(found, middle)
+    return step_ratio(found[1:], middle)
 
 
 def _on_interval(time, gate, kind, vdd, start, stop, margin):

@@ -59,8 +59,8 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Least Kvco/f over the window (own) | at least 0.75 /V | 0.92 | 0.79 | 0.79 | vco bench, band runs at five temperatures |
 | Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.65** | **1.75** | **1.52** | vco bench, band runs at five temperatures |
 | Dividers count at the ring's top (own) | 1 | 1 | 1 | 1 | vco bench, divider runs |
-| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.52** | **0.20** | **0.53** | pump bench, charge runs, extracted pump |
-| Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.82 | 0.83 | 0.83 | pump bench, charge runs, extracted pump |
+| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.51** | **0.48** | **0.52** | pump bench, charge runs, extracted pump |
+| Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.83 | 0.85 | 0.84 | pump bench, charge runs, extracted pump |
 | Pump dead-zone check, 5 ps either side (own) | 1 | 1 | 1 | 1 | pump bench, charge runs, extracted pump |
 | Reference spur, worst of three lock points | at most -32 dBc | -46.4 | -49.1 | -47.3 | pump bench, ripple runs with vc_window, extracted pump |
 | Reference spur, 8 mismatch samples | at most -32 dBc | worst -45.7 | | | pump bench, ripple runs with vc_window, extracted pump |
@@ -81,7 +81,7 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted pump |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
-| Sequence checks failed | 0 | 0 | | | sequence bench (cocotb around the model), from one `signoff sim` run |
+| Sequence checks failed | 0 | 0 | | | sequence bench (cocotb around the model) |
 | Worst setup slack of the routed pll_ctrl | at least 0 ns | 0.473 | | | flow bench, OpenSTA at the slow, cold and fast views with a 5 % derate |
 | Worst hold slack of the routed pll_ctrl | at least 0 ns | 0.116 | | | flow bench, as above |
 | Derate applied by the timer | at least 5 % | 5 | | | flow bench, constraints written back by OpenSTA |
@@ -92,8 +92,8 @@ at the window edges, where its static offset is largest, to about half of its ga
 ring's Kvco/f is highest in the slow bands when cold. The pump's gain step in bands 8 to 15 brings the
 bandwidth at N = 10 within its row, but at ss band 0's own loop gain spans nearly 3:1 over the
 temperatures it holds, so the bandwidth at N = 20 stays below 1.2 MHz there after three recorded
-attempts (doc/failures.rst, model). On the extracted pump at ss the gain with the feedback early at
-2VDD/3 falls to a fifth of the gain at VDD/2, where the static offset reaches 1.3 ns (pump_filter notes).
+attempts (doc/failures.rst, model). With twelve legs, two of them held off in bands 8 to 15, the gain
+step is 0.833 if every leg carries the same share, so it sits near the top of its own row (0.846 at ss).
 Power is stated at tt only; the other corners are in parentheses. The flow rows come from a later
 `signoff sim signoff/tile_pll.toml flow` on its own, not from the clean-clone run. They stand at tt,
 where signoff keeps them, and the flow times its own Liberty corners. The flow's `make lvs` is not run,
