@@ -358,12 +358,12 @@ Lead gain at 2VDD/3 at ss taken from the first pair of its run
    the four gain points 30 ns apart in both orders. Charges are C2·Δv(vctrl) + C1·Δv(c1) with the bench's
    fitted 229.1 pF and 11.55 pF.
 
-   Every charge run of the pump bench now starts with one warm-up pair at its first delay, which is left
-   out of the figures, and the gain-step run uses it in place of its own first pair at the offset. The
-   pump bench alone at ss (``signoff sim signoff/tile_pll.toml pump --corner ss --samples 0``) then gave
-   gain_ratio_min 0.48 in place of 0.197, the spur and offsets unchanged, and gain_step 0.846 in place of
-   0.828, near the own row's 0.85 (twelve legs with two held off give 0.833 if every leg carries the same
-   share).
+   A warm-up pair at the first delay of every charge run, left out of the figures, gave gain_ratio_min
+   0.51, 0.48 and 0.52 at tt, ss and ff in a clean-clone CI run. The same run failed the strike bench at
+   ss, because the strike starts from the pump's static offset, which the warm-up had moved, and the
+   PMOS-drain run's output phase had not fallen below half its peak (-0.325 rad) by the end of its 1803 ns.
+   The warm-up pair now leads only the gain runs at VDD/3, VDD/2 and 2VDD/3; the offset searches and the
+   gain-step run are as before, so the strike bench starts where it did in the run before.
 
 pump_filter layout
 ------------------
