@@ -114,8 +114,8 @@ Each half of the window (own)                   at least 1.25   1.34          1.
 Drift -40 to 125 °C, fixed band (own, %)        within 10       +3.9          +6.8          -9.5          vco, schematic
 Least Kvco/f (own, /V)                          at least 0.75   0.92          0.79          0.79          vco, schematic
 Greatest Kvco/f (own, /V)                       at most 1.15    **1.65**      **1.75**      **1.52**      vco, schematic
-Window-edge pump gain over VDD/2 (own)          at least 0.667  **0.51**      **0.48**      **0.52**      pump, extracted pump
-Pump gain in bands 8 to 15 (own)                0.75 to 0.85    0.83          0.85          0.84          pump, extracted pump
+Window-edge pump gain over VDD/2 (own)          at least 0.667  **0.52**      **0.20**      **0.53**      pump, extracted pump
+Pump gain in bands 8 to 15 (own)                0.75 to 0.85    0.82          0.83          0.83          pump, extracted pump
 Dead-zone check, 5 ps either side (own)         1               1             1             1             pump, extracted pump
 Reference spur (dBc)                            at most -32     -46.4         -49.1         -47.3         pump, extracted pump
 Reference spur, 8 mismatch samples (dBc)        at most -32     worst -45.7                               pump, extracted pump
@@ -192,5 +192,7 @@ Each item below stands in ``signoff/pending`` with its figure and cause.
 - The integrated jitter is estimated at 27.3 ps against 12. Flicker noise in the bias chain that sets
   every ring stage's current dominates. Four attempts are recorded (Design failures, Jitter bench).
 - The pump's gain at the window edges is about half its gain at VDD/2 at every corner, against 2/3.
+  The bench reads 0.20 at ss from the first pulse pair of a run, which misses the spill of a pair before
+  it; runs led by a warm-up pair read 0.48 to 0.50 there.
 - The ring's Kvco/f reaches 1.75 /V in the slow bands when cold, against 1.15.
 - The stretch strikes on the control node and the ring nodes are not built.

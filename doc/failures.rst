@@ -362,8 +362,13 @@ Lead gain at 2VDD/3 at ss taken from the first pair of its run
    0.51, 0.48 and 0.52 at tt, ss and ff in a clean-clone CI run. The same run failed the strike bench at
    ss, because the strike starts from the pump's static offset, which the warm-up had moved, and the
    PMOS-drain run's output phase had not fallen below half its peak (-0.325 rad) by the end of its 1803 ns.
-   The warm-up pair now leads only the gain runs at VDD/3, VDD/2 and 2VDD/3; the offset searches and the
-   gain-step run are as before, so the strike bench starts where it did in the run before.
+   With the warm-up pair leading only the gain runs at VDD/3, VDD/2 and 2VDD/3, the pump bench alone at ss
+   gave gain_ratio_min 0.495 but gain_step 0.849988 against the own row's 0.85, since the gain step's
+   band3-high run keeps its own first pair at the offset while its divisor, the VDD/2 gain, moved by
+   1.2 %. Twelve legs with two held off give 0.833 if every leg carries the same share, so the row has
+   little room either way. The pump bench is back as it was, with the first-pair reading of 0.197 at ss
+   left standing in ``signoff/pending``; the warm-up pair is to come with a gain-step run measured the
+   same way and a strike start that does not depend on it.
 
 pump_filter layout
 ------------------

@@ -517,39 +517,3 @@ def test_charge_deck_leaves_vc_window_out_unless_asked():
     assert "vc_window" not in text
     text, _, _ = pump.charge_deck(0.9, [0.0], "charge", "method=gear", plate=PLATE, window=True)
     assert "xwindow ref_clk vctrl vc_low vc_high vdd 0 vc_window" in text
-
-
-# warm-up pair of a charge run
-
-def test_warmed_repeats_the_first_delay():
-    assert pump.warmed([-20e-12, 20e-12]) == [-20e-12, -20e-12, 20e-12]
-    assert pump.warmed([5e-12], pairs=2) == [5e-12, 5e-12, 5e-12]
-    with pytest.raises(measure.MeasurementError):
-        pump.warmed([])
-
-
-def test_charges_leave_out_the_warm_up_pair(monkeypatch, tmp_path):
-    """A run whose first pair reads low, as when the spill of a pair before it is missing: only the pairs
-    after it are returned, with their own reference edges."""
-    asked = {}
-    spacing = pump.POINT_SPACING
-
-    def deck(vctrl, offsets, name, options, gates=(), band3=0, held=(), plate=None):
-        asked["offsets"] = list(offsets)
-        references = [pump.FIRST_EDGE + index * spacing for index in range(len(offsets))]
-        return "deck", references, references[-1] + spacing - pump.WINDOW_LEAD
-
-    references = [pump.FIRST_EDGE + index * spacing for index in range(3)]
-    data = filter_run([(references[0] + 1e-9, 0.3e-15), (references[1] + 1e-9, 0.7e-15),
-                       (references[2] + 1e-9, 2.0e-15)], references[-1] + spacing)
-    monkeypatch.setattr(pump.sim, "netlist", lambda: tmp_path / "cells.spice")
-    (tmp_path / "cells.spice").write_text("")
-    monkeypatch.setattr(pump.loop, "c1_node", lambda netlist=None: PLATE)
-    monkeypatch.setattr(pump, "charge_deck", deck)
-    monkeypatch.setattr(pump.sim, "run", lambda text, folder, name: ("log", {}))
-    monkeypatch.setattr(pump.sim, "cpu_seconds", lambda log: 1.0)
-    monkeypatch.setattr(pump.waveform, "read_wrdata", lambda path: data)
-    found, _, edges = pump.charges(tmp_path, 0.9, [-20e-12, 20e-12], "gain", pump.Cost(), "", FILTER, warm_up=1)
-    assert asked["offsets"] == [-20e-12, -20e-12, 20e-12]
-    assert found / 1e-15 == pytest.approx([0.7, 2.0], abs=1e-6)
-    assert list(edges) == pytest.approx(references[1:])

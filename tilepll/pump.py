@@ -21,11 +21,6 @@ DEAD_ZONE_STEP = 5e-12
 # 20 ns. The pulses, the late halves and the drains' return to vctrl end inside 10 ns at ss, and the
 # filter holds vctrl within a millivolt, so the points do not disturb each other.
 POINT_SPACING = 15e-9
-# Each window ends while the late pulses' drains are still settling, so a little of each pair's charge
-# lands in the next window (0.6 fC at ss on the extracted block, where the late drive is 3.2 ns behind).
-# Every pair after the first gets its predecessor's share back, so the gain runs start with a pair that
-# does not count. The offset searches keep their first pair, since the strike bench starts from them.
-WARM_UP_PAIRS = 1
 FIRST_EDGE = 3e-9
 WINDOW_LEAD = 3e-9
 DETECT_AT = 1e-9
@@ -233,26 +228,17 @@ def charges_per_edge(data, references, filter_values, plate, spacing=POINT_SPACI
                                   filter_values.c2, windows(references, spacing, lead))
 
 
-def warmed(offsets, pairs=WARM_UP_PAIRS):
-    """The delays of a charge run: the warm-up pairs at the first delay, then the delays asked for."""
-    offsets = [float(offset) for offset in offsets]
-    if not offsets:
-        raise measure.MeasurementError("a charge run needs at least one feedback delay")
-    return offsets[:1] * pairs + offsets
-
-
-def charges(folder, vctrl, offsets, name, cost, options, filter_values, gates=(), band3=0, warm_up=0):
+def charges(folder, vctrl, offsets, name, cost, options, filter_values, gates=(), band3=0):
     """Net charge per reference edge at each feedback delay, with the filter started at vctrl, and the
-    run's waveforms with the reference edges, the warm-up pairs left out of both."""
+    run's waveforms with the reference edges."""
     netlist = sim.netlist().read_text()
     plate = loop.c1_node(netlist)
-    text, references, stop = charge_deck(vctrl, warmed(offsets, warm_up), name, options, gates, band3=band3,
+    text, references, stop = charge_deck(vctrl, offsets, name, options, gates, band3=band3,
                                          held=held_off_nodes(netlist) if band3 else (), plate=plate)
     log, _ = sim.run(text, folder, name)
     cost.add(sim.cpu_seconds(log), stop * 1e9)
     data = waveform.read_wrdata(Path(folder) / f"{name}.txt")
-    found = charges_per_edge(data, references, filter_values, plate)
-    return found[warm_up:], data, references[warm_up:]
+    return charges_per_edge(data, references, filter_values, plate), data, references
 
 
 def _zero(delays, charges):
@@ -374,7 +360,7 @@ def small_signal(folder, vctrl, cost, filter_values):
     steps = (-GAIN_STEP, -DEAD_ZONE_STEP, DEAD_ZONE_STEP, GAIN_STEP)
     gates = sorted({gate for half in halves() for gate in half[:2]})
     found, data, references = charges(folder, vctrl, [offset + step for step in steps], f"gain_{vctrl * 1000:.0f}mv",
-                                      cost, GAIN_OPTIONS, filter_values, gates, warm_up=WARM_UP_PAIRS)
+                                      cost, GAIN_OPTIONS, filter_values, gates)
     lagging, leading, clear = gains_about(found)
     return Gain(vctrl, offset, lagging, leading, clear, tuple(found), min(switch_gaps(data, references, decks.vdd())))
 

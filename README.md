@@ -59,8 +59,8 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Least Kvco/f over the window (own) | at least 0.75 /V | 0.92 | 0.79 | 0.79 | vco bench, band runs at five temperatures |
 | Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.65** | **1.75** | **1.52** | vco bench, band runs at five temperatures |
 | Dividers count at the ring's top (own) | 1 | 1 | 1 | 1 | vco bench, divider runs |
-| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.51** | **0.48** | **0.52** | pump bench, charge runs, extracted pump |
-| Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.83 | 0.85 | 0.84 | pump bench, charge runs, extracted pump |
+| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.52** | **0.20** | **0.53** | pump bench, charge runs, extracted pump |
+| Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.82 | 0.83 | 0.83 | pump bench, charge runs, extracted pump |
 | Pump dead-zone check, 5 ps either side (own) | 1 | 1 | 1 | 1 | pump bench, charge runs, extracted pump |
 | Reference spur, worst of three lock points | at most -32 dBc | -46.4 | -49.1 | -47.3 | pump bench, ripple runs with vc_window, extracted pump |
 | Reference spur, 8 mismatch samples | at most -32 dBc | worst -45.7 | | | pump bench, ripple runs with vc_window, extracted pump |
@@ -92,8 +92,9 @@ at the window edges, where its static offset is largest, to about half of its ga
 ring's Kvco/f is highest in the slow bands when cold. The pump's gain step in bands 8 to 15 brings the
 bandwidth at N = 10 within its row, but at ss band 0's own loop gain spans nearly 3:1 over the
 temperatures it holds, so the bandwidth at N = 20 stays below 1.2 MHz there after three recorded
-attempts (doc/failures.rst, model). With twelve legs, two of them held off in bands 8 to 15, the gain
-step is 0.833 if every leg carries the same share, so it sits near the top of its own row (0.846 at ss).
+attempts (doc/failures.rst, model). The pump's 0.20 at ss is its bench's reading of the first pulse
+pair of a run, which misses the spill of a pair before it; runs led by a warm-up pair read 0.48 to 0.50
+there (Design failures, pump_filter).
 Power is stated at tt only; the other corners are in parentheses. The flow rows come from a later
 `signoff sim signoff/tile_pll.toml flow` on its own, not from the clean-clone run. They stand at tt,
 where signoff keeps them, and the flow times its own Liberty corners. The flow's `make lvs` is not run,
