@@ -818,15 +818,15 @@ strike     15.4    19.4    12.3                                                 
 jitter     2.6                                                                     2.6
 logic      0.2                                                                     0.2
 sequence   0.2                                                                     0.2
-flow       10.1                                                                    10.1
+flow       13.2                                                                    13.2
 vcp        1.7     1.6     1.7     signoff/pump_filter.toml                        5.0
 =========  ======  ======  ======  ==============================================  ==========
 
-The sequence and flow benches came after that run, and their rows are from one ``signoff sim`` of each
-bench alone on this machine. The other benches came to 174.3 CPU minutes (169.3 in tile_pll and 5.0 in
-pump_filter), and the three faults' reruns of tile_pll (the model bench at three corners and the logic
-bench) to 13.3 more, so about 188 in all against the aim of about 200. The flow and sequence benches add
-10.3 more, to about 198. The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and
+The sequence and flow benches came after that run, and their rows are from a second clean-clone run
+that added them (the flow's figure counts Yosys, OpenROAD and OpenSTA). The other benches came to 174.3
+CPU minutes (169.3 in tile_pll and 5.0 in pump_filter), and the three faults' reruns of tile_pll (the
+model bench at three corners and the logic bench) to 13.3 more, so about 188 in all against the aim of
+about 200. The flow and sequence benches add 13.4 more, to about 201. The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and
 are not counted. tile_pll's spec group took 1676 s and its faults 562 s of wall time, and the whole of
 pump_filter's run about 3.5 minutes. The loop and strike benches spend most of theirs in transistor runs
 of the whole loop.
