@@ -1,6 +1,10 @@
 # Tile clock generator: netlists, tests, benches and sign-off
 
 PYTHON ?= python3
+
+# The machine's OpenROAD flow scripts, where the environment does not name them
+export FLOW_HOME ?= /opt/orfs/flow
+
 CELLS := pfd pump_filter ring_vco div2_tspc counter_div bias_beta clock_buffer vc_window
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
