@@ -12,9 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tilepll import closed_loop  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
-SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+SOURCES = closed_loop.SOURCES
 CASES = ROOT / "tb" / "pll_ctrl_cases.py"
 VALUE = r"(?m)^{} = (\d+)$"
 
@@ -56,24 +57,15 @@ def case_names():
 
 def cocotb_bench(folder):
     """Failed checks of the cocotb cases; a case that did not finish counts as one more."""
-    from cocotb_tools.runner import get_runner
-
     checks = folder / "checks.jsonl"
     results = folder / "results.xml"
     for stale in (checks, results):
         stale.unlink(missing_ok=True)
 
-    # The runner hands its own sys.path to the simulator as PYTHONPATH.
-    sys.path[:0] = [str(ROOT / "tb")]
-    runner = get_runner("icarus")
     try:
-        runner.build(sources=SOURCES, hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
-                     timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
-        runner.test(test_module="pll_ctrl_cases", hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
-                    test_dir=folder, results_xml=str(results), seed=1, log_file=folder / "cases.log",
-                    extra_env={"PLL_CTRL_CHECKS": str(checks)})
-    except Exception as error:
-        fail(f"the cocotb run failed: {error!r}")
+        closed_loop.run_cocotb(folder, "pll_ctrl_cases", "cases.log", {"PLL_CTRL_CHECKS": str(checks)})
+    except closed_loop.ClosedLoopError as error:
+        fail(str(error))
 
     if not results.exists() or not checks.exists():
         fail("the cocotb run left no results")

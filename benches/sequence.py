@@ -9,10 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tilepll import closed_loop  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 from tilepll.sequence import SequenceError, load_changes, tally, worst_change  # noqa: E402
 
-SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 TESTS = ROOT / "tb" / "pll_ctrl_sequence.py"
 RUN = "cocotb sequence around the loop model at its tt parameters"
 
@@ -32,25 +32,17 @@ def test_names():
 
 
 def simulate(folder):
-    from cocotb_tools.runner import get_runner
-
     checks = folder / "checks.jsonl"
     changes = folder / "changes.json"
     results = folder / "results.xml"
     for stale in (checks, changes, results):
         stale.unlink(missing_ok=True)
 
-    # The runner hands its own sys.path to the simulator as PYTHONPATH.
-    sys.path[:0] = [str(ROOT / "tb")]
-    runner = get_runner("icarus")
     try:
-        runner.build(sources=SOURCES, hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
-                     timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
-        runner.test(test_module="pll_ctrl_sequence", hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build",
-                    test_dir=folder, results_xml=str(results), seed=1, log_file=folder / "sequence.log",
-                    extra_env={"PLL_SEQUENCE_CHECKS": str(checks), "PLL_SEQUENCE_CHANGES": str(changes)})
-    except Exception as error:
-        fail(f"the cocotb run failed: {error!r}")
+        closed_loop.run_cocotb(folder, "pll_ctrl_sequence", "sequence.log",
+                               {"PLL_SEQUENCE_CHECKS": str(checks), "PLL_SEQUENCE_CHANGES": str(changes)})
+    except closed_loop.ClosedLoopError as error:
+        fail(str(error))
     return results, checks, changes
 
 

@@ -192,31 +192,36 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(parameters_path, folder):
-    """Build pll_ctrl once for Icarus and run the settling and ramp tests around the model in one simulation.
-    Returns the CPU seconds of the build and the simulation."""
+def run_cocotb(folder, module, log_name, extra_env):
+    """Build pll_ctrl for Icarus and run one cocotb test module of tb/ on it, with seed 1, leaving
+    results.xml and log_name in the folder."""
     from cocotb_tools.runner import get_runner
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in [folder / "results.xml", *folder.glob("settling*.json"), *folder.glob("ramp*")]:
-        stale.unlink(missing_ok=True)
 
     # the runner hands its own sys.path to the simulator as PYTHONPATH
     for path in (str(ROOT), str(ROOT / "tb")):
         if path not in sys.path:
             sys.path.insert(0, path)
-    cpu = children_cpu()
     runner = get_runner("icarus")
     try:
         runner.build(sources=SOURCES, hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build", timescale=("1ns", "1ps"),
                      always=True, log_file=folder / "build.log")
-        runner.test(test_module=RUNS, hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build", test_dir=folder,
-                    results_xml=str(folder / "results.xml"), seed=1, log_file=folder / "runs.log",
-                    extra_env={"PLL_LOOP_PARAMETERS": str(Path(parameters_path).resolve()),
-                               "PLL_LOOP_RESULTS": str(folder.resolve())})
+        runner.test(test_module=module, hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build", test_dir=folder,
+                    results_xml=str(folder / "results.xml"), seed=1, log_file=folder / log_name, extra_env=extra_env)
     except Exception as error:
         raise ClosedLoopError(f"the cocotb run failed: {error!r}") from None
+
+
+def simulate(parameters_path, folder):
+    """Build pll_ctrl once for Icarus and run the settling and ramp tests around the model in one simulation.
+    Returns the CPU seconds of the build and the simulation."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in [folder / "results.xml", *folder.glob("settling*.json"), *folder.glob("ramp*")]:
+        stale.unlink(missing_ok=True)
+
+    cpu = children_cpu()
+    run_cocotb(folder, RUNS, "runs.log", {"PLL_LOOP_PARAMETERS": str(Path(parameters_path).resolve()),
+                                          "PLL_LOOP_RESULTS": str(folder.resolve())})
 
     results = folder / "results.xml"
     if not results.exists():
