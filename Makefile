@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := HOME=$(CURDIR)/build/gds magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout setup test check signoff flow lock-tt bands-tt jitter-tt layout-plot clean
+.PHONY: all netlists layout setup test check signoff flow lock-tt bands-tt jitter-tt strike-sweep layout-plot clean
 
 all: netlists build/cells.spice layout
 
@@ -62,6 +62,17 @@ signoff: all
 # pll_ctrl through the stock OpenROAD flow and its timing, as the flow bench runs it (a few CPU minutes)
 flow:
 	SIGNOFF_DIR=$(CURDIR)/build $(PYTHON) benches/flow.py
+
+# 500 fC strikes on every struck node (the drains of pump legs 3 and 9, vctrl, the ring's three stage
+# nodes), both polarities, at every corner, with their table in doc/strike_sweep.rst (about 2 CPU hours
+# a corner; each corner's runs go in parallel, one ngspice thread each). A corner whose bench fails
+# still leaves its log, which the table reads.
+strike-sweep: all
+	@for corner in tt ss ff; do \
+	  STRIKE_SWEEP=1 signoff sim signoff/tile_pll.toml strike --corner $$corner --samples 0 -j 1 \
+	    --out build/strike_sweep/$$corner || echo "strike sweep: the bench at $$corner failed"; \
+	done
+	$(PYTHON) -m tilepll.strike_sweep build/strike_sweep --out doc/strike_sweep.rst
 
 # The whole transistor lock at tt, with its plot (about an hour or more of CPU)
 lock-tt: all

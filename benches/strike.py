@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Strike bench: 500 fC on a pump leg's drain in the transistor loop locked at 1 GHz, both polarities."""
+"""Strike bench: 500 fC in the transistor loop locked at 1 GHz, both polarities, on a pump leg's drain at
+every corner, and on the control node and the ring's stage nodes at tt (the stretch rows). With
+STRIKE_SWEEP=1, as make strike-sweep runs it, every corner strikes all of those and a leg of the pump's
+other timing group too."""
 
 import os
 import sys
@@ -7,13 +10,71 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import decks, loop, pump, strike  # noqa: E402
+from tilepll import decks, loop, pump, sim, strike  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
-# An NMOS-drain hit pulls pd_k down, worst with vctrl high; a PMOS-drain hit pushes it up, worst with vctrl low
-CASES = (("nmos", "upper"), ("pmos", "lower"))
 TUNED = "the band searches' oscillator runs (transistors, schematic)"
 STARTED = "the oscillator runs, the loop with the detector held and the pump's offset runs (transistors, schematic)"
+GROUPS = {"control": "control_error_pulses", "ring": "ring_error_pulses"}
+
+
+def described(case):
+    kind = "NMOS" if case.kind == "nmos" else "PMOS"
+    if case.group == "pump":
+        leg = "" if case.name == case.kind else f" on leg {strike.SWEEP_LEG}"
+        return f"the {case.kind}-drain strike run{leg} (transistors alone, schematic)"
+    where = "vctrl" if case.group == "control" else f"ring node {case.node.rsplit('.', 1)[-1]}"
+    return f"the {kind}-drain strike on {where} (transistors alone, schematic)"
+
+
+def sweep_wanted():
+    return os.environ.get("STRIKE_SWEEP") == "1"
+
+
+def stretch_wanted():
+    return sim.corner_from_environment().name == "tt" or sweep_wanted()
+
+
+def judged(case, struck, filter_values, plate):
+    """Prints the case's figures; returns (error pulses or None, peak or None, reasons it fails)."""
+    where = described(case)
+    name = case.name
+    if struck.problem:
+        return None, None, [f"the check inside the run could not judge it ({struck.problem})"]
+    if struck.strike is None:
+        last = "no fit window" if struck.last_wander is None else \
+            f"last wander {struck.last_wander:.3f} rad, drift {struck.last_drift:+.4f} rad a period"
+        return None, None, [f"the output was not quiet within {strike.SETTLE_LIMIT} reference periods ({last}), "
+                            "so no strike was placed"]
+    data = struck.run.data
+    found = strike.response(loop.rising(data, "clk_out"), struck.fit_start, struck.fit_stop, struck.strike,
+                            data["time"][-1])
+    charge = strike.strike_charge(data, struck.strike)
+    figure(f"{name}_settled_periods", round((struck.strike - struck.plan.aligned) / loop.PERIOD - 0.5), where)
+    window = where + ", fit window before the strike"
+    figure(f"{name}_fit_ripple_rad", found.quiet.ripple, window)
+    figure(f"{name}_fit_wander_rad", found.quiet.wander, window)
+    figure(f"{name}_fit_drift_rad", found.quiet.drift, window + ", per reference period")
+    figure(f"{name}_drift_at_peak_rad", found.drift_at_peak, where)
+    figure(f"{name}_strike_charge_fc", 1e15 * charge, where)
+    if case.timed:
+        level, since = strike.node_at_strike(data, case.node, struck.strike)
+        figure(f"{name}_node_at_strike_v", level, where + ", the struck node just before the hit")
+        figure(f"{name}_since_crossing_ps", 1e12 * since, where + ", from the node's last crossing of VDD/2")
+    figure(f"{name}_error_pulses", found.error_pulses, where)
+    label = "leg" if case.group == "pump" else "filter"
+    figure(f"{name}_{label}_charge_fc", 1e15 * strike.filter_charge(data, struck.strike, filter_values, plate),
+           where + ", into the filter, less the same window a period before")
+    figure(f"{name}_run_after_strike_ns", 1e9 * (data["time"][-1] - struck.strike), where)
+    reasons = found.reasons
+    if abs(charge / strike.CHARGE - 1) > strike.CHARGE_TOLERANCE:
+        reasons.append(f"the strike delivered {charge * 1e15:.1f} fC instead of {strike.CHARGE * 1e15:.0f} fC")
+    if reasons:
+        return found.error_pulses, None, reasons
+    figure(f"{name}_peak_phase_rad", abs(found.peak), where)
+    figure(f"{name}_peak_after_strike_ns", 1e9 * (found.peak_time - struck.strike), where)
+    figure(f"{name}_half_peak_after_strike_ns", 1e9 * (found.recovered - struck.strike), where)
+    return found.error_pulses, abs(found.peak), []
 
 
 def main():
@@ -34,8 +95,9 @@ def main():
     figure("c2_pf", filter_values.c2 * 1e12, blocks)
     plate = f"xpll.{loop.c1_node()}"
 
-    pulses, peaks, failed = [], [], []
-    for kind, edge in CASES:
+    starts = {}
+    for kind in strike.KINDS:
+        edge = strike.edge_of(kind)
         band = bands[edge]
         figure(f"{kind}_band", band, TUNED)
         start = strike.settled_start(folder, kind, band, known[band, low], known[band, high], low, high,
@@ -43,57 +105,53 @@ def main():
         figure(f"{kind}_lock_vctrl", start.vctrl, STARTED)
         figure(f"{kind}_probe_error_ppm", 1e6 * (start.probe_hz / loop.TARGET_HZ - 1), STARTED)
         figure(f"{kind}_static_offset_ps", start.offset * 1e12, STARTED)
+        for node, timing in start.ring_timing.items():
+            level = "high" if kind == "nmos" else "low"
+            figure(f"{kind}_{node}_{level}_middle_ps", 1e12 * timing[kind],
+                   STARTED + f", the middle of ring node {node}'s {level} half-cycle after an aligned feedback edge")
+        seconds += start.seconds
+        simulated += start.simulated_ns
+        starts[edge] = start
 
-        struck = strike.struck_run(folder, f"strike_{kind}", kind, start)
-        seconds += start.seconds + struck.run.analysis_seconds
-        simulated += start.simulated_ns + struck.run.simulated_ns
-        where = f"the {kind}-drain strike run (transistors alone, schematic)"
-        if struck.problem:
-            failed.append(f"{kind}-drain strike: the check inside the run could not judge it ({struck.problem})")
-            continue
-        if struck.strike is None:
-            last = "no fit window" if struck.last_wander is None else \
-                f"last wander {struck.last_wander:.3f} rad, drift {struck.last_drift:+.4f} rad a period"
-            failed.append(f"{kind}-drain strike: the output was not quiet within {strike.SETTLE_LIMIT} reference "
-                          f"periods ({last}), so no strike was placed")
-            continue
+    cases = strike.pump_cases()
+    if sweep_wanted():
+        cases += strike.pump_cases(leg=strike.SWEEP_LEG)
+    if stretch_wanted():
+        cases += strike.control_cases() + strike.ring_cases()
+    runs = strike.strike_all(folder, cases, starts)
 
-        data = struck.run.data
-        found = strike.response(loop.rising(data, "clk_out"), struck.fit_start, struck.fit_stop, struck.strike,
-                                data["time"][-1])
-        charge = strike.strike_charge(data, struck.strike)
-        figure(f"{kind}_settled_periods", round((struck.strike - struck.plan.aligned) / loop.PERIOD - 0.5), where)
-        window = where + ", fit window before the strike"
-        figure(f"{kind}_fit_ripple_rad", found.quiet.ripple, window)
-        figure(f"{kind}_fit_wander_rad", found.quiet.wander, window)
-        figure(f"{kind}_fit_drift_rad", found.quiet.drift, window + ", per reference period")
-        figure(f"{kind}_drift_at_peak_rad", found.drift_at_peak, where)
-        figure(f"{kind}_strike_charge_fc", 1e15 * charge, where)
-        figure(f"{kind}_error_pulses", found.error_pulses, where)
-        figure(f"{kind}_leg_charge_fc", 1e15 * strike.filter_charge(data, struck.strike, filter_values, plate),
-               where + ", into the filter, less the same window a period before")
-        figure(f"{kind}_run_after_strike_ns", 1e9 * (data["time"][-1] - struck.strike), where)
-        pulses.append(found.error_pulses)
-        reasons = found.reasons
-        if abs(charge / strike.CHARGE - 1) > strike.CHARGE_TOLERANCE:
-            reasons.append(f"the strike delivered {charge * 1e15:.1f} fC instead of {strike.CHARGE * 1e15:.0f} fC")
-        if reasons:
-            failed += [f"{kind}-drain strike: {reason}" for reason in reasons]
+    pulses, peaks, failed = {}, {}, []
+    for case in cases:
+        struck = runs[case]
+        if isinstance(struck, Exception):
+            failed.append((case, f"the run failed: {struck}"))
             continue
-        figure(f"{kind}_peak_phase_rad", abs(found.peak), where)
-        figure(f"{kind}_peak_after_strike_ns", 1e9 * (found.peak_time - struck.strike), where)
-        figure(f"{kind}_half_peak_after_strike_ns", 1e9 * (found.recovered - struck.strike), where)
-        peaks.append(abs(found.peak))
+        seconds += struck.run.analysis_seconds
+        simulated += struck.run.simulated_ns
+        count, peak, reasons = judged(case, struck, filter_values, plate)
+        failed += [(case, reason) for reason in reasons]
+        if count is not None:
+            pulses.setdefault(case.group, []).append(count)
+        if peak is not None:
+            peaks.setdefault(case.group, []).append(peak)
 
     figure("cpu_s", seconds)
     figure("cpu_s_per_ns", seconds / simulated)
-    for reason in failed:
-        note(reason)
-    if failed:
-        sys.exit("strike bench: a run gives no peak, so no worst figure is printed")
-    worst = "the worse of the two strike runs"
-    figure("pump_error_pulses", max(pulses), worst)
-    figure("pump_peak_phase_rad", max(peaks), worst)
+    for case, reason in failed:
+        note(f"{described(case).split(' (')[0]}: {reason}")
+    judged_groups = {case.group for case in cases}
+    broken = {case.group for case, _ in failed}
+    for group in sorted(judged_groups - {"pump"} - broken):
+        what = "vctrl" if group == "control" else "every ring node"
+        figure(GROUPS[group], max(pulses[group]), f"the worst of the strikes on {what}, both polarities")
+        figure(f"{group}_peak_phase_rad", max(peaks[group]), f"the worst of the strikes on {what}, both polarities")
+    for group in sorted(broken - {"pump"}):
+        note(f"{GROUPS[group]} is not printed, since a run of its group gives no figure (above)")
+    if "pump" in broken:
+        sys.exit("strike bench: a pump strike run gives no peak, so no worst figure is printed")
+    worst = "the worst of the pump strike runs"
+    figure("pump_error_pulses", max(pulses["pump"]), worst)
+    figure("pump_peak_phase_rad", max(peaks["pump"]), worst)
 
 
 if __name__ == "__main__":

@@ -39,8 +39,22 @@ def test_strike_pulse_carries_500_fc():
 
 
 def test_strike_source_polarity():
-    assert strike.source("nmos", FLAT).split()[1:3] == ["xpll.xpump.xvcp_xleg3_pd", "0"]
-    assert strike.source("pmos", FLAT).split()[1:3] == ["vdd", "xpll.xpump.xvcp_xleg3_pd"]
+    nmos, pmos = strike.pump_cases(FLAT)
+    assert strike.source(nmos.node, nmos.kind).split()[1:3] == ["xpll.xpump.xvcp_xleg3_pd", "0"]
+    assert strike.source(pmos.node, pmos.kind).split()[1:3] == ["vdd", "xpll.xpump.xvcp_xleg3_pd"]
+    assert strike.source("vctrl", "nmos").split()[1:3] == ["vctrl", "0"]
+    with pytest.raises(measure.MeasurementError):
+        strike.source("vctrl", "both")
+
+
+def test_cases_name_their_nodes_polarities_and_edges():
+    control, ring = strike.control_cases(), strike.ring_cases()
+    assert [(case.name, case.node, case.edge) for case in control] == [
+        ("vctrl_nmos", "vctrl", "upper"), ("vctrl_pmos", "vctrl", "lower")]
+    assert [case.node for case in ring] == [f"xpll.xring.s{k}" for k in (1, 1, 2, 2, 3, 3)]
+    assert [case.kind for case in ring] == ["nmos", "pmos"] * 3
+    assert all(case.timed for case in ring) and not any(case.timed for case in control)
+    assert {case.group for case in strike.pump_cases(FLAT)} == {"pump"}
 
 
 def struck_filter(strike_charge, background, periods=6, start=0.9):
@@ -144,6 +158,64 @@ def test_plan_places_the_reference_the_checks_and_the_strike():
     assert plan.check(12) < plan.strike_after(12) < plan.check(13)
     assert plan.first == strike.SETTLE_PERIODS + strike.FIT_PERIODS
     assert plan.stop > plan.check(strike.SETTLE_LIMIT) + strike.LONGEST * loop.PERIOD
+
+
+def test_plan_shift_moves_only_the_strike():
+    shifted = strike.plan(START, 0.3 * NS)
+    assert shifted.strike_after(12) - PLAN.strike_after(12) == pytest.approx(0.3 * NS, abs=1e-15)
+    assert shifted.check(12) == PLAN.check(12)
+    for shift in (-1e-12, OUT):
+        with pytest.raises(measure.MeasurementError):
+            strike.plan(START, shift)
+
+
+def test_case_plan_times_ring_hits_only():
+    start = dataclasses.replace(START, ring_timing={"s2": {"nmos": 0.25 * NS, "pmos": 0.75 * NS}})
+    nmos, pmos = [case for case in strike.ring_cases() if case.node.endswith("s2")]
+    assert strike.case_plan(nmos, start).shift == pytest.approx(0.25 * NS)
+    assert strike.case_plan(pmos, start).shift == pytest.approx(0.75 * NS)
+    assert strike.case_plan(strike.control_cases()[0], start).shift == 0
+    with pytest.raises(measure.MeasurementError):
+        strike.case_plan(strike.ring_cases()[0], start)
+
+
+def square_node(time, first_rise, high, period):
+    """A node that rises at first_rise + k * period and stays high for `high` of each period."""
+    phase = numpy.mod(time - first_rise, period)
+    return numpy.where(phase < high, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("high", [0.3 * NS, 0.7 * NS])
+def test_level_middle_of_high_and_low_half_cycles(monkeypatch, high):
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
+    time = numpy.arange(0, 40 * NS, 1e-12)
+    data = {"time": time, "v(node)": square_node(time, 0.2 * NS, high, OUT)}
+    aligned = 22.45 * NS
+    # the rises lie 0.75 ns after aligned (mod 1 ns): high middle half a high later, low middle after the fall
+    assert strike.level_middle(data, "node", aligned, "high") == pytest.approx((0.75 * NS + high / 2) % OUT, abs=2e-12)
+    low = OUT - high
+    expected = (0.75 * NS + high + low / 2 - OUT) % OUT
+    assert strike.level_middle(data, "node", aligned, "low") == pytest.approx(expected, abs=2e-12)
+    with pytest.raises(measure.MeasurementError):
+        strike.level_middle(data, "node", aligned, "middle")
+    with pytest.raises(measure.MeasurementError):
+        strike.level_middle(data, "node", 39.9 * NS, "high")
+    with pytest.raises(measure.MeasurementError):
+        strike.level_middle(data, "other", aligned, "high")
+
+
+def test_node_at_strike_gives_level_and_time_since_crossing(monkeypatch):
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
+    time = numpy.arange(0, 10 * NS, 1e-12)
+    data = {"time": time, "v(node)": square_node(time, 0.2 * NS, 0.5 * NS, OUT)}
+    level, since = strike.node_at_strike(data, "node", 5.45 * NS)
+    assert level == pytest.approx(1.8) and since == pytest.approx(0.25 * NS, abs=2e-12)
+    level, since = strike.node_at_strike(data, "node", 5.9 * NS)
+    assert level == pytest.approx(0.0) and since == pytest.approx(0.2 * NS, abs=2e-12)
+    with pytest.raises(measure.MeasurementError):
+        strike.node_at_strike(data, "node", 0.1 * NS)
+    with pytest.raises(measure.MeasurementError):
+        strike.node_at_strike(data, "node", 11 * NS)
 
 
 def test_fit_window_holds_whole_reference_periods():
@@ -313,6 +385,20 @@ def test_judge_progress_stops_after_half_the_peak_or_at_the_longest_run():
     slow = settling_edges(0.0) + 0.6 / (2 * numpy.pi) * OUT * numpy.clip(after / (900 * NS), 0, 1)
     assert strike.judge_progress(slow, struck_at + 600 * NS, PLAN, state) == 0
     assert strike.judge_progress(slow, struck_at + (strike.LONGEST - 1) * loop.PERIOD, PLAN, state) == 1
+
+
+def test_judge_progress_goes_on_past_a_missing_pulse_to_count_the_return():
+    struck_at = PLAN.strike_after(PLAN.first)
+    fit_start, fit_stop = strike.fit_window(settling_edges(0.0), PLAN.check(PLAN.first))
+    state = {"strike": struck_at, "fit_start": fit_start, "fit_stop": fit_stop}
+    after = numpy.clip(settling_edges(0.0) - struck_at, 0, None)
+    # a 4 rad step that decays over 200 ns: one window empties at once, and one fills twice on the way back
+    edges = settling_edges(0.0) + 4 / (2 * numpy.pi) * OUT * numpy.where(after > 0, numpy.exp(-after / (200 * NS)), 0)
+    early = strike.response(edges, fit_start, fit_stop, struck_at, struck_at + 40 * NS)
+    assert early.error_pulses == 1
+    assert strike.judge_progress(edges, struck_at + 40 * NS, PLAN, state) == 0
+    assert strike.judge_progress(edges, struck_at + 200 * NS, PLAN, state) == 1
+    assert strike.response(edges, fit_start, fit_stop, struck_at, struck_at + 200 * NS).error_pulses == 2
 
 
 def part_file(path, edges, stop):

@@ -151,10 +151,10 @@ def test_loop_run_writes_its_deck_through_the_loop_bench(monkeypatch):
 
     monkeypatch.setattr(loop.sim, "run", capture)
     with pytest.raises(Written):
-        strike.loop_run("unused", "struck", 4, 1.1, 400e-9, detect_at=30e-9, ref_first=22e-9, lines=strike.source("nmos"),
+        strike.loop_run("unused", "struck", 4, 1.1, 400e-9, detect_at=30e-9, ref_first=22e-9, lines=strike.source("xpll.node", "nmos"),
                         saves=["i(vleg)"], control=lambda file, vectors: ["run", f"wrdata {file} {vectors}", "echo own"])
     text = written[0]
-    assert strike.source("nmos") in text.split("\n")
+    assert strike.source("xpll.node", "nmos") in text.split("\n")
     assert ".save v(ref_clk) v(fb_clk) v(clk_out) v(vctrl) v(up) v(dn) i(vsupply) i(vleg)" in text
     assert "echo own" in text and "wrdata struck.txt" in text
     assert text.count(".tran 2p 4e-07 0 20p") == 1
@@ -226,10 +226,24 @@ def test_ring_frequencies_refuse_a_band_too_slow_even_when_run_longer(monkeypatc
 
 # start: lock point, probe and offset together
 
+def ring_nodes(time, delays):
+    """The three stage nodes as square waves of 1 ns, high for 0.5 ns from delays[k] + k ns."""
+    return {f"v(xpll.xring.s{index + 1})": numpy.where(numpy.mod(time - delay, NS) < 0.5 * NS, 1.8, 0.0)
+            for index, delay in enumerate(delays)}
+
+
 def test_settled_start_corrects_vctrl_and_the_aligned_edge(monkeypatch):
+    monkeypatch.setattr(decks, "vdd", lambda: 1.8)
     monkeypatch.setattr(strike, "secant", lambda folder, band, guess, cost: (1.1, 1.5e9))
-    monkeypatch.setattr(strike, "probe", lambda folder, name, band, vctrl: (loop.Run({}, 30.0, 40.0), 29.3 * NS,
-                                                                            1.003e9, 92e-12))
+    time = numpy.arange(0, 40 * NS, 1e-12)
+    probed = dict(time=time, **ring_nodes(time, (0.1 * NS, 0.433 * NS, 0.767 * NS)))
+    saved = []
+
+    def probe(folder, name, band, vctrl, saves=()):
+        saved.extend(saves)
+        return loop.Run(probed, 30.0, 40.0), 29.3 * NS, 1.003e9, 92e-12
+
+    monkeypatch.setattr(strike, "probe", probe)
     offsets = []
 
     def static_offset(folder, band, vctrl, filter_values):
@@ -244,3 +258,9 @@ def test_settled_start_corrects_vctrl_and_the_aligned_edge(monkeypatch):
     assert start.aligned == pytest.approx(29.3 * NS * 1.003, abs=1e-15)
     assert start.offset == pytest.approx(733e-12, abs=1e-15)
     assert (start.seconds, start.simulated_ns) == (pytest.approx(90.0), pytest.approx(190.0))
+    # each node's middle of high and low after the aligned edge at 29.3 ns, from the probe's own run
+    assert saved == ["v(xpll.xring.s1)", "v(xpll.xring.s2)", "v(xpll.xring.s3)"]
+    assert start.ring_timing["s1"]["nmos"] == pytest.approx(0.05 * NS, abs=2e-12)
+    assert start.ring_timing["s1"]["pmos"] == pytest.approx(0.55 * NS, abs=2e-12)
+    assert start.ring_timing["s3"]["nmos"] == pytest.approx(0.717 * NS, abs=2e-12)
+    assert start.ring_timing["s3"]["pmos"] == pytest.approx(0.217 * NS, abs=2e-12)

@@ -1,8 +1,11 @@
-"""Single-event strikes on a pump leg's drain in the locked transistor loop."""
+"""Single-event strikes in the locked transistor loop: a pump leg's drain, the control node and the ring's
+stage nodes."""
 
 import json
+import multiprocessing
 import sys
-from dataclasses import asdict, dataclass
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy
@@ -53,9 +56,63 @@ RING_CYCLES = 16
 STRETCH = 4
 
 
-def pd_node(text=None):
-    """The struck leg's drain under pump_filter's instance xpump, as the cells' netlist names it."""
-    return f"xpump.{nets.pump_net(f'xvcp.xleg{LEG}.pd', text)}"
+# An NMOS-drain hit draws charge out of its node toward vss, a PMOS-drain hit drives it in from the
+# n-well at vdd
+KINDS = ("nmos", "pmos")
+# The ring's three stage nodes, which carry its oscillation, under tile_pll's instance xring
+RING_NODES = ("s1", "s2", "s3")
+
+
+# The sweep adds a leg of the other timing group (legs 6 to 11 take DN at once and UP late)
+SWEEP_LEG = 9
+
+
+def pd_node(text=None, leg=LEG):
+    """A leg's drain under pump_filter's instance xpump, as the cells' netlist names it."""
+    return f"xpump.{nets.pump_net(f'xvcp.xleg{leg}.pd', text)}"
+
+
+def edge_of(kind):
+    """NMOS-drain hits run at the lock point near the upper window edge, PMOS-drain hits near the lower
+    one: each edge is the worst for that polarity of a pump drain hit."""
+    if kind not in KINDS:
+        raise measure.MeasurementError(f"a strike is nmos or pmos, got {kind!r}")
+    return "upper" if kind == "nmos" else "lower"
+
+
+@dataclass(frozen=True)
+class Case:
+    """One strike: its figures' prefix, its row's group (pump, control or ring), its polarity and the
+    struck node as the loop's deck names it."""
+    name: str
+    group: str
+    kind: str
+    node: str
+
+    @property
+    def edge(self):
+        return edge_of(self.kind)
+
+    @property
+    def timed(self):
+        """A ring node's hit lands in the middle of the node's opposite level, so that it flips the node."""
+        return self.group == "ring"
+
+
+def pump_cases(text=None, leg=LEG):
+    """The struck leg's drain, both polarities; leg LEG's cases are named by their polarity alone."""
+    prefix = "" if leg == LEG else f"leg{leg}_"
+    return [Case(f"{prefix}{kind}", "pump", kind, f"xpll.{pd_node(text, leg)}") for kind in KINDS]
+
+
+def control_cases():
+    """vctrl carries the drains of the preset switch's two devices, so both polarities reach it."""
+    return [Case(f"vctrl_{kind}", "control", kind, "vctrl") for kind in KINDS]
+
+
+def ring_cases():
+    """Each stage node carries its inverter's NMOS and PMOS drains, so both polarities reach it."""
+    return [Case(f"{node}_{kind}", "ring", kind, f"xpll.xring.{node}") for node in RING_NODES for kind in KINDS]
 
 
 def pulse_points(start):
@@ -271,6 +328,9 @@ class Start:
     offset: float
     seconds: float
     simulated_ns: float
+    # {node: time from an aligned feedback edge to the middle of the node's level that an NMOS-drain
+    # (high) or a PMOS-drain (low) hit flips, modulo the output period}
+    ring_timing: dict = field(default_factory=dict)
 
 
 def first_estimate(f_low, f_high, low, high, target=loop.TARGET_HZ):
@@ -291,10 +351,10 @@ def secant(folder, band, guess, cost, step=0.02, target=loop.TARGET_HZ):
     return below + (target - f_below) / slope, slope
 
 
-def probe(folder, name, band, vctrl):
+def probe(folder, name, band, vctrl, saves=()):
     """The loop with the detector held and the reference running: the first feedback edge after
     PROBE_FEEDBACK, the output frequency after PROBE_OUTPUT, and the reference driver's delay."""
-    run = loop_run(folder, f"{name}_probe", band, vctrl, PROBE_STOP, ref_first=PROBE_REFERENCE)
+    run = loop_run(folder, f"{name}_probe", band, vctrl, PROBE_STOP, ref_first=PROBE_REFERENCE, saves=saves)
     feedback = loop.rising(run.data, "fb_clk")
     output = loop.rising(run.data, "clk_out")
     reference = loop.rising(run.data, "ref_clk")
@@ -316,12 +376,34 @@ def settled_start(folder, name, band, f_low, f_high, low, high, filter_values):
     """
     cost = pump.Cost()
     vctrl, kvco = secant(folder, band, first_estimate(f_low, f_high, low, high), cost)
-    run, aligned, hertz, delay = probe(folder, name, band, vctrl)
+    ring = [f"xpll.xring.{node}" for node in RING_NODES]
+    run, aligned, hertz, delay = probe(folder, name, band, vctrl, saves=[f"v({node})" for node in ring])
     cost.add(run.analysis_seconds, run.simulated_ns)
+    timing = {node: {kind: level_middle(run.data, path, aligned, "high" if kind == "nmos" else "low")
+                     for kind in KINDS} for node, path in zip(RING_NODES, ring)}
     vctrl, aligned = corrected(vctrl, kvco, hertz, aligned)
     offset, _, (offset_seconds, offset_ns) = pump.static_offset(folder, band, vctrl, filter_values)
     cost.add(offset_seconds, offset_ns)
-    return Start(band, vctrl, kvco, hertz, aligned, delay, offset, cost.analysis_seconds, cost.simulated_ns)
+    return Start(band, vctrl, kvco, hertz, aligned, delay, offset, cost.analysis_seconds, cost.simulated_ns, timing)
+
+
+def level_middle(data, node, aligned, level, period=OUTPUT_PERIOD):
+    """Time from the aligned edge to the middle of the node's next whole high (or low) half-cycle,
+    modulo the output period. The half-cycle is taken between the node's crossings of VDD/2 within a
+    few periods of the aligned edge, so the probe's frequency error, a few thousand ppm at most,
+    moves it by a few ps."""
+    if level not in ("high", "low"):
+        raise measure.MeasurementError(f"level must be high or low, got {level!r}")
+    middle = decks.vdd() / 2
+    rises = loop.rising(data, node, middle)
+    falls = measure.crossings(data["time"], loop.voltage(data, node), middle, "fall")
+    starts, ends = (rises, falls) if level == "high" else (falls, rises)
+    for begin in starts[starts >= aligned]:
+        later = ends[ends > begin]
+        if len(later):
+            return float(((begin + later[0]) / 2 - aligned) % period)
+    raise measure.MeasurementError(f"{node} has no whole {level} half-cycle after the aligned edge "
+                                   f"at {aligned * 1e9:.2f} ns")
 
 
 def corrected(vctrl, kvco, hertz, aligned):
@@ -347,14 +429,16 @@ class Plan:
     aligned: float
     release: float
     reference: float
+    # the strike's time after mid reference period, which times a ring node's hit
+    shift: float = 0.0
 
     def check(self, index):
         """The run pauses a quarter period after each aligned feedback edge while it settles."""
         return self.aligned + (index + 0.25) * loop.PERIOD
 
     def strike_after(self, index):
-        """Mid reference period, between the detector's pulses."""
-        return self.aligned + (index + 0.5) * loop.PERIOD
+        """Mid reference period, between the detector's pulses, moved by the shift."""
+        return self.aligned + (index + 0.5) * loop.PERIOD + self.shift
 
     @property
     def first(self):
@@ -365,15 +449,30 @@ class Plan:
         return self.check(SETTLE_LIMIT) + (LONGEST + 1) * loop.PERIOD
 
 
-def plan(start):
+def plan(start, shift=0.0):
+    """Half a reference period is a whole number of output periods, so a shift under one output
+    period puts the strike at the same point of the ring's cycle in every reference period."""
+    if not 0 <= shift < OUTPUT_PERIOD:
+        raise measure.MeasurementError(f"a strike's shift of {shift * 1e12:.0f} ps is not within one output period")
     return Plan(aligned=start.aligned, release=start.aligned - 8e-9,
-                reference=start.aligned - start.offset - start.driver_delay)
+                reference=start.aligned - start.offset - start.driver_delay, shift=shift)
 
 
-def source(kind, text=None):
-    """The strike's current source, idle until the run writes its waveform. An NMOS-drain hit draws the
-    charge out of pd_k toward vss; a PMOS-drain hit drives it in from the n-well at vdd."""
-    node = f"xpll.{pd_node(text)}"
+def case_plan(case, start):
+    """The run plan of a case: a ring node's hit timed by the probe, any other at mid reference period."""
+    if not case.timed:
+        return plan(start)
+    node = case.node.rsplit(".", 1)[-1]
+    if node not in start.ring_timing:
+        raise measure.MeasurementError(f"the start holds no timing for ring node {node}")
+    return plan(start, start.ring_timing[node][case.kind])
+
+
+def source(node, kind):
+    """The strike's current source on the node, idle until the run writes its waveform. An NMOS-drain
+    hit draws the charge out of the node toward vss; a PMOS-drain hit drives it in from the n-well at vdd."""
+    if kind not in KINDS:
+        raise measure.MeasurementError(f"a strike is nmos or pmos, got {kind!r}")
     ends = f"{node} 0" if kind == "nmos" else f"vdd {node}"
     return f"istrike {ends} pwl(0 0 1 0)"
 
@@ -458,20 +557,37 @@ class Struck:
     problem: str | None
 
 
-def struck_run(folder, name, kind, start):
-    """The loop started at its settled offset, struck once its output is quiet."""
+def struck_run(folder, name, case, start):
+    """The loop started at its settled offset, struck once its output is quiet. The run has its folder
+    to itself, since the check inside it keeps its files there."""
     folder = Path(folder)
-    run_plan = plan(start)
-    (folder / STATE_FILE).unlink(missing_ok=True)
+    run_plan = case_plan(case, start)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / STATE_FILE).unlink(missing_ok=True)
     (folder / PLAN_FILE).write_text(json.dumps(asdict(run_plan)))
+    saves = [STRIKE_CURRENT, f"v(xpll.{loop.c1_node()})"] + ([f"v({case.node})"] if case.timed else [])
     run = loop_run(folder, name, start.band, start.vctrl, run_plan.stop, detect_at=run_plan.release,
-                   ref_first=run_plan.reference, lines=source(kind),
-                   saves=[STRIKE_CURRENT, f"v(xpll.{loop.c1_node()})"],
+                   ref_first=run_plan.reference, lines=source(case.node, case.kind), saves=saves,
                    control=control(run_plan, folder))
     state = json.loads((folder / STATE_FILE).read_text()) if (folder / STATE_FILE).exists() else {}
     return Struck(run, run_plan, state.get("strike"), state.get("fit_start"), state.get("fit_stop"), state.get("wander"),
                   state.get("drift"), state.get("problem"))
+
+
+def strike_all(folder, cases, starts, workers=None):
+    """{case: Struck, or the exception that stopped its run}. Each case runs in its own folder under
+    folder, in a process of its own with one ngspice thread, and starts from the start at its edge. The
+    runs are of similar length, so one process a case ends them at about the same time even where there
+    are more cases than cores."""
+    workers = workers or max(1, len(cases))
+    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = {case: pool.submit(struck_run, Path(folder) / case.name, f"strike_{case.name}", case,
+                                     starts[case.edge]) for case in cases}
+    found = {}
+    for case, future in futures.items():
+        problem = future.exception()
+        found[case] = problem if problem is not None else future.result()
+    return found
 
 
 def filter_charge(data, strike_time, filter_values, plate):
@@ -488,6 +604,20 @@ def filter_charge(data, strike_time, filter_values, plate):
     before, _, struck = measure.filter_charges(time, pump._column(data, "vctrl"), pump._column(data, plate),
                                                filter_values.c1, filter_values.c2, bounds)
     return float(struck - before)
+
+
+def node_at_strike(data, node, strike_time):
+    """The struck node's voltage at the strike and the time since its last crossing of VDD/2 before
+    it, which show where in the node's cycle the hit landed."""
+    time, value = data["time"], loop.voltage(data, node)
+    if not time[0] < strike_time < time[-1]:
+        raise measure.MeasurementError(f"the run does not hold {node} at {strike_time * 1e9:.2f} ns")
+    crossings = numpy.concatenate([measure.crossings(time, value, decks.vdd() / 2, direction)
+                                   for direction in ("rise", "fall")])
+    before = crossings[crossings < strike_time]
+    if len(before) == 0:
+        raise measure.MeasurementError(f"{node} does not cross VDD/2 before the strike")
+    return float(numpy.interp(strike_time, time, value)), float(strike_time - before.max())
 
 
 def strike_charge(data, strike_time):
@@ -522,7 +652,8 @@ def judge_progress(edges, now, run_plan, state):
             return 2
         return 1 if index >= SETTLE_LIMIT else 0
     found = response(edges, state["fit_start"], state["fit_stop"], state["strike"], now)
-    if found.recovered is not None or found.error_pulses > 0:
+    # a run with missing or extra pulses goes on to its recovery too, so that it counts them all
+    if found.recovered is not None:
         return 1
     return 1 if now >= state["strike"] + (LONGEST - 1) * loop.PERIOD else 0
 
