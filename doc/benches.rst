@@ -347,8 +347,10 @@ closed-loop runs in its total. ``cpu_s_per_ns`` stays that of ngspice.
 strike
 ------
 
-The bench strikes one pump leg's drain in the loop on transistors, locked at 1 GHz with N = 20. It
-runs two cases, the worst lock point for each polarity:
+The bench strikes the loop on transistors, locked at 1 GHz with N = 20. At every corner it strikes one
+pump leg's drain, the binding rows' node; at tt it also strikes the control node and each of the ring's
+three stage nodes, the stretch rows' nodes. Each node is struck with both polarities, each from the lock
+point that is worst for that polarity of a pump hit:
 
 .. list-table::
    :header-rows: 1
@@ -364,9 +366,29 @@ runs two cases, the worst lock point for each polarity:
    * - ``pmos``
      - the fastest band whose f(VDD/3) is at most 1 GHz, so vctrl sits just above the lower edge
      - charge driven into pd of leg 3 from the n-well at vdd (PMOS drain junction)
+   * - ``vctrl_nmos``, ``vctrl_pmos``
+     - as ``nmos`` and ``pmos``
+     - the same two polarities on vctrl, whose junctions are the drains of the preset switch's NMOS
+       and PMOS
+   * - ``s1_nmos`` to ``s3_pmos``
+     - as ``nmos`` and ``pmos``
+     - the same two polarities on ring node s1, s2 or s3, which carry the drains of their stage's
+       inverter
 
-The strike is a double exponential of 500 fC with 10 ps rise and 200 ps fall, placed at mid reference
-period, where the detector's pulses are over and the switches are off.
+The strike is a double exponential of 500 fC with 10 ps rise and 200 ps fall. On the pump and on vctrl
+it lands at mid reference period, where the detector's pulses are over and the switches are off. On a
+ring node it lands in the middle of the level that it flips: an NMOS-drain hit while the node is high,
+a PMOS-drain hit while it is low. Half a reference period is ten output periods, so the run that finds
+the lock point (the loop with the detector held, below) saves the three nodes, and the time from its
+aligned feedback edge to the middle of each node's high and low half-cycle
+(``KIND_sN_high_middle_ps``, ``KIND_sN_low_middle_ps``) moves the strike from mid period. The struck run
+prints the node's voltage at the strike and the time since its last crossing of VDD/2, which show where
+the hit landed. Only the stage nodes are struck; the stages' inner nodes (between the inverters and
+their starving and enable devices), the bank plates and the other blocks' nodes are not.
+
+Every case's struck run has its own folder and runs in a process of its own, all at once, each with one
+ngspice thread, from the start that its lock point gives. Until the strike the runs of one lock point are
+the same run.
 
 Lock point and start
 ~~~~~~~~~~~~~~~~~~~~
@@ -407,16 +429,18 @@ run is judged while it runs. From the eighth reference period after the aligned 
 a quarter period after each feedback edge and the output so far is checked. The window is quiet when
 the means of its five periods lie within 0.05 rad of each other and their drift, carried ten periods
 on, stays under 0.05 rad. The strike is then written into its source for the next mid period. A loop
-that is not quiet by the 30th period gets no strike, and the case fails. After the strike the run is
+that is not quiet by the 60th period gets no strike, and the case fails. After the strike the run is
 checked every two periods and stops at the first check after the phase has fallen below half its
-peak, or when a pulse is lost or added. A run that has not recovered 80 periods (1.6 µs) after the
-strike fails, since a time-out is never a pass. The whole run is measured again after it ends, and
+peak. A run that loses or adds a pulse goes on too, so that the pulses of its return are counted as
+well. A run that has not recovered 80 periods (1.6 µs) after the strike fails, since a time-out is
+never a pass. The whole run is measured again after it ends, and
 the drift before the strike, carried to the actual peak, must also stay under 0.05 rad.
 
 Figures
 ~~~~~~~
 
-Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
+Each case's figures carry its name (``nmos``, ``pmos``, ``vctrl_nmos``, ``s2_pmos`` and so on) in place of
+``KIND``; the lock points' figures carry ``nmos`` or ``pmos``.
 
 .. list-table::
    :header-rows: 1
@@ -443,9 +467,16 @@ Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
      - that drift carried from the window's centre to the peak
    * - ``KIND_strike_charge_fc``
      - charge the strike source delivered (it must be within 2 % of 500 fC)
-   * - ``KIND_leg_charge_fc``
-     - charge that the strike sent into the filter through the struck leg's resistor: the filter's
-       count over 8 ns from the strike less its count over the same 8 ns of the period before
+   * - ``KIND_leg_charge_fc``, ``KIND_filter_charge_fc``
+     - charge that the strike sent into the filter (through the struck leg's resistor for a pump case,
+       hence ``leg``): the filter's count over 8 ns from the strike less its count over the same 8 ns
+       of the period before
+   * - ``KIND_sN_high_middle_ps``, ``KIND_sN_low_middle_ps``
+     - from the run with the detector held: the middle of ring node sN's high (NMOS-drain cases) or
+       low (PMOS-drain cases) half-cycle after an aligned feedback edge, modulo the output period
+   * - ``KIND_node_at_strike_v``, ``KIND_since_crossing_ps``
+     - ring cases: the struck node's voltage at the strike, and the time since its last crossing of
+       VDD/2
    * - ``KIND_error_pulses``
      - missing plus extra output pulses against the ideal clock, from the fit window to the end
    * - ``KIND_peak_phase_rad``, ``KIND_peak_after_strike_ns``, ``KIND_half_peak_after_strike_ns``
@@ -453,9 +484,15 @@ Each case's figures carry its name (``nmos`` or ``pmos``) in place of ``KIND``.
    * - ``KIND_run_after_strike_ns``
      - length of the struck run after the strike, up to the check that ended it
    * - ``pump_error_pulses``, ``pump_peak_phase_rad``
-     - the worse of the two cases, printed only when both cases give a peak
+     - the worst of the pump cases, printed only when every pump case gives a peak
+   * - ``control_error_pulses``, ``control_peak_phase_rad``
+     - the worse of the two vctrl cases (the stretch row's figure), at tt
+   * - ``ring_error_pulses``, ``ring_peak_phase_rad``
+     - the worst of the six ring cases (the stretch row's figure), at tt
 
-A case without a peak is listed with its reason, the bench prints no worst figure and exits non-zero.
+A pump case without a peak is listed with its reason, the bench prints no worst pump figure and exits
+non-zero. A vctrl or ring case without a peak is listed the same way, and its group's figures are left
+out, so that signoff prints the stretch row as not measured; the pump's figures still stand.
 
 Results and CPU time
 ~~~~~~~~~~~~~~~~~~~~
@@ -546,6 +583,92 @@ reference periods after the release, against 17 to 21 while the bank plates stil
 the full 30 where no strike was placed), and the rest is the recovery to half the peak, 140 to 340 ns
 after the strike. Each in-run check is a Python process of about 1.2 CPU s, about 20 of them a corner.
 Before this bench the last CI run took about 40 CPU minutes a corner and gave a figure at ff only.
+
+Strikes on vctrl and the ring's nodes at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from one ``signoff sim signoff/tile_pll.toml strike --corner tt`` run of the
+bench with all ten cases (pump_filter from its extracted layout, the other blocks from schematics with
+estimated wire loads), on a machine with nothing else running. The two pump cases gave the same figures
+as the clean-clone CI run before them (0.219 and 0.298 rad). ``make strike-sweep`` runs the same cases
+and leg 9's drain at every corner (``doc/strike_sweep.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 13 13 15 15 30
+
+   * - Case
+     - Error pulses
+     - Peak (rad)
+     - Peak after (ns)
+     - Half after (ns)
+     - Where the hit landed
+   * - ``vctrl_nmos``
+     - 4
+     - 4.80
+     - 73.5
+     - 362
+     - mid period; -489 fC into the filter
+   * - ``vctrl_pmos``
+     - 2
+     - 6.04
+     - 54.8
+     - 212
+     - mid period; +489 fC into the filter
+   * - ``s1_nmos``
+     - 0
+     - 0.89
+     - 3.4
+     - 183
+     - s1 at 1.61 V, 244 ps after it rose
+   * - ``s1_pmos``
+     - 0
+     - 1.24
+     - 0.9
+     - 82
+     - s1 at 0.06 V, 284 ps after it fell
+   * - ``s2_nmos``
+     - 0
+     - 1.37
+     - 0.7
+     - 86
+     - s2 at 1.60 V, 244 ps after it rose
+   * - ``s2_pmos``
+     - 2
+     - 5.24
+     - 1.3
+     - 90
+     - s2 at 0.08 V, 286 ps after it fell
+   * - ``s3_nmos``
+     - 0
+     - 0.91
+     - 15.1
+     - 180
+     - s3 at 1.58 V, 244 ps after it rose
+   * - ``s3_pmos``
+     - 0
+     - 1.85
+     - 0.5
+     - 42
+     - s3 at 0.09 V, 283 ps after it fell
+
+``control_error_pulses`` is 4 and ``ring_error_pulses`` 2, so both stretch rows are missed. On vctrl the
+whole charge reaches the filter (489 fC of 500 fC within 8 ns), about twenty times what a pump drain hit
+sends through its leg's resistor, and the output phase follows it to 4.8 and 6.0 rad, as the plan's
+estimate of 2π·Kvco·R2·Q_f foresees. A phase past π loses or adds a pulse, and the return past π adds
+or loses one again. The PMOS-drain case did just that (2). In the NMOS-drain case the output lost a
+pulse 20 ns after the strike, and on the way back, 275 to 278 ns after it, three windows in a row held
+2, 0 and 2 edges, as the ripple within that reference period moved the edges back and forth across
+the boundary (4). A hit on a ring node moves the ring's phase at once, by 0.9 to 1.9 rad in five of the six
+cases. A PMOS-drain hit on s2 in its low half cost the ring almost a whole cycle: the output (tapped from
+s1) lost a period (5.24 rad), and the loop took it back within 90 ns. The same hit on s1 and s3 moved
+the output 1.24 and 1.85 rad. Why s2 differs was not looked into.
+
+The CPU time of the whole bench was 3589 s (59.8 minutes; 12.5 minutes of wall time with the ten runs
+side by side). The struck runs took 479 and 327 s (pump), 466 and 319 s (vctrl), and 253 to 416 s
+(ring), and everything before them 124 s. The runs waited 13 or 14 reference periods for a quiet loop,
+and ran 74 to 395 ns after the strike. The eight stretch cases add 2459 s, about 41 minutes, to the
+bench at tt.
 
 logic
 -----

@@ -103,7 +103,8 @@ simulated. "Extracted pump" means pump_filter from its extracted layout (capacit
 other blocks from their transistor schematics with estimated wire loads. "Model" means the loop model
 fitted to those transistor runs at the corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
 resistors and capacitors high) and ff (1.89 V, -40 °C, resistors and capacitors low). Rows marked
-"own" are the project's own; figures in bold miss their row.
+"own" are the project's own; figures in bold miss their row. Stretch rows gate nothing, and their
+misses are written plainly.
 
 ==============================================  ==============  ============  ============  ============  =====================================
 Row                                             Limit           tt            ss            ff            Bench and view
@@ -136,6 +137,8 @@ Integrated jitter, 10 kHz to 25 MHz (ps)        at most 12      **27.3**        
 Strike on a pump drain, error pulses            0               0             0             0             strike, extracted pump
 Strike on a pump drain, peak phase (rad)        at most 1       0.30          0.29          0.37          strike, extracted pump
 Strike as phase error (ps)                      at most 350     318           288           310           vcp, extracted pump alone
+Strike on vctrl, error pulses (stretch)         0               4                                         strike, extracted pump
+Strike on a ring node, error pulses (stretch)   0               2                                         strike, extracted pump
 Controller checks failed                        0               0                                         logic, RTL around the model
 Outputs X or Z from reset                       0               0                                         logic, RTL in Icarus
 Sequence checks failed                          0               0                                         sequence, RTL around the model
@@ -185,7 +188,8 @@ pump_filter as drawn by ``layout/pump_filter.tcl`` (402 × 340 µm).
 What is not met
 ---------------
 
-Each item below stands in ``signoff/pending`` with its figure and cause.
+Each item below but the last stands in ``signoff/pending`` with its figure and cause. The last is two
+stretch rows, which signoff prints and which gate nothing.
 
 - The bandwidth at N = 20 at ss falls to 0.89 MHz at band 0 drifted to 125 °C, where vctrl sits near the
   lower window edge and both the pump's gain about its static offset and the ring's Kvco/f fall. Three
@@ -196,4 +200,8 @@ Each item below stands in ``signoff/pending`` with its figure and cause.
   The bench reads 0.20 at ss from the first pulse pair of a run, which misses the spill of a pair before
   it; runs led by a warm-up pair read 0.48 to 0.50 there.
 - The ring's Kvco/f reaches 1.75 /V in the slow bands when cold, against 1.15.
-- The stretch strikes on the control node and the ring nodes are not built.
+- Two stretch rows, which gate nothing, are missed at tt. A 500 fC strike on vctrl puts its whole charge
+  on the filter and moves the output 4.8 to 6.0 rad, and loses and adds 2 to 4 pulses. A PMOS-drain hit
+  on ring node s2 loses almost a whole output period and then adds it back (2 pulses); the other five ring cases move the output 0.9 to 1.9 rad and lose nothing (strike
+  bench, Strikes on vctrl and the ring's nodes at tt). ``doc/strike_sweep.rst`` gives every struck
+  node at every corner.

@@ -789,6 +789,21 @@ Upper lock point slow to recover
    largest cost. The pump gain at the edge offset is the pump's open row (``pump_gain_ratio_min``), and
    the bandwidth at this lock point is for the model rows to judge.
 
+Strikes on vctrl and on ring node s2 lose pulses (stretch rows)
+   At tt a 500 fC strike on vctrl loses and adds 4 (NMOS drain) and 2 (PMOS drain) output pulses, with
+   peaks of 4.8 and 6.0 rad, and a PMOS-drain hit on ring node s2 in its low half loses almost a whole
+   period (5.24 rad, 2 pulses). The other five ring cases peak at 0.9 to 1.9 rad and lose nothing. The
+   stretch rows ask for no pulse; they gate nothing. On vctrl nothing stands between the hit and the
+   filter: 489 fC reaches C1 and C2, twenty times what a pump drain hit sends through its leg's
+   206 kohm, and the phase grows to about 2π·Kvco·R2·Q_f, which the plan foresaw. The pump's hardening
+   does not reach this node. A larger C2 lowers the first step of vctrl but lengthens it by as much, so the
+   phase, set by R2·Q_f, stays.
+   Keeping vctrl free of junctions (the preset switch's drains are its only ones) would take the node
+   out of reach of a strike; this was not tried. On the ring, the same hit on s1 and s3 moved the
+   output 1.24 and 1.85 rad, and why s2 loses a whole cycle was not looked into. More capacitance on each
+   stage node would shorten a hit's hold, at the cost of the stages' current and power; this was not
+   tried.
+
 Jitter bench
 ------------
 

@@ -81,25 +81,25 @@ Results
 -------
 
 One run of ``signoff sim signoff/tile_pll.toml sequence --samples 0`` passed all 304 checks (243 in the
-changes, 61 in the bad writes) and printed ``failures = 0``, ``lock_worst_us = 5.28`` and
-``settle_worst_us = 5.1``, in 13 CPU seconds. These figures come from the model with its tt parameters
-(``tests/cases/model_tt.json``, fitted from the schematic blocks before pump_filter went to twelve legs)
+changes, 61 in the bad writes) and printed ``failures = 0``, ``lock_worst_us = 5.32`` and
+``settle_worst_us = 5.22``, in 13 CPU seconds. These figures come from the model with its tt parameters
+(``tests/cases/model_tt.json``, fitted from the schematic blocks with the twelve-leg pump)
 and pll_ctrl's RTL. The time from each write to the poll that read locked was as follows (µs, rows from,
 columns to):
 
 ======  =====  =====  =====  =====  =====  =====
 From    5      6      7      8      9      10
 ======  =====  =====  =====  =====  =====  =====
-5              5.28   5.20   5.20   5.20   3.76
-6       3.86          3.76   3.92   3.76   4.02
-7       3.86   3.76          3.82   3.76   3.76
-8       3.76   3.82   3.88          3.76   3.76
-9       3.84   3.86   3.88   3.82          3.76
-10      5.20   3.86   3.90   3.82   3.76
+5              5.20   5.20   5.32   5.28   4.02
+6       3.82          3.76   3.88   3.86   4.00
+7       3.76   3.86          3.76   3.84   4.04
+8       3.76   3.76   3.76          3.88   4.02
+9       3.84   3.84   3.86   3.76          3.76
+10      5.20   3.76   3.76   3.90   3.76
 ======  =====  =====  =====  =====  =====  =====
 
 The changes that took about 5.2 µs are the first visits to M = 5 to 9, which run the whole search. M = 10
 was visited from reset, and every later change starts from a kept band, which saves about 1.4 µs. In
-every change the output came within 0.1 % between 0.16 and 0.70 µs before STATUS read locked, because the
+every change the output came within 0.1 % between 0.06 and 1.06 µs before STATUS read locked, because the
 lock detector needs 64 clean cycles after the loop has settled. The settling row itself is judged by the
 model bench, whose closed-loop runs watch the frequency alone.

@@ -80,6 +80,8 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench, extracted pump |
 | Strike on a pump drain, peak output phase | at most 1 rad | 0.30 | 0.29 | 0.37 | strike bench, extracted pump |
 | Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted pump |
+| Strike on vctrl, error pulses (stretch) | 0 | 4 | | | strike bench, extracted pump |
+| Strike on a ring node, error pulses (stretch) | 0 | 2 | | | strike bench, extracted pump |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 | Sequence checks failed | 0 | 0 | | | sequence bench (cocotb around the model) |
@@ -104,6 +106,10 @@ The jitter estimate misses by more than twice its row: flicker noise in the bias
 ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share) gives the free
 ring -78.4 dBc/Hz at 1 MHz against the plan's -92, and four recorded attempts with longer devices did
 not reach 12 ps (Design failures, Jitter bench).
+The stretch strikes (printed, gating nothing) are missed at tt: a strike on vctrl puts its whole
+charge on the filter and moves the output by 4.8 to 6.0 rad, and a PMOS-drain hit on ring node s2 loses
+almost a whole output period (doc/benches.rst, strike). `make strike-sweep`
+strikes every struck node at every corner; its table is doc/strike_sweep.rst.
 The drawn pump meets its strike row with twelve legs, where the strike charge of one leg (21 to 32 fC)
 meets 73 to 104 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain.
 
@@ -124,6 +130,7 @@ Each command does all the set-up on a fresh machine (Debian and PyPI packages, f
 | Main job: the whole loop on transistors at tt, from preset until lock, with its plot | `make setup lock-tt` |
 | Tests, exactly as CI runs them | `make setup check` |
 | Jitter estimate at tt with its phase-noise plot | `make setup jitter-tt` |
+| Strikes on every struck node at every corner, with their table in doc/strike_sweep.rst | `make setup strike-sweep` |
 | pll_ctrl through the stock OpenROAD flow and its timing | `make setup flow` |
 
 `make check` builds the netlists from the schematics, runs the pytest suite, prints `signoff/pending`,
