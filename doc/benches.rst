@@ -431,9 +431,11 @@ the means of its five periods lie within 0.05 rad of each other and their drift,
 on, stays under 0.05 rad. The strike is then written into its source for the next mid period. A loop
 that is not quiet by the 60th period gets no strike, and the case fails. After the strike the run is
 checked every two periods and stops at the first check after the phase has fallen below half its
-peak. A run that loses or adds a pulse goes on too, so that the pulses of its return are counted as
-well. A run that has not recovered 80 periods (1.6 µs) after the strike fails, since a time-out is
-never a pass. The whole run is measured again after it ends, and
+peak with its last edge back within π/2 of its ideal time. An edge less than π away lies in its own
+window of the ideal clock, so a run whose phase went past π goes on until every pulse that it lost or
+added on the way out has come back and been counted; π/2 leaves room for the ripple on the edges. The
+pump cases' peaks are far below π/2, so for them the first condition decides. A run that has not
+recovered 80 periods (1.6 µs) after the strike fails, since a time-out is never a pass. The whole run is measured again after it ends, and
 the drift before the strike, carried to the actual peak, must also stay under 0.05 rad.
 
 Figures

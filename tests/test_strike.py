@@ -432,3 +432,33 @@ def test_check_run_stops_a_run_it_cannot_judge(tmp_path):
     strike.check_run(tmp_path / "plan.json", tmp_path / "part.txt", tmp_path / "state.json", tmp_path / "verdict.raw")
     assert verdict_of(tmp_path / "verdict.raw") == 1
     assert "garbled" in json.loads((tmp_path / "state.json").read_text())["problem"]
+
+
+def test_judge_progress_waits_for_the_return_of_a_peak_past_two_pi():
+    struck_at = PLAN.strike_after(PLAN.first)
+    fit_start, fit_stop = strike.fit_window(settling_edges(0.0), PLAN.check(PLAN.first))
+    state = {"strike": struck_at, "fit_start": fit_start, "fit_stop": fit_stop}
+    after = numpy.clip(settling_edges(0.0) - struck_at, 0, None)
+    # 7 rad that decay over 200 ns: under half (3.5 rad, still past pi) after 139 ns, under pi after
+    # 160 ns and under pi/2 after 299 ns
+    edges = settling_edges(0.0) + 7 / (2 * numpy.pi) * OUT * numpy.where(after > 0, numpy.exp(-after / (200 * NS)), 0)
+    at_half = strike.response(edges, fit_start, fit_stop, struck_at, struck_at + 150 * NS)
+    assert at_half.recovered is not None and not at_half.returned and at_half.error_pulses == 1
+    assert any("may be uncounted" in reason for reason in at_half.reasons)
+    assert strike.judge_progress(edges, struck_at + 150 * NS, PLAN, state) == 0
+    assert strike.judge_progress(edges, struck_at + 280 * NS, PLAN, state) == 0
+    assert strike.judge_progress(edges, struck_at + 310 * NS, PLAN, state) == 1
+    done = strike.response(edges, fit_start, fit_stop, struck_at, struck_at + 310 * NS)
+    assert done.returned and done.error_pulses == 2 and not done.reasons
+
+
+def test_a_negative_excursion_returns_the_same_way():
+    struck_at = PLAN.strike_after(PLAN.first)
+    fit_start, fit_stop = strike.fit_window(settling_edges(0.0), PLAN.check(PLAN.first))
+    after = numpy.clip(settling_edges(0.0) - struck_at, 0, None)
+    # an earlier output cannot overtake its own edges, so this one comes in over 30 ns and falls from there
+    shape = numpy.where(after < 30 * NS, after / (30 * NS), numpy.exp(-(after - 30 * NS) / (200 * NS)))
+    edges = settling_edges(0.0) - 7 / (2 * numpy.pi) * OUT * shape
+    assert not strike.response(edges, fit_start, fit_stop, struck_at, struck_at + 180 * NS).returned
+    done = strike.response(edges, fit_start, fit_stop, struck_at, struck_at + 340 * NS)
+    assert done.returned and done.last < 0 and done.error_pulses == 2

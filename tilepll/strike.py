@@ -177,6 +177,12 @@ def quiet(edges, fit_start, fit_stop, period=OUTPUT_PERIOD):
                  float(numpy.mean(centres)))
 
 
+# An edge whose displacement is under pi lies in its own window of the ideal clock. The run goes on until
+# the last edge is back under RETURNED_RAD, so that every pulse lost or added on the way out has been
+# counted back as well, with room for the control ripple on the edges.
+RETURNED_RAD = numpy.pi / 2
+
+
 @dataclass
 class Response:
     peak: float
@@ -185,10 +191,21 @@ class Response:
     quiet: Quiet
     recovered: float | None
     stop: float
+    last: float = 0.0
 
     @property
     def drift_at_peak(self):
         return self.quiet.carried(self.peak_time)
+
+    @property
+    def returned(self):
+        return abs(self.last) < RETURNED_RAD
+
+    @property
+    def finished(self):
+        """The run may stop: the phase has fallen below half its peak, and the last edge is back in its
+        own window with room to spare."""
+        return self.recovered is not None and self.returned
 
     @property
     def reasons(self):
@@ -203,6 +220,10 @@ class Response:
         if self.recovered is None:
             found.append(f"the output phase has not fallen below half its peak of {self.peak:+.3f} rad "
                          f"by the end of the run at {self.stop * 1e9:.0f} ns")
+        elif not self.returned:
+            found.append(f"the last edge is still {self.last:+.3f} rad away at the end of the run at "
+                         f"{self.stop * 1e9:.0f} ns, not under {RETURNED_RAD:.3f} rad, so the pulses of its "
+                         "return may be uncounted")
         return found
 
 
@@ -211,7 +232,8 @@ def response(out_edges, fit_start, fit_stop, strike_time, stop, period=OUTPUT_PE
     is fitted over [fit_start, fit_stop], and the missing plus extra pulses from the window's start to stop.
 
     The run has recovered at the first edge after the peak whose displacement is under half the peak,
-    provided the peak stands ABOVE_RIPPLE times above the edge-to-edge spread over the fit window.
+    provided the peak stands ABOVE_RIPPLE times above the edge-to-edge spread over the fit window. The
+    last edge's displacement tells whether the edges have come back to their own windows.
     """
     edges = numpy.asarray(out_edges, dtype=float)
     peak = measure.peak_phase_displacement(edges, fit_start, fit_stop, strike_time, period)
@@ -227,7 +249,9 @@ def response(out_edges, fit_start, fit_stop, strike_time, stop, period=OUTPUT_PE
     recovered = None
     if len(below) and abs(peak) >= ABOVE_RIPPLE * window.ripple:
         recovered = float(after[top + 1 + below[0]])
-    return Response(peak, float(after[top]), pulses, window, recovered, float(stop))
+    settled = moved[after <= stop]
+    last = float(settled[-1]) if len(settled) else float(moved[0])
+    return Response(peak, float(after[top]), pulses, window, recovered, float(stop), last)
 
 
 # Runs of the ring and the loop
@@ -652,8 +676,8 @@ def judge_progress(edges, now, run_plan, state):
             return 2
         return 1 if index >= SETTLE_LIMIT else 0
     found = response(edges, state["fit_start"], state["fit_stop"], state["strike"], now)
-    # a run with missing or extra pulses goes on to its recovery too, so that it counts them all
-    if found.recovered is not None:
+    # a run with missing or extra pulses goes on until they have come back, so that it counts them all
+    if found.finished:
         return 1
     return 1 if now >= state["strike"] + (LONGEST - 1) * loop.PERIOD else 0
 
