@@ -373,11 +373,17 @@ def test_judge_progress_waits_while_the_loop_wanders(error):
     assert strike.judge_progress(edges, PLAN.check(strike.SETTLE_LIMIT), PLAN, state) == 1
 
 
-def test_judge_progress_stops_after_half_the_peak_or_at_the_longest_run():
+def struck_plan():
+    """The first strike of PLAN with its fit window, the state a run keeps, and the time after it of
+    every edge of settling_edges."""
     struck_at = PLAN.strike_after(PLAN.first)
     fit_start, fit_stop = strike.fit_window(settling_edges(0.0), PLAN.check(PLAN.first))
     state = {"strike": struck_at, "fit_start": fit_start, "fit_stop": fit_stop}
-    after = numpy.clip(settling_edges(0.0) - struck_at, 0, None)
+    return struck_at, fit_start, fit_stop, state, numpy.clip(settling_edges(0.0) - struck_at, 0, None)
+
+
+def test_judge_progress_stops_after_half_the_peak_or_at_the_longest_run():
+    struck_at, fit_start, fit_stop, state, after = struck_plan()
     edges = settling_edges(0.0) + 0.6 / (2 * numpy.pi) * OUT * numpy.where(after < 30 * NS, after / (30 * NS),
                                                                            numpy.exp(-(after - 30 * NS) / (200 * NS)))
     assert strike.judge_progress(edges, struck_at + 80 * NS, PLAN, state) == 0
@@ -388,10 +394,7 @@ def test_judge_progress_stops_after_half_the_peak_or_at_the_longest_run():
 
 
 def test_judge_progress_goes_on_past_a_missing_pulse_to_count_the_return():
-    struck_at = PLAN.strike_after(PLAN.first)
-    fit_start, fit_stop = strike.fit_window(settling_edges(0.0), PLAN.check(PLAN.first))
-    state = {"strike": struck_at, "fit_start": fit_start, "fit_stop": fit_stop}
-    after = numpy.clip(settling_edges(0.0) - struck_at, 0, None)
+    struck_at, fit_start, fit_stop, state, after = struck_plan()
     # a 4 rad step that decays over 200 ns: one window empties at once, and one fills twice on the way back
     edges = settling_edges(0.0) + 4 / (2 * numpy.pi) * OUT * numpy.where(after > 0, numpy.exp(-after / (200 * NS)), 0)
     early = strike.response(edges, fit_start, fit_stop, struck_at, struck_at + 40 * NS)
@@ -435,10 +438,7 @@ def test_check_run_stops_a_run_it_cannot_judge(tmp_path):
 
 
 def test_judge_progress_waits_for_the_return_of_a_peak_past_two_pi():
-    struck_at = PLAN.strike_after(PLAN.first)
-    fit_start, fit_stop = strike.fit_window(settling_edges(0.0), PLAN.check(PLAN.first))
-    state = {"strike": struck_at, "fit_start": fit_start, "fit_stop": fit_stop}
-    after = numpy.clip(settling_edges(0.0) - struck_at, 0, None)
+    struck_at, fit_start, fit_stop, state, after = struck_plan()
     # 7 rad that decay over 200 ns: under half (3.5 rad, still past pi) after 139 ns, under pi after
     # 160 ns and under pi/2 after 299 ns
     edges = settling_edges(0.0) + 7 / (2 * numpy.pi) * OUT * numpy.where(after > 0, numpy.exp(-after / (200 * NS)), 0)
@@ -453,9 +453,7 @@ def test_judge_progress_waits_for_the_return_of_a_peak_past_two_pi():
 
 
 def test_a_negative_excursion_returns_the_same_way():
-    struck_at = PLAN.strike_after(PLAN.first)
-    fit_start, fit_stop = strike.fit_window(settling_edges(0.0), PLAN.check(PLAN.first))
-    after = numpy.clip(settling_edges(0.0) - struck_at, 0, None)
+    struck_at, fit_start, fit_stop, _, after = struck_plan()
     # an earlier output cannot overtake its own edges, so this one comes in over 30 ns and falls from there
     shape = numpy.where(after < 30 * NS, after / (30 * NS), numpy.exp(-(after - 30 * NS) / (200 * NS)))
     edges = settling_edges(0.0) - 7 / (2 * numpy.pi) * OUT * shape
