@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import decks, loop, pump, sim, strike  # noqa: E402
+from tilepll import decks, loop, measure, pump, sim, strike  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
 TUNED = "the band searches' oscillator runs (transistors, schematic)"
@@ -128,7 +128,10 @@ def main():
             continue
         seconds += struck.run.analysis_seconds
         simulated += struck.run.simulated_ns
-        count, peak, reasons = judged(case, struck, filter_values, plate)
+        try:
+            count, peak, reasons = judged(case, struck, filter_values, plate)
+        except measure.MeasurementError as problem:
+            count, peak, reasons = None, None, [f"its waveforms could not be measured ({problem})"]
         failed += [(case, reason) for reason in reasons]
         if count is not None:
             pulses.setdefault(case.group, []).append(count)
