@@ -589,11 +589,12 @@ Before this bench the last CI run took about 40 CPU minutes a corner and gave a 
 Strikes on vctrl and the ring's nodes at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from one ``signoff sim signoff/tile_pll.toml strike --corner tt`` run of the
-bench with all ten cases (pump_filter from its extracted layout, the other blocks from schematics with
-estimated wire loads), on a machine with nothing else running. The two pump cases gave the same figures
-as the clean-clone CI run before them (0.219 and 0.298 rad). ``make strike-sweep`` runs the same cases
-and leg 9's drain at every corner (``doc/strike_sweep.rst``).
+The figures below come from the strike bench at tt in one ``signoff run --release signoff/tile_pll.toml``
+on a clean clone (2026-12-21; pump_filter from its extracted layout, the other blocks from schematics
+with estimated wire loads; ``doc/release.rst``). A ``signoff sim`` of the bench alone at tt, made before
+the runs went on until their last edge was back within π/2, gave the same figures in every column. The
+two pump cases gave the same figures as the clean-clone CI run before them (0.219 and 0.298 rad).
+``make strike-sweep`` runs the same cases and leg 9's drain at every corner (``doc/strike_sweep.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -666,11 +667,12 @@ cases. A PMOS-drain hit on s2 in its low half cost the ring almost a whole cycle
 s1) lost a period (5.24 rad), and the loop took it back within 90 ns. The same hit on s1 and s3 moved
 the output 1.24 and 1.85 rad. Why s2 differs was not looked into.
 
-The CPU time of the whole bench was 3589 s (59.8 minutes; 12.5 minutes of wall time with the ten runs
-side by side). The struck runs took 479 and 327 s (pump), 466 and 319 s (vctrl), and 253 to 416 s
-(ring), and everything before them 124 s. The runs waited 13 or 14 reference periods for a quiet loop,
-and ran 74 to 395 ns after the strike. The eight stretch cases add 2459 s, about 41 minutes, to the
-bench at tt.
+In that signoff run, with the other benches beside it, the bench took 4960 CPU s at tt (82.7 minutes,
+28.5 minutes of wall time). The struck runs took 622 and 460 s (pump), 648 and 537 s (vctrl) and 343
+to 528 s (ring). The runs waited 13 or 14 reference periods for a quiet loop and ran 74 to 475 ns after
+the strike; the NMOS-drain hit on vctrl ran longest, until its last edge was back within π/2. The
+``signoff sim`` of the bench alone, on a machine with nothing else running and before that rule, took
+3589 s (59.8 minutes, 12.5 minutes of wall time), of which its eight stretch runs took 2459 s.
 
 logic
 -----
@@ -928,33 +930,35 @@ simulated ns here, and nearly all of the comparison's time.
 CPU per bench and corner
 ------------------------
 
-CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``.ci/run`` on a clean clone of this
-design (2026-12-21, twelve pump legs, pump_filter from its extracted layout in every bench that holds
-it), with the points of the run sharing the machine's 8 cores beside one or two other simulations.
+CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``signoff run --release
+signoff/tile_pll.toml`` on a clean clone of this design (2026-12-21, twelve pump legs, pump_filter from
+its extracted layout in every bench that holds it, the stretch strikes at tt), with the points of the
+run sharing the machine's 8 cores. The release bars change the verdict, not the runs, so a ``.ci/run``
+runs the same points. The vcp row is from the clean-clone CI run before the stretch strikes, whose
+pump_filter configuration has not changed since.
 
 =========  ======  ======  ======  ==============================================  ==========
 Bench      tt      ss      ff      Other points                                    Total
 =========  ======  ======  ======  ==============================================  ==========
-vco        7.1     5.6     6.4     2.4 (ss, -40 C), 2.4 (ff, 125 C, 1.71 V)        24.0
-pump       2.9     2.9     3.5     1.5 to 2.0 for each of the 8 mismatch samples   23.3
-model      4.6     4.6     5.8                                                     15.0
-loop       21.1    18.7    17.2                                                    57.0
-strike     15.4    19.4    12.3                                                    47.2
-jitter     2.6                                                                     2.6
+vco        7.9     6.3     7.0     3.3 (ss, -40 C), 3.4 (ff, 125 C, 1.71 V)        28.0
+pump       3.8     3.1     3.7     1.7 to 2.1 for each of the 8 mismatch samples   26.3
+model      5.5     5.3     6.5                                                     17.3
+loop       22.7    20.3    18.6                                                    61.6
+strike     82.7    23.5    16.2                                                    122.3
+jitter     3.1                                                                     3.1
 logic      0.2                                                                     0.2
 sequence   0.2                                                                     0.2
-flow       13.2                                                                    13.2
+flow       11.8                                                                    11.8
 vcp        1.7     1.6     1.7     signoff/pump_filter.toml                        5.0
 =========  ======  ======  ======  ==============================================  ==========
 
-The sequence and flow benches came after that run, and their rows are from a second clean-clone run
-that added them (the flow's figure counts Yosys, OpenROAD and OpenSTA). The other benches came to 174.3
-CPU minutes (169.3 in tile_pll and 5.0 in pump_filter), and the three faults' reruns of tile_pll (the
-model bench at three corners and the logic bench) to 13.3 more, so about 188 in all against the aim of
-about 200. The flow and sequence benches add 13.4 more, to about 201. The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and
-are not counted. tile_pll's spec group took 1676 s and its faults 562 s of wall time, and the whole of
-pump_filter's run about 3.5 minutes. The loop and strike benches spend most of theirs in transistor runs
-of the whole loop.
+tile_pll's benches came to 270.8 CPU minutes (``python3 -m tilepll.cputime``), and the three faults'
+reruns (the model bench at three corners and the logic bench) to 11.8 more; with pump_filter's 5.0 that
+is about 288 against the aim of about 200, and the whole tile_pll run took 48.7 minutes of wall time and
+284 CPU minutes of user time. The strike bench at tt holds 82.7 of them: its eight stretch runs (vctrl
+and the ring's stage nodes) took 62 of them. Before them, the clean-clone CI run of the same
+design read about 201 CPU minutes in all, with the strike bench at 15.4 minutes at tt. The vc_window
+deck, the extraction and the layout checks print no ``cpu_s`` and are not counted.
 
 An earlier clean-clone run of this release, before the pump step and the plate holds, read about 362
 CPU minutes, when five to seven other simulations filled the machine beside it. A bench's CPU minutes

@@ -34,6 +34,10 @@ filter are drawn in Magic by `layout/pump_filter.tcl` and signed off on their ow
 `signoff/pump_filter.toml` (zero DRC errors, an LVS match, the strike row on the extracted block). The
 register-driven frequency-change sequence runs pll_ctrl's RTL against the model through all 30 changes
 of M (doc/sequence.rst), and pll_ctrl goes through the stock OpenROAD flow on sky130hd (`doc/flow.rst`).
+The strike bench also strikes vctrl and the ring's three stage nodes at tt (the stretch rows), and
+`make strike-sweep` strikes every struck node at every corner (`doc/strike_sweep.rst`). A
+`signoff run --release` of both configurations was tried: pump_filter passes, and tile_pll fails on the
+rows that stand in `signoff/pending` (`doc/release.rst`).
 
 ## Results
 
@@ -42,7 +46,8 @@ static offsets and the results below with the view behind each.
 
 All figures come from one `.ci/run` of this design on a clean clone (2026-12-21, twelve pump legs),
 except the window rows, which come from a run of the vc_window bench alone (`doc/blocks/vc_window.rst`),
-and the flow and sequence rows, which come from a second clean-clone run that added those two benches.
+the flow and sequence rows, which come from a second clean-clone run that added those two benches,
+and the stretch strike rows, which come from a `signoff run --release` on a clean clone that added them.
 The benches that hold pump_filter (pump, model, loop, strike, jitter and the block's own vcp bench)
 simulate it from its extracted layout (capacitance only) and every other block from its transistor
 schematic with estimated wire loads; the model rows come from the loop model fitted to those runs. The
