@@ -667,6 +667,15 @@ cases. A PMOS-drain hit on s2 in its low half cost the ring almost a whole cycle
 s1) lost a period (5.24 rad), and the loop took it back within 90 ns. The same hit on s1 and s3 moved
 the output 1.24 and 1.85 rad. Why s2 differs was not looked into.
 
+``make strike-sweep`` (2026-12-21, ``doc/strike_sweep.rst``) ran the same ten cases and both
+polarities on leg 9's drain at every corner: 157 CPU minutes (47.9 at tt, 66.7 at ss, 42.4 at ff) and 28
+minutes of wall time, on a machine with nothing else running. No pump drain hit loses a pulse at any
+corner; leg 9, of the other timing group, peaks within 0.01 rad of leg 3 (0.22 to 0.37 rad). Every vctrl
+hit loses and adds 2 to 4 pulses, with peaks of 4.8 to 6.8 rad. On the ring, the cases that keep every pulse peak
+at 0.71 to 1.85 rad, and s1 never loses one. The PMOS-drain hit on s2 loses and returns a period at
+every corner, and at ss the NMOS-drain hit on s2 and the PMOS-drain hit on s3 do so as well. At ss the upper lock point's runs waited 16 reference periods for a quiet loop and the lower
+one's 33.
+
 In that signoff run, with the other benches beside it, the bench took 4960 CPU s at tt (82.7 minutes,
 28.5 minutes of wall time). The struck runs took 622 and 460 s (pump), 648 and 537 s (vctrl) and 343
 to 528 s (ring). The runs waited 13 or 14 reference periods for a quiet loop and ran 74 to 475 ns after

@@ -205,6 +205,8 @@ stretch rows, which signoff prints and which gate nothing.
 - The ring's Kvco/f reaches 1.75 /V in the slow bands when cold, against 1.15.
 - Two stretch rows, which gate nothing, are missed at tt. A 500 fC strike on vctrl puts its whole charge
   on the filter and moves the output 4.8 to 6.0 rad, and loses and adds 2 to 4 pulses. A PMOS-drain hit
-  on ring node s2 loses almost a whole output period and then adds it back (2 pulses); the other five ring cases move the output 0.9 to 1.9 rad and lose nothing (strike
-  bench, Strikes on vctrl and the ring's nodes at tt). ``doc/strike_sweep.rst`` gives every struck
-  node at every corner.
+  on ring node s2 loses almost a whole output period and then adds it back (2 pulses); the other five
+  ring cases move the output 0.9 to 1.9 rad and lose nothing (strike bench, Strikes on vctrl and the
+  ring's nodes at tt). ``doc/strike_sweep.rst`` gives every struck node at every corner: no pump drain
+  hit loses a pulse anywhere, every vctrl hit loses 2 to 4, and at ss three of the six ring cases lose
+  and return a period.

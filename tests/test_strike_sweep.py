@@ -53,7 +53,10 @@ def test_main_writes_the_document(tmp_path):
     folder = sweep(tmp_path / "runs", {corner: LOG for corner in strike_sweep.CORNERS})
     out = tmp_path / "sweep.rst"
     strike_sweep.main([str(folder), "--out", str(out)])
-    assert out.read_text().startswith("Strike sweep\n")
+    text = out.read_text()
+    assert text.startswith("Strike sweep\n")
+    day = strike_sweep.written_on([strike_sweep.log_path(folder, "tt")])
+    assert len(day) == 10 and f"logs of {day}; do not edit" in text
 
 
 def test_a_missing_corner_a_garbled_line_or_an_unfinished_bench_fails(tmp_path):
