@@ -64,8 +64,9 @@ flow:
 	SIGNOFF_DIR=$(CURDIR)/build $(PYTHON) benches/flow.py
 
 # 500 fC strikes on every struck node (the drains of pump legs 3 and 9, vctrl, the ring's three stage
-# nodes), both polarities, at every corner, with their table in doc/strike_sweep.rst (about 2 CPU hours
-# a corner; each corner's runs go in parallel, one ngspice thread each). A corner whose bench fails
+# nodes), both polarities, at every corner, with their table in doc/strike_sweep.rst (42 to 67 CPU
+# minutes a corner on an idle machine; each corner's runs go in parallel, one ngspice thread each, about
+# half an hour in all). A corner whose bench fails
 # still leaves its log, which the table reads.
 strike-sweep: all
 	@for corner in tt ss ff; do \

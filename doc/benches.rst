@@ -591,7 +591,7 @@ Strikes on vctrl and the ring's nodes at tt
 
 The figures below come from the strike bench at tt in one ``signoff run --release signoff/tile_pll.toml``
 on a clean clone (2026-12-21; pump_filter from its extracted layout, the other blocks from schematics
-with estimated wire loads; ``doc/release.rst``). A ``signoff sim`` of the bench alone at tt, made before
+with estimated wire loads; ``doc/release.rst``), and the clean-clone ``.ci/run`` after it gave the same. A ``signoff sim`` of the bench alone at tt, made before
 the runs went on until their last edge was back within π/2, gave the same figures in every column. The
 two pump cases gave the same figures as the clean-clone CI run before them (0.219 and 0.298 rad).
 ``make strike-sweep`` runs the same cases and leg 9's drain at every corner (``doc/strike_sweep.rst``).
@@ -677,7 +677,8 @@ every corner, and at ss the NMOS-drain hit on s2 and the PMOS-drain hit on s3 do
 one's 33.
 
 In that signoff run, with the other benches beside it, the bench took 4960 CPU s at tt (82.7 minutes,
-28.5 minutes of wall time). The struck runs took 622 and 460 s (pump), 648 and 537 s (vctrl) and 343
+28.5 minutes of wall time); in the clean-clone ``.ci/run`` after it, with the same figures, 3176 s (52.9
+minutes). The struck runs took 622 and 460 s (pump), 648 and 537 s (vctrl) and 343
 to 528 s (ring). The runs waited 13 or 14 reference periods for a quiet loop and ran 74 to 475 ns after
 the strike; the NMOS-drain hit on vctrl ran longest, until its last edge was back within π/2. The
 ``signoff sim`` of the bench alone, on a machine with nothing else running and before that rule, took
@@ -939,35 +940,36 @@ simulated ns here, and nearly all of the comparison's time.
 CPU per bench and corner
 ------------------------
 
-CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``signoff run --release
-signoff/tile_pll.toml`` on a clean clone of this design (2026-12-21, twelve pump legs, pump_filter from
-its extracted layout in every bench that holds it, the stretch strikes at tt), with the points of the
-run sharing the machine's 8 cores. The release bars change the verdict, not the runs, so a ``.ci/run``
-runs the same points. The vcp row is from the clean-clone CI run before the stretch strikes, whose
-pump_filter configuration has not changed since.
+CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``.ci/run`` on a clean clone of this
+design (2026-12-21, twelve pump legs, pump_filter from its extracted layout in every bench that holds it,
+the stretch strikes at tt), with the points of the run sharing the machine's 8 cores.
 
 =========  ======  ======  ======  ==============================================  ==========
 Bench      tt      ss      ff      Other points                                    Total
 =========  ======  ======  ======  ==============================================  ==========
-vco        7.9     6.3     7.0     3.3 (ss, -40 C), 3.4 (ff, 125 C, 1.71 V)        28.0
-pump       3.8     3.1     3.7     1.7 to 2.1 for each of the 8 mismatch samples   26.3
-model      5.5     5.3     6.5                                                     17.3
-loop       22.7    20.3    18.6                                                    61.6
-strike     82.7    23.5    16.2                                                    122.3
-jitter     3.1                                                                     3.1
-logic      0.2                                                                     0.2
-sequence   0.2                                                                     0.2
-flow       11.8                                                                    11.8
-vcp        1.7     1.6     1.7     signoff/pump_filter.toml                        5.0
+vco        5.6     4.3     5.1     2.2 (ss, -40 C), 2.2 (ff, 125 C, 1.71 V)        19.2
+pump       2.4     2.1     2.7     1.2 to 1.6 for each of the 8 mismatch samples   17.9
+model      3.7     3.4     4.4                                                     11.5
+loop       13.9    12.4    11.8                                                    38.1
+strike     52.9    14.6    10.0                                                    77.5
+jitter     2.0                                                                     2.0
+logic      0.1                                                                     0.1
+sequence   0.1                                                                     0.1
+flow       9.1                                                                     9.1
+vcp        1.4     1.3     1.4     signoff/pump_filter.toml                        4.1
 =========  ======  ======  ======  ==============================================  ==========
 
-tile_pll's benches came to 270.8 CPU minutes (``python3 -m tilepll.cputime``), and the three faults'
-reruns (the model bench at three corners and the logic bench) to 11.8 more; with pump_filter's 5.0 that
-is about 288 against the aim of about 200, and the whole tile_pll run took 48.7 minutes of wall time and
-284 CPU minutes of user time. The strike bench at tt holds 82.7 of them: its eight stretch runs (vctrl
-and the ring's stage nodes) took 62 of them. Before them, the clean-clone CI run of the same
-design read about 201 CPU minutes in all, with the strike bench at 15.4 minutes at tt. The vc_window
-deck, the extraction and the layout checks print no ``cpu_s`` and are not counted.
+tile_pll's benches came to 175.6 CPU minutes (``python3 -m tilepll.cputime``), the three faults' reruns
+(the model bench at three corners and the logic bench) to 10.5 more and pump_filter's vcp bench to 4.1,
+so about 190 against the aim of about 200. The whole ``.ci/run`` took 37 minutes of wall time. The
+strike bench at tt holds 52.9 of those minutes, most of it in its eight stretch runs.
+
+The same benches read far more in the ``signoff run --release`` of the same design earlier that day
+(``doc/release.rst``), with the same figures in every row: 270.8 CPU minutes in tile_pll's benches and
+11.8 in its faults, with the strike bench at 82.7, 23.5 and 16.2 minutes and the loop bench at 22.7,
+20.3 and 18.6, and 48.7 minutes of wall time for tile_pll. A bench's CPU time on this machine depends
+on how busy the machine is (below), so these figures compare only between runs under a similar load. The
+vc_window deck, the extraction and the layout checks print no ``cpu_s`` and are not counted.
 
 An earlier clean-clone run of this release, before the pump step and the plate holds, read about 362
 CPU minutes, when five to seven other simulations filled the machine beside it. A bench's CPU minutes

@@ -99,9 +99,8 @@ Results
 Every figure below comes from one ``.ci/run`` on a clean clone of this design (2026-12-21), except
 the window rows, which come from a run of the vc_window bench alone, the flow and sequence rows,
 which come from a second clean-clone run that added those benches, and the stretch strike rows, which
-come from a ``signoff run --release`` on a clean clone that added them (``doc/release.rst``). That run
-gave every other row here the same figure, except the sequence's, whose model parameters were refitted
-in between (still 0 failures). The view column says what was
+come from a later ``.ci/run`` on a clean clone that added them. That run gave every other row here the
+same figure. The view column says what was
 simulated. "Extracted pump" means pump_filter from its extracted layout (capacitance only) and the
 other blocks from their transistor schematics with estimated wire loads. "Model" means the loop model
 fitted to those transistor runs at the corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,

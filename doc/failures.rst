@@ -796,13 +796,14 @@ Strikes on vctrl and on ring node s2 lose pulses (stretch rows)
    stretch rows ask for no pulse; they gate nothing. On vctrl nothing stands between the hit and the
    filter: 489 fC reaches C1 and C2, twenty times what a pump drain hit sends through its leg's
    206 kohm, and the phase grows to about 2π·Kvco·R2·Q_f, which the plan foresaw. The pump's hardening
-   does not reach this node. A larger C2 lowers the first step of vctrl but lengthens it by as much, so the
-   phase, set by R2·Q_f, stays.
-   Keeping vctrl free of junctions (the preset switch's drains are its only ones) would take the node
-   out of reach of a strike; this was not tried. On the ring, the same hit on s1 and s3 moved the
-   output 1.24 and 1.85 rad, and why s2 loses a whole cycle was not looked into. More capacitance on each
-   stage node would shorten a hit's hold, at the cost of the stages' current and power; this was not
-   tried.
+   does not reach this node. A larger C2 lowers the first step of vctrl but lengthens it by as much, so
+   the phase, set by R2·Q_f, stays. Keeping vctrl free of junctions (the preset switch's drains are its
+   only ones) would take the node out of reach of a strike; this was not tried. On the ring, the same
+   hit on s1 and s3 moved the output 1.24 and 1.85 rad, and why s2 loses a whole cycle was not looked
+   into. The sweep over every corner (``doc/strike_sweep.rst``) finds the same at ff, and at ss the
+   NMOS-drain hit on s2 and the PMOS-drain hit on s3 lose and return a period too; s1 keeps every pulse
+   at every corner. More capacitance on each stage node would shorten a hit's hold, at the cost of the
+   stages' current and power; this was not tried.
 
 Jitter bench
 ------------

@@ -46,5 +46,7 @@ of the design failures. The plain ``signoff run`` that CI makes has no release b
 in ``signoff/pending`` leaves the verdict at SIGNOFF OPEN, as the clean-clone CI runs before this one
 ended with these four rows open.
 
-The run's CPU time is in the benches' notes (CPU per bench and corner); it is over the aim of about
-200 CPU minutes, and ``budget_ci_cpu`` in ``signoff/pending`` says by how much.
+The run's CPU time is in the benches' notes (CPU per bench and corner): 270.8 CPU minutes in tile_pll's
+benches, over the aim of about 200, on a busy machine. The clean-clone ``.ci/run`` after it gave the same
+figures in every row and ended in SIGNOFF PASS for pump_filter and SIGNOFF OPEN for tile_pll, with the
+four rows above open, in 175.6 CPU minutes of tile_pll's benches.

@@ -47,7 +47,8 @@ static offsets and the results below with the view behind each.
 All figures come from one `.ci/run` of this design on a clean clone (2026-12-21, twelve pump legs),
 except the window rows, which come from a run of the vc_window bench alone (`doc/blocks/vc_window.rst`),
 the flow and sequence rows, which come from a second clean-clone run that added those two benches,
-and the stretch strike rows, which come from a `signoff run --release` on a clean clone that added them.
+and the stretch strike rows, which come from a later `.ci/run` on a clean clone that added them and gave
+every other row the same figure.
 The benches that hold pump_filter (pump, model, loop, strike, jitter and the block's own vcp bench)
 simulate it from its extracted layout (capacitance only) and every other block from its transistor
 schematic with estimated wire loads; the model rows come from the loop model fitted to those runs. The
