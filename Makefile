@@ -66,8 +66,7 @@ flow:
 # 500 fC strikes on every struck node (the drains of pump legs 3 and 9, vctrl, the ring's three stage
 # nodes), both polarities, at every corner, with their table in doc/strike_sweep.rst (42 to 67 CPU
 # minutes a corner on an idle machine; each corner's runs go in parallel, one ngspice thread each, about
-# half an hour in all). A corner whose bench fails
-# still leaves its log, which the table reads.
+# half an hour in all). A corner whose bench fails still leaves its log, which the table reads.
 strike-sweep: all
 	@for corner in tt ss ff; do \
 	  STRIKE_SWEEP=1 signoff sim signoff/tile_pll.toml strike --corner $$corner --samples 0 -j 1 \

@@ -23,7 +23,7 @@ def described(case):
     if case.group == "pump":
         leg = "" if case.name == case.kind else f" on leg {strike.SWEEP_LEG}"
         return f"the {case.kind}-drain strike run{leg} (transistors alone, schematic)"
-    where = "vctrl" if case.group == "control" else f"ring node {case.node.rsplit('.', 1)[-1]}"
+    where = "vctrl" if case.group == "control" else f"ring node {case.label}"
     return f"the {kind}-drain strike on {where} (transistors alone, schematic)"
 
 
@@ -106,7 +106,7 @@ def main():
         figure(f"{kind}_probe_error_ppm", 1e6 * (start.probe_hz / loop.TARGET_HZ - 1), STARTED)
         figure(f"{kind}_static_offset_ps", start.offset * 1e12, STARTED)
         for node, timing in start.ring_timing.items():
-            level = "high" if kind == "nmos" else "low"
+            level = strike.flipped_level(kind)
             figure(f"{kind}_{node}_{level}_middle_ps", 1e12 * timing[kind],
                    STARTED + f", the middle of ring node {node}'s {level} half-cycle after an aligned feedback edge")
         seconds += start.seconds

@@ -460,3 +460,11 @@ def test_a_negative_excursion_returns_the_same_way():
     assert not strike.response(edges, fit_start, fit_stop, struck_at, struck_at + 180 * NS).returned
     done = strike.response(edges, fit_start, fit_stop, struck_at, struck_at + 340 * NS)
     assert done.returned and done.last < 0 and done.error_pulses == 2
+
+
+def test_flipped_level_and_the_node_label():
+    assert (strike.flipped_level("nmos"), strike.flipped_level("pmos")) == ("high", "low")
+    with pytest.raises(measure.MeasurementError):
+        strike.flipped_level("both")
+    assert [case.label for case in strike.ring_cases()[::2]] == list(strike.RING_NODES)
+    assert [prefix for prefix, _ in strike.SWEPT] == ["", f"leg{strike.SWEEP_LEG}_", "vctrl_", "s1_", "s2_", "s3_"]

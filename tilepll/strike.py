@@ -72,6 +72,18 @@ def pd_node(text=None, leg=LEG):
     return f"xpump.{nets.pump_net(f'xvcp.xleg{leg}.pd', text)}"
 
 
+def flipped_level(kind):
+    """The level of a node that a hit of this polarity flips: an NMOS-drain hit pulls a high node low."""
+    if kind not in KINDS:
+        raise measure.MeasurementError(f"a strike is nmos or pmos, got {kind!r}")
+    return "high" if kind == "nmos" else "low"
+
+
+def pump_prefix(leg):
+    """Leg LEG's cases are named by their polarity alone, another leg's after the leg too."""
+    return "" if leg == LEG else f"leg{leg}_"
+
+
 def edge_of(kind):
     """NMOS-drain hits run at the lock point near the upper window edge, PMOS-drain hits near the lower
     one: each edge is the worst for that polarity of a pump drain hit."""
@@ -94,15 +106,19 @@ class Case:
         return edge_of(self.kind)
 
     @property
+    def label(self):
+        """The struck node's own name, without the instances above it."""
+        return self.node.rsplit(".", 1)[-1]
+
+    @property
     def timed(self):
         """A ring node's hit lands in the middle of the node's opposite level, so that it flips the node."""
         return self.group == "ring"
 
 
 def pump_cases(text=None, leg=LEG):
-    """The struck leg's drain, both polarities; leg LEG's cases are named by their polarity alone."""
-    prefix = "" if leg == LEG else f"leg{leg}_"
-    return [Case(f"{prefix}{kind}", "pump", kind, f"xpll.{pd_node(text, leg)}") for kind in KINDS]
+    """The struck leg's drain, both polarities."""
+    return [Case(f"{pump_prefix(leg)}{kind}", "pump", kind, f"xpll.{pd_node(text, leg)}") for kind in KINDS]
 
 
 def control_cases():
@@ -113,6 +129,11 @@ def control_cases():
 def ring_cases():
     """Each stage node carries its inverter's NMOS and PMOS drains, so both polarities reach it."""
     return [Case(f"{node}_{kind}", "ring", kind, f"xpll.xring.{node}") for node in RING_NODES for kind in KINDS]
+
+
+# What the sweep strikes, as the prefixes of its cases' names with a label for each node
+SWEPT = ((pump_prefix(LEG), f"pump leg {LEG} drain"), (pump_prefix(SWEEP_LEG), f"pump leg {SWEEP_LEG} drain"),
+         ("vctrl_", "vctrl"), *((f"{node}_", f"ring node {node}") for node in RING_NODES))
 
 
 def pulse_points(start):
@@ -403,8 +424,8 @@ def settled_start(folder, name, band, f_low, f_high, low, high, filter_values):
     ring = [f"xpll.xring.{node}" for node in RING_NODES]
     run, aligned, hertz, delay = probe(folder, name, band, vctrl, saves=[f"v({node})" for node in ring])
     cost.add(run.analysis_seconds, run.simulated_ns)
-    timing = {node: {kind: level_middle(run.data, path, aligned, "high" if kind == "nmos" else "low")
-                     for kind in KINDS} for node, path in zip(RING_NODES, ring)}
+    timing = {node: {kind: level_middle(run.data, path, aligned, flipped_level(kind)) for kind in KINDS}
+              for node, path in zip(RING_NODES, ring)}
     vctrl, aligned = corrected(vctrl, kvco, hertz, aligned)
     offset, _, (offset_seconds, offset_ns) = pump.static_offset(folder, band, vctrl, filter_values)
     cost.add(offset_seconds, offset_ns)
@@ -486,10 +507,9 @@ def case_plan(case, start):
     """The run plan of a case: a ring node's hit timed by the probe, any other at mid reference period."""
     if not case.timed:
         return plan(start)
-    node = case.node.rsplit(".", 1)[-1]
-    if node not in start.ring_timing:
-        raise measure.MeasurementError(f"the start holds no timing for ring node {node}")
-    return plan(start, start.ring_timing[node][case.kind])
+    if case.label not in start.ring_timing:
+        raise measure.MeasurementError(f"the start holds no timing for ring node {case.label}")
+    return plan(start, start.ring_timing[case.label][case.kind])
 
 
 def source(node, kind):
@@ -598,13 +618,12 @@ def struck_run(folder, name, case, start):
                   state.get("drift"), state.get("problem"))
 
 
-def strike_all(folder, cases, starts, workers=None):
+def strike_all(folder, cases, starts):
     """{case: Struck, or the exception that stopped its run}. Each case runs in its own folder under
     folder, in a process of its own with one ngspice thread, and starts from the start at its edge. The
     runs are of similar length, so one process a case ends them at about the same time even where there
     are more cases than cores."""
-    workers = workers or max(1, len(cases))
-    with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork")) as pool:
+    with ProcessPoolExecutor(max_workers=max(1, len(cases)), mp_context=multiprocessing.get_context("fork")) as pool:
         futures = {case: pool.submit(struck_run, Path(folder) / case.name, f"strike_{case.name}", case,
                                      starts[case.edge]) for case in cases}
     found = {}
@@ -636,8 +655,7 @@ def node_at_strike(data, node, strike_time):
     time, value = data["time"], loop.voltage(data, node)
     if not time[0] < strike_time < time[-1]:
         raise measure.MeasurementError(f"the run does not hold {node} at {strike_time * 1e9:.2f} ns")
-    crossings = numpy.concatenate([measure.crossings(time, value, decks.vdd() / 2, direction)
-                                   for direction in ("rise", "fall")])
+    crossings = measure.crossings(time, value, decks.vdd() / 2, "both")
     before = crossings[crossings < strike_time]
     if len(before) == 0:
         raise measure.MeasurementError(f"{node} does not cross VDD/2 before the strike")

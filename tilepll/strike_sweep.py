@@ -11,13 +11,12 @@ import re
 import sys
 from pathlib import Path
 
+from . import strike
+
 CORNERS = ("tt", "ss", "ff")
 LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:   from .*)?$")
 CHECK = re.compile(r"^strike check ")
-# The struck nodes in the bench's figure names, in the order of the table
-NODES = (("nmos", "pmos", "pump leg 3 drain"), ("leg9_nmos", "leg9_pmos", "pump leg 9 drain"),
-         ("vctrl_nmos", "vctrl_pmos", "vctrl"), ("s1_nmos", "s1_pmos", "ring node s1"),
-         ("s2_nmos", "s2_pmos", "ring node s2"), ("s3_nmos", "s3_pmos", "ring node s3"))
+HITS = {"nmos": "NMOS drain", "pmos": "PMOS drain"}
 
 
 class SweepError(RuntimeError):
@@ -60,9 +59,9 @@ def table(logs):
     """The rst table of every case at every corner, {corner: (figures, notes)} in."""
     header = ["Node", "Hit"] + [corner for corner in CORNERS]
     rows = []
-    for nmos, pmos, label in NODES:
-        for case, hit in ((nmos, "NMOS drain"), (pmos, "PMOS drain")):
-            rows.append([label, hit] + [cell(logs[corner][0], case) for corner in CORNERS])
+    for prefix, label in strike.SWEPT:
+        for kind in strike.KINDS:
+            rows.append([label, HITS[kind]] + [cell(logs[corner][0], prefix + kind) for corner in CORNERS])
     widths = [max(len(row[k]) for row in rows + [header]) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
