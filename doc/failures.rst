@@ -789,6 +789,14 @@ Upper lock point slow to recover
    largest cost. The pump gain at the edge offset is the pump's open row (``pump_gain_ratio_min``), and
    the bandwidth at this lock point is for the model rows to judge.
 
+Pulses of a phase past 2π left uncounted
+   The struck runs first stopped once the output phase had fallen below half its peak. For a peak above
+   2π that point still lies past π, so the run ended before the edges came back to their own windows,
+   and the pulses of the return were not counted. In the first sweep the NMOS-drain hit on vctrl at ss
+   (peak 6.84 rad) read 1 pulse. Runs now go on until the last edge is also back within π/2 of its ideal
+   time, and the same case reads 2 (``doc/strike_sweep.rst``). A run that ends without that is listed with
+   its reason and gives no peak. The pump cases, whose peaks stay under 0.5 rad, are not affected.
+
 Strikes on vctrl and on ring node s2 lose pulses (stretch rows)
    At tt a 500 fC strike on vctrl loses and adds 4 (NMOS drain) and 2 (PMOS drain) output pulses, with
    peaks of 4.8 and 6.0 rad, and a PMOS-drain hit on ring node s2 in its low half loses almost a whole
@@ -867,6 +875,14 @@ Behavioural detector from B-sources
 
 Bench plumbing
 --------------
+
+Out-of-reach records given as section names
+   For the release run the rows kvco_per_f_high and pump_gain_ratio_min carried ``out_of_reach`` lists
+   that named their three attempts by the title and section of these notes. signoff reads each entry as
+   the path of a file that holds a record, reported "there is no file" for each, and so counted both
+   rows as errors instead of open items. The lists were taken out again, and both rows are open pending
+   items as before (``doc/release.rst``). Records as files of their own would serve, but the locked rows
+   bandwidth_n20 and jitter cannot carry the key, so a release fails on them in any case.
 
 Oscillator runs too short for slow bands
    A fixed 16 ns run left band 15 with only two rising edges. Each point's run length now grows with the
