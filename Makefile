@@ -64,12 +64,13 @@ flow:
 	SIGNOFF_DIR=$(CURDIR)/build $(PYTHON) benches/flow.py
 
 # 500 fC strikes on every struck node (the drains of pump legs 3 and 9, vctrl, the ring's three stage
-# nodes), both polarities, at every corner, with their table in doc/strike_sweep.rst (42 to 67 CPU
-# minutes a corner on an idle machine; each corner's runs go in parallel, one ngspice thread each, about
-# half an hour in all). A corner whose bench fails still leaves its log, which the table reads.
+# nodes), both polarities, at every corner, with their table in doc/strike_sweep.rst. Each corner's struck
+# runs go side by side, one process and one ngspice thread each (42 to 67 CPU minutes a corner on an idle
+# machine, about half an hour in all). A corner whose bench fails still leaves its log, which the table reads.
 strike-sweep: all
 	@for corner in tt ss ff; do \
-	  STRIKE_SWEEP=1 signoff sim signoff/tile_pll.toml strike --corner $$corner --samples 0 -j 1 \
+	  echo "strike sweep: $$corner, fourteen struck runs side by side after the lock-point searches"; \
+	  STRIKE_SWEEP=1 STRIKE_WORKERS=$$(nproc) signoff sim signoff/tile_pll.toml strike --corner $$corner --samples 0 -j 1 \
 	    --out build/strike_sweep/$$corner || echo "strike sweep: the bench at $$corner failed"; \
 	done
 	$(PYTHON) -m tilepll.strike_sweep build/strike_sweep --out doc/strike_sweep.rst

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Strike bench: 500 fC in the transistor loop locked at 1 GHz, both polarities, on a pump leg's drain at
-every corner, and on the control node and the ring's stage nodes at tt (the stretch rows). With
-STRIKE_SWEEP=1, as make strike-sweep runs it, every corner strikes all of those and a leg of the pump's
-other timing group too."""
+every corner. With STRIKE_SWEEP=1, as make strike-sweep runs it, the control node, the ring's stage
+nodes (the stretch rows) and a leg of the pump's other timing group are struck too."""
 
 import os
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import decks, loop, measure, pump, sim, strike  # noqa: E402
+from tilepll import decks, loop, measure, pump, strike  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
 TUNED = "the band searches' oscillator runs (transistors, schematic)"
@@ -31,8 +30,12 @@ def sweep_wanted():
     return os.environ.get("STRIKE_SWEEP") == "1"
 
 
-def stretch_wanted():
-    return sim.corner_from_environment().name == "tt" or sweep_wanted()
+def sweep_workers():
+    """Processes for the sweep's struck runs; a sign-off run keeps one."""
+    text = os.environ.get("STRIKE_WORKERS", "1")
+    if not text.isdigit() or int(text) < 1:
+        sys.exit(f"strike bench: STRIKE_WORKERS must be a count of processes, got {text!r}")
+    return int(text) if sweep_wanted() else 1
 
 
 def judged(case, struck, filter_values, plate):
@@ -115,10 +118,8 @@ def main():
 
     cases = strike.pump_cases()
     if sweep_wanted():
-        cases += strike.pump_cases(leg=strike.SWEEP_LEG)
-    if stretch_wanted():
-        cases += strike.control_cases() + strike.ring_cases()
-    runs = strike.strike_all(folder, cases, starts)
+        cases += strike.pump_cases(leg=strike.SWEEP_LEG) + strike.control_cases() + strike.ring_cases()
+    runs = strike.strike_all(folder, cases, starts, sweep_workers())
 
     pulses, peaks, failed = {}, {}, []
     for case in cases:

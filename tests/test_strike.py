@@ -468,3 +468,20 @@ def test_flipped_level_and_the_node_label():
         strike.flipped_level("both")
     assert [case.label for case in strike.ring_cases()[::2]] == list(strike.RING_NODES)
     assert [prefix for prefix, _ in strike.SWEPT] == ["", f"leg{strike.SWEEP_LEG}_", "vctrl_", "s1_", "s2_", "s3_"]
+
+
+def test_strike_all_runs_cases_in_turn_and_keeps_a_failure(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(folder, name, case, start):
+        calls.append((Path(folder).name, name, start))
+        if case.kind == "pmos":
+            raise RuntimeError("ngspice stopped")
+        return "struck"
+
+    monkeypatch.setattr(strike, "struck_run", fake_run)
+    cases = strike.pump_cases(FLAT)
+    found = strike.strike_all(tmp_path, cases, {"upper": "upper start", "lower": "lower start"})
+    assert calls == [("nmos", "strike_nmos", "upper start"), ("pmos", "strike_pmos", "lower start")]
+    assert found[cases[0]] == "struck"
+    assert isinstance(found[cases[1]], RuntimeError)

@@ -618,15 +618,26 @@ def struck_run(folder, name, case, start):
                   state.get("drift"), state.get("problem"))
 
 
-def strike_all(folder, cases, starts):
+def case_run(folder, case, start):
+    """One case in its own folder under folder."""
+    return struck_run(Path(folder) / case.name, f"strike_{case.name}", case, start)
+
+
+def strike_all(folder, cases, starts, workers=1):
     """{case: Struck, or the exception that stopped its run}. Each case runs in its own folder under
-    folder, in a process of its own with one ngspice thread, and starts from the start at its edge. The
-    runs are of similar length, so one process a case ends them at about the same time even where there
-    are more cases than cores."""
-    with ProcessPoolExecutor(max_workers=max(1, len(cases)), mp_context=multiprocessing.get_context("fork")) as pool:
-        futures = {case: pool.submit(struck_run, Path(folder) / case.name, f"strike_{case.name}", case,
-                                     starts[case.edge]) for case in cases}
+    folder, with one ngspice thread, and starts from the start at its edge. A sign-off bench runs its cases
+    one after another, since signoff already runs the corners side by side; a sweep outside signoff may
+    give each case a process of its own."""
     found = {}
+    if workers <= 1:
+        for case in cases:
+            try:
+                found[case] = case_run(folder, case, starts[case.edge])
+            except Exception as problem:
+                found[case] = problem
+        return found
+    with ProcessPoolExecutor(max_workers=min(workers, len(cases)), mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = {case: pool.submit(case_run, folder, case, starts[case.edge]) for case in cases}
     for case, future in futures.items():
         problem = future.exception()
         found[case] = problem if problem is not None else future.result()
