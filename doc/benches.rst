@@ -348,8 +348,10 @@ strike
 ------
 
 The bench strikes the loop on transistors, locked at 1 GHz with N = 20. At every corner it strikes one
-pump leg's drain, the binding rows' node; at tt it also strikes the control node and each of the ring's
-three stage nodes, the stretch rows' nodes. Each node is struck with both polarities, each from the lock
+pump leg's drain, the binding rows' node, with both polarities, and the two struck runs go one after the
+other. ``make strike-sweep`` also strikes the control node and each of the ring's three stage nodes, the
+stretch rows' nodes, and a leg of the pump's other timing group, at every corner with the struck runs of
+a corner side by side; CI does not run these. Each node is struck with both polarities, each from the lock
 point that is worst for that polarity of a pump hit:
 
 .. list-table::
