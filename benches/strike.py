@@ -14,7 +14,8 @@ from tilepll.report import figure, note  # noqa: E402
 
 TUNED = "the band searches' oscillator runs (transistors, schematic)"
 STARTED = "the oscillator runs, the loop with the detector held and the pump's offset runs (transistors, schematic)"
-GROUPS = {"control": "control_error_pulses", "ring": "ring_error_pulses"}
+GROUPS = {"control": "control_error_pulses", "ring": "ring_error_pulses", "bias": "bias_error_pulses"}
+WHERE = {"control": "vctrl", "ring": "every ring node", "bias": "nbias"}
 
 
 def described(case):
@@ -22,7 +23,7 @@ def described(case):
     if case.group == "pump":
         leg = "" if case.name == case.kind else f" on leg {strike.SWEEP_LEG}"
         return f"the {case.kind}-drain strike run{leg} (transistors alone, schematic)"
-    where = "vctrl" if case.group == "control" else f"ring node {case.label}"
+    where = f"ring node {case.label}" if case.group == "ring" else WHERE[case.group]
     return f"the {kind}-drain strike on {where} (transistors alone, schematic)"
 
 
@@ -118,7 +119,8 @@ def main():
 
     cases = strike.pump_cases()
     if sweep_wanted():
-        cases += strike.pump_cases(leg=strike.SWEEP_LEG) + strike.control_cases() + strike.ring_cases()
+        cases += (strike.pump_cases(leg=strike.SWEEP_LEG) + strike.control_cases() + strike.ring_cases()
+                  + strike.bias_cases())
     runs = strike.strike_all(folder, cases, starts, sweep_workers())
 
     pulses, peaks, failed = {}, {}, []
@@ -146,7 +148,7 @@ def main():
     judged_groups = {case.group for case in cases}
     broken = {case.group for case, _ in failed}
     for group in sorted(judged_groups - {"pump"} - broken):
-        what = "vctrl" if group == "control" else "every ring node"
+        what = WHERE[group]
         figure(GROUPS[group], max(pulses[group]), f"the worst of the strikes on {what}, both polarities")
         figure(f"{group}_peak_phase_rad", max(peaks[group]), f"the worst of the strikes on {what}, both polarities")
     for group in sorted(broken - {"pump"}):

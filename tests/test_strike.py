@@ -467,7 +467,10 @@ def test_flipped_level_and_the_node_label():
     with pytest.raises(measure.MeasurementError):
         strike.flipped_level("both")
     assert [case.label for case in strike.ring_cases()[::2]] == list(strike.RING_NODES)
-    assert [prefix for prefix, _ in strike.SWEPT] == ["", f"leg{strike.SWEEP_LEG}_", "vctrl_", "s1_", "s2_", "s3_"]
+    assert [prefix for prefix, _ in strike.SWEPT] == ["", f"leg{strike.SWEEP_LEG}_", "vctrl_", "s1_", "s2_", "s3_",
+                                                      "nbias_"]
+    assert [(case.name, case.node, case.edge) for case in strike.bias_cases()] == [
+        ("nbias_nmos", "xpll.nbias", "upper"), ("nbias_pmos", "xpll.nbias", "lower")]
 
 
 def test_strike_all_runs_cases_in_turn_and_keeps_a_failure(monkeypatch, tmp_path):

@@ -131,9 +131,16 @@ def ring_cases():
     return [Case(f"{node}_{kind}", "ring", kind, f"xpll.xring.{node}") for node in RING_NODES for kind in KINDS]
 
 
+def bias_cases():
+    """nbias, the input of the ring's bias low-pass, carries bias_beta's NMOS diode and its PMOS mirror's
+    drain, so both polarities reach it."""
+    return [Case(f"nbias_{kind}", "bias", kind, "xpll.nbias") for kind in KINDS]
+
+
 # What the sweep strikes, as the prefixes of its cases' names with a label for each node
 SWEPT = ((pump_prefix(LEG), f"pump leg {LEG} drain"), (pump_prefix(SWEEP_LEG), f"pump leg {SWEEP_LEG} drain"),
-         ("vctrl_", "vctrl"), *((f"{node}_", f"ring node {node}") for node in RING_NODES))
+         ("vctrl_", "vctrl"), *((f"{node}_", f"ring node {node}") for node in RING_NODES),
+         ("nbias_", "nbias (bias low-pass input)"))
 
 
 def pulse_points(start):
