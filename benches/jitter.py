@@ -19,16 +19,18 @@ GRID = numpy.logspace(2, 8, 361)
 STAGES = 3
 ESTIMATE = "estimate from the ring's kicks and held instants, .noise of the bias chain and the pump, and the model's " \
            "loop at the lock point (transistors, schematic)"
-CLASSES = ("ring_stage", "ring_chain", "bias", "pump", "r2", "window", "reference")
+CLASSES = ("ring_stage", "ring_chain", "ring_lowpass", "bias", "pump", "r2", "window", "reference")
 LABELS = {
-    "ring_stage": "ring stages",
-    "ring_chain": "ring V-to-I and mirrors",
+    "ring_stage": "ring stages with div2_tspc and clock_buffer",
+    "ring_chain": "ring_vco's V-to-I, mirrors and diodes",
+    "ring_lowpass": "ring_vco's nbias low-pass resistor",
     "bias": "bias_beta",
-    "pump": "pump legs and filter switches",
-    "r2": "R2",
+    "pump": "pump legs, delay cells and filter switches",
+    "r2": "R2, res_high_po",
     "window": "vc_window inputs",
     "reference": "reference floor",
 }
+CONTRIBUTORS = 12
 
 
 def simulate(folder, temperature, cost):
@@ -36,8 +38,8 @@ def simulate(folder, temperature, cost):
     cycle = jitter_runs.free_cycle(folder, point.band, point.vctrl, cost)
     kicked = jitter_runs.kicked_ring(folder, point.band, point.vctrl, cycle, cost)
     held = jitter_runs.held_instants(folder, point.band, point.vctrl, cycle, cost)
-    slopes, frequency = jitter_runs.chain_slopes(folder, point.band, point.vctrl, cost)
-    chain = jitter_runs.chain_noise(folder, point.band, point.vctrl, cycle, slopes, frequency, cost)
+    measured = jitter_runs.chain_slopes(folder, point.band, point.vctrl, cost)
+    chain = jitter_runs.chain_noise(folder, point.band, point.vctrl, cycle, measured, cost)
     pumped = jitter_runs.pump_noise(folder, point.band, point.vctrl, cost)
     return point, cycle, kicked, held, chain, pumped
 
@@ -45,9 +47,9 @@ def simulate(folder, temperature, cost):
 def sources(point, cycle, kicked, held, chain, pumped):
     """Timing error densities (s^2/Hz) on GRID: the free-running parts {class: (white, flicker)} and the
     output's {class: density} with the loop closed, and {device: variance} over the band."""
-    vco = {name: [numpy.zeros_like(GRID), numpy.zeros_like(GRID)] for name in ("ring_stage", "ring_chain", "bias")}
+    vco = {name: [numpy.zeros_like(GRID), numpy.zeros_like(GRID)] for name in ("ring_stage", "ring_chain", "ring_lowpass", "bias")}
     high, low = jitter.transfers(GRID, point.pump_gain, point.kvco, jitter_runs.RATIO, point.loop_filter)
-    shaped = {}
+    shaped, classes = {}, {}
 
     # stage devices through the impulse sensitivity, every stage alike
     flicker = [{device: jitter.loglog(GRID, held.frequencies, values) for device, values in row.items()}
@@ -59,6 +61,7 @@ def sources(point, cycle, kicked, held, chain, pumped):
         vco["ring_stage"][0] += parts[0]
         vco["ring_stage"][1] += parts[1]
         shaped[device] = high * (parts[0] + parts[1])
+        classes[device] = "ring_stage"
 
     # the bias chain as frequency noise, every stage at once
     for device in chain.white:
@@ -68,6 +71,7 @@ def sources(point, cycle, kicked, held, chain, pumped):
         vco[name][0] += parts[0]
         vco[name][1] += parts[1]
         shaped[device] = high * (parts[0] + parts[1])
+        classes[device] = name
 
     # pump, filter, window and bias_beta as current into vctrl, at the detector's duty
     duty_up = (point.reset_width + max(point.offset, 0.0)) / model.PERIOD
@@ -79,11 +83,13 @@ def sources(point, cycle, kicked, held, chain, pumped):
         density = jitter.timing_from_current(jitter.loglog(GRID, pumped.frequencies, values), model.PERIOD, point.pump_gain)
         current[name] += density
         shaped[f"{device} (into vctrl)"] = low * density
+        classes[f"{device} (into vctrl)"] = name
 
     reference = jitter.timing_from_phase_noise(jitter.REFERENCE_FLOOR_DBC * numpy.ones_like(GRID), model.REFERENCE_HZ)
     output = {
         "ring_stage": high * sum(vco["ring_stage"]),
         "ring_chain": high * sum(vco["ring_chain"]),
+        "ring_lowpass": high * sum(vco["ring_lowpass"]),
         "bias": high * sum(vco["bias"]) + low * current["bias"],
         "pump": low * current["pump"],
         "r2": low * current["r2"],
@@ -92,7 +98,8 @@ def sources(point, cycle, kicked, held, chain, pumped):
     }
     variances = {device: jitter.integrate(GRID, numpy.maximum(density, 1e-300), *jitter.BAND)
                  for device, density in shaped.items()}
-    return vco, output, variances, (duty_up, duty_dn), (high, low)
+    classes = {device: classes[device] for device in variances}
+    return vco, output, variances, classes, (duty_up, duty_dn), (high, low)
 
 
 def main():
@@ -111,16 +118,25 @@ def main():
     cost = jitter_runs.Cost()
 
     try:
+        ring = jitter_runs.ring_groups()
         point, cycle, kicked, held, chain, pumped = simulate(folder, corner.temp, cost)
-        vco, output, variances, duties, (high, low) = sources(point, cycle, kicked, held, chain, pumped)
+        silent = sorted(device for device in ring.lowpass if f"xring.{device}" not in chain.white)
+        if silent:
+            raise measure.MeasurementError(f"no noise source of the low-pass resistors {', '.join(silent)} in the chain run")
+        vco, output, variances, classes, duties, (high, low) = sources(point, cycle, kicked, held, chain, pumped)
         total = sum(output.values())
         variance = jitter.integrate(GRID, total, *jitter.BAND)
+        shares = {name: jitter.integrate(GRID, numpy.maximum(output[name], 1e-300), *jitter.BAND) / variance
+                  for name in CLASSES}
         free = sum(sum(parts) for parts in vco.values())
         white = sum(parts[0] for parts in vco.values())
         slow = sum(parts[1] for parts in vco.values())
         free_dbc = jitter.phase_noise_dbc(free, TARGET_HZ)
         l1mhz = float(jitter.phase_noise_dbc(jitter.loglog([1e6], GRID, free), TARGET_HZ)[0])
+        alone = {name: float(jitter.phase_noise_dbc(jitter.loglog([1e6], GRID, sum(vco[name])), TARGET_HZ)[0])
+                 for name in vco if name != "ring_lowpass" or ring.lowpass}
         isf_kvco = jitter.kvco_from_sensitivity(kicked.sensitivity, cycle.phases, held.slopes, TARGET_HZ, STAGES)
+        r2_ratio = jitter_runs.r2_noise_ratio(pumped, point.loop_filter.r2, corner.temp)
     except (sim.SimulationError, measure.MeasurementError, model.ModelError) as error:
         sys.exit(f"jitter bench failed: {error}")
 
@@ -136,6 +152,10 @@ def main():
     figure("r2_kohm", point.loop_filter.r2 / 1e3, fitted)
 
     # ring
+    counts = ring.counts()
+    note("ring_vco by its nets: " + "; ".join(
+        f"{group} {sum(tally.values())} ({', '.join(f'{count} {name}' for name, count in sorted(tally.items())) or 'none'})"
+        for group, tally in counts.items()))
     sensitivity = kicked.sensitivity
     kicks = f"{2 * jitter_runs.KICK_PAIRS} kicks of +-{jitter_runs.KICK_CHARGE * 1e15:.0f} fC on stage node 1 (transistors, schematic)"
     figure("ring_mhz", 1e-6 / kicked.period, kicks)
@@ -146,44 +166,55 @@ def main():
     figure("chain_kvco_ratio", chain.kvco / point.kvco, "the bias chain's frequency slopes times its gain from vctrl, over the fitted Kvco")
     note("impulse sensitivity (phase, ps/fC): " + ", ".join(
         f"{phase:.3f} {value * 1e-3:+.3f}" for phase, value in zip(sensitivity.phases, sensitivity.values)))
-    note(f"bias chain: df/dv(nstarve) {chain.slopes[0] / 1e9:+.3f} GHz/V, df/dv(vi_d) {chain.slopes[1] / 1e9:+.3f} GHz/V, "
-         f"ring at {chain.frequency / 1e6:.1f} MHz")
+    note("bias chain: " + ", ".join(f"df/dv({node}) {slope / 1e9:+.3f} GHz/V" for node, slope in zip(chain.nodes, chain.slopes))
+         + f", ring at {chain.frequency / 1e6:.1f} MHz")
+    dropped = [f"{node} at {level:.3f} V" for node, level in chain.levels.items() if node not in chain.nodes]
+    if dropped:
+        note("stage gates at a logic level, not counted as bias: " + ", ".join(dropped))
     free_run = "the free-running ring with its bias at the lock point, vctrl quiet: " + ESTIMATE
     figure("ring_l1mhz_dbc", l1mhz, free_run)
     try:
         figure("ring_flicker_corner_khz", jitter.flicker_corner(GRID, white, slow) / 1e3, free_run)
     except measure.MeasurementError as error:
         note(f"ring_flicker_corner_khz not printed: {error}")
-    for name in ("ring_stage", "ring_chain", "bias"):
-        own = float(jitter.phase_noise_dbc(jitter.loglog([1e6], GRID, sum(vco[name])), TARGET_HZ)[0])
-        note(f"free-running L(1 MHz) from {LABELS[name]} alone: {own:.1f} dBc/Hz")
+    for name, value in alone.items():
+        note(f"free-running L(1 MHz) from {LABELS[name]} alone: {value:.1f} dBc/Hz")
 
-    # pump duty
+    # pump duty and R2
     note(f"pump duty: UP {100 * duties[0]:.2f} %, DN {100 * duties[1]:.2f} % of the reference period "
          f"(reset width {point.reset_width * 1e12:.0f} ps, offset {point.offset * 1e12:+.0f} ps)")
     note("hold currents (uA): " + ", ".join(f"{name} {value * 1e6:+.2f}" for name, value in pumped.currents.items()))
+    note(f"R2's own noise current at {pumped.frequencies[-1] / 1e6:.0f} MHz, where C1 is a short: {r2_ratio:.3f} times "
+         f"4kT/R2 of the fitted {point.loop_filter.r2 / 1e3:.2f} kOhm")
 
     # integrated jitter and shares
     rms = math.sqrt(variance)
     figure("rms_ps", rms * 1e12, "10 kHz to 25 MHz at 1 GHz, N = 20, " + ESTIMATE)
     for name in CLASSES:
-        part = jitter.integrate(GRID, numpy.maximum(output[name], 1e-300), *jitter.BAND)
-        figure(f"share_{name}_pct", 100 * part / variance, "share of the integrated variance, " + ESTIMATE)
-    figure("share_ring_pct", 100 * sum(jitter.integrate(GRID, output[name], *jitter.BAND)
-                                       for name in ("ring_stage", "ring_chain")) / variance,
-           "share of the integrated variance, ring stages with the V-to-I and mirrors, " + ESTIMATE)
-    for device, value in sorted(variances.items(), key=lambda item: -item[1])[:10]:
-        note(f"contributor {device}: {100 * value / variance:.1f} % of the variance")
+        if name == "ring_lowpass" and not ring.lowpass:
+            note(f"share_{name}_pct not printed: {jitter_runs.RING} has no resistor on its nbias input")
+            continue
+        figure(f"share_{name}_pct", 100 * shares[name], f"share of the integrated variance from {LABELS[name]}, " + ESTIMATE)
+    figure("share_ring_pct", 100 * sum(shares[name] for name in ("ring_stage", "ring_chain", "ring_lowpass")),
+           "share of the integrated variance, ring stages with the V-to-I, mirrors and low-pass, " + ESTIMATE)
+    ranked = sorted(variances.items(), key=lambda item: -item[1])
+    for device, value in ranked[:CONTRIBUTORS]:
+        note(f"contributor {device} ({LABELS[classes[device]]}): {100 * value / variance:.2f} % of the variance")
+    for name in CLASSES[:-1]:
+        largest = next(((device, value) for device, value in ranked if classes[device] == name), None)
+        if largest:
+            note(f"largest in {LABELS[name]}: {largest[0]}, {100 * largest[1] / variance:.3g} % of the variance")
     note(f"closed loop at 1 MHz: ring passes {high[numpy.searchsorted(GRID, 1e6)]:.3f}, "
          f"reference and pump {low[numpy.searchsorted(GRID, 1e6)]:.3f} of their power")
 
     # plot
     curves = [("total at the output", jitter.phase_noise_dbc(total, TARGET_HZ), "k-"),
               ("free-running ring with its bias", free_dbc, "k--")]
-    styles = {"ring_stage": "C0-", "ring_chain": "C1-", "bias": "C2-", "pump": "C3-", "r2": "C4-", "window": "C5-",
-              "reference": "C7-"}
+    styles = {"ring_stage": "C0-", "ring_chain": "C1-", "ring_lowpass": "C6-", "bias": "C2-", "pump": "C3-", "r2": "C4-",
+              "window": "C5-", "reference": "C7-"}
     for name in CLASSES:
-        curves.append((LABELS[name], jitter.phase_noise_dbc(numpy.maximum(output[name], 1e-40), TARGET_HZ), styles[name]))
+        if name != "ring_lowpass" or ring.lowpass:
+            curves.append((LABELS[name], jitter.phase_noise_dbc(numpy.maximum(output[name], 1e-40), TARGET_HZ), styles[name]))
     title = (f"Phase noise at 1 GHz by source at {corner.name}, {rms * 1e12:.1f} ps rms from 10 kHz to 25 MHz\n"
              "estimate from schematic runs and the loop model")
     targets = [folder / "phase_noise.png"] + ([Path(options.plot)] if options.plot else [])

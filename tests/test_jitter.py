@@ -252,6 +252,61 @@ def test_frequency_sensitivities_from_coupled_runs():
         jitter.frequency_sensitivities(run(1.0, 0.75), [run(1.004, 0.747), run(1.008, 0.744)])
 
 
+def three_node_run(levels, slopes=(1.5e9, -1.0e9, 0.2e9), base=(0.6, 1.1, 0.9)):
+    return (1e9 + sum(slope * (level - start) for slope, level, start in zip(slopes, levels, base)), *levels)
+
+
+def test_frequency_sensitivities_of_three_nodes_in_either_order():
+    base = three_node_run((0.6, 1.1, 0.9))
+    runs = [three_node_run((0.604, 1.098, 0.9)), three_node_run((0.6, 1.106, 0.901)), three_node_run((0.599, 1.1, 0.905))]
+    assert jitter.frequency_sensitivities(base, runs) == pytest.approx((1.5e9, -1.0e9, 0.2e9), rel=1e-9, abs=0)
+    assert jitter.frequency_sensitivities(base, runs[::-1]) == pytest.approx((1.5e9, -1.0e9, 0.2e9), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("change", ["dependent", "short", "nan"])
+def test_frequency_sensitivities_refuse_bad_runs(change):
+    base = three_node_run((0.6, 1.1, 0.9))
+    runs = [three_node_run((0.604, 1.098, 0.9)), three_node_run((0.6, 1.106, 0.901)), three_node_run((0.599, 1.1, 0.905))]
+    if change == "dependent":
+        runs[2] = three_node_run((0.608, 1.096, 0.9))
+    elif change == "short":
+        runs = runs[:2]
+    else:
+        runs[1] = (math.nan, 0.6, 1.106, 0.901)
+    with pytest.raises(MeasurementError):
+        jitter.frequency_sensitivities(base, runs)
+
+
+def test_bias_slopes_drop_a_logic_level_in_either_order():
+    def run(first, second, logic):
+        return (1e9 + 1.5e9 * (first - 0.6) - 1.0e9 * (second - 1.1), first, second, logic)
+
+    runs = [run(0.6, 1.1, 1.8), run(0.604, 1.098, 1.8), run(0.6, 1.106, 1.8), run(0.6, 1.1, 1.79999)]
+    nodes, slopes, levels = jitter.bias_slopes(["xring.nstarve", "xring.vi_d", "xring.bandb"], runs, 1.8, 0.05)
+    assert nodes == ("xring.nstarve", "xring.vi_d")
+    assert slopes == pytest.approx((1.5e9, -1.0e9), rel=1e-9, abs=0)
+    assert levels["xring.bandb"] == pytest.approx(1.8, rel=1e-12, abs=0)
+    swapped = [[row[0], row[2], row[1], row[3]] for row in (runs[0], runs[2], runs[1], runs[3])]
+    nodes, slopes, _ = jitter.bias_slopes(["xring.vi_d", "xring.nstarve", "xring.bandb"], swapped, 1.8, 0.05)
+    assert nodes == ("xring.vi_d", "xring.nstarve")
+    assert slopes == pytest.approx((-1.0e9, 1.5e9), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("change", ["all_logic", "missing_run", "short_run", "high_impedance"])
+def test_bias_slopes_refuse_bad_input(change):
+    runs = [(1e9, 0.6, 1.1), (1.006e9, 0.604, 1.098), (0.994e9, 0.6, 1.106)]
+    if change == "all_logic":
+        runs = [(1e9, 0.02, 1.79), (1e9, 0.021, 1.79), (1e9, 0.02, 1.791)]
+    elif change == "high_impedance":
+        runs[2] = (0.9e9, 0.6, 1.2)
+    elif change == "missing_run":
+        runs = runs[:2]
+    else:
+        runs[1] = (1.006e9, 0.604)
+    with pytest.raises(MeasurementError):
+        jitter.bias_slopes(["xring.nstarve", "xring.vi_d"], runs, 1.8, 0.05)
+
+
 # Rawfiles and devices
 
 VECTORS = {
@@ -322,6 +377,24 @@ def test_instance_of_noise_vectors(vector, device):
     assert jitter.instance_of(vector) == device
 
 
+def test_nan_generator_under_a_finite_total_is_read(tmp_path):
+    vectors = dict(VECTORS)
+    vectors["onoise.m.xring.xminv_n1.msky130_fd_pr__nfet_01v8.id"] = [math.nan, 3e-11]
+    devices = jitter.device_noise(jitter.read_raw(write_raw(tmp_path / "held.raw", vectors)))
+    assert devices["xring.xminv_n1"][1] == pytest.approx([16e-20, 16e-24], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("vector", ["onoise.m.xring.xminv_n1.msky130_fd_pr__nfet_01v8",
+                                    "onoise.m.xring.xminv_n1.msky130_fd_pr__nfet_01v8.1overf",
+                                    "onoise_r.xbias.xr1.x0.rhead"])
+def test_nan_in_a_total_or_flicker_fails(tmp_path, vector):
+    vectors = dict(VECTORS)
+    vectors[vector] = [1e-11, math.nan]
+    raw = jitter.read_raw(write_raw(tmp_path / "held.raw", vectors))
+    with pytest.raises(MeasurementError):
+        jitter.device_noise(raw)
+
+
 def test_instance_of_refuses_other_vectors():
     with pytest.raises(MeasurementError):
         jitter.instance_of("inoise_spectrum")
@@ -329,21 +402,143 @@ def test_instance_of_refuses_other_vectors():
 
 # Source classes and the pump's duty
 
+# A ring unlike the built one: stages in a subcircuit, a two-part low-pass on nbias, a band-switched share
+# of the V-to-I, and a bank switch driven from an inner logic net
+RING_TEXT = """
+.subckt stage in out bias_p bias_n on vdd vss
+xpull top bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.5 w=4
+xup out in top vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
+xdown out in bottom vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+xgate bottom on foot vss sky130_fd_pr__nfet_01v8 l=0.15 w=2
+xsink foot bias_n vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5
++ w=2
+cwire out vss 2f
+.ends
+.subckt ring_vco vctrl band[3] band[2] band[1] band[0] nbias enable ring_out vdd vss
+xfilter_a nbias quiet_mid vss sky130_fd_pr__res_high_po_1p41 l=100
+xfilter_b quiet_mid quiet vss sky130_fd_pr__res_high_po_1p41 l=100
+xhold quiet vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xshare pgate quiet vss vss sky130_fd_pr__nfet_01v8_lvt l=2 w=4
+xdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8
+xconvert pgate vctrl source vss sky130_fd_pr__nfet_01v8_lvt l=1 w=4
+rsource source vss 2k
+xstep pgate band[3] stepped vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+xstep_input stepped vctrl vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=2
+xmirror ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=8
+xdiode_n ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt l=0.5 w=2
+xinvert_p bandb band[0] vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+xinvert_n bandb band[0] vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5
+xs1 s3 s1 pgate ngate enable vdd vss stage
+xs2 s1 s2 pgate ngate enable vdd vss stage
+xs3 s2 s3 pgate ngate enable vdd vss stage
+xswitch plate bandb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+xbank s1 plate sky130_fd_pr__cap_mim_m3_1 w=2 l=7
+xtap_p ring_out s1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2
+xtap_n ring_out s1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+.ends
+"""
+RING_ARGUMENTS = (("s1", "s2", "s3"), ("vdd", "vss"), "nbias")
+STAGE_PARTS = ("xpull", "xup", "xdown", "xgate", "xsink", "cwire")
+
+
+def test_ring_devices_by_their_nets():
+    ring = jitter.ring_devices(RING_TEXT, "ring_vco", *RING_ARGUMENTS)
+    stage = {f"xs{index}.{part}" for index in (1, 2, 3) for part in STAGE_PARTS}
+    assert ring.stage == stage | {"xswitch", "xbank", "xtap_p", "xtap_n"}
+    assert ring.lowpass == {"xfilter_a", "xfilter_b"}
+    assert ring.chain == {"xhold", "xshare", "xdiode", "xconvert", "rsource", "xstep", "xstep_input", "xmirror",
+                          "xdiode_n", "xinvert_p", "xinvert_n"}
+    assert ring.bias_nets == ("pgate", "ngate", "bandb")
+    assert ring.counts() == {"stage": {"mos": 18, "capacitor": 4}, "chain": {"mos": 9, "resistor": 1, "capacitor": 1},
+                             "lowpass": {"resistor": 2}}
+
+
+def test_ring_devices_ignore_names():
+    renamed = RING_TEXT
+    for old, new in (("xsink", "xm7"), ("xdiode_n", "xm3"), ("xfilter_a", "xr9"), ("xswitch", "xm1"), ("pgate", "n5")):
+        renamed = renamed.replace(old, new)
+    ring = jitter.ring_devices(renamed, "ring_vco", *RING_ARGUMENTS)
+    assert {"xs1.xm7", "xm1"} <= ring.stage and "xm3" in ring.chain and "xr9" in ring.lowpass
+    assert ring.bias_nets == ("n5", "ngate", "bandb")
+
+
+def test_the_built_ring_splits_as_its_stages():
+    text = (Path(__file__).parent.parent / "build" / "xschem" / "ring_vco.spice")
+    if not text.exists():
+        pytest.skip("the netlists are not built")
+    ring = jitter.ring_devices(text.read_text(), "ring_vco", *RING_ARGUMENTS)
+    assert {"xmstarve_n1", "xminv_p3", "xmseries2", "xmhold13", "xmband33", "xmtap_p1", "xmcopy_n31"} <= ring.stage
+    assert {"xmdiode_n", "xmfixed", "xmmirror_a", "xrpair", "xmtail_b"} <= ring.chain
+    assert set(ring.bias_nets) == {"nstarve", "vi_d"}
+
+
+@pytest.mark.parametrize("change", ["stage_node", "port", "device", "nodes", "cell", "no_bias"])
+def test_ring_devices_refuse_bad_netlists(change):
+    text, arguments = RING_TEXT, list(RING_ARGUMENTS)
+    if change == "stage_node":
+        arguments[0] = ("s1", "s2", "s4")
+    elif change == "port":
+        arguments[2] = "nbias_filtered"
+    elif change == "device":
+        text = text.replace("sky130_fd_pr__cap_mim_m3_1 w=2", "sky130_fd_pr__ind_03 w=2")
+    elif change == "nodes":
+        text = text.replace("xs2 s1 s2 pgate ngate enable vdd vss stage", "xs2 s1 s2 pgate ngate vdd vss stage")
+    elif change == "cell":
+        text = text.replace(".subckt ring_vco", ".subckt ring_other")
+    else:
+        text = text.replace("bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt", "vss vdd vdd sky130_fd_pr__pfet_01v8_lvt")
+        text = text.replace("foot bias_n vss vss", "foot vdd vss vss").replace("plate bandb vss", "plate band[1] vss")
+    with pytest.raises(MeasurementError):
+        jitter.ring_devices(text, "ring_vco", *arguments)
+
+
+RING = jitter.ring_devices(RING_TEXT, "ring_vco", *RING_ARGUMENTS)
+
+
 @pytest.mark.parametrize("device, kind", [
-    ("xring.xminv_p1", "ring_stage"), ("xring.xmstarve_n3", "ring_stage"), ("xring.xmseries2", "ring_stage"),
-    ("xring.xmband23", "ring_stage"), ("xring.xmhold1", "ring_stage"), ("xring.xmcopy_n31", "ring_stage"),
-    ("xdiv2.xmn3", "ring_stage"), ("xring.xmdiode_n", "ring_chain"), ("xring.xmfixed", "ring_chain"),
-    ("xring.xrbranch_a1", "ring_chain"), ("xbias.xm8", "bias"), ("xpump.xlf.xr2", "r2"),
+    ("xring.xs1.xup", "ring_stage"), ("xring.xs3.xsink", "ring_stage"), ("xring.xs2.xgate", "ring_stage"),
+    ("xring.xswitch", "ring_stage"), ("xring.xtap_n", "ring_stage"), ("xdiv2.xmn3", "ring_stage"),
+    ("xbuffer.xm1", "ring_stage"), ("xring.xdiode_n", "ring_chain"), ("xring.rsource", "ring_chain"),
+    ("xring.xfilter_b", "ring_lowpass"), ("xbias.xm8", "bias"), ("xpump.xlf.xr2", "r2"),
     ("xpump.xvcp.xleg3.xr10", "pump"), ("xpfd.xm1", "pump"), ("xwindow.xr1", "window"),
     ("xdrive_band0.xn1", "bench"),
 ])
-def test_source_classes(device, kind):
-    assert jitter_runs.kind(device) == kind
+def test_source_classes(device, kind, monkeypatch):
+    monkeypatch.setattr(jitter_runs, "flat_r2_devices", lambda: frozenset())
+    assert jitter_runs.kind(device, RING) == kind
 
 
-def test_unknown_device_has_no_class():
+@pytest.mark.parametrize("device", ["xsomething.xm1", "xring.xm99", "xring.xs4.xup"])
+def test_unknown_device_has_no_class(device, monkeypatch):
+    monkeypatch.setattr(jitter_runs, "flat_r2_devices", lambda: frozenset())
     with pytest.raises(MeasurementError):
-        jitter_runs.kind("xsomething.xm1")
+        jitter_runs.kind(device, RING)
+
+
+def test_ring_groups_take_the_ports_by_position():
+    text = RING_TEXT.replace("nbias enable ring_out vdd vss\n", "bias_in enable ring_out supply ground\n")
+    text = text.replace("xfilter_a nbias", "xfilter_a bias_in").replace(" vdd", " supply").replace(" vss", " ground")
+    text = text.replace("enable supply ground stage", "enable supply ground stage")
+    ring = jitter_runs.ring_groups(text)
+    assert ring.lowpass == {"xfilter_a", "xfilter_b"} and ring.bias_nets == ("pgate", "ngate", "bandb")
+    with pytest.raises(MeasurementError):
+        jitter_runs.ring_groups(text.replace("ring_out supply ground\n", "ring_out supply\n"))
+
+
+def test_r2_noise_over_four_kt_per_r(monkeypatch):
+    monkeypatch.setattr(jitter_runs, "flat_r2_devices", lambda: frozenset())
+    thermal = 4 * 1.380649e-23 * 300.15 / 3000.0
+    states = {"idle": {"xpump.xlf.xr2": numpy.array([1e-20, 2 * thermal]), "xpump.xvcp.xleg1.xm1": numpy.array([1.0, 1.0])}}
+    noise = jitter_runs.PumpNoise(numpy.array([1e3, 1e9]), states, {})
+    assert jitter_runs.r2_noise_ratio(noise, 3000.0, 27.0) == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert jitter_runs.r2_noise_ratio(noise, 6000.0, 27.0) == pytest.approx(4.0, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("devices", [{"xpump.xvcp.xleg1.xm1": 1.0}, {"xpump.xlf.xr2": 1.0, "xpump.xlf.xr2a": 1.0}])
+def test_r2_must_have_one_noise_source(devices, monkeypatch):
+    monkeypatch.setattr(jitter_runs, "flat_r2_devices", lambda: frozenset())
+    with pytest.raises(MeasurementError):
+        jitter_runs.r2_source(devices)
 
 
 def test_pump_average_weights_the_states_by_duty():

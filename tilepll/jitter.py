@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import model
+from . import model, nets
 from .measure import MeasurementError
 
 BAND = (10e3, 25e6)
@@ -17,6 +17,9 @@ BAND = (10e3, 25e6)
 REFERENCE_FLOOR_DBC = -150.0
 
 FLICKER = "1overf"
+
+# A bias net that a small current moves further than this is not read as a small-signal slope
+LARGEST_BIAS_MOVE = 0.05
 _KIT_INSIDE = re.compile(r"^x(0|d\d+|dnw\d+)$")
 
 
@@ -46,8 +49,10 @@ def read_raw(path):
     if points < 1 or numbers.size != points * (count + 1):
         raise MeasurementError(f"{path}: {numbers.size} numbers for {points} points of {count} vectors")
     table = numbers.reshape(points, count + 1)
-    if numpy.any(table[:, 0] != numpy.arange(points)) or not numpy.all(numpy.isfinite(table)):
-        raise MeasurementError(f"{path}: point numbers out of order, NaN or infinity")
+    # ngspice writes nan for a generator whose power came out a rounding error below zero (a MOS with no
+    # current), while the device's total stays finite, so each user checks the vectors it reads
+    if numpy.any(table[:, 0] != numpy.arange(points)) or numpy.any(numpy.isinf(table)):
+        raise MeasurementError(f"{path}: point numbers out of order, or infinity")
     return {name: table[:, index + 1] for index, name in enumerate(names)}
 
 
@@ -68,13 +73,17 @@ def instance_of(vector):
 def device_noise(raw):
     """{device: (white, flicker)} power densities from a noise1 rawfile's vectors (ngspice writes them as
     root densities). A device's flicker part is its 1/f generator, and the white part the rest."""
-    if "frequency" not in raw:
-        raise MeasurementError("the noise plot has no frequency scale")
+    if "frequency" not in raw or not numpy.all(numpy.isfinite(raw["frequency"])):
+        raise MeasurementError("the noise plot has no finite frequency scale")
     vectors = {name: values for name, values in raw.items() if name.startswith("onoise") and name != "onoise_spectrum"}
     flickers = {name[:-len(FLICKER) - 1]: values for name, values in vectors.items()
                 if name.endswith(FLICKER) and name[-len(FLICKER) - 1] in "._"}
     totals = {name: values for name, values in vectors.items()
               if not any(prefix in vectors for prefix in _prefixes(name))}
+    used = list(totals.items()) + [(f"{name} flicker", flickers[name]) for name in totals if name in flickers]
+    for name, values in used:
+        if not numpy.all(numpy.isfinite(values)):
+            raise MeasurementError(f"{name}: NaN in a device's total or flicker density")
     found = {}
     for name, values in totals.items():
         power = values ** 2
@@ -108,6 +117,152 @@ def loglog(frequencies, known, values):
     found = numpy.where(at < known[0], logs[0] + first * (at - known[0]),
                         numpy.where(at > known[-1], logs[-1] + last * (at - known[-1]), inside))
     return numpy.exp(found)
+
+
+# Ring devices by their nets
+
+@dataclass
+class RingDevices:
+    """The devices inside the ring's cell, by path below its instance (xminv_n1, xstage1.xminv), in three
+    groups: the stages, the chain that sets their current, and the chain's resistors on the bias input.
+    bias_nets are the nets outside the stages that gate a stage device (the starving devices' bias)."""
+
+    stage: frozenset
+    chain: frozenset
+    lowpass: frozenset
+    bias_nets: tuple
+    kinds: dict
+
+    def counts(self):
+        """{group: {kind: count}} for stage, chain and lowpass."""
+        found = {}
+        for group in ("stage", "chain", "lowpass"):
+            tally = {}
+            for device in getattr(self, group):
+                tally[self.kinds[device]] = tally.get(self.kinds[device], 0) + 1
+            found[group] = tally
+        return found
+
+
+def _leaf(instance, nodes, cell):
+    """(kind, terminals, gate) of a device: the channel's drain and source for a MOS, else both ends."""
+    if cell is None:
+        kind = {"r": "resistor", "c": "capacitor", "d": "diode", "m": "mos"}.get(instance[0])
+    elif "fet" in cell:
+        kind = "mos"
+    elif "__res" in cell:
+        kind = "resistor"
+    elif "__cap" in cell:
+        kind = "capacitor"
+    elif "diode" in cell:
+        kind = "diode"
+    else:
+        kind = None
+    if kind is None:
+        raise MeasurementError(f"{instance} ({cell or 'primitive'}) is no device that the ring's groups know")
+    if kind == "mos":
+        if len(nodes) != 4:
+            raise MeasurementError(f"{instance} has {len(nodes)} nodes, not the four of a MOS")
+        return kind, (nodes[0], nodes[2]), nodes[1]
+    if len(nodes) < 2:
+        raise MeasurementError(f"{instance} has fewer than two nodes")
+    return kind, (nodes[0], nodes[1]), None
+
+
+def _card_element(card):
+    words = []
+    for word in card.split():
+        if "=" in word or word == "params:":
+            break
+        words.append(word)
+    if words[0][0] == "x":
+        if len(words) < 3:
+            raise MeasurementError(f"instance {words[0]} has no nodes")
+        return words[0], words[1:-1], words[-1]
+    count = nets.TERMINALS.get(words[0][0])
+    if count is None or len(words) < count + 1:
+        raise MeasurementError(f"element {words[0]} is no device that the ring's groups know")
+    return words[0], words[1:count + 1], None
+
+
+def _flatten(cells, name, prefix, mapping, above):
+    """[(path, kind, terminals, gate)] of every device below a cell, nets named as ngspice names them."""
+    if name in above:
+        raise MeasurementError(f"{name} holds itself")
+    found = []
+    for card in cells[name].cards:
+        if card.startswith("."):
+            continue
+        instance, nodes, cell = _card_element(card)
+        nodes = [node if node == "0" else mapping.get(node, prefix + node) for node in nodes]
+        if cell in cells:
+            ports = cells[cell].ports
+            if len(nodes) != len(ports):
+                raise MeasurementError(f"{instance} in {name} has {len(nodes)} nodes for the {len(ports)} ports of {cell}")
+            found += _flatten(cells, cell, f"{prefix}{instance}.", dict(zip(ports, nodes)), above + (name,))
+        else:
+            found.append((prefix + instance, *_leaf(instance, nodes, cell)))
+    return found
+
+
+def ring_devices(text, cell, stage_nodes, supplies, bias_input):
+    """The ring's devices grouped by its nets alone, so that no device name matters.
+
+    The stages' nets grow from the stage nodes through every channel and two-terminal device that touches
+    them, and through the channel of every MOS that one of them gates (taps and loads), never across a
+    supply. A device with a terminal or gate on those nets belongs to the stages, and every other device
+    to the chain. The chain's resistors reached from bias_input through resistors alone form the low-pass.
+    supplies and bias_input are ports of the cell."""
+    cells = nets.subcircuits(text)
+    if cell not in cells:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    ports = cells[cell].ports
+    if not set(supplies) <= set(ports) or bias_input not in ports:
+        raise MeasurementError(f"{', '.join(supplies)} and {bias_input} must be ports of {cell}")
+    devices = _flatten(cells, cell, "", {port: port for port in ports}, ())
+    if not devices:
+        raise MeasurementError(f"{cell} holds no devices")
+    fixed = set(supplies) | {"0"}
+    known = {node for _, _, terminals, gate in devices for node in (*terminals, gate) if node}
+    missing = [node for node in stage_nodes if node not in known or node in ports]
+    if missing:
+        raise MeasurementError(f"stage nodes {', '.join(missing)} are not inner nets of {cell}")
+
+    # stage nets
+    signal = set(stage_nodes)
+    grown = True
+    while grown:
+        grown = False
+        for _, _, terminals, gate in devices:
+            if any(node in signal for node in terminals) or gate in signal:
+                new = {node for node in terminals if node not in fixed} - signal
+                if new:
+                    signal |= new
+                    grown = True
+
+    stage, chain, kinds, bias_nets = set(), set(), {}, []
+    for path, kind, terminals, gate in devices:
+        kinds[path] = kind
+        if any(node in signal for node in (*terminals, gate)):
+            stage.add(path)
+            if gate and gate not in signal and gate not in fixed and gate not in ports and gate not in bias_nets:
+                bias_nets.append(gate)
+        else:
+            chain.add(path)
+    if not bias_nets:
+        raise MeasurementError(f"no net outside the stages of {cell} gates a stage device")
+
+    # low-pass resistors on the bias input
+    reached, lowpass = {bias_input}, set()
+    grown = True
+    while grown:
+        grown = False
+        for path, kind, terminals, _ in devices:
+            if kind == "resistor" and path in chain and path not in lowpass and any(n in reached for n in terminals):
+                lowpass.add(path)
+                reached |= {node for node in terminals if node not in fixed}
+                grown = True
+    return RingDevices(frozenset(stage), frozenset(chain - lowpass), frozenset(lowpass), tuple(bias_nets), kinds)
 
 
 # Impulse sensitivity from charge kicks
@@ -300,17 +455,41 @@ def kvco_from_sensitivity(sensitivity, phases, current_slopes, frequency, stages
 
 
 def frequency_sensitivities(base, perturbed):
-    """d f / d v for two nodes from runs where a small current moved both: base is (f, v1, v2) and
-    perturbed a list of two such runs. Returns (df/dv1, df/dv2)."""
-    f0, first0, second0 = base
-    rows, changes = [], []
-    for hertz, first, second in perturbed:
-        rows.append((first - first0, second - second0))
-        changes.append(hertz - f0)
-    rows = numpy.array(rows, dtype=float)
-    if rows.shape != (2, 2) or abs(numpy.linalg.det(rows)) < 1e-12 * numpy.max(numpy.abs(rows)) ** 2:
-        raise MeasurementError("the two perturbed runs do not move the nodes independently")
-    return tuple(float(value) for value in numpy.linalg.solve(rows, numpy.array(changes)))
+    """d f / d v for K nodes from runs where a small current moved them: base is (f, v1, ..., vK) and
+    perturbed a list of K such runs, one for each node's current. Returns (df/dv1, ..., df/dvK)."""
+    base = numpy.asarray(base, dtype=float)
+    runs = numpy.asarray(perturbed, dtype=float)
+    count = base.size - 1
+    if base.ndim != 1 or count < 1 or runs.shape != (count, count + 1):
+        raise MeasurementError(f"{count} nodes need {count} perturbed runs of {count + 1} values each")
+    if not (numpy.all(numpy.isfinite(base)) and numpy.all(numpy.isfinite(runs))):
+        raise MeasurementError("a run's frequency or node level is NaN or infinite")
+    moves = runs[:, 1:] - base[1:]
+    changes = runs[:, 0] - base[0]
+    singular = numpy.linalg.svd(moves, compute_uv=False)
+    if singular[0] <= 0 or singular[-1] < 1e-6 * singular[0]:
+        raise MeasurementError("the perturbed runs do not move the nodes independently")
+    return tuple(float(value) for value in numpy.linalg.solve(moves, changes))
+
+
+def bias_slopes(names, runs, vdd, margin):
+    """d f / d v of the nets that bias the stages, from runs [(f, v1, ..., vK)]: the first as it is and then
+    one with a small current into each net in turn. A net within margin * vdd of a rail is a logic level
+    and is dropped with its run. Returns (kept names, their slopes, {name: level in the first run})."""
+    names = list(names)
+    if len(runs) != len(names) + 1 or any(len(run) != len(names) + 1 for run in runs):
+        raise MeasurementError(f"{len(names)} nets need {len(names) + 1} runs of {len(names) + 1} values each")
+    levels = dict(zip(names, (float(level) for level in runs[0][1:])))
+    kept = [index for index, name in enumerate(names) if margin * vdd < levels[name] < (1 - margin) * vdd]
+    if not kept:
+        raise MeasurementError("every net that gates a stage device sits at a logic level")
+    base = (runs[0][0], *(runs[0][1 + index] for index in kept))
+    perturbed = [(runs[1 + index][0], *(runs[1 + index][1 + other] for other in kept)) for index in kept]
+    for index in kept:
+        move = abs(runs[1 + index][1 + index] - runs[0][1 + index])
+        if move > LARGEST_BIAS_MOVE:
+            raise MeasurementError(f"the current into {names[index]} moved it by {1e3 * move:.0f} mV, too far for a slope")
+    return tuple(names[index] for index in kept), frequency_sensitivities(base, perturbed), levels
 
 
 # Loop shaping

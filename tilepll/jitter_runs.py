@@ -12,6 +12,7 @@ from . import decks, fit, jitter, loop, measure, model, nets, sim, waveform
 from .decks import code_lines, static_line, supply
 
 RATIO = loop.RATIO
+BOLTZMANN = 1.380649e-23
 TARGET_HZ = loop.TARGET_HZ
 
 # Ring runs at 200 steps a cycle of 1 GHz
@@ -38,10 +39,14 @@ PUMP_SWEEP = "dec 4 100 1g"
 
 # Currents that move the starving devices' bias nodes by a few millivolts
 CHAIN_CURRENT = 3e-6
-CHAIN_NODES = ("xring.nstarve", "xring.vi_d")
+# a gate net within this share of VDD from a rail is a logic level, not a bias
+RAIL_MARGIN = 0.05
 
-# Devices of one ring stage: inverter, starving and enable devices, band bank, plate holds and taps
-STAGE = re.compile(r"^xring\.xm(inv|starve|series|hold|band|tap|copy)_?[a-z]*\d")
+# ring_vco as the decks place it: its ports in the instance's order, and its stage nodes
+RING = "ring_vco"
+RING_PINS = ("vctrl", "band[3]", "band[2]", "band[1]", "band[0]", "nbias", "enable", "ring_out", "vdd", "vss")
+STAGE_NODES = ("s1", "s2", "s3")
+
 BENCH = re.compile(r"^(xdrive_|v|h|e|i)")
 
 # pump table rows either side of the first lock estimate
@@ -267,15 +272,35 @@ def flat_r2_devices(text=None):
     return frozenset({"xpump" if name == "x0" else f"xpump.{name}"})
 
 
-def kind(device):
-    """The source class of a device in the bench's decks: ring_stage, ring_chain, bias, pump, r2, window or
-    bench (the bench's own drivers and sources, left out)."""
+@lru_cache(maxsize=4)
+def ring_groups(text=None):
+    """ring_vco's devices in stages, chain and low-pass, from its nets in the netlist that the benches
+    simulate (or the given text)."""
+    text = sim.netlist().read_text() if text is None else text
+    cells = nets.subcircuits(text)
+    if RING not in cells:
+        raise measure.MeasurementError(f"no subcircuit {RING} in the cells' netlist")
+    ports = cells[RING].ports
+    if len(ports) != len(RING_PINS):
+        raise measure.MeasurementError(f"{RING} has {len(ports)} ports, the decks connect {len(RING_PINS)}")
+    pin = dict(zip(RING_PINS, ports))
+    return jitter.ring_devices(text, RING, STAGE_NODES, (pin["vdd"], pin["vss"]), pin["nbias"])
+
+
+def kind(device, ring=None):
+    """The source class of a device in the bench's decks: ring_stage, ring_chain, ring_lowpass, bias, pump,
+    r2, window or bench (the bench's own drivers and sources, left out)."""
     if BENCH.match(device):
         return "bench"
-    if STAGE.match(device) or device.startswith(("xdiv2.", "xbuffer.")):
+    if device.startswith(("xdiv2.", "xbuffer.")):
         return "ring_stage"
     if device.startswith("xring."):
-        return "ring_chain"
+        ring = ring_groups() if ring is None else ring
+        path = device[len("xring."):]
+        for name, group in (("ring_stage", ring.stage), ("ring_lowpass", ring.lowpass), ("ring_chain", ring.chain)):
+            if path in group:
+                return name
+        raise measure.MeasurementError(f"{device} is no device of {RING} in the netlist")
     if device.startswith("xbias."):
         return "bias"
     if device.startswith("xpump.xlf.xr2") or device in flat_r2_devices():
@@ -291,12 +316,14 @@ def kind(device):
 
 @dataclass
 class Chain:
-    slopes: tuple               # d f / d v(nstarve), d f / d v(vi_d) (Hz/V)
+    nodes: tuple                # the starving devices' bias nets, as the decks name them
+    slopes: tuple               # d f / d v of each node (Hz/V)
     frequency: float
     white: dict                 # {device: (Hz^2/Hz over frequencies)}
     flicker: dict
     frequencies: numpy.ndarray
     kvco: float                 # d f / d vctrl that the slopes and the chain's gain give
+    levels: dict                # {gate net: mean level (V)} of every candidate, logic levels included
 
 
 def _run_mean(data, node, start, stop):
@@ -306,44 +333,51 @@ def _run_mean(data, node, start, stop):
     return float(numpy.sum((value[1:] + value[:-1]) * numpy.diff(time)) / 2 / (time[-1] - time[0]))
 
 
-def chain_slopes(folder, band, vctrl, cost):
-    """The ring's frequency and its slope against each starving bias node, from three runs: as it is, and
-    with a small current into each node in turn."""
+def chain_slopes(folder, band, vctrl, cost, ring=None):
+    """The ring's frequency and its slope against each net that biases the stages, from one run as it is
+    and one run with a small current into each net in turn. Gate nets that sit at a logic level are
+    dropped. Returns (nodes, slopes, frequency, levels)."""
     folder = Path(folder)
     vdd = decks.vdd()
+    ring = ring_groups() if ring is None else ring
+    candidates = [f"xring.{net}" for net in ring.bias_nets]
     lines = decks.ring_lines(band, vctrl)
     control = lines.index(".control")
-    lines[control:control] = ["ichain1 0 xring.nstarve dc 0", "ichain2 0 xring.vi_d dc 0"]
-    vectors = "v(ring_out) v(xring.nstarve) v(xring.vi_d)"
-    settings = ((0, 0), (CHAIN_CURRENT, 0), (0, CHAIN_CURRENT))
-    for index, (first, second) in enumerate(settings):
-        lines += [f"alter ichain1 dc = {first:.4e}", f"alter ichain2 dc = {second:.4e}",
-                  f"tran 1p {PRE_RUN:.4e} 0 20p", f"wrdata chain{index}.txt {vectors}", "destroy all"]
+    lines[control:control] = [f"ichain{index} 0 {node} dc 0" for index, node in enumerate(candidates)]
+    vectors = " ".join(["v(ring_out)"] + [f"v({node})" for node in candidates])
+    settings = [None] + list(range(len(candidates)))
+    for run, driven in enumerate(settings):
+        lines += [f"alter ichain{index} dc = {CHAIN_CURRENT if index == driven else 0:.4e}"
+                  for index in range(len(candidates))]
+        lines += [f"tran 1p {PRE_RUN:.4e} 0 20p", f"wrdata chain{run}.txt {vectors}", "destroy all"]
     lines += ["rusage", ".endc"]
     log, _ = sim.run("\n".join(lines), folder, "chain")
-    cost.add("chain slopes", sim.cpu_seconds(log), 3 * PRE_RUN * 1e9)
+    cost.add("chain slopes", sim.cpu_seconds(log), len(settings) * PRE_RUN * 1e9)
     runs = []
-    for index in range(len(settings)):
-        data = waveform.read_wrdata(folder / f"chain{index}.txt")
+    for run in range(len(settings)):
+        data = waveform.read_wrdata(folder / f"chain{run}.txt")
         rises = measure.crossings(data["time"], data["v(ring_out)"], vdd / 2, "rise")
         rises = rises[rises > SETTLED]
         if rises.size < 5:
-            raise measure.MeasurementError(f"chain run {index}: {rises.size} settled rising edges")
-        runs.append((measure.frequency(rises), *(_run_mean(data, node, rises[0], rises[-1]) for node in CHAIN_NODES)))
-    return jitter.frequency_sensitivities(runs[0], runs[1:]), runs[0][0]
+            raise measure.MeasurementError(f"chain run {run}: {rises.size} settled rising edges")
+        runs.append((measure.frequency(rises), *(_run_mean(data, node, rises[0], rises[-1]) for node in candidates)))
+    nodes, slopes, levels = jitter.bias_slopes(candidates, runs, vdd, RAIL_MARGIN)
+    return nodes, slopes, runs[0][0], levels
 
 
-def chain_noise(folder, band, vctrl, cycle, slopes, frequency, cost):
-    """.noise of the ring's frequency through its starving bias nodes, f = slope1 v(nstarve) + slope2 v(vi_d),
-    with the stage nodes held at the cycle's first instant (the chain's bias does not depend on them)."""
+def chain_noise(folder, band, vctrl, cycle, measured, cost):
+    """.noise of the ring's frequency through its bias nets, f = sum of slope v(node), with the stage nodes
+    held at the cycle's first instant (the chain's bias does not depend on them)."""
     folder = Path(folder)
+    nodes, slopes, frequency, levels = measured
     # the output is in MHz, to keep the numbers in ngspice's usual range
-    lines = _ring_circuit(band, vctrl) + _holds(cycle.nodes[0]) + [
-        f"eone one 0 {CHAIN_NODES[0]} 0 {slopes[0] / 1e6:.6e}",
-        f"etwo 0 two {CHAIN_NODES[1]} 0 {slopes[1] / 1e6:.6e}",
+    sums = [f"esum{index} sum{index} {f'sum{index - 1}' if index else '0'} {node} 0 {slope / 1e6:.6e}"
+            for index, (node, slope) in enumerate(zip(nodes, slopes))]
+    output = f"sum{len(nodes) - 1}"
+    lines = _ring_circuit(band, vctrl) + _holds(cycle.nodes[0]) + sums + [
         ".control", "set filetype=ascii",
-        f"noise v(one,two) vvctrl {CHAIN_SWEEP} 1", "write chain.raw noise1.all", "destroy all",
-        "ac lin 1 1k 1k", "let gain = real(v(one) - v(two))", "print gain", "rusage", ".endc"]
+        f"noise v({output}) vvctrl {CHAIN_SWEEP} 1", "write chain.raw noise1.all", "destroy all",
+        "ac lin 1 1k 1k", f"let gain = real(v({output}))", "print gain", "rusage", ".endc"]
     log, values = sim.run("\n".join(lines), folder, "chain_noise")
     cost.add("chain noise", sim.cpu_seconds(log))
     if "gain" not in values:
@@ -351,9 +385,9 @@ def chain_noise(folder, band, vctrl, cycle, slopes, frequency, cost):
     raw = jitter.read_raw(folder / "chain.raw")
     white, flicker = {}, {}
     for device, (wide, slow) in jitter.device_noise(raw).items():
-        if kind(device) in ("ring_chain", "bias"):
+        if kind(device) in ("ring_chain", "ring_lowpass", "bias"):
             white[device], flicker[device] = wide * 1e12, slow * 1e12
-    return Chain(slopes, frequency, white, flicker, raw["frequency"], values["gain"] * 1e6)
+    return Chain(nodes, slopes, frequency, white, flicker, raw["frequency"], values["gain"] * 1e6, levels)
 
 
 # Pump and filter: noise current into vctrl
@@ -423,7 +457,24 @@ def pump_noise(folder, band, vctrl, cost):
         if f"hold_{name}" not in values:
             raise measure.MeasurementError(f"no hold current in the pump's {name} state")
         currents[name] = values[f"hold_{name}"]
+        r2_source(states[name])
     return PumpNoise(frequencies, states, currents)
+
+
+def r2_source(devices):
+    """The one device of class r2 among a noise run's devices; R2 with no generator of its own fails."""
+    found = [device for device in devices if kind(device) == "r2"]
+    if len(found) != 1:
+        raise measure.MeasurementError(f"{len(found)} noise sources of R2 in the pump's run, not one")
+    return found[0]
+
+
+def r2_noise_ratio(noise, resistance, temperature):
+    """R2's own noise current into the held vctrl at the top of the sweep, with the detector idle, over
+    4kT/R2. C1 is a short there, so the kit's generator should give about 1."""
+    idle = noise.states["idle"]
+    density = float(idle[r2_source(idle)][-1])
+    return density / (4 * BOLTZMANN * (temperature + 273.15) / resistance)
 
 
 def pump_average(noise, duty_up, duty_dn):
