@@ -2,7 +2,7 @@ Sign-off benches
 ================
 
 signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
-``model``, ``loop`` and ``strike``. ``jitter`` runs at tt alone, since its row names that corner only.
+``model``, ``loop`` and ``strike``. ``jitter`` runs at tt, ss and ff, where its three rows are.
 ``logic`` and ``sequence`` run the controller's RTL once with no corner, ``flow`` takes it through the
 stock OpenROAD flow once, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
 signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
@@ -780,18 +780,19 @@ notes give the settings, the constraints and the figures.
 jitter
 ------
 
-The bench estimates the integrated jitter at the tt lock point for 1 GHz and N = 20. It finds the lock
-point with the calibration's search and a short curve of the picked band, fits the model's filter and a
-two-row pump table there, measures the ring's impulse sensitivity with 24 pairs of ±2 fC kicks in one
-transient, runs ``.noise`` of the current into a stage node held at 48 instants of the cycle, measures
-the ring's frequency against its two starving bias nodes and the noise of that combination, and runs
-``.noise`` of the current into vctrl from the pump, the filter and vc_window's inputs. The model's loop
-at the lock point shapes each source, and the bench prints ``rms_ps``, ``ring_l1mhz_dbc``,
+The bench estimates the integrated jitter at the corner's lock point for 1 GHz and N = 20. It finds the
+lock point with the calibration's search and a short curve of the picked band, fits the model's filter
+and a two-row pump table there, measures the ring's impulse sensitivity with 24 pairs of ±2 fC kicks in
+one transient, runs ``.noise`` of the current into a stage node held at 48 instants of the cycle,
+measures the ring's frequency against the nets that bias its stages and the noise of that combination,
+and runs ``.noise`` of the current into vctrl from the pump, the filter and vc_window's inputs. ring_vco's
+devices are sorted into stages, chain and nbias low-pass by the cell's nets, not by their names. The
+model's loop at the lock point shapes each source, and the bench prints ``rms_ps``, ``ring_l1mhz_dbc``,
 ``ring_flicker_corner_khz``, a ``share_*_pct`` for every source class, the lock point and two checks of
-the sensitivities against the fitted Kvco. Note lines give the sensitivity by phase, the largest device
-contributors and the CPU of every run. The notes *Jitter estimate* describe the method, the figures at
-tt and what is estimated. ``make jitter-tt`` runs it outside signoff and writes the plot
-``doc/plots/phase_noise_tt.png``.
+the sensitivities against the fitted Kvco. Note lines give the sensitivity by phase, the ring's devices
+by group, the largest device contributors overall and in each class, R2's noise against 4kT/R2 and the
+CPU of every run. The notes *Jitter estimate* describe the method, the figures and what is estimated.
+``make jitter-tt`` runs it outside signoff at tt and writes the plot ``doc/plots/phase_noise_tt.png``.
 
 vc_window
 ---------

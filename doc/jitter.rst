@@ -1,16 +1,18 @@
 Jitter estimate
 ===============
 
-The jitter row asks for at most 12 ps rms from 10 kHz to 25 MHz at 1 GHz and tt. ngspice has no periodic
-noise analysis and its devices are silent in a transient, so the ``jitter`` bench estimates the figure.
-It measures the ring's impulse sensitivity with charge kicks in one transient, takes each device's noise
-from ``.noise`` runs at held bias points, and shapes every source by the loop model's closed-loop transfer
-at the lock point. The combination follows Hajimiri and Lee, "A General Theory of Phase Noise in
-Electrical Oscillators", IEEE JSSC, 1998, kept in seconds of output timing error throughout.
+The jitter row asks for at most 12 ps rms from 10 kHz to 25 MHz at 1 GHz and tt, and two rows of the
+project's own, ``jitter_slow`` and ``jitter_fast``, hold ss and ff to the same limit. ngspice has no
+periodic noise analysis and its devices are silent in a transient, so the ``jitter`` bench estimates the
+figure at each corner. It measures the ring's impulse sensitivity with charge kicks in one transient,
+takes each device's noise from ``.noise`` runs at held bias points, and shapes every source by the loop
+model's closed-loop transfer at the lock point. The combination follows Hajimiri and Lee, "A General
+Theory of Phase Noise in Electrical Oscillators", IEEE JSSC, 1998, kept in seconds of output timing
+error throughout.
 
-At tt the estimate is 27.3 ps, so the row is missed. Almost all of it is flicker noise in the bias chain
-that sets every ring stage's current, and the ring stages themselves add about 1 %. Four attempts at
-the chain's device sizes are recorded (Design failures, Jitter bench).
+The built ring misses all three rows by more than twice (Results). Almost all of the variance is flicker
+noise in the bias chain that sets every ring stage's current, and the ring stages themselves add about
+1 %. Four attempts at the chain's device sizes are recorded (Design failures, Jitter bench).
 
 Lock point
 ----------
@@ -33,23 +35,23 @@ which is phase 0 of the cycle from here on.
 
 The kicked run is the same deck with a current source into ``xring.s1``. It holds 24 pairs of kicks, a
 trapezoid of 10 ps with 2 ps edges carrying +2 fC and, five cycles later at the same phase, one carrying
--2 fC. 2 fC is about 1 % of a stage node's charge swing (by hand, about 150 fF over 1.6 V). The pairs' phases are spread evenly over the
-cycle. The rising and falling crossings of ``ring_out`` from 7 ns on are fitted by least squares with one
-period, a slow quadratic drift, an offset for each edge and cycle parity, and one offset for every
-stretch between kicks. Crossings within two cycles after a kick are left out. A kick's time shift is the
-step from the stretch before it to the stretch after it, so it is read long after the kick against the
-phase the ring carried before. The parity offsets are needed because div2_tspc loads alternate cycles
-differently, and the periods alternate between 981 and 987 ps at tt. Each kick's phase is taken from the
-last rising crossing of ``s1`` before it.
+-2 fC. 2 fC is about 1 % of a stage node's charge swing (by hand, about 150 fF over 1.6 V). The pairs'
+phases are spread evenly over the cycle. The rising and falling crossings of ``ring_out`` from 7 ns on
+are fitted by least squares with one period, a slow quadratic drift, an offset for each edge and cycle
+parity, and one offset for every stretch between kicks. Crossings within two cycles after a kick are
+left out. A kick's time shift is the step from the stretch before it to the stretch after it, so it is
+read long after the kick against the phase the ring carried before. The parity offsets are needed
+because div2_tspc loads alternate cycles differently, and the periods alternate between 997.6 and 1003.3
+ps at tt (run ``tt``). Each kick's phase is taken from the last rising crossing of ``s1`` before it.
 
 Half the difference of a pair's shifts, over the charge, is the sensitivity h (s/C) at that phase. The
-pairing cancels whatever does not follow the charge's sign. Kicks of zero charge in a trial run moved the
-output by up to 0.17 ps, about 8 % of a 2 fC kick's shift, because the pulse's corners force short time
-steps. The spline through the 24 points is periodic.
+pairing cancels whatever does not follow the charge's sign. Kicks of zero charge moved the output in a
+trial run (Design failures, Jitter bench), because the pulse's corners force short time steps. The
+spline through the 24 points is periodic.
 
-At tt the fit leaves 0.02 ps rms. The sensitivity runs from +1.07 ps/fC at phase 0.4 (charge into a
-falling node delays it) to -1.40 ps/fC at phase 0.9 (charge into a rising node advances it), with an
-rms of 0.83 ps/fC and a mean of -0.036 ps/fC.
+In run ``tt`` the fit leaves 0.02 ps rms. The sensitivity runs from +1.07 ps/fC at phase 0.4 (charge
+into a falling node delays it) to -1.40 ps/fC at phase 0.9 (charge into a rising node advances it), with
+an rms of 0.83 ps/fC and a mean of -0.036 ps/fC.
 
 Ring: device noise at held instants
 -----------------------------------
@@ -58,10 +60,12 @@ The three stage nodes are held by DC sources at their voltages at 48 instants sp
 cycle, and ``.noise`` gives the current into ``s1`` through a zero-volt sense source, from 1 kHz to
 100 MHz. Every other node takes its DC value at that instant, so the bias points are quasi-static.
 ngspice lists each device's generators. A device's flicker part is its 1/f generator and its white part
-the rest, read at 1 MHz.
+the rest, read at 1 MHz. A generator of a device that carries no current can be written as nan (its
+power a rounding error below zero) while the device's total stays finite. Such a generator is not read,
+and a nan in a total or a 1/f generator stops the bench.
 
-For the devices that drive or load node 1 (inverters, starving devices, the enable device, band bank,
-plate holds, taps and the loads on ``ring_out``) the output's timing rate has the power density
+For the stage devices (Ring devices by their nets) and the loads on ``ring_out`` the output's timing
+rate has the power density
 
    S\ :sub:`white` = mean( h(φ)\ :sup:`2` S\ :sub:`w`\ (φ) )
 
@@ -69,36 +73,68 @@ plate holds, taps and the loads on ``ring_out``) the output's timing rate has th
 
 over the 48 instants, which is Hajimiri and Lee's Γ\ :sub:`rms` and Γ\ :sub:`dc` with the noise
 modulation inside. We take the three stages as alike, so the stages give three times node 1's sum, and
-the timing error's density is the rate's over (2πf)\ :sup:`2`. An AC point at each instant gives the node
-current's slope against vctrl, and mean(h dI/dv) over the cycle predicts Kvco. At tt it comes out 1.11
-times the fitted Kvco, which checks the sensitivity's scale and sign.
+the timing error's density is the rate's over (2πf)\ :sup:`2`. An AC point at each instant gives the
+node current's slope against vctrl, and mean(h dI/dv) over the cycle predicts Kvco. In run ``tt`` it
+comes out 1.11 times the fitted Kvco, which checks the sensitivity's scale and sign.
+
+Ring devices by their nets
+--------------------------
+
+The bench sorts ring_vco's devices from its netlist, so that no device name inside the cell matters. It
+reads the cell from the netlist that it simulates, opens every subcircuit of the project inside it, and
+takes the supplies and the ``nbias`` input from the cell's ports in the order that the decks connect
+them. The stages' nets grow from the stage nodes ``s1``, ``s2`` and ``s3``: through the channel of every
+MOS and through every resistor, capacitor and diode that touches one of them, and through the channel of
+every MOS that one of them gates (the taps and their loads), never across a supply. A device with a
+terminal or a gate on those nets is a stage device. Every other device in the cell belongs to the ring's
+chain. The chain's resistors that reach ``nbias`` through resistors alone are the nbias low-pass and form
+a class of their own, and the capacitors are classified and counted with them although they add no
+noise. The bench prints the count of each group by kind, and a device under the ring's instance that the
+netlist does not hold stops the bench.
+
+The stage nodes' names and the order of the cell's ports are the only names that the bench takes from
+ring_vco. On the built ring the nets give 89 stage devices (56 MOS, 33 capacitors) and 29 chain devices
+(17 MOS, 7 resistors, 5 capacitors), the same split as the device names. A copy of the cells with
+renamed devices and bias nets and a 1 MΩ res_high_po low-pass on ``nbias`` ran through the bench
+unchanged (Design failures, Jitter bench).
 
 Bias chain
 ----------
 
-The starving devices' gates, ``nstarve`` and ``vi_d``, are shared by the three stages, so noise on them
-moves every stage's current at once and adds coherently, with a sign that a held node's ``.noise`` does
-not give. The bench therefore measures the ring's frequency against each node. Three 14 ns runs at 50
-steps a cycle, with no current, 3 µA into ``nstarve`` and 3 µA into ``vi_d``, give the frequency and the
-mean of both nodes, and the two slopes follow from the 2 × 2 system: +1.54 GHz/V for ``nstarve`` and
--1.02 GHz/V for ``vi_d`` at tt. A ``.noise`` run of f = 1.54 GHz/V v(nstarve) - 1.02 GHz/V v(vi_d),
-built from two controlled sources, gives each bias device's frequency noise S\ :sub:`f` (Hz\ :sup:`2`/Hz)
-from 100 Hz to 1 GHz, and the timing error's density is S\ :sub:`f` / (f\ :sub:`0`\ :sup:`2` (2πf)\ :sup:`2`).
-Driven from vctrl, the same combination gives 0.97 of the fitted Kvco. The devices are ring_vco's V-to-I,
-mirrors and diodes (counted with the ring) and bias_beta (counted as bias).
+The nets outside the stages that gate a stage device (the starving devices' bias, ``nstarve`` and
+``vi_d`` on the built ring) are shared by the three stages, so noise on them moves every stage's current
+at once and adds coherently, with a sign that a held node's ``.noise`` does not give. The bench
+therefore measures the ring's frequency against each such net. One 14 ns run at 50 steps a cycle as the
+ring is, and one with 3 µA into each net in turn, give the frequency and the mean of every net, and the
+slopes follow from the K × K system of the net moves. A net whose mean lies within 5 % of VDD of a rail
+is a logic level (an inner band or enable line), and it is dropped with its run. A net that the current
+moves by more than 50 mV stops the bench, since its slope would not be a small-signal one. In run ``tt``
+the slopes are +1.54 GHz/V for ``nstarve`` and -1.02 GHz/V for ``vi_d``.
+
+A ``.noise`` run of f = Σ slope\ :sub:`k` v(net\ :sub:`k`), built from a chain of controlled sources,
+gives each chain device's frequency noise S\ :sub:`f` (Hz\ :sup:`2`/Hz) from 100 Hz to 1 GHz, and the
+timing error's density is S\ :sub:`f` / (f\ :sub:`0`\ :sup:`2` (2πf)\ :sup:`2`). Driven from vctrl, the
+same sum gives 0.97 of the fitted Kvco in run ``tt``. The devices are ring_vco's chain, its nbias low-pass
+resistor with its thermal and flicker generators, and bias_beta (counted as bias). Each low-pass resistor
+must show a noise source in this run, or the bench stops.
 
 Pump, filter and window
 -----------------------
 
-bias_beta, pump_filter and vc_window are joined as in ``tile_pll``, with UP and DN from logic drivers and
-vctrl held at the lock point through a sense source. ``.noise`` of the current into vctrl runs in three
-states: the detector idle (every switch off), every leg's PMOS switch on, and every NMOS switch on. The
-hold currents in the two driven states (+39.5 and -45.3 µA at tt) confirm that all ten legs conduct. Each
-device's density is averaged over a reference period with the switches on for the UP and DN widths, the
-reset width plus the static offset on its side (1.86 % and 1.07 % of the period at tt). A current i
-into vctrl looks like a detector error of i T\ :sub:`ref` / I\ :sub:`P`, since the pump's mean current is
-I\ :sub:`P` e / T\ :sub:`ref`. R2's share is its Norton current through C1, kept apart from the rest of
-the block.
+bias_beta, pump_filter and vc_window are joined as in ``tile_pll``, with UP and DN from logic drivers
+and vctrl held at the lock point through a sense source. ``.noise`` of the current into vctrl runs in
+three states: the detector idle (every switch off), every leg's PMOS switch on, and every NMOS switch
+on. The hold currents in the two driven states (+47.4 and -54.4 µA in run ``tt``) confirm that the legs
+conduct. Each device's density is averaged over a reference period with the switches on for the UP and
+DN widths, the reset width plus the static offset on its side (1.73 % and 1.07 % of the period in run
+``tt``). A current i into vctrl looks like a detector error of i T\ :sub:`ref` / I\ :sub:`P`, since the
+pump's mean current is I\ :sub:`P` e / T\ :sub:`ref`.
+
+R2 is the kit's res_high_po, and its share is the noise that the kit device's own generators (body and
+heads, thermal and 1/f) put into the held vctrl in these runs, through C1. The bench finds R2 in the
+schematic by its path in loop_filter and in a flat extraction by its model, and stops unless exactly one
+R2 source is listed. As a check it prints R2's current at 1 GHz, where C1 is a short, over 4kT/R2 of the
+fitted R2. It read 0.98 in runs ``tt``, ``ss`` and ``ff``.
 
 Reference
 ---------
@@ -115,48 +151,55 @@ reference, pump, filter and window through \|L / (1 + L)\|\ :sup:`2`. The sum is
 25 MHz as a power law between grid points (361 points from 100 Hz to 100 MHz), which is exact for white
 and 1/f\ :sup:`n` densities. Phase noise is L(f) = (2π f\ :sub:`0`)\ :sup:`2` S\ :sub:`t`\ (f) / 2.
 
-Results at tt
--------------
+Results
+-------
 
-The figures come from the jitter bench in one ``.ci/run`` on a clean clone (2026-12-21), with
-pump_filter from its extracted layout of twelve legs and the other blocks from their schematics with
-estimated wire loads. The plot was generated earlier by ``make jitter-tt``, the same bench outside
-signoff, on the schematic pump of ten legs, which gave the same integrated jitter to 0.1 ps.
+The figures are estimates from schematic runs of the bench outside signoff, ``python3 benches/jitter.py
+--corner C --folder /work/runs/jitter/C``, one run a corner (runs ``tt``, ``ss`` and ``ff``). Every block
+is its schematic with estimated wire loads, pump_filter included. The run ``signoff_ss`` is the same bench
+under ``signoff sim signoff/tile_pll.toml jitter --corner ss -j 1`` with pump_filter from its extracted
+layout.
 
-===========================================  ============
-Figure                                       tt
-===========================================  ============
-Band, lock vctrl                             2, 0.944 V
-Kvco, static offset, pump gain               1539 MHz/V, +194 ps, 69.9 µA
-Bandwidth, phase margin                      2.23 MHz, 64.9°
-Ring at the lock point (kicked run)          999.6 MHz
-Free ring L(1 MHz), ``ring_l1mhz_dbc``       -78.4 dBc/Hz
-Its flicker corner                           5.4 MHz
-Ring stages alone, L(1 MHz)                  -97.5 dBc/Hz
-Integrated jitter, ``rms_ps``                27.3 ps
-===========================================  ============
+===========================================  ============  ============  ============  ============
+Figure                                       tt            ss            ff            ss, signoff
+===========================================  ============  ============  ============  ============
+Band, lock vctrl (V)                         2, 0.944      0, 0.815      4, 0.933      0, 0.815
+Kvco (MHz/V)                                 1539          1109          1389          1109
+Static offset (ps)                           +133          +29           +37           +52
+Pump gain (µA)                               59.2          73.1          94.7          86.8
+Bandwidth (MHz), phase margin (°)            1.92, 63.7    1.99, 65.4    2.35, 62.8    2.37, 65.3
+Ring at the lock point, kicked run (MHz)     999.6         997.8         1000.6        997.8
+Free ring L(1 MHz) (dBc/Hz)                  -78.4         -78.6         -78.0         -78.6
+Its flicker corner (MHz)                     5.4           3.2           10.1          3.2
+Ring stages alone, L(1 MHz) (dBc/Hz)         -97.5         -96.6         -96.5         -96.6
+Integrated jitter, ``rms_ps`` (ps)           30.3          30.0          26.3          27.0
+CPU of the bench (s)                         145           222           226           256
+===========================================  ============  ============  ============  ============
 
-Shares of the integrated variance:
+Shares of the integrated variance (%) in the same runs:
 
-=============================================  =========
-Source                                         Share (%)
-=============================================  =========
-bias_beta (through the ring's bias chain)      50.3
-ring_vco's V-to-I, mirrors and diodes          48.2
-ring stages                                    1.3
-R2                                             0.24
-reference floor                                0.009
-vc_window's inputs                             0.005
-pump legs, delay cells and filter switches     0.001
-=============================================  =========
+=============================================  =========  =========  =========  ===========
+Source                                         tt         ss         ff         ss, signoff
+=============================================  =========  =========  =========  ===========
+bias_beta (through the ring's bias chain)      50.0       42.1       37.7       42.6
+ring_vco's V-to-I, mirrors and diodes          48.5       56.1       60.7       55.5
+ring stages with div2_tspc and clock_buffer    1.25       1.65       1.47       1.70
+R2                                             0.23       0.18       0.13       0.19
+reference floor                                0.006      0.006      0.010      0.009
+vc_window's inputs                             0.003      0.003      0.002      0.002
+pump legs, delay cells and filter switches     0.001      0.001      0.0004     0.001
+=============================================  =========  =========  =========  ===========
 
-The largest single devices are bias_beta's ``nbias`` diode M8 (NMOS W = 2 µm, L = 1 µm, 41 %),
-ring_vco's ``nstarve`` diode (NMOS W = 6 µm, L = 0.5 µm, 24 %), its fixed share (NMOS W = 3 µm, L = 1 µm,
-12 %) and the mirror that feeds ``vi_d`` (6 %). The free ring's flicker corner of 5.4 MHz lies above the
-loop bandwidth, so the 1/f\ :sup:`3` part of the ring's noise dominates the band and the loop passes half
-of its power at 1 MHz.
+The built ring has no resistor on ``nbias``, so the bench prints no low-pass share. The largest single
+devices at tt are bias_beta's ``nbias`` diode M8 (NMOS W = 2 µm, L = 1 µm, 41.6 %), ring_vco's
+``nstarve`` diode (NMOS W = 6 µm, L = 0.5 µm, 24.3 %), its fixed share (NMOS W = 3 µm, L = 1 µm,
+11.7 %) and the mirror that feeds ``vi_d`` (5.8 %). At ff the ``nstarve`` diode leads with 33.0 %. The
+free ring's flicker corner lies above the loop bandwidth at every corner, so the 1/f\ :sup:`3` part of
+the ring's noise dominates the band, and the loop passes 0.65 (tt), 0.58 (ss) and 0.47 (ff) of its power
+at 1 MHz.
 
-.. image:: plots/phase_noise_tt.png
+The bench writes its phase-noise plot by source into its folder, and ``make jitter-tt`` writes the tt
+plot to ``doc/plots/phase_noise_tt.png``.
 
 What is estimated
 -----------------
@@ -176,7 +219,11 @@ What is estimated
 CPU time
 --------
 
-The bench took 173 CPU seconds under ``signoff sim`` at tt, with other simulations on the machine. The
-two-row pump table took 66 s of it and the kicked ring (about 260 ns at 200 steps a cycle) 64 s. The band
-search, the curve and the secant took 18 s, the 48 held instants 7 s, and the free run, the chain's runs,
-the filter fit and the pump's noise 14 s together. The bench prints each run's CPU in a note.
+The bench runs its ngspice jobs one after another, one thread each. A corner took 145 CPU seconds at tt,
+222 s at ss and 226 s at ff outside signoff, and 256 s under ``signoff sim`` at ss, with other
+simulations on the machine. The two-row pump table (41 to 60 s) and the kicked ring (about 260 ns at 200
+steps a cycle, 52 to 67 s) take most of it. At ss the band search ends in band 0, and its runs of the
+slowest bands take about 100 s. At ff the 48 held instants take 59 s instead of 6 to 8 s, because each
+operating point needs gmin and source stepping. The bench prints each run's CPU in a note. Its
+``minutes`` of 30 leaves about seven times the slowest corner's CPU time for the three corners that
+signoff runs side by side on a loaded 2-core machine.
