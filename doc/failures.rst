@@ -865,12 +865,14 @@ Shift of a kick with no charge
    difference of their shifts is kept.
 
 Integrated jitter at ss and ff above the row
-   The rows ``jitter_slow`` and ``jitter_fast`` hold ss and ff to 12 ps. The jitter bench outside signoff
-   on the schematics estimates 30.0 ps at ss and 26.3 ps at ff (runs ``ss`` and ``ff`` of the bench,
-   ``python3 benches/jitter.py --corner ss``). The cause is the one at tt. The bias chain (ring_vco's
-   V-to-I, mirrors and diodes with bias_beta) gives 98 % of the variance at both corners, and bias_beta's
-   ``nbias`` diode with ring_vco's ``nstarve`` diode, fixed share and ``vi_d`` mirror gives 81 % at ss and
-   88 % at ff. Both rows stand in ``signoff/pending`` until the bias chain is redesigned for flicker noise.
+   The rows ``jitter_slow`` and ``jitter_fast`` hold ss and ff to 12 ps. The jitter bench outside
+   signoff on the schematics estimates 30.0 ps at ss and 26.3 ps at ff (runs ``ss`` and ``ff`` of the
+   bench, ``python3 benches/jitter.py --corner ss``), and ``signoff sim`` with pump_filter from its
+   extracted layout 27.0 and 24.8 ps. The cause is the one at tt. The bias chain (ring_vco's V-to-I,
+   mirrors and diodes with bias_beta) gives 98 % of the variance at both corners, and bias_beta's
+   ``nbias`` diode with ring_vco's ``nstarve`` diode, fixed share and ``vi_d`` mirror gives 81 % at ss
+   and 88 % at ff. Both rows stand in ``signoff/pending`` until the bias chain is redesigned for flicker
+   noise.
 
 Noise generator written as nan at ff
    The first run at ff stopped on the first held instant, whose rawfile held nan. The nan was the shot
@@ -879,13 +881,13 @@ Noise generator written as nan at ff
    than a device's total and its 1/f part, and stops on a nan in either of those.
 
 Ring devices sorted by their names
-   The bench sorted ring_vco's devices into stages and chain by a pattern of today's device names, and
-   measured the ring's frequency against ``nstarve`` and ``vi_d`` by name. A redesigned bias chain with
-   other names, a low-pass resistor on ``nbias`` or a third bias net would have been misfiled or stopped
-   the bench. The groups now come from the cell's nets, and the bias nets from the gates of the stage
-   devices. A copy of the cells with seven devices and both bias nets renamed and a 1 MΩ res_high_po with
-   10 pF of MIM on ``nbias`` ran through the bench at tt unchanged (21.5 ps, the low-pass resistor 0.32 %
-   of the variance, an estimate from schematic runs).
+   The bench sorted ring_vco's devices into stages and chain by a pattern of the built ring's device
+   names, and measured the ring's frequency against ``nstarve`` and ``vi_d`` by name. A redesigned bias
+   chain with other names, a low-pass resistor on ``nbias`` or a third bias net would have been misfiled
+   or stopped the bench. The groups now come from the cell's nets, and the bias nets from the gates of
+   the stage devices. A copy of the cells with seven devices and both bias nets renamed and a 1 MΩ
+   res_high_po with 10 pF of MIM on ``nbias`` ran through the bench at tt unchanged (run ``variant/tt``,
+   21.5 ps, the low-pass resistor 0.32 % of the variance, an estimate from schematic runs).
 
 Bring-up
 --------

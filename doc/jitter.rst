@@ -134,7 +134,7 @@ R2 is the kit's res_high_po, and its share is the noise that the kit device's ow
 heads, thermal and 1/f) put into the held vctrl in these runs, through C1. The bench finds R2 in the
 schematic by its path in loop_filter and in a flat extraction by its model, and stops unless exactly one
 R2 source is listed. As a check it prints R2's current at 1 GHz, where C1 is a short, over 4kT/R2 of the
-fitted R2. It read 0.98 in runs ``tt``, ``ss`` and ``ff``.
+fitted R2. It read 0.98 in every run here, the extracted pump_filter's R2 included.
 
 Reference
 ---------
@@ -156,39 +156,51 @@ Results
 
 The figures are estimates from schematic runs of the bench outside signoff, ``python3 benches/jitter.py
 --corner C --folder /work/runs/jitter/C``, one run a corner (runs ``tt``, ``ss`` and ``ff``). Every block
-is its schematic with estimated wire loads, pump_filter included. The run ``signoff_ss`` is the same bench
-under ``signoff sim signoff/tile_pll.toml jitter --corner ss -j 1`` with pump_filter from its extracted
-layout.
+is its schematic with estimated wire loads, pump_filter included.
 
-===========================================  ============  ============  ============  ============
-Figure                                       tt            ss            ff            ss, signoff
-===========================================  ============  ============  ============  ============
-Band, lock vctrl (V)                         2, 0.944      0, 0.815      4, 0.933      0, 0.815
-Kvco (MHz/V)                                 1539          1109          1389          1109
-Static offset (ps)                           +133          +29           +37           +52
-Pump gain (µA)                               59.2          73.1          94.7          86.8
-Bandwidth (MHz), phase margin (°)            1.92, 63.7    1.99, 65.4    2.35, 62.8    2.37, 65.3
-Ring at the lock point, kicked run (MHz)     999.6         997.8         1000.6        997.8
-Free ring L(1 MHz) (dBc/Hz)                  -78.4         -78.6         -78.0         -78.6
-Its flicker corner (MHz)                     5.4           3.2           10.1          3.2
-Ring stages alone, L(1 MHz) (dBc/Hz)         -97.5         -96.6         -96.5         -96.6
-Integrated jitter, ``rms_ps`` (ps)           30.3          30.0          26.3          27.0
-CPU of the bench (s)                         145           222           226           256
-===========================================  ============  ============  ============  ============
+===========================================  ============  ============  ============
+Figure                                       tt            ss            ff
+===========================================  ============  ============  ============
+Band, lock vctrl (V)                         2, 0.944      0, 0.815      4, 0.933
+Kvco (MHz/V)                                 1539          1109          1389
+Static offset (ps)                           +133          +29           +37
+Pump gain (µA)                               59.2          73.1          94.7
+Bandwidth (MHz), phase margin (°)            1.92, 63.7    1.99, 65.4    2.35, 62.8
+Ring at the lock point, kicked run (MHz)     999.6         997.8         1000.6
+Free ring L(1 MHz) (dBc/Hz)                  -78.4         -78.6         -78.0
+Its flicker corner (MHz)                     5.4           3.2           10.1
+Ring stages alone, L(1 MHz) (dBc/Hz)         -97.5         -96.6         -96.5
+Integrated jitter, ``rms_ps`` (ps)           30.3          30.0          26.3
+CPU of the bench (s)                         145           222           226
+===========================================  ============  ============  ============
 
-Shares of the integrated variance (%) in the same runs:
+The same bench under ``signoff sim signoff/tile_pll.toml jitter --corner C -j 1`` (runs ``signoff_tt``,
+``signoff_ss`` and ``signoff_ff``) takes pump_filter from its extracted layout, whose pump gain is
+higher, so the loop is wider and passes less of the ring's noise. The ring's figures are the same.
 
-=============================================  =========  =========  =========  ===========
-Source                                         tt         ss         ff         ss, signoff
-=============================================  =========  =========  =========  ===========
-bias_beta (through the ring's bias chain)      50.0       42.1       37.7       42.6
-ring_vco's V-to-I, mirrors and diodes          48.5       56.1       60.7       55.5
-ring stages with div2_tspc and clock_buffer    1.25       1.65       1.47       1.70
-R2                                             0.23       0.18       0.13       0.19
-reference floor                                0.006      0.006      0.010      0.009
-vc_window's inputs                             0.003      0.003      0.002      0.002
-pump legs, delay cells and filter switches     0.001      0.001      0.0004     0.001
-=============================================  =========  =========  =========  ===========
+===========================================  ============  ============  ============
+Figure                                       tt            ss            ff
+===========================================  ============  ============  ============
+Static offset (ps)                           +194          +52           +59
+Pump gain (µA)                               69.9          86.8          104.1
+Bandwidth (MHz), phase margin (°)            2.23, 64.9    2.37, 65.3    2.55, 63.9
+Integrated jitter, ``rms_ps`` (ps)           27.3          27.0          24.8
+CPU of the bench (s)                         133           256           249
+===========================================  ============  ============  ============
+
+Shares of the integrated variance (%) in the runs outside signoff:
+
+=============================================  =========  =========  =========
+Source                                         tt         ss         ff
+=============================================  =========  =========  =========
+bias_beta (through the ring's bias chain)      50.0       42.1       37.7
+ring_vco's V-to-I, mirrors and diodes          48.5       56.1       60.7
+ring stages with div2_tspc and clock_buffer    1.25       1.65       1.47
+R2                                             0.23       0.18       0.13
+reference floor                                0.006      0.006      0.010
+vc_window's inputs                             0.003      0.003      0.002
+pump legs, delay cells and filter switches     0.001      0.001      0.0004
+=============================================  =========  =========  =========
 
 The built ring has no resistor on ``nbias``, so the bench prints no low-pass share. The largest single
 devices at tt are bias_beta's ``nbias`` diode M8 (NMOS W = 2 µm, L = 1 µm, 41.6 %), ring_vco's
@@ -206,7 +218,7 @@ What is estimated
 
 - Every figure is an estimate. No transient of the loop carries noise.
 - The held instants are quasi-static. A starving device's drain node, which stores charge between edges,
-  takes its DC value, and the sensitivity's Kvco check reads 11 % high.
+  takes its DC value, and the sensitivity's Kvco check reads 8 % (ff), 11 % (tt) and 27 % (ss) high.
 - The three stages are taken as alike, and the stage nodes' loads as equal.
 - The bias chain acts as frequency noise. Its white noise near the harmonics of 1 GHz, which the bias
   nodes' gate capacitance filters, is left out.
@@ -220,7 +232,7 @@ CPU time
 --------
 
 The bench runs its ngspice jobs one after another, one thread each. A corner took 145 CPU seconds at tt,
-222 s at ss and 226 s at ff outside signoff, and 256 s under ``signoff sim`` at ss, with other
+222 s at ss and 226 s at ff outside signoff, and 133, 256 and 249 s under ``signoff sim``, with other
 simulations on the machine. The two-row pump table (41 to 60 s) and the kicked ring (about 260 ns at 200
 steps a cycle, 52 to 67 s) take most of it. At ss the band search ends in band 0, and its runs of the
 slowest bands take about 100 s. At ff the 48 held instants take 59 s instead of 6 to 8 s, because each
