@@ -462,12 +462,18 @@ Phase noise and jitter
    * - ``stage_rates``
      - Each device's white rate, mean(h\ :sup:`2` S), and flicker rate, mean(h √S)\ :sup:`2`, from
        noise held at instants spread evenly over one cycle.
-   * - ``frequency_sensitivities``
-     - df/dv for two nodes from a base run and two runs that each moved both nodes.
+   * - ``frequency_sensitivities``, ``bias_slopes``
+     - df/dv for K nodes from a base run and K runs that each moved every node. ``bias_slopes`` drops
+       the nets at a logic level with their runs first, and a net that its own current moved by more
+       than 50 mV raises.
+   * - ``ring_devices``
+     - ring_vco's devices in stages, chain and nbias low-pass, from the cell's nets alone, with the
+       nets outside the stages that gate a stage device.
    * - ``read_raw``, ``device_noise``
      - An ngspice ASCII rawfile of real vectors, and each device's white and flicker power from a
        noise plot's root densities. A device's vectors are grouped under the project's instance
-       (``onoise_r.xbias.xr1.x0.rbody`` belongs to ``xbias.xr1``).
+       (``onoise_r.xbias.xr1.x0.rbody`` belongs to ``xbias.xr1``). A nan is read only in a generator
+       that a device's total covers.
    * - ``transfers``, ``integrate``, ``rms_jitter``
      - \|1 / (1 + L)\|\ :sup:`2` and \|L / (1 + L)\|\ :sup:`2` of the model's open loop, and the integral
        of a density as a power law between grid points.
@@ -603,9 +609,26 @@ orders. Missing, empty, truncated and garbled inputs must raise.
      - A rawfile written in ngspice's layout gives each device's white and flicker power, a resistor's
        body and heads added, and a wrong point count, a complex plot, a missing file or a word in
        place of a number raises.
+   * - ``read_raw``, ``device_noise`` with nan
+     - A nan in a MOS's shot-noise generator under a finite total reads, and a nan in a total or a 1/f
+       generator raises.
+   * - ``ring_devices``, ``ring_groups``
+     - A ring unlike the built one (stages in a subcircuit, a two-part low-pass on ``nbias``, a
+       band-switched share, a bank switch on an inner logic net) splits into its 22 stage devices, 11
+       chain devices and two low-pass resistors, with the bias nets in order. The same ring with
+       devices and a bias net renamed splits the same way, and ports renamed are taken by position. A
+       missing stage node, a port that is not one, an unknown kit device, an instance short of a node, a
+       missing cell and a ring with no bias net raise.
+   * - ``frequency_sensitivities``, ``bias_slopes``
+     - Three nodes with known slopes give them to 10\ :sup:`-9` with the runs in either order. Two
+       bias nets and a logic net give the two slopes and drop the third, also with the nets swapped.
+       Dependent runs, too few runs, a NaN, every net at a logic level and a 100 mV move raise.
    * - ``kind``, ``pump_average``
-     - Stage, chain, bias, pump, R2, window and bench devices get their classes and an unknown one
-       raises. Duties of 2 % and 1 % weight the three pump states, and duties over one period raise.
+     - Stage, chain, low-pass, bias, pump, R2, window and bench devices get their classes and an
+       unknown one raises, a device inside ring_vco included. Duties of 2 % and 1 % weight the three
+       pump states, and duties over one period raise.
+   * - ``r2_source``, ``r2_noise_ratio``
+     - Twice 4kT/R at 3 kΩ and 27 °C reads 2, and 4 at 6 kΩ. No R2 source or two raise.
    * - ``run_tuning``, ``cputime``
      - A ring at 1.25 GHz reads as 1.25 GHz, and the same ring stopped at 6 ns of a 9 ns run raises.
        A log without a ``cpu_s`` line, with two, or with a garbled, NaN or negative value fails.
@@ -626,7 +649,12 @@ jitter measurement: a missing factor of 2 in either dBc conversion, the trapezoi
 power law, the two transfers swapped, the kicks' shifts or the Kvco check with the wrong sign, one kick
 of a pair alone, the mean of h\ :sup:`2` for flicker or of h for white noise, root densities taken as
 power, the pump's gain over the period inverted, the parity classes left out, phases half a cycle off,
-the pump's duties swapped and the corner at a fixed share between points.
+the pump's duties swapped and the corner at a fixed share between points. Each of 15 edits to the ring's
+device groups, the bias nets and R2's check also made the tests fail: the gate rule or the supply stop
+left out of the stage nets, any chain device taken into the low-pass, ports taken as bias nets, no
+logic-level drop, the net moves transposed, the move limit ten times wider, the singular check or the
+nan check left out, infinity let through, 2kT in place of 4kT, two R2 sources let through, the ports
+read backwards, the low-pass filed as chain and the low-pass left in the chain.
 A third list of 17 edits to the filter's count and the inner nets (C1 and C2 swapped, C2 doubled, the
 count's sign swapped, bounds out of order let through, the idle run's drain left in or added, vc_window's
 draw added instead of taken out, the strike's earlier window left out or swapped, the flat form's
