@@ -87,10 +87,11 @@ them. The stages' nets grow from the stage nodes ``s1``, ``s2`` and ``s3``: thro
 MOS and through every resistor, capacitor and diode that touches one of them, and through the channel of
 every MOS that one of them gates (the taps and their loads), never across a supply. A device with a
 terminal or a gate on those nets is a stage device. Every other device in the cell belongs to the ring's
-chain. The chain's resistors that reach ``nbias`` through resistors alone are the nbias low-pass and form
-a class of their own, and the capacitors are classified and counted with them although they add no
-noise. The bench prints the count of each group by kind, and a device under the ring's instance that the
-netlist does not hold stops the bench.
+chain. The chain's resistors that reach ``nbias`` through resistors alone are the nbias low-pass and
+form a class of their own, with their thermal and 1/f noise. Capacitors, the low-pass capacitor among
+them, are sorted and counted in the same way, although they add no noise. The bench prints the count of
+each group by kind, and a device under the ring's instance that the netlist does not hold stops the
+bench.
 
 The stage nodes' names and the order of the cell's ports are the only names that the bench takes from
 ring_vco. On the built ring the nets give 89 stage devices (56 MOS, 33 capacitors) and 29 chain devices
@@ -101,15 +102,16 @@ unchanged (Design failures, Jitter bench).
 Bias chain
 ----------
 
-The nets outside the stages that gate a stage device (the starving devices' bias, ``nstarve`` and
-``vi_d`` on the built ring) are shared by the three stages, so noise on them moves every stage's current
-at once and adds coherently, with a sign that a held node's ``.noise`` does not give. The bench
-therefore measures the ring's frequency against each such net. One 14 ns run at 50 steps a cycle as the
-ring is, and one with 3 µA into each net in turn, give the frequency and the mean of every net, and the
-slopes follow from the K × K system of the net moves. A net whose mean lies within 5 % of VDD of a rail
-is a logic level (an inner band or enable line), and it is dropped with its run. A net that the current
-moves by more than 50 mV stops the bench, since its slope would not be a small-signal one. In run ``tt``
-the slopes are +1.54 GHz/V for ``nstarve`` and -1.02 GHz/V for ``vi_d``.
+The inner nets outside the stages that gate a stage device (the starving devices' bias, ``nstarve`` and
+``vi_d`` on the built ring, while the cell's ports such as the band bits and ``enable`` are left out)
+are shared by the three stages, so noise on them moves every stage's current at once and adds
+coherently, with a sign that a held node's ``.noise`` does not give. The bench therefore measures the
+ring's frequency against each such net. One 14 ns run at 50 steps a cycle as the ring is, and one with 3
+µA into each net in turn, give the frequency and the mean of every net, and the slopes follow from the K
+× K system of the net moves. A net whose mean lies within 5 % of VDD of a rail is a logic level (an
+inner band or enable line), and it is dropped with its run. A net that the current moves by more than 50
+mV stops the bench, since its slope would not be a small-signal one. In run ``tt`` the slopes are +1.54
+GHz/V for ``nstarve`` and -1.02 GHz/V for ``vi_d``.
 
 A ``.noise`` run of f = Σ slope\ :sub:`k` v(net\ :sub:`k`), built from a chain of controlled sources,
 gives each chain device's frequency noise S\ :sub:`f` (Hz\ :sup:`2`/Hz) from 100 Hz to 1 GHz, and the
