@@ -16,7 +16,6 @@ from tilepll.model import Parameters
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = Parameters.load(ROOT / "tests/cases/model_tt.json")
 
-
 # Design figures of pll_ctrl that the checks lean on. The bias wait is the product's own, so that the
 # cases follow it when it changes.
 BIAS_CYCLES = product_default("BIAS_CYCLES")

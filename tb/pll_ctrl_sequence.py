@@ -79,7 +79,7 @@ async def power_up(harness, checks):
     checks.expect(waited is not None and waited > BIAS_CYCLES,
                   f"the search starts more than the bias wait of {BIAS_CYCLES} cycles after enable rises ({waited})")
     return checks.expect(first_locked(readings) is not None,
-                         f"STATUS reads locked within {START_LOCK_LIMIT} cycles of reset")
+                         f"STATUS reads locked within {START_LOCK_LIMIT} cycles of reset ({len(readings)} polls)")
 
 
 async def change(harness, checks, old, new):
