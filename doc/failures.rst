@@ -991,6 +991,15 @@ Preset too short after the disabled state
    when the search began, against 97 to 122 mV with the fixed count. The bands picked at tt were the same
    either way, so the case tells the two apart by the preset timing and by vctrl at the search.
 
+Write during the bias wait cut it short
+   A register write restarted the sequencer at preset from any state but the disabled one, the bias
+   state included. With a bias wait of 8 cycles that cost nothing, but software writes M straight after
+   reset, so with the wait raised to 4096 cycles for the filtered nbias the search would have started
+   about 80 µs early on an unsettled ring. The logic bench's start and the co-simulation wrapper both
+   write during the bias state. A restart now leaves the disabled and bias states alone. One run of the
+   logic bench on a copy with the old restart rule failed 15 checks, all in ``power_up_from_rail``,
+   where each write of M ended the bias state after 2 cycles with vctrl still at 1.744 V.
+
 Flops never reset in the reset test
    The first reset testbench gave ``rst_n`` the value 0 in its declaration. Icarus makes no falling edge
    from that, so no flop was reset and all 8 outputs stayed unknown. The testbench now drives ``rst_n``
