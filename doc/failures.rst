@@ -130,7 +130,7 @@ V-to-I pair without headroom
    voltage below vi_a near the top of the window and its pair stops delivering current. Only the top
    segment is a pair, of regular devices; the lower part is two degenerated branches.
 
-Kvco/f above its row (three recorded attempts)
+Kvco/f above its row (five recorded attempts)
    The ring follows its current less at high frequency: d ln f / d ln I falls from about 0.8 near 400 MHz
    to about 0.45 near 1.3 GHz, most at ss and hot. Each half of the window must still reach 1.25 in the
    band that locks 1 GHz at ss, so the reference current must rise faster than exponentially toward the
@@ -146,9 +146,23 @@ Kvco/f above its row (three recorded attempts)
       curve stays as convex when hot as when cold: tt +7.1, 0.89 to 1.60, 1.31; ss +8.4, 0.78 to 1.73,
       1.27; ff -10.3, 0.84 to 1.57, 1.35. No gain on Kvco/f, and ff drifted past its row.
 
+   #. The lvt chain with diodes at half the stage devices, the V-to-I at four times its current and the
+      nbias low-pass, with the curve's shape left as in the second: tt +5.1, 0.90 to 1.64, 1.32;
+      ss +7.6, 0.78 to 1.72, 1.28; ff -9.2, 0.79 to 1.49, 1.32. Kept.
+   #. As the fourth, with half of each pair tail steered to the dump in bands 2 to 15 by a NOR gate of
+      band[3:1] (the slow bands, where the ring follows its current almost linearly): tt +5.0, 0.88
+      to 1.39, 1.32; ss +7.6, 0.76 to 1.56, 1.28; ff -8.9, 0.66 to 1.54, 1.27. The ceiling fell at tt
+      and ss, but the cut bands at ff lost the top of their curve, and the floor of 0.75 was missed.
+      Not kept.
+
    Less fixed share (2.7 units, with the second attempt's pair) steepened the bottom of the window and
-   gave ss +10.3 % drift. The row kvco_per_f_high stays unmet with 1.74 /V, and the loop model will
-   weigh the resulting bandwidth spread.
+   gave ss +10.3 % drift. With the tails halved in every band, band 0 at ss and 125 C reached only 1.233
+   in its lower half (band runs on a copy of the netlist), so the band that locks 1 GHz at ss must keep
+   the whole pair. DC sweeps of the reference current on copies of the fourth attempt, with branch b in
+   lvt and with a current that follows mobility added into ``vi_s``, showed the same conflict: whatever
+   lowers Kvco/f at ff and -40 C, where branch a is well on at VDD/3, also lowers it at ss and 125 C,
+   where band 0 already sits at 0.84 to 0.92 with a half of 1.28. The row kvco_per_f_high stays unmet
+   with 1.72 /V, and the loop model will weigh the resulting bandwidth spread.
 
 Off bank plates with no DC path
    A bank capacitor whose switch is off had its lower plate floating. The operating point left it at
@@ -816,7 +830,7 @@ Strikes on vctrl and on ring node s2 lose pulses (stretch rows)
 Jitter bench
 ------------
 
-Integrated jitter above its row (four recorded attempts)
+Integrated jitter above its row (four recorded attempts, closed)
    The jitter bench estimates 27.3 ps at tt against 12 ps (``signoff sim``, schematic). The free ring's
    L(1 MHz) is -78.4 dBc/Hz against the plan's -92 dBc/Hz, and its flicker corner is 5.4 MHz against
    300 kHz. The ring stages alone give -97.5 dBc/Hz. The rest is flicker noise in the chain that sets
@@ -851,6 +865,19 @@ Integrated jitter above its row (four recorded attempts)
    ``signoff/pending``. Closing it needs a bias chain designed for flicker noise rather than the present
    one lengthened, for example diodes that carry a larger share of the stage current, or a low-pass on
    ``nbias``, which the controller's bias wait of 160 ns does not allow for yet.
+
+   The row was closed by a bias chain built for flicker noise rather than a longer one (ring_vco,
+   Design): ``nbias`` through a 1.1 MOhm and 10 pF low-pass into the fixed share and the pair's tails,
+   and the whole vctrl path in lvt devices with each diode half of the devices it feeds.
+
+Fixed share left unfiltered behind the low-pass
+   The first version of the low-pass and the lvt chain, with the V-to-I at four times its current and
+   the fixed share at W = 12 um and L = 1 um, gave 7.99 ps at tt (``python3 benches/jitter.py --corner
+   tt`` on a copy of the netlist, schematic). The fixed share's own flicker noise, which the low-pass
+   cannot touch, was 43 % of the variance and the ladder resistor ``Rladder_top`` 4 %. The fixed share
+   at W = 24 um and L = 2 um and 10 pF of MIM on ``vref`` brought it to 6.52 ps, with the fixed share
+   at 30 %. Its width then went to 20 um, since the longer device carried 19 % more current than the
+   W/L suggests.
 
 Kicks placed from the target period
    The first kicked run placed its kicks at k (5 + 1/K) periods of 1 ns. The ring ran at 1.0066 GHz there,
