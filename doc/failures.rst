@@ -209,6 +209,22 @@ Divider run ended before its third feedback edge
    ring periods before the 3.5 feedback periods, all at 0.9 of the estimate. tt then counts exactly
    (2096 MHz at band 0, vctrl = VDD).
 
+Band deck read the V-to-I still settling
+   ``benches/ring_vco_bands.sp`` started each run from ``enable`` low and measured from the third rising
+   edge. With the diodes at half the stage devices, ``vi_a`` carries about 2 pF of gate and the chain
+   took several nanoseconds to settle, so at ss, 125 C, 1.71 V with low passives band 0's upper half read
+   1.170 and band 1's 1.187. The deck now starts from the operating point with stage node 1 pulled low,
+   as the vco bench does, and reads 1.216 and 1.242 (the first design gives 1.218 and 1.246 the same
+   way). The 1.231 recorded earlier for band 0 came from the start from enable.
+
+Band 0's halves at the crossings
+   Band 0 misses the 1.25 of ``fine_half`` at both crossings that the corners leave out, in a band that
+   locks no target there: 1.216 (upper half) at ss, 125 C, 1.71 V with low passives and 1.226 at ff,
+   125 C, 1.71 V (band runs started from the operating point, schematic). At the first crossing band 1's
+   upper half is 1.242, and the search picks band 2 (1.261) for 900 MHz and 1 GHz. The first design gives
+   1.218, 1.246 and 1.233 in the same runs, so the cause is the ring at a high current when hot, not the
+   new chain. Both cases are listed in ``signoff/pending``.
+
 pfd
 ---
 

@@ -8,9 +8,10 @@ from ``.noise`` runs at held bias points, and shapes every source by the loop mo
 at the lock point. The combination follows Hajimiri and Lee, "A General Theory of Phase Noise in
 Electrical Oscillators", IEEE JSSC, 1998, kept in seconds of output timing error throughout.
 
-At tt the estimate is 27.3 ps, so the row is missed. Almost all of it is flicker noise in the bias chain
-that sets every ring stage's current, and the ring stages themselves add about 1 %. Four attempts at
-the chain's device sizes are recorded (Design failures, Jitter bench).
+At tt the estimate is 6.4 ps, so the row is met. Most of it is flicker noise in ring_vco's V-to-I and
+mirrors, which set every ring stage's current at once. bias_beta reaches the stages only through the
+nbias low-pass and adds under 1 %. The earlier chain gave 27.3 ps, and its attempts are recorded
+(Design failures, Jitter bench).
 
 Lock point
 ----------
@@ -118,22 +119,21 @@ and 1/f\ :sup:`n` densities. Phase noise is L(f) = (2π f\ :sub:`0`)\ :sup:`2` S
 Results at tt
 -------------
 
-The figures come from the jitter bench in one ``.ci/run`` on a clean clone (2026-12-21), with
-pump_filter from its extracted layout of twelve legs and the other blocks from their schematics with
-estimated wire loads. The plot was generated earlier by ``make jitter-tt``, the same bench outside
-signoff, on the schematic pump of ten legs, which gave the same integrated jitter to 0.1 ps.
+The figures come from ``make jitter-tt`` (the bench outside signoff at tt, with pump_filter's
+schematic of ten legs and the other blocks from their schematics with estimated wire loads), which
+also made the plot.
 
 ===========================================  ============
 Figure                                       tt
 ===========================================  ============
-Band, lock vctrl                             2, 0.944 V
-Kvco, static offset, pump gain               1539 MHz/V, +194 ps, 69.9 µA
-Bandwidth, phase margin                      2.23 MHz, 64.9°
-Ring at the lock point (kicked run)          999.6 MHz
-Free ring L(1 MHz), ``ring_l1mhz_dbc``       -78.4 dBc/Hz
-Its flicker corner                           5.4 MHz
-Ring stages alone, L(1 MHz)                  -97.5 dBc/Hz
-Integrated jitter, ``rms_ps``                27.3 ps
+Band, lock vctrl                             2, 0.932 V
+Kvco, static offset, pump gain               1522 MHz/V, +114 ps, 62.7 µA
+Bandwidth, phase margin                      2.00 MHz, 64.0°
+Ring at the lock point (kicked run)          1000.1 MHz
+Free ring L(1 MHz), ``ring_l1mhz_dbc``       -92.1 dBc/Hz
+Its flicker corner                           1.17 MHz
+Ring stages alone, L(1 MHz)                  -99.4 dBc/Hz
+Integrated jitter, ``rms_ps``                6.4 ps
 ===========================================  ============
 
 Shares of the integrated variance:
@@ -141,20 +141,20 @@ Shares of the integrated variance:
 =============================================  =========
 Source                                         Share (%)
 =============================================  =========
-bias_beta (through the ring's bias chain)      50.3
-ring_vco's V-to-I, mirrors and diodes          48.2
-ring stages                                    1.3
-R2                                             0.24
-reference floor                                0.009
-vc_window's inputs                             0.005
-pump legs, delay cells and filter switches     0.001
+ring_vco's V-to-I, mirrors and diodes          76.7
+ring stages                                    17.4
+R2                                             4.7
+bias_beta (through the nbias low-pass)         0.90
+reference floor                                0.14
+vc_window's inputs                             0.07
+pump legs, delay cells and filter switches     0.02
 =============================================  =========
 
-The largest single devices are bias_beta's ``nbias`` diode M8 (NMOS W = 2 µm, L = 1 µm, 41 %),
-ring_vco's ``nstarve`` diode (NMOS W = 6 µm, L = 0.5 µm, 24 %), its fixed share (NMOS W = 3 µm, L = 1 µm,
-12 %) and the mirror that feeds ``vi_d`` (6 %). The free ring's flicker corner of 5.4 MHz lies above the
-loop bandwidth, so the 1/f\ :sup:`3` part of the ring's noise dominates the band and the loop passes half
-of its power at 1 MHz.
+The largest single devices are ring_vco's fixed share (NMOS W = 20 µm, L = 2 µm, 22.9 %), the
+``nstarve`` diode (lvt NMOS W = 18 µm, L = 0.5 µm, 14.7 %), the ``vi_a`` diode (9.8 %) and stage 1's
+inverter NMOS (7.8 %). The fixed share sits behind the low-pass, which removes bias_beta's noise but
+not its own. The low-pass resistor's thermal noise stays under 2.5 %. The free ring's flicker corner of
+1.2 MHz now lies below the loop bandwidth.
 
 .. image:: plots/phase_noise_tt.png
 
