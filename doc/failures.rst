@@ -209,6 +209,14 @@ Divider run ended before its third feedback edge
    ring periods before the 3.5 feedback periods, all at 0.9 of the estimate. tt then counts exactly
    (2096 MHz at band 0, vctrl = VDD).
 
+Divider run without an operating point at ss
+   With the new chain the divider run at ss (125 C, 1.71 V, band 0, vctrl = VDD) found no operating
+   point: gmin and source stepping both failed, ngspice fell back to a transient start, and the bench
+   point passed signoff's 30 minutes in its divider run. At ss and -40 C the same run finished, but took
+   782 CPU s. ``tilepll.decks`` now gives the chain's diodes nodesets (vi_a 0.9 V,
+   nstarve 1.0 V, vi_d 0.6 V) beside the one on nbias, and the operating point then converges by gmin
+   stepping in seconds.
+
 Band deck read the V-to-I still settling
    ``benches/ring_vco_bands.sp`` started each run from ``enable`` low and measured from the third rising
    edge. With the diodes at half the stage devices, ``vi_a`` carries about 2 pF of gate and the chain
@@ -894,6 +902,13 @@ Fixed share left unfiltered behind the low-pass
    at W = 24 um and L = 2 um and 10 pF of MIM on ``vref`` brought it to 6.52 ps, with the fixed share
    at 30 %. Its width then went to 20 um, since the longer device carried 19 % more current than the
    W/L suggests.
+
+Held instants give NaN at ff (open)
+   At ff the bench stops in its held instants: ngspice's ``.noise`` gives NaN for the channel noise of
+   stage 1's enable series device ``xmseries1`` at all 48 instants, and the bench refuses the file. The
+   first design's netlist fails the same way (``python3 benches/jitter.py --corner ff`` on a copy), so
+   the ring's new chain is not the cause. Stages 2 and 3 carry the same device with its gate on vdd and
+   give numbers. No ff figure exists yet, and the cause inside the model was not looked into.
 
 Kicks placed from the target period
    The first kicked run placed its kicks at k (5 + 1/K) periods of 1 ns. The ring ran at 1.0066 GHz there,

@@ -232,6 +232,9 @@ def ring_lines(band, vctrl, counter=None):
         # the operating point must find the bias running, not its zero-current state; the ring
         # starts from its operating point with one stage node pulled low, so that its bias is settled
         ".nodeset v(nbias)=0.6",
+        # Hints for the chain's diodes. Without them the transient's operating point at ss, 125 C,
+        # band 0 and vctrl = VDD failed every stepping and fell back to a transient start of over 25 minutes.
+        ".nodeset v(xring.vi_a)=0.9 v(xring.nstarve)=1.0 v(xring.vi_d)=0.6",
         f".ic v(xring.{RING_KICK})=0",
         ".control",
         "set wr_singlescale",
