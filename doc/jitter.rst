@@ -8,10 +8,11 @@ from ``.noise`` runs at held bias points, and shapes every source by the loop mo
 at the lock point. The combination follows Hajimiri and Lee, "A General Theory of Phase Noise in
 Electrical Oscillators", IEEE JSSC, 1998, kept in seconds of output timing error throughout.
 
-At tt the estimate is 6.4 ps, so the row is met. Most of it is flicker noise in ring_vco's V-to-I and
+At tt the estimate is 7.0 ps, so the row is met. Most of it is flicker noise in ring_vco's V-to-I and
 mirrors, which set every ring stage's current at once. bias_beta reaches the stages only through the
 nbias low-pass and adds under 1 %. The earlier chain gave 27.3 ps, and its attempts are recorded
-(Design failures, Jitter bench).
+(Design failures, Jitter bench). The figure moves by about 0.6 ps with the chain's frequency slopes,
+which come from short runs (6.4 ps before the chain's diodes had nodesets, Design failures, ring_vco).
 
 Lock point
 ----------
@@ -127,13 +128,13 @@ also made the plot.
 Figure                                       tt
 ===========================================  ============
 Band, lock vctrl                             2, 0.932 V
-Kvco, static offset, pump gain               1522 MHz/V, +114 ps, 62.7 µA
+Kvco, static offset, pump gain               1522 MHz/V, +113 ps, 62.8 µA
 Bandwidth, phase margin                      2.00 MHz, 64.0°
 Ring at the lock point (kicked run)          1000.1 MHz
-Free ring L(1 MHz), ``ring_l1mhz_dbc``       -92.1 dBc/Hz
-Its flicker corner                           1.17 MHz
+Free ring L(1 MHz), ``ring_l1mhz_dbc``       -91.3 dBc/Hz
+Its flicker corner                           1.16 MHz
 Ring stages alone, L(1 MHz)                  -99.4 dBc/Hz
-Integrated jitter, ``rms_ps``                6.4 ps
+Integrated jitter, ``rms_ps``                7.0 ps
 ===========================================  ============
 
 Shares of the integrated variance:
@@ -141,19 +142,19 @@ Shares of the integrated variance:
 =============================================  =========
 Source                                         Share (%)
 =============================================  =========
-ring_vco's V-to-I, mirrors and diodes          76.7
-ring stages                                    17.4
-R2                                             4.7
-bias_beta (through the nbias low-pass)         0.90
-reference floor                                0.14
-vc_window's inputs                             0.07
+ring_vco's V-to-I, mirrors and diodes          80.2
+ring stages                                    14.6
+R2                                             4.0
+bias_beta (through the nbias low-pass)         0.97
+reference floor                                0.12
+vc_window's inputs                             0.06
 pump legs, delay cells and filter switches     0.02
 =============================================  =========
 
-The largest single devices are ring_vco's fixed share (NMOS W = 20 µm, L = 2 µm, 22.9 %), the
-``nstarve`` diode (lvt NMOS W = 18 µm, L = 0.5 µm, 14.7 %), the ``vi_a`` diode (9.8 %) and stage 1's
-inverter NMOS (7.8 %). The fixed share sits behind the low-pass, which removes bias_beta's noise but
-not its own. The low-pass resistor's thermal noise stays under 2.5 %. The free ring's flicker corner of
+The largest single devices are ring_vco's fixed share (NMOS W = 20 µm, L = 2 µm, 24.7 %), the
+``nstarve`` diode (lvt NMOS W = 18 µm, L = 0.5 µm, 15.9 %), the ``vi_a`` diode (10.6 %) and stage 1's
+inverter NMOS (6.6 %). The fixed share sits behind the low-pass, which removes bias_beta's noise but
+not its own. The low-pass resistor's thermal noise stays under 2.6 %. The free ring's flicker corner of
 1.2 MHz now lies below the loop bandwidth.
 
 .. image:: plots/phase_noise_tt.png
