@@ -695,7 +695,7 @@ Icarus reset test ``tb/reset_tb.sv`` with every file under ``rtl/`` and runs it.
 a disable and enable, and a stopped fb_clk that ends in ``cal_fail``, reading every register address in
 turn. Its fb_clk runs at a rate set by the band while preset is high and follows ref_clk otherwise, so
 the search makes real decisions and the detector locks. The testbench runs pll_ctrl with its own bias
-wait of 4096 cycles, and ``vc_high`` is held high until 2 µs into preset, so the start-up goes through
+wait of 6144 cycles, and ``vc_high`` is held high until 2 µs into preset, so the start-up goes through
 the preset's wait for vctrl to enter the window. Half a nanosecond after each clock edge it checks every
 output bit for X and Z. ``reset_unknown_outputs`` is the number of output ports that were
 ever unknown. The testbench also counts the sequencer states it did not reach, and the bench fails when

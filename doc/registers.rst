@@ -42,7 +42,7 @@ loop searches and acquires again. This holds even when the value written equals 
 restart also clears ``cal_fail`` and the count of failed tries. With ``enable`` written 0 the sequencer
 goes to its disabled state instead, and a later write of 1 starts from the bias wait, as reset does.
 
-The bias wait lasts 4096 reference cycles (81.92 µs). It lets the low-pass on nbias inside ring_vco
+The bias wait lasts 6144 reference cycles (122.88 µs). It lets the low-pass on nbias inside ring_vco
 settle, which has no bypass switch, because a junction on its filtered node would make the ring
 sensitive to strikes. A write made during the wait is taken, but the wait still runs to its end, so
 software can write M straight after reset. A write of M or OVERRIDE at any later time does not repeat

@@ -12,7 +12,7 @@ Changes of M
 ------------
 
 After reset the sequence polls STATUS until it reads locked at M = 10, and waits 10 µs more. Most of
-the time to that first lock is pll_ctrl's bias wait of 4096 cycles (81.92 µs), which lets the filtered
+the time to that first lock is pll_ctrl's bias wait of 6144 cycles (122.88 µs), which lets the filtered
 nbias inside ring_vco settle. The power-up must read locked within 5096 cycles of reset (the bias wait
 plus 1000), and the search must not start until more than the bias wait after ``enable`` rises. The
 sequence then writes the six settings in an order that makes every ordered pair of two different

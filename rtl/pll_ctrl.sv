@@ -6,8 +6,8 @@
 // rail, and it returns to preset and searches again when lock is lost.
 module pll_ctrl #(
     // Bias wait after reset or an enable, in reference cycles. It covers the settling of ring_vco's
-    // filtered nbias node, whose low-pass has no bypass switch.
-    parameter int BIAS_CYCLES = 4096
+    // filtered nbias node, whose low-pass has no bypass switch (96 us to 0.1 % at ss).
+    parameter int BIAS_CYCLES = 6144
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,

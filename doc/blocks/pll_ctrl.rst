@@ -54,7 +54,7 @@ something has a limit. Only the disabled, locked and failed states are held inde
 Code  State     enable  preset  Leaves when                                     Limit
 ====  ========  ======  ======  ==============================================  ======================
 0     disabled  0       1       ``enable`` is 1 in CONTROL                      none
-1     bias      1       1       the bias has had 4096 cycles (81.92 µs)         4096 cycles
+1     bias      1       1       the bias has had 6144 cycles (122.88 µs)        6144 cycles
 2     preset    1       1       vctrl read inside the window, then 48 cycles    256 cycles in all
 3     search    1       1       the band search ends                            512 cycles, then failed
 4     acquire   1       0       the lock detector declares lock                 1024 cycles, then a try
@@ -65,11 +65,10 @@ Code  State     enable  preset  Leaves when                                     
 The bias wait is long because ring_vco takes the fixed share of its stage current from nbias through
 a low-pass of about 1 MΩ of res_high_po and 10 pF of cap_mim_m3_1, which keeps the bias chain's flicker
 noise out of the ring. The filtered node has no bypass switch, since a junction there would let a strike
-move the ring's frequency for about 10 µs. Its time constant is about 10 µs, and up to about 12.7 µs
-with both passives at their high ends (res_high_po +14 %, cap_mim_m3_1 +11 %), estimated from the
-nominal sizes, so the node needs roughly 50 to 90 µs to settle after the bias is enabled. The wait is
-the parameter ``BIAS_CYCLES`` of pll_ctrl (default 4096), and the sequencer's 14-bit timer holds up to
-16383 cycles, so the wait can be raised from the ring's measured settling by changing that one value.
+move the ring's frequency for about 10 µs. Its time constant is 10.5 µs at tt, 13.8 µs at ss and 7.9 µs
+at ff, and it settles to 0.1 % in 73.5, 95.9 and 56.1 µs (``benches/ring_vco_settle.sp`` at each
+corner, schematic). The wait is the parameter ``BIAS_CYCLES`` of pll_ctrl (default 6144, about nine
+time constants at ss), and the sequencer's 14-bit timer holds up to 16383 cycles.
 
 Only the way out of the disabled state, after reset or a write of 1 to ``enable``, passes through the
 bias wait. A retry, a write of M and an override write restart at preset with the bias already settled.
@@ -163,7 +162,7 @@ Preset is released after the 48-cycle settling wait plus the search, that is 4 w
 not been seen before, 5 when no trial passes, and 2 for an M with a stored band in the usual case. This
 gives 3.84 µs, 4.56 µs and 2.40 µs from the write to the release of preset. The loop then acquires from
 within half a band step of VDD/2, and ``locked`` follows at least 64 cycles after the phase error has
-settled. After a power-up or an enable, the bias wait of 81.92 µs comes first, and vctrl is then inside
+settled. After a power-up or an enable, the bias wait of 122.88 µs comes first, and vctrl is then inside
 the window when preset begins.
 
 Ports
@@ -214,7 +213,7 @@ Write of a new M to ``locked``                           5.20 to 5.32 µs
 Write of a new M to the output within 0.1 %              4.44 to 5.24 µs
 Write of an M with a kept band to ``locked``             3.76 to 4.02 µs
 Write of an M with a kept band to within 0.1 %           3.30 to 3.72 µs
-Bias state after reset or enable, M written or not       4096 cycles (81.92 µs)
+Bias state after reset or enable, M written or not       6144 cycles (122.88 µs)
 Power-up from VDD, vctrl when preset begins              0.900 V, inside the window
 Power-up from VDD to ``locked``                          4353 to 4361 cycles (87.06 to 87.22 µs)
 Drift steps with a comparator held for 300 cycles        after 18 and 161 cycles
@@ -240,6 +239,6 @@ The planted fault ``tests/faults/logic_rising_edge_sample.patch`` moves the firs
 the rising edge of ref_clk. The bench's ``sampling_edge`` case then loses lock and fails, which is
 exactly the failure of S1. The comparator flags then also arrive a cycle later, so the forced hold in
 ``window_stuck_outside`` counts 49 cycles from the first reading inside instead of 48. Every other check
-still passes (2 failed checks in one run of ``benches/logic.py`` on a patched copy with the bias wait of
-4096 cycles). The patch still applies to the present RTL. signoff's fault check has not been run with it
+still passes (2 failed checks in one run of ``benches/logic.py`` on a patched copy with an earlier bias
+wait of 4096 cycles). The patch still applies to the present RTL. signoff's fault check has not been run with it
 since the preset wait was added.

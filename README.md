@@ -27,7 +27,7 @@ excursion on one leg, and only the charge that leaks through that leg's resistor
 This release holds the whole loop at transistor level with the repaired pump (time-shifted V-CP legs,
 two of the twelve held off in the slow bands 8 to 15, where the ring's Kvco/f is highest) and ring
 (degenerated V-to-I, bias current that falls when hot, off bank plates held to their stage nodes), the
-window comparators vc_window, the controller pll_ctrl in SystemVerilog (it waits 81.92 µs at power-up
+window comparators vc_window, the controller pll_ctrl in SystemVerilog (it waits 122.88 µs at power-up
 for the ring's filtered bias to settle, and its preset waits for vctrl to enter the window), the loop
 model with its benches, and the jitter bench, which estimates the integrated jitter from the ring's
 impulse sensitivity and its devices' noise. The pump and filter are drawn in Magic by
