@@ -130,7 +130,7 @@ V-to-I pair without headroom
    voltage below vi_a near the top of the window and its pair stops delivering current. Only the top
    segment is a pair, of regular devices; the lower part is two degenerated branches.
 
-Kvco/f above its row (five recorded attempts)
+Kvco/f above its row (three recorded attempts)
    The ring follows its current less at high frequency: d ln f / d ln I falls from about 0.8 near 400 MHz
    to about 0.45 near 1.3 GHz, most at ss and hot. Each half of the window must still reach 1.25 in the
    band that locks 1 GHz at ss, so the reference current must rise faster than exponentially toward the
@@ -146,23 +146,9 @@ Kvco/f above its row (five recorded attempts)
       curve stays as convex when hot as when cold: tt +7.1, 0.89 to 1.60, 1.31; ss +8.4, 0.78 to 1.73,
       1.27; ff -10.3, 0.84 to 1.57, 1.35. No gain on Kvco/f, and ff drifted past its row.
 
-   #. The lvt chain with diodes at half the stage devices, the V-to-I at four times its current and the
-      nbias low-pass, with the curve's shape left as in the second: tt +5.1, 0.90 to 1.64, 1.32;
-      ss +7.6, 0.78 to 1.72, 1.28; ff -9.2, 0.79 to 1.49, 1.32. Kept.
-   #. As the fourth, with half of each pair tail steered to the dump in bands 2 to 15 by a NOR gate of
-      band[3:1] (the slow bands, where the ring follows its current almost linearly): tt +5.0, 0.88
-      to 1.39, 1.32; ss +7.6, 0.76 to 1.56, 1.28; ff -8.9, 0.66 to 1.54, 1.27. The ceiling fell at tt
-      and ss, but the cut bands at ff lost the top of their curve, and the floor of 0.75 was missed.
-      Not kept.
-
    Less fixed share (2.7 units, with the second attempt's pair) steepened the bottom of the window and
-   gave ss +10.3 % drift. With the tails halved in every band, band 0 at ss and 125 C reached only 1.233
-   in its lower half (band runs on a copy of the netlist), so the band that locks 1 GHz at ss must keep
-   the whole pair. DC sweeps of the reference current on copies of the fourth attempt, with branch b in
-   lvt and with a current that follows mobility added into ``vi_s``, showed the same conflict: whatever
-   lowers Kvco/f at ff and -40 C, where branch a is well on at VDD/3, also lowers it at ss and 125 C,
-   where band 0 already sits at 0.84 to 0.92 with a half of 1.28. The row kvco_per_f_high stays unmet
-   with 1.72 /V, and the loop model will weigh the resulting bandwidth spread.
+   gave ss +10.3 % drift. The row kvco_per_f_high stays unmet with 1.74 /V, and the loop model will
+   weigh the resulting bandwidth spread.
 
 Off bank plates with no DC path
    A bank capacitor whose switch is off had its lower plate floating. The operating point left it at
@@ -208,30 +194,6 @@ Divider run ended before its third feedback edge
    first count from its start state lasts about 30 ring periods, so each run now allows 5 ns plus 34
    ring periods before the 3.5 feedback periods, all at 0.9 of the estimate. tt then counts exactly
    (2096 MHz at band 0, vctrl = VDD).
-
-Divider run without an operating point at ss
-   With the new chain the divider run at ss (125 C, 1.71 V, band 0, vctrl = VDD) found no operating
-   point: gmin and source stepping both failed, ngspice fell back to a transient start, and the bench
-   point passed signoff's 30 minutes in its divider run. At ss and -40 C the same run finished, but took
-   782 CPU s. ``tilepll.decks`` now gives the chain's diodes nodesets (vi_a 0.9 V,
-   nstarve 1.0 V, vi_d 0.6 V) beside the one on nbias, and the operating point then converges by gmin
-   stepping in seconds.
-
-Band deck read the V-to-I still settling
-   ``benches/ring_vco_bands.sp`` started each run from ``enable`` low and measured from the third rising
-   edge. With the diodes at half the stage devices, ``vi_a`` carries about 2 pF of gate and the chain
-   took several nanoseconds to settle, so at ss, 125 C, 1.71 V with low passives band 0's upper half read
-   1.170 and band 1's 1.187. The deck now starts from the operating point with stage node 1 pulled low,
-   as the vco bench does, and reads 1.216 and 1.242 (the first design gives 1.218 and 1.246 the same
-   way). The 1.231 recorded earlier for band 0 came from the start from enable.
-
-Band 0's halves at the crossings
-   Band 0 misses the 1.25 of ``fine_half`` at both crossings that the corners leave out, in a band that
-   locks no target there: 1.216 (upper half) at ss, 125 C, 1.71 V with low passives and 1.226 at ff,
-   125 C, 1.71 V (band runs started from the operating point, schematic). At the first crossing band 1's
-   upper half is 1.242, and the search picks band 2 (1.261) for 900 MHz and 1 GHz. The first design gives
-   1.218, 1.246 and 1.233 in the same runs, so the cause is the ring at a high current when hot, not the
-   new chain. Both cases are listed in ``signoff/pending``.
 
 pfd
 ---
@@ -854,7 +816,7 @@ Strikes on vctrl and on ring node s2 lose pulses (stretch rows)
 Jitter bench
 ------------
 
-Integrated jitter above its row (four recorded attempts, closed)
+Integrated jitter above its row (four recorded attempts)
    The jitter bench estimates 27.3 ps at tt against 12 ps (``signoff sim``, schematic). The free ring's
    L(1 MHz) is -78.4 dBc/Hz against the plan's -92 dBc/Hz, and its flicker corner is 5.4 MHz against
    300 kHz. The ring stages alone give -97.5 dBc/Hz. The rest is flicker noise in the chain that sets
@@ -889,26 +851,6 @@ Integrated jitter above its row (four recorded attempts, closed)
    ``signoff/pending``. Closing it needs a bias chain designed for flicker noise rather than the present
    one lengthened, for example diodes that carry a larger share of the stage current, or a low-pass on
    ``nbias``, which the controller's bias wait of 160 ns does not allow for yet.
-
-   The row was closed by a bias chain built for flicker noise rather than a longer one (ring_vco,
-   Design): ``nbias`` through a 1.1 MOhm and 10 pF low-pass into the fixed share and the pair's tails,
-   and the whole vctrl path in lvt devices with each diode half of the devices it feeds.
-
-Fixed share left unfiltered behind the low-pass
-   The first version of the low-pass and the lvt chain, with the V-to-I at four times its current and
-   the fixed share at W = 12 um and L = 1 um, gave 7.99 ps at tt (``python3 benches/jitter.py --corner
-   tt`` on a copy of the netlist, schematic). The fixed share's own flicker noise, which the low-pass
-   cannot touch, was 43 % of the variance and the ladder resistor ``Rladder_top`` 4 %. The fixed share
-   at W = 24 um and L = 2 um and 10 pF of MIM on ``vref`` brought it to 6.52 ps, with the fixed share
-   at 30 %. Its width then went to 20 um, since the longer device carried 19 % more current than the
-   W/L suggests.
-
-Held instants give NaN at ff (open)
-   At ff the bench stops in its held instants: ngspice's ``.noise`` gives NaN for the channel noise of
-   stage 1's enable series device ``xmseries1`` at all 48 instants, and the bench refuses the file. The
-   first design's netlist fails the same way (``python3 benches/jitter.py --corner ff`` on a copy), so
-   the ring's new chain is not the cause. Stages 2 and 3 carry the same device with its gate on vdd and
-   give numbers. No ff figure exists yet, and the cause inside the model was not looked into.
 
 Kicks placed from the target period
    The first kicked run placed its kicks at k (5 + 1/K) periods of 1 ns. The ring ran at 1.0066 GHz there,
@@ -1073,15 +1015,6 @@ Preset too short after the disabled state
    ``power_up_from_rail`` case (model at tt) the wait took 33 to 39 cycles and vctrl was 27 mV above VDD/2
    when the search began, against 97 to 122 mV with the fixed count. The bands picked at tt were the same
    either way, so the case tells the two apart by the preset timing and by vctrl at the search.
-
-Write during the bias wait cut it short
-   A register write restarted the sequencer at preset from any state but the disabled one, the bias
-   state included. With a bias wait of 8 cycles that cost nothing, but software writes M straight after
-   reset, so with the wait raised to 4096 cycles for the filtered nbias the search would have started
-   about 80 µs early on an unsettled ring. The logic bench's start and the co-simulation wrapper both
-   write during the bias state. A restart now leaves the disabled and bias states alone. One run of the
-   logic bench on a copy with the old restart rule failed 15 checks, all in ``power_up_from_rail``,
-   where each write of M ended the bias state after 2 cycles with vctrl still at 1.744 V.
 
 Flops never reset in the reset test
    The first reset testbench gave ``rst_n`` the value 0 in its declaration. Icarus makes no falling edge

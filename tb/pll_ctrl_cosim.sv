@@ -31,8 +31,7 @@ module pll_ctrl_cosim #(
     logic       lock_lost;
     logic       cal_fail;
 
-    // The run starts with the bias settled, so the bias wait is one cycle.
-    pll_ctrl #(.BIAS_CYCLES(1)) controller (.*);
+    pll_ctrl controller (.*);
 
     // Analog controls and recorded outputs
     logic detect;

@@ -27,17 +27,17 @@ excursion on one leg, and only the charge that leaks through that leg's resistor
 This release holds the whole loop at transistor level with the repaired pump (time-shifted V-CP legs,
 two of the twelve held off in the slow bands 8 to 15, where the ring's Kvco/f is highest) and ring
 (degenerated V-to-I, bias current that falls when hot, off bank plates held to their stage nodes), the
-window comparators vc_window, the controller pll_ctrl in SystemVerilog (it waits 122.88 µs at power-up
-for the ring's filtered bias to settle, and its preset waits for vctrl to enter the window), the loop
-model with its benches, and the jitter bench, which estimates the integrated jitter from the ring's
-impulse sensitivity and its devices' noise. The pump and filter are drawn in Magic by
-`layout/pump_filter.tcl` and signed off on their own in `signoff/pump_filter.toml` (zero DRC errors, an
-LVS match, the strike row on the extracted block). The register-driven frequency-change sequence runs
-pll_ctrl's RTL against the model through all 30 changes of M (doc/sequence.rst), and pll_ctrl goes
-through the stock OpenROAD flow on sky130hd (`doc/flow.rst`). The strike bench also strikes vctrl and
-the ring's three stage nodes at tt (the stretch rows), and `make strike-sweep` strikes every struck node
-at every corner (`doc/strike_sweep.rst`). A `signoff run --release` of both configurations was tried:
-pump_filter passes, and tile_pll fails on the rows that stand in `signoff/pending` (`doc/release.rst`).
+window comparators vc_window, the controller pll_ctrl in SystemVerilog (its preset waits for vctrl to
+enter the window after a power-up), the loop model with its benches, and the jitter bench, which
+estimates the integrated jitter from the ring's impulse sensitivity and its devices' noise. The pump and
+filter are drawn in Magic by `layout/pump_filter.tcl` and signed off on their own in
+`signoff/pump_filter.toml` (zero DRC errors, an LVS match, the strike row on the extracted block). The
+register-driven frequency-change sequence runs pll_ctrl's RTL against the model through all 30 changes
+of M (doc/sequence.rst), and pll_ctrl goes through the stock OpenROAD flow on sky130hd (`doc/flow.rst`).
+The strike bench also strikes vctrl and the ring's three stage nodes at tt (the stretch rows), and
+`make strike-sweep` strikes every struck node at every corner (`doc/strike_sweep.rst`). A
+`signoff run --release` of both configurations was tried: pump_filter passes, and tile_pll fails on the
+rows that stand in `signoff/pending` (`doc/release.rst`).
 
 ## Results
 
