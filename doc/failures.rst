@@ -816,7 +816,7 @@ Strikes on vctrl and on ring node s2 lose pulses (stretch rows)
 Jitter bench
 ------------
 
-Integrated jitter above its row (four recorded attempts)
+Integrated jitter above its row (five recorded attempts)
    The jitter bench estimates 27.3 ps at tt against 12 ps (``signoff sim``, schematic). The free ring's
    L(1 MHz) is -78.4 dBc/Hz against the plan's -92 dBc/Hz, and its flicker corner is 5.4 MHz against
    300 kHz. The ring stages alone give -97.5 dBc/Hz. The rest is flicker noise in the chain that sets
@@ -847,10 +847,32 @@ Integrated jitter above its row (four recorded attempts)
 
    Lengthening the chain gains about 3 to 4 dB of its variance for each doubling of L, and the fourth
    attempt already has the devices of the reference chain at 4 to 16 times their area and the ring
-   in another band. The row stays unmet with 27.3 ps on the built design and stands in
-   ``signoff/pending``. Closing it needs a bias chain designed for flicker noise rather than the present
-   one lengthened, for example diodes that carry a larger share of the stage current, or a low-pass on
-   ``nbias``, which the controller's bias wait of 160 ns does not allow for yet.
+   in another band.
+
+   #. A bias chain designed for flicker noise (branch ``ring``, merged and then taken back out of main):
+      ``nbias`` through a res_high_po of about 1.1 MΩ onto 10 pF of cap_mim_m3_1 into the fixed share
+      and the pair's tails, 10 pF on the ladder tap, the whole vctrl path and the starving NMOS in lvt
+      devices with every diode half of the devices it feeds, and the V-to-I at four times its current.
+      With the controller's bias wait raised to 6144 reference cycles (the filtered node settles to
+      0.1 % in 73.5, 95.9 and 56.1 µs at tt, ss and ff), one ``.ci/run`` on a clean clone gave 6.5 ps
+      at tt, 7.5 ps at ss and 5.6 ps at ff, and every vco row but ``kvco_per_f_high`` met with the new
+      ``chain_pole`` row at 135 to 226 MHz. The same run ended in SIGNOFF ERROR at ss, see the next note,
+      so this design is not on main. The row stays unmet with 27.3 ps on the built design.
+
+Low-pass ring at ss in the loop benches (open)
+   In that run two benches gave no figure with the low-pass ring. The pump bench's mismatch sample 7 at tt
+   was still in its band search's oscillator runs after the 25 minutes of its time-out. At ss the jitter
+   bench's free ring took 24 Newton iterations a time point with the trapezoidal method, with 1751 of
+   8282 time points rejected in 14 ns, against 3 a point at tt; the same deck with the Gear method
+   converged in 3 a point. The stalled pump sample's decks were not examined further. The strike
+   bench's PMOS-drain case at ss, at the lock point near the lower window edge, drifted by -0.0028 rad a
+   reference period before the strike (0.187 rad carried to the peak, against 0.05), and its phase had not
+   fallen to half the -0.39 rad peak at the end of the run at 1803 ns, since the new ring's Kvco there
+   leaves the loop at about 0.8 MHz. The model bench in that run met every row it had met, phase margin
+   at N = 20 at ss only just (55.2 deg against 55), and bandwidth at N = 20 at ss fell from 0.89 to
+   0.79 MHz. Next: the ring's decks at ss without the convergence trouble, the strike's lower lock
+   point given time to settle, and the loop gain at the lower window edge raised by the pump's low-side
+   legs.
 
 Kicks placed from the target period
    The first kicked run placed its kicks at k (5 + 1/K) periods of 1 ns. The ring ran at 1.0066 GHz there,
