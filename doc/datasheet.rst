@@ -98,9 +98,9 @@ Results
 
 Every figure below comes from one ``.ci/run`` on a clean clone of this design (2026-12-21), except
 the window rows, which come from a run of the vc_window bench alone, the flow and sequence rows,
-which come from a second clean-clone run that added those benches, and the stretch strike rows, which
-come from a later ``.ci/run`` on a clean clone that added them. That run gave every other row here the
-same figure. The view column says what was
+which come from a second clean-clone run that added those benches, the stretch strike rows, which come
+from ``make strike-sweep`` (``doc/strike_sweep.rst``, 2026-12-21), and the jitter rows at ss and ff, which
+come from a clean-clone ``.ci/run`` of 2026-12-22 that added them. The view column says what was
 simulated. "Extracted pump" means pump_filter from its extracted layout (capacitance only) and the
 other blocks from their transistor schematics with estimated wire loads. "Model" means the loop model
 fitted to those transistor runs at the corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
@@ -139,8 +139,8 @@ Integrated jitter, 10 kHz to 25 MHz (ps)        at most 12      **27.3**        
 Strike on a pump drain, error pulses            0               0             0             0             strike, extracted pump
 Strike on a pump drain, peak phase (rad)        at most 1       0.30          0.29          0.37          strike, extracted pump
 Strike as phase error (ps)                      at most 350     318           288           310           vcp, extracted pump alone
-Strike on vctrl, error pulses (stretch)         0               4                                         strike, extracted pump
-Strike on a ring node, error pulses (stretch)   0               2                                         strike, extracted pump
+Strike on vctrl, error pulses (stretch)         0               4             2             2             strike sweep, extracted pump
+Strike on a ring node, error pulses (stretch)   0               2             2             2             strike sweep, extracted pump
 Controller checks failed                        0               0                                         logic, RTL around the model
 Outputs X or Z from reset                       0               0                                         logic, RTL in Icarus
 Sequence checks failed                          0               0                                         sequence, RTL around the model
@@ -196,16 +196,17 @@ stretch rows, which signoff prints and which gate nothing.
 - The bandwidth at N = 20 at ss falls to 0.89 MHz at band 0 drifted to 125 °C, where vctrl sits near the
   lower window edge and both the pump's gain about its static offset and the ring's Kvco/f fall. Three
   attempts are recorded (Design failures, model).
-- The integrated jitter is estimated at 27.3 ps against 12. Flicker noise in the bias chain that sets
-  every ring stage's current dominates. Four attempts are recorded (Design failures, Jitter bench).
+- The integrated jitter is estimated at 27.3 ps against 12 at tt, and above 12 at ss and ff too.
+  Flicker noise in the bias chain that sets every ring stage's current dominates. Five attempts are
+  recorded (Design failures, Jitter bench). The fifth, a bias chain with a low-pass on nbias, met the
+  row at every corner but did not finish the loop benches at ss, so it is not in this release.
 - The pump's gain at the window edges is about half its gain at VDD/2 at every corner, against 2/3.
   The bench reads 0.20 at ss from the first pulse pair of a run, which misses the spill of a pair before
   it; runs led by a warm-up pair read 0.48 to 0.50 there.
 - The ring's Kvco/f reaches 1.75 /V in the slow bands when cold, against 1.15.
-- Two stretch rows, which gate nothing, are missed at tt. A 500 fC strike on vctrl puts its whole charge
-  on the filter and moves the output 4.8 to 6.0 rad, and loses and adds 2 to 4 pulses. A PMOS-drain hit
-  on ring node s2 loses almost a whole output period and then adds it back (2 pulses); the other five
-  ring cases move the output 0.9 to 1.9 rad and lose nothing (strike bench, Strikes on vctrl and the
-  ring's nodes at tt). ``doc/strike_sweep.rst`` gives every struck node at every corner: no pump drain
-  hit loses a pulse anywhere, every vctrl hit loses 2 to 4, and at ss three of the six ring cases lose
-  and return a period.
+- Two stretch rows, which gate nothing, are missed at every corner. CI does not strike these nodes;
+  ``make strike-sweep`` does (``doc/strike_sweep.rst``). A 500 fC strike on vctrl puts its whole charge
+  on the filter, moves the output 4.8 to 6.8 rad, and loses and adds 2 to 4 pulses. A PMOS-drain hit on
+  ring node s2 loses almost a whole output period and then adds it back (2 pulses) at every corner, and
+  at ss the NMOS-drain hit on s2 and the PMOS-drain hit on s3 do so too. No pump drain hit loses a pulse
+  anywhere.

@@ -34,8 +34,8 @@ filter are drawn in Magic by `layout/pump_filter.tcl` and signed off on their ow
 `signoff/pump_filter.toml` (zero DRC errors, an LVS match, the strike row on the extracted block). The
 register-driven frequency-change sequence runs pll_ctrl's RTL against the model through all 30 changes
 of M (doc/sequence.rst), and pll_ctrl goes through the stock OpenROAD flow on sky130hd (`doc/flow.rst`).
-The strike bench also strikes vctrl and the ring's three stage nodes at tt (the stretch rows), and
-`make strike-sweep` strikes every struck node at every corner (`doc/strike_sweep.rst`). A
+CI's strike bench strikes a pump drain at every corner, and `make strike-sweep` strikes vctrl, the
+ring's three stage nodes (the stretch rows) and the pump drains at every corner (`doc/strike_sweep.rst`). A
 `signoff run --release` of both configurations was tried: pump_filter passes, and tile_pll fails on the
 rows that stand in `signoff/pending` (`doc/release.rst`).
 
@@ -47,8 +47,8 @@ static offsets and the results below with the view behind each.
 All figures come from one `.ci/run` of this design on a clean clone (2026-12-21, twelve pump legs),
 except the window rows, which come from a run of the vc_window bench alone (`doc/blocks/vc_window.rst`),
 the flow and sequence rows, which come from a second clean-clone run that added those two benches,
-and the stretch strike rows, which come from a later `.ci/run` on a clean clone that added them and gave
-every other row the same figure.
+and the stretch strike rows, which come from `make strike-sweep` (doc/strike_sweep.rst, 2026-12-21).
+The jitter rows at ss and ff come from a clean-clone `.ci/run` of 2026-12-22 that added them.
 The benches that hold pump_filter (pump, model, loop, strike, jitter and the block's own vcp bench)
 simulate it from its extracted layout (capacitance only) and every other block from its transistor
 schematic with estimated wire loads; the model rows come from the loop model fitted to those runs. The
@@ -86,8 +86,8 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench, extracted pump |
 | Strike on a pump drain, peak output phase | at most 1 rad | 0.30 | 0.29 | 0.37 | strike bench, extracted pump |
 | Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted pump |
-| Strike on vctrl, error pulses (stretch) | 0 | 4 | | | strike bench, extracted pump |
-| Strike on a ring node, error pulses (stretch) | 0 | 2 | | | strike bench, extracted pump |
+| Strike on vctrl, error pulses (stretch) | 0 | 4 | 2 | 2 | strike sweep, extracted pump |
+| Strike on a ring node, error pulses (stretch) | 0 | 2 | 2 | 2 | strike sweep, extracted pump |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 | Sequence checks failed | 0 | 0 | | | sequence bench (cocotb around the model) |
@@ -108,14 +108,17 @@ Power is stated at tt only; the other corners are in parentheses. The flow rows 
 `signoff sim signoff/tile_pll.toml flow` on its own, not from the clean-clone run. They stand at tt,
 where signoff keeps them, and the flow times its own Liberty corners. The flow's `make lvs` is not run,
 because it fails as installed on sky130hd.
-The jitter estimate misses by more than twice its row: flicker noise in the bias chain that sets every
-ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share) gives the free
-ring -78.4 dBc/Hz at 1 MHz against the plan's -92, and four recorded attempts with longer devices did
-not reach 12 ps (Design failures, Jitter bench).
-The stretch strikes (printed, gating nothing) are missed at tt: a strike on vctrl puts its whole
-charge on the filter and moves the output by 4.8 to 6.0 rad, and a PMOS-drain hit on ring node s2 loses
-almost a whole output period (doc/benches.rst, strike). `make strike-sweep`
-strikes every struck node at every corner; its table is doc/strike_sweep.rst.
+The jitter estimate misses by more than twice its row at every corner: flicker noise in the bias chain
+that sets every ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share)
+gives the free ring -78.4 dBc/Hz at 1 MHz against the plan's -92. Four recorded attempts with longer
+devices did not reach 12 ps. A fifth, a bias chain designed for flicker noise with a low-pass on nbias,
+gave 6.5 ps at tt in a clean-clone run, but its loop benches at ss did not finish, so it is not in this
+release (Design failures, Jitter bench).
+The stretch strikes (printed, gating nothing) are missed at every corner: a strike on vctrl puts its
+whole charge on the filter and moves the output by 4.8 to 6.8 rad, and a PMOS-drain hit on ring node s2
+loses almost a whole output period (doc/strike_sweep.rst). CI does not run them, so signoff prints both
+rows as not measured. The sweep also strikes nbias, the input of a bias low-pass that the ring does not
+have yet; no sweep has been run with those cases.
 The drawn pump meets its strike row with twelve legs, where the strike charge of one leg (21 to 32 fC)
 meets 73 to 104 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain.
 
