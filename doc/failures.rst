@@ -130,7 +130,7 @@ V-to-I pair without headroom
    voltage below vi_a near the top of the window and its pair stops delivering current. Only the top
    segment is a pair, of regular devices; the lower part is two degenerated branches.
 
-Kvco/f above its row (three recorded attempts)
+Kvco/f above its row (five recorded attempts)
    The ring follows its current less at high frequency: d ln f / d ln I falls from about 0.8 near 400 MHz
    to about 0.45 near 1.3 GHz, most at ss and hot. Each half of the window must still reach 1.25 in the
    band that locks 1 GHz at ss, so the reference current must rise faster than exponentially toward the
@@ -146,9 +146,24 @@ Kvco/f above its row (three recorded attempts)
       curve stays as convex when hot as when cold: tt +7.1, 0.89 to 1.60, 1.31; ss +8.4, 0.78 to 1.73,
       1.27; ff -10.3, 0.84 to 1.57, 1.35. No gain on Kvco/f, and ff drifted past its row.
 
+   #. The lvt chain with diodes at half the stage devices, the V-to-I at four times its current and the
+      nbias low-pass (the jitter row's fifth attempt, not on main), with the curve's shape left as in
+      the second: tt +5.1, 0.90 to 1.64, 1.32; ss +7.6, 0.78 to 1.72, 1.28; ff -9.2, 0.79 to 1.49,
+      1.32.
+   #. As the fourth, with half of each pair tail steered to the dump in bands 2 to 15 by a NOR gate of
+      band[3:1] (the slow bands, where the ring follows its current almost linearly): tt +5.0, 0.88
+      to 1.39, 1.32; ss +7.6, 0.76 to 1.56, 1.28; ff -8.9, 0.66 to 1.54, 1.27. The ceiling fell at tt
+      and ss, but the cut bands at ff lost the top of their curve, and the floor of 0.75 was missed.
+      Not kept.
+
    Less fixed share (2.7 units, with the second attempt's pair) steepened the bottom of the window and
-   gave ss +10.3 % drift. The row kvco_per_f_high stays unmet with 1.74 /V, and the loop model will
-   weigh the resulting bandwidth spread.
+   gave ss +10.3 % drift. With the tails halved in every band, band 0 at ss and 125 C reached only 1.233
+   in its lower half (band runs on a copy of the netlist), so the band that locks 1 GHz at ss must keep
+   the whole pair. DC sweeps of the reference current on copies of the fourth attempt, with branch b in
+   lvt and with a current that follows mobility added into ``vi_s``, showed the same conflict: whatever
+   lowers Kvco/f at ff and -40 C, where branch a is well on at VDD/3, also lowers it at ss and 125 C,
+   where band 0 already sits at 0.84 to 0.92 with a half of 1.28. The row kvco_per_f_high stays unmet
+   with 1.74 /V on the built ring, and the loop model weighs the resulting bandwidth spread.
 
 Off bank plates with no DC path
    A bank capacitor whose switch is off had its lower plate floating. The operating point left it at
