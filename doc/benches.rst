@@ -678,13 +678,10 @@ at 0.71 to 1.85 rad, and s1 never loses one. The PMOS-drain hit on s2 loses and 
 every corner, and at ss the NMOS-drain hit on s2 and the PMOS-drain hit on s3 do so as well. At ss the upper lock point's runs waited 16 reference periods for a quiet loop and the lower
 one's 33.
 
-In that signoff run, with the other benches beside it, the bench took 4960 CPU s at tt (82.7 minutes,
-28.5 minutes of wall time); in the clean-clone ``.ci/run`` after it, with the same figures, 3176 s (52.9
-minutes). The struck runs took 622 and 460 s (pump), 648 and 537 s (vctrl) and 343
-to 528 s (ring). The runs waited 13 or 14 reference periods for a quiet loop and ran 74 to 475 ns after
-the strike; the NMOS-drain hit on vctrl ran longest, until its last edge was back within π/2. The
-``signoff sim`` of the bench alone, on a machine with nothing else running and before that rule, took
-3589 s (59.8 minutes, 12.5 minutes of wall time), of which its eight stretch runs took 2459 s.
+When the bench still struck vctrl and the ring's nodes at tt beside signoff's other points, it took
+52.9 CPU minutes there in a clean-clone ``.ci/run``, and its struck runs took 343 to 650 s each. With the
+two pump-drain cases alone, one after the other, it took 12.5, 14.7 and 9.3 CPU minutes at tt, ss and
+ff in the clean-clone ``.ci/run`` of 2026-12-22, with the same pump figures.
 
 logic
 -----
@@ -944,37 +941,32 @@ CPU per bench and corner
 ------------------------
 
 CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``.ci/run`` on a clean clone of this
-design (2026-12-21, twelve pump legs, pump_filter from its extracted layout in every bench that holds it,
-the stretch strikes at tt), with the points of the run sharing the machine's 8 cores.
+design (2026-12-22, commit 11b4603, pump_filter from its extracted layout in every bench that holds it),
+with the points of the run sharing the machine's 8 cores. The strike bench runs its two pump-drain
+cases a corner one after the other, and the stretch strikes are left to ``make strike-sweep``.
 
 =========  ======  ======  ======  ==============================================  ==========
 Bench      tt      ss      ff      Other points                                    Total
 =========  ======  ======  ======  ==============================================  ==========
-vco        5.6     4.3     5.1     2.2 (ss, -40 C), 2.2 (ff, 125 C, 1.71 V)        19.2
-pump       2.4     2.1     2.7     1.2 to 1.6 for each of the 8 mismatch samples   17.9
-model      3.7     3.4     4.4                                                     11.5
-loop       13.9    12.4    11.8                                                    38.1
-strike     52.9    14.6    10.0                                                    77.5
-jitter     2.0                                                                     2.0
-logic      0.1                                                                     0.1
-sequence   0.1                                                                     0.1
-flow       9.1                                                                     9.1
+vco        6.6     4.8     5.6     2.0 (ss, -40 C), 2.2 (ff, 125 C, 1.71 V)        21.2
+pump       2.8     2.5     3.1     1.4 to 1.9 for each of the 8 mismatch samples   21.9
+model      4.2     4.1     5.3                                                     13.7
+loop       16.4    14.4    13.2                                                    44.0
+strike     12.5    14.7    9.3                                                     36.6
+jitter     2.3     3.4     3.1                                                     8.8
+logic      0.2                                                                     0.2
+sequence   0.2                                                                     0.2
+flow       8.7                                                                     8.7
 vcp        1.4     1.3     1.4     signoff/pump_filter.toml                        4.1
 =========  ======  ======  ======  ==============================================  ==========
 
-tile_pll's benches came to 175.6 CPU minutes (``python3 -m tilepll.cputime``), the three faults' reruns
-(the model bench at three corners and the logic bench) to 10.5 more and pump_filter's vcp bench to 4.1,
-so about 190 against the aim of about 200. The whole ``.ci/run`` took 37 minutes of wall time. The
-strike bench at tt holds 52.9 of those minutes, most of it in its eight stretch runs.
+tile_pll's benches came to 155.2 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench
+to 4.1. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and
+pytest included), took 33.1 minutes of wall time and 176.1 CPU minutes (173.1 user and 3.0 system),
+against the aims of 45 minutes and about 250 CPU minutes. The faults' reruns took 461 s of wall time.
+The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and count only in the
+``time`` figure.
 
-The same benches read far more in the ``signoff run --release`` of the same design earlier that day
-(``doc/release.rst``), with the same figures in every row: 270.8 CPU minutes in tile_pll's benches and
-11.8 in its faults, with the strike bench at 82.7, 23.5 and 16.2 minutes and the loop bench at 22.7,
-20.3 and 18.6, and 48.7 minutes of wall time for tile_pll. A bench's CPU time on this machine depends
-on how busy the machine is (below), so these figures compare only between runs under a similar load. The
-vc_window deck, the extraction and the layout checks print no ``cpu_s`` and are not counted.
-
-An earlier clean-clone run of this release, before the pump step and the plate holds, read about 362
-CPU minutes, when five to seven other simulations filled the machine beside it. A bench's CPU minutes
-differed by up to 2.3 times between such runs (vco 62.8 against 26.8), though the later design
-simulates more, so these figures compare only between runs under a similar load.
+A bench's CPU time on this machine depends on how busy the machine is. The fourth release's clean-clone
+run of 2026-12-21 read 175.6 CPU minutes in tile_pll's benches with the eight stretch strikes at tt,
+which alone took most of the strike bench's 52.9 minutes there.

@@ -96,11 +96,9 @@ Address  Name       Bits    Access  Reset   Function
 Results
 -------
 
-Every figure below comes from one ``.ci/run`` on a clean clone of this design (2026-12-21), except
-the window rows, which come from a run of the vc_window bench alone, the flow and sequence rows,
-which come from a second clean-clone run that added those benches, the stretch strike rows, which come
-from ``make strike-sweep`` (``doc/strike_sweep.rst``, 2026-12-21), and the jitter rows at ss and ff, which
-come from a clean-clone ``.ci/run`` of 2026-12-22 that added them. The view column says what was
+Every figure below comes from one ``.ci/run`` on a clean clone of this design (2026-12-22, commit
+11b4603), except the window rows, which come from a run of the vc_window bench alone, and the stretch
+strike rows, which come from ``make strike-sweep`` (``doc/strike_sweep.rst``, 2026-12-21). The view column says what was
 simulated. "Extracted pump" means pump_filter from its extracted layout (capacitance only) and the
 other blocks from their transistor schematics with estimated wire loads. "Model" means the loop model
 fitted to those transistor runs at the corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
@@ -135,7 +133,7 @@ Phase margin, N = 10 (deg)                      at least 55     64.5          64
 Phase margin, N = 20 (deg)                      at least 55     63.1          57.6          60.4          model, extracted pump
 Settling, worst change of N (µs)                at most 10      5.20          6.26          5.08          model with pll_ctrl, extracted pump
 Slips, lock losses in the 1 ms ramp             0               0, 0          0, 0          0, 0          model with pll_ctrl, extracted pump
-Integrated jitter, 10 kHz to 25 MHz (ps)        at most 12      **27.3**                                  jitter (estimate), extracted pump
+Integrated jitter, 10 kHz to 25 MHz (ps)        at most 12      **27.3**      **27.0**      **24.8**      jitter (estimate), extracted pump
 Strike on a pump drain, error pulses            0               0             0             0             strike, extracted pump
 Strike on a pump drain, peak phase (rad)        at most 1       0.30          0.29          0.37          strike, extracted pump
 Strike as phase error (ps)                      at most 350     318           288           310           vcp, extracted pump alone
@@ -150,9 +148,9 @@ Derate applied by the timer (%)                 at least 5      5               
 Route and antenna violations                    0               0                                         flow, router and check_antennas
 ==============================================  ==============  ============  ============  ============  =====================================
 
-Power is a row at tt only; the ss and ff figures are given for reference. The jitter row is stated at
-tt only, and the figure is an estimate from the ring's impulse sensitivity and its devices' noise,
-shaped by the model's loop (Jitter estimate).
+Power is a row at tt only; the ss and ff figures are given for reference. The jitter row holds tt, and
+two rows of the project's own hold ss and ff to the same limit. Each figure is an estimate from the
+ring's impulse sensitivity and its devices' noise, shaped by the model's loop (Jitter estimate).
 
 Untrimmed static offsets
 ------------------------

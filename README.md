@@ -44,11 +44,9 @@ rows that stand in `signoff/pending` (`doc/release.rst`).
 The datasheet (`doc/datasheet.rst`) holds the ports, registers, operating conditions, the untrimmed
 static offsets and the results below with the view behind each.
 
-All figures come from one `.ci/run` of this design on a clean clone (2026-12-21, twelve pump legs),
+All figures come from one `.ci/run` of this design on a clean clone (2026-12-22, commit 11b4603),
 except the window rows, which come from a run of the vc_window bench alone (`doc/blocks/vc_window.rst`),
-the flow and sequence rows, which come from a second clean-clone run that added those two benches,
 and the stretch strike rows, which come from `make strike-sweep` (doc/strike_sweep.rst, 2026-12-21).
-The jitter rows at ss and ff come from a clean-clone `.ci/run` of 2026-12-22 that added them.
 The benches that hold pump_filter (pump, model, loop, strike, jitter and the block's own vcp bench)
 simulate it from its extracted layout (capacitance only) and every other block from its transistor
 schematic with estimated wire loads; the model rows come from the loop model fitted to those runs. The
@@ -75,7 +73,7 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run, extracted pump |
 | Lock time (stretch) | none | 1.30 us | 1.54 us | 1.12 us | loop bench, co-simulated settling run, extracted pump |
 | Power at 1 GHz into 0.5 pF | at most 14 mW | 6.96 | (5.63) | (8.15) | loop bench, transistor run, extracted pump |
-| Integrated jitter, 10 kHz to 25 MHz at 1 GHz | at most 12 ps | **27.3** | | | jitter bench, estimate shaped by the model's loop, extracted pump |
+| Integrated jitter, 10 kHz to 25 MHz at 1 GHz | at most 12 ps | **27.3** | **27.0** | **24.8** | jitter bench, estimate shaped by the model's loop, extracted pump |
 | Model against transistors, 2 ns step | at most 20 % | 4.5 | 10.7 | 2.0 | loop bench, transistor run and model, extracted pump |
 | Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.09 to 2.81 | 1.91 to 2.77 | 1.70 to 2.94 | model bench, extracted pump |
 | Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.75 to 2.70 | **0.89 to 2.38** | 1.88 to 3.27 | model bench, extracted pump |
@@ -104,9 +102,9 @@ temperatures it holds, so the bandwidth at N = 20 stays below 1.2 MHz there afte
 attempts (doc/failures.rst, model). The pump's 0.20 at ss is its bench's reading of the first pulse
 pair of a run, which misses the spill of a pair before it; runs led by a warm-up pair read 0.48 to 0.50
 there (Design failures, pump_filter).
-Power is stated at tt only; the other corners are in parentheses. The flow rows come from a later
-`signoff sim signoff/tile_pll.toml flow` on its own, not from the clean-clone run. They stand at tt,
-where signoff keeps them, and the flow times its own Liberty corners. The flow's `make lvs` is not run,
+Power is stated at tt only; the other corners are in parentheses. The jitter row holds tt, and two
+rows of the project's own hold ss and ff to the same 12 ps. The flow rows stand at tt, where signoff
+keeps them, and the flow times its own Liberty corners. The flow's `make lvs` is not run,
 because it fails as installed on sky130hd.
 The jitter estimate misses by more than twice its row at every corner: flicker noise in the bias chain
 that sets every ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share)
