@@ -14,7 +14,7 @@ from . import nets
 
 def _split(card):
     """(name, nodes, cell, rest) of an element card, where rest holds the value and the parameters."""
-    name, nodes, cell = nets._element(card)
+    name, nodes, cell = nets.element(card)
     words = card.split()
     count = 1 + len(nodes) + (1 if name[0] == "x" else 0)
     return name, nodes, cell, words[count:]

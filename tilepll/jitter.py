@@ -169,22 +169,6 @@ def _leaf(instance, nodes, cell):
     return kind, (nodes[0], nodes[1]), None
 
 
-def _card_element(card):
-    words = []
-    for word in card.split():
-        if "=" in word or word == "params:":
-            break
-        words.append(word)
-    if words[0][0] == "x":
-        if len(words) < 3:
-            raise MeasurementError(f"instance {words[0]} has no nodes")
-        return words[0], words[1:-1], words[-1]
-    count = nets.TERMINALS.get(words[0][0])
-    if count is None or len(words) < count + 1:
-        raise MeasurementError(f"element {words[0]} is no device that the ring's groups know")
-    return words[0], words[1:count + 1], None
-
-
 def _flatten(cells, name, prefix, mapping, above):
     """[(path, kind, terminals, gate)] of every device below a cell, nets named as ngspice names them."""
     if name in above:
@@ -193,7 +177,7 @@ def _flatten(cells, name, prefix, mapping, above):
     for card in cells[name].cards:
         if card.startswith("."):
             continue
-        instance, nodes, cell = _card_element(card)
+        instance, nodes, cell = nets.element(card)
         nodes = [node if node == "0" else mapping.get(node, prefix + node) for node in nodes]
         if cell in cells:
             ports = cells[cell].ports

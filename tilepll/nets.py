@@ -67,7 +67,7 @@ def subcircuits(text):
     return found
 
 
-def _element(card):
+def element(card):
     """(instance name, nodes, cell or model) of an element card; the cell is None for a primitive with a value."""
     words = []
     for word in card.split():
@@ -84,11 +84,11 @@ def _element(card):
         if len(words) < count + 1:
             raise NetlistFormError(f"element {words[0]} has fewer than {count} nodes")
         return words[0], words[1:count + 1], None
-    raise NetlistFormError(f"element {words[0]} is of no kind that pump_filter holds")
+    raise NetlistFormError(f"element {words[0]} is of no kind that the netlist readers know")
 
 
 def _elements(body):
-    return [_element(card) for card in body if not card.startswith(".")]
+    return [element(card) for card in body if not card.startswith(".")]
 
 
 class PumpNets:
