@@ -64,9 +64,10 @@ flow:
 	SIGNOFF_DIR=$(CURDIR)/build $(PYTHON) benches/flow.py
 
 # 500 fC strikes on every struck node (the drains of pump legs 3 and 9, vctrl, the ring's three stage
-# nodes), both polarities, at every corner, with their table in doc/strike_sweep.rst. Each corner's struck
-# runs go side by side, one process and one ngspice thread each (42 to 67 CPU minutes a corner on an idle
-# machine, about half an hour in all). A corner whose bench fails still leaves its log, which the table reads.
+# nodes, nbias), both polarities, at every corner, with their table in doc/strike_sweep.rst. Each corner's
+# struck runs go side by side, one process and one ngspice thread each (42 to 67 CPU minutes a corner on an
+# idle machine before nbias was added, about half an hour in all). A corner whose bench fails still leaves
+# its log, which the table reads.
 strike-sweep: all
 	@for corner in tt ss ff; do \
 	  echo "strike sweep: $$corner, fourteen struck runs side by side after the lock-point searches"; \

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Strike bench: 500 fC in the transistor loop locked at 1 GHz, both polarities, on a pump leg's drain at
 every corner. With STRIKE_SWEEP=1, as make strike-sweep runs it, the control node, the ring's stage
-nodes (the stretch rows) and a leg of the pump's other timing group are struck too."""
+nodes (the stretch rows), nbias and a leg of the pump's other timing group are struck too."""
 
 import os
 import sys
