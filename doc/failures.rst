@@ -1079,3 +1079,15 @@ Band search too slow at the cold corner
    the feedback count's synchroniser through the Gray decode and the count error into
    ``band_search.result``, because at 1.60 V these cells are slower cold than hot. The flow now has a
    third corner, cold, with that view, and its repair closes the path with 0.47 ns to spare.
+
+Sign-off run
+------------
+
+Flow bench stopped by a loaded machine
+   A clean-clone ``.ci/run`` of the fourth release on 8 cores took 95 minutes and 477 CPU minutes and
+   failed, because the flow bench hit its 15-minute time-out with the detailed router at 30 %. The strike
+   bench had started its ten struck runs at tt at once, beside the points that signoff already runs side
+   by side, and the load reached 19. The strike bench now runs its two pump-drain cases a corner one after
+   the other, the stretch strikes run only in ``make strike-sweep``, and every time-out is about three
+   times its bench's longest point. The clean-clone run of 2026-12-22 took 33.1 minutes and 176.1 CPU
+   minutes.
