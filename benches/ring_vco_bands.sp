@@ -26,8 +26,12 @@ xb3 b3_in band3 vdd 0 bench_logic
 xb2 b2_in band2 vdd 0 bench_logic
 xb1 b1_in band1 vdd 0 bench_logic
 xb0 b0_in band0 vdd 0 bench_logic
-ven enable_in 0 pulse(0 {vdd} 0.1n 50p 50p 1 2)
+ven enable_in 0 {vdd}
 xen enable_in enable vdd 0 bench_logic
+
+* Each run starts from the operating point with stage node 1 pulled low, as in the vco bench. A start
+* from enable low would read the V-to-I chain still settling, since vi_a carries about 2 pF of gate.
+.ic v(xring.s1)=0
 
 xring vctrl band3 band2 band1 band0 nbias enable ring_out vdd_ring 0 ring_vco
 

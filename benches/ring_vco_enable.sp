@@ -5,7 +5,8 @@
 vring vdd_ring 0 {vdd}
 vbench vdd 0 {vdd}
 
-* bias_beta on its own supply, held enabled
+* bias_beta on its own supply, held enabled. The ring starts with nbias_filtered already settled at the
+* operating point, since its 10 us low-pass settles after bias_beta's enable and not after the ring's
 vbias vdd_bias 0 {vdd}
 venb enb_in 0 {vdd}
 xenb enb_in enable_bias vdd 0 bench_logic

@@ -53,6 +53,13 @@ def main():
     for name, value in zip(("low", "mid", "high"), decks.log_slopes(levels, rows[chosen])):
         figure(f"kvco_per_f_1ghz_{name}", value, bands)
 
+    # small-signal pole from vctrl to the starving devices' gates at that lock point
+    pole, poles, chain_seconds = decks.run_chain_pole(folder, chosen, vctrl)
+    chain = (f"an AC run from vctrl at the ring's DC point, band {chosen} at {vctrl:.3f} V "
+             "(transistors, schematic with estimated wire loads)")
+    figure("chain_pole_mhz", pole / 1e6, chain)
+    note("chain poles (MHz): " + ", ".join(f"{node} {hertz / 1e6:.1f}" for node, hertz in poles.items()))
+
     # the bands that can lock a target, at five temperatures, at the corners' own process, passives and supply;
     # a crossing (a row's own temperature or supply) checks the range and the dividers only
     here = sim.corner_from_environment()
@@ -78,7 +85,7 @@ def main():
     figure("ring_max_mhz", ring_hertz / 1e6, divided)
     figure("divider_ok", int(all((found == 2 * setting).all() for setting, found in counts.items())), divided)
 
-    cpu = tuning.analysis_seconds + runs.analysis_seconds + seconds
+    cpu = tuning.analysis_seconds + runs.analysis_seconds + seconds + chain_seconds
     figure("cpu_s", cpu)
     figure("cpu_s_per_ns", cpu / (tuning.simulated_ns + runs.simulated_ns + simulated))
 

@@ -691,9 +691,10 @@ Icarus reset test ``tb/reset_tb.sv`` with every file under ``rtl/`` and runs it.
 ``rst_n`` low from time zero, releases it, and takes the sequencer through start-up, lock, a write of M,
 a disable and enable, and a stopped fb_clk that ends in ``cal_fail``, reading every register address in
 turn. Its fb_clk runs at a rate set by the band while preset is high and follows ref_clk otherwise, so
-the search makes real decisions and the detector locks. ``vc_high`` is held high for the first 2 us, so
-the start-up goes through the preset's wait for vctrl to enter the window. Half a nanosecond after each clock edge it
-checks every output bit for X and Z. ``reset_unknown_outputs`` is the number of output ports that were
+the search makes real decisions and the detector locks. The testbench runs pll_ctrl with its own bias
+wait of 6144 cycles, and ``vc_high`` is held high until 2 µs into preset, so the start-up goes through
+the preset's wait for vctrl to enter the window. Half a nanosecond after each clock edge it checks every
+output bit for X and Z. ``reset_unknown_outputs`` is the number of output ports that were
 ever unknown. The testbench also counts the sequencer states it did not reach, and the bench fails when
 that count is not 0, since the test would then have checked too little.
 
@@ -710,30 +711,35 @@ differ from those the file declares.
 =========================  ==================================================================================
 Case                       Checks
 =========================  ==================================================================================
-startup                    outputs in reset; busy during the search; bias, settling wait and search in that
-                           order; the band kept is the nearest measured; lock within 1000 cycles; output
-                           within 0.1 % of 1 GHz; the status, band, M and enable registers
-power_up_from_rail         from reset with vctrl at VDD, at each M from 5 to 10: vctrl above the window when
-                           preset begins, the search exactly 48 cycles after the comparators first read
-                           vctrl inside, vctrl within 46 mV of VDD/2 there, the nearest band, lock; a write
-                           of M and an override write then preset for exactly 48 cycles
+startup                    outputs in reset; pll_ctrl built with the product's bias wait; the bias state for
+                           exactly that wait, then the settling wait and the search; busy during the search;
+                           the band kept is the nearest measured; lock; output within 0.1 % of 1 GHz; the
+                           status, band, M and enable registers
+power_up_from_rail         from reset with vctrl at VDD, at each M from 5 to 10 (M written during the bias
+                           wait): the bias state for exactly the bias wait with preset held, vctrl above the
+                           window when the bias is enabled and inside it when preset begins, the search
+                           exactly 48 cycles later, vctrl within 46 mV of VDD/2 there, the nearest band,
+                           lock; a write of M and an override write then preset for exactly 48 cycles with
+                           no bias wait
 window_stuck_outside       ``vc_high`` and then ``vc_low`` forced high from reset: preset ends at its limit of
-                           256 cycles, then the loop searches and locks
+                           256 cycles, then the loop searches and locks; ``vc_high`` forced until 100 cycles
+                           into preset: the search 48 cycles after the first reading inside
 search_each_n              a write of each M from 5 to 10 locks within 1000 cycles with the nearest band and
                            the output within 0.1 % of 100 M MHz; ``lock_lost`` stays 0 (R9); a second visit to
                            M = 5 and 10 starts from the kept band (at most two windows in preset)
 write_m                    writes of 4, 11, 0x15 and 0xFF to M are refused and leave the loop locked; a write
-                           of the same M searches and locks again with ``lock_lost`` at 0
-search_fails_slow          ring scaled by 0.5 at M = 10: ``cal_fail`` within 400 cycles, ``locked`` always 0,
-                           preset held afterwards, status reads ``cal_fail`` only
+                           of the same M searches and locks again with no bias wait and ``lock_lost`` at 0
+search_fails_slow          ring scaled by 0.5 at M = 10: ``cal_fail`` within the bias wait and 400 cycles,
+                           ``locked`` always 0, preset held afterwards, status reads ``cal_fail`` only
 search_fails_fast          the same with the ring scaled by 2.0 at M = 5
-feedback_dead_from_reset   fb_clk held low, then high, from reset: ``cal_fail`` within 400 cycles, ``locked``
-                           always 0 (R11)
+feedback_dead_from_reset   fb_clk held low, then high, from reset: ``cal_fail`` within the bias wait and 400
+                           cycles, ``locked`` always 0 (R11)
 feedback_dead_after_lock   fb_clk held low, then high, after lock: ``locked`` falls within 10 cycles,
                            ``lock_lost`` set, ``cal_fail`` within 400 cycles (R11)
-slip_and_tries             three slips, each soon after lock: ``lock_lost``, a new search and lock, the tries
-                           counted, and ``cal_fail`` with preset held at the third; a write then locks again,
-                           and a slip after 2048 locked cycles counts as the first try again
+slip_and_tries             three slips, each soon after lock: ``lock_lost``, a new search and lock with no
+                           bias wait, the tries counted, and ``cal_fail`` with preset held at the third; a
+                           write then locks again, and a slip after 2048 locked cycles counts as the first
+                           try again
 drift_tracking             ``vc_high`` and then ``vc_low`` forced for 300 cycles: steps of -1 and +1, the first
                            after 16 cycles, at least 128 cycles apart, lock held (R10); at band 0 with
                            ``vc_high`` held, preset after 256 cycles and a new lock without ``lock_lost``
@@ -741,8 +747,9 @@ sampling_edge              fb_clk as the RTL sees it swept from 6 ps before to 6
                            edge in 1 ps steps of 40 cycles, with 2 ps of uniform jitter: lock held (S1)
 sticky_loss                after a slip and a new lock, STATUS shows ``lock_lost`` at once and 500 cycles later;
                            preset and the search leave it set; a write to STATUS clears it without a restart (S2)
-disable_and_override       ``enable`` written 0 and 1; the band override locks with no search and no drift
-                           step; clearing it searches and locks again
+disable_and_override       ``enable`` written 0 and 1, then the bias state for exactly the bias wait and a
+                           new lock; the band override locks with no search and no drift step; clearing it
+                           searches and locks again
 =========================  ==================================================================================
 
 Every case also checks R9 in each cycle it ran: ``locked`` is 0 whenever ``preset`` or ``cal_fail`` is 1.
@@ -751,9 +758,11 @@ checks that the model then gave a cycle without exactly one fb_clk edge. In the 
 keeps the band it locked with, so that the loop stays locked while the tracker acts on the forced
 comparator decisions. The case checks the tracker's timing, not the loop's response to a band step.
 
-One run through ``signoff sim signoff/tile_pll.toml logic --corner tt`` printed ``reset_unknown_outputs =
-0`` and ``failures = 0`` (229 checks in 14 cases) and took 19 s of CPU, almost all of it in the cocotb
-cases. The pll_ctrl notes give the lock and settling times that the cases logged.
+One run through ``signoff sim signoff/tile_pll.toml logic -j 1`` printed ``reset_unknown_outputs = 0``
+and ``failures = 0`` (247 checks in 14 cases) and took 65 s of CPU, almost all of it in the cocotb
+cases. A run of the same bench with the earlier bias wait of 8 cycles took 11.8 s, so the 24 waits of
+4096 cycles (one after each reset and enable) cost about 53 s. The pll_ctrl notes give the lock and
+settling times that the cases logged.
 
 sequence
 --------

@@ -79,15 +79,16 @@ Time       Event (tt, from the run below)
 1 ns       ``rst_n`` falls, every output takes its reset value
 11 ns      ``rst_n`` rises
 65 ns      DIVIDE is written with M = 10, the sequencer leaves its disabled state and enable rises
-85 ns      OVERRIDE is written with 0x80 plus the band, the first write's restart starts preset
+85 ns      OVERRIDE is written with 0x80 plus the band, the one-cycle bias wait ends and preset starts
 1.046 µs   48 cycles of preset have passed, preset falls and detect rises (the release)
 2.605 µs   ``locked`` rises, 64 passing cycles after the error came within half a period
 =========  =================================================================================
 
-The write of M at 65 ns restarts the sequencer while it is in its bias wait, so the bias gets the 48
-preset cycles (0.96 µs) to settle instead of 8 plus 48. This is what software writing at reset does. The
-bias settles well within that time, but vctrl is still about 15 mV above VDD/2 at the release (tt),
-which is left over from the ladder's pull while the bias was off.
+The run starts from preset voltages with the bias settled, so the wrapper builds pll_ctrl with a bias
+wait of one cycle instead of the product's 6144 (122.88 µs), which would add that much transistor time
+for nothing. The writes then meet the same sequence as before: the bias gets the 48 preset cycles
+(0.96 µs), and vctrl is still about 15 mV above VDD/2 at the release (tt), which is left over from the
+ladder's pull while the bias was off.
 
 From the release the loop acquires on its own. pll_ctrl's lock detector passes a cycle when neither UP
 nor DN is high at the falling edge of ref_clk and fb_clk gave exactly one edge, so ``locked`` can rise
@@ -262,8 +263,10 @@ followed anyway. Both are exercised by the logic bench around the loop model.
 
 The run starts from the preset voltage, not from the disabled state. It starts inside the window, so
 pll_ctrl's wait for the window comparators ends in the first cycle of preset and the timeline above
-stays as it was. The bench has not been run again since the wait was added, but the wrapper's own test
-in ngspice, with both flags low, still releases preset at 1045.4 ns. While the bias is off, the
+stays as it was. The bench has not been run again since the wait was added or since the wrapper took
+its one-cycle bias wait, but the wrapper's own test in ngspice, with both flags low, still releases
+preset at 1045.4 ns. The product's bias wait and the settling of the filtered nbias are not part of
+this run. While the bias is off, the
 open ladder holds vctrl at VDD, and the ladder's 2.8 kΩ against the filter's 166 pF gives a time constant
 of about 0.46 µs. A run of the same deck from its operating point with ``enable`` low reached the
 release after the fixed 48 preset cycles with vctrl at 1.035 V at tt. With the wait, one run of the deck

@@ -13,8 +13,8 @@ the same script outside signoff with its work under ``build/flow/run``. Nothing 
 committed.
 
 The RTL is read by Yosys through its built-in ``read_slang`` (the flow's ``SYNTH_HDL_FRONTEND = slang``).
-Synthesis gives 1348 cells. The routed block holds 1480 cells besides tap and fill cells, among them 238
-flip-flops, 52 clock-tree cells and 142 repair buffers, in a die of 197 µm by 197 µm.
+Synthesis gives 1322 cells. The routed block holds 1443 cells besides tap and fill cells, among them 240
+flip-flops, 51 clock-tree cells and 136 repair buffers, in a die of 196 µm by 196 µm.
 
 Flow settings
 -------------
@@ -106,25 +106,28 @@ the detailed router's log to the nets that ``check_antennas`` finds on the route
 Results
 -------
 
-These figures come from one ``signoff sim signoff/tile_pll.toml flow --samples 0 -j 1`` on this machine,
-with other simulations beside it. They come from the routed layout with its extracted wiring and the
+These figures come from one ``signoff sim signoff/tile_pll.toml flow -j 1`` on this machine, held to
+two cores with other simulations beside it, after the sequencer's timer was widened to 14 bits for the
+bias wait. They come from the routed layout with its extracted wiring and the
 cells' Liberty views, not from transistor simulation.
 
 ===================  ========  ===========================================================
 Figure               Value     Worst case
 ===================  ========  ===========================================================
-setup_slack_ns       0.473     cold corner, the band search's count error into its result
-hold_slack_ns        0.116     fast corner
+setup_slack_ns       0.510     cold corner, the fb_clk Gray counter's own increment
+hold_slack_ns        0.102     fast corner, removal of the reset at the sequencer's timer
 derate_pct           5         cell and net delays, early and late
 route_violations     0         detailed route 0, antenna nets 0
-cpu_s                606       about 10 CPU minutes, Yosys and OpenROAD included
+cpu_s                582       about 10 CPU minutes, Yosys and OpenROAD included
 ===================  ========  ===========================================================
 
-At the slow corner the worst setup slack is 0.883 ns and at the fast corner 2.89 ns. The flow's own
-final report gives a worst setup slack of 0.405 ns for the same run. That difference has not been traced,
-and the rows are judged on our session. The longest path at the cold corner runs from the feedback
-count's synchroniser through the Gray decode, the count difference and the nearest-band choice into
-``band_search.result``.
+At the slow corner the worst setup slack is 0.830 ns and at the fast corner 2.87 ns. The flow's own
+final report gives a worst setup slack of 0.48 ns for the same run. That difference has not been traced,
+and the rows are judged on our session. In the run before the timer was widened, the worst path
+(0.473 ns, cold) ran from the feedback count's synchroniser through the Gray decode, the count
+difference and the nearest-band choice into ``band_search.result``. In this run every ref_clk path has
+at least 0.631 ns at the cold corner, the worst being ``reg_addr`` through the read multiplexer to
+``reg_rdata``.
 
 What is not run
 ---------------

@@ -40,9 +40,14 @@ wants to clear the flag can write to STATUS, which changes nothing else.
 A write to CONTROL, to OVERRIDE, or of a valid M to DIVIDE restarts the sequence from preset, and the
 loop searches and acquires again. This holds even when the value written equals the old one. The
 restart also clears ``cal_fail`` and the count of failed tries. With ``enable`` written 0 the sequencer
-goes to its disabled state instead, and a later write of 1 starts from the bias wait. The ring's bias
-is then off and vctrl drifts to VDD, so after the write of 1, as after reset, preset holds until vctrl
-is back inside the window before its 48 cycles, which adds about 0.7 to 0.8 µs at tt.
+goes to its disabled state instead, and a later write of 1 starts from the bias wait, as reset does.
+
+The bias wait lasts 6144 reference cycles (122.88 µs). It lets the low-pass on nbias inside ring_vco
+settle, which has no bypass switch, because a junction on its filtered node would make the ring
+sensitive to strikes. A write made during the wait is taken, but the wait still runs to its end, so
+software can write M straight after reset. A write of M or OVERRIDE at any later time does not repeat
+the wait. After reset STATUS therefore reads busy and first reads locked 4355 cycles (87.1 µs) later
+at M = 10, against at most 5.3 µs after a write of M (sequence bench, RTL around the model at tt).
 
 Writes that software must not make
 ----------------------------------

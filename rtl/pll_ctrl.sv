@@ -4,7 +4,11 @@
 // the loop in preset and searches for the band whose frequency at VDD/2 is nearest the target, then
 // releases preset and watches the loop lock. While locked it steps the band if vctrl drifts toward a
 // rail, and it returns to preset and searches again when lock is lost.
-module pll_ctrl (
+module pll_ctrl #(
+    // Bias wait after reset or an enable, in reference cycles. It covers the settling of ring_vco's
+    // filtered nbias node, whose low-pass has no bypass switch (96 us to 0.1 % at ss).
+    parameter int BIAS_CYCLES = 6144
+) (
     input  logic       ref_clk,
     input  logic       rst_n,
 
@@ -120,7 +124,7 @@ module pll_ctrl (
     logic       tracking;
     logic       store;
 
-    pll_sequencer sequencer (
+    pll_sequencer #(.BIAS_CYCLES(BIAS_CYCLES)) sequencer (
         .clk(ref_clk),
         .rst_n(reset_n),
         .enable_setting(enable_setting),

@@ -1,12 +1,13 @@
 `timescale 1ns/1ps
 
-// Start-up and recovery sequencer. It turns on the bias, holds the loop in preset until the window
-// comparators read vctrl inside the window and for a fixed settling wait after that, runs the band search,
-// then releases preset and waits for lock. A lost lock, an acquisition that times out or a band stuck at
-// its end sends it back to preset for another try, and the third failed try in a row ends in the failed
-// state with the loop held in preset. A register write of a setting restarts it.
+// Start-up and recovery sequencer. It turns on the bias and waits for it to settle, holds the loop in
+// preset until the window comparators read vctrl inside the window and for a fixed settling wait after
+// that, runs the band search, then releases preset and waits for lock. A lost lock, an acquisition that
+// times out or a band stuck at its end sends it back to preset for another try, and the third failed try
+// in a row ends in the failed state with the loop held in preset. A register write of a setting restarts
+// it from preset, and only the way out of the disabled state passes through the bias wait.
 module pll_sequencer #(
-    parameter int BIAS_CYCLES = 8,
+    parameter int BIAS_CYCLES,
     parameter int PRESET_CYCLES = 48,
     parameter int PRESET_LIMIT = 256,
     parameter int SEARCH_TIMEOUT = 512,
@@ -62,7 +63,15 @@ module pll_sequencer #(
     localparam logic [2:0] LOCKED = 3'd5;
     localparam logic [2:0] FAILED = 3'd6;
 
-    logic [11:0] timer;
+    // The timer holds a bias wait of up to 16383 cycles (about 0.33 ms), so the wait can be raised
+    // without widening it.
+    localparam int TIMER_WIDTH = 14;
+
+    if (BIAS_CYCLES < 1 || BIAS_CYCLES > 2 ** TIMER_WIDTH - 1) begin : bias_wait_check
+        $error("BIAS_CYCLES does not fit the sequencer's timer");
+    end
+
+    logic [TIMER_WIDTH-1:0] timer;
     logic [2:0]  next_state;
     logic [1:0]  next_failures;
     logic [3:0]  next_band;
@@ -72,15 +81,15 @@ module pll_sequencer #(
     logic        wait_over;
 
     // A loss after a long lock starts a new count of tries.
-    assign retry_failures = (state == LOCKED && timer >= 12'(HELD_CYCLES)) ? 2'd1 : failures + 2'd1;
+    assign retry_failures = (state == LOCKED && timer >= TIMER_WIDTH'(HELD_CYCLES)) ? 2'd1 : failures + 2'd1;
 
     // Window wait in preset
-    // With the bias off, the open ladder leaves vctrl at VDD, so the settling count only starts at the
-    // first reading inside the window. The limit keeps stuck comparators from holding the start for
-    // ever, and it is counted from the entry to preset, settling included. The synchronised
-    // flags read 0 (inside) in reset, but every way into preset from reset passes through the bias state,
-    // and they carry real decisions by the time it ends.
-    assign wait_over = (!vc_low && !vc_high) || timer >= 12'(PRESET_LIMIT - PRESET_CYCLES);
+    // With the bias off, the open ladder leaves vctrl at VDD. The bias wait normally brings it back inside
+    // the window, but the settling count still starts only at the first reading inside. The limit keeps
+    // stuck comparators from holding the start for ever, and it is counted from the entry to preset,
+    // settling included. The synchronised flags read 0 (inside) in reset, but every way into preset from
+    // reset passes through the bias state, and they carry real decisions by the time it ends.
+    assign wait_over = (!vc_low && !vc_high) || timer >= TIMER_WIDTH'(PRESET_LIMIT - PRESET_CYCLES);
 
     // Next state
     always_comb begin
@@ -89,21 +98,23 @@ module pll_sequencer #(
         next_band = band;
         retry = 1'b0;
 
+        // A restart leaves the disabled and bias states alone, so the bias wait always runs to its end.
+        // Software writes M straight after reset, while the filtered nbias is still settling.
         if (!enable_setting) begin
             next_state = DISABLED;
             next_failures = 2'd0;
-        end else if (restart) begin
-            next_state = state == DISABLED ? BIAS : PRESET;
+        end else if (restart && state != DISABLED && state != BIAS) begin
+            next_state = PRESET;
             next_failures = 2'd0;
         end else begin
             case (state)
                 DISABLED: next_state = BIAS;
 
-                BIAS: if (timer >= 12'(BIAS_CYCLES - 1)) next_state = PRESET;
+                BIAS: if (timer >= TIMER_WIDTH'(BIAS_CYCLES - 1)) next_state = PRESET;
 
                 PRESET: begin
                     if (override_on) next_band = override_band;
-                    if (!waiting && timer >= 12'(PRESET_CYCLES - 1)) next_state = override_on ? ACQUIRE : SEARCH;
+                    if (!waiting && timer >= TIMER_WIDTH'(PRESET_CYCLES - 1)) next_state = override_on ? ACQUIRE : SEARCH;
                 end
 
                 SEARCH: begin
@@ -111,21 +122,21 @@ module pll_sequencer #(
                     if (search_done) begin
                         next_band = search_result;
                         next_state = search_found ? ACQUIRE : FAILED;
-                    end else if (timer >= 12'(SEARCH_TIMEOUT - 1)) begin
+                    end else if (timer >= TIMER_WIDTH'(SEARCH_TIMEOUT - 1)) begin
                         next_state = FAILED;
                     end
                 end
 
                 ACQUIRE: begin
                     if (acquired) next_state = LOCKED;
-                    else if (timer >= 12'(ACQUIRE_TIMEOUT - 1)) retry = 1'b1;
+                    else if (timer >= TIMER_WIDTH'(ACQUIRE_TIMEOUT - 1)) retry = 1'b1;
                 end
 
                 LOCKED: begin
                     if (lost || saturated) retry = 1'b1;
                     else if (step_faster) next_band = band - 4'd1;
                     else if (step_slower) next_band = band + 4'd1;
-                    if (timer >= 12'(HELD_CYCLES)) next_failures = 2'd0;
+                    if (timer >= TIMER_WIDTH'(HELD_CYCLES)) next_failures = 2'd0;
                 end
 
                 FAILED: ;
@@ -164,8 +175,8 @@ module pll_sequencer #(
 
             // The cycle that ends the wait is the first of the settling count.
             if (next_state != state) timer <= '0;
-            else if (waiting && wait_over) timer <= 12'd1;
-            else if (timer != '1) timer <= timer + 12'd1;
+            else if (waiting && wait_over) timer <= TIMER_WIDTH'(1);
+            else if (timer != '1) timer <= timer + TIMER_WIDTH'(1);
             waiting <= next_state == PRESET && (state != PRESET || (waiting && !wait_over));
 
             bias_enable <= next_state != DISABLED;

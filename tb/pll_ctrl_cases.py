@@ -10,13 +10,15 @@ import numpy
 
 from tilepll.harness import (BAND, CONTROL, DIVIDE, OVERRIDE, REF_PERIOD, SEQUENCER, STATUS,
                              STATUS_BUSY, STATUS_CAL_FAIL, STATUS_LOCK_LOST, STATUS_LOCKED, Harness,
-                             band_steps, settle_index, state_stretch)
+                             band_steps, product_default, settle_index, state_stretch)
 from tilepll.model import Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = Parameters.load(ROOT / "tests/cases/model_tt.json")
 
-# Design figures of pll_ctrl that the checks lean on
+# Design figures of pll_ctrl that the checks lean on. The bias wait is the product's own, so that the
+# cases follow it when it changes.
+BIAS_CYCLES = product_default("BIAS_CYCLES")
 PRESET_CYCLES = 48
 PRESET_LIMIT = 256
 WINDOW = 32
@@ -27,14 +29,19 @@ SATURATED_CYCLES = 256
 HELD_CYCLES = 2048
 
 # Sequencer state codes
+BIAS = 1
 PRESET = 2
 SEARCH = 3
 ACQUIRE = 4
 
-# Bounds of the checks, in reference cycles
+# Bounds of the checks, in reference cycles, from a write or a loss
 LOCK_LIMIT = 1000
 FAIL_LIMIT = 400
 LOSS_LIMIT = 24
+
+# The same from reset or an enable, which first wait for the bias
+START_LOCK_LIMIT = BIAS_CYCLES + LOCK_LIMIT
+START_FAIL_LIMIT = BIAS_CYCLES + FAIL_LIMIT
 
 # The lock test passes while the output still rings by a few tenths of a percent, so the frequency is
 # checked this many cycles after lock.
@@ -123,20 +130,43 @@ async def start(harness, m=10):
 async def lock(harness, checks, m=10):
     """Reset, set M and wait for lock; True when locked."""
     await start(harness, m)
-    cycles = await harness.run_until(is_locked, LOCK_LIMIT)
-    return checks.expect(cycles is not None, f"locks at M = {m} within {LOCK_LIMIT} cycles")
+    cycles = await harness.run_until(is_locked, START_LOCK_LIMIT)
+    return checks.expect(cycles is not None, f"locks at M = {m} within {START_LOCK_LIMIT} cycles of reset")
+
+
+def check_bias_wait(checks, records, begin, label):
+    """From the first cycle at or after begin with enable high, the sequencer stays in its bias state for
+    exactly the bias wait with preset held, and only then enters preset. begin must find enable low."""
+    enable = records.enable[begin:]
+    state = records.state
+    rise = begin + int(numpy.argmax(enable == 1)) if numpy.any(enable == 1) and enable[0] == 0 else None
+    after = None
+    if rise is not None:
+        outside = numpy.flatnonzero(state[rise:] != BIAS)
+        after = rise + int(outside[0]) if len(outside) else None
+    seen = "no rise of enable" if rise is None else ("still waiting" if after is None else f"{after - rise} cycles")
+    return checks.expect(after is not None and after - rise == BIAS_CYCLES and state[after] == PRESET
+                         and numpy.all(records.preset[rise:after + 1] == 1),
+                         f"{label}: the bias state lasts exactly {BIAS_CYCLES} cycles "
+                         f"({BIAS_CYCLES * REF_PERIOD * 1e6:.2f} us) with preset held, before preset and the "
+                         f"search ({seen})")
+
+
+def check_no_bias_wait(checks, records, begin, label):
+    checks.expect(numpy.all(records.state[begin:] != BIAS) and numpy.all(records.enable[begin:] == 1),
+                  f"{label}: no bias wait, enable stays high")
 
 
 def trial_frequencies(records, begin):
     """{band: output frequency} in the last cycle of each band tried by the search. Only cycles more than
-    60 cycles into a stretch of preset with the ring on count, from its first cycle with both comparators
-    reading inside, which leaves out the band held while vctrl settles."""
+    60 cycles into a stretch of preset with the ring on after the bias wait count, from its first cycle with
+    both comparators reading inside, which leaves out the band held while vctrl settles."""
     found = {}
     held = 0
-    for band, preset, enable, frequency, low, high in zip(records.band[begin:], records.preset[begin:],
-                                                          records.enable[begin:], records.frequency[begin:],
-                                                          records.vc_low[begin:], records.vc_high[begin:]):
-        if not (preset and enable):
+    for band, preset, enable, state, frequency, low, high in zip(
+            records.band[begin:], records.preset[begin:], records.enable[begin:], records.state[begin:],
+            records.frequency[begin:], records.vc_low[begin:], records.vc_high[begin:]):
+        if not (preset and enable) or state == BIAS:
             held = 0
         elif held or not (low or high):
             held += 1
@@ -210,23 +240,28 @@ async def startup(dut, make, checks):
     checks.expect(during["enable"] == 0 and during["preset"] == 1 and during["locked"] == 0
                   and during["cal_fail"] == 0 and during["lock_lost"] == 0,
                   "in reset: enable 0, preset 1, locked, cal_fail and lock_lost 0")
+    checks.expect(int(dut.BIAS_CYCLES.value) == BIAS_CYCLES,
+                  f"pll_ctrl is built with the product's bias wait of {BIAS_CYCLES} cycles "
+                  f"({int(dut.BIAS_CYCLES.value)})")
     await harness.reset(1)
     begin = len(harness.records)
 
-    await harness.run(100)
+    await harness.run(BIAS_CYCLES + 100)
     status = await harness.read(STATUS)
     checks.expect(status & STATUS_BUSY and not status & STATUS_LOCKED, "busy and not locked during the search")
     cycles = await harness.run_until(is_locked, LOCK_LIMIT)
-    if not checks.expect(cycles is not None, f"locks within {LOCK_LIMIT} cycles of reset"):
+    if not checks.expect(cycles is not None, f"locks within {LOCK_LIMIT} cycles of that read"):
         return
 
     records = harness.records
-    enable_rise = begin + int(numpy.argmax(records.enable[begin:] == 1))
+    check_bias_wait(checks, records, 0, "from reset")
+    enable_rise = int(numpy.argmax(records.enable == 1))
     release = begin + int(numpy.argmax(records.preset[begin:] == 0))
-    checks.expect(enable_rise < release - PRESET_CYCLES - 4 * WINDOW_STEP,
-                  "bias enabled, then preset held through the settling wait and the search")
-    checks.expect(numpy.all(records.band[enable_rise:enable_rise + PRESET_CYCLES] == records.band[enable_rise]),
-                  "band unchanged while vctrl settles in preset")
+    checks.expect(enable_rise + BIAS_CYCLES + PRESET_CYCLES + 4 * WINDOW_STEP <= release,
+                  "bias enabled, then preset held through the bias wait, the settling wait and the search")
+    settled = enable_rise + BIAS_CYCLES + PRESET_CYCLES
+    checks.expect(numpy.all(records.band[enable_rise:settled] == records.band[enable_rise]),
+                  "band unchanged while the bias and vctrl settle")
     check_nearest(checks, records, begin, 10)
 
     await harness.run(SETTLE_CYCLES)
@@ -241,6 +276,7 @@ async def startup(dut, make, checks):
 @case
 async def power_up_from_rail(dut, make, checks):
     best = {m: min(middle_error(band, m) for band in range(16)) for m in range(5, 11)}
+    limit = START_LOCK_LIMIT + PRESET_LIMIT
     for m in (10, 5, 6, 7, 8, 9):
         harness = make()
         await harness.start(vctrl=PARAMETERS.vdd)
@@ -248,27 +284,24 @@ async def power_up_from_rail(dut, make, checks):
         if m != 10:
             await harness.write(DIVIDE, m)
         begin = len(harness.records)
-        states, cycles = await run_watching(harness, lambda record, state: record["locked"] == 1,
-                                            PRESET_LIMIT + LOCK_LIMIT)
-        if not checks.expect(cycles is not None, f"M = {m} from the rail: locks within {PRESET_LIMIT + LOCK_LIMIT} cycles"):
+        states, cycles = await run_watching(harness, lambda record, state: record["locked"] == 1, limit)
+        if not checks.expect(cycles is not None, f"M = {m} from the rail: locks within {limit} cycles"):
             continue
         records = harness.records
+        written = "" if m == 10 else f", M = {m} written during the wait"
+        check_bias_wait(checks, records, 0, f"M = {m} from the rail{written}")
         held = state_stretch(states, PRESET, begin)
         if not checks.expect(held is not None, f"M = {m} from the rail: preset, then the search"):
             continue
         entry, last = held
-        checks.expect(records.vctrl[entry] > PARAMETERS.window_high,
-                      f"M = {m}: vctrl above the window when preset starts ({records.vctrl[entry]:.3f} V)")
-
-        # The sequencer acts in cycle j on the decisions played in cycle j - 1.
-        inside = next((index for index in range(entry, last + 1)
-                       if records.vc_low[index - 1] == 0 and records.vc_high[index - 1] == 0), None)
-        if not checks.expect(inside is not None and inside > entry,
-                             f"M = {m}: the comparators read vctrl outside, then inside, during preset"):
-            continue
-        checks.expect(last - inside + 1 == PRESET_CYCLES and states[last + 1] == SEARCH,
-                      f"M = {m}: the search starts {PRESET_CYCLES} cycles after the first reading inside "
-                      f"({last - inside + 1}, after {inside - entry} cycles of waiting)")
+        enable_rise = int(numpy.argmax(records.enable == 1))
+        checks.expect(records.vctrl[enable_rise] > PARAMETERS.window_high,
+                      f"M = {m}: vctrl above the window when the bias is enabled ({records.vctrl[enable_rise]:.3f} V)")
+        checks.expect(PARAMETERS.window_low < records.vctrl[entry - 1] < PARAMETERS.window_high,
+                      f"M = {m}: the bias wait brings vctrl inside the window before preset starts "
+                      f"({records.vctrl[entry - 1]:.3f} V)")
+        checks.expect(last - entry + 1 == PRESET_CYCLES and states[last + 1] == SEARCH,
+                      f"M = {m}: the search starts {PRESET_CYCLES} cycles after preset begins ({last - entry + 1})")
 
         left = records.vctrl[last + 1] - PARAMETERS.preset_voltage
         checks.expect(abs(left) <= PRESET_LEFT,
@@ -281,8 +314,8 @@ async def power_up_from_rail(dut, make, checks):
                       f"M = {m}: band {chosen} is within one count of the band nearest the target at VDD/2 "
                       f"({middle_error(chosen, m):.3f} against {best[m]:.3f})")
         check_nearest(checks, records, begin, m)
-        dut._log.info("M = %d from the rail: %d cycles of preset before the first reading inside, band %d, "
-                      "locked %d cycles after the start", m, inside - entry, chosen, cycles)
+        dut._log.info("M = %d from the rail: vctrl %.3f V when preset starts, band %d, locked %d cycles after "
+                      "the start", m, records.vctrl[entry - 1], chosen, cycles)
 
     # A change of M and an override write start inside the window and see no wait
     await harness.run(50)
@@ -292,30 +325,63 @@ async def power_up_from_rail(dut, make, checks):
         await harness.write(address, data)
         states, cycles = await run_watching(harness, lambda record, state: record["locked"] == 1, LOCK_LIMIT)
         checks.expect(cycles is not None, f"{name} locks again")
+        check_no_bias_wait(checks, harness.records, begin, name)
         held = state_stretch(states, PRESET, begin)
         checks.expect(held is not None and held[1] - held[0] + 1 == PRESET_CYCLES and states[held[1] + 1] == after,
                       f"{name}: exactly {PRESET_CYCLES} cycles in preset "
                       f"({None if held is None else held[1] - held[0] + 1})")
 
 
+# Preset cycles with vc_high forced high before the comparators read inside
+WINDOW_HELD_CYCLES = 100
+
+
 @case
 async def window_stuck_outside(dut, make, checks):
+    limit = BIAS_CYCLES + PRESET_LIMIT + 20
     for name, window in (("vc_high", (0, 1)), ("vc_low", (1, 0))):
         harness = make()
         harness.window = window
         await harness.start(vctrl=PARAMETERS.vdd)
         await harness.reset()
         begin = len(harness.records)
-        states, cycles = await run_watching(harness, lambda record, state: state == SEARCH, PRESET_LIMIT + 20)
+        states, cycles = await run_watching(harness, lambda record, state: state == SEARCH, limit)
         held = state_stretch(states, PRESET, begin)
         if not checks.expect(cycles is not None and held is not None,
-                             f"{name} held high: the search starts within {PRESET_LIMIT + 20} cycles"):
+                             f"{name} held high: the search starts within {limit} cycles"):
             continue
         checks.expect(held[1] - held[0] + 1 == PRESET_LIMIT,
                       f"{name} held high: preset ends at its limit of {PRESET_LIMIT} cycles ({held[1] - held[0] + 1})")
         harness.window = None
         checks.expect(await harness.run_until(is_locked, LOCK_LIMIT) is not None,
                       f"{name} released at the search: locks within {LOCK_LIMIT} cycles")
+
+    # The bias wait leaves vctrl inside the window, so only a forced decision still shows the settling count
+    # starting at the first reading inside.
+    harness = make()
+    harness.window = (0, 1)
+    await harness.start(vctrl=PARAMETERS.vdd)
+    await harness.reset()
+    begin = len(harness.records)
+    before, entered = await run_watching(harness, lambda record, state: state == PRESET, BIAS_CYCLES + 20)
+    during, _ = await run_watching(harness, lambda record, state: False, WINDOW_HELD_CYCLES - 1)
+    harness.window = None
+    after, cycles = await run_watching(harness, lambda record, state: state == SEARCH, PRESET_LIMIT)
+    if not checks.expect(entered is not None and cycles is not None,
+                         f"vc_high held {WINDOW_HELD_CYCLES} cycles into preset: the search starts"):
+        return
+    records = harness.records
+    entry, last = state_stretch({**before, **during, **after}, PRESET, begin)
+
+    # The sequencer acts in cycle j on the decisions played in cycle j - 1.
+    inside = next((index for index in range(entry, last + 1)
+                   if records.vc_low[index - 1] == 0 and records.vc_high[index - 1] == 0), None)
+    checks.expect(inside is not None and inside - entry >= WINDOW_HELD_CYCLES and last - inside + 1 == PRESET_CYCLES,
+                  f"vc_high held {WINDOW_HELD_CYCLES} cycles into preset: the search starts {PRESET_CYCLES} cycles "
+                  f"after the first reading inside ({None if inside is None else last - inside + 1}, after "
+                  f"{None if inside is None else inside - entry} cycles of waiting)")
+    checks.expect(await harness.run_until(is_locked, LOCK_LIMIT) is not None,
+                  f"vc_high held {WINDOW_HELD_CYCLES} cycles into preset: locks within {LOCK_LIMIT} cycles")
 
 
 @case
@@ -379,14 +445,16 @@ async def write_m(dut, make, checks):
                   "a write of the same M returns to preset")
     cycles = await harness.run_until(is_locked, LOCK_LIMIT)
     checks.expect(cycles is not None, "and locks again")
+    check_no_bias_wait(checks, harness.records, begin, "a write of the same M")
     checks.expect(numpy.all(harness.records.lock_lost[begin:] == 0), "lock_lost stays 0 across it (R9)")
 
 
 async def cannot_succeed(checks, harness, m, scale):
     await start(harness, m)
     begin = len(harness.records)
-    cycles = await harness.run_until(has_failed, FAIL_LIMIT)
-    checks.expect(cycles is not None, f"ring scaled by {scale}, M = {m}: cal_fail within {FAIL_LIMIT} cycles")
+    cycles = await harness.run_until(has_failed, START_FAIL_LIMIT)
+    checks.expect(cycles is not None, f"ring scaled by {scale}, M = {m}: cal_fail within {START_FAIL_LIMIT} cycles "
+                                      "of reset")
     found = trial_frequencies(harness.records, begin)
     errors = [abs(frequency / target(m) - 1) for frequency in found.values()]
     checks.expect(errors and min(errors) > 6.0 / WINDOW,
@@ -421,8 +489,8 @@ async def feedback_dead_from_reset(dut, make, checks):
         harness = make()
         harness.feedback = level
         await start(harness)
-        cycles = await harness.run_until(has_failed, FAIL_LIMIT)
-        checks.expect(cycles is not None, f"fb_clk held {level} from reset: cal_fail within {FAIL_LIMIT} cycles")
+        cycles = await harness.run_until(has_failed, START_FAIL_LIMIT)
+        checks.expect(cycles is not None, f"fb_clk held {level} from reset: cal_fail within {START_FAIL_LIMIT} cycles")
         checks.expect(numpy.all(harness.records.locked == 0), f"fb_clk held {level} from reset: locked stays 0")
 
 
@@ -453,12 +521,14 @@ async def slip_and_tries(dut, make, checks):
     # Three slips in a row, each soon after lock
     for attempt in (1, 2, 3):
         await harness.run(20)
+        begin = len(harness.records)
         if not await slip(harness, checks):
             return
         if attempt < 3:
             cycles = await harness.run_until(is_locked, LOCK_LIMIT)
             if not checks.expect(cycles is not None, f"slip {attempt}: searches again and locks"):
                 return
+            check_no_bias_wait(checks, harness.records, begin, f"slip {attempt}")
             failures = (await harness.read(SEQUENCER) >> 4) & 3
             checks.expect(failures == attempt, f"slip {attempt}: {failures} failed tries counted")
         else:
@@ -581,8 +651,11 @@ async def disable_and_override(dut, make, checks):
     await harness.run(50)
     last = harness.last()
     checks.expect(last["enable"] == 0 and last["preset"] == 1 and last["locked"] == 0, "enable written 0 turns the loop off")
+    begin = len(harness.records)
     await harness.write(CONTROL, 1)
-    checks.expect(await harness.run_until(is_locked, LOCK_LIMIT) is not None, "enable written 1 locks again")
+    checks.expect(await harness.run_until(is_locked, START_LOCK_LIMIT) is not None,
+                  f"enable written 1 locks again within {START_LOCK_LIMIT} cycles")
+    check_bias_wait(checks, harness.records, begin, "enable written 1")
 
     # Band override: no search, the band as written
     begin = len(harness.records)

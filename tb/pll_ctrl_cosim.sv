@@ -31,7 +31,8 @@ module pll_ctrl_cosim #(
     logic       lock_lost;
     logic       cal_fail;
 
-    pll_ctrl controller (.*);
+    // The run starts with the bias settled, so the bias wait is one cycle.
+    pll_ctrl #(.BIAS_CYCLES(1)) controller (.*);
 
     // Analog controls and recorded outputs
     logic detect;

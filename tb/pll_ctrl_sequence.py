@@ -10,7 +10,7 @@ import numpy
 
 from tilepll.closed_loop import tour
 from tilepll.harness import (BAND, CONTROL, DIVIDE, OVERRIDE, REF_PERIOD, STATUS, STATUS_LOCKED, Harness,
-                             settle_index)
+                             product_default, settle_index)
 from tilepll.model import Parameters
 from tilepll.sequence import SETTINGS, Checks, band_reaches, first_locked, flags_seen
 
@@ -25,6 +25,9 @@ SETTLE_CYCLES = 500
 TOLERANCE = 1e-3
 TAIL_CYCLES = 50
 LOCK_LIMIT = 1000
+BIAS_CYCLES = product_default("BIAS_CYCLES")
+START_LOCK_LIMIT = BIAS_CYCLES + LOCK_LIMIT
+PRESET = 2
 UNDEFINED = range(6, 16)
 OUT_OF_RANGE = (0, 4, 11, 15, 0x15, 0x1A, 0x85, 0xFF)
 QUIET_CYCLES = 100
@@ -65,11 +68,18 @@ async def power_up(harness, checks):
     await harness.start()
     await harness.reset()
     readings = []
-    while len(readings) < LOCK_LIMIT:
+    while len(readings) < START_LOCK_LIMIT:
         readings.append(await harness.read(STATUS))
         if readings[-1] == STATUS_LOCKED:
             break
-    return checks.expect(first_locked(readings) is not None, f"STATUS reads locked within {LOCK_LIMIT} cycles of reset")
+    records = harness.records
+    enable_rise = int(numpy.argmax(records.enable == 1))
+    searched = numpy.flatnonzero(records.state > PRESET)
+    waited = int(searched[0]) - enable_rise if len(searched) else None
+    checks.expect(waited is not None and waited > BIAS_CYCLES,
+                  f"the search starts more than the bias wait of {BIAS_CYCLES} cycles after enable rises ({waited})")
+    return checks.expect(first_locked(readings) is not None,
+                         f"STATUS reads locked within {START_LOCK_LIMIT} cycles of reset ({len(readings)} polls)")
 
 
 async def change(harness, checks, old, new):

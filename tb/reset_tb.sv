@@ -85,14 +85,17 @@ module reset_tb;
         end
     endtask
 
-    // vctrl above the window from power-up until 2 us, so that preset waits for it
-    initial #2000 vc_high = 1'b0;
+    // vctrl above the window until 2 us into preset, so that preset waits for it
+    initial begin
+        wait (dut.state == 3'd2);
+        #2000 vc_high = 1'b0;
+    end
 
     // Start-up, a write of M, a disable, a dead fb_clk
     initial begin
         repeat (5) @(posedge ref_clk);
         #3 rst_n = 1'b1;
-        run_reading(500);
+        run_reading(dut.BIAS_CYCLES + 500);
 
         write_register(4'h1, 8'd7);
         run_reading(500);
@@ -100,7 +103,7 @@ module reset_tb;
         write_register(4'h0, 8'h00);
         run_reading(20);
         write_register(4'h0, 8'h01);
-        run_reading(500);
+        run_reading(dut.BIAS_CYCLES + 500);
 
         stopped = 1'b1;
         run_reading(400);

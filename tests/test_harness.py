@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from tilepll.harness import Pulses, band_steps, edge_offset, settle_index, state_stretch
+from tilepll.harness import Pulses, band_steps, edge_offset, product_default, settle_index, state_stretch
 
 # settle_index
 
@@ -120,3 +120,37 @@ def test_pulses_of_no_width_are_dropped():
     pulses.add(2_000, 2_000)
     pulses.add(3_000, 2_500)
     assert pulses.transitions(1, 20_000) == []
+
+
+# product_default
+
+MODULE = """module pll_ctrl #(
+    parameter int BIAS_CYCLES = 4096,
+    parameter int BIAS_CYCLES_SPARE = 12
+) (
+"""
+
+
+def test_default_read_from_the_source(tmp_path):
+    source = tmp_path / "pll_ctrl.sv"
+    source.write_text(MODULE)
+    assert product_default("BIAS_CYCLES", source) == 4096
+    assert product_default("BIAS_CYCLES_SPARE", source) == 12
+
+
+def test_default_of_the_product_is_read():
+    assert product_default("BIAS_CYCLES") > 0
+
+
+@pytest.mark.parametrize("text", ["", "    parameter int BIAS_CYCLES = four\n", "    parameter int BIAS_CYCLES\n",
+                                  "    parameter int BIAS_CYCLES = 8,\n    parameter int BIAS_CYCLES = 8\n"])
+def test_default_missing_garbled_or_twice_fails(tmp_path, text):
+    source = tmp_path / "pll_ctrl.sv"
+    source.write_text(text)
+    with pytest.raises(ValueError):
+        product_default("BIAS_CYCLES", source)
+
+
+def test_default_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        product_default("BIAS_CYCLES", tmp_path / "none.sv")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tilepll.measure import (
-    MeasurementError, average_power, band_overlap, count_in_windows, crossings, edges_per_period,
+    MeasurementError, average_power, band_overlap, corner_frequency, count_in_windows, crossings, edges_per_period,
     boundary_shift, error_pulses, fine_ranges, fit_ideal_clock, frequency, frequency_of, largest_step,
     filter_charges, peak_phase_displacement, period, phase_displacement, phase_errors, slips, spur_dbc)
 
@@ -701,3 +701,46 @@ def test_filter_charges_refuse_garbled_data():
                                    (flat, flat, C1, -C2), (flat, None, C1, C2), (flat, flat, C1, float("nan"))):
         with pytest.raises(MeasurementError):
             filter_charges(time, control, plate, c1, c2, [0, 20 * NS])
+
+
+# corner frequency of a low-pass transfer
+
+SWEEP = np.logspace(5, 10, 201)
+
+
+def one_pole(pole, gain=1.0):
+    return gain / (1 + 1j * SWEEP / pole)
+
+
+def test_corner_frequency_of_one_pole():
+    assert corner_frequency(SWEEP, one_pole(37e6)) == pytest.approx(37e6, rel=0.01)
+
+
+def test_corner_frequency_ignores_gain_and_sign():
+    assert corner_frequency(SWEEP, one_pole(37e6, gain=-2.5)) == pytest.approx(37e6, rel=0.01)
+
+
+def test_corner_frequency_of_two_equal_poles():
+    # |1 / (1 + jf/p)^2| = 1/sqrt(2) at f = p sqrt(sqrt(2) - 1)
+    magnitude = np.abs(one_pole(50e6)) ** 2
+    assert corner_frequency(SWEEP, magnitude) == pytest.approx(50e6 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+
+
+def test_corner_frequency_needs_the_drop_inside_the_sweep():
+    with pytest.raises(MeasurementError, match="falls by only"):
+        corner_frequency(SWEEP, one_pole(50e9))
+
+
+def test_corner_frequency_refuses_missing_or_garbled_input():
+    with pytest.raises(MeasurementError):
+        corner_frequency(SWEEP, None)
+    with pytest.raises(MeasurementError):
+        corner_frequency(SWEEP[:-1], one_pole(37e6))
+    garbled = np.abs(one_pole(37e6))
+    garbled[50] = np.nan
+    with pytest.raises(MeasurementError):
+        corner_frequency(SWEEP, garbled)
+    with pytest.raises(MeasurementError):
+        corner_frequency(SWEEP[::-1], one_pole(37e6))
+    with pytest.raises(MeasurementError):
+        corner_frequency(SWEEP, ["x"] * SWEEP.size)

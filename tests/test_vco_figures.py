@@ -2,6 +2,7 @@
 
 import math
 
+import numpy
 import pytest
 
 from tilepll import decks
@@ -198,3 +199,32 @@ def test_needed_bands_close_the_lockable_run_and_follow_the_picks():
     partial = {code: base[code] for code in lockable[1:]}
     wanted = decks._needed_bands({27: partial}, decks.TARGETS_HZ, (500e6, 1000e6))
     assert lockable[0] in wanted[27]
+
+
+# pole of the chain from vctrl to the starving gates
+
+def chain_data(poles):
+    frequency = numpy.logspace(5, 10, 201)
+    data = {"frequency": frequency}
+    for node, pole in poles.items():
+        data[f"vm(xring.{node})"] = 0.6 / numpy.abs(1 + 1j * frequency / pole)
+    return data
+
+
+def test_chain_poles_read_each_node():
+    poles = decks.chain_poles(chain_data({"nstarve": 210e6, "vi_d": 45e6}))
+    assert poles["nstarve"] == pytest.approx(210e6, rel=0.01)
+    assert poles["vi_d"] == pytest.approx(45e6, rel=0.01)
+
+
+def test_chain_pole_is_the_lower_in_either_order():
+    for first, second in ((210e6, 45e6), (45e6, 210e6)):
+        poles = decks.chain_poles(chain_data({"nstarve": first, "vi_d": second}))
+        assert min(poles.values()) == pytest.approx(45e6, rel=0.01)
+
+
+def test_chain_poles_need_every_node():
+    with pytest.raises(MeasurementError, match="vi_d"):
+        decks.chain_poles(chain_data({"nstarve": 210e6}))
+    with pytest.raises(MeasurementError):
+        decks.chain_poles({"vm(xring.nstarve)": numpy.ones(5), "vm(xring.vi_d)": numpy.ones(5)})

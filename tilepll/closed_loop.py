@@ -192,9 +192,9 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_cocotb(folder, module, log_name, extra_env):
-    """Build pll_ctrl for Icarus and run one cocotb test module of tb/ on it, with seed 1, leaving
-    results.xml and log_name in the folder."""
+def run_cocotb(folder, module, log_name, extra_env, parameters=None):
+    """Build pll_ctrl for Icarus, with its parameters' defaults unless given, and run one cocotb test
+    module of tb/ on it, with seed 1, leaving results.xml and log_name in the folder."""
     from cocotb_tools.runner import get_runner
 
     # the runner hands its own sys.path to the simulator as PYTHONPATH
@@ -204,7 +204,7 @@ def run_cocotb(folder, module, log_name, extra_env):
     runner = get_runner("icarus")
     try:
         runner.build(sources=SOURCES, hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build", timescale=("1ns", "1ps"),
-                     always=True, log_file=folder / "build.log")
+                     parameters=dict(parameters or {}), always=True, log_file=folder / "build.log")
         runner.test(test_module=module, hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build", test_dir=folder,
                     results_xml=str(folder / "results.xml"), seed=1, log_file=folder / log_name, extra_env=extra_env)
     except Exception as error:
@@ -220,8 +220,9 @@ def simulate(parameters_path, folder):
         stale.unlink(missing_ok=True)
 
     cpu = children_cpu()
+    # The model has no bias settling, so these runs take a bias wait of one cycle.
     run_cocotb(folder, RUNS, "runs.log", {"PLL_LOOP_PARAMETERS": str(Path(parameters_path).resolve()),
-                                          "PLL_LOOP_RESULTS": str(folder.resolve())})
+                                          "PLL_LOOP_RESULTS": str(folder.resolve())}, parameters={"BIAS_CYCLES": 1})
 
     results = folder / "results.xml"
     if not results.exists():

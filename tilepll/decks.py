@@ -232,6 +232,9 @@ def ring_lines(band, vctrl, counter=None):
         # the operating point must find the bias running, not its zero-current state; the ring
         # starts from its operating point with one stage node pulled low, so that its bias is settled
         ".nodeset v(nbias)=0.6",
+        # Hints for the chain's diodes. Without them the transient's operating point at ss, 125 C,
+        # band 0 and vctrl = VDD failed every stepping and fell back to a transient start of over 25 minutes.
+        ".nodeset v(xring.vi_a)=0.9 v(xring.nstarve)=1.0 v(xring.vi_d)=0.6",
         f".ic v(xring.{RING_KICK})=0",
         ".control",
         "set wr_singlescale",
@@ -411,3 +414,38 @@ def run_divider_check(folder, band, vctrl, settings=(5, 10), stop_ns=60.0, estim
         found[setting] = measure.count_in_windows(ring, feedback)
         ring_hertz = measure.frequency(ring[ring > 2e-9])
     return found, ring_hertz, sim.cpu_seconds(log), sum(stops)
+
+
+# nodes that set the stage current: the starving NMOS and PMOS gates
+CHAIN_NODES = ("nstarve", "vi_d")
+
+
+def chain_deck(band, vctrl, name="chain"):
+    """The oscillator deck with vctrl as the AC input, at the ring's DC point (every stage node near mid-rail)."""
+    source = f"vvctrl vctrl 0 {vctrl:.5f}"
+    lines = ring_lines(band, vctrl)
+    if source not in lines:
+        raise measure.MeasurementError("the oscillator deck has no vctrl source to drive")
+    lines[lines.index(source)] = f"vvctrl vctrl 0 dc {vctrl:.5f} ac 1"
+    lines += ["ac dec 40 100k 10g", f"wrdata {name}.txt " + " ".join(f"vm(xring.{node})" for node in CHAIN_NODES),
+              "rusage", ".endc"]
+    return "\n".join(lines)
+
+
+def chain_poles(data, nodes=CHAIN_NODES):
+    """{node: -3 dB frequency in Hz} of each node's AC magnitude, from {"frequency": ..., "vm(xring.NODE)": ...}."""
+    poles = {}
+    for node in nodes:
+        names = [name for name in data if name.lower() == f"vm(xring.{node})"]
+        if len(names) != 1:
+            raise measure.MeasurementError(f"no single AC magnitude of {node} in {sorted(data)}")
+        poles[node] = measure.corner_frequency(data.get("frequency"), data[names[0]])
+    return poles
+
+
+def run_chain_pole(folder, band, vctrl, name="chain"):
+    """The lowest -3 dB frequency from vctrl to the starving devices' gates, the poles by node, and CPU seconds."""
+    folder = Path(folder)
+    log, _ = sim.run(chain_deck(band, vctrl, name), folder, name)
+    poles = chain_poles(waveform.read_wrdata(folder / f"{name}.txt", scale="frequency"))
+    return min(poles.values()), poles, sim.cpu_seconds(log)

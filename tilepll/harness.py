@@ -2,6 +2,8 @@
 
 import math
 import random
+import re
+from pathlib import Path
 
 import numpy
 
@@ -11,6 +13,7 @@ from tilepll.model import Controls, Loop
 
 REF_PERIOD = 20e-9
 PERIOD_PS = 20_000
+TOP = Path(__file__).resolve().parents[1] / "rtl" / "pll_ctrl.sv"
 
 # Register addresses and status bits
 CONTROL = 0x0
@@ -26,6 +29,7 @@ STATUS_CAL_FAIL = 0x04
 STATUS_BUSY = 0x08
 
 OUTPUTS = ("band", "div_m", "preset", "enable", "locked", "lock_lost", "cal_fail")
+INTERNAL = ("state",)
 PLANT = ("vctrl", "phase_error", "frequency", "vc_low", "vc_high", "fb_edges", "fb_offset")
 
 
@@ -72,9 +76,10 @@ class Pulses:
 
 
 class Records:
-    """Per-cycle record of pll_ctrl's outputs and the plant, read as numpy arrays by name."""
+    """Per-cycle record of pll_ctrl's outputs, its sequencer state and the plant, read as numpy arrays by
+    name."""
 
-    NAMES = ("time",) + OUTPUTS + PLANT
+    NAMES = ("time",) + OUTPUTS + INTERNAL + PLANT
 
     def __init__(self):
         self.columns = {name: [] for name in self.NAMES}
@@ -233,6 +238,7 @@ class Harness:
         dut.ref_clk.value = 1
         await ReadOnly()
         outputs = {name: _unsigned(getattr(dut, name)) for name in OUTPUTS}
+        internal = {name: _unsigned(getattr(dut, name)) for name in INTERNAL}
         period = self.loop.period(start=start, controls=self.controls(outputs, start))
         self.feedback_edges.extend(period.fb_edges)
 
@@ -281,7 +287,7 @@ class Harness:
         self.time_ps = end
 
         phase_error = math.nan if period.phase_error is None else period.phase_error
-        self.records.append(dict(outputs, time=start, vctrl=period.vctrl, phase_error=phase_error,
+        self.records.append(dict(outputs, **internal, time=start, vctrl=period.vctrl, phase_error=phase_error,
                                  frequency=period.frequency, vc_low=vc_low, vc_high=vc_high,
                                  fb_edges=len(period.fb_edges), fb_offset=edge_offset(period.fb_edges, start)))
         self.cycle += 1
@@ -291,6 +297,14 @@ def _sim_time_ps():
     from cocotb.utils import get_sim_time
 
     return int(get_sim_time(unit="ps"))
+
+
+def product_default(name, source=TOP):
+    """Default of one of pll_ctrl's integer parameters, read from its source."""
+    found = re.findall(rf"(?m)^\s*parameter int {name} = (\d+)\s*,?\s*$", Path(source).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{source} gives {len(found)} defaults for {name}, not one")
+    return int(found[0])
 
 
 # Measurements on the records

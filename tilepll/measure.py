@@ -347,6 +347,34 @@ def fine_ranges(bands, codes=None):
     return FineRanges(per_band, min(columns[0]), min(columns[1]), min(columns[2]))
 
 
+# Small-signal transfers
+
+def corner_frequency(frequency, magnitude, drop_db=3.0103):
+    """Frequency where a low-pass magnitude first falls drop_db below its value at the sweep's lowest
+    frequency, interpolated in dB against log frequency."""
+    frequency = _array("frequency", frequency, 3)
+    if magnitude is None:
+        raise MeasurementError("magnitude: no data")
+    try:
+        magnitude = np.abs(np.asarray(magnitude, dtype=complex))
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"magnitude: not numbers ({error})") from None
+    magnitude = _array("magnitude", magnitude, 3)
+    if frequency.size != magnitude.size:
+        raise MeasurementError(f"frequency has {frequency.size} points and magnitude {magnitude.size}")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must be positive and strictly increasing")
+    if np.any(magnitude <= 0):
+        raise MeasurementError("magnitude must be positive")
+    level = 20 * np.log10(magnitude / magnitude[0])
+    below = np.nonzero(level <= -drop_db)[0]
+    if below.size == 0:
+        raise MeasurementError(f"the magnitude falls by only {-level.min():.2f} dB up to {frequency[-1]:.3g} Hz")
+    index = below[0]
+    share = (-drop_db - level[index - 1]) / (level[index] - level[index - 1])
+    return float(10 ** (np.log10(frequency[index - 1]) + share * np.log10(frequency[index] / frequency[index - 1])))
+
+
 # Spur and power
 
 def spur_dbc(time, vctrl, f_ref, kvco_hz_per_v, t_start, t_stop, points_per_period=None):

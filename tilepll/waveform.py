@@ -11,10 +11,10 @@ class WaveformError(MeasurementError):
     """A waveform file that is missing, cut short or garbled."""
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames.
 
-    The first line names the vectors, time first, and each line below holds one number per name.
+    The first line names the vectors, the scale (time, or frequency for an AC run) first, and each line below holds one number per name.
     The file must end with a line end, since ngspice always writes one and a file cut inside its
     last number would otherwise read as a plausible row.
     """
@@ -32,9 +32,9 @@ def read_wrdata(path):
     _, names = lines[0]
     if _is_number(names[0]):
         raise WaveformError(f"{path}: no header line of vector names")
-    if names[0].lower() != "time":
-        raise WaveformError(f"{path}: first column is {names[0]!r}, not time")
-    names[0] = "time"
+    if names[0].lower() != scale:
+        raise WaveformError(f"{path}: first column is {names[0]!r}, not {scale}")
+    names[0] = scale
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: repeated vector name in {names}")
 
@@ -55,7 +55,7 @@ def read_wrdata(path):
         raise WaveformError(f"{path}: NaN or infinity in data row {row + 1}")
     if np.any(np.diff(data[:, 0]) <= 0):
         row = int(np.flatnonzero(np.diff(data[:, 0]) <= 0)[0])
-        raise WaveformError(f"{path}: time does not increase after data row {row + 1}")
+        raise WaveformError(f"{path}: {scale} does not increase after data row {row + 1}")
     return {name: data[:, column].copy() for column, name in enumerate(names)}
 
 

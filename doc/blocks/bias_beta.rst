@@ -198,8 +198,8 @@ sequence vctrl starts from ``vdd`` (preset is high while the bias is off, and th
 ``vpreset`` at ``vdd``), while the bench starts it from 0 V. The discharge from ``vdd`` was not
 simulated.
 
-``nbias`` settles in up to 154 ns (ss low R) against the sequencer's bias state of 160 ns. Nothing
-depends on ``nbias`` before the band search, about 1.1 µs after ``enable``, so the margin is larger in practice.
+``nbias`` settles in up to 154 ns (ss low R), well inside the sequencer's bias wait of 122.88 µs, which
+is set by the slower low-pass on ``nbias`` inside ring_vco.
 
 At ss, 1.71 V and -40 °C the core runs short of headroom. An operating point with the bench's ring
 load (ngspice device values, schematic) gives M7 a Vds of 0.10 V against a Vdsat of 0.19 V, and M4
