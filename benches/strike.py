@@ -108,6 +108,10 @@ def main():
                                      filter_values)
         figure(f"{kind}_lock_vctrl", start.vctrl, STARTED)
         figure(f"{kind}_probe_error_ppm", 1e6 * (start.probe_hz / loop.TARGET_HZ - 1), STARTED)
+        figure(f"{kind}_second_probe_error_ppm", 1e6 * (start.second_probe_hz / loop.TARGET_HZ - 1),
+               STARTED + ", at the vctrl of the first correction")
+        figure(f"{kind}_loop_kvco_ghz_per_v", start.loop_kvco / 1e9,
+               STARTED + ", the slope of the second correction")
         figure(f"{kind}_static_offset_ps", start.offset * 1e12, STARTED)
         for node, timing in start.ring_timing.items():
             level = strike.flipped_level(kind)

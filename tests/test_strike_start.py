@@ -232,16 +232,21 @@ def ring_nodes(time, delays):
             for index, delay in enumerate(delays)}
 
 
-def test_settled_start_corrects_vctrl_and_the_aligned_edge(monkeypatch):
+def test_settled_start_corrects_vctrl_twice_and_the_aligned_edge(monkeypatch):
     monkeypatch.setattr(decks, "vdd", lambda: 1.8)
     monkeypatch.setattr(strike, "secant", lambda folder, band, guess, cost: (1.1, 1.5e9))
     time = numpy.arange(0, 40 * NS, 1e-12)
     probed = dict(time=time, **ring_nodes(time, (0.1 * NS, 0.433 * NS, 0.767 * NS)))
     saved = []
+    probes = []
 
+    # the loop runs 3000 ppm fast at the ring runs' lock point and its own slope is 1.35 GHz/V
     def probe(folder, name, band, vctrl, saves=()):
         saved.extend(saves)
-        return loop.Run(probed, 30.0, 40.0), 29.3 * NS, 1.003e9, 92e-12
+        probes.append((name, vctrl))
+        hertz = 1.003e9 + 1.35e9 * (vctrl - 1.1)
+        aligned = 29.3 * NS if len(probes) == 2 else 28.0 * NS
+        return loop.Run(probed, 30.0, 40.0), aligned, hertz, 92e-12
 
     monkeypatch.setattr(strike, "probe", probe)
     offsets = []
@@ -252,15 +257,36 @@ def test_settled_start_corrects_vctrl_and_the_aligned_edge(monkeypatch):
 
     monkeypatch.setattr(pump, "static_offset", static_offset)
     start = strike.settled_start("unused", "nmos", 4, 0.8e9, 1.4e9, 0.6, 1.2, "filter")
-    # 3000 ppm fast at 1.5 GHz/V moves vctrl 2 mV down, and the offset is taken there
-    assert start.vctrl == pytest.approx(1.098, abs=1e-9)
-    assert offsets == [(pytest.approx(1.098, abs=1e-9), "filter")]
-    assert start.aligned == pytest.approx(29.3 * NS * 1.003, abs=1e-15)
+    # 3000 ppm fast at 1.5 GHz/V moves vctrl 2 mV down to the second probe, which runs 300 ppm fast;
+    # the slope between the probes, 1.35 GHz/V, moves it 0.222 mV more, onto the loop's own lock point
+    assert probes == [("nmos", 1.1), ("nmos_second", pytest.approx(1.098, abs=1e-9))]
+    assert start.second_probe_hz == pytest.approx(1.0003e9, rel=1e-9)
+    assert start.loop_kvco == pytest.approx(1.35e9, rel=1e-6)
+    assert start.vctrl == pytest.approx(1.098 - 0.3e6 / 1.35e9, abs=1e-9)
+    assert start.probe_hz == pytest.approx(1.003e9, rel=1e-9)
+    assert offsets == [(pytest.approx(1.098 - 0.3e6 / 1.35e9, abs=1e-9), "filter")]
+    # the aligned edge is the second probe's, moved by its own period's error
+    assert start.aligned == pytest.approx(29.3 * NS * 1.0003, abs=1e-15)
     assert start.offset == pytest.approx(733e-12, abs=1e-15)
-    assert (start.seconds, start.simulated_ns) == (pytest.approx(90.0), pytest.approx(190.0))
-    # each node's middle of high and low after the aligned edge at 29.3 ns, from the probe's own run
-    assert saved == ["v(xpll.xring.s1)", "v(xpll.xring.s2)", "v(xpll.xring.s3)"]
+    assert (start.seconds, start.simulated_ns) == (pytest.approx(120.0), pytest.approx(230.0))
+    # each node's middle of high and low after the aligned edge at 29.3 ns, from the second probe's run
+    assert saved == ["v(xpll.xring.s1)", "v(xpll.xring.s2)", "v(xpll.xring.s3)"] * 2
     assert start.ring_timing["s1"]["nmos"] == pytest.approx(0.05 * NS, abs=2e-12)
     assert start.ring_timing["s1"]["pmos"] == pytest.approx(0.55 * NS, abs=2e-12)
     assert start.ring_timing["s3"]["nmos"] == pytest.approx(0.717 * NS, abs=2e-12)
     assert start.ring_timing["s3"]["pmos"] == pytest.approx(0.217 * NS, abs=2e-12)
+
+
+@pytest.mark.parametrize("first, second", [((1.100, 1.003e9), (1.098, 1.0003e9)),
+                                           ((1.098, 1.0003e9), (1.100, 1.003e9))])
+def test_loop_slope_from_the_two_probes_in_either_order(first, second):
+    assert strike.loop_slope(*first, *second, 1.5e9) == pytest.approx(1.35e9, rel=1e-6)
+
+
+def test_loop_slope_falls_back_to_the_ring_runs_where_the_probes_cannot_give_it():
+    # probes 50 uV apart: their frequencies give no slope
+    assert strike.loop_slope(1.1, 1.003e9, 1.10005, 1.0029e9, 1.5e9) == 1.5e9
+    # a slope of the wrong sign, or more than twice off, is not the loop's
+    assert strike.loop_slope(1.1, 1.003e9, 1.098, 1.004e9, 1.5e9) == 1.5e9
+    assert strike.loop_slope(1.1, 1.003e9, 1.098, 0.995e9, 1.5e9) == 1.5e9
+    assert strike.loop_slope(1.1, 1.003e9, 1.098, 1.0025e9, 1.5e9) == 1.5e9

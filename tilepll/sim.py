@@ -89,8 +89,18 @@ def netlist():
     return path
 
 
+# Where Newton, gmin stepping and source stepping all fail, ngspice falls back to an operating point by
+# transient, by default 10 us in steps of 100 ns. With a ring stage node held by .ic that run can cut
+# its step to picoseconds and not end: a mismatch sample at tt (band 4, vctrl 1.148 V) ran for over
+# 50 minutes. A fallback of 50 ns in steps of 1 ns ends in seconds there and gives the ring's frequency
+# 0.03 % from the same run without mismatch. The first three stay on, so that every deck that
+# converged before converges as before.
+OPERATING_POINT_BY_TRANSIENT = "optran 1 1 1 1n 50n 0"
+
+
 def spice_init(folder):
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+                                       f"{OPERATING_POINT_BY_TRANSIENT}\n")
 
 
 def run(body, folder, name, corner=None, head=None, title=None):

@@ -383,6 +383,9 @@ class Start:
     # {node: time from an aligned feedback edge to the middle of the node's level that an NMOS-drain
     # (high) or a PMOS-drain (low) hit flips, modulo the output period}
     ring_timing: dict = field(default_factory=dict)
+    # the second probe's frequency, at the first correction, and the slope of the second correction
+    second_probe_hz: float = float("nan")
+    loop_kvco: float = float("nan")
 
 
 def first_estimate(f_low, f_high, low, high, target=loop.TARGET_HZ):
@@ -418,25 +421,52 @@ def probe(folder, name, band, vctrl, saves=()):
 
 
 def settled_start(folder, name, band, f_low, f_high, low, high, filter_values):
-    """The lock point from the ring runs, corrected by the loop's own frequency with the detector held,
-    and the detector's static offset there.
+    """The lock point from the ring runs, corrected twice by the loop's own frequency with the detector
+    held, and the detector's static offset there.
 
     The loop runs a few hundred to a few thousand ppm away from the ring runs, so vctrl is moved by that
-    error over Kvco, and the aligned feedback edge moves with the ring's new period. The offset comes
-    from the charge runs rather than from the pump bench's ripple runs, because the closed loop, with
-    its own integration settings, settles nearer the former (18 against 35 ps away at tt).
+    error over the ring runs' Kvco. That first correction misses by about a tenth at the window's lower
+    edge at ss (0.6 mV, which the loop then takes a microsecond to integrate), so a second probe at the
+    corrected vctrl gives the loop's own slope between the two probes, and vctrl is moved once more by
+    the second probe's error over it. The aligned feedback edge moves with the ring's new period. The
+    offset comes from the charge runs rather than from the pump bench's ripple runs, because the closed
+    loop, with its own integration settings, settles nearer the former (18 against 35 ps away at tt).
     """
     cost = pump.Cost()
     vctrl, kvco = secant(folder, band, first_estimate(f_low, f_high, low, high), cost)
     ring = [f"xpll.xring.{node}" for node in RING_NODES]
-    run, aligned, hertz, delay = probe(folder, name, band, vctrl, saves=[f"v({node})" for node in ring])
+    saves = [f"v({node})" for node in ring]
+    run, _, first_hz, delay = probe(folder, name, band, vctrl, saves=saves)
     cost.add(run.analysis_seconds, run.simulated_ns)
+    second_vctrl, _ = corrected(vctrl, kvco, first_hz, 0.0)
+    run, aligned, hertz, delay = probe(folder, f"{name}_second", band, second_vctrl, saves=saves)
+    cost.add(run.analysis_seconds, run.simulated_ns)
+    slope = loop_slope(vctrl, first_hz, second_vctrl, hertz, kvco)
     timing = {node: {kind: level_middle(run.data, path, aligned, flipped_level(kind)) for kind in KINDS}
               for node, path in zip(RING_NODES, ring)}
-    vctrl, aligned = corrected(vctrl, kvco, hertz, aligned)
+    vctrl, aligned = corrected(second_vctrl, slope, hertz, aligned)
     offset, _, (offset_seconds, offset_ns) = pump.static_offset(folder, band, vctrl, filter_values)
     cost.add(offset_seconds, offset_ns)
-    return Start(band, vctrl, kvco, hertz, aligned, delay, offset, cost.analysis_seconds, cost.simulated_ns, timing)
+    return Start(band, vctrl, kvco, first_hz, aligned, delay, offset, cost.analysis_seconds, cost.simulated_ns,
+                 timing, second_probe_hz=hertz, loop_kvco=slope)
+
+
+# The loop's own slope between the two probes is used only where the probes stand far enough apart for
+# their frequencies to give it, and where it lies within this factor of the ring runs' Kvco
+LEAST_PROBE_STEP = 1e-4
+SLOPE_FACTOR = 2.0
+
+
+def loop_slope(first_vctrl, first_hz, second_vctrl, second_hz, kvco):
+    """Kvco of the loop with the detector held, from its two probes, or the ring runs' Kvco where the
+    probes cannot give it."""
+    step = second_vctrl - first_vctrl
+    if abs(step) < LEAST_PROBE_STEP:
+        return kvco
+    slope = (second_hz - first_hz) / step
+    if not kvco / SLOPE_FACTOR <= slope <= kvco * SLOPE_FACTOR:
+        return kvco
+    return slope
 
 
 def level_middle(data, node, aligned, level, period=OUTPUT_PERIOD):
