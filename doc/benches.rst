@@ -950,31 +950,34 @@ CPU per bench and corner
 ------------------------
 
 CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``.ci/run`` on a clean clone of this
-design (2026-12-22, commit 11b4603, pump_filter from its extracted layout in every bench that holds it),
-with the points of the run sharing the machine's 8 cores. The strike bench runs its two pump-drain
-cases a corner one after the other, and the stretch strikes are left to ``make strike-sweep``.
+design (2026-12-22, commit 385d907, pump_filter from its extracted layout in every bench that holds it),
+with the points of the run sharing the machine's 8 cores, and ``make lock-tt`` and ``make bands-tt`` on
+one core each beside it for its first 27 minutes. The strike bench runs its two pump-drain cases a
+corner one after the other, and the stretch strikes are left to ``make strike-sweep``.
 
 =========  ======  ======  ======  ==============================================  ==========
 Bench      tt      ss      ff      Other points                                    Total
 =========  ======  ======  ======  ==============================================  ==========
-vco        6.6     4.8     5.6     2.0 (ss, -40 C), 2.2 (ff, 125 C, 1.71 V)        21.2
-pump       2.8     2.5     3.1     1.4 to 1.9 for each of the 8 mismatch samples   21.9
-model      4.2     4.1     5.3                                                     13.7
-loop       16.4    14.4    13.2                                                    44.0
-strike     12.5    14.7    9.3                                                     36.6
-jitter     2.3     3.4     3.1                                                     8.8
-logic      0.2                                                                     0.2
+vco        4.1     5.8     4.5     12.0 (ss, -40 C), 5.8 (ff, 125 C, 1.71 V)       32.2
+pump       2.1     2.2     2.7     1.2 to 1.3 for each of the 8 mismatch samples   17.0
+model      3.2     3.5     4.0                                                     10.7
+loop       9.5     15.0    9.7                                                     34.3
+strike     7.8     8.8     8.1                                                     24.6
+jitter     1.9     16.5    2.9                                                     21.3
+logic      1.1                                                                     1.1
 sequence   0.2                                                                     0.2
-flow       8.7                                                                     8.7
-vcp        1.4     1.3     1.4     signoff/pump_filter.toml                        4.1
+flow       8.6                                                                     8.6
+vcp        1.1     1.1     1.1     signoff/pump_filter.toml                        3.4
 =========  ======  ======  ======  ==============================================  ==========
 
-tile_pll's benches came to 155.2 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench
-to 4.1. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and
-pytest included), took 33.1 minutes of wall time and 176.1 CPU minutes (173.1 user and 3.0 system),
-against the aims of 45 minutes and about 250 CPU minutes. The faults' reruns took 461 s of wall time.
+tile_pll's benches came to 150.0 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench
+to 3.4. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and
+pytest included), took 39.7 minutes of wall time and 169.4 CPU minutes (166.7 user and 2.7 system),
+against the aims of 45 minutes and about 250 CPU minutes. The faults' reruns took 417 s of wall time.
 The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and count only in the
-``time`` figure.
+``time`` figure. The jitter bench at ss is the run's last point: its free and kicked rings at ss take
+about 24 Newton iterations a time point with the trapezoidal method (Design failures, Low-pass ring at
+ss in the loop benches).
 
 A bench's CPU time on this machine depends on how busy the machine is. The fourth release's clean-clone
 run of 2026-12-21 read 175.6 CPU minutes in tile_pll's benches with the eight stretch strikes at tt,

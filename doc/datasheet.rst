@@ -97,7 +97,7 @@ Results
 -------
 
 Every figure below comes from one ``.ci/run`` on a clean clone of this design (2026-12-22, commit
-11b4603), except the window rows, which come from a run of the vc_window bench alone, and the stretch
+385d907), except the window rows, which come from a run of the vc_window bench alone, and the stretch
 strike rows, which come from ``make strike-sweep`` (``doc/strike_sweep.rst``, 2026-12-21). The view column says what was
 simulated. "Extracted pump" means pump_filter from its extracted layout (capacitance only) and the
 other blocks from their transistor schematics with estimated wire loads. "Model" means the loop model
@@ -109,41 +109,42 @@ misses are written plainly.
 ==============================================  ==============  ============  ============  ============  =====================================
 Row                                             Limit           tt            ss            ff            Bench and view
 ==============================================  ==============  ============  ============  ============  =====================================
-Slowest band at VDD/3 (MHz)                     at most 500     191           141           267           vco, schematic
-Fastest band at 2VDD/3 (MHz)                    at least 1000   1872          1367          2771          vco, schematic
-Least overlap of adjacent bands (%)             at least 10     73            67            76            vco, schematic
-Each half of the window (own)                   at least 1.25   1.34          1.30          1.32          vco, schematic
-Drift -40 to 125 °C, fixed band (own, %)        within 10       +3.9          +6.8          -9.5          vco, schematic
-Least Kvco/f (own, /V)                          at least 0.75   0.92          0.79          0.79          vco, schematic
-Greatest Kvco/f (own, /V)                       at most 1.15    **1.65**      **1.75**      **1.52**      vco, schematic
+Slowest band at VDD/3 (MHz)                     at most 500     197           148           270           vco, schematic
+Fastest band at 2VDD/3 (MHz)                    at least 1000   1889          1382          2793          vco, schematic
+Least overlap of adjacent bands (%)             at least 10     72            65            76            vco, schematic
+Each half of the window (own)                   at least 1.25   1.32          1.28          1.32          vco, schematic
+Drift -40 to 125 °C, fixed band (own, %)        within 10       +5.1          +7.6          -9.2          vco, schematic
+Least Kvco/f (own, /V)                          at least 0.75   0.90          0.78          0.79          vco, schematic
+Greatest Kvco/f (own, /V)                       at most 1.15    **1.64**      **1.72**      **1.49**      vco, schematic
+Bias chain pole (own, MHz)                      at least 20     186           135           226           vco, schematic, AC run
 Window-edge pump gain over VDD/2 (own)          at least 0.667  **0.52**      **0.20**      **0.53**      pump, extracted pump
 Pump gain in bands 8 to 15 (own)                0.75 to 0.85    0.82          0.83          0.83          pump, extracted pump
 Dead-zone check, 5 ps either side (own)         1               1             1             1             pump, extracted pump
-Reference spur (dBc)                            at most -32     -46.4         -49.1         -47.3         pump, extracted pump
-Reference spur, 8 mismatch samples (dBc)        at most -32     worst -45.7                               pump, extracted pump
+Reference spur (dBc)                            at most -32     -46.6         -49.9         -47.6         pump, extracted pump
+Reference spur, 8 mismatch samples (dBc)        at most -32     worst -46.0                               pump, extracted pump
 Window trip points (own, mV)                    within 30       +0.1, -0.1    +0.1, -0.1    +0.1, -0.1    vc_window, schematic
 Lock at N = 20                                  1               1             1             1             loop, extracted pump
-Lock time (µs, stretch)                         none            1.30          1.54          1.12          loop, extracted pump
-Power at 1 GHz (mW)                             at most 14      6.96          5.63          8.15          loop, extracted pump
-Model against transistors (%)                   at most 20      4.5           10.7          2.0           loop, extracted pump and model
-Bandwidth, N = 10 (MHz)                         1.2 to 3.6      2.09 to 2.81  1.91 to 2.77  1.70 to 2.94  model, extracted pump
-Bandwidth, N = 20 (MHz)                         1.2 to 3.6      1.75 to 2.70  **0.89**      1.88 to 3.27  model, extracted pump
-                                                                              **to 2.38**
-Phase margin, N = 10 (deg)                      at least 55     64.5          64.8          58.8          model, extracted pump
-Phase margin, N = 20 (deg)                      at least 55     63.1          57.6          60.4          model, extracted pump
-Settling, worst change of N (µs)                at most 10      5.20          6.26          5.08          model with pll_ctrl, extracted pump
+Lock time (µs, stretch)                         none            1.34          2.26          1.14          loop, extracted pump
+Power at 1 GHz (mW)                             at most 14      9.45          7.27          11.10         loop, extracted pump
+Model against transistors (%)                   at most 20      3.3           6.3           2.1           loop, extracted pump and model
+Bandwidth, N = 10 (MHz)                         1.2 to 3.6      2.08 to 2.84  1.69 to 2.72  1.69 to 2.85  model, extracted pump
+Bandwidth, N = 20 (MHz)                         1.2 to 3.6      1.71 to 2.76  **0.79**      1.87 to 3.31  model, extracted pump
+                                                                              **to 2.34**
+Phase margin, N = 10 (deg)                      at least 55     64.5          64.9          58.7          model, extracted pump
+Phase margin, N = 20 (deg)                      at least 55     62.9          55.2          60.3          model, extracted pump
+Settling, worst change of N (µs)                at most 10      5.20          6.34          5.08          model with pll_ctrl, extracted pump
 Slips, lock losses in the 1 ms ramp             0               0, 0          0, 0          0, 0          model with pll_ctrl, extracted pump
-Integrated jitter, 10 kHz to 25 MHz (ps)        at most 12      **27.3**      **27.0**      **24.8**      jitter (estimate), extracted pump
+Integrated jitter, 10 kHz to 25 MHz (ps)        at most 12      6.51          7.47          5.64          jitter (estimate), extracted pump
 Strike on a pump drain, error pulses            0               0             0             0             strike, extracted pump
-Strike on a pump drain, peak phase (rad)        at most 1       0.30          0.29          0.37          strike, extracted pump
+Strike on a pump drain, peak phase (rad)        at most 1       0.30          0.27          0.39          strike, extracted pump
 Strike as phase error (ps)                      at most 350     318           288           310           vcp, extracted pump alone
 Strike on vctrl, error pulses (stretch)         0               4             2             2             strike sweep, extracted pump
 Strike on a ring node, error pulses (stretch)   0               2             2             2             strike sweep, extracted pump
 Controller checks failed                        0               0                                         logic, RTL around the model
 Outputs X or Z from reset                       0               0                                         logic, RTL in Icarus
 Sequence checks failed                          0               0                                         sequence, RTL around the model
-Worst setup slack, routed pll_ctrl (ns)         at least 0      0.473                                     flow, OpenSTA, three views
-Worst hold slack, routed pll_ctrl (ns)          at least 0      0.116                                     flow, OpenSTA, three views
+Worst setup slack, routed pll_ctrl (ns)         at least 0      0.462                                     flow, OpenSTA, three views
+Worst hold slack, routed pll_ctrl (ns)          at least 0      0.090                                     flow, OpenSTA, three views
 Derate applied by the timer (%)                 at least 5      5                                         flow, OpenSTA
 Route and antenna violations                    0               0                                         flow, router and check_antennas
 ==============================================  ==============  ============  ============  ============  =====================================
@@ -162,13 +163,11 @@ with the feedback edge later than the reference for a positive figure (pump benc
 ======================  ================================  ================================  ================================
 Corner                  Lower lock point                  Middle lock point                 Upper lock point
 ======================  ================================  ================================  ================================
-tt                      -12 ps (band 1, 0.805 V)          +210 ps (band 2, 0.945 V)         +954 ps (band 4, 1.175 V)
-ss                      +65 ps (band 0, 0.814 V)          +65 ps (band 0, 0.814 V)          +538 ps (band 1, 0.980 V)
-ff                      -283 ps (band 2, 0.712 V)         +73 ps (band 4, 0.933 V)          +659 ps (band 8, 1.207 V)
-tt, 8 mismatch samples  -559 to +3 ps                     +201 to +245 ps                   +940 to +1008 ps
+tt                      -42 ps (band 1, 0.788 V)          +185 ps (band 2, 0.932 V)         +895 ps (band 4, 1.161 V)
+ss                      +20 ps (band 0, 0.790 V)          +20 ps (band 0, 0.790 V)          +475 ps (band 1, 0.964 V)
+ff                      -307 ps (band 2, 0.702 V)         +62 ps (band 4, 0.924 V)          +628 ps (band 8, 1.196 V)
+tt, 8 mismatch samples  -57 to -4 ps                      +174 to +218 ps                   +885 to +942 ps
 ======================  ================================  ================================  ================================
-
-Two mismatch samples found their lower lock point in band 0 near 0.6 V, where the offset is largest.
 
 Plots
 -----
@@ -181,8 +180,10 @@ Plots
 
 .. image:: plots/pump_filter_layout.png
 
-The band curves and the lock transient are from the transistor schematics at tt (``make bands-tt``,
-``make lock-tt``). The phase noise by source is the jitter bench's estimate at tt. The layout is
+The band curves and the lock transient are from the transistor schematics at tt (``make bands-tt`` and
+``make lock-tt``, both run on commit 385d907, 2026-12-22; ``doc/full_lock.rst``). The phase noise by
+source is the jitter bench's estimate at tt on the same design (``make jitter-tt``, schematic, the
+run recorded in ``doc/jitter.rst``). The layout is
 pump_filter as drawn by ``layout/pump_filter.tcl`` (402 × 340 µm).
 
 What is not met
@@ -191,17 +192,13 @@ What is not met
 Each item below but the last stands in ``signoff/pending`` with its figure and cause. The last is two
 stretch rows, which signoff prints and which gate nothing.
 
-- The bandwidth at N = 20 at ss falls to 0.89 MHz at band 0 drifted to 125 °C, where vctrl sits near the
-  lower window edge and both the pump's gain about its static offset and the ring's Kvco/f fall. Three
-  attempts are recorded (Design failures, model).
-- The integrated jitter is estimated at 27.3 ps against 12 at tt, and above 12 at ss and ff too.
-  Flicker noise in the bias chain that sets every ring stage's current dominates. Five attempts are
-  recorded (Design failures, Jitter bench). The fifth, a bias chain with a low-pass on nbias, met the
-  row at every corner but did not finish the loop benches at ss, so it is not in this release.
+- The bandwidth at N = 20 at ss falls to 0.79 MHz at band 0 drifted to 125 °C, where vctrl sits near the
+  lower window edge (0.637 V) and both the pump's gain about its static offset and the ring's Kvco/f
+  fall. Three attempts are recorded (Design failures, model).
 - The pump's gain at the window edges is about half its gain at VDD/2 at every corner, against 2/3.
   The bench reads 0.20 at ss from the first pulse pair of a run, which misses the spill of a pair before
   it; runs led by a warm-up pair read 0.48 to 0.50 there.
-- The ring's Kvco/f reaches 1.75 /V in the slow bands when cold, against 1.15.
+- The ring's Kvco/f reaches 1.72 /V in the slow bands when cold, against 1.15.
 - Two stretch rows, which gate nothing, are missed at every corner. CI does not strike these nodes;
   ``make strike-sweep`` does (``doc/strike_sweep.rst``). A 500 fC strike on vctrl puts its whole charge
   on the filter, moves the output 4.8 to 6.8 rad, and loses and adds 2 to 4 pulses. A PMOS-drain hit on

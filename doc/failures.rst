@@ -147,9 +147,9 @@ Kvco/f above its row (five recorded attempts)
       1.27; ff -10.3, 0.84 to 1.57, 1.35. No gain on Kvco/f, and ff drifted past its row.
 
    #. The lvt chain with diodes at half the stage devices, the V-to-I at four times its current and the
-      nbias low-pass (the jitter row's fifth attempt, not on main), with the curve's shape left as in
+      nbias low-pass (the jitter row's fifth attempt, the built ring), with the curve's shape left as in
       the second: tt +5.1, 0.90 to 1.64, 1.32; ss +7.6, 0.78 to 1.72, 1.28; ff -9.2, 0.79 to 1.49,
-      1.32.
+      1.32. Kept.
    #. As the fourth, with half of each pair tail steered to the dump in bands 2 to 15 by a NOR gate of
       band[3:1] (the slow bands, where the ring follows its current almost linearly): tt +5.0, 0.88
       to 1.39, 1.32; ss +7.6, 0.76 to 1.56, 1.28; ff -8.9, 0.66 to 1.54, 1.27. The ceiling fell at tt
@@ -163,7 +163,7 @@ Kvco/f above its row (five recorded attempts)
    lvt and with a current that follows mobility added into ``vi_s``, showed the same conflict: whatever
    lowers Kvco/f at ff and -40 C, where branch a is well on at VDD/3, also lowers it at ss and 125 C,
    where band 0 already sits at 0.84 to 0.92 with a half of 1.28. The row kvco_per_f_high stays unmet
-   with 1.74 /V on the built ring, and the loop model weighs the resulting bandwidth spread.
+   with 1.72 /V on the built ring, and the loop model weighs the resulting bandwidth spread.
 
 Off bank plates with no DC path
    A bank capacitor whose switch is off had its lower plate floating. The operating point left it at
@@ -831,8 +831,8 @@ Strikes on vctrl and on ring node s2 lose pulses (stretch rows)
 Jitter bench
 ------------
 
-Integrated jitter above its row (five recorded attempts)
-   The jitter bench estimates 27.3 ps at tt against 12 ps (``signoff sim``, schematic). The free ring's
+Integrated jitter above its row (five recorded attempts, closed by the fifth)
+   The first ring's jitter bench estimated 27.3 ps at tt against 12 ps (``signoff sim``, schematic). The free ring's
    L(1 MHz) is -78.4 dBc/Hz against the plan's -92 dBc/Hz, and its flicker corner is 5.4 MHz against
    300 kHz. The ring stages alone give -97.5 dBc/Hz. The rest is flicker noise in the chain that sets
    every stage's current: bias_beta's ``nbias`` diode M8 (W 2 µm, L 1 µm) gives 41 % of the variance,
@@ -840,7 +840,7 @@ Integrated jitter above its row (five recorded attempts)
    6 %. Their noise moves the three stages together, so it acts as frequency noise, and with the corner
    above the loop bandwidth the loop still passes half of its power at 1 MHz. Each attempt below changed
    sizes in a copy of the schematics and ran the bench at tt outside signoff (``python3 benches/jitter.py
-   --corner tt``). None is kept.
+   --corner tt``). Only the fifth is kept.
 
    #. M8, the fixed share and the pair's tails at twice W and L, so that their W/L stays: 22.2 ps, with
       the lock point 9 mV lower. M8's variance fell by 3.9 dB for four times its area.
@@ -864,30 +864,44 @@ Integrated jitter above its row (five recorded attempts)
    attempt already has the devices of the reference chain at 4 to 16 times their area and the ring
    in another band.
 
-   #. A bias chain designed for flicker noise (branch ``ring``, merged and then taken back out of main):
-      ``nbias`` through a res_high_po of about 1.1 MΩ onto 10 pF of cap_mim_m3_1 into the fixed share
-      and the pair's tails, 10 pF on the ladder tap, the whole vctrl path and the starving NMOS in lvt
-      devices with every diode half of the devices it feeds, and the V-to-I at four times its current.
-      With the controller's bias wait raised to 6144 reference cycles (the filtered node settles to
-      0.1 % in 73.5, 95.9 and 56.1 µs at tt, ss and ff), one ``.ci/run`` on a clean clone gave 6.5 ps
-      at tt, 7.5 ps at ss and 5.6 ps at ff, and every vco row but ``kvco_per_f_high`` met with the new
-      ``chain_pole`` row at 135 to 226 MHz. The same run ended in SIGNOFF ERROR at ss, see the next note,
-      so this design is not on main. The row stays unmet with 27.3 ps on the built design.
+   #. A bias chain designed for flicker noise, which is the built ring: ``nbias`` through a res_high_po
+      of about 1.1 MΩ onto 10 pF of cap_mim_m3_1 into the fixed share and the pair's tails, 10 pF on the
+      ladder tap, the whole vctrl path and the starving NMOS in lvt devices with every diode half of the
+      devices it feeds, and the V-to-I at four times its current. The controller's bias wait is 6144
+      reference cycles (the filtered node settles to 0.1 % in 73.5, 95.9 and 56.1 µs at tt, ss and ff).
+      The first clean-clone ``.ci/run`` of it gave 6.5 ps at tt, 7.5 ps at ss and 5.6 ps at ff but ended
+      in SIGNOFF ERROR (next note); with that fixed, the clean-clone ``.ci/run`` of commit 385d907 (2026-12-22) gave 6.51 ps at tt, 7.47 ps at
+      ss and 5.64 ps at ff (pump_filter from its extracted layout, the rest schematic).
 
-Low-pass ring at ss in the loop benches (open)
-   In that run two benches gave no figure with the low-pass ring. The pump bench's mismatch sample 7 at tt
-   was still in its band search's oscillator runs after the 25 minutes of its time-out. At ss the jitter
-   bench's free ring took 24 Newton iterations a time point with the trapezoidal method, with 1751 of
-   8282 time points rejected in 14 ns, against 3 a point at tt; the same deck with the Gear method
-   converged in 3 a point. The stalled pump sample's decks were not examined further. The strike
-   bench's PMOS-drain case at ss, at the lock point near the lower window edge, drifted by -0.0028 rad a
-   reference period before the strike (0.187 rad carried to the peak, against 0.05), and its phase had not
-   fallen to half the -0.39 rad peak at the end of the run at 1803 ns, since the new ring's Kvco there
-   leaves the loop at about 0.8 MHz. The model bench in that run met every row it had met, phase margin
-   at N = 20 at ss only just (55.2 deg against 55), and bandwidth at N = 20 at ss fell from 0.89 to
-   0.79 MHz. Next: the ring's decks at ss without the convergence trouble, the strike's lower lock
-   point given time to settle, and the loop gain at the lower window edge raised by the pump's low-side
-   legs.
+Low-pass ring at ss in the loop benches
+   The first run of the low-pass ring left two benches without a figure.
+
+   The pump bench's mismatch sample 7 at tt was still in its band search after the 25 minutes of its
+   time-out. Its oscillator run at band 4 and vctrl 1.148 V failed Newton, gmin stepping and source
+   stepping at the operating point, with ring node s1 held low by ``.ic``, and ngspice's fallback, an
+   operating point by a transient of 10 µs in steps of 100 ns, had not ended after 50 minutes (the same
+   run without ``.ic``, or without the clock buffer or the divider, converged). Nodesets of every node
+   at the operating point without mismatch did not help. Fix: the decks' ``.spiceinit`` bounds that
+   fallback at 50 ns in steps of 1 ns (``optran 1 1 1 1n 50n 0``), which ends in 6 s there with the
+   ring at 989.7 MHz against 989.4 MHz in the same run without mismatch; decks that converged before
+   never reach the fallback. The rerun of the pump bench at tt with its eight samples
+   (``signoff sim signoff/tile_pll.toml pump --corner tt --samples 8``) met every row, worst mismatch
+   spur -46.0 dBc.
+
+   The strike bench's PMOS-drain case at ss, at band 0 near the lower window edge, drifted by -0.0028 rad
+   a reference period before the strike (0.187 rad carried to the peak, against 0.05), and its phase had
+   not fallen to half its -0.39 rad peak at the end of the run at 1803 ns. The loop there ran 4377 ppm
+   away from the ring runs with the detector held, and the start moved vctrl by that error over the ring
+   runs' Kvco; the struck run's filter plate then moved a further 0.6 mV over a microsecond, so the
+   loop was still pulling in through the strike. Fix: a second probe of the loop at the corrected vctrl
+   (-722 ppm there), and a second correction over the slope between the two probes (1.00 GHz/V). The
+   rerun at ss (``signoff sim signoff/tile_pll.toml strike --corner ss``) settled in 13 periods and
+   gave 0.24 rad, half of it 141 ns after the strike.
+
+   At ss the jitter bench's free ring takes 24 Newton iterations a time point with the trapezoidal
+   method, with 1751 of 8282 time points rejected in 14 ns, against 3 a point at tt; the same deck with
+   the Gear method converged in 3 a point. The bench finishes within its time-out as it is, so its
+   method was not changed.
 
 Kicks placed from the target period
    The first kicked run placed its kicks at k (5 + 1/K) periods of 1 ns. The ring ran at 1.0066 GHz there,
@@ -901,15 +915,11 @@ Shift of a kick with no charge
    2 fC kick that is up to 8 %. The kicks now come in pairs of opposite charge at one phase, and half the
    difference of their shifts is kept.
 
-Integrated jitter at ss and ff above the row
-   The rows ``jitter_slow`` and ``jitter_fast`` hold ss and ff to 12 ps. The jitter bench outside
-   signoff on the schematics estimates 30.0 ps at ss and 26.3 ps at ff (runs ``ss`` and ``ff`` of the
-   bench, ``python3 benches/jitter.py --corner ss``), and ``signoff sim`` with pump_filter from its
-   extracted layout 27.0 and 24.8 ps. The cause is the one at tt. The bias chain (ring_vco's V-to-I,
-   mirrors and diodes with bias_beta) gives 98 % of the variance at both corners, and bias_beta's
-   ``nbias`` diode with ring_vco's ``nstarve`` diode, fixed share and ``vi_d`` mirror gives 81 % at ss
-   and 88 % at ff. Both rows stand in ``signoff/pending`` until the bias chain is redesigned for flicker
-   noise.
+Integrated jitter at ss and ff above the row (closed)
+   The rows ``jitter_slow`` and ``jitter_fast`` hold ss and ff to 12 ps. On the first ring the jitter
+   bench with pump_filter from its extracted layout estimated 27.0 ps at ss and 24.8 ps at ff, from the
+   same bias chain as at tt (98 % of the variance at both corners). The bias chain designed for flicker
+   noise gives 7.47 and 5.64 ps (the clean-clone ``.ci/run`` of commit 385d907 (2026-12-22)).
 
 Noise generator written as nan at ff
    The first run at ff stopped on the first held instant, whose rawfile held nan. The nan was the shot

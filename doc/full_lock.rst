@@ -17,26 +17,26 @@ and no slip happens after the phase error first falls below 1 ns.
 Recorded run
 ------------
 
-Run once with the second release's blocks (ten time-shifted pump legs, the degenerated ring, filter
-2.25 kohm, 160 pF, 8 pF), schematic with estimated wire loads, on the machine that runs CI, alongside
-other simulations. The run was made before ring_vco got its bank-plate holds, with the off plates
-starting at 0 V, so its ring started up to 1.3 % off its settled frequency.
+Run once on this design (``make lock-tt``, 2026-12-22, commit 385d907: twelve time-shifted pump legs,
+the ring with its nbias low-pass and lvt bias chain), schematic with estimated wire loads, on the
+machine that runs CI, alongside a clean-clone ``.ci/run``. The filtered bias starts at its operating
+point, as after the controller's bias wait.
 
 ======================================  ===================================
 Figure                                  Value
 ======================================  ===================================
 band chosen by the search               2
-lock on the settling run                held, 1.43 us after release
+lock on the settling run                held, 0.95 us after release
 lock on the whole transistor run        held
-lock time, whole transistor run         1.51 us after release
-feedback offset at lock                 +154 ps (feedback lags)
+lock time, whole transistor run         1.33 us after release
+feedback offset at lock                 +108 ps (feedback lags)
 simulated time                          4.7 us
-CPU time of the transistor run          6095 s (1.30 s per simulated ns)
+CPU time of the transistor run          1338 s (0.28 s per simulated ns)
 ======================================  ===================================
 
 The plot ``doc/plots/lock_transient_tt.png`` (made by the same script) shows vctrl and the phase error
 at each reference edge. The loop leaves preset with the feedback late, since the ring's phase at
-release is whatever it is, overshoots to about 7 ns while vctrl rises from vpreset (0.907 V) to about
-0.965 V, and settles at 0.949 V within about 1.5 us.
+release is whatever it is, overshoots to about 9 ns while vctrl rises from vpreset (0.907 V) to about
+0.965 V, and settles at 0.932 V within about 1.3 us.
 
 Only tt was run. The other corners' whole locks were not run; the loop bench's runs serve there.

@@ -320,7 +320,7 @@ Results
 
 The figures below come from the model fitted to the schematic's block runs (transistors with estimated
 wire loads, with pump_filter from its extracted layout of twelve legs), from the model bench in one
-``.ci/run`` on a clean clone (2026-12-21). The offsets and pump gains are those of
+``.ci/run`` on a clean clone (2026-12-22, commit 385d907). The offsets and pump gains are those of
 the lock points that the bench names in its notes, over N = 10 and 20.
 
 .. list-table::
@@ -336,38 +336,38 @@ the lock points that the bench names in its notes, over N = 10 and 20.
      - 55 / 30
      - 60 / 55
    * - Bandwidth, N = 10 (MHz)
-     - 2.09 to 2.81
-     - 1.91 to 2.77
-     - 1.70 to 2.94
+     - 2.07 to 2.84
+     - 1.69 to 2.72
+     - 1.69 to 2.85
    * - Bandwidth, N = 20 (MHz)
-     - 1.75 to 2.70
-     - 0.89 to 2.38
-     - 1.88 to 3.27
+     - 1.71 to 2.75
+     - 0.79 to 2.34
+     - 1.87 to 3.31
    * - Least phase margin, N = 10 / 20 (deg)
-     - 64.5 / 63.1
-     - 64.8 / 57.6
-     - 58.8 / 60.4
+     - 64.5 / 62.9
+     - 64.9 / 55.2
+     - 58.7 / 60.3
    * - Static offset at the lock points (ps)
-     - -50 to +351
-     - -354 to +399
-     - -2 to +215
+     - -63 to +361
+     - -415 to +422
+     - +3 to +212
    * - Pump gain at the lock points (uA)
-     - 58 to 112
-     - 43 to 91
+     - 58 to 110
+     - 41 to 90
      - 64 to 127
    * - Step response against the small-signal bandwidth (%)
-     - +5.1 to +10.9
-     - +5.7 to +10.8
-     - +6.2 to +12.8
+     - +7.8 to +11.4
+     - +7.1 to +13.8
+     - +6.5 to +17.1
    * - R2 (kohm), C1 (pF), C2 (pF)
      - 1.84, 207.2, 10.36
      - 2.19, 231.4, 11.56
      - 1.55, 184.3, 9.23
 
 tt and ff meet every row. At ss the N = 20 rows miss at band 0, picked at -40 °C half a step below
-1 GHz and drifted to 85 and 125 °C. At 125 °C vctrl sits near the lower window edge (0.653 V), the
-static offset is -354 ps, the pump gain about it only 43.4 uA and Kvco 0.761 GHz/V, so the bandwidth
-falls to 0.89 MHz. The fitted C1 holds the drawn 196 pF, the metal over the MIM array and vc_window's
+1 GHz and drifted to 85 and 125 °C. At 125 °C vctrl sits near the lower window edge (0.637 V), the
+static offset is -415 ps, the pump gain about it only 41.2 uA and Kvco 0.683 GHz/V, so the bandwidth
+falls to 0.79 MHz. The fitted C1 holds the drawn 196 pF, the metal over the MIM array and vc_window's
 inputs. This comes from the pump's gain against its static offset, whose own row
 (``pump_gain_ratio_min``) is unmet, and from the ring's Kvco/f at the window edges. The gain step in the
 slow bands brought ff's N = 10 points, which reached 4.15 MHz before it, inside the row, and the twelve

@@ -26,16 +26,19 @@ excursion on one leg, and only the charge that leaks through that leg's resistor
 
 This release holds the whole loop at transistor level with the repaired pump (time-shifted V-CP legs,
 two of the twelve held off in the slow bands 8 to 15, where the ring's Kvco/f is highest) and ring
-(degenerated V-to-I, bias current that falls when hot, off bank plates held to their stage nodes), the
-window comparators vc_window, the controller pll_ctrl in SystemVerilog (its preset waits for vctrl to
-enter the window after a power-up), the loop model with its benches, and the jitter bench, which
+(degenerated V-to-I, bias current that falls when hot, off bank plates held to their stage nodes, and a
+bias chain designed for flicker noise: a low-pass on nbias and lvt diodes that carry half the stage
+current), the window comparators vc_window, the controller pll_ctrl in SystemVerilog (it waits 122.88 µs
+at power-up for the ring's filtered bias to settle, and its preset waits for vctrl to enter the window),
+the loop model with its benches, and the jitter bench, which
 estimates the integrated jitter from the ring's impulse sensitivity and its devices' noise. The pump and
 filter are drawn in Magic by `layout/pump_filter.tcl` and signed off on their own in
 `signoff/pump_filter.toml` (zero DRC errors, an LVS match, the strike row on the extracted block). The
 register-driven frequency-change sequence runs pll_ctrl's RTL against the model through all 30 changes
 of M (doc/sequence.rst), and pll_ctrl goes through the stock OpenROAD flow on sky130hd (`doc/flow.rst`).
 CI's strike bench strikes a pump drain at every corner, and `make strike-sweep` strikes vctrl, the
-ring's three stage nodes (the stretch rows) and the pump drains at every corner (`doc/strike_sweep.rst`). A
+ring's three stage nodes (the stretch rows), the low-pass input on nbias and the pump drains at every
+corner (`doc/strike_sweep.rst`). A
 `signoff run --release` of both configurations was tried: pump_filter passes, and tile_pll fails on the
 rows that stand in `signoff/pending` (`doc/release.rst`).
 
@@ -44,7 +47,7 @@ rows that stand in `signoff/pending` (`doc/release.rst`).
 The datasheet (`doc/datasheet.rst`) holds the ports, registers, operating conditions, the untrimmed
 static offsets and the results below with the view behind each.
 
-All figures come from one `.ci/run` of this design on a clean clone (2026-12-22, commit 11b4603),
+All figures come from one `.ci/run` of this design on a clean clone (2026-12-22, commit 385d907),
 except the window rows, which come from a run of the vc_window bench alone (`doc/blocks/vc_window.rst`),
 and the stretch strike rows, which come from `make strike-sweep` (doc/strike_sweep.rst, 2026-12-21).
 The benches that hold pump_filter (pump, model, loop, strike, jitter and the block's own vcp bench)
@@ -56,41 +59,42 @@ Rows marked "own" are the project's own; the rest are the specification's.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Slowest band at VDD/3 | at most 500 MHz | 191 | 141 | 267 | vco bench, band runs |
-| Fastest band at 2VDD/3 | at least 1000 MHz | 1872 | 1367 | 2771 | vco bench, band runs |
-| Least overlap of adjacent bands | at least 10 % | 73 | 67 | 76 | vco bench, band runs |
-| Each half of the window (own) | at least 1.25 | 1.34 | 1.30 | 1.32 | vco bench, band runs at five temperatures |
-| Drift at a fixed band and vctrl, -40 to 125 C (own) | within 10 % | +3.9 | +6.8 | -9.5 | vco bench, band runs at five temperatures |
-| Least Kvco/f over the window (own) | at least 0.75 /V | 0.92 | 0.79 | 0.79 | vco bench, band runs at five temperatures |
-| Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.65** | **1.75** | **1.52** | vco bench, band runs at five temperatures |
+| Slowest band at VDD/3 | at most 500 MHz | 197 | 148 | 270 | vco bench, band runs |
+| Fastest band at 2VDD/3 | at least 1000 MHz | 1889 | 1382 | 2793 | vco bench, band runs |
+| Least overlap of adjacent bands | at least 10 % | 72 | 65 | 76 | vco bench, band runs |
+| Each half of the window (own) | at least 1.25 | 1.32 | 1.28 | 1.32 | vco bench, band runs at five temperatures |
+| Drift at a fixed band and vctrl, -40 to 125 C (own) | within 10 % | +5.1 | +7.6 | -9.2 | vco bench, band runs at five temperatures |
+| Least Kvco/f over the window (own) | at least 0.75 /V | 0.90 | 0.78 | 0.79 | vco bench, band runs at five temperatures |
+| Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.64** | **1.72** | **1.49** | vco bench, band runs at five temperatures |
+| Bias chain's pole from vctrl to the starving gates (own) | at least 20 MHz | 186 | 135 | 226 | vco bench, AC run at the 1 GHz lock point |
 | Dividers count at the ring's top (own) | 1 | 1 | 1 | 1 | vco bench, divider runs |
 | Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.52** | **0.20** | **0.53** | pump bench, charge runs, extracted pump |
 | Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.82 | 0.83 | 0.83 | pump bench, charge runs, extracted pump |
 | Pump dead-zone check, 5 ps either side (own) | 1 | 1 | 1 | 1 | pump bench, charge runs, extracted pump |
-| Reference spur, worst of three lock points | at most -32 dBc | -46.4 | -49.1 | -47.3 | pump bench, ripple runs with vc_window, extracted pump |
-| Reference spur, 8 mismatch samples | at most -32 dBc | worst -45.7 | | | pump bench, ripple runs with vc_window, extracted pump |
+| Reference spur, worst of three lock points | at most -32 dBc | -46.6 | -49.9 | -47.6 | pump bench, ripple runs with vc_window, extracted pump |
+| Reference spur, 8 mismatch samples | at most -32 dBc | worst -46.0 | | | pump bench, ripple runs with vc_window, extracted pump |
 | Window trip points against VDD/3 and 2VDD/3 (own) | within 30 mV | +0.1, -0.1 | +0.1, -0.1 | +0.1, -0.1 | vc_window bench |
 | Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run, extracted pump |
-| Lock time (stretch) | none | 1.30 us | 1.54 us | 1.12 us | loop bench, co-simulated settling run, extracted pump |
-| Power at 1 GHz into 0.5 pF | at most 14 mW | 6.96 | (5.63) | (8.15) | loop bench, transistor run, extracted pump |
-| Integrated jitter, 10 kHz to 25 MHz at 1 GHz | at most 12 ps | **27.3** | **27.0** | **24.8** | jitter bench, estimate shaped by the model's loop, extracted pump |
-| Model against transistors, 2 ns step | at most 20 % | 4.5 | 10.7 | 2.0 | loop bench, transistor run and model, extracted pump |
-| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.09 to 2.81 | 1.91 to 2.77 | 1.70 to 2.94 | model bench, extracted pump |
-| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.75 to 2.70 | **0.89 to 2.38** | 1.88 to 3.27 | model bench, extracted pump |
-| Phase margin, N = 10, least | at least 55 deg | 64.5 | 64.8 | 58.8 | model bench, extracted pump |
-| Phase margin, N = 20, least | at least 55 deg | 63.1 | 57.6 | 60.4 | model bench, extracted pump |
-| Settling, worst change of N | at most 10 us | 5.20 | 6.26 | 5.08 | model bench, pll_ctrl around the model, extracted pump |
+| Lock time (stretch) | none | 1.34 us | 2.26 us | 1.14 us | loop bench, co-simulated settling run, extracted pump |
+| Power at 1 GHz into 0.5 pF | at most 14 mW | 9.45 | (7.27) | (11.10) | loop bench, transistor run, extracted pump |
+| Integrated jitter, 10 kHz to 25 MHz at 1 GHz | at most 12 ps | 6.51 | 7.47 | 5.64 | jitter bench, estimate shaped by the model's loop, extracted pump |
+| Model against transistors, 2 ns step | at most 20 % | 3.3 | 6.3 | 2.1 | loop bench, transistor run and model, extracted pump |
+| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.08 to 2.84 | 1.69 to 2.72 | 1.69 to 2.85 | model bench, extracted pump |
+| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.71 to 2.76 | **0.79 to 2.34** | 1.87 to 3.31 | model bench, extracted pump |
+| Phase margin, N = 10, least | at least 55 deg | 64.5 | 64.9 | 58.7 | model bench, extracted pump |
+| Phase margin, N = 20, least | at least 55 deg | 62.9 | 55.2 | 60.3 | model bench, extracted pump |
+| Settling, worst change of N | at most 10 us | 5.20 | 6.34 | 5.08 | model bench, pll_ctrl around the model, extracted pump |
 | Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model, extracted pump |
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench, extracted pump |
-| Strike on a pump drain, peak output phase | at most 1 rad | 0.30 | 0.29 | 0.37 | strike bench, extracted pump |
+| Strike on a pump drain, peak output phase | at most 1 rad | 0.30 | 0.27 | 0.39 | strike bench, extracted pump |
 | Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted pump |
 | Strike on vctrl, error pulses (stretch) | 0 | 4 | 2 | 2 | strike sweep, extracted pump |
 | Strike on a ring node, error pulses (stretch) | 0 | 2 | 2 | 2 | strike sweep, extracted pump |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 | Sequence checks failed | 0 | 0 | | | sequence bench (cocotb around the model) |
-| Worst setup slack of the routed pll_ctrl | at least 0 ns | 0.473 | | | flow bench, OpenSTA at the slow, cold and fast views with a 5 % derate |
-| Worst hold slack of the routed pll_ctrl | at least 0 ns | 0.116 | | | flow bench, as above |
+| Worst setup slack of the routed pll_ctrl | at least 0 ns | 0.462 | | | flow bench, OpenSTA at the slow, cold and fast views with a 5 % derate |
+| Worst hold slack of the routed pll_ctrl | at least 0 ns | 0.090 | | | flow bench, as above |
 | Derate applied by the timer | at least 5 % | 5 | | | flow bench, constraints written back by OpenSTA |
 | Detailed-route and antenna violations | 0 | 0 | | | flow bench, detailed router and check_antennas |
 
@@ -106,12 +110,11 @@ Power is stated at tt only; the other corners are in parentheses. The jitter row
 rows of the project's own hold ss and ff to the same 12 ps. The flow rows stand at tt, where signoff
 keeps them, and the flow times its own Liberty corners. The flow's `make lvs` is not run,
 because it fails as installed on sky130hd.
-The jitter estimate misses by more than twice its row at every corner: flicker noise in the bias chain
-that sets every ring stage's current (bias_beta's output diode, ring_vco's nstarve diode and fixed share)
-gives the free ring -78.4 dBc/Hz at 1 MHz against the plan's -92. Four recorded attempts with longer
-devices did not reach 12 ps. A fifth, a bias chain designed for flicker noise with a low-pass on nbias,
-gave 6.5 ps at tt in a clean-clone run, but its loop benches at ss did not finish, so it is not in this
-release (Design failures, Jitter bench).
+The jitter estimate meets its row at every corner with the bias chain designed for flicker noise:
+ring_vco's V-to-I, mirrors and diodes still give 78 % of the variance at tt, the nbias low-pass resistor
+2 % and bias_beta under 1 % (doc/jitter.rst); the first chain gave 27.3 ps (Design failures, Jitter
+bench). The lvt chain with its V-to-I at four times the current raised the loop's power from 7.0 to
+9.4 mW at tt.
 The stretch strikes (printed, gating nothing) are missed at every corner: a strike on vctrl puts its
 whole charge on the filter and moves the output by 4.8 to 6.8 rad, and a PMOS-drain hit on ring node s2
 loses almost a whole output period (doc/strike_sweep.rst). CI does not run them, so signoff prints both
