@@ -407,7 +407,11 @@ A straight line between the band's frequencies at VDD/3 and 2VDD/3 gives a first
 two ring runs 20 mV either side of it give the lock point and Kvco. The loop itself runs a few hundred
 to a few thousand ppm away from the ring runs (``KIND_probe_error_ppm``), so a 40 ns run of the whole
 loop with the detector held measures its own output frequency after 12 ns, and vctrl is moved by that
-error over Kvco. The same run gives the first feedback edge after 22 ns, which the start is aligned to,
+error over Kvco. That first correction misses by about a tenth at the lower lock point at ss, so a
+second probe at the corrected vctrl (``KIND_second_probe_error_ppm``) gives the loop's own slope
+between the two probes (``KIND_loop_kvco_ghz_per_v``, used where it lies within a factor of two of the
+ring runs' Kvco), and vctrl is moved once more by the second probe's error over that slope. The second
+run gives the first feedback edge after 22 ns, which the start is aligned to, the ring nodes' timing
 and the delay of the reference's driver. The output's rising edges alternate between two periods a few
 picoseconds apart with div2_tspc's state, so every frequency is taken over whole pairs of periods.
 
@@ -588,100 +592,27 @@ the full 30 where no strike was placed), and the rest is the recovery to half th
 after the strike. Each in-run check is a Python process of about 1.2 CPU s, about 20 of them a corner.
 Before this bench the last CI run took about 40 CPU minutes a corner and gave a figure at ff only.
 
-Strikes on vctrl and the ring's nodes at tt
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Strikes on vctrl, the ring's nodes and nbias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the strike bench at tt in one ``signoff run --release signoff/tile_pll.toml``
-on a clean clone (2026-12-21; pump_filter from its extracted layout, the other blocks from schematics
-with estimated wire loads; ``doc/release.rst``), and the clean-clone ``.ci/run`` after it gave the same. A ``signoff sim`` of the bench alone at tt, made before
-the runs went on until their last edge was back within π/2, gave the same figures in every column. The
-two pump cases gave the same figures as the clean-clone CI run before them (0.219 and 0.298 rad).
-``make strike-sweep`` runs the same cases and leg 9's drain at every corner (``doc/strike_sweep.rst``).
+``make strike-sweep`` runs, at every corner, the two pump-drain cases of CI, both polarities on leg 9's
+drain, on vctrl, on the ring's three stage nodes and on nbias, the input of ring_vco's bias low-pass;
+its table is ``doc/strike_sweep.rst``. The run of 2026-12-22 on commit 385d907 (pump_filter from its
+extracted layout, the rest from schematics with estimated wire loads) took 163 CPU minutes (44.2 at tt,
+74.4 at ss, 44.1 at ff) and 39 minutes of wall time with nothing else running.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 13 13 15 15 30
-
-   * - Case
-     - Error pulses
-     - Peak (rad)
-     - Peak after (ns)
-     - Half after (ns)
-     - Where the hit landed
-   * - ``vctrl_nmos``
-     - 4
-     - 4.80
-     - 73.5
-     - 362
-     - mid period; -489 fC into the filter
-   * - ``vctrl_pmos``
-     - 2
-     - 6.04
-     - 54.8
-     - 212
-     - mid period; +489 fC into the filter
-   * - ``s1_nmos``
-     - 0
-     - 0.89
-     - 3.4
-     - 183
-     - s1 at 1.61 V, 244 ps after it rose
-   * - ``s1_pmos``
-     - 0
-     - 1.24
-     - 0.9
-     - 82
-     - s1 at 0.06 V, 284 ps after it fell
-   * - ``s2_nmos``
-     - 0
-     - 1.37
-     - 0.7
-     - 86
-     - s2 at 1.60 V, 244 ps after it rose
-   * - ``s2_pmos``
-     - 2
-     - 5.24
-     - 1.3
-     - 90
-     - s2 at 0.08 V, 286 ps after it fell
-   * - ``s3_nmos``
-     - 0
-     - 0.91
-     - 15.1
-     - 180
-     - s3 at 1.58 V, 244 ps after it rose
-   * - ``s3_pmos``
-     - 0
-     - 1.85
-     - 0.5
-     - 42
-     - s3 at 0.09 V, 283 ps after it fell
-
-``control_error_pulses`` is 4 and ``ring_error_pulses`` 2, so both stretch rows are missed. On vctrl the
-whole charge reaches the filter (489 fC of 500 fC within 8 ns), about twenty times what a pump drain hit
-sends through its leg's resistor, and the output phase follows it to 4.8 and 6.0 rad, as the plan's
-estimate of 2π·Kvco·R2·Q_f foresees. A phase past π loses or adds a pulse, and the return past π adds
-or loses one again. The PMOS-drain case did just that (2). In the NMOS-drain case the output lost a
-pulse 20 ns after the strike, and on the way back, 275 to 278 ns after it, three windows in a row held
-2, 0 and 2 edges, as the ripple within that reference period moved the edges back and forth across
-the boundary (4). A hit on a ring node moves the ring's phase at once, by 0.9 to 1.9 rad in five of the six
-cases. A PMOS-drain hit on s2 in its low half cost the ring almost a whole cycle: the output (tapped from
-s1) lost a period (5.24 rad), and the loop took it back within 90 ns. The same hit on s1 and s3 moved
-the output 1.24 and 1.85 rad. Why s2 differs was not looked into.
-
-``make strike-sweep`` (2026-12-21, ``doc/strike_sweep.rst``) ran the same ten cases and both
-polarities on leg 9's drain at every corner: 157 CPU minutes (47.9 at tt, 66.7 at ss, 42.4 at ff) and 28
-minutes of wall time, on a machine with nothing else running. No pump drain hit loses a pulse at any
-corner; leg 9, of the other timing group, peaks within 0.01 rad of leg 3 (0.22 to 0.37 rad). Every vctrl
-hit loses and adds 2 to 4 pulses, with peaks of 4.8 to 6.8 rad. On the ring, the cases that keep every pulse peak
-at 0.71 to 1.85 rad, and s1 never loses one. The PMOS-drain hit on s2 loses and returns a period at
-every corner, and at ss the NMOS-drain hit on s2 and the PMOS-drain hit on s3 do so as well. At ss the upper lock point's runs waited 16 reference periods for a quiet loop and the lower
-one's 33.
-
-When the bench still struck vctrl and the ring's nodes at tt beside signoff's other points, it took
-52.9 CPU minutes there in a clean-clone ``.ci/run``, and its struck runs took 343 to 650 s each. With the
-two pump-drain cases alone, one after the other, it took 12.5, 14.7 and 9.3 CPU minutes at tt, ss and
-ff in the clean-clone ``.ci/run`` of 2026-12-22, with the same pump figures.
+No pump drain hit loses a pulse at any corner, and leg 9, of the other timing group, peaks within
+0.01 rad of leg 3 (0.22 to 0.40 rad). A hit on vctrl puts its whole charge on the filter, about twenty
+times what a pump drain hit sends through its leg's resistor, and the output follows it to 4.9 to
+6.7 rad, as the plan's estimate of 2π·Kvco·R2·Q_f foresees; the phase passes π and back, which loses and
+adds a pulse (2). A hit on a ring node moves the ring's phase at once; the cases that keep every pulse
+peak at 0.70 to 1.66 rad, and s1 never loses one. The PMOS-drain hit on s2 in its low half costs the
+ring almost a whole cycle at every corner, which the loop gives back within about 100 ns (2), and at ss
+the NMOS-drain hit on s2 does too; at ss the PMOS-drain hit on s3 costs one pulse and had not come back
+to half its 6.4 rad at the end of its run. Why s2 differs was not looked into. A hit on nbias keeps
+every pulse at every corner: the low-pass lets through a slow frequency step, 0.48 to 0.54 rad of
+output phase at ff with half of it gone 474 to 553 ns later, and at tt and ss no peak above the loop's
+own drift before the strike.
 
 logic
 -----

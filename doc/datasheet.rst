@@ -98,7 +98,7 @@ Results
 
 Every figure below comes from one ``.ci/run`` on a clean clone of this design (2026-12-22, commit
 385d907), except the window rows, which come from a run of the vc_window bench alone, and the stretch
-strike rows, which come from ``make strike-sweep`` (``doc/strike_sweep.rst``, 2026-12-21). The view column says what was
+strike rows, which come from ``make strike-sweep`` (``doc/strike_sweep.rst``, 2026-12-22, same commit). The view column says what was
 simulated. "Extracted pump" means pump_filter from its extracted layout (capacitance only) and the
 other blocks from their transistor schematics with estimated wire loads. "Model" means the loop model
 fitted to those transistor runs at the corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
@@ -138,7 +138,7 @@ Integrated jitter, 10 kHz to 25 MHz (ps)        at most 12      6.51          7.
 Strike on a pump drain, error pulses            0               0             0             0             strike, extracted pump
 Strike on a pump drain, peak phase (rad)        at most 1       0.30          0.27          0.39          strike, extracted pump
 Strike as phase error (ps)                      at most 350     318           288           310           vcp, extracted pump alone
-Strike on vctrl, error pulses (stretch)         0               4             2             2             strike sweep, extracted pump
+Strike on vctrl, error pulses (stretch)         0               2             2             2             strike sweep, extracted pump
 Strike on a ring node, error pulses (stretch)   0               2             2             2             strike sweep, extracted pump
 Controller checks failed                        0               0                                         logic, RTL around the model
 Outputs X or Z from reset                       0               0                                         logic, RTL in Icarus
@@ -201,7 +201,7 @@ stretch rows, which signoff prints and which gate nothing.
 - The ring's Kvco/f reaches 1.72 /V in the slow bands when cold, against 1.15.
 - Two stretch rows, which gate nothing, are missed at every corner. CI does not strike these nodes;
   ``make strike-sweep`` does (``doc/strike_sweep.rst``). A 500 fC strike on vctrl puts its whole charge
-  on the filter, moves the output 4.8 to 6.8 rad, and loses and adds 2 to 4 pulses. A PMOS-drain hit on
-  ring node s2 loses almost a whole output period and then adds it back (2 pulses) at every corner, and
-  at ss the NMOS-drain hit on s2 and the PMOS-drain hit on s3 do so too. No pump drain hit loses a pulse
-  anywhere.
+  on the filter, moves the output 4.9 to 6.7 rad, and loses and adds 2 pulses. A PMOS-drain hit on
+  ring node s2 loses almost a whole output period and then adds it back (2 pulses) at every corner; at
+  ss the NMOS-drain hit on s2 does so too, and the PMOS-drain hit on s3 costs one pulse and had not
+  recovered by the end of its run. No pump drain hit and no hit on nbias loses a pulse anywhere.

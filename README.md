@@ -49,7 +49,7 @@ static offsets and the results below with the view behind each.
 
 All figures come from one `.ci/run` of this design on a clean clone (2026-12-22, commit 385d907),
 except the window rows, which come from a run of the vc_window bench alone (`doc/blocks/vc_window.rst`),
-and the stretch strike rows, which come from `make strike-sweep` (doc/strike_sweep.rst, 2026-12-21).
+and the stretch strike rows, which come from `make strike-sweep` (doc/strike_sweep.rst, 2026-12-22, on the same commit).
 The benches that hold pump_filter (pump, model, loop, strike, jitter and the block's own vcp bench)
 simulate it from its extracted layout (capacitance only) and every other block from its transistor
 schematic with estimated wire loads; the model rows come from the loop model fitted to those runs. The
@@ -88,7 +88,7 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench, extracted pump |
 | Strike on a pump drain, peak output phase | at most 1 rad | 0.30 | 0.27 | 0.39 | strike bench, extracted pump |
 | Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted pump |
-| Strike on vctrl, error pulses (stretch) | 0 | 4 | 2 | 2 | strike sweep, extracted pump |
+| Strike on vctrl, error pulses (stretch) | 0 | 2 | 2 | 2 | strike sweep, extracted pump |
 | Strike on a ring node, error pulses (stretch) | 0 | 2 | 2 | 2 | strike sweep, extracted pump |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
@@ -116,10 +116,11 @@ ring_vco's V-to-I, mirrors and diodes still give 78 % of the variance at tt, the
 bench). The lvt chain with its V-to-I at four times the current raised the loop's power from 7.0 to
 9.4 mW at tt.
 The stretch strikes (printed, gating nothing) are missed at every corner: a strike on vctrl puts its
-whole charge on the filter and moves the output by 4.8 to 6.8 rad, and a PMOS-drain hit on ring node s2
-loses almost a whole output period (doc/strike_sweep.rst). CI does not run them, so signoff prints both
-rows as not measured. The sweep also strikes nbias, the input of a bias low-pass that the ring does not
-have yet; no sweep has been run with those cases.
+whole charge on the filter, moves the output by 4.9 to 6.7 rad and costs 2 pulses, and a PMOS-drain hit
+on ring node s2 loses almost a whole output period and gives it back (doc/strike_sweep.rst, 2026-12-22).
+CI does not run them, so signoff prints both rows as not measured. A hit on nbias, the bias low-pass's
+input, keeps every pulse at every corner, with a peak of 0.48 to 0.54 rad at ff and none above the
+loop's own drift at tt and ss.
 The drawn pump meets its strike row with twelve legs, where the strike charge of one leg (21 to 32 fC)
 meets 73 to 104 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain.
 
