@@ -43,8 +43,8 @@ First review
      - Ring target -92 dBc/Hz at 1 MHz with a flicker corner below 300 kHz, twice minimum length.
      - ``jitter`` bench row ``jitter`` with ``ring_l1mhz_dbc``, ``ring_flicker_corner_khz`` and each
        source's share; ``tests/test_jitter.py`` (white and 1/f\ :sup:`2` known answers for the
-       integrator). The estimate at tt is 27.3 ps and -78.4 dBc/Hz, and the row stands in
-       ``signoff/pending``.
+       integrator). With the bias chain designed for flicker noise the estimate is 6.51 ps at tt, 7.47 at
+       ss and 5.64 at ff (clean-clone ``.ci/run`` of commit 385d907); the first chain gave 27.3 ps.
    * - R4
      - A whole transistor lock takes about 100 CPU minutes a corner.
      - high
