@@ -870,8 +870,9 @@ Integrated jitter above its row (five recorded attempts, closed by the fifth)
       devices it feeds, and the V-to-I at four times its current. The controller's bias wait is 6144
       reference cycles (the filtered node settles to 0.1 % in 73.5, 95.9 and 56.1 µs at tt, ss and ff).
       The first clean-clone ``.ci/run`` of it gave 6.5 ps at tt, 7.5 ps at ss and 5.6 ps at ff but ended
-      in SIGNOFF ERROR (next note); with that fixed, the clean-clone ``.ci/run`` of commit 385d907 (2026-12-22) gave 6.51 ps at tt, 7.47 ps at
-      ss and 5.64 ps at ff (pump_filter from its extracted layout, the rest schematic).
+      in SIGNOFF ERROR (next note); with that fixed, the clean-clone ``.ci/run`` of commit 385d907
+      (2026-12-22) gave 6.51 ps at tt, 7.47 ps at ss and 5.64 ps at ff (pump_filter from its extracted
+      layout, the rest schematic).
 
 Low-pass ring at ss in the loop benches
    The first run of the low-pass ring left two benches without a figure.
@@ -919,7 +920,7 @@ Integrated jitter at ss and ff above the row (closed)
    The rows ``jitter_slow`` and ``jitter_fast`` hold ss and ff to 12 ps. On the first ring the jitter
    bench with pump_filter from its extracted layout estimated 27.0 ps at ss and 24.8 ps at ff, from the
    same bias chain as at tt (98 % of the variance at both corners). The bias chain designed for flicker
-   noise gives 7.47 and 5.64 ps (the clean-clone ``.ci/run`` of commit 385d907 (2026-12-22)).
+   noise gives 7.47 and 5.64 ps (the clean-clone ``.ci/run`` of commit 385d907, 2026-12-22).
 
 Noise generator written as nan at ff
    The first run at ff stopped on the first held instant, whose rawfile held nan. The nan was the shot

@@ -158,9 +158,10 @@ and 1/f\ :sup:`n` densities. Phase noise is L(f) = (2π f\ :sub:`0`)\ :sup:`2` S
 Results at tt
 -------------
 
-The figures come from ``make jitter-tt`` (the bench outside signoff at tt, with pump_filter's
-schematic of ten legs and the other blocks from their schematics with estimated wire loads), which
-also made the plot.
+The figures come from ``make jitter-tt`` on commit f89a714 (2026-12-22; the bench outside signoff at
+tt, with pump_filter's schematic of twelve legs and the other blocks from their schematics with
+estimated wire loads), which also made the plot. An earlier run on the same ring gave the same
+figures.
 
 ===========================================  ============
 Figure                                       tt

@@ -124,6 +124,11 @@ loop's own drift at tt and ss.
 The drawn pump meets its strike row with twelve legs, where the strike charge of one leg (21 to 32 fC)
 meets 73 to 104 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain.
 
+The band curves and the whole transistor lock are schematic runs at tt of commit 385d907 (`make bands-tt`,
+`make lock-tt`, 2026-12-22; `doc/full_lock.rst`); the phase noise by source is the jitter bench's
+estimate at tt on the same design, every block schematic (`make jitter-tt`, `doc/jitter.rst`); the
+layout is pump_filter as `layout/pump_filter.tcl` draws it.
+
 ![Band curves at tt](doc/plots/bands_tt.png)
 
 ![Whole transistor lock at tt](doc/plots/lock_transient_tt.png)
