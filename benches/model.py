@@ -13,24 +13,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tilepll import closed_loop, cputime, fit, measure, model, sim  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
-FITTED = "the small-signal loop of the model fitted to this corner's block runs (transistors, schematic)"
+FITTED = "the sampled small-signal loop of the model fitted to this corner's block runs (transistors, schematic)"
 STEPPED = "the time-domain model's 10 ps phase step, fitted to this corner's block runs"
 CLOSED = "pll_ctrl's RTL in Icarus through cocotb around the model fitted to this corner's block runs"
 RATIOS = (10, 20)
 
 
 def confirm(parameters, ratio, points, corner_temperature):
-    """The time-domain step at the search's own point and at the lowest and highest bandwidth. Only points at
-    the target itself qualify, since the time-domain reference runs at 50 MHz."""
-    targets = [point for point in points if point.kind == "target"]
+    """The time-domain step at the search's own point and at the lowest and highest bandwidth."""
     band = parameters.ring.search(ratio * model.REFERENCE_HZ, corner_temperature)
-    own = [point for point in targets if point.temperature == corner_temperature and point.band == band]
-    chosen = own[:1] + [min(targets, key=lambda point: point.bandwidth), max(targets, key=lambda point: point.bandwidth)]
+    own = [point for point in points if point.temperature == corner_temperature and point.band == band
+           and point.kind == "target"]
+    chosen = own[:1] + [min(points, key=lambda point: point.bandwidth), max(points, key=lambda point: point.bandwidth)]
     for point in chosen:
         # 10 ps keeps the step on the pump table's local slope; 50 ps read up to 15 % high near 0.6 V
         hertz, _ = model.step_bandwidth(parameters, point, step=10e-12)
         note(f"step at {point.describe()}")
-        note(f"small-signal bandwidth {point.bandwidth / 1e6:.3f} MHz, step response {hertz / 1e6:.3f} MHz")
+        continuous = model.bandwidth(point.pump_gain, point.kvco, point.ratio, parameters.filter)
+        note(f"sampled small-signal bandwidth {point.bandwidth / 1e6:.3f} MHz (continuous {continuous / 1e6:.3f} MHz), "
+             f"step response {hertz / 1e6:.3f} MHz")
         figure(f"step_bw_n{ratio}_mhz", hertz / 1e6, STEPPED)
         figure(f"step_agreement_n{ratio}_pct", 100 * (hertz / point.bandwidth - 1), STEPPED)
 
@@ -120,19 +121,22 @@ def ramp(folder, side):
     result = closed_loop.ramp(folder, side)
     start = result["start"]
     if not result["reached"]:
-        note(f"ramp from half a step {side}: ramp_slips, ramp_lock_losses and ramp_peak_error_ns not printed, "
+        note(f"ramp from half a step and one count {side}: ramp_slips, ramp_lock_losses and ramp_peak_error_ns not printed, "
              f"since the start was not reached: {result['why']}")
         return
-    note(f"ramp from half a step {side}: band {start['band']} picked at {closed_loop.RAMP_LOW:g} C, ring scaled by "
-         f"{start['scale']:.4f} so that its VDD/2 frequency is {start['middle_frequency'] / 1e6:.1f} MHz, vctrl "
-         f"{start['vctrl']:.3f} V, offset {start['offset'] * 1e12:+.0f} ps at the start")
-    note(f"ramp from half a step {side}: band {result['bands'][0]} to {result['bands'][1]}, drift steps "
+    low, high = start["window"]
+    note(f"ramp from half a step and one count {side}: band {start['band']} picked at {closed_loop.RAMP_LOW:g} C, "
+         f"ring scaled by {start['scale']:.4f} so that its VDD/2 frequency is {start['middle_frequency'] / 1e6:.1f} MHz, "
+         f"vctrl {start['vctrl']:.3f} V, offset {start['offset'] * 1e12:+.0f} ps at the start, comparator trips at "
+         f"{low:.4f} and {high:.4f} V")
+    note(f"ramp from half a step and one count {side}: band {result['bands'][0]} to {result['bands'][1]}, drift steps "
          f"{[(round(time * 1e6, 1), change) for time, change in result['steps']]} (us, code), vctrl "
          f"{result['vctrl'][0]:.3f} to {result['vctrl'][1]:.3f} V (least margin to a window trip {result['margin'] * 1e3:.0f} mV), "
          f"{result['unlocked_cycles']} cycles with locked 0")
     if result["first_slip"] is not None:
-        note(f"ramp from half a step {side}: first slip {result['first_slip'] * 1e6:.1f} us into the ramp")
-    run = f"the 1 ms ramp at 1 GHz from half a band step {side} band {start['band']}, {CLOSED}"
+        note(f"ramp from half a step and one count {side}: first slip {result['first_slip'] * 1e6:.1f} us into the ramp")
+    run = (f"the 1 ms ramp at 1 GHz from half a band step and one search count {side} band {start['band']}, with the "
+           f"comparator trips at their 3-sigma mismatch, {CLOSED}")
     figure("ramp_slips", result["slips"], run)
     figure("ramp_lock_losses", result["lock_losses"], run)
     figure("ramp_peak_error_ns", result["peak_error"] * 1e9, run)

@@ -32,8 +32,8 @@ class Settled:
         return self.inside >= HOLD_CYCLES and record["locked"] == 1
 
 
-async def fresh(dut, temperature):
-    harness = Harness(dut, PARAMETERS, temperature=temperature)
+async def fresh(dut, temperature, parameters=PARAMETERS):
+    harness = Harness(dut, parameters, temperature=temperature)
     await harness.start()
     await harness.reset()
     return harness
@@ -90,20 +90,22 @@ async def settling(dut):
 
 
 async def ramp_start(dut, side):
-    """Lock at RAMP_LOW after the search, then scale the ring until the target sits half a band step from the
-    band's VDD/2 frequency on the given side. Returns the harness and a description of the start."""
-    harness = await fresh(dut, RAMP_LOW)
+    """Lock at RAMP_LOW after the search, then scale the ring until the target sits half a band step and one
+    count of the search from the band's VDD/2 frequency on the given side, the worst that the search leaves.
+    The comparator trips sit at their worst mismatch. Returns the harness and a description of the start."""
+    parameters = closed_loop.ramp_parameters(PARAMETERS)
+    harness = await fresh(dut, RAMP_LOW, parameters)
     _, locked = await change(harness, RAMP_M)
     last = harness.last()
     band = int(last["band"])
-    start = {"side": side, "band": band, "window": [PARAMETERS.window_low, PARAMETERS.window_high],
+    start = {"side": side, "band": band, "window": [parameters.window_low, parameters.window_high],
              "search_frequency": float(PARAMETERS.ring.middle_frequency(band, RAMP_LOW))}
     if not locked:
         state = "cal_fail set" if last["cal_fail"] else f"locked {last['locked']}, preset {last['preset']}"
         start.update(reached=False, why=f"no lock at M = {RAMP_M} and {RAMP_LOW:g} C after the search ({state}, "
                                         f"band {band} at {start['search_frequency'] / 1e6:.0f} MHz at VDD/2)")
         return harness, start
-    scale = closed_loop.half_step_scales(PARAMETERS.ring, band, closed_loop.target(RAMP_M), RAMP_LOW)[side]
+    scale = closed_loop.half_step_scales(PARAMETERS.ring, band, closed_loop.target(RAMP_M), RAMP_LOW, counts=1)[side]
     begin = len(harness.records)
 
     # The ring's frequencies move by the whole factor over TRIM_CYCLES, slowly against the loop, while pll_ctrl

@@ -244,6 +244,27 @@ def test_half_step_scales_at_the_end_bands_mirror_the_inner_step():
     assert half_step_scales(ring, 15, 1e9, 27.0)["below"] == pytest.approx(2e9 / (band15 + 2 * band15 - band14))
 
 
+def test_half_step_scales_add_one_count_of_the_search():
+    ring = single_temperature_ring()
+    own = 1.25e9 / 1.3
+    plain = half_step_scales(ring, 3, 1e9, 27.0)
+    counted = half_step_scales(ring, 3, 1e9, 27.0, counts=1)
+    # one count moves the band's VDD/2 frequency by 1e9 / 32 further from the target on each side
+    assert (plain["above"] - counted["above"]) * own == pytest.approx(1e9 / 32)
+    assert (counted["below"] - plain["below"]) * own == pytest.approx(1e9 / 32)
+    assert half_step_scales(ring, 3, 1e9, 27.0, counts=2)["below"] > counted["below"]
+    with pytest.raises(ClosedLoopError):
+        half_step_scales(ring, 3, 1e9, 27.0, counts=-1)
+
+
+def test_ramp_parameters_move_both_trips_inward():
+    parameters = Parameters.load(CASES / "model_tt.json")
+    moved = closed_loop.ramp_parameters(parameters)
+    assert moved.window_low == pytest.approx(parameters.window_low + 0.0225)
+    assert moved.window_high == pytest.approx(parameters.window_high - 0.0105)
+    assert moved.ring is parameters.ring and moved.filter == parameters.filter
+
+
 @pytest.mark.parametrize("band", [-1, 16])
 def test_half_step_scales_of_a_missing_band_fail(band):
     with pytest.raises(ClosedLoopError):

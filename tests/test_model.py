@@ -121,6 +121,68 @@ def test_open_loop_without_crossing_raises():
         model.crossover(1e-30, 1.0, 20, FILTER)
 
 
+# sampled loop
+
+def test_sampled_gain_matches_the_sum_of_impulse_response_samples():
+    pump_gain, kvco, ratio = 70e-6, 1.5e9, 20
+    gain = pump_gain * kvco / (ratio * FILTER.total)
+    zero, tau = FILTER.r2 * FILTER.c1, FILTER.tau
+    lags = model.PERIOD * numpy.arange(1, 40000)
+    response = gain * (lags + (zero - tau) * (1 - numpy.exp(-lags / tau)))
+    for x in (0.95 * numpy.exp(0.3j), 0.99 * numpy.exp(-1.1j)):
+        direct = model.PERIOD * numpy.sum(response * x ** numpy.arange(1, 40000))
+        assert model.sampled_gain(x, pump_gain, kvco, ratio, FILTER) == pytest.approx(direct, rel=1e-9)
+
+
+def first_order_sampled(product):
+    """L = KT / (z - 1), the sampled integrator K / s, as a function of frequency."""
+    return lambda hertz: product / (numpy.exp(2j * math.pi * numpy.asarray(hertz) * model.PERIOD) - 1)
+
+
+def test_sampled_figures_of_a_sampled_integrator():
+    # KT = 0.5: |0.5 / (z - 0.5)|^2 = 1/2 at cos(wT) = 3/4, |L| = 1 at 2 sin(wT / 2) = 1/2
+    hertz, margin = model.sampled_figures(first_order_sampled(0.5))
+    assert hertz == pytest.approx(math.acos(0.75) / (2 * math.pi * model.PERIOD), rel=1e-6)
+    assert margin == pytest.approx(90 - math.degrees(math.asin(0.25)), abs=1e-4)
+    # the continuous K / s would give K / 2 pi and 90 degrees
+    assert hertz > 1.4 * 0.5 / (2 * math.pi * model.PERIOD)
+
+
+def test_sampled_figures_of_a_weaker_integrator():
+    # KT = 0.2: cos(wT) = 1 - 0.04 / 2 / 0.8 reads the -3 dB point, 2 sin(wT / 2) = 0.2 the crossing
+    hertz, margin = model.sampled_figures(first_order_sampled(0.2))
+    assert hertz == pytest.approx(math.acos(1 - 0.02 / 0.8) / (2 * math.pi * model.PERIOD), rel=1e-6)
+    assert margin == pytest.approx(90 - math.degrees(math.asin(0.1)), abs=1e-4)
+
+
+def test_sampled_loop_tends_to_the_continuous_one_when_sampled_fast():
+    pump_gain, kvco, ratio = 70e-6, 1.5e9, 20
+    fast = model.loop_figures(pump_gain, kvco, ratio, FILTER, period=model.PERIOD / 200)
+    assert fast[0] == pytest.approx(model.bandwidth(pump_gain, kvco, ratio, FILTER), rel=2e-3)
+    assert fast[1] == pytest.approx(model.crossover(pump_gain, kvco, ratio, FILTER)[1], abs=0.2)
+    sampled = model.loop_figures(pump_gain, kvco, ratio, FILTER)
+    assert sampled[0] > fast[0] and sampled[1] < fast[1]
+
+
+def test_sampled_loop_without_crossing_raises():
+    with pytest.raises(ModelError):
+        model.sampled_figures(first_order_sampled(1e-9))
+    with pytest.raises(ModelError):
+        model.sampled_figures(lambda hertz: numpy.full(numpy.shape(hertz), numpy.nan, dtype=complex))
+
+
+def test_linear_step_follows_the_sampled_closed_loop():
+    pump_gain, kvco, ratio = 70e-6, 1.5e9, 20
+    errors = model.linear_step(pump_gain, kvco, ratio, FILTER, 400)
+    assert errors[0] == 1.0
+    assert abs(errors[-1]) < 1e-3
+    # E(x) = 1 / ((1 - x) (1 + L(x))) for the unit step, checked inside the unit circle
+    for x in (0.5, 0.8 * numpy.exp(0.4j)):
+        direct = numpy.sum(errors * x ** numpy.arange(400))
+        answer = 1 / ((1 - x) * (1 + model.sampled_gain(x, pump_gain, kvco, ratio, FILTER)))
+        assert direct == pytest.approx(answer, rel=1e-9)
+
+
 # loop filter
 
 def test_filter_step_matches_numerical_integration():
@@ -425,6 +487,31 @@ def test_step_response_confirms_the_small_signal_bandwidth():
     point = next(point for point in points if point.kind == "target")
     found, _ = model.step_bandwidth(parameters, point)
     assert found == pytest.approx(point.bandwidth, rel=0.1)
+
+
+def test_scaled_ring_gives_kvco_times_the_scale_at_the_target():
+    parameters = Parameters.from_dict(parameter_dict(offset=0.0))
+    band, target, scale = 3, 1e9, 1.17
+    found = model.small_signal(parameters.scaled(scale), 20, band, target, 27.0)
+    vctrl = parameters.ring.lock_vctrl(band, target / scale, 27.0)
+    assert found[0] == pytest.approx(vctrl, abs=1e-7)
+    assert found[1] == pytest.approx(scale * parameters.ring.gain(band, vctrl, 27.0), rel=1e-6)
+    assert found[1] != pytest.approx(parameters.ring.gain(band, vctrl, 27.0), rel=0.1)
+
+
+def test_half_step_extremes_lock_the_target_on_a_scaled_ring():
+    parameters = Parameters.from_dict(parameter_dict(offset=0.0))
+    points, _ = model.lock_points(parameters, 20, temperatures=[27.0])
+    extremes = [point for point in points if point.kind != "target"]
+    assert {point.kind for point in extremes} == {"half step above", "half step below"}
+    for point in extremes:
+        assert point.scale == pytest.approx(1e9 / point.frequency, rel=1e-12)
+        vctrl = parameters.ring.lock_vctrl(point.band, point.frequency, 27.0)
+        assert point.vctrl == pytest.approx(vctrl, abs=1e-7)
+        assert point.kvco == pytest.approx(point.scale * parameters.ring.gain(point.band, vctrl, 27.0), rel=1e-6)
+    above = next(point for point in extremes if point.kind == "half step above")
+    below = next(point for point in extremes if point.kind == "half step below")
+    assert above.scale < 1 < below.scale
 
 
 def test_lock_points_skip_those_outside_the_window():

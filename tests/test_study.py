@@ -36,7 +36,7 @@ def test_doubled_gain_against_the_small_signal_loop():
     points, _ = model.lock_points(parameters(), 20)
     base = parameters()
     found = study.spread(base, 20, scales=[2.0] * model.BANDS)
-    expected = [model.bandwidth(2 * point.pump_gain, point.kvco, 20, base.filter) for point in points]
+    expected = [model.loop_figures(2 * point.pump_gain, point.kvco, 20, base.filter)[0] for point in points]
     assert found.least_hz == pytest.approx(min(expected), rel=1e-12)
     assert found.greatest_hz == pytest.approx(max(expected), rel=1e-12)
     assert found.greatest_hz > 1.5 * study.spread(base, 20).greatest_hz

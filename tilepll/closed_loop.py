@@ -34,6 +34,16 @@ RAMP_CYCLES = round(RAMP_SECONDS / PERIOD)
 TRIM_CYCLES = 1000
 SIDES = ("above", "below")
 
+# The search counts fb_clk edges over SEARCH_WINDOW reference cycles, so its choice can miss the nearer band by
+# one count, a 32nd of the target, beyond half a step.
+SEARCH_WINDOW = 32
+
+# The ramp runs with both comparator trips moved inward by three standard deviations of their mismatch, from
+# vc_window's eight mismatch samples at tt (7.5 mV on the low trip, 3.5 mV on the high one).
+TRIP_SIGMAS = 3
+LOW_TRIP_SIGMA = 7.5e-3
+HIGH_TRIP_SIGMA = 3.5e-3
+
 
 class ClosedLoopError(ValueError):
     """A closed-loop run that did not finish, or a record that cannot be measured."""
@@ -160,20 +170,35 @@ def rises(flags):
 
 # Starts of the ramp
 
-def half_step_scales(ring, band, goal, temperature):
+def half_step_scales(ring, band, goal, temperature, counts=0):
     """Ring scale factors that put goal half a band step above and below the band's VDD/2 frequency at the
     temperature, as {"above": factor, "below": factor}. Half a step is half way to the neighbour's VDD/2
-    frequency. Band 0 has no faster neighbour, so its step above mirrors the one to band 1, and band 15's
-    step below mirrors the one to band 14."""
+    frequency, and each count of the search's window (goal / SEARCH_WINDOW) moves the band's VDD/2 frequency
+    a count further from goal. Band 0 has no faster neighbour, so its step above mirrors the one to band 1,
+    and band 15's step below mirrors the one to band 14."""
     if not 0 <= band < BANDS:
         raise ClosedLoopError(f"band {band} is outside 0 ... {BANDS - 1}")
+    if counts < 0:
+        raise ClosedLoopError(f"a search error of {counts} counts is negative")
     own = ring.middle_frequency(band, temperature)
     faster = ring.middle_frequency(band - 1, temperature) if band > 0 else 2 * own - ring.middle_frequency(1, temperature)
     slower = ring.middle_frequency(band + 1, temperature) if band < BANDS - 1 \
         else 2 * own - ring.middle_frequency(BANDS - 2, temperature)
     if not slower < own < faster:
         raise ClosedLoopError(f"band {band}'s neighbours at {temperature:g} C are not slower and faster than it")
-    return {"above": 2 * goal / (own + faster), "below": 2 * goal / (own + slower)}
+    count = counts * goal / SEARCH_WINDOW / own
+    return {"above": 2 * goal / (own + faster) - count, "below": 2 * goal / (own + slower) + count}
+
+
+def ramp_parameters(parameters):
+    """The loop with its comparator trips moved inward by TRIP_SIGMAS of their mismatch, for the ramp."""
+    from dataclasses import replace
+
+    low = parameters.window_low + TRIP_SIGMAS * LOW_TRIP_SIGMA
+    high = parameters.window_high - TRIP_SIGMAS * HIGH_TRIP_SIGMA
+    if not low < high:
+        raise ClosedLoopError(f"the moved trips {low:.3f} V and {high:.3f} V leave no window")
+    return replace(parameters, window_low=low, window_high=high)
 
 
 def ramp_temperature(start):

@@ -518,6 +518,61 @@ def bandwidth(pump_gain, kvco, ratio, loop_filter):
     return math.exp(optimize.brentq(excess, sweep[index - 1], sweep[index], xtol=1e-12))
 
 
+# Sampled loop
+
+def sampled_gain(x, pump_gain, kvco, ratio, loop_filter, period=PERIOD):
+    """L(z) of the sampled loop at x = 1/z. The detector reads the error at each reference edge and the pump puts
+    pump_gain times it into the filter as one short pulse, which the feedback edges show from the next reference
+    edge on. So L(z) = T sum over n >= 1 of l(nT) x^n, with l(t) = g (t + (T2 - tau)(1 - exp(-t / tau))) the
+    impulse response of L(s), g = I_P Kvco / (N (C1 + C2)) and T2 = R2 C1."""
+    x = numpy.asarray(x, dtype=complex)
+    gain = pump_gain * kvco / (ratio * loop_filter.total)
+    zero, tau = loop_filter.r2 * loop_filter.c1, loop_filter.tau
+    decay = math.exp(-period / tau)
+    ramp = period * x / (1 - x) ** 2
+    rise = x / (1 - x) - decay * x / (1 - decay * x)
+    return period * gain * (ramp + (zero - tau) * rise)
+
+
+def sampled_loop(pump_gain, kvco, ratio, loop_filter, period=PERIOD):
+    """The sampled loop's L as a function of frequency (Hz)."""
+    return lambda hertz: sampled_gain(numpy.exp(-2j * math.pi * numpy.asarray(hertz) * period), pump_gain, kvco,
+                                      ratio, loop_filter, period)
+
+
+def sampled_figures(open_loop_at, period=PERIOD):
+    """Closed-loop -3 dB frequency (Hz) and phase margin (degrees) of a sampled loop, from L at a frequency, both
+    below half the reference frequency. The margin is the phase of -L where the size of L is 1, so a double
+    integrator reads 0 and the loop's zero adds to it."""
+    nyquist = 0.5 / period
+    sweep = numpy.exp(numpy.linspace(math.log(1e3), math.log(nyquist * (1 - 1e-6)), 2401))
+    values = numpy.asarray(open_loop_at(sweep))
+    if values.shape != sweep.shape or not numpy.all(numpy.isfinite(values)):
+        raise ModelError("the sampled loop's gain is not a finite value at every frequency below half the reference")
+
+    def crossing(function, name):
+        levels = function(values)
+        if levels[0] <= 0:
+            raise ModelError(f"the sampled loop's {name} is already passed at 1 kHz")
+        below = numpy.flatnonzero(levels <= 0)
+        if below.size == 0:
+            raise ModelError(f"the sampled loop's {name} lies above half the reference frequency")
+        index = below[0]
+        low, high = math.log(sweep[index - 1]), math.log(sweep[index])
+        return math.exp(optimize.brentq(lambda log_hz: float(function(numpy.asarray(open_loop_at(math.exp(log_hz))))),
+                                        low, high, xtol=1e-12))
+
+    closed = crossing(lambda gain: numpy.abs(gain / (1 + gain)) ** 2 - 0.5, "-3 dB point")
+    unity = crossing(lambda gain: numpy.log(numpy.abs(gain)), "unity-gain crossing")
+    margin = math.degrees(float(numpy.angle(-open_loop_at(unity))))
+    return closed, margin
+
+
+def loop_figures(pump_gain, kvco, ratio, loop_filter, period=PERIOD):
+    """Bandwidth (Hz) and phase margin (degrees) of the loop with the detector's sampling."""
+    return sampled_figures(sampled_loop(pump_gain, kvco, ratio, loop_filter, period), period)
+
+
 # Time-domain loop
 
 @dataclass
@@ -838,12 +893,14 @@ class LockPoint:
     pump_gain: float
     bandwidth: float
     margin: float
+    scale: float = 1.0          # ring frequencies times this, for the half-step extremes
 
     def describe(self):
         where = "at the search's temperature" if self.temperature == self.search_temperature else \
             f"drifted from {self.search_temperature:g} C"
+        scaled = f", ring scaled by {self.scale:.4f}" if self.scale != 1.0 else ""
         return (f"N = {self.ratio}, band {self.band} picked at {self.search_temperature:g} C, {self.kind} "
-                f"({self.frequency / 1e6:.1f} MHz), at {self.temperature:g} C {where}: vctrl {self.vctrl:.3f} V, "
+                f"({self.frequency / 1e6:.1f} MHz{scaled}), at {self.temperature:g} C {where}: vctrl {self.vctrl:.3f} V, "
                 f"Kvco {self.kvco / 1e9:.3f} GHz/V, offset {self.offset * 1e12:+.0f} ps, pump gain {self.pump_gain * 1e6:.1f} uA")
 
 
@@ -857,14 +914,15 @@ def small_signal(parameters, ratio, band, frequency, temperature):
     gain = parameters.pump_share(band) * parameters.pump.gain(vctrl, offset)
     if gain <= 0:
         raise ModelError(f"the pump gain at {vctrl:.3f} V and {offset * 1e12:.0f} ps is not positive")
-    hertz = bandwidth(gain, kvco, ratio, parameters.filter)
-    _, margin = crossover(gain, kvco, ratio, parameters.filter)
+    hertz, margin = loop_figures(gain, kvco, ratio, parameters.filter)
     return vctrl, kvco, offset, gain, hertz, margin
 
 
 def lock_points(parameters, ratio, temperatures=None):
     """Every lock point the loop can hold at N = ratio: the band that the search picks at each temperature,
     with the target and both half-step extremes of the search, each at every temperature at that band.
+    A half-step extreme is the ring scaled so that the frequency half way to the neighbour's VDD/2 frequency
+    moves onto the target, which the loop then locks (frequency names the unscaled ring's frequency).
     Returns the points and the notes of those that leave the comparator window (drift tracking steps there)."""
     ring = parameters.ring
     temperatures = list(ring.temperatures if temperatures is None else temperatures)
@@ -884,7 +942,9 @@ def lock_points(parameters, ratio, temperatures=None):
                 if key in seen:
                     continue
                 seen.add(key)
-                found = small_signal(parameters, ratio, band, frequency, temperature)
+                scale = target / frequency
+                found = small_signal(parameters.scaled(scale) if kind != "target" else parameters, ratio, band, target,
+                                     temperature)
                 label = (f"N = {ratio}, band {band} picked at {search_temperature:g} C, {kind} ({frequency / 1e6:.1f} MHz), "
                          f"at {temperature:g} C")
                 if found is None:
@@ -894,7 +954,8 @@ def lock_points(parameters, ratio, temperatures=None):
                 if not parameters.window_low <= vctrl <= parameters.window_high:
                     skipped.append(f"{label}: vctrl {vctrl:.3f} V outside the window, so drift tracking steps the band")
                     continue
-                points.append(LockPoint(ratio, band, kind, frequency, search_temperature, temperature, *found))
+                points.append(LockPoint(ratio, band, kind, frequency, search_temperature, temperature, *found,
+                                        scale=scale if kind != "target" else 1.0))
     return points, skipped
 
 
@@ -903,6 +964,8 @@ def lock_points(parameters, ratio, temperatures=None):
 def phase_step(parameters, point, step, periods=200, settle=60):
     """Detector phase error per reference period (less the settled error) after the reference edges move
     step later, from the time-domain loop started in lock at the point."""
+    if point.scale != 1.0:
+        parameters = parameters.scaled(point.scale)
     loop = Loop(parameters, point.temperature)
     controls = Controls(band=point.band, m=point.ratio // 2, preset=False, enable=True, temperature=point.temperature)
     start = 1e-6
@@ -922,21 +985,22 @@ def phase_step(parameters, point, step, periods=200, settle=60):
     return numpy.array(errors)
 
 
-def linear_step(pump_gain, kvco, ratio, loop_filter, periods):
-    """The small-signal loop's phase error after a unit reference step, sampled at the reference edges."""
-    from scipy import signal
-
+def linear_step(pump_gain, kvco, ratio, loop_filter, periods, period=PERIOD):
+    """The sampled small-signal loop's phase error at the reference edges after a unit reference step:
+    e[n] = 1 - sum over m < n of T l((n - m) T) e[m], with l(t) the impulse response of L(s) (sampled_gain)."""
     gain = pump_gain * kvco / (ratio * loop_filter.total)
-    zero, pole = loop_filter.r2 * loop_filter.c1, loop_filter.tau
-    system = signal.lti([pole, 1.0, 0.0, 0.0], [pole, 1.0, gain * zero, gain])
-    times = PERIOD * numpy.arange(periods)
-    _, response = signal.step(system, T=times)
-    return response
+    zero, tau = loop_filter.r2 * loop_filter.c1, loop_filter.tau
+    lags = period * numpy.arange(1, periods)
+    response = period * gain * (lags + (zero - tau) * (1 - numpy.exp(-lags / tau)))
+    errors = numpy.zeros(periods)
+    for index in range(periods):
+        errors[index] = 1.0 - float(numpy.dot(response[:index][::-1], errors[:index]))
+    return errors
 
 
 def step_bandwidth(parameters, point, step=10e-12, periods=200):
-    """The bandwidth that the time-domain step response shows: the loop gain scaled until the small-signal
-    step response fits the time-domain one, then the -3 dB frequency at that gain."""
+    """The bandwidth that the time-domain step response shows: the loop gain scaled until the sampled
+    small-signal step response fits the time-domain one, then the sampled loop's -3 dB frequency at that gain."""
     # a later reference edge makes the feedback lead, so the detector's error starts at -step
     measured = -phase_step(parameters, point, step, periods) / step
 
@@ -949,4 +1013,4 @@ def step_bandwidth(parameters, point, step=10e-12, periods=200):
     scale = math.exp(found.x)
     if not 0.26 < scale < 3.9:
         raise ModelError(f"the step response fits only at a loop gain scaled by {scale:.2f}")
-    return bandwidth(point.pump_gain * scale, point.kvco, point.ratio, parameters.filter), measured
+    return loop_figures(point.pump_gain * scale, point.kvco, point.ratio, parameters.filter)[0], measured

@@ -49,8 +49,9 @@ def spread(parameters, ratio, r2=1.0, c1=1.0, c2=1.0, scales=None):
     widths, margins = [], []
     for point in points:
         gain = point.pump_gain * scales[point.band]
-        widths.append(model.bandwidth(gain, point.kvco, ratio, loop_filter))
-        margins.append(model.crossover(gain, point.kvco, ratio, loop_filter)[1])
+        width, margin = model.loop_figures(gain, point.kvco, ratio, loop_filter)
+        widths.append(width)
+        margins.append(margin)
     return Spread(parameters.corner["name"], ratio, min(widths), max(widths), min(margins), len(points))
 
 
