@@ -250,5 +250,122 @@ that it changed were reviewed once more. Findings L come from the built loop and
      - ``make check`` prints the CPU total; ``doc/benches.rst`` holds the table; the ``loop`` bench's
        ``model_error_pct``.
 
+Review of the second to fourth releases
+---------------------------------------
+
+The built design was read after the fourth release, and its plan was changed for the findings. Findings
+D come from the built design and Q from the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The integrated jitter was 27.3 ps at tt against 12 ps, nearly all of it flicker noise in the ring's
+       bias chain behind diode-to-stage current gains of 6 and 2.7.
+     - high
+     - nbias low-pass inside ring_vco (1.1 Mohm, 10 pF, no diffusion on the filtered node), an lvt chain
+       with diodes at half the stage devices, the chain's pole above 20 MHz.
+     - ``jitter`` bench rows at tt, ss and ff with each source's share; ``vco`` bench row ``chain_pole``.
+   * - D2
+     - The bandwidth at N = 20 and ss falls to 0.79 to 0.89 MHz at band 0 hot, where the pump gain and
+       Kvco/f both fall at the lower window edge.
+     - high
+     - Pump legs switched in at the lower window edge by a third comparator, and Kvco/f held to 1.15 /V.
+     - Not built: the boost legs and the third comparator (``pump_boost_legs`` in ``signoff/pending``).
+       The band-switched V-to-I share was tried and is recorded under Design failures, ring_vco; rows
+       ``bandwidth_n20`` and ``kvco_per_f_high`` stand in ``signoff/pending``.
+   * - D3
+     - The half-step extremes ran the unscaled ring half a step away from the target, which understated
+       Kvco at one extreme and overstated it at the other by up to 17 %.
+     - medium
+     - A half-step extreme is the ring scaled by the step, locking the target itself.
+     - ``tests/test_model.py`` (``test_scaled_ring_gives_kvco_times_the_scale_at_the_target``,
+       ``test_half_step_extremes_lock_the_target_on_a_scaled_ring``); the ``model`` bench rows.
+   * - D4
+     - The bandwidth and phase margin came from the continuous loop. The model's own time-domain step read
+       6.5 to 17 % more bandwidth at the high end.
+     - medium
+     - Bandwidth and phase margin of the sampled loop, L(z) from the samples of L(s)'s impulse response.
+       The loop filter went to 1.69 kohm and 240 pF to keep both rows met with it.
+     - ``tests/test_model.py`` (``test_sampled_figures_of_a_sampled_integrator``,
+       ``test_sampled_gain_matches_the_sum_of_impulse_response_samples``,
+       ``test_linear_step_follows_the_sampled_closed_loop``); the ``model`` bench's
+       ``step_agreement_n10_pct`` and ``step_agreement_n20_pct`` against the time-domain step.
+   * - D5
+     - The agreement row compared the transistors with a local fit, not with the fit that prints the rows.
+     - high
+     - The comparison uses the model bench's fit code at the corner's temperature.
+     - ``loop`` bench row ``model_agreement``.
+   * - D6
+     - clk_out has no gate, so the tile sees 1.5 to 3.2 GHz in the bias state and about 1.1 GHz during a
+       search.
+     - high
+     - A glitch-free gate in clock_buffer, opened by pll_ctrl only while locked.
+     - Not built (``clock_buffer_gate`` in ``signoff/pending``).
+   * - D7
+     - The lock test samples UP and DN only at the falling edge of ref_clk, so any error under 10 ns passes.
+     - medium
+     - lock_window, with UP and DN sampled a delay after their own edges, and a triple-modular detector.
+     - Not built (``lock_window`` and ``lock_detector_tmr`` in ``signoff/pending``).
+   * - D8
+     - The preset was benched into 84 pF through one gate, while its load is C1 and C2 through two.
+     - medium
+     - The bias bench drives the real loop filter, and the model and the preset wait take its figures.
+     - ``bias_beta`` bench; the ``model`` bench's settling row.
+   * - D9
+     - The ss ramp from below reached 82 mV above the low trip, with neither a count of search
+       quantisation nor the trip's mismatch counted.
+     - medium
+     - The ramp starts half a step and one search count off, with both trips moved inward by three
+       standard deviations of their mismatch (7.5 and 3.5 mV from vc_window's mismatch run at tt).
+     - ``tests/test_closed_loop.py`` (``test_half_step_scales_add_one_count_of_the_search``,
+       ``test_ramp_parameters_move_both_trips_inward``); the ``model`` bench's ramp rows.
+   * - D10
+     - The documents held two results tables with different figures and results of superseded designs.
+     - medium
+     - One results table, in the datasheet, from one named run.
+     - Read at review (``results_table`` in ``signoff/pending`` until done).
+   * - D11
+     - A clean-clone ``.ci/run`` took 95 minutes and 477 CPU minutes and failed on a time-out.
+     - high
+     - Bench jobs one after another, the stretch strikes in ``make strike-sweep``, time-outs for a loaded
+       two-core machine.
+     - The clean-clone ``.ci/run`` under ``time``, recorded in ``doc/benches.rst``.
+   * - Q1
+     - clk_enable following ``locked``, with ``near`` counted toward a loss, would stop the tile clock for
+       about 7 us after an ordinary band step.
+     - high
+     - ``near`` never clears ``locked``; clk_enable falls only on a slip or count failure, preset, the
+       search, cal_fail or a write of M.
+     - Not built (``lock_detector_tmr``).
+   * - Q2
+     - A window sampled from the reference edge cannot see a leading feedback edge.
+     - high
+     - DN sampled the same delay after the feedback edge; a step toward a faster band taken with the clock
+       gated.
+     - Not built (``lock_window``).
+   * - Q3
+     - A bypass switch on the filtered nbias node puts a junction on a 10 us node.
+     - high
+     - No diffusion on the node, and a bias wait at power-up that covers its settling (122.88 us).
+     - ``make strike-sweep`` on the filter's input node (``doc/strike_sweep.rst``);
+       ``benches/ring_vco_settle.sp``.
+   * - Q4
+     - An lvt diode mirrored into a regular device moved its gain from 0.21 to 0.44 over temperature.
+     - high
+     - A diode and every device it feeds are of one flavour.
+     - ``vco`` bench drift and band rows at every corner and crossing.
+   * - Q5
+     - A single clk_enable net into one latch lets one struck flop stop the clock for a reference period.
+     - medium
+     - Three clk_enable lines, voted 2 of 3 at the gate.
+     - Not built (``clock_buffer_gate``).
+
 Which of these rows are met, and with what figures, is in the README's results table and in
 ``signoff/pending``.

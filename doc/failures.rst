@@ -130,7 +130,7 @@ V-to-I pair without headroom
    voltage below vi_a near the top of the window and its pair stops delivering current. Only the top
    segment is a pair, of regular devices; the lower part is two degenerated branches.
 
-Kvco/f above its row (five recorded attempts)
+Kvco/f above its row (six recorded attempts)
    The ring follows its current less at high frequency: d ln f / d ln I falls from about 0.8 near 400 MHz
    to about 0.45 near 1.3 GHz, most at ss and hot. Each half of the window must still reach 1.25 in the
    band that locks 1 GHz at ss, so the reference current must rise faster than exponentially toward the
@@ -162,8 +162,21 @@ Kvco/f above its row (five recorded attempts)
    the whole pair. DC sweeps of the reference current on copies of the fourth attempt, with branch b in
    lvt and with a current that follows mobility added into ``vi_s``, showed the same conflict: whatever
    lowers Kvco/f at ff and -40 C, where branch a is well on at VDD/3, also lowers it at ss and 125 C,
-   where band 0 already sits at 0.84 to 0.92 with a half of 1.28. The row kvco_per_f_high stays unmet
-   with 1.72 /V on the built ring, and the loop model weighs the resulting bandwidth spread.
+   where band 0 already sits at 0.84 to 0.92 with a half of 1.28.
+
+   #. As the fourth, with the starving devices and the diodes that feed them 1.5 times as wide, so that
+      the ring follows its current further up (band runs of ``benches/ring_vco_bands.sp`` on a copy of the
+      netlist, ss and ff at -40 and 125 C): ss 0.77 to 1.88 /V, ff up to 1.60 /V. The ring then follows its
+      current better at the top, so Kvco/f rose with it. Not kept.
+
+   The band runs of the built ring show why a band share cannot close the row. The highest Kvco/f sits at
+   the top of the window when cold at tt and ss (the pair's tail current from bias_beta rises when cold,
+   so the pair lifts the top most then) and at the bottom of the window at ff (branch a already well on
+   at VDD/3). The same band code also runs at very different frequencies over process: band 2 at VDD/2
+   runs near 650 MHz at ss and near 1.38 GHz at ff, where the ring follows its current about half as
+   well. A share switched by the band code would have to cut the slope at ss and raise it at ff for the
+   same code. The row kvco_per_f_high stays unmet with 1.72 /V on the built ring, and the loop model
+   weighs the resulting bandwidth spread.
 
 Off bank plates with no DC path
    A bank capacitor whose switch is off had its lower plate floating. The operating point left it at
@@ -548,6 +561,17 @@ Bandwidth over every lock point of the second loop
    holds at the window's edges (pump_gain_ratio_min) and a ring whose Kvco/f stays within 0.75 to
    1.15 /V (kvco_per_f_high), each with three recorded attempts of its own under pump_filter and
    ring_vco.
+
+Bandwidth over 3.6 MHz at ff once the loop was sampled
+   With the detector's sampling in the bandwidth and the half-step extremes run as a scaled ring, the
+   filter of 1.875 kohm, 196 pF and 9.6 pF gave 1.76 to 3.64 MHz at N = 20 at ff against 3.6, and a
+   least phase margin of 57.5 deg (``signoff sim signoff/tile_pll.toml model`` at ff, pump_filter from
+   its extracted layout, the rest schematic). The high point is band 4, picked at 125 C half a step below
+   1 GHz and drifted to -40 C, with Kvco 1.58 GHz/V. ``python3 -m tilepll.study`` on that run's three
+   fits weighed R2 from 0.85 to 1 and C1 from 0.9 to 1.22 times the old values. R2 at 0.9 times
+   (1.69 kohm) lowers every bandwidth by about a tenth, and C1 at 132 units (240 pF) keeps the zero low
+   enough for the low-gain points' phase margin. The model bench then gave 1.50 to 3.20 MHz and at
+   least 58.5 deg at ff, and every other bandwidth and margin row stayed met where it was met.
 
 Pump table vctrl lost to the convergence shunts
    The pump runs first held vctrl through 1 Gohm. Every strip node of the four legs carries the
