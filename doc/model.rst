@@ -99,24 +99,32 @@ mean current is I\ :sub:`P` e / T\ :sub:`ref`). With the error in seconds the op
 
    L(s) = I\ :sub:`P` Z(s) K\ :sub:`VCO` / (N s), with Z(s) = (1 + s R2 C1) / (s (C1 + C2) (1 + s τ))
 
-and K\ :sub:`VCO` = ∂f/∂vctrl from the ring table. The bandwidth is the -3 dB frequency of the
-closed loop L / (1 + L), and the phase margin is 180° plus the phase of L where the size of L is 1, both with the
-C2 pole. The continuous loop leaves out the detector's sampling, which is small at a bandwidth near a
-twentieth of the reference.
+and K\ :sub:`VCO` = ∂f/∂vctrl from the ring table. The detector reads the error once a reference period,
+and the pump puts I\ :sub:`P` times it into the filter as one short pulse, which the feedback edges show
+from the next reference edge on. The rows therefore come from the sampled loop
 
-A lock point is a band, a frequency and a temperature. For N = 10 and 20 the bench takes the band that
-the search picks at each of the five temperatures, with three frequencies: the target itself and both
-half-step extremes of the search (half way to each neighbour's VDD/2 frequency, the worst rounding the
-search can leave). Each of these is then taken at every temperature at that band, which is the drift
-over a ramp. A point whose vctrl falls outside the comparator window is not held, since drift tracking
+   L(z) = T Σ\ :sub:`n ≥ 1` l(nT) z\ :sup:`-n`, with l(t) = g (t + (R2 C1 - τ)(1 - e\ :sup:`-t/τ`)) and
+   g = I\ :sub:`P` K\ :sub:`VCO` / (N (C1 + C2)),
+
+where l(t) is the impulse response of L(s) and the sums have a closed form. The bandwidth is the -3 dB
+frequency of L / (1 + L) on the unit circle, and the phase margin is the phase of -L where the size of L
+is 1, both below half the reference frequency. Against the continuous loop the sampled one reads about
+2 % more bandwidth near 1.6 MHz and about 7 % more near 3.6 MHz (the model bench's notes at tt and ff
+with the filter before this one), with up to about 2.5° less margin.
+
+A lock point is a band, a ring and a temperature. For N = 10 and 20 the bench takes the band that
+the search picks at each of the five temperatures, with three rings: the ring as fitted and the two
+half-step extremes of the search, the worst rounding the search can leave. An extreme is the ring with
+every frequency scaled so that the frequency half way to a neighbour's VDD/2 frequency moves onto the
+target, and the loop then locks the target itself at the same vctrl with Kvco times the scale. Each of
+these is then taken at every temperature at that band, which is the drift over a ramp. A point whose vctrl falls outside the comparator window is not held, since drift tracking
 would step the band there, and the bench lists it in a note.
 
 The time-domain model confirms the small-signal figures. It starts in lock at a point, moves the
 reference edges 10 ps later, and records the detector's error for 200 periods. The loop gain of the
-small-signal step response is then scaled until it fits that record, and the bandwidth at the fitted
+sampled loop's step response is then scaled until it fits that record, and the bandwidth at the fitted
 gain is compared with the small-signal one. The step is small because a larger one reaches into the
-curved part of the pump table (at 50 ps the step read 15 % high at 0.65 V, tt). Only points at the
-target itself are stepped, since the time-domain reference runs at 50 MHz.
+curved part of the pump table (at 50 ps the step read 15 % high at 0.65 V, tt).
 
 Fits
 ----
@@ -280,8 +288,10 @@ scaling the ring, not with the band override, because the override turns drift t
 
 #. After reset at -40 °C, pll_ctrl searches for 1 GHz and the loop locks with the band it picks.
 #. Over 1000 periods (20 µs) the ring's frequencies are scaled, in equal ratios a period, until
-   1 GHz lies half way from that band's VDD/2 frequency to its faster neighbour's (the start above, with
-   vctrl above VDD/2) or to its slower neighbour's (the start below). Band 0 has no faster neighbour,
+   1 GHz lies half way from that band's VDD/2 frequency to its faster neighbour's plus one count of the
+   search (the start above, with vctrl above VDD/2), or half way to its slower neighbour's plus one
+   count (the start below). The search counts fb_clk edges over 32 reference periods, so one count is
+   1/32 of the target, and this is the worst choice it can leave. Band 0 has no faster neighbour,
    so its step above is taken as large as the step to band 1, and band 15 mirrors band 14 the same way.
 #. The loop runs until it has settled as above. The start counts only if the band has not moved
    during these steps and ``lock_lost`` stayed 0.
@@ -480,7 +490,6 @@ Limits of the model
 - The detector's reset width is one number. Its small change with the error is in the pump table's
   charge but not in the pulse times handed to the logic.
 - The ring follows vctrl at once, and no noise is modelled.
-- The ramp's starts are set by scaling the ring so that the target lies exactly half a band step from
-  the band's VDD/2 frequency. The search counts in steps of 1/32 of the target, so on silicon its choice
-  can leave the loop up to one count beyond half a step.
-- The comparators' trips and the divider delay do not follow the temperature in the ramp either.
+- The comparators' trips and the divider delay do not follow the temperature in the ramp either. The
+  ramp moves both trips inward by three standard deviations of their mismatch instead (22.5 mV for the
+  low trip and 10.5 mV for the high one, from vc_window's eight mismatch samples at tt).
