@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench at N = 20: the settling run on behavioural oscillator and dividers fitted at the corner,
 then one transistor run started in lock, whose first ten reference cycles are judged before the
-reference steps by 2 ns for the model comparison."""
+reference steps by 2 ns for the comparison with the rows' model."""
 
 import os
 import sys
@@ -11,7 +11,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tilepll import comparison, cosim, decks, loop, measure  # noqa: E402
+from tilepll import comparison, cosim, decks, loop, measure, sim  # noqa: E402
 from tilepll.report import figure, note  # noqa: E402
 
 # the transistor run starts with the feedback this much later than its settled offset
@@ -76,20 +76,40 @@ def main():
         figure("locked_rise_us", controller.locked_rise * 1e6, cosim.RUN)
     figure("power_mw", power * 1e3, CYCLES + ", last five reference cycles before the step")
 
-    # the model against transistors on the same run's 2 ns reference step, from the transistors' state
-    tuned = {**curve.frequencies, **refined.frequencies}
-    points = sorted((vctrl_point, hertz) for (code, vctrl_point), hertz in tuned.items() if code == search.band)
-    step = comparison.compare_run(folder, search.band, tuple(zip(*points)), vctrl, delay, probe, run)
+    # the model that the bandwidth and phase-margin rows use, against the same run's 2 ns reference step
+    # from the transistors' state, with the ring fitted at the corner's temperature only
+    temperature = sim.corner_from_environment().temp
+    rows_model, rows_cost = comparison.rows_parameters(folder, temperature)
+    for line in comparison.ring_notes(rows_model, search.band, vctrl, kvco, temperature, "rows' fit"):
+        note(line)
+    note(f"rows' fit: divider delay {rows_model.divider_delay * 1e12:.0f} ps against this bench's {delay * 1e12:.0f} ps")
+    step = comparison.compare_run(rows_model, search.band, run, temperature)
     for line in step.notes:
         note(line)
     figure("model_error_pct", step.error_pct, "the 2 ns reference step on transistors alone, against the model "
-           "fitted to this bench's tuning curve, divider delay, filter and pump runs")
+           "fitted by the model bench's code to block runs at this corner's temperature")
+
+    # the earlier local fit, kept as a diagnostic: this bench's tuning curve, divider delay and a pump table
+    # at the lock point
+    tuned = {**curve.frequencies, **refined.frequencies}
+    points = sorted((vctrl_point, hertz) for (code, vctrl_point), hertz in tuned.items() if code == search.band)
+    local_model, local_cost = comparison.local_parameters(folder, search.band, tuple(zip(*points)), vctrl, delay, probe,
+                                                          temperature)
+    for line in comparison.ring_notes(local_model, search.band, vctrl, kvco, temperature, "local fit"):
+        note(line)
+    local = comparison.compare_run(local_model, search.band, run, temperature, "local step comparison")
+    for line in local.notes:
+        note(line)
+    figure("model_error_local_pct", local.error_pct, "the same step against a model fitted to this bench's tuning "
+           "curve, divider delay, filter and pump runs")
+    figure("rows_fit_cpu_s", rows_cost.seconds, "ngspice runs of the rows' fit")
 
     # the step's cost holds the transistor run's
-    parts = (search, curve, refined, probe, settling, step)
-    seconds = sum(part.analysis_seconds for part in parts)
+    parts = (search, curve, refined, probe, settling)
+    seconds = sum(part.analysis_seconds for part in parts) + run.analysis_seconds + rows_cost.seconds + local_cost.seconds
+    simulated = sum(part.simulated_ns for part in parts) + run.simulated_ns + rows_cost.simulated_ns + local_cost.simulated_ns
     figure("cpu_s", seconds)
-    figure("cpu_s_per_ns", seconds / sum(part.simulated_ns for part in parts))
+    figure("cpu_s_per_ns", seconds / simulated)
 
 
 if __name__ == "__main__":

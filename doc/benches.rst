@@ -228,13 +228,32 @@ included. ``locked`` is 1 when both runs pass, pll_ctrl's verdict included.
 
 After the ten cycles the reference's edges move 2 ns later through the same driver (a PWL source), and
 the run goes on for 0.6 us after the step. The bench compares the loop model with the transistors over
-that time. The model is fitted from this bench's own runs: the band's tuning curve and the secant points
-within 0.35 V of the lock point, the divider delay and fb_clk width of the run with the detector held,
-the filter's impedance, and a pump table 60 mV either side of the lock point (13 errors from -2.5 to
-+1 ns). It starts half a period before the moved edge from the transistors' vctrl, C1 voltage and next
+that time. The model is the one that gives the bandwidth and phase-margin rows: the model bench's fit
+(``fit.fit_corner``, ``doc/model.rst``) run in the folder ``rows_fit``, with the ring at the corner's own
+temperature only. That is every band at VDD/2 and the curves of every target's band, the filter's
+impedance, the pump table at VDD/3, VDD/2 and 2VDD/3 and the dividers' run, all as the rows have them.
+The model starts half a period before the moved edge from the transistors' vctrl, C1 voltage and next
 feedback edge, and is given the transistors' own reference edges. ``model_error_pct`` is 100 max
 ``|e_model - e_transistor|`` / 2 ns over the reference edges of the 0.6 us, with e the detector's phase
-error (nearest fb_clk edge less the ref_clk edge) of each cycle.
+error (nearest fb_clk edge less the ref_clk edge) of each cycle. Note lines give the model's ring
+frequency and Kvco at the transistors' lock point against the secant, the band that its own search picks
+and its divider delay.
+
+The bench also fits a model to its own runs: the band's tuning curve and the secant points within
+0.35 V of the lock point, the divider delay and fb_clk width of the run with the detector held, the
+filter's impedance, and a pump table 60 mV either side of the lock point (13 errors from -2.5 to
++1 ns). This was once the model of the row. It matches the transistors at the lock point by
+construction, so an error in the rows' own fit, such as a Kvco 22 % high from a borrowed ring curve,
+never reached the row. It is now compared with the same step as a diagnostic,
+``model_error_local_pct``, which no row reads. ``rows_fit_cpu_s`` is the CPU time of the rows' fit,
+and ``cpu_s`` includes both fits.
+
+At tt (``signoff sim signoff/tile_pll.toml loop --corner tt -j 1``, pump_filter from its extracted
+layout) the row read 38.8 % and missed, with ``model_error_local_pct`` 3.3 % on the same step. The
+rows' ring table runs 0.9 % slow at the lock point and its Kvco there is 13.6 % low (``doc/model.rst``,
+``doc/failures.rst``). That run took 765 CPU s beside other simulations on the machine: oscillator runs
+49, the run with the detector held 23, the settling run 229, the step run 332, the local fit 42 and the
+rows' fit 90 (ring 17, filter 1, pump table 60, dividers 12). ss and ff were not run with the rows' fit.
 
 The ten-cycle check and the step were two transistor runs before, the second started at the settled
 offset with two periods before the step. One run now serves both, so the step comes after ten periods,

@@ -1048,6 +1048,22 @@ Ring slower in the loop than in the oscillator runs at ss
    977.1 MHz with the plates started at 0 V (``tilepll.decks`` ring lines, schematic). ring_vco's plate
    holds have since replaced that start, and no bench sets a plate voltage.
 
+Model agreement checked against a fit that no row used
+   ``model_error_pct`` compared the 2 ns step with a model fitted to the loop bench's own tuning curve
+   and a pump table at the lock point, while the bandwidth and phase-margin rows came from the model
+   bench's fit. The row read 3.3 to 6.3 % and could not see an error in the rows' fit, such as the Kvco
+   22 % high that a borrowed ring curve once gave. The bench now compares the step with the model from
+   ``fit.fit_corner`` at the corner's temperature. In its first run at tt the row read 38.8 %, a miss,
+   with the local fit's 3.3 % on the same step (``model_error_local_pct``). The rows' pump table, filter
+   and dividers match the local ones within 0.4 fC, 0.1 % and 0.1 % of the figure. The cause is the ring
+   table, whose curve points lie at 0.36, 0.6, 0.9, 1.2 and 1.44 V. Band 2's curve is steepest between
+   0.9 and 1.1 V, so the interpolation between 0.9 and 1.2 V runs 0.9 % slow at the lock point (0.931 V)
+   and gives Kvco 1261 MHz/V against the secant's 1460 (-13.6 %). Started from the transistors' vctrl,
+   the model thus sees a 9 MHz frequency step as well as the phase step. With the ring scaled to 1 GHz
+   there the miss is 11.3 %, and with a ring table through the loop bench's points every 0.1 V from 0.6
+   to 1.2 V it is 2.8 %. The fix is denser curve points near VDD/2 in the fit, which moves every
+   bandwidth and phase-margin row, and is still to be made.
+
 pll_ctrl
 --------
 

@@ -427,7 +427,13 @@ fitted at each corner.
 
 No ramp needs a band step. The closest call is ss from below, where vctrl falls to 0.652 V, 82 mV above
 the lower trip. The comparison with the transistors (``model_error_pct``) belongs to the ``loop``
-bench: 4.5 % at tt, 10.7 % at ss and 2.0 % at ff in the same run.
+bench. It runs this fit at the corner's own temperature (``fit_corner`` with one temperature, so that the
+ring runs only there) and compares the model with a 2 ns reference step in the whole loop on transistors,
+started from the transistors' vctrl and C1 voltage. The 4.5 % at tt, 10.7 % at ss and 2.0 % at ff of the
+same run came from a model fitted to the loop bench's own runs instead, which the bench still prints as
+``model_error_local_pct``. With this fit the row read 38.8 % at tt (``signoff sim signoff/tile_pll.toml
+loop --corner tt``, pump_filter from its extracted layout), against 3.3 % from the local fit on the same
+step. The cause is the ring table near the lock point, described below. ss and ff were not run.
 
 Planted fault
 -------------
@@ -468,6 +474,12 @@ Limits of the model
 - The ring curves have three or five points. Kvco between them comes from the PCHIP, and a band
   without a curve at a temperature has the shape of a band a few codes away (its Kvco / f differs by
   a few percent a code).
+- Five points are too few near the lock points. At tt band 2 is steepest between 0.9 and 1.1 V, and
+  the table runs 0.9 % slow at 0.931 V, where 1 GHz locks, with Kvco 13.6 % low (1261 against the
+  transistors' 1460 MHz/V). There the small-signal bandwidth at N = 20 reads 1.91 MHz and the phase
+  margin 63.9°, against 2.23 MHz and 64.9° with a table through the loop bench's oscillator points every
+  0.1 V from 0.6 to 1.2 V. The loop bench's step comparison misses by 38.8 % (``doc/failures.rst``).
+  Other bands, temperatures and corners were not checked this way.
 - Beyond 0.2 and 0.8 VDD the ring is extrapolated in ln f, so the ring's flat foot near 0 V is not in
   the model.
 - A ring point's frequency is the mean period after 2 ns of start, but the ring's period still grows

@@ -249,3 +249,85 @@ def test_pump_rows_refuse_a_vctrl_that_left_its_hold(monkeypatch, tmp_path):
     assert found["vctrl"] == pytest.approx([0.937, 0.938])
     assert found["charge"][0] == pytest.approx([-7e-15, -5e-15, -3e-15, 12e-15], abs=1e-17)
     assert found["error"] == pytest.approx([-20e-12, 0.0, 20e-12, 300e-12], abs=6e-12)
+
+
+def test_ring_temperatures_rise_and_refuse_empty_or_repeated_lists():
+    assert fit.ring_temperatures((85.0, -40.0, 27.0)) == (-40.0, 27.0, 85.0)
+    assert fit.ring_temperatures([125]) == (125.0,)
+    for wrong in ((), (27.0, 27.0), (27.0, float("nan"))):
+        with pytest.raises(measure.MeasurementError):
+            fit.ring_temperatures(wrong)
+
+
+@pytest.mark.parametrize("temperature", [125.0, 60.0])
+def test_measure_ring_at_one_temperature_runs_only_there(monkeypatch, tmp_path, temperature):
+    monkeypatch.setattr(fit.decks, "vdd", lambda: 1.8)
+    seen = set()
+
+    def runs_of(folder, name, points, guesses, head, cost, expected=None):
+        run_temperature = float(head.rsplit(".temp", 1)[1])
+        seen.add(run_temperature)
+        return {(band, vctrl): synthetic_ring(band, vctrl, run_temperature) for band, vctrl in points}
+
+    monkeypatch.setattr(fit, "oscillator_runs", runs_of)
+    ring = fit.measure_ring(tmp_path, "* header", fit.Cost(), corner_temperature=temperature, temperatures=(temperature,))
+    assert seen == {temperature}
+    assert ring["temperatures"] == [temperature]
+    assert ring["measured"] == [list(range(16))]
+    middle = {band: ring["middle"][str(band)][0] for band in range(16)}
+    assert middle == pytest.approx({band: synthetic_ring(band, 0.9, temperature) for band in range(16)}, rel=1e-12)
+    picked = fit.picks(middle, fit.TARGETS)
+    assert sorted(ring["curves"][0]) == sorted(str(band) for band in set(picked.values()))
+    for target in (500e6, 1e9):
+        curve = ring["curves"][0][str(picked[target])]
+        assert curve["vctrl"] == pytest.approx([0.36, 0.6, 0.9, 1.2, 1.44])
+        assert curve["frequency"] == pytest.approx([synthetic_ring(picked[target], vctrl, temperature)
+                                                    for vctrl in curve["vctrl"]], rel=1e-12)
+    table = model.Ring(ring["temperatures"], ring["middle_vctrl"], ring["middle"],
+                       [{band: (curve["vctrl"], curve["frequency"]) for band, curve in found.items()} for found in ring["curves"]])
+    band = picked[1e9]
+    assert table.gain(band, 0.9, temperature) == pytest.approx(1.1 * synthetic_ring(band, 0.9, temperature), rel=0.02)
+
+
+def fit_corner_with_stubs(monkeypatch, tmp_path, corner_temperature, temperatures):
+    """fit_corner on stubbed block runs, whose VDD/2 frequencies put 1 GHz in band 2 at -40 C and band 5 at 85 C."""
+    monkeypatch.setattr(fit.decks, "vdd", lambda: 1.8)
+    monkeypatch.setattr(fit.sim, "corner_from_environment",
+                        lambda: fit.sim.Corner("tt", "tt", 1.8, corner_temperature))
+    seen = {}
+    hot = {str(band): 1e9 * (1 - 0.05 * (band - 5)) for band in range(16)}
+    cold = {str(band): 1e9 * (1 - 0.05 * (band - 2)) for band in range(16)}
+
+    def measure_ring(folder, base, cost, corner, chosen):
+        seen["ring"] = (corner, chosen)
+        curve = {"vctrl": [0.6, 0.9, 1.2], "frequency": [0.8e9, 1e9, 1.2e9]}
+        return {"temperatures": list(chosen), "middle_vctrl": 0.9,
+                "middle": {band: [(cold if value < 0 else hot)[band] for value in chosen] for band in hot},
+                "measured": [list(range(16)) for _ in chosen], "curves": [{"2": curve, "5": curve} for _ in chosen]}
+
+    def measure_dividers(folder, band, vctrl, base, cost):
+        seen["divider band"] = band
+        return 540e-12, 5.0
+
+    monkeypatch.setattr(fit, "measure_ring", measure_ring)
+    monkeypatch.setattr(fit, "measure_filter", lambda folder, base, cost: {"r2": 3e3, "c1": 200e-12, "c2": 10e-12,
+                                                                          "fit_worst_pct": 0.1})
+    table = {"vctrl": [0.6, 0.9, 1.2], "error": [-1e-9, -0.1e-9, 0.1e-9, 1e-9],
+             "charge": [[-100e-15, -10e-15, 10e-15, 100e-15]] * 3}
+    monkeypatch.setattr(fit, "measure_pump", lambda *args, **kwargs: (table, 300e-12))
+    monkeypatch.setattr(fit, "measure_dividers", measure_dividers)
+    data, _ = fit.fit_corner(tmp_path, "* header", temperatures=temperatures)
+    return data, seen
+
+
+def test_fit_corner_runs_the_ring_at_the_given_temperatures(monkeypatch, tmp_path):
+    data, seen = fit_corner_with_stubs(monkeypatch, tmp_path, 85.0, (85.0,))
+    assert seen == {"ring": (85.0, (85.0,)), "divider band": 5}
+    assert data["ring"]["temperatures"] == [85.0]
+    assert model.Parameters.from_dict(data).ring.search(1e9, 85.0) == 5
+
+
+@pytest.mark.parametrize("corner_temperature, band", [(-40.0, 2), (85.0, 5)])
+def test_fit_corner_picks_the_divider_band_at_the_corner_temperature(monkeypatch, tmp_path, corner_temperature, band):
+    data, seen = fit_corner_with_stubs(monkeypatch, tmp_path, corner_temperature, (85.0, -40.0))
+    assert seen == {"ring": (corner_temperature, (-40.0, 85.0)), "divider band": band}

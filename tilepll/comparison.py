@@ -1,5 +1,6 @@
 """The loop model against the whole transistor loop on a 2 ns reference phase step at N = 20."""
 
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy
 
 from . import decks, fit, loop, measure, model, sim, waveform
 from .decks import PERIOD
+from .fit import Cost
 
 STEP = 2e-9
 AFTER = 0.6e-6
@@ -24,8 +26,6 @@ class Comparison:
     error_pct: float
     transistor: numpy.ndarray
     model: numpy.ndarray
-    analysis_seconds: float
-    simulated_ns: float
     notes: list = field(default_factory=list)
 
 
@@ -133,21 +133,57 @@ def stepped_run(folder, band, vctrl, aligned, phase_error, before=BEFORE, saves=
     return Stepped(data, step_edge, sim.cpu_seconds(log), stop * 1e9)
 
 
-def compare(folder, band, curve, vctrl, aligned, offset, delay, probe):
-    """Transistors and model after the reference's edges move 2 ns later, both from the transistors' lock state."""
-    run = stepped_run(folder, band, vctrl, aligned, offset)
-    return compare_run(folder, band, curve, vctrl, delay, probe, run)
+def rows_parameters(folder, temperature, base=None):
+    """The model as fit.fit_corner gives it to the bandwidth and phase-margin rows, with the ring run at the
+    one temperature; its runs and parameters go into folder/rows_fit."""
+    folder = Path(folder) / "rows_fit"
+    data, cost = fit.fit_corner(folder, base, temperatures=(temperature,))
+    parameters = model.Parameters.from_dict(data, "the rows' fit")
+    (folder / "model_parameters.json").write_text(json.dumps(data, indent=1) + "\n")
+    return parameters, cost
 
 
-def compare_run(folder, band, curve, vctrl, delay, probe, run):
-    """The model against a stepped transistor run, started from the transistors' state before the step.
-    The cost covers the model's fits and the transistor run."""
-    folder = Path(folder)
-    corner = sim.corner_from_environment()
-    cost = fit.Cost()
-    parameters = model_parameters(folder, band, curve, vctrl, delay, high_cycles(probe), corner.temp, cost)
-    cost.add("step", run.analysis_seconds, run.simulated_ns)
+def local_parameters(folder, band, curve, vctrl, delay, probe, temperature):
+    """The model fitted to the loop bench's own runs, with what its fits cost."""
+    cost = Cost()
+    parameters = model_parameters(Path(folder), band, curve, vctrl, delay, high_cycles(probe), temperature, cost)
+    return parameters, cost
 
+
+def step_error_pct(model_errors, transistor_errors):
+    """100 max |e_model - e_transistor| / STEP over the cycles after the step, and the cycle where it is."""
+    model_errors = numpy.asarray(model_errors, dtype=float)
+    transistor_errors = numpy.asarray(transistor_errors, dtype=float)
+    if model_errors.shape != transistor_errors.shape or model_errors.ndim != 1 or model_errors.size == 0:
+        raise measure.MeasurementError(f"{model_errors.size} model and {transistor_errors.size} transistor cycles "
+                                       "after the step")
+    if not (numpy.all(numpy.isfinite(model_errors)) and numpy.all(numpy.isfinite(transistor_errors))):
+        raise measure.MeasurementError("a phase error after the step is not a number")
+    difference = numpy.abs(model_errors - transistor_errors)
+    worst = int(numpy.argmax(difference))
+    return float(100 * difference[worst] / STEP), worst
+
+
+def ring_notes(parameters, band, vctrl, kvco, temperature, name):
+    """The model's ring at the transistors' lock point against the oscillator runs there (1 GHz at vctrl, Kvco
+    from the secant), and, where the table holds every band, whether the model's own search picks the same band."""
+    frequency = float(parameters.ring.frequency(band, vctrl, temperature))
+    gain = float(parameters.ring.gain(band, vctrl, temperature))
+    lines = [
+        f"{name}: band {band} at vctrl {vctrl:.4f} V runs at {frequency / 1e6:.1f} MHz "
+        f"({100 * (frequency / loop.TARGET_HZ - 1):+.2f} % from the transistors' 1 GHz)",
+        f"{name}: Kvco there {gain / 1e6:.0f} MHz/V against the transistors' secant {kvco / 1e6:.0f} MHz/V "
+        f"({100 * (gain / kvco - 1):+.1f} %)",
+    ]
+    if sorted(parameters.ring.middle) == list(range(model.BANDS)):
+        picked = parameters.ring.search(loop.TARGET_HZ, temperature)
+        lines.append(f"{name}: its search picks band {picked} for 1 GHz"
+                     + ("" if picked == band else f", not the transistors' {band}"))
+    return lines
+
+
+def compare_run(parameters, band, run, temperature, name="step comparison"):
+    """The model against a stepped transistor run, started from the transistors' state before the step."""
     # transistors
     data, step_edge = run.data, run.step_edge
     ref_edges = loop.rising(data, "ref_clk")
@@ -164,8 +200,8 @@ def compare_run(folder, band, curve, vctrl, delay, probe, run):
     following = fb_edges[fb_edges > start]
     if len(following) == 0:
         raise measure.MeasurementError("no feedback edge after the model's start")
-    controls = model.Controls(band=band, m=loop.COUNT, preset=False, enable=True, temperature=corner.temp)
-    modelled = model.Loop(parameters, corner.temp)
+    controls = model.Controls(band=band, m=loop.COUNT, preset=False, enable=True, temperature=temperature)
+    modelled = model.Loop(parameters, temperature)
     nominal = step_edge - STEP
     modelled.lock(controls, vctrl_now, float(following[0]) - nominal, nominal, plate=plate_now)
     # the model's periods are exactly 20 ns, so it gets the nominal edges from the first moved one on
@@ -177,12 +213,12 @@ def compare_run(folder, band, curve, vctrl, delay, probe, run):
         errors.append(period.phase_error)
     errors = numpy.array(errors)
 
-    difference = numpy.abs(errors - transistor)
-    result = Comparison(float(100 * numpy.max(difference) / STEP), transistor, errors, cost.seconds, cost.simulated_ns)
+    error_pct, worst = step_error_pct(errors, transistor)
+    result = Comparison(error_pct, transistor, errors)
     result.notes = [
-        f"step comparison: transistor phase error per cycle (ps) {numpy.round(transistor * 1e12, 1).tolist()}",
-        f"step comparison: model phase error per cycle (ps) {numpy.round(errors * 1e12, 1).tolist()}",
-        f"step comparison: largest difference at cycle {int(numpy.argmax(difference))} after the step",
-        f"step comparison: model started at {start * 1e9:.2f} ns from vctrl {vctrl_now:.4f} V and C1 {plate_now:.4f} V",
+        f"{name}: transistor phase error per cycle (ps) {numpy.round(transistor * 1e12, 1).tolist()}",
+        f"{name}: model phase error per cycle (ps) {numpy.round(errors * 1e12, 1).tolist()}",
+        f"{name}: largest difference at cycle {worst} after the step",
+        f"{name}: model started at {start * 1e9:.2f} ns from vctrl {vctrl_now:.4f} V and C1 {plate_now:.4f} V",
     ]
     return result

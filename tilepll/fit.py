@@ -185,16 +185,25 @@ def curve_points(middle, bands, wide, vdd, shapes=None):
     return points, guesses, expected
 
 
-def measure_ring(folder, base, cost, corner_temperature=27.0):
-    """Every band at VDD/2 at the corner's own temperature, and there the curves over vctrl of every
+def ring_temperatures(temperatures):
+    """The ring's temperatures in rising order, refused when empty or repeated."""
+    found = sorted(float(value) for value in temperatures)
+    if not found or len(set(found)) != len(found) or not all(numpy.isfinite(found)):
+        raise measure.MeasurementError(f"the ring needs distinct finite temperatures, got {list(temperatures)}")
+    return tuple(found)
+
+
+def measure_ring(folder, base, cost, corner_temperature=27.0, temperatures=TEMPERATURES):
+    """Every band at VDD/2 at the temperature nearest the corner's, and there the curves over vctrl of every
     target's band. At the other temperatures only the bands around the picks for N = 10 and 20 run at
     VDD/2 (the rest follow the drift of their nearest measured band), and the curves of the bands picked
     for N = 10 and 20 at any temperature. Curves hold 1/3 and 2/3 VDD, and 0.2 and 0.8 VDD as well for
     N = 10 and 20."""
     vdd = decks.vdd()
     middle_vctrl = round(vdd / 2, 5)
-    home = min(TEMPERATURES, key=lambda value: abs(value - corner_temperature))
-    order = sorted(TEMPERATURES, key=lambda value: (abs(value - home), value))
+    temperatures = ring_temperatures(temperatures)
+    home = min(temperatures, key=lambda value: abs(value - corner_temperature))
+    order = sorted(temperatures, key=lambda value: (abs(value - home), value))
     ends = (TARGETS[0], TARGETS[-1])
     scans, measured = {}, {}
 
@@ -255,11 +264,11 @@ def measure_ring(folder, base, cost, corner_temperature=27.0):
         shapes[temperature] = {(band, share): found[band, round(share * vdd, 5)] / scans[temperature][band]
                                for band in bands for share in CURVE_SHARES if (band, round(share * vdd, 5)) in found}
     return {
-        "temperatures": list(TEMPERATURES),
+        "temperatures": list(temperatures),
         "middle_vctrl": middle_vctrl,
-        "middle": {str(band): [scans[temperature][band] for temperature in TEMPERATURES] for band in range(model.BANDS)},
-        "measured": [measured[temperature] for temperature in TEMPERATURES],
-        "curves": [curves[temperature] for temperature in TEMPERATURES],
+        "middle": {str(band): [scans[temperature][band] for temperature in temperatures] for band in range(model.BANDS)},
+        "measured": [measured[temperature] for temperature in temperatures],
+        "curves": [curves[temperature] for temperature in temperatures],
     }
 
 
@@ -503,18 +512,20 @@ def measure_dividers(folder, band, vctrl, base, cost):
 
 # Whole corner
 
-def fit_corner(folder, base=None):
-    """Every block run of the corner and the parameters that they give, as the JSON dictionary."""
+def fit_corner(folder, base=None, temperatures=TEMPERATURES):
+    """Every block run of the corner and the parameters that they give, as the JSON dictionary. The ring
+    runs at the given temperatures only."""
     folder = Path(folder)
     base = base if base is not None else sim.header()
     corner = sim.corner_from_environment()
     vdd = decks.vdd()
     cost = Cost()
 
-    ring = measure_ring(folder, base, cost, corner.temp)
+    temperatures = ring_temperatures(temperatures)
+    ring = measure_ring(folder, base, cost, corner.temp, temperatures)
     loop_filter = measure_filter(folder, base, cost)
     pump, reset_width = measure_pump(folder, loop_filter, base, cost, errors_ps=FIT_ERRORS_PS)
-    nearest = min(range(len(TEMPERATURES)), key=lambda index: abs(TEMPERATURES[index] - corner.temp))
+    nearest = min(range(len(temperatures)), key=lambda index: abs(temperatures[index] - corner.temp))
     middle = {int(band): values[nearest] for band, values in ring["middle"].items()}
     band = picks(middle, [loop.TARGET_HZ])[loop.TARGET_HZ]
     delay, high_cycles = measure_dividers(folder, band, vdd / 2, base, cost)
