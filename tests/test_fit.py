@@ -189,7 +189,7 @@ def test_measure_ring_runs_the_needed_bands(monkeypatch, tmp_path):
         for target, band in fit.picks(middle, (500e6, 1e9)).items():
             assert {band - 1, band, band + 1} & set(range(16)) <= set(ring["measured"][index])
             curve = ring["curves"][index][str(band)]
-            assert curve["vctrl"] == pytest.approx([0.36, 0.6, 0.9, 1.2, 1.44])
+            assert curve["vctrl"] == pytest.approx([0.36, 0.6, 0.72, 0.81, 0.9, 0.99, 1.08, 1.2, 1.44])
         if temperature != 27.0:
             assert len(ring["measured"][index]) < 16
     ended = {band for index in range(5) for band in fit.picks(
@@ -219,9 +219,11 @@ def test_oscillator_deck_runs_long_on_the_guess_and_steps_on_the_expected(monkey
 def test_curve_points_take_the_ratios_of_the_nearest_temperature():
     middle = {2: 1e9, 7: 0.5e9}
     points, guesses, expected = fit.curve_points(middle, {2, 7}, {7}, 1.8)
-    assert points == [(2, 0.6), (2, 1.2), (7, 0.36), (7, 0.6), (7, 1.2), (7, 1.44)]
+    assert points == [(2, 0.6), (2, 1.2), (7, 0.36), (7, 0.6), (7, 0.72), (7, 0.81), (7, 0.99), (7, 1.08), (7, 1.2),
+                      (7, 1.44)]
     assert guesses[0] == pytest.approx(fit.CURVE_RATIOS[1 / 3][0] * 1e9)
-    assert expected[5] == pytest.approx(fit.CURVE_RATIOS[0.8][1] * 0.5e9)
+    assert expected[9] == pytest.approx(fit.CURVE_RATIOS[0.8][1] * 0.5e9)
+    assert expected[6] == pytest.approx(fit.CURVE_RATIOS[0.55][1] * 0.5e9)
     shapes = {(7, 0.2): 0.6, (2, 2 / 3): 1.5}
     points, guesses, expected = fit.curve_points(middle, {2, 7}, {7}, 1.8, shapes)
     assert guesses[1] == pytest.approx(fit.GUESS_MARGIN * 1.5e9) and expected[1] == pytest.approx(1.5e9)
@@ -280,7 +282,7 @@ def test_measure_ring_at_one_temperature_runs_only_there(monkeypatch, tmp_path, 
     assert sorted(ring["curves"][0]) == sorted(str(band) for band in set(picked.values()))
     for target in (500e6, 1e9):
         curve = ring["curves"][0][str(picked[target])]
-        assert curve["vctrl"] == pytest.approx([0.36, 0.6, 0.9, 1.2, 1.44])
+        assert curve["vctrl"] == pytest.approx([0.36, 0.6, 0.72, 0.81, 0.9, 0.99, 1.08, 1.2, 1.44])
         assert curve["frequency"] == pytest.approx([synthetic_ring(picked[target], vctrl, temperature)
                                                     for vctrl in curve["vctrl"]], rel=1e-12)
     table = model.Ring(ring["temperatures"], ring["middle_vctrl"], ring["middle"],

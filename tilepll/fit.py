@@ -15,12 +15,16 @@ from .decks import PERIOD, REFERENCE_HZ, static_line, supply
 
 TEMPERATURES = (-40.0, 0.0, 27.0, 85.0, 125.0)
 TARGETS = tuple(ratio * REFERENCE_HZ for ratio in range(10, 21, 2))
-# curve points besides VDD/2, as shares of VDD
-CURVE_SHARES = (0.2, 1 / 3, 2 / 3, 0.8)
+# curve points besides VDD/2, as shares of VDD. The N = 10 and 20 bands also get four points inside the
+# window, since the pair's knee steepens the curve between VDD/2 and 0.6 VDD, and five points left Kvco
+# 13.6 % low at band 2's lock point at tt (0.931 V).
+CURVE_SHARES = (0.2, 1 / 3, 0.4, 0.45, 0.55, 0.6, 2 / 3, 0.8)
+WINDOW_SHARES = (1 / 3, 2 / 3)
 # f(share VDD) / f(VDD/2) of the picked bands over every corner and temperature was 0.51 ... 0.74 at 0.2,
-# 0.63 ... 0.79 at 1/3, 1.30 ... 1.57 at 2/3 and 1.40 ... 1.86 at 0.8; a run lasts for the low end less
-# 10 %, and is stepped for the middle of the range
-CURVE_RATIOS = {0.2: (0.45, 0.62), 1 / 3: (0.57, 0.71), 2 / 3: (1.17, 1.44), 0.8: (1.26, 1.63)}
+# 0.63 ... 0.79 at 1/3, 1.30 ... 1.57 at 2/3 and 1.40 ... 1.86 at 0.8 (the inner shares are interpolated
+# in ln f); a run lasts for the low end less 10 %, and is stepped for the middle of the range
+CURVE_RATIOS = {0.2: (0.45, 0.62), 1 / 3: (0.57, 0.71), 0.4: (0.66, 0.79), 0.45: (0.74, 0.86),
+                0.55: (0.95, 1.12), 0.6: (1.03, 1.25), 2 / 3: (1.17, 1.44), 0.8: (1.26, 1.63)}
 # bands 0 and 15 at VDD/2 before anything is known: runs long enough for ss and steps fine enough for ff
 END_GUESSES = ((0.85e9, 0.18e9), (2.4e9, 0.48e9))
 # a run's guess sits this far below the frequency expected for it, since a run that ends short is run
@@ -169,13 +173,13 @@ def fill_drift(previous, measured):
 
 
 def curve_points(middle, bands, wide, vdd, shapes=None):
-    """(points, guesses, expected frequencies) of the curves: 1/3 and 2/3 VDD for each band, and 0.2 and
-    0.8 VDD as well for the bands in wide. shapes ({(band, share): f / f(VDD/2)} from the nearest temperature done)
+    """(points, guesses, expected frequencies) of the curves: 1/3 and 2/3 VDD for each band, and every
+    share of CURVE_SHARES for the bands in wide. shapes ({(band, share): f / f(VDD/2)} from the nearest temperature done)
     narrows the guesses where it holds the point; those ratios moved by less than 5 % from one
     temperature to the nearest done in every corner's runs."""
     points, guesses, expected = [], [], []
     for band in sorted(bands):
-        for share in (CURVE_SHARES if band in wide else CURVE_SHARES[1:3]):
+        for share in (CURVE_SHARES if band in wide else WINDOW_SHARES):
             low, likely = CURVE_RATIOS[share]
             if shapes and (band, share) in shapes:
                 low, likely = GUESS_MARGIN * shapes[band, share], shapes[band, share]
