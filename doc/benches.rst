@@ -201,9 +201,9 @@ oscillator's phase offset from an ideal 1 GHz clock integrates f(vctrl) - 1 GHz 
 and fb_clk is a smooth square wave of that phase divided by 20, delayed by the fitted divider delay,
 behind 1 kohm and 10 fF. pll_ctrl is reset at the start and is given M = 10 and the band override (0x80
 plus the calibrated band) through its register port, so it skips the search. Its sequencer turns on the
-bias, holds preset for 48 reference cycles and releases the detector at 1.046 us. The oscillator's phase
-is held until the first reference edge after the release, so the divider's phase constant puts the
-feedback 5 ns behind that edge. The run is checked every 0.2 us from 2.4 us on and ends once pll_ctrl's ``locked`` is
+bias, holds preset for 48 reference cycles (the wrapper's wait, where the product waits 216) and releases
+the detector at 1.046 us. The oscillator's phase is held until the first reference edge after the
+release, so the divider's phase constant puts the feedback 5 ns behind that edge. The run is checked every 0.2 us from 2.4 us on and ends once pll_ctrl's ``locked`` is
 high and the phase error has moved less than 25 ps peak to peak over the last 1 us, or at 6.1 us (5 us
 after the release). Time steps are up to 500 ps. The notes *pll_ctrl in the loop bench* describe the
 wrapper, the bridges, this sequence and the stop rule.
@@ -649,24 +649,24 @@ startup                    outputs in reset; pll_ctrl built with the product's b
 power_up_from_rail         from reset with vctrl at VDD, at each M from 5 to 10 (M written during the bias
                            wait): the bias state for exactly the bias wait with preset held, vctrl above the
                            window when the bias is enabled and inside it when preset begins, the search
-                           exactly 48 cycles later, vctrl within 46 mV of VDD/2 there, the nearest band,
-                           lock; a write of M and an override write then preset for exactly 48 cycles with
-                           no bias wait
+                           exactly 216 cycles later, vctrl within a millivolt of VDD/2 there, the nearest
+                           band, lock; a write of M and an override write then preset for exactly 216 cycles
+                           with no bias wait
 window_stuck_outside       ``vc_high`` and then ``vc_low`` forced high from reset: preset ends at its limit of
-                           256 cycles, then the loop searches and locks; ``vc_high`` forced until 100 cycles
-                           into preset: the search 48 cycles after the first reading inside
+                           424 cycles, then the loop searches and locks; ``vc_high`` forced until 100 cycles
+                           into preset: the search 216 cycles after the first reading inside
 search_each_n              a write of each M from 5 to 10 locks within 1000 cycles with the nearest band and
                            the output within 0.1 % of 100 M MHz; ``lock_lost`` stays 0 (R9); a second visit to
                            M = 5 and 10 starts from the kept band (at most two windows in preset)
 write_m                    writes of 4, 11, 0x15 and 0xFF to M are refused and leave the loop locked; a write
                            of the same M searches and locks again with no bias wait and ``lock_lost`` at 0
-search_fails_slow          ring scaled by 0.5 at M = 10: ``cal_fail`` within the bias wait and 400 cycles,
+search_fails_slow          ring scaled by 0.5 at M = 10: ``cal_fail`` within the bias wait and 568 cycles,
                            ``locked`` always 0, preset held afterwards, status reads ``cal_fail`` only
 search_fails_fast          the same with the ring scaled by 2.0 at M = 5
-feedback_dead_from_reset   fb_clk held low, then high, from reset: ``cal_fail`` within the bias wait and 400
+feedback_dead_from_reset   fb_clk held low, then high, from reset: ``cal_fail`` within the bias wait and 568
                            cycles, ``locked`` always 0 (R11)
 feedback_dead_after_lock   fb_clk held low, then high, after lock: ``locked`` falls within 10 cycles,
-                           ``lock_lost`` set, ``cal_fail`` within 400 cycles (R11)
+                           ``lock_lost`` set, ``cal_fail`` within 568 cycles (R11)
 slip_and_tries             three slips, each soon after lock: ``lock_lost``, a new search and lock with no
                            bias wait, the tries counted, and ``cal_fail`` with preset held at the third; a
                            write then locks again, and a slip after 2048 locked cycles counts as the first

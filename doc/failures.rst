@@ -46,6 +46,15 @@ Preset gate too weak at ss and -40 C
    A transmission gate of W 4/8 um passing VDD/2 at 1.71 V has both devices near threshold, and vctrl
    never came within 1 % of vpreset. The preset gates need W 10/20 um or more.
 
+Preset benched on the wrong load
+   The bias bench charged 84 pF through one transmission gate, while the preset's load is the loop
+   filter, C1 (196 pF, behind R2) and C2 (9.6 pF), through pump_filter's two gates. On that load the 95 %
+   point at ss moved from 1.05 to 2.58 us, so after the 48-cycle preset wait vctrl had made only about
+   three quarters of its move when the search began, and the model still assumed VDD/2 behind 3 kohm.
+   The bench now drives pump_filter itself, the preset wait is 192 cycles from the ss run's 3.74 us
+   between VDD/3 and 5 mV of the settled level, and the model's fit measures the preset source at the
+   corner.
+
 Ladder power against source resistance
    A passive ladder at 2.8 kohm takes VDD^2/(4R) = 0.29 mW alone, so the bias block draws more than its
    0.3 mW budget (0.41 mW at tt, 0.53 mW at ff with the threshold-referenced core), and its source

@@ -47,8 +47,10 @@ Filter
    d(s) = d\ :sub:`∞` + (d(0) - d\ :sub:`∞`) exp(-s/τ), with d\ :sub:`∞` = i τ / C2 and
    τ = R2 C1 C2 / (C1 + C2).
 
-   While preset is high, the charge relaxes toward C\ :sub:`t` VDD/2 through the preset source
-   resistance instead.
+   While preset is high, the charge relaxes toward C\ :sub:`t` V\ :sub:`p` with the time constant
+   R\ :sub:`p` C\ :sub:`t` instead, where V\ :sub:`p` and R\ :sub:`p` are the preset source measured at
+   the corner. At tt the measured source is 0.907 V behind 3.05 kΩ, and at ss 0.863 V behind 3.69 kΩ
+   (``python3 -m tilepll.fit`` on the schematic, tests/cases/model_tt.json and model_ss.json).
 
 Ring and dividers
    The ring runs at f(band, vctrl, T). Its phase is the integral of f over the closed-form vctrl, taken
@@ -155,8 +157,10 @@ the netlist and the corner's models, supply and passives.
      - none yet
      - VDD/3 and 2VDD/3, 200 kohm and 1 pF at each input
    * - Preset source
-     - none yet
-     - VDD/2 behind 3 kohm
+     - ``tile_pll_settling`` held idle with ring_vco's three V-to-I gates on vctrl, both preset gates
+       closed at 0.4 µs with vctrl and C1 at 0 V, 12 µs
+     - voltage the settled vctrl; resistance from the time constant, over C1 + C2, of the least-squares
+       line through the origin of the times of vctrl and C1 to 63 ... 99.5 % of their move
 
 Each pump cycle lasts from 0.2 ns before its first edge to 7.5 ns after its reset, rather than a whole
 reference period. After the pulses the leg resistors' bodies keep handing charge to the filter, a flow
@@ -475,8 +479,11 @@ Limits of the model
   the settled period, and two fits whose runs differed in length differed by up to 1.4 % at 0.2 VDD.
 - Away from the corner's own temperature the VDD/2 frequencies of the bands that are not measured are
   estimates from the drift of the nearest measured band.
-- The bias start-up, the preset ladder and the window comparators are nominal until their own benches
-  give figures.
+- The bias start-up and the window comparators are nominal until their own benches give figures.
+- The preset source is one resistance. The transistors' charge starts faster and ends slower than that
+  exponential, and the model's times to 63 ... 99.5 % of the move differ from theirs by up to 110 ns at
+  tt and 140 ns at ss. With the bias off, the model pulls vctrl to VDD through the same resistance,
+  where the open ladder has about twice it.
 - The detector's reset width is one number. Its small change with the error is in the pump table's
   charge but not in the pulse times handed to the logic.
 - The ring follows vctrl at once, and no noise is modelled.

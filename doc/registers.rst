@@ -46,8 +46,8 @@ The bias wait lasts 6144 reference cycles (122.88 µs). It lets the low-pass on 
 settle, which has no bypass switch, because a junction on its filtered node would make the ring
 sensitive to strikes. A write made during the wait is taken, but the wait still runs to its end, so
 software can write M straight after reset. A write of M or OVERRIDE at any later time does not repeat
-the wait. After reset STATUS therefore reads busy and first reads locked 4355 cycles (87.1 µs) later
-at M = 10, against at most 5.3 µs after a write of M (sequence bench, RTL around the model at tt).
+the wait. After reset STATUS therefore reads busy and first reads locked 6578 cycles (131.6 µs) later
+at M = 10, against at most 8.7 µs after a write of M (sequence bench, RTL around the model at tt).
 
 Writes that software must not make
 ----------------------------------

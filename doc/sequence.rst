@@ -13,7 +13,7 @@ Changes of M
 
 After reset the sequence polls STATUS until it reads locked at M = 10, and waits 10 µs more. Most of
 the time to that first lock is pll_ctrl's bias wait of 6144 cycles (122.88 µs), which lets the filtered
-nbias inside ring_vco settle. The power-up must read locked within 5096 cycles of reset (the bias wait
+nbias inside ring_vco settle. The power-up must read locked within 7144 cycles of reset (the bias wait
 plus 1000), and the search must not start until more than the bias wait after ``enable`` rises. The
 sequence then writes the six settings in an order that makes every ordered pair of two different
 settings follow exactly once, from M = 10 back to M = 10 (``tilepll.closed_loop.tour``):
@@ -83,27 +83,27 @@ Only ``failures`` has a row.
 Results
 -------
 
-One run of ``signoff sim signoff/tile_pll.toml sequence -j 1`` passed all 306 checks (244 in the
-changes, 62 in the bad writes) and printed ``failures = 0``, ``lock_worst_us = 5.32`` and
-``settle_worst_us = 5.22``, in 20.7 CPU seconds. Each power-up read locked after 4355 polls (87.1 µs
-from reset), and its search started 4144 cycles after ``enable`` rose. These figures come from the
-model with its tt parameters (``tests/cases/model_tt.json``, fitted from the schematic blocks with the
-twelve-leg pump) and pll_ctrl's RTL. The time from each write to the poll that read locked was as follows (µs, rows from,
-columns to):
+One run of ``signoff sim signoff/tile_pll.toml sequence --corner tt -j 1`` passed all 306 checks (244 in
+the changes, 62 in the bad writes) and printed ``failures = 0``, ``lock_worst_us = 8.66`` and
+``settle_worst_us = 8.56``, in 15.9 CPU seconds. The power-up read locked after 6578 polls (131.6 µs from
+reset), and its search started 6360 cycles after ``enable`` rose. These figures come from the model with
+its tt parameters (``tests/cases/model_tt.json``, fitted from the schematic blocks with the twelve-leg
+pump and the measured preset source) and pll_ctrl's RTL with its preset wait of 216 cycles. The time from
+each write to the poll that read locked was as follows (µs, rows from, columns to):
 
 ======  =====  =====  =====  =====  =====  =====
 From    5      6      7      8      9      10
 ======  =====  =====  =====  =====  =====  =====
-5              5.20   5.20   5.32   5.28   4.02
-6       3.82          3.76   3.88   3.86   4.00
-7       3.76   3.86          3.76   3.84   4.04
-8       3.76   3.76   3.76          3.88   4.02
-9       3.84   3.84   3.86   3.76          3.76
-10      5.20   3.76   3.76   3.90   3.76
+5              8.64   8.66   8.64   8.56   7.12
+6       7.12          7.18   7.12   7.22   7.30
+7       7.20   7.12          7.22   7.12   7.26
+8       7.12   7.32   7.26          7.20   7.32
+9       7.22   7.22   7.26   7.12          7.12
+10      8.56   7.32   7.18   7.12   7.12
 ======  =====  =====  =====  =====  =====  =====
 
-The changes that took about 5.2 µs are the first visits to M = 5 to 9, which run the whole search. M = 10
-was visited from reset, and every later change starts from a kept band, which saves about 1.4 µs. In
-every change the output came within 0.1 % between 0.06 and 1.06 µs before STATUS read locked, because the
-lock detector needs 64 clean cycles after the loop has settled. The settling row itself is judged by the
+The changes that took about 8.6 µs are the first visits to M = 5 to 9, which run the whole search. M = 10
+was visited from reset, and every later change starts from a kept band, which saves about 1.4 µs. Of
+each change, 4.32 µs is the preset wait. In every change the output came within 0.1 % between 0.04 and
+0.30 µs before STATUS read locked, because the lock detector needs 64 clean cycles after the loop has settled. The settling row itself is judged by the
 model bench, whose closed-loop runs watch the frequency alone.

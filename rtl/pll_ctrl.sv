@@ -7,7 +7,15 @@
 module pll_ctrl #(
     // Bias wait after reset or an enable, in reference cycles. It covers the settling of ring_vco's
     // filtered nbias node, whose low-pass has no bypass switch (96 us to 0.1 % at ss).
-    parameter int BIAS_CYCLES = 6144
+    parameter int BIAS_CYCLES = 6144,
+    // Preset wait after vctrl first reads inside the window. The search needs vctrl within 5 mV of the
+    // preset voltage, an eighth of a search count (41 mV at ss), so that the count's margin is not spent
+    // here. In the bias bench, with pump_filter's C1 and C2 behind both preset gates, vctrl took 4.19 us
+    // (210 cycles) from VDD/3 to within 5 mV at ss and -40 C, where the gates are weakest, and 3.74 us at
+    // ss, 2.81 us at tt and 2.02 us at ff.
+    parameter int PRESET_CYCLES = 216,
+    // Preset ends at this count in any case, leaving 208 cycles for vctrl to reach the window
+    parameter int PRESET_LIMIT = 424
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -124,7 +132,7 @@ module pll_ctrl #(
     logic       tracking;
     logic       store;
 
-    pll_sequencer #(.BIAS_CYCLES(BIAS_CYCLES)) sequencer (
+    pll_sequencer #(.BIAS_CYCLES(BIAS_CYCLES), .PRESET_CYCLES(PRESET_CYCLES), .PRESET_LIMIT(PRESET_LIMIT)) sequencer (
         .clk(ref_clk),
         .rst_n(reset_n),
         .enable_setting(enable_setting),

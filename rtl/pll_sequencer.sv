@@ -8,8 +8,8 @@
 // it from preset, and only the way out of the disabled state passes through the bias wait.
 module pll_sequencer #(
     parameter int BIAS_CYCLES,
-    parameter int PRESET_CYCLES = 48,
-    parameter int PRESET_LIMIT = 256,
+    parameter int PRESET_CYCLES,
+    parameter int PRESET_LIMIT,
     parameter int SEARCH_TIMEOUT = 512,
     parameter int ACQUIRE_TIMEOUT = 1024,
     parameter int HELD_CYCLES = 2048,
@@ -69,6 +69,10 @@ module pll_sequencer #(
 
     if (BIAS_CYCLES < 1 || BIAS_CYCLES > 2 ** TIMER_WIDTH - 1) begin : bias_wait_check
         $error("BIAS_CYCLES does not fit the sequencer's timer");
+    end
+
+    if (PRESET_CYCLES < 1 || PRESET_LIMIT <= PRESET_CYCLES || PRESET_LIMIT > 2 ** TIMER_WIDTH - 1) begin : preset_wait_check
+        $error("PRESET_CYCLES and PRESET_LIMIT do not fit the sequencer's timer");
     end
 
     logic [TIMER_WIDTH-1:0] timer;

@@ -16,11 +16,11 @@ from tilepll.model import Parameters
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETERS = Parameters.load(ROOT / "tests/cases/model_tt.json")
 
-# Design figures of pll_ctrl that the checks lean on. The bias wait is the product's own, so that the
-# cases follow it when it changes.
+# Design figures of pll_ctrl that the checks lean on. The bias and preset waits are the product's own, so
+# that the cases follow them when they change.
 BIAS_CYCLES = product_default("BIAS_CYCLES")
-PRESET_CYCLES = 48
-PRESET_LIMIT = 256
+PRESET_CYCLES = product_default("PRESET_CYCLES")
+PRESET_LIMIT = product_default("PRESET_LIMIT")
 WINDOW = 32
 WINDOW_STEP = 36
 PERSIST_CYCLES = 16
@@ -34,9 +34,10 @@ PRESET = 2
 SEARCH = 3
 ACQUIRE = 4
 
-# Bounds of the checks, in reference cycles, from a write or a loss
+# Bounds of the checks, in reference cycles, from a write or a loss. A failure runs through the preset wait
+# and five search windows first, so its bound follows the preset wait.
 LOCK_LIMIT = 1000
-FAIL_LIMIT = 400
+FAIL_LIMIT = PRESET_CYCLES + 352
 LOSS_LIMIT = 24
 
 # The same from reset or an enable, which first wait for the bias

@@ -31,8 +31,9 @@ module pll_ctrl_cosim #(
     logic       lock_lost;
     logic       cal_fail;
 
-    // The run starts with the bias settled, so the bias wait is one cycle.
-    pll_ctrl #(.BIAS_CYCLES(1)) controller (.*);
+    // The run starts with the bias settled and vctrl and C1 at the preset voltage, so the bias wait is one
+    // cycle and the preset wait 48.
+    pll_ctrl #(.BIAS_CYCLES(1), .PRESET_CYCLES(48), .PRESET_LIMIT(256)) controller (.*);
 
     // Analog controls and recorded outputs
     logic detect;

@@ -95,18 +95,18 @@ module reset_tb;
     initial begin
         repeat (5) @(posedge ref_clk);
         #3 rst_n = 1'b1;
-        run_reading(dut.BIAS_CYCLES + 500);
+        run_reading(dut.BIAS_CYCLES + dut.PRESET_CYCLES + 500);
 
         write_register(4'h1, 8'd7);
-        run_reading(500);
+        run_reading(dut.PRESET_CYCLES + 500);
 
         write_register(4'h0, 8'h00);
         run_reading(20);
         write_register(4'h0, 8'h01);
-        run_reading(dut.BIAS_CYCLES + 500);
+        run_reading(dut.BIAS_CYCLES + dut.PRESET_CYCLES + 500);
 
         stopped = 1'b1;
-        run_reading(400);
+        run_reading(dut.PRESET_CYCLES + 400);
 
         $display("reset_states_missed = %0d", 7 - $countones(states_seen));
         $display("reset_unknown_outputs = %0d", $countones(unknown));

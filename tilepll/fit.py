@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy
 from scipy import optimize
 
-from . import decks, loop, measure, model, sim, waveform
-from .decks import PERIOD, REFERENCE_HZ, static_line, supply
+from . import decks, loop, measure, model, preset, sim, waveform
+from .decks import PERIOD, REFERENCE_HZ, static_line, stepped_line, supply
 
 TEMPERATURES = (-40.0, 0.0, 27.0, 85.0, 125.0)
 TARGETS = tuple(ratio * REFERENCE_HZ for ratio in range(10, 21, 2))
@@ -49,9 +49,14 @@ PUMP_RESET = 0.3e-9
 # vctrl is set through this resistor at the operating point. It must stay well below the convergence
 # shunts that every leg strip adds (about 0.2 Gohm together), and its own current is taken out of the charge.
 HOLD_OHMS = 1e6
-# the window comparators and the preset source until their own benches give figures
+# the window comparators until their own bench gives figures
 WINDOW_SECONDS = 200e3 * 1e-12
+# the preset ladder's design value, for runs that start in lock and never preset
 PRESET_OHMS = 3e3
+# The preset run closes both preset gates at PRESET_START with vctrl and C1 at 0 V. At ss the last millivolt
+# came about 5 us later in the bias bench, so the run leaves twice that.
+PRESET_START = 0.4e-6
+PRESET_STOP = 12e-6
 GENERATOR = "python3 -m tilepll.fit"
 
 
@@ -468,6 +473,51 @@ def measure_pump(folder, loop_filter, base, cost, vctrls=None, errors_ps=PUMP_ER
     }, float(numpy.median(resets))
 
 
+# Preset source
+
+def preset_deck(c1):
+    """bias_beta, pump_filter and vc_window as tile_pll_settling joins them, the pump idle, and ring_vco's three
+    V-to-I gates on vctrl; both preset gates close at PRESET_START with vctrl and C1 at 0 V."""
+    lines = [
+        supply(),
+        static_line("enable", "enable", 1),
+        static_line("detect", "detect", 0),
+        stepped_line("preset", "preset", 0, 1, PRESET_START),
+        stepped_line("presetb", "presetb", 1, 0, PRESET_START),
+        "vref ref_src 0 0",
+        "xref_driver ref_src ref_clk vdd_bench 0 bench_driver",
+        "vfb fb_src 0 0",
+        "xfb_driver fb_src fb_clk vdd_bench 0 bench_driver",
+        "xloop ref_clk enable detect preset presetb fb_clk up dn vctrl vdd 0 tile_pll_settling",
+        "vring ring 0 {vdd/2}",
+        "xbranch_a ring vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=13.2 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98",
+        "xbranch_b ring vctrl 0 0 sky130_fd_pr__nfet_01v8 L=2 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58",
+        "xpair_a ring vctrl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16",
+        f".nodeset v(xloop.{loop.BIAS_NODE})=0.6",
+        f".ic v(vctrl)=0 v(xloop.{c1})=0",
+        f".options method=trap {decks.CONVERGENCE}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1n {PRESET_STOP * 1e9:g}n 0 2n",
+        f"wrdata preset.txt v(vctrl) v(xloop.{c1})",
+        "rusage",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def measure_preset(folder, loop_filter, base, cost):
+    """The preset source that moves the model's filter as vctrl and C1 move on transistors."""
+    c1 = loop.c1_node()
+    log, _ = sim.run(preset_deck(c1), folder, "preset", head=base)
+    cost.add("preset", sim.cpu_seconds(log), PRESET_STOP * 1e9)
+    data = waveform.read_wrdata(Path(folder) / "preset.txt")
+    curves = {"vctrl": _column(data, "vctrl"), "c1": _column(data, f"xloop.{c1}")}
+    capacitance = loop_filter["c1"] + loop_filter["c2"]
+    return preset.fit_preset(data["time"], curves, PRESET_START, capacitance)
+
+
 # Dividers
 
 def measure_dividers(folder, band, vctrl, base, cost):
@@ -518,6 +568,7 @@ def fit_corner(folder, base=None):
     middle = {int(band): values[nearest] for band, values in ring["middle"].items()}
     band = picks(middle, [loop.TARGET_HZ])[loop.TARGET_HZ]
     delay, high_cycles = measure_dividers(folder, band, vdd / 2, base, cost)
+    source = measure_preset(folder, loop_filter, base, cost)
 
     parameters = {
         "generated": f"by {GENERATOR} from transistor runs at the corner; not to be edited",
@@ -529,7 +580,7 @@ def fit_corner(folder, base=None):
         "ring": ring,
         "dividers": {"delay": delay, "high_cycles": high_cycles},
         "window": {"low": vdd / 3, "high": 2 * vdd / 3, "seconds": WINDOW_SECONDS},
-        "preset": {"voltage": vdd / 2, "resistance": PRESET_OHMS},
+        "preset": {"voltage": source.voltage, "resistance": source.resistance},
         "source": {
             "ring": "ring_vco with bias_beta, div2_tspc and clock_buffer into 0.5 pF, vctrl a DC source; every band "
                     "at VDD/2 and the picked bands at 0.2, 1/3, 2/3 and 0.8 VDD, at each temperature",
@@ -539,7 +590,10 @@ def fit_corner(folder, base=None):
             "detector": "UP and DN widths of the pump runs less the error, for errors within 1 ns",
             "dividers": f"ring_vco into div2_tspc and counter_div at M = 5, band {band}, vctrl VDD/2",
             "window": "nominal trips VDD/3 and 2VDD/3 and 200 kohm with 1 pF at each input",
-            "preset": "nominal VDD/2 behind 3 kohm",
+            "preset": f"bias_beta into pump_filter's two preset gates, vc_window and ring_vco's V-to-I gates on "
+                      f"vctrl, from 0 V: the settled vctrl, and C1 + C2 of the filter above behind the resistance "
+                      f"whose time constant ({1e9 * source.tau:.0f} ns) best matches the times of vctrl and C1 to "
+                      f"63 ... 99.5 % of the move, within {source.worst_ns:.0f} ns",
             "runs": cost.runs,
             "cpu_s": round(cost.seconds, 1),
         },

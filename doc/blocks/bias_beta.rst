@@ -105,26 +105,32 @@ Results
 ``benches/bias_beta.sp`` ramps the supply from 0 to VDD in 100 ns and raises ``enable`` through
 bench_logic at 200 ns. ``nbias`` drives the ring's gates (the fixed share of W = 3 µm, two tails of
 W = 5.5 µm, all L = 1 µm with drains at VDD/2), a W = 2 µm copy whose current through a zero-volt
-source is the reference current, and 5 fF of wire. At 1.5 µs a transmission gate (W = 10 and 20 µm)
-connects ``vpreset`` to 84 pF of MIM that starts at 0 V. The source resistance comes from a 10 µA load
-step at the operating point. The temperature figures are operating points at five temperatures in the
-same run, at the run's process, supply and passives. ``benches/bias_beta_ramp.sp`` holds ``enable``
-high through a 100 ns and a 10 µs supply ramp. Every figure below is from the schematic with
-estimated wire loads, and each run took 3.4 to 5.0 CPU seconds.
+source is the reference current, and 5 fF of wire. ``vpreset`` feeds pump_filter itself, with the pump
+held idle by bench drivers and ``band3`` low. At 1.5 µs bench logic raises ``preset`` and lowers
+``presetb``, so that both of pump_filter's preset gates connect ``vpreset`` to vctrl and to the C1 node,
+which start at 0 V. vctrl also carries vc_window, with ``ref_clk`` held low, and ring_vco's three V-to-I
+gates as kit devices of the ring's sizes. The drivers, pump and loads run from their own supply, so that
+``vdd`` carries bias_beta's current alone. The source resistance comes from a 10 µA load step at the
+operating point, with the preset gates open. The temperature figures are operating points at five
+temperatures in the same run, at the run's process, supply and passives. ``benches/bias_beta_ramp.sp``
+holds ``enable`` high through a 100 ns and a 10 µs supply ramp.
 
-The runs are ``python3 -m tilepll.sim DECK`` with these options:
+Every figure below is from the schematic of bias_beta and vc_window with estimated wire loads. The
+signoff runs use the extracted layout of pump_filter, the ``tilepll.sim`` runs its schematic. Each run
+took 35 to 45 CPU seconds.
 
-==========  =============================================  ==========================================
-Run         Options                                        Conditions
-==========  =============================================  ==========================================
-tt          ``--corner tt``                                1.8 V, 27 °C, nominal passives
-ss          ``--corner ss``                                1.71 V, 125 °C, high passives
-ff          ``--corner ff``                                1.89 V, -40 °C, low passives
-ss cold     ``--corner ss --temp -40``                     1.71 V, -40 °C, high passives
-ff hot      ``--corner ff --temp 125 --vdd 1.71``          1.71 V, 125 °C, low passives
-ss low R    ``--corner ss --passives low``                 1.71 V, 125 °C, low passives
-ff high R   ``--corner ff --passives high``                1.89 V, -40 °C, high passives
-==========  =============================================  ==========================================
+==========  =============================================================  ==============================
+Run         Command                                                        Conditions
+==========  =============================================================  ==============================
+tt          ``signoff sim signoff/tile_pll.toml bias_beta --corner tt``    1.8 V, 27 °C, nominal passives
+ss          ``signoff sim ... --corner ss``                                1.71 V, 125 °C, high passives
+ff          ``signoff sim ... --corner ff``                                1.89 V, -40 °C, low passives
+ss cold     ``signoff sim ... --corner ss --at temp=-40``                  1.71 V, -40 °C, high passives
+ff hot      ``python3 -m tilepll.sim DECK --corner ff --temp 125 --vdd     1.71 V, 125 °C, low passives
+            1.71``
+ss low R    ``python3 -m tilepll.sim DECK --corner ss --passives low``     1.71 V, 125 °C, low passives
+ff high R   ``python3 -m tilepll.sim DECK --corner ff --passives high``    1.89 V, -40 °C, high passives
+==========  =============================================================  ==============================
 
 Reference current from the operating points of ``benches/bias_beta.sp`` (µA). The ss cold run repeats
 the ss row, and the ff hot run gives the ff row at 1.71 V.
@@ -146,8 +152,7 @@ from 1.71 to 1.89 V at ff. The resistor crossings move it by +26 to +32 % (ss lo
 (ff high R) against the corner with the same transistors, so the whole range becomes 14.9 to 29.8 µA.
 
 Transient figures of ``benches/bias_beta.sp``. The settle time runs from ``enable`` rising until
-``nbias`` stays within 2 mV of its final value (about 1 % of the mirrored current). The preset times
-run from ``preset`` rising until vctrl on the 84 pF reaches 63 %, 95 % and 99 % of ``vpreset``.
+``nbias`` stays within 2 mV of its final value (about 1 % of the mirrored current).
 
 =========================  ======  ======  ======  =======  ======  ========  =========
 Quantity                   tt      ss      ff      ss cold  ff hot  ss low R  ff high R
@@ -158,16 +163,38 @@ nbias settle (ns)          103     150     74      139      106     154       78
 Start-up gate sn (mV)      3.3     3.2     3.7     2.6      3.9     2.7       4.7
 vpreset (V)                0.907   0.863   0.951   0.861    0.865   0.866     0.949
 vpreset resistance (kΩ)    2.81    3.36    2.35    3.08     2.57    2.53      3.12
-Preset 63 % (ns)           246     332     180     300      202     202       299
-Preset 95 % (ns)           771     1050    552     1043     628     651       912
-Preset 99 % (ns)           1232    1670    867     1998     982     1047      1424
 Supply current (µA)        226     182     279     206      224     240       210
-Power (µW)                 408     310     527     353      384     410       398
-Disabled supply (nA)       2.8     47      0.65    0.03     2011    47        0.65
+Power (µW)                 408     310     527     353      383     410       398
+Disabled supply (nA)       4.2     67      1.1     0.02     3091    67        1.1
 =========================  ======  ======  ======  =======  ======  ========  =========
 
-The reference started from the supply ramp and settled in every run. The disabled supply includes
-the bench's enable driver and was not split by device.
+The reference started from the supply ramp and settled in every run. The disabled supply is bias_beta's
+alone.
+
+The preset figures run from ``preset`` rising until vctrl or the C1 node last crosses the given share of
+its move from 0 V to its settled level, and from vctrl's last crossing of VDD/3, where the window
+comparators first read it inside, until it stays within 5 mV and 2 mV of that level.
+
+=========================  ======  ======  ======  =======  ======  ========  =========
+Preset charge (ns)         tt      ss      ff      ss cold  ff hot  ss low R  ff high R
+=========================  ======  ======  ======  =======  ======  ========  =========
+vctrl to 63 %              608     811     452     741      469     463       727
+vctrl to 95 %              1906    2577    1394    2411     1491    1502      2235
+vctrl to 99 %              3038    4098    2188    4313     2342    2413      3492
+C1 node to 63 %            632     852     463     772      495     494       744
+C1 node to 95 %            1970    2670    1423    2563     1533    1567      2274
+C1 node to 99 %            3115    4201    2227    4493     2387    2483      3542
+vctrl at VDD/3             660     880     492     807      507     500       794
+VDD/3 to within 5 mV       2806    3735    2019    4189     2126    2227      3204
+VDD/3 to within 2 mV       3467    4591    2482    5286     2614    2754      3929
+=========================  ======  ======  ======  =======  ======  ========  =========
+
+At the end of the 10 µs run both nodes sit within 0.03 mV of ``vpreset``, except at ss cold, where vctrl
+is still 0.19 mV and the C1 node 0.27 mV short. The C1 node trails vctrl by 2 to 6 %, since R2 stands
+between vctrl's gate and C1 while each node has a gate of its own. The charge is slower than the ladder
+alone would give. C1 and C2 hold 206 pF, and near VDD/2 both devices of each gate are close to threshold,
+so the last percent takes about as long as the first 95 %. The slowest run is ss cold, with the highest
+thresholds. pll_ctrl's preset wait is set from it (pll_ctrl notes).
 
 Start-up with ``enable`` held high, ``benches/bias_beta_ramp.sp``:
 
@@ -189,14 +216,11 @@ source resistance and that power. A ladder switched by ``preset`` rather than ``
 outside preset, but needs a port from the controller.
 
 The ladder's source resistance is 3.36 kΩ at ss, 3.08 kΩ at ss cold and 3.12 kΩ at ff high R, above the
-3 kΩ that the architecture asks of the ladder. At ss the 84 pF reaches 95 % in 1.05 µs and 99 % in
-1.67 µs (2.0 µs at ss cold). The sequencer gives the bias and the preset 56 reference cycles (1.12 µs) before
-the band search starts. At that time the ss run's vctrl has passed 95 % but not 99 % of ``vpreset``, so
-the first search steps at ss see vctrl a few percent away from VDD/2. The last percent is slow because a
-transmission gate passing VDD/2 at 1.71 V has both devices near threshold. Note also that in the
-sequence vctrl starts from ``vdd`` (preset is high while the bias is off, and the open ladder holds
-``vpreset`` at ``vdd``), while the bench starts it from 0 V. The discharge from ``vdd`` was not
-simulated.
+3 kΩ that the architecture asks of the ladder. The loop model no longer assumes 3 kΩ. Its fit measures
+the preset source at each corner in the same circuit (Loop model). The preset charge here starts from
+0 V, while in the sequence vctrl starts inside the window after a write of M, or from ``vdd`` after a
+power-up (preset is high while the bias is off, and the open ladder holds ``vpreset`` at ``vdd``). The
+discharge from ``vdd`` was not simulated on transistors.
 
 ``nbias`` settles in up to 154 ns (ss low R), well inside the sequencer's bias wait of 122.88 µs, which
 is set by the slower low-pass on ``nbias`` inside ring_vco.

@@ -55,7 +55,7 @@ Code  State     enable  preset  Leaves when                                     
 ====  ========  ======  ======  ==============================================  ======================
 0     disabled  0       1       ``enable`` is 1 in CONTROL                      none
 1     bias      1       1       the bias has had 6144 cycles (122.88 µs)        6144 cycles
-2     preset    1       1       vctrl read inside the window, then 48 cycles    256 cycles in all
+2     preset    1       1       vctrl read inside the window, then 216 cycles   424 cycles in all
 3     search    1       1       the band search ends                            512 cycles, then failed
 4     acquire   1       0       the lock detector declares lock                 1024 cycles, then a try
 5     locked    1       0       lock is lost, or the band is stuck at its end   none
@@ -87,14 +87,23 @@ Preset ties vctrl to VDD/2 through the bias block's ladder, but while the bias i
 open and the preset switch holds vctrl at VDD. After a power-up or an enable, vctrl comes down from the
 rail with the ladder's time constant against the filter (about 0.46 µs at tt on transistors). Preset is
 already high during the bias wait, so vctrl is normally back at VDD/2 long before the preset state
-begins. The sequencer still starts its 48-cycle count only at the first cycle in which the window
+begins. The sequencer still starts its 216-cycle count only at the first cycle in which the window
 comparators read vctrl inside the window, that is ``vc_low`` and ``vc_high`` both 0 after their
 synchroniser, so that a bias wait shorter than the ladder's settling could not let the search measure a
 band with vctrl near the rail. When vctrl is inside already, the first cycle of preset counts and preset
-lasts exactly 48 cycles. If the comparators never read inside, for example with a flag stuck high,
-preset ends 256 cycles after it began and the search runs as usual, with its own ways to fail. The
+lasts exactly 216 cycles. If the comparators never read inside, for example with a flag stuck high,
+preset ends 424 cycles after it began and the search runs as usual, with its own ways to fail. The
 synchronised flags read 0 (inside) in reset, but every path from reset into preset passes through the
 bias state, and by its end they carry the comparators' decisions.
+
+The count of 216 cycles (4.32 µs) comes from the bias bench, which charges pump_filter's C1 and C2
+through both preset gates with vc_window and the ring's V-to-I gates on vctrl (bias_beta notes, schematic
+with the extracted pump_filter). vctrl took 4.19 µs from VDD/3, where the comparators first read it
+inside, to within 5 mV of the preset voltage at ss and -40 °C (``signoff sim signoff/tile_pll.toml
+bias_beta --corner ss --at temp=-40``), 3.74 µs at ss, 2.81 µs at tt and 2.02 µs at ff. 5 mV is an
+eighth of a search count (41 mV at ss), so the search loses little of its margin to vctrl. The earlier
+count of 48 cycles left vctrl about a quarter of its move short at ss. The comparators' input filter and
+synchroniser start the count a little after vctrl crosses the trip, which adds margin.
 
 ``locked`` and ``cal_fail`` are decoded from the next state and registered, as are ``enable`` and
 ``preset``. ``locked`` can only be 1 in the locked state, where preset is 0, so it is never 1 together with
@@ -158,9 +167,9 @@ Timing of a change of M
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 A write of M restarts from preset with vctrl inside the window, so the settling count starts at once.
-Preset is released after the 48-cycle settling wait plus the search, that is 4 windows for an M that has
+Preset is released after the 216-cycle settling wait plus the search, that is 4 windows for an M that has
 not been seen before, 5 when no trial passes, and 2 for an M with a stored band in the usual case. This
-gives 3.84 µs, 4.56 µs and 2.40 µs from the write to the release of preset. The loop then acquires from
+gives 7.20 µs, 7.92 µs and 5.76 µs from the write to the release of preset. The loop then acquires from
 within half a band step of VDD/2, and ``locked`` follows at least 64 cycles after the phase error has
 settled. After a power-up or an enable, the bias wait of 122.88 µs comes first, and vctrl is then inside
 the window when preset begins.
@@ -201,44 +210,45 @@ stock OpenROAD flow places and routes it on sky130hd with positive slack at its 
 and no route or antenna violation. The flow notes give its settings, constraints and figures.
 
 The figures below come from one run of the logic bench (``signoff sim signoff/tile_pll.toml logic
--j 1``), with the RTL in Icarus 13 and cocotb 2.1 around the loop model fitted at tt. They are
-model figures, since the plant is the model, not transistors.
+--corner tt -j 1``), with the RTL in Icarus 13 and cocotb 2.1 around the loop model fitted at tt
+(``tests/cases/model_tt.json``, from ``python3 -m tilepll.fit`` on the schematic blocks). They are model
+figures, since the plant is the model, not transistors.
 
 =======================================================  ====================================
 Figure                                                   Value
 =======================================================  ====================================
 Outputs unknown after reset (Icarus reset test)          0
 Failed checks of the cocotb cases                        0 of 247
-Write of a new M to ``locked``                           5.20 to 5.32 µs
-Write of a new M to the output within 0.1 %              4.44 to 5.24 µs
-Write of an M with a kept band to ``locked``             3.76 to 4.02 µs
-Write of an M with a kept band to within 0.1 %           3.30 to 3.72 µs
+Write of a new M to ``locked``                           8.56 to 8.66 µs
+Write of a new M to the output within 0.1 %              8.44 to 8.56 µs
+Write of an M with a kept band to ``locked``             7.12 to 7.18 µs
+Write of an M with a kept band to within 0.1 %           6.90 to 7.06 µs
 Bias state after reset or enable, M written or not       6144 cycles (122.88 µs)
-Power-up from VDD, vctrl when preset begins              0.900 V, inside the window
-Power-up from VDD to ``locked``                          4353 to 4361 cycles (87.06 to 87.22 µs)
+Power-up from VDD, vctrl when preset begins              0.907 V, inside the window
+Power-up from VDD to ``locked``                          6569 to 6575 cycles (131.38 to 131.50 µs)
 Drift steps with a comparator held for 300 cycles        after 18 and 161 cycles
-CPU time of the bench                                    65.1 s
+CPU time of the bench                                    82.0 s
 =======================================================  ====================================
 
 The power-up figures come from the ``power_up_from_rail`` case, which starts the model's filter at VDD
 with ``enable`` low, as the open ladder leaves it, and counts from the end of reset or from the write of
 M. The model has no bias settling of its own, so the case checks the sequence, not the ring. vctrl is
-back at VDD/2 long before the bias wait ends, so preset lasts exactly 48 cycles and the search starts
-with vctrl within a millivolt of VDD/2. The ``window_stuck_outside`` case holds ``vc_high`` and then
-``vc_low`` high from reset and checks that preset ends after exactly 256 cycles and that the loop then
+back at the preset voltage long before the bias wait ends, so preset lasts exactly 216 cycles and the
+search starts with vctrl within a millivolt of it. The ``window_stuck_outside`` case holds ``vc_high`` and then
+``vc_low`` high from reset and checks that preset ends after exactly 424 cycles and that the loop then
 searches and locks. Because vctrl is now inside the window when preset begins, the same case also holds
-``vc_high`` for the first 100 cycles of preset and checks that the search follows 48 cycles after the
+``vc_high`` for the first 100 cycles of preset and checks that the search follows 216 cycles after the
 first reading inside.
 
 ``locked`` can rise while the output is still ringing by a few tenths of a percent, because the lock
-test looks at phase and count, not at frequency. In this run it rose 0.08 to 0.76 µs after the output
-had stayed within 0.1 %, but with an earlier fit of the model it came up to 1.2 µs before, so software
+test looks at phase and count, not at frequency. In this run the changes of M raised it 0.04 to 0.22 µs after
+the output had stayed within 0.1 %, but with an earlier fit of the model it came up to 1.2 µs before, so software
 that needs the settled frequency should wait that much longer.
 
 The planted fault ``tests/faults/logic_rising_edge_sample.patch`` moves the first synchroniser flop to
 the rising edge of ref_clk. The bench's ``sampling_edge`` case then loses lock and fails, which is
 exactly the failure of S1. The comparator flags then also arrive a cycle later, so the forced hold in
-``window_stuck_outside`` counts 49 cycles from the first reading inside instead of 48. Every other check
+``window_stuck_outside`` counts one cycle more than the wait from the first reading inside. Every other check
 still passes (2 failed checks in one run of ``benches/logic.py`` on a patched copy with an earlier bias
 wait of 4096 cycles). The patch still applies to the present RTL. signoff's fault check has not been run with it
 since the preset wait was added.
