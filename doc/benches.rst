@@ -2,15 +2,15 @@ Sign-off benches
 ================
 
 signoff runs five command benches of ``signoff/tile_pll.toml`` at every corner: ``vco``, ``pump``,
-``model``, ``loop`` and ``strike``. ``jitter`` runs at tt, ss and ff, where its three rows are.
-``logic`` and ``sequence`` run the controller's RTL once with no corner, ``flow`` takes it through the
-stock OpenROAD flow once, and ``vc_window`` is a plain deck. Each is a Python script under ``benches/`` that writes its own ngspice decks from
-signoff's header (models, temperature, supply) and the netlist of the cells it lists, runs them one after
-another in its own folder, measures the waveforms with ``tilepll.measure`` and prints its figures as
-``name = number`` lines. Every figure line names the run that made it. All cells are the xschem
-schematics with junction areas and estimated wire loads; the levels above them are
-``spice/tile_pll.spice``. Clocks and controls come through drivers of kit transistors
-(``spice/bench_parts.spice``) powered from their own supply, so the IP's power excludes them.
+``model``, ``loop`` and ``strike``. ``jitter`` runs at tt, ss and ff, where its three rows are. ``logic``
+and ``sequence`` run the controller's RTL once with no corner, ``flow`` takes it through the stock
+OpenROAD flow once, and ``vc_window`` and ``bias_beta`` are plain decks. Each of the others is a Python
+script under ``benches/`` that writes its own ngspice decks from signoff's header (models, temperature,
+supply) and the netlist of the cells it lists, runs them one after another in its own folder, measures the
+waveforms with ``tilepll.measure`` and prints its figures as ``name = number`` lines. Every figure line
+names the run that made it. All cells are the xschem schematics with junction areas and estimated wire
+loads; the levels above them are ``spice/tile_pll.spice``. Clocks and controls come through drivers of kit
+transistors (``spice/bench_parts.spice``) powered from their own supply, so the IP's power excludes them.
 
 Every bench prints ``cpu_s`` (CPU seconds of its ngspice processes, model loading included) and
 ``cpu_s_per_ns``. ``make check`` adds ``cpu_s`` over every bench point and prints the total.
@@ -197,16 +197,16 @@ delay.
 
 The settling run has the detector, pump, filter, bias and vc_window on transistors, the oscillator and
 dividers as equations fitted at the corner, and pll_ctrl's RTL acting through ngspice's ``d_cosim``. The
-oscillator's phase offset from an ideal 1 GHz clock integrates f(vctrl) - 1 GHz from the tuning curve,
-and fb_clk is a smooth square wave of that phase divided by 20, delayed by the fitted divider delay,
-behind 1 kohm and 10 fF. pll_ctrl is reset at the start and is given M = 10 and the band override (0x80
-plus the calibrated band) through its register port, so it skips the search. Its sequencer turns on the
-bias, holds preset for 48 reference cycles (the wrapper's wait, where the product waits 216) and releases
-the detector at 1.046 us. The oscillator's phase is held until the first reference edge after the
-release, so the divider's phase constant puts the feedback 5 ns behind that edge. The run is checked every 0.2 us from 2.4 us on and ends once pll_ctrl's ``locked`` is
-high and the phase error has moved less than 25 ps peak to peak over the last 1 us, or at 6.1 us (5 us
-after the release). Time steps are up to 500 ps. The notes *pll_ctrl in the loop bench* describe the
-wrapper, the bridges, this sequence and the stop rule.
+oscillator's phase offset from an ideal 1 GHz clock integrates f(vctrl) - 1 GHz from the tuning curve, and
+fb_clk is a smooth square wave of that phase divided by 20, delayed by the fitted divider delay, behind 1
+kohm and 10 fF. pll_ctrl is reset at the start and is given M = 10 and the band override (0x80 plus the
+calibrated band) through its register port, so it skips the search. Its sequencer turns on the bias, holds
+preset for 48 reference cycles (the wrapper's wait, where the product waits 216) and releases the detector
+at 1.046 us. The oscillator's phase is held until the first reference edge after the release, so the
+divider's phase constant puts the feedback 5 ns behind that edge. The run is checked every 0.2 us from 2.4
+us on and ends once pll_ctrl's ``locked`` is high and the phase error has moved less than 25 ps peak to
+peak over the last 1 us, or at 6.1 us (5 us after the release). Time steps are up to 500 ps. The notes
+*pll_ctrl in the loop bench* describe the wrapper, the bridges, this sequence and the stop rule.
 
 The run is locked when, over the last 1 us, every reference period holds exactly 20 output edges, the
 feedback offset moves less than 50 ps peak to peak, and no slip happened after the phase error first fell
@@ -786,6 +786,16 @@ Outside signoff the deck needs ``ROOT`` set to the project's root for its ``.inc
 ``ROOT=$PWD python3 -m tilepll.sim benches/vc_window.sp --corner ss --temp -40``. ngspice then warns
 that ``bench_driver`` and ``bench_logic`` are defined twice, since ``tilepll.sim`` includes them as well.
 
+bias_beta
+---------
+
+This bench is a plain deck, ``benches/bias_beta.sp``, that signoff runs at every corner. It starts the
+reference from a supply ramp, measures its current, settle time, supply and temperature sweep, and then
+charges pump_filter's loop filter from 0 V through both preset gates, with vc_window and the ring's
+V-to-I gates on vctrl. Its figures and runs are in the bias_beta notes. No row of the specification
+judges them yet, and pll_ctrl's preset wait is set from the preset times. Outside signoff it runs as
+vc_window's deck does, with ``ROOT`` set.
+
 vcp
 ---
 
@@ -906,7 +916,8 @@ to 3.4. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flo
 pytest included), took 39.7 minutes of wall time and 169.4 CPU minutes (166.7 user and 2.7 system),
 against the aims of 45 minutes and about 250 CPU minutes. The faults' reruns took 417 s of wall time.
 The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and count only in the
-``time`` figure. The jitter bench at ss is the run's last point: its free and kicked rings at ss take
+``time`` figure. So does the bias_beta deck, added to sign-off after that run, at 35 to 39 CPU seconds a
+corner (``signoff sim``, extracted pump_filter). The jitter bench at ss is the run's last point: its free and kicked rings at ss take
 about 24 Newton iterations a time point with the trapezoidal method (Design failures, Low-pass ring at
 ss in the loop benches).
 

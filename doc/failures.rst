@@ -49,11 +49,10 @@ Preset gate too weak at ss and -40 C
 Preset benched on the wrong load
    The bias bench charged 84 pF through one transmission gate, while the preset's load is the loop
    filter, C1 (196 pF, behind R2) and C2 (9.6 pF), through pump_filter's two gates. On that load the 95 %
-   point at ss moved from 1.05 to 2.58 us, so after the 48-cycle preset wait vctrl had made only about
-   three quarters of its move when the search began, and the model still assumed VDD/2 behind 3 kohm.
-   The bench now drives pump_filter itself, the preset wait is 192 cycles from the ss run's 3.74 us
-   between VDD/3 and 5 mV of the settled level, and the model's fit measures the preset source at the
-   corner.
+   point at ss moved from 1.05 to 2.58 us, so after the 48-cycle preset wait vctrl was still about 90 mV
+   short when the search began, and the model still assumed VDD/2 behind 3 kohm. The bench now drives
+   pump_filter itself, the preset wait is 216 cycles from the slowest run (4.19 us from VDD/3 to within
+   5 mV at ss and -40 C), and the model's fit measures the preset source at the corner.
 
 Ladder power against source resistance
    A passive ladder at 2.8 kohm takes VDD^2/(4R) = 0.29 mW alone, so the bias block draws more than its

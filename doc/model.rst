@@ -49,8 +49,9 @@ Filter
 
    While preset is high, the charge relaxes toward C\ :sub:`t` V\ :sub:`p` with the time constant
    R\ :sub:`p` C\ :sub:`t` instead, where V\ :sub:`p` and R\ :sub:`p` are the preset source measured at
-   the corner. At tt the measured source is 0.907 V behind 3.05 kΩ, and at ss 0.863 V behind 3.69 kΩ
-   (``python3 -m tilepll.fit`` on the schematic, tests/cases/model_tt.json and model_ss.json).
+   the corner. The model bench measured 0.907 V behind 3.04 kΩ at tt, 0.863 V behind 3.68 kΩ at ss and
+   0.951 V behind 2.46 kΩ at ff (``signoff sim signoff/tile_pll.toml model --corner X -j 1``, extracted
+   pump_filter).
 
 Ring and dividers
    The ring runs at f(band, vctrl, T). Its phase is the integral of f over the closed-form vctrl, taken
@@ -381,8 +382,10 @@ point with margin (Design failures, model). The step response reads faster than 
 most at the highest bandwidths (a twentieth of the reference and above), where the detector's sampling
 starts to count.
 
-The settling and ramp figures come from the same runs, with pll_ctrl's RTL in Icarus around the model
-fitted at each corner.
+The settling and ramp figures come from the same fits, with pll_ctrl's RTL in Icarus around the model
+fitted at each corner. The two settling rows are from later runs of the model bench with the measured
+preset source and the preset wait of 216 cycles (``signoff sim signoff/tile_pll.toml model --corner X
+-j 1``, same views), which add about 3.4 µs to every change. The ss row keeps 0.30 µs to its limit.
 
 .. list-table::
    :header-rows: 1
@@ -393,13 +396,13 @@ fitted at each corner.
      - ss
      - ff
    * - ``settle_worst_us``, all 65 changes
-     - 5.20 (N = 16 to 18, first visit)
-     - 6.26 (N = 16 to 20, first visit)
-     - 5.08 (N = 18 to 14, first visit)
+     - 8.58 (N = 20 to 18, first visit)
+     - 9.70 (N = 14 to 20, first visit)
+     - 8.42 (N = 12 to 14, first visit)
    * - Worst with a kept band (µs)
-     - 3.76
-     - 4.14
-     - 3.60
+     - 7.12
+     - 7.54
+     - 7.00
    * - Band picked for 1 GHz at -40 °C
      - 1
      - 0
@@ -481,9 +484,9 @@ Limits of the model
   estimates from the drift of the nearest measured band.
 - The bias start-up and the window comparators are nominal until their own benches give figures.
 - The preset source is one resistance. The transistors' charge starts faster and ends slower than that
-  exponential, and the model's times to 63 ... 99.5 % of the move differ from theirs by up to 110 ns at
-  tt and 140 ns at ss. With the bias off, the model pulls vctrl to VDD through the same resistance,
-  where the open ladder has about twice it.
+  exponential, and the model's times to 63 ... 99.5 % of the move differ from theirs by up to 115 ns at
+  tt, 145 ns at ss and 53 ns at ff (model bench runs). With the bias off, the model pulls vctrl to VDD
+  through the same resistance, where the open ladder has about twice it.
 - The detector's reset width is one number. Its small change with the error is in the pump table's
   charge but not in the pulse times handed to the logic.
 - The ring follows vctrl at once, and no noise is modelled.

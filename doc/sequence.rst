@@ -103,7 +103,7 @@ From    5      6      7      8      9      10
 ======  =====  =====  =====  =====  =====  =====
 
 The changes that took about 8.6 µs are the first visits to M = 5 to 9, which run the whole search. M = 10
-was visited from reset, and every later change starts from a kept band, which saves about 1.4 µs. Of
-each change, 4.32 µs is the preset wait. In every change the output came within 0.1 % between 0.04 and
-0.30 µs before STATUS read locked, because the lock detector needs 64 clean cycles after the loop has settled. The settling row itself is judged by the
-model bench, whose closed-loop runs watch the frequency alone.
+was visited from reset, and every later change starts from a kept band, which saves about 1.4 µs. Of each
+change, 4.32 µs is the preset wait. In every change the output came within 0.1 % between 0.04 and 0.30 µs
+before STATUS read locked, because the lock detector needs 64 clean cycles after the loop has settled. The
+settling row itself is judged by the model bench, whose closed-loop runs watch the frequency alone.

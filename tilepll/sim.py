@@ -157,8 +157,7 @@ def main():
                      vdd=corner.vdd if options.vdd is None else options.vdd,
                      passives=corner.passives if options.passives is None else options.passives)
     deck = Path(options.deck)
-    # a deck written for signoff includes from $ROOT; the bench parts it includes come twice, which ngspice ignores
-    lines = deck.read_text().replace("$ROOT", str(ROOT)).split("\n")
+    lines = deck.read_text().split("\n")
     folder = Path(options.folder or f"/tmp/run_{deck.stem}_{corner.name}")
     try:
         log, found = run("\n".join(lines[1:]), folder, deck.stem, corner, title=lines[0].lstrip("* "))

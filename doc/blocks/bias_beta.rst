@@ -116,21 +116,20 @@ temperatures in the same run, at the run's process, supply and passives. ``bench
 holds ``enable`` high through a 100 ns and a 10 µs supply ramp.
 
 Every figure below is from the schematic of bias_beta and vc_window with estimated wire loads. The
-signoff runs use the extracted layout of pump_filter, the ``tilepll.sim`` runs its schematic. Each run
-took 35 to 45 CPU seconds.
+signoff runs use the extracted layout of pump_filter, and the ``tilepll.sim`` runs, with DECK
+``benches/bias_beta.sp`` and ``ROOT`` set to the project's root, its schematic. Each run took 31 to 39 CPU seconds.
 
-==========  =============================================================  ==============================
-Run         Command                                                        Conditions
-==========  =============================================================  ==============================
-tt          ``signoff sim signoff/tile_pll.toml bias_beta --corner tt``    1.8 V, 27 °C, nominal passives
-ss          ``signoff sim ... --corner ss``                                1.71 V, 125 °C, high passives
-ff          ``signoff sim ... --corner ff``                                1.89 V, -40 °C, low passives
-ss cold     ``signoff sim ... --corner ss --at temp=-40``                  1.71 V, -40 °C, high passives
-ff hot      ``python3 -m tilepll.sim DECK --corner ff --temp 125 --vdd     1.71 V, 125 °C, low passives
-            1.71``
-ss low R    ``python3 -m tilepll.sim DECK --corner ss --passives low``     1.71 V, 125 °C, low passives
-ff high R   ``python3 -m tilepll.sim DECK --corner ff --passives high``    1.89 V, -40 °C, high passives
-==========  =============================================================  ==============================
+=========  =================================================================  ==============================
+Run        Command                                                            Conditions
+=========  =================================================================  ==============================
+tt         ``signoff sim signoff/tile_pll.toml bias_beta --corner tt``        1.8 V, 27 °C, nominal passives
+ss         ``signoff sim ... --corner ss``                                    1.71 V, 125 °C, high passives
+ff         ``signoff sim ... --corner ff``                                    1.89 V, -40 °C, low passives
+ss cold    ``signoff sim ... --corner ss --at temp=-40``                      1.71 V, -40 °C, high passives
+ff hot     ``python3 -m tilepll.sim DECK --corner ff --temp 125 --vdd 1.71``  1.71 V, 125 °C, low passives
+ss low R   ``python3 -m tilepll.sim DECK --corner ss --passives low``         1.71 V, 125 °C, low passives
+ff high R  ``python3 -m tilepll.sim DECK --corner ff --passives high``        1.89 V, -40 °C, high passives
+=========  =================================================================  ==============================
 
 Reference current from the operating points of ``benches/bias_beta.sp`` (µA). The ss cold run repeats
 the ss row, and the ff hot run gives the ff row at 1.71 V.
@@ -191,10 +190,14 @@ VDD/3 to within 2 mV       3467    4591    2482    5286     2614    2754      39
 
 At the end of the 10 µs run both nodes sit within 0.03 mV of ``vpreset``, except at ss cold, where vctrl
 is still 0.19 mV and the C1 node 0.27 mV short. The C1 node trails vctrl by 2 to 6 %, since R2 stands
-between vctrl's gate and C1 while each node has a gate of its own. The charge is slower than the ladder
-alone would give. C1 and C2 hold 206 pF, and near VDD/2 both devices of each gate are close to threshold,
-so the last percent takes about as long as the first 95 %. The slowest run is ss cold, with the highest
-thresholds. pll_ctrl's preset wait is set from it (pll_ctrl notes).
+between vctrl's preset gate and C1 while each node has a gate of its own. Most of the time constant is the
+ladder's source resistance against C1 and C2 (206 pF), 0.58 µs at tt. The gates add about a tenth, and
+more in the tail, where both devices of each gate are close to threshold near VDD/2. The model's single
+resistance fit to these curves reads 3.04 kΩ at tt against the ladder's 2.81 kΩ (Loop model). The slowest
+run is ss cold, with the highest thresholds. pll_ctrl's preset wait is set from it (pll_ctrl notes). The
+schematic of pump_filter charges 3 to 4 % faster than its extracted layout (tt, 1831 against 1906 ns to 95
+%, and 4063 against 4189 ns to within 5 mV at ss cold), so the three crossings run on the schematic read a
+little fast.
 
 Start-up with ``enable`` held high, ``benches/bias_beta_ramp.sp``:
 

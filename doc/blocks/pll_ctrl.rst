@@ -96,14 +96,14 @@ preset ends 424 cycles after it began and the search runs as usual, with its own
 synchronised flags read 0 (inside) in reset, but every path from reset into preset passes through the
 bias state, and by its end they carry the comparators' decisions.
 
-The count of 216 cycles (4.32 µs) comes from the bias bench, which charges pump_filter's C1 and C2
-through both preset gates with vc_window and the ring's V-to-I gates on vctrl (bias_beta notes, schematic
-with the extracted pump_filter). vctrl took 4.19 µs from VDD/3, where the comparators first read it
-inside, to within 5 mV of the preset voltage at ss and -40 °C (``signoff sim signoff/tile_pll.toml
-bias_beta --corner ss --at temp=-40``), 3.74 µs at ss, 2.81 µs at tt and 2.02 µs at ff. 5 mV is an
-eighth of a search count (41 mV at ss), so the search loses little of its margin to vctrl. The earlier
-count of 48 cycles left vctrl about a quarter of its move short at ss. The comparators' input filter and
-synchroniser start the count a little after vctrl crosses the trip, which adds margin.
+The count of 216 cycles (4.32 µs) comes from the bias bench, which charges pump_filter's C1 and C2 through
+both preset gates with vc_window and the ring's V-to-I gates on vctrl (bias_beta notes, schematic with the
+extracted pump_filter). vctrl took 4.19 µs from VDD/3, where the comparators first read it inside, to
+within 5 mV of the preset voltage at ss and -40 °C (``signoff sim signoff/tile_pll.toml bias_beta --corner
+ss --at temp=-40``), 3.74 µs at ss, 2.81 µs at tt and 2.02 µs at ff. 5 mV is an eighth of a search count
+(41 mV at ss), so the search loses little of its margin to vctrl. The earlier count of 48 cycles left
+vctrl about 90 mV short at ss, more than two search counts. The comparators' input filter and synchroniser
+start the count a little after vctrl crosses the trip, which adds margin.
 
 ``locked`` and ``cal_fail`` are decoded from the next state and registered, as are ``enable`` and
 ``preset``. ``locked`` can only be 1 in the locked state, where preset is 0, so it is never 1 together with
@@ -232,18 +232,18 @@ CPU time of the bench                                    82.0 s
 
 The power-up figures come from the ``power_up_from_rail`` case, which starts the model's filter at VDD
 with ``enable`` low, as the open ladder leaves it, and counts from the end of reset or from the write of
-M. The model has no bias settling of its own, so the case checks the sequence, not the ring. vctrl is
-back at the preset voltage long before the bias wait ends, so preset lasts exactly 216 cycles and the
-search starts with vctrl within a millivolt of it. The ``window_stuck_outside`` case holds ``vc_high`` and then
+M. The model has no bias settling of its own, so the case checks the sequence, not the ring. vctrl is back
+at the preset voltage long before the bias wait ends, so preset lasts exactly 216 cycles and the search
+starts with vctrl within a millivolt of it. The ``window_stuck_outside`` case holds ``vc_high`` and then
 ``vc_low`` high from reset and checks that preset ends after exactly 424 cycles and that the loop then
 searches and locks. Because vctrl is now inside the window when preset begins, the same case also holds
 ``vc_high`` for the first 100 cycles of preset and checks that the search follows 216 cycles after the
 first reading inside.
 
-``locked`` can rise while the output is still ringing by a few tenths of a percent, because the lock
-test looks at phase and count, not at frequency. In this run the changes of M raised it 0.04 to 0.22 µs after
-the output had stayed within 0.1 %, but with an earlier fit of the model it came up to 1.2 µs before, so software
-that needs the settled frequency should wait that much longer.
+``locked`` can rise while the output is still ringing by a few tenths of a percent, because the lock test
+looks at phase and count, not at frequency. In this run the changes of M raised it 0.04 to 0.22 µs after
+the output had stayed within 0.1 %, but with an earlier fit of the model it came up to 1.2 µs before, so
+software that needs the settled frequency should wait that much longer.
 
 The planted fault ``tests/faults/logic_rising_edge_sample.patch`` moves the first synchroniser flop to
 the rising edge of ref_clk. The bench's ``sampling_edge`` case then loses lock and fails, which is
