@@ -914,12 +914,12 @@ vcp        1.1     1.1     1.1     signoff/pump_filter.toml                     
 tile_pll's benches came to 150.0 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench
 to 3.4. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and
 pytest included), took 39.7 minutes of wall time and 169.4 CPU minutes (166.7 user and 2.7 system),
-against the aims of 45 minutes and about 250 CPU minutes. The faults' reruns took 417 s of wall time.
-The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and count only in the
-``time`` figure. So does the bias_beta deck, added to sign-off after that run, at 35 to 39 CPU seconds a
-corner (``signoff sim``, extracted pump_filter). The jitter bench at ss is the run's last point: its free and kicked rings at ss take
-about 24 Newton iterations a time point with the trapezoidal method (Design failures, Low-pass ring at
-ss in the loop benches).
+against the aims of 45 minutes and about 250 CPU minutes. The faults' reruns took 417 s of wall time. The
+vc_window deck, the extraction and the layout checks print no ``cpu_s`` and count only in the ``time``
+figure. So does the bias_beta deck, added to sign-off after that run, at 35 to 39 CPU seconds a corner
+(``signoff sim``, extracted pump_filter). The jitter bench at ss is the run's last point: its free and
+kicked rings at ss take about 24 Newton iterations a time point with the trapezoidal method (Design
+failures, Low-pass ring at ss in the loop benches).
 
 A bench's CPU time on this machine depends on how busy the machine is. The fourth release's clean-clone
 run of 2026-12-21 read 175.6 CPU minutes in tile_pll's benches with the eight stretch strikes at tt,

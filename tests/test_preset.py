@@ -54,6 +54,9 @@ def test_a_lagging_c1_node_slows_the_fit():
     both = fit_preset(time, {"vctrl": vctrl, "c1": plate}, START, C_TOTAL)
     assert both.resistance > alone.resistance * 1.02
     assert both.worst_ns > 50
+    swapped = fit_preset(time, {"c1": plate, "vctrl": vctrl}, START, C_TOTAL)
+    assert swapped.resistance == pytest.approx(both.resistance, rel=1e-9)
+    assert swapped.worst_ns == pytest.approx(both.worst_ns, rel=1e-9)
 
 
 def test_share_times_follow_the_exponential():

@@ -53,8 +53,9 @@ HOLD_OHMS = 1e6
 WINDOW_SECONDS = 200e3 * 1e-12
 # the preset ladder's design value, for runs that start in lock and never preset
 PRESET_OHMS = 3e3
-# The preset run closes both preset gates at PRESET_START with vctrl and C1 at 0 V. At ss the last millivolt
-# came about 5 us later in the bias bench, so the run leaves twice that.
+# The preset run closes both preset gates at PRESET_START with vctrl and C1 at 0 V. In the bias bench vctrl
+# came within 2 mV 6.1 us after preset at ss and -40 C, and the fit's settled level needs its last 0.6 us to
+# move by less than 1 mV, so the run lasts twice that.
 PRESET_START = 0.4e-6
 PRESET_STOP = 12e-6
 GENERATOR = "python3 -m tilepll.fit"

@@ -115,9 +115,10 @@ operating point, with the preset gates open. The temperature figures are operati
 temperatures in the same run, at the run's process, supply and passives. ``benches/bias_beta_ramp.sp``
 holds ``enable`` high through a 100 ns and a 10 µs supply ramp.
 
-Every figure below is from the schematic of bias_beta and vc_window with estimated wire loads. The
-signoff runs use the extracted layout of pump_filter, and the ``tilepll.sim`` runs, with DECK
-``benches/bias_beta.sp`` and ``ROOT`` set to the project's root, its schematic. Each run took 31 to 39 CPU seconds.
+Every figure below is from the schematic of bias_beta and vc_window with estimated wire loads. The signoff
+runs use the extracted layout of pump_filter, and the ``tilepll.sim`` runs, with DECK
+``benches/bias_beta.sp`` and ``ROOT`` set to the project's root, its schematic. Each run took 31 to 39 CPU
+seconds.
 
 =========  =================================================================  ==============================
 Run        Command                                                            Conditions
