@@ -291,8 +291,8 @@ D come from the built design and Q from the changed plan.
      - The bandwidth and phase margin came from the continuous loop. The model's own time-domain step read
        6.5 to 17 % more bandwidth at the high end.
      - medium
-     - Bandwidth and phase margin of the sampled loop, L(z) from the samples of L(s)'s impulse response.
-       The loop filter went to 1.69 kohm and 240 pF to keep both rows met with it.
+     - Bandwidth and phase margin of the sampled loop, L(z) from the samples of L(s)'s impulse response,
+       on ring curves with four more points inside the window.
      - ``tests/test_model.py`` (``test_sampled_figures_of_a_sampled_integrator``,
        ``test_sampled_gain_matches_the_sum_of_impulse_response_samples``,
        ``test_linear_step_follows_the_sampled_closed_loop``); the ``model`` bench's

@@ -570,16 +570,16 @@ Bandwidth over every lock point of the second loop
    1.15 /V (kvco_per_f_high), each with three recorded attempts of its own under pump_filter and
    ring_vco.
 
-Bandwidth over 3.6 MHz at ff once the loop was sampled
+Bandwidth over 3.6 MHz at ff from a coarse ring table
    With the detector's sampling in the bandwidth and the half-step extremes run as a scaled ring, the
-   filter of 1.875 kohm, 196 pF and 9.6 pF gave 1.76 to 3.64 MHz at N = 20 at ff against 3.6, and a
-   least phase margin of 57.5 deg (``signoff sim signoff/tile_pll.toml model`` at ff, pump_filter from
-   its extracted layout, the rest schematic). The high point is band 4, picked at 125 C half a step below
-   1 GHz and drifted to -40 C, with Kvco 1.58 GHz/V. ``python3 -m tilepll.study`` on that run's three
-   fits weighed R2 from 0.85 to 1 and C1 from 0.9 to 1.22 times the old values. R2 at 0.9 times
-   (1.69 kohm) lowers every bandwidth by about a tenth, and C1 at 132 units (240 pF) keeps the zero low
-   enough for the low-gain points' phase margin. The model bench then gave 1.50 to 3.20 MHz and at
-   least 58.5 deg at ff, and every other bandwidth and margin row stayed met where it was met.
+   model bench gave 1.76 to 3.64 MHz at N = 20 at ff against 3.6 (``signoff sim signoff/tile_pll.toml
+   model`` at ff, pump_filter from its extracted layout, the rest schematic). A filter of 1.69 kohm and
+   240 pF was drawn for it and met every row. The loop bench's comparison with the rows' own fit then
+   showed that the fit's ring curves, with points at 0.2, 1/3, 1/2, 2/3 and 0.8 VDD only, missed the
+   steepening above VDD/2 (Kvco 13.6 % low at band 2's lock point at tt, 38.8 % step error). With four
+   more points inside the window the same filter of 1.875 kohm and 196 pF gives 1.75 to 3.18 MHz at ff
+   and meets every row it met before, so the filter went back to it. The larger C1 would also have
+   slowed the preset by a fifth.
 
 Pump table vctrl lost to the convergence shunts
    The pump runs first held vctrl through 1 Gohm. Every strip node of the four legs carries the

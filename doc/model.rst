@@ -112,8 +112,8 @@ from the next reference edge on. The rows therefore come from the sampled loop
 where l(t) is the impulse response of L(s) and the sums have a closed form. The bandwidth is the -3 dB
 frequency of L / (1 + L) on the unit circle, and the phase margin is the phase of -L where the size of L
 is 1, both below half the reference frequency. Against the continuous loop the sampled one reads about
-2 % more bandwidth near 1.6 MHz and about 7 % more near 3.6 MHz (the model bench's notes at tt and ff
-with the filter before this one), with up to about 2.5° less margin.
+2 % more bandwidth near 1.6 MHz and about 7 % more near 3.6 MHz (the model bench's notes at tt and ff),
+with up to about 2.5° less margin.
 
 A lock point is a band, a ring and a temperature. For N = 10 and 20 the bench takes the band that
 the search picks at each of the five temperatures, with three rings: the ring as fitted and the two

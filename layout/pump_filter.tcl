@@ -606,12 +606,12 @@ foreach x [list [expr {$reach_left + 0.5}] [expr {$reach_right - 1.3}]] {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Loop filter: C1 as one array of 12 x 11 MIM units under everything, C2 as a row of four units beside
+# Loop filter: C1 as one array of 12 x 9 MIM units under everything, C2 as a row of four units beside
 # the legs, R2 between them and the preset gates
 
-# 132 units, 240 pF
+# 108 units, 196 pF: 12/10 of the ten-leg C1
 set c1(nx) 12
-set c1(ny) 11
+set c1(ny) 9
 set c1(x) 166.5
 set c1(y) [expr {-6.6 - $c1(ny) * 15.8}]
 set c1cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx $c1(nx) ny $c1(ny)]
@@ -620,8 +620,8 @@ set c2(l) 40.0
 set c2(x) 263.5
 set c2(y) [expr {21.0 + ($c2(l) - 33.0) / 2.0}]
 set c2cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l $c2(l) nx 4 ny 1]
-# 1.69 kΩ
-set r2(l) 6.13
+# 1.875 kΩ, 10/12 of the ten-leg R2
+set r2(l) 6.95
 set r2(y) 8.0
 set r2cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $r2(l) guard 0 full_metal 1]
 set r2(top) [expr {$r2(y) + 6.2 - (8.56 - $r2(l)) / 2.0}]

@@ -32,7 +32,7 @@ aoutputs [up_d up_bar dn_d dn_bar] [up upb dn dnb] pfd_output
 * plain elements of the kit's values; rscale and cscale carry the corner's passive spread. band3 high
 * holds two of twelve legs off, as in vcp, so the current falls to 10/12.
 .subckt pump_filter_behavioural upb dn preset presetb vpreset vctrl band3 vdd vss
-+ params: leg_resistance=206k legs=4 r2=1.69k c1=240p c2=9.6p rscale=1 cscale=1
++ params: leg_resistance=206k legs=4 r2=1.875k c1=196p c2=9.6p rscale=1 cscale=1
 * the transistor block's gate and wire loads
 cupb upb vss 25f
 cdn dn vss 22f

@@ -210,17 +210,17 @@ N 340 -450 340 -430 {}
 C {lab_pin.sym} 340 -370 0 0 {name=l57 sig_type=std_logic lab=vss}
 T {Preset ladder} 700 -720 0 0 0.6 0.6 {}
 T {Two equal high_po halves give VDD/2, and M16 opens the bottom while enable is low.} 700 -685 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 -580 0 0 {name=R3 L=23 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 -580 0 0 {name=R3 L=10.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -580 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {5.6 kOhm} 825 -555 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 -440 0 0 {name=R4 L=23 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {2.8 kOhm: preset of C1 and C2 within the wait} 825 -555 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 -440 0 0 {name=R4 L=10.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -440 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {5.6 kOhm} 825 -415 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -300 0 0 {name=M16 L=0.15 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2.8 kOhm: preset of C1 and C2 within the wait} 825 -415 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 780 -300 0 0 {name=M16 L=0.15 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {ladder switch, 30 to 100 Ohm} 810 -355 0 0 0.2 0.2 {layer=8}
+T {ladder switch, 15 to 50 Ohm} 810 -355 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 800 -610 0 0 {name=l60 sig_type=std_logic lab=vdd}
 N 800 -550 800 -510 {}
 N 800 -510 800 -470 {}

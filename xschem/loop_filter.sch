@@ -9,18 +9,18 @@ C {lab_pin.sym} 0 -30 0 0 {name=l95 lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l96 lab=vss}
 T {C2 9.6 pF, four units of 30 x 40 um: C1/20 for the phase margin} 20 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 0 0 0 {name=R2
-L=6.13
+L=6.95
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l97 lab=vctrl}
 C {lab_pin.sym} 200 30 0 0 {name=l98 lab=c1}
 C {lab_pin.sym} 180 0 0 0 {name=l99 lab=vss}
-T {R2 1.69 kohm: with the sampled loop the ff top at N = 20 stays under 3.6 MHz; R2 Kvco sets the strike phase} 220 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=132 spiceprefix=X}
+T {R2 1.875 kohm, 10/12 of 2.25 kohm for twelve legs: R2 Kvco sets the strike phase} 220 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=108 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l100 lab=c1}
 C {lab_pin.sym} 400 30 0 0 {name=l101 lab=vss}
-T {C1 240 pF, 132 units of 30 x 30 um: zero at 390 kHz, for the phase margin at the low loop gains} 420 -10 0 0 0.2 0.2 {}
+T {C1 196 pF, 108 units of 30 x 30 um: zero at 440 kHz} 420 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=0.15 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -6,7 +6,7 @@ S {}
 E {}
 T {pump_filter: voltage-based charge pump and loop filter} -400 -420 0 0 0.8 0.8 {}
 T {UP and DN pulses from the detector switch twelve 206 kΩ legs between the rails, half of them with DN late and} -400 -340 0 0 0.3 0.3 {}
-T {half with UP late, into a filter of C2 9.6 pF, R2 1.69 kΩ and C1 240 pF. preset ties vctrl and the C1 node} -400 -310 0 0 0.3 0.3 {}
+T {half with UP late, into a filter of C2 9.6 pF, R2 1.875 kΩ and C1 196 pF. preset ties vctrl and the C1 node} -400 -310 0 0 0.3 0.3 {}
 T {to vpreset (VDD/2). Gain about 85 µA at VDD/2 and 45 µA at VDD/3 and 2VDD/3, tt; no dead zone.} -400 -280 0 0 0.3 0.3 {}
 T {band3 (band[3] of the ring) high holds two of the twelve legs off, so bands 8 to 15 run at 10/12 of that gain.} -400 -250 0 0 0.3 0.3 {}
 T {PUMP} -200 -160 0 0 0.55 0.55 {layer=4}

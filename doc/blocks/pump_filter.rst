@@ -51,9 +51,9 @@ so early UP and early DN stay five against five and the static offset does not m
 the band, so this is a calibration that follows the band code and needs no change in the logic.
 The model bench measures the full pump through ``tile_pll_settling``, which ties ``band3`` low.
 
-The filter is C2 = 9.6 pF from vctrl to vss and R2 = 1.69 kΩ (res_high_po_1p41) in series with
-C1 = 240 pF (132 cap_mim_m3_1 units of 30 × 30 µm). C2 is four units of 30 × 40 µm, so the MIM area is
-124,000 µm². While preset is high, two transmission gates (N 10 µm, P 20 µm) tie vctrl and the C1 node
+The filter is C2 = 9.6 pF from vctrl to vss and R2 = 1.875 kΩ (res_high_po_1p41) in series with
+C1 = 196 pF (108 cap_mim_m3_1 units of 30 × 30 µm). C2 is four units of 30 × 40 µm, so the MIM area is
+102,000 µm². While preset is high, two transmission gates (N 10 µm, P 20 µm) tie vctrl and the C1 node
 to vpreset.
 
 The pump had ten legs and the filter 2.25 kΩ, 160 pF and 8 pF until the drawn block missed its strike
@@ -62,11 +62,6 @@ filter however many legs there are, while the gain grows with their number, so t
 legs. The filter follows so that the loop stays where it was. R2 falls to 10/12 of its value, which
 keeps the product of pump gain and R2, and C1 and C2 rise by 12/10, which keeps the zero near 440 kHz
 and C1/C2 near 20.
-
-Once the model counted the detector's sampling and ran the half-step extremes on a scaled ring, the
-top of the N = 20 bandwidth at ff reached 3.64 MHz (Design failures, model). R2 went to 0.9 of its value
-(1.69 kΩ), which lowers every bandwidth by about a tenth, and C1 to 132 units, which keeps the zero
-(390 kHz) low enough for the phase margin at the lowest loop gains. C2 stays, so C1/C2 is 25.
 
 Ports
 -----
@@ -112,8 +107,8 @@ Hold release           N 0.42 / 5 and 10 µm    start held about 1.2 ns, stop ab
 Hold capacitors        N 1 / 1 µm              sets the hold time with the release
 Delay input, output    2 / 1 µm                drives both stretchers; six gates and 16 fF of wire
 UP inverter            2 / 1 µm                keeps a 0.16 ns pulse whole into the UP delay
-R2                     6.13 µm, 1.41 µm wide   1.69 kΩ, keeps the sampled loop under 3.6 MHz at ff
-C1, C2                 132 and 4 MIM units     240 pF and 9.6 pF, zero near 390 kHz, C1/C2 = 25
+R2                     6.95 µm, 1.41 µm wide   1.875 kΩ, 10/12 of the ten-leg value, keeps gain × R2
+C1, C2                 108 and 4 MIM units     196 pF and 9.6 pF, zero near 440 kHz, C1/C2 = 20
 Preset gates           N 10 µm, P 20 µm        both halves near threshold at VDD/2 at ss
 =====================  ======================  ===============================================================
 
@@ -388,9 +383,9 @@ the left edge to C1's bottom bar, so the block has one ground.
 ==========================  ======================================================
 Part                        Size
 ==========================  ======================================================
-Block                       402.3 × 402.7 µm, 162,000 µm² (``pump_filter.area_um2``)
-C1 array                    396 × 348 µm
-MIM units, drawn            136, 123,600 µm², 76 % of the block
+Block                       402.3 × 339.5 µm, 136,600 µm² (``pump_filter.area_um2``)
+C1 array                    396 × 284 µm
+MIM units, drawn            112, 102,000 µm², 75 % of the block
 Pump with its drive row     176 × 46 µm
 Leg pitch                   9.6 µm
 vcp_delay                   80.0 × 10.1 µm
