@@ -201,7 +201,7 @@ oscillator's phase offset from an ideal 1 GHz clock integrates f(vctrl) - 1 GHz 
 fb_clk is a smooth square wave of that phase divided by 20, delayed by the fitted divider delay, behind 1
 kohm and 10 fF. pll_ctrl is reset at the start and is given M = 10 and the band override (0x80 plus the
 calibrated band) through its register port, so it skips the search. Its sequencer turns on the bias, holds
-preset for 48 reference cycles (the wrapper's wait, where the product waits 216) and releases the detector
+preset for 48 reference cycles (the wrapper's wait, where the product waits 150) and releases the detector
 at 1.046 us. The oscillator's phase is held until the first reference edge after the release, so the
 divider's phase constant puts the feedback 5 ns behind that edge. The run is checked every 0.2 us from 2.4
 us on and ends once pll_ctrl's ``locked`` is high and the phase error has moved less than 25 ps peak to
@@ -668,12 +668,12 @@ startup                    outputs in reset; pll_ctrl built with the product's b
 power_up_from_rail         from reset with vctrl at VDD, at each M from 5 to 10 (M written during the bias
                            wait): the bias state for exactly the bias wait with preset held, vctrl above the
                            window when the bias is enabled and inside it when preset begins, the search
-                           exactly 216 cycles later, vctrl within a millivolt of VDD/2 there, the nearest
-                           band, lock; a write of M and an override write then preset for exactly 216 cycles
+                           exactly 150 cycles later, vctrl within a millivolt of VDD/2 there, the nearest
+                           band, lock; a write of M and an override write then preset for exactly 150 cycles
                            with no bias wait
 window_stuck_outside       ``vc_high`` and then ``vc_low`` forced high from reset: preset ends at its limit of
-                           424 cycles, then the loop searches and locks; ``vc_high`` forced until 100 cycles
-                           into preset: the search 216 cycles after the first reading inside
+                           358 cycles, then the loop searches and locks; ``vc_high`` forced until 100 cycles
+                           into preset: the search 150 cycles after the first reading inside
 search_each_n              a write of each M from 5 to 10 locks within 1000 cycles with the nearest band and
                            the output within 0.1 % of 100 M MHz; ``lock_lost`` stays 0 (R9); a second visit to
                            M = 5 and 10 starts from the kept band (at most two windows in preset)

@@ -85,7 +85,7 @@ Time       Event (tt, from the run below)
 =========  =================================================================================
 
 The run starts from preset voltages with the bias settled, so the wrapper builds pll_ctrl with a bias wait
-of one cycle instead of the product's 6144 (122.88 µs) and a preset wait of 48 cycles instead of 216,
+of one cycle instead of the product's 6144 (122.88 µs) and a preset wait of 48 cycles instead of 150,
 which would add that much transistor time for nothing. The writes then meet the same sequence as before:
 the bias gets the 48 preset cycles (0.96 µs), and vctrl is still about 15 mV above VDD/2 at the release
 (tt), which is left over from the ladder's pull while the bias was off.

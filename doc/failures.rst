@@ -51,14 +51,17 @@ Preset benched on the wrong load
    filter, C1 (196 pF, behind R2) and C2 (9.6 pF), through pump_filter's two gates. On that load the 95 %
    point at ss moved from 1.05 to 2.58 us, so after the 48-cycle preset wait vctrl was still about 90 mV
    short when the search began, and the model still assumed VDD/2 behind 3 kohm. The bench now drives
-   pump_filter itself, the preset wait is 216 cycles from the slowest run (4.19 us from VDD/3 to within
-   5 mV at ss and -40 C), and the model's fit measures the preset source at the corner.
+   pump_filter itself, and the model's fit measures the preset source at the corner. With the ladder at
+   5.6 kohm a half, vctrl took 4.19 us from VDD/3 to within 5 mV at ss and -40 C, and the preset wait of
+   216 cycles that this needs brought the model's settling at ss to 9.70 us against 10 us.
 
 Ladder power against source resistance
-   A passive ladder at 2.8 kohm takes VDD^2/(4R) = 0.29 mW alone, so the bias block draws more than its
-   0.3 mW budget (0.41 mW at tt, 0.53 mW at ff with the threshold-referenced core), and its source
-   resistance is 3.36 kohm at ss against 3 kohm. No fix was taken, because a ladder switched by preset
-   needs a port of the controller.
+   A passive ladder takes VDD^2/(4R) alone, so the bias block draws more than its 0.3 mW budget. At
+   2.8 kohm the ladder took 0.29 mW and its source resistance was 3.36 kohm at ss, and the preset on its
+   real load then needed 216 cycles of wait. The ladder is now 1.4 kohm (0.58 mW at tt, 0.70 mW for the
+   block), which brings the slowest preset to 2.84 us and the wait to 150 cycles (bias bench at ss and
+   -40 C, extracted pump_filter). A ladder switched by preset would save the power outside preset, but
+   needs a port from the controller and is not built.
 
 A flat reference could not hold the ring still
    The ring runs 12 to 20 % faster from -40 to 125 C at a fixed reference current, so a flat bias left

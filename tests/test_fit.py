@@ -318,6 +318,8 @@ def fit_corner_with_stubs(monkeypatch, tmp_path, corner_temperature, temperature
              "charge": [[-100e-15, -10e-15, 10e-15, 100e-15]] * 3}
     monkeypatch.setattr(fit, "measure_pump", lambda *args, **kwargs: (table, 300e-12))
     monkeypatch.setattr(fit, "measure_dividers", measure_dividers)
+    source = fit.preset.PresetFit(voltage=0.9, resistance=1.5e3, tau=0.3e-6, worst_ns=20.0, times={})
+    monkeypatch.setattr(fit, "measure_preset", lambda folder, loop_filter, base, cost: source)
     data, _ = fit.fit_corner(tmp_path, "* header", temperatures=temperatures)
     return data, seen
 

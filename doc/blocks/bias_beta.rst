@@ -40,10 +40,12 @@ ring device copies M8's current in the ratio of widths. The ring takes 1.5 units
 (W = 3 µm) and 2.75 units for each of its two tails (W = 5.5 µm). At tt, 27 °C, ``nbias`` sits at
 0.89 V and 1/gm of M8 is about 7.1 kΩ.
 
-**Preset ladder.** R3 and R4 are equal res_high_po_1p41 halves of about 5.6 kΩ, so ``vpreset`` is VDD/2
-behind about 2.8 kΩ. M16 (W = 10 µm) closes the bottom of the ladder while ``enable`` is high. It has
-64 Ω at tt (30 Ω at ff and -40 °C, 100 Ω at ss and 125 °C). ``vpreset`` sits 4 to 11 mV above VDD/2 in
-the runs below, part of it from M16's drop. pump_filter's preset gates connect vctrl and the C1 node to
+**Preset ladder.** R3 and R4 are equal res_high_po_1p41 halves of about 2.8 kΩ, so ``vpreset`` is VDD/2
+behind about 1.4 kΩ. M16 (W = 20 µm) closes the bottom of the ladder while ``enable`` is high. It has
+about 32 Ω at tt (15 Ω at ff and -40 °C, 50 Ω at ss and 125 °C). ``vpreset`` sits 5 to 16 mV above
+VDD/2 in the runs below, part of it from M16's drop. The ladder was 5.6 kΩ a half until the preset was
+benched on its real load, where it took 4.19 µs at ss and -40 °C to bring vctrl from VDD/3 to within
+5 mV, and the wait for it pushed the settling at ss to 9.70 µs against 10 µs (Design failures). pump_filter's preset gates connect vctrl and the C1 node to
 ``vpreset``.
 
 **Disable.** With ``enable`` low, M12 pulls ``pg`` to ``vdd``, M13 and M14 pull ``nb`` and ``nbias`` to
@@ -63,7 +65,7 @@ Port     Direction  Function
 enable   input      high runs the reference and the ladder, drives M1, M2, M12 and M16
 nbias    output     gate and drain of M8, 22.3 µA at tt (18.4 at ss, 26.2 at ff),
                     0.84 to 0.93 V
-vpreset  output     VDD/2 from the ladder, 2.3 to 3.4 kΩ source resistance
+vpreset  output     VDD/2 from the ladder, 1.2 to 1.7 kΩ source resistance
 vdd      supply     1.8 V ±5 %
 vss      supply     ground
 =======  =========  ====================================================================
@@ -93,8 +95,8 @@ M11                nfet, W 0.42, L 8                start-up kick into ``pg``, l
                                                     cannot clamp
 M12                pfet, W 0.84, L 0.15             holds ``pg`` at ``vdd`` when disabled
 M13, M14, M15      nfet, W 0.42, L 0.15             empty ``nb`` and ``nbias``, hold ``sn`` low
-R3, R4             res_high_po_1p41, L 23           about 5.6 kΩ each
-M16                nfet, W 10, L 0.15               ladder switch, 64 Ω at tt
+R3, R4             res_high_po_1p41, L 10.9         about 2.8 kΩ each
+M16                nfet, W 20, L 0.15               ladder switch, 32 Ω at tt
 =================  ===============================  ==============================================
 
 The wire loads (1 to 3 fF on the internal nets) are estimates.
@@ -162,10 +164,10 @@ nbias (V)                  0.888   0.873   0.891   0.922    0.836   0.927     0.
 nbias settle (ns)          103     150     74      139      106     154       78
 Start-up gate sn (mV)      3.3     3.2     3.7     2.6      3.9     2.7       4.7
 vpreset (V)                0.907   0.863   0.951   0.861    0.865   0.866     0.949
-vpreset resistance (kΩ)    2.81    3.36    2.35    3.08     2.57    2.53      3.12
-Supply current (µA)        226     182     279     206      224     240       210
-Power (µW)                 408     310     527     353      383     410       398
-Disabled supply (nA)       4.2     67      1.1     0.02     3091    67        1.1
+vpreset resistance (kΩ)    1.41    1.68    1.18    1.54     1.28    1.26      1.56
+Supply current (µA)        386     309     479     345      391     409       361
+Power (µW)                 696     529     906     590      669     700       683
+Disabled supply (nA)       4.2     67.4    1.1     0.02     3452    67.5      1.1
 =========================  ======  ======  ======  =======  ======  ========  =========
 
 The reference started from the supply ramp and settled in every run. The disabled supply is bias_beta's
@@ -178,27 +180,25 @@ comparators first read it inside, until it stays within 5 mV and 2 mV of that le
 =========================  ======  ======  ======  =======  ======  ========  =========
 Preset charge (ns)         tt      ss      ff      ss cold  ff hot  ss low R  ff high R
 =========================  ======  ======  ======  =======  ======  ========  =========
-vctrl to 63 %              608     811     452     741      469     463       727
-vctrl to 95 %              1906    2577    1394    2411     1491    1502      2235
-vctrl to 99 %              3038    4098    2188    4313     2342    2413      3492
-C1 node to 63 %            632     852     463     772      495     494       744
-C1 node to 95 %            1970    2670    1423    2563     1533    1567      2274
-C1 node to 99 %            3115    4201    2227    4493     2387    2483      3542
-vctrl at VDD/3             660     880     492     807      507     500       794
-VDD/3 to within 5 mV       2806    3735    2019    4189     2126    2227      3204
-VDD/3 to within 2 mV       3467    4591    2482    5286     2614    2754      3929
+vctrl to 63 %              302     401     225     368      233     230       362
+vctrl to 95 %              989     1349    713     1316     780     802       1140
+vctrl to 99 %              1629    2219    1144    2705     1250    1336      1813
+C1 node to 63 %            326     443     237     399      260     261       379
+C1 node to 95 %            1054    1445    743     1478     824     869       1179
+C1 node to 99 %            1709    2327    1183    2901     1297    1410      1864
+vctrl at VDD/3             328     436     246     401      253     249       396
+VDD/3 to within 5 mV       1546    2084    1076    2840     1160    1274      1692
+VDD/3 to within 2 mV       1929    2592    1331    3764     1430    1587      2088
 =========================  ======  ======  ======  =======  ======  ========  =========
 
-At the end of the 10 µs run both nodes sit within 0.03 mV of ``vpreset``, except at ss cold, where vctrl
-is still 0.19 mV and the C1 node 0.27 mV short. The C1 node trails vctrl by 2 to 6 %, since R2 stands
+At the end of the 10 µs run both nodes sit within 0.03 mV of ``vpreset`` in every run. The C1 node trails vctrl by 2 to 6 %, since R2 stands
 between vctrl's preset gate and C1 while each node has a gate of its own. Most of the time constant is the
-ladder's source resistance against C1 and C2 (206 pF), 0.58 µs at tt. The gates add about a tenth, and
+ladder's source resistance against C1 and C2 (206 pF), 0.29 µs at tt. The gates add about a tenth, and
 more in the tail, where both devices of each gate are close to threshold near VDD/2. The model's single
 resistance fit to these curves reads 3.04 kΩ at tt against the ladder's 2.81 kΩ (Loop model). The slowest
 run is ss cold, with the highest thresholds. pll_ctrl's preset wait is set from it (pll_ctrl notes). The
-schematic of pump_filter charges 3 to 4 % faster than its extracted layout (tt, 1831 against 1906 ns to 95
-%, and 4063 against 4189 ns to within 5 mV at ss cold), so the three crossings run on the schematic read a
-little fast.
+schematic of pump_filter charges about 3 % faster than its extracted layout (2744 against 2840 ns to within
+5 mV at ss cold), so the three crossings run on the schematic read a little fast.
 
 Start-up with ``enable`` held high, ``benches/bias_beta_ramp.sp``:
 
@@ -214,13 +214,13 @@ Limits and open points
 ----------------------
 
 The architecture's power budget (Budgets) gives the bias 0.3 mW. The block draws
-0.41 mW at tt, 0.31 mW at ss and 0.53 mW at ff. The ladder alone takes VDD² / (4 R) = 0.29 mW at 2.8 kΩ,
-and the core's three branches add about 0.12 mW at tt. A passive divider cannot meet both the 3 kΩ
-source resistance and that power. A ladder switched by ``preset`` rather than ``enable`` would save it
+0.70 mW at tt, 0.53 mW at ss and 0.91 mW at ff. The ladder alone takes VDD² / (4 R) = 0.58 mW at 1.4 kΩ,
+and the core's three branches add about 0.12 mW at tt. A passive divider cannot meet both a fast preset
+and that power. A ladder switched by ``preset`` rather than ``enable`` would save it
 outside preset, but needs a port from the controller.
 
-The ladder's source resistance is 3.36 kΩ at ss, 3.08 kΩ at ss cold and 3.12 kΩ at ff high R, above the
-3 kΩ that the architecture asks of the ladder. The loop model no longer assumes 3 kΩ. Its fit measures
+The ladder's source resistance is at most 1.68 kΩ (ss), below the 3 kΩ that the architecture asks of
+the ladder. The loop model no longer assumes 3 kΩ. Its fit measures
 the preset source at each corner in the same circuit (Loop model). The preset charge here starts from
 0 V, while in the sequence vctrl starts inside the window after a write of M, or from ``vdd`` after a
 power-up (preset is high while the bias is off, and the open ladder holds ``vpreset`` at ``vdd``). The

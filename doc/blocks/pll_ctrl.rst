@@ -55,7 +55,7 @@ Code  State     enable  preset  Leaves when                                     
 ====  ========  ======  ======  ==============================================  ======================
 0     disabled  0       1       ``enable`` is 1 in CONTROL                      none
 1     bias      1       1       the bias has had 6144 cycles (122.88 µs)        6144 cycles
-2     preset    1       1       vctrl read inside the window, then 216 cycles   424 cycles in all
+2     preset    1       1       vctrl read inside the window, then 150 cycles   358 cycles in all
 3     search    1       1       the band search ends                            512 cycles, then failed
 4     acquire   1       0       the lock detector declares lock                 1024 cycles, then a try
 5     locked    1       0       lock is lost, or the band is stuck at its end   none
@@ -87,20 +87,20 @@ Preset ties vctrl to VDD/2 through the bias block's ladder, but while the bias i
 open and the preset switch holds vctrl at VDD. After a power-up or an enable, vctrl comes down from the
 rail with the ladder's time constant against the filter (about 0.46 µs at tt on transistors). Preset is
 already high during the bias wait, so vctrl is normally back at VDD/2 long before the preset state
-begins. The sequencer still starts its 216-cycle count only at the first cycle in which the window
+begins. The sequencer still starts its 150-cycle count only at the first cycle in which the window
 comparators read vctrl inside the window, that is ``vc_low`` and ``vc_high`` both 0 after their
 synchroniser, so that a bias wait shorter than the ladder's settling could not let the search measure a
 band with vctrl near the rail. When vctrl is inside already, the first cycle of preset counts and preset
-lasts exactly 216 cycles. If the comparators never read inside, for example with a flag stuck high,
-preset ends 424 cycles after it began and the search runs as usual, with its own ways to fail. The
+lasts exactly 150 cycles. If the comparators never read inside, for example with a flag stuck high,
+preset ends 358 cycles after it began and the search runs as usual, with its own ways to fail. The
 synchronised flags read 0 (inside) in reset, but every path from reset into preset passes through the
 bias state, and by its end they carry the comparators' decisions.
 
-The count of 216 cycles (4.32 µs) comes from the bias bench, which charges pump_filter's C1 and C2 through
+The count of 150 cycles (3.0 µs) comes from the bias bench, which charges pump_filter's C1 and C2 through
 both preset gates with vc_window and the ring's V-to-I gates on vctrl (bias_beta notes, schematic with the
-extracted pump_filter). vctrl took 4.19 µs from VDD/3, where the comparators first read it inside, to
+extracted pump_filter). vctrl took 2.84 µs from VDD/3, where the comparators first read it inside, to
 within 5 mV of the preset voltage at ss and -40 °C (``signoff sim signoff/tile_pll.toml bias_beta --corner
-ss --at temp=-40``), 3.74 µs at ss, 2.81 µs at tt and 2.02 µs at ff. 5 mV is an eighth of a search count
+ss --at temp=-40``), 2.08 µs at ss, 1.55 µs at tt and 1.08 µs at ff. 5 mV is an eighth of a search count
 (41 mV at ss), so the search loses little of its margin to vctrl. The earlier count of 48 cycles left
 vctrl about 90 mV short at ss, more than two search counts. The comparators' input filter and synchroniser
 start the count a little after vctrl crosses the trip, which adds margin.
@@ -167,9 +167,9 @@ Timing of a change of M
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 A write of M restarts from preset with vctrl inside the window, so the settling count starts at once.
-Preset is released after the 216-cycle settling wait plus the search, that is 4 windows for an M that has
+Preset is released after the 150-cycle settling wait plus the search, that is 4 windows for an M that has
 not been seen before, 5 when no trial passes, and 2 for an M with a stored band in the usual case. This
-gives 7.20 µs, 7.92 µs and 5.76 µs from the write to the release of preset. The loop then acquires from
+gives 5.88 µs, 6.60 µs and 4.44 µs from the write to the release of preset. The loop then acquires from
 within half a band step of VDD/2, and ``locked`` follows at least 64 cycles after the phase error has
 settled. After a power-up or an enable, the bias wait of 122.88 µs comes first, and vctrl is then inside
 the window when preset begins.
@@ -233,11 +233,11 @@ CPU time of the bench                                    82.0 s
 The power-up figures come from the ``power_up_from_rail`` case, which starts the model's filter at VDD
 with ``enable`` low, as the open ladder leaves it, and counts from the end of reset or from the write of
 M. The model has no bias settling of its own, so the case checks the sequence, not the ring. vctrl is back
-at the preset voltage long before the bias wait ends, so preset lasts exactly 216 cycles and the search
+at the preset voltage long before the bias wait ends, so preset lasts exactly 150 cycles and the search
 starts with vctrl within a millivolt of it. The ``window_stuck_outside`` case holds ``vc_high`` and then
-``vc_low`` high from reset and checks that preset ends after exactly 424 cycles and that the loop then
+``vc_low`` high from reset and checks that preset ends after exactly 358 cycles and that the loop then
 searches and locks. Because vctrl is now inside the window when preset begins, the same case also holds
-``vc_high`` for the first 100 cycles of preset and checks that the search follows 216 cycles after the
+``vc_high`` for the first 100 cycles of preset and checks that the search follows 150 cycles after the
 first reading inside.
 
 ``locked`` can rise while the output is still ringing by a few tenths of a percent, because the lock test
