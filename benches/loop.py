@@ -83,7 +83,7 @@ def main():
     for line in comparison.ring_notes(rows_model, search.band, vctrl, kvco, temperature, "rows' fit"):
         note(line)
     note(f"rows' fit: divider delay {rows_model.divider_delay * 1e12:.0f} ps against this bench's {delay * 1e12:.0f} ps")
-    step = comparison.compare_run(rows_model, search.band, run, temperature)
+    step = comparison.compare_run(rows_model, search.band, run, temperature, vctrl)
     for line in step.notes:
         note(line)
     figure("model_error_pct", step.error_pct, "the 2 ns reference step on transistors alone, against the model "
@@ -97,7 +97,7 @@ def main():
                                                           temperature)
     for line in comparison.ring_notes(local_model, search.band, vctrl, kvco, temperature, "local fit"):
         note(line)
-    local = comparison.compare_run(local_model, search.band, run, temperature, "local step comparison")
+    local = comparison.compare_run(local_model, search.band, run, temperature, vctrl, "local step comparison")
     for line in local.notes:
         note(line)
     figure("model_error_local_pct", local.error_pct, "the same step against a model fitted to this bench's tuning "

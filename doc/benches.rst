@@ -232,8 +232,10 @@ that time. The model is the one that gives the bandwidth and phase-margin rows: 
 (``fit.fit_corner``, ``doc/model.rst``) run in the folder ``rows_fit``, with the ring at the corner's own
 temperature only. That is every band at VDD/2 and the curves of every target's band, the filter's
 impedance, the pump table at VDD/3, VDD/2 and 2VDD/3 and the dividers' run, all as the rows have them.
-The model starts half a period before the moved edge from the transistors' vctrl, C1 voltage and next
-feedback edge, and is given the transistors' own reference edges. ``model_error_pct`` is 100 max
+The model starts half a period before the moved edge from the transistors' next feedback edge, and from
+their vctrl and C1 voltage moved by the difference between the model's own lock vctrl for 1 GHz and the
+transistors' (a few millivolts), so that the model's small error in the ring's frequency does not enter as
+a frequency step of its own. It is given the transistors' own reference edges. ``model_error_pct`` is 100 max
 ``|e_model - e_transistor|`` / 2 ns over the reference edges of the 0.6 us, with e the detector's phase
 error (nearest fb_clk edge less the ref_clk edge) of each cycle. Note lines give the model's ring
 frequency and Kvco at the transistors' lock point against the secant, the band that its own search picks

@@ -132,7 +132,7 @@ def test_compare_run_reads_the_transistor_errors_and_starts_the_model_from_their
     vctrl = parameters.ring.lock_vctrl(band, 1e9, 27.0)
     known = numpy.linspace(-1.9e-9, 0.3e-9, count)
     first = comparison.compare_run(parameters, band, synthetic_step_run(monkeypatch, known, vctrl=vctrl, plate=vctrl),
-                                   27.0)
+                                   27.0, vctrl)
     assert first.transistor == pytest.approx(known, abs=0.01e-12)
 
     # the model's first feedback edge is the transistors' own, and the loop then pulls the lead in
@@ -144,7 +144,7 @@ def test_compare_run_reads_the_transistor_errors_and_starts_the_model_from_their
     followed = first.model.copy()
     followed[7] += 300e-12
     second = comparison.compare_run(parameters, band, synthetic_step_run(monkeypatch, followed, vctrl=vctrl, plate=vctrl),
-                                    27.0)
+                                    27.0, vctrl)
     assert second.model == pytest.approx(first.model, abs=0.01e-12)
     assert second.error_pct == pytest.approx(15.0, abs=1e-3)
     assert "cycle 7" in second.notes[2]
@@ -159,11 +159,31 @@ def test_compare_run_starts_the_model_from_the_transistors_offset(monkeypatch):
     for offset in (200e-12, -200e-12):
         errors = numpy.full(count, offset - comparison.STEP)
         results.append(comparison.compare_run(parameters, band, synthetic_step_run(monkeypatch, errors, offset, vctrl, vctrl),
-                                              27.0))
+                                              27.0, vctrl))
     late, early = results
     assert late.model[0] == pytest.approx(200e-12 - comparison.STEP, abs=1e-12)
     assert early.model[0] == pytest.approx(-200e-12 - comparison.STEP, abs=1e-12)
     assert late.model[5] > early.model[5]
+
+
+def test_compare_run_maps_the_transistors_state_onto_the_models_lock(monkeypatch):
+    count = int(comparison.AFTER / 20e-9)
+    parameters = rows_model()
+    band = parameters.ring.search(1e9, 27.0)
+    vctrl = parameters.ring.lock_vctrl(band, 1e9, 27.0)
+    known = numpy.linspace(-1.9e-9, 0.3e-9, count)
+    own = comparison.compare_run(parameters, band, synthetic_step_run(monkeypatch, known, vctrl=vctrl, plate=vctrl),
+                                 27.0, vctrl)
+    # transistors that lock 25 mV higher, with the same state about their lock, give the same model errors
+    for offset in (0.025, -0.025):
+        moved = comparison.compare_run(parameters, band, synthetic_step_run(monkeypatch, known, vctrl=vctrl + offset,
+                                                                            plate=vctrl + offset), 27.0, vctrl + offset)
+        assert moved.model == pytest.approx(own.model, abs=0.01e-12)
+        assert f"{-offset * 1e3:+.2f} mV" in moved.notes[3]
+    # read as if they locked where the model does, the same transistors start the model 25 mV off its lock
+    unmapped = comparison.compare_run(parameters, band, synthetic_step_run(monkeypatch, known, vctrl=vctrl + 0.025,
+                                                                           plate=vctrl + 0.025), 27.0, vctrl)
+    assert abs(unmapped.model[10] - own.model[10]) > 50e-12
 
 
 def test_compare_run_refuses_a_short_run(monkeypatch):
@@ -171,7 +191,7 @@ def test_compare_run_refuses_a_short_run(monkeypatch):
     band = parameters.ring.search(1e9, 27.0)
     run = synthetic_step_run(monkeypatch, numpy.zeros(10))
     with pytest.raises(comparison.measure.MeasurementError):
-        comparison.compare_run(parameters, band, run, 27.0)
+        comparison.compare_run(parameters, band, run, 27.0, 0.9)
 
 
 def test_rows_parameters_fit_the_corner_at_one_temperature(monkeypatch, tmp_path):

@@ -182,8 +182,11 @@ def ring_notes(parameters, band, vctrl, kvco, temperature, name):
     return lines
 
 
-def compare_run(parameters, band, run, temperature, name="step comparison"):
-    """The model against a stepped transistor run, started from the transistors' state before the step."""
+def compare_run(parameters, band, run, temperature, lock_vctrl, name="step comparison"):
+    """The model against a stepped transistor run, started from the transistors' state before the step.
+    vctrl and the C1 node keep their distance from the transistors' lock vctrl (lock_vctrl) but start from
+    the model's own lock vctrl for the same frequency, so that the model's small error in the ring's
+    frequency does not enter the step as a frequency step of its own."""
     # transistors
     data, step_edge = run.data, run.step_edge
     ref_edges = loop.rising(data, "ref_clk")
@@ -195,8 +198,12 @@ def compare_run(parameters, band, run, temperature, name="step comparison"):
 
     # the model from the transistors' state half a period before the moved edge
     start = step_edge - STEP - PERIOD / 2
-    vctrl_now = float(numpy.interp(start, data["time"], loop.voltage(data, "vctrl")))
-    plate_now = float(numpy.interp(start, data["time"], loop.voltage(data, f"xpll.{loop.c1_node()}")))
+    model_lock = parameters.ring.lock_vctrl(band, loop.TARGET_HZ, temperature)
+    if model_lock is None:
+        raise model.ModelError(f"the model's band {band} does not reach {loop.TARGET_HZ / 1e6:.0f} MHz")
+    shift = model_lock - lock_vctrl
+    vctrl_now = float(numpy.interp(start, data["time"], loop.voltage(data, "vctrl"))) + shift
+    plate_now = float(numpy.interp(start, data["time"], loop.voltage(data, f"xpll.{loop.c1_node()}"))) + shift
     following = fb_edges[fb_edges > start]
     if len(following) == 0:
         raise measure.MeasurementError("no feedback edge after the model's start")
@@ -219,6 +226,7 @@ def compare_run(parameters, band, run, temperature, name="step comparison"):
         f"{name}: transistor phase error per cycle (ps) {numpy.round(transistor * 1e12, 1).tolist()}",
         f"{name}: model phase error per cycle (ps) {numpy.round(errors * 1e12, 1).tolist()}",
         f"{name}: largest difference at cycle {worst} after the step",
-        f"{name}: model started at {start * 1e9:.2f} ns from vctrl {vctrl_now:.4f} V and C1 {plate_now:.4f} V",
+        f"{name}: model started at {start * 1e9:.2f} ns from vctrl {vctrl_now:.4f} V and C1 {plate_now:.4f} V, the "
+        f"transistors' state moved by {shift * 1e3:+.2f} mV from their lock vctrl {lock_vctrl:.4f} V to the model's",
     ]
     return result
