@@ -584,6 +584,17 @@ Bandwidth over 3.6 MHz at ff from a coarse ring table
    and meets every row it met before, so the filter went back to it. The larger C1 would also have
    slowed the preset by a fifth.
 
+Ten-cycle check failed a loop that pulled in at once
+   With the preset ladder halved, the loop bench's transistor run at ss started without the small
+   frequency error that had delayed its pull-in. The error, less the settled offset, went from 192 ps to
+   -31 ps in ten cycles, with steps of -18 ps at first, -31 ps at the fifth cycle and -13 ps at the tenth,
+   so the check that the step per cycle turns toward the offset (the tenth step larger than the first)
+   read a lock failure (``signoff sim signoff/tile_pll.toml loop --corner ss``). With the 5.6 kohm ladder
+   the same run started 0.08 % fast and went from 192 to 50 ps. The ladder is connected to vctrl only
+   through the preset gates, which are off, and the offset is within the oscillator runs' own spread, so
+   the start was the cause and not the loop. The check now also passes an error that reaches the offset
+   within the ten cycles, with vctrl moving the way the error asks.
+
 Pump table vctrl lost to the convergence shunts
    The pump runs first held vctrl through 1 Gohm. Every strip node of the four legs carries the
    decks' 1e10 ohm convergence shunt, about 0.2 Gohm together, so vctrl sat near 0.16 V instead of

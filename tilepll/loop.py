@@ -193,9 +193,10 @@ def check_cycles(run, aligned, settled_offset, until=None):
     end before until where it is given.
 
     Every reference period must hold N output edges, vctrl must move the way the phase error (less the
-    settled offset) asks, and the error's step per cycle must turn toward the settled offset. A small
-    frequency error left at the start only delays that turn, so a smaller error after ten cycles is not
-    asked for.
+    settled offset) asks, and the error's step per cycle must turn toward the settled offset, or the error
+    must reach the offset within the cycles. A small frequency error left at the start only delays that
+    turn, so a smaller error after ten cycles is not asked for. A start with no such error pulls the error
+    in at once, and by the tenth cycle its step can already be slowing past the offset.
     """
     ref_edges = rising(run.data, "ref_clk")
     ref_edges = ref_edges[ref_edges > aligned - PERIOD / 2]
@@ -218,7 +219,8 @@ def check_cycles(run, aligned, settled_offset, until=None):
     if numpy.sign(control[-1] - control[0]) != sense:
         reasons.append("vctrl moved against the phase error")
     steps = numpy.diff(errors)
-    if not sense * steps[-1] < sense * steps[0]:
+    reached = numpy.any(sense * errors[1:] <= 0)
+    if not (sense * steps[-1] < sense * steps[0] or reached):
         reasons.append("the phase error's step per cycle did not turn toward the settled offset")
     return reasons, ref_edges
 
