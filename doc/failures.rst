@@ -590,10 +590,10 @@ Ten-cycle check failed a loop that pulled in at once
    -31 ps in ten cycles, with steps of -18 ps at first, -31 ps at the fifth cycle and -13 ps at the tenth,
    so the check that the step per cycle turns toward the offset (the tenth step larger than the first)
    read a lock failure (``signoff sim signoff/tile_pll.toml loop --corner ss``). With the 5.6 kohm ladder
-   the same run started 0.08 % fast and went from 192 to 50 ps. The ladder is connected to vctrl only
-   through the preset gates, which are off, and the offset is within the oscillator runs' own spread, so
-   the start was the cause and not the loop. The check now also passes an error that reaches the offset
-   within the ten cycles, with vctrl moving the way the error asks.
+   the same run started about 0.08 % slow and went from 192 to 50 ps. The ladder reaches vctrl only
+   through the preset gates, which are off, and why the start moved was not found. The check now also
+   passes an error that reaches the offset within the ten cycles, with vctrl moving the way the error
+   asks.
 
 Pump table vctrl lost to the convergence shunts
    The pump runs first held vctrl through 1 Gohm. Every strip node of the four legs carries the
