@@ -252,12 +252,11 @@ never reached the row. It is now compared with the same step as a diagnostic,
 ``model_error_local_pct``, which no row reads. ``rows_fit_cpu_s`` is the CPU time of the rows' fit,
 and ``cpu_s`` includes both fits.
 
-At tt (``signoff sim signoff/tile_pll.toml loop --corner tt -j 1``, pump_filter from its extracted
-layout) the row read 38.8 % and missed, with ``model_error_local_pct`` 3.3 % on the same step. The
-rows' ring table runs 0.9 % slow at the lock point and its Kvco there is 13.6 % low (``doc/model.rst``,
-``doc/failures.rst``). That run took 765 CPU s beside other simulations on the machine: oscillator runs
-49, the run with the detector held 23, the settling run 229, the step run 332, the local fit 42 and the
-rows' fit 90 (ring 17, filter 1, pump table 60, dividers 12). ss and ff were not run with the rows' fit.
+With the ring curves of the first fit (five points) the row read 38.8 % at tt, because the rows' ring
+table ran 0.9 % slow at the lock point with Kvco 13.6 % low (Design failures). With nine points and the
+model started at its own lock vctrl it read 4.1 % at tt, 12.1 % at ss and 4.0 % at ff in the
+clean-clone ``.ci/run`` of commit 9d831e8, against 4.2 %, 8.6 % and 3.7 % from the local fit
+(``model_error_local_pct``). The rows' fit took 111 CPU s at tt, 137 s at ss and 147 s at ff there.
 
 The ten-cycle check and the step were two transistor runs before, the second started at the settled
 offset with two periods before the step. One run now serves both, so the step comes after ten periods,
@@ -914,35 +913,40 @@ CPU per bench and corner
 ------------------------
 
 CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``.ci/run`` on a clean clone of this
-design (2026-12-22, commit 385d907, pump_filter from its extracted layout in every bench that holds it),
-with the points of the run sharing the machine's 8 cores, and ``make lock-tt`` and ``make bands-tt`` on
-one core each beside it for its first 27 minutes. The strike bench runs its two pump-drain cases a
-corner one after the other, and the stretch strikes are left to ``make strike-sweep``.
+design (2026-12-22, commit 9d831e8, pump_filter from its extracted layout in every bench that holds it),
+with the points of the run sharing the machine's 8 cores and nothing else running. The strike bench runs
+its two pump-drain cases a corner one after the other, and the stretch strikes are left to ``make
+strike-sweep``.
 
 =========  ======  ======  ======  ==============================================  ==========
 Bench      tt      ss      ff      Other points                                    Total
 =========  ======  ======  ======  ==============================================  ==========
-vco        4.1     5.8     4.5     12.0 (ss, -40 C), 5.8 (ff, 125 C, 1.71 V)       32.2
-pump       2.1     2.2     2.7     1.2 to 1.3 for each of the 8 mismatch samples   17.0
-model      3.2     3.5     4.0                                                     10.7
-loop       9.5     15.0    9.7                                                     34.3
-strike     7.8     8.8     8.1                                                     24.6
-jitter     1.9     16.5    2.9                                                     21.3
-logic      1.1                                                                     1.1
+vco        4.6     6.5     5.1     13.3 (ss, -40 C), 6.4 (ff, 125 C, 1.71 V)       36.0
+pump       2.6     2.2     2.8     1.3 to 1.4 for each of the 8 mismatch samples   18.4
+model      4.6     4.6     5.9                                                     15.0
+loop       12.7    21.0    13.6                                                    47.3
+strike     9.7     9.9     9.1                                                     28.6
+jitter     2.4     17.8    3.0                                                     23.2
+logic      1.3                                                                     1.3
 sequence   0.2                                                                     0.2
-flow       8.6                                                                     8.6
-vcp        1.1     1.1     1.1     signoff/pump_filter.toml                        3.4
+flow       11.6                                                                    11.6
+vcp        1.3     1.4     1.3     signoff/pump_filter.toml                        4.0
 =========  ======  ======  ======  ==============================================  ==========
 
-tile_pll's benches came to 150.0 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench
-to 3.4. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and
-pytest included), took 39.7 minutes of wall time and 169.4 CPU minutes (166.7 user and 2.7 system),
-against the aims of 45 minutes and about 250 CPU minutes. The faults' reruns took 417 s of wall time. The
-vc_window deck, the extraction and the layout checks print no ``cpu_s`` and count only in the ``time``
-figure. So does the bias_beta deck, added to sign-off after that run, at 35 to 39 CPU seconds a corner
-(``signoff sim``, extracted pump_filter). The jitter bench at ss is the run's last point: its free and
-kicked rings at ss take about 24 Newton iterations a time point with the trapezoidal method (Design
-failures, Low-pass ring at ss in the loop benches).
+tile_pll's benches came to 181.7 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench
+to 4.0. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and
+pytest included), took 46.2 minutes of wall time and 205.4 CPU minutes (202.3 user and 3.1 system),
+against the aims of 45 minutes and about 250 CPU minutes, so the wall time misses its aim by 1.2
+minutes. The spec check took 2091 s and the faults' reruns 557 s. The loop bench grew by the rows' own fit
+(111 to 147 CPU s a corner) and the model bench by the four more ring curve points and the preset run.
+The jitter bench at ss is the run's last point: signoff starts it after the corners' own points (16.5
+minutes into the spec check in the earlier run below), and its free and kicked rings at ss take about 24 Newton
+iterations a time point with the trapezoidal method (Design failures, Low-pass ring at ss in the loop
+benches). The model bench's rerun under the planted C1 fault ran its corners two at a time in the earlier run,
+so the faults took about as long as two model runs in a row. The vc_window deck, the extraction and the layout
+checks print no ``cpu_s`` and count only in the ``time`` figure. An earlier run of the same commit, with
+``make lock-tt`` beside it on one core for its first 16 minutes, took 45.5 minutes and 192.8 CPU
+minutes.
 
 A bench's CPU time on this machine depends on how busy the machine is. The fourth release's clean-clone
 run of 2026-12-21 read 175.6 CPU minutes in tile_pll's benches with the eight stretch strikes at tt,

@@ -97,8 +97,9 @@ Results
 -------
 
 Every figure below comes from one ``.ci/run`` on a clean clone of this design (2026-12-22, commit
-385d907), except the window rows, which come from a run of the vc_window bench alone, and the stretch
-strike rows, which come from ``make strike-sweep`` (``doc/strike_sweep.rst``, 2026-12-22, same commit). The view column says what was
+9d831e8), except the window rows, which come from a run of the vc_window bench alone, and the stretch
+strike rows, which come from ``make strike-sweep`` (``doc/strike_sweep.rst``, 2026-12-22, on commit
+385d907, before the preset ladder was halved; the sweep was not rerun). The view column says what was
 simulated. "Extracted pump" means pump_filter from its extracted layout (capacitance only) and the
 other blocks from their transistor schematics with estimated wire loads. "Model" means the loop model
 fitted to those transistor runs at the corner. Corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C,
@@ -117,34 +118,34 @@ Drift -40 to 125 °C, fixed band (own, %)        within 10       +5.1          +
 Least Kvco/f (own, /V)                          at least 0.75   0.90          0.78          0.79          vco, schematic
 Greatest Kvco/f (own, /V)                       at most 1.15    **1.64**      **1.72**      **1.49**      vco, schematic
 Bias chain pole (own, MHz)                      at least 20     186           135           226           vco, schematic, AC run
-Window-edge pump gain over VDD/2 (own)          at least 0.667  **0.52**      **0.20**      **0.53**      pump, extracted pump
-Pump gain in bands 8 to 15 (own)                0.75 to 0.85    0.82          0.83          0.83          pump, extracted pump
+Window-edge pump gain over VDD/2 (own)          at least 0.667  **0.51**      **0.20**      **0.52**      pump, extracted pump
+Pump gain in bands 8 to 15 (own)                0.75 to 0.85    0.82          0.84          0.83          pump, extracted pump
 Dead-zone check, 5 ps either side (own)         1               1             1             1             pump, extracted pump
 Reference spur (dBc)                            at most -32     -46.6         -49.9         -47.6         pump, extracted pump
 Reference spur, 8 mismatch samples (dBc)        at most -32     worst -46.0                               pump, extracted pump
 Window trip points (own, mV)                    within 30       +0.1, -0.1    +0.1, -0.1    +0.1, -0.1    vc_window, schematic
 Lock at N = 20                                  1               1             1             1             loop, extracted pump
-Lock time (µs, stretch)                         none            1.34          2.26          1.14          loop, extracted pump
-Power at 1 GHz (mW)                             at most 14      9.45          7.27          11.10         loop, extracted pump
-Model against transistors (%)                   at most 20      3.3           6.3           2.1           loop, extracted pump and model
-Bandwidth, N = 10 (MHz)                         1.2 to 3.6      2.08 to 2.84  1.69 to 2.72  1.69 to 2.85  model, extracted pump
-Bandwidth, N = 20 (MHz)                         1.2 to 3.6      1.71 to 2.76  **0.79**      1.87 to 3.31  model, extracted pump
-                                                                              **to 2.34**
-Phase margin, N = 10 (deg)                      at least 55     64.5          64.9          58.7          model, extracted pump
-Phase margin, N = 20 (deg)                      at least 55     62.9          55.2          60.3          model, extracted pump
-Settling, worst change of N (µs)                at most 10      5.20          6.34          5.08          model with pll_ctrl, extracted pump
+Lock time (µs, stretch)                         none            1.32          2.26          1.12          loop, extracted pump
+Power at 1 GHz (mW)                             at most 14      9.74          7.48          11.47         loop, extracted pump
+Model against transistors (%)                   at most 20      4.1           12.1          4.0           loop, extracted pump and model
+Bandwidth, N = 10 (MHz)                         1.2 to 3.6      2.27 to 3.04  1.78 to 3.23  1.75 to 2.73  model, extracted pump
+Bandwidth, N = 20 (MHz)                         1.2 to 3.6      1.71 to 3.03  **0.90**      1.83 to 3.18  model, extracted pump
+                                                                              **to 2.79**
+Phase margin, N = 10 (deg)                      at least 55     64.0          63.1          58.2          model, extracted pump
+Phase margin, N = 20 (deg)                      at least 55     62.1          57.5          58.9          model, extracted pump
+Settling, worst change of N (µs)                at most 10      7.24          8.28          7.12          model with pll_ctrl, extracted pump
 Slips, lock losses in the 1 ms ramp             0               0, 0          0, 0          0, 0          model with pll_ctrl, extracted pump
 Integrated jitter, 10 kHz to 25 MHz (ps)        at most 12      6.51          7.47          5.64          jitter (estimate), extracted pump
 Strike on a pump drain, error pulses            0               0             0             0             strike, extracted pump
-Strike on a pump drain, peak phase (rad)        at most 1       0.30          0.27          0.39          strike, extracted pump
+Strike on a pump drain, peak phase (rad)        at most 1       0.31          0.26          0.39          strike, extracted pump
 Strike as phase error (ps)                      at most 350     318           288           310           vcp, extracted pump alone
 Strike on vctrl, error pulses (stretch)         0               2             2             2             strike sweep, extracted pump
 Strike on a ring node, error pulses (stretch)   0               2             2             2             strike sweep, extracted pump
 Controller checks failed                        0               0                                         logic, RTL around the model
 Outputs X or Z from reset                       0               0                                         logic, RTL in Icarus
 Sequence checks failed                          0               0                                         sequence, RTL around the model
-Worst setup slack, routed pll_ctrl (ns)         at least 0      0.462                                     flow, OpenSTA, three views
-Worst hold slack, routed pll_ctrl (ns)          at least 0      0.090                                     flow, OpenSTA, three views
+Worst setup slack, routed pll_ctrl (ns)         at least 0      0.366                                     flow, OpenSTA, three views
+Worst hold slack, routed pll_ctrl (ns)          at least 0      0.089                                     flow, OpenSTA, three views
 Derate applied by the timer (%)                 at least 5      5                                         flow, OpenSTA
 Route and antenna violations                    0               0                                         flow, router and check_antennas
 ==============================================  ==============  ============  ============  ============  =====================================
@@ -192,9 +193,12 @@ What is not met
 Each item below but the last stands in ``signoff/pending`` with its figure and cause. The last is two
 stretch rows, which signoff prints and which gate nothing.
 
-- The bandwidth at N = 20 at ss falls to 0.79 MHz at band 0 drifted to 125 °C, where vctrl sits near the
-  lower window edge (0.637 V) and both the pump's gain about its static offset and the ring's Kvco/f
-  fall. Three attempts are recorded (Design failures, model).
+- The bandwidth at N = 20 at ss falls to 0.90 MHz at band 0 drifted to 125 °C, where vctrl sits near the
+  lower window edge (0.634 V) and both the pump's gain about its static offset and the ring's Kvco/f
+  fall. Three attempts are recorded (Design failures, model). The pump's low-side legs, the plan's fix,
+  are not built yet.
+- Parts of the plan not built yet stand in ``signoff/pending`` by name: the pump's low-side legs, the
+  gated clock in clock_buffer, lock_window and the triple-modular lock detector.
 - The pump's gain at the window edges is about half its gain at VDD/2 at every corner, against 2/3.
   The bench reads 0.20 at ss from the first pulse pair of a run, which misses the spill of a pair before
   it; runs led by a warm-up pair read 0.48 to 0.50 there.

@@ -595,6 +595,13 @@ Ten-cycle check failed a loop that pulled in at once
    passes an error that reaches the offset within the ten cycles, with vctrl moving the way the error
    asks.
 
+Whole lock stopped by the time step (open)
+   ``make lock-tt`` on commit 9d831e8 (preset ladder at 2.8 kohm a half) stopped 695 ns into its
+   transistor run, 495 ns after preset was released, with "Timestep too small" at the p-well diode of
+   ring_vco's branch a resistor. The same target ran to lock on commit 385d907 with the 5.6 kohm ladder.
+   The cause was not found in the time taken; the loop bench's transistor runs, which start in lock,
+   ran at every corner on the same commit.
+
 Pump table vctrl lost to the convergence shunts
    The pump runs first held vctrl through 1 Gohm. Every strip node of the four legs carries the
    decks' 1e10 ohm convergence shunt, about 0.2 Gohm together, so vctrl sat near 0.16 V instead of
@@ -1107,8 +1114,11 @@ Model agreement checked against a fit that no row used
    and gives Kvco 1261 MHz/V against the secant's 1460 (-13.6 %). Started from the transistors' vctrl,
    the model thus sees a 9 MHz frequency step as well as the phase step. With the ring scaled to 1 GHz
    there the miss is 11.3 %, and with a ring table through the loop bench's points every 0.1 V from 0.6
-   to 1.2 V it is 2.8 %. The fix is denser curve points near VDD/2 in the fit, which moves every
-   bandwidth and phase-margin row, and is still to be made.
+   to 1.2 V it is 2.8 %. The fit now runs four more points inside the window (0.4, 0.45, 0.55 and
+   0.6 VDD) for the bands picked for N = 10 and 20, and the comparison starts the model at its own lock
+   vctrl with the transistors' state about theirs, so that the table's small frequency error (0.17 % at
+   ss) does not enter as a frequency step. The row then read 4.1 % at tt, 12.1 % at ss and 4.0 % at ff
+   (clean-clone ``.ci/run`` of commit 9d831e8), and 22.8 % at ss with the denser table alone.
 
 pll_ctrl
 --------

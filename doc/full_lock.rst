@@ -17,6 +17,12 @@ and no slip happens after the phase error first falls below 1 ns.
 Recorded run
 ------------
 
+The run below and the lock transient plot are from commit 385d907, with the preset ladder at 5.6 kΩ
+a half. On commit 9d831e8, with the ladder halved, ``make lock-tt`` stopped at 695 ns, after the
+release, with ngspice's "Timestep too small" at the p-well diode of ring_vco's branch a resistor
+(``xrbranch_a2``). The cause was not found and the run was not repeated, so this design has no whole
+transistor lock yet (Design failures, Whole lock stopped by the time step).
+
 Run once on this design (``make lock-tt``, 2026-12-22, commit 385d907: twelve time-shifted pump legs,
 the ring with its nbias low-pass and lvt bias chain), schematic with estimated wire loads, on the
 machine that runs CI, alongside a clean-clone ``.ci/run``. The filtered bias starts at its operating

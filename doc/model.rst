@@ -335,8 +335,9 @@ Results
 
 The figures below come from the model fitted to the schematic's block runs (transistors with estimated
 wire loads, with pump_filter from its extracted layout of twelve legs), from the model bench in one
-``.ci/run`` on a clean clone (2026-12-22, commit 385d907). The offsets and pump gains are those of
-the lock points that the bench names in its notes, over N = 10 and 20.
+``.ci/run`` on a clean clone (2026-12-22, commit 9d831e8). Bandwidth and phase margin are the sampled
+loop's. The offsets and pump gains are those of the lock points that the bench names in its notes, over
+N = 10 and 20.
 
 .. list-table::
    :header-rows: 1
@@ -351,51 +352,46 @@ the lock points that the bench names in its notes, over N = 10 and 20.
      - 55 / 30
      - 60 / 55
    * - Bandwidth, N = 10 (MHz)
-     - 2.07 to 2.84
-     - 1.69 to 2.72
-     - 1.69 to 2.85
+     - 2.27 to 3.04
+     - 1.78 to 3.23
+     - 1.75 to 2.73
    * - Bandwidth, N = 20 (MHz)
-     - 1.71 to 2.75
-     - 0.79 to 2.34
-     - 1.87 to 3.31
+     - 1.71 to 3.03
+     - 0.90 to 2.79
+     - 1.83 to 3.18
    * - Least phase margin, N = 10 / 20 (deg)
-     - 64.5 / 62.9
-     - 64.9 / 55.2
-     - 58.7 / 60.3
+     - 64.0 / 62.1
+     - 63.1 / 57.5
+     - 58.2 / 58.9
    * - Static offset at the lock points (ps)
-     - -63 to +361
-     - -415 to +422
-     - +3 to +212
+     - -61 to +335
+     - -430 to +377
+     - -3 to +199
    * - Pump gain at the lock points (uA)
-     - 58 to 110
-     - 41 to 90
-     - 64 to 127
-   * - Step response against the small-signal bandwidth (%)
-     - +7.8 to +11.4
-     - +7.1 to +13.8
-     - +6.5 to +17.1
+     - 60 to 113
+     - 41 to 91
+     - 65 to 127
+   * - Step response against the sampled loop's bandwidth (%)
+     - -2.5 to +1.5
+     - -1.7 to +0.6
+     - -1.3 to +1.5
    * - R2 (kohm), C1 (pF), C2 (pF)
      - 1.84, 207.2, 10.36
      - 2.19, 231.4, 11.56
      - 1.55, 184.3, 9.23
 
-tt and ff meet every row. At ss the N = 20 rows miss at band 0, picked at -40 °C half a step below
-1 GHz and drifted to 85 and 125 °C. At 125 °C vctrl sits near the lower window edge (0.637 V), the
-static offset is -415 ps, the pump gain about it only 41.2 uA and Kvco 0.683 GHz/V, so the bandwidth
-falls to 0.79 MHz. The fitted C1 holds the drawn 196 pF, the metal over the MIM array and vc_window's
-inputs. This comes from the pump's gain against its static offset, whose own row
-(``pump_gain_ratio_min``) is unmet, and from the ring's Kvco/f at the window edges. The gain step in the
-slow bands brought ff's N = 10 points, which reached 4.15 MHz before it, inside the row, and the twelve
-legs with the filter scaled by 10/12 in R2 and 12/10 in C1 and C2 keep the loop where it was. Band 0's own
-loop gain at ss spans nearly 3:1 over the temperatures it holds, so no filter or band gain meets every
-point with margin (Design failures, model). The step response reads faster than the small-signal loop,
-most at the highest bandwidths (a twentieth of the reference and above), where the detector's sampling
-starts to count.
+tt and ff meet every row. At ss the N = 20 rows miss at band 0, picked at -40 and 0 °C half a step
+below 1 GHz and drifted to 85 and 125 °C. At 125 °C vctrl sits near the lower window edge (0.634 V), the
+static offset is -430 ps, the pump gain about it only 40.8 uA and Kvco 0.811 GHz/V, so the bandwidth
+falls to 0.90 MHz. This comes from the pump's gain against its static offset, whose own row
+(``pump_gain_ratio_min``) is unmet, and from the ring's Kvco/f at the window edges. Band 0's own loop
+gain at ss spans nearly 3:1 over the temperatures it holds, so no filter or band gain meets every point
+with margin (Design failures, model). The fitted C1 holds the drawn 196 pF, the metal over the MIM array
+and vc_window's inputs. With the sampled loop the time-domain step agrees with the small-signal
+bandwidth within 2.5 %, where the continuous loop read 6.5 to 17 % low at the highest bandwidths.
 
-The settling and ramp figures come from the same fits, with pll_ctrl's RTL in Icarus around the model
-fitted at each corner. The two settling rows are from later runs of the model bench with the measured
-preset source and the preset wait of 216 cycles (``signoff sim signoff/tile_pll.toml model --corner X
--j 1``, same views), which add about 3.4 µs to every change. The ss row keeps 0.30 µs to its limit.
+The settling and ramp figures come from the same runs, with pll_ctrl's RTL in Icarus around the model
+fitted at each corner, the measured preset source and the preset wait of 150 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -406,51 +402,52 @@ preset source and the preset wait of 216 cycles (``signoff sim signoff/tile_pll.
      - ss
      - ff
    * - ``settle_worst_us``, all 65 changes
-     - 8.58 (N = 20 to 18, first visit)
-     - 9.70 (N = 14 to 20, first visit)
-     - 8.42 (N = 12 to 14, first visit)
+     - 7.24 (N = 14 to 16, first visit)
+     - 8.28 (N = 16 to 20, first visit)
+     - 7.12 (N = 16 to 14, first visit)
    * - Worst with a kept band (µs)
-     - 7.12
-     - 7.54
-     - 7.00
+     - 5.80
+     - 6.20
+     - 5.66
    * - Band picked for 1 GHz at -40 °C
-     - 1
+     - 2
      - 0
      - 4
    * - Ring scale for the start above / below
-     - 0.8256 / 0.9993
-     - 0.9680 / 1.1728
-     - 0.9127 / 1.0418
+     - 0.9492 / 1.1954
+     - 0.9160 / 1.1814
+     - 0.8713 / 1.0585
    * - vctrl over the ramp from above (V)
-     - 0.923 to 0.972
-     - 0.840 to 0.924
-     - 0.996 to 1.026
+     - 0.948 to 0.979
+     - 0.872 to 0.934
+     - 1.014 to 1.044
    * - vctrl over the ramp from below (V)
-     - 0.767 to 0.839
-     - 0.652 to 0.772
-     - 0.902 to 0.917
-   * - Least margin to a comparator trip (mV)
-     - 167 (from below)
-     - 82 (from below)
-     - 234 (from above)
+     - 0.758 to 0.826
+     - 0.594 to 0.751
+     - 0.877 to 0.891
+   * - Least margin to a moved comparator trip (mV)
+     - 136 (from below)
+     - 2 (from below)
+     - 205 (from above)
    * - Drift steps, slips, lock losses (each start)
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
    * - ``ramp_peak_error_ns``, above / below
-     - 0.257 / 0.100
-     - 0.300 / 0.368
-     - 0.208 / 0.040
+     - 0.272 / 0.118
+     - 0.333 / 0.614
+     - 0.242 / 0.014
 
-No ramp needs a band step. The closest call is ss from below, where vctrl falls to 0.652 V, 82 mV above
-the lower trip. The comparison with the transistors (``model_error_pct``) belongs to the ``loop``
-bench. It runs this fit at the corner's own temperature (``fit_corner`` with one temperature, so that the
-ring runs only there) and compares the model with a 2 ns reference step in the whole loop on transistors,
-started from the transistors' vctrl and C1 voltage. The 4.5 % at tt, 10.7 % at ss and 2.0 % at ff of the
-same run came from a model fitted to the loop bench's own runs instead, which the bench still prints as
-``model_error_local_pct``. With this fit the row read 38.8 % at tt (``signoff sim signoff/tile_pll.toml
-loop --corner tt``, pump_filter from its extracted layout), against 3.3 % from the local fit on the same
-step. The cause is the ring table near the lock point, described below. ss and ff were not run.
+No ramp needs a band step. The closest call is ss from below, where vctrl falls to 0.594 V, 2 mV above
+the low trip moved inward by three standard deviations of its mismatch (0.5925 V), from a start half a
+step and one search count below the band. A band step there would be the drift tracker's ordinary
+response, which the ramp rows count only through slips and lock losses.
+
+The comparison with the transistors (``model_error_pct``) belongs to the ``loop`` bench. It runs this
+fit at the corner's own temperature (``fit_corner`` with one temperature, so that the ring runs only
+there) and compares the model with a 2 ns reference step in the whole loop on transistors, started from
+the transistors' state about their lock vctrl, moved to the model's own lock vctrl. In the same
+``.ci/run`` it read 4.1 % at tt, 12.1 % at ss and 4.0 % at ff.
 
 Planted fault
 -------------
@@ -472,31 +469,28 @@ holds at every corner on the clean design, fails at each with the fault (the fau
      - ss
      - ff
    * - Clean
-     - 64.5
-     - 64.8
-     - 58.8
+     - 64.0
+     - 63.1
+     - 58.2
    * - C1 halved
      - 52.0 (55 of 55 points below 55)
-     - 54.1 (11 of 55)
-     - 43.9 (60 of 60)
+     - 52.8 (14 of 55)
+     - 43.6 (60 of 60)
 
-These figures are from the filter of twelve legs, halved to 54 of 108 units, with the fitted C1 at
-104.7 pF at tt (207.2 pF clean).
+These figures are from the sampled loop in the clean-clone ``.ci/run`` of commit 9d831e8, with C1 halved
+to 54 of 108 units and fitted at 104.7 pF at tt (207.2 pF clean).
 
 Limits of the model
 -------------------
 
 - The pump table and the filter come from the corner's own temperature. Their drift with temperature
   is left out of the drift points and the ramp.
-- The ring curves have three or five points. Kvco between them comes from the PCHIP, and a band
-  without a curve at a temperature has the shape of a band a few codes away (its Kvco / f differs by
-  a few percent a code).
-- Five points are too few near the lock points. At tt band 2 is steepest between 0.9 and 1.1 V, and
-  the table runs 0.9 % slow at 0.931 V, where 1 GHz locks, with Kvco 13.6 % low (1261 against the
-  transistors' 1460 MHz/V). There the small-signal bandwidth at N = 20 reads 1.91 MHz and the phase
-  margin 63.9°, against 2.23 MHz and 64.9° with a table through the loop bench's oscillator points every
-  0.1 V from 0.6 to 1.2 V. The loop bench's step comparison misses by 38.8 % (``doc/failures.rst``).
-  Other bands, temperatures and corners were not checked this way.
+- The ring curves of the bands picked for N = 10 and 20 have nine points (0.2, 1/3, 0.4, 0.45, 0.5,
+  0.55, 0.6, 2/3 and 0.8 VDD), and the other picked bands three. Kvco between them comes from the PCHIP,
+  and a band without a curve at a temperature has the shape of a band a few codes away (its Kvco / f
+  differs by a few percent a code). With five points the table missed the steepening above VDD/2 from
+  the V-to-I pair: at tt it ran 0.9 % slow at band 2's lock point (0.931 V) with Kvco 13.6 % low, and the
+  loop bench's step comparison missed by 38.8 % (Design failures, model).
 - Beyond 0.2 and 0.8 VDD the ring is extrapolated in ln f, so the ring's flat foot near 0 V is not in
   the model.
 - A ring point's frequency is the mean period after 2 ns of start, but the ring's period still grows

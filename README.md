@@ -47,9 +47,10 @@ rows that stand in `signoff/pending` (`doc/release.rst`).
 The datasheet (`doc/datasheet.rst`) holds the ports, registers, operating conditions, the untrimmed
 static offsets and the results below with the view behind each.
 
-All figures come from one `.ci/run` of this design on a clean clone (2026-12-22, commit 385d907),
+All figures come from one `.ci/run` of this design on a clean clone (2026-12-22, commit 9d831e8),
 except the window rows, which come from a run of the vc_window bench alone (`doc/blocks/vc_window.rst`),
-and the stretch strike rows, which come from `make strike-sweep` (doc/strike_sweep.rst, 2026-12-22, on the same commit).
+and the stretch strike rows, which come from `make strike-sweep` (doc/strike_sweep.rst, 2026-12-22, on
+commit 385d907, before the preset ladder was halved; the sweep was not rerun).
 The benches that hold pump_filter (pump, model, loop, strike, jitter and the block's own vcp bench)
 simulate it from its extracted layout (capacitance only) and every other block from its transistor
 schematic with estimated wire loads; the model rows come from the loop model fitted to those runs. The
@@ -68,33 +69,33 @@ Rows marked "own" are the project's own; the rest are the specification's.
 | Greatest Kvco/f over the window (own) | at most 1.15 /V | **1.64** | **1.72** | **1.49** | vco bench, band runs at five temperatures |
 | Bias chain's pole from vctrl to the starving gates (own) | at least 20 MHz | 186 | 135 | 226 | vco bench, AC run at the 1 GHz lock point |
 | Dividers count at the ring's top (own) | 1 | 1 | 1 | 1 | vco bench, divider runs |
-| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.52** | **0.20** | **0.53** | pump bench, charge runs, extracted pump |
-| Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.82 | 0.83 | 0.83 | pump bench, charge runs, extracted pump |
+| Pump gain at the window edges over VDD/2 (own) | at least 0.667 | **0.51** | **0.20** | **0.52** | pump bench, charge runs, extracted pump |
+| Pump gain in bands 8 to 15 over bands 0 to 7 (own) | 0.75 to 0.85 | 0.82 | 0.84 | 0.83 | pump bench, charge runs, extracted pump |
 | Pump dead-zone check, 5 ps either side (own) | 1 | 1 | 1 | 1 | pump bench, charge runs, extracted pump |
 | Reference spur, worst of three lock points | at most -32 dBc | -46.6 | -49.9 | -47.6 | pump bench, ripple runs with vc_window, extracted pump |
 | Reference spur, 8 mismatch samples | at most -32 dBc | worst -46.0 | | | pump bench, ripple runs with vc_window, extracted pump |
 | Window trip points against VDD/3 and 2VDD/3 (own) | within 30 mV | +0.1, -0.1 | +0.1, -0.1 | +0.1, -0.1 | vc_window bench |
 | Lock at N = 20, `locked` from pll_ctrl | 1 | 1 | 1 | 1 | loop bench, co-simulated settling run and transistor run, extracted pump |
-| Lock time (stretch) | none | 1.34 us | 2.26 us | 1.14 us | loop bench, co-simulated settling run, extracted pump |
-| Power at 1 GHz into 0.5 pF | at most 14 mW | 9.45 | (7.27) | (11.10) | loop bench, transistor run, extracted pump |
+| Lock time (stretch) | none | 1.32 us | 2.26 us | 1.12 us | loop bench, co-simulated settling run, extracted pump |
+| Power at 1 GHz into 0.5 pF | at most 14 mW | 9.74 | (7.48) | (11.47) | loop bench, transistor run, extracted pump |
 | Integrated jitter, 10 kHz to 25 MHz at 1 GHz | at most 12 ps | 6.51 | 7.47 | 5.64 | jitter bench, estimate shaped by the model's loop, extracted pump |
-| Model against transistors, 2 ns step | at most 20 % | 3.3 | 6.3 | 2.1 | loop bench, transistor run and model, extracted pump |
-| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.08 to 2.84 | 1.69 to 2.72 | 1.69 to 2.85 | model bench, extracted pump |
-| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.71 to 2.76 | **0.79 to 2.34** | 1.87 to 3.31 | model bench, extracted pump |
-| Phase margin, N = 10, least | at least 55 deg | 64.5 | 64.9 | 58.7 | model bench, extracted pump |
-| Phase margin, N = 20, least | at least 55 deg | 62.9 | 55.2 | 60.3 | model bench, extracted pump |
-| Settling, worst change of N | at most 10 us | 5.20 | 6.34 | 5.08 | model bench, pll_ctrl around the model, extracted pump |
+| Model against transistors, 2 ns step | at most 20 % | 4.1 | 12.1 | 4.0 | loop bench, transistor run and the model bench's fit at the corner's temperature, extracted pump |
+| Bandwidth, N = 10, every lock point | 1.2 to 3.6 MHz | 2.27 to 3.04 | 1.78 to 3.23 | 1.75 to 2.73 | model bench, sampled loop, extracted pump |
+| Bandwidth, N = 20, every lock point | 1.2 to 3.6 MHz | 1.71 to 3.03 | **0.90 to 2.79** | 1.83 to 3.18 | model bench, sampled loop, extracted pump |
+| Phase margin, N = 10, least | at least 55 deg | 64.0 | 63.1 | 58.2 | model bench, sampled loop, extracted pump |
+| Phase margin, N = 20, least | at least 55 deg | 62.1 | 57.5 | 58.9 | model bench, sampled loop, extracted pump |
+| Settling, worst change of N | at most 10 us | 7.24 | 8.28 | 7.12 | model bench, pll_ctrl around the model, extracted pump |
 | Slips and lock losses in the 1 ms ramp | 0 | 0, 0 | 0, 0 | 0, 0 | model bench, pll_ctrl around the model, extracted pump |
 | Strike on a pump drain, error pulses | 0 | 0 | 0 | 0 | strike bench, extracted pump |
-| Strike on a pump drain, peak output phase | at most 1 rad | 0.30 | 0.27 | 0.39 | strike bench, extracted pump |
+| Strike on a pump drain, peak output phase | at most 1 rad | 0.31 | 0.26 | 0.39 | strike bench, extracted pump |
 | Strike on a pump drain as phase error (`strike_equivalent`) | at most 350 ps | 318 | 288 | 310 | vcp bench, extracted pump |
 | Strike on vctrl, error pulses (stretch) | 0 | 2 | 2 | 2 | strike sweep, extracted pump |
 | Strike on a ring node, error pulses (stretch) | 0 | 2 | 2 | 2 | strike sweep, extracted pump |
 | Controller checks failed | 0 | 0 | | | logic bench (cocotb around the model) |
 | Outputs X or Z from reset | 0 | 0 | | | logic bench (Icarus reset test) |
 | Sequence checks failed | 0 | 0 | | | sequence bench (cocotb around the model) |
-| Worst setup slack of the routed pll_ctrl | at least 0 ns | 0.462 | | | flow bench, OpenSTA at the slow, cold and fast views with a 5 % derate |
-| Worst hold slack of the routed pll_ctrl | at least 0 ns | 0.090 | | | flow bench, as above |
+| Worst setup slack of the routed pll_ctrl | at least 0 ns | 0.366 | | | flow bench, OpenSTA at the slow, cold and fast views with a 5 % derate |
+| Worst hold slack of the routed pll_ctrl | at least 0 ns | 0.089 | | | flow bench, as above |
 | Derate applied by the timer | at least 5 % | 5 | | | flow bench, constraints written back by OpenSTA |
 | Detailed-route and antenna violations | 0 | 0 | | | flow bench, detailed router and check_antennas |
 
@@ -114,7 +115,7 @@ The jitter estimate meets its row at every corner with the bias chain designed f
 ring_vco's V-to-I, mirrors and diodes still give 78 % of the variance at tt, the nbias low-pass resistor
 2 % and bias_beta under 1 % (doc/jitter.rst); the first chain gave 27.3 ps (Design failures, Jitter
 bench). The lvt chain with its V-to-I at four times the current raised the loop's power from 7.0 to
-9.4 mW at tt.
+9.4 mW at tt, and the preset ladder at half its resistance to 9.74 mW.
 The stretch strikes (printed, gating nothing) are missed at every corner: a strike on vctrl puts its
 whole charge on the filter, moves the output by 4.9 to 6.7 rad and costs 2 pulses, and a PMOS-drain hit
 on ring node s2 loses almost a whole output period and gives it back (doc/strike_sweep.rst, 2026-12-22).
@@ -124,7 +125,9 @@ loop's own drift at tt and ss.
 The drawn pump meets its strike row with twelve legs, where the strike charge of one leg (21 to 32 fC)
 meets 73 to 104 µA of gain at VDD/2, and the filter is scaled so that the loop keeps its gain.
 
-The band curves and the whole transistor lock are schematic runs at tt of commit 385d907 (`make bands-tt`,
+The band curves and the whole transistor lock are schematic runs at tt of commit 385d907, with the
+preset ladder at 5.6 kohm a half (`make lock-tt` stops with a time-step error on the present design,
+doc/full_lock.rst) (`make bands-tt`,
 `make lock-tt`, 2026-12-22; `doc/full_lock.rst`); the phase noise by source is the jitter bench's
 estimate at tt on the same design, every block schematic (`make jitter-tt`, `doc/jitter.rst`); the
 layout is pump_filter as `layout/pump_filter.tcl` draws it.
