@@ -83,27 +83,26 @@ Only ``failures`` has a row.
 Results
 -------
 
-One run of ``signoff sim signoff/tile_pll.toml sequence --corner tt -j 1`` passed all 306 checks (244 in
-the changes, 62 in the bad writes) and printed ``failures = 0``, ``lock_worst_us = 8.66`` and
-``settle_worst_us = 8.56``, in 15.9 CPU seconds. The power-up read locked after 6578 polls (131.6 µs from
-reset), and its search started 6360 cycles after ``enable`` rose. These figures come from the model with
-its tt parameters (``tests/cases/model_tt.json``, fitted from the schematic blocks with the twelve-leg
-pump and the measured preset source) and pll_ctrl's RTL with its preset wait of 216 cycles. The time from
-each write to the poll that read locked was as follows (µs, rows from, columns to):
+The sequence bench in the clean-clone ``.ci/run`` of commit 9d831e8 passed all 306 checks (244 in the
+changes, 62 in the bad writes) and printed ``failures = 0``, ``lock_worst_us = 7.34`` and
+``settle_worst_us = 7.24``, in 13.2 CPU seconds. These figures come from the model with its tt parameters
+(``tests/cases/model_tt.json``, fitted from the schematic blocks with the twelve-leg pump and the measured
+preset source) and pll_ctrl's RTL with its preset wait of 150 cycles. The time from each write to the
+poll that read locked was as follows (µs, rows from, columns to):
 
 ======  =====  =====  =====  =====  =====  =====
 From    5      6      7      8      9      10
 ======  =====  =====  =====  =====  =====  =====
-5              8.64   8.66   8.64   8.56   7.12
-6       7.12          7.18   7.12   7.22   7.30
-7       7.20   7.12          7.22   7.12   7.26
-8       7.12   7.32   7.26          7.20   7.32
-9       7.22   7.22   7.26   7.12          7.12
-10      8.56   7.32   7.18   7.12   7.12
+5              7.32   7.34   7.32   7.24   5.90
+6       5.88          5.94   5.80   5.80   5.80
+7       5.80   5.80          5.80   5.80   5.82
+8       5.80   5.88   5.80          5.88   5.96
+9       5.86   5.90   5.80   5.80          5.84
+10      7.34   5.90   5.90   5.80   5.80
 ======  =====  =====  =====  =====  =====  =====
 
-The changes that took about 8.6 µs are the first visits to M = 5 to 9, which run the whole search. M = 10
+The changes that took about 7.3 µs are the first visits to M = 5 to 9, which run the whole search. M = 10
 was visited from reset, and every later change starts from a kept band, which saves about 1.4 µs. Of each
-change, 4.32 µs is the preset wait. In every change the output came within 0.1 % between 0.04 and 0.30 µs
+change, 3.0 µs is the preset wait. In every change the output came within 0.1 % between 0.04 and 0.74 µs
 before STATUS read locked, because the lock detector needs 64 clean cycles after the loop has settled. The
 settling row itself is judged by the model bench, whose closed-loop runs watch the frequency alone.
