@@ -182,7 +182,7 @@ Plots
 .. image:: plots/pump_filter_layout.png
 
 The band curves and the lock transient are from the transistor schematics at tt (``make bands-tt`` and
-``make lock-tt``, both run on commit 385d907, 2026-12-22; ``doc/full_lock.rst``). The phase noise by
+``make lock-tt``, both run on commit 385d907, 2026-12-22, with the preset ladder at 5.6 kΩ a half; ``make lock-tt`` stops with a time-step error on this design, ``doc/full_lock.rst``). The phase noise by
 source is the jitter bench's estimate at tt on the same design (``make jitter-tt``, schematic, the
 run recorded in ``doc/jitter.rst``). The layout is
 pump_filter as drawn by ``layout/pump_filter.tcl`` (402 × 340 µm).
