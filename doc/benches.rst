@@ -221,7 +221,7 @@ detector released 8 ns before a feedback edge, and the reference's first edge 30
 settled offset of the settling run. Its first ten reference cycles are the ten-cycle check. Every
 reference period must hold exactly 20 output edges, vctrl must move the way the phase error (less the
 settled offset) asks for, and the error's step per cycle must turn toward the settled offset, or the error
-must reach the offset within the ten cycles. The last condition, rather than a smaller error after ten
+must reach the offset within the ten cycles and end smaller than it began. The last condition, rather than a smaller error after ten
 cycles, allows for the small frequency error that the tuning fit leaves at the start (about 0.2 % at tt),
 which the loop needs more than ten cycles to remove. Without that error the loop pulls in at once, and by
 the tenth cycle its step can already be slowing past the offset.

@@ -592,8 +592,8 @@ Ten-cycle check failed a loop that pulled in at once
    read a lock failure (``signoff sim signoff/tile_pll.toml loop --corner ss``). With the 5.6 kohm ladder
    the same run started about 0.08 % slow and went from 192 to 50 ps. The ladder reaches vctrl only
    through the preset gates, which are off, and why the start moved was not found. The check now also
-   passes an error that reaches the offset within the ten cycles, with vctrl moving the way the error
-   asks.
+   passes an error that reaches the offset within the ten cycles and ends smaller than it began, with
+   vctrl moving the way the error asks.
 
 Whole lock stopped by the time step (open)
    ``make lock-tt`` on commit 9d831e8 (preset ladder at 2.8 kohm a half) stopped 695 ns into its

@@ -215,6 +215,8 @@ def test_ten_cycles_pass_a_correction_of_either_sign(monkeypatch, sign):
 
 # pulled in at once and slowing past the offset by the tenth cycle (the ss run of the loop bench)
 CROSSING = 1e-12 * numpy.array([191.8, 173.6, 146.0, 115.2, 84.5, 58.0, 33.3, 12.7, -3.8, -18.0, -30.6])
+# a pull that overshoots past its own start
+OVERSHOOT = 1e-12 * numpy.array([191.8, 150.0, 90.0, 20.0, -50.0, -110.0, -160.0, -190.0, -205.0, -210.0, -212.0])
 # the same pull, stopped short of the offset
 SHORT = 1e-12 * numpy.array([191.8, 173.6, 146.0, 125.2, 110.5, 100.0, 93.3, 88.7, 85.8, 84.0, 83.6])
 
@@ -228,6 +230,9 @@ def test_ten_cycles_pass_an_error_that_reaches_the_offset(monkeypatch, sign):
     assert reasons == ["the phase error's step per cycle did not turn toward the settled offset"]
     reasons, _ = loop.check_cycles(cycles_run(sign * CROSSING, -sign * 1e5), ALIGNED, SETTLED)
     assert reasons == ["vctrl moved against the phase error"]
+    # past the offset and further from it at the end than at the start
+    reasons, _ = loop.check_cycles(cycles_run(sign * OVERSHOOT, sign * 1e5), ALIGNED, SETTLED)
+    assert reasons == ["the phase error's step per cycle did not turn toward the settled offset"]
 
 
 @pytest.mark.parametrize("sign", [1, -1])

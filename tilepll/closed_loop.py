@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+from dataclasses import replace
 import resource
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -192,8 +193,6 @@ def half_step_scales(ring, band, goal, temperature, counts=0):
 
 def ramp_parameters(parameters):
     """The loop with its comparator trips moved inward by TRIP_SIGMAS of their mismatch, for the ramp."""
-    from dataclasses import replace
-
     low = parameters.window_low + TRIP_SIGMAS * LOW_TRIP_SIGMA
     high = parameters.window_high - TRIP_SIGMAS * HIGH_TRIP_SIGMA
     if not low < high:

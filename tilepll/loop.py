@@ -194,7 +194,7 @@ def check_cycles(run, aligned, settled_offset, until=None):
 
     Every reference period must hold N output edges, vctrl must move the way the phase error (less the
     settled offset) asks, and the error's step per cycle must turn toward the settled offset, or the error
-    must reach the offset within the cycles. A small frequency error left at the start only delays that
+    must reach the offset within the cycles and end smaller than it began. A small frequency error left at the start only delays that
     turn, so a smaller error after ten cycles is not asked for. A start with no such error pulls the error
     in at once, and by the tenth cycle its step can already be slowing past the offset.
     """
@@ -219,7 +219,8 @@ def check_cycles(run, aligned, settled_offset, until=None):
     if numpy.sign(control[-1] - control[0]) != sense:
         reasons.append("vctrl moved against the phase error")
     steps = numpy.diff(errors)
-    reached = numpy.any(sense * errors[1:] <= 0)
+    # reaching the offset counts only with the error smaller at the end than at the start
+    reached = numpy.any(sense * errors[1:] <= 0) and abs(errors[-1]) < abs(errors[0])
     if not (sense * steps[-1] < sense * steps[0] or reached):
         reasons.append("the phase error's step per cycle did not turn toward the settled offset")
     return reasons, ref_edges
