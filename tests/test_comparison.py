@@ -125,12 +125,16 @@ def synthetic_step_run(monkeypatch, after_errors, before_error=0.0, vctrl=0.95, 
     return comparison.Stepped(data, step_edge, 10.0, time[-1] * 1e9)
 
 
-def test_compare_run_reads_the_transistor_errors_and_starts_the_model_from_their_state(monkeypatch):
-    count = int(comparison.AFTER / 20e-9)
+def stepped_lock():
+    """The rows' model, its band and lock vctrl for 1 GHz at 27 C, and transistor errors after the step."""
     parameters = rows_model()
     band = parameters.ring.search(1e9, 27.0)
     vctrl = parameters.ring.lock_vctrl(band, 1e9, 27.0)
-    known = numpy.linspace(-1.9e-9, 0.3e-9, count)
+    return parameters, band, vctrl, numpy.linspace(-1.9e-9, 0.3e-9, int(comparison.AFTER / 20e-9))
+
+
+def test_compare_run_reads_the_transistor_errors_and_starts_the_model_from_their_state(monkeypatch):
+    parameters, band, vctrl, known = stepped_lock()
     first = comparison.compare_run(parameters, band, synthetic_step_run(monkeypatch, known, vctrl=vctrl, plate=vctrl),
                                    27.0, vctrl)
     assert first.transistor == pytest.approx(known, abs=0.01e-12)
@@ -167,11 +171,7 @@ def test_compare_run_starts_the_model_from_the_transistors_offset(monkeypatch):
 
 
 def test_compare_run_maps_the_transistors_state_onto_the_models_lock(monkeypatch):
-    count = int(comparison.AFTER / 20e-9)
-    parameters = rows_model()
-    band = parameters.ring.search(1e9, 27.0)
-    vctrl = parameters.ring.lock_vctrl(band, 1e9, 27.0)
-    known = numpy.linspace(-1.9e-9, 0.3e-9, count)
+    parameters, band, vctrl, known = stepped_lock()
     own = comparison.compare_run(parameters, band, synthetic_step_run(monkeypatch, known, vctrl=vctrl, plate=vctrl),
                                  27.0, vctrl)
     # transistors that lock 25 mV higher, with the same state about their lock, give the same model errors
