@@ -337,6 +337,11 @@ D come from the built design and Q from the changed plan.
      - Bench jobs one after another, the stretch strikes in ``make strike-sweep``, time-outs for a loaded
        two-core machine.
      - The clean-clone ``.ci/run`` under ``time``, recorded in ``doc/benches.rst``.
+   * - D12
+     - The notes took the preset wait from VDD/3 as the worst start, and drift steps as keeping lock.
+     - low
+     - The notes state the start from 2VDD/3 and that a step loses lock.
+     - pll_ctrl notes, Sequencer and Drift tracking.
    * - Q1
      - clk_enable following ``locked``, with ``near`` counted toward a loss, would stop the tile clock for
        about 7 us after an ordinary band step.

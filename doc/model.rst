@@ -440,8 +440,7 @@ fitted at each corner, the measured preset source and the preset wait of 150 cyc
 
 No ramp needs a band step. The closest call is ss from below, where vctrl falls to 0.594 V, 2 mV above
 the low trip moved inward by three standard deviations of its mismatch (0.5925 V), from a start half a
-step and one search count below the band. A band step there would be the drift tracker's ordinary
-response, which the ramp rows count only through slips and lock losses.
+step and one search count below the band. A band step there would lose lock and start a new search.
 
 The comparison with the transistors (``model_error_pct``) belongs to the ``loop`` bench. It runs this
 fit at the corner's own temperature (``fit_corner`` with one temperature, so that the ring runs only

@@ -11,8 +11,10 @@ module pll_ctrl #(
     // Preset wait after vctrl first reads inside the window. The search needs vctrl within 5 mV of the
     // preset voltage, an eighth of a search count (41 mV at ss), so that the count's margin is not spent
     // here. In the bias bench, with pump_filter's C1 and C2 behind both preset gates and the ladder at
-    // 2.8 kOhm a half, vctrl took 2.84 us (142 cycles) from VDD/3 to within 5 mV at ss and -40 C, where
-    // the gates are weakest, and 2.08 us at ss, 1.55 us at tt and 1.08 us at ff.
+    // 2.8 kOhm a half, vctrl took 2.84 us (142 cycles) from VDD/3 to within 5 mV at ss and -40 C, and
+    // 2.08 us at ss, 1.55 us at tt and 1.08 us at ff. From 2VDD/3 at ss and -40 C both preset gates are
+    // near threshold, and the 150 cycles leave vctrl more than a search count above the preset voltage,
+    // so a write of M there searches with vctrl high.
     parameter int PRESET_CYCLES = 150,
     // Preset ends at this count in any case, leaving 208 cycles for vctrl to reach the window
     parameter int PRESET_LIMIT = 358

@@ -98,12 +98,16 @@ bias state, and by its end they carry the comparators' decisions.
 
 The count of 150 cycles (3.0 µs) comes from the bias bench, which charges pump_filter's C1 and C2 through
 both preset gates with vc_window and the ring's V-to-I gates on vctrl (bias_beta notes, schematic with the
-extracted pump_filter). vctrl took 2.84 µs from VDD/3, where the comparators first read it inside, to
-within 5 mV of the preset voltage at ss and -40 °C (``signoff sim signoff/tile_pll.toml bias_beta --corner
-ss --at temp=-40``), 2.08 µs at ss, 1.55 µs at tt and 1.08 µs at ff. 5 mV is an eighth of a search count
-(41 mV at ss), so the search loses little of its margin to vctrl. The earlier count of 48 cycles left
-vctrl about 90 mV short at ss, more than two search counts. The comparators' input filter and synchroniser
-start the count a little after vctrl crosses the trip, which adds margin.
+extracted pump_filter). vctrl took 2.84 µs from VDD/3, where the comparators first read it inside, to within
+5 mV of the preset voltage at ss and -40 °C (``signoff sim signoff/tile_pll.toml bias_beta --corner ss --at
+temp=-40``), 2.08 µs at ss, 1.55 µs at tt and 1.08 µs at ff. From VDD/3, 5 mV is an eighth of a search count
+(41 mV at ss), so the search loses little of its margin to vctrl. A write of M restarts preset with vctrl
+anywhere in the window. From 2VDD/3 at ss and -40 °C both preset gates are near threshold, and the 150
+cycles leave vctrl more than a search count above the preset voltage, so a write of M there searches with
+vctrl high (69 mV above after 3.0 µs in one run of a copy of the bias bench with vctrl and the C1 node held
+at 2VDD/3 until preset rises, extracted pump_filter, 2026-12-23, not part of CI). The earlier count of 48
+cycles left vctrl about 90 mV short at ss, more than two search counts. The comparators' input filter and
+synchroniser start the count a little after vctrl crosses the trip, which adds margin.
 
 ``locked`` and ``cal_fail`` are decoded from the next state and registered, as are ``enable`` and
 ``preset``. ``locked`` can only be 1 in the locked state, where preset is 0, so it is never 1 together with
@@ -161,7 +165,10 @@ moves it one code slower. A step needs 16 consecutive cycles of the same compara
 the tracker waits 128 cycles before it counts again, so vctrl can settle after each step. Steps are
 therefore at least 143 cycles apart. Both comparators high in the same cycle counts as neither. The band
 saturates at 0 and 15, and 256 consecutive cycles outside the window at a saturated band count as a
-failed try.
+failed try. A step moves the ring by a whole band, more than the loop follows within the lock detector's
+tolerance, so in the loop a drift step loses lock, sets ``lock_lost`` and searches again. Within -40 to
+125 °C the loop needs no step: the ramp at 1 GHz takes none at tt, ss or ff, and every lock point of
+the model bench at N = 10 and 20 lies inside the window (Loop model notes).
 
 Timing of a change of M
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -214,21 +221,21 @@ The figures below come from one run of the logic bench (``signoff sim signoff/ti
 (``tests/cases/model_tt.json``, from ``python3 -m tilepll.fit`` on the schematic blocks). They are model
 figures, since the plant is the model, not transistors.
 
-=======================================================  ====================================
-Figure                                                   Value
-=======================================================  ====================================
-Outputs unknown after reset (Icarus reset test)          0
-Failed checks of the cocotb cases                        0 of 247
-Write of a new M to ``locked``                           8.56 to 8.66 µs
-Write of a new M to the output within 0.1 %              8.44 to 8.56 µs
-Write of an M with a kept band to ``locked``             7.12 to 7.18 µs
-Write of an M with a kept band to within 0.1 %           6.90 to 7.06 µs
-Bias state after reset or enable, M written or not       6144 cycles (122.88 µs)
-Power-up from VDD, vctrl when preset begins              0.907 V, inside the window
-Power-up from VDD to ``locked``                          6569 to 6575 cycles (131.38 to 131.50 µs)
-Drift steps with a comparator held for 300 cycles        after 18 and 161 cycles
-CPU time of the bench                                    82.0 s
-=======================================================  ====================================
+=============================================================  ====================================
+Figure                                                         Value
+=============================================================  ====================================
+Outputs unknown after reset (Icarus reset test)                0
+Failed checks of the cocotb cases                              0 of 247
+Write of a new M to ``locked``                                 8.56 to 8.66 µs
+Write of a new M to the output within 0.1 %                    8.44 to 8.56 µs
+Write of an M with a kept band to ``locked``                   7.12 to 7.18 µs
+Write of an M with a kept band to within 0.1 %                 6.90 to 7.06 µs
+Bias state after reset or enable, M written or not             6144 cycles (122.88 µs)
+Power-up from VDD, vctrl when preset begins                    0.907 V, inside the window
+Power-up from VDD to ``locked``                                6569 to 6575 cycles (131.38 to 131.50 µs)
+Drift steps, comparator held 300 cycles, model's band held     after 18 and 161 cycles
+CPU time of the bench                                          82.0 s
+=============================================================  ====================================
 
 The power-up figures come from the ``power_up_from_rail`` case, which starts the model's filter at VDD
 with ``enable`` low, as the open ladder leaves it, and counts from the end of reset or from the write of
