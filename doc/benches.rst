@@ -913,7 +913,7 @@ CPU per bench and corner
 ------------------------
 
 CPU minutes of each sign-off point, from the ``cpu_s`` lines of one ``.ci/run`` on a clean clone of this
-design (2026-12-22, commit 9d831e8, pump_filter from its extracted layout in every bench that holds it),
+design (2026-12-23, commit 7c1c0c8, pump_filter from its extracted layout in every bench that holds it),
 with the points of the run sharing the machine's 8 cores and nothing else running. The strike bench runs
 its two pump-drain cases a corner one after the other, and the stretch strikes are left to ``make
 strike-sweep``.
@@ -921,32 +921,31 @@ strike-sweep``.
 =========  ======  ======  ======  ==============================================  ==========
 Bench      tt      ss      ff      Other points                                    Total
 =========  ======  ======  ======  ==============================================  ==========
-vco        4.6     6.5     5.1     13.3 (ss, -40 C), 6.4 (ff, 125 C, 1.71 V)       36.0
-pump       2.6     2.2     2.8     1.3 to 1.4 for each of the 8 mismatch samples   18.4
-model      4.6     4.6     5.9                                                     15.0
-loop       12.7    21.0    13.6                                                    47.3
-strike     9.7     9.9     9.1                                                     28.6
-jitter     2.4     17.8    3.0                                                     23.2
+vco        4.6     6.6     5.1     13.9 (ss, -40 C), 6.3 (ff, 125 C, 1.71 V)       36.5
+pump       2.2     2.6     3.3     1.2 to 1.4 for each of the 8 mismatch samples   18.4
+model      4.5     4.7     5.7                                                     14.9
+loop       12.6    22.9    14.6                                                    50.0
+strike     9.3     9.9     9.0                                                     28.2
+jitter     2.0     19.9    3.3                                                     25.2
 logic      1.3                                                                     1.3
-sequence   0.2                                                                     0.2
-flow       11.6                                                                    11.6
-vcp        1.3     1.4     1.3     signoff/pump_filter.toml                        4.0
+sequence   0.3                                                                     0.3
+flow       11.1                                                                    11.1
+vcp        1.3     1.3     1.3     signoff/pump_filter.toml                        3.9
 =========  ======  ======  ======  ==============================================  ==========
 
-tile_pll's benches came to 181.7 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench
-to 4.0. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and
-pytest included), took 46.2 minutes of wall time and 205.4 CPU minutes (202.3 user and 3.1 system),
-against the aims of 45 minutes and about 250 CPU minutes, so the wall time misses its aim by 1.2
-minutes. The spec check took 2091 s and the faults' reruns 557 s. The loop bench grew by the rows' own fit
+tile_pll's benches came to 185.9 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench
+to 3.9. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and
+pytest included), took 49.5 minutes of wall time and 212.1 CPU minutes (209.0 user and 3.1 system),
+against the aims of 45 minutes and about 250 CPU minutes, so the wall time misses its aim by 4.5
+minutes. The spec check took 2212 s and the faults' reruns 626 s. The loop bench grew by the rows' own fit
 (111 to 147 CPU s a corner) and the model bench by the four more ring curve points and the preset run.
-The jitter bench at ss is the run's last point: signoff starts it after the corners' own points (16.5
-minutes into the spec check in the earlier run below), and its free and kicked rings at ss take about 24 Newton
-iterations a time point with the trapezoidal method (Design failures, Low-pass ring at ss in the loop
-benches). The model bench's rerun under the planted C1 fault ran its corners two at a time in the earlier run,
-so the faults took about as long as two model runs in a row. The vc_window deck, the extraction and the layout
-checks print no ``cpu_s`` and count only in the ``time`` figure. An earlier run of the same commit, with
-``make lock-tt`` beside it on one core for its first 16 minutes, took 45.5 minutes and 192.8 CPU
-minutes.
+The jitter bench at ss is the run's last point: signoff starts it after the corners' own points, and its
+free and kicked rings at ss take about 24 Newton iterations a time point with the trapezoidal method
+(Design failures, Low-pass ring at ss in the loop benches). The loop and jitter benches at ss, the two
+longest points, took 22.9 and 19.9 CPU minutes here against 21.0 and 17.8 in the clean-clone run of commit
+9d831e8 (2026-12-22, the same circuits and benches), which took 46.2 minutes and 205.4 CPU minutes in all.
+The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and count only in the ``time``
+figure.
 
 A bench's CPU time on this machine depends on how busy the machine is. The fourth release's clean-clone
 run of 2026-12-21 read 175.6 CPU minutes in tile_pll's benches with the eight stretch strikes at tt,
