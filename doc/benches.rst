@@ -933,19 +933,19 @@ flow       11.1                                                                 
 vcp        1.3     1.3     1.3     signoff/pump_filter.toml                        3.9
 =========  ======  ======  ======  ==============================================  ==========
 
-tile_pll's benches came to 185.9 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench
-to 3.9. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and
-pytest included), took 49.5 minutes of wall time and 212.1 CPU minutes (209.0 user and 3.1 system),
-against the aims of 45 minutes and about 250 CPU minutes, so the wall time misses its aim by 4.5
-minutes. The spec check took 2212 s and the faults' reruns 626 s. The loop bench grew by the rows' own fit
-(111 to 147 CPU s a corner) and the model bench by the four more ring curve points and the preset run.
-The jitter bench at ss is the run's last point: signoff starts it after the corners' own points, and its
-free and kicked rings at ss take about 24 Newton iterations a time point with the trapezoidal method
-(Design failures, Low-pass ring at ss in the loop benches). The loop and jitter benches at ss, the two
-longest points, took 22.9 and 19.9 CPU minutes here against 21.0 and 17.8 in the clean-clone run of commit
-9d831e8 (2026-12-22, the same circuits and benches), which took 46.2 minutes and 205.4 CPU minutes in all.
-The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and count only in the ``time``
-figure.
+tile_pll's benches came to 185.9 CPU minutes (``python3 -m tilepll.cputime``) and pump_filter's vcp bench to
+3.9. The whole ``.ci/run``, timed by the ``time`` in ``.ci/run`` (faults, flow, netlists, layout and pytest
+included), took 49.5 minutes of wall time and 212.1 CPU minutes (209.0 user and 3.1 system), against the
+aims of 45 minutes and about 250 CPU minutes, so the wall time misses its aim by 4.5 minutes. The spec check
+took 2212 s and the faults' reruns 626 s. The loop bench grew by the rows' own fit (111 to 147 CPU s a
+corner) and the model bench by the four more ring curve points and the preset run. The jitter bench at ss is
+the run's last point: signoff starts it after the corners' own points, and its free and kicked rings at ss
+take about 24 Newton iterations a time point with the trapezoidal method (Design failures, Low-pass ring at
+ss in the loop benches). The loop and jitter benches at ss, the two longest points, took 22.9 and 19.9 CPU
+minutes here against 21.0 and 17.8 in the clean-clone run of commit 9d831e8 (2026-12-22, the same circuits,
+with the loop bench's ten-cycle check tightened since), which took 46.2 minutes and 205.4 CPU minutes in
+all. The vc_window deck, the extraction and the layout checks print no ``cpu_s`` and count only in the
+``time`` figure.
 
 A bench's CPU time on this machine depends on how busy the machine is. The fourth release's clean-clone
 run of 2026-12-21 read 175.6 CPU minutes in tile_pll's benches with the eight stretch strikes at tt,

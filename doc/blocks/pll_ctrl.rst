@@ -105,9 +105,9 @@ temp=-40``), 2.08 µs at ss, 1.55 µs at tt and 1.08 µs at ff. From VDD/3, 5 mV
 anywhere in the window. From 2VDD/3 at ss and -40 °C both preset gates are near threshold, and the 150
 cycles leave vctrl more than a search count above the preset voltage, so a write of M there searches with
 vctrl high (69 mV above after 3.0 µs in one run of a copy of the bias bench with vctrl and the C1 node held
-at 2VDD/3 until preset rises, extracted pump_filter, 2026-12-23, not part of CI). The earlier count of 48
-cycles left vctrl about 90 mV short at ss, more than two search counts. The comparators' input filter and
-synchroniser start the count a little after vctrl crosses the trip, which adds margin.
+at 2VDD/3 until preset rises, extracted pump_filter, the rest schematic, 2026-12-23, not part of CI). The
+earlier count of 48 cycles left vctrl about 90 mV short at ss, more than two search counts. The comparators'
+input filter and synchroniser start the count a little after vctrl crosses the trip, which adds margin.
 
 ``locked`` and ``cal_fail`` are decoded from the next state and registered, as are ``enable`` and
 ``preset``. ``locked`` can only be 1 in the locked state, where preset is 0, so it is never 1 together with
@@ -167,8 +167,9 @@ therefore at least 143 cycles apart. Both comparators high in the same cycle cou
 saturates at 0 and 15, and 256 consecutive cycles outside the window at a saturated band count as a
 failed try. A step moves the ring by a whole band, more than the loop follows within the lock detector's
 tolerance, so in the loop a drift step loses lock, sets ``lock_lost`` and searches again. Within -40 to
-125 °C the loop needs no step: the ramp at 1 GHz takes none at tt, ss or ff, and every lock point of
-the model bench at N = 10 and 20 lies inside the window (Loop model notes).
+125 °C the model needs no step: its 1 GHz ramp takes none at tt, ss or ff, and every lock point of the
+model bench at N = 10 and 20 lies inside the window (model bench in the clean-clone ``.ci/run`` of commit
+7c1c0c8; Loop model notes).
 
 Timing of a change of M
 ~~~~~~~~~~~~~~~~~~~~~~~
